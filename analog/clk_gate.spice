@@ -1,0 +1,59 @@
+* Glitch-free clock gate with an enable latch that opens inside the clock-low phase.
+.subckt clk_gate clk en gclk vdd vss
+
+* CLOCK DELAY CHAIN
+xp1 c1 clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ 2x nmos
+xn1 c1 clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+xp2 c2 c1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ 2x nmos
+xn2 c2 c1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+xp3 c3 c2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ 2x nmos
+xn3 c3 c2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+xp4 c4 c3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ 2x nmos
+xn4 c4 c3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+xp5 c5 c4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ 2x nmos
+xn5 c5 c4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+xp6 c6 c5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ 2x nmos
+xn6 c6 c5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+
+* ENABLE LATCH
+* The write stacks conduct only while clk and its copies five and six
+* inverters later are all low. The latch closes three inverter delays before
+* the gate opens on c4 and opens again after the gate has closed, so an
+* enable edge at any phase gives a whole pulse or none.
+xpw1 pw1 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.126 pd=2.26 ps=1.14 $ write stack, 2x the nmos
+xpw2 pw2 c6 pw1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.126 as=0.126 pd=1.14 ps=1.14 $ late opening
+xpw3 lb clk pw2 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.126 pd=2.26 ps=1.14 $ early closing
+xnw3 lb c1 nw2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.063 pd=1.42 ps=0.72  $ early closing
+xnw2 nw2 c5 nw1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.063 as=0.063 pd=0.72 ps=0.72 $ late opening
+xnw1 nw1 en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.063 as=0.122 pd=0.72 ps=1.42  $ write stack
+xpl l lb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26    $ forward inverter
+xnl l lb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42    $ forward inverter
+
+* KEEPER
+* Held only while clk is high, so the write stacks never fight it and the
+* loop regenerates quickly from a late enable edge.
+xpk1 pk1 l vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.063 pd=1.42 ps=0.72  $ minimum
+xpk2 lb c1 pk1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.063 pd=1.42 ps=0.72  $ on while clk is high
+xnk2 lb clk nk1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.063 pd=1.42 ps=0.72 $ on while clk is high
+xnk1 nk1 l vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.063 as=0.122 pd=0.72 ps=1.42  $ minimum
+
+* GATE
+xpn1 gb c4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ nand pull-up
+xpn2 gb l vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26   $ nand pull-up
+xnn2 gb c4 nn1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.126 pd=2.26 ps=1.14  $ stack of two, 2x
+xnn1 nn1 l vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.126 as=0.244 pd=1.14 ps=2.26  $ stack of two, 2x
+xpo gclk gb vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.731 as=0.731 pd=5.62 ps=5.62 $ drives a clock net of about 30 fF
+xno gclk gb vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.10 ps=3.10 $ half the pmos
+
+* WIRE ESTIMATES
+cwc1 c1 vss 0.5f
+cwc2 c2 vss 0.3f
+cwc3 c3 vss 0.3f
+cwc4 c4 vss 0.5f
+cwc5 c5 vss 0.3f
+cwc6 c6 vss 0.3f
+cwl l vss 0.3f
+cwlb lb vss 0.3f
+cwgb gb vss 0.3f
+cwg gclk vss 1f
+.ends clk_gate

@@ -1,0 +1,118 @@
+* Switched-load delay line for data centring, 7-bit code and a range bit.
+
+* INVERTER
+.subckt delay_line_inv a y vdd vss
+XN y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ smallest drive, so the loads set the delay
+XP y a vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ rise matched to fall at tt
+.ends delay_line_inv
+
+* NOR
+.subckt delay_line_nor a b y vdd vss
+XN1 y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XN2 y b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XP1 x a vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.29 pd=4.58 ps=2.29 $ stacked, twice the inverter width
+XP2 y b x vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.29 as=0.58 pd=2.29 ps=4.58
+.ends delay_line_nor
+
+* SWITCHED LOAD
+* The load is a pfet with source, drain and body on vdd. It stays inverted while its
+* gate is below about 1.2 V, so it is close to linear over the swing the nfet switch passes.
+.subckt delay_line_load node ena vdd vss units=8
+XS node ena x vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m={units} $ small off-state junction on the node
+XC vdd x vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42 m={units} $ one code step per polarity
+.ends delay_line_load
+
+* LOADED STAGE PAIR
+* Both nodes of a pair carry the same load, so rising and falling edges gain the same
+* delay and the high time is kept.
+.subckt delay_line_pair a y ena vdd vss units=8
+X1 a m vdd vss delay_line_inv
+X2 m y vdd vss delay_line_inv
+XL1 m ena vdd vss delay_line_load units={units}
+XL2 y ena vdd vss delay_line_load units={units}
+Cw1 m vss 1f $ wire estimate
+Cw2 y vss 1f $ wire estimate
+.ends delay_line_pair
+
+* HALF LINE
+* Every pair holds eight units of one bit, apart from the last, which holds the three
+* LSBs and a dummy unit, so each code step moves whole units on identical nodes.
+.subckt delay_line_half in out ena6 ena5 ena4 ena3 ena2 ena1 ena0 vdd vss
+XP01 in  s1  ena6 vdd vss delay_line_pair units=8
+XP02 s1  s2  ena6 vdd vss delay_line_pair units=8
+XP03 s2  s3  ena6 vdd vss delay_line_pair units=8
+XP04 s3  s4  ena6 vdd vss delay_line_pair units=8
+XP05 s4  s5  ena6 vdd vss delay_line_pair units=8
+XP06 s5  s6  ena6 vdd vss delay_line_pair units=8
+XP07 s6  s7  ena6 vdd vss delay_line_pair units=8
+XP08 s7  s8  ena6 vdd vss delay_line_pair units=8
+XP09 s8  s9  ena5 vdd vss delay_line_pair units=8
+XP10 s9  s10 ena5 vdd vss delay_line_pair units=8
+XP11 s10 s11 ena5 vdd vss delay_line_pair units=8
+XP12 s11 s12 ena5 vdd vss delay_line_pair units=8
+XP13 s12 s13 ena4 vdd vss delay_line_pair units=8
+XP14 s13 s14 ena4 vdd vss delay_line_pair units=8
+XP15 s14 s15 ena3 vdd vss delay_line_pair units=8
+
+X16A s15 m16 vdd vss delay_line_inv
+X16B m16 out vdd vss delay_line_inv
+XL2A m16 ena2 vdd vss delay_line_load units=4
+XL2B out ena2 vdd vss delay_line_load units=4
+XL1A m16 ena1 vdd vss delay_line_load units=2
+XL1B out ena1 vdd vss delay_line_load units=2
+XL0A m16 ena0 vdd vss delay_line_load units=1
+XL0B out ena0 vdd vss delay_line_load units=1
+XL9A m16 vss vdd vss delay_line_load units=1 $ dummy
+XL9B out vss vdd vss delay_line_load units=1 $ dummy
+Cw16a m16 vss 1f $ wire estimate
+Cw16b out vss 1f $ wire estimate
+.ends delay_line_half
+
+* CODE BUFFER
+.subckt delay_line_buf a y vdd vss
+XN1 x a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XP1 x a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XN2 y x vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the switch gates against kickback
+XP2 y x vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends delay_line_buf
+
+.subckt delay_line in code6 code5 code4 code3 code2 code1 code0 range out vdd vss
+
+* CODE LINES
+XB6 code6 ena6 vdd vss delay_line_buf
+XB5 code5 ena5 vdd vss delay_line_buf
+XB4 code4 ena4 vdd vss delay_line_buf
+XB3 code3 ena3 vdd vss delay_line_buf
+XB2 code2 ena2 vdd vss delay_line_buf
+XB1 code1 ena1 vdd vss delay_line_buf
+XB0 code0 ena0 vdd vss delay_line_buf
+XR0 range rangeb vdd vss delay_line_inv
+XR1 rangeb rangep vdd vss delay_line_inv
+
+* INPUT BUFFER
+XI0 in n0 vdd vss delay_line_inv
+XI1 n0 s0 vdd vss delay_line_inv
+Cw0 s0 vss 1f $ wire estimate
+
+* FIRST HALF
+XHA s0 a ena6 ena5 ena4 ena3 ena2 ena1 ena0 vdd vss delay_line_half
+
+* SECOND HALF
+* At range=1 the clock runs through both halves with the same code, which doubles
+* every step. At range=0 the second half is held low and draws no power.
+XA0 a ai vdd vss delay_line_inv
+XG0 ai rangeb bi vdd vss delay_line_nor
+XHB bi b ena6 ena5 ena4 ena3 ena2 ena1 ena0 vdd vss delay_line_half
+XBN b bn vdd vss delay_line_inv
+
+* RANGE SELECT
+XM0 ai rangep ya vdd vss delay_line_nor
+XM1 bn rangeb yb vdd vss delay_line_nor
+XM2 ya yb mo vdd vss delay_line_nor
+Cw1 mo vss 1f $ wire estimate
+
+* OUTPUT BUFFER
+XON out mo vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ sharp edges into the phase splitter
+XOP out mo vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Cw2 out vss 2f $ wire estimate
+.ends delay_line

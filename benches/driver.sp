@@ -1,0 +1,151 @@
+POD driver with transition-triggered de-emphasis into 40 ohm and 200 fF, 1.6 Gb/s
+
+* SUPPLIES
+* Each driver has its own vdd and vddq source so the supply split can be read per code.
+* The termination has its own source as well, since its current is the pull-down current.
+vin vin 0 {vdd}
+vterm vterm 0 {vdd}
+vdd0 vdd0 0 {vdd}
+vdd1 vdd1 0 {vdd}
+vdd2 vdd2 0 {vdd}
+vdd3 vdd3 0 {vdd}
+vddq0 vddq0 0 {vdd}
+vddq1 vddq1 0 {vdd}
+vddq2 vddq2 0 {vdd}
+vddq3 vddq3 0 {vdd}
+vddp vddp 0 {vdd}
+vddqp vddqp 0 {vdd}
+vhi hi 0 {vdd}
+
+* STIMULUS
+* Bits 1111 00000 1 0 1 00000 111 from 1 ns, one UI of 625 ps each. The sources are
+* inverted by the input buffers, and dprev is the same pattern one UI later.
+vsd sd 0 pwl(0 0 3475.0p 0 3525.0p {vdd} 6600.0p {vdd} 6650.0p 0 7225.0p 0 7275.0p {vdd} 7850.0p {vdd} 7900.0p 0 8475.0p 0 8525.0p {vdd} 11600.0p {vdd} 11650.0p 0)
+vsp sp 0 pwl(0 0 4100.0p 0 4150.0p {vdd} 7225.0p {vdd} 7275.0p 0 7850.0p 0 7900.0p {vdd} 8475.0p {vdd} 8525.0p 0 9100.0p 0 9150.0p {vdd} 12225.0p {vdd} 12275.0p 0)
+
+* INPUT BUFFERS
+Xbd0p d0s sd vin vin sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xbd0n d0s sd 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+vid d0s d0 0
+Xbp0p p0s sp vin vin sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xbp0n p0s sp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+vip p0s p0 0
+Xbd1p d1 sd vin vin sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xbd1n d1 sd 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xbp1p p1 sp vin vin sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xbp1n p1 sp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xbd2p d2 sd vin vin sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xbd2n d2 sd 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xbp2p p2 sp vin vin sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xbp2n p2 sp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xbd3p d3 sd vin vin sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xbd3n d3 sd 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xbp3p p3 sp vin vin sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xbp3n p3 sp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* DRIVERS, ONE PER CODE
+x0 d0 p0 0 0 hi pad0 vdd0 vddq0 0 tx_driver
+x1 d1 p1 0 hi hi pad1 vdd1 vddq1 0 tx_driver
+x2 d2 p2 hi 0 hi pad2 vdd2 vddq2 0 tx_driver
+x3 d3 p3 hi hi hi pad3 vdd3 vddq3 0 tx_driver
+
+* ROUTE LOAD
+rt0 pad0 vterm 40
+rt1 pad1 vterm 40
+rt2 pad2 vterm 40
+rt3 pad3 vterm 40
+cp0 pad0 0 200f
+cp1 pad1 0 200f
+cp2 pad2 0 200f
+cp3 pad3 0 200f
+
+* PULL-UP PROBE
+* Held in the 0-to-1 transition state (d high, dprev low) and unloaded but for a 10 mA sink,
+* so the back-termination is (vddq - pad) / 10 mA.
+xp hi 0 hi hi hi padp vddp vddqp 0 tx_driver
+ip padp 0 10m
+cpp padp 0 200f
+
+.control
+set num_threads=1
+option method=gear
+tran 1p 13.5n 0 2p
+
+let vq = v(vddq0)[0]
+let ui = 625p
+
+* edge and delay, code 3
+meas tran td_fall when v(d3)=vq/2 fall=1
+meas tran vt3 find v(pad3) at=4.5n
+let vmid = (vq + vt3)/2
+let v20 = vt3 + 0.2*(vq - vt3)
+let v80 = vt3 + 0.8*(vq - vt3)
+meas tran tp_fall when v(pad3)=vmid fall=1
+meas tran tf20 when v(pad3)=v20 fall=1
+meas tran tf80 when v(pad3)=v80 fall=1
+meas tran td_rise when v(d3)=vq/2 rise=1 from=7.5n
+meas tran tp_rise when v(pad3)=vmid rise=1 from=7.7n
+meas tran tr20 when v(pad3)=v20 rise=1 from=7.7n
+meas tran tr80 when v(pad3)=v80 rise=1 from=7.7n
+let fall_ps = (tf20 - tf80)*1e12
+let rise_ps = (tr80 - tr20)*1e12
+let d_to_pad_fall_ps = (tp_fall - td_fall)*1e12
+let d_to_pad_rise_ps = (tp_rise - td_rise)*1e12
+let d_to_pad_ps = (d_to_pad_fall_ps + d_to_pad_rise_ps)/2
+
+* levels, first 0 after 1s (bit 4) and after four 0s (bit 7)
+let tt0 = td_fall + (tp_fall - td_fall) + 0.9*ui
+let th0 = tt0 + 3*ui
+meas tran vt0 find v(pad0) at=tt0
+meas tran vh0 find v(pad0) at=th0
+meas tran vt1 find v(pad1) at=tt0
+meas tran vh1 find v(pad1) at=th0
+meas tran vt2 find v(pad2) at=tt0
+meas tran vh2 find v(pad2) at=th0
+meas tran vt3 find v(pad3) at=tt0
+meas tran vh3 find v(pad3) at=th0
+let deemph_0_db = 20*log10((vq - vh0)/(vq - vt0))
+let deemph_2_db = 20*log10((vq - vh1)/(vq - vt1))
+let deemph_4_db = 20*log10((vq - vh2)/(vq - vt2))
+let deemph_6_db = 20*log10((vq - vh3)/(vq - vt3))
+
+* second transition (bits 12 and 15), arm and data edges together
+let tt1 = tt0 + 8*ui
+let th1 = tt1 + 3*ui
+meas tran vt3b find v(pad3) at=tt1
+meas tran vh3b find v(pad3) at=th1
+let deemph_6b_db = 20*log10((vq - vh3b)/(vq - vt3b))
+
+* resistances
+let r_trans_ohm = 40*vt3/(vq - vt3)
+let r_held_0_ohm = 40*vh0/(vq - vh0)
+let r_held_6_ohm = 40*vh3/(vq - vh3)
+meas tran vpu find v(padp) at=13n
+let r_pullup_ohm = (vq - vpu)/10m
+meas tran vsw_pd find v(x3.pnb) at=tt0
+let sw_share_pd_pct = 100*vsw_pd/vt3
+meas tran vsw_pu find v(xp.ppb) at=13n
+let sw_share_pu_pct = 100*(vq - vsw_pu)/(vq - vpu)
+
+* input charge on the first rising edge of d and of dprev
+meas tran qd integ i(vid) from=6.5n to=7.1n
+meas tran qp integ i(vip) from=7.1n to=7.7n
+let cin_d_ff = -1e15*qd/vq
+let cin_dprev_ff = -1e15*qp/vq
+
+* supply currents over the 12.5 ns pattern
+meas tran idd0 avg i(vdd0) from=1n to=13.5n
+meas tran idd3 avg i(vdd3) from=1n to=13.5n
+meas tran iddq3 avg i(vddq3) from=1n to=13.5n
+meas tran iterm avg i(vterm) from=1n to=13.5n
+let i_vdd_0_ma = -1e3*idd0
+let i_vdd_6_ma = -1e3*idd3
+let i_vddq_6_ma = -1e3*iddq3
+let i_term_all_ma = -1e3*iterm
+
+print deemph_0_db deemph_2_db deemph_4_db deemph_6_db deemph_6b_db
+print r_trans_ohm r_held_0_ohm r_held_6_ohm r_pullup_ohm sw_share_pd_pct sw_share_pu_pct
+print rise_ps fall_ps d_to_pad_ps d_to_pad_fall_ps d_to_pad_rise_ps
+print cin_d_ff cin_dprev_ff i_vdd_0_ma i_vdd_6_ma i_vddq_6_ma i_term_all_ma
+.endc
+.end

@@ -1,0 +1,323 @@
+#!/usr/bin/env python3
+"""Lane bench: the whole slice on transistors, PRBS7 through pads and route."""
+
+import json
+import math
+import os
+import pathlib
+import subprocess
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+import numpy as np  # noqa: E402
+
+from lanemeas import MeasureError, bits, energy, eye, waveform  # noqa: E402
+from lanemeas.prbs import prbs7  # noqa: E402
+
+UI = 625e-12
+CLOCK_PERIOD = 2 * UI
+BYTE_PERIOD = 8 * UI
+CLOCK_START = 0.5e-9
+RESET_END = 2.0e-9
+GATE_OPEN = 3.3e-9
+SKIP_BITS = 16
+MAX_LATENCY = 96
+LEAF_CELLS = ["tspc_latch", "mux2", "div2", "clk_gate", "tx_driver", "odt",
+              "ref_ladder", "ref_select", "strongarm", "sr_latch", "clk_rx",
+              "delay_line", "phase_split"]
+LEVELS = ["word_clock", "serialiser", "fwd_clock", "deserialiser"]
+STANDIN_DIR = ROOT / "tests" / "cases" / "standins"
+NEIGHBOUR_SEEDS = (0x15, 0x5A)
+VICTIM_SEED = 0x7F
+
+
+def load_codes():
+    codes = json.loads((ROOT / "benches" / "lane_codes.json").read_text())
+    override = os.environ.get("ULLDQ_CODES")
+    if override:
+        codes.update(json.loads(override))
+    return codes
+
+
+def code_bits(value, width):
+    return [(value >> bit) & 1 for bit in reversed(range(width))]
+
+
+# BENCH PRBS GENERATOR
+
+def generator_lines(vdd):
+    """Byte-wide PRBS7 on the TX byte clock, as the logic would launch it.
+
+    The registers hold the byte in flight (b0 first on the wire). The next
+    byte follows from s[n] = s[n-6] ^ s[n-7], eight steps at once.
+    """
+    seed = prbs7(8, VICTIM_SEED)
+    nxt = {0: "b2 b1", 1: "b3 b2", 2: "b4 b3", 3: "b5 b4", 4: "b6 b5",
+           5: "b7 b6", 6: "b2 b1 b7", 7: "b3 b1"}
+    lines = [
+        "* BENCH BYTE SOURCE",
+        ".model gen_adc adc_bridge(in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=1p fall_delay=1p)",
+        f".model gen_dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=60p t_fall=60p)",
+        ".model gen_dff d_dff(clk_delay=150p set_delay=10p reset_delay=10p rise_delay=10p fall_delay=10p)",
+        ".model gen_xor d_xor(rise_delay=10p fall_delay=10p)",
+        "agen_adc [bclk_tx rst_tx] [gclk_d grst_d] gen_adc",
+    ]
+    for index in range(8):
+        inputs = " ".join(f"g{name[1:]}" for name in nxt[index].split())
+        lines.append(f"agen_x{index} [{inputs}] gn{index} gen_xor")
+        set_pin, reset_pin = ("grst_d", "gzero") if seed[index] else ("gzero", "grst_d")
+        lines.append(f"agen_f{index} gn{index} gclk_d {set_pin} {reset_pin} g{index} gb{index} gen_dff")
+    lines.append(".model gen_zero d_pulldown(load=0)")
+    lines.append("agen_zero gzero gen_zero")
+    lines.append("agen_dac [" + " ".join(f"g{i}" for i in range(8)) + "] ["
+                 + " ".join(f"bx{i}" for i in range(8)) + "] gen_dac")
+    for index in range(8):
+        lines.append(f"rgen{index} bx{index} b{index} 200")
+    return lines
+
+
+def pwl_bits(name, node, sequence, vdd, start, edge=50e-12):
+    points = [(0.0, vdd)]
+    level = vdd
+    for index, bit in enumerate(sequence):
+        t = start + index * UI
+        target = vdd if bit else 0.0
+        if target != level:
+            points.append((t, level))
+            points.append((t + edge, target))
+            level = target
+    body = " ".join(f"{t * 1e12:.1f}p {v:.4g}" for t, v in points)
+    return f"{name} {node} 0 pwl({body})"
+
+
+def build_deck(env, codes, nbytes, standins):
+    vdd = float(env["SIGNOFF_VDD"])
+    header = env["SIGNOFF_HEADER"]
+    netlist = env["SIGNOFF_NETLIST"]
+    stop = GATE_OPEN + 1e-9 + nbytes * BYTE_PERIOD + 4e-9
+    lines = [f"ulldq lane at {env.get('SIGNOFF_CORNER', 'unknown')}", f".include {header}"]
+
+    # cells and levels
+    if standins:
+        lines.append(f".include {STANDIN_DIR / 'digital.spice'}")
+    if standins != "all":
+        lines.append(f".include {netlist}")
+    for level in LEVELS:
+        if standins == "all" or level in standins:
+            lines.append(f".include {STANDIN_DIR / (level + '.spice')}")
+        else:
+            lines.append(f".include {ROOT / 'levels' / (level + '.spice')}")
+    if standins:
+        for cell in LEAF_CELLS:
+            if (standins == "all" or cell in standins) and (STANDIN_DIR / (cell + ".spice")).exists():
+                lines.append(f".include {STANDIN_DIR / (cell + '.spice')}")
+        delay = 0.25e-9 + codes["delay"] * (10e-12 if not codes["range"] else 20e-12)
+        lines.append(f".param standin_delay={delay:.4g}")
+    lines.append(f".include {ROOT / 'levels' / 'slice.spice'}")
+    lines.append(f".include {ROOT / 'channel' / 'route.spice'}")
+
+    # supplies
+    lines += [
+        f"vvdd vdd 0 {vdd}",
+        f"vvddq vddq 0 {vdd}",
+        f"vvddqck vddq_ck 0 {vdd}",
+        f"vbench vbench 0 {vdd}",
+    ]
+
+    # clock, resets, enables
+    high = CLOCK_PERIOD / 2 - 40e-12
+    lines += [
+        f"vclk clk_src 0 pulse(0 {vdd} {CLOCK_START} 40p 40p {high} {CLOCK_PERIOD})",
+        "rclk clk_src clk 50",
+        f"vrst rst_src 0 pwl(0 {vdd} {RESET_END} {vdd} {RESET_END + 50e-12} 0)",
+        "rrst_tx rst_src rst_tx 200",
+        "rrst_rx rst_src rst_rx 200",
+        f"ven en_src 0 pwl(0 0 {GATE_OPEN} 0 {GATE_OPEN + 50e-12} {vdd})",
+        "ren en_src gate_en 200",
+    ]
+    static = {"de1": (codes["de"] >> 1) & 1, "de0": codes["de"] & 1, "oe": 1,
+              "odt_en": 1, "ref_en": 1, "ck_en": 1, "range": codes["range"]}
+    for name, bit in zip([f"refe{i}" for i in reversed(range(6))], code_bits(codes["ref_even"], 6)):
+        static[name] = bit
+    for name, bit in zip([f"refo{i}" for i in reversed(range(6))], code_bits(codes["ref_odd"], 6)):
+        static[name] = bit
+    for name, bit in zip([f"dly{i}" for i in reversed(range(7))], code_bits(codes["delay"], 7)):
+        static[name] = bit
+    for name, bit in static.items():
+        lines.append(f"vs_{name} s_{name} 0 {vdd if bit else 0}")
+        lines.append(f"rs_{name} s_{name} {name} 1k")
+
+    lines += generator_lines(vdd)
+
+    # neighbours through 40 ohm, on the victim's clock
+    launch = GATE_OPEN + 1.5e-9
+    nbits = nbytes * 8 + 16
+    for index, seed in enumerate(NEIGHBOUR_SEEDS, start=1):
+        lines.append(pwl_bits(f"vn{index}", f"n{index}_src", prbs7(nbits, seed), vdd, launch))
+        lines.append(f"rn{index} n{index}_src n{index}_near 40")
+        lines.append(f"rt{index} n{index}_far vbench 40")
+
+    # slice and route
+    slice_pins = ("clk rst_tx gate_en b0 b1 b2 b3 b4 b5 b6 b7 bclk_tx wclk de1 de0 oe "
+                  "dq_tx ckp_tx ckn_tx dq_rx ckp_rx ckn_rx rst_rx odt_en ref_en ck_en "
+                  + " ".join(f"refe{i}" for i in reversed(range(6))) + " "
+                  + " ".join(f"refo{i}" for i in reversed(range(6))) + " "
+                  + " ".join(f"dly{i}" for i in reversed(range(7))) + " range "
+                  + " ".join(f"q{i}" for i in range(8)) + " bclk_rx vdd vddq vddq_ck 0 slice")
+    lines += [
+        f"xslice {slice_pins}",
+        "xroute dq_tx dq_rx n1_near n1_far n2_near n2_far 0 route_dq",
+        "xroutep ckp_tx ckp_rx 0 route",
+        "xrouten ckn_tx ckn_rx 0 route",
+    ]
+
+    vectors = (["v(dq_rx)", "v(xslice.vref_e)", "v(xslice.vref_o)", "v(xslice.cke)",
+                "v(xslice.cko)", "v(bclk_tx)", "v(bclk_rx)", "v(dq_tx)"]
+               + [f"v(b{i})" for i in range(8)] + [f"v(q{i})" for i in range(8)]
+               + ["i(vvdd)", "i(vvddq)", "i(vvddqck)"])
+    lines += [
+        f".tran 1p {stop:.4g}",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "run",
+        "linearize " + " ".join(vectors),
+        "wrdata lane.dat " + " ".join(vectors),
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n", vdd, stop
+
+
+# MEASUREMENT
+
+def edge_times(time, signal, level, rising=True):
+    above = signal > level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = signal[index], signal[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def sample_bus(time, signals, at, threshold):
+    return np.array([bits.sample(time, signal, at, threshold) for signal in signals]).T
+
+
+def measure(table, vdd, nbytes):
+    time = table["time"]
+    half = vdd / 2
+
+    # sent bytes, read just before each TX byte-clock edge
+    tx_edges = edge_times(time, table["v(bclk_tx)"], half)
+    tx_edges = tx_edges[tx_edges > GATE_OPEN]
+    if len(tx_edges) < nbytes // 2:
+        raise MeasureError(f"only {len(tx_edges)} TX byte-clock edges")
+    sent = sample_bus(time, [table[f"v(b{i})"] for i in range(8)], tx_edges - 0.1e-9, half).ravel()
+
+    # received words, read at each RX byte-clock edge
+    rx_edges = edge_times(time, table["v(bclk_rx)"], half)
+    rx_edges = rx_edges[(rx_edges > GATE_OPEN) & (rx_edges < time[-1] - 50e-12)]
+    received = sample_bus(time, [table[f"v(q{i})"] for i in range(8)], rx_edges, half).ravel()
+    result = bits.compare(sent, received, SKIP_BITS, MAX_LATENCY)
+
+    # bit grid at the slicer input from its crossings of the reference
+    signal = table["v(dq_rx)"]
+    vref = 0.5 * (table["v(xslice.vref_e)"] + table["v(xslice.vref_o)"])
+    settle = tx_edges[0] + 3 * BYTE_PERIOD
+    crossings = np.concatenate([edge_times(time, signal - vref, 0.0, True),
+                                edge_times(time, signal - vref, 0.0, False)])
+    crossings = crossings[crossings > settle]
+    if len(crossings) < 20:
+        raise MeasureError(f"only {len(crossings)} crossings at the slicer input")
+    angle = 2 * math.pi * crossings / UI
+    boundary = (math.atan2(np.sin(angle).mean(), np.cos(angle).mean()) / (2 * math.pi)) % 1.0
+    first = (math.floor(settle / UI) + boundary) * UI
+    count = int((time[-1] - first) / UI) - 1
+    starts = first + UI * np.arange(count)
+    seen = bits.sample(time, signal - vref, starts + UI / 2, 0.0)
+    # slot i carries sent bit i + latency
+    grid = bits.compare(seen, sent, 0, MAX_LATENCY, min_bits=len(seen) // 2)
+    labels_index = np.arange(count) + grid.latency
+    valid = (labels_index >= 0) & (labels_index < len(sent))
+    starts, labels = starts[valid], sent[labels_index[valid]]
+
+    # one eye for each slicer, on its own slots and reference
+    eyes = []
+    for clock, ref_name in (("v(xslice.cke)", "v(xslice.vref_e)"), ("v(xslice.cko)", "v(xslice.vref_o)")):
+        edges = edge_times(time, table[clock], half)
+        edges = edges[(edges > starts[0]) & (edges < starts[-1])]
+        slot = np.floor((edges - first) / UI).astype(int)
+        parity = int(np.round(np.mean(slot % 2)))
+        theta = ((edges - first) / UI) % 1.0
+        phase = (math.atan2(np.sin(2 * math.pi * theta).mean(),
+                            np.cos(2 * math.pi * theta).mean()) / (2 * math.pi)) % 1.0
+        own = (np.round((starts - first) / UI).astype(int) % 2) == parity
+        folded = eye.fold(time, signal, table[ref_name], starts[own], labels[own], UI)
+        eyes.append(eye.measure(folded, phase))
+    worst = eye.worst(eyes)
+
+    # energy over the compared bits, in steady state
+    t_start, t_stop = starts[0], starts[-1]
+    nbits = (t_stop - t_start) / UI
+    slice_pj = sum(energy.pj_per_bit(time, table[f"i({name})"], vdd, t_start, t_stop, nbits)
+                   for name in ("vvdd", "vvddq"))
+    clock_pj = energy.pj_per_bit(time, table["i(vvddqck)"], vdd, t_start, t_stop, nbits)
+    return result, eyes, worst, slice_pj, clock_pj
+
+
+def main():
+    env = dict(os.environ)
+    for key in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"):
+        if not env.get(key):
+            print(f"lane: {key} is not set", file=sys.stderr)
+            return 2
+    workdir = pathlib.Path(env["SIGNOFF_DIR"])
+    pathlib.Path(env["SIGNOFF_NETLIST"]).read_text()
+    codes = load_codes()
+    nbytes = int(env.get("ULLDQ_BYTES", "26"))
+    standin = env.get("ULLDQ_STANDIN", "")
+    standins = "all" if standin == "all" else [name for name in standin.split(",") if name]
+
+    deck, vdd, _ = build_deck(env, codes, nbytes, standins)
+    (workdir / "lane.sp").write_text(deck)
+    run = subprocess.run(["ngspice", "-b", "lane.sp"], cwd=workdir, capture_output=True, text=True)
+    (workdir / "lane.log").write_text(run.stdout + run.stderr)
+    if run.returncode != 0 or "simulation interrupted" in run.stdout.lower():
+        print(f"lane: ngspice failed (exit {run.returncode}), see {workdir / 'lane.log'}", file=sys.stderr)
+        return 1
+
+    columns = (["v(dq_rx)", "v(xslice.vref_e)", "v(xslice.vref_o)", "v(xslice.cke)",
+                "v(xslice.cko)", "v(bclk_tx)", "v(bclk_rx)", "v(dq_tx)"]
+               + [f"v(b{i})" for i in range(8)] + [f"v(q{i})" for i in range(8)]
+               + ["i(vvdd)", "i(vvddq)", "i(vvddqck)"])
+    try:
+        table = waveform.read_table(workdir / "lane.dat", columns)
+        result, eyes, worst, slice_pj, clock_pj = measure(table, vdd, nbytes)
+    except MeasureError as error:
+        print(f"lane: {error}", file=sys.stderr)
+        return 1
+
+    print(f"codes = {json.dumps(codes)}")
+    print(f"bits_compared = {result.bits_compared}")
+    print(f"bit_errors = {result.bit_errors}")
+    print(f"latency_bits = {result.latency}")
+    for name, found in zip(("even", "odd"), eyes):
+        print(f"eye_height_{name}_mv = {found.height * 1e3:.1f}")
+        print(f"eye_width_{name}_ui = {found.width:.3f}")
+        print(f"phase_error_{name}_ui = {found.phase_error:.3f}")
+    print(f"eye_height_mv = {worst.height * 1e3:.1f}")
+    print(f"eye_width_ui = {worst.width:.3f}")
+    print(f"phase_error_ui = {abs(worst.phase_error):.3f}")
+    print(f"energy_pj_per_bit = {slice_pj:.2f}")
+    print(f"energy_clock_pj_per_bit = {clock_pj:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

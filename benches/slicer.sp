@@ -1,0 +1,138 @@
+slicer offset, resolution and clock to output
+
+.param vcm=1.35 vin=0 pre=0 amp=0
+
+* SUPPLIES
+Vvdd vdd 0 {vdd}
+Vvss vss 0 0
+Vckdd ckdd 0 {vdd}
+
+* DATA INPUT
+Vinp pad_src 0 {vcm+vin}
+Vpre pad_pre pad_src pulse({pre-vin} 0 2.25n 40p 40p 10n 20n)
+Vpat pad_drv pad_pre pulse({-amp} {amp} 1.0n 40p 40p 1.21n 2.5n)
+Rinp pad_drv inp 40
+Cpad inp vss 200f
+
+* REFERENCE
+Vinn ref_src 0 {vcm}
+Rref ref_src inn 5k
+Cref inn vss 1p
+
+* CLOCK
+Vclk clk_src 0 pulse({vdd} 0 0.3n 40p 40p 585p 1.25n)
+Xckn clk clk_src vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xckp clk clk_src ckdd ckdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Cwclk clk vss 5f
+
+* SLICER AND LATCH
+Xsa inp inn clk outp outn vdd vss strongarm
+Xsr outn outp q qb vdd vss sr_latch
+Cdes q vss 10f
+Cwqb qb vss 2f
+
+.control
+set num_threads=1
+set failed = 0
+
+* OFFSET SEARCH
+* Two clock cycles at pre set the latch before the third decision, so the
+* search runs once from each previous decision and hysteresis shows up.
+set thresholds = ( )
+foreach prev -0.15 0.15
+  alterparam pre = $prev
+  set lo = -0.1
+  set hi = 0.1
+
+  alterparam vin = $lo
+  reset
+  tran 2p 3.6n
+  if v(q)[length(v(q))-1] > v(vdd)[0]/2
+    set failed = 1
+  end
+  destroy all
+  alterparam vin = $hi
+  reset
+  tran 2p 3.6n
+  if v(q)[length(v(q))-1] < v(vdd)[0]/2
+    set failed = 1
+  end
+  destroy all
+
+  let count = 0
+  while count < 12
+    let mid = ($lo + $hi)/2
+    set mid = "$&mid"
+    alterparam vin = $mid
+    reset
+    tran 2p 3.6n
+    if v(q)[length(v(q))-1] > v(vdd)[0]/2
+      set hi = $mid
+    else
+      set lo = $mid
+    end
+    destroy all
+    let count = count + 1
+  end
+  let threshold = ($lo + $hi)/2
+  set thresholds = ( $thresholds "$&threshold" )
+end
+let offset = ($thresholds[1] + $thresholds[2])/2
+let hysteresis_mv = 1e3*abs($thresholds[2] - $thresholds[1])
+set offset = "$&offset"
+set hysteresis_mv = "$&hysteresis_mv"
+
+* RESOLUTION AT 5 MV
+alterparam vin = $offset
+alterparam pre = $offset
+alterparam amp = 0.005
+reset
+tran 1p 3.6n
+let vh = v(vdd)[0]/2
+let vsup = v(vdd)[0]
+set vsup = "$&vsup"
+meas tran t5_rise trig v(clk) val=$&vh rise=1 td=1.4n targ v(q) val=$&vh rise=1 td=1.4n
+meas tran t5_fall trig v(clk) val=$&vh rise=1 td=2.65n targ v(q) val=$&vh fall=1 td=2.65n
+let resolve_ps = 1e12*max(t5_rise, t5_fall)
+set resolve_ps = "$&resolve_ps"
+destroy all
+
+* CLOCK TO OUTPUT AT 50 MV
+alterparam amp = 0.05
+reset
+tran 1p 3.6n
+let vh = v(vdd)[0]/2
+meas tran t50_rise trig v(clk) val=$&vh rise=1 td=1.4n targ v(q) val=$&vh rise=1 td=1.4n
+meas tran t50_fall trig v(clk) val=$&vh rise=1 td=2.65n targ v(q) val=$&vh fall=1 td=2.65n
+meas tran inn_max max v(inn) from=0.3n to=3.6n
+meas tran inn_min min v(inn) from=0.3n to=3.6n
+meas tran iavg avg i(vvdd) from=0.3n to=2.8n
+let clk_to_q_ps = 1e12*max(t50_rise, t50_fall)
+let kickback_mv = 1e3*max(inn_max - 1.35, 1.35 - inn_min)
+let energy_fj = -1e15*iavg*$vsup*1.25e-9
+
+* TRIM RESIDUAL
+let step = 0.00569*$vsup
+let codes = floor($offset/step + 0.5)
+if codes > 10
+  let codes = 10
+end
+if codes < -10
+  let codes = -10
+end
+let offset_raw_mv = 1e3*$offset
+let offset_mv = 1e3*abs($offset - codes*step)
+if $failed = 1
+  let offset_mv = 999
+end
+
+print offset_raw_mv
+print offset_mv
+echo hysteresis_mv = $hysteresis_mv
+echo resolve_ps = $resolve_ps
+print clk_to_q_ps
+print kickback_mv
+print energy_fj
+.endc
+
+.end

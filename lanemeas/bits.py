@@ -1,0 +1,52 @@
+from collections import namedtuple
+
+import numpy as np
+
+from lanemeas import MeasureError
+
+Comparison = namedtuple("Comparison", "bits_compared bit_errors latency")
+
+
+def sample(time, signal, times, threshold):
+    """Return the 0/1 value of `signal` at each of `times`."""
+    time = np.asarray(time, dtype=float)
+    times = np.asarray(times, dtype=float)
+    outside = (times < time[0]) | (times > time[-1])
+    if np.any(outside):
+        first = times[outside][0]
+        raise MeasureError(f"sample time {first:g} s is outside the record "
+                           f"({time[0]:g} to {time[-1]:g} s)")
+    return (np.interp(times, time, signal) > threshold).astype(int)
+
+
+def compare(sent, received, skip, max_latency, min_bits=1):
+    """Align `received` to `sent` and count the bit errors.
+
+    received[i] is compared with sent[i - latency] for every i >= skip that
+    both records hold, and the latency with the lowest error rate is taken.
+    The rate is used because the overlap shrinks with latency when skip is
+    below max_latency. The pick is only safe if `sent` does not repeat within
+    max_latency bits (PRBS7 does not), because every wrong latency must then
+    show about half the bits in error. A tie goes to the shorter latency.
+    Latencies that compare fewer than `min_bits` bits are not considered,
+    which keeps a short tail with no errors from winning when max_latency is
+    close to the record length.
+    """
+    sent = np.asarray(sent, dtype=int)
+    received = np.asarray(received, dtype=int)
+    best = None
+    for latency in range(max_latency + 1):
+        first = max(skip, latency)
+        last = min(len(received), len(sent) + latency)
+        if last - first < max(min_bits, 1):
+            continue
+        errors = int(np.count_nonzero(received[first:last] != sent[first - latency:last - latency]))
+        result = Comparison(last - first, errors, latency)
+        # Cross-multiplied rates, to avoid float ties
+        if best is None or errors * best.bits_compared < best.bit_errors * result.bits_compared:
+            best = result
+    if best is None:
+        raise MeasureError(f"no latency in 0..{max_latency} leaves {max(min_bits, 1)} bits to compare "
+                           f"({len(sent)} sent, {len(received)} received, {skip} skipped)")
+    return best
+

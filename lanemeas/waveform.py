@@ -1,0 +1,85 @@
+import math
+import os
+import warnings
+
+import numpy as np
+
+from lanemeas import MeasureError
+
+
+def read_table(path, columns):
+    """Read a wrdata file written with wr_singlescale and wr_vecnames.
+
+    Returns a dict of arrays for `time` and every name in `columns`.
+    """
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: waveform file not found")
+    header, values = _load(path)
+
+    missing = [name for name in columns if name not in header]
+    if missing:
+        raise MeasureError(f"{path}: header has no column {', '.join(missing)} "
+                           f"(found {' '.join(header)})")
+    table = {"time": values[:, 0]}
+    for name in columns:
+        table[name] = values[:, header.index(name)]
+    return table
+
+
+def _load(path):
+    # Fast path for a clean file. Anything unusual is parsed again line by
+    # line so the message can name the line.
+    with open(path, errors="replace") as handle:
+        header = handle.readline().split()
+    if header[:1] == ["time"]:
+        try:
+            with warnings.catch_warnings():
+                warnings.simplefilter("ignore")
+                values = np.loadtxt(path, skiprows=1, ndmin=2)
+        except ValueError:
+            values = None
+        if (values is not None and values.shape[0] >= 2 and values.shape[1] == len(header)
+                and np.all(np.isfinite(values)) and np.all(np.diff(values[:, 0]) > 0)):
+            return header, values
+    return _load_checked(path)
+
+
+def _load_checked(path):
+    with open(path, errors="replace") as handle:
+        lines = [(number, line.split()) for number, line in enumerate(handle, 1)]
+    lines = [(number, fields) for number, fields in lines if fields]
+    if not lines:
+        raise MeasureError(f"{path}: waveform file is empty")
+
+    # HEADER
+    header = lines[0][1]
+    if header[0] != "time":
+        raise MeasureError(f"{path}: first column is '{header[0]}', expected 'time'")
+    rows = lines[1:]
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: {len(rows)} data rows, at least 2 are needed")
+
+    # FIELDS
+    values = np.empty((len(rows), len(header)))
+    for index, (number, fields) in enumerate(rows):
+        if len(fields) != len(header):
+            raise MeasureError(f"{path}: line {number} has {len(fields)} fields, "
+                               f"expected {len(header)} (truncated file?)")
+        for column, text in enumerate(fields):
+            try:
+                value = float(text)
+            except ValueError:
+                value = math.nan
+            if not math.isfinite(value):
+                raise MeasureError(f"{path}: line {number}, column {header[column]}: "
+                                   f"'{text}' is not a finite number")
+            values[index, column] = value
+
+    # TIME
+    time = values[:, 0]
+    backward = np.flatnonzero(np.diff(time) <= 0)
+    if backward.size:
+        index = backward[0]
+        raise MeasureError(f"{path}: time is not strictly increasing at line "
+                           f"{rows[index + 1][0]} ({time[index]:g} then {time[index + 1]:g})")
+    return header, values

@@ -1,0 +1,3 @@
+.subckt dummy a vdd vss
+r1 a vss 1k
+.ends dummy

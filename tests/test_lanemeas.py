@@ -1,0 +1,362 @@
+import math
+import os
+import tempfile
+import unittest
+
+import numpy as np
+
+from lanemeas import MeasureError, bits, energy, eye, prbs, waveform
+
+UI = 625e-12
+STEP = 1e-12
+VREF = 0.9
+AMPLITUDE = 0.2
+
+
+def nrz(values, rise=250e-12, fall=250e-12, rise_delay=0.0, fall_delay=0.0, amplitude=AMPLITUDE):
+    """Trapezoid NRZ about VREF with edges centred on the bit boundaries plus a delay."""
+    level = [VREF - amplitude, VREF + amplitude]
+    corners = [(0.0, level[values[0]])]
+    for index in range(1, len(values)):
+        if values[index] == values[index - 1]:
+            continue
+        rising = values[index] == 1
+        centre = index * UI + (rise_delay if rising else fall_delay)
+        half = (rise if rising else fall) / 2
+        corners += [(centre - half, level[values[index - 1]]), (centre + half, level[values[index]])]
+    end = len(values) * UI
+    corners.append((end, level[values[-1]]))
+    time = np.arange(round(end / STEP) + 1) * STEP
+    corner_times, corner_levels = zip(*corners)
+    return time, np.interp(time, corner_times, corner_levels)
+
+
+def eye_of(values, phase=0.5, offset=0.0, vref=VREF, band=0.024, window=0.12, **edges):
+    time, v = nrz(values, **edges)
+    starts = (np.arange(len(values) - 1) + offset) * UI
+    folded = eye.fold(time, v, vref, starts, values[:-1], UI)
+    return eye.measure(folded, phase, band=band, window=window)
+
+
+# WAVEFORM FILES
+
+class ReadTableTest(unittest.TestCase):
+
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+        self.addCleanup(self.folder.cleanup)
+
+    def write(self, text):
+        path = os.path.join(self.folder.name, "lane.txt")
+        with open(path, "w") as handle:
+            handle.write(text)
+        return path
+
+    def assertFails(self, text, *phrases):
+        path = self.write(text)
+        with self.assertRaises(MeasureError) as caught:
+            waveform.read_table(path, ["v(dq)"])
+        message = str(caught.exception)
+        self.assertIn(path, message)
+        for phrase in phrases:
+            self.assertIn(phrase, message)
+
+    def test_reads_requested_columns(self):
+        path = self.write(" time v(dq) i(vddq)\n"
+                          " 0.000000e+00 1.800000e+00 -1.000000e-03\n"
+                          " 1.000000e-12 1.750000e+00 -2.500000e-03\n"
+                          " 2.000000e-12 1.700000e+00 -3.000000e-03\n")
+        table = waveform.read_table(path, ["i(vddq)"])
+        self.assertEqual(set(table), {"time", "i(vddq)"})
+        np.testing.assert_allclose(table["time"], [0, 1e-12, 2e-12])
+        np.testing.assert_allclose(table["i(vddq)"], [-1e-3, -2.5e-3, -3e-3])
+
+    def test_missing_file(self):
+        path = os.path.join(self.folder.name, "absent.txt")
+        with self.assertRaisesRegex(MeasureError, "absent.txt.*not found"):
+            waveform.read_table(path, ["v(dq)"])
+
+    def test_empty_file(self):
+        self.assertFails("", "empty")
+        self.assertFails("\n  \n", "empty")
+
+    def test_missing_column(self):
+        self.assertFails("time v(dqs)\n0 1\n1e-12 1\n", "no column v(dq)")
+
+    def test_first_column_not_time(self):
+        self.assertFails("v(dq) time\n1 0\n1 1e-12\n", "expected 'time'")
+
+    def test_letter_in_number(self):
+        self.assertFails("time v(dq)\n0 1.8\n1e-12 1.7x5\n2e-12 1.7\n", "line 3", "'1.7x5'")
+
+    def test_nan_and_inf(self):
+        self.assertFails("time v(dq)\n0 1.8\n1e-12 nan\n2e-12 1.7\n", "line 3", "'nan'")
+        self.assertFails("time v(dq)\n0 1.8\n1e-12 1.7\n2e-12 -inf\n", "line 4", "'-inf'")
+
+    def test_truncated_last_line(self):
+        self.assertFails("time v(dq)\n0 1.8\n1e-12 1.7\n2e-12\n", "line 4", "truncated")
+
+    def test_time_not_increasing(self):
+        self.assertFails("time v(dq)\n0 1.8\n2e-12 1.7\n2e-12 1.6\n", "line 4", "strictly increasing")
+        self.assertFails("time v(dq)\n0 1.8\n2e-12 1.7\n1e-12 1.6\n", "line 4", "strictly increasing")
+
+    def test_too_few_rows(self):
+        self.assertFails("time v(dq)\n", "0 data rows")
+        self.assertFails("time v(dq)\n0 1.8\n", "1 data rows")
+
+
+# BIT STREAMS
+
+class PrbsTest(unittest.TestCase):
+
+    def test_period_and_balance(self):
+        sequence = prbs.prbs7(3 * 127)
+        np.testing.assert_array_equal(sequence[:127], sequence[127:254])
+        np.testing.assert_array_equal(sequence[:127], sequence[254:])
+        self.assertEqual(int(sequence[:127].sum()), 64)
+        self.assertEqual(127 - int(sequence[:127].sum()), 63)
+
+    def test_recurrence(self):
+        # x^7 + x^6 + 1 gives b[n] = b[n-6] xor b[n-7]
+        sequence = prbs.prbs7(300, seed=0x25)
+        np.testing.assert_array_equal(sequence[7:], sequence[1:-6] ^ sequence[:-7])
+
+    def test_bad_seed(self):
+        with self.assertRaises(MeasureError):
+            prbs.prbs7(10, seed=0)
+        with self.assertRaises(MeasureError):
+            prbs.prbs7(10, seed=0x80)
+
+
+class SampleTest(unittest.TestCase):
+
+    def test_threshold_with_interpolation(self):
+        time = [0.0, 1e-9, 2e-9, 3e-9]
+        signal = [0.0, 1.8, 1.8, 0.0]
+        times = [0.4e-9, 0.6e-9, 2.4e-9, 2.6e-9]
+        np.testing.assert_array_equal(bits.sample(time, signal, times, 0.9), [0, 1, 1, 0])
+
+    def test_outside_record(self):
+        time, signal = [0.0, 1e-9], [0.0, 1.8]
+        for outside in (-1e-12, 1.001e-9):
+            with self.assertRaisesRegex(MeasureError, "outside the record"):
+                bits.sample(time, signal, [0.5e-9, outside], 0.9)
+
+
+class CompareTest(unittest.TestCase):
+
+    def delayed(self, sent, latency, flips):
+        received = np.concatenate((np.ones(latency, dtype=int), sent[:len(sent) - latency]))
+        received[flips] ^= 1
+        return received
+
+    def test_latency_and_errors(self):
+        sent = prbs.prbs7(200)
+        result = bits.compare(sent, self.delayed(sent, 3, [40, 150]), skip=8, max_latency=10)
+        self.assertEqual(result, (192, 2, 3))
+
+    def test_errors_in_skipped_bits_are_dropped(self):
+        sent = prbs.prbs7(200)
+        result = bits.compare(sent, self.delayed(sent, 3, [2, 5, 7, 120]), skip=8, max_latency=10)
+        self.assertEqual(result, (192, 1, 3))
+
+    def test_latency_at_both_ends_of_range(self):
+        sent = prbs.prbs7(200, seed=0x11)
+        self.assertEqual(bits.compare(sent, self.delayed(sent, 0, [11]), 10, 10), (190, 1, 0))
+        self.assertEqual(bits.compare(sent, self.delayed(sent, 10, [199]), 10, 10), (190, 1, 10))
+
+    def test_short_overlap_is_excluded(self):
+        sent = prbs.prbs7(100)
+        received = self.delayed(sent, 2, [])
+        received[-3:] = sent[:3]
+        tail_errors = int(np.count_nonzero(sent[:3] != sent[95:98]))
+        self.assertGreater(tail_errors, 0)
+        self.assertEqual(bits.compare(sent, received, 0, 99), (3, 0, 97))
+        self.assertEqual(bits.compare(sent, received, 0, 99, min_bits=50), (98, tail_errors, 2))
+
+    def test_nothing_to_compare(self):
+        sent = prbs.prbs7(20)
+        with self.assertRaisesRegex(MeasureError, "no latency"):
+            bits.compare(sent, sent, skip=20, max_latency=4)
+        with self.assertRaisesRegex(MeasureError, "no latency"):
+            bits.compare(sent, sent, skip=0, max_latency=4, min_bits=21)
+
+
+# EYE
+
+class EyeTest(unittest.TestCase):
+
+    def setUp(self):
+        self.values = prbs.prbs7(140)
+
+    def test_centred_eye(self):
+        result = eye_of(self.values)
+        self.assertAlmostEqual(result.height, 2 * AMPLITUDE, places=9)
+        # Each 250 ps edge spends 0.024 UI inside the 24 mV band on either side
+        self.assertAlmostEqual(result.width, 0.952, places=6)
+        self.assertAlmostEqual(result.centre, 0.5, places=6)
+        self.assertAlmostEqual(result.phase_error, 0.0, places=6)
+
+    def test_height_on_either_edge(self):
+        # Opening is 0.4 V * phase / 0.2 UI on the ramps
+        self.assertAlmostEqual(eye_of(self.values, phase=0.3).height, 0.36, places=6)
+        self.assertAlmostEqual(eye_of(self.values, phase=0.75).height, 0.26, places=6)
+        self.assertAlmostEqual(eye_of(self.values, phase=0.3125, window=0.125).height, 0.375, places=6)
+
+    def test_late_rising_edge(self):
+        # Opens at 0.05 + 0.024 UI on the late rising edge, closes at 0.976 UI
+        result = eye_of(self.values, rise_delay=0.05 * UI)
+        self.assertAlmostEqual(result.width, 0.902, places=6)
+        self.assertAlmostEqual(result.centre, 0.525, places=6)
+        result = eye_of(self.values, fall_delay=0.05 * UI)
+        self.assertAlmostEqual(result.width, 0.902, places=6)
+        self.assertAlmostEqual(result.centre, 0.525, places=6)
+        result = eye_of(self.values, rise_delay=-0.05 * UI)
+        self.assertAlmostEqual(result.width, 0.902, places=6)
+        self.assertAlmostEqual(result.centre, 0.475, places=6)
+
+    def test_half_ui_error_is_positive(self):
+        self.assertAlmostEqual(eye_of(self.values, phase=0.0).phase_error, 0.5, places=6)
+
+    def test_width_is_not_quantised(self):
+        for band in (0.020, 0.021, 0.022):
+            self.assertAlmostEqual(eye_of(self.values, band=band).width, 1 - 2 * band, places=6)
+
+    def test_vref_array_follows_common_mode(self):
+        time, v = nrz(self.values)
+        wander = 0.05 * np.sin(2 * np.pi * time / 7e-9)
+        folded = eye.fold(time, v + wander, VREF + wander, np.arange(139) * UI, self.values[:-1], UI)
+        result = eye.measure(folded, 0.5)
+        self.assertAlmostEqual(result.width, 0.952, places=6)
+        self.assertAlmostEqual(result.height, 2 * AMPLITUDE, places=9)
+
+    def test_closed_eye(self):
+        result = eye_of(self.values, amplitude=0.02)
+        self.assertAlmostEqual(result.height, 0.04, places=9)
+        self.assertEqual(result.width, 0.0)
+        self.assertTrue(math.isnan(result.centre))
+        self.assertTrue(math.isnan(result.phase_error))
+
+    def test_inverted_data_has_negative_height(self):
+        time, v = nrz(self.values)
+        folded = eye.fold(time, v, VREF, np.arange(139) * UI, 1 - self.values[:-1], UI)
+        result = eye.measure(folded, 0.5)
+        self.assertAlmostEqual(result.height, -2 * AMPLITUDE, places=9)
+        self.assertEqual(result.width, 0.0)
+
+    def test_fold_checks(self):
+        time, v = nrz(self.values)
+        starts = np.arange(139) * UI
+        with self.assertRaisesRegex(MeasureError, "outside the record"):
+            eye.fold(time, v, VREF, starts + 2 * UI, self.values[:-1], UI)
+        with self.assertRaisesRegex(MeasureError, "bit values"):
+            eye.fold(time, v, VREF, starts, self.values[:-2], UI)
+        with self.assertRaisesRegex(MeasureError, "both 1 and 0"):
+            eye.fold(time, v, VREF, starts, np.ones(139, dtype=int), UI)
+
+    def test_worst_in_either_order(self):
+        first = eye.Eye(height=0.30, width=0.90, centre=0.52, phase_error=0.02)
+        second = eye.Eye(height=0.25, width=0.95, centre=0.41, phase_error=-0.09)
+        for pair in ((first, second), (second, first)):
+            self.assertEqual(eye.worst(pair), (0.25, 0.90, 0.41, -0.09))
+        closed = eye.Eye(height=0.01, width=0.0, centre=math.nan, phase_error=math.nan)
+        for triple in ((first, second, closed), (closed, second, first)):
+            result = eye.worst(triple)
+            self.assertEqual(result.width, 0.0)
+            self.assertTrue(math.isnan(result.phase_error))
+        with self.assertRaises(MeasureError):
+            eye.worst([])
+
+    def test_from_waveform_file(self):
+        time, v = nrz(self.values)
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "lane.txt")
+            np.savetxt(path, np.column_stack((time, v)), fmt="%.6e", header="time v(dq)", comments="")
+            table = waveform.read_table(path, ["v(dq)"])
+        folded = eye.fold(table["time"], table["v(dq)"], VREF, np.arange(139) * UI, self.values[:-1], UI)
+        self.assertAlmostEqual(eye.measure(folded, 0.5).width, 0.952, places=5)
+
+
+def tents(*eyes, band=0.024, points=128):
+    """Folded eye whose margin at +-band falls 1 V per UI away from each (centre, half width)."""
+    theta = np.arange(points) / points
+    margin = np.max([half - np.abs((theta - centre + 0.5) % 1.0 - 0.5) for centre, half in eyes], axis=0)
+    return eye.Folded(theta, band + margin, -band - margin)
+
+
+class MeasureTest(unittest.TestCase):
+
+    def test_eye_across_phase_zero(self):
+        result = eye.measure(tents((0.9, 0.3)), 0.1)
+        self.assertAlmostEqual(result.width, 0.6, places=9)
+        self.assertAlmostEqual(result.centre, 0.9, places=9)
+        self.assertAlmostEqual(result.phase_error, -0.2, places=9)
+        # Window reaches 0.32 UI from the centre, 0.02 UI past the band edge
+        self.assertAlmostEqual(result.height, 2 * (0.024 - 0.02), places=9)
+
+    def test_phase_error_sign(self):
+        self.assertAlmostEqual(eye.measure(tents((0.55, 0.3)), 0.5).phase_error, 0.05, places=9)
+        self.assertAlmostEqual(eye.measure(tents((0.45, 0.3)), 0.5).phase_error, -0.05, places=9)
+        self.assertAlmostEqual(eye.measure(tents((0.05, 0.3)), 0.95).phase_error, 0.1, places=9)
+
+    def test_widest_run_in_either_order(self):
+        result = eye.measure(tents((0.25, 0.05), (0.7, 0.15)), 0.5)
+        self.assertAlmostEqual(result.width, 0.3, places=9)
+        self.assertAlmostEqual(result.centre, 0.7, places=9)
+        result = eye.measure(tents((0.7, 0.05), (0.25, 0.15)), 0.5)
+        self.assertAlmostEqual(result.width, 0.3, places=9)
+        self.assertAlmostEqual(result.centre, 0.25, places=9)
+
+    def test_edge_set_by_later_limit(self):
+        # Ones open at 0.2 UI and zeros at 0.3 UI, closing at 0.8 and 0.7 UI
+        theta = np.arange(128) / 128
+        ones = 0.024 + 0.3 - np.abs(theta - 0.5)
+        zeros = -0.024 - (0.2 - np.abs(theta - 0.5))
+        result = eye.measure(eye.Folded(theta, ones, zeros), 0.5)
+        self.assertAlmostEqual(result.width, 0.4, places=9)
+        self.assertAlmostEqual(result.centre, 0.5, places=9)
+        result = eye.measure(eye.Folded(theta, -zeros, -ones), 0.5)
+        self.assertAlmostEqual(result.width, 0.4, places=9)
+
+        # Both limits fail within one grid step, zeros 0.002 UI inside the ones
+        ones = 0.024 + 0.2 - np.abs(theta - 0.5)
+        zeros = -0.024 - 3 * (0.198 - np.abs(theta - 0.5))
+        self.assertAlmostEqual(eye.measure(eye.Folded(theta, ones, zeros), 0.5).width, 0.396, places=9)
+
+    def test_open_everywhere(self):
+        theta = np.arange(128) / 128
+        result = eye.measure(eye.Folded(theta, np.full(128, 0.2), np.full(128, -0.2)), 0.3)
+        self.assertEqual((result.width, result.centre, result.phase_error), (1.0, 0.3, 0.0))
+        self.assertAlmostEqual(result.height, 0.4, places=12)
+
+
+# ENERGY
+
+class EnergyTest(unittest.TestCase):
+
+    def test_constant_current(self):
+        time = np.linspace(0, 20e-9, 201)
+        current = np.full_like(time, -1e-3)
+        self.assertAlmostEqual(energy.pj_per_bit(time, current, 1.8, 5e-9, 15e-9, 16), 1.125, places=9)
+        self.assertAlmostEqual(energy.pj_per_bit(time, -current, 1.8, 5e-9, 15e-9, 16), -1.125, places=9)
+
+    def test_ramp_between_samples(self):
+        time = np.linspace(0, 20e-9, 21)
+        current = -(1e-3 + 1e5 * time)
+        voltage = np.full_like(time, 1.8)
+        start, stop = 3.3e-9, 12.7e-9
+        expected = 1.8 * (1e-3 * (stop - start) + 1e5 / 2 * (stop ** 2 - start ** 2)) / 8 * 1e12
+        self.assertAlmostEqual(energy.pj_per_bit(time, current, voltage, start, stop, 8), expected, places=9)
+
+    def test_bad_window_or_bits(self):
+        time = np.linspace(0, 20e-9, 21)
+        current = np.full_like(time, -1e-3)
+        for start, stop in ((-1e-9, 10e-9), (5e-9, 21e-9), (10e-9, 5e-9)):
+            with self.assertRaisesRegex(MeasureError, "window"):
+                energy.pj_per_bit(time, current, 1.8, start, stop, 16)
+        with self.assertRaisesRegex(MeasureError, "bit count"):
+            energy.pj_per_bit(time, current, 1.8, 5e-9, 15e-9, 0)
+
+
+if __name__ == "__main__":
+    unittest.main()
