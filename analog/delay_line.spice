@@ -2,17 +2,21 @@
 
 * INVERTER
 .subckt delay_line_inv a y vdd vss
-XN y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ smallest drive, so the loads set the delay
-XP y a vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ rise matched to fall at tt
+XN y a vss vss sky130_fd_pr__nfet_01v8 w=0.48 l=0.15 ad=0.139 as=0.139 pd=1.54 ps=1.54 $ near the smallest drive, so the loads set the delay
+XP y a vdd vdd sky130_fd_pr__pfet_01v8 w=1.14 l=0.15 ad=0.331 as=0.331 pd=2.86 ps=2.86 $ rise matched to fall at tt
 .ends delay_line_inv
 
-* NOR
-.subckt delay_line_nor a b y vdd vss
-XN1 y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XN2 y b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XP1 x a vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.29 pd=4.58 ps=2.29 $ stacked, twice the inverter width
-XP2 y b x vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.29 as=0.58 pd=2.29 ps=4.58
-.ends delay_line_nor
+* BUFFER
+.subckt delay_line_drv a y vdd vss
+XN y a vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ twice the line inverter, for short edges
+XP y a vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
+.ends delay_line_drv
+
+* TRANSMISSION GATE
+.subckt delay_line_tg a y en enb vdd vss
+XN a en y vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ halves share the edge, so rise and fall stay alike
+XP a enb y vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
+.ends delay_line_tg
 
 * SWITCHED LOAD
 * The load is a pfet with source, drain and body on vdd. It stays inverted while its
@@ -101,18 +105,23 @@ XHA s0 a ena6 ena5 ena4 ena3 ena2 ena1 ena0 vdd vss delay_line_half
 * At range=1 the clock runs through both halves with the same code, which doubles
 * every step. At range=0 the second half is held low and draws no power.
 XA0 a ai vdd vss delay_line_inv
-XG0 ai rangeb bi vdd vss delay_line_nor
+XA1 ai ap vdd vss delay_line_drv
+XGT ap bi rangep rangeb vdd vss delay_line_tg
+XGN bi rangeb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ parks the second half
 XHB bi b ena6 ena5 ena4 ena3 ena2 ena1 ena0 vdd vss delay_line_half
-XBN b bn vdd vss delay_line_inv
+XB0 b bn vdd vss delay_line_inv
+XB1 bn bp vdd vss delay_line_drv
+Cw1 ap vss 1f $ wire estimate
+Cw2 bp vss 1f $ wire estimate
 
 * RANGE SELECT
-XM0 ai rangep ya vdd vss delay_line_nor
-XM1 bn rangeb yb vdd vss delay_line_nor
-XM2 ya yb mo vdd vss delay_line_nor
-Cw1 mo vss 1f $ wire estimate
+XTA ap mx rangeb rangep vdd vss delay_line_tg
+XTB bp mx rangep rangeb vdd vss delay_line_tg
+Cw3 mx vss 1f $ wire estimate
 
 * OUTPUT BUFFER
-XON out mo vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ sharp edges into the phase splitter
-XOP out mo vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Cw2 out vss 2f $ wire estimate
+XO0 mx mo vdd vss delay_line_drv
+XON out mo vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sharp edges into the phase splitter
+XOP out mo vdd vdd sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6
+Cw4 out vss 2f $ wire estimate
 .ends delay_line

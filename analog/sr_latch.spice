@@ -1,11 +1,9 @@
-* Set-reset latch that holds the slicer decision, set and reset active low
-
 .subckt sr_latch s r q qb vdd vss
 
 * FIRST INVERTERS
-* Only these gates load the slicer. Their state at the start of every evaluation is the same
-* whatever the held decision, so the latch adds no hysteresis to the slicer.
-Xsan sh s vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58       ; trip point near 0.8 V, below the slicer common-mode dip
+* s and r are active low. Only these gates load the slicer outputs, and their state at the
+* start of an evaluation does not depend on the held decision, which keeps hysteresis out.
+Xsan sh s vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58       ; trip point about 0.8 V, under the common-mode dip of the slicer
 Xsap sh s vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xran rh r vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xrap rh r vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -1,10 +1,12 @@
 POD driver with transition-triggered de-emphasis into 40 ohm and 200 fF, 1.6 Gb/s
 
 * SUPPLIES
-* Each driver has its own vdd and vddq source so the supply split can be read per code.
-* The termination has its own source as well, since its current is the pull-down current.
+* Each driver has its own vdd, vddq and termination source so the supply split can be read
+* per code. The termination current is the pull-down current.
 vin vin 0 {vdd}
 vterm vterm 0 {vdd}
+vterm0 vterm0 0 {vdd}
+vterm3 vterm3 0 {vdd}
 vdd0 vdd0 0 {vdd}
 vdd1 vdd1 0 {vdd}
 vdd2 vdd2 0 {vdd}
@@ -42,6 +44,10 @@ Xbd3p d3 sd vin vin sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 
 Xbd3n d3 sd 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xbp3p p3 sp vin vin sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xbp3n p3 sp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xbd4p d4 sd vin vin sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xbd4n d4 sd 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xbp4p p4 sp vin vin sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xbp4n p4 sp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * DRIVERS, ONE PER CODE
 x0 d0 p0 0 0 hi pad0 vdd0 vddq0 0 tx_driver
@@ -50,21 +56,31 @@ x2 d2 p2 hi 0 hi pad2 vdd2 vddq2 0 tx_driver
 x3 d3 p3 hi hi hi pad3 vdd3 vddq3 0 tx_driver
 
 * ROUTE LOAD
-rt0 pad0 vterm 40
+rt0 pad0 vterm0 40
 rt1 pad1 vterm 40
 rt2 pad2 vterm 40
-rt3 pad3 vterm 40
+rt3 pad3 vterm3 40
 cp0 pad0 0 200f
 cp1 pad1 0 200f
 cp2 pad2 0 200f
 cp3 pad3 0 200f
 
-* PULL-UP PROBE
-* Held in the 0-to-1 transition state (d high, dprev low) and unloaded but for a 10 mA sink,
-* so the back-termination is (vddq - pad) / 10 mA.
+* PARKED DRIVER
+* oe low with data still toggling, the pad must stay at vddq.
+x4 d4 p4 hi hi 0 pad4 vddp vddqp 0 tx_driver
+rt4 pad4 vterm 40
+cp4 pad4 0 200f
+
+* STATIC PROBES
+* One driver is held in the 0-to-1 transition state (d high, dprev low) with a 10 mA sink, so
+* the back-termination is (vddq - pad) / 10 mA. The other holds a 0 at code 0 with a 10 mA
+* source. Both carry a unit ac current for the pad capacitance.
 xp hi 0 hi hi hi padp vddp vddqp 0 tx_driver
-ip padp 0 10m
+ip padp 0 dc 10m ac 1
 cpp padp 0 200f
+xn 0 0 0 0 hi padn vddp vddqp 0 tx_driver
+in 0 padn dc 10m ac 1
+cpn padn 0 200f
 
 .control
 set num_threads=1
@@ -76,10 +92,10 @@ let ui = 625p
 
 * edge and delay, code 3
 meas tran td_fall when v(d3)=vq/2 fall=1
-meas tran vt3 find v(pad3) at=4.5n
-let vmid = (vq + vt3)/2
-let v20 = vt3 + 0.2*(vq - vt3)
-let v80 = vt3 + 0.8*(vq - vt3)
+meas tran vlow min v(pad3) from=3.5n to=4.3n
+let vmid = (vq + vlow)/2
+let v20 = vlow + 0.2*(vq - vlow)
+let v80 = vlow + 0.8*(vq - vlow)
 meas tran tp_fall when v(pad3)=vmid fall=1
 meas tran tf20 when v(pad3)=v20 fall=1
 meas tran tf80 when v(pad3)=v80 fall=1
@@ -93,8 +109,13 @@ let d_to_pad_fall_ps = (tp_fall - td_fall)*1e12
 let d_to_pad_rise_ps = (tp_rise - td_rise)*1e12
 let d_to_pad_ps = (d_to_pad_fall_ps + d_to_pad_rise_ps)/2
 
+* arm against data on the 0-1-0 bit, code 3
+meas tran t_gn when v(x3.gn)=vq/2 rise=1 from=7.2n
+meas tran t_an when v(x3.an1)=vq/2 rise=1 from=7.2n
+let arm_skew_ps = (t_an - t_gn)*1e12
+
 * levels, first 0 after 1s (bit 4) and after four 0s (bit 7)
-let tt0 = td_fall + (tp_fall - td_fall) + 0.9*ui
+let tt0 = tp_fall + 0.9*ui
 let th0 = tt0 + 3*ui
 meas tran vt0 find v(pad0) at=tt0
 meas tran vh0 find v(pad0) at=th0
@@ -126,26 +147,41 @@ meas tran vsw_pd find v(x3.pnb) at=tt0
 let sw_share_pd_pct = 100*vsw_pd/vt3
 meas tran vsw_pu find v(xp.ppb) at=13n
 let sw_share_pu_pct = 100*(vq - vsw_pu)/(vq - vpu)
+meas tran vpd find v(padn) at=13n
+let r_pulldown_ohm = vpd/10m
+
+* parked pad
+meas tran vpark min v(pad4) from=1n to=13.5n
+let park_drop_mv = 1e3*(vq - vpark)
 
 * input charge on the first rising edge of d and of dprev
 meas tran qd integ i(vid) from=6.5n to=7.1n
 meas tran qp integ i(vip) from=7.1n to=7.7n
-let cin_d_ff = -1e15*qd/vq
-let cin_dprev_ff = -1e15*qp/vq
+let cin_d_ff = 1e15*qd/vq
+let cin_dprev_ff = 1e15*qp/vq
 
 * supply currents over the 12.5 ns pattern
 meas tran idd0 avg i(vdd0) from=1n to=13.5n
 meas tran idd3 avg i(vdd3) from=1n to=13.5n
 meas tran iddq3 avg i(vddq3) from=1n to=13.5n
-meas tran iterm avg i(vterm) from=1n to=13.5n
+meas tran iterm0 avg i(vterm0) from=1n to=13.5n
+meas tran iterm3 avg i(vterm3) from=1n to=13.5n
 let i_vdd_0_ma = -1e3*idd0
 let i_vdd_6_ma = -1e3*idd3
 let i_vddq_6_ma = -1e3*iddq3
-let i_term_all_ma = -1e3*iterm
+let i_term_0_ma = -1e3*iterm0
+let i_term_6_ma = -1e3*iterm3
+
+* pad capacitance of the probes at 800 MHz, bench capacitor removed
+ac lin 1 800meg 800meg
+let c_pad_high_ff = -1e15*imag(1/v(padp))/(2*pi*800e6) - 200
+let c_pad_low_ff = 1e15*imag(1/v(padn))/(2*pi*800e6) - 200
+print c_pad_high_ff c_pad_low_ff
+setplot tran1
 
 print deemph_0_db deemph_2_db deemph_4_db deemph_6_db deemph_6b_db
-print r_trans_ohm r_held_0_ohm r_held_6_ohm r_pullup_ohm sw_share_pd_pct sw_share_pu_pct
-print rise_ps fall_ps d_to_pad_ps d_to_pad_fall_ps d_to_pad_rise_ps
-print cin_d_ff cin_dprev_ff i_vdd_0_ma i_vdd_6_ma i_vddq_6_ma i_term_all_ma
+print r_trans_ohm r_held_0_ohm r_held_6_ohm r_pullup_ohm r_pulldown_ohm sw_share_pd_pct sw_share_pu_pct
+print rise_ps fall_ps d_to_pad_ps d_to_pad_fall_ps d_to_pad_rise_ps arm_skew_ps
+print park_drop_mv cin_d_ff cin_dprev_ff i_vdd_0_ma i_vdd_6_ma i_vddq_6_ma i_term_0_ma i_term_6_ma
 .endc
 .end

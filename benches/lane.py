@@ -22,7 +22,7 @@ BYTE_PERIOD = 8 * UI
 CLOCK_START = 0.5e-9
 RESET_END = 2.0e-9
 GATE_OPEN = 3.3e-9
-SKIP_BITS = 16
+SKIP_BITS = 32
 MAX_LATENCY = 96
 LEAF_CELLS = ["tspc_latch", "mux2", "div2", "clk_gate", "tx_driver", "odt",
               "ref_ladder", "ref_select", "strongarm", "sr_latch", "clk_rx",
@@ -178,7 +178,7 @@ def build_deck(env, codes, nbytes, standins):
                + [f"v(b{i})" for i in range(8)] + [f"v(q{i})" for i in range(8)]
                + ["i(vvdd)", "i(vvddq)", "i(vvddqck)"])
     lines += [
-        f".tran 1p {stop:.4g}",
+        f".tran 1p {stop:.4g} 0 5p",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
@@ -248,7 +248,7 @@ def measure(table, vdd, nbytes):
     starts, labels = starts[valid], sent[labels_index[valid]]
 
     # one eye for each slicer, on its own slots and reference
-    eyes = []
+    eyes, ref_errors = [], []
     for clock, ref_name in (("v(xslice.cke)", "v(xslice.vref_e)"), ("v(xslice.cko)", "v(xslice.vref_o)")):
         edges = edge_times(time, table[clock], half)
         edges = edges[(edges > starts[0]) & (edges < starts[-1])]
@@ -259,7 +259,12 @@ def measure(table, vdd, nbytes):
                             np.cos(2 * math.pi * theta).mean()) / (2 * math.pi)) % 1.0
         own = (np.round((starts - first) / UI).astype(int) % 2) == parity
         folded = eye.fold(time, signal, table[ref_name], starts[own], labels[own], UI)
-        eyes.append(eye.measure(folded, phase))
+        found = eye.measure(folded, phase)
+        eyes.append(found)
+        centre = found.centre if not math.isnan(found.centre) else phase
+        middle = 0.5 * (np.interp(centre, folded.theta, folded.low_of_ones, period=1.0)
+                        + np.interp(centre, folded.theta, folded.high_of_zeros, period=1.0))
+        ref_errors.append(float(middle))
     worst = eye.worst(eyes)
 
     # energy over the compared bits, in steady state
@@ -268,7 +273,7 @@ def measure(table, vdd, nbytes):
     slice_pj = sum(energy.pj_per_bit(time, table[f"i({name})"], vdd, t_start, t_stop, nbits)
                    for name in ("vvdd", "vvddq"))
     clock_pj = energy.pj_per_bit(time, table["i(vvddqck)"], vdd, t_start, t_stop, nbits)
-    return result, eyes, worst, slice_pj, clock_pj
+    return result, eyes, ref_errors, worst, slice_pj, clock_pj
 
 
 def main():
@@ -298,17 +303,18 @@ def main():
                + ["i(vvdd)", "i(vvddq)", "i(vvddqck)"])
     try:
         table = waveform.read_table(workdir / "lane.dat", columns)
-        result, eyes, worst, slice_pj, clock_pj = measure(table, vdd, nbytes)
+        result, eyes, ref_errors, worst, slice_pj, clock_pj = measure(table, vdd, nbytes)
     except MeasureError as error:
         print(f"lane: {error}", file=sys.stderr)
         return 1
 
-    print(f"codes = {json.dumps(codes)}")
+    print(f"lane codes: {json.dumps(codes)}")
     print(f"bits_compared = {result.bits_compared}")
     print(f"bit_errors = {result.bit_errors}")
     print(f"latency_bits = {result.latency}")
-    for name, found in zip(("even", "odd"), eyes):
+    for name, found, ref_error in zip(("even", "odd"), eyes, ref_errors):
         print(f"eye_height_{name}_mv = {found.height * 1e3:.1f}")
+        print(f"ref_error_{name}_mv = {ref_error * 1e3:.1f}")
         print(f"eye_width_{name}_ui = {found.width:.3f}")
         print(f"phase_error_{name}_ui = {found.phase_error:.3f}")
     print(f"eye_height_mv = {worst.height * 1e3:.1f}")

@@ -12,11 +12,11 @@ Vinp pad_src 0 {vcm+vin}
 Vpre pad_pre pad_src pulse({pre-vin} 0 2.25n 40p 40p 10n 20n)
 Vpat pad_drv pad_pre pulse({-amp} {amp} 1.0n 40p 40p 1.21n 2.5n)
 Rinp pad_drv inp 40
-Cpad inp vss 200f
+Cpad inp vss 200f                  ; pad and ESD
 
 * REFERENCE
 Vinn ref_src 0 {vcm}
-Rref ref_src inn 5k
+Rref ref_src inn 5k                ; selector output resistance estimate
 Cref inn vss 1p
 
 * CLOCK
@@ -27,7 +27,7 @@ Cwclk clk vss 5f
 
 * SLICER AND LATCH
 Xsa inp inn clk outp outn vdd vss strongarm
-Xsr outn outp q qb vdd vss sr_latch
+Xsr outn outp q qb vdd vss sr_latch ; outn falls for a one, so it sets q
 Cdes q vss 10f
 Cwqb qb vss 2f
 
@@ -36,8 +36,8 @@ set num_threads=1
 set failed = 0
 
 * OFFSET SEARCH
-* Two clock cycles at pre set the latch before the third decision, so the
-* search runs once from each previous decision and hysteresis shows up.
+* Two cycles at pre set the held decision before the one that is read. The search
+* runs once after a low and once after a high decision to expose hysteresis.
 set thresholds = ( )
 foreach prev -0.15 0.15
   alterparam pre = $prev
@@ -107,8 +107,9 @@ meas tran t50_fall trig v(clk) val=$&vh rise=1 td=2.65n targ v(q) val=$&vh fall=
 meas tran inn_max max v(inn) from=0.3n to=3.6n
 meas tran inn_min min v(inn) from=0.3n to=3.6n
 meas tran iavg avg i(vvdd) from=0.3n to=2.8n
+let vref = v(ref_src)[0]
 let clk_to_q_ps = 1e12*max(t50_rise, t50_fall)
-let kickback_mv = 1e3*max(inn_max - 1.35, 1.35 - inn_min)
+let kickback_mv = 1e3*max(inn_max - vref, vref - inn_min)
 let energy_fj = -1e15*iavg*$vsup*1.25e-9
 
 * TRIM RESIDUAL
@@ -122,6 +123,7 @@ if codes < -10
 end
 let offset_raw_mv = 1e3*$offset
 let offset_mv = 1e3*abs($offset - codes*step)
+* An end point that decides the wrong way means the offset is out of the search range.
 if $failed = 1
   let offset_mv = 999
 end

@@ -2,7 +2,10 @@
 .subckt serialiser d0 d1 d2 d3 d4 d5 d6 d7 clk rst bclk dout dprev vdd vss
 
 * DIVIDERS
-xdiv400 clk rst c2 c2b vdd vss div2
+* The 400 MHz divider runs on clkn, so the half-rate streams move just after
+* clk falls plus the divider delay and are captured a whole clk period later.
+* On clk the capture window at ss was shorter than the divider delay.
+xdiv400 clkn rst c2 c2b vdd vss div2
 xdiv200 c2 rst c4 c4b vdd vss div2
 xbclk c4 c4 vss bclk vdd vss mux2
 

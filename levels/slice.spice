@@ -47,8 +47,8 @@ cw_cko cko vss 10f
 cw_dq dq_rx vss 20f  $ pad to both slicers
 xsae dq_rx vref_e cke sae_p sae_n vdd vss strongarm
 xsao dq_rx vref_o cko sao_p sao_n vdd vss strongarm
-xsre sae_p sae_n even even_b vdd vss sr_latch
-xsro sao_p sao_n odd odd_b vdd vss sr_latch
+xsre sae_n sae_p even even_b vdd vss sr_latch
+xsro sao_n sao_p odd odd_b vdd vss sr_latch
 cw_even even vss 5f
 cw_odd odd vss 5f
 

@@ -17,15 +17,15 @@ ao1 o0 dck zero dr o1 o1b sb_dff
 ao2 o1 dck zero dr o2 o2b sb_dff
 ao3 o2 dck zero dr o3 o3b sb_dff
 
-* word capture, then retimed to change at bclk fall
-aw0 o3 r2 zero dr w0 w0b sb_dff
-aw1 e3 r2 zero dr w1 w1b sb_dff
-aw2 o2 r2 zero dr w2 w2b sb_dff
-aw3 e2 r2 zero dr w3 w3b sb_dff
-aw4 o1 r2 zero dr w4 w4b sb_dff
-aw5 e1 r2 zero dr w5 w5b sb_dff
-aw6 o0 r2 zero dr w6 w6b sb_dff
-aw7 e0 r2 zero dr w7 w7b sb_dff
+* word capture after the odd chain has shifted, then retimed to change at bclk fall
+aw0 e3 r2 zero dr w0 w0b sb_dff
+aw1 o3 r2 zero dr w1 w1b sb_dff
+aw2 e2 r2 zero dr w2 w2b sb_dff
+aw3 o2 r2 zero dr w3 w3b sb_dff
+aw4 e1 r2 zero dr w4 w4b sb_dff
+aw5 o1 r2 zero dr w5 w5b sb_dff
+aw6 e0 r2 zero dr w6 w6b sb_dff
+aw7 o0 r2 zero dr w7 w7b sb_dff
 ax0 w0 r2b zero dr x0 x0b sb_dff
 ax1 w1 r2b zero dr x1 x1b sb_dff
 ax2 w2 r2b zero dr x2 x2b sb_dff

@@ -1,0 +1,85 @@
+Design notes
+============
+
+Each failure met while designing the slice is kept here with its cause, the
+fix and the run that showed it. Runs named ``signoff sim CONFIG lane`` were
+made at ``tt_025C_1v80`` with ``--samples 0`` unless a corner is given.
+These notes are also the record of attempts for any row that stays unmet.
+
+Lane bench
+----------
+
+**Waveform times repeated.** The first stand-in lane run stopped in the
+waveform reader with ``time is not strictly increasing at line 8309``.
+ngspice writes its breakpoint times twice, and ``wrdata`` prints them with
+six digits. The deck now linearises the vectors onto the 1 ps print step
+before writing them (``ULLDQ_STANDIN=all signoff sim ... lane``).
+
+**Stand-in delay line loaded its own input.** The second stand-in run
+compared no bits because the RX clock never toggled. The stand-in line fed
+its 50 ohm matched input straight from the clock receiver's 200 ohm
+output, so the clock reached only 0.6 V. The stand-in now buffers its input.
+This touched only the stand-in.
+
+**Stand-in lane sampled on the crossing.** With delay code 40 the stand-in
+lane compared 200 bits with 47 errors. Its even slicer sampled 0.48 UI from
+the eye centre and the odd one 0.42 UI on the other side. The clock path
+was 0.09 UI shorter for the odd slicer, which is the duty-cycle error of the
+stand-in clock path. We moved the delay code to 70.
+
+**Stand-in deserialiser paired the wrong bits.** With the slicers centred
+the stand-in lane still had 50 errors in 200 bits. Reordering the received
+bits showed that each even and odd pair came out swapped. The stand-in's
+word register is clocked 40 ps after the RX clock edge, by which time its odd
+chain has already shifted. We reordered the stand-in's word.
+
+**Start-up bits counted as errors.** The next run had one error, in the first
+byte sent. The driver leaves its parked level on that byte, and the
+forwarded clock's first edges come out of the parked pair. The bench now
+drops the first 32 received bits (four words), not 16, and compares 184.
+With that the stand-in lane closed with no error in 184 bits at delay
+code 70 (``ULLDQ_STANDIN=all``, tt).
+
+**Mixed stand-in and transistor lanes stopped on a static node.** The first
+lanes with the transistor driver and ODT, and with the transistor ladder and
+selectors, stopped with ``Timestep too small`` at 8.625 ns on a static code
+input (``refo1``, ``xslice.xdq.t1b``). The time followed the end of a bench
+clock edge when that edge was moved by 1.3 ps, and a sine clock moved the
+stop to the enable's breakpoint instead. ngspice reduced the step to
+1.25e-24 s at a source breakpoint that an XSPICE event in the stand-ins
+shared. A maximum step of 5 ps in the transient removed it (12 ns runs of
+the ladder swap, tt).
+
+Block swaps
+-----------
+
+Each block went into the stand-in lane on its own, at delay code 70 and
+the reference and de-emphasis codes of the first guess (32, 32, code 1).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Blocks on transistors
+     - Bits compared
+     - Errors
+     - Eye height (mV, even / odd)
+     - Run
+   * - ``strongarm``, ``sr_latch``
+     - 184
+     - 0
+     - 132 / 90
+     - ``build/dev/swap_rx.toml``
+   * - ``tx_driver``, ``odt``
+     - 184
+     - 0
+     - 229 / 56
+     - ``build/dev/swap_drv.toml``
+   * - ``ref_ladder``, ``ref_select``
+     - 184
+     - 0
+     - 140 / 87
+     - ``build/dev/swap_ref.toml``
+
+The uneven heights come from the stand-in clock path, whose odd phase sits
+0.10 to 0.15 UI late. The StrongARM's outputs fall the other way round from
+the stand-in's, so the slice takes ``outn`` to the set input of the SR latch.
