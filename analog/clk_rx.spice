@@ -20,15 +20,15 @@ XEP enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.
 
 * BIAS
 XBS rt enb vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XBR rt nb vss sky130_fd_pr__res_high_po w=0.35 l=50 $ about 45 kohm, 25 uA reference
+XBR rt nb vss sky130_fd_pr__res_high_po w=0.35 l=50 $ about 43 kohm, a reference near 22 uA
 XBD nb nb vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long channel for mirror accuracy, low Vdsat for the 1.2 V common mode
 XBO nb enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ shuts the tails off
 Cw0 nb vss 2f $ wire estimate
 
 * INPUT STAGE
 * nfet pair for the 1.2 V to vdd common mode. The cross-coupled load is 2.1 times the
-* diode load, which gives about 40 mV of hysteresis.
-XT1 t1 nb vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4 $ 100 uA tail
+* diode load. More feedback leaves the slow corner unable to follow 200 mV at 1.2 V.
+XT1 t1 nb vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4 $ four times the reference
 XM1 o1n ckp t1 vss sky130_fd_pr__nfet_01v8_lvt w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low Vt leaves the tail in saturation at 1.2 V common mode
 XM2 o1p ckn t1 vss sky130_fd_pr__nfet_01v8_lvt w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XD1 o1n o1n vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ wide, keeps the outputs near 1 V for the next pair
@@ -41,12 +41,12 @@ Cw2 o1p vss 2f $ wire estimate
 * SECOND STAGE
 * Two mirror-load stages of opposite sense feed complementary paths, so the
 * uneven rise and fall of a single-ended stage averages out in the cross-coupled inverters.
-XT2 t2 nb vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 $ 50 uA tail
+XT2 t2 nb vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 $ half the first tail
 XA1 na o1p t2 vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XA2 o2a o1n t2 vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XA3 na na vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XA4 o2a na vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XT3 t3 nb vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 $ 50 uA tail
+XT3 t3 nb vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 $ half the first tail
 XB1 o2b o1p t3 vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XB2 nbb o1n t3 vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XB3 nbb nbb vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

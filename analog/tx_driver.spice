@@ -151,7 +151,16 @@ Cwpad pad vss 30f
 Cwgn gn vss 20f
 Cwgp gp vss 50f
 Cwdb db vss 5f
+Cwgnb gnb vss 4f
+Cwgpb gpb vss 8f
+Cwdpb dprevb vss 2f
 Cwdpd dprevd vss 10f
+Cwanb1 anb1 vss 3f
+Cwanb2 anb2 vss 2f
+Cwanb3 anb3 vss 2f
+Cwapb1 apb1 vss 4f
+Cwapb2 apb2 vss 3f
+Cwapb3 apb3 vss 2f
 Cwan1 an1 vss 10f
 Cwan2 an2 vss 8f
 Cwan3 an3 vss 6f

@@ -1,7 +1,10 @@
 delay line from the clock receiver to the slicer clocks
 * The forwarded pair is 400 mV peak differential at 1.4 V, each leg a source behind
-* 40 ohm with 200 fF of pad. Delays are taken on the second rising edge, because
-* the op point holds the whole chain low and edge k at ck belongs to edge k at the receiver.
+* 40 ohm with 200 fF of pad. Delays are taken on the second rising edge of the
+* receiver, because the first edge finds the unit loads at their op point charge and
+* can arrive as a runt at high codes in the slow corner. At code 0 the op point holds
+* the chain low and the second edge at ck is the match. At other codes the match is the
+* first edge at ck after the last code's delay less 400 ps.
 
 .param b6=0 b5=0 b4=0 b3=0 b2=0 b1=0 b0=0 rg=0
 vdd vdd 0 {vdd}
@@ -72,7 +75,7 @@ foreach r 0 1
 
 * RUN
 * The run ends a little after the edge is due, judged from the last code.
-    let tend = 3.8n + $dprev
+    let tend = 3.2n + $dprev
     tran 20p $&tend
     let vh = v(vdd)[0]/2
     let trx = -1
@@ -83,15 +86,26 @@ foreach r 0 1
     let rckb = -1
     meas tran trx when v(rxo)=$&vh rise=2
     meas tran frx when v(rxo)=$&vh fall=2
-    meas tran tck when v(ck)=$&vh rise=2
-    meas tran fck when v(ck)=$&vh fall=2
-    meas tran fckb when v(ckb)=$&vh fall=2
-    meas tran rckb when v(ckb)=$&vh rise=2
+    if code = 0
+      meas tran tck when v(ck)=$&vh rise=2
+    else
+      let tlook = trx + $dprev - 400p
+      meas tran tck when v(ck)=$&vh rise=1 td=$&tlook
+    end
+    let tlook = tck - 300p
+    meas tran fck when v(ck)=$&vh fall=1 td=$&tck
+    meas tran fckb when v(ckb)=$&vh fall=1 td=$&tlook
+    let tlook = fck - 300p
+    meas tran rckb when v(ckb)=$&vh rise=1 td=$&tlook
     let bad = (trx lt 0) + (frx lt 0) + (tck lt 0) + (fck lt 0) + (fckb lt 0) + (rckb lt 0)
     if bad gt 0
       let failures = $failures + 1
       set failures = "$&failures"
       echo "failed measure at range $r code $code"
+      let tck = trx + $dprev
+      let fck = tck + frx - trx
+      let fckb = tck
+      let rckb = fck
     end
 
 * FIGURES

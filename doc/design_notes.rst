@@ -54,7 +54,8 @@ Block swaps
 -----------
 
 Each block went into the stand-in lane on its own, at delay code 70 and
-the reference and de-emphasis codes of the first guess (32, 32, code 1).
+the reference and de-emphasis codes of the first guess (32, 32, code 1),
+with ``tests/cases/standins/`` for every other block.
 
 .. list-table::
    :header-rows: 1
@@ -79,7 +80,46 @@ the reference and de-emphasis codes of the first guess (32, 32, code 1).
      - 0
      - 140 / 87
      - ``build/dev/swap_ref.toml``
+   * - serialiser, ``fwd_clock``, ``word_clock``, ``clk_gate``
+     - 184
+     - 0
+     - 139 / 157
+     - ``build/dev/swap_ser.toml``
+   * - deserialiser
+     - 176
+     - 0
+     - 138 / 91
+     - ``build/dev/swap_des.toml``
+   * - ``clk_rx``, ``delay_line``, ``phase_split``
+     - 168
+     - 80
+     - -71 / 95
+     - ``build/dev/swap_clk.toml``
 
-The uneven heights come from the stand-in clock path, whose odd phase sits
-0.10 to 0.15 UI late. The StrongARM's outputs fall the other way round from
+The uneven heights come from the odd slicer's phase, which sits 0.10 to
+0.15 UI from the even one because of the forwarded clock's duty-cycle error
+(below). The StrongARM's outputs fall the other way round from
 the stand-in's, so the slice takes ``outn`` to the set input of the SR latch.
+
+**The RX clock path moved both slicers early, by unequal amounts.** With the
+transistor clock path the even slicer sat 0.31 UI and the odd one 0.12 UI
+from their eye centres at delay code 70, and 80 of 168 bits were wrong. The
+transistor line has more insertion delay than the stand-in's fixed 0.25 ns,
+which the delay code must take back. The difference between the slicers is
+the duty-cycle error of the RX clock, next.
+
+**The route multiplies the forwarded clock's duty-cycle error.** In the lane
+with the transistor serialiser and replica (``swap_ser``, 25 ns run at tt)
+the gated clock was high for 612 ps of its 1250 ps, the replica's ``ck`` for
+591 ps and ``ckb`` for 630 ps. At the RX pads the differential pair was high
+for only 464 ps, and ``cke`` for 456 ps. Each clock leg carries the duty of
+its own driver input as a DC level, which the route passes whole, while it
+takes 10 dB off the 800 MHz fundamental. A 3% duty difference between the
+legs therefore becomes a differential offset of about 0.12 V against a
+received amplitude of about 0.37 V, which moves every crossing by about
+65 ps. The data bits carry the TX duty error only once, so the two slicers
+cannot both be centred by one delay code. This is the case of the second
+review's first finding, seen on the lane. It stays open: the TX clock chain
+(``clk_gate`` and ``fwd_clock``) needs a duty error of a few ps at every
+corner, or the receiver needs a duty-cycle correction that keeps the parked
+pair's defined level.
