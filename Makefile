@@ -1,16 +1,22 @@
 PYTHON ?= python3
 CONFIG := signoff/ulldq.toml
 CORNER ?= tt_025C_1v80
+DELAY ?= 58
+STEP_PS ?= 12
 
-.PHONY: all route test lane lane-standin sweep signoff clean
+.PHONY: all route route-check test lane lane-standin sweep signoff clean
 
-all: route
+all: route-check
 
 # ROUTE NETLISTS
-route: channel/route.spice channel/route_13db.spice
+route:
+	OPENBLAS_NUM_THREADS=1 $(PYTHON) channel/gen_route.py
 
-channel/route.spice channel/route_13db.spice: channel/gen_route.py
-	$(PYTHON) channel/gen_route.py
+route-check:
+	mkdir -p build/route
+	OPENBLAS_NUM_THREADS=1 $(PYTHON) channel/gen_route.py --out build/route
+	diff -q build/route/route.spice channel/route.spice
+	diff -q build/route/route_13db.spice channel/route_13db.spice
 
 # TESTS
 test:
@@ -24,7 +30,7 @@ lane-standin:
 	ULLDQ_STANDIN=all signoff sim $(CONFIG) lane --corner $(CORNER) --samples 0
 
 sweep:
-	$(PYTHON) benches/sweep_codes.py --corner $(CORNER)
+	$(PYTHON) benches/sweep_codes.py --corner $(CORNER) --delay $(DELAY) --step-ps $(STEP_PS) --write
 
 # SIGN-OFF
 signoff:

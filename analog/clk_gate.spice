@@ -1,4 +1,3 @@
-* Glitch-free clock gate with an enable latch that opens inside the clock-low phase.
 .subckt clk_gate clk en gclk vdd vss
 
 * CLOCK DELAY CHAIN

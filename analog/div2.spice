@@ -1,4 +1,3 @@
-* Static divide-by-two with an asynchronous reset.
 .subckt div2 clk rst q qb vdd vss
 
 * LOCAL CLOCK

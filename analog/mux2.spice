@@ -1,4 +1,3 @@
-* Two-input multiplexer on clocked inverters with a buffered output.
 .subckt mux2 a b sel y vdd vss
 
 * SELECT SPLIT
@@ -13,14 +12,14 @@ xnt sel vdd sp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.
 * INPUT A, ENABLED WHILE SEL IS LOW
 xpa1 pa a vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.189 pd=3.10 ps=1.56  $ pmos stack 2x the nmos stack
 xpa2 yb sp pa vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.189 pd=3.10 ps=1.56  $ select devices next to yb
-xna2 yb sn na vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.096 pd=1.86 ps=0.94
-xna1 na a vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.096 as=0.186 pd=0.94 ps=1.86
+xna2 yb sn na vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.096 pd=1.86 ps=0.94  $ stack of two drives yb and 4 fF of output gate
+xna1 na a vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.096 as=0.186 pd=0.94 ps=1.86  $ same as xna2
 
 * INPUT B, ENABLED WHILE SEL IS HIGH
-xpb1 pb b vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.189 pd=3.10 ps=1.56
-xpb2 yb sn pb vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.189 pd=3.10 ps=1.56
-xnb2 yb sp nb vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.096 pd=1.86 ps=0.94
-xnb1 nb b vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.096 as=0.186 pd=0.94 ps=1.86
+xpb1 pb b vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.189 pd=3.10 ps=1.56  $ as input a
+xpb2 yb sn pb vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.189 pd=3.10 ps=1.56  $ as input a
+xnb2 yb sp nb vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.096 pd=1.86 ps=0.94  $ as input a
+xnb1 nb b vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.096 as=0.186 pd=0.94 ps=1.86  $ as input a
 
 * OUTPUT BUFFER
 xpo y yb vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.731 as=0.731 pd=5.62 ps=5.62  $ 30 fF in about 60 ps at tt

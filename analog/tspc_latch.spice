@@ -1,8 +1,7 @@
-* True single-phase clock latch, transparent while clk is high.
 .subckt tspc_latch d clk q vdd vss
 
 * INPUT STAGE
-* Only the nmos side is clocked. While clk is low x can still rise, which
+* The latch is transparent while clk is high. Only the nmos side is clocked. While clk is low x can still rise, which
 * leaves q floating at its last value, so q is dynamic for up to 2.5 ns.
 xp1 x d vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26   $ about 2x the stacked nmos
 xn1 x clk n1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.063 pd=1.42 ps=0.72  $ clock device next to x limits charge sharing

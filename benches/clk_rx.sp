@@ -31,7 +31,6 @@ cl ck 0 3f $ delay line input
 .control
 set num_threads=1
 set failures = 0
-let vh = 0
 
 * DUTY CYCLE
 * Points 1, 2 and 3 are common modes of 1.2 V, 1.5 V and the top.

@@ -1,9 +1,9 @@
 delay line from the clock receiver to the slicer clocks
 * The forwarded pair is 400 mV peak differential at 1.4 V, each leg a source behind
-* 40 ohm with 200 fF of pad. Delays are taken on the second rising edge of the
-* receiver, because the first edge finds the unit loads at their op point charge and
-* can arrive as a runt at high codes in the slow corner. At code 0 the op point holds
-* the chain low and the second edge at ck is the match. At other codes the match is the
+* 40 ohm with 200 fF of pad. Delays are taken on the third rising edge of the
+* receiver, because the first edges find the unit loads at their op point charge and
+* can arrive as runts at high codes in the slow corner. At code 0 the op point holds
+* the chain low and the third edge at ck is the match. At other codes the match is the
 * first edge at ck after the last code's delay less 400 ps.
 
 .param b6=0 b5=0 b4=0 b3=0 b2=0 b1=0 b0=0 rg=0
@@ -75,7 +75,7 @@ foreach r 0 1
 
 * RUN
 * The run ends a little after the edge is due, judged from the last code.
-    let tend = 3.2n + $dprev
+    let tend = 4.45n + $dprev
     tran 20p $&tend
     let vh = v(vdd)[0]/2
     let trx = -1
@@ -84,10 +84,10 @@ foreach r 0 1
     let fck = -1
     let fckb = -1
     let rckb = -1
-    meas tran trx when v(rxo)=$&vh rise=2
-    meas tran frx when v(rxo)=$&vh fall=2
+    meas tran trx when v(rxo)=$&vh rise=3
+    meas tran frx when v(rxo)=$&vh fall=3
     if code = 0
-      meas tran tck when v(ck)=$&vh rise=2
+      meas tran tck when v(ck)=$&vh rise=3
     else
       let tlook = trx + $dprev - 400p
       meas tran tck when v(ck)=$&vh rise=1 td=$&tlook
@@ -135,17 +135,18 @@ foreach r 0 1
       end
     end
     if $r = 0
+      let tstart = tck - 1.25n
       if code = 0
-        meas tran irx avg i(vrx) from=$&tck to=$&tend
-        meas tran idl avg i(vdl) from=$&tck to=$&tend
-        meas tran ips avg i(vps) from=$&tck to=$&tend
+        meas tran irx avg i(vrx) from=$&tstart to=$&tck
+        meas tran idl avg i(vdl) from=$&tstart to=$&tck
+        meas tran ips avg i(vps) from=$&tstart to=$&tck
         let pw = -(irx + idl + ips)*v(vdd)[0]*1000
         set power0 = "$&pw"
       end
       if code = 127
-        meas tran irx avg i(vrx) from=$&tck to=$&tend
-        meas tran idl avg i(vdl) from=$&tck to=$&tend
-        meas tran ips avg i(vps) from=$&tck to=$&tend
+        meas tran irx avg i(vrx) from=$&tstart to=$&tck
+        meas tran idl avg i(vdl) from=$&tstart to=$&tck
+        meas tran ips avg i(vps) from=$&tstart to=$&tck
         let pw = -(irx + idl + ips)*v(vdd)[0]*1000
         set power127 = "$&pw"
       end

@@ -226,7 +226,7 @@ def measure(table, vdd, nbytes):
     rx_edges = edge_times(time, table["v(bclk_rx)"], half)
     rx_edges = rx_edges[(rx_edges > GATE_OPEN) & (rx_edges < time[-1] - 50e-12)]
     received = sample_bus(time, [table[f"v(q{i})"] for i in range(8)], rx_edges, half).ravel()
-    result = bits.compare(sent, received, SKIP_BITS, MAX_LATENCY)
+    result = bits.compare(sent, received, SKIP_BITS, MAX_LATENCY, min_latency=-MAX_LATENCY)
 
     # bit grid at the slicer input from its crossings of the reference
     signal = table["v(dq_rx)"]
@@ -244,7 +244,7 @@ def measure(table, vdd, nbytes):
     starts = first + UI * np.arange(count)
     seen = bits.sample(time, signal - vref, starts + UI / 2, 0.0)
     # slot i carries sent bit i + latency
-    grid = bits.compare(seen, sent, 0, MAX_LATENCY, min_bits=len(seen) // 2)
+    grid = bits.compare(seen, sent, 0, 2 * MAX_LATENCY, min_bits=len(seen) // 2)
     labels_index = np.arange(count) + grid.latency
     valid = (labels_index >= 0) & (labels_index < len(sent))
     starts, labels = starts[valid], sent[labels_index[valid]]

@@ -16,8 +16,7 @@ CONFIG = "signoff/ulldq.toml"
 # Reference that each de-emphasis code implies, before any trim
 IMPLIED_REFERENCE = {0: 27, 1: 30, 2: 32, 3: 37}
 LADDER_STEP = 0.00569
-FIRST_DELAY = 40
-SECOND_DELAY = 70
+UI = 625e-12
 
 
 def run_lane(tag, codes, corner):
@@ -50,44 +49,46 @@ def score(figures):
     return min(figures["eye_height_mv"] / 100.0, figures["eye_width_ui"] / 0.4)
 
 
-def sweep_deemphasis(de, corner, vdd, out):
-    ref = IMPLIED_REFERENCE[de]
-    base = {"de": de, "ref_even": ref, "ref_odd": ref, "range": 0}
-    first = run_lane(f"sweep_de{de}_a", dict(base, delay=FIRST_DELAY), corner)
-    second = run_lane(f"sweep_de{de}_b", dict(base, delay=SECOND_DELAY), corner)
-    rows = [(dict(base, delay=FIRST_DELAY), first), (dict(base, delay=SECOND_DELAY), second)]
-    if first is None or second is None:
-        return rows
-
-    # delay from the phase error at two codes, references from the eye middle
-    phase = [0.5 * (f["phase_error_even_ui"] + f["phase_error_odd_ui"]) for f in (first, second)]
-    slope = (phase[1] - phase[0]) / (SECOND_DELAY - FIRST_DELAY)
-    if slope == 0 or math.isnan(slope):
-        return rows
-    delay = int(round(SECOND_DELAY - phase[1] / slope))
-    delay = min(max(delay, 0), 127)
+def corrected(codes, figures, vdd, step_ui):
+    """Codes that move each slicer's reference to its eye middle and the
+    clock to the middle of the two slicers' eye centres."""
+    phase = 0.5 * (figures["phase_error_even_ui"] + figures["phase_error_odd_ui"])
+    delay = min(max(codes["delay"] + int(round(phase / step_ui)), 0), 127)
     step_mv = LADDER_STEP * vdd * 1e3
-    ref_even = ref + int(round(second["ref_error_even_mv"] / step_mv))
-    ref_odd = ref + int(round(second["ref_error_odd_mv"] / step_mv))
-    codes = dict(base, delay=delay, ref_even=min(max(ref_even, 0), 63), ref_odd=min(max(ref_odd, 0), 63))
-    rows.append((codes, run_lane(f"sweep_de{de}_c", codes, corner)))
-    return rows
+    ref_even = codes["ref_even"] + int(round(figures["ref_error_even_mv"] / step_mv))
+    ref_odd = codes["ref_odd"] + int(round(figures["ref_error_odd_mv"] / step_mv))
+    return dict(codes, delay=delay, ref_even=min(max(ref_even, 0), 63),
+                ref_odd=min(max(ref_odd, 0), 63))
 
 
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default="tt_025C_1v80")
     parser.add_argument("--vdd", type=float, default=1.8)
+    parser.add_argument("--delay", type=int, required=True, help="delay code of the first round")
+    parser.add_argument("--step-ps", type=float, required=True,
+                        help="delay-line step at this corner, from the delay-line bench")
+    parser.add_argument("--ref-shift", type=int, default=0,
+                        help="codes added to every implied reference in the first round")
+    parser.add_argument("--rounds", type=int, choices=(1, 2), default=2)
     parser.add_argument("--jobs", type=int, default=4)
     parser.add_argument("--write", action="store_true", help="write the best codes to benches/lane_codes.json")
     args = parser.parse_args()
+    step_ui = args.step_ps * 1e-12 / UI
 
+    # first round at the implied references, second at the corrected codes
+    first = [{"de": de, "ref_even": ref + args.ref_shift, "ref_odd": ref + args.ref_shift,
+              "delay": args.delay, "range": 0} for de, ref in IMPLIED_REFERENCE.items()]
     with concurrent.futures.ThreadPoolExecutor(args.jobs) as pool:
-        results = list(pool.map(lambda de: sweep_deemphasis(de, args.corner, args.vdd, None), range(4)))
+        first_results = list(pool.map(lambda c: run_lane(f"sweep_de{c['de']}_a", c, args.corner), first))
+        second, second_results = [], []
+        if args.rounds == 2:
+            second = [corrected(c, f, args.vdd, step_ui) for c, f in zip(first, first_results) if f]
+            second_results = list(pool.map(lambda c: run_lane(f"sweep_de{c['de']}_b", c, args.corner), second))
 
-    rows = [row for group in results for row in group]
-    keys = ["bit_errors", "bits_compared", "eye_height_mv", "eye_width_ui", "phase_error_ui",
-            "ref_error_even_mv", "ref_error_odd_mv", "energy_pj_per_bit"]
+    rows = list(zip(first, first_results)) + list(zip(second, second_results))
+    keys = ["bit_errors", "bits_compared", "eye_height_mv", "eye_width_ui", "phase_error_even_ui",
+            "phase_error_odd_ui", "ref_error_even_mv", "ref_error_odd_mv", "energy_pj_per_bit"]
     print("| de | ref even | ref odd | delay | " + " | ".join(keys) + " |")
     print("|" + "---|" * (4 + len(keys)))
     for codes, figures in rows:

@@ -55,7 +55,8 @@ Block swaps
 
 Each block went into the stand-in lane on its own, at delay code 70 and
 the reference and de-emphasis codes of the first guess (32, 32, code 1),
-with ``tests/cases/standins/`` for every other block.
+with ``tests/cases/standins/`` for every other block. Each row is a run of
+``tests/cases/standins/swap.sh`` at tt under the name given.
 
 .. list-table::
    :header-rows: 1
@@ -69,32 +70,32 @@ with ``tests/cases/standins/`` for every other block.
      - 184
      - 0
      - 132 / 90
-     - ``build/dev/swap_rx.toml``
+     - ``swap.sh swap_rx``
    * - ``tx_driver``, ``odt``
      - 184
      - 0
      - 229 / 56
-     - ``build/dev/swap_drv.toml``
+     - ``swap.sh swap_drv``
    * - ``ref_ladder``, ``ref_select``
      - 184
      - 0
      - 140 / 87
-     - ``build/dev/swap_ref.toml``
+     - ``swap.sh swap_ref``
    * - serialiser, ``fwd_clock``, ``word_clock``, ``clk_gate``
      - 184
      - 0
      - 139 / 157
-     - ``build/dev/swap_ser.toml``
+     - ``swap.sh swap_ser``
    * - deserialiser
      - 176
      - 0
      - 138 / 91
-     - ``build/dev/swap_des.toml``
+     - ``swap.sh swap_des``
    * - ``clk_rx``, ``delay_line``, ``phase_split``
      - 168
      - 80
      - -71 / 95
-     - ``build/dev/swap_clk.toml``
+     - ``swap.sh swap_clk``
 
 The uneven heights come from the odd slicer's phase, which sits 0.10 to
 0.15 UI from the even one because of the forwarded clock's duty-cycle error
@@ -123,3 +124,36 @@ review's first finding, seen on the lane. It stays open: the TX clock chain
 (``clk_gate`` and ``fwd_clock``) needs a duty error of a few ps at every
 corner, or the receiver needs a duty-cycle correction that keeps the parked
 pair's defined level.
+
+Whole lane on transistors
+-------------------------
+
+**The first whole lane timed out.** With every block on transistors the lane
+had not finished after 30 minutes at tt. A 3 ns piece of the deck spent
+128 s in analysis, a third of it factoring the matrix, which the route's
+coupled cells make large. KLU took the same piece to 47 s, so the deck now
+selects it.
+
+**The comparison missed a receiver that starts late.** The next run
+(``swap.sh full2``, all blocks on transistors, delay code 58) reported 69
+errors in 151 bits, while slicing the slicer input at the slicer clock edges
+gave no error, and the received words matched those slices exactly. The RX
+clock started 16 ns after the TX clock, so the received record began after
+the sent one and needed a negative latency, which the comparison did not
+search. ``lanemeas.bits.compare`` now takes a lowest latency, and the lane
+searches both ways. The same waveforms then gave 160 bits with no error,
+eye heights of 38 mV (even slicer, 0.15 UI early) and 180 mV (odd slicer,
+centred), and 15.2 pJ/bit, with 32.2 pJ/bit in the forwarded clock.
+
+**The forwarded clock loses its first edges after the gate opens.** In the
+same run ``cke`` made its first edge 16 ns (13 clock periods) after the
+forwarded pair began to toggle. The pair was parked at full differential
+(``ckp`` low, ``ckn`` high), and the route passes that level whole while it
+takes 10 dB off the clock, so the first toggles ride on a differential
+offset larger than their amplitude and ``clk_rx`` sees no crossing until the
+route's low-frequency tail has settled. The RX dividers therefore do not
+count the edges that were sent, which breaks the plan's rule that the RX
+side needs no gate. It stays open (``clock_wake`` in ``signoff/pending``).
+Parking both legs high, as the data pin is parked, would keep the
+differential near zero, so that the hysteresis holds the receiver's state
+and the first toggle crosses.

@@ -19,7 +19,7 @@ def sample(time, signal, times, threshold):
     return (np.interp(times, time, signal) > threshold).astype(int)
 
 
-def compare(sent, received, skip, max_latency, min_bits=1):
+def compare(sent, received, skip, max_latency, min_bits=1, min_latency=0):
     """Align `received` to `sent` and count the bit errors.
 
     received[i] is compared with sent[i - latency] for every i >= skip that
@@ -30,12 +30,14 @@ def compare(sent, received, skip, max_latency, min_bits=1):
     show about half the bits in error. A tie goes to the shorter latency.
     Latencies that compare fewer than `min_bits` bits are not considered,
     which keeps a short tail with no errors from winning when max_latency is
-    close to the record length.
+    close to the record length. A negative min_latency lets the received
+    record start after the sent one, as it does when the receiver's clock
+    starts late; ties then go to the latency nearest zero.
     """
     sent = np.asarray(sent, dtype=int)
     received = np.asarray(received, dtype=int)
     best = None
-    for latency in range(max_latency + 1):
+    for latency in sorted(range(min_latency, max_latency + 1), key=abs):
         first = max(skip, latency)
         last = min(len(received), len(sent) + latency)
         if last - first < max(min_bits, 1):
@@ -46,7 +48,7 @@ def compare(sent, received, skip, max_latency, min_bits=1):
         if best is None or errors * best.bits_compared < best.bit_errors * result.bits_compared:
             best = result
     if best is None:
-        raise MeasureError(f"no latency in 0..{max_latency} leaves {max(min_bits, 1)} bits to compare "
+        raise MeasureError(f"no latency in {min_latency}..{max_latency} leaves {max(min_bits, 1)} bits to compare "
                            f"({len(sent)} sent, {len(received)} received, {skip} skipped)")
     return best
 

@@ -1,4 +1,3 @@
-* Half-rate 1:8 deserialiser behind the two slicers.
 .subckt deserialiser even odd ck ckb rst q0 q1 q2 q3 q4 q5 q6 q7 bclk vdd vss
 
 * DIVIDERS

@@ -1,4 +1,3 @@
-* Forwarded clock pair from a replica of the serialiser output muxes.
 .subckt fwd_clock clk ck ckb vdd vss
 
 * REPLICA MUXES

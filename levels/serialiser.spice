@@ -1,10 +1,9 @@
-* Half-rate 8:1 serialiser with a one-UI-late copy of the output stream.
 .subckt serialiser d0 d1 d2 d3 d4 d5 d6 d7 clk rst bclk dout dprev vdd vss
 
 * DIVIDERS
-* The 400 MHz divider runs on clkn, so the half-rate streams move just after
-* clk falls plus the divider delay and are captured a whole clk period later.
-* On clk the capture window at ss was shorter than the divider delay.
+* The 400 MHz divider runs on clkn, so the half-rate streams move after clk
+* falls plus the divider delay and are captured a whole clk period later.
+* On clk the divider and mux delay at ss would use up the half period.
 xdiv400 clkn rst c2 c2b vdd vss div2
 xdiv200 c2 rst c4 c4b vdd vss div2
 xbclk c4 c4 vss bclk vdd vss mux2
@@ -42,7 +41,8 @@ xmodd oa ob c2 oin vdd vss mux2
 * LATCH CLOCKS
 * The final latches run on copies of clk made by the same select path as the
 * output muxes. Each latch then opens slightly after its mux has turned away
-* from it, so no mux input moves while it is selected.
+* from it, so no mux input moves while it is selected. dprev takes e and o
+* half a period later, which puts it exactly one UI behind dout.
 xclkp vss vdd clk clkp vdd vss mux2
 xclkn vdd vss clk clkn vdd vss mux2
 

@@ -1,4 +1,3 @@
-* Free-running divide-by-eight of the 800 MHz clock for the logic word clock.
 .subckt word_clock clk rst wclk vdd vss
 
 xdiv400 clk rst c2 c2b vdd vss div2

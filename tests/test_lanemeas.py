@@ -174,6 +174,18 @@ class CompareTest(unittest.TestCase):
         self.assertEqual(bits.compare(sent, received, 0, 99), (3, 0, 97))
         self.assertEqual(bits.compare(sent, received, 0, 99, min_bits=50), (98, tail_errors, 2))
 
+    def test_receiver_that_starts_late(self):
+        sent = prbs.prbs7(200, seed=0x2B)
+        received = sent[5:].copy()
+        received[[20, 90, 91]] ^= 1
+        self.assertEqual(bits.compare(sent, received, 8, 10, min_latency=-10), (187, 3, -5))
+        self.assertNotEqual(bits.compare(sent, received, 8, 10).latency, -5)
+
+    def test_negative_and_positive_latency_pick_the_true_one(self):
+        sent = prbs.prbs7(200, seed=0x2B)
+        early = self.delayed(sent, 4, [50])
+        self.assertEqual(bits.compare(sent, early, 8, 10, min_latency=-10), (192, 1, 4))
+
     def test_nothing_to_compare(self):
         sent = prbs.prbs7(20)
         with self.assertRaisesRegex(MeasureError, "no latency"):

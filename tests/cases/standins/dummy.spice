@@ -1,3 +1,0 @@
-.subckt dummy a vdd vss
-r1 a vss 1k
-.ends dummy
