@@ -1,5 +1,3 @@
-* Forwarded clock receiver with hysteresis and a CMOS output.
-
 * INVERTER
 .subckt clk_rx_inv a y vdd vss
 XN y a vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26

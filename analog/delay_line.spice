@@ -1,5 +1,3 @@
-* Switched-load delay line for data centring, 7-bit code and a range bit.
-
 * INVERTER
 .subckt delay_line_inv a y vdd vss
 XN y a vss vss sky130_fd_pr__nfet_01v8 w=0.48 l=0.15 ad=0.139 as=0.139 pd=1.54 ps=1.54 $ near the smallest drive, so the loads set the delay

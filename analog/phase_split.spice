@@ -1,5 +1,3 @@
-* Complementary slicer clocks with matched delay.
-
 .subckt phase_split in ck ckb vdd vss
 
 * TRUE PATH

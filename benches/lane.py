@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Lane bench: the whole slice on transistors, PRBS7 through pads and route."""
 
 import json
 import math
@@ -180,6 +179,8 @@ def build_deck(env, codes, nbytes, standins):
     lines += [
         # KLU factors this matrix of coupled route cells about eight times faster
         ".options klu",
+        # Keeping every node of a 140 ns run took 3.7 GB a corner
+        ".save " + " ".join(vectors),
         f".tran 1p {stop:.4g} 0 5p",
         ".control",
         "set num_threads=1",

@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Code sweep on the transistor lane: de-emphasis, references, delay and range."""
 
 import argparse
 import concurrent.futures

@@ -157,3 +157,378 @@ side needs no gate. It stays open (``clock_wake`` in ``signoff/pending``).
 Parking both legs high, as the data pin is parked, would keep the
 differential near zero, so that the hysteresis holds the receiver's state
 and the first toggle crosses.
+
+Route
+-----
+
+**Loss tuning stopped at the bisection limit.** The first generator run
+reported a skin scale of exactly 10 and 7.6 dB at 800 MHz for both variants.
+The section list held one loss section for each segment instead of one for
+each section, so the route had a fraction of its series resistance. We
+expanded the list per section, after which the 10 dB target was met at a
+skin scale near 3, and we raised the base skin coefficients so that the tuned
+scale sits near 1. The generator now stops with an error when a target is out
+of reach of the bisection range (``python3 channel/gen_route.py``).
+
+**Generator and ngspice disagreed above 800 MHz.** The ABCD cascade gave
+10.00 dB at 800 MHz while ngspice gave 9.98 dB, and the gap grew to 0.23 dB at
+2 GHz (direct ngspice AC run of ``route`` with ``cpad=0``, no corner models).
+The cascade placed the dielectric branches after the coupling inductor while
+the netlist placed them before it. We now build the cascade and the netlist
+from one list of elements, and the two agree to 1e-4 dB from 400 MHz to 2 GHz.
+
+**Far-end crosstalk far below target with board-only coupling.** With the
+neighbours coupled along the board alone (Cm/C of 0.025, Lm/L of 0.075) the
+quiet victim saw 0.52 % of the launched swing at its far end (direct ngspice
+transient, 1 V step of 100 ps behind 40 ohm, no corner models). The route
+loses 10 dB at 800 MHz, so the derivative pulse that far-end crosstalk is made
+of is strongly filtered on its way to the victim's far pad. We coupled all
+three segments and raised the coupling to Cm/C of 0.07 and Lm/L of 0.33, which
+gives 4.01 % (``signoff sim build/dev/chan.toml channel``, all three corners).
+
+**Transient blew up with short lossless lines.** The first netlists carried the
+delay in T lines of 4 to 6 ps between lumped coupled L-C sections. A 125 ns
+transient of two clock copies with a 10 ps step limit diverged to 1e215 V,
+and with the default breakpoint setting (no ``rel=10``) it stayed stable but
+took 54 s for 208k time points. The lossless line model misbehaves once the
+step exceeds its delay. We dropped the T lines and built every conductor as an
+L-C ladder of 11.7 ps (package) and 12.5 ps (board) cells with the loss
+sections in between. Three coupled lines and two clock copies now run 125 ns
+in 18 s with a 10 ps step limit and 70 s with a 2 ps limit, with the same
+far-end waveform to 1e-4 V (direct ngspice runs, ideal 40 ohm sources).
+
+**DQ victim lost 0.4 dB more than the single line.** With both neighbours quiet
+and terminated in 40 ohm, the victim of ``route_dq`` lost 10.39 dB at 800 MHz
+while ``route`` lost 10.00 dB (direct ngspice AC run, no corner models). The
+quiet neighbours take energy from the victim through the coupling. The
+generator now solves the three coupled conductors by nodal analysis and tunes
+the victim's loss sections on their own, to 10.00 dB in the generator and in
+ngspice. Less loss on the DQ lines raised the far-end crosstalk to 4.40 %, so
+we lowered Lm/L from 0.35 to 0.33.
+
+Measurement code
+----------------
+
+Eye fold and bit start times
+   A first test delayed every edge of a trapezoid NRZ waveform by 0.1 UI and
+   expected the eye to keep its 0.952 UI width and move its centre to 0.6 UI.
+   The fold returned a width of 0.871 UI instead. The fold judges every sample
+   in a bit window against that bit's own value, so when the windows start
+   0.1 UI ahead of the crossings the first 0.1 UI of each window holds the
+   previous bit and is counted as closed. This is the intended behaviour. We
+   now state in ``lanemeas.eye.fold`` that bit start times must sit near the
+   data crossings, and the tests of centre, wrap-around and phase-error sign
+   use folded eyes built directly (``MeasureTest`` in
+   ``tests/test_lanemeas.py``).
+
+Edge interpolation not covered
+   Swapping ``min`` for ``max`` in the run-edge interpolation left every eye
+   test passing, because no test had both margins failing within one grid
+   step. We added a case where the zeros limit fails 0.002 UI after the ones
+   limit. The expected width is 0.396 UI, and the swap gives 0.4 UI.
+
+Reading speed
+   Parsing a 131251-row, 6-column ``wrdata`` file field by field in Python
+   took 1.28 s. ``read_table`` now loads clean files with ``numpy.loadtxt``
+   (0.29 s) and parses line by line only to report a bad file.
+
+Latency search over short overlaps
+   When ``max_latency`` comes close to the record length, the last few
+   latencies compare only a handful of bits and can show no errors by
+   chance. Such a latency then beats the true one as soon as the true one has
+   a single error (a test with 100 bits picked latency 97 on 3 bits). We
+   added ``min_bits`` to ``lanemeas.bits.compare`` so these latencies can be
+   excluded. It defaults to 1.
+
+Serialiser, dividers and clock gate
+-----------------------------------
+
+Clock gate enable latch never closed
+   The first ``clk_gate`` kept ``gclk`` running after ``en`` fell. The enable
+   latch had an always-on keeper made of 0.42/0.6 um devices, which the
+   three-high write stacks could not overpower, and a 0.42/2 um keeper that
+   loaded ``l`` with about 14 fF of gate. We replaced it with a minimum keeper
+   that is clocked off while ``clk`` is low, so the write stacks never fight it.
+   Shown by the direct ngspice deck ``build/dev/ser/cg.sp`` at tt.
+
+Serialiser bench with logic-model flip-flops ran too long
+   The first serialiser bench launched the bytes from XSPICE ``d_dff`` models
+   clocked by ``bclk``. ngspice then cuts ``trtol`` to 1 for the whole circuit,
+   and the run had not finished after 12 minutes at tt, so we stopped it. The
+   bench now finds the first ``bclk`` edge in a short first run and places
+   the byte edges with ``alterparam``. One corner takes about 3 minutes.
+   Shown by ``signoff sim build/dev/ser.toml serialiser`` at tt_025C_1v80.
+
+Bit check passed on a failed run
+   A direct run of ``benches/serialiser.sp`` printed ``bit_errors = 0`` while
+   every ``meas`` had failed, because ``vdd`` is a netlist parameter and is not
+   visible in ``.control``. The sampled and expected vectors were both invalid.
+   The decks now read the supply from the supply node, start every error count
+   at its worst value, and the dev runs are checked for any ``Error`` line. A
+   corrupted expectation (bit 1 read from ``d2``) then gave 6 errors, and a
+   plain AND in place of ``clk_gate`` gave 43 runt pulses, so both checks are
+   live. Shown by ``build/dev/ser/neg.sp`` and ``build/dev/ser/cgneg.sp`` at tt.
+
+Half-rate streams captured late at ss
+   At ss_110C_1v71 the serialiser bench printed ``bit_errors = 2`` with
+   ``dprev_errors = 0``. The 400 MHz divider ran on ``clk``, so ``ein`` and
+   ``oin`` moved about 650 ps after ``clk`` rose (380 ps of divider and 270 ps
+   of mux), which is where ``clk`` falls. The final latch on ``clkp`` closed
+   only 160 ps later and cut the TSPC latch off mid-transition, leaving ``e``
+   at about 0.7 V, which ``dout`` read as a one. The 400 MHz divider now runs
+   on ``clkn``. The streams move just after ``clk`` falls and are captured a
+   whole period later, with at least 560 ps of setup and 580 ps of hold at ss
+   and 860 ps and 350 ps at ff. Shown by ``signoff sim build/dev/ser.toml
+   serialiser --corner ss_110C_1v71`` and by the dev deck
+   ``build/dev/ser/dbg.sp`` at ss and ff.
+
+Driver and termination
+----------------------
+
+Driver arm path released the strong legs early
+   In the first cut the data pre-driver started with a NOR of ``d`` and ``oeb`` and the arm
+   pre-driver was two stages from ``dprev``. The data path took about 300 ps from ``d`` to the
+   pad and the arm path about 130 ps less, so the transition legs were switched off by the
+   next ``dprev`` edge before the first 0 had ended at the pad. At code 3 the pad read 1.10 V
+   at the end of the first 0 in place of 0.90 V, which gave 63 ohm for the transition
+   pull-down and -3.8 dB in place of -6 dB (``benches/driver.sp``, tt, direct ngspice run in
+   the block folder). We moved the data path to an inverter, a NAND with ``oe`` and the final
+   inverter, and gave the arm path four stages (two inverters, then a NOR or NAND with the
+   segment enable, then the final inverter). The data path is slowed on purpose by a small
+   input inverter, and the code 3 row now reads -6.04 dB at tt.
+
+Arm gates driven straight from dprev loaded the source
+   An intermediate version fed the arm NOR and NAND gates from ``dprev`` directly to save two
+   stages. The input load rose to 62 fF, the bench inverter edge on ``dprev`` slowed by 40 ps
+   and the arm still arrived 32 ps after ``gn`` (``benches/driver.sp``, tt, direct run). The
+   four-stage arm path above keeps ``dprev`` at 15 fF, close to the 18 fF of ``d``.
+
+Arm edge 26 to 39 ps behind the data edge
+   Once the input inverter of the data path was widened to balance the rise and fall delays,
+   the arm gate ``an1`` crossed mid-supply 26 ps (tt), 39 ps (ss) and 33 ps (ff) after ``gn``
+   on a 0-1-0 bit, so the transition legs started late on isolated bits (``arm_skew_ps`` in
+   ``benches/driver.sp``, signoff run at all three corners). The final arm inverters were
+   widened by 40% and the NMOS of the arm NOR gates doubled. The skew is now 11 ps (tt),
+   18 ps (ss) and 17 ps (ff) in the signoff run of the same bench.
+
+Direct ngspice runs disagreed with the signoff runs on capacitance
+   The ODT bench printed a pad capacitance of 95 fF in a direct ngspice run and 64 fF under
+   ``signoff sim`` at tt, while the resistances agreed to four digits. The signoff runs use
+   the HSPICE compatibility mode (``hs a``). Without it the poly resistor model gives twice
+   the parasitic capacitance (120 fF against 60 fF for 48 driver units in a small test
+   deck), most likely because the ``m = 0.5`` on its two parasitic capacitors is not
+   applied. A ``.spiceinit`` with ``set ngbehavior=hsa`` in the block folder brought the
+   direct runs in line. The figures quoted as signoff runs come from ``signoff sim``.
+
+Driver pad capacitance from single-finger junctions
+   With the leg switches written as single fingers (junction area 0.29 um times the width)
+   the driver added 525 fF to the pad at tt. The switch drains sit behind 849 ohm of poly, but
+   the time constant of a unit is only 10 to 20 ps, so they are still seen at 800 MHz. We
+   rewrote the junction areas and perimeters of every device wider than 6 um for a fingered
+   layout with the drains in the inner strips. The driver now adds 303 fF with the pull-ups
+   on and 355 fF with the pull-downs on (``benches/driver.sp``, tt). This is still more than
+   the 200 fF of the route's pad and must be carried in the lane model.
+
+Rise and fall first measured against the wrong low level
+   The first driver bench took the low level for the 20-80% points from the pad at a fixed
+   4.5 ns. By then the transition legs had already released and the pad had moved toward
+   the held level (1.27 V at tt in place of 0.90 V), so the edges were measured over part of
+   the swing only (30 ps rise and 22 ps fall at tt). The bench now takes the minimum of the
+   pad during the first 0, and the signoff run at tt read 35 ps and 46 ps.
+
+Reference ladder and selectors
+------------------------------
+
+The first selector used 12 um tap switches and 24 um group switches on a ladder of
+three-segment units. A full-scale fall from code 63 to code 0 on both selectors at
+once took 71 ns to come within 1 mV (``benches/ladder.sp``, ``tt_025C_1v80``), and
+did not settle inside the 90 ns window at ``ss_110C_1v71``. The target is 50 ns.
+
+The tail is set by the ladder, not by the switches. Both 1 pF hold capacitors sit on
+tap0, whose Thevenin resistance is 0.24 of the string (2.6 kohm at the typical
+corner), and the resistor and switch parasitics add about 0.9 pF along the string.
+An AC probe of tap0 showed a pole at 13.9 MHz (11.4 ns) with both selectors on it,
+against 70.8 MHz for the bare ladder. Halving or doubling the switch widths moved the
+fall time by less than 10%, and a 0.5 pF hold capacitor brought it to 49 ns.
+
+We went to four segments of 5.73 um by 2.7 um per unit, which puts the string
+current at 225 uA at ``ff_n20C_1v89`` against the 250 uA limit, and cut the switches
+to 8 um and 16 um because wider ones only add load. The simultaneous fall is now
+65.8 ns at ``tt_025C_1v80`` and 83.3 ns at ``ss_110C_1v71``, and a single selector
+takes 51.0 ns and 64.4 ns. The 50 ns target is still open. With the string current
+capped and the hold capacitor fixed at 1 pF, the time constant at tap0 cannot fall
+below about 2.5 kohm times 2 pF at the slow corner, so meeting it needs a smaller hold
+capacitor, more string current, or a longer wait after a large code change.
+
+**Reference step margin under mismatch.**
+
+The step is 1/176 of VDDQ, which is 10.72 mV at ``ff_n20C_1v89`` and leaves only
+2.5% to the 11 mV limit. The poly head, not the body, dominates the unit mismatch
+(6.3% over the square root of the width against 2.06% over the square root of the
+area), so we kept four 5.73 um segments per unit rather than fewer, shorter ones.
+Four mismatch samples of ``benches/ladder.sp`` at ``ff_n20C_1v89`` gave largest
+steps of 10.82 mV to 10.85 mV. A longer unit would lower the mismatch further but
+adds resistor capacitance that slows the settling above.
+
+**Disturbance between the two selectors.**
+
+The two selectors share the ladder, so the charge one hold capacitor draws during a
+large code change moves the other reference as well. With odd parked at code 32 and
+even stepping 0 to 63 to 0, odd moved by up to 71.6 mV at ``tt_025C_1v80``, 68.0 mV at
+``ss_110C_1v71`` and 76.6 mV at ``ff_n20C_1v89`` (``benches/ladder.sp``, figure
+``neighbour_kick_mv``). This is not fixed in the ladder. The training logic must not
+judge the other slicer right after a large code change on either reference. The
+recovery time of the parked reference has not been measured yet. A one-code step
+settles in 17.0 ns at the typical corner and 19.9 ns at the slow corner.
+
+Slicer and set-reset latch
+--------------------------
+
+Slicer held its previous decision behind a NAND latch
+   The first ``sr_latch`` was a plain NAND set-reset latch driven straight from
+   the StrongARM outputs. In the slicer testbench at tt_025C_1v80 the 5 mV
+   resolution run failed (the measure of q rising found nothing), and a direct
+   run of the same deck showed the slicer repeating its earlier decision for
+   +5 mV after a -5 mV cycle. The NMOS that the NAND stack hangs on each slicer
+   output has a channel or not depending on the held state, so one output
+   carries more capacitance than the other and the slicer favours the decision
+   already held. We buffered both outputs with inverters, whose state is the
+   same at the start of every evaluation.
+
+Hysteresis through the output pull-ups
+   The first buffered latch still gated its output pull-ups straight from the
+   slicer outputs. The slicer testbench, searching the threshold once after a
+   low and once after a high decision, gave 4.5 mV of hysteresis at
+   tt_025C_1v80, 2.4 mV at ss_110C_1v71 and 8.5 mV at ff_n20C_1v89. The
+   pull-up turns on during the common-mode dip of the slicer outputs, and its
+   gate capacitance depends on whether q is already high. We drive the pull-ups
+   from a second inverter, so only the first inverters load the slicer. The
+   same runs then gave 0.15, 0.20 and 0.15 mV, close to the 0.05 mV step of
+   the search.
+
+Offset sigma above 10 mV with the first sizes
+   With a 4/0.3 um input pair and 2/0.15 um latch NMOS, 16 mismatch seeds at
+   tt_025C_1v80 gave a raw offset sigma of 10.7 mV. At a 1.35 V common mode
+   the input pair runs at a large overdrive and has little gain before the
+   latch takes over. A 10 mV shift on one latch NMOS gate moved the input
+   threshold by 3.9 mV at tt and 4.6 mV at ss, and the kit multiplies the
+   threshold mismatch of a 2/0.15 um device by about 1.8. We moved the latch
+   NMOS to 3/0.2 um and the input pair to 6/0.25 um, with a 6 um tail and a
+   2.5 um PMOS latch to win back speed. The same 16 seeds then gave 8.1 mV at
+   tt_025C_1v80 and 8.8 mV at ss_110C_1v71. The kickback on the reference
+   rose from 7.7 to 10 mV, because it follows the area of the input pair.
+
+Hysteresis from the output reset after upsizing
+   After the latch grew, 1 um output reset PMOS no longer cleared the outputs
+   in the low half period at ss_110C_1v71, and the hysteresis search gave
+   2.0 mV. At 1.5 um it gave 0.2 mV. Widening the latch-source reset instead
+   left 1.35 mV, so those stay at 1 um to spare the clock load.
+
+Clock receiver, delay line and phase splitter
+---------------------------------------------
+
+Range bit doubling the load per node
+   The first delay line doubled every step at range=1 by switching a second
+   unit capacitor beside each code unit. At ff_n20C_1v89 and code 127 the
+   loaded nodes then took over 200 ps each, the 625 ps pulse no longer settled
+   between edges, and the high time at the output grew from 625 ps to 800 ps
+   (direct ngspice run ``probe2.sp``, ff_n20C_1v89, range=1). We now build the
+   line from two identical halves with the same code. At range=1 the clock
+   runs through both, so every step doubles while the load per node stays that
+   of range=0. At range=0 the second half is parked low by a transmission gate
+   and a pull-down, so it draws no switching power.
+
+Logic gates in the clock path
+   The range selection was first made of NOR gates. The stacked pull-up made
+   rising and falling edges unequal, and one NOR added 17 ps of high time at
+   ff_n20C_1v89 (direct run ``probe5.sp``, code 0, range=1). The selection now
+   uses transmission gates between pairs of inverters, and the change of high
+   time through the whole line at code 0 fell to under 2 ps at ff.
+
+Slow output edge
+   A minimum inverter driving 20 fF at the end of the line changed the high
+   time by -25 ps at ff_n20C_1v89 and +30 ps at ss_110C_1v71, because the
+   ratio of rise to fall time turns over between those corners (direct run
+   ``cal.sp``). Every node outside the loaded pairs now has a short edge, and
+   the output driver and the phase splitter drivers have their pfets sized so
+   that rise and fall match into their loads.
+
+Receiver second stage out of saturation
+   With 1 um pfet loads the first stage outputs sat at 0.88 V and the tail of
+   the second stage had 0.14 V across it (``clk_rx.sp``, tt_025C_1v80, op
+   point). The first stage loads were widened to 2 um.
+
+Receiver at low common mode and the slow corner
+   At ss_110C_1v71 with 1.2 V common mode and 200 mV peak differential, the
+   high time of ``ck`` was wrong by 208 ps (``clk_rx.sp``, ss_110C_1v71). The
+   input pair went into triode because its drains sit near 0.9 V while its
+   gates reach 1.3 V, and the hysteresis had grown to 54 mV at that corner. A
+   low-Vt input pair and a cross-coupled to diode load ratio of 2.1 brought the
+   error to 9.2 ps at 1.2 V. A ratio of 2.4 gave 27 mV of hysteresis at tt but
+   53 ps of duty error at ss and 1.2 V, so it was dropped. The hysteresis is
+   now 18 mV at tt, 30 mV at ss and 9 mV at ff, short of 40 mV, and this is
+   open. It rises with temperature about as fast as the thermal voltage,
+   which suggests the wide input pair runs near weak inversion, but a 1 um
+   pair kept a spread of two to one between ss and ff.
+
+Skew of the complementary clocks
+   The first full run of the delay line testbench (``delay_line.sp``,
+   tt_025C_1v80) showed ``ckb`` falling 6.5 ps after ``ck`` rose and rising
+   9.8 ps before ``ck`` fell. The true path has two inverters whose uneven
+   edges cancel, while the complement path has a transmission gate and one
+   inverter, so the output inverter's own rise and fall mismatch shows up
+   directly. Its pfet had been widened to 6 um to trim the high time of
+   ``ck``. With 5 um pfets in both output inverters the skew is within 2.5 ps
+   at tt and 5.1 ps at ss (direct run ``ps.sp`` on the phase splitter alone,
+   all three corners). The skew moves by about 15 ps per micron of pfet
+   width, and stronger cross-coupled inverters did not reduce that.
+
+First edge through the line
+   The first rising edge after the op point came out 15 ps late and 7 ps
+   short at code 127 (direct run ``e1.sp``, ss_110C_1v71), because the unit
+   loads start from their op point charge. The second and third edges agree
+   within 0.3 ps, so the testbench skips the first edge.
+
+Runt first edge at high codes
+   The first ss_110C_1v71 run of ``delay_line.sp`` lost its ``ck`` edges at
+   range=0, code 125. The first pulse after the op point shrank in the heavily
+   loaded line and the phase splitter dropped it, so edge 2 at ``ck`` belonged
+   to edge 3 at the receiver (direct run ``c125.sp``). Later pulses were
+   whole, with 630 ps of high time at ``ck``. The testbench now finds the
+   matching edge in a window set by the delay at the previous code, and a
+   failed measure no longer feeds a bad delay into the next run. At range=1
+   the second edge was lost as well at codes 126 and 127, so the testbench
+   now measures the third edge. The same runts will reach the slicers on the
+   first edges after the clock has been parked.
+
+High time at the slow corner
+   The high time at ``ck`` shrinks as code rises at ss_110C_1v71. In the
+   ss_110C_1v71 run of ``delay_line.sp`` it lost up to 40 ps at range=0 and,
+   at range=1 where the pulse crosses both halves, 100 ps above code 69 and
+   nearly 400 ps at code 120. At range=1, codes 126 and 127, no matching edge
+   arrived before the end of the run, so that run reports two failed
+   measures. At range=0
+   the loss tracks the load of the last pair in each half, about 2 ps for
+   each LSB unit, while the middle pairs add little. We think the pair
+   argument fails at the edges of a loaded region, where the second node of a
+   pair is driven by a slow edge and is slower than the first. Once the pulse
+   has shrunk, the heavily loaded nodes no longer complete their swing and the
+   loss grows quickly. This is open. Fixes to try are an unloaded pair after
+   each half, so that every loaded region has the same boundary at both ends,
+   fewer units on each node, and a duty restoring stage between the halves.
+
+Time step
+   A transient with a 50 ps print step moved the delay at code 64 by 54 ps
+   against a 5 ps step, and a 20 ps step by 14 ps (direct run ``speed.sp``,
+   tt_025C_1v80). The delay line testbench uses 20 ps to keep 256 runs a
+   corner affordable. The steps it reports scatter by about 1.5 ps from code
+   to code at tt, which we take to be time step noise because every unit is
+   alike.
+
+Testbench run time
+   At 20 ps the delay line testbench needed about 33 minutes at tt and 36
+   minutes at ss, measuring the second edge, and 36 minutes at ff measuring
+   the third edge. The first tt run was stopped by
+   the 30 minute limit of the simulator check before it printed anything. The
+   private configuration sets ``patience = 3``, and the shared configuration
+   will need the same for this testbench.

@@ -129,3 +129,51 @@ Cases from the second review
      - The delay-line bench prints ``duty_error_ps``, and the lane bench
        prints each slicer's own phase error. The model side is open under
        ``model``.
+
+Faults found on the first transistor lane
+-----------------------------------------
+
+These came from simulation, not from reading the plan. Each changes the
+architecture's assumptions, so each will get the same review before it is
+fixed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - LR1
+     - The route passes each forwarded-clock leg's DC level whole and takes
+       10 dB off its fundamental, so a TX duty difference of 3% between the
+       legs put the slicers 0.16 UI apart at tt.
+     - high
+     - None yet. The TX clock chain needs a duty error of a few ps, or the
+       receiver a duty-cycle correction.
+     - The lane bench prints each slicer's phase error. Open under
+       ``clock_duty``.
+   * - LR2
+     - The pair parked at full differential makes ``clk_rx`` miss about 13
+       edges after the gate opens, so the RX dividers do not count the
+       edges that were sent.
+     - high
+     - None yet. Parking both legs high would keep the differential near
+       zero.
+     - Open under ``clock_wake`` and ``clock_path_bench``.
+   * - LR3
+     - A full-scale code change on both selectors settles to 1 mV in 66 ns
+       at tt and 83 ns at ss, against 5 word clocks.
+     - medium
+     - None yet. The training waits longer after a large step, or the hold
+       capacitor shrinks.
+     - The ladder bench's ``settle_ns``. Open under ``ref_settle``.
+   * - LR4
+     - The driver's leg switches add 300 to 400 fF to the pad on top of the
+       route's 200 fF.
+     - medium
+     - Carried in the lane, which simulates the driver itself. The model
+       must take it from the driver bench.
+     - The driver bench's pad capacitance, and ``model``.
