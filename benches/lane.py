@@ -22,6 +22,8 @@ CLOCK_START = 0.5e-9
 RESET_END = 2.0e-9
 GATE_OPEN = 3.3e-9
 SKIP_BITS = 32
+EYE_BAND = 0.024
+EYE_WINDOW = 0.12
 MAX_LATENCY = 96
 LEAF_CELLS = ["tspc_latch", "mux2", "div2", "clk_gate", "tx_driver", "odt",
               "ref_ladder", "ref_select", "strongarm", "sr_latch", "clk_rx",
@@ -229,49 +231,31 @@ def measure(table, vdd, nbytes):
     received = sample_bus(time, [table[f"v(q{i})"] for i in range(8)], rx_edges, half).ravel()
     result = bits.compare(sent, received, SKIP_BITS, MAX_LATENCY, min_latency=-MAX_LATENCY)
 
-    # bit grid at the slicer input from its crossings of the reference
+    # one eye for each slicer, folded over two UI about its own clock edges
+    # and labelled with the sent bit that each edge samples
     signal = table["v(dq_rx)"]
-    vref = 0.5 * (table["v(xslice.vref_e)"] + table["v(xslice.vref_o)"])
     settle = tx_edges[0] + 3 * BYTE_PERIOD
-    crossings = np.concatenate([edge_times(time, signal - vref, 0.0, True),
-                                edge_times(time, signal - vref, 0.0, False)])
-    crossings = crossings[crossings > settle]
-    if len(crossings) < 20:
-        raise MeasureError(f"only {len(crossings)} crossings at the slicer input")
-    angle = 2 * math.pi * crossings / UI
-    boundary = (math.atan2(np.sin(angle).mean(), np.cos(angle).mean()) / (2 * math.pi)) % 1.0
-    first = (math.floor(settle / UI) + boundary) * UI
-    count = int((time[-1] - first) / UI) - 1
-    starts = first + UI * np.arange(count)
-    seen = bits.sample(time, signal - vref, starts + UI / 2, 0.0)
-    # slot i carries sent bit i + latency
-    grid = bits.compare(seen, sent, 0, 2 * MAX_LATENCY, min_bits=len(seen) // 2)
-    labels_index = np.arange(count) + grid.latency
-    valid = (labels_index >= 0) & (labels_index < len(sent))
-    starts, labels = starts[valid], sent[labels_index[valid]]
-
-    # one eye for each slicer, on its own slots and reference
-    eyes, ref_errors = [], []
+    eyes, ref_errors, spans = [], [], []
     for clock, ref_name in (("v(xslice.cke)", "v(xslice.vref_e)"), ("v(xslice.cko)", "v(xslice.vref_o)")):
+        vref = table[ref_name]
         edges = edge_times(time, table[clock], half)
-        edges = edges[(edges > starts[0]) & (edges < starts[-1])]
-        slot = np.floor((edges - first) / UI).astype(int)
-        parity = int(np.round(np.mean(slot % 2)))
-        theta = ((edges - first) / UI) % 1.0
-        phase = (math.atan2(np.sin(2 * math.pi * theta).mean(),
-                            np.cos(2 * math.pi * theta).mean()) / (2 * math.pi)) % 1.0
-        own = (np.round((starts - first) / UI).astype(int) % 2) == parity
-        folded = eye.fold(time, signal, table[ref_name], starts[own], labels[own], UI)
-        found = eye.measure(folded, phase)
-        eyes.append(found)
-        centre = found.centre if not math.isnan(found.centre) else phase
+        edges = edges[(edges > settle) & (edges < time[-1] - UI)]
+        if len(edges) < 20:
+            raise MeasureError(f"only {len(edges)} edges of {clock} after the lane settles")
+        seen = bits.sample(time, signal - vref, edges, 0.0)
+        labels = bits.half_rate_labels(sent, seen)
+        folded = eye.fold(time, signal, vref, edges - UI, labels, 2 * UI, points=256)
+        found = eye.measure(folded, 0.5, band=EYE_BAND, window=EYE_WINDOW / 2)
+        eyes.append(eye.Eye(found.height, 2 * found.width, found.centre, 2 * found.phase_error))
+        centre = found.centre if not math.isnan(found.centre) else 0.5
         middle = 0.5 * (np.interp(centre, folded.theta, folded.low_of_ones, period=1.0)
                         + np.interp(centre, folded.theta, folded.high_of_zeros, period=1.0))
         ref_errors.append(float(middle))
+        spans.append((edges[0], edges[-1]))
     worst = eye.worst(eyes)
 
     # energy over the compared bits, in steady state
-    t_start, t_stop = starts[0], starts[-1]
+    t_start, t_stop = max(span[0] for span in spans), min(span[1] for span in spans)
     nbits = (t_stop - t_start) / UI
     slice_pj = sum(energy.pj_per_bit(time, table[f"i({name})"], vdd, t_start, t_stop, nbits)
                    for name in ("vvdd", "vvddq"))

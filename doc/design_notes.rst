@@ -532,3 +532,19 @@ Testbench run time
    the 30 minute limit of the simulator check before it printed anything. The
    private configuration sets ``patience = 3``, and the shared configuration
    will need the same for this testbench.
+
+Lane measurement
+----------------
+
+**The shared bit grid misplaced the even eye.** The first lane measurement
+folded both slicers' eyes on one grid of bit slots, placed at the mean of
+all crossings of the slicer input. The forwarded clock's duty error gives
+even and odd bits different crossing phases, so that grid sat between
+them. On the tt waveforms of the first CI run it reported 147 mV for the
+even eye over +-0.12 UI, where a direct search over those samples gave
+100 mV. Each slicer's eye is now folded over two UI about its own clock
+edges and labelled with the sent bit behind each edge
+(``lanemeas.bits.half_rate_labels``), and it then reads 100.3 mV, equal to
+the direct search. The same waveforms give 73.1 mV for the odd eye and a
+worst width of 0.482 UI, against 79.8 mV and 0.515 UI before. The sweep in
+``doc/lane_codes.rst`` was measured with the first method.

@@ -52,3 +52,26 @@ def compare(sent, received, skip, max_latency, min_bits=1, min_latency=0):
                            f"({len(sent)} sent, {len(received)} received, {skip} skipped)")
     return best
 
+
+def half_rate_labels(sent, seen):
+    """The sent bit behind each sample of one half-rate slicer.
+
+    The slicer sees every second bit, so its samples are aligned with the even
+    or the odd half of the sent stream, whichever agrees better, at any
+    latency that leaves half the samples to compare.
+    """
+    sent = np.asarray(sent, dtype=int)
+    seen = np.asarray(seen, dtype=int)
+    best = None
+    for parity in (0, 1):
+        half_stream = sent[parity::2]
+        found = compare(half_stream, seen, 0, len(half_stream), min_bits=max(len(seen) // 2, 1),
+                        min_latency=-len(half_stream))
+        if best is None or found.bit_errors * best[1].bits_compared < best[1].bit_errors * found.bits_compared:
+            best = (half_stream, found)
+    half_stream, found = best
+    index = np.arange(len(seen)) - found.latency
+    if index.min() < 0 or index.max() >= len(half_stream):
+        raise MeasureError(f"{len(seen)} slicer samples at latency {found.latency} run past "
+                           f"the {len(half_stream)} sent bits of their half")
+    return half_stream[index]

@@ -186,6 +186,20 @@ class CompareTest(unittest.TestCase):
         early = self.delayed(sent, 4, [50])
         self.assertEqual(bits.compare(sent, early, 8, 10, min_latency=-10), (192, 1, 4))
 
+    def test_half_rate_labels_either_parity(self):
+        sent = prbs.prbs7(254, seed=0x3C)
+        for parity in (0, 1):
+            seen = sent[parity::2][6:90].copy()
+            seen[10] ^= 1
+            labels = bits.half_rate_labels(sent, seen)
+            np.testing.assert_array_equal(labels, sent[parity::2][6:90])
+
+    def test_half_rate_labels_past_the_record(self):
+        sent = prbs.prbs7(100, seed=0x3C)
+        seen = np.concatenate((sent[1::2][10:], sent[1::2][:30]))
+        with self.assertRaisesRegex(MeasureError, "run past"):
+            bits.half_rate_labels(sent, seen)
+
     def test_nothing_to_compare(self):
         sent = prbs.prbs7(20)
         with self.assertRaisesRegex(MeasureError, "no latency"):
