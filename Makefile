@@ -32,6 +32,10 @@ lane-standin:
 sweep:
 	$(PYTHON) benches/sweep_codes.py --corner $(CORNER) --delay $(DELAY) --step-ps $(STEP_PS) --write
 
+# BLOCK BENCHES
+bench-%:
+	signoff sim benches/blocks.toml $* --corner $(CORNER) --samples 0
+
 # SIGN-OFF
 signoff:
 	signoff run $(CONFIG)

@@ -214,7 +214,7 @@ def sample_bus(time, signals, at, threshold):
     return np.array([bits.sample(time, signal, at, threshold) for signal in signals]).T
 
 
-def measure(table, vdd, nbytes):
+def measure_bits(table, vdd, nbytes):
     time = table["time"]
     half = vdd / 2
 
@@ -230,15 +230,28 @@ def measure(table, vdd, nbytes):
     rx_edges = rx_edges[(rx_edges > GATE_OPEN) & (rx_edges < time[-1] - 50e-12)]
     received = sample_bus(time, [table[f"v(q{i})"] for i in range(8)], rx_edges, half).ravel()
     result = bits.compare(sent, received, SKIP_BITS, MAX_LATENCY, min_latency=-MAX_LATENCY)
+    return sent, tx_edges[0] + 3 * BYTE_PERIOD, result
 
-    # one eye for each slicer, folded over two UI about its own clock edges
-    # and labelled with the sent bit that each edge samples
+
+def measure_energy(table, vdd, settle):
+    time = table["time"]
+    t_stop = time[-1] - UI
+    nbits = (t_stop - settle) / UI
+    slice_pj = sum(energy.pj_per_bit(time, table[f"i({name})"], vdd, settle, t_stop, nbits)
+                   for name in ("vvdd", "vvddq"))
+    clock_pj = energy.pj_per_bit(time, table["i(vvddqck)"], vdd, settle, t_stop, nbits)
+    return slice_pj, clock_pj
+
+
+def measure_eyes(table, vdd, sent, settle):
+    """One eye for each slicer, folded over two UI about its own clock edges
+    and labelled with the sent bit that each edge samples."""
+    time = table["time"]
     signal = table["v(dq_rx)"]
-    settle = tx_edges[0] + 3 * BYTE_PERIOD
-    eyes, ref_errors, spans = [], [], []
+    eyes, ref_errors = [], []
     for clock, ref_name in (("v(xslice.cke)", "v(xslice.vref_e)"), ("v(xslice.cko)", "v(xslice.vref_o)")):
         vref = table[ref_name]
-        edges = edge_times(time, table[clock], half)
+        edges = edge_times(time, table[clock], vdd / 2)
         edges = edges[(edges > settle) & (edges < time[-1] - UI)]
         if len(edges) < 20:
             raise MeasureError(f"only {len(edges)} edges of {clock} after the lane settles")
@@ -251,16 +264,7 @@ def measure(table, vdd, nbytes):
         middle = 0.5 * (np.interp(centre, folded.theta, folded.low_of_ones, period=1.0)
                         + np.interp(centre, folded.theta, folded.high_of_zeros, period=1.0))
         ref_errors.append(float(middle))
-        spans.append((edges[0], edges[-1]))
-    worst = eye.worst(eyes)
-
-    # energy over the compared bits, in steady state
-    t_start, t_stop = max(span[0] for span in spans), min(span[1] for span in spans)
-    nbits = (t_stop - t_start) / UI
-    slice_pj = sum(energy.pj_per_bit(time, table[f"i({name})"], vdd, t_start, t_stop, nbits)
-                   for name in ("vvdd", "vvddq"))
-    clock_pj = energy.pj_per_bit(time, table["i(vvddqck)"], vdd, t_start, t_stop, nbits)
-    return result, eyes, ref_errors, worst, slice_pj, clock_pj
+    return eyes, ref_errors, eye.worst(eyes)
 
 
 def main():
@@ -290,7 +294,8 @@ def main():
                + ["i(vvdd)", "i(vvddq)", "i(vvddqck)"])
     try:
         table = waveform.read_table(workdir / "lane.dat", columns)
-        result, eyes, ref_errors, worst, slice_pj, clock_pj = measure(table, vdd, nbytes)
+        sent, settle, result = measure_bits(table, vdd, nbytes)
+        slice_pj, clock_pj = measure_energy(table, vdd, settle)
     except MeasureError as error:
         print(f"lane: {error}", file=sys.stderr)
         return 1
@@ -299,6 +304,16 @@ def main():
     print(f"bits_compared = {result.bits_compared}")
     print(f"bit_errors = {result.bit_errors}")
     print(f"latency_bits = {result.latency}")
+    print(f"energy_pj_per_bit = {slice_pj:.2f}")
+    print(f"energy_clock_pj_per_bit = {clock_pj:.2f}")
+
+    # A broken RX clock leaves no eye to fold. The bits above still stand, and
+    # the eye figures are left out, so their rows read as not measured.
+    try:
+        eyes, ref_errors, worst = measure_eyes(table, vdd, sent, settle)
+    except MeasureError as error:
+        print(f"lane: no eye measured: {error}", file=sys.stderr)
+        return 0
     for name, found, ref_error in zip(("even", "odd"), eyes, ref_errors):
         print(f"eye_height_{name}_mv = {found.height * 1e3:.1f}")
         print(f"ref_error_{name}_mv = {ref_error * 1e3:.1f}")
@@ -307,8 +322,6 @@ def main():
     print(f"eye_height_mv = {worst.height * 1e3:.1f}")
     print(f"eye_width_ui = {worst.width:.3f}")
     print(f"phase_error_ui = {abs(worst.phase_error):.3f}")
-    print(f"energy_pj_per_bit = {slice_pj:.2f}")
-    print(f"energy_clock_pj_per_bit = {clock_pj:.2f}")
     return 0
 
 

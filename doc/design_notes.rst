@@ -548,3 +548,11 @@ edges and labelled with the sent bit behind each edge
 the direct search. The same waveforms give 73.1 mV for the odd eye and a
 worst width of 0.482 UI, against 79.8 mV and 0.515 UI before. The sweep in
 ``doc/lane_codes.rst`` was measured with the first method.
+
+**A broken RX clock stopped the whole lane measurement.** At ss the lane's
+RX clock came out with 308 ps high in a 1350 ps period, so the
+deserialiser made 9 words, and labelling the slicer samples failed. The
+bench then printed nothing, not even the bit count. It now prints the bit
+comparison and the energy first, and leaves out only the eye figures when
+no eye can be folded, so their rows read as not measured
+(``ss_110C_1v71`` waveforms of the third CI run, measured again).
