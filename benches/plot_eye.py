@@ -35,7 +35,7 @@ def main():
 
     # two-UI traces on the slicer clock grid
     edges = time[1:][(table["v(xslice.cke)"][keep][:-1] < 0.9) & (table["v(xslice.cke)"][keep][1:] >= 0.9)]
-    figure, axis = plt.subplots(figsize=(5.0, 3.4), dpi=110)
+    figure, axis = plt.subplots(figsize=(5.0, 3.4), dpi=80)
     for edge in edges[:-1]:
         window = (time >= edge - UI) & (time < edge + UI)
         axis.plot((time[window] - edge) / UI, signal[window], color="tab:blue", alpha=0.25, linewidth=0.7)

@@ -547,7 +547,7 @@ edges and labelled with the sent bit behind each edge
 (``lanemeas.bits.half_rate_labels``), and it then reads 100.3 mV, equal to
 the direct search. The same waveforms give 73.1 mV for the odd eye and a
 worst width of 0.482 UI, against 79.8 mV and 0.515 UI before. The sweep in
-``doc/lane_codes.rst`` was measured with the first method.
+the Lane codes note was measured with the first method.
 
 **A broken RX clock stopped the whole lane measurement.** At ss the lane's
 RX clock came out with 308 ps high in a 1350 ps period, so the

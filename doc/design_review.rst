@@ -26,7 +26,9 @@ Findings of the first review
        least 2.0 UI at ff and a step of at most 0.05 UI at ss at each rate.
        The scan ignores runs that touch an end of the range.
      - The delay-line bench (range and largest step at each range and
-       corner). The logic-bench phase sweep is open under ``logic``.
+       corner), which has a complete run at ff only so far
+       (``delay_line_ss``). The logic-bench phase sweep is open under
+       ``logic``.
    * - DR2
      - At ss a 0.55 UI eye sampled up to 12 mV off the best threshold loses
        0.11 to 0.14 UI, leaving 0.17 to 0.24 UI of margin.

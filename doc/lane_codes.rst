@@ -93,9 +93,15 @@ slicers.
      - +8.1, +11.8
      - 14.57
 
+These figures were measured with the lane's first eye method, which
+folded both slicers on one grid of bit slots (see the Design notes,
+lane measurement). Measured again with each slicer's own fold, the CI
+waveforms at these codes give 73 mV and 0.48 UI at tt, with the even slicer
+0.10 UI early and the odd one 0.08 UI late.
+
 De-emphasis code 1 gives the largest eye, so it stays. Its even reference
 sits 5.7 mV below the eye middle, one ladder step, which is why the
-committed codes keep 33 for the even slicer. The 0.17 UI between the
+committed codes keep 33 for the even slicer. The 0.17 to 0.19 UI between the
 slicers' phase errors is the forwarded clock's duty error (``clock_duty``
 in ``signoff/pending``), and it caps the eye height that any single delay
 code can give. None of these runs reaches the 100 mV eye height of the
