@@ -88,7 +88,7 @@ make lane     # the whole transistor lane at tt_025C_1v80 through signoff sim, a
 `.ci/run` installs what it needs, checks the route netlists against their
 generator, runs `make test`, runs `signoff run` on each configuration in
 `signoff/`, and prints `signoff/pending`. It took 36 minutes on 8
-cores, most of it the lane at the slow corner.
+cores, most of it the transistor lane.
 
 Other targets: `make lane CORNER=ss_110C_1v71`, `make lane-standin` (the
 lane on behavioural stand-ins, for the bench itself), `make route` (rewrites
