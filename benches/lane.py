@@ -32,6 +32,10 @@ LEVELS = ["word_clock", "serialiser", "fwd_clock", "deserialiser"]
 STANDIN_DIR = ROOT / "tests" / "cases" / "standins"
 NEIGHBOUR_SEEDS = (0x15, 0x5A)
 VICTIM_SEED = 0x7F
+VECTORS = (["v(dq_rx)", "v(xslice.vref_e)", "v(xslice.vref_o)", "v(xslice.cke)",
+            "v(xslice.cko)", "v(bclk_tx)", "v(bclk_rx)", "v(dq_tx)"]
+           + [f"v(b{i})" for i in range(8)] + [f"v(q{i})" for i in range(8)]
+           + ["i(vvdd)", "i(vvddq)", "i(vvddqck)"])
 
 
 def load_codes():
@@ -174,23 +178,19 @@ def build_deck(env, codes, nbytes, standins):
         "xrouten ckn_tx ckn_rx 0 route",
     ]
 
-    vectors = (["v(dq_rx)", "v(xslice.vref_e)", "v(xslice.vref_o)", "v(xslice.cke)",
-                "v(xslice.cko)", "v(bclk_tx)", "v(bclk_rx)", "v(dq_tx)"]
-               + [f"v(b{i})" for i in range(8)] + [f"v(q{i})" for i in range(8)]
-               + ["i(vvdd)", "i(vvddq)", "i(vvddqck)"])
     lines += [
         # KLU factors this matrix of coupled route cells about eight times faster
         ".options klu",
         # Keeping every node of a 140 ns run took 3.7 GB a corner
-        ".save " + " ".join(vectors),
+        ".save " + " ".join(VECTORS),
         f".tran 1p {stop:.4g} 0 5p",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
         "run",
-        "linearize " + " ".join(vectors),
-        "wrdata lane.dat " + " ".join(vectors),
+        "linearize " + " ".join(VECTORS),
+        "wrdata lane.dat " + " ".join(VECTORS),
         ".endc",
         ".end",
     ]
@@ -198,17 +198,6 @@ def build_deck(env, codes, nbytes, standins):
 
 
 # MEASUREMENT
-
-def edge_times(time, signal, level, rising=True):
-    above = signal > level
-    if rising:
-        index = np.nonzero(~above[:-1] & above[1:])[0]
-    else:
-        index = np.nonzero(above[:-1] & ~above[1:])[0]
-    t0, t1 = time[index], time[index + 1]
-    v0, v1 = signal[index], signal[index + 1]
-    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
-
 
 def sample_bus(time, signals, at, threshold):
     return np.array([bits.sample(time, signal, at, threshold) for signal in signals]).T
@@ -219,14 +208,14 @@ def measure_bits(table, vdd, nbytes):
     half = vdd / 2
 
     # sent bytes, read just before each TX byte-clock edge
-    tx_edges = edge_times(time, table["v(bclk_tx)"], half)
+    tx_edges = bits.crossings(time, table["v(bclk_tx)"], half)
     tx_edges = tx_edges[tx_edges > GATE_OPEN]
     if len(tx_edges) < nbytes // 2:
         raise MeasureError(f"only {len(tx_edges)} TX byte-clock edges")
     sent = sample_bus(time, [table[f"v(b{i})"] for i in range(8)], tx_edges - 0.1e-9, half).ravel()
 
     # received words, read at each RX byte-clock edge
-    rx_edges = edge_times(time, table["v(bclk_rx)"], half)
+    rx_edges = bits.crossings(time, table["v(bclk_rx)"], half)
     rx_edges = rx_edges[(rx_edges > GATE_OPEN) & (rx_edges < time[-1] - 50e-12)]
     received = sample_bus(time, [table[f"v(q{i})"] for i in range(8)], rx_edges, half).ravel()
     result = bits.compare(sent, received, SKIP_BITS, MAX_LATENCY, min_latency=-MAX_LATENCY)
@@ -251,7 +240,7 @@ def measure_eyes(table, vdd, sent, settle):
     eyes, ref_errors = [], []
     for clock, ref_name in (("v(xslice.cke)", "v(xslice.vref_e)"), ("v(xslice.cko)", "v(xslice.vref_o)")):
         vref = table[ref_name]
-        edges = edge_times(time, table[clock], vdd / 2)
+        edges = bits.crossings(time, table[clock], vdd / 2)
         edges = edges[(edges > settle) & (edges < time[-1] - UI)]
         if len(edges) < 20:
             raise MeasureError(f"only {len(edges)} edges of {clock} after the lane settles")
@@ -288,12 +277,8 @@ def main():
         print(f"lane: ngspice failed (exit {run.returncode}), see {workdir / 'lane.log'}", file=sys.stderr)
         return 1
 
-    columns = (["v(dq_rx)", "v(xslice.vref_e)", "v(xslice.vref_o)", "v(xslice.cke)",
-                "v(xslice.cko)", "v(bclk_tx)", "v(bclk_rx)", "v(dq_tx)"]
-               + [f"v(b{i})" for i in range(8)] + [f"v(q{i})" for i in range(8)]
-               + ["i(vvdd)", "i(vvddq)", "i(vvddqck)"])
     try:
-        table = waveform.read_table(workdir / "lane.dat", columns)
+        table = waveform.read_table(workdir / "lane.dat", VECTORS)
         sent, settle, result = measure_bits(table, vdd, nbytes)
         slice_pj, clock_pj = measure_energy(table, vdd, settle)
     except MeasureError as error:

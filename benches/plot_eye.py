@@ -13,7 +13,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from lanemeas import waveform  # noqa: E402
+from lanemeas import bits, waveform  # noqa: E402
 
 UI = 625e-12
 
@@ -34,7 +34,7 @@ def main():
     signal = table["v(dq_rx)"][keep]
 
     # two-UI traces on the slicer clock grid
-    edges = time[1:][(table["v(xslice.cke)"][keep][:-1] < 0.9) & (table["v(xslice.cke)"][keep][1:] >= 0.9)]
+    edges = bits.crossings(time, table["v(xslice.cke)"][keep], 0.9)
     figure, axis = plt.subplots(figsize=(5.0, 3.4), dpi=80)
     for edge in edges[:-1]:
         window = (time >= edge - UI) & (time < edge + UI)
@@ -44,7 +44,7 @@ def main():
     axis.axhline(np.mean(table["v(xslice.vref_e)"][keep]), color="tab:red", linewidth=0.8, label="vref even")
     axis.axhline(np.mean(table["v(xslice.vref_o)"][keep]), color="tab:orange", linewidth=0.8,
                  linestyle="--", label="vref odd")
-    odd = time[1:][(table["v(xslice.cko)"][keep][:-1] < 0.9) & (table["v(xslice.cko)"][keep][1:] >= 0.9)]
+    odd = bits.crossings(time, table["v(xslice.cko)"][keep], 0.9)
     offset = np.median([(o - e) for o in odd for e in edges if 0 < o - e < 2 * UI]) / UI - 1.0
     axis.axvline(0.0, color="black", linewidth=0.8, label="even clock")
     axis.axvline(offset, color="gray", linewidth=0.8, linestyle="--", label="odd clock, one UI back")

@@ -556,3 +556,17 @@ bench then printed nothing, not even the bit count. It now prints the bit
 comparison and the energy first, and leaves out only the eye figures when
 no eye can be folded, so their rows read as not measured
 (``ss_110C_1v71`` waveforms of the third CI run, measured again).
+
+**The first ss lane ran out of memory.** In the first CI run the ss lane's
+ngspice was killed by the kernel at 3.7 GB while seven lanes ran at once.
+The deck kept every node of a 140 ns transient. It now saves only the
+vectors it writes, and a 4 ns piece of the deck then peaked at 1.5 GB
+(direct run at tt).
+
+**The RX clock drops pulses at ss.** In the CI run of 011c11a the ss lane's
+``cke`` was high for 308 ps in a 1350 ps mean period, so pulses were lost
+between the clock receiver and the slicers, and only 9 bits compared. The
+cause is not isolated yet. The forwarded clock's duty error and the delay
+line's loss of high time at ss (up to 40 ps at range 0) both shorten the
+high pulse, and the delay-line bench has no complete ss run. No fix is in
+place, and the ss lane rows stay open.

@@ -19,6 +19,21 @@ def sample(time, signal, times, threshold):
     return (np.interp(times, time, signal) > threshold).astype(int)
 
 
+def crossings(time, signal, level, rising=True):
+    """Times at which `signal` crosses `level` upward (or downward), by
+    linear interpolation between samples."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    above = signal > level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = signal[index], signal[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
 def compare(sent, received, skip, max_latency, min_bits=1, min_latency=0):
     """Align `received` to `sent` and count the bit errors.
 

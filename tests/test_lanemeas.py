@@ -143,6 +143,15 @@ class SampleTest(unittest.TestCase):
                 bits.sample(time, signal, [0.5e-9, outside], 0.9)
 
 
+class CrossingsTest(unittest.TestCase):
+
+    def test_rising_and_falling(self):
+        time = np.arange(6) * 1e-9
+        signal = np.array([0.0, 1.8, 1.8, 0.0, 0.0, 1.8])
+        np.testing.assert_allclose(bits.crossings(time, signal, 0.45), [0.25e-9, 4.25e-9])
+        np.testing.assert_allclose(bits.crossings(time, signal, 0.45, rising=False), [2.75e-9])
+
+
 class CompareTest(unittest.TestCase):
 
     def delayed(self, sent, latency, flips):
