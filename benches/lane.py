@@ -143,12 +143,16 @@ def build_deck(env, codes, nbytes, standins):
         "ren en_src gate_en 200",
     ]
     static = {"de1": (codes["de"] >> 1) & 1, "de0": codes["de"] & 1, "oe": 1,
-              "odt_en": 1, "ref_en": 1, "ck_en": 1, "range": codes["range"]}
+              "odt_en": 1, "ref_en": 1, "ck_en": 1, "range": codes["range"],
+              "rate_half": codes.get("rate_half", 0)}
     for name, bit in zip([f"refe{i}" for i in reversed(range(6))], code_bits(codes["ref_even"], 6)):
         static[name] = bit
     for name, bit in zip([f"refo{i}" for i in reversed(range(6))], code_bits(codes["ref_odd"], 6)):
         static[name] = bit
     for name, bit in zip([f"dly{i}" for i in reversed(range(7))], code_bits(codes["delay"], 7)):
+        static[name] = bit
+    duty = codes.get("duty", 0) & 0x3F
+    for name, bit in zip([f"duty{i}" for i in reversed(range(6))], code_bits(duty, 6)):
         static[name] = bit
     for name, bit in static.items():
         lines.append(f"vs_{name} s_{name} 0 {vdd if bit else 0}")
@@ -169,7 +173,8 @@ def build_deck(env, codes, nbytes, standins):
                   "dq_tx ckp_tx ckn_tx dq_rx ckp_rx ckn_rx rst_rx odt_en ref_en ck_en "
                   + " ".join(f"refe{i}" for i in reversed(range(6))) + " "
                   + " ".join(f"refo{i}" for i in reversed(range(6))) + " "
-                  + " ".join(f"dly{i}" for i in reversed(range(7))) + " range "
+                  + " ".join(f"dly{i}" for i in reversed(range(7))) + " range rate_half "
+                  + " ".join(f"duty{i}" for i in reversed(range(6))) + " "
                   + " ".join(f"q{i}" for i in range(8)) + " bclk_rx vdd vddq vddq_ck 0 slice")
     lines += [
         f"xslice {slice_pins}",

@@ -2,7 +2,8 @@
 + de1 de0 oe dq_tx ckp_tx ckn_tx
 + dq_rx ckp_rx ckn_rx rst_rx odt_en ref_en ck_en
 + refe5 refe4 refe3 refe2 refe1 refe0 refo5 refo4 refo3 refo2 refo1 refo0
-+ dly6 dly5 dly4 dly3 dly2 dly1 dly0 range
++ dly6 dly5 dly4 dly3 dly2 dly1 dly0 range rate_half
++ duty5 duty4 duty3 duty2 duty1 duty0
 + q0 q1 q2 q3 q4 q5 q6 q7 bclk_rx
 + vdd vddq vddq_ck vss
 
