@@ -42,3 +42,6 @@ signoff:
 
 clean:
 	rm -rf build
+
+# WORKSTREAM TARGETS
+include $(wildcard mk/*.mk)
