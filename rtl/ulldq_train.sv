@@ -187,13 +187,17 @@ module ulldq_train (
 
   assign div_q_clamped = (div_quotient > 13'd63) ? 6'd63 : div_quotient[5:0];
 
+  logic signed [6:0] duty_wide;
+
+  assign duty_wide = {duty[5], duty};
+
   always_comb begin
     if (div_quotient == 13'd0)
-      duty_sum = $signed({duty[5], duty}) + (div_negative ? -7'sd1 : 7'sd1);
+      duty_sum = duty_wide + (div_negative ? -7'sd1 : 7'sd1);
     else if (div_negative)
-      duty_sum = $signed({duty[5], duty}) - $signed({1'b0, div_q_clamped});
+      duty_sum = duty_wide - $signed({1'b0, div_q_clamped});
     else
-      duty_sum = $signed({duty[5], duty}) + $signed({1'b0, div_q_clamped});
+      duty_sum = duty_wide + $signed({1'b0, div_q_clamped});
     if (duty_sum > 7'sd31)
       duty_next = 6'sd31;
     else if (duty_sum < -7'sd32)
@@ -309,7 +313,10 @@ module ulldq_train (
 
           T_COARSE_EVAL: begin
             if (!found[0]) begin
-              state <= (coarse_try == 2'd2) ? T_FAIL : T_COARSE_SET;
+              if (coarse_try == 2'd2)
+                state <= T_FAIL;
+              else
+                state <= T_COARSE_SET;
               coarse_try <= coarse_try + 2'd1;
             end else if (found[1] && sep_size <= half_ui) begin
               delay         <= pair_mid;
@@ -346,7 +353,10 @@ module ulldq_train (
               step          <= STEP_REF;
               state         <= T_REF_SET;
             end else begin
-              state <= (coarse_try == 2'd2) ? T_FAIL : T_COARSE_SET;
+              if (coarse_try == 2'd2)
+                state <= T_FAIL;
+              else
+                state <= T_COARSE_SET;
               coarse_try <= coarse_try + 2'd1;
             end
           end
