@@ -6,6 +6,8 @@
 set -euo pipefail
 
 root=$(pwd)
+tool=$root/build/model/route_tool
+elements=$root/channel/route_elements.txt
 work=${SIGNOFF_DIR:?SIGNOFF_DIR is not set}
 netlist=${SIGNOFF_NETLIST:?SIGNOFF_NETLIST is not set}
 header=${SIGNOFF_HEADER:-}
@@ -90,27 +92,99 @@ echo "pad_cap_ff = $&pad4"
 EOF
 } > "$deck"
 
+# The victim's pulse and the crosstalk pulse from n1 go through ngspice and
+# through the C++ route with the same 40 ohm ends and pads. The pulse is
+# 625 ps from edge start to edge start with 50 ps linear edges.
+pulse_deck=$work/channel_pulse.sp
+pulse_log=$work/channel_pulse.log
+model_log=$work/channel_model.log
+waves=$work/channel_pulse.txt
+{
+    echo "route pulse against the C++ route"
+    if [ -n "$header" ]; then echo ".include $header"; fi
+    echo ".include $netlist"
+    echo ".include $root/channel/route.spice"
+    cat <<EOF
+
+* VICTIM PULSE
+vpulse p_src 0 pwl(0 0 100p 0 150p 1 725p 1 775p 0)
+rpulse p_src p_near 40
+xpulse p_near p_far p_n1_near p_n1_far p_n2_near p_n2_far 0 route_dq
+rp1 p_far 0 40
+rp2 p_n1_near 0 40
+rp3 p_n1_far 0 40
+rp4 p_n2_near 0 40
+rp5 p_n2_far 0 40
+
+* CROSSTALK PULSE FROM N1
+vcross x_src 0 pwl(0 0 100p 0 150p 1 725p 1 775p 0)
+rcross x_src x_n1_near 40
+xcross x_near x_far x_n1_near x_n1_far x_n2_near x_n2_far 0 route_dq
+rx1 x_near 0 40
+rx2 x_far 0 40
+rx3 x_n1_far 0 40
+rx4 x_n2_near 0 40
+rx5 x_n2_far 0 40
+
+.control
+set num_threads=1
+tran 1p 20n 0 1p
+linearize v(p_far) v(x_far)
+wrdata $waves v(p_far) v(x_far)
+.endc
+.end
+EOF
+} > "$pulse_deck"
+
+# RUNS
+for source in "$root/model/route.hpp" "$root/model/route.cpp" "$root/model/route_tool.cpp"; do
+    if [ ! -x "$tool" ] || [ "$source" -nt "$tool" ]; then
+        echo "channel: $tool is missing or older than $source, run make route-tool" >&2
+        exit 1
+    fi
+done
+
 if ! ngspice -b "$deck" > "$log" 2>&1; then
     echo "channel: ngspice failed, see $log" >&2
     exit 1
 fi
+rm -f "$waves"
+if ! ngspice -b "$pulse_deck" > "$pulse_log" 2>&1 || [ ! -s "$waves" ]; then
+    echo "channel: ngspice pulse run failed, see $pulse_log" >&2
+    exit 1
+fi
 
+# The crosstalk pulse is printed as a second pulse_error_pct, as a share of
+# its own peak.
+if ! "$tool" pulse-error "$elements" route_dq "$waves" --rs 40 --rl 40 --dt 1e-12 \
+        --start 100e-12 --width 625e-12 --edge 50e-12 > "$model_log" 2>&1; then
+    echo "channel: route_tool pulse-error failed, see $model_log" >&2
+    exit 1
+fi
+sed -i 's/^fext_pulse_error_pct = /pulse_error_pct = /' "$model_log"
+if ! "$tool" rc-check >> "$model_log" 2>&1; then
+    echo "channel: route_tool rc-check failed, see $model_log" >&2
+    exit 1
+fi
+
+# FIGURES
 # Every figure must appear as a plain number the expected number of times.
 status=0
-for pair in loss_800_db:1 loss_13db_route_db:1 fext_pct:2 pad_cap_ff:4; do
+for pair in loss_800_db:1 loss_13db_route_db:1 fext_pct:2 pad_cap_ff:4 pulse_error_pct:2 rc_step_error_pct:1; do
     name=${pair%%:*}
     want=${pair##*:}
-    values=$(awk -v n="$name" '$1 == n && $2 == "=" && $3 ~ /^-?[0-9.]+([eE][-+]?[0-9]+)?$/ {print $3}' "$log")
+    values=$(cat "$log" "$model_log" |
+        awk -v n="$name" '$1 == n && $2 == "=" && $3 ~ /^-?[0-9.]+([eE][-+]?[0-9]+)?$/ {print $3}')
     count=$(printf '%s' "$values" | grep -c . || true)
     if [ "$count" -ne "$want" ]; then
-        echo "channel: $name read $count times, expected $want, see $log" >&2
+        echo "channel: $name read $count times, expected $want, see $log and $model_log" >&2
         status=1
         continue
     fi
     for value in $values; do echo "$name = $value"; done
 done
-if grep -qi "error" "$log"; then
-    echo "channel: ngspice reported an error, see $log" >&2
+if grep -qi "error" "$log" "$pulse_log"; then
+    echo "channel: ngspice reported an error, see $log and $pulse_log" >&2
     status=1
 fi
 exit $status
