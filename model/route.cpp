@@ -355,9 +355,6 @@ Route read_route(const std::string& path, const std::string& variant) {
         reader.fail("'" + variant + "' has no end record, the list is cut short");
     if (!have_line)
         reader.fail("'" + variant + "' has no line record");
-    for (const auto& section : route.sections)
-        if (section.skin.empty() || section.dielectric.empty())
-            reader.fail("section '" + section.name + "' has no branches");
     route.victim = conductors["victim"];
     if (route.victim.empty())
         reader.fail("'" + variant + "' has no victim elements");
