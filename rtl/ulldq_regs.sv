@@ -197,10 +197,14 @@ module ulldq_regs (
   logic [6:0] delay_target;
   logic [5:0] duty_target;
 
-  assign delay_target = train_active ? train_delay    : bank_delay[rate_half];
-  assign duty_target  = train_active ? train_duty     : bank_duty[rate_half];
-  assign ref_even     = train_active ? train_ref_even : bank_ref_even[rate_half];
-  assign ref_odd      = train_active ? train_ref_odd  : bank_ref_odd[rate_half];
+  logic       use_train;
+
+  // The store cycle still takes the training codes, because the bank holds them only from the next.
+  assign use_train    = train_active || train_store;
+  assign delay_target = use_train ? train_delay    : bank_delay[rate_half];
+  assign duty_target  = use_train ? train_duty     : bank_duty[rate_half];
+  assign ref_even     = use_train ? train_ref_even : bank_ref_even[rate_half];
+  assign ref_odd      = use_train ? train_ref_odd  : bank_ref_odd[rate_half];
   assign de           = bank_de[rate_half];
   assign range        = bank_range[rate_half];
   assign rotation     = bank_rotation[rate_half];

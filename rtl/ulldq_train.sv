@@ -56,7 +56,7 @@ module ulldq_train (
   localparam logic [2:0] STEP_ROT    = 3'd5;
 
   typedef enum logic [4:0] {
-    T_IDLE, T_COARSE_SET, T_COARSE_EVAL, T_COARSE_ODD, T_COARSE_ODD_EVAL,
+    T_IDLE, T_COARSE_SET, T_COARSE_EVAL,
     T_REF_SET, T_REF_EVAL, T_FINE_SET, T_FINE_EVAL, T_DIVIDE, T_DIVIDE_DONE,
     T_ROT_SET, T_ROT_WAIT, T_ROT_COUNT, T_ROT_EVAL, T_FINISH, T_FAIL,
     T_SCAN_START, T_SCAN_MOVE, T_SCAN_WAIT, T_SCAN_SETTLE, T_SCAN_COUNT, T_SCAN_POINT
@@ -77,14 +77,23 @@ module ulldq_train (
 
   // RUN TRACKERS (index 0 even, 1 odd)
   logic       track_on     [2];
-  logic       track_near   [2];       // keep the run nearest track_target, not the widest
-  logic [6:0] track_target;
   logic       in_run       [2];
   logic       run_cut      [2];
   logic [6:0] run_start    [2];
   logic       found        [2];
   logic [6:0] best_centre  [2];
   logic [7:0] best_metric  [2];
+
+  // PAIRS OF RUNS
+  // A run of one slicer pairs with the other slicer's latest run when their
+  // centres lie within half a UI. Only pairs whose fine window of half a UI
+  // either side fits in the line are kept, and the widest weaker run wins.
+  logic       last_valid   [2];
+  logic [6:0] last_centre  [2];
+  logic [7:0] last_width   [2];
+  logic       pair_found;
+  logic [6:0] pair_centre;
+  logic [7:0] pair_metric;
 
   // LAST GOOD CODES
   logic [5:0] good_ref_even;
@@ -94,7 +103,6 @@ module ulldq_train (
 
   // STEP STATE
   logic [1:0]        coarse_try;
-  logic [6:0]        even_centre;
   logic [6:0]        window_centre;
   logic [1:0]        fine_phase;      // 0: duty 0, 1: trial, 2: loop
   logic              trial_flipped;
@@ -169,8 +177,15 @@ module ulldq_train (
   logic       point_bad  [2];
   logic [7:0] run_width  [2];
   logic [6:0] run_centre [2];
-  logic [7:0] run_metric [2];
-  logic [7:0] run_offset [2];
+
+  logic       completes       [2];
+  logic       partner_valid   [2];
+  logic [6:0] partner_centre  [2];
+  logic [7:0] partner_width   [2];
+  logic [7:0] pair_gap        [2];
+  logic [6:0] pair_mid_new    [2];
+  logic [7:0] pair_metric_new [2];
+  logic       pair_ok         [2];
 
   assign point_bad[0] = even_seen;
   assign point_bad[1] = odd_seen;
@@ -179,9 +194,19 @@ module ulldq_train (
     for (int s = 0; s < 2; s++) begin
       run_width[s]   = {1'b0, scan_code} - {1'b0, run_start[s]};
       run_centre[s]  = 7'(({1'b0, run_start[s]} + {1'b0, scan_code} - 8'd1) >> 1);
-      run_offset[s]  = (run_centre[s] > track_target) ? {1'b0, run_centre[s] - track_target}
-                                                      : {1'b0, track_target - run_centre[s]};
-      run_metric[s]  = track_near[s] ? 8'(8'd255 - run_offset[s]) : run_width[s];
+      completes[s]   = track_on[s] && in_run[s] && point_bad[s] && !run_cut[s] && run_width[s] >= min_width;
+    end
+    for (int s = 0; s < 2; s++) begin
+      partner_valid[s]   = completes[1-s] || last_valid[1-s];
+      partner_centre[s]  = completes[1-s] ? run_centre[1-s] : last_centre[1-s];
+      partner_width[s]   = completes[1-s] ? run_width[1-s] : last_width[1-s];
+      pair_gap[s]        = (run_centre[s] > partner_centre[s]) ? {1'b0, run_centre[s] - partner_centre[s]}
+                                                               : {1'b0, partner_centre[s] - run_centre[s]};
+      pair_mid_new[s]    = 7'(({1'b0, run_centre[s]} + {1'b0, partner_centre[s]}) >> 1);
+      pair_metric_new[s] = (run_width[s] < partner_width[s]) ? run_width[s] : partner_width[s];
+      pair_ok[s]         = completes[s] && partner_valid[s] && pair_gap[s] <= half_ui &&
+                           {1'b0, pair_mid_new[s]} >= half_ui &&
+                           {1'b0, pair_mid_new[s]} + half_ui <= {1'b0, DELAY_TOP};
     end
   end
 
@@ -219,23 +244,26 @@ module ulldq_train (
       word_count     <= 8'd0;
       even_seen      <= 1'b0;
       odd_seen       <= 1'b0;
-      track_target   <= 7'd0;
       for (int s = 0; s < 2; s++) begin
         track_on[s]    <= 1'b0;
-        track_near[s]  <= 1'b0;
         in_run[s]      <= 1'b0;
         run_cut[s]     <= 1'b0;
         run_start[s]   <= 7'd0;
         found[s]       <= 1'b0;
         best_centre[s] <= 7'd0;
         best_metric[s] <= 8'd0;
+        last_valid[s]  <= 1'b0;
+        last_centre[s] <= 7'd0;
+        last_width[s]  <= 8'd0;
       end
+      pair_found     <= 1'b0;
+      pair_centre    <= 7'd0;
+      pair_metric    <= 8'd0;
       good_ref_even  <= 6'd0;
       good_ref_odd   <= 6'd0;
       good_delay     <= 7'd0;
       good_duty      <= 6'd0;
       coarse_try     <= 2'd0;
-      even_centre    <= 7'd0;
       window_centre  <= 7'd0;
       fine_phase     <= 2'd0;
       trial_flipped  <= 1'b0;
@@ -305,50 +333,16 @@ module ulldq_train (
             min_width     <= quarter_ui;
             track_on[0]   <= 1'b1;
             track_on[1]   <= 1'b1;
-            track_near[0] <= 1'b0;
-            track_near[1] <= 1'b0;
             scan_return   <= T_COARSE_EVAL;
             state         <= T_SCAN_START;
           end
 
           T_COARSE_EVAL: begin
-            if (!found[0]) begin
-              if (coarse_try == 2'd2)
-                state <= T_FAIL;
-              else
-                state <= T_COARSE_SET;
-              coarse_try <= coarse_try + 2'd1;
-            end else if (found[1] && sep_size <= half_ui) begin
-              delay         <= pair_mid;
+            if (pair_found) begin
+              delay         <= pair_centre;
               good_ref_even <= ref_even;
               good_ref_odd  <= ref_odd;
-              good_delay    <= pair_mid;
-              good_duty     <= 6'd0;
-              step          <= STEP_REF;
-              state         <= T_REF_SET;
-            end else begin
-              even_centre <= best_centre[0];
-              state       <= T_COARSE_ODD;
-            end
-          end
-
-          // Pair the odd slicer with the even one in the same UI.
-          T_COARSE_ODD: begin
-            track_on[0]   <= 1'b0;
-            track_on[1]   <= 1'b1;
-            track_near[1] <= 1'b1;
-            track_target  <= even_centre;
-            scan_return   <= T_COARSE_ODD_EVAL;
-            state         <= T_SCAN_START;
-          end
-
-          T_COARSE_ODD_EVAL: begin
-            if (found[1] && ({1'b0, best_centre[1]} - {1'b0, even_centre} <= half_ui ||
-                             {1'b0, even_centre} - {1'b0, best_centre[1]} <= half_ui)) begin
-              delay         <= 7'(({1'b0, best_centre[1]} + {1'b0, even_centre}) >> 1);
-              good_ref_even <= ref_even;
-              good_ref_odd  <= ref_odd;
-              good_delay    <= 7'(({1'b0, best_centre[1]} + {1'b0, even_centre}) >> 1);
+              good_delay    <= pair_centre;
               good_duty     <= 6'd0;
               step          <= STEP_REF;
               state         <= T_REF_SET;
@@ -370,8 +364,6 @@ module ulldq_train (
             min_width     <= 8'(REF_MIN);
             track_on[0]   <= 1'b1;
             track_on[1]   <= 1'b1;
-            track_near[0] <= 1'b0;
-            track_near[1] <= 1'b0;
             scan_return   <= T_REF_EVAL;
             state         <= T_SCAN_START;
           end
@@ -403,8 +395,6 @@ module ulldq_train (
             min_width     <= quarter_ui;
             track_on[0]   <= 1'b1;
             track_on[1]   <= 1'b1;
-            track_near[0] <= 1'b0;
-            track_near[1] <= 1'b0;
             scan_return   <= T_FINE_EVAL;
             state         <= T_SCAN_START;
           end
@@ -547,7 +537,9 @@ module ulldq_train (
               in_run[s]      <= 1'b0;
               found[s]       <= 1'b0;
               best_metric[s] <= 8'd0;
+              last_valid[s]  <= 1'b0;
             end
+            pair_found <= 1'b0;
             state <= T_SCAN_MOVE;
           end
 
@@ -602,11 +594,20 @@ module ulldq_train (
                     in_run[s] <= 1'b0;
                 end else if (in_run[s]) begin
                   in_run[s] <= 1'b0;
-                  if (!run_cut[s] && run_width[s] >= min_width &&
-                      (!found[s] || run_metric[s] > best_metric[s])) begin
+                  if (completes[s] && (!found[s] || run_width[s] > best_metric[s])) begin
                     found[s]       <= 1'b1;
                     best_centre[s] <= run_centre[s];
-                    best_metric[s] <= run_metric[s];
+                    best_metric[s] <= run_width[s];
+                  end
+                  if (completes[s]) begin
+                    last_valid[s]  <= 1'b1;
+                    last_centre[s] <= run_centre[s];
+                    last_width[s]  <= run_width[s];
+                  end
+                  if (pair_ok[s] && (!pair_found || pair_metric_new[s] > pair_metric)) begin
+                    pair_found  <= 1'b1;
+                    pair_centre <= pair_mid_new[s];
+                    pair_metric <= pair_metric_new[s];
                   end
                 end
               end
