@@ -1,0 +1,486 @@
+#include "cases.hpp"
+
+#include <cmath>
+#include <cstdio>
+#include <fstream>
+#include <functional>
+#include <iostream>
+#include <sstream>
+#include <stdexcept>
+#include <vector>
+
+#include "json.hpp"
+#include "logic_verilated.hpp"
+#include "scenario.hpp"
+
+namespace ulldq {
+
+namespace {
+
+constexpr int case_slices = 3;
+constexpr long train_words = 400000;
+constexpr double centring_limit = 0.05;   // UI, each slicer after training
+constexpr int step_reference = 3;
+
+std::string value(const Values& values, const std::string& key, const std::string& fallback = "") {
+    auto found = values.find(key);
+    if (found != values.end()) return found->second;
+    if (fallback.empty()) throw std::runtime_error("missing --" + key);
+    return fallback;
+}
+
+struct Verdict {
+    bool pass = false;
+    std::string detail;
+};
+
+struct Context {
+    std::string figures;
+    std::string route;
+    std::ostream* log;
+};
+
+std::unique_ptr<Link> make_link(const Setup& setup, const LinkOptions& options) {
+    return std::make_unique<Link>(setup.figures, setup.channel, options, verilated_logic());
+}
+
+LinkOptions case_options() {
+    LinkOptions options;
+    options.slices = case_slices;
+    return options;
+}
+
+std::string describe(const Training& training) {
+    std::ostringstream out;
+    out << training.words << " words, " << (training.all_ready ? "ready" : "not ready");
+    for (std::size_t k = 0; k < training.timed_out.size(); ++k)
+        out << ", slice " << training.timed_out[k] << " timed out in step " << training.steps[k];
+    return out.str();
+}
+
+bool clean(const Training& training) { return training.all_ready && training.timed_out.empty(); }
+
+// Noise-free eye edges of every slicer; the centring error is half the
+// difference of the distances to the two edges.
+double worst_centring(Link& link, std::string& detail) {
+    measure_margins(link, 254, 100000);
+    double worst = 0;
+    std::ostringstream out;
+    for (int i = 0; i < link.slices(); ++i)
+        for (int s = 0; s < 2; ++s) {
+            const Sampled& sampled = link.sampled(i, static_cast<Slicer>(s));
+            double ui = sampled.step * link.plan().points_per_ui;
+            Bathtub tub = bathtub(sampled, 0.0, 0.0, 0.0, 1e-9);
+            double error = tub.margin > 0 ? 0.5 * (tub.late - tub.early) / ui : INFINITY;
+            out << " " << i << (s == even ? "e" : "o") << "=" << error;
+            if (!(std::fabs(error) <= std::fabs(worst))) worst = error;
+        }
+    detail += out.str();
+    return std::fabs(worst);
+}
+
+bool all_locked(const Link& link) {
+    for (int i = 0; i < link.slices(); ++i)
+        if (!link.pins(i).locked) return false;
+    return true;
+}
+
+bool any_flagged(Link& link) {
+    // STATUS bits 7 lock_fail, 6 wake_fail, 5 check_error
+    for (int i = 0; i < link.slices(); ++i) {
+        uint16_t status = link.read(i, reg::status);
+        if (!link.pins(i).locked || (status & (7 << 5))) return true;
+    }
+    return false;
+}
+
+// CASES
+
+Verdict bringup_at(const Context& context, int de) {
+    Setup setup = load_setup(context.figures, context.route, "route_dq", 0.0);
+    auto link = make_link(setup, case_options());
+    Training training = bring_up(*link, full, train_words, de);
+    Verdict verdict;
+    verdict.detail = describe(training);
+    if (!clean(training)) return verdict;
+    link->run_words(64);
+    double error = worst_centring(*link, verdict.detail);
+    verdict.pass = all_locked(*link) && error <= centring_limit;
+    verdict.detail += ", locked " + std::to_string(all_locked(*link));
+    return verdict;
+}
+
+Verdict lossy_route(const Context& context) {
+    // A single 1.5 ns pole behind the 10 dB route leaves an eye too small for
+    // five reference codes but wide enough for coarse centring.
+    Setup setup = load_setup(context.figures, context.route, "route_dq", 1.5e-9);
+    auto link = make_link(setup, case_options());
+    Training training = bring_up(*link, full, train_words);
+    Verdict verdict;
+    verdict.detail = describe(training);
+    bool every = static_cast<int>(training.timed_out.size()) == link->slices();
+    bool in_reference = every;
+    for (int step : training.steps) in_reference = in_reference && step == step_reference;
+    verdict.pass = every && in_reference;
+    return verdict;
+}
+
+Verdict phase_sweep(const Context& context) {
+    Setup setup = load_setup(context.figures, context.route, "route_dq", 0.0);
+    Verdict verdict;
+    double worst = 0;
+    bool every = true;
+    for (int k = 0; k < 8; ++k) {
+        LinkOptions options = case_options();
+        options.slices = 1;
+        options.clock_phase = k * Link::tick / 8;
+        auto link = make_link(setup, options);
+        Training training = bring_up(*link, full, train_words);
+        verdict.detail += " [" + std::to_string(k) + "/8 UI: " + describe(training);
+        if (!clean(training)) {
+            every = false;
+            verdict.detail += "]";
+            continue;
+        }
+        link->run_words(64);
+        worst = std::max(worst, worst_centring(*link, verdict.detail));
+        verdict.detail += "]";
+    }
+    std::printf("centring_error_ui = %.4f\n", worst);
+    verdict.pass = every && worst <= centring_limit;
+    return verdict;
+}
+
+Verdict duty_case(const Context& context, double duty_ui, double duty_scale) {
+    Setup setup = load_setup(context.figures, context.route, "route_dq", 0.0);
+    LinkOptions options = case_options();
+    options.rx_duty_error = duty_ui * Link::tick;
+    options.duty_scale = duty_scale;
+    auto link = make_link(setup, options);
+    Training training = bring_up(*link, full, train_words);
+    Verdict verdict;
+    verdict.detail = describe(training);
+    if (!clean(training)) return verdict;
+    link->run_words(64);
+    double error = worst_centring(*link, verdict.detail);
+    verdict.detail += ", duty code " + std::to_string(applied_codes(*link, 0).duty);
+    verdict.pass = error <= centring_limit && all_locked(*link);
+    return verdict;
+}
+
+Verdict tx_duty_case(const Context& context) {
+    Setup setup = load_setup(context.figures, context.route, "route_dq", 0.0);
+    LinkOptions options = case_options();
+    options.tx_duty_error = 26e-12;
+    // Scale the line so that code 127 spans 3 UI
+    const ClockUnits& units = setup.figures.units[full][0][even];
+    double full_scale = 0;
+    for (int bit = 0; bit < 7; ++bit) full_scale += units.delay[bit] - units.base;
+    options.delay_scale = 3 * Link::tick / full_scale;
+    auto link = make_link(setup, options);
+    Training training = bring_up(*link, full, train_words);
+    Verdict verdict;
+    verdict.detail = describe(training);
+    if (!clean(training)) return verdict;
+    link->run_words(64);
+    double error = worst_centring(*link, verdict.detail);
+    verdict.pass = error <= centring_limit && all_locked(*link);
+    return verdict;
+}
+
+// Both rates trained, then stored-code rate changes
+struct TwoRates {
+    Setup setup;
+    std::unique_ptr<Link> link;
+    Training slow, fast;
+};
+
+TwoRates two_rates(const Context& context, const LinkOptions& options) {
+    TwoRates out;
+    out.setup = load_setup(context.figures, context.route, "route_dq", 0.0);
+    if (!out.setup.figures.has_rate(half)) throw std::runtime_error("the figures hold no 0.8 Gb/s clock figures");
+    out.link = make_link(out.setup, options);
+    out.slow = bring_up(*out.link, half, train_words);
+    out.fast = retrain(*out.link, full, train_words);
+    return out;
+}
+
+bool counts_equal(Link& link, std::string& detail) {
+    // Stop the clock and let the edges in flight arrive before comparing
+    link.write(-1, reg::command, reg::idle);
+    link.run_words(32);
+    bool equal = true;
+    for (int i = 0; i < link.slices(); ++i) {
+        detail += ", slice " + std::to_string(i) + " TX " + std::to_string(link.tx_slots(i)) + " RX "
+                  + std::to_string(link.rx_edges(i));
+        equal = equal && link.tx_slots(i) == link.rx_edges(i);
+    }
+    return equal;
+}
+
+std::vector<std::pair<std::string, Verdict>> rate_cases(const Context& context) {
+    std::vector<std::pair<std::string, Verdict>> out;
+    TwoRates run = two_rates(context, case_options());
+    Verdict down, up;
+    std::string trained = "0.8: " + describe(run.slow) + "; 1.6: " + describe(run.fast);
+    if (!clean(run.slow) || !clean(run.fast)) {
+        down.detail = up.detail = trained;
+        return {{"rate_down", down}, {"rate_up", up}};
+    }
+    Training to_slow = change_rate(*run.link, half, 20000);
+    run.link->run_words(64);
+    down.detail = trained + "; to 0.8: " + describe(to_slow);
+    down.pass = clean(to_slow) && all_locked(*run.link) && !any_flagged(*run.link);
+    Training to_fast = change_rate(*run.link, full, 20000);
+    run.link->run_words(64);
+    up.detail = "to 1.6: " + describe(to_fast);
+    up.pass = clean(to_fast) && all_locked(*run.link) && !any_flagged(*run.link);
+    return {{"rate_down", down}, {"rate_up", up}};
+}
+
+Verdict cr3_case(const Context& context) {
+    // 0.8, then 1.6 with a duty error to train out, then 0.8 again
+    LinkOptions options = case_options();
+    options.rx_duty_error = 0.2 * Link::tick;
+    TwoRates run = two_rates(context, options);
+    Verdict verdict;
+    verdict.detail = "0.8: " + describe(run.slow) + "; 1.6: " + describe(run.fast);
+    if (!clean(run.slow) || !clean(run.fast)) return verdict;
+    int duty = applied_codes(*run.link, 0).duty;
+    verdict.detail += ", duty code " + std::to_string(duty);
+    Training back = change_rate(*run.link, half, 20000);
+    run.link->run_words(64);
+    verdict.detail += "; back to 0.8: " + describe(back);
+    bool locked = all_locked(*run.link) && !any_flagged(*run.link);
+    bool equal = counts_equal(*run.link, verdict.detail);
+    verdict.pass = clean(back) && duty != 0 && locked && equal;
+    return verdict;
+}
+
+Verdict rx_late_case(const Context& context) {
+    Setup setup = load_setup(context.figures, context.route, "route_dq", 0.0);
+    auto link = make_link(setup, case_options());
+    Training training = bring_up(*link, full, train_words);
+    Verdict verdict;
+    verdict.detail = describe(training);
+    if (!clean(training)) return verdict;
+    link->run_words(64);
+    // A restart at the same rate resets both dividers; the RX one then starts one clock cycle late
+    for (int i = 0; i < link->slices(); ++i) link->skip_rx_edges(i, 2);
+    Training restart = change_rate(*link, full, 20000);
+    link->run_words(64);
+    verdict.detail += "; restart: " + describe(restart);
+    bool flagged = true;
+    for (int i = 0; i < link->slices(); ++i) {
+        uint16_t status = link->read(i, reg::status);
+        flagged = flagged && (!link->pins(i).locked || (status & (7 << 5)));
+    }
+    verdict.pass = flagged;
+    return verdict;
+}
+
+Verdict wake_cases(const Context& context, bool drop, long& wake_words_out) {
+    Setup setup = load_setup(context.figures, context.route, "route_dq", 0.0);
+    auto link = make_link(setup, case_options());
+    Training training = bring_up(*link, full, train_words);
+    Verdict verdict;
+    verdict.detail = describe(training);
+    if (!clean(training)) return verdict;
+    link->run_words(64);
+    if (drop)
+        for (int i = 0; i < link->slices(); ++i) link->drop_bclk_rx(i, 1);
+    std::ostringstream log;
+    WakeResult wake = idle_and_wake(*link, 200, log);
+    std::string text = log.str();
+    for (char& c : text) if (c == '\n') c = ';';
+    verdict.detail += "; " + text;
+    if (drop) {
+        verdict.pass = any_flagged(*link);
+        bool every = true;
+        for (int i = 0; i < link->slices(); ++i) {
+            uint16_t status = link->read(i, reg::status);
+            every = every && (!link->pins(i).locked || (status & (7 << 5)));
+        }
+        verdict.pass = every;
+    } else {
+        wake_words_out = wake.words;
+        verdict.pass = wake.measured && wake.words <= 64 && wake.code_changes == 0 && !wake.flagged;
+    }
+    return verdict;
+}
+
+void print(const std::string& name, const Verdict& verdict) {
+    std::printf("case %s: %s: %s\n", name.c_str(), verdict.pass ? "pass" : "fail", verdict.detail.c_str());
+    std::fflush(stdout);
+}
+
+}  // namespace
+
+int run_case(const std::string& name, const Values& values) {
+    Context context{value(values, "figures"), value(values, "route"), &std::cerr};
+    std::vector<std::pair<std::string, std::function<void()>>> cases;
+    for (int de = 0; de < 4; ++de)
+        cases.emplace_back("bringup_de" + std::to_string(de),
+                           [&, de] { print("bringup_de" + std::to_string(de), bringup_at(context, de)); });
+    cases.emplace_back("lossy_route", [&] { print("lossy_route", lossy_route(context)); });
+    cases.emplace_back("phase_sweep", [&] { print("phase_sweep", phase_sweep(context)); });
+    cases.emplace_back("rate_change", [&] {
+        for (auto& result : rate_cases(context)) print(result.first, result.second);
+    });
+    cases.emplace_back("rx_late", [&] { print("rx_late", rx_late_case(context)); });
+    cases.emplace_back("bclk_rx_drop", [&] {
+        long unused = 0;
+        print("bclk_rx_drop", wake_cases(context, true, unused));
+    });
+    // Duty step sizes of tt, ss and ff as scales of the figures' own step
+    const std::pair<const char*, double> corners[] = {{"tt", 1.0}, {"ss", 1.2}, {"ff", 0.85}};
+    for (double duty : {0.2, 0.30})
+        for (auto corner : corners) {
+            std::string label = std::string("duty_") + (duty < 0.25 ? "020" : "030") + "_" + corner.first;
+            double scale = corner.second;
+            cases.emplace_back(label, [&, label, duty, scale] { print(label, duty_case(context, duty, scale)); });
+        }
+    cases.emplace_back("tx_duty_3ui", [&] { print("tx_duty_3ui", tx_duty_case(context)); });
+    cases.emplace_back("rate_duty", [&] { print("rate_duty", cr3_case(context)); });
+    cases.emplace_back("idle_wake", [&] {
+        long words = 0;
+        Verdict verdict = wake_cases(context, false, words);
+        std::printf("wake_words = %ld\n", words);
+        print("idle_wake", verdict);
+    });
+
+    bool found = false;
+    for (auto& entry : cases) {
+        if (name != "all" && name != entry.first) continue;
+        found = true;
+        try {
+            entry.second();
+        } catch (const std::exception& error) {
+            std::printf("case %s: fail: could not run: %s\n", entry.first.c_str(), error.what());
+            std::fflush(stdout);
+        }
+    }
+    if (!found) throw std::runtime_error("no case named " + name);
+    return 0;
+}
+
+// WAVEFORM FOR THE LANE COMPARISON
+
+namespace {
+
+std::vector<int> bit_list(const std::string& text, const std::string& what) {
+    std::vector<int> bits;
+    for (char c : text) {
+        if (c == '0' || c == '1')
+            bits.push_back(c - '0');
+        else
+            throw std::runtime_error(what + ": '" + std::string(1, c) + "' is not a bit");
+    }
+    if (bits.empty()) throw std::runtime_error(what + ": no bits");
+    return bits;
+}
+
+}  // namespace
+
+int waveform_mode(const Values& values) {
+    Setup setup = load_setup(value(values, "figures"), value(values, "route"), value(values, "variant", "route_dq"),
+                             0.0);
+    const Figures& figures = setup.figures;
+    Json codes = Json::parse(value(values, "codes"), "--codes");
+    int de = static_cast<int>(codes.at("de").as_number());
+    int ref_even = static_cast<int>(codes.at("ref_even").as_number());
+    int ref_odd = static_cast<int>(codes.at("ref_odd").as_number());
+    if (de < 0 || de > 3 || ref_even < 0 || ref_even > 63 || ref_odd < 0 || ref_odd > 63)
+        throw std::runtime_error("--codes: a code is out of range");
+    bool half_rate = codes.has("rate_half") && codes.at("rate_half").as_number() != 0;
+    double ui = half_rate ? 2 * Link::tick : Link::tick;
+
+    std::vector<int> victim = bit_list(value(values, "victim"), "--victim");
+    std::vector<std::vector<int>> neighbours = {bit_list(value(values, "n1"), "--n1"),
+                                                bit_list(value(values, "n2"), "--n2")};
+    // Neighbour sources swing between two pad levels with a linear edge of their own
+    double n_high = std::stod(value(values, "neighbour-high", std::to_string(figures.vddq)));
+    double n_low = std::stod(value(values, "neighbour-low", std::to_string(0.5 * figures.vddq)));
+    double n_edge = std::stod(value(values, "neighbour-edge", "50e-12"));
+    double dt = std::stod(value(values, "dt", "1e-12"));
+    std::string shifts = value(values, "shifts", "0:0");
+    std::string out_pattern = value(values, "out");
+
+    const Responses& responses = setup.responses;
+    EdgeTable fext = make_edge_table(responses.fext, responses.dt, responses.delay, 0.6 * n_edge, 0.6 * n_edge);
+    auto source = [&](double pad) { return 2.0 * (pad - figures.vddq); };
+    double ramp = 0.5 * figures.rise / 0.6;
+
+    // Each shift pair is "n1:n2" in bits, the neighbours' first bit against the victim's
+    std::vector<std::pair<double, double>> pairs;
+    std::stringstream list(shifts);
+    std::string item;
+    while (std::getline(list, item, ',')) {
+        auto colon = item.find(':');
+        if (colon == std::string::npos) throw std::runtime_error("--shifts: '" + item + "' is not n1:n2");
+        pairs.emplace_back(std::stod(item.substr(0, colon)), std::stod(item.substr(colon + 1)));
+    }
+
+    // The victim is parked high before its first bit, and bit n's source
+    // edge is centred on n UI.
+    Track victim_track;
+    victim_track.set(-1e-6, source(figures.high[de]));
+    victim_track.reset_history();
+    int previous = 1;
+    for (std::size_t n = 0; n < victim.size(); ++n) {
+        int bit = victim[n];
+        double pad = bit ? figures.high[de] : (previous ? figures.first_zero[de] : figures.held_zero[de]);
+        double level = source(pad);
+        double half = 0.5 * (level > victim_track.level() ? figures.rise : figures.fall) / 0.6;
+        victim_track.set(n * ui - half, level);
+        previous = bit;
+    }
+    double stop = victim.size() * ui + 2e-9;
+
+    for (std::size_t p = 0; p < pairs.size(); ++p) {
+        std::vector<Track> tracks(2);
+        for (int k = 0; k < 2; ++k) {
+            double shift = k == 0 ? pairs[p].first : pairs[p].second;
+            tracks[k].set(-1e-6, source(n_high));
+            tracks[k].reset_history();
+            for (std::size_t n = 0; n < neighbours[k].size(); ++n)
+                tracks[k].set((n + shift) * ui - 0.5 * n_edge, source(neighbours[k][n] ? n_high : n_low));
+        }
+        std::string path = out_pattern;
+        auto mark = path.find("{}");
+        if (mark != std::string::npos) path.replace(mark, 2, std::to_string(p));
+        std::ofstream out(path);
+        if (!out) throw std::runtime_error(path + ": cannot write");
+        out << "time v(dq_rx) v(vref_e) v(vref_o)\n";
+        char line[160];
+        double vref_even = figures.reference(even, ref_even), vref_odd = figures.reference(odd, ref_odd);
+        for (long i = 0; i * dt <= stop; ++i) {
+            double t = i * dt;
+            double v = figures.vddq + victim_track.evaluate(setup.channel.through, t)
+                       + tracks[0].evaluate(fext, t) + tracks[1].evaluate(fext, t);
+            std::snprintf(line, sizeof line, "%.6e %.6e %.6e %.6e\n", t, v, vref_even, vref_odd);
+            out << line;
+        }
+        if (!out) throw std::runtime_error(path + ": write failed");
+    }
+
+    // Where each slicer samples for these codes, from bit n's source edge
+    if (values.count("timing")) {
+        Rate rate = half_rate ? half : full;
+        int delay = static_cast<int>(codes.at("delay").as_number());
+        int range = static_cast<int>(codes.at("range").as_number());
+        int duty = static_cast<int>(codes.at("duty").as_number()) & 63;
+        std::ofstream out(value(values, "timing"));
+        out << "{\"ui_s\": " << ui << ", \"bits\": " << victim.size() << ", \"dt_s\": " << dt;
+        for (int s = 0; s < 2; ++s) {
+            int edge = half_rate ? 0 : s;
+            double sample = figures.launch_clock[edge] - figures.launch_data[s] - ramp + setup.channel.clock_delay
+                            + figures.insertion(rate, range, static_cast<Slicer>(s), delay, duty);
+            out << ", \"sample_" << (s == even ? "even" : "odd") << "_s\": " << sample;
+        }
+        out << "}\n";
+    }
+    return 0;
+}
+
+}  // namespace ulldq

@@ -1,0 +1,107 @@
+#include "channel.hpp"
+
+#include <cmath>
+#include <stdexcept>
+
+namespace ulldq {
+
+double EdgeTable::at(double lag, bool rising) const {
+    const std::vector<double>& table = rising ? rise : fall;
+    double x = (lag - delay) / dt;
+    if (x <= 0) return 0.0;
+    std::size_t index = static_cast<std::size_t>(x);
+    if (index + 1 >= table.size()) return final;
+    double frac = x - static_cast<double>(index);
+    return table[index] + frac * (table[index + 1] - table[index]);
+}
+
+namespace {
+
+std::vector<double> ramped(const std::vector<double>& step, double dt, double duration) {
+    // Moving average of the step over the ramp, from its running integral
+    std::size_t n = step.size();
+    std::vector<double> integral(n + 1, 0.0);
+    for (std::size_t i = 0; i < n; ++i) integral[i + 1] = integral[i] + step[i] * dt;
+    double width = duration / dt;
+    std::vector<double> out(n);
+    for (std::size_t i = 0; i < n; ++i) {
+        double back = static_cast<double>(i + 1) - width;
+        double before = 0.0;
+        if (back > 0) {
+            std::size_t j = static_cast<std::size_t>(back);
+            double frac = back - static_cast<double>(j);
+            before = integral[j] + frac * (integral[j + 1] - integral[j]);
+        }
+        out[i] = (integral[i + 1] - before) / duration;
+    }
+    return out;
+}
+
+}  // namespace
+
+EdgeTable make_edge_table(const std::vector<double>& step, double dt, double delay, double rise, double fall) {
+    if (step.size() < 16 || !(dt > 0)) throw std::runtime_error("step response is empty or has no time step");
+    for (double value : step)
+        if (!std::isfinite(value)) throw std::runtime_error("step response holds a value that is not finite");
+    EdgeTable table;
+    table.dt = dt;
+    table.delay = delay;
+    table.final = step.back();
+    table.rise = ramped(step, dt, std::max(rise / 0.6, dt));
+    table.fall = ramped(step, dt, std::max(fall / 0.6, dt));
+    return table;
+}
+
+void Track::set(double time, double level, bool allow_equal) {
+    double delta = level - level_;
+    if (delta == 0.0 && !allow_equal) return;
+    level_ = level;
+    Transition change{time, delta, delta > 0};
+    // Jitter can swap two close changes; keep the list in time order
+    auto position = near_.end();
+    while (position != near_.begin() && std::prev(position)->time > time) --position;
+    near_.insert(position, change);
+}
+
+double Track::evaluate(const EdgeTable& table, double t) const {
+    double sum = settled_ * table.final;
+    // Each bucket acts through its sum and its first moment about its
+    // middle, a first-order expansion of the slow tail.
+    double h = 0.25e-9;
+    for (const Bucket& bucket : far_) {
+        double lag = t - bucket.start - 0.5 * bucket_width;
+        double slope = (table.at(lag + h, true) - table.at(lag - h, true)) / (2 * h);
+        sum += bucket.sum * table.at(lag, true) - bucket.moment * slope;
+    }
+    for (auto it = near_.rbegin(); it != near_.rend(); ++it) {
+        double lag = t - it->time;
+        if (lag <= table.delay) continue;
+        sum += it->delta * table.at(lag, it->rising);
+    }
+    return sum;
+}
+
+void Track::prune(double now, double table_span) {
+    double horizon = now - exact_window;
+    while (!near_.empty() && near_.front().time < horizon) {
+        const Transition& change = near_.front();
+        double start = std::floor(change.time / bucket_width) * bucket_width;
+        if (far_.empty() || far_.back().start < start - 0.5 * bucket_width) far_.push_back(Bucket{start});
+        Bucket& bucket = far_.back();
+        bucket.sum += change.delta;
+        bucket.moment += change.delta * (change.time - bucket.start - 0.5 * bucket_width);
+        near_.pop_front();
+    }
+    while (!far_.empty() && far_.front().start + bucket_width < now - table_span) {
+        settled_ += far_.front().sum;
+        far_.pop_front();
+    }
+}
+
+void Track::reset_history() {
+    near_.clear();
+    far_.clear();
+    settled_ = level_;
+}
+
+}  // namespace ulldq

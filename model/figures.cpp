@@ -1,0 +1,130 @@
+#include "figures.hpp"
+
+#include <cmath>
+#include <stdexcept>
+
+#include "json.hpp"
+
+namespace ulldq {
+
+namespace {
+
+double number(const Json& parent, const std::string& key, double low, double high) {
+    double value = parent.at(key).as_number();
+    if (!(value >= low && value <= high))
+        throw std::runtime_error(parent.at(key).where + ": " + std::to_string(value) + " is outside "
+                                 + std::to_string(low) + " to " + std::to_string(high));
+    return value;
+}
+
+std::vector<double> numbers(const Json& parent, const std::string& key, std::size_t count, double low,
+                            double high) {
+    std::vector<double> values = parent.at(key).as_numbers();
+    if (values.size() != count)
+        throw std::runtime_error(parent.at(key).where + ": " + std::to_string(values.size()) + " values, expected "
+                                 + std::to_string(count));
+    for (double value : values)
+        if (!(value >= low && value <= high))
+            throw std::runtime_error(parent.at(key).where + ": value " + std::to_string(value) + " is outside "
+                                     + std::to_string(low) + " to " + std::to_string(high));
+    return values;
+}
+
+const char* rate_name(int rate) { return rate == full ? "full" : "half"; }
+const char* slicer_name(int slicer) { return slicer == even ? "even" : "odd"; }
+
+}  // namespace
+
+Figures read_figures(const std::string& path) {
+    Json root = Json::read_file(path);
+    Figures out;
+    out.source = path;
+    out.corner = root.at("corner").as_string();
+    out.vddq = number(root, "vddq_v", 1.5, 2.1);
+
+    // DRIVER
+    const Json& driver = root.at("driver");
+    auto high = numbers(driver, "high_v", 4, 0.5 * out.vddq, 1.1 * out.vddq);
+    auto first = numbers(driver, "first_zero_v", 4, 0.0, out.vddq);
+    auto held = numbers(driver, "held_zero_v", 4, 0.0, out.vddq);
+    for (int code = 0; code < 4; ++code) {
+        out.high[code] = high[code];
+        out.first_zero[code] = first[code];
+        out.held_zero[code] = held[code];
+        if (!(first[code] < high[code] && held[code] < high[code]))
+            throw std::runtime_error(path + ": driver levels of code " + std::to_string(code)
+                                     + " put a 0 above the 1");
+    }
+    out.rise = 1e-12 * number(driver, "rise_ps", 1, 500);
+    out.fall = 1e-12 * number(driver, "fall_ps", 1, 500);
+    out.launch_data[even] = 1e-12 * number(driver, "launch_data_even_ps", 0, 2000);
+    out.launch_data[odd] = 1e-12 * number(driver, "launch_data_odd_ps", 0, 2000);
+    out.launch_clock[0] = 1e-12 * number(driver, "launch_clock_rise_ps", 0, 2000);
+    out.launch_clock[1] = 1e-12 * number(driver, "launch_clock_fall_ps", 0, 2000);
+
+    // SLICER
+    const Json& slicer = root.at("slicer");
+    out.offset_sigma = 1e-3 * number(slicer, "offset_sigma_mv", 0, 50);
+    out.sensitivity = 1e-3 * number(slicer, "sensitivity_mv", 0, 50);
+
+    // LADDER
+    const Json& ladder = root.at("ladder");
+    out.taps[even] = numbers(ladder, "taps_even_v", 64, 0.0, out.vddq);
+    out.taps[odd] = numbers(ladder, "taps_odd_v", 64, 0.0, out.vddq);
+    out.settle_full = 1e-9 * number(ladder, "settle_full_ns", 0.1, 1000);
+
+    // CLOCK UNITS
+    // The 0.8 Gb/s figures may be absent as a whole; the 1.6 Gb/s ones must be there.
+    const Json& clock = root.at("clock");
+    for (int rate = 0; rate < 2; ++rate) {
+        std::string prefix = std::string("ins_") + rate_name(rate) + "_r";
+        bool any = false;
+        for (auto& member : clock.members) any = any || member.first.rfind(prefix, 0) == 0;
+        if (!any) {
+            if (rate == full) throw std::runtime_error(path + ": clock has no ins_full_ figures");
+            continue;
+        }
+        for (int range = 0; range < 2; ++range)
+            for (int s = 0; s < 2; ++s) {
+                std::string head = prefix + std::to_string(range) + "_";
+                std::string tail = std::string("_") + slicer_name(s) + "_ps";
+                ClockUnits& units = out.units[rate][range][s];
+                units.base = 1e-12 * number(clock, head + "base" + tail, 0, 20000);
+                for (int bit = 0; bit < 7; ++bit)
+                    units.delay[bit] = 1e-12 * number(clock, head + "dly" + std::to_string(bit) + tail, 0, 20000);
+                for (int bit = 0; bit < 6; ++bit)
+                    units.duty[bit] = 1e-12 * number(clock, head + "duty" + std::to_string(bit) + tail, 0, 20000);
+                units.present = true;
+            }
+    }
+    return out;
+}
+
+bool Figures::has_rate(Rate rate) const {
+    return units[rate][0][0].present;
+}
+
+double Figures::insertion(Rate rate, int range, Slicer slicer, int delay, int duty) const {
+    const ClockUnits& units = this->units[rate][range & 1][slicer];
+    if (!units.present) throw std::runtime_error(source + ": no clock figures for this rate");
+
+    // The line and the duty adjuster are built of identical units, so each
+    // set bit adds its own measured step to the code-0 delay.
+    double total = units.base;
+    for (int bit = 0; bit < 7; ++bit)
+        if ((delay >> bit) & 1) total += units.delay[bit] - units.base;
+    for (int bit = 0; bit < 6; ++bit)
+        if ((duty >> bit) & 1) total += units.duty[bit] - units.base;
+    return total;
+}
+
+double Figures::reference(Slicer slicer, int code) const {
+    return taps[slicer].at(static_cast<std::size_t>(code & 63));
+}
+
+double Figures::settle_tau() const {
+    double span = std::fabs(taps[even][63] - taps[even][0]);
+    return settle_full / std::log(std::max(span / 1e-3, 2.0));
+}
+
+}  // namespace ulldq

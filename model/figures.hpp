@@ -1,0 +1,57 @@
+// Block figures of one corner, as the model reads them.
+#pragma once
+
+#include <array>
+#include <string>
+#include <vector>
+
+namespace ulldq {
+
+enum Rate { full = 0, half = 1 };
+enum Slicer { even = 0, odd = 1 };
+
+struct ClockUnits {
+    bool present = false;
+    double base = 0;                  // s, code 0, duty 0
+    std::array<double, 7> delay{};    // s, delay code 1 << bit, duty 0
+    std::array<double, 6> duty{};     // s, duty code with only that bit set, delay 0
+};
+
+struct Figures {
+    std::string source;               // file it came from
+    std::string corner;
+    double vddq = 0;                  // V
+
+    // DRIVER, pad levels into exactly 40 ohm, per de-emphasis code
+    std::array<double, 4> high{};     // V
+    std::array<double, 4> first_zero{};
+    std::array<double, 4> held_zero{};
+    double rise = 0;                  // s, 20 to 80 %
+    double fall = 0;
+
+    // LAUNCH, gated clock edge to the TX pad
+    std::array<double, 2> launch_data{};   // s, even and odd final-mux phase
+    std::array<double, 2> launch_clock{};  // s, rising and falling forwarded-clock edge
+
+    // SLICER
+    double offset_sigma = 0;          // V, before trim
+    double sensitivity = 0;           // V
+
+    // LADDER
+    std::array<std::vector<double>, 2> taps;   // V, 64 a selector
+    double settle_full = 0;           // s, full-scale change to 1 mV
+
+    // CLOCK PATH, RX pad to each slicer's decision: [rate][range][slicer]
+    ClockUnits units[2][2][2];
+
+    bool has_rate(Rate rate) const;
+    double insertion(Rate rate, int range, Slicer slicer, int delay, int duty) const;
+    double reference(Slicer slicer, int code) const;
+    double settle_tau() const;
+};
+
+// Throws std::runtime_error naming the file and key for anything missing,
+// garbled or out of range.
+Figures read_figures(const std::string& path);
+
+}  // namespace ulldq

@@ -1,0 +1,426 @@
+#include "link.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <stdexcept>
+
+namespace ulldq {
+
+namespace {
+
+double source_level(const Figures& figures, double pad) {
+    // A Thevenin source behind 40 ohm into 40 ohm puts half of it on the pad
+    return 2.0 * (pad - figures.vddq);
+}
+
+double half_ramp(const Figures& figures, bool rising) {
+    return 0.5 * (rising ? figures.rise : figures.fall) / 0.6;
+}
+
+std::vector<double> with_pole(const std::vector<double>& step, double dt, double pole) {
+    if (!(pole > 0)) return step;
+    std::vector<double> out(step.size());
+    double a = 1.0 - std::exp(-dt / pole);
+    double y = 0;
+    for (std::size_t i = 0; i < step.size(); ++i) {
+        y += a * (step[i] - y);
+        out[i] = y;
+    }
+    return out;
+}
+
+}  // namespace
+
+// CHANNEL
+
+Channel make_channel(const std::vector<double>& through, const std::vector<double>& fext, double dt,
+                     double delay, const Figures& figures, double extra_pole) {
+    Channel channel;
+    channel.through = make_edge_table(with_pole(through, dt, extra_pole), dt, delay, figures.rise, figures.fall);
+    channel.fext = make_edge_table(with_pole(fext, dt, extra_pole), dt, delay, figures.rise, figures.fall);
+    channel.span = dt * static_cast<double>(through.size()) + delay;
+
+    // Forwarded-clock crossing: a 0 dB driver toggling every tick until the
+    // route's tail has settled, then the crossing of the last rising edge
+    // through the mean of the received swing.
+    Track clock;
+    double high = source_level(figures, figures.high[0]);
+    double low = source_level(figures, figures.first_zero[0]);
+    clock.set(0.0, high);
+    clock.reset_history();
+    int toggles = static_cast<int>(std::ceil(channel.span / Link::tick)) + 8;
+    double last_rise = 0;
+    for (int k = 0; k < toggles; ++k) {
+        bool rising = k % 2 == 1;
+        double start = k * Link::tick;
+        clock.set(start, rising ? high : low);
+        if (rising && k < toggles - 4) last_rise = start;
+        if (k % 64 == 0) clock.prune(start - 30e-9, channel.span);
+    }
+    double top = -1e9, bottom = 1e9;
+    for (int i = 0; i < 250; ++i) {
+        double v = clock.evaluate(channel.through, last_rise + i * 10e-12);
+        top = std::max(top, v);
+        bottom = std::min(bottom, v);
+    }
+    double middle = 0.5 * (top + bottom);
+    double previous = clock.evaluate(channel.through, last_rise) - middle;
+    channel.clock_delay = -1;
+    for (double t = 1e-12; t < 2 * Link::tick + delay; t += 1e-12) {
+        double v = clock.evaluate(channel.through, last_rise + t) - middle;
+        if (previous < 0 && v >= 0) {
+            channel.clock_delay = t - 1e-12 * v / (v - previous);
+            break;
+        }
+        previous = v;
+    }
+    if (channel.clock_delay < 0) throw std::runtime_error("no rising crossing of the forwarded clock found");
+    return channel;
+}
+
+// LINK
+
+Link::Link(const Figures& figures, const Channel& channel, const LinkOptions& options, LogicFactory factory)
+    : figures_(figures), channel_(channel), options_(options) {
+    if (options.slices < 1) throw std::runtime_error("link needs at least one slice");
+    slices_.resize(options.slices);
+    writes_.resize(options.slices);
+    std::mt19937_64 offsets(options.offset_seed);
+    std::normal_distribution<double> normal(0.0, 1.0);
+    double park = source_level(figures_, figures_.high[0]);
+    for (int i = 0; i < options.slices; ++i) {
+        Slice& slice = slices_[i];
+        slice.logic = factory(i);
+        slice.random.seed(options.seed + 7919 * static_cast<uint64_t>(i));
+        for (int s = 0; s < 2; ++s) {
+            slice.offset[s] = figures_.offset_sigma * normal(offsets);
+            slice.ref[s].from = slice.ref[s].to = figures_.vddq;
+        }
+        slice.track.set(0.0, park);
+        slice.track.reset_history();
+        slice.sent_bits.fill(1);
+        eval(slice);
+    }
+}
+
+double Link::gauss(Slice& slice, double rms) {
+    if (!options_.impairments || rms <= 0) return 0.0;
+    std::normal_distribution<double> normal(0.0, rms);
+    return normal(slice.random);
+}
+
+void Link::eval(Slice& slice) { slice.logic->eval(slice.pins); }
+
+void Link::set_reset(bool asserted) {
+    for (Slice& slice : slices_) {
+        slice.pins.rst_n = !asserted;
+        eval(slice);
+        follow_codes(slice, now());
+    }
+}
+
+void Link::write(int slice, int address, int data) {
+    for (int i = 0; i < slices(); ++i)
+        if (slice < 0 || slice == i) writes_[i].emplace_back(address, data);
+}
+
+bool Link::writes_pending() const {
+    for (const auto& queue : writes_)
+        if (!queue.empty()) return true;
+    return false;
+}
+
+uint16_t Link::read(int slice, int address) {
+    Slice& s = slices_[slice];
+    s.pins.reg_addr = static_cast<uint8_t>(address);
+    eval(s);
+    return s.pins.reg_rdata;
+}
+
+double Link::level(const Slice& slice, int bit, int previous) const {
+    int code = slice.pins.de & 3;
+    double pad = bit ? figures_.high[code] : (previous ? figures_.first_zero[code] : figures_.held_zero[code]);
+    return source_level(figures_, pad);
+}
+
+double Link::insertion(int index, Slicer slicer) const {
+    const Slice& slice = slices_[index];
+    Rate rate = slice.pins.rate_half ? half : full;
+    const ClockUnits& units = figures_.units[rate][slice.pins.range ? 1 : 0][slicer];
+    if (!units.present) throw std::runtime_error(figures_.source + ": no clock figures for 0.8 Gb/s");
+    double total = units.base;
+    for (int bit = 0; bit < 7; ++bit)
+        if ((slice.pins.delay >> bit) & 1) total += options_.delay_scale * (units.delay[bit] - units.base);
+    for (int bit = 0; bit < 6; ++bit)
+        if ((slice.pins.duty >> bit) & 1) total += options_.duty_scale * (units.duty[bit] - units.base);
+    total += options_.clock_phase + (slicer == odd ? options_.rx_duty_error : 0.0);
+    return total;
+}
+
+double Link::reference(int index, Slicer slicer, double t) const {
+    const Ref& ref = slices_[index].ref[slicer];
+    if (t <= ref.start) return ref.from;
+    return ref.to + (ref.from - ref.to) * std::exp(-(t - ref.start) / figures_.settle_tau());
+}
+
+void Link::follow_codes(Slice& slice, double t) {
+    int index = static_cast<int>(&slice - slices_.data());
+    for (int s = 0; s < 2; ++s) {
+        Ref& ref = slice.ref[s];
+        int code = s == even ? slice.pins.ref_even : slice.pins.ref_odd;
+        bool enabled = slice.pins.ref_en;
+        if (code == ref.code && enabled == ref.enabled) continue;
+        double value = reference(index, static_cast<Slicer>(s), t);
+        ref.from = value;
+        ref.to = enabled ? figures_.reference(static_cast<Slicer>(s), code) : figures_.vddq;
+        ref.start = t;
+        ref.code = code;
+        ref.enabled = enabled;
+    }
+}
+
+double Link::slicer_input(int index, double t) const {
+    int n = slices();
+    double v = figures_.vddq + slices_[index].track.evaluate(channel_.through, t);
+    if (n >= 2) v += slices_[(index + 1) % n].track.evaluate(channel_.fext, t);
+    if (n >= 3) v += slices_[(index + n - 1) % n].track.evaluate(channel_.fext, t);
+    return v;
+}
+
+// TIME LOOP
+
+void Link::run_ticks(long count) {
+    for (long c = 0; c < count; ++c) {
+        double t = now();
+
+        // RX edges up to this tick
+        for (int i = 0; i < slices(); ++i) {
+            Slice& slice = slices_[i];
+            while (!slice.edges.empty() && slice.edges.front().time < t) {
+                RxEdge edge = slice.edges.front();
+                slice.edges.pop_front();
+                receive(i, slice, edge);
+            }
+            if (slice.wanted > 0) evaluate_pending(i, slice, t - 4e-9);
+        }
+
+        if (tick_ % 8 == 0) word_clock_edge(tick_ % 16 == 0);
+
+        for (int i = 0; i < slices(); ++i) {
+            Slice& slice = slices_[i];
+            if (slice.gate_open) {
+                if (!slice.rate_half || (tick_ - slice.open_tick) % 2 == 0) slot(i, slice);
+            } else if (!slice.pins.drv_oe) {
+                slice.track.set(t, source_level(figures_, figures_.high[slice.pins.de & 3]));
+                slice.last_bit = 1;
+            }
+        }
+
+        if (tick_ % 64 == 0)
+            for (Slice& slice : slices_) slice.track.prune(t - 30e-9, channel_.span);
+        ++tick_;
+    }
+}
+
+void Link::word_clock_edge(bool rising) {
+    double t = now();
+    for (int i = 0; i < slices(); ++i) {
+        Slice& slice = slices_[i];
+        Pins& pins = slice.pins;
+        if (rising) {
+            // The gate takes its enable on the word boundary
+            if (pins.gate_en && !slice.gate_open) {
+                slice.gate_open = true;
+                slice.open_tick = tick_;
+                slice.rate_half = pins.rate_half;
+            } else if (!pins.gate_en && slice.gate_open) {
+                slice.gate_open = false;
+            }
+            if (!writes_[i].empty()) {
+                pins.reg_write = true;
+                pins.reg_addr = static_cast<uint8_t>(writes_[i].front().first);
+                pins.reg_wdata = static_cast<uint16_t>(writes_[i].front().second);
+                writes_[i].pop_front();
+            }
+            pins.tx_word = tx_word_ ? tx_word_(i, word_) : 0;
+            slice.word_bytes = {-1, -1};
+            pins.wclk = true;
+            eval(slice);
+            pins.reg_write = false;
+        } else {
+            pins.wclk = false;
+            eval(slice);
+        }
+
+        // Dividers and FIFO pointers reset while the gate is shut
+        if (pins.div_rst && !slice.gate_open) {
+            slice.tx_slot = 0;
+            slice.serial.assign(8, 1);
+            slice.rx_count = 0;
+            slice.shift = 0;
+            slice.skip = slice.skip_after_reset;
+            slice.skip_after_reset = 0;
+            slice.edges.clear();
+            if (pins.bclk_tx || pins.bclk_rx) {
+                pins.bclk_tx = false;
+                pins.bclk_rx = false;
+                eval(slice);
+            }
+        }
+        follow_codes(slice, t);
+    }
+    if (rising) ++word_;
+}
+
+void Link::slot(int index, Slice& slice) {
+    Pins& pins = slice.pins;
+    double t = now();
+    long k = slice.tx_slot++;
+    if (slice.serial.size() < 8) slice.serial.resize(8, 1);
+
+    // TX byte clock
+    if (k % 8 == 0) {
+        pins.bclk_tx = true;
+        eval(slice);
+        ++slice.tx_rises;
+        for (int bit = 0; bit < 8; ++bit) slice.serial.push_back((pins.tx_byte >> bit) & 1);
+        slice.word_bytes[(tick_ % 16) / 8] = pins.tx_byte;
+        follow_codes(slice, t);
+    } else if (k % 8 == 4) {
+        pins.bclk_tx = false;
+        eval(slice);
+        follow_codes(slice, t);
+    }
+
+    // Data bit
+    int bit = slice.serial.front();
+    slice.serial.pop_front();
+    double target = pins.drv_oe ? level(slice, bit, slice.last_bit)
+                                : source_level(figures_, figures_.high[pins.de & 3]);
+    bool rising = target > slice.track.level();
+    int phase = static_cast<int>(k % 2);
+    double launch = t + figures_.launch_data[phase] + (phase ? options_.tx_duty_error : 0.0)
+                    - half_ramp(figures_, rising) + gauss(slice, options_.data_jitter);
+    slice.track.set(launch, target);
+    slice.last_bit = pins.drv_oe ? bit : 1;
+    slice.sent_bits[k % 1024] = bit;
+    slice.sent_times[k % 1024] = t;
+
+    // Forwarded-clock edge to its slicer
+    if (!pins.ck_en) return;
+    Slicer slicer = static_cast<Slicer>(k % 2);
+    int edge_kind = slice.rate_half ? 0 : phase;
+    double nominal = t + figures_.launch_clock[edge_kind] - half_ramp(figures_, edge_kind == 0)
+                     + channel_.clock_delay + insertion(index, slicer);
+    RxEdge edge{nominal + gauss(slice, options_.clock_jitter), nominal, k, slicer, t};
+    auto position = slice.edges.end();
+    while (position != slice.edges.begin() && std::prev(position)->time > edge.time) --position;
+    slice.edges.insert(position, edge);
+}
+
+void Link::receive(int index, Slice& slice, const RxEdge& edge) {
+    Pins& pins = slice.pins;
+    double v = slicer_input(index, edge.time);
+    double difference = v - reference(index, static_cast<Slicer>(edge.slicer), edge.time)
+                        - slice.offset[edge.slicer] + gauss(slice, options_.noise);
+    int bit;
+    if (std::fabs(difference) < 0.5 * figures_.sensitivity)
+        bit = static_cast<int>(slice.random() & 1);
+    else
+        bit = difference > 0;
+
+    if (slice.wanted > 0) {
+        int queued = 0;
+        for (const Pending& p : slice.pending) queued += p.slicer == edge.slicer;
+        if (static_cast<int>(slice.sampled[edge.slicer].samples.size()) + queued < slice.wanted) {
+            double unit = ui(slice);
+            double data_lag = 0.5 * (figures_.launch_data[0] + figures_.launch_data[1])
+                              - half_ramp(figures_, true) + channel_.clock_delay + 0.5 * unit;
+            long shift = std::lround((edge.nominal - edge.launch - data_lag) / unit);
+            long sent = edge.slot + shift;
+            if (sent >= 0 && sent < slice.tx_slot && slice.tx_slot - sent < 1000)
+                slice.pending.push_back(Pending{edge.nominal, edge.slicer, slice.sent_bits[sent % 1024]});
+        }
+    }
+
+    if (slice.skip > 0) {
+        --slice.skip;
+        return;
+    }
+    int position = static_cast<int>(slice.rx_count % 8);
+    if (position == 0) {
+        if (slice.drop_rises > 0) {
+            --slice.drop_rises;
+        } else {
+            pins.bclk_rx = true;
+            eval(slice);
+            ++slice.rx_rises;
+            follow_codes(slice, edge.time);
+        }
+    } else if (position == 4) {
+        pins.rx_byte = slice.completed;
+        pins.bclk_rx = false;
+        eval(slice);
+        follow_codes(slice, edge.time);
+    }
+    slice.shift = static_cast<uint8_t>(slice.shift | (bit << position));
+    if (position == 7) {
+        slice.completed = slice.shift;
+        slice.shift = 0;
+    }
+    ++slice.rx_count;
+}
+
+// SAMPLING
+
+void Link::start_sampling(const SamplingPlan& plan) {
+    plan_ = plan;
+    for (Slice& slice : slices_) {
+        slice.wanted = plan.bits;
+        slice.pending.clear();
+        for (int s = 0; s < 2; ++s) {
+            slice.sampled[s] = Sampled{};
+            slice.sampled[s].step = ui(slice) / plan.points_per_ui;
+            slice.sampled[s].centre = plan.half_points;
+        }
+    }
+}
+
+bool Link::sampling_done() const {
+    for (const Slice& slice : slices_)
+        for (int s = 0; s < 2; ++s)
+            if (static_cast<int>(slice.sampled[s].samples.size()) < slice.wanted) return false;
+    return true;
+}
+
+void Link::evaluate_pending(int index, Slice& slice, double before) {
+    while (!slice.pending.empty() && slice.pending.front().time < before) {
+        Pending p = slice.pending.front();
+        slice.pending.pop_front();
+        Sampled& sampled = slice.sampled[p.slicer];
+        double vref = reference(index, static_cast<Slicer>(p.slicer), p.time) + slice.offset[p.slicer];
+        double sign = p.bit ? 1.0 : -1.0;
+        std::vector<double> row(2 * plan_.half_points + 1);
+        for (int g = -plan_.half_points; g <= plan_.half_points; ++g)
+            row[g + plan_.half_points] = sign * (slicer_input(index, p.time + g * sampled.step) - vref);
+        sampled.samples.push_back(std::move(row));
+    }
+}
+
+double Link::phase_error(int index, Slicer slicer) const {
+    const Slice& slice = slices_[index];
+    double unit = ui(slice);
+    int edge_kind = slice.rate_half ? 0 : slicer;
+    double sample = figures_.launch_clock[edge_kind] - half_ramp(figures_, edge_kind == 0) + insertion(index, slicer);
+    double best = 1e9;
+    for (int m = -16; m <= 16; ++m) {
+        int phase = ((slicer + m) % 2 + 2) % 2;
+        double centre = m * unit + figures_.launch_data[phase] + (phase ? options_.tx_duty_error : 0.0)
+                        - half_ramp(figures_, true) + 0.5 * unit;
+        double error = (sample - centre) / unit;
+        if (std::fabs(error) < std::fabs(best)) best = error;
+    }
+    return best;
+}
+
+}  // namespace ulldq

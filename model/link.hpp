@@ -1,0 +1,236 @@
+// Sixteen bit slices of the channel, bit by bit, around their own logic.
+#pragma once
+
+#include <array>
+#include <cstdint>
+#include <deque>
+#include <functional>
+#include <memory>
+#include <random>
+#include <vector>
+
+#include "channel.hpp"
+#include "figures.hpp"
+#include "margin.hpp"
+
+namespace ulldq {
+
+// PORTS OF ONE LOGIC COPY
+struct Pins {
+    // inputs
+    bool wclk = false;
+    bool rst_n = false;
+    bool bclk_tx = false;
+    bool bclk_rx = false;
+    bool reg_write = false;
+    uint8_t reg_addr = 0;
+    uint16_t reg_wdata = 0;
+    uint16_t tx_word = 0;
+    uint8_t rx_byte = 0;
+
+    // outputs
+    uint16_t reg_rdata = 0;
+    uint16_t rx_word = 0;
+    bool rx_valid = false;
+    bool gate_en = false;
+    bool div_rst = false;
+    bool rate_half = false;
+    bool odt_en = false;
+    bool drv_oe = false;
+    bool ref_en = false;
+    bool ck_en = false;
+    uint8_t de = 0;
+    uint8_t ref_even = 0;
+    uint8_t ref_odd = 0;
+    uint8_t delay = 0;
+    bool range = false;
+    uint8_t duty = 0;
+    uint8_t tx_byte = 0;
+    bool ready = false;
+    bool locked = false;
+    bool timeout = false;
+    uint8_t timeout_step = 0;
+    uint8_t state = 0;
+};
+
+class Logic {
+public:
+    virtual ~Logic() = default;
+    virtual void eval(Pins& pins) = 0;
+};
+
+using LogicFactory = std::function<std::unique_ptr<Logic>(int slice)>;
+
+// ROUTE AND DRIVER EDGES
+struct Channel {
+    EdgeTable through;
+    EdgeTable fext;
+    double span = 0;          // s, length of the tables
+    double clock_delay = 0;   // s, forwarded-clock source edge to its crossing at the RX pad
+};
+
+// extra_pole adds a single pole (s) behind the route, for a route lossier than the real one
+Channel make_channel(const std::vector<double>& through, const std::vector<double>& fext, double dt,
+                     double delay, const Figures& figures, double extra_pole = 0);
+
+struct LinkOptions {
+    int slices = 16;
+    bool impairments = true;       // random jitter and slicer noise
+    double data_jitter = 4e-12;    // s rms
+    double clock_jitter = 4e-12;   // s rms
+    double noise = 2e-3;           // V rms at the slicer
+    uint64_t seed = 0x5eed;
+    uint64_t offset_seed = 0x0ff5e7;
+
+    // Impairments of the logic bench, added to every slice
+    double clock_phase = 0;        // s, on both slicers' sampling instants
+    double rx_duty_error = 0;      // s, on the odd slicer alone
+    double tx_duty_error = 0;      // s, on the odd final-mux phase's data launch
+    double delay_scale = 1;        // on each delay-line step
+    double duty_scale = 1;         // on each duty step
+    double bclk_tx_lag = 0.5;      // ticks from the gated clock edge to bclk_tx
+};
+
+// One slicer's noise-free samples about its sampling instant
+struct SamplingPlan {
+    int bits = 0;            // per slicer and slice
+    int half_points = 48;    // grid points either side
+    int points_per_ui = 64;
+};
+
+class Link {
+public:
+    static constexpr double tick = 625e-12;   // half period of the 800 MHz time base
+    static constexpr int ticks_per_word = 16;
+
+    Link(const Figures& figures, const Channel& channel, const LinkOptions& options, LogicFactory factory);
+
+    int slices() const { return static_cast<int>(slices_.size()); }
+    const Figures& figures() const { return figures_; }
+    const Channel& channel() const { return channel_; }
+    const SamplingPlan& plan() const { return plan_; }
+    long now_tick() const { return tick_; }
+    double now() const { return tick_ * tick; }
+
+    void run_ticks(long count);
+    void run_words(long count) { run_ticks(count * ticks_per_word); }
+
+    // Register writes take effect on the next word clock, one a word for each slice
+    void write(int slice, int address, int data);
+    bool writes_pending() const;
+    // Combinational read of the register port
+    uint16_t read(int slice, int address);
+
+    const Pins& pins(int slice) const { return slices_[slice].pins; }
+    void set_reset(bool asserted);
+    void set_tx_word(std::function<uint16_t(int slice, long word)> source) { tx_word_ = std::move(source); }
+
+    // Faults of the logic bench
+    void skip_rx_edges(int slice, int edges) { slices_[slice].skip_after_reset = edges; }
+    void drop_bclk_rx(int slice, int edges) { slices_[slice].drop_rises += edges; }
+    void set_impairments(bool on) { options_.impairments = on; }
+    LinkOptions& options() { return options_; }
+    const LinkOptions& options() const { return options_; }
+
+    // Counters kept for checks
+    long tx_slots(int slice) const { return slices_[slice].tx_slot; }
+    long rx_edges(int slice) const { return slices_[slice].rx_count; }
+    long rx_rises(int slice) const { return slices_[slice].rx_rises; }
+    long tx_rises(int slice) const { return slices_[slice].tx_rises; }
+    // Bytes taken from tx_byte in the present word, by half word (-1 for none)
+    int word_byte(int slice, int half) const { return slices_[slice].word_bytes[half]; }
+    double slicer_offset(int slice, Slicer slicer) const { return slices_[slice].offset[slicer]; }
+    double reference(int slice, Slicer slicer, double t) const;
+
+    // Sampling instant of a slicer for the slice's present codes, relative
+    // to the centre of the data bit it samples, in UI (0 is centred)
+    double phase_error(int slice, Slicer slicer) const;
+    // Insertion delay of a slicer for the slice's present codes
+    double insertion(int slice, Slicer slicer) const;
+
+    // Noise-free distributions about the sampling instants
+    void start_sampling(const SamplingPlan& plan);
+    bool sampling_done() const;
+    const Sampled& sampled(int slice, Slicer slicer) const { return slices_[slice].sampled[slicer]; }
+
+    // Slicer input of a slice at a time, without noise
+    double slicer_input(int slice, double t) const;
+
+private:
+    struct RxEdge {
+        double time;
+        double nominal;   // without clock jitter
+        long slot;
+        int slicer;
+        double launch;    // tick time of the slot
+    };
+    struct Pending {
+        double time;
+        int slicer;
+        int bit;
+    };
+    struct Ref {
+        double from = 0, to = 0, start = 0;
+        int code = -1;
+        bool enabled = false;
+    };
+    struct Slice {
+        std::unique_ptr<Logic> logic;
+        Pins pins;
+        Track track;
+
+        // TX
+        bool gate_open = false;
+        bool rate_half = false;
+        long open_tick = 0;
+        long tx_slot = 0;
+        long tx_rises = 0;
+        std::deque<int> serial;
+        std::array<int, 2> word_bytes{{-1, -1}};
+        int last_bit = 1;
+        std::array<int, 1024> sent_bits{};
+        std::array<double, 1024> sent_times{};
+
+        // RX
+        std::deque<RxEdge> edges;
+        long rx_count = 0;
+        long rx_rises = 0;
+        uint8_t shift = 0;
+        uint8_t completed = 0xff;
+        int skip = 0;
+        int skip_after_reset = 0;
+        int drop_rises = 0;
+
+        // SLICERS
+        Ref ref[2];
+        double offset[2] = {0, 0};
+        std::mt19937_64 random;
+
+        // SAMPLING
+        std::deque<Pending> pending;
+        Sampled sampled[2];
+        int wanted = 0;
+    };
+
+    void word_clock_edge(bool rising);
+    void slot(int index, Slice& slice);
+    void receive(int index, Slice& slice, const RxEdge& edge);
+    void evaluate_pending(int index, Slice& slice, double before);
+    void eval(Slice& slice);
+    void follow_codes(Slice& slice, double t);
+    double level(const Slice& slice, int bit, int previous) const;
+    double ui(const Slice& slice) const { return slice.rate_half ? 2 * tick : tick; }
+    double gauss(Slice& slice, double rms);
+
+    Figures figures_;
+    Channel channel_;
+    LinkOptions options_;
+    std::vector<Slice> slices_;
+    std::vector<std::deque<std::pair<int, int>>> writes_;
+    std::function<uint16_t(int, long)> tx_word_;
+    long tick_ = 0;
+    long word_ = 0;
+    SamplingPlan plan_;
+};
+
+}  // namespace ulldq

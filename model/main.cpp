@@ -1,0 +1,172 @@
+#include <chrono>
+#include <cmath>
+#include <cstdio>
+#include <fstream>
+#include <iostream>
+#include <map>
+#include <memory>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+#include "cases.hpp"
+#include "json.hpp"
+#include "logic_verilated.hpp"
+#include "route.hpp"
+#include "scenario.hpp"
+
+using namespace ulldq;
+
+namespace {
+
+struct Arguments {
+    std::string mode;
+    std::map<std::string, std::string> values;
+
+    std::string get(const std::string& key) const {
+        auto found = values.find(key);
+        if (found == values.end()) throw std::runtime_error("missing --" + key);
+        return found->second;
+    }
+    std::string get(const std::string& key, const std::string& fallback) const {
+        auto found = values.find(key);
+        return found == values.end() ? fallback : found->second;
+    }
+    double number(const std::string& key, double fallback) const {
+        auto found = values.find(key);
+        return found == values.end() ? fallback : std::stod(found->second);
+    }
+};
+
+Arguments parse(int argc, char** argv) {
+    Arguments out;
+    if (argc < 2) throw std::runtime_error("usage: ulldq_model run|waveform|case [--key value ...]");
+    out.mode = argv[1];
+    for (int i = 2; i < argc; ++i) {
+        std::string key = argv[i];
+        if (key.rfind("--", 0) != 0 || i + 1 >= argc) throw std::runtime_error("bad argument " + key);
+        out.values[key.substr(2)] = argv[++i];
+    }
+    return out;
+}
+
+double cpu_seconds() { return static_cast<double>(std::clock()) / CLOCKS_PER_SEC; }
+
+// FULL RUN FOR THE MODEL BENCH
+
+struct RateResult {
+    bool trained = false;
+    double margin_ui = 0;
+    std::vector<Codes> codes;
+    std::unique_ptr<Link> link;
+};
+
+RateResult train_and_measure(const Setup& setup, Rate rate, int slices, int bits, std::ostream& log) {
+    LinkOptions options;
+    options.slices = slices;
+    RateResult out;
+    out.link = std::make_unique<Link>(setup.figures, setup.channel, options, verilated_logic());
+    Link& link = *out.link;
+    Training training = bring_up(link, rate, 400000);
+    log << "training at " << (rate == full ? "1.6" : "0.8") << " Gb/s: " << training.words << " words, "
+        << (training.all_ready ? "every slice ready" : "not every slice ready") << "\n";
+    for (std::size_t k = 0; k < training.timed_out.size(); ++k)
+        log << "  slice " << training.timed_out[k] << " timed out in step " << training.steps[k] << "\n";
+    for (int i = 0; i < link.slices(); ++i) {
+        out.codes.push_back(applied_codes(link, i));
+        log << "  slice " << i << " codes " << out.codes.back().json() << " locked " << link.pins(i).locked << "\n";
+    }
+    if (!training.all_ready || !training.timed_out.empty()) return out;
+    out.trained = true;
+    link.run_words(64);
+    std::vector<SlicerMargin> margins = measure_margins(link, bits, 200000);
+    out.margin_ui = worst_ui(margins);
+    for (const SlicerMargin& m : margins)
+        log << "  slice " << m.slice << (m.slicer == even ? " even" : " odd") << ": margin "
+            << m.tub.margin / m.ui << " UI (early " << m.tub.early / m.ui << ", late " << m.tub.late / m.ui
+            << "), error rate at the trained phase " << m.tub.rate_at_centre << "\n";
+    return out;
+}
+
+int run_bench(const Arguments& args) {
+    int slices = static_cast<int>(args.number("slices", 16));
+    int bits = static_cast<int>(args.number("bits", 508));
+    std::ofstream log(args.get("log", "/dev/null"));
+    std::vector<std::pair<std::string, double>> figures;
+    bool failed = false;
+
+    // 1.6 Gb/s on the 10 dB route, then idle and wake on the same link
+    double start = cpu_seconds();
+    Setup setup = load_setup(args.get("figures"), args.get("route"), "route_dq", 0.0);
+    log << "corner " << setup.figures.corner << ", clock crossing delay " << setup.channel.clock_delay << " s\n";
+    RateResult main = train_and_measure(setup, full, slices, bits, log);
+    if (main.trained) {
+        figures.emplace_back("margin_ui", main.margin_ui);
+        WakeResult wake = idle_and_wake(*main.link, 200, log);
+        if (wake.measured) {
+            figures.emplace_back("wake_words", wake.words);
+            figures.emplace_back("wake_code_changes", wake.code_changes);
+        } else {
+            std::cerr << "model: the wake case saw no correct word on some slice\n";
+            failed = true;
+        }
+    } else {
+        std::cerr << "model: training at 1.6 Gb/s did not finish on every slice\n";
+        failed = true;
+    }
+    log << "cpu " << cpu_seconds() - start << " s\n";
+
+    // Trained codes for the lane
+    if (!main.codes.empty()) {
+        std::ofstream codes(args.get("codes-out", "/dev/null"));
+        int middle = slices / 2;
+        codes << "{\"slice\": " << middle << ",\n \"codes\": " << main.codes[middle].json()
+              << ",\n \"every_slice\": [\n";
+        for (int i = 0; i < slices; ++i) codes << "  " << main.codes[i].json() << (i + 1 < slices ? ",\n" : "\n");
+        codes << " ]}\n";
+    }
+    main.link.reset();
+
+    // 0.8 Gb/s with its own codes
+    if (setup.figures.has_rate(half)) {
+        start = cpu_seconds();
+        RateResult slow = train_and_measure(setup, half, slices, bits, log);
+        log << "cpu " << cpu_seconds() - start << " s\n";
+        if (slow.trained)
+            figures.emplace_back("margin_half_ui", slow.margin_ui);
+        else
+            std::cerr << "model: training at 0.8 Gb/s did not finish on every slice\n";
+    } else {
+        log << "no 0.8 Gb/s clock figures, margin_half_ui not measured\n";
+    }
+
+    // 13 dB route, a stretch figure
+    if (args.get("stretch", "1") == "1") {
+        start = cpu_seconds();
+        Setup lossy = load_setup(args.get("figures"), args.get("route"), "route_dq_13db", 0.0);
+        RateResult stretch = train_and_measure(lossy, full, slices, bits, log);
+        log << "cpu " << cpu_seconds() - start << " s\n";
+        if (stretch.trained)
+            figures.emplace_back("margin_13db_ui", stretch.margin_ui);
+        else
+            std::cerr << "model: training over the 13 dB route did not finish on every slice\n";
+    }
+
+    for (auto& figure : figures) std::printf("%s = %.4g\n", figure.first.c_str(), figure.second);
+    return failed ? 1 : 0;
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+    try {
+        Arguments args = parse(argc, argv);
+        if (args.mode == "run") return run_bench(args);
+        if (args.mode == "waveform") return waveform_mode(args.values);
+        if (args.mode == "case") return run_case(args.get("name"), args.values);
+        throw std::runtime_error("unknown mode " + args.mode);
+    } catch (const std::exception& error) {
+        std::cerr << "model: " << error.what() << "\n";
+        return 2;
+    }
+}

@@ -1,0 +1,283 @@
+#include "scenario.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <ostream>
+#include <sstream>
+#include <stdexcept>
+
+namespace ulldq {
+
+std::string Codes::json() const {
+    std::ostringstream out;
+    out << "{\"de\": " << de << ", \"ref_even\": " << ref_even << ", \"ref_odd\": " << ref_odd
+        << ", \"delay\": " << delay << ", \"range\": " << range << ", \"duty\": " << duty
+        << ", \"rate_half\": " << rate_half << "}";
+    return out.str();
+}
+
+bool Codes::operator==(const Codes& other) const {
+    return de == other.de && ref_even == other.ref_even && ref_odd == other.ref_odd && delay == other.delay
+           && range == other.range && duty == other.duty && rate_half == other.rate_half;
+}
+
+Codes applied_codes(const Link& link, int slice) {
+    const Pins& pins = link.pins(slice);
+    Codes codes;
+    codes.de = pins.de;
+    codes.ref_even = pins.ref_even;
+    codes.ref_odd = pins.ref_odd;
+    codes.delay = pins.delay;
+    codes.range = pins.range;
+    codes.duty = pins.duty >= 32 ? pins.duty - 64 : pins.duty;
+    codes.rate_half = pins.rate_half;
+    return codes;
+}
+
+// TRAINING
+
+Training wait_trained(Link& link, long max_words) {
+    Training out;
+    long start = link.now_tick();
+    while ((link.now_tick() - start) / Link::ticks_per_word < max_words) {
+        link.run_words(16);
+        bool settled = true;
+        for (int i = 0; i < link.slices(); ++i)
+            settled = settled && (link.pins(i).ready || link.pins(i).timeout);
+        if (settled) break;
+    }
+    out.words = (link.now_tick() - start) / Link::ticks_per_word;
+    out.all_ready = true;
+    for (int i = 0; i < link.slices(); ++i) {
+        if (!link.pins(i).ready) out.all_ready = false;
+        if (link.pins(i).timeout) {
+            out.timed_out.push_back(i);
+            out.steps.push_back(link.pins(i).timeout_step);
+        }
+    }
+    return out;
+}
+
+Training bring_up(Link& link, long max_words) {
+    link.set_reset(true);
+    link.run_words(4);
+    link.set_reset(false);
+    link.run_words(4);
+    link.write(-1, reg::command, reg::bringup);
+    return wait_trained(link, max_words);
+}
+
+// MARGINS
+
+std::vector<SlicerMargin> measure_margins(Link& link, int bits, long max_words) {
+    bool impairments = link.options().impairments;
+    link.set_impairments(false);
+    SamplingPlan plan;
+    plan.bits = bits;
+    link.start_sampling(plan);
+    long start = link.now_tick();
+    while (!link.sampling_done()) {
+        if ((link.now_tick() - start) / Link::ticks_per_word > max_words)
+            throw std::runtime_error("margin sampling did not collect its bits in time");
+        link.run_words(8);
+    }
+    link.set_impairments(impairments);
+
+    const LinkOptions& options = link.options();
+    double jitter = std::hypot(options.data_jitter, options.clock_jitter);
+    std::vector<SlicerMargin> out;
+    for (int i = 0; i < link.slices(); ++i)
+        for (int s = 0; s < 2; ++s) {
+            const Sampled& sampled = link.sampled(i, static_cast<Slicer>(s));
+            SlicerMargin margin;
+            margin.slice = i;
+            margin.slicer = static_cast<Slicer>(s);
+            margin.ui = sampled.step * link.plan().points_per_ui;
+            margin.tub = bathtub(sampled, jitter, options.noise, link.figures().sensitivity);
+            out.push_back(margin);
+        }
+    return out;
+}
+
+double worst_ui(const std::vector<SlicerMargin>& margins) {
+    std::vector<double> values;
+    for (const SlicerMargin& m : margins) values.push_back(m.tub.margin / m.ui);
+    return worst_margin(values);
+}
+
+// WORD LOG
+
+void WordLog::record(Link& link) {
+    int n = link.slices();
+    if (tx_.empty()) {
+        tx_.resize(n);
+        rx_.resize(n);
+    }
+    for (int i = 0; i < n; ++i) {
+        tx_[i].push_back(link.word_byte(i, 0));
+        tx_[i].push_back(link.word_byte(i, 1));
+        const Pins& pins = link.pins(i);
+        rx_[i].push_back(pins.rx_valid ? pins.rx_word : -1);
+    }
+}
+
+namespace {
+
+long tx_word(const std::vector<long>& bytes, long word, int pairing) {
+    long first = 2 * word + pairing;
+    if (word < 0 || first + 1 >= static_cast<long>(bytes.size())) return -1;
+    if (bytes[first] < 0 || bytes[first + 1] < 0) return -1;
+    return bytes[first] | (bytes[first + 1] << 8);
+}
+
+}  // namespace
+
+int WordLog::latency(int slice, int span) const {
+    const std::vector<long>& rx = rx_.at(slice);
+    long last = static_cast<long>(rx.size()) - 1;
+    for (int pairing = 0; pairing < 2; ++pairing)
+        for (int lag = 0; lag < 32; ++lag) {
+            int compared = 0;
+            bool equal = true;
+            for (long w = last - span + 1; w <= last && equal; ++w) {
+                if (w < 0 || rx[w] < 0) continue;
+                long sent = tx_word(tx_.at(slice), w - lag, pairing);
+                if (sent < 0) continue;
+                ++compared;
+                equal = sent == rx[w];
+            }
+            if (equal && compared >= span / 2) return 100 * pairing + lag;
+        }
+    return -1;
+}
+
+bool WordLog::matches(int slice, long word, int latency) const {
+    if (latency < 0) return false;
+    const std::vector<long>& rx = rx_.at(slice);
+    if (word < 0 || word >= static_cast<long>(rx.size()) || rx[word] < 0) return false;
+    long sent = tx_word(tx_.at(slice), word - latency % 100, latency / 100);
+    return sent >= 0 && sent == rx[word];
+}
+
+}  // namespace ulldq
+
+namespace ulldq {
+
+// SET-UP
+
+Setup load_setup(const std::string& figures_path, const std::string& route_path, const std::string& variant,
+                 double extra_pole) {
+    Setup setup;
+    setup.figures = read_figures(figures_path);
+    Route route = read_route(route_path, variant);
+    double z0 = route.z0;
+    setup.responses = step_responses(route, z0, z0, 2e-12, 1.2e-6);
+    const Responses& responses = setup.responses;
+    setup.channel = make_channel(responses.through, responses.fext, responses.dt, responses.delay, setup.figures,
+                                 extra_pole);
+    return setup;
+}
+
+int ui_codes(const Link& link, Rate rate) {
+    const ClockUnits& units = link.figures().units[rate][rate == half ? 1 : 0][even];
+    double full_scale = 0;
+    for (int bit = 0; bit < 7; ++bit) full_scale += units.delay[bit] - units.base;
+    double step = link.options().delay_scale * full_scale / 127.0;
+    double ui = rate == half ? 2 * Link::tick : Link::tick;
+    return std::clamp(static_cast<int>(std::lround(ui / step)), 1, 255);
+}
+
+namespace {
+
+void configure(Link& link, Rate rate, int de) {
+    link.write(-1, reg::bank(0, reg::ui), ui_codes(link, full));
+    if (link.figures().has_rate(half)) link.write(-1, reg::bank(1, reg::ui), ui_codes(link, half));
+    if (de >= 0) link.write(-1, reg::bank(rate, reg::de), de);
+    link.write(-1, reg::mode, rate == half ? reg::mode_half : 0);
+}
+
+}  // namespace
+
+Training bring_up(Link& link, Rate rate, long max_words, int de) {
+    link.set_reset(true);
+    link.run_words(4);
+    link.set_reset(false);
+    link.run_words(4);
+    configure(link, rate, de);
+    link.write(-1, reg::command, reg::bringup);
+    link.run_words(8);
+    return wait_trained(link, max_words);
+}
+
+Training retrain(Link& link, Rate rate, long max_words) {
+    link.write(-1, reg::mode, rate == half ? reg::mode_half : 0);
+    link.write(-1, reg::command, reg::bringup);
+    link.run_words(8);
+    return wait_trained(link, max_words);
+}
+
+Training change_rate(Link& link, Rate rate, long max_words) {
+    link.write(-1, reg::mode, rate == half ? reg::mode_half : 0);
+    link.write(-1, reg::command, reg::rate);
+    link.run_words(8);
+    return wait_trained(link, max_words);
+}
+
+// IDLE AND WAKE
+
+WakeResult idle_and_wake(Link& link, long idle_words, std::ostream& log) {
+    WakeResult out;
+    int n = link.slices();
+    WordLog words;
+    for (int w = 0; w < 64; ++w) {
+        link.run_words(1);
+        words.record(link);
+    }
+    std::vector<int> latency(n);
+    std::vector<Codes> before(n);
+    std::vector<uint16_t> rotation(n);
+    for (int i = 0; i < n; ++i) {
+        latency[i] = words.latency(i, 48);
+        before[i] = applied_codes(link, i);
+        rotation[i] = link.read(i, reg::bank(link.pins(i).rate_half, reg::rotation));
+        if (latency[i] < 0) log << "wake: slice " << i << " shows no steady latency before idle\n";
+    }
+
+    link.write(-1, reg::command, reg::idle);
+    for (long w = 0; w < idle_words; ++w) {
+        link.run_words(1);
+        words.record(link);
+    }
+    link.write(-1, reg::command, reg::wakeup);
+    long exit_word = words.words();   // the write lands on this word clock
+    std::vector<long> first(n, -1);
+    for (int w = 0; w < 256; ++w) {
+        link.run_words(1);
+        words.record(link);
+        for (int i = 0; i < n; ++i)
+            if (first[i] < 0 && words.matches(i, words.words() - 1, latency[i])) first[i] = words.words() - 1;
+    }
+
+    out.measured = true;
+    for (int i = 0; i < n; ++i) {
+        if (first[i] < 0 || latency[i] < 0) {
+            out.measured = false;
+            log << "wake: slice " << i << " never showed a correct word\n";
+            continue;
+        }
+        out.words = std::max(out.words, first[i] - exit_word + 1);
+        Codes after = applied_codes(link, i);
+        uint16_t rotation_after = link.read(i, reg::bank(link.pins(i).rate_half, reg::rotation));
+        int changes = (after.de != before[i].de) + (after.ref_even != before[i].ref_even)
+                      + (after.ref_odd != before[i].ref_odd) + (after.delay != before[i].delay)
+                      + (after.range != before[i].range) + (after.duty != before[i].duty)
+                      + (after.rate_half != before[i].rate_half) + (rotation_after != rotation[i]);
+        out.code_changes += changes;
+        if (!link.pins(i).locked) out.flagged = true;
+        log << "wake: slice " << i << " first correct word " << first[i] - exit_word + 1 << " word clocks after exit, "
+            << changes << " codes changed, locked " << link.pins(i).locked << "\n";
+    }
+    return out;
+}
+
+}  // namespace ulldq

@@ -1,0 +1,163 @@
+#include <cmath>
+#include <cstdio>
+#include <functional>
+#include <random>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+#include "channel.hpp"
+#include "figures.hpp"
+#include "json.hpp"
+#include "margin.hpp"
+
+using namespace ulldq;
+
+namespace {
+
+int failures = 0;
+std::string cases_dir;
+
+void check(bool condition, const std::string& what) {
+    std::printf("%s: %s\n", condition ? "pass" : "FAIL", what.c_str());
+    if (!condition) ++failures;
+}
+
+bool throws(const std::function<void()>& body) {
+    try {
+        body();
+    } catch (const std::runtime_error&) {
+        return true;
+    }
+    return false;
+}
+
+// An eye whose signed margin falls linearly to zero at -early and +late
+Sampled linear_eye(double early, double late, double step, double slope_v_per_s) {
+    Sampled sampled;
+    sampled.step = step;
+    sampled.centre = 200;
+    std::vector<double> row(401);
+    for (int k = 0; k < 401; ++k) {
+        double t = (k - sampled.centre) * step;
+        row[k] = slope_v_per_s * (t < 0 ? early + t : late - t);
+    }
+    sampled.samples.assign(4, row);
+    return sampled;
+}
+
+// BATHTUB
+void test_gaussian_edge() {
+    // Jitter alone: the 1e-12 edge sits Q^-1(1e-12) = 7.0345 sigma inside the eye edge
+    double sigma = std::hypot(4e-12, 4e-12);
+    Sampled eye = linear_eye(200e-12, 200e-12, 625e-12 / 256, 1e9);
+    Bathtub tub = bathtub(eye, sigma, 1e-9, 0.0);
+    double expected = 2 * (200e-12 - 7.0345 * sigma);
+    check(std::fabs(tub.margin - expected) < 1.0e-12,
+          "jitter-only bathtub margin " + std::to_string(tub.margin * 1e12) + " ps, expected "
+              + std::to_string(expected * 1e12) + " ps");
+}
+
+void test_noise_only() {
+    // A flat 13 mV eye with 2 mV rms noise fails (Q(6.5) = 4e-11), 15 mV passes (Q(7.5) = 3e-14)
+    Sampled eye = linear_eye(300e-12, 300e-12, 625e-12 / 64, 1e12);
+    for (auto& row : eye.samples)
+        for (double& value : row) value = value > 0 ? 13e-3 : value;
+    Bathtub closed = bathtub(eye, 0.0, 2e-3, 0.0);
+    check(closed.margin == 0.0 && closed.rate_at_centre > 1e-12, "13 mV against 2 mV rms noise fails at the centre");
+    for (auto& row : eye.samples)
+        for (double& value : row) value = value > 0 ? 15e-3 : value;
+    Bathtub open = bathtub(eye, 0.0, 2e-3, 0.0);
+    check(open.margin > 500e-12, "15 mV against 2 mV rms noise passes across the eye");
+    Bathtub sensitive = bathtub(eye, 0.0, 2e-3, 2e-3);
+    check(sensitive.margin == 0.0, "2 mV of slicer sensitivity closes the 15 mV eye");
+}
+
+void test_bathtub_orders() {
+    Sampled early_close = linear_eye(100e-12, 250e-12, 625e-12 / 256, 1e9);
+    Sampled late_close = linear_eye(250e-12, 100e-12, 625e-12 / 256, 1e9);
+    Bathtub a = bathtub(early_close, 0.0, 0.0, 0.0, 1e-9);
+    Bathtub b = bathtub(late_close, 0.0, 0.0, 0.0, 1e-9);
+    check(std::fabs(a.margin - 200e-12) < 2e-12 && std::fabs(b.margin - 200e-12) < 2e-12,
+          "the nearer edge sets the margin, early or late");
+    check(a.early < a.late && b.late < b.early, "early and late edges are not swapped");
+    check(worst_margin({0.3, 0.5}) == 0.3 && worst_margin({0.5, 0.3}) == 0.3, "worst margin in both orders");
+    check(throws([] { worst_margin({}); }), "worst margin of nothing fails");
+    check(throws([] { bathtub(Sampled{}, 0, 0, 0); }), "bathtub of no bits fails");
+}
+
+// EDGE TABLE AND TRACK
+void test_edge_table() {
+    std::vector<double> unit(5000, 1.0);
+    EdgeTable table = make_edge_table(unit, 1e-12, 100e-12, 60e-12, 30e-12);
+    check(std::fabs(table.at(150e-12, true) - 0.5) < 0.011, "a 60 ps 20-80 edge is half way 50 ps in");
+    check(std::fabs(table.at(125e-12, false) - 0.5) < 0.021, "a 30 ps 20-80 edge is half way 25 ps in");
+    check(table.at(99e-12, true) == 0.0 && std::fabs(table.at(1e-6, true) - 1.0) < 1e-12,
+          "nothing before the bulk delay, the final value after the table");
+    check(std::fabs(table.at(4.5e-9, true) - 1.0) < 1e-9, "a settled edge reaches the step's final value");
+    check(throws([] { make_edge_table({1.0, NAN}, 1e-12, 0, 1e-12, 1e-12); }), "a step with a bad value fails");
+}
+
+void test_track_tail() {
+    // A slow skin-effect tail, and random edges every 625 ps for 3 us
+    double dt = 2e-12;
+    std::vector<double> step(600000);
+    for (std::size_t i = 0; i < step.size(); ++i)
+        step[i] = 0.5 * std::erfc(std::sqrt(60e-12 / ((i + 1) * dt)));
+    EdgeTable table = make_edge_table(step, dt, 500e-12, 60e-12, 60e-12);
+    double span = dt * step.size() + 500e-12;
+    Track exact, merged;
+    std::mt19937 random(5);
+    double worst = 0;
+    for (int k = 0; k < 4800; ++k) {
+        double t = k * 625e-12;
+        double level = (random() & 1) ? 0.0 : -1.8;
+        exact.set(t, level);
+        merged.set(t, level);
+        if (k % 64 == 0) merged.prune(t - 30e-9, span);
+        if (k > 400 && k % 97 == 0) {
+            double at = t - 5e-9;
+            worst = std::max(worst, std::fabs(exact.evaluate(table, at) - merged.evaluate(table, at)));
+        }
+    }
+    check(worst < 0.5e-3, "merged tail within 0.5 mV of the exact sum (" + std::to_string(worst * 1e3) + " mV)");
+}
+
+// FIGURES
+void test_figures() {
+    Figures figures = read_figures(cases_dir + "/figures_good.json");
+    double composed = figures.insertion(full, 0, even, 5, 0);
+    check(std::fabs(composed - (700e-12 + 10e-12 + 40e-12)) < 1e-15, "delay code 5 composes bits 0 and 2");
+    double duty = figures.insertion(full, 1, odd, 0, 63);
+    check(std::fabs(duty - (803e-12 - 5e-12)) < 1e-15, "duty code -1 composes every duty bit, bit 5 at -32");
+    check(figures.has_rate(full) && !figures.has_rate(half), "a file without 0.8 Gb/s clock figures says so");
+    check(std::fabs(figures.reference(odd, 63) - 168.0 / 176 * 1.8) < 1e-4, "reference tap 63");
+    for (const char* name : {"figures_truncated.json", "figures_missing.json", "figures_short_ladder.json",
+                             "figures_text.json", "no_such_file.json"}) {
+        std::string path = cases_dir + "/" + name;
+        check(throws([&] { read_figures(path); }), std::string("garbled figures fail: ") + name);
+    }
+    check(throws([] { Json::parse("{\"a\": 1,}", "inline"); }), "a trailing comma fails");
+    check(throws([] { Json::parse("{\"a\": 1} x", "inline"); }), "text after the document fails");
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+    if (argc < 2) {
+        std::fprintf(stderr, "usage: model_test CASES_DIR\n");
+        return 2;
+    }
+    cases_dir = argv[1];
+    std::vector<std::function<void()>> tests = {test_gaussian_edge, test_noise_only, test_bathtub_orders,
+                                                test_edge_table, test_track_tail, test_figures};
+    for (auto& test : tests) {
+        try {
+            test();
+        } catch (const std::exception& error) {
+            check(false, std::string("unexpected error: ") + error.what());
+        }
+    }
+    std::printf("%d failed\n", failures);
+    return failures ? 1 : 0;
+}
