@@ -63,16 +63,40 @@ void Track::set(double time, double level, bool allow_equal) {
     near_.insert(position, change);
 }
 
-double Track::evaluate(const EdgeTable& table, double t) const {
-    double sum = settled_ * table.final;
+double Track::tail_sum(const EdgeTable& table, double t) const {
     // Each bucket acts through its sum and its first moment about its
     // middle, a first-order expansion of the slow tail.
+    double sum = settled_ * table.final;
     double h = 0.25e-9;
     for (const Bucket& bucket : far_) {
         double lag = t - bucket.start - 0.5 * bucket_width;
         double slope = (table.at(lag + h, true) - table.at(lag - h, true)) / (2 * h);
         sum += bucket.sum * table.at(lag, true) - bucket.moment * slope;
     }
+    return sum;
+}
+
+double Track::tail(const EdgeTable& table, long quantum) const {
+    std::size_t which = 1;
+    if (tables_[0] == &table || tables_[0] == nullptr)
+        which = 0;
+    tables_[which] = &table;
+    Cached& entry = cache_[8 * which + static_cast<std::size_t>(quantum & 7)];
+    if (entry.table == &table && entry.quantum == quantum && entry.version == version_) return entry.value;
+    entry.table = &table;
+    entry.quantum = quantum;
+    entry.version = version_;
+    entry.value = tail_sum(table, quantum * tail_step);
+    return entry.value;
+}
+
+double Track::evaluate(const EdgeTable& table, double t) const {
+    double position = t / tail_step;
+    long quantum = static_cast<long>(std::floor(position));
+    double frac = position - static_cast<double>(quantum);
+    double low = tail(table, quantum);
+    double high = tail(table, quantum + 1);
+    double sum = low + frac * (high - low);
     for (auto it = near_.rbegin(); it != near_.rend(); ++it) {
         double lag = t - it->time;
         if (lag <= table.delay) continue;
@@ -83,6 +107,7 @@ double Track::evaluate(const EdgeTable& table, double t) const {
 
 void Track::prune(double now, double table_span) {
     double horizon = now - exact_window;
+    if (!near_.empty() && near_.front().time < horizon) ++version_;
     while (!near_.empty() && near_.front().time < horizon) {
         const Transition& change = near_.front();
         double start = std::floor(change.time / bucket_width) * bucket_width;
@@ -95,6 +120,7 @@ void Track::prune(double now, double table_span) {
     while (!far_.empty() && far_.front().start + bucket_width < now - table_span) {
         settled_ += far_.front().sum;
         far_.pop_front();
+        ++version_;
     }
 }
 
@@ -102,6 +128,7 @@ void Track::reset_history() {
     near_.clear();
     far_.clear();
     settled_ = level_;
+    ++version_;
 }
 
 }  // namespace ulldq

@@ -1,6 +1,7 @@
 // Driver edges through the route: step tables and the waveform of each source.
 #pragma once
 
+#include <array>
 #include <deque>
 #include <vector>
 
@@ -31,11 +32,13 @@ struct Transition {
 
 // The source voltage of one driver as a list of its changes. Changes older
 // than the exact window are merged into buckets by launch time, and those
-// older than the table are folded into one settled sum.
+// older than the table are folded into one settled sum. The buckets' slow
+// tail is cached on a coarse time grid and interpolated.
 class Track {
 public:
-    static constexpr double exact_window = 80e-9;
-    static constexpr double bucket_width = 10e-9;
+    static constexpr double exact_window = 40e-9;
+    static constexpr double bucket_width = 5e-9;
+    static constexpr double tail_step = 5e-9;
 
     void set(double time, double level, bool allow_equal = false);
     double level() const { return level_; }
@@ -49,10 +52,22 @@ private:
         double sum = 0;
         double moment = 0;  // sum of delta * (time - middle)
     };
+    struct Cached {
+        const EdgeTable* table = nullptr;
+        long quantum = 0;
+        long version = -1;
+        double value = 0;
+    };
+    double tail(const EdgeTable& table, long quantum) const;
+    double tail_sum(const EdgeTable& table, double t) const;
+
     double level_ = 0;
     double settled_ = 0;
+    long version_ = 0;
     std::deque<Transition> near_;
     std::deque<Bucket> far_;
+    mutable std::array<const EdgeTable*, 2> tables_{};
+    mutable std::array<Cached, 16> cache_{};
 };
 
 }  // namespace ulldq

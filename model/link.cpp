@@ -217,7 +217,7 @@ void Link::run_ticks(long count) {
         }
 
         if (tick_ % 64 == 0)
-            for (Slice& slice : slices_) slice.track.prune(t - 30e-9, channel_.span);
+            for (Slice& slice : slices_) slice.track.prune(t - 10e-9, channel_.span);
         ++tick_;
     }
 }

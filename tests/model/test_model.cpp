@@ -114,11 +114,12 @@ void test_track_tail() {
         double level = (random() & 1) ? 0.0 : -1.8;
         exact.set(t, level);
         merged.set(t, level);
-        if (k % 64 == 0) merged.prune(t - 30e-9, span);
-        if (k > 400 && k % 97 == 0) {
-            double at = t - 5e-9;
-            worst = std::max(worst, std::fabs(exact.evaluate(table, at) - merged.evaluate(table, at)));
-        }
+        if (k % 64 == 0) merged.prune(t - 10e-9, span);
+        if (k > 400 && k % 97 == 0)
+            for (double back : {6e-9, 3.3e-9, 0.7e-9}) {
+                double at = t - back;
+                worst = std::max(worst, std::fabs(exact.evaluate(table, at) - merged.evaluate(table, at)));
+            }
     }
     check(worst < 0.5e-3, "merged tail within 0.5 mV of the exact sum (" + std::to_string(worst * 1e3) + " mV)");
 }
