@@ -61,13 +61,13 @@ struct RateResult {
     std::unique_ptr<Link> link;
 };
 
-RateResult train_and_measure(const Setup& setup, Rate rate, int slices, int bits, std::ostream& log) {
+RateResult train_and_measure(const Setup& setup, Rate rate, int slices, int bits, int de, std::ostream& log) {
     LinkOptions options;
     options.slices = slices;
     RateResult out;
     out.link = std::make_unique<Link>(setup.figures, setup.channel, options, verilated_logic());
     Link& link = *out.link;
-    Training training = bring_up(link, rate, 400000);
+    Training training = bring_up(link, rate, 400000, de);
     log << "training at " << (rate == full ? "1.6" : "0.8") << " Gb/s: " << training.words << " words, "
         << (training.all_ready ? "every slice ready" : "not every slice ready") << "\n";
     for (std::size_t k = 0; k < training.timed_out.size(); ++k)
@@ -91,6 +91,7 @@ RateResult train_and_measure(const Setup& setup, Rate rate, int slices, int bits
 int run_bench(const Arguments& args) {
     int slices = static_cast<int>(args.number("slices", 16));
     int bits = static_cast<int>(args.number("bits", 508));
+    int de = static_cast<int>(args.number("de", -1));
     std::ofstream log(args.get("log", "/dev/null"));
     std::vector<std::pair<std::string, double>> figures;
     bool failed = false;
@@ -99,9 +100,11 @@ int run_bench(const Arguments& args) {
     double start = cpu_seconds();
     Setup setup = load_setup(args.get("figures"), args.get("route"), "route_dq", 0.0);
     log << "corner " << setup.figures.corner << ", clock crossing delay " << setup.channel.clock_delay << " s\n";
-    RateResult main = train_and_measure(setup, full, slices, bits, log);
+    RateResult main = train_and_measure(setup, full, slices, bits, de, log);
     if (main.trained) {
         figures.emplace_back("margin_ui", main.margin_ui);
+    }
+    if (main.trained && args.get("wake", "1") == "1") {
         WakeResult wake = idle_and_wake(*main.link, 200, log);
         if (wake.measured) {
             figures.emplace_back("wake_words", wake.words);
@@ -110,7 +113,8 @@ int run_bench(const Arguments& args) {
             std::cerr << "model: the wake case saw no correct word on some slice\n";
             failed = true;
         }
-    } else {
+    }
+    if (!main.trained) {
         std::cerr << "model: training at 1.6 Gb/s did not finish on every slice\n";
         failed = true;
     }
@@ -128,9 +132,11 @@ int run_bench(const Arguments& args) {
     main.link.reset();
 
     // 0.8 Gb/s with its own codes
-    if (setup.figures.has_rate(half)) {
+    if (args.get("half", "1") != "1") {
+        log << "0.8 Gb/s not asked for\n";
+    } else if (setup.figures.has_rate(half)) {
         start = cpu_seconds();
-        RateResult slow = train_and_measure(setup, half, slices, bits, log);
+        RateResult slow = train_and_measure(setup, half, slices, bits, de, log);
         log << "cpu " << cpu_seconds() - start << " s\n";
         if (slow.trained)
             figures.emplace_back("margin_half_ui", slow.margin_ui);
@@ -144,7 +150,7 @@ int run_bench(const Arguments& args) {
     if (args.get("stretch", "1") == "1") {
         start = cpu_seconds();
         Setup lossy = load_setup(args.get("figures"), args.get("route"), "route_dq_13db", 0.0);
-        RateResult stretch = train_and_measure(lossy, full, slices, bits, log);
+        RateResult stretch = train_and_measure(lossy, full, slices, bits, de, log);
         log << "cpu " << cpu_seconds() - start << " s\n";
         if (stretch.trained)
             figures.emplace_back("margin_13db_ui", stretch.margin_ui);

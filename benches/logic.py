@@ -1,0 +1,94 @@
+#!/usr/bin/env python3
+
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+FIGURES = ROOT / "model" / "figures_tt.json"
+ROUTE = ROOT / "channel" / "route_elements.txt"
+CASES = ["bringup_de0", "bringup_de1", "bringup_de2", "bringup_de3", "lossy_route", "phase_sweep",
+         "rate_down", "rate_up", "rx_late", "bclk_rx_drop",
+         "duty_020_tt", "duty_020_ss", "duty_020_ff", "duty_030_tt", "duty_030_ss", "duty_030_ff",
+         "tx_duty_3ui", "rate_duty", "idle_wake"]
+CASE_LINE = re.compile(r"^case (\w+): (pass|fail): (.*)$")
+FIGURE_LINE = re.compile(r"^(\w+) = (-?[0-9.]+(?:[eE][-+]?[0-9]+)?)$")
+
+
+def model_for(rtl, workdir):
+    """The model binary for this RTL folder. A folder other than the
+    project's own (a patched copy) gets a model of its own in workdir."""
+    if rtl.resolve() == (ROOT / "rtl").resolve():
+        binary = ROOT / "build" / "model" / "ulldq_model"
+        if not binary.is_file():
+            raise RuntimeError(f"{binary} is missing; build it with 'make model' first")
+        return binary
+    build = workdir / "model"
+    run = subprocess.run(["make", "-f", "mk/model.mk", "model", f"RTL_DIR={rtl}", f"MODEL_BUILD={build}"],
+                         cwd=ROOT, capture_output=True, text=True)
+    (workdir / "model_build.log").write_text(run.stdout + run.stderr)
+    if run.returncode != 0:
+        raise RuntimeError(f"model build for {rtl} failed, see {workdir / 'model_build.log'}")
+    return build / "ulldq_model"
+
+
+def main():
+    workdir = pathlib.Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic_bench")
+    workdir.mkdir(parents=True, exist_ok=True)
+    rtl = pathlib.Path(os.environ.get("ULLDQ_RTL", ROOT / "rtl"))
+    if not rtl.is_absolute():
+        rtl = ROOT / rtl
+    if not (rtl / "ulldq_logic.sv").is_file():
+        print(f"logic: no ulldq_logic.sv in {rtl}", file=sys.stderr)
+        return 1
+    for path in (FIGURES, ROUTE):
+        if not path.is_file():
+            print(f"logic: {path} is missing", file=sys.stderr)
+            return 1
+    try:
+        binary = model_for(rtl, workdir)
+    except RuntimeError as error:
+        print(f"logic: {error}", file=sys.stderr)
+        return 1
+
+    run = subprocess.run([str(binary), "case", "--name", "all", "--figures", str(FIGURES), "--route", str(ROUTE)],
+                         cwd=workdir, capture_output=True, text=True)
+    (workdir / "cases.log").write_text(run.stdout + run.stderr)
+    if run.returncode != 0:
+        print(f"logic: model exited {run.returncode}: {run.stderr.strip()}", file=sys.stderr)
+        return 1
+
+    # Every expected case must report once; a missing or unread one is a failure
+    verdicts, extra = {}, {}
+    for line in run.stdout.splitlines():
+        found = CASE_LINE.match(line)
+        if found:
+            verdicts[found.group(1)] = (found.group(2), found.group(3))
+            continue
+        found = FIGURE_LINE.match(line)
+        if found:
+            extra[found.group(1)] = float(found.group(2))
+            continue
+        print(f"logic: unparsed model line '{line}'", file=sys.stderr)
+        return 1
+    failures = 0
+    for name in CASES:
+        verdict, detail = verdicts.get(name, ("fail", "the case did not report"))
+        if verdict != "pass":
+            failures += 1
+        print(f"case {name}: {verdict}: {detail}")
+    unknown = sorted(set(verdicts) - set(CASES))
+    if unknown:
+        print(f"logic: cases not in the bench's list: {', '.join(unknown)}", file=sys.stderr)
+        return 1
+    for name, value in extra.items():
+        print(f"{name} = {value:.4g}")
+    print(f"cases = {len(CASES)}")
+    print(f"failures = {failures}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

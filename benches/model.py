@@ -1,0 +1,161 @@
+#!/usr/bin/env python3
+
+import json
+import math
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+MODEL = ROOT / "build" / "model" / "ulldq_model"
+ROUTE = ROOT / "channel" / "route_elements.txt"
+FIGURES_SCRIPT = ROOT / "benches" / "model_figures.py"
+FIGURE_NAMES = ("margin_ui", "wake_words", "wake_code_changes", "margin_half_ui", "margin_13db_ui")
+LINE = re.compile(r"^(\w+) = (-?[0-9.]+(?:[eE][-+]?[0-9]+)?)$")
+
+
+class ModelError(Exception):
+    """A block simulation or a model run that failed."""
+
+
+def model_binary(model=None):
+    path = pathlib.Path(model or os.environ.get("ULLDQ_MODEL", MODEL))
+    if not path.is_file():
+        raise ModelError(f"{path} is missing; build it with 'make model' before the benches run")
+    return path
+
+
+# BLOCK FIGURES
+
+def measure_figures(env, workdir):
+    """Run the block decks at the bench's corner and return the figures file."""
+    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_CORNER"):
+        if not env.get(key):
+            raise ModelError(f"{key} is not set")
+    pathlib.Path(env["SIGNOFF_NETLIST"]).read_text()
+    workdir = pathlib.Path(workdir)
+    out = workdir / "figures.json"
+    log = workdir / "model_figures.log"
+    if out.exists():
+        out.unlink()
+    run = subprocess.run([sys.executable, str(FIGURES_SCRIPT), "--out", str(out)], cwd=ROOT,
+                         env=dict(env, SIGNOFF_DIR=str(workdir)), capture_output=True, text=True)
+    log.write_text(run.stdout + run.stderr)
+    if run.returncode != 0 or not out.is_file():
+        raise ModelError(f"block figures failed (exit {run.returncode}), see {log}")
+    return out
+
+
+# TRAINING AND MARGINS
+
+def parse_figures(text, source):
+    figures = {}
+    for line in text.splitlines():
+        found = LINE.match(line.strip())
+        if not found:
+            raise ModelError(f"{source}: unparsed line '{line}'")
+        value = float(found.group(2))
+        if not math.isfinite(value):
+            raise ModelError(f"{source}: {found.group(1)} is not finite")
+        figures[found.group(1)] = value
+    return figures
+
+
+def train(figures_path, workdir, model=None, slices=16, stretch=True, de=None):
+    """Train every slice on the model and measure margins and wake.
+
+    Returns the printed figures and the trained codes, with the middle
+    slice's codes under "codes" and every slice's under "every_slice".
+    """
+    workdir = pathlib.Path(workdir)
+    codes_path = workdir / "trained_codes.json"
+    log = workdir / "model.log"
+    command = [str(model_binary(model)), "run", "--figures", str(figures_path), "--route", str(ROUTE),
+               "--slices", str(slices), "--codes-out", str(codes_path), "--log", str(log),
+               "--stretch", "1" if stretch else "0"]
+    if de is not None:
+        command += ["--de", str(de)]
+    if codes_path.exists():
+        codes_path.unlink()
+    run = subprocess.run(command, cwd=workdir, capture_output=True, text=True)
+    (workdir / "model.err").write_text(run.stderr)
+    figures = parse_figures(run.stdout, "model")
+    if run.returncode != 0:
+        raise ModelError(f"model run failed (exit {run.returncode}): {run.stderr.strip()}; see {log}")
+    if not codes_path.is_file():
+        raise ModelError("model wrote no trained codes")
+    codes = json.loads(codes_path.read_text())
+    for key in ("de", "ref_even", "ref_odd", "delay", "range", "duty", "rate_half"):
+        if key not in codes.get("codes", {}):
+            raise ModelError(f"trained codes have no {key}")
+    return figures, codes
+
+
+# LANE COMPARISON
+
+def waveforms(figures_path, workdir, codes, victim, neighbours, shifts, model=None, dt=1e-12):
+    """Slicer-input waveforms of the model, noise and jitter off, one file per
+    pair of neighbour shifts (in bits against the victim's first bit). Each
+    file has the lane's wrdata columns; timing.json says where each slicer
+    samples, counted from the source edge of a bit."""
+    workdir = pathlib.Path(workdir)
+    pattern = workdir / "model_wave_{}.dat"
+    timing = workdir / "model_timing.json"
+    bits = lambda sequence: "".join(str(int(bit)) for bit in sequence)
+    command = [str(model_binary(model)), "waveform", "--figures", str(figures_path), "--route", str(ROUTE),
+               "--codes", json.dumps(codes), "--victim", bits(victim), "--n1", bits(neighbours[0]),
+               "--n2", bits(neighbours[1]), "--shifts", ",".join(f"{a}:{b}" for a, b in shifts),
+               "--out", str(pattern), "--timing", str(timing), "--dt", repr(dt)]
+    run = subprocess.run(command, cwd=workdir, capture_output=True, text=True)
+    if run.returncode != 0:
+        raise ModelError(f"model waveform failed (exit {run.returncode}): {run.stderr.strip()}")
+    paths = [pathlib.Path(str(pattern).replace("{}", str(index))) for index in range(len(shifts))]
+    for path in paths:
+        if not path.is_file():
+            raise ModelError(f"model wrote no {path.name}")
+    return paths, json.loads(timing.read_text())
+
+
+def worst_alignment(figures_path, workdir, codes, victim, neighbours, measure, model=None, count=32):
+    """Neighbour alignments 0, 4, 8 ... bits apart for each neighbour, and the
+    one whose model eye is smallest by `measure(path, timing)`, which returns
+    an eye height."""
+    step = max(1, 127 // count)
+    shifts = [((k * step) % 127, (k * step * 3 + 41) % 127) for k in range(count)]
+    paths, timing = waveforms(figures_path, workdir, codes, victim, neighbours, shifts, model)
+    heights = [measure(path, timing) for path in paths]
+    index = min(range(len(heights)), key=lambda k: heights[k])
+    return shifts[index], heights[index], list(zip(shifts, heights))
+
+
+# BENCH
+
+def main():
+    env = dict(os.environ)
+    workdir = pathlib.Path(env.get("SIGNOFF_DIR") or ROOT / "build" / "model" / "bench")
+    workdir.mkdir(parents=True, exist_ok=True)
+    try:
+        model = model_binary()
+        figures_path = measure_figures(env, workdir)
+        figures, codes = train(figures_path, workdir, model)
+    except (ModelError, OSError, ValueError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+
+    print(f"trained codes: {json.dumps(codes['codes'])}")
+    for name in FIGURE_NAMES:
+        if name in figures:
+            print(f"{name} = {figures[name]:.4g}")
+    missing = [name for name in ("margin_ui", "wake_words", "wake_code_changes") if name not in figures]
+    if missing:
+        print(f"model: no {', '.join(missing)} from the model", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
