@@ -46,6 +46,7 @@ module ulldq_train (
   localparam int ROT_WORDS   = 16;
   localparam int FINE_LOOPS  = 8;
   localparam int REF_MIN     = 5;
+  localparam int UI_NOMINAL  = 50;    // a measured UI must lie within 0.75 and 1.5 of this
   localparam logic signed [5:0] DUTY_TRIAL = 6'sd8;
   localparam logic [6:0] DELAY_TOP = 7'd127;
   localparam logic [6:0] REF_TOP   = 7'd63;
@@ -86,14 +87,28 @@ module ulldq_train (
 
   // PAIRS OF RUNS
   // A run of one slicer pairs with the other slicer's latest run when their
-  // centres lie within half a UI. Only pairs whose fine window of half a UI
-  // either side fits in the line are kept, and the widest weaker run wins.
+  // centres lie within half a UI. Only pairs whose fine windows of half a UI
+  // either side fit in the line are kept, and the widest weaker run wins.
   logic       last_valid   [2];
   logic [6:0] last_centre  [2];
   logic [7:0] last_width   [2];
   logic       pair_found;
-  logic [6:0] pair_centre;
+  logic [6:0] pair_even;
+  logic [6:0] pair_odd;
   logic [7:0] pair_metric;
+
+  // UI FROM THE EDGES OF ONE SLICER'S RUNS
+  // Like edges of one slicer's runs lie one UI apart, and a run cut by an end
+  // of the line still has one true edge, so two runs in a 2 UI line suffice.
+  logic       measure_ui;
+  logic       ui_redone;
+  logic [7:0] ui_gap;
+  logic       ui_seen_valid;
+  logic [7:0] ui_seen;
+  logic       prev_end_ok   [2];
+  logic [6:0] prev_end      [2];
+  logic       prev_start_ok [2];
+  logic [6:0] prev_start    [2];
 
   // LAST GOOD CODES
   logic [5:0] good_ref_even;
@@ -103,7 +118,9 @@ module ulldq_train (
 
   // STEP STATE
   logic [1:0]        coarse_try;
-  logic [6:0]        window_centre;
+  logic [6:0]        window_centre [2];
+  logic [6:0]        track_lo      [2];
+  logic [6:0]        track_hi      [2];
   logic [1:0]        fine_phase;      // 0: duty 0, 1: trial, 2: loop
   logic              trial_flipped;
   logic [3:0]        fine_loops;
@@ -129,10 +146,14 @@ module ulldq_train (
   logic signed [7:0] sep_now;
   logic [7:0]        sep_size;
   logic [6:0]        pair_mid;
+  logic [6:0]        coarse_mid;
+  logic signed [8:0] trial_move;
+  logic signed [8:0] trial_odd_wide;
+  logic [6:0]        trial_odd_centre;
   logic [7:0]        change_size;
   logic signed [13:0] numerator;
-  logic [6:0]        window_lo;
-  logic [6:0]        window_hi;
+  logic [6:0]        window_lo [2];
+  logic [6:0]        window_hi [2];
   logic [3:0]        rot_first;
   logic signed [6:0] duty_sum;
   logic signed [5:0] duty_next;
@@ -152,18 +173,40 @@ module ulldq_train (
     endcase
   end
 
-  assign half_ui    = {1'b0, ui_codes[7:1]};
-  assign quarter_ui = {2'b0, ui_codes[7:2]};
+  assign half_ui    = {1'b0, ui_out[7:1]};
+  assign quarter_ui = {2'b0, ui_out[7:2]};
   assign sep_now    = $signed({1'b0, best_centre[1]}) - $signed({1'b0, best_centre[0]});
   assign sep_size   = sep_now[7] ? 8'(-sep_now) : 8'(sep_now);
   assign pair_mid    = 7'(({1'b0, best_centre[0]} + {1'b0, best_centre[1]}) >> 1);
+  assign coarse_mid  = 7'(({1'b0, pair_even} + {1'b0, pair_odd}) >> 1);
+  assign ui_gap      = (ui_seen > ui_out) ? ui_seen - ui_out : ui_out - ui_seen;
+
+  // The trial is expected to move the odd eye about one delay code per duty
+  // code towards the even one, so the odd window moves with it.
+  always_comb begin
+    if (sep_now > 8'sd8)
+      trial_move = 9'sd8;
+    else if (sep_now < -8'sd8)
+      trial_move = -9'sd8;
+    else
+      trial_move = 9'(sep_now);
+    trial_odd_wide = $signed({2'b00, best_centre[1]}) - trial_move;
+    if (trial_odd_wide < 9'sd0)
+      trial_odd_centre = 7'd0;
+    else if (trial_odd_wide > 9'sd127)
+      trial_odd_centre = DELAY_TOP;
+    else
+      trial_odd_centre = 7'(trial_odd_wide);
+  end
   assign change_size = 8'(sep_change[8] ? -sep_change : sep_change);
   assign numerator  = 14'(-(sep_now * trial_code));
 
   always_comb begin
-    window_lo = ({1'b0, window_centre} > half_ui) ? 7'({1'b0, window_centre} - half_ui) : 7'd0;
-    window_hi = ({1'b0, window_centre} + half_ui > {1'b0, DELAY_TOP}) ? DELAY_TOP
-                                                                      : 7'({1'b0, window_centre} + half_ui);
+    for (int s = 0; s < 2; s++) begin
+      window_lo[s] = ({1'b0, window_centre[s]} > half_ui) ? 7'({1'b0, window_centre[s]} - half_ui) : 7'd0;
+      window_hi[s] = ({1'b0, window_centre[s]} + half_ui > {1'b0, DELAY_TOP})
+                     ? DELAY_TOP : 7'({1'b0, window_centre[s]} + half_ui);
+    end
   end
 
   always_comb begin
@@ -183,9 +226,17 @@ module ulldq_train (
   logic [6:0] partner_centre  [2];
   logic [7:0] partner_width   [2];
   logic [7:0] pair_gap        [2];
-  logic [6:0] pair_mid_new    [2];
   logic [7:0] pair_metric_new [2];
   logic       pair_ok         [2];
+  logic       in_window       [2];
+  logic       run_ends        [2];
+  logic       run_tops        [2];
+  logic [7:0] end_spacing     [2];
+  logic [7:0] start_spacing   [2];
+  logic       end_plausible   [2];
+  logic       start_plausible [2];
+  logic [6:0] pair_even_new   [2];
+  logic [6:0] pair_odd_new    [2];
 
   assign point_bad[0] = even_seen;
   assign point_bad[1] = odd_seen;
@@ -194,7 +245,18 @@ module ulldq_train (
     for (int s = 0; s < 2; s++) begin
       run_width[s]   = {1'b0, scan_code} - {1'b0, run_start[s]};
       run_centre[s]  = 7'(({1'b0, run_start[s]} + {1'b0, scan_code} - 8'd1) >> 1);
-      completes[s]   = track_on[s] && in_run[s] && point_bad[s] && !run_cut[s] && run_width[s] >= min_width;
+      in_window[s]      = scan_code >= track_lo[s] && scan_code <= track_hi[s];
+      completes[s]   = track_on[s] && in_window[s] && in_run[s] && point_bad[s] && !run_cut[s] &&
+                       run_width[s] >= min_width;
+      run_ends[s]      = track_on[s] && in_window[s] && in_run[s] && point_bad[s] && run_width[s] >= min_width;
+      run_tops[s]      = track_on[s] && in_window[s] && in_run[s] && !point_bad[s] && !run_cut[s] &&
+                         scan_code == track_hi[s] && run_width[s] + 8'd1 >= min_width;
+      end_spacing[s]   = {1'b0, scan_code} - 8'd1 - {1'b0, prev_end[s]};
+      start_spacing[s] = {1'b0, run_start[s]} - {1'b0, prev_start[s]};
+      end_plausible[s]   = prev_end_ok[s] && {end_spacing[s], 2'b00} >= 10'(UI_NOMINAL * 3) &&
+                           {1'b0, end_spacing[s], 1'b0} <= 10'(UI_NOMINAL * 3);
+      start_plausible[s] = prev_start_ok[s] && {start_spacing[s], 2'b00} >= 10'(UI_NOMINAL * 3) &&
+                           {1'b0, start_spacing[s], 1'b0} <= 10'(UI_NOMINAL * 3);
     end
     for (int s = 0; s < 2; s++) begin
       partner_valid[s]   = completes[1-s] || last_valid[1-s];
@@ -202,11 +264,13 @@ module ulldq_train (
       partner_width[s]   = completes[1-s] ? run_width[1-s] : last_width[1-s];
       pair_gap[s]        = (run_centre[s] > partner_centre[s]) ? {1'b0, run_centre[s] - partner_centre[s]}
                                                                : {1'b0, partner_centre[s] - run_centre[s]};
-      pair_mid_new[s]    = 7'(({1'b0, run_centre[s]} + {1'b0, partner_centre[s]}) >> 1);
       pair_metric_new[s] = (run_width[s] < partner_width[s]) ? run_width[s] : partner_width[s];
+      pair_even_new[s]   = (s == 0) ? run_centre[s] : partner_centre[s];
+      pair_odd_new[s]    = (s == 0) ? partner_centre[s] : run_centre[s];
       pair_ok[s]         = completes[s] && partner_valid[s] && pair_gap[s] <= half_ui &&
-                           {1'b0, pair_mid_new[s]} >= half_ui &&
-                           {1'b0, pair_mid_new[s]} + half_ui <= {1'b0, DELAY_TOP};
+                           {1'b0, run_centre[s]} >= half_ui && {1'b0, partner_centre[s]} >= half_ui &&
+                           {1'b0, run_centre[s]} + half_ui <= {1'b0, DELAY_TOP} &&
+                           {1'b0, partner_centre[s]} + half_ui <= {1'b0, DELAY_TOP};
     end
   end
 
@@ -255,16 +319,29 @@ module ulldq_train (
         last_valid[s]  <= 1'b0;
         last_centre[s] <= 7'd0;
         last_width[s]  <= 8'd0;
+        prev_end_ok[s]   <= 1'b0;
+        prev_end[s]      <= 7'd0;
+        prev_start_ok[s] <= 1'b0;
+        prev_start[s]    <= 7'd0;
       end
       pair_found     <= 1'b0;
-      pair_centre    <= 7'd0;
+      pair_even      <= 7'd0;
+      pair_odd       <= 7'd0;
+      measure_ui     <= 1'b0;
+      ui_redone      <= 1'b0;
+      ui_seen_valid  <= 1'b0;
+      ui_seen        <= 8'd0;
       pair_metric    <= 8'd0;
       good_ref_even  <= 6'd0;
       good_ref_odd   <= 6'd0;
       good_delay     <= 7'd0;
       good_duty      <= 6'd0;
       coarse_try     <= 2'd0;
-      window_centre  <= 7'd0;
+      for (int s = 0; s < 2; s++) begin
+        window_centre[s] <= 7'd0;
+        track_lo[s]      <= 7'd0;
+        track_hi[s]      <= 7'd0;
+      end
       fine_phase     <= 2'd0;
       trial_flipped  <= 1'b0;
       fine_loops     <= 4'd0;
@@ -317,6 +394,7 @@ module ulldq_train (
               good_delay    <= bank_delay;
               good_duty     <= bank_duty;
               coarse_try    <= 2'd0;
+              ui_redone     <= 1'b0;
               step          <= STEP_COARSE;
               state         <= T_COARSE_SET;
             end
@@ -331,18 +409,34 @@ module ulldq_train (
             scan_lo       <= 7'd0;
             scan_hi       <= DELAY_TOP;
             min_width     <= quarter_ui;
+            measure_ui    <= 1'b1;
             track_on[0]   <= 1'b1;
             track_on[1]   <= 1'b1;
+            track_lo[0]   <= 7'd0;
+            track_lo[1]   <= 7'd0;
+            track_hi[0]   <= DELAY_TOP;
+            track_hi[1]   <= DELAY_TOP;
             scan_return   <= T_COARSE_EVAL;
             state         <= T_SCAN_START;
           end
 
           T_COARSE_EVAL: begin
-            if (pair_found) begin
-              delay         <= pair_centre;
+            measure_ui <= 1'b0;
+            // A UI far from the one the sweep assumed repeats the sweep, because
+            // the pairing and the minimum width both depend on it.
+            if (ui_seen_valid && !ui_redone && ui_gap > {3'b000, ui_out[7:3]}) begin
+              ui_out    <= ui_seen;
+              ui_redone <= 1'b1;
+              state     <= T_COARSE_SET;
+            end else if (pair_found) begin
+              delay            <= coarse_mid;
+              window_centre[0] <= pair_even;
+              window_centre[1] <= pair_odd;
+              if (ui_seen_valid)
+                ui_out <= ui_seen;
               good_ref_even <= ref_even;
               good_ref_odd  <= ref_odd;
-              good_delay    <= pair_centre;
+              good_delay    <= coarse_mid;
               good_duty     <= 6'd0;
               step          <= STEP_REF;
               state         <= T_REF_SET;
@@ -357,13 +451,16 @@ module ulldq_train (
 
           // REFERENCE SCAN, BOTH SLICERS AT ONCE
           T_REF_SET: begin
-            window_centre <= delay;
             scan_ref      <= 1'b1;
             scan_lo       <= 7'd0;
             scan_hi       <= REF_TOP;
             min_width     <= 8'(REF_MIN);
             track_on[0]   <= 1'b1;
             track_on[1]   <= 1'b1;
+            track_lo[0]   <= 7'd0;
+            track_lo[1]   <= 7'd0;
+            track_hi[0]   <= REF_TOP;
+            track_hi[1]   <= REF_TOP;
             scan_return   <= T_REF_EVAL;
             state         <= T_SCAN_START;
           end
@@ -386,15 +483,20 @@ module ulldq_train (
           end
 
           // FINE CENTRING AND DUTY LOOP
-          // Each scan stays within half a UI of the last midpoint, so both
-          // slicers' runs come from the same UI.
+          // Each slicer is judged only within half a UI of its own last
+          // centre, and the two centres started as a pair, so both runs come
+          // from the same UI.
           T_FINE_SET: begin
             scan_ref      <= 1'b0;
-            scan_lo       <= window_lo;
-            scan_hi       <= window_hi;
+            scan_lo       <= (window_lo[0] < window_lo[1]) ? window_lo[0] : window_lo[1];
+            scan_hi       <= (window_hi[0] > window_hi[1]) ? window_hi[0] : window_hi[1];
             min_width     <= quarter_ui;
             track_on[0]   <= 1'b1;
             track_on[1]   <= 1'b1;
+            track_lo[0]   <= window_lo[0];
+            track_lo[1]   <= window_lo[1];
+            track_hi[0]   <= window_hi[0];
+            track_hi[1]   <= window_hi[1];
             scan_return   <= T_FINE_EVAL;
             state         <= T_SCAN_START;
           end
@@ -409,9 +511,10 @@ module ulldq_train (
                 state <= T_FAIL;
               end
             end else begin
-              good_delay    <= pair_mid;
-              good_duty     <= duty;
-              window_centre <= pair_mid;
+              good_delay       <= pair_mid;
+              good_duty        <= duty;
+              window_centre[0] <= best_centre[0];
+              window_centre[1] <= (fine_phase == 2'd0) ? trial_odd_centre : best_centre[0];
               if (sep_size <= 8'd1) begin
                 delay <= pair_mid;
                 step  <= STEP_ROT;
@@ -538,8 +641,11 @@ module ulldq_train (
               found[s]       <= 1'b0;
               best_metric[s] <= 8'd0;
               last_valid[s]  <= 1'b0;
+              prev_end_ok[s]   <= 1'b0;
+              prev_start_ok[s] <= 1'b0;
             end
-            pair_found <= 1'b0;
+            pair_found    <= 1'b0;
+            ui_seen_valid <= 1'b0;
             state <= T_SCAN_MOVE;
           end
 
@@ -583,14 +689,31 @@ module ulldq_train (
           // A run counts only if it is wide enough and touches neither end of the scan.
           T_SCAN_POINT: begin
             for (int s = 0; s < 2; s++) begin
-              if (track_on[s]) begin
+              if (measure_ui && run_ends[s]) begin
+                prev_end_ok[s] <= 1'b1;
+                prev_end[s]    <= scan_code - 7'd1;
+                if (!run_cut[s]) begin
+                  prev_start_ok[s] <= 1'b1;
+                  prev_start[s]    <= run_start[s];
+                end
+              end
+              if (measure_ui && ((run_ends[s] && !run_cut[s]) || run_tops[s]) && start_plausible[s]) begin
+                ui_seen_valid <= 1'b1;
+                ui_seen       <= start_spacing[s];
+              end
+              if (measure_ui && run_ends[s] && end_plausible[s]) begin
+                ui_seen_valid <= 1'b1;
+                ui_seen       <= end_spacing[s];
+              end
+
+              if (track_on[s] && in_window[s]) begin
                 if (!point_bad[s]) begin
                   if (!in_run[s]) begin
                     in_run[s]    <= 1'b1;
                     run_start[s] <= scan_code;
-                    run_cut[s]   <= (scan_code == scan_lo);
+                    run_cut[s]   <= (scan_code == track_lo[s]);
                   end
-                  if (scan_code == scan_hi)
+                  if (scan_code == track_hi[s])
                     in_run[s] <= 1'b0;
                 end else if (in_run[s]) begin
                   in_run[s] <= 1'b0;
@@ -606,7 +729,8 @@ module ulldq_train (
                   end
                   if (pair_ok[s] && (!pair_found || pair_metric_new[s] > pair_metric)) begin
                     pair_found  <= 1'b1;
-                    pair_centre <= pair_mid_new[s];
+                    pair_even   <= pair_even_new[s];
+                    pair_odd    <= pair_odd_new[s];
                     pair_metric <= pair_metric_new[s];
                   end
                 end

@@ -321,6 +321,27 @@ module train_tb;
     step_ui   = 0.02;
     sep_error = 0.2;
 
+    // wide eyes and short steps, then narrow eyes and long steps, with 0.30 UI of duty error
+    cases++;
+    sep_error = 0.30;
+    eye_width = 0.75;
+    step_ui   = 2.12 / 127.0;
+    bring_up("wide eyes, short steps", 300000);
+    read_reg(5'h0d, value);
+    $display("UI measured %0d codes, true %0.1f", value, 1.0 / step_ui);
+    check(ready && locked && !timeout && magnitude(residual_of(0)) <= 0.05 &&
+          magnitude(residual_of(1)) <= 0.05, "wide eyes and short steps trained");
+    eye_width = 0.56;
+    step_ui   = 2.99 / 127.0;
+    bring_up("narrow eyes, long steps", 300000);
+    read_reg(5'h0d, value);
+    $display("UI measured %0d codes, true %0.1f", value, 1.0 / step_ui);
+    check(ready && locked && !timeout && magnitude(residual_of(0)) <= 0.05 &&
+          magnitude(residual_of(1)) <= 0.05, "narrow eyes and long steps trained");
+    sep_error = 0.2;
+    eye_width = 0.6;
+    step_ui   = 0.02;
+
     // RX divider one cycle late after a rate change
     cases++;
     late_at_restart = 1'b1;
