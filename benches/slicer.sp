@@ -135,6 +135,52 @@ echo resolve_ps = $resolve_ps
 print clk_to_q_ps
 print kickback_mv
 print energy_fj
+
+* SENSITIVITY
+* Smallest step about the offset that sets q within half a clock period
+* (625 ps) in both directions, by bisection on a log scale from 10 uV to
+* 10 mV. q must hold its old state up to each clock edge, or the try fails.
+* A slicer that misses at 10 mV reads 999 mV.
+set sense_low = -11.5129
+set sense_high = -4.60517
+set sense_failed = 0
+destroy all
+let tries = 0
+while tries < 7
+  if tries = 0
+    let try = exp($sense_high)
+  else
+    let try = exp(($sense_low + $sense_high)/2)
+  end
+  set try = "$&try"
+  alterparam amp = $try
+  reset
+  tran 2p 3.6n
+  let vh = v(vdd)[0]/2
+  let edge_rise = vecmin(time + (((time gt 1.4n) * (v(clk) gt vh)) eq 0))
+  let edge_fall = vecmin(time + (((time gt 2.65n) * (v(clk) gt vh)) eq 0))
+  let q_rise = vecmin(time + (((time gt edge_rise) * (v(q) gt vh)) eq 0))
+  let q_fall = vecmin(time + (((time gt edge_fall) * (v(q) lt vh)) eq 0))
+  let held_low = vecmax((time gt 1.4n) * (time lt edge_rise) * v(q)) lt vh
+  let held_high = vecmin(v(q) + (((time gt 2.65n) * (time lt edge_fall)) eq 0) * 10) gt vh
+  let resolved = held_low * held_high * ((q_rise - edge_rise) lt 625p) * ((q_fall - edge_fall) lt 625p)
+  let middle = ln($try)
+  if resolved
+    set sense_high = "$&middle"
+  else
+    if tries = 0
+      set sense_failed = 1
+    end
+    set sense_low = "$&middle"
+  end
+  destroy all
+  let tries = tries + 1
+end
+let sensitivity_mv = 1e3*exp($sense_high)
+if $sense_failed = 1
+  let sensitivity_mv = 999
+end
+echo sensitivity_mv = $&sensitivity_mv
 .endc
 
 .end
