@@ -1,5 +1,6 @@
 #!/usr/bin/env bash
 # Runs from the project's root. Exits non-zero unless both figures are read from a complete log.
+# Arguments, if any, replace the logic's source files (the bench's own tests use stand-ins).
 set -uo pipefail
 
 root=$(pwd)
@@ -12,8 +13,14 @@ if [ -n "${SIGNOFF_NETLIST:-}" ] && [ -r "$SIGNOFF_NETLIST" ]; then
     echo "netlist read: $(wc -l < "$SIGNOFF_NETLIST") lines (the logic has no analog cells)"
 fi
 
+if [ $# -gt 0 ]; then
+    sources=("$@")
+else
+    sources=("$root"/rtl/ulldq_*.sv)
+fi
+
 if ! iverilog -g2012 -Wall -Wno-timescale -o "$work/reset.vvp" -s reset_tb \
-        "$root"/tests/logic/reset_tb.sv "$root"/rtl/ulldq_*.sv; then
+        "$root"/tests/logic/reset_tb.sv "${sources[@]}"; then
     echo "reset: compilation failed" >&2
     exit 1
 fi

@@ -91,8 +91,8 @@ module ulldq_logic (
   logic        fifo_clear;
 
   // REGISTERS
-  assign status = {state, rate_half, lock_fail, wake_fail, check_error, seq_idle, seq_busy,
-                   timeout_step, timeout, locked, ready};
+  assign status = {state, rate_half, timeout_step, lock_fail, wake_fail, check_error,
+                   seq_idle, seq_busy, timeout, locked, ready};
 
   ulldq_regs regs (
     .wclk, .rst_n, .reg_write, .reg_addr, .reg_wdata, .reg_rdata,

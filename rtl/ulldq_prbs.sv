@@ -182,6 +182,9 @@ module ulldq_prbs (
         seek_count  <= 7'd0;
         locked      <= 1'b0;
         lock_fail   <= 1'b0;
+        check_error <= 1'b0;
+        wake_fail   <= 1'b0;
+        error_count <= 16'd0;
       end else if (wake_start && check_state != CHECK_OFF) begin
         check_state <= CHECK_WAKE;
         wake_count  <= 8'd0;

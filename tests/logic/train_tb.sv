@@ -153,12 +153,13 @@ module train_tb;
     repeat (words) @(posedge wclk);
   endtask
 
+  int settle_words;
+
   task automatic wait_settled(input int limit);
-    int n;
-    n = 0;
-    while ((state != 4'd7 && state != 4'd8) && n < limit) begin
+    settle_words = 0;
+    while ((state != 4'd7 && state != 4'd8) && settle_words < limit) begin
       @(posedge wclk);
-      n++;
+      settle_words++;
     end
   endtask
 
@@ -197,6 +198,7 @@ module train_tb;
     wait_words(4);
     wait_settled(limit);
     report_codes(name);
+    $display("%s: %0d word clocks", name, settle_words + 4);
   endtask
 
   // CASES
@@ -242,7 +244,7 @@ module train_tb;
     write_reg(5'h00, 16'h0008);
     wait_words(100);
     read_reg(5'h02, value);
-    check(!locked && value[9], "RX slip in idle flagged by the checker");
+    check(!locked && value[6], "RX slip in idle flagged by the checker");
     rx_offset = rx_offset - 2;
 
     // -6 dB
@@ -350,7 +352,7 @@ module train_tb;
     wait_words(4);
     wait_settled(2000);
     read_reg(5'h02, value);
-    check(!locked && value[10], "late RX divider flagged at the rate change");
+    check(!locked && value[7], "late RX divider flagged at the rate change");
     late_at_restart = 1'b0;
 
     $display("cases = %0d", cases);

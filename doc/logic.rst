@@ -1,0 +1,326 @@
+Logic
+=====
+
+The slice logic is SystemVerilog in ``rtl/`` and runs on the always-on word
+clock (``wclk``, 100 MHz). Only the TX byte split and the write side of the
+RX FIFO sit on the byte clocks. It holds a register block with one code set
+per rate, a PRBS7 generator and checker, the training steps and a
+sequencer for bring-up, rate change, idle and wake.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Module
+     - Contents
+   * - ``ulldq_regs``
+     - register map, both code banks, the delay and duty ramps
+   * - ``ulldq_prbs``
+     - PRBS7 generator (x^7 + x^6 + 1) and its last eight words, the per-slicer check, the rotation compare, the locked checker
+   * - ``ulldq_train``
+     - coarse centring, reference scan, fine centring with the duty loop, rotation search
+   * - ``ulldq_seq``
+     - clock stop and restart, rate change, idle and wake, the analog enables
+   * - ``ulldq_logic``
+     - top, TX word to bytes, four-entry RX FIFO
+
+Clocks and data path
+--------------------
+
+``gate_en`` is registered on ``wclk``. We assume the clock gate samples it
+on each rising edge of ``wclk``, so the gate passes the word period that
+starts at edge n exactly when ``gate_en`` was high before edge n. The TX
+word for that period is loaded into a holding register at edge n, from the
+PRBS generator in training and from ``tx_word`` in mission mode.
+
+We assume that ``bclk_tx`` rises 0 to 8 ns after the ``wclk`` edge that
+starts its word, with the ``wclk`` edge evaluated first where both fall in
+the same simulation step. Only the first byte-clock edge of a word reads
+the word register. It launches the low byte and keeps the high byte, which
+the next edge launches. The byte phase is set by ``div_rst``, so the first
+``bclk_tx`` edge after a restart takes the low byte. Bit 0 of
+``tx_word`` goes first on the wire.
+
+At 0.8 Gb/s a word takes two ``wclk`` periods and ``bclk_tx`` runs at
+100 MHz. ``gate_en`` then changes only on every second edge, so the gate
+is always open for whole words and the byte phase survives idle.
+
+The RX side pairs bytes on ``bclk_rx`` (first byte low) and writes each
+word into the FIFO. The read side waits until the first written word is
+seen through a two-flop synchroniser, notes how many word clocks have
+passed since the first TX word, and from then on reads one word exactly
+that many word clocks after each TX word. Both ends stop together in idle,
+so the fill level set at the restart holds through every idle period. If
+no word is seen within 31 word clocks, the restart fails with step 1.
+
+The received word is taken at the trained rotation from the current and
+the previous FIFO word. ``rx_word`` carries it and ``rx_valid`` marks it
+while ``ready`` is high.
+
+Register map
+------------
+
+The register port writes on ``wclk`` while ``reg_write`` is high.
+``reg_rdata`` is combinational from ``reg_addr``. Unused bits read 0.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Name
+     - Bits
+     - Reset
+   * - 0x00
+     - CMD (write only)
+     - 0 bring-up, 1 rate change, 2 idle, 3 wake, 4 clear flags
+     - 0
+   * - 0x01
+     - MODE
+     - 0 rate for the next bring-up or rate change (0: 1.6 Gb/s, 1: 0.8 Gb/s), 1 mission data on TX
+     - 0
+   * - 0x02
+     - STATUS (read only)
+     - see below
+     -
+   * - 0x03
+     - SETTLE
+     - 7:0 words waited after a code change
+     - 12
+   * - 0x04
+     - ERRORS (read only)
+     - words that failed the locked checker, saturating
+     - 0
+   * - 0x05
+     - WAKE (read only)
+     - 7:0 word clocks from the wake command to the first correct word, 255 if none within 64
+     - 0
+   * - 0x08 + 8r
+     - DE
+     - 1:0 de-emphasis code
+     - 1
+   * - 0x09 + 8r
+     - REF
+     - 5:0 even reference, 13:8 odd reference
+     - 30, 30
+   * - 0x0A + 8r
+     - DELAY
+     - 6:0 delay code, 8 range
+     - 64, range r
+   * - 0x0B + 8r
+     - DUTY
+     - 5:0 duty code, two's complement
+     - 0
+   * - 0x0C + 8r
+     - ROT
+     - 3:0 rotation, 6:4 latency in words
+     - 0
+   * - 0x0D + 8r
+     - UI
+     - 7:0 delay codes in one UI
+     - 50
+
+The bank index r is 0 for 1.6 Gb/s and 1 for 0.8 Gb/s. The outputs carry
+the bank of the rate now applied (``rate_half``). Training writes its
+results back into that bank, so a read after training returns the trained
+codes. A write to the DELAY or DUTY register while the clock runs moves the
+output one step per word clock, as training does.
+
+.. list-table:: STATUS bits
+   :header-rows: 1
+
+   * - Bit
+     - Name
+     - Meaning
+   * - 0
+     - ready
+     - trained and running
+   * - 1
+     - locked
+     - the checker is locked and has seen no failed word since
+   * - 2
+     - timeout
+     - a step ran out of time
+   * - 3
+     - busy
+     - a command is in progress
+   * - 4
+     - idle
+     - in idle
+   * - 5
+     - check_error
+     - the locked checker saw a failed word
+   * - 6
+     - wake_fail
+     - no correct word within 64 word clocks of a wake
+   * - 7
+     - lock_fail
+     - no word matched the generator at the stored rotation and latency within 64 words
+   * - 10:8
+     - timeout_step
+     - step that timed out
+   * - 11
+     - rate_half
+     - rate now applied
+   * - 15:12
+     - state
+     - sequencer state
+
+Bits 5 to 7 are cleared by the clear command and by every new lock.
+
+Commands
+--------
+
+Bring-up restarts the clocks at the rate in MODE and trains that rate.
+The sequencer shuts the gate on a word boundary, waits 4 word clocks for
+edges in flight, asserts ``div_rst`` for 4 word clocks while ``rate_half``
+and the bank's codes are applied at once, and reopens the gate. ``odt_en``,
+``drv_oe``, ``ref_en`` and ``ck_en`` are raised with the restart. After the
+FIFO has started and 16 words have been received, training runs, and then
+the checker locks. A bring-up command is taken in any state.
+
+A rate change makes the same restart at the rate in MODE with that bank's
+stored codes and no training. The checker then looks for a word equal to
+the generator's at the stored rotation and latency. It locks on the first
+match, or raises ``lock_fail`` after 64 words. A rate change is taken in
+the ready and failed states, and a change to the rate already applied is
+a plain restart.
+
+Idle shuts the gate on a word boundary, and 4 word clocks later lowers
+``odt_en`` and parks the driver (``drv_oe`` low). ``ref_en`` and ``ck_en``
+stay high and ``div_rst`` is not touched, so the dividers keep their
+count and every code is kept.
+
+Wake raises ``odt_en`` and ``drv_oe`` at once and opens the gate on the
+next word boundary at least 2 word clocks later. The locked checker carries
+on from its own LFSR, which stopped with the received words, and counts
+word clocks from the wake command to the first correct word into WAKE.
+Failed words before that one are not counted as errors. If none arrives
+within 64 word clocks, ``wake_fail`` is raised and ``locked`` falls, so a
+bit slip in idle is always seen. On the slice bench the first correct word
+came 8 word clocks after the wake command.
+
+In mission mode (MODE bit 1) the TX sends ``tx_word`` once ready, and the
+checker is off.
+
+Training
+--------
+
+Every scan point moves a code, waits until the delay and duty outputs have
+reached their targets, waits ``settle`` words, and then counts errors over
+32 words. The settle wait also covers the words still in the RX pipeline.
+Before the rotation is known, each slicer is checked on its own bits. A
+decimated PRBS7 is again PRBS7, so each bit must equal the XOR of the
+slicer's bits 6 and 7 before it, and 8 zeros in a row count as an error
+because a stuck-low slicer passes that test. A scan keeps the centre of
+an error-free run that touches neither end of its window and is at least
+5 reference codes or a quarter UI wide.
+
+The steps run in this order:
+
+1. Start. The FIFO must start within 31 word clocks of the first TX word.
+2. Coarse centring. Both references go to the code that the de-emphasis
+   code implies (27, 30, 32 and 37 for codes 0 to 3), and the delay code
+   is swept over 0 to 127 for both slicers at once. A run of one slicer
+   pairs with the other slicer's latest run when their centres lie within
+   half a UI. Pairs whose half-UI windows do not fit in the line are
+   dropped, and the pair with the widest weaker run is kept. The UI is
+   measured in the same sweep from the spacing of like edges of one
+   slicer's runs, which must lie between 38 and 75 codes. If it differs
+   from the assumed UI by more than an eighth, the sweep runs once more
+   with the measured value. Without a pair the sweep is retried 8 codes
+   above and then 8 codes below the implied reference.
+3. Reference scan. At the pair's midpoint both references are swept over
+   0 to 63 together, each judged on its own slicer.
+4. Fine centring. Each slicer is scanned within half a UI of its own
+   centre from the pair, so both runs come from the same UI. The first scan
+   is at duty 0. A trial duty code of 8 follows, with the sign that should
+   bring the slicers together. The change of separation over the trial
+   gives the separation per duty code, and each later scan sets the duty
+   code that should cancel the separation. The step ends when the centres
+   agree within one delay code, and the delay code then goes to their mean.
+5. Rotation search. At each latency of 0 to 7 words the received words
+   are compared with the generator's at all 16 rotations over 16 words,
+   and the first rotation and latency that match throughout are stored.
+
+We assume a positive duty code makes the odd slicer sample later, so its
+centre moves to lower delay codes. The loop measures the real gain, so the
+opposite sign costs at most one more scan (the trial is retried with the
+other sign when it moves the odd run out of its window). While the clock
+runs, the delay and duty codes move one step per word clock. They change
+at once only while the gate is shut.
+
+Time-outs
+---------
+
+Every step is bounded by counts, and a step that ends without a result
+raises ``timeout`` with its number in ``timeout_step``. The sequencer then
+stops in its failed state with ``ready`` low, and the codes of the last
+step that passed are put back and stored.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Name
+     - Ends in a time-out when
+   * - 1
+     - start
+     - no RX word within 31 word clocks of the first TX word
+   * - 2
+     - coarse centring
+     - no pair at the implied reference or 8 codes above or below it
+   * - 3
+     - reference scan
+     - either slicer has no run of 5 codes
+   * - 4
+     - fine centring
+     - a scan finds no run, the trial changes nothing, or 8 scans after the trial leave the centres apart
+   * - 5
+     - rotation search
+     - no rotation matches at any of the 8 latencies
+
+Verification
+------------
+
+``make lint`` runs ``verilator --lint-only -Wall`` on the whole logic. The
+one local waiver is the two top bits of ``reg_wdata``, which no register
+uses. ``make reset`` runs the reset test (``benches/reset.sh``) in Icarus.
+It holds reset for 5 word clocks, releases it, starts a bring-up with both
+byte clocks free-running, walks ``reg_addr`` over the whole map and runs
+411 word clocks. It prints ``unknown_outputs``, the number of output bits
+that were X or Z at any word clock after release. Its own tests are in
+``tests/logic/test_reset.py``.
+
+``make logic-tests`` runs a small self-checking testbench
+(``tests/logic/train_tb.sv``) around a crude behavioural slice, in which
+each slicer returns its bit inside an eye whose width shrinks with the
+reference's distance from its best code, and a random bit outside it. The
+real loop is closed by the link model. The table lists the slice bench's
+results from ``make logic-tests``.
+
+.. list-table:: Slice bench results
+   :header-rows: 1
+
+   * - Case
+     - Result
+   * - bring-up at -2 dB with 0.2 UI of RX duty error
+     - ready and locked, phase error -0.020 UI (even) and -0.015 UI (odd)
+   * - idle and wake
+     - first correct word after 8 word clocks, codes unchanged
+   * - 2-bit slip in idle
+     - ``wake_fail`` raised, ``locked`` low
+   * - bring-up at -6 dB
+     - ready and locked
+   * - eye closed 2 reference codes from its best
+     - time-out in step 3
+   * - 0.8 Gb/s, 1.6 Gb/s, rate change down and up
+     - ready and locked after each
+   * - clock-to-data phase over a whole UI in 5 steps
+     - worst phase error 0.020 UI
+   * - 0.30 UI of RX duty error
+     - phase error 0.000 UI on both slicers
+   * - 26 ps of TX duty error, 3 UI line
+     - phase error -0.037 UI (even) and 0.018 UI (odd)
+   * - 0.75 UI eyes with 2.12 UI of line, 0.56 UI eyes with 2.99 UI, 0.30 UI of duty error
+     - UI measured as 60 and 43 codes (true 59.9 and 42.5), both trained within 0.020 UI
+   * - RX divider one edge late at a rate change
+     - ``lock_fail`` raised, ``locked`` low
