@@ -21,6 +21,7 @@ constexpr int case_slices = 3;
 constexpr long train_words = 400000;
 constexpr double centring_limit = 0.05;   // UI, each slicer after training
 constexpr int step_reference = 3;
+constexpr int checker_flags = 7 << 5;   // status: check_error, wake_fail, lock_fail
 
 std::string value(const Values& values, const std::string& key, const std::string& fallback = "") {
     auto found = values.find(key);
@@ -37,7 +38,7 @@ struct Verdict {
 struct Context {
     std::string figures;
     std::string route;
-    std::ostream* log;
+    double lossy_pole;
 };
 
 std::unique_ptr<Link> make_link(const Setup& setup, const LinkOptions& options) {
@@ -86,10 +87,9 @@ bool all_locked(const Link& link) {
 }
 
 bool any_flagged(Link& link) {
-    // STATUS bits 7 lock_fail, 6 wake_fail, 5 check_error
     for (int i = 0; i < link.slices(); ++i) {
         uint16_t status = link.read(i, reg::status);
-        if (!link.pins(i).locked || (status & (7 << 5))) return true;
+        if (!link.pins(i).locked || (status & checker_flags)) return true;
     }
     return false;
 }
@@ -111,9 +111,9 @@ Verdict bringup_at(const Context& context, int de) {
 }
 
 Verdict lossy_route(const Context& context) {
-    // A single 1.5 ns pole behind the 10 dB route leaves an eye too small for
-    // five reference codes but wide enough for coarse centring.
-    Setup setup = load_setup(context.figures, context.route, "route_dq", 1.5e-9);
+    // A single pole behind the 10 dB route leaves an eye too small for five
+    // reference codes but wide enough for coarse centring.
+    Setup setup = load_setup(context.figures, context.route, "route_dq", context.lossy_pole);
     auto link = make_link(setup, case_options());
     Training training = bring_up(*link, full, train_words);
     Verdict verdict;
@@ -270,10 +270,13 @@ Verdict rx_late_case(const Context& context) {
     Training restart = change_rate(*link, full, 20000);
     link->run_words(64);
     verdict.detail += "; restart: " + describe(restart);
+    for (int i = 0; i < link->slices(); ++i)
+        verdict.detail += ", slice " + std::to_string(i) + " status " + std::to_string(link->read(i, reg::status))
+                          + " skipped " + std::to_string(link->tx_slots(i) - link->rx_edges(i));
     bool flagged = true;
     for (int i = 0; i < link->slices(); ++i) {
         uint16_t status = link->read(i, reg::status);
-        flagged = flagged && (!link->pins(i).locked || (status & (7 << 5)));
+        flagged = flagged && (!link->pins(i).locked || (status & checker_flags));
     }
     verdict.pass = flagged;
     return verdict;
@@ -287,10 +290,8 @@ Verdict wake_cases(const Context& context, bool drop, long& wake_words_out) {
     verdict.detail = describe(training);
     if (!clean(training)) return verdict;
     link->run_words(64);
-    if (drop)
-        for (int i = 0; i < link->slices(); ++i) link->drop_bclk_rx(i, 1);
     std::ostringstream log;
-    WakeResult wake = idle_and_wake(*link, 200, log);
+    WakeResult wake = idle_and_wake(*link, 200, log, drop);
     std::string text = log.str();
     for (char& c : text) if (c == '\n') c = ';';
     verdict.detail += "; " + text;
@@ -299,7 +300,7 @@ Verdict wake_cases(const Context& context, bool drop, long& wake_words_out) {
         bool every = true;
         for (int i = 0; i < link->slices(); ++i) {
             uint16_t status = link->read(i, reg::status);
-            every = every && (!link->pins(i).locked || (status & (7 << 5)));
+            every = every && (!link->pins(i).locked || (status & checker_flags));
         }
         verdict.pass = every;
     } else {
@@ -317,7 +318,8 @@ void print(const std::string& name, const Verdict& verdict) {
 }  // namespace
 
 int run_case(const std::string& name, const Values& values) {
-    Context context{value(values, "figures"), value(values, "route"), &std::cerr};
+    Context context{value(values, "figures"), value(values, "route"),
+                    std::stod(value(values, "lossy-pole", "1.5e-9"))};
     std::vector<std::pair<std::string, std::function<void()>>> cases;
     for (int de = 0; de < 4; ++de)
         cases.emplace_back("bringup_de" + std::to_string(de),

@@ -231,6 +231,7 @@ void Link::word_clock_edge(bool rising) {
             // The gate takes its enable on the word boundary
             if (pins.gate_en && !slice.gate_open) {
                 slice.gate_open = true;
+                slice.skip_after_reset = 0;
                 slice.open_tick = tick_;
                 slice.rate_half = pins.rate_half;
             } else if (!pins.gate_en && slice.gate_open) {
@@ -259,7 +260,6 @@ void Link::word_clock_edge(bool rising) {
             slice.rx_count = 0;
             slice.shift = 0;
             slice.skip = slice.skip_after_reset;
-            slice.skip_after_reset = 0;
             slice.edges.clear();
             if (pins.bclk_tx || pins.bclk_rx) {
                 pins.bclk_tx = false;
@@ -347,8 +347,18 @@ void Link::receive(int index, Slice& slice, const RxEdge& edge) {
         --slice.skip;
         return;
     }
+
+    // Deserialiser: the word register loads with the byte's last bit and
+    // bclk_rx (its inverse) rises half a byte later
     int position = static_cast<int>(slice.rx_count % 8);
-    if (position == 0) {
+    slice.shift = static_cast<uint8_t>(slice.shift | (bit << position));
+    if (position == 7) {
+        pins.rx_byte = slice.shift;
+        slice.shift = 0;
+        pins.bclk_rx = false;
+        eval(slice);
+        follow_codes(slice, edge.time);
+    } else if (position == 3) {
         if (slice.drop_rises > 0) {
             --slice.drop_rises;
         } else {
@@ -357,16 +367,6 @@ void Link::receive(int index, Slice& slice, const RxEdge& edge) {
             ++slice.rx_rises;
             follow_codes(slice, edge.time);
         }
-    } else if (position == 4) {
-        pins.rx_byte = slice.completed;
-        pins.bclk_rx = false;
-        eval(slice);
-        follow_codes(slice, edge.time);
-    }
-    slice.shift = static_cast<uint8_t>(slice.shift | (bit << position));
-    if (position == 7) {
-        slice.completed = slice.shift;
-        slice.shift = 0;
     }
     ++slice.rx_count;
 }

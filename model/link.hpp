@@ -196,7 +196,6 @@ private:
         long rx_count = 0;
         long rx_rises = 0;
         uint8_t shift = 0;
-        uint8_t completed = 0xff;
         int skip = 0;
         int skip_after_reset = 0;
         int drop_rises = 0;

@@ -59,9 +59,11 @@ struct RateResult {
     double margin_ui = 0;
     std::vector<Codes> codes;
     std::unique_ptr<Link> link;
+    WakeResult wake;
 };
 
-RateResult train_and_measure(const Setup& setup, Rate rate, int slices, int bits, int de, std::ostream& log) {
+RateResult train_and_measure(const Setup& setup, Rate rate, int slices, int bits, int de, bool wake,
+                             std::ostream& log) {
     LinkOptions options;
     options.slices = slices;
     RateResult out;
@@ -79,6 +81,14 @@ RateResult train_and_measure(const Setup& setup, Rate rate, int slices, int bits
     if (!training.all_ready || !training.timed_out.empty()) return out;
     out.trained = true;
     link.run_words(64);
+
+    // Idle and wake on the logic's own PRBS, then margins on mission data
+    if (wake) {
+        out.wake = idle_and_wake(link, 200, log);
+        for (int i = 0; i < link.slices(); ++i)
+            log << "  slice " << i << " WAKE register " << link.read(i, reg::wake) << "\n";
+    }
+    start_mission(link, 0x6d697373696f6eull);
     std::vector<SlicerMargin> margins = measure_margins(link, bits, 200000);
     out.margin_ui = worst_ui(margins);
     for (const SlicerMargin& m : margins)
@@ -100,15 +110,15 @@ int run_bench(const Arguments& args) {
     double start = cpu_seconds();
     Setup setup = load_setup(args.get("figures"), args.get("route"), "route_dq", 0.0);
     log << "corner " << setup.figures.corner << ", clock crossing delay " << setup.channel.clock_delay << " s\n";
-    RateResult main = train_and_measure(setup, full, slices, bits, de, log);
+    bool wake = args.get("wake", "1") == "1";
+    RateResult main = train_and_measure(setup, full, slices, bits, de, wake, log);
     if (main.trained) {
         figures.emplace_back("margin_ui", main.margin_ui);
     }
-    if (main.trained && args.get("wake", "1") == "1") {
-        WakeResult wake = idle_and_wake(*main.link, 200, log);
-        if (wake.measured) {
-            figures.emplace_back("wake_words", wake.words);
-            figures.emplace_back("wake_code_changes", wake.code_changes);
+    if (main.trained && wake) {
+        if (main.wake.measured) {
+            figures.emplace_back("wake_words", main.wake.words);
+            figures.emplace_back("wake_code_changes", main.wake.code_changes);
         } else {
             std::cerr << "model: the wake case saw no correct word on some slice\n";
             failed = true;
@@ -136,7 +146,7 @@ int run_bench(const Arguments& args) {
         log << "0.8 Gb/s not asked for\n";
     } else if (setup.figures.has_rate(half)) {
         start = cpu_seconds();
-        RateResult slow = train_and_measure(setup, half, slices, bits, de, log);
+        RateResult slow = train_and_measure(setup, half, slices, bits, de, false, log);
         log << "cpu " << cpu_seconds() - start << " s\n";
         if (slow.trained)
             figures.emplace_back("margin_half_ui", slow.margin_ui);
@@ -150,7 +160,7 @@ int run_bench(const Arguments& args) {
     if (args.get("stretch", "1") == "1") {
         start = cpu_seconds();
         Setup lossy = load_setup(args.get("figures"), args.get("route"), "route_dq_13db", 0.0);
-        RateResult stretch = train_and_measure(lossy, full, slices, bits, de, log);
+        RateResult stretch = train_and_measure(lossy, full, slices, bits, de, false, log);
         log << "cpu " << cpu_seconds() - start << " s\n";
         if (stretch.trained)
             figures.emplace_back("margin_13db_ui", stretch.margin_ui);

@@ -67,6 +67,20 @@ Training bring_up(Link& link, long max_words) {
     return wait_trained(link, max_words);
 }
 
+// MISSION DATA
+
+void start_mission(Link& link, uint64_t seed) {
+    link.set_tx_word([seed](int slice, long word) {
+        uint64_t x = seed + 0x9e3779b97f4a7c15ull * (static_cast<uint64_t>(slice) * 1000003ull + word + 1);
+        x = (x ^ (x >> 30)) * 0xbf58476d1ce4e5b9ull;
+        x = (x ^ (x >> 27)) * 0x94d049bb133111ebull;
+        return static_cast<uint16_t>((x ^ (x >> 31)) & 0xffff);
+    });
+    for (int i = 0; i < link.slices(); ++i)
+        link.write(i, reg::mode, (link.pins(i).rate_half ? reg::mode_half : 0) | reg::mode_mission);
+    link.run_words(16);
+}
+
 // MARGINS
 
 std::vector<SlicerMargin> measure_margins(Link& link, int bits, long max_words) {
@@ -225,7 +239,7 @@ Training change_rate(Link& link, Rate rate, long max_words) {
 
 // IDLE AND WAKE
 
-WakeResult idle_and_wake(Link& link, long idle_words, std::ostream& log) {
+WakeResult idle_and_wake(Link& link, long idle_words, std::ostream& log, bool drop_in_idle) {
     WakeResult out;
     int n = link.slices();
     WordLog words;
@@ -248,6 +262,8 @@ WakeResult idle_and_wake(Link& link, long idle_words, std::ostream& log) {
         link.run_words(1);
         words.record(link);
     }
+    if (drop_in_idle)
+        for (int i = 0; i < n; ++i) link.drop_bclk_rx(i, 1);
     link.write(-1, reg::command, reg::wakeup);
     long exit_word = words.words();   // the write lands on this word clock
     std::vector<long> first(n, -1);

@@ -68,6 +68,10 @@ Training change_rate(Link& link, Rate rate, long max_words);
 // Wait for every slice to be ready or timed out
 Training wait_trained(Link& link, long max_words);
 
+// Mission mode with independent random words on every slice, so that the
+// neighbours' data is not aligned with the victim's
+void start_mission(Link& link, uint64_t seed);
+
 struct SlicerMargin {
     int slice;
     Slicer slicer;
@@ -104,6 +108,7 @@ struct WakeResult {
     bool flagged = false;    // some slice's checker lost its lock or reported a failed wake
 };
 
-WakeResult idle_and_wake(Link& link, long idle_words, std::ostream& log);
+// drop_in_idle takes one RX byte-clock edge from every slice while it is parked
+WakeResult idle_and_wake(Link& link, long idle_words, std::ostream& log, bool drop_in_idle = false);
 
 }  // namespace ulldq
