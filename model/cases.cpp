@@ -205,6 +205,12 @@ TwoRates two_rates(const Context& context, const LinkOptions& options) {
     return out;
 }
 
+std::string statuses(Link& link) {
+    std::ostringstream out;
+    for (int i = 0; i < link.slices(); ++i) out << ", slice " << i << " status 0x" << std::hex << link.read(i, reg::status);
+    return out.str();
+}
+
 bool counts_equal(Link& link, std::string& detail) {
     // Stop the clock and let the edges in flight arrive before comparing
     link.write(-1, reg::command, reg::idle);
@@ -229,11 +235,11 @@ std::vector<std::pair<std::string, Verdict>> rate_cases(const Context& context) 
     }
     Training to_slow = change_rate(*run.link, half, 20000);
     run.link->run_words(64);
-    down.detail = trained + "; to 0.8: " + describe(to_slow);
+    down.detail = trained + "; to 0.8: " + describe(to_slow) + statuses(*run.link);
     down.pass = clean(to_slow) && all_locked(*run.link) && !any_flagged(*run.link);
     Training to_fast = change_rate(*run.link, full, 20000);
     run.link->run_words(64);
-    up.detail = "to 1.6: " + describe(to_fast);
+    up.detail = "to 1.6: " + describe(to_fast) + statuses(*run.link);
     up.pass = clean(to_fast) && all_locked(*run.link) && !any_flagged(*run.link);
     return {{"rate_down", down}, {"rate_up", up}};
 }

@@ -9,6 +9,10 @@ namespace ulldq {
 
 namespace {
 
+// The figures come from the nominal device, so mismatch enters as the worst
+// pre-trim sigma of the slicer bench's 16 seeds over the three corners.
+constexpr double slicer_sigma = 8.8e-3;
+
 double number(const Json& parent, const std::string& key, double low, double high) {
     double value = parent.at(key).as_number();
     if (!(value >= low && value <= high))
@@ -64,7 +68,8 @@ Figures read_figures(const std::string& path) {
 
     // SLICER
     const Json& slicer = root.at("slicer");
-    out.offset_sigma = 1e-3 * number(slicer, "offset_sigma_mv", 0, 50);
+    out.offset = 1e-3 * number(slicer, "offset_mv", -100, 100);
+    out.offset_sigma = slicer_sigma;
     out.sensitivity = 1e-3 * number(slicer, "sensitivity_mv", 0, 50);
 
     // LADDER

@@ -34,7 +34,8 @@ struct Figures {
     std::array<double, 2> launch_clock{};  // s, rising and falling forwarded-clock edge
 
     // SLICER
-    double offset_sigma = 0;          // V, before trim
+    double offset = 0;                // V, nominal device, before trim
+    double offset_sigma = 0;          // V, mismatch before trim
     double sensitivity = 0;           // V
 
     // LADDER

@@ -93,7 +93,7 @@ Link::Link(const Figures& figures, const Channel& channel, const LinkOptions& op
         slice.logic = factory(i);
         slice.random.seed(options.seed + 7919 * static_cast<uint64_t>(i));
         for (int s = 0; s < 2; ++s) {
-            slice.offset[s] = figures_.offset_sigma * normal(offsets);
+            slice.offset[s] = figures_.offset + figures_.offset_sigma * normal(offsets);
             slice.ref[s].from = slice.ref[s].to = figures_.vddq;
         }
         slice.track.set(0.0, park);
@@ -153,7 +153,8 @@ double Link::insertion(int index, Slicer slicer) const {
         if ((slice.pins.delay >> bit) & 1) total += options_.delay_scale * (units.delay[bit] - units.base);
     for (int bit = 0; bit < 6; ++bit)
         if ((slice.pins.duty >> bit) & 1) total += options_.duty_scale * (units.duty[bit] - units.base);
-    total += options_.clock_phase + (slicer == odd ? options_.rx_duty_error : 0.0);
+    // The RX duty error comes before div2, which takes rising edges only at 0.8 Gb/s
+    total += options_.clock_phase + (slicer == odd && rate == full ? options_.rx_duty_error : 0.0);
     return total;
 }
 
