@@ -113,22 +113,28 @@ Xap3n ap3 apb3 vss vss sky130_fd_pr__nfet_01v8 w=11 l=0.15 ad=1.595 as=2.392 pd=
 
 * PULL-DOWN LEGS
 * A unit leg is 849 ohm of poly and about 110 ohm of switch, 960 ohm at tt. Segment a (8 units)
-* is always weak. Segments b, c, d (8, 5, 3 units) are tri-state stacks, gn on the pad side and
-* the arm on the rail side. A held 0 keeps 24, 16, 11 or 8 units on for codes 0 to 3.
+* is always weak. Segments b, c, d (8, 5, 3 units) are tri-state stacks, gn above the arm. A held 0
+* keeps 24, 16, 11 or 8 units on for codes 0 to 3.
+* Every leg starts with an NMOS cascode whose gate sits at vddq. Near-end crosstalk lifts the pad
+* about 0.43 V above vddq on runs of 1s, which a bare 1.8 V switch would see across drain and gate.
 Xrna pad pna vss sky130_fd_pr__res_high_po w=2.85 l=6.2 m=8                                          ; w=2.85 keeps the head near 14% of the unit
-Xnsa pna gn vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=0.15 ad=1.087 as=2.175 pd=8.08 ps=16.16 m=8      ; one device at half the stack width matches the stack
+Xnca pna vddq cna vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=2.175 as=3.262 pd=16.16 ps=24.24 m=8
+Xnsa cna gn vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=2.175 as=3.262 pd=16.16 ps=24.24 m=8
 
 Xrnb pad pnb vss sky130_fd_pr__res_high_po w=2.85 l=6.2 m=8
-Xnob pnb gn mnb vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=2.175 as=3.262 pd=16.16 ps=24.24 m=8         ; stack is 11% of the leg at tt, 13% at ss
-Xnab mnb an1 vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=2.175 as=3.262 pd=16.16 ps=24.24 m=8
+Xncb pnb vddq cnb vss sky130_fd_pr__nfet_01v8 w=22.5 l=0.15 ad=3.262 as=4.35 pd=24.24 ps=32.32 m=8       ; three devices at 37 ohm each
+Xnob cnb gn mnb vss sky130_fd_pr__nfet_01v8 w=22.5 l=0.15 ad=3.262 as=4.35 pd=24.24 ps=32.32 m=8
+Xnab mnb an1 vss vss sky130_fd_pr__nfet_01v8 w=22.5 l=0.15 ad=3.262 as=4.35 pd=24.24 ps=32.32 m=8
 
 Xrnc pad pnc vss sky130_fd_pr__res_high_po w=2.85 l=6.2 m=5
-Xnoc pnc gn mnc vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=2.175 as=3.262 pd=16.16 ps=24.24 m=5
-Xnac mnc an2 vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=2.175 as=3.262 pd=16.16 ps=24.24 m=5
+Xncc pnc vddq cnc vss sky130_fd_pr__nfet_01v8 w=22.5 l=0.15 ad=3.262 as=4.35 pd=24.24 ps=32.32 m=5
+Xnoc cnc gn mnc vss sky130_fd_pr__nfet_01v8 w=22.5 l=0.15 ad=3.262 as=4.35 pd=24.24 ps=32.32 m=5
+Xnac mnc an2 vss vss sky130_fd_pr__nfet_01v8 w=22.5 l=0.15 ad=3.262 as=4.35 pd=24.24 ps=32.32 m=5
 
 Xrnd pad pnd vss sky130_fd_pr__res_high_po w=2.85 l=6.2 m=3
-Xnod pnd gn mnd vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=2.175 as=3.262 pd=16.16 ps=24.24 m=3
-Xnad mnd an3 vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=2.175 as=3.262 pd=16.16 ps=24.24 m=3
+Xncd pnd vddq cnd vss sky130_fd_pr__nfet_01v8 w=22.5 l=0.15 ad=3.262 as=4.35 pd=24.24 ps=32.32 m=3
+Xnod cnd gn mnd vss sky130_fd_pr__nfet_01v8 w=22.5 l=0.15 ad=3.262 as=4.35 pd=24.24 ps=32.32 m=3
+Xnad mnd an3 vss vss sky130_fd_pr__nfet_01v8 w=22.5 l=0.15 ad=3.262 as=4.35 pd=24.24 ps=32.32 m=3
 
 * PULL-UP LEGS
 Xrpa pad ppa vss sky130_fd_pr__res_high_po w=2.85 l=6.2 m=8

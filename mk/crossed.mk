@@ -17,7 +17,7 @@ CROSSED_SEED_RUN := $(CROSSED_OUT)/slicer_seeds/$(CROSSED_SEED_CORNER).log
 .PHONY: crossed crossed-blocks crossed-clean
 
 crossed: $(CROSSED_RUNS) $(CROSSED_SEED_RUN) $(CROSSED_LAST_RUNS)
-	@cat $^ | grep -E '^(run |row |exit |[a-z_]+ [a-z0-9_]+: )' > $(CROSSED_OUT)/summary.txt
+	@cat $^ | grep -E '^(run |tree |row |exit |[a-z_]+ [a-z0-9_]+: )' > $(CROSSED_OUT)/summary.txt
 	@cat $(CROSSED_OUT)/summary.txt
 	@! grep -q '^exit [1-9]' $(CROSSED_OUT)/summary.txt
 
@@ -29,6 +29,7 @@ $(CROSSED_OUT)/%.log:
 	@mkdir -p $(dir $@)
 	@bench=$(word 1,$(subst /, ,$*)); corner=$(word 2,$(subst /, ,$*)); \
 	echo "run $$bench $$corner samples 0" > $@; \
+	echo "tree $$(git rev-parse --short HEAD) $$(git status --porcelain -- analog levels benches | tr '\n' ' ')" >> $@; \
 	signoff sim $(CROSSED_CONFIG) $$bench --corner $$corner --samples 0 -j 1 \
 	    --out $(CROSSED_OUT)/$$bench/$$corner >> $@ 2>&1; \
 	echo "exit $$? $$bench $$corner" >> $@; \
@@ -38,6 +39,7 @@ $(CROSSED_OUT)/%.log:
 $(CROSSED_SEED_RUN): $(CROSSED_RUNS)
 	@mkdir -p $(dir $@)
 	@echo "run slicer $(CROSSED_SEED_CORNER) samples $(CROSSED_SEEDS)" > $@; \
+	echo "tree $$(git rev-parse --short HEAD) $$(git status --porcelain -- analog levels benches | tr '\n' ' ')" >> $@; \
 	signoff sim $(CROSSED_CONFIG) slicer --corner $(CROSSED_SEED_CORNER) --samples $(CROSSED_SEEDS) -j 1 \
 	    --out $(CROSSED_OUT)/slicer_seeds/$(CROSSED_SEED_CORNER) >> $@ 2>&1; \
 	echo "exit $$? slicer_seeds $(CROSSED_SEED_CORNER)" >> $@; \
@@ -47,3 +49,20 @@ $(CROSSED_LAST_RUNS): $(CROSSED_SEED_RUN)
 
 crossed-clean:
 	rm -rf $(CROSSED_OUT)
+
+# PAD ABOVE VDDQ
+STRESS_OUT ?= build/stress
+STRESS_CORNERS := tt_025C_1v80 ss_110C_1v71 ff_n20C_1v89
+
+.PHONY: stress
+
+stress: $(foreach c,$(STRESS_CORNERS),$(STRESS_OUT)/$(c).log)
+	@grep -hE '^(run |exit )' $^
+	@! grep -q '^exit [1-9]' $^
+
+$(STRESS_OUT)/%.log:
+	@mkdir -p $(dir $@)
+	@echo "run driver_stress $* samples 0" > $@; \
+	signoff sim $(CROSSED_CONFIG) driver_stress --corner $* --samples 0 -j 1 --out $(STRESS_OUT)/$* >> $@ 2>&1; \
+	echo "exit $$? driver_stress $*" >> $@; \
+	grep -hE '^(pad_|r_unit|res_|nmos_|pmos_)' $(STRESS_OUT)/$*/spec/driver_stress/$*/run.log >> $@ || echo "exit 1 no figures" >> $@
