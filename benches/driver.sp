@@ -125,6 +125,10 @@ meas tran vt2 find v(pad2) at=tt0
 meas tran vh2 find v(pad2) at=th0
 meas tran vt3 find v(pad3) at=tt0
 meas tran vh3 find v(pad3) at=th0
+meas tran vhi0 find v(pad0) at=3.3n
+meas tran vhi1 find v(pad1) at=3.3n
+meas tran vhi2 find v(pad2) at=3.3n
+meas tran vhi3 find v(pad3) at=3.3n
 let deemph_0_db = 20*log10((vq - vh0)/(vq - vt0))
 let deemph_2_db = 20*log10((vq - vh1)/(vq - vt1))
 let deemph_4_db = 20*log10((vq - vh2)/(vq - vt2))
@@ -183,5 +187,22 @@ print deemph_0_db deemph_2_db deemph_4_db deemph_6_db deemph_6b_db
 print r_trans_ohm r_held_0_ohm r_held_6_ohm r_pullup_ohm r_pulldown_ohm sw_share_pd_pct sw_share_pu_pct
 print rise_ps fall_ps d_to_pad_ps d_to_pad_fall_ps d_to_pad_rise_ps arm_skew_ps
 print park_drop_mv cin_d_ff cin_dprev_ff i_vdd_0_ma i_vdd_6_ma i_vddq_6_ma i_term_0_ma i_term_6_ma
+
+* levels for the model: high before the first 0, end of the first 0, held 0
+let high_0_v = vhi0
+let high_2_v = vhi1
+let high_4_v = vhi2
+let high_6_v = vhi3
+let first_zero_0_v = vt0
+let first_zero_2_v = vt1
+let first_zero_4_v = vt2
+let first_zero_6_v = vt3
+let held_zero_0_v = vh0
+let held_zero_2_v = vh1
+let held_zero_4_v = vh2
+let held_zero_6_v = vh3
+print high_0_v high_2_v high_4_v high_6_v
+print first_zero_0_v first_zero_2_v first_zero_4_v first_zero_6_v
+print held_zero_0_v held_zero_2_v held_zero_4_v held_zero_6_v
 .endc
 .end

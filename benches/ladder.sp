@@ -184,5 +184,17 @@ echo "settle_single_ns = $&settle_single_ns"
 echo "settle_step_ns = $&settle_step_ns"
 echo "neighbour_kick_mv = $&neighbour_kick_mv"
 echo "wake_ns = $&wake_ns"
+
+* TAPS FOR THE MODEL
+let code = 0
+while code < 64
+  let tap_even = const.even[code]
+  let tap_odd = const.odd[code]
+  echo "tap_even_$&code = $&tap_even"
+  echo "tap_odd_$&code = $&tap_odd"
+  let code = code + 1
+end
+let sweep_vddq = const.vddq[0]
+echo "sweep_vddq_v = $&sweep_vddq"
 .endc
 .end

@@ -1,0 +1,339 @@
+#!/usr/bin/env python3
+import argparse
+import json
+import math
+import os
+import pathlib
+import re
+import resource
+import subprocess
+import sys
+import tomllib
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from lanemeas import MeasureError, bits, waveform  # noqa: E402
+
+CONFIG = "signoff/ulldq.toml"
+ENVIRONMENT = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_CORNER", "SIGNOFF_DIR")
+
+# Deck, body and the levels it includes, in the order they run
+DECKS = [
+    ("driver", "benches/driver.sp", []),
+    ("slicer", "benches/slicer.sp", []),
+    ("ladder", "benches/ladder.sp", []),
+    ("launch", "benches/launch.sp", ["serialiser", "fwd_clock"]),
+    ("clock_units", "benches/clock_units.sp", ["word_clock", "serialiser", "fwd_clock", "deserialiser"]),
+]
+
+CODES = (0, 2, 4, 6)              # de-emphasis in dB of codes 0 to 3
+UI = 625e-12
+LAUNCH_SETTLE = 9e-9              # s, start of the steady byte stream in benches/launch.sp
+LAUNCH_SPREAD = 3e-12             # s, largest spread of one launch delay over the record
+SETTLE_WINDOW_NS = 100.0          # the ladder bench reads an unsettled run as its whole window
+CLOCK_NAME = re.compile(r"^ins_(full|half)_r[01]_(base|dly[0-6]|duty[0-5])_(even|odd)_ps$")
+FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+
+
+class FigureError(Exception):
+    pass
+
+
+# DECK RUNS
+def deck_text(body_path, env, levels):
+    lines = pathlib.Path(body_path).read_text().splitlines()
+    if not lines:
+        raise FigureError(f"{body_path} is empty")
+    head = [
+        lines[0],
+        f".param vdd={env['SIGNOFF_VDD']}",
+        f".temp {env['SIGNOFF_TEMP']}",
+        f".include {env['SIGNOFF_HEADER']}",
+        f".include {env['SIGNOFF_NETLIST']}",
+    ]
+    head += [f".include {ROOT / 'levels' / (level + '.spice')}" for level in levels]
+    # KLU gives the same answers as the default solver and takes a third
+    # less time on the driver and ladder decks.
+    head.append(".options klu")
+    return "\n".join(head + lines[1:]) + "\n"
+
+
+def check_log(name, text):
+    for line in text.splitlines():
+        lowered = line.lower()
+        if "error" in lowered or "failed" in lowered or "simulation interrupted" in lowered:
+            raise FigureError(f"{name}: ngspice reported '{line.strip()}'")
+
+
+def run_deck(name, body, levels, env, folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{name}.sp").write_text(deck_text(ROOT / body, env, levels))
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    run = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    log = run.stdout + run.stderr
+    (folder / f"{name}.log").write_text(log)
+    if run.returncode != 0:
+        raise FigureError(f"{name}: ngspice exited with {run.returncode}, see {folder / (name + '.log')}")
+    check_log(name, log)
+    return log, cpu
+
+
+# PARSING
+def parse_figures(text):
+    """Every 'name = number' line of an ngspice log. A name printed twice
+    must give the same number both times."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE_LINE.match(line)
+        if not match:
+            continue
+        name, word = match.groups()
+        try:
+            value = float(word)
+        except ValueError:
+            raise FigureError(f"{name} reads '{word}', not a number") from None
+        if not math.isfinite(value):
+            raise FigureError(f"{name} reads {word}")
+        if name in found and found[name] != value:
+            raise FigureError(f"{name} is printed as {found[name]} and as {value}")
+        found[name] = value
+    return found
+
+
+def take(figures, deck, name, low=-math.inf, high=math.inf):
+    if name not in figures:
+        raise FigureError(f"{deck}: no figure {name}")
+    value = figures[name]
+    if not low <= value <= high:
+        raise FigureError(f"{deck}: {name} = {value:g} is outside {low:g} to {high:g}")
+    return value
+
+
+# BLOCK FIGURES
+def driver_figures(figures, vddq):
+    out = {}
+    for key in ("high", "first_zero", "held_zero"):
+        out[f"{key}_v"] = [take(figures, "driver", f"{key}_{db}_v", 0.0, 1.2 * vddq) for db in CODES]
+    for code in range(4):
+        if not out["first_zero_v"][code] < out["high_v"][code] or not out["held_zero_v"][code] < out["high_v"][code]:
+            raise FigureError(f"driver: a 0 of code {code} is not below its 1")
+    out["rise_ps"] = take(figures, "driver", "rise_ps", 1, 500)
+    out["fall_ps"] = take(figures, "driver", "fall_ps", 1, 500)
+    return out
+
+
+def slicer_figures(figures):
+    if take(figures, "slicer", "offset_mv") >= 999:
+        raise FigureError("slicer: the offset lies outside the search range")
+    sensitivity = take(figures, "slicer", "sensitivity_mv", 0, 999)
+    if sensitivity >= 999:
+        raise FigureError("slicer: no input up to 10 mV is resolved in time")
+    return {
+        "offset_mv": take(figures, "slicer", "offset_raw_mv", -100, 100),
+        "sensitivity_mv": sensitivity,
+        "hysteresis_mv": take(figures, "slicer", "hysteresis_mv", 0, 100),
+    }
+
+
+def ladder_figures(figures, vddq):
+    out = {}
+    for selector in ("even", "odd"):
+        out[f"taps_{selector}_v"] = [take(figures, "ladder", f"tap_{selector}_{code}", 0.0, vddq) for code in range(64)]
+    for key, name in (("settle_full_ns", "settle_ns"), ("settle_step_ns", "settle_step_ns")):
+        value = take(figures, "ladder", name, 0.0, SETTLE_WINDOW_NS)
+        if value >= SETTLE_WINDOW_NS - 0.1:
+            raise FigureError(f"ladder: {name} fills its whole window, the reference never settled")
+        out[key] = value
+    return out
+
+
+def clock_figures(figures):
+    out = {name: value for name, value in figures.items() if name.startswith("ins_")}
+    for name in out:
+        if not CLOCK_NAME.match(name):
+            raise FigureError(f"clock_units: unexpected figure {name}")
+    for rate in ("full", "half"):
+        wanted = [f"ins_{rate}_r{r}_{unit}_{s}_ps" for r in (0, 1) for s in ("even", "odd")
+                  for unit in ["base"] + [f"dly{b}" for b in range(7)] + [f"duty{b}" for b in range(6)]]
+        present = [name for name in wanted if name in out]
+        if rate == "half" and not present:
+            continue
+        missing = [name for name in wanted if name not in out]
+        if missing:
+            raise FigureError(f"clock_units: {len(missing)} figures missing, first {missing[0]}")
+    for name, value in out.items():
+        if not 0 < value < 20000:
+            raise FigureError(f"clock_units: {name} = {value:g} ps is out of range")
+    return dict(sorted(out.items()))
+
+
+# LAUNCH DELAYS
+def steady_mean(samples, what):
+    if not samples:
+        raise FigureError(f"launch: no {what} in the steady part of the record")
+    if max(samples) - min(samples) > LAUNCH_SPREAD:
+        raise FigureError(f"launch: {what} spreads over {1e12 * (max(samples) - min(samples)):.1f} ps, "
+                          "the stream is not steady")
+    return sum(samples) / len(samples)
+
+
+def launch_delays(table, vdd, settle=LAUNCH_SETTLE):
+    """Delays from the gated clock (gclk) to the data pad and to the
+    crossing of the forwarded pair. A data edge belongs to the last gclk
+    edge before its dout edge, because the final mux switches on gclk."""
+    time = table["time"]
+    half = vdd / 2
+    edges = sorted([(t, "rise") for t in bits.crossings(time, table["gclk"], half, True)]
+                   + [(t, "fall") for t in bits.crossings(time, table["gclk"], half, False)])
+    edge_times = np.array([t for t, _ in edges])
+    if edge_times.size < 4:
+        raise FigureError("launch: gclk does not toggle")
+
+    steady = time >= settle
+    if np.count_nonzero(steady) < 2:
+        raise FigureError("launch: the record ends before the stream is steady")
+    pad = table["pad_dq"]
+    mid = 0.5 * (pad[steady].max() + pad[steady].min())
+
+    data = {(phase, direction): [] for phase in ("rise", "fall") for direction in ("rise", "fall")}
+    for direction in ("rise", "fall"):
+        rising = direction == "rise"
+        pad_times = bits.crossings(time, pad, mid, rising)
+        for t_dout in bits.crossings(time, table["dout"], half, rising):
+            if t_dout < settle:
+                continue
+            before = np.nonzero(edge_times < t_dout)[0]
+            if before.size == 0 or t_dout - edge_times[before[-1]] > UI:
+                raise FigureError(f"launch: dout edge at {t_dout:g} s follows no gclk edge within a UI")
+            t_edge, phase = edges[before[-1]]
+            later = pad_times[(pad_times > t_dout) & (pad_times < t_dout + 2 * UI)]
+            if later.size == 0:
+                if t_dout + 2 * UI > time[-1]:
+                    continue
+                raise FigureError(f"launch: dout edge at {t_dout:g} s never reaches the pad")
+            data[(phase, direction)].append(later[0] - t_edge)
+
+    clock = {"rise": [], "fall": []}
+    difference = table["pad_ckp"] - table["pad_ckn"]
+    for direction in ("rise", "fall"):
+        own = edge_times[[kind == direction for _, kind in edges]]
+        for t_cross in bits.crossings(time, difference, 0.0, direction == "rise"):
+            if t_cross < settle:
+                continue
+            before = own[own < t_cross]
+            if before.size == 0 or t_cross - before[-1] > 2 * UI:
+                raise FigureError(f"launch: clock crossing at {t_cross:g} s follows no gclk edge within a period")
+            clock[direction].append(t_cross - before[-1])
+
+    out = {}
+    for phase, name in (("rise", "even"), ("fall", "odd")):
+        rise = steady_mean(data[(phase, "rise")], f"rising data edge after a gclk {phase}")
+        fall = steady_mean(data[(phase, "fall")], f"falling data edge after a gclk {phase}")
+        out[f"launch_data_{name}_ps"] = 0.5e12 * (rise + fall)
+        out[f"launch_data_{name}_rise_ps"] = 1e12 * rise
+        out[f"launch_data_{name}_fall_ps"] = 1e12 * fall
+    for direction in ("rise", "fall"):
+        out[f"launch_clock_{direction}_ps"] = 1e12 * steady_mean(clock[direction], f"forwarded-clock {direction}")
+    return out
+
+
+def launch_figures(folder, vdd):
+    try:
+        table = waveform.read_table(folder / "launch.dat", ["gclk", "dout", "pad_dq", "pad_ckp", "pad_ckn"])
+    except MeasureError as error:
+        raise FigureError(f"launch: {error}") from None
+    return launch_delays(table, vdd)
+
+
+# WHOLE RUN
+def collect(env, folder, origin):
+    missing = [body for _, body, _ in DECKS if not (ROOT / body).is_file()]
+    if missing:
+        raise FigureError(f"{', '.join(missing)} not found, so the block figures cannot be made")
+    vdd = float(env["SIGNOFF_VDD"])
+    logs, cpu = {}, {}
+    for name, body, levels in DECKS:
+        logs[name], cpu[name] = run_deck(name, body, levels, env, folder)
+
+    figures = {name: parse_figures(text) for name, text in logs.items()}
+    driver = driver_figures(figures["driver"], vdd)
+    driver.update(launch_figures(folder, vdd))
+    result = {
+        "generated": f"by benches/model_figures.py ({origin}), do not edit",
+        "corner": env["SIGNOFF_CORNER"],
+        "vdd_v": vdd,
+        "temp_c": float(env["SIGNOFF_TEMP"]),
+        "vddq_v": vdd,
+        "driver": driver,
+        "slicer": slicer_figures(figures["slicer"]),
+        "ladder": ladder_figures(figures["ladder"], vdd),
+        "clock": clock_figures(figures["clock_units"]),
+    }
+    return result, cpu
+
+
+def run_under_signoff(corner, out):
+    # Outside a bench the script runs itself as a one-off bench of its own
+    # configuration under build/, with every cell of the library.
+    cells = tomllib.loads((ROOT / CONFIG).read_text())["library"]["cells"]
+    folder = ROOT / "build" / "figures"
+    folder.mkdir(parents=True, exist_ok=True)
+    config = folder / "figures.toml"
+    target = pathlib.Path(out).resolve()
+    command = (f"python3 benches/model_figures.py --out {target} "
+               f"--origin 'make figures, signoff sim at {corner}'")
+    config.write_text(f'include = "{CONFIG}"\nname = "figures"\n\n[[bench]]\nname = "figures"\n'
+                      f'command = "{command}"\ncell = {json.dumps(cells)}\nminutes = 20\n')
+    run = subprocess.run(["signoff", "sim", str(config.relative_to(ROOT)), "figures", "--corner", corner,
+                          "--samples", "0"], cwd=ROOT, capture_output=True, text=True)
+    sys.stdout.write(run.stdout)
+    sys.stderr.write(run.stderr)
+    logs = sorted((ROOT / "build" / "signoff").glob(f"figures.sim.figures/spec/figures/{corner}/command.log"))
+    for log in logs:
+        sys.stdout.write(log.read_text())
+    if run.returncode != 0 or not target.is_file() or target.stat().st_mtime < config.stat().st_mtime:
+        print(f"model_figures: no figures written at {corner}", file=sys.stderr)
+        return 1
+    return 0
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--out", required=True, help="JSON file of block figures")
+    parser.add_argument("--corner", help="run under signoff sim at this corner")
+    parser.add_argument("--origin", help="how the run was started, for the file's generated key")
+    args = parser.parse_args()
+    if args.corner:
+        return run_under_signoff(args.corner, args.out)
+
+    missing = [key for key in ENVIRONMENT if not os.environ.get(key)]
+    if missing:
+        print(f"model_figures: {', '.join(missing)} not set, run under signoff or give --corner", file=sys.stderr)
+        return 2
+    env = {key: os.environ[key] for key in ENVIRONMENT}
+    folder = pathlib.Path(env["SIGNOFF_DIR"]) / "figures"
+    origin = args.origin or f"python3 benches/model_figures.py at {env['SIGNOFF_CORNER']}"
+
+    try:
+        result, cpu = collect(env, folder, origin)
+    except (FigureError, OSError) as error:
+        print(f"model_figures: {error}", file=sys.stderr)
+        return 1
+
+    out = pathlib.Path(args.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    # The generated key comes first and shares the first line with the brace.
+    out.write_text("{" + json.dumps(result, indent=2)[1:].lstrip() + "\n")
+    for name, seconds in cpu.items():
+        print(f"model_figures: {name} deck took {seconds:.1f} s of CPU")
+    print(f"model_figures: {sum(cpu.values()):.1f} s of CPU at {env['SIGNOFF_CORNER']}, wrote {out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,267 @@
+import os
+import pathlib
+import subprocess
+import sys
+import tempfile
+import unittest
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import model_figures as mf  # noqa: E402
+
+VDD = 1.8
+PERIOD = 1.25e-9
+STEP = 1e-12
+
+
+def ramps(time, events, start, low, high, ramp=20e-12):
+    """Piecewise-linear wave that starts at `start` and moves to high or
+    low at each (time, rising) event, with its 50% point at that time."""
+    corners_t, corners_v = [0.0], [start]
+    level = start
+    for t, rising in events:
+        target = high if rising else low
+        if target == level:
+            continue
+        corners_t += [t - ramp / 2, t + ramp / 2]
+        corners_v += [level, target]
+        level = target
+    corners_t.append(time[-1])
+    corners_v.append(level)
+    return np.interp(time, corners_t, corners_v)
+
+
+def launch_table(data_delay, clock_delay, mux_delay=150e-12, byte=(0, 1, 1, 1, 0, 0, 1, 0), stop=16e-9,
+                 jitter_after=None):
+    """gclk at 800 MHz, the byte repeated one bit per gclk edge, and pads
+    delayed by data_delay[(phase, direction)] and clock_delay[direction]
+    from the launching gclk edge."""
+    time = np.arange(0, stop, STEP)
+    edges = []
+    t = 0.3e-9
+    while t < stop - 0.1e-9:
+        edges.append((t, True))
+        edges.append((t + PERIOD / 2, False))
+        t += PERIOD
+    gclk = ramps(time, edges, 0.0, 0.0, VDD)
+
+    bits_out, dout_events, pad_events = [], [], []
+    previous = 0
+    for index, (t_edge, rising) in enumerate(edges):
+        bit = byte[index % len(byte)]
+        if bit != previous:
+            phase = "rise" if rising else "fall"
+            direction = "rise" if bit else "fall"
+            extra = 0.0
+            if jitter_after is not None and t_edge > jitter_after and index % 3 == 0:
+                extra = 10e-12
+            dout_events.append((t_edge + mux_delay, bool(bit)))
+            pad_events.append((t_edge + data_delay[(phase, direction)] + extra, bool(bit)))
+        bits_out.append(bit)
+        previous = bit
+    dout = ramps(time, dout_events, 0.0, 0.0, VDD)
+    pad_dq = ramps(time, pad_events, 0.84, 0.84, 1.8, ramp=60e-12)
+
+    clock_events = [(t_edge + clock_delay["rise" if rising else "fall"], rising) for t_edge, rising in edges]
+    pad_ckp = ramps(time, clock_events, 1.8, 0.84, 1.8, ramp=60e-12)
+    pad_ckn = ramps(time, [(t, not rising) for t, rising in clock_events], 0.84, 0.84, 1.8, ramp=60e-12)
+    return {"time": time, "gclk": gclk, "dout": dout, "pad_dq": pad_dq, "pad_ckp": pad_ckp, "pad_ckn": pad_ckn}
+
+
+DATA = {("rise", "rise"): 480e-12, ("rise", "fall"): 470e-12, ("fall", "rise"): 500e-12, ("fall", "fall"): 455e-12}
+CLOCK = {"rise": 530e-12, "fall": 515e-12}
+
+
+class LaunchTest(unittest.TestCase):
+
+    def test_known_delays(self):
+        out = mf.launch_delays(launch_table(DATA, CLOCK), VDD, settle=5e-9)
+        self.assertAlmostEqual(out["launch_data_even_rise_ps"], 480, delta=0.5)
+        self.assertAlmostEqual(out["launch_data_even_fall_ps"], 470, delta=0.5)
+        self.assertAlmostEqual(out["launch_data_odd_rise_ps"], 500, delta=0.5)
+        self.assertAlmostEqual(out["launch_data_odd_fall_ps"], 455, delta=0.5)
+        self.assertAlmostEqual(out["launch_data_even_ps"], 475, delta=0.5)
+        self.assertAlmostEqual(out["launch_data_odd_ps"], 477.5, delta=0.5)
+        self.assertAlmostEqual(out["launch_clock_rise_ps"], 530, delta=0.5)
+        self.assertAlmostEqual(out["launch_clock_fall_ps"], 515, delta=0.5)
+
+    def test_phases_and_edges_swapped(self):
+        data = {("rise", "rise"): 455e-12, ("rise", "fall"): 500e-12, ("fall", "rise"): 470e-12,
+                ("fall", "fall"): 480e-12}
+        out = mf.launch_delays(launch_table(data, {"rise": 515e-12, "fall": 530e-12}), VDD, settle=5e-9)
+        self.assertAlmostEqual(out["launch_data_even_rise_ps"], 455, delta=0.5)
+        self.assertAlmostEqual(out["launch_data_even_fall_ps"], 500, delta=0.5)
+        self.assertAlmostEqual(out["launch_data_odd_rise_ps"], 470, delta=0.5)
+        self.assertAlmostEqual(out["launch_data_odd_fall_ps"], 480, delta=0.5)
+        self.assertAlmostEqual(out["launch_clock_rise_ps"], 515, delta=0.5)
+        self.assertAlmostEqual(out["launch_clock_fall_ps"], 530, delta=0.5)
+
+    def test_delay_longer_than_half_a_period(self):
+        # At ss the pad follows its gclk edge by more than a UI, so the edge
+        # is found from dout and not from the pad.
+        data = {key: value + 250e-12 for key, value in DATA.items()}
+        out = mf.launch_delays(launch_table(data, CLOCK), VDD, settle=5e-9)
+        self.assertAlmostEqual(out["launch_data_odd_rise_ps"], 750, delta=0.5)
+
+    def test_unsteady_stream_fails(self):
+        with self.assertRaises(mf.FigureError):
+            mf.launch_delays(launch_table(DATA, CLOCK, jitter_after=6e-9), VDD, settle=5e-9)
+
+    def test_missing_edges_fail(self):
+        table = launch_table(DATA, CLOCK)
+        table["gclk"] = np.zeros_like(table["time"])
+        with self.assertRaises(mf.FigureError):
+            mf.launch_delays(table, VDD, settle=5e-9)
+        table = launch_table(DATA, CLOCK, byte=(1, 1, 1, 1, 0, 0, 0, 0))
+        with self.assertRaises(mf.FigureError):
+            mf.launch_delays(table, VDD, settle=5e-9)
+
+    def test_record_too_short_fails(self):
+        with self.assertRaises(mf.FigureError):
+            mf.launch_delays(launch_table(DATA, CLOCK, stop=4e-9), VDD, settle=5e-9)
+
+    def test_missing_wave_file_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaises(mf.FigureError):
+                mf.launch_figures(pathlib.Path(folder), VDD)
+
+
+def full_clock(rates=("full",)):
+    out = {}
+    for rate in rates:
+        for r in (0, 1):
+            for s in ("even", "odd"):
+                for k, unit in enumerate(["base"] + [f"dly{b}" for b in range(7)] + [f"duty{b}" for b in range(6)]):
+                    out[f"ins_{rate}_r{r}_{unit}_{s}_ps"] = 1000.0 + k
+    return out
+
+
+class ParseTest(unittest.TestCase):
+
+    def test_figure_lines(self):
+        text = ("rise_ps = 3.59e+01\n"
+                "vt0                 =  8.4e-01 at=  4.0e-09\n"
+                "tap_even_3 = 0.95\n"
+                "tap_even_3 = 0.95\n"
+                "Doing analysis at TEMP = 25.000000 and TNOM = 27.000000\n")
+        self.assertEqual(mf.parse_figures(text), {"rise_ps": 35.9, "tap_even_3": 0.95})
+
+    def test_conflicting_or_garbled_figures_fail(self):
+        for text in ("a = 1\na = 2\n", "a = nan\n", "a = 1.2.3\n", "a = inf\n"):
+            with self.subTest(text=text):
+                with self.assertRaises(mf.FigureError):
+                    mf.parse_figures(text)
+
+    def test_ngspice_errors_fail(self):
+        for line in ("Error: no such vector tf20", "meas tran tf20 failed!", "simulation interrupted"):
+            with self.subTest(line=line):
+                with self.assertRaises(mf.FigureError):
+                    mf.check_log("driver", f"ok\n{line}\n")
+        mf.check_log("driver", "No. of Data Rows : 10\n")
+
+    def driver(self):
+        figures = {"rise_ps": 36.0, "fall_ps": 45.0}
+        for code, db in enumerate(mf.CODES):
+            figures[f"high_{db}_v"] = 1.8
+            figures[f"first_zero_{db}_v"] = 0.80 + 0.01 * code
+            figures[f"held_zero_{db}_v"] = 0.80 + 0.2 * code
+        return figures
+
+    def test_driver_levels_in_code_order(self):
+        out = mf.driver_figures(self.driver(), VDD)
+        np.testing.assert_allclose(out["held_zero_v"], [0.8, 1.0, 1.2, 1.4])
+        self.assertAlmostEqual(out["first_zero_v"][3], 0.83)
+        self.assertEqual((out["rise_ps"], out["fall_ps"]), (36.0, 45.0))
+
+    def test_driver_bad_figures_fail(self):
+        figures = self.driver()
+        del figures["held_zero_4_v"]
+        with self.assertRaises(mf.FigureError):
+            mf.driver_figures(figures, VDD)
+        figures = self.driver()
+        figures["first_zero_6_v"] = 1.85
+        with self.assertRaises(mf.FigureError):
+            mf.driver_figures(figures, VDD)
+
+    def test_slicer(self):
+        figures = {"offset_raw_mv": -2.7, "offset_mv": 2.7, "sensitivity_mv": 1.4, "hysteresis_mv": 0.15}
+        self.assertEqual(mf.slicer_figures(figures),
+                         {"offset_mv": -2.7, "sensitivity_mv": 1.4, "hysteresis_mv": 0.15})
+        for key in ("offset_mv", "sensitivity_mv"):
+            with self.subTest(key=key):
+                with self.assertRaises(mf.FigureError):
+                    mf.slicer_figures(dict(figures, **{key: 999}))
+
+    def ladder(self):
+        figures = {"settle_ns": 65.8, "settle_step_ns": 17.0}
+        for code in range(64):
+            figures[f"tap_even_{code}"] = 1.07 + 0.01 * code
+            figures[f"tap_odd_{code}"] = 1.08 + 0.01 * code
+        return figures
+
+    def test_ladder(self):
+        out = mf.ladder_figures(self.ladder(), VDD)
+        self.assertEqual(len(out["taps_even_v"]), 64)
+        self.assertAlmostEqual(out["taps_odd_v"][63], 1.71)
+        self.assertEqual((out["settle_full_ns"], out["settle_step_ns"]), (65.8, 17.0))
+
+    def test_ladder_bad_figures_fail(self):
+        figures = self.ladder()
+        del figures["tap_odd_17"]
+        with self.assertRaises(mf.FigureError):
+            mf.ladder_figures(figures, VDD)
+        with self.assertRaises(mf.FigureError):
+            mf.ladder_figures(dict(self.ladder(), settle_ns=99.95), VDD)
+
+    def test_clock_units(self):
+        self.assertEqual(len(mf.clock_figures(full_clock())), 56)
+        self.assertEqual(len(mf.clock_figures(full_clock(("full", "half")))), 112)
+
+    def test_clock_units_incomplete_fail(self):
+        figures = full_clock(("full", "half"))
+        del figures["ins_half_r1_duty5_odd_ps"]
+        with self.assertRaises(mf.FigureError):
+            mf.clock_figures(figures)
+        with self.assertRaises(mf.FigureError):
+            mf.clock_figures(full_clock(("half",)))
+        with self.assertRaises(mf.FigureError):
+            mf.clock_figures(dict(full_clock(), ins_full_r2_base_even_ps=1.0))
+
+
+class RunTest(unittest.TestCase):
+
+    def test_deck_text(self):
+        with tempfile.TemporaryDirectory() as folder:
+            body = pathlib.Path(folder, "body.sp")
+            body.write_text("title line\nr1 a 0 1k\n.end\n")
+            env = {"SIGNOFF_VDD": "1.71", "SIGNOFF_TEMP": "110", "SIGNOFF_HEADER": "/h.spice",
+                   "SIGNOFF_NETLIST": "/n.spice"}
+            lines = mf.deck_text(body, env, ["serialiser"]).splitlines()
+        self.assertEqual(lines[:5], ["title line", ".param vdd=1.71", ".temp 110", ".include /h.spice",
+                                     ".include /n.spice"])
+        self.assertEqual(lines[5], f".include {ROOT / 'levels' / 'serialiser.spice'}")
+        self.assertEqual(lines[-2:], ["r1 a 0 1k", ".end"])
+
+    def test_missing_deck_fails_before_any_run(self):
+        saved = mf.DECKS
+        mf.DECKS = saved + [("absent", "benches/nokit_absent.sp", [])]
+        try:
+            with self.assertRaises(mf.FigureError) as caught:
+                mf.collect({}, pathlib.Path("/nonexistent"), "test")
+        finally:
+            mf.DECKS = saved
+        self.assertIn("nokit_absent.sp", str(caught.exception))
+
+    def test_without_signoff_environment(self):
+        env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+        run = subprocess.run([sys.executable, str(ROOT / "benches" / "model_figures.py"), "--out", "/dev/null"],
+                             env=env, capture_output=True, text=True)
+        self.assertEqual(run.returncode, 2)
+        self.assertIn("SIGNOFF_HEADER", run.stderr)
+
+
+if __name__ == "__main__":
+    unittest.main()
