@@ -65,7 +65,7 @@ def parse_figures(text, source):
     return figures
 
 
-def train(figures_path, workdir, model=None, slices=16, stretch=True, de=None):
+def train(figures_path, workdir, model=None, slices=16, stretch=True, de=None, extra=()):
     """Train every slice on the model and measure margins and wake.
 
     Returns the printed figures and the trained codes, with the middle
@@ -79,6 +79,7 @@ def train(figures_path, workdir, model=None, slices=16, stretch=True, de=None):
                "--stretch", "1" if stretch else "0"]
     if de is not None:
         command += ["--de", str(de)]
+    command += list(extra)
     if codes_path.exists():
         codes_path.unlink()
     run = subprocess.run(command, cwd=workdir, capture_output=True, text=True)
@@ -132,9 +133,35 @@ def worst_alignment(figures_path, workdir, codes, victim, neighbours, measure, m
     return shifts[index], heights[index], list(zip(shifts, heights))
 
 
+# DE-EMPHASIS CHOICE
+
+def deemphasis_sweep(figures_path, workdir, model=None):
+    """margin_ui at 1.6 Gb/s for each de-emphasis code, trained from reset."""
+    margins = {}
+    for code in range(4):
+        folder = pathlib.Path(workdir) / f"de{code}"
+        folder.mkdir(parents=True, exist_ok=True)
+        printed, _ = train(figures_path, folder, model, stretch=False, de=code, extra=["--half", "0", "--wake", "0"])
+        margins[code] = printed["margin_ui"]
+    return margins
+
+
 # BENCH
 
 def main():
+    if len(sys.argv) == 3 and sys.argv[1] == "--deemphasis":
+        workdir = ROOT / "build" / "model" / "deemphasis"
+        workdir.mkdir(parents=True, exist_ok=True)
+        try:
+            margins = deemphasis_sweep(pathlib.Path(sys.argv[2]).resolve(), workdir)
+        except (ModelError, OSError, ValueError, KeyError) as error:
+            print(f"model: {error}", file=sys.stderr)
+            return 1
+        for code, margin in margins.items():
+            print(f"margin_de{code}_ui = {margin:.4g}")
+        print(f"best_de = {max(margins, key=lambda code: margins[code])}")
+        return 0
+
     env = dict(os.environ)
     workdir = pathlib.Path(env.get("SIGNOFF_DIR") or ROOT / "build" / "model" / "bench")
     workdir.mkdir(parents=True, exist_ok=True)

@@ -7,7 +7,8 @@ bit around sixteen Verilated copies of ``ulldq_logic``. The logic trains
 on the model as it would in silicon: bring-up, coarse centring, reference
 scans, the duty loop, the rotation search and then mission PRBS. The
 route comes from the C++ route (below), and every block figure from the
-block benches of the same corner. The model then estimates each slicer's
+block benches of the same corner (the file that ``benches/model_figures.py``
+writes). The model then estimates each slicer's
 timing margin at an error rate of 1e-12, runs an idle and wake case, and
 writes the trained codes for the transistor lane.
 
@@ -34,6 +35,12 @@ divider counts the edges that actually arrive, so ``bclk_rx`` follows the
 bits sent with their flight delay, and the word rotation can take any of
 its 16 values. Edges in flight when the gate shuts still arrive, and the RX
 divider keeps its count through idle.
+
+The deserialiser is modelled on ``levels/deserialiser.spice``. Its word
+register loads with the last bit of a byte, which is when ``bclk_rx``
+falls, and ``bclk_rx`` rises half a byte later, when the logic takes the
+byte. The serialiser sends a byte from the eighth slot after the
+``bclk_tx`` edge that launched it.
 
 Driver and route
 ----------------
@@ -66,9 +73,11 @@ Slicers
 Each slicer compares the slicer input with the ladder tap of its code. A
 code change settles exponentially, with a time constant that takes a
 full-scale step to 1 mV in the ladder bench's settling time. A disabled
-ladder settles toward VDDQ. Each slicer has its own offset, drawn from a
-normal distribution with the slicer bench's pre-trim sigma and a fixed
-seed, and the reference search trims it as in silicon. An input within
+ladder settles toward VDDQ. Each slicer has its own offset: the slicer bench's
+offset of the nominal device plus a draw from a normal distribution of
+8.8 mV, the worst pre-trim sigma of the slicer bench's 16 seeds over the
+three corners, with a fixed seed. The reference search trims it as in
+silicon. An input within
 half the slicer's sensitivity gives a random decision.
 
 The insertion delay of each slicer is composed from the clock-units
@@ -96,7 +105,7 @@ same way.
      - 2 mV rms
      - as above
    * - slicer offset before trim
-     - the slicer bench's sigma
+     - 8.8 mV rms about the bench's nominal offset
      - 0x0ff5e7
 
 Training
@@ -105,8 +114,17 @@ Training
 After reset the model writes the number of delay codes in one UI for each
 rate (the UI over the mean step of the clock-units figures, range 0 at
 1.6 Gb/s and range 1 at 0.8 Gb/s), the mode and then the bring-up command.
-A slice is trained when ``ready`` is high with no time-out. The model then
-runs the logic's own PRBS in mission mode.
+A slice is trained when ``ready`` is high with no time-out. The logic's
+own PRBS then keeps running with the locked checker, and the idle and wake
+case is run on it.
+
+For the margins the model switches every slice to mission mode, in which
+the TX sends ``tx_word``, and gives each slice its own random words from a
+fixed seed. Training sends the same PRBS7 on every slice at nearly the
+same phase, so the far-end crosstalk of training is aligned with the
+victim's own edges, while mission data is not. On the development figures
+the slicers trained on aligned PRBS sat about 0.09 UI late in the eye that
+independent data leaves, and the margin fell from 0.65 to 0.28 UI.
 
 Margin
 ------
@@ -139,7 +157,7 @@ the sizes above, not a count of errors.
 Wake
 ----
 
-After the margins the model runs 64 mission words, notes each slice's
+After training the model runs 64 words of the logic's PRBS, notes each slice's
 latency (the lag in word clocks that makes every received word equal to a
 sent one) and its codes, sends the idle command, waits 200 words so that
 the route's tail decays to the parked levels, and sends wake.
@@ -199,7 +217,7 @@ dropped.
    * - ``bringup_de0`` to ``bringup_de3``
      - bring-up at each de-emphasis code ends ready and locked, every slicer within 0.05 UI of its eye centre
    * - ``lossy_route``
-     - over the 10 dB route followed by a single 1.5 ns pole, every slice times out in the reference step (3)
+     - at -6 dB over the 10 dB route followed by a single 0.57 ns pole, every slice times out in the reference step (3)
    * - ``phase_sweep``
      - with the clock-to-data phase moved in eight steps over a whole UI, every run trains and every slicer ends within 0.05 UI of its centre; the worst is printed as ``centring_error_ui``
    * - ``rate_down``, ``rate_up``

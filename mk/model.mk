@@ -15,7 +15,7 @@ MODEL_CORE_OBJECTS := $(MODEL_CORE:%=$(MODEL_BUILD)/obj/%.o)
 MODEL_RUN_OBJECTS := $(MODEL_RUN:%=$(MODEL_BUILD)/obj/%.o) $(MODEL_BUILD)/obj/route.o \
 	$(MODEL_BUILD)/obj/logic_verilated.o
 
-.PHONY: model model-test
+.PHONY: model model-test model-deemphasis
 
 model: $(MODEL_BUILD)/ulldq_model
 
@@ -50,3 +50,8 @@ $(MODEL_BUILD)/obj/test_model.o: tests/model/test_model.cpp $(MODEL_HEADERS)
 
 model-test: $(MODEL_BUILD)/model_test
 	$(MODEL_BUILD)/model_test tests/cases/model
+
+# The de-emphasis code with the largest margin at ss, for the register's reset value
+model-deemphasis: model
+	python3 benches/model_figures.py --corner ss_110C_1v71 --out $(MODEL_BUILD)/figures_ss.json
+	python3 benches/model.py --deemphasis $(MODEL_BUILD)/figures_ss.json

@@ -39,6 +39,7 @@ struct Context {
     std::string figures;
     std::string route;
     double lossy_pole;
+    int lossy_de;
 };
 
 std::unique_ptr<Link> make_link(const Setup& setup, const LinkOptions& options) {
@@ -111,11 +112,12 @@ Verdict bringup_at(const Context& context, int de) {
 }
 
 Verdict lossy_route(const Context& context) {
-    // A single pole behind the 10 dB route leaves an eye too small for five
-    // reference codes but wide enough for coarse centring.
+    // A single pole behind the 10 dB route, with -6 dB of de-emphasis, leaves
+    // an eye too small for five reference codes but wide enough for coarse
+    // centring. The window of poles that does this is narrow (see the notes).
     Setup setup = load_setup(context.figures, context.route, "route_dq", context.lossy_pole);
     auto link = make_link(setup, case_options());
-    Training training = bring_up(*link, full, train_words);
+    Training training = bring_up(*link, full, train_words, context.lossy_de);
     Verdict verdict;
     verdict.detail = describe(training);
     bool every = static_cast<int>(training.timed_out.size()) == link->slices();
@@ -325,7 +327,7 @@ void print(const std::string& name, const Verdict& verdict) {
 
 int run_case(const std::string& name, const Values& values) {
     Context context{value(values, "figures"), value(values, "route"),
-                    std::stod(value(values, "lossy-pole", "1.5e-9"))};
+                    std::stod(value(values, "lossy-pole", "0.57e-9")), std::stoi(value(values, "lossy-de", "3"))};
     std::vector<std::pair<std::string, std::function<void()>>> cases;
     for (int de = 0; de < 4; ++de)
         cases.emplace_back("bringup_de" + std::to_string(de),
@@ -439,8 +441,11 @@ int waveform_mode(const Values& values) {
         int bit = victim[n];
         double pad = bit ? figures.high[de] : (previous ? figures.first_zero[de] : figures.held_zero[de]);
         double level = source(pad);
-        double half = 0.5 * (level > victim_track.level() ? figures.rise : figures.fall) / 0.6;
-        victim_track.set(n * ui - half, level);
+        bool rising = level > victim_track.level();
+        int phase = static_cast<int>(n % 2);
+        double half = 0.5 * (rising ? figures.rise : figures.fall) / 0.6;
+        double skew = figures.launch_edge[phase][rising] - figures.launch_data[phase];
+        victim_track.set(n * ui + skew - half, level);
         previous = bit;
     }
     double stop = victim.size() * ui + 2e-9;

@@ -1,4 +1,3 @@
-// Logic-bench cases and the lane's waveform mode.
 #pragma once
 
 #include <map>

@@ -1,4 +1,3 @@
-// Driver edges through the route: step tables and the waveform of each source.
 #pragma once
 
 #include <array>

@@ -63,6 +63,15 @@ Figures read_figures(const std::string& path) {
     out.fall = 1e-12 * number(driver, "fall_ps", 1, 500);
     out.launch_data[even] = 1e-12 * number(driver, "launch_data_even_ps", 0, 2000);
     out.launch_data[odd] = 1e-12 * number(driver, "launch_data_odd_ps", 0, 2000);
+    // Rising and falling pad edges cross at their own times where the bench gives them
+    for (int phase = 0; phase < 2; ++phase) {
+        std::string head = phase == even ? "launch_data_even" : "launch_data_odd";
+        for (int rising = 0; rising < 2; ++rising) {
+            std::string key = head + (rising ? "_rise_ps" : "_fall_ps");
+            out.launch_edge[phase][rising] =
+                driver.has(key) ? 1e-12 * number(driver, key, 0, 2000) : out.launch_data[phase];
+        }
+    }
     out.launch_clock[0] = 1e-12 * number(driver, "launch_clock_rise_ps", 0, 2000);
     out.launch_clock[1] = 1e-12 * number(driver, "launch_clock_fall_ps", 0, 2000);
 

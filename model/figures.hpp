@@ -1,4 +1,3 @@
-// Block figures of one corner, as the model reads them.
 #pragma once
 
 #include <array>
@@ -31,6 +30,7 @@ struct Figures {
 
     // LAUNCH, gated clock edge to the TX pad
     std::array<double, 2> launch_data{};   // s, even and odd final-mux phase
+    std::array<std::array<double, 2>, 2> launch_edge{};  // s, [phase][rising], pad crossing of each edge
     std::array<double, 2> launch_clock{};  // s, rising and falling forwarded-clock edge
 
     // SLICER

@@ -1,4 +1,3 @@
-// Small JSON reader for the figures and codes files.
 #pragma once
 
 #include <map>

@@ -300,7 +300,7 @@ void Link::slot(int index, Slice& slice) {
                                 : source_level(figures_, figures_.high[pins.de & 3]);
     bool rising = target > slice.track.level();
     int phase = static_cast<int>(k % 2);
-    double launch = t + figures_.launch_data[phase] + (phase ? options_.tx_duty_error : 0.0)
+    double launch = t + figures_.launch_edge[phase][rising] + (phase ? options_.tx_duty_error : 0.0)
                     - half_ramp(figures_, rising) + gauss(slice, options_.data_jitter);
     slice.track.set(launch, target);
     slice.last_bit = pins.drv_oe ? bit : 1;

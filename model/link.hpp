@@ -1,4 +1,3 @@
-// Sixteen bit slices of the channel, bit by bit, around their own logic.
 #pragma once
 
 #include <array>

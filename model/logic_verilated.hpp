@@ -1,4 +1,3 @@
-// The Verilated ulldq_logic behind the link's logic interface.
 #pragma once
 
 #include "link.hpp"

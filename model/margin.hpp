@@ -1,4 +1,3 @@
-// Bathtub at an estimated error rate from sampled, noise-free distributions.
 #pragma once
 
 #include <vector>

@@ -1,4 +1,3 @@
-// Training, margins and wake on the link, as the benches run them.
 #pragma once
 
 #include <ostream>
