@@ -60,34 +60,45 @@ def main():
         print(f"logic: model exited {run.returncode}: {run.stderr.strip()}", file=sys.stderr)
         return 1
 
-    # Every expected case must report once; a missing or unread one is a failure
-    verdicts, extra = {}, {}
-    for line in run.stdout.splitlines():
+    try:
+        verdicts, extra = tally(run.stdout)
+    except ValueError as error:
+        print(f"logic: {error}", file=sys.stderr)
+        return 1
+    failures = 0
+    for name, verdict, detail in verdicts:
+        failures += verdict != "pass"
+        print(f"case {name}: {verdict}: {detail}")
+    for name, value in extra.items():
+        print(f"{name} = {value:.4g}")
+    print(f"cases = {len(verdicts)}")
+    print(f"failures = {failures}")
+    return 0
+
+
+def tally(text):
+    """Verdicts of the expected cases, in order, and the extra figures.
+
+    A case that did not report counts as failed; an unknown case, a case
+    reported twice or any other line is an error."""
+    seen, extra = {}, {}
+    for line in text.splitlines():
         found = CASE_LINE.match(line)
         if found:
-            verdicts[found.group(1)] = (found.group(2), found.group(3))
+            if found.group(1) in seen:
+                raise ValueError(f"case {found.group(1)} reported twice")
+            seen[found.group(1)] = (found.group(2), found.group(3))
             continue
         found = FIGURE_LINE.match(line)
         if found:
             extra[found.group(1)] = float(found.group(2))
             continue
-        print(f"logic: unparsed model line '{line}'", file=sys.stderr)
-        return 1
-    failures = 0
-    for name in CASES:
-        verdict, detail = verdicts.get(name, ("fail", "the case did not report"))
-        if verdict != "pass":
-            failures += 1
-        print(f"case {name}: {verdict}: {detail}")
-    unknown = sorted(set(verdicts) - set(CASES))
+        raise ValueError(f"unparsed model line '{line}'")
+    unknown = sorted(set(seen) - set(CASES))
     if unknown:
-        print(f"logic: cases not in the bench's list: {', '.join(unknown)}", file=sys.stderr)
-        return 1
-    for name, value in extra.items():
-        print(f"{name} = {value:.4g}")
-    print(f"cases = {len(CASES)}")
-    print(f"failures = {failures}")
-    return 0
+        raise ValueError(f"cases not in the bench's list: {', '.join(unknown)}")
+    verdicts = [(name,) + seen.get(name, ("fail", "the case did not report")) for name in CASES]
+    return verdicts, extra
 
 
 if __name__ == "__main__":

@@ -1,0 +1,65 @@
+import importlib.util
+import pathlib
+import unittest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+
+
+def load(name):
+    spec = importlib.util.spec_from_file_location(name, ROOT / "benches" / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+model = load("model")
+logic = load("logic")
+
+
+class ModelOutput(unittest.TestCase):
+    def test_known_figures(self):
+        figures = model.parse_figures("margin_ui = 0.3125\nwake_words = 10\nmargin_13db_ui = -1.5e-2\n", "test")
+        self.assertEqual(figures, {"margin_ui": 0.3125, "wake_words": 10.0, "margin_13db_ui": -0.015})
+
+    def test_garbled_line_fails(self):
+        for text in ("margin_ui = nan\n", "margin_ui = 0.3 UI\n", "margin_ui 0.3\n", "Segmentation fault\n"):
+            with self.assertRaises(model.ModelError, msg=text):
+                model.parse_figures(text, "test")
+
+    def test_missing_binary_fails(self):
+        with self.assertRaises(model.ModelError):
+            model.model_binary(ROOT / "build" / "no_such_model")
+
+
+class LogicOutput(unittest.TestCase):
+    def report(self, verdicts):
+        return "".join(f"case {name}: {verdict}: detail\n" for name, verdict in verdicts)
+
+    def test_counts_in_both_orders(self):
+        names = logic.CASES
+        for failing in (names[0], names[-1]):
+            text = self.report([(name, "fail" if name == failing else "pass") for name in names])
+            verdicts, _ = logic.tally(text)
+            self.assertEqual([name for name, verdict, _ in verdicts if verdict != "pass"], [failing])
+
+    def test_missing_case_is_a_failure(self):
+        text = self.report([(name, "pass") for name in logic.CASES[1:]])
+        verdicts, _ = logic.tally(text)
+        self.assertEqual(verdicts[0][1], "fail")
+        self.assertEqual(len(verdicts), len(logic.CASES))
+
+    def test_extra_figure(self):
+        text = self.report([(name, "pass") for name in logic.CASES]) + "centring_error_ui = 0.043\n"
+        _, extra = logic.tally(text)
+        self.assertAlmostEqual(extra["centring_error_ui"], 0.043)
+
+    def test_garbled_output_fails(self):
+        good = self.report([(name, "pass") for name in logic.CASES])
+        for bad in (good + "terminate called after throwing\n", good + "case surprise: pass: x\n",
+                    good + "case idle_wake: pass: again\n"):
+            with self.assertRaises(ValueError):
+                logic.tally(bad)
+
+
+if __name__ == "__main__":
+    unittest.main()
