@@ -329,4 +329,5 @@ results from ``make logic-tests``.
      - ``lock_fail`` raised, ``locked`` low
 
 A bring-up took about 18,000 word clocks at 1.6 Gb/s and 33,400 at
-0.8 Gb/s on this bench, most of it in the two coarse sweeps.
+0.8 Gb/s on this bench. Nearly all of it is scan points, each at least 44
+words long (12 settling and 32 counted).
