@@ -35,6 +35,7 @@ LAUNCH_SETTLE = 9e-9              # s, start of the steady byte stream in benche
 LAUNCH_SPREAD = 3e-12             # s, largest spread of one launch delay over the record
 SETTLE_WINDOW_NS = 100.0          # the ladder bench reads an unsettled run as its whole window
 CLOCK_NAME = re.compile(r"^ins_(full|half)_r[01]_(base|dly[0-6]|duty[0-5])_(even|odd)_ps$")
+FAILED_MEASURE = re.compile(r"\bmeas\b.*\bfailed")
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
 
@@ -62,9 +63,11 @@ def deck_text(body_path, env, levels):
 
 
 def check_log(name, text):
+    # A failed gmin step that a later source step recovers is only a warning.
     for line in text.splitlines():
         lowered = line.lower()
-        if "error" in lowered or "failed" in lowered or "simulation interrupted" in lowered:
+        if ("error" in lowered or "simulation interrupted" in lowered or "timestep too small" in lowered
+                or FAILED_MEASURE.search(lowered)):
             raise FigureError(f"{name}: ngspice reported '{line.strip()}'")
 
 

@@ -156,11 +156,12 @@ class ParseTest(unittest.TestCase):
                     mf.parse_figures(text)
 
     def test_ngspice_errors_fail(self):
-        for line in ("Error: no such vector tf20", "meas tran tf20 failed!", "simulation interrupted"):
+        for line in ("Error: measure  tf20  when(WHEN) : out of interval", " meas tran tf20 when v(a)=5 rise=1 failed!",
+                     "simulation interrupted", "doAnalyses: TRAN:  Timestep too small; time = 1e-09"):
             with self.subTest(line=line):
                 with self.assertRaises(mf.FigureError):
                     mf.check_log("driver", f"ok\n{line}\n")
-        mf.check_log("driver", "No. of Data Rows : 10\n")
+        mf.check_log("driver", "Warning: Dynamic gmin stepping failed\nNo. of Data Rows : 10\n")
 
     def driver(self):
         figures = {"rise_ps": 36.0, "fall_ps": 45.0}
