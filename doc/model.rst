@@ -234,3 +234,221 @@ dropped.
      - 0.8, 1.6 (with a duty code trained against 0.2 UI of duty error) and 0.8 Gb/s again, ending locked with equal TX and RX divider counts
    * - ``idle_wake``
      - idle and wake within 64 word clocks with every code unchanged
+
+Route
+-----
+
+The C++ route (``model/route.hpp`` and ``model/route.cpp``) gives the model
+the victim's step response and the far-end crosstalk from one neighbour,
+computed from the same elements as the ngspice netlists.
+``channel/gen_route.py`` writes those elements next to the netlists into
+``channel/route_elements.txt``, one record a line, and ``make
+route-elements-check`` regenerates the list and compares it with the
+committed one. The model reads ``route_dq`` (or ``route_dq_13db``). The
+single lines ``route`` and ``route_13db`` read as three uncoupled
+conductors, so their crosstalk is zero.
+
+.. list-table:: Element list records, each led by its subcircuit
+   :header-rows: 1
+
+   * - Record
+     - Fields
+   * - ``line``
+     - ``z0``, ``cpad``, ``coupling_l`` (Lm/L) and ``coupling_c`` (Cm/C)
+   * - ``section``
+     - loss section name and its DC resistance
+   * - ``skin``
+     - section, index, R and L of one parallel R-L cell
+   * - ``diel``
+     - section, index, R and C of one series R-C branch to ground
+   * - ``pad``
+     - conductor and the netlist names of its two pad capacitors
+   * - ``victim``, ``n1``, ``n2``
+     - index, netlist name, kind and value: ``L`` in H, ``C`` in F with its mutual capacitance to each neighbour, or ``loss`` with its section
+   * - ``end``
+     - number of records of the subcircuit, so that a list cut short fails
+
+Element ``i`` of the victim couples to element ``i`` of each neighbour, an
+inductor through ``coupling_l`` and a capacitor through its mutual
+capacitance, and the two neighbours do not couple to each other. At each
+frequency we multiply the 6x6 chain matrices of all cells of the three
+conductors, pads included, close the chain with the source resistance at
+every near end and the load resistance at every far end, and solve for the
+victim's far-end voltage. The load may be infinite.
+
+An inverse FFT and a trapezoid running sum turn these responses into step
+responses on a uniform grid. We take out the delay in whole grid steps, 20
+ps ahead of the first sample where either response passes 1e-4 of the
+final through value. The fast mode of the coupled lines arrives ahead of a
+single line's edge, so the delay taken out of ``route_dq`` is 352 ps at a 1
+ps step, against 490 ps of lossless delay of one line. Two points need
+care:
+
+- The impulse response of the skin ladder has a tail with a time constant
+  of about 160 ns. The FFT period is therefore at least twelve time
+  constants of the slowest loss branch (about 2 us) as well as twice the
+  span, because a shorter period wraps the tail around and adds a ramp to
+  the step.
+- Bins above the ladder cut-off are left at zero once both responses have
+  stayed below 1e-13 for 32 bins, because the chain matrices of a ladder
+  far above its cut-off grow past the range of a double. The cascade is
+  also rescaled as it grows.
+
+``build/model/route_tool`` (``make route-tool``) prints step or pulse
+responses, the loss at one frequency, the pulse comparison and the RC
+check. A step response of ``route_dq`` over 1.2 us at a 2 ps step takes
+about 6 s of CPU.
+
+The channel bench checks the C++ route in two ways, with the results below
+(``signoff sim signoff/ulldq.toml channel --samples 0`` at each corner, the
+same at all three because the route has no corner).
+
+- ``rc_step_error_pct`` puts 1 cm of 240 ohm/cm and 2.5 pF/cm, as 400 RC
+  cells, through the same chain and FFT code, driven by an ideal source
+  into an open end, on a 1 ps grid over 5 ns. It is compared with the
+  analytic far-end step ``1 - (4/pi) sum (-1)^n/(2n+1) exp(-(2n+1)^2 pi^2
+  t/(4RC))``. The error is the largest difference as a share of the final
+  value.
+- ``pulse_error_pct`` compares ngspice transients of ``route_dq`` (1 ps
+  step, 20 ns) with the C++ pulses under the same ends: 40 ohm at every
+  near and far end, pads in place, a 1 V pulse of 625 ps from edge start to
+  edge start with 50 ps linear edges. It is printed twice, for the
+  victim's own pulse and for the crosstalk pulse from n1, each as a share
+  of its own ngspice peak.
+
+.. list-table:: C++ route checks
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Limit
+   * - ``rc_step_error_pct``
+     - 0.0007 %
+     - at most 2 %
+   * - ``pulse_error_pct``, victim
+     - 0.0046 %
+     - at most 5 %
+   * - ``pulse_error_pct``, crosstalk
+     - 0.0292 %
+     - at most 5 %
+
+The unit tests (``make route-test``) hold the C++ route to the generator's
+loss at 800 MHz (10.00 and 13.00 dB with the pads apart), to the DC
+divider of 40 ohm ends and 2.5 ohm of line, to an RC line read from an
+element list of its own, and to a negative far-end crosstalk step. They
+also check that every netlist value appears unchanged in the element list,
+and that a missing, cut or garbled list and a garbled wave file fail.
+
+Block figures
+-------------
+
+``benches/model_figures.py`` runs the block decks at the corner of the
+bench that calls it and writes one JSON file of figures for the model.
+Each deck is a plain ngspice deck made of the body's title line, ``.param
+vdd``, ``.temp``, the signoff header, the bench's netlist, the levels it
+needs, ``.options klu`` and the rest of the body. Every run measures
+again, and nothing is cached. A missing deck, an ngspice error or failed
+measure, and a figure that is missing, not a number, printed twice with
+two values or out of its range fail the script.
+
+.. list-table:: Block decks and their CPU time a corner (one core)
+   :header-rows: 1
+
+   * - Deck
+     - Levels
+     - Figures taken
+     - CPU tt, ss, ff
+   * - ``benches/driver.sp``
+     - none
+     - pad levels of each de-emphasis code, rise and fall time
+     - 122, 131, 148 s
+   * - ``benches/slicer.sp``
+     - none
+     - offset before trim, sensitivity, hysteresis
+     - 25, 24, 27 s
+   * - ``benches/ladder.sp``
+     - none
+     - 64 taps of each selector, settling
+     - 91, 86, 134 s
+   * - ``benches/launch.sp``
+     - serialiser, fwd_clock
+     - TX launch delays of data and forwarded clock
+     - 41, 40, 54 s
+   * - ``benches/clock_units.sp``
+     - word_clock, serialiser, fwd_clock, deserialiser
+     - every ``ins_`` figure it prints
+     - not run
+
+The four decks that exist took 280 s at tt, 281 s at ss and 364 s at ff
+(``benches/model_figures.py`` under ``signoff sim`` at each corner, the
+clock-units deck left out, ff on a fully loaded machine). That is over the
+budget of about 4 minutes a corner before the clock-units deck is added.
+The driver and ladder decks dominate, and KLU already cut them from 159
+and 138 s at tt.
+
+``make figures`` runs the script at tt_025C_1v80 through ``signoff sim``
+of a one-bench configuration under ``build/figures`` and writes
+``model/figures_tt.json`` for the logic bench. The file says in its
+``generated`` key how it was made.
+
+The launch deck drives the gated clock (``gclk``) through two inverters
+into the serialiser and the forwarded-clock replica, each into its own
+``tx_driver`` with 200 fF and 40 ohm to VDDQ at the pad. The byte 0 1 1 1 0
+0 1 0 repeats, so every byte has both data edges after both phases of the
+final mux. From 9 ns on, each data pad crossing at the middle of its swing
+is paired with the last ``gclk`` edge before its ``dout`` edge, because the
+delay to the pad exceeds a UI at ss. Each forwarded-clock crossing of
+``pad_ckp`` and ``pad_ckn`` is paired with the last ``gclk`` edge of the
+same direction. A delay that moves by more than 3 ps over the record
+fails, because the stream is then not steady.
+
+The slicer's sensitivity is the smallest step about the offset that sets
+``q`` within half a clock period (625 ps) in both directions, found by
+bisection on a log scale between 10 uV and 10 mV. It reads 1.3 to 1.8 mV,
+far above what the regeneration time alone allows (5 mV resolves in 270
+ps at tt), because the kickback of each decision is still decaying on the
+reference's 5 kohm and 1 pF at the next one. The offset comes from the
+nominal device, so it is the systematic part only.
+
+.. list-table:: Figures file (all keys required unless noted)
+   :header-rows: 1
+
+   * - Key
+     - Unit
+     - Meaning
+   * - ``generated``
+     -
+     - how the file was made
+   * - ``corner``, ``vdd_v``, ``temp_c``, ``vddq_v``
+     - V, C
+     - the corner of the decks (VDDQ equals VDD)
+   * - ``driver.high_v``, ``driver.first_zero_v``, ``driver.held_zero_v``
+     - V
+     - four values each, de-emphasis codes 0 to 3 (0, -2, -4, -6 dB): pad before the first 0, at the end of a first 0 and at a held 0, into exactly 40 ohm to VDDQ and 200 fF
+   * - ``driver.rise_ps``, ``driver.fall_ps``
+     - ps
+     - 20 to 80 % pad edges of code 3
+   * - ``driver.launch_data_even_ps``, ``driver.launch_data_odd_ps``
+     - ps
+     - ``gclk`` rising (even) or falling (odd) edge to the data pad crossing, mean of both data edges
+   * - ``driver.launch_data_even_rise_ps`` and the other three
+     - ps
+     - the same for each data edge apart
+   * - ``driver.launch_clock_rise_ps``, ``driver.launch_clock_fall_ps``
+     - ps
+     - ``gclk`` rising or falling edge to the crossing of the forwarded pair at the pads
+   * - ``slicer.offset_mv``
+     - mV
+     - signed offset before trim, nominal device
+   * - ``slicer.sensitivity_mv``, ``slicer.hysteresis_mv``
+     - mV
+     - as above, and the threshold difference after a low and a high decision
+   * - ``ladder.taps_even_v``, ``ladder.taps_odd_v``
+     - V
+     - 64 reference voltages of each selector, codes 0 to 63
+   * - ``ladder.settle_full_ns``, ``ladder.settle_step_ns``
+     - ns
+     - settling to 1 mV after a full-scale change and after a single step
+   * - ``clock.ins_<rate>_r<range>_<unit>_<slicer>_ps``
+     - ps
+     - every figure of the clock-units deck, rate ``full`` or ``half``, range 0 or 1, unit ``base``, ``dly0`` to ``dly6`` or ``duty0`` to ``duty5``, slicer ``even`` or ``odd``. The 56 ``full`` figures are required, and the ``half`` ones come all or none.
