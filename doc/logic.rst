@@ -308,7 +308,7 @@ results from ``make logic-tests``.
    * - bring-up at -2 dB with 0.2 UI of RX duty error
      - ready and locked, phase error -0.020 UI (even) and -0.015 UI (odd)
    * - idle and wake
-     - first correct word after 8 word clocks, codes unchanged
+     - first correct word after 8 word clocks (9 at 0.8 Gb/s), codes unchanged
    * - 2-bit slip in idle
      - ``wake_fail`` raised, ``locked`` low
    * - bring-up at -6 dB
