@@ -42,6 +42,15 @@ struct Context {
     int lossy_de;
 };
 
+// The route's responses take seconds each, so every case shares them
+const Setup& setup_for(const Context& context, double pole) {
+    static std::map<double, Setup> setups;
+    auto found = setups.find(pole);
+    if (found == setups.end())
+        found = setups.emplace(pole, load_setup(context.figures, context.route, "route_dq", pole)).first;
+    return found->second;
+}
+
 std::unique_ptr<Link> make_link(const Setup& setup, const LinkOptions& options) {
     return std::make_unique<Link>(setup.figures, setup.channel, options, verilated_logic());
 }
@@ -98,7 +107,7 @@ bool any_flagged(Link& link) {
 // CASES
 
 Verdict bringup_at(const Context& context, int de) {
-    Setup setup = load_setup(context.figures, context.route, "route_dq", 0.0);
+    const Setup& setup = setup_for(context, 0.0);
     auto link = make_link(setup, case_options());
     Training training = bring_up(*link, full, train_words, de);
     Verdict verdict;
@@ -115,7 +124,7 @@ Verdict lossy_route(const Context& context) {
     // A single pole behind the 10 dB route, with -6 dB of de-emphasis, leaves
     // an eye too small for five reference codes but wide enough for coarse
     // centring. The window of poles that does this is narrow (see the notes).
-    Setup setup = load_setup(context.figures, context.route, "route_dq", context.lossy_pole);
+    const Setup& setup = setup_for(context, context.lossy_pole);
     auto link = make_link(setup, case_options());
     Training training = bring_up(*link, full, train_words, context.lossy_de);
     Verdict verdict;
@@ -128,7 +137,7 @@ Verdict lossy_route(const Context& context) {
 }
 
 Verdict phase_sweep(const Context& context) {
-    Setup setup = load_setup(context.figures, context.route, "route_dq", 0.0);
+    const Setup& setup = setup_for(context, 0.0);
     Verdict verdict;
     double worst = 0;
     bool every = true;
@@ -154,7 +163,7 @@ Verdict phase_sweep(const Context& context) {
 }
 
 Verdict duty_case(const Context& context, double duty_ui, double duty_scale) {
-    Setup setup = load_setup(context.figures, context.route, "route_dq", 0.0);
+    const Setup& setup = setup_for(context, 0.0);
     LinkOptions options = case_options();
     options.rx_duty_error = duty_ui * Link::tick;
     options.duty_scale = duty_scale;
@@ -171,7 +180,7 @@ Verdict duty_case(const Context& context, double duty_ui, double duty_scale) {
 }
 
 Verdict tx_duty_case(const Context& context) {
-    Setup setup = load_setup(context.figures, context.route, "route_dq", 0.0);
+    const Setup& setup = setup_for(context, 0.0);
     LinkOptions options = case_options();
     options.tx_duty_error = 26e-12;
     // Scale the line so that code 127 spans 3 UI
@@ -192,16 +201,15 @@ Verdict tx_duty_case(const Context& context) {
 
 // Both rates trained, then stored-code rate changes
 struct TwoRates {
-    Setup setup;
     std::unique_ptr<Link> link;
     Training slow, fast;
 };
 
 TwoRates two_rates(const Context& context, const LinkOptions& options) {
     TwoRates out;
-    out.setup = load_setup(context.figures, context.route, "route_dq", 0.0);
-    if (!out.setup.figures.has_rate(half)) throw std::runtime_error("the figures hold no 0.8 Gb/s clock figures");
-    out.link = make_link(out.setup, options);
+    const Setup& setup = setup_for(context, 0.0);
+    if (!setup.figures.has_rate(half)) throw std::runtime_error("the figures hold no 0.8 Gb/s clock figures");
+    out.link = make_link(setup, options);
     out.slow = bring_up(*out.link, half, train_words);
     out.fast = retrain(*out.link, full, train_words);
     return out;
@@ -266,7 +274,7 @@ Verdict cr3_case(const Context& context) {
 }
 
 Verdict rx_late_case(const Context& context) {
-    Setup setup = load_setup(context.figures, context.route, "route_dq", 0.0);
+    const Setup& setup = setup_for(context, 0.0);
     auto link = make_link(setup, case_options());
     Training training = bring_up(*link, full, train_words);
     Verdict verdict;
@@ -291,7 +299,7 @@ Verdict rx_late_case(const Context& context) {
 }
 
 Verdict wake_cases(const Context& context, bool drop, long& wake_words_out) {
-    Setup setup = load_setup(context.figures, context.route, "route_dq", 0.0);
+    const Setup& setup = setup_for(context, 0.0);
     auto link = make_link(setup, case_options());
     Training training = bring_up(*link, full, train_words);
     Verdict verdict;
