@@ -150,8 +150,8 @@ module ulldq_logic (
 
   // TX BYTES
   // The first bclk_tx edge after the dividers restart takes the low byte.
-  // tx_hold is read across domains, which holds because bclk_tx rises a
-  // fixed 1 to 4 ns after wclk.
+  // Only that edge reads tx_hold across domains, and it comes 0 to 8 ns
+  // after the wclk edge that loaded the word.
   logic       tx_second;
   logic [7:0] tx_upper;
 

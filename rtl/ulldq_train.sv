@@ -686,7 +686,7 @@ module ulldq_train (
             end
           end
 
-          // A run counts only if it is wide enough and touches neither end of the scan.
+          // A run counts only if it is wide enough and touches neither end of its window.
           T_SCAN_POINT: begin
             for (int s = 0; s < 2; s++) begin
               if (measure_ui && run_ends[s]) begin
