@@ -570,3 +570,69 @@ cause is not isolated yet. The forwarded clock's duty error and the delay
 line's loss of high time at ss (up to 40 ps at range 0) both shorten the
 high pulse, and the delay-line bench has no complete ss run. No fix is in
 place, and the ss lane rows stay open.
+
+Logic
+-----
+
+The runs below are the slice bench (``make logic-tests``, an Icarus
+testbench around a behavioural slice) and the link model's cases built
+against the logic (``ulldq_model case`` with
+``tests/cases/model/figures_good.json`` and three slices).
+
+**The training codes let go one cycle early.** On the slice bench's
+lossy-route case the delay output stepped one code away from its stored
+value and back when training ended. Training dropped its override in the
+cycle that stored the codes, so the bank's old value was the target for
+one word clock. The override now also holds during the store cycle.
+
+**Coarse centring paired runs cut by the line's end.** With the
+clock-to-data phase 0.6 UI into the slice bench's sweep, training timed out
+in step 4, and at 0.8 UI in step 2. Coarse centring took the even slicer's
+widest run and then looked for the odd slicer's run next to it. At 0.8 UI
+that odd run was cut by the start of the line. At 0.6 UI the pair sat so
+near the start that the fine window was clipped and cut the odd run. A
+single sweep now pairs each run with the other slicer's latest run and
+keeps only pairs whose fine windows fit in the line. The sweep then trained
+within 0.020 UI at all five phases.
+
+**Wide eyes left no room for the duty trial.** With eyes 0.75 UI wide,
+0.30 UI of duty error and 60 delay codes a UI against the register's 50,
+fine centring timed out in step 4 on the slice bench. The line held only
+one whole run of each slicer, so the UI, then taken from the spacing of run
+centres, was not measured, and each slicer's window reached 25 codes either
+side of its centre. The trial of 8 duty codes moved the odd run about 7
+codes onto its window's end with either sign. The UI is now measured from
+like edges of one slicer's runs, which a run cut by the line's end still
+gives, and the odd window moves with the trial. The case then trained
+within 0.013 UI with the UI measured as 60 codes.
+
+**A stale UI register let the pairing span 0.7 UI.** After a run at 60
+codes a UI, the next case (42.5 codes a UI, the ss step) timed out in step
+3. The plausibility check on the measured UI was relative to the stale 60,
+so it refused the true 43, and the pairing then took runs up to 30 codes
+(0.7 UI) apart. The midpoint it chose left the slicers 0.34 and 0.36 UI off
+centre. The check now uses a fixed nominal UI of 50 codes (38 to 75
+accepted), and a measured UI more than an eighth from the assumed one
+repeats the sweep. The case then measured 43 codes and trained within
+0.020 UI.
+
+**The duty range runs out on the model's test figures.** ``duty_030_tt``
+and ``duty_030_ff`` time out in step 4. With these figures one duty code
+moves the separation by about 0.5 delay codes (0.008 UI), so the full code
+of -32 leaves 3 delay codes of separation against 0.30 UI, and the loop
+ends in its time-out as planned. The plan asks for at least +-0.30 UI of
+duty range, which these figures do not give. Nothing is changed in the
+logic.
+
+**The lossy route closes the eye's width first.** ``lossy_route`` timed
+out in step 2, not in step 3, with the case's 1.5 ns pole (and so did
+1.0, 0.7 and 0.5 ns). We swept the extra pole further: at 0.3 ns both
+slicers' reference runs are 16 codes wide, at 0.35 ns 11 to 13, at 0.4 ns
+8 to 10 with one slice failing coarse centring, and from 0.45 ns no delay
+code is error-free at the implied reference or 8 codes from it. A pole
+shrinks the eye's width below 0.25 UI before its height falls under 5
+codes, so on this model a pole alone cannot make the reference step the
+one that times out. A flat loss, which shrinks the height in codes and
+keeps the crossings, should. The case is the model's, and no such route
+was tried here. A later run on the model's newer sources timed out in step
+3 on two slices and in step 2 on the third.
