@@ -1,4 +1,4 @@
-.subckt clk_gate clk en gclk vdd vss
+.subckt clk_gate clk en gclk park vdd vss
 
 * CLOCK DELAY CHAIN
 xp1 c1 clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ 2x nmos
@@ -44,7 +44,27 @@ xnn1 nn1 l vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.126 as=0.244 pd=1.
 xpo gclk gb vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.731 as=0.731 pd=5.62 ps=5.62 $ drives a clock net of about 30 fF
 xno gclk gb vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.10 ps=3.10 $ half the pmos
 
+* PARK
+* The latched enable is passed on while c4 is high, so park moves together
+* with the pulse that the gate gives or withholds on that edge. It rises where
+* the first missing pulse would have risen and falls on the first gated edge.
+xpp1 pp1 l vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.126 pd=2.26 ps=1.14 $ clocked inverter
+xpp2 pk c3 pp1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.126 as=0.244 pd=1.14 ps=2.26
+xnp2 pk c4 np1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.063 pd=1.42 ps=0.72
+xnp1 np1 l vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.063 as=0.122 pd=0.72 ps=1.42
+xpq pkb pk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xnq pkb pk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xpr1 pr1 pkb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.063 pd=1.42 ps=0.72 $ keeper, on while c4 is low
+xpr2 pk c4 pr1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.063 as=0.122 pd=0.72 ps=1.42
+xnr2 pk c3 nr1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.063 pd=1.42 ps=0.72
+xnr1 nr1 pkb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.063 as=0.122 pd=0.72 ps=1.42
+xpo2 park pkb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ two replica mux inputs and wire
+xno2 park pkb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+
 * WIRE ESTIMATES
+cwpk pk vss 0.3f
+cwpkb pkb vss 0.3f
+cwpark park vss 1f
 cwc1 c1 vss 0.5f
 cwc2 c2 vss 0.3f
 cwc3 c3 vss 0.3f

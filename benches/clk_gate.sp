@@ -12,13 +12,14 @@ rclk clksrc clk 200
 ren ensrc en 200
 
 * DEVICE UNDER TEST
-xgate clk en gclk vddg 0 clk_gate
+xgate clk en gclk park vddg 0 clk_gate
 
 * LOAD
-* one clock net of about 30 fF
+* one clock net of about 30 fF, and the replica's two park inputs
 cgclk gclk 0 30f
+cpark park 0 8f
 
-.save v(clk) v(en) v(gclk) v(vddg) i(vddgate)
+.save v(clk) v(en) v(gclk) v(park) v(vddg) i(vddgate)
 
 .control
 set num_threads=1
@@ -39,8 +40,10 @@ let gate_delay_ps = 1e12*delay_rise
 
 * PULSE CHECK
 * In every clock period gclk must agree just after its rising edge and just
-* before its falling edge, and stay low in the middle of the low phase.
+* before its falling edge, and stay low in the middle of the low phase. Late
+* in the high phase park must be the opposite of the pulse.
 let runt_pulses = 0
+let park_errors = 0
 let pulses = 0
 let nper = floor((600e-9 - tclk0)/tper) - 1
 let k = 0
@@ -53,6 +56,8 @@ while k lt nper
   let m = time lt ts
   let idx = floor(mean(m)*length(m))
   let late = v(gclk)[idx] gt mid
+  let parked = v(park)[idx] gt mid
+  let park_errors = park_errors + (parked eq early)
   let ts = tclkf0 + k*tper + delay_fall + 0.3e-9
   let m = time lt ts
   let idx = floor(mean(m)*length(m))
@@ -81,6 +86,7 @@ meas tran igate avg i(vddgate) from=10n to=600n
 let power_uw = -1e6*vdd*igate
 
 echo "runt_pulses = $&runt_pulses"
+echo "park_errors = $&park_errors"
 echo "pulses = $&pulses"
 echo "periods = $&nper"
 echo "gate_delay_ps = $&gate_delay_ps"

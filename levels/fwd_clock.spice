@@ -1,10 +1,11 @@
-.subckt fwd_clock clk ck ckb vdd vss
+.subckt fwd_clock clk park ck ckb vdd vss
 
 * REPLICA MUXES
-* Same cell, select and load as the dout and dprev muxes, with the data
-* inputs tied, so the pair tracks the data delay over corners.
-xmck vss vdd clk ck vdd vss mux2
-xmckb vdd vss clk ckb vdd vss mux2
+* Same cell, select and load as the dout and dprev muxes, so the pair tracks
+* the data delay over corners. The inputs that would be tied low take park
+* instead, which holds both outputs high while the gate is shut.
+xmck park vdd clk ck vdd vss mux2
+xmckb vdd park clk ckb vdd vss mux2
 
 * WIRE ESTIMATES
 cwclk clk vss 2f

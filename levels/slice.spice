@@ -9,8 +9,9 @@
 
 * TX CLOCKS
 xword clk rst_tx wclk vdd vss word_clock
-xgate clk gate_en gclk vdd vss clk_gate
+xgate clk gate_en gclk park vdd vss clk_gate
 cw_gclk gclk vss 15f  $ wire, gate to serialiser and replica
+cw_park park vss 2f
 
 * TX DATA
 xser b0 b1 b2 b3 b4 b5 b6 b7 gclk rst_tx bclk_tx dout dprev vdd vss serialiser
@@ -20,12 +21,14 @@ xdq dout dprev de1 de0 oe dq_tx vdd vddq vss tx_driver
 
 * FORWARDED CLOCK
 * The clock drivers and their terminations sit on vddq_ck so that their
-* energy is reported apart from the data path.
-xfwd gclk ckt ckbt vdd vss fwd_clock
+* energy is reported apart from the data path. The replica parks the pair
+* high while the gate is shut, and the drivers' oe stays on, because a park
+* through oe reaches the pads ahead of the last gated pulse.
+xfwd gclk park ckt ckbt vdd vss fwd_clock
 cw_ckt ckt vss 8f
 cw_ckbt ckbt vss 8f
-xckp ckt ckbt vss vss oe ckp_tx vddq_ck vddq_ck vss tx_driver
-xckn ckbt ckt vss vss oe ckn_tx vddq_ck vddq_ck vss tx_driver
+xckp ckt ckbt vss vss vddq_ck ckp_tx vddq_ck vddq_ck vss tx_driver
+xckn ckbt ckt vss vss vddq_ck ckn_tx vddq_ck vddq_ck vss tx_driver
 
 * RX TERMINATION AND REFERENCE
 xodt dq_rx odt_en vdd vddq vss odt
@@ -38,7 +41,12 @@ xselo tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 
 * RX CLOCK
 xckrx ckp_rx ckn_rx ck_en ckr vdd vss clk_rx
 cw_ckr ckr vss 5f
-xdelay ckr dly6 dly5 dly4 dly3 dly2 dly1 dly0 range ckd vdd vss delay_line
+xduty ckr duty5 duty4 duty3 duty2 duty1 duty0 ckw vdd vss duty_adjust
+cw_ckw ckw vss 3f
+xdivrx ckw rst_rx ckh ckhb vdd vss div2
+xrate ckw ckh rate_half ckl vdd vss mux2
+cw_ckl ckl vss 3f
+xdelay ckl dly6 dly5 dly4 dly3 dly2 dly1 dly0 range ckd vdd vss delay_line
 cw_ckd ckd vss 5f
 xsplit ckd cke cko vdd vss phase_split
 cw_cke cke vss 10f  $ wire to the even slicer and the deserialiser

@@ -1,0 +1,302 @@
+#!/usr/bin/env python3
+"""Figures of the clock_path bench from the four runs that the deck writes."""
+
+import math
+import os
+import pathlib
+import sys
+
+import numpy as np
+
+RUNS = (("full", 0), ("full", 1), ("half", 0), ("half", 1))
+UI = {"full": 625e-12, "half": 1250e-12}
+DUTY_CODES = (-32, -31, -17, -16, -1, 0, 1, 2, 15, 16, 30, 31)
+DUTY_PAIRS = ((-32, -31), (-17, -16), (-1, 0), (0, 1), (1, 2), (15, 16), (30, 31))
+DELAY_CODES = {(0, 0, 0): 0, (1, 0, 0): 64, (0, 1, 1): 63, (1, 1, 1): 127}
+PAD_WINDOW = 0.6e-9
+DECISION_WINDOW = 1.0e-9
+SETTLE = 50e-12
+
+
+class MeasureError(Exception):
+    pass
+
+
+# WAVEFORMS
+
+def read_wrdata(path):
+    """Columns of a wrdata file by name, with repeated times dropped."""
+    path = pathlib.Path(path)
+    if not path.exists():
+        raise MeasureError(f"{path.name} is missing")
+    with path.open() as handle:
+        names = handle.readline().split()
+        try:
+            data = np.loadtxt(handle, ndmin=2)
+        except ValueError as error:
+            raise MeasureError(f"{path.name}: {error}") from None
+    if len(data) < 2:
+        raise MeasureError(f"{path.name} holds no data")
+    if data.shape[1] != len(names):
+        raise MeasureError(f"{path.name}: {data.shape[1]} columns for {len(names)} names")
+    time = data[:, 0]
+    keep = np.append(np.diff(time) > 0, True)
+    return {name: data[keep, index] for index, name in enumerate(names)}
+
+
+def crossings(time, signal, level, rising=True):
+    """Interpolated times where signal crosses level in one direction."""
+    above = signal > level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = signal[index], signal[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def last_before(edges, when, window):
+    """The last edge within window before when, or nan."""
+    found = edges[(edges <= when) & (edges > when - window)]
+    return found[-1] if len(found) else math.nan
+
+
+def count_before(edges, when):
+    return int(np.searchsorted(edges, when))
+
+
+# ONE RUN
+
+class Run:
+    def __init__(self, table, vdd, rate):
+        self.rate = rate
+        half = vdd / 2
+        t = table["time"]
+        self.t = t
+        edge = lambda name, rising=True: crossings(t, table[f"v({name})"], half, rising)
+        self.opens = edge("gate_en")
+        self.shuts = edge("gate_en", False)
+        if len(self.opens) == 0:
+            raise MeasureError("the gate never opens")
+        self.gclk = edge("gclk")
+        self.ckr_rise = edge("ckr")
+        self.ckr_fall = edge("ckr", False)
+        self.ckw_rise = edge("ckw")
+        self.ckl_rise = edge("ckl")
+        self.ckl_fall = edge("ckl", False)
+        self.ckd_rise = edge("ckd")
+        self.ckd_fall = edge("ckd", False)
+        self.cke_rise = edge("cke")
+        self.cke_fall = edge("cke", False)
+        self.cko_rise = edge("cko")
+        self.even = edge("sae_n", False)
+        self.odd = edge("sao_n", False)
+        pad = table["v(ckp_rx)"] - table["v(ckn_rx)"]
+        self.pad_rise = crossings(t, pad, 0.0, True)
+        self.pad_fall = crossings(t, pad, 0.0, False)
+        self.codes = self._intervals(table, half)
+
+    def _intervals(self, table, half):
+        """Intervals of constant delay and duty code as (start, end, delay, duty)."""
+        bits = lambda names: np.array([table[f"v({n})"] > half for n in names]).T.astype(int)
+        delay_bits = bits(["dly6", "dly5", "dly0"])
+        duty_bits = bits([f"duty{i}" for i in range(5, -1, -1)])
+        weights = np.array([-32, 16, 8, 4, 2, 1])
+        key = np.hstack([delay_bits, duty_bits])
+        change = np.nonzero(np.any(np.diff(key, axis=0) != 0, axis=1))[0] + 1
+        starts = np.concatenate([[0], change])
+        ends = np.concatenate([change, [len(self.t) - 1]])
+        result = []
+        for start, end in zip(starts, ends):
+            delay = DELAY_CODES.get(tuple(delay_bits[start]))
+            if delay is None:
+                raise MeasureError(f"unexpected delay bits {delay_bits[start]} at {self.t[start]:.3e}")
+            result.append((self.t[start], self.t[end], delay, int(duty_bits[start] @ weights)))
+        return result
+
+    # pulse counts
+
+    def expected(self, count, odd=False):
+        if self.rate == "full":
+            return count
+        return count // 2 if odd else (count + 1) // 2
+
+    def checkpoints(self):
+        """Times at which every pulse sent so far has arrived: each reopening
+        and the end of the run."""
+        return list(self.opens[1:]) + [self.t[-1]]
+
+    def deficits(self, when):
+        sent = count_before(self.gclk, when)
+        received = count_before(self.ckr_rise, when)
+        return {
+            "receiver": sent - received,
+            "even": self.expected(received) - count_before(self.even, when),
+            "odd": self.expected(received, odd=True) - count_before(self.odd, when),
+            "divider": self.expected(sent, odd=True) - count_before(self.cko_rise, when),
+        }
+
+    # edge association
+
+    def slicer_edges(self, odd):
+        """For each slicer clock edge: its RX pad crossing, receiver edge and
+        line input and output edges, counted from the first RX edge, and the
+        decision that follows it."""
+        if self.rate == "full":
+            source = self.ckr_fall if odd else self.ckr_rise
+            cross = self.pad_fall if odd else self.pad_rise
+        else:
+            source = self.ckr_rise[1::2] if odd else self.ckr_rise[0::2]
+            cross = self.pad_rise
+        line_in = self.ckl_fall if odd else self.ckl_rise
+        line_out = self.ckd_fall if odd else self.ckd_rise
+        count = min(len(source), len(line_in), len(line_out))
+        pads = np.array([last_before(cross, when, PAD_WINDOW) for when in source[:count]])
+        decisions = self.odd if odd else self.even
+        after = np.searchsorted(decisions, line_out[:count])
+        found = np.full(count, math.nan)
+        inside = after < len(decisions)
+        found[inside] = decisions[after[inside]]
+        found[found > line_out[:count] + DECISION_WINDOW] = math.nan
+        return pads, source[:count], line_in[:count], line_out[:count], found
+
+    def insertion(self, start, end, odd, at_receiver=False):
+        """Insertion delay from the RX pad to the decision of the last edge
+        that crossed the whole line, or with at_receiver the whole path from
+        the receiver, while the code stood between start and end."""
+        pads, source, line_in, line_out, decisions = self.slicer_edges(odd)
+        entry = source if at_receiver else line_in
+        ok = (entry > start + SETTLE) & (line_out < end - SETTLE) & ~np.isnan(pads) & ~np.isnan(decisions)
+        if not np.any(ok):
+            return math.nan, -1
+        index = np.nonzero(ok)[0][-1]
+        return decisions[index] - pads[index], index
+
+    def high_times(self, index):
+        """High time at the even slicer clock, and the line's own change of
+        high time, for the even edge with this index."""
+        rise = self.cke_rise[index]
+        fall = self.cke_fall[self.cke_fall > rise]
+        lin = self.ckl_rise[index]
+        lout = self.ckd_rise[index]
+        lin_fall = self.ckl_fall[self.ckl_fall > lin]
+        lout_fall = self.ckd_fall[self.ckd_fall > lout]
+        if len(fall) == 0 or len(lin_fall) == 0 or len(lout_fall) == 0:
+            return math.nan, math.nan
+        return fall[0] - rise, (lout_fall[0] - lout) - (lin_fall[0] - lin)
+
+    def first_edges(self):
+        """For each opening, the delay from the first gated edge to the first
+        RX edge, less the same delay for the last edge of that opening."""
+        shifts = []
+        for opening in self.opens:
+            after = self.shuts[self.shuts > opening]
+            closing = after[0] if len(after) else self.t[-1]
+            sent = self.gclk[(self.gclk > opening) & (self.gclk < closing)]
+            if len(sent) < 2:
+                continue
+            first_rx = count_before(self.ckr_rise, sent[0])
+            last_rx = first_rx + len(sent) - 1
+            if last_rx >= len(self.ckr_rise):
+                shifts.append(math.inf)
+                continue
+            first = self.ckr_rise[first_rx] - sent[0]
+            last = self.ckr_rise[last_rx] - sent[-1]
+            shifts.append(first - last)
+        return shifts
+
+
+# FIGURES
+
+def measure(workdir, vdd):
+    figures = {}
+    lost = 0
+    slip = 0
+    first_worst = 0.0
+    for number, (rate, rng) in enumerate(RUNS):
+        run = Run(read_wrdata(workdir / f"clock_path_{number}.dat"), vdd, rate)
+        tag = f"{rate}_r{rng}"
+
+        # pulse counts at every reopening and at the end
+        # The receiver has no defined state before the first edge after power
+        # up, so the counts start from the first reopening, as a bring-up
+        # resets the dividers after the clock has run.
+        checkpoints = run.checkpoints()
+        start = run.deficits(checkpoints[0])
+        figures[f"power_up_lost_{tag}"] = start["receiver"]
+        previous = start
+        for when in checkpoints[1:]:
+            now = run.deficits(when)
+            lost += max(abs(now[k] - previous[k]) for k in ("receiver", "even", "odd"))
+            slip = max(slip, abs(now["divider"] - start["divider"]))
+            previous = now
+        for shift in run.first_edges()[1:]:
+            if abs(shift) > abs(first_worst):
+                first_worst = shift
+
+        # delay codes
+        found = {}
+        for start, end, delay, duty in run.codes:
+            if duty != 0 or delay in found:
+                continue
+            even, index = run.insertion(start, end, odd=False)
+            odd, _ = run.insertion(start, end, odd=True)
+            if not math.isnan(even) and not math.isnan(odd):
+                found[delay] = (even, odd, run.high_times(index))
+        for code in (0, 63, 64, 127):
+            if code not in found:
+                raise MeasureError(f"{tag}: no whole edge at delay code {code}")
+        for code in (0, 64, 127):
+            even, odd, (high, line_change) = found[code]
+            figures[f"ins_{tag}_{code}_even_ps"] = even * 1e12
+            figures[f"ins_{tag}_{code}_odd_ps"] = odd * 1e12
+            figures[f"high_{tag}_{code}_ps"] = high * 1e12
+        zero_line = found[0][2][1]
+        figures[f"line_high_change_{tag}_ps"] = max(
+            abs(found[code][2][1] - zero_line) for code in (63, 64, 127)) * 1e12
+        figures[f"delay_range_{tag}_ui"] = (found[127][0] - found[0][0]) / UI[rate]
+        figures[f"delay_step_{tag}_ui"] = abs(found[64][0] - found[63][0]) / UI[rate]
+
+        # duty codes
+        if number == 0:
+            odd = {}
+            for start, end, delay, duty in run.codes:
+                if delay == 0 and start > run.opens[-1]:
+                    value, _ = run.insertion(start, end, odd=True, at_receiver=True)
+                    if not math.isnan(value):
+                        odd[duty] = value
+            missing = [code for code in DUTY_CODES if code not in odd]
+            if missing:
+                raise MeasureError(f"no whole odd edge at duty codes {missing}")
+            change = {code: odd[code] - odd[0] for code in DUTY_CODES}
+            steps = [change[b] - change[a] for a, b in DUTY_PAIRS]
+            figures["duty_range_ui"] = min(-change[-32], change[31]) / UI["full"]
+            figures["duty_step_ui"] = max(abs(step) for step in steps) / UI["full"]
+            figures["duty_reversals"] = sum(step <= 0 for step in steps)
+
+    figures["lost_pulses"] = lost
+    figures["divider_slip"] = slip
+    figures["first_edge_ps"] = first_worst * 1e12
+    figures["high_time_ps"] = figures["high_full_r0_0_ps"]
+    return figures
+
+
+def main():
+    workdir = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        figures = measure(workdir, vdd)
+    except (KeyError, ValueError, MeasureError) as error:
+        print(f"clock_path: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        if isinstance(value, (int, np.integer)):
+            print(f"{name} = {value}")
+        else:
+            print(f"{name} = {value:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
