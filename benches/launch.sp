@@ -1,4 +1,6 @@
 TX launch delays of data and forwarded clock from the gated clock to the pads
+.include $ROOT/levels/serialiser.spice
+.include $ROOT/levels/fwd_clock.spice
 
 * SUPPLIES
 vvdd vdd 0 {vdd}

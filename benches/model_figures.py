@@ -8,7 +8,6 @@ import re
 import resource
 import subprocess
 import sys
-import tomllib
 
 import numpy as np
 
@@ -17,16 +16,16 @@ sys.path.insert(0, str(ROOT))
 
 from lanemeas import MeasureError, bits, waveform  # noqa: E402
 
-CONFIG = "signoff/ulldq.toml"
+LIMITS = "signoff/ulldq.limits.toml"
 ENVIRONMENT = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_CORNER", "SIGNOFF_DIR")
 
-# Deck, body and the levels it includes, in the order they run
+# Decks in the order they run. Each includes its own levels through $ROOT.
 DECKS = [
-    ("driver", "benches/driver.sp", []),
-    ("slicer", "benches/slicer.sp", []),
-    ("ladder", "benches/ladder.sp", []),
-    ("launch", "benches/launch.sp", ["serialiser", "fwd_clock"]),
-    ("clock_units", "benches/clock_units.sp", ["word_clock", "serialiser", "fwd_clock", "deserialiser"]),
+    ("driver", "benches/driver.sp"),
+    ("slicer", "benches/slicer.sp"),
+    ("ladder", "benches/ladder.sp"),
+    ("launch", "benches/launch.sp"),
+    ("clock_units", "benches/clock_units.sp"),
 ]
 
 CODES = (0, 2, 4, 6)              # de-emphasis in dB of codes 0 to 3
@@ -44,8 +43,8 @@ class FigureError(Exception):
 
 
 # DECK RUNS
-def deck_text(body_path, env, levels):
-    lines = pathlib.Path(body_path).read_text().splitlines()
+def deck_text(body_path, env):
+    lines = pathlib.Path(body_path).read_text().replace("$ROOT", str(ROOT)).splitlines()
     if not lines:
         raise FigureError(f"{body_path} is empty")
     head = [
@@ -54,11 +53,10 @@ def deck_text(body_path, env, levels):
         f".temp {env['SIGNOFF_TEMP']}",
         f".include {env['SIGNOFF_HEADER']}",
         f".include {env['SIGNOFF_NETLIST']}",
+        # KLU gives the same answers as the default solver and takes a third
+        # less time on the driver and ladder decks.
+        ".options klu",
     ]
-    head += [f".include {ROOT / 'levels' / (level + '.spice')}" for level in levels]
-    # KLU gives the same answers as the default solver and takes a third
-    # less time on the driver and ladder decks.
-    head.append(".options klu")
     return "\n".join(head + lines[1:]) + "\n"
 
 
@@ -71,9 +69,9 @@ def check_log(name, text):
             raise FigureError(f"{name}: ngspice reported '{line.strip()}'")
 
 
-def run_deck(name, body, levels, env, folder):
+def run_deck(name, body, env, folder):
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / f"{name}.sp").write_text(deck_text(ROOT / body, env, levels))
+    (folder / f"{name}.sp").write_text(deck_text(ROOT / body, env))
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     run = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -156,6 +154,8 @@ def ladder_figures(figures, vddq):
 
 
 def clock_figures(figures):
+    if figures.get("meas_failures", 0) != 0:
+        raise FigureError(f"clock_units: {figures['meas_failures']:g} measures failed")
     out = {name: value for name, value in figures.items() if name.startswith("ins_")}
     for name in out:
         if not CLOCK_NAME.match(name):
@@ -255,13 +255,13 @@ def launch_figures(folder, vdd):
 
 # WHOLE RUN
 def collect(env, folder, origin):
-    missing = [body for _, body, _ in DECKS if not (ROOT / body).is_file()]
+    missing = [body for _, body in DECKS if not (ROOT / body).is_file()]
     if missing:
         raise FigureError(f"{', '.join(missing)} not found, so the block figures cannot be made")
     vdd = float(env["SIGNOFF_VDD"])
     logs, cpu = {}, {}
-    for name, body, levels in DECKS:
-        logs[name], cpu[name] = run_deck(name, body, levels, env, folder)
+    for name, body in DECKS:
+        logs[name], cpu[name] = run_deck(name, body, env, folder)
 
     figures = {name: parse_figures(text) for name, text in logs.items()}
     driver = driver_figures(figures["driver"], vdd)
@@ -281,23 +281,26 @@ def collect(env, folder, origin):
 
 
 def run_under_signoff(corner, out):
-    # Outside a bench the script runs itself as a one-off bench of its own
-    # configuration under build/, with every cell of the library.
-    cells = tomllib.loads((ROOT / CONFIG).read_text())["library"]["cells"]
+    # Outside a bench the script runs itself as the one bench of a
+    # configuration under build/, with every cell schematic in analog/.
+    cells = sorted(path.stem for path in (ROOT / "analog").glob("*.spice"))
     folder = ROOT / "build" / "figures"
     folder.mkdir(parents=True, exist_ok=True)
     config = folder / "figures.toml"
     target = pathlib.Path(out).resolve()
     command = (f"python3 benches/model_figures.py --out {target} "
                f"--origin 'make figures, signoff sim at {corner}'")
-    config.write_text(f'include = "{CONFIG}"\nname = "figures"\n\n[[bench]]\nname = "figures"\n'
-                      f'command = "{command}"\ncell = {json.dumps(cells)}\nminutes = 20\n')
+    config.write_text(
+        f'include = "{LIMITS}"\nname = "figures"\n\n'
+        f'[library]\ncells = {json.dumps(cells)}\nschematic = "analog/{{cell}}.spice"\n\n'
+        f'[spice]\ninit = ["set num_threads=1"]\n\n'
+        f'[[bench]]\nname = "figures"\ncommand = "{command}"\ncell = {json.dumps(cells)}\nminutes = 30\n')
     run = subprocess.run(["signoff", "sim", str(config.relative_to(ROOT)), "figures", "--corner", corner,
                           "--samples", "0"], cwd=ROOT, capture_output=True, text=True)
     sys.stdout.write(run.stdout)
     sys.stderr.write(run.stderr)
-    logs = sorted((ROOT / "build" / "signoff").glob(f"figures.sim.figures/spec/figures/{corner}/command.log"))
-    for log in logs:
+    log = ROOT / "build" / "signoff" / "figures.sim.figures" / "spec" / "figures" / corner / "command.log"
+    if log.is_file():
         sys.stdout.write(log.read_text())
     if run.returncode != 0 or not target.is_file() or target.stat().st_mtime < config.stat().st_mtime:
         print(f"model_figures: no figures written at {corner}", file=sys.stderr)

@@ -230,6 +230,8 @@ class ParseTest(unittest.TestCase):
             mf.clock_figures(full_clock(("half",)))
         with self.assertRaises(mf.FigureError):
             mf.clock_figures(dict(full_clock(), ins_full_r2_base_even_ps=1.0))
+        with self.assertRaises(mf.FigureError):
+            mf.clock_figures(dict(full_clock(), meas_failures=2.0))
 
 
 class RunTest(unittest.TestCase):
@@ -237,18 +239,18 @@ class RunTest(unittest.TestCase):
     def test_deck_text(self):
         with tempfile.TemporaryDirectory() as folder:
             body = pathlib.Path(folder, "body.sp")
-            body.write_text("title line\nr1 a 0 1k\n.end\n")
+            body.write_text("title line\n.include $ROOT/levels/serialiser.spice\nr1 a 0 1k\n.end\n")
             env = {"SIGNOFF_VDD": "1.71", "SIGNOFF_TEMP": "110", "SIGNOFF_HEADER": "/h.spice",
                    "SIGNOFF_NETLIST": "/n.spice"}
-            lines = mf.deck_text(body, env, ["serialiser"]).splitlines()
-        self.assertEqual(lines[:5], ["title line", ".param vdd=1.71", ".temp 110", ".include /h.spice",
-                                     ".include /n.spice"])
-        self.assertEqual(lines[5], f".include {ROOT / 'levels' / 'serialiser.spice'}")
+            lines = mf.deck_text(body, env).splitlines()
+        self.assertEqual(lines[:6], ["title line", ".param vdd=1.71", ".temp 110", ".include /h.spice",
+                                     ".include /n.spice", ".options klu"])
+        self.assertEqual(lines[6], f".include {ROOT / 'levels' / 'serialiser.spice'}")
         self.assertEqual(lines[-2:], ["r1 a 0 1k", ".end"])
 
     def test_missing_deck_fails_before_any_run(self):
         saved = mf.DECKS
-        mf.DECKS = saved + [("absent", "benches/nokit_absent.sp", [])]
+        mf.DECKS = saved + [("absent", "benches/nokit_absent.sp")]
         try:
             with self.assertRaises(mf.FigureError) as caught:
                 mf.collect({}, pathlib.Path("/nonexistent"), "test")
