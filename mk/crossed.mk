@@ -7,7 +7,7 @@ CROSSED_OUT ?= build/crossed
 CROSSED_CORNERS := ss_n20C_1v71 ss_n20C_1v89 ff_110C_1v71 ff_025C_1v80_rchigh ss_025C_1v80_rclow
 CROSSED_BENCHES := driver ladder slicer odt serialiser deserialiser clk_gate clk_rx
 CROSSED_LAST := clock_path
-CROSSED_SEED_CORNER ?= ss_n20C_1v71
+CROSSED_SEED_CORNER ?= ff_025C_1v80_rchigh
 CROSSED_SEEDS ?= 2
 
 CROSSED_RUNS := $(foreach b,$(CROSSED_BENCHES),$(foreach c,$(CROSSED_CORNERS),$(CROSSED_OUT)/$(b)/$(c).log))
