@@ -27,47 +27,44 @@ XC vdd x vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42
 * LOADED STAGE PAIR
 * Both nodes of a pair carry the same load, so rising and falling edges gain the same
 * delay and the high time is kept.
-.subckt delay_line_pair a y ena vdd vss units=8
+.subckt delay_line_pair a y e6 e5 e4 ex vdd vss
 X1 a m vdd vss delay_line_inv
 X2 m y vdd vss delay_line_inv
-XL1 m ena vdd vss delay_line_load units={units}
-XL2 y ena vdd vss delay_line_load units={units}
+XL6A m e6 vdd vss delay_line_load units=4
+XL6B y e6 vdd vss delay_line_load units=4
+XL5A m e5 vdd vss delay_line_load units=2
+XL5B y e5 vdd vss delay_line_load units=2
+XL4A m e4 vdd vss delay_line_load units=1
+XL4B y e4 vdd vss delay_line_load units=1
+XLXA m ex vdd vss delay_line_load units=1
+XLXB y ex vdd vss delay_line_load units=1
 Cw1 m vss 1f $ wire estimate
 Cw2 y vss 1f $ wire estimate
 .ends delay_line_pair
 
 * HALF LINE
-* Every pair holds eight units of one bit, apart from the last, which holds the three
-* LSBs and a dummy unit, so each code step moves whole units on identical nodes.
+* Every pair holds 4, 2 and 1 units of bits 6, 5 and 4 and one more unit of a lower
+* bit or the dummy, spread along the line. A carry such as 63 to 64 then changes each
+* pair by at most one unit, so an edge inside the line when the code steps moves by
+* about one step. With each bit in a block of its own, that step moved the rising edge
+* of a pulse in flight by up to 0.8 ns and cut the pulse.
 .subckt delay_line_half in out ena6 ena5 ena4 ena3 ena2 ena1 ena0 vdd vss
-XP01 in  s1  ena6 vdd vss delay_line_pair units=8
-XP02 s1  s2  ena6 vdd vss delay_line_pair units=8
-XP03 s2  s3  ena6 vdd vss delay_line_pair units=8
-XP04 s3  s4  ena6 vdd vss delay_line_pair units=8
-XP05 s4  s5  ena6 vdd vss delay_line_pair units=8
-XP06 s5  s6  ena6 vdd vss delay_line_pair units=8
-XP07 s6  s7  ena6 vdd vss delay_line_pair units=8
-XP08 s7  s8  ena6 vdd vss delay_line_pair units=8
-XP09 s8  s9  ena5 vdd vss delay_line_pair units=8
-XP10 s9  s10 ena5 vdd vss delay_line_pair units=8
-XP11 s10 s11 ena5 vdd vss delay_line_pair units=8
-XP12 s11 s12 ena5 vdd vss delay_line_pair units=8
-XP13 s12 s13 ena4 vdd vss delay_line_pair units=8
-XP14 s13 s14 ena4 vdd vss delay_line_pair units=8
-XP15 s14 s15 ena3 vdd vss delay_line_pair units=8
-
-X16A s15 m16 vdd vss delay_line_inv
-X16B m16 out vdd vss delay_line_inv
-XL2A m16 ena2 vdd vss delay_line_load units=4
-XL2B out ena2 vdd vss delay_line_load units=4
-XL1A m16 ena1 vdd vss delay_line_load units=2
-XL1B out ena1 vdd vss delay_line_load units=2
-XL0A m16 ena0 vdd vss delay_line_load units=1
-XL0B out ena0 vdd vss delay_line_load units=1
-XL9A m16 vss vdd vss delay_line_load units=1 $ dummy
-XL9B out vss vdd vss delay_line_load units=1 $ dummy
-Cw16a m16 vss 1f $ wire estimate
-Cw16b out vss 1f $ wire estimate
+XP01 in  s1  ena6 ena5 ena4 ena3 vdd vss delay_line_pair
+XP02 s1  s2  ena6 ena5 ena4 ena2 vdd vss delay_line_pair
+XP03 s2  s3  ena6 ena5 ena4 ena3 vdd vss delay_line_pair
+XP04 s3  s4  ena6 ena5 ena4 ena1 vdd vss delay_line_pair
+XP05 s4  s5  ena6 ena5 ena4 ena3 vdd vss delay_line_pair
+XP06 s5  s6  ena6 ena5 ena4 ena2 vdd vss delay_line_pair
+XP07 s6  s7  ena6 ena5 ena4 ena3 vdd vss delay_line_pair
+XP08 s7  s8  ena6 ena5 ena4 ena0 vdd vss delay_line_pair
+XP09 s8  s9  ena6 ena5 ena4 ena3 vdd vss delay_line_pair
+XP10 s9  s10 ena6 ena5 ena4 ena2 vdd vss delay_line_pair
+XP11 s10 s11 ena6 ena5 ena4 ena3 vdd vss delay_line_pair
+XP12 s11 s12 ena6 ena5 ena4 ena1 vdd vss delay_line_pair
+XP13 s12 s13 ena6 ena5 ena4 ena3 vdd vss delay_line_pair
+XP14 s13 s14 ena6 ena5 ena4 ena2 vdd vss delay_line_pair
+XP15 s14 s15 ena6 ena5 ena4 ena3 vdd vss delay_line_pair
+XP16 s15 out ena6 ena5 ena4 vss vdd vss delay_line_pair $ last unit is the dummy
 .ends delay_line_half
 
 * CODE BUFFER

@@ -13,8 +13,9 @@ UI = {"full": 625e-12, "half": 1250e-12}
 DUTY_CODES = (-32, -31, -17, -16, -1, 0, 1, 2, 15, 16, 30, 31)
 DUTY_PAIRS = ((-32, -31), (-17, -16), (-1, 0), (0, 1), (1, 2), (15, 16), (30, 31))
 DELAY_CODES = {(0, 0, 0): 0, (1, 0, 0): 64, (0, 1, 1): 63, (1, 1, 1): 127}
-PAD_WINDOW = 0.6e-9
+PAD_WINDOW = 0.45e-9
 DECISION_WINDOW = 1.0e-9
+MUX_WINDOW = 0.5e-9
 SETTLE = 50e-12
 
 
@@ -93,8 +94,11 @@ class Run:
         self.even = edge("sae_n", False)
         self.odd = edge("sao_n", False)
         pad = table["v(ckp_rx)"] - table["v(ckn_rx)"]
-        self.pad_rise = crossings(t, pad, 0.0, True)
-        self.pad_fall = crossings(t, pad, 0.0, False)
+        # The receiver's output edge is timed from the pad crossing just
+        # before it, whichever its direction, so the measurement does not
+        # depend on the sense of the receiver.
+        self.pad_cross = np.sort(np.concatenate([crossings(t, pad, 0.0, True),
+                                                 crossings(t, pad, 0.0, False)]))
         self.codes = self._intervals(table, half)
 
     def _intervals(self, table, half):
@@ -140,24 +144,34 @@ class Run:
     # edge association
 
     def slicer_edges(self, odd):
-        """For each slicer clock edge: its RX pad crossing, receiver edge and
-        line input and output edges, counted from the first RX edge, and the
-        decision that follows it."""
+        """For each slicer clock edge after the first reopening: its RX pad
+        crossing, receiver edge, line input and output edges, and the
+        decision that follows it. Edges are counted from the first
+        reopening, when the path is empty, and at half rate each line edge
+        is traced back to the duty_adjust edge just before it."""
+        base = self.checkpoints()[0] - SETTLE
+        after = lambda edges: edges[edges > base]
+        line_in = after(self.ckl_fall if odd else self.ckl_rise)
+        line_out = after(self.ckd_fall if odd else self.ckd_rise)
         if self.rate == "full":
-            source = self.ckr_fall if odd else self.ckr_rise
-            cross = self.pad_fall if odd else self.pad_rise
+            source = after(self.ckr_fall if odd else self.ckr_rise)
         else:
-            source = self.ckr_rise[1::2] if odd else self.ckr_rise[0::2]
-            cross = self.pad_rise
-        line_in = self.ckl_fall if odd else self.ckl_rise
-        line_out = self.ckd_fall if odd else self.ckd_rise
+            duty_out = after(self.ckw_rise)
+            receiver = after(self.ckr_rise)
+            index = np.searchsorted(duty_out, line_in, side="right") - 1
+            valid = (index >= 0) & (index < len(receiver))
+            source = np.full(len(line_in), math.nan)
+            source[valid] = receiver[index[valid]]
+            late = np.zeros(len(line_in), bool)
+            late[valid] = line_in[valid] - duty_out[index[valid]] > MUX_WINDOW
+            source[late] = math.nan
         count = min(len(source), len(line_in), len(line_out))
-        pads = np.array([last_before(cross, when, PAD_WINDOW) for when in source[:count]])
+        pads = np.array([last_before(self.pad_cross, when, PAD_WINDOW) for when in source[:count]])
         decisions = self.odd if odd else self.even
-        after = np.searchsorted(decisions, line_out[:count])
+        follow = np.searchsorted(decisions, line_out[:count])
         found = np.full(count, math.nan)
-        inside = after < len(decisions)
-        found[inside] = decisions[after[inside]]
+        inside = follow < len(decisions)
+        found[inside] = decisions[follow[inside]]
         found[found > line_out[:count] + DECISION_WINDOW] = math.nan
         return pads, source[:count], line_in[:count], line_out[:count], found
 
@@ -168,23 +182,26 @@ class Run:
         pads, source, line_in, line_out, decisions = self.slicer_edges(odd)
         entry = source if at_receiver else line_in
         ok = (entry > start + SETTLE) & (line_out < end - SETTLE) & ~np.isnan(pads) & ~np.isnan(decisions)
+        ok &= ~np.isnan(entry)
         if not np.any(ok):
-            return math.nan, -1
+            return math.nan, (math.nan, math.nan)
         index = np.nonzero(ok)[0][-1]
-        return decisions[index] - pads[index], index
+        return decisions[index] - pads[index], (line_in[index], line_out[index])
 
-    def high_times(self, index):
+    def high_times(self, edges):
         """High time at the even slicer clock, and the line's own change of
-        high time, for the even edge with this index."""
-        rise = self.cke_rise[index]
-        fall = self.cke_fall[self.cke_fall > rise]
-        lin = self.ckl_rise[index]
-        lout = self.ckd_rise[index]
+        high time, for the even edge whose line input and output rise at
+        the given times."""
+        lin, lout = edges
+        rise = self.cke_rise[self.cke_rise > lout]
         lin_fall = self.ckl_fall[self.ckl_fall > lin]
         lout_fall = self.ckd_fall[self.ckd_fall > lout]
-        if len(fall) == 0 or len(lin_fall) == 0 or len(lout_fall) == 0:
+        if len(rise) == 0 or len(lin_fall) == 0 or len(lout_fall) == 0:
             return math.nan, math.nan
-        return fall[0] - rise, (lout_fall[0] - lout) - (lin_fall[0] - lin)
+        fall = self.cke_fall[self.cke_fall > rise[0]]
+        if len(fall) == 0:
+            return math.nan, math.nan
+        return fall[0] - rise[0], (lout_fall[0] - lout) - (lin_fall[0] - lin)
 
     def first_edges(self):
         """For each opening, the delay from the first gated edge to the first
@@ -220,8 +237,8 @@ def measure(workdir, vdd):
 
         # pulse counts at every reopening and at the end
         # The receiver has no defined state before the first edge after power
-        # up, so the counts start from the first reopening, as a bring-up
-        # resets the dividers after the clock has run.
+        # up, so the bench opens the gate once for bring-up and the counts
+        # start from the next opening.
         checkpoints = run.checkpoints()
         start = run.deficits(checkpoints[0])
         figures[f"power_up_lost_{tag}"] = start["receiver"]
@@ -240,10 +257,10 @@ def measure(workdir, vdd):
         for start, end, delay, duty in run.codes:
             if duty != 0 or delay in found:
                 continue
-            even, index = run.insertion(start, end, odd=False)
+            even, edges = run.insertion(start, end, odd=False)
             odd, _ = run.insertion(start, end, odd=True)
             if not math.isnan(even) and not math.isnan(odd):
-                found[delay] = (even, odd, run.high_times(index))
+                found[delay] = (even, odd, run.high_times(edges))
         for code in (0, 63, 64, 127):
             if code not in found:
                 raise MeasureError(f"{tag}: no whole edge at delay code {code}")

@@ -4,13 +4,15 @@ forwarded clock from the gate to both slicers' decisions
 .include $ROOT/channel/route.spice
 
 * SCHEDULE
-* Times count TX clock periods (tl) from t0. The gate opens four times: at
+* A bring-up opening from 3 to 8 ns is followed by a reset of the RX
+* dividers, as bring-up does, and the figures are taken from t0 on. Times
+* count TX clock periods (tl) from t0. The gate then opens four times: at
 * code 0, at code 64 (stepped once to 63 while running), and twice at code
 * 127. Enable edge j (0 to 7) sits (po + j)/8 of a period after a whole
 * period, so the four runs step the enable through the whole period. With
 * dseg = 1 a fifth opening at code 0 steps the duty code through 12 values.
 .param rh=0 rg=0 po=0 dseg=0
-.param tl=1.25n t0=5n ph={tl/8}
+.param tl=1.25n t0=15n ph={tl/8}
 .param to1={t0+po*ph} ts1={t0+8*tl+(po+1)*ph} tc64={t0+15*tl} to2={t0+16*tl+(po+2)*ph}
 .param tc63={t0+24*tl} ts2={t0+30*tl+(po+3)*ph} tc127={t0+37*tl} to3={t0+38*tl+(po+4)*ph}
 .param ts3={t0+46*tl+(po+5)*ph} to4={t0+53*tl+(po+6)*ph} ts4={t0+59*tl+(po+7)*ph}
@@ -23,9 +25,10 @@ vvddqck vddq_ck 0 {vdd}
 * CLOCK, RESET AND GATE ENABLE
 vclk clk_src 0 pulse(0 {vdd} 0.5n 40p 40p 585p 1.25n)
 rclk clk_src clk 50
-vrst rst_src 0 pwl(0 {vdd} 4n {vdd} 4.05n 0)
+vrst rst_src 0 pwl(0 {vdd} 2n {vdd} 2.05n 0 10n 0 10.05n {vdd} 11n {vdd} 11.05n 0)
 rrst rst_src rst_rx 200
-ven en_src 0 pwl(0 0 {to1} 0 {to1+50p} {vdd} {ts1} {vdd} {ts1+50p} 0 {to2} 0 {to2+50p} {vdd}
+ven en_src 0 pwl(0 0 3n 0 3.05n {vdd} 8n {vdd} 8.05n 0 {to1} 0 {to1+50p} {vdd} {ts1} {vdd} {ts1+50p} 0
++ {to2} 0 {to2+50p} {vdd}
 + {ts2} {vdd} {ts2+50p} 0 {to3} 0 {to3+50p} {vdd} {ts3} {vdd} {ts3+50p} 0 {to4} 0 {to4+50p} {vdd}
 + {ts4} {vdd} {ts4+50p} 0 {to5} 0 {to5+50p} {vdd*dseg} {ts5} {vdd*dseg} {ts5+50p} 0)
 ren en_src gate_en 200
@@ -95,7 +98,7 @@ rodt s_on odt_en 1k
 * The parked pair gives clk_rx no differential, so it is enabled only after
 * the operating point. Enabled at power-up it has no defined state, and the
 * operating point failed to converge at ff.
-vcken s_cken 0 pwl(0 0 2n 0 2.05n {vdd})
+vcken s_cken 0 pwl(0 0 0.2n 0 0.25n {vdd})
 rcken s_cken ck_en 1k
 
 * TX CLOCK
@@ -179,10 +182,10 @@ foreach run 0 1 2 3
   alterparam po = $&pos
   alterparam dseg = $&seg
   reset
-  let stop = 5n + (66 + 48*seg)*1.25n
+  let stop = 15n + (66 + 48*seg)*1.25n
   tran 1p $&stop 0 10p
-  wrdata clock_path_$run.dat v(gate_en) v(gclk) v(ckp_rx) v(ckn_rx) v(ckr) v(ckw) v(ckl) v(ckd) v(cke) v(cko) v(sae_n) v(sao_n) v(dly6) v(dly5) v(dly0) v(duty5) v(duty4) v(duty3) v(duty2) v(duty1) v(duty0)
-  echo "clock_path run $run written"
+  wrdata clock_path_{$run}.dat v(gate_en) v(gclk) v(ckp_rx) v(ckn_rx) v(ckr) v(ckw) v(ckl) v(ckd) v(cke) v(cko) v(sae_n) v(sao_n) v(dly6) v(dly5) v(dly0) v(duty5) v(duty4) v(duty3) v(duty2) v(duty1) v(duty0)
+  echo "clock_path run {$run} written"
   destroy all
 end
 rusage totcputime

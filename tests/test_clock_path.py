@@ -87,7 +87,7 @@ class Synthetic:
 
 
 def schedule(with_duty):
-    windows = [(5e-9, 15e-9), (25e-9, 42e-9), (52e-9, 62e-9), (70e-9, 80e-9)]
+    windows = [(0.3e-9, 1.6e-9), (5e-9, 15e-9), (25e-9, 42e-9), (52e-9, 62e-9), (70e-9, 80e-9)]
     delay = [(0.0, 0), (20e-9, 64), (32e-9, 63), (46e-9, 127)]
     duty = [(0.0, 0)]
     stop = 90e-9
