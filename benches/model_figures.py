@@ -254,6 +254,12 @@ def launch_figures(folder, vdd):
 
 
 # WHOLE RUN
+def write_figures(path, result):
+    # The generated key comes first and shares the first line with the brace.
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("{" + json.dumps(result, indent=2)[1:].lstrip() + "\n")
+
+
 def collect(env, folder, origin):
     missing = [body for _, body in DECKS if not (ROOT / body).is_file()]
     if missing:
@@ -332,9 +338,7 @@ def main():
         return 1
 
     out = pathlib.Path(args.out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    # The generated key comes first and shares the first line with the brace.
-    out.write_text("{" + json.dumps(result, indent=2)[1:].lstrip() + "\n")
+    write_figures(out, result)
     for name, seconds in cpu.items():
         print(f"model_figures: {name} deck took {seconds:.1f} s of CPU")
     print(f"model_figures: {sum(cpu.values()):.1f} s of CPU at {env['SIGNOFF_CORNER']}, wrote {out}")

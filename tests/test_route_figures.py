@@ -258,6 +258,15 @@ class RunTest(unittest.TestCase):
             mf.DECKS = saved
         self.assertIn("nokit_absent.sp", str(caught.exception))
 
+    def test_first_line_says_generated(self):
+        result = {"generated": "by a test", "corner": "tt_025C_1v80", "driver": {"rise_ps": 36.0}}
+        with tempfile.TemporaryDirectory() as folder:
+            path = pathlib.Path(folder, "figures.json")
+            mf.write_figures(path, result)
+            text = path.read_text()
+        self.assertEqual(text.splitlines()[0], '{"generated": "by a test",')
+        self.assertEqual(mf.json.loads(text), result)
+
     def test_without_signoff_environment(self):
         env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
         run = subprocess.run([sys.executable, str(ROOT / "benches" / "model_figures.py"), "--out", "/dev/null"],
