@@ -1,4 +1,3 @@
-// Route of the DQ line as three coupled conductors, from the generated element list.
 #pragma once
 
 #include <complex>
