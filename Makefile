@@ -6,7 +6,7 @@ STEP_PS ?= 12
 
 .PHONY: all route route-check test lane lane-standin sweep signoff clean
 
-all: route-check
+all: route-check route-elements-check model route-tool
 
 # ROUTE NETLISTS
 route:
@@ -19,8 +19,10 @@ route-check:
 	diff -q build/route/route_13db.spice channel/route_13db.spice
 
 # TESTS
-test:
+test: model route-tool
 	$(PYTHON) -m unittest discover -s tests -v
+	$(MAKE) --no-print-directory model-test
+	$(MAKE) --no-print-directory lint
 
 # LANE
 lane:
