@@ -205,13 +205,4 @@ std::vector<double> Json::as_numbers() const {
     return out;
 }
 
-std::string json_quote(const std::string& text) {
-    std::string out = "\"";
-    for (char c : text) {
-        if (c == '"' || c == '\\') out += '\\';
-        out += c;
-    }
-    return out + "\"";
-}
-
 }  // namespace ulldq

@@ -31,6 +31,4 @@ public:
     std::string where;  // file and key path, for messages
 };
 
-std::string json_quote(const std::string& text);
-
 }  // namespace ulldq

@@ -124,12 +124,6 @@ void Link::write(int slice, int address, int data) {
         if (slice < 0 || slice == i) writes_[i].emplace_back(address, data);
 }
 
-bool Link::writes_pending() const {
-    for (const auto& queue : writes_)
-        if (!queue.empty()) return true;
-    return false;
-}
-
 uint16_t Link::read(int slice, int address) {
     Slice& s = slices_[slice];
     s.pins.reg_addr = static_cast<uint8_t>(address);
@@ -283,7 +277,6 @@ void Link::slot(int index, Slice& slice) {
     if (k % 8 == 0) {
         pins.bclk_tx = true;
         eval(slice);
-        ++slice.tx_rises;
         for (int bit = 0; bit < 8; ++bit) slice.serial.push_back((pins.tx_byte >> bit) & 1);
         slice.word_bytes[(tick_ % 16) / 8] = pins.tx_byte;
         follow_codes(slice, t);
@@ -305,7 +298,6 @@ void Link::slot(int index, Slice& slice) {
     slice.track.set(launch, target);
     slice.last_bit = pins.drv_oe ? bit : 1;
     slice.sent_bits[k % 1024] = bit;
-    slice.sent_times[k % 1024] = t;
 
     // Forwarded-clock edge to its slicer
     if (!pins.ck_en) return;
@@ -365,7 +357,6 @@ void Link::receive(int index, Slice& slice, const RxEdge& edge) {
         } else {
             pins.bclk_rx = true;
             eval(slice);
-            ++slice.rx_rises;
             follow_codes(slice, edge.time);
         }
     }
@@ -406,22 +397,6 @@ void Link::evaluate_pending(int index, Slice& slice, double before) {
             row[g + plan_.half_points] = sign * (slicer_input(index, p.time + g * sampled.step) - vref);
         sampled.samples.push_back(std::move(row));
     }
-}
-
-double Link::phase_error(int index, Slicer slicer) const {
-    const Slice& slice = slices_[index];
-    double unit = ui(slice);
-    int edge_kind = slice.rate_half ? 0 : slicer;
-    double sample = figures_.launch_clock[edge_kind] - half_ramp(figures_, edge_kind == 0) + insertion(index, slicer);
-    double best = 1e9;
-    for (int m = -16; m <= 16; ++m) {
-        int phase = ((slicer + m) % 2 + 2) % 2;
-        double centre = m * unit + figures_.launch_data[phase] + (phase ? options_.tx_duty_error : 0.0)
-                        - half_ramp(figures_, true) + 0.5 * unit;
-        double error = (sample - centre) / unit;
-        if (std::fabs(error) < std::fabs(best)) best = error;
-    }
-    return best;
 }
 
 }  // namespace ulldq

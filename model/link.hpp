@@ -106,7 +106,6 @@ public:
 
     int slices() const { return static_cast<int>(slices_.size()); }
     const Figures& figures() const { return figures_; }
-    const Channel& channel() const { return channel_; }
     const SamplingPlan& plan() const { return plan_; }
     long now_tick() const { return tick_; }
     double now() const { return tick_ * tick; }
@@ -116,7 +115,6 @@ public:
 
     // Register writes take effect on the next word clock, one a word for each slice
     void write(int slice, int address, int data);
-    bool writes_pending() const;
     // Combinational read of the register port
     uint16_t read(int slice, int address);
 
@@ -134,16 +132,10 @@ public:
     // Counters kept for checks
     long tx_slots(int slice) const { return slices_[slice].tx_slot; }
     long rx_edges(int slice) const { return slices_[slice].rx_count; }
-    long rx_rises(int slice) const { return slices_[slice].rx_rises; }
-    long tx_rises(int slice) const { return slices_[slice].tx_rises; }
     // Bytes taken from tx_byte in the present word, by half word (-1 for none)
     int word_byte(int slice, int half) const { return slices_[slice].word_bytes[half]; }
-    double slicer_offset(int slice, Slicer slicer) const { return slices_[slice].offset[slicer]; }
     double reference(int slice, Slicer slicer, double t) const;
 
-    // Sampling instant of a slicer for the slice's present codes, relative
-    // to the centre of the data bit it samples, in UI (0 is centred)
-    double phase_error(int slice, Slicer slicer) const;
     // Insertion delay of a slicer for the slice's present codes
     double insertion(int slice, Slicer slicer) const;
 
@@ -183,17 +175,14 @@ private:
         bool rate_half = false;
         long open_tick = 0;
         long tx_slot = 0;
-        long tx_rises = 0;
         std::deque<int> serial;
         std::array<int, 2> word_bytes{{-1, -1}};
         int last_bit = 1;
         std::array<int, 1024> sent_bits{};
-        std::array<double, 1024> sent_times{};
 
         // RX
         std::deque<RxEdge> edges;
         long rx_count = 0;
-        long rx_rises = 0;
         uint8_t shift = 0;
         int skip = 0;
         int skip_after_reset = 0;

@@ -16,11 +16,6 @@ std::string Codes::json() const {
     return out.str();
 }
 
-bool Codes::operator==(const Codes& other) const {
-    return de == other.de && ref_even == other.ref_even && ref_odd == other.ref_odd && delay == other.delay
-           && range == other.range && duty == other.duty && rate_half == other.rate_half;
-}
-
 Codes applied_codes(const Link& link, int slice) {
     const Pins& pins = link.pins(slice);
     Codes codes;

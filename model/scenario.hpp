@@ -42,7 +42,6 @@ Setup load_setup(const std::string& figures_path, const std::string& route_path,
 struct Codes {
     int de = 0, ref_even = 0, ref_odd = 0, delay = 0, range = 0, duty = 0, rate_half = 0;
     std::string json() const;
-    bool operator==(const Codes& other) const;
 };
 
 Codes applied_codes(const Link& link, int slice);
