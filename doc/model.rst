@@ -7,10 +7,10 @@ bit around sixteen Verilated copies of ``ulldq_logic``. The logic trains
 on the model as it would in silicon: bring-up, coarse centring, reference
 scans, the duty loop, the rotation search and then mission PRBS. The
 route comes from the C++ route (below), and every block figure from the
-block benches of the same corner (the file that ``benches/model_figures.py``
-writes). The model then estimates each slicer's
-timing margin at an error rate of 1e-12, runs an idle and wake case, and
-writes the trained codes for the transistor lane.
+block benches of the same corner, in the file that
+``benches/model_figures.py`` writes. The model then estimates each
+slicer's timing margin at an error rate of 1e-12, runs an idle and wake
+case, and writes the trained codes for the transistor lane.
 
 Clocks
 ------
@@ -73,12 +73,12 @@ Slicers
 Each slicer compares the slicer input with the ladder tap of its code. A
 code change settles exponentially, with a time constant that takes a
 full-scale step to 1 mV in the ladder bench's settling time. A disabled
-ladder settles toward VDDQ. Each slicer has its own offset: the slicer bench's
-offset of the nominal device plus a draw from a normal distribution of
-8.8 mV, the worst pre-trim sigma of the slicer bench's 16 seeds over the
-three corners, with a fixed seed. The reference search trims it as in
-silicon. An input within
-half the slicer's sensitivity gives a random decision.
+ladder settles toward VDDQ. Each slicer has its own offset, which is the
+slicer bench's offset of the nominal device plus a draw from a normal
+distribution of 8.8 mV (the worst pre-trim sigma of the slicer bench's 16
+seeds over the three corners) with a fixed seed. The reference search
+trims it as in silicon. An input within half the slicer's sensitivity
+gives a random decision.
 
 The insertion delay of each slicer is composed from the clock-units
 figures, which are measured at code 0 and at each single bit of the delay
@@ -135,7 +135,7 @@ slices and both slicers. We estimate it as follows.
 
 1. With noise and jitter off, the model samples every slicer's input about
    its trained sampling instant, on a grid of 1/64 UI over +-0.75 UI, for
-   508 mission bits a slicer (four PRBS7 periods). Each sample is taken
+   508 mission bits a slicer. Each sample is taken
    less the slicer's reference and offset, signed so that a positive value
    decides the bit sent right.
 2. For a phase offset ``x`` the error rate of one bit is
@@ -157,9 +157,9 @@ the sizes above, not a count of errors.
 Wake
 ----
 
-After training the model runs 64 words of the logic's PRBS, notes each slice's
-latency (the lag in word clocks that makes every received word equal to a
-sent one) and its codes, sends the idle command, waits 200 words so that
+After training the model runs 64 words of the logic's PRBS, notes each
+slice's latency (the lag in word clocks that makes every received word
+equal to a sent one) and its codes, sends the idle command, waits 200 words so that
 the route's tail decays to the parked levels, and sends wake.
 ``wake_words`` counts word clocks from the word on which the wake command
 is written to the first received word equal to the word sent at that
@@ -207,7 +207,9 @@ The logic bench (``benches/logic.py``) closes the logic's loops around the
 model with the tt figures (``model/figures_tt.json``) and three slices. It
 builds a model of its own when ``ULLDQ_RTL`` points at another copy of the
 logic. Every case checks itself and a failed case is counted, never
-dropped.
+dropped. A slicer's distance from its eye centre is half the difference of
+its distances to the two edges of its noise-free eye, sampled as for the
+margin.
 
 .. list-table:: Logic-bench cases
    :header-rows: 1
@@ -219,7 +221,7 @@ dropped.
    * - ``lossy_route``
      - at -6 dB over the 10 dB route followed by a single 0.57 ns pole, every slice times out in the reference step (3)
    * - ``phase_sweep``
-     - with the clock-to-data phase moved in eight steps over a whole UI, every run trains and every slicer ends within 0.05 UI of its centre; the worst is printed as ``centring_error_ui``
+     - with the clock-to-data phase moved in eight steps over a whole UI, every run trains and every slicer ends within 0.05 UI of its centre, and the worst is printed as ``centring_error_ui``
    * - ``rate_down``, ``rate_up``
      - with both rates trained, a rate change in each direction ends ready and locked with no checker flag
    * - ``rx_late``
