@@ -368,8 +368,9 @@ Block figures
 ``benches/model_figures.py`` runs the block decks at the corner of the
 bench that calls it and writes one JSON file of figures for the model.
 Each deck is a plain ngspice deck made of the body's title line, ``.param
-vdd``, ``.temp``, the signoff header, the bench's netlist, the levels it
-needs, ``.options klu`` and the rest of the body. Every run measures
+vdd``, ``.temp``, the signoff header, the bench's netlist, ``.options klu``
+and the rest of the body, with ``$ROOT`` replaced by the project's path so
+that each deck includes its own levels. Every run measures
 again, and nothing is cached. A missing deck, an ngspice error or failed
 measure, and a figure that is missing, not a number, printed twice with
 two values or out of its range fail the script.
@@ -378,36 +379,31 @@ two values or out of its range fail the script.
    :header-rows: 1
 
    * - Deck
-     - Levels
      - Figures taken
      - CPU tt, ss, ff
    * - ``benches/driver.sp``
-     - none
      - pad levels of each de-emphasis code, rise and fall time
      - 122, 131, 148 s
    * - ``benches/slicer.sp``
-     - none
      - offset before trim, sensitivity, hysteresis
      - 25, 24, 27 s
    * - ``benches/ladder.sp``
-     - none
      - 64 taps of each selector, settling
      - 91, 86, 134 s
    * - ``benches/launch.sp``
-     - serialiser, fwd_clock
      - TX launch delays of data and forwarded clock
      - 41, 40, 54 s
    * - ``benches/clock_units.sp``
-     - word_clock, serialiser, fwd_clock, deserialiser
      - every ``ins_`` figure it prints
-     - not run
+     - about 1300 s at tt
 
-The four decks that exist took 280 s at tt, 281 s at ss and 364 s at ff
-(``benches/model_figures.py`` under ``signoff sim`` at each corner, the
-clock-units deck left out, ff on a fully loaded machine). That is over the
-budget of about 4 minutes a corner before the clock-units deck is added.
-The driver and ladder decks dominate, and KLU already cut them from 159
-and 138 s at tt.
+The first four decks took 280 s at tt, 281 s at ss and 364 s at ff
+(``benches/model_figures.py`` under ``signoff sim`` at each corner, ff on a
+fully loaded machine). The clock-units deck ran for 22 minutes at tt in
+``make figures`` and reported 42 failed measures, so the script wrote no
+file and ``model/figures_tt.json`` is not made yet. The block figures are
+therefore well over the budget of about 4 minutes a corner. The driver and
+ladder decks were already cut from 159 and 138 s at tt by KLU.
 
 ``make figures`` runs the script at tt_025C_1v80 through ``signoff sim``
 of a one-bench configuration under ``build/figures`` and writes
