@@ -636,3 +636,243 @@ one that times out. A flat loss, which shrinks the height in codes and
 keeps the crossings, should. The case is the model's, and no such route
 was tried here. A later run on the model's newer sources timed out in step
 3 on two slices and in step 2 on the third.
+
+Pad above VDDQ and crossed corners
+----------------------------------
+
+**The driver pad rises above VDDQ.** On the first lane's waveforms the data
+pad crept to 2.15 V at tt and 2.32 V at ff on runs of 1s and fell to 0.60 V
+and 0.56 V on runs of 0s. The route's neighbours give about 10% near-end
+crosstalk at the driver end, and the route meets its specified crosstalk, so
+the driver has to live with it. ``benches/driver_stress.sp`` reproduces it
+on the driver alone. Each code drives 40 ohm and 200 fF, and the termination
+source lifts during runs of 1s and dips during runs of 0s. Three passes scale
+each source until every pad peaks at VDDQ + 0.43 V and dips to 0.56 V, the
+worst levels of the lane, at every corner. The bench then records, for every
+pad-side device at every code, the largest drain-source voltage, the largest
+gate voltage against either diffusion, and the forward and reverse bias of its
+junctions. ``make stress`` runs it at the three corners.
+
+We compare with the operating ranges in the SkyWater SKY130 PDK
+documentation, *Device Details*, sections "1.8V NMOS FET", "1.8V PMOS FET"
+and "P+ poly precision resistors":
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Range where the models are valid
+   * - ``nfet_01v8``
+     - VDS 0 to 1.95 V, VGS 0 to 1.95 V, VBS +0.3 to -1.95 V
+   * - ``pfet_01v8``
+     - VDS 0 to -1.95 V, VGS 0 to -1.95 V, VBS -0.1 to +1.95 V
+   * - ``res_high_po``
+     - 0 to 5.0 V between its ends, up to 500 uA per um of width (100 uA/um preferred)
+
+The leg devices conduct both ways once the pad leaves the rails, so we take
+the lower channel terminal of an NMOS and the higher one of a PMOS as the
+source, and hold the gate to 1.95 V against either diffusion. A drain
+junction is held to the same forward limit as the source, and its reverse
+bias to 3.9 V, the most that VDS and VBS allow together.
+
+**NMOS cascodes in the pull-down legs.** Before the change the pull-down
+switch nearest the pad saw 2.32 V from drain to source and from gate to drain
+at ff while ``gn`` was low, against 1.95 V (2.23 V at tt, 2.14 V at ss). Every
+pull-down leg now starts with a 1.8 V NMOS cascode whose gate sits at
+``vddq``. The cascode's source rises only to about ``vddq`` less a
+threshold, so the switches below it see at most 1.75 V, and the cascode itself
+sees 1.02 to 1.05 V with 1.87 V or less on its gate. To keep every leg at
+about 110 ohm of switch (DR8), segment a has two devices of 15 um and the
+stacks three of 22.5 um. The figures below are from ``make stress`` at commit
+264cb16; the previous driver's column is from a copy of the same deck with
+that driver's device list at codes 0, 1 and 3.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - Quantity (V unless given)
+     - Limit
+     - Before, ff
+     - tt
+     - ss
+     - ff
+   * - cascodes ``Xnca`` to ``Xncd``
+     - drain to source
+     - 1.95
+     - (none)
+     - 1.05
+     - 1.04
+     - 1.02
+   * - cascodes
+     - gate to either diffusion
+     - 1.95
+     - (none)
+     - 1.77
+     - 1.68
+     - 1.87
+   * - cascodes
+     - source junction, reverse
+     - 1.95
+     - (none)
+     - 1.69
+     - 1.57
+     - 1.76
+   * - all pad-side NMOS
+     - drain junction, reverse
+     - 3.9
+     - 2.32
+     - 2.23
+     - 2.14
+     - 2.32
+   * - switches ``Xnsa``, ``Xnob`` to ``Xnod``
+     - drain to source
+     - 1.95
+     - 2.32
+     - 1.68
+     - 1.56
+     - 1.75
+   * - switches
+     - gate to either diffusion
+     - 1.95
+     - 2.32
+     - 1.94
+     - 1.83
+     - 2.04
+   * - arms ``Xnab`` to ``Xnad``
+     - junction forward (stack node below ground)
+     - 0.3
+     - 0.34
+     - 0.32
+     - 0.27
+     - 0.32
+   * - weak pull-up ``Xpsa``
+     - junction forward (drain above ``vddq``)
+     - 0.1
+     - 0.12
+     - 0.24
+     - 0.20
+     - 0.26
+   * - pull-up stacks ``Xpob`` to ``Xpod``
+     - gate to either diffusion
+     - 1.95
+     - 2.32
+     - 2.23
+     - 2.12
+     - 2.32
+   * - pull-up stacks and arms ``Xpab`` to ``Xpad``
+     - junction forward
+     - 0.1
+     - 0.51
+     - 0.54
+     - 0.48
+     - 0.58
+   * - ``Xpsa`` and arms
+     - gate to either diffusion
+     - 1.95
+     - 1.96
+     - 1.87
+     - 1.78
+     - 1.96
+   * - poly units
+     - end to end
+     - 5.0
+     - (not measured)
+     - 1.18
+     - 1.15
+     - 1.24
+   * - poly units
+     - peak current (uA/um)
+     - 500
+     - (not measured)
+     - 489
+     - 402
+     - 606
+
+The de-emphasis rows hold with the cascodes (``signoff sim
+signoff/ulldq.toml driver --corner C --samples 0`` at 5db64d5):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt_025C_1v80
+     - ss_110C_1v71
+     - ff_n20C_1v89
+   * - ``deemph_0_db``
+     - 0.00
+     - 0.00
+     - 0.00
+   * - ``deemph_2_db``
+     - -1.91
+     - -2.08
+     - -1.73
+   * - ``deemph_4_db``
+     - -3.98
+     - -4.29
+     - -3.65
+   * - ``deemph_6_db``
+     - -5.95
+     - -6.37
+     - -5.51
+   * - pull-down switch share (%)
+     - 10.5
+     - 13.1
+     - 7.6
+   * - pull-up switch share (%)
+     - 15.8
+     - 15.9
+     - 15.9
+
+The cascodes cost edge rate and pad capacitance. At tt the rise went from 36
+to 96 ps, ``d`` to pad from 238 to 276 ps, and the capacitance the driver
+adds with its pull-ups on from 303 to 417 fF (``signoff sim
+benches/crossed.toml driver --corner tt_025C_1v80`` before and after). The
+internal node between cascode and switch charges to about ``vddq`` less a
+threshold on every 1, and the pad pays for it on the rising edge. The lane
+has not been rerun with the new driver.
+
+**What is still outside the ranges.** The pull-up side is unchanged and still
+fails. A PMOS whose drain follows the pad above ``vddq`` forward-biases its
+drain into the well at ``vddq`` by up to 0.58 V, and the stack switches with
+``gp`` low see the whole pad voltage on their gate oxide. A cascode does not
+help a PMOS, whose junction and gate stay on the pad side, and a thick-oxide
+PMOS would still have the same junction. It needs an n-well that follows the
+higher of pad and ``vddq``, with gate tracking, or a pull-up that stays on
+through every 1 (next). Three smaller exceedances come from normal switching
+and were there before the change:
+
+- ``gn`` is kicked to 2.04 V at ff when the transition legs release and their
+  stack nodes rise with the pad (2.09 V before).
+- The node between data switch and arm in segments b to d dips to -0.32 V at
+  ff and tt on the 1-0-1 pattern, against 0.3 V of forward bias.
+- The poly units carry 606 uA/um at their peak at ff, against 500 uA/um. A
+  held 0 at code 0 carries 284 (ss) to 381 (ff) uA/um, above the preferred
+  100 uA/um.
+
+A direct run of the ff driver deck that ``signoff sim`` writes, with extra
+measures and no crosstalk at all, shows the pad kicked to 2.10 V at the
+1-to-0 edge (2.02 V with the previous driver) and the pull-up stack drain to
+2.38 V (2.29 V). ``gp`` rises 26 ps before ``gn``, and the pull-up switches'
+gate-drain capacitance lifts the nodes behind the poly.
+
+The same terminal arithmetic on the previous driver read 2.32 V across its
+pad-side switch at ff, which is the pad's own peak over a grounded source, so
+the check is live.
+
+**Attempts on the pull-up side, not kept.**
+
+- Pull-up arms tied on, so every pull-up leg stays on through a run of 1s and
+  the pull-up is 40 ohm on every 1. With the pad still forced to 2.32 V at ff
+  the pull-up gates saw 1.96 V and the junctions 0.22 V of forward bias. It
+  also drops the transition-only pull-up of the plan, so it would need a
+  review. Shown by ``driver_stress`` on a copy of the driver at ff.
+- ``Xgpp`` halved and quartered, to slow the rise of ``gp``. The pad's peak
+  at the 1-to-0 edge went from 2.10 to 2.02 and 1.96 V, and the stack drain
+  from 2.38 to 2.23 and 2.09 V, while the fall time went from 32 to 44 and
+  79 ps. Shown by direct runs of the ff driver deck. Not run at tt or ss.
+
+**Crossed corners.** The driver keeps its de-emphasis rows and its switch
+shares at every crossing of the Crossed corners note. The pull-up share
+reaches 19.5% at ``ss_025C_1v80_rclow``, where slow switches meet low-res
+poly, against 20%.
