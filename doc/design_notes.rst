@@ -876,3 +876,46 @@ the check is live.
 shares at every crossing of the Crossed corners note. The pull-up share
 reaches 19.5% at ``ss_025C_1v80_rclow``, where slow switches meet low-res
 poly, against 20%.
+
+C++ route and block figures
+---------------------------
+
+**The first C++ step response carried a ramp.** The skin ladder's impulse
+response has a tail with a time constant of about 160 ns. With an FFT
+period of twice a 20 ns span (65 ns) the tail wrapped around, so the step
+of ``route_dq`` began at 38 uV and climbed by about 0.5 mV a nanosecond
+before the edge arrived. The onset search then took out only 71 ps of
+delay. The period now also covers twelve time constants of the slowest
+loss branch (about 2 us), and the step begins at 7 uV with 352 ps taken out
+(``build/model/route_tool step channel/route_elements.txt route_dq --span
+20e-9``).
+
+**The launch deck took 3 min 20 s.** A 22 ns transient of the serialiser,
+the forwarded-clock replica and three drivers, at a 2 ps step with Gear
+integration, used 196 s of CPU at tt. A 15.5 ns run with a 10 ps output
+step, trapezoidal integration and KLU gives the same pad crossings within 1
+ps and takes 41 s (scratch runs of ``benches/launch.sp`` at tt).
+
+**The block figures do not fit their CPU budget.** The driver, slicer,
+ladder and launch decks took 280 s at tt, 281 s at ss and 364 s at ff on a
+loaded machine, against about 4 minutes a corner for all the block figures.
+KLU took the driver deck from 159 to 122 s and the ladder deck from 138 to
+91 s at tt, with the same figures. The clock-units deck then ran for 22
+minutes at tt on its own (``make figures``). The remaining cost sits in the
+transients of the driver, ladder and clock-units decks, which the script
+runs as they are.
+
+**A recovered gmin step stopped the ff figures.** The first ff run failed
+on ``Warning: Dynamic gmin stepping failed`` in the driver deck's operating
+point, which ngspice then finds by source stepping. The script now fails on errors, failed
+measures, a time step too small and an interrupted run, and no longer on
+any line that contains "failed" (``benches/model_figures.py`` at
+ff_n20C_1v89, run again).
+
+**The clock-units deck has failed measures, so no tt figures file exists.**
+Both ``make figures`` runs at tt stopped on the clock-units deck. The
+first, on a working copy of the deck, reported a failed measure for ``full
+range 0 base odd`` and an infinite pad crossing at range 1. The second, on
+the committed deck, reported 42 failed measures (``meas_failures = 42``),
+most of them at full rate and range 1. The script rejected both runs and
+wrote no ``model/figures_tt.json``.
