@@ -13,9 +13,10 @@ UI = {"full": 625e-12, "half": 1250e-12}
 DUTY_CODES = (-32, -31, -17, -16, -1, 0, 1, 2, 15, 16, 30, 31)
 DUTY_PAIRS = ((-32, -31), (-17, -16), (-1, 0), (0, 1), (1, 2), (15, 16), (30, 31))
 DELAY_CODES = {(0, 0, 0): 0, (1, 0, 0): 64, (0, 1, 1): 63, (1, 1, 1): 127}
-PAD_WINDOW = 0.45e-9
+PAD_WINDOW = 1.0e-9
 DECISION_WINDOW = 1.0e-9
 MUX_WINDOW = 0.5e-9
+DIVIDER_LEAD = 0.3e-9
 SETTLE = 50e-12
 
 
@@ -84,6 +85,7 @@ class Run:
         self.ckr_rise = edge("ckr")
         self.ckr_fall = edge("ckr", False)
         self.ckw_rise = edge("ckw")
+        self.ckw_fall = edge("ckw", False)
         self.ckl_rise = edge("ckl")
         self.ckl_fall = edge("ckl", False)
         self.ckd_rise = edge("ckd")
@@ -94,11 +96,8 @@ class Run:
         self.even = edge("sae_n", False)
         self.odd = edge("sao_n", False)
         pad = table["v(ckp_rx)"] - table["v(ckn_rx)"]
-        # The receiver's output edge is timed from the pad crossing just
-        # before it, whichever its direction, so the measurement does not
-        # depend on the sense of the receiver.
-        self.pad_cross = np.sort(np.concatenate([crossings(t, pad, 0.0, True),
-                                                 crossings(t, pad, 0.0, False)]))
+        self.pad_rise = crossings(t, pad, 0.0, True)
+        self.pad_fall = crossings(t, pad, 0.0, False)
         self.codes = self._intervals(table, half)
 
     def _intervals(self, table, half):
@@ -131,15 +130,32 @@ class Run:
         and the end of the run."""
         return list(self.opens[1:]) + [self.t[-1]]
 
-    def deficits(self, when):
-        sent = count_before(self.gclk, when)
-        received = count_before(self.ckr_rise, when)
-        return {
-            "receiver": sent - received,
-            "even": self.expected(received) - count_before(self.even, when),
-            "odd": self.expected(received, odd=True) - count_before(self.odd, when),
-            "divider": self.expected(sent, odd=True) - count_before(self.cko_rise, when),
-        }
+    def counts(self, when):
+        """Pulses sent and received between the first counted opening and when."""
+        base = self.checkpoints()[0]
+        first = [edges[~np.isnan(edges)][:1] for edges in (self.slicer_edges(False)[4], self.slicer_edges(True)[4])]
+        first = [edge[0] for edge in first if len(edge)]
+        drained = min(first) - 1e-12 if first else base
+        since = lambda edges, start: count_before(edges, when) - count_before(edges, start)
+        return {"sent": since(self.gclk, base), "receiver": since(self.ckr_rise, base),
+                "even": since(self.even, drained), "odd": since(self.odd, drained),
+                "divider": since(self.cko_rise, drained - DIVIDER_LEAD)}
+
+    def lost_and_slip(self, when):
+        """Pulses lost or gained on the way to the slicers, and the RX divider's
+        slip against the TX count, between the first counted opening and when."""
+        got = self.counts(when)
+        sent = got["sent"]
+        if self.rate == "full":
+            lost = max(abs(sent - got[k]) for k in ("receiver", "even", "odd"))
+            return lost, abs(sent - got["divider"])
+        lost = max(abs(sent - got["receiver"]), abs(sent - got["even"] - got["odd"]))
+        base = self.checkpoints()[0]
+        even_first = self.even[self.even > base][:1]
+        odd_first = self.odd[self.odd > base][:1]
+        starts_even = len(even_first) and (not len(odd_first) or even_first[0] < odd_first[0])
+        expected = (sent + 1) // 2 if starts_even else sent // 2
+        return lost, abs(got["even"] - expected)
 
     # edge association
 
@@ -153,6 +169,11 @@ class Run:
         after = lambda edges: edges[edges > base]
         line_in = after(self.ckl_fall if odd else self.ckl_rise)
         line_out = after(self.ckd_fall if odd else self.ckd_rise)
+        # At range 1 the bring-up's last edges can still be inside the line
+        # at the first counted opening.
+        if len(line_in):
+            line_out = line_out[line_out > line_in[0]]
+        cross = self.pad_fall if odd and self.rate == "full" else self.pad_rise
         if self.rate == "full":
             source = after(self.ckr_fall if odd else self.ckr_rise)
         else:
@@ -165,8 +186,13 @@ class Run:
             late = np.zeros(len(line_in), bool)
             late[valid] = line_in[valid] - duty_out[index[valid]] > MUX_WINDOW
             source[late] = math.nan
-        count = min(len(source), len(line_in), len(line_out))
-        pads = np.array([last_before(self.pad_cross, when, PAD_WINDOW) for when in source[:count]])
+        if self.rate == "full":
+            duty_edges = after(self.ckw_fall if odd else self.ckw_rise)
+        else:
+            duty_edges = np.full(len(source), math.nan)
+        count = min(len(source), len(line_in), len(line_out), len(duty_edges))
+        self.duty_edges = duty_edges[:count]
+        pads = np.array([last_before(cross, when, PAD_WINDOW) for when in source[:count]])
         decisions = self.odd if odd else self.even
         follow = np.searchsorted(decisions, line_out[:count])
         found = np.full(count, math.nan)
@@ -177,15 +203,18 @@ class Run:
 
     def insertion(self, start, end, odd, at_receiver=False):
         """Insertion delay from the RX pad to the decision of the last edge
-        that crossed the whole line, or with at_receiver the whole path from
-        the receiver, while the code stood between start and end."""
+        that crossed the whole line, or with at_receiver the whole of
+        duty_adjust, while the code stood between start and end."""
         pads, source, line_in, line_out, decisions = self.slicer_edges(odd)
-        entry = source if at_receiver else line_in
-        ok = (entry > start + SETTLE) & (line_out < end - SETTLE) & ~np.isnan(pads) & ~np.isnan(decisions)
-        ok &= ~np.isnan(entry)
+        entry, leave = (source, self.duty_edges) if at_receiver else (line_in, line_out)
+        ok = (entry > start + SETTLE) & (leave < end - SETTLE) & ~np.isnan(pads) & ~np.isnan(decisions)
+        ok &= ~np.isnan(entry) & ~np.isnan(leave)
         if not np.any(ok):
             return math.nan, (math.nan, math.nan)
-        index = np.nonzero(ok)[0][-1]
+        # The last edge before the gate shuts can leave its clock high through
+        # the park, so the edge before it is taken where there is one.
+        chosen = np.nonzero(ok)[0]
+        index = chosen[-2] if len(chosen) > 1 else chosen[-1]
         return decisions[index] - pads[index], (line_in[index], line_out[index])
 
     def high_times(self, edges):
@@ -226,8 +255,11 @@ class Run:
 
 # FIGURES
 
-def measure(workdir, vdd):
+def measure(workdir, vdd, missing=None):
+    """Figures of the four runs. Codes with no whole edge are listed in
+    missing, and their figures left out."""
     figures = {}
+    missing = [] if missing is None else missing
     lost = 0
     slip = 0
     first_worst = 0.0
@@ -240,14 +272,12 @@ def measure(workdir, vdd):
         # up, so the bench opens the gate once for bring-up and the counts
         # start from the next opening.
         checkpoints = run.checkpoints()
-        start = run.deficits(checkpoints[0])
-        figures[f"power_up_lost_{tag}"] = start["receiver"]
-        previous = start
+        worst_lost = 0
         for when in checkpoints[1:]:
-            now = run.deficits(when)
-            lost += max(abs(now[k] - previous[k]) for k in ("receiver", "even", "odd"))
-            slip = max(slip, abs(now["divider"] - start["divider"]))
-            previous = now
+            run_lost, run_slip = run.lost_and_slip(when)
+            worst_lost = max(worst_lost, run_lost)
+            slip = max(slip, run_slip)
+        lost += worst_lost
         for shift in run.first_edges()[1:]:
             if abs(shift) > abs(first_worst):
                 first_worst = shift
@@ -263,17 +293,21 @@ def measure(workdir, vdd):
                 found[delay] = (even, odd, run.high_times(edges))
         for code in (0, 63, 64, 127):
             if code not in found:
-                raise MeasureError(f"{tag}: no whole edge at delay code {code}")
+                missing.append(f"{tag} code {code}")
         for code in (0, 64, 127):
-            even, odd, (high, line_change) = found[code]
-            figures[f"ins_{tag}_{code}_even_ps"] = even * 1e12
-            figures[f"ins_{tag}_{code}_odd_ps"] = odd * 1e12
-            figures[f"high_{tag}_{code}_ps"] = high * 1e12
-        zero_line = found[0][2][1]
-        figures[f"line_high_change_{tag}_ps"] = max(
-            abs(found[code][2][1] - zero_line) for code in (63, 64, 127)) * 1e12
-        figures[f"delay_range_{tag}_ui"] = (found[127][0] - found[0][0]) / UI[rate]
-        figures[f"delay_step_{tag}_ui"] = abs(found[64][0] - found[63][0]) / UI[rate]
+            if code in found:
+                even, odd, (high, _) = found[code]
+                figures[f"ins_{tag}_{code}_even_ps"] = even * 1e12
+                figures[f"ins_{tag}_{code}_odd_ps"] = odd * 1e12
+                figures[f"high_{tag}_{code}_ps"] = high * 1e12
+        if 0 in found:
+            changes = [abs(found[code][2][1] - found[0][2][1]) for code in (63, 64, 127) if code in found]
+            if changes:
+                figures[f"line_high_change_{tag}_ps"] = max(changes) * 1e12
+            if 127 in found:
+                figures[f"delay_range_{tag}_ui"] = (found[127][0] - found[0][0]) / UI[rate]
+        if 63 in found and 64 in found:
+            figures[f"delay_step_{tag}_ui"] = abs(found[64][0] - found[63][0]) / UI[rate]
 
         # duty codes
         if number == 0:
@@ -283,27 +317,30 @@ def measure(workdir, vdd):
                     value, _ = run.insertion(start, end, odd=True, at_receiver=True)
                     if not math.isnan(value):
                         odd[duty] = value
-            missing = [code for code in DUTY_CODES if code not in odd]
-            if missing:
-                raise MeasureError(f"no whole odd edge at duty codes {missing}")
-            change = {code: odd[code] - odd[0] for code in DUTY_CODES}
-            steps = [change[b] - change[a] for a, b in DUTY_PAIRS]
-            figures["duty_range_ui"] = min(-change[-32], change[31]) / UI["full"]
-            figures["duty_step_ui"] = max(abs(step) for step in steps) / UI["full"]
-            figures["duty_reversals"] = sum(step <= 0 for step in steps)
+            absent = [code for code in DUTY_CODES if code not in odd]
+            if absent:
+                missing.append(f"duty codes {absent}")
+            else:
+                change = {code: odd[code] - odd[0] for code in DUTY_CODES}
+                steps = [change[b] - change[a] for a, b in DUTY_PAIRS]
+                figures["duty_range_ui"] = min(-change[-32], change[31]) / UI["full"]
+                figures["duty_step_ui"] = max(abs(step) for step in steps) / UI["full"]
+                figures["duty_reversals"] = sum(step <= 0 for step in steps)
 
     figures["lost_pulses"] = lost
     figures["divider_slip"] = slip
     figures["first_edge_ps"] = first_worst * 1e12
-    figures["high_time_ps"] = figures["high_full_r0_0_ps"]
+    if "high_full_r0_0_ps" in figures:
+        figures["high_time_ps"] = figures["high_full_r0_0_ps"]
     return figures
 
 
 def main():
     workdir = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
+    missing = []
     try:
         vdd = float(os.environ["SIGNOFF_VDD"])
-        figures = measure(workdir, vdd)
+        figures = measure(workdir, vdd, missing)
     except (KeyError, ValueError, MeasureError) as error:
         print(f"clock_path: {error}", file=sys.stderr)
         return 1
@@ -312,6 +349,9 @@ def main():
             print(f"{name} = {value}")
         else:
             print(f"{name} = {value:.4g}")
+    if missing:
+        print(f"clock_path: no whole edge at {', '.join(missing)}", file=sys.stderr)
+        return 1
     return 0
 
 

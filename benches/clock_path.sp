@@ -160,7 +160,7 @@ cbclk bclk_rx 0 10f
 * KLU factors the coupled route cells several times faster. With both legs
 * parked high the pull-down stacks of the clock drivers float, and the
 * operating point at ff converged only with rshunt.
-.options klu rshunt=1e12
+.options klu rshunt=1e10
 .save v(gate_en) v(gclk) v(ckp_rx) v(ckn_rx) v(ckr) v(ckw) v(ckl) v(ckd) v(cke) v(cko)
 + v(sae_n) v(sao_n) v(dly6) v(dly5) v(dly0) v(duty5) v(duty4) v(duty3) v(duty2) v(duty1) v(duty0)
 

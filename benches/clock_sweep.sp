@@ -1,9 +1,9 @@
 clock insertion delay at every delay code, full rate, range 0
 .include $ROOT/levels/deserialiser.spice
 
-* Each code stands for 2.5 clock periods, so the edges that cross the whole
-* line at one code come at every phase of the change.
-.param rh=0 rg=0 t1=3n dw=3.125n
+* Each code stands for one clock period more than the line takes to pass an
+* edge at the longest code.
+.param rh=0 rg=0 t1=3n dw=4.8n
 
 * SUPPLIES
 vvdd vdd 0 {vdd}
@@ -98,47 +98,45 @@ cq7 q7 0 10f
 cbclk bclk_rx 0 10f
 
 .options klu
-.save v(padd) v(ckl) v(sae_n) v(sao_n) v(vdd)
+.save v(padd) v(ckl) v(ckd) v(sae_n) v(sao_n) v(vdd)
 
 .control
 set num_threads=1
 set failures = 0
-tran 1p 403n 0 10p
+tran 1p 618n 0 10p
 let vh = v(vdd)[0]/2
 let n = length(time)
 let later = time[1,n-1]
-let dwell = 3.125n
+let dwell = 4.8n
 
 * MEASUREMENT
-* As in the unit bench: the last decision before the code moves on, counted
-* back to its pad crossing and line input edge.
+* As in the unit bench: the first edge to enter the line after the code
+* moves, which must leave it before the next move.
+let high = v(ckl) gt vh
+let rises = high[1,n-1]*(1 - high[0,n-2])
+let falls = high[0,n-2]*(1 - high[1,n-1])
 let code = 0
 repeat 128
-  let start = 3n + code*dwell
-  let stop = start + dwell - 20p
+  let start = 3n + code*dwell + 30p
+  let stop = start + dwell - 50p
   foreach odd 0 1
-    if $odd = 0
-      set slicer = even
-      let decided = v(sae_n) lt vh
-    else
-      set slicer = odd
-      let decided = v(sao_n) lt vh
-    end
-    let falls = decided[1,n-1]*(1 - decided[0,n-2])
-    let count = mean(falls*(later lt stop))*(n - 1)
     let tdec = -1
     let tpad = -1
-    let tin = -1
+    let tout = -1
     if $odd = 0
-      meas tran tdec when v(sae_n)=vh fall=$&count
-      meas tran tpad when v(padd)=0 rise=$&count
-      meas tran tin when v(ckl)=vh rise=$&count
+      set slicer = even
+      let k = mean(rises*(later lt start))*(n - 1) + 1
+      meas tran tdec when v(sae_n)=vh fall=$&k
+      meas tran tout when v(ckd)=vh rise=$&k
+      meas tran tpad when v(padd)=0 rise=$&k
     else
-      meas tran tdec when v(sao_n)=vh fall=$&count
-      meas tran tpad when v(padd)=0 fall=$&count
-      meas tran tin when v(ckl)=vh fall=$&count
+      set slicer = odd
+      let k = mean(falls*(later lt start))*(n - 1) + 1
+      meas tran tdec when v(sao_n)=vh fall=$&k
+      meas tran tout when v(ckd)=vh fall=$&k
+      meas tran tpad when v(padd)=0 fall=$&k
     end
-    if (tdec lt 0) or (tpad lt 0) or (tin lt start + 30p)
+    if (tdec lt 0) or (tpad lt 0) or (tout lt 0) or (tout gt stop)
       let failures = $failures + 1
       set failures = "$&failures"
       echo "failed measure: code {$&code} {$slicer}"

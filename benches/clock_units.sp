@@ -5,7 +5,8 @@ clock insertion delays for the link model, one code bit at a time
 * Fourteen settings of dw each from t1: base, duty -32, 1, 2, 4, 8 and 16,
 * then delay 1, 2, 4, 8, 16, 32 and 64. Every change widens the pulses in
 * flight apart from -32 and the return to duty 0, which narrow them by at
-* most 32 duty steps.
+* most 32 duty steps. A setting lasts one clock period more than the block
+* it changes takes to pass an edge at ss.
 .param rh=0 rg=0 t1=3n dw=5n
 
 * SUPPLIES
@@ -108,7 +109,7 @@ cq7 q7 0 10f
 cbclk bclk_rx 0 10f
 
 .options klu
-.save v(padd) v(ckr) v(ckl) v(sae_n) v(sao_n) v(vdd)
+.save v(padd) v(ckr) v(ckw) v(ckl) v(ckd) v(sae_n) v(sao_n) v(vdd)
 
 .control
 set num_threads=1
@@ -116,12 +117,11 @@ set failures = 0
 set names = ( base duty5 duty0 duty1 duty2 duty3 duty4 dly0 dly1 dly2 dly3 dly4 dly5 dly6 )
 
 * RUNS
-* Full rate at ranges 0 and 1, then half rate. The half-rate line carries
-* 400 MHz, so its settings last longer.
+* Full rate at ranges 0 and 1, then half rate at both.
 foreach run 0 1 2 3
   let rate = floor($run/2)
   let rng = $run - 2*rate
-  let dwell = 5n + 1.25n*rate
+  let dwell = 5n + 2.5n*rng + 1.25n*rate
   alterparam rh = $&rate
   alterparam rg = $&rng
   alterparam dw = $&dwell
@@ -138,60 +138,66 @@ foreach run 0 1 2 3
   end
 
 * MEASUREMENT
-* The decision is the last one before the setting ends. Its edge is
-* counted back to the pad crossing, the receiver edge and the line input
-* edge, and must have entered the block under test after the change.
+* Edges are counted from the start, when every node is at rest. The edge
+* measured is the first to enter the block under test after the change:
+* duty_adjust for a duty setting at full rate, the delay line otherwise. It
+* must leave that block before the next change.
   let s = 0
   foreach name $names
-    let start = 3n + s*dwell
-    let stop = start + dwell - 20p
+    let start = 3n + s*dwell + 30p
+    let stop = start + dwell - 50p
+    let atduty = (s lt 7) and (rate = 0)
     foreach odd 0 1
       if $odd = 0
         set slicer = even
-        let decided = v(sae_n) lt vh
       else
         set slicer = odd
-        let decided = v(sao_n) lt vh
       end
-      let falls = decided[1,n-1]*(1 - decided[0,n-2])
-      let count = mean(falls*(later lt stop))*(n - 1)
+      if atduty
+        let high = v(ckr) gt vh
+      else
+        let high = v(ckl) gt vh
+      end
+      if $odd = 0
+        let edges = high[1,n-1]*(1 - high[0,n-2])
+      else
+        let edges = high[0,n-2]*(1 - high[1,n-1])
+      end
+      let k = mean(edges*(later lt start))*(n - 1) + 1
       let tdec = -1
       let tpad = -1
-      let tin = -1
-      let trx = -1
+      let tout = -1
       if $odd = 0
-        meas tran tdec when v(sae_n)=vh fall=$&count
+        meas tran tdec when v(sae_n)=vh fall=$&k
       else
-        meas tran tdec when v(sao_n)=vh fall=$&count
+        meas tran tdec when v(sao_n)=vh fall=$&k
       end
-      if rate = 0
+      if atduty
         if $odd = 0
-          meas tran tpad when v(padd)=0 rise=$&count
-          meas tran trx when v(ckr)=vh rise=$&count
-          meas tran tin when v(ckl)=vh rise=$&count
+          meas tran tout when v(ckw)=vh rise=$&k
+          meas tran tpad when v(padd)=0 rise=$&k
         else
-          meas tran tpad when v(padd)=0 fall=$&count
-          meas tran trx when v(ckr)=vh fall=$&count
-          meas tran tin when v(ckl)=vh fall=$&count
+          meas tran tout when v(ckw)=vh fall=$&k
+          meas tran tpad when v(padd)=0 fall=$&k
         end
       else
-        let edge = 2*count - 1 + $odd
-        meas tran tpad when v(padd)=0 rise=$&edge
-        meas tran trx when v(ckr)=vh rise=$&edge
         if $odd = 0
-          meas tran tin when v(ckl)=vh rise=$&count
+          meas tran tout when v(ckd)=vh rise=$&k
         else
-          meas tran tin when v(ckl)=vh fall=$&count
+          meas tran tout when v(ckd)=vh fall=$&k
+        end
+        if rate = 0
+          if $odd = 0
+            meas tran tpad when v(padd)=0 rise=$&k
+          else
+            meas tran tpad when v(padd)=0 fall=$&k
+          end
+        else
+          let edge = 2*k - 1 + $odd
+          meas tran tpad when v(padd)=0 rise=$&edge
         end
       end
-
-* A duty setting must reach the receiver edge, and a delay setting the
-* line input, after the change.
-      let entry = tin
-      if s lt 7
-        let entry = trx
-      end
-      if (tdec lt 0) or (tpad lt 0) or (entry lt start + 30p)
+      if (tdec lt 0) or (tpad lt 0) or (tout lt 0) or (tout gt stop)
         let failures = $failures + 1
         set failures = "$&failures"
         echo "failed measure: {$ratename} range {$&rng} {$name} {$slicer}"
