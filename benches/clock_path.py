@@ -17,6 +17,8 @@ PAD_WINDOW = 1.0e-9
 DECISION_WINDOW = 1.0e-9
 MUX_WINDOW = 0.5e-9
 DIVIDER_LEAD = 0.3e-9
+LOOKAHEAD = 3e-9
+RECEIVER_LOOKAHEAD = 0.8e-9
 SETTLE = 50e-12
 
 
@@ -136,10 +138,15 @@ class Run:
         first = [edges[~np.isnan(edges)][:1] for edges in (self.slicer_edges(False)[4], self.slicer_edges(True)[4])]
         first = [edge[0] for edge in first if len(edge)]
         drained = min(first) - 1e-12 if first else base
-        since = lambda edges, start: count_before(edges, when) - count_before(edges, start)
-        return {"sent": since(self.gclk, base), "receiver": since(self.ckr_rise, base),
-                "even": since(self.even, drained), "odd": since(self.odd, drained),
-                "divider": since(self.cko_rise, drained - DIVIDER_LEAD)}
+        # The RX side is counted a little past the reopening, before the first
+        # new edge can reach it, so that slow edges still on their way at ss
+        # are not taken for lost ones.
+        late = min(when + LOOKAHEAD, self.t[-1])
+        early = min(when + RECEIVER_LOOKAHEAD, self.t[-1])
+        since = lambda edges, start, stop: count_before(edges, stop) - count_before(edges, start)
+        return {"sent": since(self.gclk, base, when), "receiver": since(self.ckr_rise, base, early),
+                "even": since(self.even, drained, late), "odd": since(self.odd, drained, late),
+                "divider": since(self.cko_rise, drained - DIVIDER_LEAD, late)}
 
     def lost_and_slip(self, when):
         """Pulses lost or gained on the way to the slicers, and the RX divider's
@@ -271,7 +278,11 @@ def measure(workdir, vdd, missing=None):
         # The receiver has no defined state before the first edge after power
         # up, so the bench opens the gate once for bring-up and the counts
         # start from the next opening.
+        # A run that ends at code 127 may still hold edges in flight at its
+        # end, so its last opening is counted only where it drains.
         checkpoints = run.checkpoints()
+        if run.codes[-1][2] != 0:
+            checkpoints = checkpoints[:-1]
         worst_lost = 0
         for when in checkpoints[1:]:
             run_lost, run_slip = run.lost_and_slip(when)

@@ -59,7 +59,7 @@ class Synthetic:
         cko_rise = [e + 50e-12 + odd_extra for e in ckd_fall]
         cko_fall = [e + 50e-12 + odd_extra for e in ckd_rise]
         self.columns = {
-            "gate_en": square(t, [w0 - 0.2e-9 for w0, _ in windows], [w1 - 0.3e-9 for _, w1 in windows]),
+            "gate_en": square(t, [max(w0 - 1.5e-9, 0.0) for w0, _ in windows], [w1 - 0.3e-9 for _, w1 in windows]),
             "gclk": square(t, sent, [s + T / 2 for s in sent]),
             "ckp_rx": square(t, pad, [p + T / 2 for p in pad], 1.4, 1.8),
             "ckn_rx": square(t, [p + T / 2 for p in pad], pad, 1.4, 1.8),
@@ -87,7 +87,7 @@ class Synthetic:
 
 
 def schedule(with_duty):
-    windows = [(0.3e-9, 1.6e-9), (5e-9, 15e-9), (25e-9, 42e-9), (52e-9, 62e-9), (70e-9, 80e-9)]
+    windows = [(0.3e-9, 1.6e-9), (8e-9, 15e-9), (25e-9, 42e-9), (52e-9, 62e-9), (70e-9, 80e-9)]
     delay = [(0.0, 0), (20e-9, 64), (32e-9, 63), (46e-9, 127)]
     duty = [(0.0, 0)]
     stop = 90e-9
