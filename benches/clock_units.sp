@@ -2,11 +2,12 @@ clock insertion delays for the link model, one code bit at a time
 .include $ROOT/levels/deserialiser.spice
 
 * SETTINGS
-* Fourteen settings of dw each from t1: base, duty -32, 1, 2, 4, 8 and 16,
-* then delay 1, 2, 4, 8, 16, 32 and 64. Every change widens the pulses in
-* flight apart from -32 and the return to duty 0, which narrow them by at
-* most 32 duty steps. A setting lasts one clock period more than the block
-* it changes takes to pass an edge at ss.
+* Fifteen settings of dw each from t1: base, duty -32, 1, 2, 4, 8 and 16,
+* base again, then delay 1, 2, 4, 8, 16, 32 and 64. The second base keeps
+* the duty code's return apart from the first delay step. Every change
+* widens the pulses in flight apart from -32 and the return to duty 0,
+* which narrow them by at most 32 duty steps. A setting lasts one clock
+* period more than the block it changes takes to pass an edge at ss.
 .param rh=0 rg=0 t1=3n dw=5n
 
 * SUPPLIES
@@ -27,29 +28,19 @@ vrst rst_src 0 pwl(0 {vdd} 2n {vdd} 2.05n 0)
 rrst rst_src rst_rx 200
 
 * CODES
-vd6 s_dly6 0 pwl(0 0 {t1+13*dw} 0 {t1+13*dw+30p} {vdd})
-vd5 s_dly5 0 pwl(0 0 {t1+12*dw} 0 {t1+12*dw+30p} {vdd} {t1+13*dw} {vdd} {t1+13*dw+30p}
-+ 0)
-vd4 s_dly4 0 pwl(0 0 {t1+11*dw} 0 {t1+11*dw+30p} {vdd} {t1+12*dw} {vdd} {t1+12*dw+30p}
-+ 0)
-vd3 s_dly3 0 pwl(0 0 {t1+10*dw} 0 {t1+10*dw+30p} {vdd} {t1+11*dw} {vdd} {t1+11*dw+30p}
-+ 0)
-vd2 s_dly2 0 pwl(0 0 {t1+9*dw} 0 {t1+9*dw+30p} {vdd} {t1+10*dw} {vdd} {t1+10*dw+30p}
-+ 0)
-vd1 s_dly1 0 pwl(0 0 {t1+8*dw} 0 {t1+8*dw+30p} {vdd} {t1+9*dw} {vdd} {t1+9*dw+30p} 0)
-vd0 s_dly0 0 pwl(0 0 {t1+7*dw} 0 {t1+7*dw+30p} {vdd} {t1+8*dw} {vdd} {t1+8*dw+30p} 0)
-vu5 s_duty5 0 pwl(0 0 {t1+1*dw} 0 {t1+1*dw+30p} {vdd} {t1+2*dw} {vdd} {t1+2*dw+30p}
-+ 0)
-vu4 s_duty4 0 pwl(0 0 {t1+6*dw} 0 {t1+6*dw+30p} {vdd} {t1+7*dw} {vdd} {t1+7*dw+30p}
-+ 0)
-vu3 s_duty3 0 pwl(0 0 {t1+5*dw} 0 {t1+5*dw+30p} {vdd} {t1+6*dw} {vdd} {t1+6*dw+30p}
-+ 0)
-vu2 s_duty2 0 pwl(0 0 {t1+4*dw} 0 {t1+4*dw+30p} {vdd} {t1+5*dw} {vdd} {t1+5*dw+30p}
-+ 0)
-vu1 s_duty1 0 pwl(0 0 {t1+3*dw} 0 {t1+3*dw+30p} {vdd} {t1+4*dw} {vdd} {t1+4*dw+30p}
-+ 0)
-vu0 s_duty0 0 pwl(0 0 {t1+2*dw} 0 {t1+2*dw+30p} {vdd} {t1+3*dw} {vdd} {t1+3*dw+30p}
-+ 0)
+vd6 s_dly6 0 pwl(0 0 {t1+14*dw} 0 {t1+14*dw+30p} {vdd})
+vd5 s_dly5 0 pwl(0 0 {t1+13*dw} 0 {t1+13*dw+30p} {vdd} {t1+14*dw} {vdd} {t1+14*dw+30p} 0)
+vd4 s_dly4 0 pwl(0 0 {t1+12*dw} 0 {t1+12*dw+30p} {vdd} {t1+13*dw} {vdd} {t1+13*dw+30p} 0)
+vd3 s_dly3 0 pwl(0 0 {t1+11*dw} 0 {t1+11*dw+30p} {vdd} {t1+12*dw} {vdd} {t1+12*dw+30p} 0)
+vd2 s_dly2 0 pwl(0 0 {t1+10*dw} 0 {t1+10*dw+30p} {vdd} {t1+11*dw} {vdd} {t1+11*dw+30p} 0)
+vd1 s_dly1 0 pwl(0 0 {t1+9*dw} 0 {t1+9*dw+30p} {vdd} {t1+10*dw} {vdd} {t1+10*dw+30p} 0)
+vd0 s_dly0 0 pwl(0 0 {t1+8*dw} 0 {t1+8*dw+30p} {vdd} {t1+9*dw} {vdd} {t1+9*dw+30p} 0)
+vu5 s_duty5 0 pwl(0 0 {t1+1*dw} 0 {t1+1*dw+30p} {vdd} {t1+2*dw} {vdd} {t1+2*dw+30p} 0)
+vu4 s_duty4 0 pwl(0 0 {t1+6*dw} 0 {t1+6*dw+30p} {vdd} {t1+7*dw} {vdd} {t1+7*dw+30p} 0)
+vu3 s_duty3 0 pwl(0 0 {t1+5*dw} 0 {t1+5*dw+30p} {vdd} {t1+6*dw} {vdd} {t1+6*dw+30p} 0)
+vu2 s_duty2 0 pwl(0 0 {t1+4*dw} 0 {t1+4*dw+30p} {vdd} {t1+5*dw} {vdd} {t1+5*dw+30p} 0)
+vu1 s_duty1 0 pwl(0 0 {t1+3*dw} 0 {t1+3*dw+30p} {vdd} {t1+4*dw} {vdd} {t1+4*dw+30p} 0)
+vu0 s_duty0 0 pwl(0 0 {t1+2*dw} 0 {t1+2*dw+30p} {vdd} {t1+3*dw} {vdd} {t1+3*dw+30p} 0)
 rd6 s_dly6 dly6 1k
 rd5 s_dly5 dly5 1k
 rd4 s_dly4 dly4 1k
@@ -114,7 +105,7 @@ cbclk bclk_rx 0 10f
 .control
 set num_threads=1
 set failures = 0
-set names = ( base duty5 duty0 duty1 duty2 duty3 duty4 dly0 dly1 dly2 dly3 dly4 dly5 dly6 )
+set names = ( base duty5 duty0 duty1 duty2 duty3 duty4 rebase dly0 dly1 dly2 dly3 dly4 dly5 dly6 )
 
 * RUNS
 * Full rate at ranges 0 and 1, then half rate at both.
@@ -126,7 +117,7 @@ foreach run 0 1 2 3
   alterparam rg = $&rng
   alterparam dw = $&dwell
   reset
-  let stop = 3n + 14*dwell
+  let stop = 3n + 15*dwell
   tran 1p $&stop 0 10p
   let vh = v(vdd)[0]/2
   let n = length(time)
@@ -146,7 +137,7 @@ foreach run 0 1 2 3
   foreach name $names
     let start = 3n + s*dwell + 30p
     let stop = start + dwell - 50p
-    let atduty = (s lt 7) and (rate = 0)
+    let atduty = (s lt 8) and (rate = 0)
     foreach odd 0 1
       if $odd = 0
         set slicer = even
@@ -203,7 +194,11 @@ foreach run 0 1 2 3
         echo "failed measure: {$ratename} range {$&rng} {$name} {$slicer}"
       else
         let ins = (tdec - tpad)*1e12
-        echo "ins_{$ratename}_r{$&rng}_{$name}_{$slicer}_ps = $&ins"
+        if s = 7
+          echo "check_{$ratename}_r{$&rng}_rebase_{$slicer}_ps = $&ins"
+        else
+          echo "ins_{$ratename}_r{$&rng}_{$name}_{$slicer}_ps = $&ins"
+        end
       end
     end
     let s = s + 1
