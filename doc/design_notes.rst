@@ -919,3 +919,131 @@ range 0 base odd`` and an infinite pad crossing at range 1. The second, on
 the committed deck, reported 42 failed measures (``meas_failures = 42``),
 most of them at full rate and range 1. The script rejected both runs and
 wrote no ``model/figures_tt.json``.
+
+Link model
+----------
+
+No complete figures file exists yet, because the clock-units deck does
+not run through to the end (below). The runs here therefore use figures
+files of our own, kept out of the project. The development file has
+synthetic figures throughout. The hybrid file has the tt driver, slicer,
+ladder and launch figures from ``benches/model_figures.py``'s decks, the
+clock-units deck's 1.6 Gb/s range-0 figures from its incomplete tt run,
+and synthetic figures for the rest. Every ``ulldq_model`` run below used
+16 slices unless it is a logic-bench case, which uses three.
+
+**The driver's edge table ended 2 % high.** Sampled eyes at 0.8 Gb/s
+showed a flat dip of about 190 mV, 500 ps long, every 10 ns in the even
+slicer's samples. The moving average that spreads the route's step over
+the driver's ramp summed one sample more than its width, so the table
+ended 2 % above the step's final value. Old edges, which the model merges
+into 5 ns buckets, stepped each time a bucket passed the end of the table.
+The average is now taken over exactly its width, and a unit test holds the
+table's final value to the step's (``ulldq_model run --slices 1``,
+development figures).
+
+**The wake lost its lock behind a late byte clock.** With the deserialiser
+first modelled to load ``rx_byte`` half a byte after a byte completed and
+to raise ``bclk_rx`` on the next byte's first bit, the words in flight
+when the gate shut reached the FIFO only after wake. The first correct
+word still came 11 word clocks after the wake command, but the checker
+flagged the next word and dropped ``locked`` on every slice. The model now
+follows ``levels/deserialiser.spice``: the word register loads with a
+byte's last bit, and ``bclk_rx`` rises half a byte later. The wake then
+locks after 10 word clocks with no code changed (``ulldq_model case --name
+idle_wake``, development figures). The logic's wake therefore relies on
+the RX byte clock taking a word's second byte within half a byte of its
+last bit, which the transistor deserialiser does.
+
+**Training on aligned PRBS biases the centring under crosstalk.** Every
+slice trains on the logic's own PRBS7, and the sixteen slices start it
+together, so each victim's neighbours send its own bits at nearly the same
+phase while it trains. Their far-end crosstalk then moves every edge the
+same way. Sampled on that same PRBS, the worst margin of 16 slices was
+0.65 UI. With independent random words on every slice in mission mode it
+fell to 0.28 UI, with each slicer's late edge 0.13 to 0.23 UI away and its
+early edge 0.30 to 0.39 UI away, so the trained phase sat about 0.09 UI
+late in the mission eye (``ulldq_model run``, development figures). On
+the hybrid figures the same comparison gave 0.61 against 0.27 UI at tt
+(-2 dB), and 0.44 against 0.075 UI with ss driver, slicer and ladder
+figures (-4 dB), the late edge again the nearer one (``dev_bias`` in the
+model's run folder). The model bench measures margins on independent
+words, which is how the channel runs. A per-slice PRBS seed or phase in
+the logic would let training see the mission eye. This is open, and it
+decides ``margin_ui`` more than any other effect we have seen.
+
+**A restart after training can miss its lock.** On the development
+figures the rate change back to 1.6 Gb/s raised ``lock_fail`` on all three
+slices (status 0x7081), and so did a plain restart at 1.6 Gb/s. The RX
+FIFO's fill level is set at the restart that begins bring-up, while the
+delay code still has its reset value of 64. Training moved the delay code
+to 102, which puts the RX clock about 0.55 ns later there, and the
+rotation search stored the latency that this fill level gave (5 words). A
+later restart applies the trained code from the start, the FIFO starts
+one word fuller, and the received words arrive at a latency of 6 words,
+so the checker never matches at the stored one (``dev_rate3`` in the
+model's run folder, logic of commit 47ecd9f). On the hybrid figures the
+same cases passed, because there the first write fell on the same side of
+a word clock both times. Storing the latency again after every restart, or
+restarting once more before the rotation search, would remove the
+dependence. While it stands, the ``rx_late`` case cannot show that the
+checker sees a one-cycle slip, since a restart without the slip fails in
+the same way on the development figures.
+
+**The fine step times out when the duty code moves nothing.** At
+0.8 Gb/s the duty adjuster sits ahead of div2, which uses rising edges
+only, so the duty code does not move either slicer. A slice whose two
+slicer centres differed by more than one delay code then timed out in step
+4, because the duty trial changed nothing (slice 2 of 16, ``ulldq_model
+run``, development figures, whose 0.8 Gb/s duty weights are zero). The
+logic's fine step needs a way out when the trial has no effect at
+0.8 Gb/s.
+
+**The duty code ran out at ff step sizes.** With 0.30 UI of RX duty error
+and the duty step scaled to 0.85 of the hybrid figures' step, the loop
+reached code -32 and all three slices timed out in step 4
+(``duty_030_ff``, hybrid figures). The same error trained out at the tt
+and ss step sizes with codes -32 and -28, so the hybrid figures' step
+leaves no range to spare at 0.30 UI. This needs the clock-units deck's
+real duty weights before it can be judged.
+
+**The lossy route reaches the reference step only in a narrow window.**
+Behind a single pole the coarse step fails at about the same loss as the
+reference scan. On the development figures, at -2 dB every slice trained
+up to a 0.39 ns pole and coarse centring timed out from 0.40 ns. At -6 dB
+they trained up to 0.54 ns and timed out at 0.56 to 0.58 ns, two of three
+slices in the reference step and one in the coarse step. On the hybrid
+figures the same settings timed out in the coarse step, and only -4 dB
+with 0.50 ns put one slice in the reference step. The case keeps -6 dB
+and 0.57 ns and fails on both files. A route that closes the eye in
+voltage while keeping its width would separate the two steps, and a plain
+loss does not.
+
+**The clock-units deck does not run yet.** Under ``signoff sim`` with the
+project's configuration the deck stopped on an unknown subcircuit
+``duty_adjust``, which is not in the configuration's cell list. With the
+cell added in a configuration of our own it ran for about 15 minutes of
+CPU at tt and then stopped on ``RHS " inf" invalid``. Its range-1
+figures were missing or negative (``ins_half_r1_base_odd_ps =
+-1.6e13``). A second run, on the deck's later working copy, was still in
+the clock-units deck when the bench's 30-minute limit stopped it. The
+model bench and the logic bench therefore have no figures file to run
+on.
+
+**The circuit fault moves the margin on the hybrid figures.** With
+segment b's pull-down arm wired to ``an3`` (``tests/faults/
+circuit_deemph_arm.patch``), the driver deck read 0.04 dB at code 1 and
+-1.02 dB at code 2 at tt, and ``margin_ui`` fell from 0.308 to 0.241 UI,
+below the specification's 0.25 UI (driver and launch decks of the patched
+netlist at tt, then ``ulldq_model run --half 0 --stretch 0 --wake 0`` on
+the hybrid figures). This has not been run on a complete figures file or
+at ss and ff.
+
+**No de-emphasis code can be chosen at ss yet.** With the ss driver,
+slicer and ladder figures and the hybrid file's tt clock figures,
+``margin_ui`` came to 0.12 UI at code 0, 0.036 at code 2 and 0 at code 3,
+and one slice timed out in step 4 at code 1 (``ulldq_model run --de N
+--half 0 --stretch 0 --wake 0``). Every one of these margins is set by the
+late edge, as in the note on aligned training above, so the sweep says
+more about that bias than about the codes. ``make model-deemphasis``
+repeats it on a complete ss figures file once one can be made.
