@@ -966,8 +966,8 @@ early edge 0.30 to 0.39 UI away, so the trained phase sat about 0.09 UI
 late in the mission eye (``ulldq_model run``, development figures). On
 the hybrid figures the same comparison gave 0.61 against 0.27 UI at tt
 (-2 dB), and 0.44 against 0.075 UI with ss driver, slicer and ladder
-figures (-4 dB), the late edge again the nearer one (``dev_bias`` in the
-model's run folder). The model bench measures margins on independent
+figures (-4 dB), the late edge again the nearer one (a short program on the model's
+library that measures both after one training, 16 slices). The model bench measures margins on independent
 words, which is how the channel runs. A per-slice PRBS seed or phase in
 the logic would let training see the mission eye. This is open, and it
 decides ``margin_ui`` more than any other effect we have seen.
@@ -981,8 +981,9 @@ to 102, which puts the RX clock about 0.55 ns later there, and the
 rotation search stored the latency that this fill level gave (5 words). A
 later restart applies the trained code from the start, the FIFO starts
 one word fuller, and the received words arrive at a latency of 6 words,
-so the checker never matches at the stored one (``dev_rate3`` in the
-model's run folder, logic of commit 47ecd9f). On the hybrid figures the
+so the checker never matches at the stored one (a short program on the
+model's library that trains both rates and restarts, logic of commit
+47ecd9f, three slices). On the hybrid figures the
 same cases passed, because there the first write fell on the same side of
 a word clock both times. Storing the latency again after every restart, or
 restarting once more before the rotation search, would remove the
