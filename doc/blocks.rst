@@ -25,8 +25,8 @@ Leaf cells
      - clk rst q qb
      - divides on rising ``clk``; ``rst`` high holds ``q`` low with the clock stopped
    * - ``clk_gate``
-     - clk en gclk
-     - opens and closes only while ``clk`` is low
+     - clk en gclk park
+     - opens and closes only while ``clk`` is low; ``park`` is high while it is shut
    * - ``tx_driver``
      - d dprev de1 de0 oe pad
      - POD driver; ``oe`` low parks the pad high
@@ -48,6 +48,9 @@ Leaf cells
    * - ``clk_rx``
      - ckp ckn en ck
      - forwarded clock receiver with hysteresis
+   * - ``duty_adjust``
+     - in duty5 .. duty0 out
+     - moves the falling edge against the rising one; ``duty`` is signed
    * - ``delay_line``
      - in code6 .. code0 range out
      - switched-load delay for data centring; ``range`` puts a second equal half in the path
@@ -112,7 +115,9 @@ The serialiser captures the byte on the falling edge of its 200 MHz clock,
 half a byte after ``bclk`` launched it, and merges it through a mux tree at
 200, 400 and 800 MHz. A second final mux, fed from the half-rate streams
 retimed by half a period, makes ``dprev``. ``fwd_clock`` is a copy of the
-final mux with its inputs tied, so the forwarded clock leaves with the data.
+final mux, so the forwarded clock leaves with the data. The inputs that
+would be tied low take ``park`` from the gate, which holds both legs high
+while the gate is shut.
 
 .. list-table:: Serialiser bench (``make bench-serialiser``), 97 bits a corner
    :header-rows: 1
@@ -193,44 +198,158 @@ and reports the residue after a reference trim in ladder steps.
 Clock path
 ----------
 
-``clk_rx`` has a low-Vt NMOS pair whose load is part cross-coupled, which
-sets its hysteresis. The delay line is two equal halves of 16 inverter pairs
-with NMOS-switched PMOS capacitor loads on both nodes of every pair, so
-rising and falling edges gain the same delay. At range 1 the clock runs
-through both halves, so each step doubles while each node's load stays the
-same.
+The forwarded clock leaves through two more ``tx_driver`` instances, fed
+from the gated clock through ``fwd_clock``, a copy of the serialiser's final
+mux. While the gate is shut ``park`` holds both replica outputs high, so
+both legs sit at VDDQ like the data pin and the pair carries no
+differential. ``park`` is the gate's latched enable passed on while the
+gate's delayed clock (``c4``) is high, so it rises where the first withheld
+pulse would have risen and falls on the first gated edge. The clock
+drivers' ``oe`` is tied on.
 
-.. list-table:: Clock path benches (``make bench-clk_rx``, ``make bench-delay_line``)
+At the receiver, ``clk_rx`` (low-Vt NMOS pair, part cross-coupled load)
+feeds ``duty_adjust``. Its output goes to the line directly at 1.6 Gb/s and
+through ``div2`` at 0.8 Gb/s, chosen by a ``mux2`` on ``rate_half``, and
+``div2`` is reset with the other RX dividers by ``rst_rx``. The line output
+feeds ``phase_split``, which clocks the even slicer on ``ck`` and the odd
+one on ``ckb``.
+
+``duty_adjust`` holds two identical lines of eight loaded inverter pairs.
+The reference line carries 32 switched units and runs on the inverted
+clock, and the trim line carries 32 + ``duty`` units. Units sit only on the
+nodes that rise when the line output falls, where the NMOS switch passes
+the whole unit. A set-reset latch is set by the reference line and cleared
+by the trim line, so ``duty`` moves only the falling edge, in either
+direction, and the latch is held clear while both lines are low.
+
+The delay line is two equal halves of 16 inverter pairs with switched loads
+on both nodes of every pair. Every pair holds 4, 2 and 1 units of bits 6, 5
+and 4 and one unit of a lower bit or the dummy, so a carry changes each
+pair by at most one unit. At range 1 the clock runs through both halves.
+
+.. list-table:: ``duty_adjust`` alone, direct ngspice sweep of 22 codes from -32 to 31 with an 800 MHz input
    :header-rows: 1
 
    * - Figure
      - tt
      - ss
      - ff
-   * - ``clk_rx`` hysteresis (mV)
-     - 17.6
-     - 30.3
-     - 9.2
-   * - ``clk_rx`` duty error at 1.2 V common mode (ps)
-     - 7.8
-     - 9.2
-     - 4.0
-   * - delay range at range 0 (UI)
-     - 2.47 (log of an unfinished run)
-     - 2.99 (log of a failed run)
-     - 2.12
-   * - largest step at range 0 (UI)
-     - 0.023
-     - 0.030
-     - 0.024
-   * - high-time change along the line (ps)
-     - up to 11
-     - up to 40 (range 0), about 400 (range 1)
-     - 22.7
+   * - step between neighbouring codes (ps)
+     - 7.8 to 9.0
+     - 8.6 to 9.6
+     - 7.7 to 9.5
+   * - high time at code 0 against the input (ps)
+     - -1.8
+     - -7.5
+     - +4.0
+   * - high time at code -32 against code 0 (ps)
+     - -255
+     - -287
+     - -254
+   * - high time at code 31 against code 0 (ps)
+     - +252
+     - +285
+     - +245
 
-The two slicers sample on opposite edges, so the delay line must not change
-the clock's high time by more than 10 ps at any code and corner
-(``delay_line_duty``). The tt and ss delay-line figures come from the logs of runs that did not
-complete, so they are diagnostics, not results (``delay_line_ss`` in
-``signoff/pending``). The hysteresis is below the 40 mV planned
-(``clk_rx_hysteresis``).
+The clock_path bench (``benches/clock_path.sp`` with ``benches/clock_path.py``)
+drives the pair from the gate through the route into the whole RX clock
+path, loaded by both slicers and the deserialiser. After one bring-up
+opening it opens the gate at code 0, at code 64 (then one step to 63 while
+running) and twice at code 127, at full and half rate and at both ranges,
+with the enable edges stepped through the clock period in eighths. At full
+rate and range 0 it also steps the duty code. Insertion delays run from the
+RX pad crossing to the slicer's decision. These figures are from
+``signoff sim`` runs of the bench with ``--samples 0`` in a configuration
+with the cells of ``benches/blocks.toml``.
+
+.. list-table:: clock_path bench
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - ``lost_pulses``
+     - 0
+     - 14
+     - 0
+   * - ``divider_slip``
+     - 0
+     - 5
+     - 0
+   * - ``first_edge_ps``
+     - -443
+     - -428
+     - -367
+   * - ``ins_full_r0_0_even_ps``, ``_odd_ps``
+     - 4440, 4422
+     - not valid
+     - 3433, 3456
+   * - ``ins_full_r0_127_even_ps``, ``_odd_ps``
+     - 5987, 5990
+     - not valid
+     - 4762, 4794
+   * - ``high_time_ps`` (slicer clock, code 0, duty 0)
+     - 510
+     - 353
+     - 531
+   * - ``line_high_change_full_r0_ps``
+     - 9.5
+     - not valid
+     - 2.7
+   * - ``delay_range_full_r0_ui``
+     - 2.48
+     - not valid
+     - 2.13
+   * - ``delay_range_half_r1_ui``
+     - 2.51
+     - not valid
+     - 2.14
+   * - ``duty_range_ui``
+     - 0.401
+     - not measured
+     - 0.371
+   * - ``duty_step_ui``
+     - 0.018
+     - not measured
+     - 0.017
+
+At ss the RX clock loses pulses, so edges can no longer be matched to their
+decisions and the insertion figures there are not valid. A run that ends at
+code 127 still holds edges in the line at its end, so its last opening is
+left out of the pulse counts. At range 1 no edge crosses the whole line at
+code 64 before the code steps to 63, so that code is missing there and the
+bench fails. The first RX edge after every reopening comes
+about 0.43 ns early against the steady delay, because the pair starts from
+no differential. The delay step printed by the bench is taken between two
+openings, so it carries the drift of the route's slow tail, and the unit
+bench below gives the step.
+
+``clk_rx`` is unchanged. Its bench gave 17.6, 30.3 and 9.2 mV of hysteresis
+at tt, ss and ff, below the 40 mV planned (``clk_rx_hysteresis``). The
+delay-line bench has not been run on the line with spread bits, and its
+earlier figures no longer apply.
+
+The clock_units bench (``benches/clock_units.sp``) drives the RX pads with a
+400 mV differential clock through 40 ohm and 200 fF and prints the
+insertion delay at code 0 and at each single bit of the delay and duty
+codes, at both ranges and rates, as ``ins_<rate>_r<range>_<setting>_<slicer>_ps``.
+``make clock-compose`` composes every delay code at full rate and range 0
+from those unit weights and compares it with ``benches/clock_sweep.sp``.
+COMPOSE_LINE
+
+.. list-table:: CPU a corner, one core
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss
+     - ff
+   * - clock_path
+     - CPU_CP_TT
+     - CPU_CP_SS
+     - CPU_CP_FF
+   * - clock_units
+     - CPU_CU_TT
+     - CPU_CU_SS
+     - CPU_CU_FF
