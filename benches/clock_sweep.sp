@@ -103,7 +103,7 @@ cbclk bclk_rx 0 10f
 .control
 set num_threads=1
 set failures = 0
-tran 1p 618n 0 10p
+tran 1p 619n 0 10p
 let vh = v(vdd)[0]/2
 let n = length(time)
 let later = time[1,n-1]

@@ -117,7 +117,7 @@ foreach run 0 1 2 3
   alterparam rg = $&rng
   alterparam dw = $&dwell
   reset
-  let stop = 3n + 15*dwell
+  let stop = 3n + 15*dwell + 1n
   tran 1p $&stop 0 10p
   let vh = v(vdd)[0]/2
   let n = length(time)
