@@ -1048,3 +1048,119 @@ and one slice timed out in step 4 at code 1 (``ulldq_model run --de N
 late edge, as in the note on aligned training above, so the sweep says
 more about that bias than about the codes. ``make model-deemphasis``
 repeats it on a complete ss figures file once one can be made.
+
+RX clock path repair
+--------------------
+
+Runs named ``clock_path`` are ``signoff sim`` runs of ``benches/clock_path.sp``
+through a private configuration that lists the same cells as
+``benches/blocks.toml``, with ``--samples 0``.
+
+Duty adjuster chosen between AND and OR by the sign
+   The first ``duty_adjust`` took the falling edge from a trim line and the
+   rising edge from a reference line through a majority gate of the two
+   lines and the inverted sign bit, an OR for positive codes and an AND for
+   negative ones. Its high time jumped from 567 ps at code -1 to 720 ps at
+   code 0 (direct ngspice sweep of the cell at tt), because the two modes
+   switch through different series stacks driven by the slow ends of the
+   loaded lines. The output is now a set-reset latch set by the reference
+   line and cleared by the trim line, so each edge always takes the same
+   path.
+
+Duty steps depended on where a unit sat
+   With loads on both nodes of each pair and the low bits in the last pair,
+   the step from code 15 to 16 was 20 ps at tt and 17 ps at ss against about
+   8 ps elsewhere. The nfet switch passes the whole unit only to a rising
+   node, so a unit weighed 9.4 ps on a rising node and 5.1 ps on a falling
+   one at tt, and units early in the line weighed about 10% more. Loads now
+   sit only on the nodes that rise when the line output falls, bits 5 to 3
+   load every pair alike, and bits 2 to 0 are spread along the line. The
+   reference line runs on the inverted clock so that it times its edge
+   through the same kind of node. The same sweep then gave steps of 7.8 to
+   9.6 ps at all three corners and a high time at code 0 within 8 ps of the
+   input's.
+
+Operating point at ff with the pair parked high
+   The first ``clock_path`` run at ff stopped with ``Transient op failed``.
+   With both legs parked high the clock drivers' pull-down stacks have no
+   path to either rail. With ``rshunt=1e12`` a plain operating point
+   converged but the transient's did not, so the deck now sets
+   ``rshunt=1e10``. The tt and ss runs quoted in the block notes still had
+   1e12, which moves no node by a measurable amount.
+
+Every run wrote the same waveform file
+   ``wrdata clock_path_$run.dat`` wrote a file named ``clock_path_``,
+   because ngspice read ``$run.dat`` as the variable name. The deck now
+   writes ``clock_path_{$run}.dat``.
+
+Carry step cut a pulse inside the delay line
+   Stepping the delay code from 64 to 63 while the clock ran left a 200 ps
+   runt at the line output at tt (``clock_path`` at tt, full rate, range 0,
+   37.6 ns). Bit 6 loaded the first eight pairs of each half and bits 5 to 0
+   the rest, so an edge halfway through the line met the new low bits ahead
+   of it and gained up to 0.8 ns while the next edge did not. Every pair now
+   holds 4, 2 and 1 units of bits 6, 5 and 4 and one unit of a lower bit, so
+   a carry changes each pair by at most one unit.
+
+First opening after power-up
+   With the receiver enabled at 2 ns and the gate first opened at 5 ns,
+   ``clk_rx`` at ss missed 6 of the first 8 pulses. Its bias had been on for
+   only 3 ns, and the route still carried a differential of -0.2 V from the
+   operating point, where the park latch has no state. The bench now enables
+   the receiver at 0.2 ns, opens the gate once for bring-up and resets the
+   RX dividers before the counted openings, as bring-up does in the logic.
+   The receiver is enabled after the operating point because with the pair
+   parked high it has nothing to decide on there.
+
+The RX clock at ss after the gate opens
+   ``clock_path`` at ss still loses pulses (``lost_pulses`` 14, slip 5).
+   In the first counted opening after a 7 ns park, ``clk_rx`` gave pulses of
+   920, 470 and then about 340 ps high in a 1250 ps period, and
+   ``duty_adjust`` at code 0 dropped two of them (15 to 30 ns of the full-rate
+   run). Later in the run the high time recovers to about 550 ps, but the
+   range-1 line then drops pulses at codes 63 and 127. At tt the same
+   openings give 510 to 590 ps and no pulse is lost anywhere. The pair
+   reopens from VDDQ and its common mode falls over the route's slow tail,
+   so the receiver's rise and fall delays differ most in the first periods,
+   and at ss the loaded lines do not carry pulses much below 400 ps. This is
+   the cause of RV1 that is left. The fixes to try are a receiver whose rise
+   and fall delays match from 1.3 V to VDDQ of common mode at ss, and loads
+   whose delay does not depend on how long their node was high.
+
+First edge after a reopening comes early
+   At every corner the first RX edge after a reopening comes 0.37 to 0.44 ns
+   before the steady delay would put it (``first_edge_ps``), because the pair
+   starts from no differential and the first toggle crosses at once. The
+   model's wake case must carry this shift for the first bits.
+
+Edges still in flight taken for lost pulses
+   The first count of ``clock_path`` at tt gave 6 lost pulses, all at range
+   1 and code 127. There the path from the gate to the slicers takes about
+   10 ns at tt, more than the 8.75 ns that the bench parks between
+   openings, so the last pulses had not arrived when the next opening was
+   counted. The
+   measurement now counts the RX side 3 ns past each reopening (0.8 ns at
+   the receiver), before any new edge can arrive there, and leaves out a
+   last opening at code 127. The same tt waveforms then give no lost pulse.
+
+Bench time far above the budget
+   ``clock_path`` took 56 minutes a corner at tt and ss and 65 at ff on one
+   core of a loaded machine, against about 6, and ``clock_units`` about 50
+   minutes at tt against about 4. The route and the whole RX clock path cost
+   about 5 to 7 s of CPU for each simulated nanosecond, and the line's own
+   delay of about 2 ns at code 0 (4 ns at range 1) sets how long each code
+   must stand. Neither bench has been cut down yet.
+
+Last decision of the unit bench outside the run
+   The first ``clock_units`` run at ss failed its measure of the odd slicer
+   at delay 64, full rate and range 0. The transient ended 20 ps after the
+   last setting, before that edge's decision. The unit and sweep decks now
+   run 1 ns longer. The ss run quoted in the block notes is the one that
+   failed.
+
+Base delay drifts during the unit bench
+   At tt the base insertion measured in the first setting was 4.8 ps (even)
+   and 6.0 ps (odd) lower than the same setting measured again before the
+   delay bits (``check_full_r0_rebase_*``). Every delay weight taken against
+   the first base therefore carries that offset. The second base is printed
+   as a check and is not yet used by the composition.
