@@ -205,6 +205,14 @@ The driver, ladder, slicer and ODT circuits are the same at 264cb16 and
      - failed
      - failed
      - 5db64d5
+   * - serialiser, ``bit_errors``, ``dprev_errors`` in 97 bits
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - 264cb16
    * - deserialiser, ``bit_errors`` in 160 bits
      - 0
      - 0
@@ -245,6 +253,14 @@ The driver, ladder, slicer and ODT circuits are the same at 264cb16 and
      - 7.0
      - (none)
      - 5db64d5
+   * - clock_path, bench runs
+     - every figure found
+     - failed
+     - not run
+     - failed
+     - not run
+     - not run
+     - 5aed34d
 
 The slicer's mismatch row ran with two seeds at ``ff_025C_1v80_rchigh``, the
 crossing with the largest nominal offset (``--samples 2``, 5db64d5). It read
@@ -258,7 +274,8 @@ What failed
 ``levels/fwd_clock.spice`` now has six ports (``clk park ck ckb vdd vss``).
 ngspice stops with ``Too few parameters for subcircuit type "fwd_clock"`` at
 every corner, the locked ones too. The bench needs the ``park`` node, held
-low.
+low. We ran the serialiser at 264cb16, whose latches, muxes and dividers
+are the same, with the replica as it was then.
 
 **Clock receiver at the top of its common-mode range.** At the three slow
 crossings the duty measure finds no edge on ``ck`` at the bench's top common
@@ -282,10 +299,35 @@ crossing may or may not fit it. The fall to code 0 is the slow direction,
 which points at the PMOS tree's overdrive at the bottom taps (about 1.02 V at
 1.71 V) and the string's higher resistance when cold (154 uA).
 
-Not run yet: the clock path bench, which is running at ``ss_n20C_1v71`` and
-``ff_110C_1v71`` on 5aed34d. The delay-line sweep is not run.
+**Clock path at ss, cold and low supply.** At ``ss_n20C_1v71`` the
+``clock_path`` bench (5aed34d) ends in its measurement script with ``full_r0:
+no whole edge at delay code 0``. In its first run the gate passed 81 rising
+edges and ``clk_rx`` made 36. Its output stayed low from 39.4 to 66.5 ns and
+made runts of 0.26 to 0.59 V from 110 to 131 ns, while the received pair
+crossed zero with peaks of -0.42 and +0.31 V at a common mode of 1.26 to
+1.33 V. The pulses are lost in ``clk_rx``, as in the receiver's own bench at
+this crossing.
+
+**Clock path at ff, hot and low supply.** At ``ff_110C_1v71`` the same script
+stops with the same message. Here ``clk_rx`` passes every edge (81 of 81 in
+the first run), and the half-rate runs carry 20 slicer edges for 40 gated
+ones as they should. At the opening after power-up, which the script leaves
+out of its pulse counts, ``duty_adjust`` gives 3 rising edges for the
+receiver's 4 (``ckr`` at 6.34, 7.79, 9.01 and 10.26 ns, ``ckw`` at 7.60,
+10.27 and 11.52 ns). We have not found why the script sees no whole edge at
+code 0 there.
+
+Not run: ``clock_path`` at ``ss_n20C_1v89``, ``ff_025C_1v80_rchigh`` and
+``ss_025C_1v80_rclow`` on 5aed34d, for lack of time (about 50 minutes a
+crossing). A first attempt at ``ss_025C_1v80_rclow`` on 5db64d5 wrote no
+waveform files because that commit's deck named them ``clock_path_$run.dat``,
+which 798bd27 fixed. The delay-line sweep is not run.
 
 Summary for the ``Crossed corners`` item: the serialiser bench fails to load
 at every corner, ``clk_rx`` stops at the top of its common-mode range at the
-three slow crossings, and the ladder does not settle within 100 ns at
-``ss_n20C_1v71``. Everything else ran and met its row or budget.
+three slow crossings and drops 45 of 81 clock pulses in ``clock_path`` at
+``ss_n20C_1v71``, ``clock_path`` finds no whole edge at ``ff_110C_1v71``, and
+the ladder does not settle within 100 ns at ``ss_n20C_1v71``. Three of five
+``clock_path`` crossings were not run. Everything else ran and met its row,
+except the ``clk_rx`` hysteresis, which stays near 10 mV as at the fast
+corner of the limits.
