@@ -305,8 +305,9 @@ no whole edge at delay code 0``. In its first run the gate passed 81 rising
 edges and ``clk_rx`` made 36. Its output stayed low from 39.4 to 66.5 ns and
 made runts of 0.26 to 0.59 V from 110 to 131 ns, while the received pair
 crossed zero with peaks of -0.42 and +0.31 V at a common mode of 1.26 to
-1.33 V. The pulses are lost in ``clk_rx``, as in the receiver's own bench at
-this crossing.
+1.33 V. The pulses are lost in ``clk_rx``. The receiver's own bench fails at
+this crossing only at the top common mode, so this low-common-mode loss with a
+large, lopsided swing is a second case that its bench does not cover.
 
 **Clock path at ff, hot and low supply.** At ``ff_110C_1v71`` the same script
 stops with the same message. Here ``clk_rx`` passes every edge (81 of 81 in
