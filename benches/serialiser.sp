@@ -53,7 +53,7 @@ vsensed7 d7r d7 0
 
 * DEVICES UNDER TEST
 xser d0 d1 d2 d3 d4 d5 d6 d7 clk rst bclk dout dprev vdds 0 serialiser
-xfwd clkf ck ckb vddf 0 fwd_clock
+xfwd clkf 0 ck ckb vddf 0 fwd_clock  $ park held low, replica running
 xword clkw rstw wclk vddw 0 word_clock
 
 * LOADS
