@@ -34,6 +34,19 @@ def crossings(time, signal, level, rising=True):
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
+def clearance(edges, events):
+    """Smallest distance from any of `edges` to the nearest of `events`."""
+    edges = np.asarray(edges, dtype=float)
+    events = np.sort(np.asarray(events, dtype=float))
+    if edges.size == 0 or events.size == 0:
+        raise MeasureError(f"clearance needs edges and events, got {edges.size} and {events.size}")
+    if not (np.all(np.isfinite(edges)) and np.all(np.isfinite(events))):
+        raise MeasureError("clearance times must be finite")
+    after = np.clip(np.searchsorted(events, edges), 0, events.size - 1)
+    before = np.clip(after - 1, 0, events.size - 1)
+    return float(np.min(np.minimum(np.abs(events[after] - edges), np.abs(edges - events[before]))))
+
+
 def compare(sent, received, skip, max_latency, min_bits=1, min_latency=0):
     """Align `received` to `sent` and count the bit errors.
 
@@ -42,7 +55,8 @@ def compare(sent, received, skip, max_latency, min_bits=1, min_latency=0):
     The rate is used because the overlap shrinks with latency when skip is
     below max_latency. The pick is only safe if `sent` does not repeat within
     max_latency bits (PRBS7 does not), because every wrong latency must then
-    show about half the bits in error. A tie goes to the shorter latency.
+    show about half the bits in error. A tie in rate goes to the latency
+    that compares more bits, then to the shorter latency.
     Latencies that compare fewer than `min_bits` bits are not considered,
     which keeps a short tail with no errors from winning when max_latency is
     close to the record length. A negative min_latency lets the received
@@ -59,8 +73,7 @@ def compare(sent, received, skip, max_latency, min_bits=1, min_latency=0):
             continue
         errors = int(np.count_nonzero(received[first:last] != sent[first - latency:last - latency]))
         result = Comparison(last - first, errors, latency)
-        # Cross-multiplied rates, to avoid float ties
-        if best is None or errors * best.bits_compared < best.bit_errors * result.bits_compared:
+        if best is None or _better(result, best):
             best = result
     if best is None:
         raise MeasureError(f"no latency in {min_latency}..{max_latency} leaves {max(min_bits, 1)} bits to compare "
@@ -73,7 +86,9 @@ def half_rate_labels(sent, seen):
 
     The slicer sees every second bit, so its samples are aligned with the even
     or the odd half of the sent stream, whichever agrees better, at any
-    latency that leaves half the samples to compare.
+    latency that leaves half the samples to compare. Each half of a PRBS7
+    stream is the other half shifted by 64 bits, so a record longer than
+    about one period matches the wrong half as well, over fewer bits.
     """
     sent = np.asarray(sent, dtype=int)
     seen = np.asarray(seen, dtype=int)
@@ -82,7 +97,7 @@ def half_rate_labels(sent, seen):
         half_stream = sent[parity::2]
         found = compare(half_stream, seen, 0, len(half_stream), min_bits=max(len(seen) // 2, 1),
                         min_latency=-len(half_stream))
-        if best is None or found.bit_errors * best[1].bits_compared < best[1].bit_errors * found.bits_compared:
+        if best is None or _better(found, best[1]):
             best = (half_stream, found)
     half_stream, found = best
     index = np.arange(len(seen)) - found.latency
@@ -90,3 +105,10 @@ def half_rate_labels(sent, seen):
         raise MeasureError(f"{len(seen)} slicer samples at latency {found.latency} run past "
                            f"the {len(half_stream)} sent bits of their half")
     return half_stream[index]
+
+
+def _better(found, best):
+    # Cross-multiplied rates, to avoid float ties
+    left = found.bit_errors * best.bits_compared
+    right = best.bit_errors * found.bits_compared
+    return left < right or (left == right and found.bits_compared > best.bits_compared)

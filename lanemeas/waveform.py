@@ -26,6 +26,24 @@ def read_table(path, columns):
     return table
 
 
+def extremes(time, signal, t_start, t_stop):
+    """Highest and lowest value of `signal` over [t_start, t_stop], with the
+    ends interpolated."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.shape != signal.shape or time.size < 2:
+        raise MeasureError(f"{time.size} times but {signal.size} values")
+    if not time[0] <= t_start < t_stop <= time[-1]:
+        raise MeasureError(f"window {t_start:g} to {t_stop:g} s is empty or outside "
+                           f"the record ({time[0]:g} to {time[-1]:g} s)")
+    inside = (time > t_start) & (time < t_stop)
+    window = np.concatenate((np.interp([t_start], time, signal), signal[inside],
+                             np.interp([t_stop], time, signal)))
+    if not np.all(np.isfinite(window)):
+        raise MeasureError("signal is not finite inside the window")
+    return float(window.max()), float(window.min())
+
+
 def _load(path):
     # Fast path for a clean file. Anything unusual is parsed again line by
     # line so the message can name the line.

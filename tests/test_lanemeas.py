@@ -105,6 +105,42 @@ class ReadTableTest(unittest.TestCase):
         self.assertFails("time v(dq)\n0 1.8\n", "1 data rows")
 
 
+class ExtremesTest(unittest.TestCase):
+
+    def test_window_ends_are_interpolated(self):
+        time = np.array([0.0, 1e-9, 2e-9])
+        signal = np.array([0.0, 1.0, 0.0])
+        np.testing.assert_allclose(waveform.extremes(time, signal, 0.25e-9, 0.5e-9), (0.5, 0.25))
+        np.testing.assert_allclose(waveform.extremes(time, signal, 0.5e-9, 1.75e-9), (1.0, 0.25))
+
+    def test_peak_and_trough_in_either_order(self):
+        time = np.arange(101) * 1e-10
+        level = np.full(101, 1.8)
+        high_first, low_first = level.copy(), level.copy()
+        high_first[[20, 70]] = (2.15, 0.60)
+        low_first[[20, 70]] = (0.60, 2.15)
+        for signal in (high_first, low_first):
+            self.assertEqual(waveform.extremes(time, signal, 1e-9, 9e-9), (2.15, 0.60))
+
+    def test_outside_window_is_ignored(self):
+        time = np.arange(101) * 1e-10
+        signal = np.full(101, 1.8)
+        signal[[5, 95]] = (2.3, 0.4)
+        self.assertEqual(waveform.extremes(time, signal, 1e-9, 9e-9), (1.8, 1.8))
+
+    def test_bad_window_or_values(self):
+        time = np.arange(11) * 1e-10
+        signal = np.full(11, 1.8)
+        for start, stop in ((-1e-10, 5e-10), (5e-10, 1.1e-9), (6e-10, 5e-10)):
+            with self.assertRaisesRegex(MeasureError, "window"):
+                waveform.extremes(time, signal, start, stop)
+        signal[4] = math.nan
+        with self.assertRaisesRegex(MeasureError, "not finite"):
+            waveform.extremes(time, signal, 2e-10, 8e-10)
+        with self.assertRaises(MeasureError):
+            waveform.extremes(time, signal[:-1], 2e-10, 8e-10)
+
+
 # BIT STREAMS
 
 class PrbsTest(unittest.TestCase):
@@ -150,6 +186,32 @@ class CrossingsTest(unittest.TestCase):
         signal = np.array([0.0, 1.8, 1.8, 0.0, 0.0, 1.8])
         np.testing.assert_allclose(bits.crossings(time, signal, 0.45), [0.25e-9, 4.25e-9])
         np.testing.assert_allclose(bits.crossings(time, signal, 0.45, rising=False), [2.75e-9])
+
+
+class ClearanceTest(unittest.TestCase):
+
+    def test_nearest_event_on_either_side(self):
+        self.assertAlmostEqual(bits.clearance([15e-9, 20e-9, 30e-9], [12.5e-9, 24e-9, 31.5e-9]),
+                               1.5e-9, delta=1e-18)
+        self.assertAlmostEqual(bits.clearance([10e-9, 20e-9, 30e-9], [7e-9, 17.5e-9, 36e-9]),
+                               2.5e-9, delta=1e-18)
+
+    def test_closest_edge_in_either_order(self):
+        events = [2.5e-9, 7.5e-9, 12.5e-9, 17.5e-9]
+        early = [2.6e-9, 10e-9, 15e-9]
+        late = [5e-9, 10e-9, 17.2e-9]
+        for edges in (early, early[::-1]):
+            self.assertAlmostEqual(bits.clearance(edges, events), 0.1e-9, delta=1e-18)
+        for edges in (late, late[::-1]):
+            self.assertAlmostEqual(bits.clearance(edges, events[::-1]), 0.3e-9, delta=1e-18)
+
+    def test_edges_beyond_the_events(self):
+        self.assertAlmostEqual(bits.clearance([1e-9, 9e-9], [4e-9, 5e-9]), 3e-9, delta=1e-18)
+
+    def test_nothing_to_measure(self):
+        for edges, events in (([], [1e-9]), ([1e-9], []), ([1e-9, math.nan], [2e-9])):
+            with self.assertRaises(MeasureError):
+                bits.clearance(edges, events)
 
 
 class CompareTest(unittest.TestCase):
@@ -202,6 +264,16 @@ class CompareTest(unittest.TestCase):
             seen[10] ^= 1
             labels = bits.half_rate_labels(sent, seen)
             np.testing.assert_array_equal(labels, sent[parity::2][6:90])
+
+    def test_half_rate_labels_longer_than_a_period(self):
+        # The other half matches 64 half-bits away over 55 of the 106 samples
+        sent = prbs.prbs7(248)
+        for parity in (0, 1):
+            seen = sent[parity::2][12:118]
+            np.testing.assert_array_equal(bits.half_rate_labels(sent, seen), seen)
+            alias = bits.compare(sent[1 - parity::2], seen, 0, 124, min_bits=53, min_latency=-124)
+            self.assertEqual(alias.bit_errors, 0)
+            self.assertLess(alias.bits_compared, 106)
 
     def test_half_rate_labels_past_the_record(self):
         sent = prbs.prbs7(100, seed=0x3C)
