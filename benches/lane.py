@@ -31,6 +31,9 @@ LEAF_CELLS = ["tspc_latch", "mux2", "div2", "clk_gate", "tx_driver", "odt",
 LEVELS = ["word_clock", "serialiser", "fwd_clock", "deserialiser"]
 STANDIN_DIR = ROOT / "tests" / "cases" / "standins"
 NEIGHBOUR_SEEDS = (0x15, 0x5A)
+NEIGHBOUR_LAUNCH = GATE_OPEN + 1.5e-9
+BYTE_LAUNCH = 5.1e-9  # in phase with bclk_tx rising at tt (10.09 ns, then every byte)
+BYTE_CLEARANCE = 1.0e-9
 VICTIM_SEED = 0x7F
 VECTORS = (["v(dq_rx)", "v(xslice.vref_e)", "v(xslice.vref_o)", "v(xslice.cke)",
             "v(xslice.cko)", "v(bclk_tx)", "v(bclk_rx)", "v(dq_tx)"]
@@ -50,44 +53,13 @@ def code_bits(value, width):
     return [(value >> bit) & 1 for bit in reversed(range(width))]
 
 
-# BENCH PRBS GENERATOR
+# BENCH SOURCES
 
-def generator_lines(vdd):
-    """Byte-wide PRBS7 on the TX byte clock, as the logic would launch it.
-
-    The registers hold the byte in flight (b0 first on the wire). The next
-    byte follows from s[n] = s[n-6] ^ s[n-7], eight steps at once.
-    """
-    seed = prbs7(8, VICTIM_SEED)
-    nxt = {0: "b2 b1", 1: "b3 b2", 2: "b4 b3", 3: "b5 b4", 4: "b6 b5",
-           5: "b7 b6", 6: "b2 b1 b7", 7: "b3 b1"}
-    lines = [
-        "* BENCH BYTE SOURCE",
-        ".model gen_adc adc_bridge(in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=1p fall_delay=1p)",
-        f".model gen_dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=60p t_fall=60p)",
-        ".model gen_dff d_dff(clk_delay=150p set_delay=10p reset_delay=10p rise_delay=10p fall_delay=10p)",
-        ".model gen_xor d_xor(rise_delay=10p fall_delay=10p)",
-        "agen_adc [bclk_tx rst_tx] [gclk_d grst_d] gen_adc",
-    ]
-    for index in range(8):
-        inputs = " ".join(f"g{name[1:]}" for name in nxt[index].split())
-        lines.append(f"agen_x{index} [{inputs}] gn{index} gen_xor")
-        set_pin, reset_pin = ("grst_d", "gzero") if seed[index] else ("gzero", "grst_d")
-        lines.append(f"agen_f{index} gn{index} gclk_d {set_pin} {reset_pin} g{index} gb{index} gen_dff")
-    lines.append(".model gen_zero d_pulldown(load=0)")
-    lines.append("agen_zero gzero gen_zero")
-    lines.append("agen_dac [" + " ".join(f"g{i}" for i in range(8)) + "] ["
-                 + " ".join(f"bx{i}" for i in range(8)) + "] gen_dac")
-    for index in range(8):
-        lines.append(f"rgen{index} bx{index} b{index} 200")
-    return lines
-
-
-def pwl_bits(name, node, sequence, vdd, start, edge=50e-12):
-    points = [(0.0, vdd)]
-    level = vdd
+def pwl_bits(name, node, sequence, vdd, start, period=UI, edge=50e-12, initial=None):
+    level = vdd if initial is None else initial
+    points = [(0.0, level)]
     for index, bit in enumerate(sequence):
-        t = start + index * UI
+        t = start + index * period
         target = vdd if bit else 0.0
         if target != level:
             points.append((t, level))
@@ -97,7 +69,21 @@ def pwl_bits(name, node, sequence, vdd, start, edge=50e-12):
     return f"{name} {node} 0 pwl({body})"
 
 
-def build_deck(env, codes, nbytes, standins):
+def byte_lines(vdd, nbytes, seed, launch):
+    """PRBS7 bytes on b0..b7 (b0 first on the wire), one byte per byte period
+    from `launch`, through the 200 ohm that a logic output would have."""
+    stream = prbs7(8 * (nbytes + 4), seed)
+    lines = ["* BENCH BYTE SOURCE"]
+    for index in range(8):
+        column = stream[index::8]
+        lines.append(pwl_bits(f"vgen{index}", f"bx{index}", column, vdd, launch - BYTE_PERIOD,
+                              period=BYTE_PERIOD, edge=60e-12, initial=vdd if column[0] else 0.0))
+        lines.append(f"rgen{index} bx{index} b{index} 200")
+    return lines
+
+
+def build_deck(env, codes, nbytes, standins, neighbour_seeds=NEIGHBOUR_SEEDS,
+               neighbour_launch=NEIGHBOUR_LAUNCH, victim_seed=VICTIM_SEED):
     vdd = float(env["SIGNOFF_VDD"])
     header = env["SIGNOFF_HEADER"]
     netlist = env["SIGNOFF_NETLIST"]
@@ -158,13 +144,12 @@ def build_deck(env, codes, nbytes, standins):
         lines.append(f"vs_{name} s_{name} 0 {vdd if bit else 0}")
         lines.append(f"rs_{name} s_{name} {name} 1k")
 
-    lines += generator_lines(vdd)
+    lines += byte_lines(vdd, nbytes, victim_seed, BYTE_LAUNCH)
 
     # neighbours through 40 ohm, on the victim's clock
-    launch = GATE_OPEN + 1.5e-9
     nbits = nbytes * 8 + 16
-    for index, seed in enumerate(NEIGHBOUR_SEEDS, start=1):
-        lines.append(pwl_bits(f"vn{index}", f"n{index}_src", prbs7(nbits, seed), vdd, launch))
+    for index, seed in enumerate(neighbour_seeds, start=1):
+        lines.append(pwl_bits(f"vn{index}", f"n{index}_src", prbs7(nbits, seed), vdd, neighbour_launch))
         lines.append(f"rn{index} n{index}_src n{index}_near 40")
         lines.append(f"rt{index} n{index}_far vbench 40")
 
@@ -183,17 +168,25 @@ def build_deck(env, codes, nbytes, standins):
         "xrouten ckn_tx ckn_rx 0 route",
     ]
 
+    # The stand-ins' XSPICE events share breakpoints with the bench sources,
+    # and without a 5 ps cap ngspice cut the step to 1e-24 s there. The
+    # transistor lane needs 10 ps to keep the delay line's timing, which came
+    # out 13 ps late with no cap.
+    max_step = "5p" if standins else "10p"
     lines += [
         # KLU factors this matrix of coupled route cells about eight times faster
         ".options klu",
+        # Device bypass skips reloading a transistor whose terminals did not move
+        ".options bypass=1",
         # Keeping every node of a 140 ns run took 3.7 GB a corner
         ".save " + " ".join(VECTORS),
-        f".tran 1p {stop:.4g} 0 5p",
+        f".tran 1p {stop:.4g} 0 {max_step}",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
         "run",
+        "rusage all",
         "linearize " + " ".join(VECTORS),
         "wrdata lane.dat " + " ".join(VECTORS),
         ".endc",
@@ -211,20 +204,33 @@ def sample_bus(time, signals, at, threshold):
 def measure_bits(table, vdd, nbytes):
     time = table["time"]
     half = vdd / 2
+    byte_signals = [table[f"v(b{i})"] for i in range(8)]
 
-    # sent bytes, read just before each TX byte-clock edge
+    # sent bytes, read at the serialiser's capture edge (bclk_tx falling)
     tx_edges = bits.crossings(time, table["v(bclk_tx)"], half)
     tx_edges = tx_edges[tx_edges > GATE_OPEN]
-    if len(tx_edges) < nbytes // 2:
-        raise MeasureError(f"only {len(tx_edges)} TX byte-clock edges")
-    sent = sample_bus(time, [table[f"v(b{i})"] for i in range(8)], tx_edges - 0.1e-9, half).ravel()
+    captures = bits.crossings(time, table["v(bclk_tx)"], half, rising=False)
+    captures = captures[captures > GATE_OPEN]
+    if len(captures) < nbytes // 2 or len(tx_edges) == 0:
+        raise MeasureError(f"only {len(captures)} TX byte-clock capture edges")
+    sent = sample_bus(time, byte_signals, captures, half).ravel()
+
+    # The byte source is timed from the byte clock's phase at tt, so check
+    # that no byte changed near a capture edge at this corner.
+    changes = np.concatenate([bits.crossings(time, signal, half, rising=rising)
+                              for signal in byte_signals for rising in (True, False)])
+    clearance = bits.clearance(captures, changes)
+    if clearance < BYTE_CLEARANCE:
+        raise MeasureError(f"a byte changed {clearance * 1e12:.0f} ps from a bclk_tx capture edge "
+                           f"(at least {BYTE_CLEARANCE * 1e12:.0f} ps needed), so BYTE_LAUNCH no longer "
+                           f"fits the byte clock's phase")
 
     # received words, read at each RX byte-clock edge
     rx_edges = bits.crossings(time, table["v(bclk_rx)"], half)
     rx_edges = rx_edges[(rx_edges > GATE_OPEN) & (rx_edges < time[-1] - 50e-12)]
     received = sample_bus(time, [table[f"v(q{i})"] for i in range(8)], rx_edges, half).ravel()
     result = bits.compare(sent, received, SKIP_BITS, MAX_LATENCY, min_latency=-MAX_LATENCY)
-    return sent, tx_edges[0] + 3 * BYTE_PERIOD, result
+    return sent, tx_edges[0] + 3 * BYTE_PERIOD, result, clearance
 
 
 def measure_energy(table, vdd, settle):
@@ -270,7 +276,7 @@ def main():
     workdir = pathlib.Path(env["SIGNOFF_DIR"])
     pathlib.Path(env["SIGNOFF_NETLIST"]).read_text()
     codes = load_codes()
-    nbytes = int(env.get("ULLDQ_BYTES", "26"))
+    nbytes = int(env.get("ULLDQ_BYTES", "30"))
     standin = env.get("ULLDQ_STANDIN", "")
     standins = "all" if standin == "all" else [name for name in standin.split(",") if name]
 
@@ -284,8 +290,9 @@ def main():
 
     try:
         table = waveform.read_table(workdir / "lane.dat", VECTORS)
-        sent, settle, result = measure_bits(table, vdd, nbytes)
+        sent, settle, result, clearance = measure_bits(table, vdd, nbytes)
         slice_pj, clock_pj = measure_energy(table, vdd, settle)
+        pad_max, pad_min = waveform.extremes(table["time"], table["v(dq_tx)"], settle, table["time"][-1])
     except MeasureError as error:
         print(f"lane: {error}", file=sys.stderr)
         return 1
@@ -296,6 +303,9 @@ def main():
     print(f"latency_bits = {result.latency}")
     print(f"energy_pj_per_bit = {slice_pj:.2f}")
     print(f"energy_clock_pj_per_bit = {clock_pj:.2f}")
+    print(f"pad_max_v = {pad_max:.3f}")
+    print(f"pad_min_v = {pad_min:.3f}")
+    print(f"byte_clearance_ps = {clearance * 1e12:.0f}")
 
     # A broken RX clock leaves no eye to fold. The bits above still stand, and
     # the eye figures are left out, so their rows read as not measured.
