@@ -1164,3 +1164,312 @@ Base delay drifts during the unit bench
    delay bits (``check_full_r0_rebase_*``). Every delay weight taken against
    the first base therefore carries that offset. The second base is printed
    as a check and is not yet used by the composition.
+
+Lane cost
+---------
+
+The transistor lane is one ngspice transient of 1841 transistors, 206 kit
+resistors and capacitors, three routes and the bench sources. We profiled it
+at tt on copies of its deck run straight in ngspice with ``rusage all``, and
+changed the bench so that a compared bit costs less than half the CPU it
+did. No block of the slice and no route netlist was changed. The machine
+ran other simulations beside ours throughout, at a load average of 7 to 9
+on 8 cores, and that inflates every CPU time here. The old lane took
+2083 s in these conditions against the 24 minutes measured alone, and two
+runs with the same iteration count differed by 15%. Iteration and
+time-point counts do not depend on the load, so the comparisons below lean
+on them.
+
+**Where the time goes.** Reading and expanding the deck takes 13 s and the
+operating point 11 s (654 iterations), together about 22 s a run. The rest
+is the transient, and loading the transistors is 70 to 73% of it in every
+run. Linearising the 27 saved vectors onto the 1 ps print step and writing
+them takes 2.6 s, and reading them back in Python 1.6 s, so the print step
+and the saved vectors were left as they were. The old deck spent its first
+20 ns as follows.
+
+.. list-table:: First 20 ns of the lane deck, tt (direct ngspice runs)
+   :header-rows: 1
+
+   * - Byte source and step control
+     - Time points
+     - Rejected
+     - Iterations
+     - Transient CPU
+   * - XSPICE source (trtol cut to 1), 5 ps cap, as in 0b304ec
+     - 5734
+     - 680
+     - 18633
+     - 333 s
+   * - PWL source (trtol 7), 5 ps cap
+     - 4414
+     - 50
+     - 14723
+     - 281 s
+   * - PWL source, 20 ps cap
+     - 2489
+     - 480
+     - 9484
+     - 189 s
+   * - PWL source, 50 ps cap
+     - 2342
+     - 512
+     - 9032
+     - 180 s
+   * - PWL source, no cap
+     - 2311
+     - 507
+     - 8964
+     - 172 s
+   * - PWL source, no cap, ``bypass=1``
+     - 2329
+     - 525
+     - 9020
+     - 131 s
+   * - PWL source, no cap, ``method=gear``
+     - 2687
+     - 603
+     - 10219
+     - 190 s
+   * - PWL source, 50 ps cap, ``abstol=1e-10``
+     - 2326
+     - 500
+     - 8887
+     - 155 s
+   * - PWL source, 50 ps cap, ``itl4=30``
+     - 2342
+     - 512
+     - 9032
+     - 157 s
+
+Any XSPICE device makes ngspice cut trtol from 7 to 1 for the whole
+circuit, and the 5 ps cap came from the stand-in lanes' XSPICE events. With
+neither, the lane takes 40% of the time points and half the iterations. A
+point still takes 3.9 iterations on average, and neither ``abstol`` nor a
+larger ``itl4`` changed that, so the rejected points are truncation-error
+rejections and not failed Newton loops. Gear integration took more points.
+
+**Block groups.** Each group was swapped for its stand-ins from
+``tests/cases/standins/`` in 40 ns runs of the new deck, with ``set
+xtrtol=7`` so that the stand-ins' XSPICE models leave trtol at 7. The
+stand-ins change the time steps as well, so the table compares the device
+load per Newton iteration. A stand-in carries some cost of its own, so each
+figure is a lower bound, and the groups add up to 8.9 of the 11.2 ms.
+
+.. list-table:: Device load per iteration, tt, 40 ns runs (full lane 11.18 ms)
+   :header-rows: 1
+
+   * - Group swapped out
+     - Transistors
+     - Load saved per iteration
+   * - RX clock (``clk_rx``, ``delay_line``, ``phase_split``)
+     - 393
+     - 2.64 ms (24%)
+   * - RX reference and termination (``ref_ladder``, both ``ref_select``, three ``odt``)
+     - 370, and 179 kit resistors and capacitors
+     - 2.31 ms (21%)
+   * - TX logic (word clock, ``clk_gate``, serialiser, ``fwd_clock``)
+     - 470
+     - 1.91 ms (17%)
+   * - RX data (both ``strongarm`` and ``sr_latch``, deserialiser)
+     - 308
+     - 1.63 ms (15%)
+   * - Drivers (three ``tx_driver``)
+     - 300, and 24 kit resistors
+     - 0.37 ms (3%)
+   * - Every block (route and bench sources left)
+     - 0
+     - 11.01 ms (the rest is 0.17 ms)
+
+The cost is spread over the slice. The static reference path costs nearly
+as much as the clock path, most likely because the slicers' kickback moves
+its nodes at every decision, so bypass seldom skips its switches.
+
+**Changes to the bench.**
+
+- The bytes come from eight PWL sources through 200 ohm, with 60 ps edges.
+  They change in phase with the rising edge of ``bclk_tx`` at tt (10.09 ns,
+  then every 5 ns), which is half a byte from the serialiser's capture on
+  the falling edge. The bench reads the sent bytes at the capture edges and
+  fails when a byte changed within 1 ns of one, and it prints the smallest
+  distance as ``byte_clearance_ps``.
+- The step is capped at 10 ps. With no cap the RX clock came out 13 ps late
+  (below), while the data path moved by 2 to 5 ps.
+- ``.options bypass=1`` skips reloading a transistor whose terminals did not
+  move. It cut the device load by 30% at the same iteration count.
+- The lane sends 30 bytes and compares 192 bits at tt.
+- The stand-in lane keeps its 5 ps cap, because its XSPICE models still
+  share breakpoints with the bench sources.
+
+**Accuracy.** The RX clock is the part that moves. Its 64 delay stages add
+up their truncation error, so we compared the slicer clock edges from 20 to
+40 ns with the old deck's (same stimulus, direct ngspice runs, tt).
+
+.. list-table:: Slicer clock edges against the old deck, 20 to 40 ns, tt
+   :header-rows: 1
+
+   * - Step control (PWL source, ``bypass=1``)
+     - ``cke`` later by, mean (max)
+     - ``cko`` later by, mean (max)
+     - Iterations
+   * - 10 ps cap (adopted)
+     - 2.5 (3.4) ps
+     - 5.0 (7.1) ps
+     - 20805
+   * - 50 ps cap
+     - 12.8 (16.5) ps
+     - 15.7 (31.0) ps
+     - full run only
+   * - 50 ps cap, ``chgtol=1e-15``
+     - 5.3 (7.0) ps
+     - 9.0 (11.7) ps
+     - 22669
+   * - 10 ps cap, ``reltol=2e-3``
+     - 0.9 (1.6) ps
+     - 5.3 (8.9) ps
+     - 18924
+
+A looser ``reltol`` saves 9% of the iterations, which we did not take for a
+general loss of accuracy. On the whole run at tt the new deck gives the same
+bits and the figures below on the first 138.3 ns, which is the stimulus of
+the old run. The slicer input at every slicer clock edge agrees within
+2.2 mV (even) and 3.1 mV (odd) and never changes sign, and ``dq_rx`` agrees
+within 2.2 mV everywhere after 20 ns.
+
+.. list-table:: Same stimulus, old and new deck, tt, first 138.3 ns (26 bytes)
+   :header-rows: 1
+
+   * - Figure
+     - Old deck (0b304ec)
+     - New deck
+   * - bits compared, errors
+     - 160, 0
+     - 160, 0
+   * - eye height even / odd (mV)
+     - 100.3 / 73.1
+     - 99.0 / 76.3
+   * - eye width even / odd (UI)
+     - 0.482 / 0.543
+     - 0.482 / 0.547
+   * - phase error even / odd (UI)
+     - -0.104 / 0.082
+     - -0.104 / 0.078
+   * - energy, slice / forwarded clock (pJ/bit)
+     - 15.12 / 32.19
+     - 15.13 / 32.19
+
+The odd eye gains 3.2 mV because its clock is 3.4 ps later on a slope of
+about 1 mV/ps, 0.08 UI from its centre.
+
+**Before and after.** Both runs are ``signoff sim signoff/ulldq.toml lane
+--corner tt_025C_1v80 --samples 0`` under ``/usr/bin/time -v``, with the CPU
+of ngspice and Python together.
+
+.. list-table:: Lane cost, tt
+   :header-rows: 1
+
+   * - Run
+     - Simulated
+     - Bits compared
+     - CPU
+     - CPU per compared bit
+   * - Old deck (0b304ec, 26 bytes)
+     - 138.3 ns
+     - 160
+     - 2083 s
+     - 13.0 s
+   * - New deck (30 bytes)
+     - 158.3 ns
+     - 192
+     - 1136 s
+     - 5.9 s
+
+The new run took 19999 time points (723 rejected) and 80039 iterations.
+The row of the plan (3 CPU s a bit) is not met. Scaled by the ratio of the
+old lane's two measurements (13.0 s here, 9 s alone) the new lane would
+take about 4 s a bit alone, but that is an estimate. What is left is 1841
+transistors loaded 4 times a point at 127 points a nanosecond, and about
+a quarter of the simulated time (the RX clock's late start and the 32
+skipped bits) compares no bit.
+
+**New deck at every corner.** Each run is ``signoff sim`` of the lane
+bench at the corner given, with ``--samples 0``, on the new deck. The pad
+figures are the highest and lowest voltage of ``dq_tx`` from three byte
+periods after the first TX byte-clock edge to the end of the run.
+
+.. list-table:: Lane figures of the new deck (30 bytes, 158.3 ns)
+   :header-rows: 1
+
+   * - Figure
+     - tt_025C_1v80
+     - ss_110C_1v71
+     - ff_n20C_1v89
+   * - ``bits_compared``, ``bit_errors``
+     - 192, 0
+     - 72, 10
+     - 200, 0
+   * - ``pad_max_v``, ``pad_min_v``
+     - 2.148, 0.595
+     - 2.001, 0.618
+     - 2.312, 0.559
+   * - ``byte_clearance_ps``
+     - 2413
+     - 2123
+     - 2096
+   * - ``eye_height_mv`` (even / odd)
+     - 76.3 (99.0 / 76.3)
+     - -367.5 (-117.6 / -367.5)
+     - 73.1 (154.1 / 73.1)
+   * - ``eye_width_ui`` (even / odd)
+     - 0.482 (0.482 / 0.516)
+     - 0 (0 / 0)
+     - 0.618 (0.618 / 0.655)
+   * - ``phase_error_ui`` (even / odd)
+     - 0.104 (-0.104 / 0.094)
+     - nan
+     - 0.258 (0.028 / 0.258)
+   * - ``energy_pj_per_bit``, ``energy_clock_pj_per_bit``
+     - 15.13, 32.19
+     - 12.26, 26.75
+     - 18.21, 39.18
+   * - CPU, CPU per compared bit
+     - 1136 s, 5.9 s
+     - 1032 s, 14.3 s
+     - 1216 s, 6.1 s
+
+At ss the RX clock path of this deck still drops pulses (``cke`` starts at
+87 ns with high times of 124 to 324 ps), so the ss figures are those of a
+broken clock and the eyes come out closed. The pad rises 0.35 V above VDDQ at
+tt, 0.29 V at ss and 0.42 V at ff.
+
+The stand-in lane (``make lane-standin``) runs in 83 s of CPU. With the
+stand-ins' own codes (delay 70, references 32 and 32) it compares 216 bits
+with no error, as the old deck did with 184. With the transistor codes of
+``benches/lane_codes.json`` both decks show 7 errors.
+
+Lane cost failures
+------------------
+
+**No step cap meant a 1 ps cap.** The first deck without a cap kept the
+print step of 1 ps as its only step argument, and ngspice then takes that
+step as the maximum step, so the run was slower than with the 5 ps cap. We
+stopped it after 10 minutes (direct run, 20 ns, tt). The deck now gives its
+cap explicitly.
+
+**The RX clock came out late with no cap.** The first full run of the new
+deck, with a 50 ps cap, put ``cke`` 14 ps and ``cko`` 14 ps later than the
+old deck on average, and the even eye fell from 100.3 to 83.5 mV while the
+odd one rose from 73.1 to 84.5 mV. The data path moved by 2 to 5 ps. The
+delay line adds up the truncation error of its stages, as its own bench
+found for its step. A 10 ps cap brought the clock within 3.4 ps (``cke``)
+and 7.1 ps (``cko``) for 10% more iterations (direct 40 ns runs and the
+full run of the new deck, tt).
+
+**No eye at 30 bytes.** The same run compared 192 bits and printed no eye:
+``106 slicer samples at latency 51 run past the 124 sent bits of their
+half``. Each half of a PRBS7 stream is the other half shifted by 64 bits.
+With 124 bits in each half the odd slicer's samples matched the even half
+with no error over 55 samples, and the correct odd half over all 106, and
+the equal rate went to the wrong half, which was tried first.
+``lanemeas.bits`` now gives a tie in rate to the match over more bits, and
+a test covers both halves.
