@@ -27,7 +27,7 @@ EYE_WINDOW = 0.12
 MAX_LATENCY = 96
 LEAF_CELLS = ["tspc_latch", "mux2", "div2", "clk_gate", "tx_driver", "odt",
               "ref_ladder", "ref_select", "strongarm", "sr_latch", "clk_rx",
-              "delay_line", "phase_split"]
+              "duty_adjust", "delay_line", "phase_split"]
 LEVELS = ["word_clock", "serialiser", "fwd_clock", "deserialiser"]
 STANDIN_DIR = ROOT / "tests" / "cases" / "standins"
 NEIGHBOUR_SEEDS = (0x15, 0x5A)
