@@ -85,26 +85,22 @@ def half_rate_labels(sent, seen):
     """The sent bit behind each sample of one half-rate slicer.
 
     The slicer sees every second bit, so its samples are aligned with the even
-    or the odd half of the sent stream, whichever agrees better, at any
-    latency that leaves half the samples to compare. Each half of a PRBS7
-    stream is the other half shifted by 64 bits, so a record longer than
-    about one period matches the wrong half as well, over fewer bits.
+    or the odd half of the sent stream, whichever agrees better. Only
+    latencies that give every sample a sent bit are tried. Each half of a
+    PRBS7 stream is the other half shifted by 64 bits, so a shorter overlap
+    can match the wrong half with fewer errors than the right one has.
     """
     sent = np.asarray(sent, dtype=int)
     seen = np.asarray(seen, dtype=int)
     best = None
     for parity in (0, 1):
         half_stream = sent[parity::2]
-        found = compare(half_stream, seen, 0, len(half_stream), min_bits=max(len(seen) // 2, 1),
-                        min_latency=-len(half_stream))
+        found = compare(half_stream, seen, 0, 0, min_bits=len(seen),
+                        min_latency=len(seen) - len(half_stream))
         if best is None or _better(found, best[1]):
             best = (half_stream, found)
     half_stream, found = best
-    index = np.arange(len(seen)) - found.latency
-    if index.min() < 0 or index.max() >= len(half_stream):
-        raise MeasureError(f"{len(seen)} slicer samples at latency {found.latency} run past "
-                           f"the {len(half_stream)} sent bits of their half")
-    return half_stream[index]
+    return half_stream[np.arange(len(seen)) - found.latency]
 
 
 def _better(found, best):

@@ -275,10 +275,15 @@ class CompareTest(unittest.TestCase):
             self.assertEqual(alias.bit_errors, 0)
             self.assertLess(alias.bits_compared, 106)
 
+            # Errors outside the alias's overlap must not hand it the labels
+            wrong = seen.copy()
+            wrong[[5, 20, 40]] ^= 1
+            np.testing.assert_array_equal(bits.half_rate_labels(sent, wrong), seen)
+
     def test_half_rate_labels_past_the_record(self):
         sent = prbs.prbs7(100, seed=0x3C)
         seen = np.concatenate((sent[1::2][10:], sent[1::2][:30]))
-        with self.assertRaisesRegex(MeasureError, "run past"):
+        with self.assertRaisesRegex(MeasureError, "no latency"):
             bits.half_rate_labels(sent, seen)
 
     def test_nothing_to_compare(self):
