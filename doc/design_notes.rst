@@ -1470,6 +1470,22 @@ full run of the new deck, tt).
 half``. Each half of a PRBS7 stream is the other half shifted by 64 bits.
 With 124 bits in each half the odd slicer's samples matched the even half
 with no error over 55 samples, and the correct odd half over all 106, and
-the equal rate went to the wrong half, which was tried first.
-``lanemeas.bits`` now gives a tie in rate to the match over more bits, and
-a test covers both halves.
+the equal rate went to the wrong half, which was tried first. Giving a tie
+to the match over more bits fixed that run, but a later run with 21 bit
+errors on the repaired clock path of the main line (private configuration
+with ``duty_adjust`` added, tt, old codes) failed the same way, because the
+clean alias then had the lower rate. ``lanemeas.bits.half_rate_labels`` now
+tries only the latencies that give every sample a sent bit, and a test
+covers both halves with and without errors.
+
+**The lane on the repaired clock path.** After the rebase we ran the new
+deck on the main line's RX clock path (``duty_adjust``, RX div2 and the
+pair parked high) through a private configuration that adds
+``duty_adjust`` to the lane's cells, with the codes of
+``benches/lane_codes.json`` (duty 0). At tt ``cke`` started at 10.8 ns
+instead of 20.8 ns, with 512 ps high against 795 ps for ``cko``, and 21 of
+192 bits were wrong with both slicers about 0.4 UI off centre. At ss 101
+bits compared with 5 errors. The codes need training on the new path. The
+byte source still cleared the capture edges by 2431 ps (tt) and 2101 ps
+(ss), the pad reached 2.214 and 0.597 V at tt and 2.056 and 0.628 V at ss,
+and the runs took 1440 s and 1377 s of CPU.
