@@ -1484,7 +1484,7 @@ pair parked high) through a private configuration that adds
 ``duty_adjust`` to the lane's cells, with the codes of
 ``benches/lane_codes.json`` (duty 0). At tt ``cke`` started at 10.8 ns
 instead of 20.8 ns, with 512 ps high against 795 ps for ``cko``, and 21 of
-192 bits were wrong with both slicers about 0.4 UI off centre. At ss 101
+192 bits were wrong with the slicers 0.46 (even) and 0.38 UI (odd) off centre. At ss 101
 bits compared with 5 errors. The codes need training on the new path. The
 byte source still cleared the capture edges by 2431 ps (tt) and 2101 ps
 (ss), the pad reached 2.214 and 0.597 V at tt and 2.056 and 0.628 V at ss,
