@@ -119,7 +119,7 @@ module ulldq_logic (
   // TRAINING
   ulldq_train train (
     .wclk, .rst_n, .start(train_start), .cancel(train_cancel),
-    .de, .settle, .ui_codes,
+    .de, .rate_half, .settle, .ui_codes,
     .bank_ref_even(ref_even), .bank_ref_odd(ref_odd), .bank_delay(delay), .bank_duty(duty),
     .bank_rotation(rotation), .bank_latency(latency), .codes_steady,
     .result_valid(aligned_valid), .even_bad, .odd_bad, .rotation_match, .search_latency,

@@ -8,6 +8,7 @@ module ulldq_train (
 
   // SETTINGS AND STARTING CODES
   input  logic [1:0]  de,
+  input  logic        rate_half,      // duty code moves neither slicer at 0.8 Gb/s
   input  logic [7:0]  settle,
   input  logic [7:0]  ui_codes,       // delay codes in one UI
   input  logic [5:0]  bank_ref_even,
@@ -87,15 +88,19 @@ module ulldq_train (
 
   // PAIRS OF RUNS
   // A run of one slicer pairs with the other slicer's latest run when their
-  // centres lie within half a UI. Only pairs whose fine windows of half a UI
-  // either side fit in the line are kept, and the widest weaker run wins.
+  // centres lie within half a UI, and the widest weaker run wins. A pair
+  // whose runs both keep an eighth of a UI from the line's ends beats any
+  // other, because an eye widens after the reference scan and a run that
+  // then reaches an end is lost to the fine scan. The fine windows are
+  // clipped at the ends rather than required to fit in the line.
   logic       last_valid   [2];
   logic [6:0] last_centre  [2];
   logic [7:0] last_width   [2];
+  logic       last_clear   [2];
   logic       pair_found;
   logic [6:0] pair_even;
   logic [6:0] pair_odd;
-  logic [7:0] pair_metric;
+  logic [8:0] pair_metric;            // clear of the ends, then weaker width
 
   // UI FROM THE EDGES OF ONE SLICER'S RUNS
   // Like edges of one slicer's runs lie one UI apart, and a run cut by an end
@@ -143,11 +148,11 @@ module ulldq_train (
   logic [5:0]        coarse_ref;
   logic [7:0]        half_ui;
   logic [7:0]        quarter_ui;
+  logic [7:0]        eighth_ui;
   logic signed [7:0] sep_now;
   logic [7:0]        sep_size;
   logic [6:0]        pair_mid;
   logic [6:0]        coarse_mid;
-  logic signed [8:0] trial_move;
   logic signed [8:0] trial_odd_wide;
   logic [6:0]        trial_odd_centre;
   logic [7:0]        change_size;
@@ -175,22 +180,19 @@ module ulldq_train (
 
   assign half_ui    = {1'b0, ui_out[7:1]};
   assign quarter_ui = {2'b0, ui_out[7:2]};
+  assign eighth_ui  = {3'b0, ui_out[7:3]};
   assign sep_now    = $signed({1'b0, best_centre[1]}) - $signed({1'b0, best_centre[0]});
   assign sep_size   = sep_now[7] ? 8'(-sep_now) : 8'(sep_now);
   assign pair_mid    = 7'(({1'b0, best_centre[0]} + {1'b0, best_centre[1]}) >> 1);
   assign coarse_mid  = 7'(({1'b0, pair_even} + {1'b0, pair_odd}) >> 1);
   assign ui_gap      = (ui_seen > ui_out) ? ui_seen - ui_out : ui_out - ui_seen;
 
-  // The trial is expected to move the odd eye about one delay code per duty
-  // code towards the even one, so the odd window moves with it.
+  // The odd window follows the trial's expected move of one delay code per
+  // duty code towards the even eye, whatever the separation. A window moved
+  // only by the separation lost the eye once the gain passed about 1.
   always_comb begin
-    if (sep_now > 8'sd8)
-      trial_move = 9'sd8;
-    else if (sep_now < -8'sd8)
-      trial_move = -9'sd8;
-    else
-      trial_move = 9'(sep_now);
-    trial_odd_wide = $signed({2'b00, best_centre[1]}) - trial_move;
+    trial_odd_wide = (sep_now < 8'sd0) ? $signed({2'b00, best_centre[1]}) + 9'(DUTY_TRIAL)
+                                      : $signed({2'b00, best_centre[1]}) - 9'(DUTY_TRIAL);
     if (trial_odd_wide < 9'sd0)
       trial_odd_centre = 7'd0;
     else if (trial_odd_wide > 9'sd127)
@@ -226,7 +228,9 @@ module ulldq_train (
   logic [6:0] partner_centre  [2];
   logic [7:0] partner_width   [2];
   logic [7:0] pair_gap        [2];
-  logic [7:0] pair_metric_new [2];
+  logic       run_clear       [2];
+  logic       partner_clear   [2];
+  logic [8:0] pair_metric_new [2];
   logic       pair_ok         [2];
   logic       in_window       [2];
   logic       run_ends        [2];
@@ -251,6 +255,7 @@ module ulldq_train (
       run_ends[s]      = track_on[s] && in_window[s] && in_run[s] && point_bad[s] && run_width[s] >= min_width;
       run_tops[s]      = track_on[s] && in_window[s] && in_run[s] && !point_bad[s] && !run_cut[s] &&
                          scan_code == track_hi[s] && run_width[s] + 8'd1 >= min_width;
+      run_clear[s]     = {1'b0, run_start[s]} >= eighth_ui && {1'b0, scan_code} + eighth_ui <= 8'd128;
       end_spacing[s]   = {1'b0, scan_code} - 8'd1 - {1'b0, prev_end[s]};
       start_spacing[s] = {1'b0, run_start[s]} - {1'b0, prev_start[s]};
       end_plausible[s]   = prev_end_ok[s] && {end_spacing[s], 2'b00} >= 10'(UI_NOMINAL * 3) &&
@@ -262,15 +267,14 @@ module ulldq_train (
       partner_valid[s]   = completes[1-s] || last_valid[1-s];
       partner_centre[s]  = completes[1-s] ? run_centre[1-s] : last_centre[1-s];
       partner_width[s]   = completes[1-s] ? run_width[1-s] : last_width[1-s];
+      partner_clear[s]   = completes[1-s] ? run_clear[1-s] : last_clear[1-s];
       pair_gap[s]        = (run_centre[s] > partner_centre[s]) ? {1'b0, run_centre[s] - partner_centre[s]}
                                                                : {1'b0, partner_centre[s] - run_centre[s]};
-      pair_metric_new[s] = (run_width[s] < partner_width[s]) ? run_width[s] : partner_width[s];
+      pair_metric_new[s] = {run_clear[s] && partner_clear[s],
+                            (run_width[s] < partner_width[s]) ? run_width[s] : partner_width[s]};
       pair_even_new[s]   = (s == 0) ? run_centre[s] : partner_centre[s];
       pair_odd_new[s]    = (s == 0) ? partner_centre[s] : run_centre[s];
-      pair_ok[s]         = completes[s] && partner_valid[s] && pair_gap[s] <= half_ui &&
-                           {1'b0, run_centre[s]} >= half_ui && {1'b0, partner_centre[s]} >= half_ui &&
-                           {1'b0, run_centre[s]} + half_ui <= {1'b0, DELAY_TOP} &&
-                           {1'b0, partner_centre[s]} + half_ui <= {1'b0, DELAY_TOP};
+      pair_ok[s]         = completes[s] && partner_valid[s] && pair_gap[s] <= half_ui;
     end
   end
 
@@ -319,6 +323,7 @@ module ulldq_train (
         last_valid[s]  <= 1'b0;
         last_centre[s] <= 7'd0;
         last_width[s]  <= 8'd0;
+        last_clear[s]  <= 1'b0;
         prev_end_ok[s]   <= 1'b0;
         prev_end[s]      <= 7'd0;
         prev_start_ok[s] <= 1'b0;
@@ -331,7 +336,7 @@ module ulldq_train (
       ui_redone      <= 1'b0;
       ui_seen_valid  <= 1'b0;
       ui_seen        <= 8'd0;
-      pair_metric    <= 8'd0;
+      pair_metric    <= 9'd0;
       good_ref_even  <= 6'd0;
       good_ref_odd   <= 6'd0;
       good_delay     <= 7'd0;
@@ -485,7 +490,9 @@ module ulldq_train (
           // FINE CENTRING AND DUTY LOOP
           // Each slicer is judged only within half a UI of its own last
           // centre, and the two centres started as a pair, so both runs come
-          // from the same UI.
+          // from the same UI. At 0.8 Gb/s the duty adjuster sits ahead of the
+          // RX div2, which takes rising edges only, so the first scan ends the
+          // step there with the delay at the mean and duty 0.
           T_FINE_SET: begin
             scan_ref      <= 1'b0;
             scan_lo       <= (window_lo[0] < window_lo[1]) ? window_lo[0] : window_lo[1];
@@ -515,7 +522,7 @@ module ulldq_train (
               good_duty        <= duty;
               window_centre[0] <= best_centre[0];
               window_centre[1] <= (fine_phase == 2'd0) ? trial_odd_centre : best_centre[0];
-              if (sep_size <= 8'd1) begin
+              if (sep_size <= 8'd1 || rate_half) begin
                 delay <= pair_mid;
                 step  <= STEP_ROT;
                 state <= T_ROT_SET;
@@ -726,6 +733,7 @@ module ulldq_train (
                     last_valid[s]  <= 1'b1;
                     last_centre[s] <= run_centre[s];
                     last_width[s]  <= run_width[s];
+                    last_clear[s]  <= run_clear[s];
                   end
                   if (pair_ok[s] && (!pair_found || pair_metric_new[s] > pair_metric)) begin
                     pair_found  <= 1'b1;

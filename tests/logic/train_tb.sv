@@ -29,11 +29,14 @@ module train_tb;
   // SLICE
   // Each slicer samples the TX bit that its phase points at. Within the eye
   // it returns that bit, outside it a random one. The eye narrows as the
-  // slicer's reference leaves its own best code.
+  // slicer's reference leaves its own best code. At 0.8 Gb/s both slicer
+  // clocks come from the RX div2, which sees only rising edges, so the duty
+  // code moves neither slicer and the odd one keeps a fixed split.
   real step_ui    = 0.02;             // sampling phase per delay code
   real duty_ui    = 0.015;            // odd slicer phase per duty code
   real phase_even = -1.1;             // even slicer phase at delay code 0
   real sep_error  = 0.2;              // odd slicer phase error from the clock duty
+  real half_split = 0.06;             // odd slicer phase error at 0.8 Gb/s
   real tx_duty    = 0.0;              // alternate TX bits wider and narrower by this
   real eye_width  = 0.6;
   real ref_half   = 10.0;             // codes from the best reference to eye closure
@@ -52,7 +55,9 @@ module train_tb;
   function automatic real slicer_phase(input int slicer);
     real phase;
     phase = phase_even + step_ui * real'(delay);
-    if (slicer == 1)
+    if (slicer == 1 && rate_half)
+      phase = phase + half_split;
+    else if (slicer == 1)
       phase = phase + sep_error + duty_ui * real'($signed(duty));
     return phase;
   endfunction
@@ -201,12 +206,21 @@ module train_tb;
     $display("%s: %0d word clocks", name, settle_words + 4);
   endtask
 
+  task automatic check_centred(input string what);
+    check(ready && locked && !timeout && magnitude(residual_of(0)) <= 0.05 &&
+          magnitude(residual_of(1)) <= 0.05, what);
+  endtask
+
   // CASES
   logic [15:0] value;
   logic [1:0]  de_before;
   logic [5:0]  ref_even_before, ref_odd_before, duty_before;
   logic [6:0]  delay_before;
   real         worst;
+  real         sweep_errors [2] = '{0.20, 0.30};
+  real         grid_eyes [2]    = '{0.75, 0.8};
+  real         grid_gains [3]   = '{0.7, 1.0, 1.2};
+  real         grid_seps [3]    = '{2.5, 4.0, 6.0};
 
   initial begin
     repeat (4) @(posedge wclk);
@@ -349,6 +363,61 @@ module train_tb;
           magnitude(residual_of(1)) <= 0.05, "narrow eyes and long steps trained");
     sep_error = 0.2;
     eye_width = 0.6;
+    step_ui   = 0.02;
+
+    // 0.8 Gb/s on the ff step, 66 ps between the slicers that no duty code moves
+    cases++;
+    step_ui    = 2.12 / 127.0;
+    half_split = 66.0 / 1250.0;
+    write_reg(5'h01, 16'h0000);
+    bring_up("1.6 Gb/s before the 66 ps split", 300000);
+    check_centred("1.6 Gb/s trained on the ff step");
+    duty_before = duty;
+    write_reg(5'h01, 16'h0001);
+    bring_up("0.8 Gb/s, 66 ps split", 400000);
+    check_centred("0.8 Gb/s with a 66 ps split, both slicers within 0.05 UI");
+    check(duty == 6'd0, "0.8 Gb/s duty code left at 0");
+    write_reg(5'h01, 16'h0000);
+    write_reg(5'h00, 16'h0002);
+    wait_words(4);
+    wait_settled(2000);
+    report_codes("rate change back to 1.6 Gb/s");
+    check_centred("rate change to 1.6 Gb/s keeps its trained duty code");
+    check(duty == duty_before, "1.6 Gb/s duty code unchanged by the 0.8 Gb/s training");
+    half_split = 0.06;
+
+    // clock-to-data phase in 10 steps on the ff step, 0.20 and 0.30 UI of duty error
+    foreach (sweep_errors[e]) begin
+      cases++;
+      worst     = 0.0;
+      sep_error = sweep_errors[e];
+      for (int n = 0; n < 10; n++) begin
+        phase_even = -1.04 + 0.1 * real'(n);
+        rx_offset  = 8 + n;
+        bring_up($sformatf("ff phase +%0.2f UI, duty error %0.2f UI", 0.06 + 0.1 * real'(n), sep_error), 300000);
+        check_centred("bring-up at a swept phase on the ff step");
+        if (magnitude(residual_of(0)) > worst) worst = magnitude(residual_of(0));
+        if (magnitude(residual_of(1)) > worst) worst = magnitude(residual_of(1));
+      end
+      $display("worst centring error over the ff phase sweep at %0.2f UI of duty error %0.3f UI", sep_error, worst);
+    end
+    phase_even = -1.1;
+    rx_offset  = 13;
+
+    // duty trial over eye width, duty gain and separation
+    foreach (grid_eyes[w]) foreach (grid_gains[g]) foreach (grid_seps[k]) begin
+      cases++;
+      eye_width = grid_eyes[w];
+      duty_ui   = grid_gains[g] * step_ui;
+      sep_error = grid_seps[k] * step_ui;
+      bring_up($sformatf("trial grid, eye %0.2f UI, gain %0.1f, separation %0.1f codes",
+                         eye_width, grid_gains[g], grid_seps[k]), 300000);
+      check_centred($sformatf("eye %0.2f UI, gain %0.1f, separation %0.1f codes trained",
+                              eye_width, grid_gains[g], grid_seps[k]));
+    end
+    eye_width = 0.6;
+    duty_ui   = 0.015;
+    sep_error = 0.2;
     step_ui   = 0.02;
 
     // RX divider one cycle late after a rate change
