@@ -1,10 +1,8 @@
 PYTHON ?= python3
 CONFIG := signoff/ulldq.toml
 CORNER ?= tt_025C_1v80
-DELAY ?= 58
-STEP_PS ?= 12
 
-.PHONY: all route route-check test lane lane-standin sweep signoff clean
+.PHONY: all route route-check test lane lane-standin signoff clean
 
 all: route-check route-elements-check model route-tool
 
@@ -28,11 +26,12 @@ test: model route-tool
 lane:
 	signoff sim $(CONFIG) lane --corner $(CORNER) --samples 0
 
-lane-standin:
-	ULLDQ_STANDIN=all signoff sim $(CONFIG) lane --corner $(CORNER) --samples 0
+# The stand-in lane has no model behind it, so it runs on given codes.
+STANDIN_CODES ?= {"de": 1, "ref_even": 32, "ref_odd": 32, "delay": 70, "range": 0, "duty": 0}
 
-sweep:
-	$(PYTHON) benches/sweep_codes.py --corner $(CORNER) --delay $(DELAY) --step-ps $(STEP_PS) --write
+lane-standin:
+	ULLDQ_STANDIN=all ULLDQ_CODES='$(STANDIN_CODES)' signoff sim $(CONFIG) lane --corner $(CORNER) --samples 0
+
 
 # BLOCK BENCHES
 bench-%:

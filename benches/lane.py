@@ -15,6 +15,9 @@ import numpy as np  # noqa: E402
 from lanemeas import MeasureError, bits, energy, eye, waveform  # noqa: E402
 from lanemeas.prbs import prbs7  # noqa: E402
 
+sys.path.insert(0, str(ROOT / "benches"))
+import model as link  # noqa: E402
+
 UI = 625e-12
 CLOCK_PERIOD = 2 * UI
 BYTE_PERIOD = 8 * UI
@@ -41,12 +44,23 @@ VECTORS = (["v(dq_rx)", "v(xslice.vref_e)", "v(xslice.vref_o)", "v(xslice.cke)",
            + ["i(vvdd)", "i(vvddq)", "i(vvddqck)"])
 
 
-def load_codes():
-    codes = json.loads((ROOT / "benches" / "lane_codes.json").read_text())
-    override = os.environ.get("ULLDQ_CODES")
+# CODES FROM THE MODEL
+
+def trained_codes(env, folder):
+    """Block figures at this corner, then the logic's training on the model.
+    ULLDQ_CODES (a JSON dict) replaces the training, for sweeps and stand-in
+    lanes only."""
+    override = env.get("ULLDQ_CODES")
     if override:
-        codes.update(json.loads(override))
-    return codes
+        codes = json.loads(override)
+        for key in ("de", "ref_even", "ref_odd", "delay", "range"):
+            if key not in codes:
+                raise link.ModelError(f"ULLDQ_CODES has no {key}")
+        return codes, None, {}
+    folder.mkdir(parents=True, exist_ok=True)
+    figures_path = link.measure_figures(env, folder)
+    printed, trained = link.train(figures_path, folder, stretch=False, extra=["--half", "0", "--wake", "0"])
+    return trained["codes"], figures_path, printed
 
 
 def code_bits(value, width):
@@ -267,6 +281,63 @@ def measure_eyes(table, vdd, sent, settle):
     return eyes, ref_errors, eye.worst(eyes)
 
 
+# MODEL AGAINST LANE
+
+def first_bit_time(table, sent, start, vdd):
+    """Pad time of the first sent bit's leading edge. The pad read at mid-bit
+    agrees with every sent bit over a plateau nearly a UI wide, and the edge
+    sits at the plateau's middle."""
+    time = table["time"]
+    pad = table["v(dq_tx)"]
+    after = time > start
+    middle = 0.5 * (np.percentile(pad[after], 95) + np.percentile(pad[after], 5))
+    wanted = np.asarray(sent) == 1
+    centres = (np.arange(len(sent)) + 0.5) * UI
+    centres = centres[centres < time[-1] - start - 4 * BYTE_PERIOD]
+    if len(centres) < 64:
+        raise MeasureError(f"only {len(centres)} sent bits to place on the pad")
+    candidates = np.arange(start - 2 * BYTE_PERIOD, start + 4 * BYTE_PERIOD, 2e-12)
+    at = candidates[:, None] + centres[None, :]
+    read = np.interp(at.ravel(), time, pad).reshape(at.shape) > middle
+    score = np.mean(read == wanted[None, :len(centres)], axis=1)
+    best = score.max()
+    if best < 0.99:
+        raise MeasureError(f"the pad agrees with the sent bits at {best:.3f} at best")
+    top = np.flatnonzero(score == best)
+    run = top[: np.argmax(np.diff(np.append(top, top[-1] + 2)) > 1) + 1]
+    return 0.5 * (candidates[run[0]] + candidates[run[-1]])
+
+
+def model_eye(table, vdd, sent, settle, codes, figures_path, folder, neighbour_seeds, neighbour_launch):
+    """The model's slicer input on the lane's own stimulus, noise and jitter
+    off, folded by the lane's eye code about the lane's own slicer clock
+    edges. Returns the worst height of the two slicers."""
+    time = table["time"]
+    tx_edges = bits.crossings(time, table["v(bclk_tx)"], vdd / 2)
+    start = first_bit_time(table, sent, tx_edges[tx_edges > GATE_OPEN][0], vdd)
+    nbits = len(sent) + 16
+    neighbours = [prbs7(nbits, seed) for seed in neighbour_seeds]
+    # both sources are centred on their edges: the neighbours' 50 ps ramps start at their launch
+    shift = (neighbour_launch + 25e-12 - start) / UI
+    paths, _ = link.waveforms(figures_path, folder, codes, sent, neighbours, [(shift, shift)])
+    model = waveform.read_table(paths[0], ["v(dq_rx)", "v(vref_e)", "v(vref_o)"])
+    heights = []
+    for clock, lane_reference, reference in (("v(xslice.cke)", "v(xslice.vref_e)", "v(vref_e)"),
+                                             ("v(xslice.cko)", "v(xslice.vref_o)", "v(vref_o)")):
+        edges = bits.crossings(time, table[clock], vdd / 2)
+        edges = edges[(edges > settle) & (edges < time[-1] - UI)]
+        seen = bits.sample(time, table["v(dq_rx)"] - table[lane_reference], edges, 0.0)
+        labels = np.asarray(bits.half_rate_labels(sent, seen))
+        edges = edges - start
+        keep = (edges - UI > model["time"][0]) & (edges + UI < model["time"][-1])
+        if keep.sum() < 20:
+            raise MeasureError(f"only {keep.sum()} lane edges of {clock} fall in the model's record")
+        folded = eye.fold(model["time"], model["v(dq_rx)"], model[reference], edges[keep] - UI, labels[keep],
+                          2 * UI, points=256)
+        heights.append(eye.measure(folded, 0.5, band=EYE_BAND, window=EYE_WINDOW / 2).height)
+    return min(heights)
+
+
 def main():
     env = dict(os.environ)
     for key in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"):
@@ -275,7 +346,13 @@ def main():
             return 2
     workdir = pathlib.Path(env["SIGNOFF_DIR"])
     pathlib.Path(env["SIGNOFF_NETLIST"]).read_text()
-    codes = load_codes()
+    try:
+        codes, figures_path, trained = trained_codes(env, workdir / "model")
+    except (link.ModelError, OSError, ValueError, KeyError) as error:
+        print(f"lane: no codes from the model: {error}", file=sys.stderr)
+        return 1
+    for name, value in trained.items():
+        print(f"model_{name} = {value:.4g}")
     nbytes = int(env.get("ULLDQ_BYTES", "30"))
     standin = env.get("ULLDQ_STANDIN", "")
     standins = "all" if standin == "all" else [name for name in standin.split(",") if name]
@@ -321,7 +398,21 @@ def main():
         print(f"phase_error_{name}_ui = {found.phase_error:.3f}")
     print(f"eye_height_mv = {worst.height * 1e3:.1f}")
     print(f"eye_width_ui = {worst.width:.3f}")
-    print(f"phase_error_ui = {abs(worst.phase_error):.3f}")
+    print(f"phase_error_ui = {max(abs(found.phase_error) for found in eyes):.3f}")
+
+    # MODEL AGREEMENT
+    if figures_path is None:
+        print("lane: codes were given, so the model was not compared", file=sys.stderr)
+        return 0
+    try:
+        height = model_eye(table, vdd, sent, settle, codes, figures_path, workdir / "model",
+                           NEIGHBOUR_SEEDS, NEIGHBOUR_LAUNCH)
+    except (link.ModelError, MeasureError, OSError, ValueError, KeyError) as error:
+        print(f"lane: model comparison failed: {error}", file=sys.stderr)
+        return 1
+    print(f"model_eye_height_mv = {height * 1e3:.1f}")
+    if worst.height > 0:
+        print(f"model_error_pct = {100 * abs(height - worst.height) / worst.height:.1f}")
     return 0
 
 

@@ -5,7 +5,7 @@ import math
 import os
 import pathlib
 import re
-import resource
+import concurrent.futures
 import subprocess
 import sys
 
@@ -72,14 +72,16 @@ def check_log(name, text):
 def run_deck(name, body, env, folder):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"{name}.sp").write_text(deck_text(ROOT / body, env))
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    run = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    log = run.stdout + run.stderr
-    (folder / f"{name}.log").write_text(log)
-    if run.returncode != 0:
-        raise FigureError(f"{name}: ngspice exited with {run.returncode}, see {folder / (name + '.log')}")
+    # wait4 gives this deck's own CPU while the others run beside it
+    with open(folder / f"{name}.log", "w") as log_file:
+        process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log_file,
+                                   stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    cpu = usage.ru_utime + usage.ru_stime
+    log = (folder / f"{name}.log").read_text()
+    if process.returncode != 0:
+        raise FigureError(f"{name}: ngspice exited with {process.returncode}, see {folder / (name + '.log')}")
     check_log(name, log)
     return log, cpu
 
@@ -266,8 +268,13 @@ def collect(env, folder, origin):
         raise FigureError(f"{', '.join(missing)} not found, so the block figures cannot be made")
     vdd = float(env["SIGNOFF_VDD"])
     logs, cpu = {}, {}
-    for name, body in DECKS:
-        logs[name], cpu[name] = run_deck(name, body, env, folder)
+    # The decks are independent, so they run side by side and the bench waits
+    # only for the longest, the clock units.
+    jobs = int(env.get("ULLDQ_FIGURE_JOBS", len(DECKS)))
+    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        running = {name: pool.submit(run_deck, name, body, env, folder) for name, body in DECKS}
+        for name, job in running.items():
+            logs[name], cpu[name] = job.result()
 
     figures = {name: parse_figures(text) for name, text in logs.items()}
     driver = driver_figures(figures["driver"], vdd)
