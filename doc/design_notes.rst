@@ -1145,7 +1145,7 @@ Edges still in flight taken for lost pulses
 
 Bench time far above the budget
    ``clock_path`` took 56 minutes a corner at tt and ss and 65 at ff on one
-   core of a loaded machine, against about 6, and ``clock_units`` about 50
+   core of a loaded machine, against about 6, and ``clock_units`` 36
    minutes at tt against about 4. The route and the whole RX clock path cost
    about 5 to 7 s of CPU for each simulated nanosecond, and the line's own
    delay of about 2 ns at code 0 (4 ns at range 1) sets how long each code
