@@ -219,24 +219,28 @@ The steps run in this order:
 1. Start. The FIFO must start within 31 word clocks of the first TX word.
 2. Coarse centring. Both references go to the code that the de-emphasis
    code implies (27, 30, 32 and 37 for codes 0 to 3), and the delay code
-   is swept over 0 to 127 for both slicers at once. A run of one slicer
-   pairs with the other slicer's latest run when their centres lie within
-   half a UI. Pairs whose half-UI windows do not fit in the line are
-   dropped, and the pair with the widest weaker run is kept. The UI is
-   measured in the same sweep from the spacing of like edges of one
-   slicer's runs, which must lie between 38 and 75 codes. If it differs
-   from the assumed UI by more than an eighth, the sweep runs once more
-   with the measured value. Without a pair the sweep is retried 8 codes
-   above and then 8 codes below the implied reference.
+   is swept over 0 to 127 for both slicers at once. A whole run of one
+   slicer pairs with the other slicer's latest whole run when their centres
+   lie within half a UI. A pair whose runs both keep an eighth of a UI from
+   the line's ends is preferred to any other, because an eye widens after
+   the reference scan and a run that then reaches an end is lost to the
+   fine scan. Among pairs of the same kind, the one with the widest weaker
+   run is kept. The UI is measured in the same sweep from the spacing of
+   like edges of one slicer's runs, which must lie between 38 and 75
+   codes. If it differs from the assumed UI by more than an eighth, the
+   sweep runs once more with the measured value. Without a pair the sweep
+   is retried 8 codes above and then 8 codes below the implied reference.
 3. Reference scan. At the pair's midpoint both references are swept over
    0 to 63 together, each judged on its own slicer.
 4. Fine centring. Each slicer is scanned within half a UI of its own
-   centre from the pair, so both runs come from the same UI. The first scan
-   is at duty 0. A trial duty code of 8 follows, with the sign that should
-   bring the slicers together. The change of separation over the trial
-   gives the separation per duty code, and each later scan sets the duty
-   code that should cancel the separation. The step ends when the centres
-   agree within one delay code, and the delay code then goes to their mean.
+   centre from the pair, so both runs come from the same UI. A window that
+   reaches past an end of the line is clipped there. The first scan is at
+   duty 0. A trial duty code of 8 follows, with the sign that should bring
+   the slicers together, and the odd window moves 8 delay codes towards the
+   even centre with it. The change of separation over the trial gives the
+   separation per duty code, and each later scan sets the duty code that
+   should cancel the separation. The step ends when the centres agree
+   within one delay code, and the delay code then goes to their mean.
 5. Rotation search. At each latency of 0 to 7 words the received words
    are compared with the generator's at all 16 rotations over 16 words,
    and the first rotation and latency that match throughout are stored.
@@ -244,12 +248,21 @@ The steps run in this order:
 Training leaves the range bit alone, which comes from the rate's DELAY
 register (range 0 at 1.6 Gb/s and 1 at 0.8 Gb/s after reset).
 
+At 0.8 Gb/s the duty adjuster sits ahead of the RX div2, which takes only
+rising edges, so the duty code moves neither slicer. Fine centring there
+ends after the first scan. The delay code goes to the mean of the two
+centres and the duty code is stored as 0, whatever the separation.
+With the 66 ps split that the clock units give at ff, each slicer then
+sits about 33 ps (0.026 UI) from its own centre, plus up to one delay code
+from the rounding of the centres.
+
 We assume a positive duty code makes the odd slicer sample later, so its
-centre moves to lower delay codes. The loop measures the real gain, so the
-opposite sign costs at most one more scan (the trial is retried with the
-other sign when it moves the odd run out of its window). While the clock
-runs, the delay and duty codes move one step per word clock. They change
-at once only while the gate is shut.
+centre moves to lower delay codes, by about one delay code per duty code.
+The loop measures the real gain, so the opposite sign costs at most one
+more scan (the trial is retried with the other sign when it moves the odd
+run out of its window). While the clock runs, the delay and duty codes
+move one step per word clock. They change at once only while the gate is
+shut.
 
 Time-outs
 ---------
@@ -297,8 +310,12 @@ tests are in ``tests/logic/test_reset.py``.
 (``tests/logic/train_tb.sv``) around a crude behavioural slice, in which
 each slicer returns its bit inside an eye whose width shrinks with the
 reference's distance from its best code, and a random bit outside it. The
-real loop is closed by the link model. The table lists the slice bench's
-results from ``make logic-tests``.
+duty code moves the odd slicer only at 1.6 Gb/s. At 0.8 Gb/s the odd
+slicer keeps a fixed split, 0.06 UI unless a case sets another. Cases
+marked ff use 2.12 UI of line (59.9 codes a UI). The real loop is closed
+by the link model. The table lists the results of one ``make
+logic-tests`` run (32 cases, no failure), which took 10 to 13 minutes
+on one core.
 
 .. list-table:: Slice bench results
    :header-rows: 1
@@ -316,7 +333,7 @@ results from ``make logic-tests``.
    * - eye closed 2 reference codes from its best
      - time-out in step 3
    * - 0.8 Gb/s, 1.6 Gb/s, rate change down and up
-     - ready and locked after each
+     - ready and locked after each, phase error -0.040 UI (even) and 0.020 UI (odd) at 0.8 Gb/s
    * - clock-to-data phase over a whole UI in 5 steps
      - worst phase error 0.020 UI
    * - 0.30 UI of RX duty error
@@ -325,9 +342,16 @@ results from ``make logic-tests``.
      - phase error -0.037 UI (even) and 0.018 UI (odd)
    * - 0.75 UI eyes with 2.12 UI of line, 0.56 UI eyes with 2.99 UI, 0.30 UI of duty error
      - UI measured as 60 and 43 codes (true 59.9 and 42.5), both trained within 0.020 UI
+   * - ff, 1.6 Gb/s then 0.8 Gb/s with the slicers 66 ps apart, and back to 1.6 Gb/s
+     - duty code 0 at 0.8 Gb/s, phase error -0.048 UI (even) and 0.004 UI (odd), 1.6 Gb/s duty code kept
+   * - ff, clock-to-data phase over a whole UI in 10 steps, 0.20 and 0.30 UI of duty error
+     - all trained, worst phase error 0.016 and 0.021 UI
+   * - ff, duty trial grid: eyes 0.75 and 0.8 UI, 0.7, 1.0 and 1.2 delay codes per duty code, 2.5, 4 and 6 codes of separation
+     - all 18 trained, worst phase error 0.025 UI
    * - RX divider one edge late at a rate change
      - ``lock_fail`` raised, ``locked`` low
 
-A bring-up took about 18,000 word clocks at 1.6 Gb/s and 33,400 at
-0.8 Gb/s on this bench. Nearly all of it is scan points, each at least 44
-words long (12 settling and 32 counted).
+A bring-up took about 18,000 word clocks at 1.6 Gb/s and 23,000 at
+0.8 Gb/s on this bench, and 35,900 at 0.8 Gb/s on the ff step, where the
+coarse sweep runs twice to measure the UI. Nearly all of it is scan
+points, each at least 44 words long (12 settling and 32 counted).
