@@ -1489,3 +1489,71 @@ bits compared with 5 errors. The codes need training on the new path. The
 byte source still cleared the capture edges by 2431 ps (tt) and 2101 ps
 (ss), the pad reached 2.214 and 0.597 V at tt and 2.056 and 0.628 V at ss,
 and the runs took 1440 s and 1377 s of CPU.
+
+Logic training at 0.8 Gb/s and on a short line
+----------------------------------------------
+
+The slice bench runs below are ``make logic-tests`` or copies of its
+testbench that hold only the new cases. The model runs are ``ulldq_model
+run --slices 3 --stretch 0 --wake 0`` on block figures that carry the
+clock units measured at ff (not committed), and ``ulldq_model case --name
+all`` on ``tests/cases/model/figures_good.json``.
+
+**The duty code moved neither slicer at 0.8 Gb/s.** On the ff clock units
+every slice timed out in step 4 at 0.8 Gb/s, 35,056 words into bring-up.
+At that rate the duty adjuster sits ahead of the RX div2, which takes only
+rising edges, so the trial left the separation as it was. The slice bench
+let the duty code act at both rates and never showed it. Fine centring at
+0.8 Gb/s now ends after the first scan with the delay at the mean of the
+two centres and duty 0, and the slice bench's duty code acts only at
+1.6 Gb/s. The same model run then trained every slice at 0.8 Gb/s in
+23,984 words (``margin_half_ui`` 0.673). On the slice bench, with the
+slicers 66 ps apart on the ff step, they ended -0.048 and 0.004 UI from
+their centres against the check's 0.05 UI.
+
+**Rounding the mean up cost margin on the model.** The even slicer's
+0.048 UI in that case comes from rounding both run centres and their mean
+down. We tried rounding the mean up on a half code, which gave -0.032 and
+0.021 UI on the slice bench. On the ff clock units it moved every slice
+one code late at 1.6 Gb/s, towards the shorter side of the model's eyes,
+and the worst margins of slices 1 and 2 fell by 0.03 to 0.035 UI. The mean
+is rounded down again.
+
+**Coarse centring needed more than 2 UI of line.** A pair was kept only
+when both slicers' half-UI windows fitted in the line, which needs
+(2 + e) UI of line for e UI of duty error. The review's copy of the slice
+bench with 2.12 UI of line (the ff step) and 0.6 UI eyes timed out in step 2 at
+phases +0.34, +0.40 and +0.46 UI with 0.30 UI of duty error, and at +0.46
+UI with 0.20 UI. The first sweep paired at the assumed 50 codes a UI, and
+the repeated sweep at the measured 60 codes found no pair. The rule is
+dropped, and the fine windows are clipped at the line's ends.
+
+**Without that rule the narrow-window case came back.** The first slice
+bench run without it timed out in step 4 at the 0.6 UI step of the old
+phase sweep, the case that first brought in the rule. The chosen pair
+held an odd run that began 2 codes above code 0 at the implied reference.
+At the trained reference the bench's eye is 1.35 codes wider on each
+side, so it reached code 0 and was cut in the fine scan. Pairs whose runs both keep an
+eighth of a UI from the line's ends now win over all others, and a pair
+nearer an end is taken only when no such pair exists. The old sweep then
+trained within 0.020 UI, and the new 10-step sweeps on the ff step within
+0.016 UI (0.20 UI of duty error) and 0.021 UI (0.30 UI).
+
+**The trial window followed the separation.** After the scan at duty 0 the
+odd window moved by the separation, at most 8 codes, while the trial of 8
+duty codes moved the eye by 8 times the gain. The review's copy of the
+slice bench with 0.8 UI eyes at 60 codes a UI timed out in step 4 at 1.0 delay code a
+duty code with 2.5 codes of separation, and at 1.2 with 2.5 and 4 codes.
+The odd window now moves by the trial's expected 8 codes. All 18 cases of
+the grid (eyes 0.75 and 0.8 UI, gains 0.7 to 1.2, separations 2.5 to 6
+codes) then trained within 0.025 UI in ``make logic-tests``.
+
+**The 1.6 Gb/s margin on the ff clock units moved with the trial window.**
+With the new window, slice 0 took one more loop scan and trained one delay
+code later (66 against 65) with the same duty and reference codes, and
+``margin_ui`` fell from 0.258 to 0.223 UI (0.262 to 0.228 UI with 2032
+bits). A build with only the old trial window gave 0.258 again. The odd
+slicer's late edge at the 1e-12 rate sits about 0.2 UI nearer than its
+early one on these figures, while training centres on the error-free run,
+so one code changes the worst margin by about 0.035 UI. This is open. The
+verdicts of the model's cases on ``figures_good.json`` did not change.
