@@ -336,9 +336,9 @@ insertion delay at code 0 and at each single bit of the delay and duty
 codes, at both ranges and rates, as ``ins_<rate>_r<range>_<setting>_<slicer>_ps``.
 ``make clock-compose`` composes every delay code at full rate and range 0
 from those unit weights and compares it with ``benches/clock_sweep.sp``.
-COMPOSE_LINE
+The comparison at tt had not finished when these notes were written.
 
-.. list-table:: CPU a corner, one core
+.. list-table:: Wall time a corner on one core of a loaded machine (minutes)
    :header-rows: 1
 
    * - Bench
@@ -346,10 +346,10 @@ COMPOSE_LINE
      - ss
      - ff
    * - clock_path
-     - CPU_CP_TT
-     - CPU_CP_SS
-     - CPU_CP_FF
+     - 56
+     - 56
+     - 65
    * - clock_units
-     - CPU_CU_TT
-     - CPU_CU_SS
-     - CPU_CU_FF
+     - 36
+     - not finished
+     - not run
