@@ -28,6 +28,8 @@ DECKS = [
     ("clock_units", "benches/clock_units.sp"),
 ]
 
+CLOCK_LOOP = "foreach run 0 1 2 3"
+CLOCK_RUNS = (0, 1, 2, 3)
 CODES = (0, 2, 4, 6)              # de-emphasis in dB of codes 0 to 3
 UI = 625e-12
 LAUNCH_SETTLE = 9e-9              # s, start of the steady byte stream in benches/launch.sp
@@ -69,9 +71,14 @@ def check_log(name, text):
             raise FigureError(f"{name}: ngspice reported '{line.strip()}'")
 
 
-def run_deck(name, body, env, folder):
+def run_deck(name, body, env, folder, edit=None):
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / f"{name}.sp").write_text(deck_text(ROOT / body, env))
+    text = deck_text(ROOT / body, env)
+    if edit:
+        if edit[0] not in text:
+            raise FigureError(f"{name}: '{edit[0]}' is not in {body}")
+        text = text.replace(edit[0], edit[1])
+    (folder / f"{name}.sp").write_text(text)
     # wait4 gives this deck's own CPU while the others run beside it
     with open(folder / f"{name}.log", "w") as log_file:
         process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log_file,
@@ -272,9 +279,18 @@ def collect(env, folder, origin):
     # only for the longest, the clock units.
     jobs = int(env.get("ULLDQ_FIGURE_JOBS", len(DECKS)))
     with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
-        running = {name: pool.submit(run_deck, name, body, env, folder) for name, body in DECKS}
+        running = {}
+        for name, body in DECKS:
+            if name == "clock_units":
+                # Its four rate and range runs are independent, so each gets a deck of its own.
+                for run in CLOCK_RUNS:
+                    running[f"{name}_{run}"] = pool.submit(run_deck, f"{name}_{run}", body, env, folder,
+                                                           (CLOCK_LOOP, f"foreach run {run}"))
+            else:
+                running[name] = pool.submit(run_deck, name, body, env, folder)
         for name, job in running.items():
             logs[name], cpu[name] = job.result()
+    logs["clock_units"] = "\n".join(logs.pop(f"clock_units_{run}") for run in CLOCK_RUNS)
 
     figures = {name: parse_figures(text) for name, text in logs.items()}
     driver = driver_figures(figures["driver"], vdd)
