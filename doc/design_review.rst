@@ -25,10 +25,11 @@ Findings of the first review
      - ``delay_line`` has ``code[6:0]`` and a range bit, with a range of at
        least 2.0 UI at ff and a step of at most 0.05 UI at ss at each rate.
        The scan ignores runs that touch an end of the range.
-     - The delay-line bench (range and largest step at each range and
-       corner), which has a complete run at ff only so far
-       (``delay_line_ss``). The logic-bench phase sweep is open under
-       ``logic``.
+     - The clock_path bench prints the delay range and step at each rate
+       and range (2.48 UI at tt and 2.13 UI at ff at full rate, range 0;
+       ss not valid while pulses are lost). The logic bench's
+       ``phase_sweep`` case and the slice bench's ten-step sweep on a
+       2.12 UI line (``make logic-tests``, worst 0.021 UI).
    * - DR2
      - At ss a 0.55 UI eye sampled up to 12 mV off the best threshold loses
        0.11 to 0.14 UI, leaving 0.17 to 0.24 UI of margin.
@@ -46,41 +47,45 @@ Findings of the first review
      - One ``clk_gate`` ahead of the TX dividers and the mux replica, an
        always-on word divider ahead of it, no RX gate, ``clk_rx`` with
        hysteresis.
-     - The slice netlist has this structure and the lane runs through it.
-       The clock-path gate bench at the shortest and longest codes is open
-       under ``clock_path_bench``, and the wake case under ``idle``.
+     - The clock_path bench shuts and reopens the gate at codes 0, 64 and
+       127 and prints ``divider_slip`` and ``lost_pulses``. The model's
+       ``idle_wake`` case and ``wake_words``.
    * - DR4
      - A rate change loads about 2 ns less delay in one write and squeezes
        the clock pulses in the line.
      - high
      - A rate change stops the clock first. While it runs, the code moves
        one step per word clock.
-     - Open under ``logic`` (rate change in both directions) and
-       ``half_speed``.
+     - The logic bench's ``rate_down`` and ``rate_up`` cases, and the
+       slice bench's rate changes (``make logic-tests``). Half speed on
+       transistors stays open under ``half_speed``.
    * - DR5
      - A self-synchronising checker passes at every rotation and after a
        slip, and the word can start at any of 16 bits.
      - high
      - A 4-bit rotation per rate, and a checker that locks to its own LFSR
        and compares whole words.
-     - Open under ``logic``. The lane bench already compares whole
-       deserialised words against the sent stream, with the latency found
-       once.
+     - The logic bench's ``rx_late`` and ``bclk_rx_drop`` cases. The
+       logic fault (``tests/faults/logic_wake_reseed.patch``) makes the
+       checker reseed after a wake and is caught by ``bclk_rx_drop``.
    * - DR6
      - The model timed the clock by the delay line alone and left out
        about 0.4 ns of clock path at ss, so its codes miss on transistors.
      - high
      - Block benches give the model the launch delays and the insertion
        delay to each slicer's decision.
-     - The lane bench prints ``phase_error_ui`` at every corner. The model
-       side is open under ``model``.
+     - The block figures carry both launch phases and each slicer's own
+       insertion delay (``benches/model_figures.py``), and the lane bench,
+       which runs on the model's codes, prints each slicer's
+       ``phase_error``.
    * - DR7
      - At -6 dB coarse centring at code 30 sits 7 mV from a held 0 and
        times out on a good lane.
      - high
      - Coarse centring uses the reference that the de-emphasis code
        implies (27, 30, 32, 37) and retries 8 codes either side.
-     - Open under ``logic`` (bring-up at -6 dB).
+     - The logic bench's ``bringup_de3`` case, and the slice bench's
+       -6 dB bring-up.
    * - DR8
      - Legs half MOS and half poly drift past the -6 dB window, and a bench
        loaded by the ODT hides it.
@@ -100,13 +105,17 @@ Findings of the first review
      - medium
      - Compare on the lane's own stimulus with noise and jitter off, by
        the same eye code.
-     - Open under ``model``. The eye code is ``lanemeas.eye``, which the
-       model comparison will share.
+     - The lane bench's ``model_error_pct``: the model's slicer input on
+       the lane's own victim and neighbour bits, noise and jitter off,
+       folded by ``lanemeas.eye`` about the lane's own slicer clock edges
+       with the lane's own labels.
    * - DR11
      - The reference scan always finds the reset code and never times out.
      - medium
      - A scan needs an error-free run of at least 5 codes or 0.25 UI.
-     - Open under ``logic`` (the too-lossy route case).
+     - The logic bench's ``lossy_route`` case. On the test figures it
+       times out in coarse centring, not in the reference step, and stays
+       a listed miss (``logic_lossy_route``).
 
 Cases from the second review
 ----------------------------
@@ -135,9 +144,9 @@ Cases from the second review
 Faults found on the first transistor lane
 -----------------------------------------
 
-These came from simulation, not from reading the plan. Each changes the
-architecture's assumptions, so each will get the same review before it is
-fixed.
+These came from simulation, not from reading the plan. The review of the
+first lane below took each of them up (LR1 as RV2, LR2 as RV3, LR3 as RV5)
+and the plan was changed for each.
 
 .. list-table::
    :header-rows: 1
@@ -153,25 +162,21 @@ fixed.
        10 dB off its fundamental, so a TX duty difference of 3% between the
        legs put the slicers 0.16 UI apart at tt.
      - high
-     - None yet. The TX clock chain needs a duty error of a few ps, or the
-       receiver a duty-cycle correction.
-     - The lane bench prints each slicer's phase error. Open under
-       ``clock_duty``.
+     - A trained ``duty_adjust`` after ``clk_rx`` (RV2).
+     - As RV2.
    * - LR2
      - The pair parked at full differential makes ``clk_rx`` miss about 13
        edges after the gate opens, so the RX dividers do not count the
        edges that were sent.
      - high
-     - None yet. Parking both legs high would keep the differential near
-       zero.
-     - Open under ``clock_wake`` and ``clock_path_bench``.
+     - Both legs parked high from the gate's own latch (RV3, CR4).
+     - As RV3.
    * - LR3
      - A full-scale code change on both selectors settles to 1 mV in 66 ns
        at tt and 83 ns at ss, against 5 word clocks.
      - medium
-     - None yet. The training waits longer after a large step, or the hold
-       capacitor shrinks.
-     - The ladder bench's ``settle_ns``. Open under ``ref_settle``.
+     - The scans wait ``settle`` words, reset value 12 (RV5).
+     - As RV5.
    * - LR4
      - The driver's leg switches add 300 to 400 fF to the pad on top of the
        route's 200 fF.
@@ -179,3 +184,183 @@ fixed.
      - Carried in the lane, which simulates the driver itself. The model
        must take it from the driver bench.
      - The driver bench's pad capacitance, and ``model``.
+
+Findings of the review of the first lane
+----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV1
+     - At ss the RX clock path loses pulses, the deserialiser makes 9 words
+       and no eye can be folded.
+     - high
+     - The pair is parked high (RV3), and the delay line spreads every code
+       bit along both halves so that a carry never cuts a pulse in flight.
+     - The clock_path bench's ``lost_pulses`` at every corner (0 at tt and
+       ff, 14 at ss in ``signoff sim benches/blocks.toml clock_path``
+       runs), and the lane at ss. Still open at ss under
+       ``clock_lost_pulses``.
+   * - RV2
+     - A duty difference between the forwarded legs puts the slicers 0.19
+       UI apart, and one delay code cannot centre both.
+     - high
+     - ``duty_adjust`` after ``clk_rx`` moves the falling edge by a signed
+       ``duty[5:0]``, trained in the closed loop of fine centring.
+     - The clock_path bench's ``duty_range_ui`` (0.401 tt, 0.371 ff) and
+       ``duty_step_ui`` (0.018 tt, 0.017 ff); the lane's per-slicer
+       ``phase_error``; the logic bench's ``duty_020`` and ``duty_030``
+       cases at the three step sizes.
+   * - RV3
+     - A pair parked at full differential hides the first 13 edges after
+       the gate opens.
+     - high
+     - ``fwd_clock`` forces both legs high while ``park`` is high, and
+       ``park`` comes from the gate's own latch. The drivers' ``oe`` is
+       tied on.
+     - The clock_path bench's ``divider_slip`` and ``first_edge_ps`` after
+       every reopening, with the enable stepped through the period in
+       eighths (slip 0 at tt and ff, 5 at ss).
+   * - RV4
+     - The delay line loses high time, and at range 1 collapses 625 ps
+       pulses.
+     - high
+     - At 0.8 Gb/s the RX ``div2`` sits ahead of the line. At 1.6 Gb/s the
+       duty loop takes out what the line changes.
+     - The clock_path bench's ``line_high_change_full_r0_ps`` (9.5 ps tt,
+       2.7 ps ff) and the delay range at each rate.
+   * - RV5
+     - A full-scale reference change settles in 83 ns at ss, past the scan's
+       wait.
+     - medium
+     - ``settle`` words after every code change, reset value 12, and the
+       model takes the ladder's settling from the ladder deck.
+     - The block figures' ``settle_full_ns`` and ``settle_step_ns``, and
+       the logic bench's bring-up cases.
+   * - RV6
+     - The lane costs 9 CPU s a compared bit against 3.
+     - medium
+     - PWL byte source (no XSPICE device, so trtol stays 7), a 10 ps step
+       cap, device bypass, 30 bytes.
+     - The before and after in the design notes (13.0 and 5.9 CPU s a bit
+       at tt on a loaded machine). The 3 s target is not met
+       (``lane_cost``).
+   * - RV7
+     - The TX pad rises 0.43 V above VDDQ through near-end crosstalk.
+     - medium
+     - NMOS cascodes at ``vddq`` in every pull-down leg. The pull-up PMOS
+       devices are not protected yet.
+     - The lane's ``pad_max_v`` and ``pad_min_v`` at every corner,
+       ``make stress`` and the device-limit note. Open under
+       ``driver_pullup_stress``.
+
+Findings of the review of the changed clock path
+------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - CR1
+     - With 26 ps of TX duty error and a 3 UI line, each slicer picks its
+       widest run and the two centres land 0.81 UI apart.
+     - high
+     - Fine scans stay within half a UI of the coarse centre, per slicer.
+     - The logic bench's ``tx_duty_3ui`` case and the slice bench's case
+       (within 0.037 UI).
+   * - CR2
+     - Half the separation written in delay codes is not a duty code, and
+       a 5-bit code cannot reach 0.30 UI at ff.
+     - high
+     - A closed duty loop and ``duty[5:0]`` with at least +-0.30 UI.
+     - The clock_path bench's duty range and step, and the logic bench's
+       0.20 and 0.30 UI duty cases at the tt, ss and ff steps.
+   * - CR3
+     - A trim inside ``clk_rx`` decides the parked receiver's state and a
+       rate change back to 0.8 Gb/s loses an edge.
+     - high
+     - The correction is a pulse-width adjuster after ``clk_rx``.
+     - The logic bench's ``rate_duty`` case (0.8, 1.6, 0.8 Gb/s).
+   * - CR4
+     - A park through ``oe`` swallows the gate's last pulse.
+     - high
+     - The replica parks on the gate's own latch timing.
+     - The clock_path bench, enable stepped through the period in eighths.
+   * - CR5
+     - A table of every code's insertion delay costs more than a corner's
+       budget.
+     - medium
+     - Code 0 and each single bit of the delay and duty codes in one deck
+       a corner, composed in the model, and ``make clock-compose`` against
+       a full sweep.
+     - ``benches/clock_units.sp`` in the block figures. The deck still
+       takes 36 minutes at tt on one core, which the block figures now
+       split into four decks side by side (``clock_cost``).
+
+Review of the changed training and driver
+-----------------------------------------
+
+The per-slicer fine windows, the measured UI, the cascoded driver and the
+parked pair were read by one more reviewer who had no part in them, with
+the model and the slice bench to show cases. The five faults below were
+found, and the plan's Logic section is kept with the per-slicer windows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - TR1
+     - At 0.8 Gb/s ``duty_adjust`` sits ahead of ``div2``, which takes
+       rising edges only, so the duty code moves neither slicer and every
+       slice timed out in the duty loop on ff clock units (66 ps split).
+     - high
+     - At 0.8 Gb/s fine centring sets the delay to the mean of the two
+       centres and keeps duty 0.
+     - The slice bench's 0.8 Gb/s case with the slicers 66 ps apart
+       (phase errors -0.048 and 0.004 UI). The model on the review's ff
+       clock units trains every slice at 0.8 Gb/s (``margin_half_ui``
+       0.673, uncommitted figures).
+   * - TR2
+     - At ff with a 2.12 UI line, coarse centring found no pair for 17% of
+       phases at 0.30 UI of duty error, because both half-UI windows had
+       to fit in the line.
+     - high
+     - Windows are clipped at the line's ends, and a pair an eighth of a
+       UI clear of both ends wins.
+     - The slice bench's ten-step sweep on a 2.12 UI line at 0.20 and
+       0.30 UI of duty error (worst 0.016 and 0.021 UI).
+   * - TR3
+     - The pull-up PMOS devices still see 2.32 V gate to channel and 0.58
+       V of junction forward bias at ff.
+     - high
+     - Not fixed. The pull-up legs need a well that follows the pad or a
+       device rated for it.
+     - ``make stress``. Open under ``driver_pullup_stress``.
+   * - TR4
+     - The cascode slows the pad's rising edge from 36 to 96 ps at tt.
+     - medium
+     - Not fixed. The block figures carry the new edges into the model.
+     - The driver bench's edges in the block figures, and ``margin_ui``.
+       Open under ``driver_edges``.
+   * - TR5
+     - The odd window after the duty trial followed the separation, not
+       the trial, and failed at duty gains of 1.0 and 1.2.
+     - low
+     - The odd window moves by the trial's expected move.
+     - The slice bench's trial grid (18 cases, worst 0.025 UI).
