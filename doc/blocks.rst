@@ -336,7 +336,13 @@ insertion delay at code 0 and at each single bit of the delay and duty
 codes, at both ranges and rates, as ``ins_<rate>_r<range>_<setting>_<slicer>_ps``.
 ``make clock-compose`` composes every delay code at full rate and range 0
 from those unit weights and compares it with ``benches/clock_sweep.sp``.
-The comparison at tt had not finished when these notes were written.
+In the first sweep at tt (``signoff sim`` of ``clock_units`` and
+``clock_sweep`` at tt, ``--samples 0``) 3 of the 256 measures failed, because
+at some phases the chosen edge left the line after the code moved on, so
+``make clock-compose`` refuses the table. Over the other 253 points the
+composed delay was off by up to 87 ps (0.14 UI, code 124, odd slicer) and by
+21 ps on average. The sweep itself spans 2.49 UI with a largest step of
+26 ps (0.041 UI) at tt.
 
 .. list-table:: Wall time a corner on one core of a loaded machine (minutes)
    :header-rows: 1
