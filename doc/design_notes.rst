@@ -1040,6 +1040,26 @@ netlist at tt, then ``ulldq_model run --half 0 --stretch 0 --wake 0`` on
 the hybrid figures). This has not been run on a complete figures file or
 at ss and ff.
 
+**On the first complete tt figures the margins pass and the centring
+cases mostly fail.** A later run of the block decks at tt, with
+``duty_adjust`` added to the cells in a configuration of our own, printed
+all 112 clock-units figures, although ``benches/model_figures.py``
+rejected the run because the deck printed ``tdec`` twice with two values.
+On those figures ``ulldq_model run`` gave ``margin_ui`` 0.277 UI,
+``margin_half_ui`` 0.597 UI, ``wake_words`` 11, ``wake_code_changes`` 0
+and ``margin_13db_ui`` 0.166 UI, in 142 s of CPU. The logic-bench cases
+on the same file passed the rate changes, the RX slips, the wake and
+``rate_duty``. They failed ``lossy_route`` (coarse step), and every case
+that checks centring, because the duty loop left each odd slicer 0.04 to
+0.08 UI late (worst 0.072 UI in the phase sweep), and ``duty_020_ss``,
+``duty_030_ff`` and ``tx_duty_3ui`` timed out in step 4. The measured duty
+weights of the odd slicer are 1.4, 20.8, 36.7, 68.9 and 131.3 ps for bits
+0 to 4 and -249.8 ps for bit 5, so bit 0 moves it far less than its share,
+and every duty bit also moves the even slicer by about 4.7 ps, which the
+composition adds once for each set bit. With the circuit fault's driver
+figures ``margin_ui`` fell from 0.277 to 0.162 UI. These figures come from
+a deck still being changed, so they are not the bench's results.
+
 **No de-emphasis code can be chosen at ss yet.** With the ss driver,
 slicer and ladder figures and the hybrid file's tt clock figures,
 ``margin_ui`` came to 0.12 UI at code 0, 0.036 at code 2 and 0 at code 3,
