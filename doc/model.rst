@@ -240,17 +240,16 @@ margin.
 Run time and status
 -------------------
 
-On a figures file of our own (the tt driver, slicer, ladder and launch
-figures with partly synthetic clock-units figures), one model run of 16
-slices took 128 s of CPU: training, wake and margins at 1.6 Gb/s, then
-0.8 Gb/s, then the 13 dB route. Nearly all of it is the waveform sums; the
+On the tt block figures, with the clock-units figures of a working copy
+of that deck, one model run of 16 slices took 142 s of CPU: training, wake
+and margins at 1.6 Gb/s, then 0.8 Gb/s, then the 13 dB route. Nearly all of it is the waveform sums; the
 sixteen Verilated copies take about 1 %. Loading a route's responses takes
 about 6 s, and the logic bench loads them once for all its cases.
 
-No figures file made wholly by ``benches/model_figures.py`` exists yet,
-because the clock-units deck does not yet run to its end, so neither bench
-has run on measured figures. The design notes record what the runs on our
-own files showed.
+No figures file written by ``benches/model_figures.py`` itself exists
+yet, because the script has not yet accepted a run of the clock-units
+deck, so neither bench has run under ``signoff``. The design notes record
+what the runs on our own files showed.
 
 The model bench's functions serve the lane bench as well:
 ``measure_figures(env, workdir)`` returns the corner's figures file,
