@@ -277,7 +277,7 @@ def collect(env, folder, origin):
     logs, cpu = {}, {}
     # The decks are independent, so they run side by side and the bench waits
     # only for the longest, the clock units.
-    jobs = int(env.get("ULLDQ_FIGURE_JOBS", len(DECKS)))
+    jobs = int(env.get("ULLDQ_FIGURE_JOBS", len(DECKS) + len(CLOCK_RUNS) - 1))
     with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
         running = {}
         for name, body in DECKS:
