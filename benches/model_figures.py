@@ -30,6 +30,7 @@ DECKS = [
 
 CLOCK_LOOP = "foreach run 0 1 2 3"
 CLOCK_RUNS = (0, 1, 2, 3)
+CLOCK_FIGURE = re.compile(r"^\s*(ins_|check_|meas_failures\b)")
 CODES = (0, 2, 4, 6)              # de-emphasis in dB of codes 0 to 3
 UI = 625e-12
 LAUNCH_SETTLE = 9e-9              # s, start of the steady byte stream in benches/launch.sp
@@ -290,7 +291,10 @@ def collect(env, folder, origin):
                 running[name] = pool.submit(run_deck, name, body, env, folder)
         for name, job in running.items():
             logs[name], cpu[name] = job.result()
-    logs["clock_units"] = "\n".join(logs.pop(f"clock_units_{run}") for run in CLOCK_RUNS)
+    # The deck's own measures (tdec, tpad, tout) print once per setting, so
+    # only its echoed figures are read.
+    logs["clock_units"] = "\n".join(line for run in CLOCK_RUNS for line in logs.pop(f"clock_units_{run}").splitlines()
+                                    if CLOCK_FIGURE.match(line))
 
     figures = {name: parse_figures(text) for name, text in logs.items()}
     driver = driver_figures(figures["driver"], vdd)
