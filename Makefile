@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/ulldq.toml
 CORNER ?= tt_025C_1v80
 
-.PHONY: all route route-check test lane lane-standin signoff clean
+.PHONY: all route route-check test lane lane-standin check-wake-slip signoff clean
 
 all: route-check route-elements-check model route-tool
 
@@ -36,6 +36,15 @@ lane-standin:
 # BLOCK BENCHES
 bench-%:
 	signoff sim benches/blocks.toml $* --corner $(CORNER) --samples 0
+
+# WAKE SLIP CASE
+# The logic bench's case of one RX byte-clock edge dropped in idle, alone,
+# failing unless the locked checker flags the slip.
+check-wake-slip: model
+	mkdir -p build/logic
+	build/model/ulldq_model case --name bclk_rx_drop --figures model/figures_tt.json \
+		--route channel/route_elements.txt | tee build/logic/wake_slip.log
+	grep -q '^case bclk_rx_drop: pass' build/logic/wake_slip.log
 
 # SIGN-OFF
 signoff:
