@@ -1577,3 +1577,45 @@ slicer's late edge at the 1e-12 rate sits about 0.2 UI nearer than its
 early one on these figures, while training centres on the error-free run,
 so one code changes the worst margin by about 0.035 UI. This is open. The
 verdicts of the model's cases on ``figures_good.json`` did not change.
+
+Lane on the model's codes
+-------------------------
+
+**The clock-units deck read as a failed run.** The first ``make figures``
+with the split deck stopped with ``tdec is printed as 7.52e-09 and as
+8.18e-09``. The deck's own measures print once for every setting, and the
+figures script takes a name printed twice with two values as an error. The
+script now reads only the deck's echoed figures (``ins_``, ``check_`` and
+``meas_failures``). The next ``make figures`` at tt wrote
+``model/figures_tt.json``.
+
+**The clock-units deck set the bench's time.** As one deck it took 36
+minutes at tt on one core, longer than every other block deck together. Its
+four rate and range runs are independent, so the figures script now writes
+four decks and runs every deck side by side. ``make figures`` at tt then
+took about 20 minutes of wall time on a loaded machine and 2296 s of CPU,
+1595 s of it in the four clock-units decks. The CPU is unchanged and still
+far past the plan's 4 minutes a corner (``clock_path_cost``).
+
+**The block figures stop at ss.** ``signoff sim signoff/ulldq.toml model
+--corner ss_110C_1v71`` failed in the clock-units deck at full rate and
+range 1, with ``measure tdec when(WHEN) : out of interval``. The edge that
+the deck waits for never reaches the slicer, which is the pulse loss of the
+ss clock path (``clock_path_ss``). The model rows are therefore not
+measured at ss. At ff the same bench met every model row (``margin_ui``
+0.273, ``margin_half_ui`` 0.663, ``wake_words`` 11, ``wake_code_changes``
+0, ``margin_13db_ui`` 0.125).
+
+**The model's eye was closed against an open lane.** The first comparison
+on a lane waveform of the lane-cost runs (tt, test figures) gave -611 mV
+for the model against 76 mV for the lane. The lane's first bit was placed
+at the earliest offset at which the pad, read at mid-bit, agreed with every
+sent bit. That agreement holds over a plateau almost a UI wide, so the
+first bit landed 275 ps early, which a cross-correlation of the two
+``dq_rx`` records showed. The bit edge is now the middle of the plateau,
+and the two records then line up within 5 ps. The model's eye was still
+closed, because each lane clock edge was labelled from the model's own
+sampling instant, and the test figures put that instant a UI away from the
+lane's. The model is now folded about the lane's own slicer clock edges
+with the lane's own labels, as the lane folds itself, which gave 83.5 mV
+against 76.3 mV on that record.
