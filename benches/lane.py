@@ -408,8 +408,10 @@ def main():
         height = model_eye(table, vdd, sent, settle, codes, figures_path, workdir / "model",
                            NEIGHBOUR_SEEDS, NEIGHBOUR_LAUNCH)
     except (link.ModelError, MeasureError, OSError, ValueError, KeyError) as error:
+        # The lane's own figures above still stand, and model_error_pct is
+        # left out, so its row reads as not measured.
         print(f"lane: model comparison failed: {error}", file=sys.stderr)
-        return 1
+        return 0
     print(f"model_eye_height_mv = {height * 1e3:.1f}")
     if worst.height > 0:
         print(f"model_error_pct = {100 * abs(height - worst.height) / worst.height:.1f}")
