@@ -1619,3 +1619,18 @@ sampling instant, and the test figures put that instant a UI away from the
 lane's. The model is now folded about the lane's own slicer clock edges
 with the lane's own labels, as the lane folds itself, which gave 83.5 mV
 against 76.3 mV on that record.
+
+**The model misplaces the odd slicer's clock on the lane.** The tt lane on
+the model's codes (de-emphasis 1, references 29 and 30, delay 75, range 0,
+duty -8) compared 192 bits with 2 errors. The even slicer sampled 0.027 UI
+from its eye centre with a 170.5 mV eye, and the odd slicer 0.361 UI from
+its centre, where its eye reads -37.7 mV although it is 0.487 UI wide. Both
+trained references sit 27 to 28 mV from the middle of their eyes. The codes
+came from ``ulldq_model run`` on the figures of the lane bench's own tt
+decks, and the lane ran with them as ``ULLDQ_CODES`` (``signoff sim
+signoff/ulldq.toml lane --corner tt_025C_1v80``). The even slicer's
+agreement points at the odd slicer's duty path, either the duty code's
+composed weight (the clock-units deck measures each duty bit alone, and the
+code -8 sets three of them) or the forwarded clock's own duty error, which
+the route passes and the clock-units deck, fed from ideal pads, does not
+see. This is open under ``prbs_typical``.

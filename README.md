@@ -13,87 +13,90 @@ current one, so they conduct only on a transition and no logic sits in the
 data path. Weak legs hold repeated zeros at the de-emphasised level.
 
 ```
- 800 MHz -+-[word_clock /8]----------------------------------> word clock (logic)
+ 800 MHz -+-[word_clock /8]-------------------------------------------> word clock (logic)
           |
           +-[clk_gate]-+-[serialiser 8:1]--dout,dprev--[tx_driver]== dq ~~route_dq~~ ==+--[odt]--VDDQ
-                       |                                  neighbours n1, n2 (FEXT 4%) |
-                       |                                                                +--[strongarm e]--[sr_latch]--+
-                       +-[fwd_clock]--ck,ckb--[tx_driver]x2== ckp,ckn ~~route x2~~ ==[clk_rx]                          +--[deserialiser 1:8]--> q[7:0]
-                                                                  [delay_line]--[phase_split]--cke,cko--[strongarm o]--[sr_latch]--+
+                       |   park                         neighbours n1, n2 (FEXT 4%)   |
+                       |    |                                                          +--[strongarm e]--[sr_latch]--+
+                       +-[fwd_clock]--ck,ckb--[tx_driver]x2== ckp,ckn ~~route x2~~ ==[clk_rx]                        +--[deserialiser 1:8]--> q[7:0]
+                                        [duty_adjust]--[div2 at 0.8 Gb/s]--[delay_line]--[phase_split]--cke,cko--[strongarm o]--[sr_latch]--+
                                                  [ref_ladder]--[ref_select] x2 --> vref_e, vref_o
 ```
 
+While the gate is shut the forwarded-clock replica parks both clock legs
+high, on timing taken from the gate's own enable latch, so the receiver
+holds its state and the RX dividers count exactly the edges that were sent.
+A trained duty correction after the clock receiver lines the two slicers up
+on one delay code. SystemVerilog logic on the always-on word clock trains
+the references, delay, duty and word rotation, and a C++ link model of 16
+slices around the Verilated logic estimates margins at 1e-12. The lane
+bench measures the block figures at its corner, trains the logic on the
+model, and runs the whole transistor lane on the codes it found.
+
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet) and from
-the CI run of commit 011c11a (`.ci/run`, which runs `signoff run
-signoff/ulldq.toml`), unless the run column says otherwise. The lane uses
-the codes in `benches/lane_codes.json` (de-emphasis -2 dB, references 33 and
-32, delay code 54, range 0), found by a sweep at tt (see the Lane codes note in `doc/`).
+Every circuit figure is from the schematic (no block is drawn yet). The
+source column says whether a figure comes from the model or the schematic,
+and the run column names the run that made it. "CI" is the `.ci/run` of the
+commit named in the closing paragraph below.
 
-| Row | Figure | Limit | Value | Corner | Source | Status |
+| Row | Figure | Limit | Value | Source | Run | Status |
 |---|---|---|---|---|---|---|
-| deemph_0db | `driver.deemph_0_db` | -0.7 to 0.7 dB | 0.00 dB | all three | schematic | met on the schematic; the row asks for the extracted driver |
-| deemph_2db | `driver.deemph_2_db` | -2.7 to -1.3 dB | -2.09 (ss) to -1.75 (ff) dB | all three | schematic | met on the schematic |
-| deemph_4db | `driver.deemph_4_db` | -4.7 to -3.3 dB | -4.33 (ss) to -3.69 (ff) dB | all three | schematic | met on the schematic |
-| deemph_6db | `driver.deemph_6_db` | -6.7 to -5.3 dB | -6.44 (ss) to -5.57 (ff) dB | all three | schematic | met on the schematic |
-| prbs_typical | `lane.bit_errors` | 0 | 0 in 160 bits | tt | schematic | met |
-| prbs_bits_typical | `lane.bits_compared` | at least 127 | 160 | tt | schematic | met |
-| prbs_every_corner | `lane.bit_errors` | 0 | 0 (tt, ff), 2 in 9 bits (ss) | all three | schematic | unmet at ss |
-| prbs_bits_every_corner | `lane.bits_compared` | at least 127 | 160 (tt), 168 (ff), 9 (ss) | all three | schematic | unmet at ss |
-| eye_height | `lane.eye_height_mv` | at least 100 mV | 73.1 (tt), 67.4 (ff), none (ss) | all three | schematic | unmet |
-| eye_width | `lane.eye_width_ui` | at least 0.40 UI | 0.482 (tt), 0.617 (ff), none (ss) | all three | schematic | unmet at ss |
-| model_agreement | `lane.model_error_pct` | at most 20% | none | | model | not built |
-| energy (stretch) | `lane.energy_pj_per_bit` | at most 10 pJ/bit | 15.1 (tt), 18.2 (ff), 12.2 (ss, RX clock broken); forwarded clock apart: 32.2 (tt), 39.2 (ff) | all three | schematic | unmet, gates nothing |
-| slicer_offset | `slicer.offset_mv` | at most 12 mV | 5.07 mV (tt, seed 9 of 16) | all three, 16 seeds | schematic | met |
-| ladder_step | `ladder.max_step_mv` | at most 11 mV | 10.72 mV (ff) | all three | schematic | met |
-| ladder_monotonic | `ladder.reversals` | 0 | 0 | all three | schematic | met |
-| ladder_bottom | `ladder.bottom_vddq` | at most 0.6 | 0.5975 (ss) | all three | schematic | met |
-| ladder_top | `ladder.top_vddq` | at least 0.95 | 0.9546 (ff) | all three | schematic | met |
-| margin_full, margin_half, wake_words, wake_codes, margin_13db | `model.*` | | none | | model | not built |
-| route_loss | `channel.loss_800_db` | 9.8 to 10.2 dB | 10.00 dB | all three | route model in ngspice | met |
-| stretch_route_loss | `channel.loss_13db_route_db` | 12.8 to 13.2 dB | 13.00 dB | all three | route model in ngspice | met |
-| route_fext | `channel.fext_pct` | 3.8 to 4.2% | 4.01% | all three | route model in ngspice | met |
-| pad_cap | `channel.pad_cap_ff` | 190 to 210 fF | 200 fF | all three | route model in ngspice | met |
-| route_pulse, route_rc_step | `channel.*` | | none | | model | not built (C++ route) |
-| logic_bench, logic_cases, reset_known | `logic.*`, `reset.*` | | none | | logic | not built |
-| flow_* | `flow.*` | | none | | flow | not built |
+| deemph_0db to deemph_6db | `driver.deemph_*_db` | within 0.7 dB | 0.00, -1.91, -3.98, -5.95 dB at tt; -2.08, -4.29, -6.37 at ss; -1.73, -3.65, -5.51 at ff | schematic, cascoded driver | `signoff sim signoff/ulldq.toml driver` at each corner | met on the schematic; the rows ask for the extracted driver |
+| prbs_typical, prbs_bits_typical | `lane.bit_errors`, `lane.bits_compared` | 0, at least 127 | 2 errors in 192 bits at tt; eye 170.5 mV at 0.027 UI from centre on the even slicer, -37.7 mV at 0.361 UI on the odd one | schematic | lane at tt on the codes trained from its own tt decks (de 1, references 29 and 30, delay 75, range 0, duty -8) | bits met, errors unmet |
+| prbs_every_corner and the eye rows | `lane.*` | | no ss lane: the block figures stop at ss | schematic | CI | unmet at ss |
+| slicer_phase (project) | `lane.phase_error_ui` | at most 0.05 UI | 0.027 UI even, 0.361 UI odd at tt | schematic | same lane run | unmet |
+| margin_full | `model.margin_ui` | at least 0.25 UI | 0.254 UI at tt, 0.273 UI at ff, no ss figures | model | tt: `ulldq_model run` on the lane bench's tt decks; ff: `signoff sim signoff/ulldq.toml model --corner ff_n20C_1v89` | unmet at ss |
+| margin_half | `model.margin_half_ui` | at least 0.35 UI | 0.663 UI at ff, no ss figures | model | ff model bench as above | unmet at ss; no 0.8 Gb/s lane on transistors yet |
+| margin_13db (stretch) | `model.margin_13db_ui` | at least 0.1 UI | 0.125 UI at ff | model | ff model bench | gates nothing |
+| wake_words, wake_codes | `model.wake_*` | at most 64, 0 | 11 words and 0 codes at tt (the logic bench's `idle_wake` case) and at ff | model | tt: `ulldq_model case` on the tt figures; ff: the ff model bench | unmet at ss (no figures) |
+| route_pulse | `channel.pulse_error_pct` | at most 5% | 0.0046% (victim), 0.029% (crosstalk) | model against ngspice | `signoff sim signoff/ulldq.toml channel` | met |
+| route_rc_step | `channel.rc_step_error_pct` | at most 2% | 0.0007% | model | same | met |
+| route_loss, stretch_route_loss, route_fext, pad_cap | `channel.*` | | 10.00 dB, 13.00 dB, 4.01%, 200 fF | route model in ngspice | same | met |
+| logic_cases | `logic.cases` | at least 8 | 19 | model and logic | `ulldq_model case --name all` on the tt figures | met |
+| logic_bench | `logic.failures` | 0 | 12 of 19 fail (odd slicer 0.05 to 0.08 UI late, lossy route times out in coarse centring) | model and logic | same | unmet |
+| reset_known | `reset.unknown_outputs` | 0 | 0 over 411 word clocks | logic, Icarus | `signoff sim signoff/ulldq.toml reset` | met |
+| slicer_offset | `slicer.offset_mv` | at most 12 mV | 5.07 mV (tt, seed 9 of 16) | schematic | CI of 011c11a | met |
+| ladder rows | `ladder.*` | | step 10.72 mV, no reversal, 0.5975 and 0.9546 VDDQ | schematic | CI of 011c11a | met |
+| clock_lost_pulses, clock_divider_slip (project) | `clock_path.*` | 0, 0 | 0 and 0 at tt and ff, 14 and 5 at ss | schematic | `signoff sim benches/blocks.toml clock_path` at each corner | unmet at ss; the bench runs outside CI for its cost |
+| clock_duty_range, clock_duty_step (project) | `clock_path.duty_*` | at least 0.30 UI, at most 0.02 UI | 0.401 and 0.018 UI at tt, 0.371 and 0.017 UI at ff | schematic | same | not measured at ss |
+| energy (stretch) | `lane.energy_pj_per_bit` | at most 10 pJ/bit | 16.69 pJ/bit at tt, forwarded clock apart (35.46 pJ/bit) | schematic | same lane run | unmet, gates nothing |
+| pad voltage (RV7) | `lane.pad_max_v`, `lane.pad_min_v` | | 2.211 V and 0.597 V at tt | schematic | same lane run | the pull-up PMOS devices stay over the kit's limits |
 
-At ss the RX clock path drops pulses, so the lane compares only 9 bits there
-(Design notes, whole lane on transistors). The two slicers sit 0.19 UI apart at tt because
-the route multiplies the forwarded clock's duty error, which is what holds
-the eye height under 100 mV. Both are open items.
-
-![Eye at the slicer input, tt](doc/img/eye_tt.png)
-
-The lane compares 160 bits at tt and 168 at ff. A short transistor run
-proves no low error rate, and ngspice's devices make no noise in a
-transient. Error rates at 1e-12 will be the model's estimate, and the model
-is not built yet. Only a `signoff run` whose last line is `SIGNOFF PASS` is
-signed off; this landing ends in `SIGNOFF OPEN`, with every unmet row and
-every part not built yet listed in `signoff/pending`.
+The lane compares about 190 bits at tt. A short transistor run proves no
+low error rate, and ngspice's devices make no noise in a transient. Rates
+at 1e-12 are the model's estimates, with 4 ps rms of random jitter on data
+and clock and 2 mV rms of noise at the slicer. Only a `signoff run` whose
+last line is `SIGNOFF PASS` is signed off; this landing ends in `SIGNOFF
+OPEN`, with every unmet row and every part not built yet listed in
+`signoff/pending`.
 
 ## Set-up
 
-The project needs ngspice 45, Python 3 with numpy, the SKY130 PDK at
-`$PDK_ROOT/sky130A`, and `signoff`, the sign-off tool that simulates every
-bench at each corner and judges each figure against the specification's
-rows. Two commands run the design:
+The project needs ngspice 45, Python 3 with numpy, g++, Verilator 5,
+Icarus Verilog, the SKY130 PDK at `$PDK_ROOT/sky130A`, and `signoff`, the
+sign-off tool that simulates every bench at each corner and judges each
+figure against the specification's rows. Only a last line of `SIGNOFF
+PASS` from it is signed off.
 
 ```
-make test     # the measurement code's tests, a few seconds
-make lane     # the whole transistor lane at tt_025C_1v80 through signoff sim, about 40 minutes
+make all      # route netlists checked against their generator, the model and the route tool
+make test     # unit tests of the measurement code, route, model and benches, and the logic lint
+make lane     # figures, training on the model and the whole transistor lane at tt_025C_1v80
 ```
 
-`.ci/run` installs what it needs, checks the route netlists against their
-generator, runs `make test`, runs `signoff run` on each configuration in
-`signoff/`, and prints `signoff/pending`. It took 36 minutes on 8
-cores, most of it the transistor lane.
+`.ci/run` installs what it needs, runs `make all` and `make test`, runs
+`signoff run` on each configuration in `signoff/`, and prints
+`signoff/pending` and its own CPU time. CI_TIME_LINE
 
-Other targets: `make lane CORNER=ss_110C_1v71`, `make lane-standin` (the
-lane on behavioural stand-ins, for the bench itself), `make route` (rewrites
-the route netlists) and `make sweep` (the code sweep at tt, four lanes at
-once).
+Other targets: `make figures` (the tt block figures that the logic bench
+reads, `model/figures_tt.json`), `make logic-tests` (the logic's own slice
+bench, 32 cases, about 13 minutes), `make reset`, `make lint`,
+`make check-wake-slip`, `make lane-standin`, `make route`, `make
+clock-compose`, `make stress` (driver terminal voltages) and `make crossed`
+(every block bench at the crossed corners, outside CI, about three hours).
+`make bench-NAME` runs one bench of `benches/blocks.toml`, among them the
+clock_path bench, which takes about an hour a corner.
 
 ## Layout
 
@@ -101,9 +104,12 @@ once).
 |---|---|
 | `analog/` | leaf cells, one subcircuit a file |
 | `levels/` | serialiser, deserialiser, forwarded-clock replica, word clock and the slice |
-| `channel/` | the route generator and its netlists (10 dB and 13 dB) |
-| `benches/` | ngspice decks, the command benches (`lane.py`, `channel.sh`), the code sweep and the eye plot |
+| `rtl/` | the logic: registers, PRBS, training, sequencer and top |
+| `model/` | the C++ link model and route, and the committed tt block figures |
+| `channel/` | the route generator, its netlists and its element list |
+| `benches/` | ngspice decks and the command benches (lane, model, logic, reset, channel, block figures, clock path) |
 | `lanemeas/` | eye, bit comparison and energy measurement of the lane bench |
 | `signoff/` | the sign-off configuration, the locked limits and the open items |
-| `doc/` | design notes, the design review table, the route, the lane codes and plots |
-| `tests/` | tests of the measurement code, and the behavioural stand-ins in `tests/cases/` |
+| `doc/` | design notes, design review, blocks, logic, model, route, crossed corners and plots |
+| `mk/` | make fragments of the logic, model, route, clock and crossed-corner targets |
+| `tests/` | unit tests, the faults, and the stand-ins and model test figures in `tests/cases/` |
