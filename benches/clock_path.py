@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Figures of the clock_path bench from the four runs that the deck writes."""
 
 import math
 import os
@@ -7,6 +6,9 @@ import pathlib
 import sys
 
 import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+from lanemeas.bits import crossings  # noqa: E402
 
 RUNS = (("full", 0), ("full", 1), ("half", 0), ("half", 1))
 UI = {"full": 625e-12, "half": 1250e-12}
@@ -46,18 +48,6 @@ def read_wrdata(path):
     time = data[:, 0]
     keep = np.append(np.diff(time) > 0, True)
     return {name: data[keep, index] for index, name in enumerate(names)}
-
-
-def crossings(time, signal, level, rising=True):
-    """Interpolated times where signal crosses level in one direction."""
-    above = signal > level
-    if rising:
-        index = np.nonzero(~above[:-1] & above[1:])[0]
-    else:
-        index = np.nonzero(above[:-1] & ~above[1:])[0]
-    t0, t1 = time[index], time[index + 1]
-    v0, v1 = signal[index], signal[index + 1]
-    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
 def last_before(edges, when, window):
