@@ -72,9 +72,15 @@ units (40, 60, 87 and 120 ohm). The pull-up side mirrors the pull-down. The
 data path to the legs is three stages and the arm path four, sized so that
 the arm edge lands within 20 ps of the data edge at every corner.
 
+Every pull-down leg starts at the pad with a 1.8 V NMOS cascode whose gate
+sits at ``vddq``, because near-end crosstalk lifts the pad up to 0.43 V
+above VDDQ and the switches below must not see it. The cascode and its
+switch together stay under 20% of the leg (13.1% at ss). The pull-up PMOS
+devices still see the lifted pad (``driver_pullup_stress``).
+
 The driver bench loads the pad with exactly 40 ohm to VDDQ and 200 fF.
 
-.. list-table:: Driver bench (CI, ``signoff run signoff/ulldq.toml``)
+.. list-table:: Driver bench, cascoded driver (``signoff sim signoff/ulldq.toml driver`` at each corner)
    :header-rows: 1
 
    * - Figure
@@ -88,23 +94,24 @@ The driver bench loads the pad with exactly 40 ohm to VDDQ and 200 fF.
      - 0.00
      - -0.7 to 0.7
    * - ``deemph_2_db``
-     - -1.93
-     - -2.09
-     - -1.75
+     - -1.91
+     - -2.08
+     - -1.73
      - -2.7 to -1.3
    * - ``deemph_4_db``
-     - -4.03
-     - -4.33
-     - -3.69
+     - -3.98
+     - -4.29
+     - -3.65
      - -4.7 to -3.3
    * - ``deemph_6_db``
-     - -6.03
-     - -6.44
-     - -5.57
+     - -5.95
+     - -6.37
+     - -5.51
      - -6.7 to -5.3
 
-The driver's own switches add 300 to 400 fF to the pad, on top of the
-route's 200 fF. Its inputs present 18 fF (``d``) and 15 fF (``dprev``).
+The driver's own devices add 320 to 560 fF to the pad (417 fF at tt), on
+top of the route's 200 fF, and its rising edge takes 96 ps at tt against 36
+ps before the cascodes (``driver_edges``). Its inputs present 18 fF (``d``) and 15 fF (``dprev``).
 The termination reads 39.8, 47.1 and 33.7 ohm at tt, ss and ff
 (``make bench-odt``).
 
