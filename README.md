@@ -37,8 +37,8 @@ model, and runs the whole transistor lane on the codes it found.
 
 Every circuit figure is from the schematic (no block is drawn yet). The
 source column says whether a figure comes from the model or the schematic,
-and the run column names the run that made it. "CI" is the `.ci/run` of the
-commit named in the closing paragraph below.
+and the run column names the run that made it. "CI" is a `.ci/run` in a
+fresh clone, and "CI of 011c11a" the one of the first lane.
 
 | Row | Figure | Limit | Value | Source | Run | Status |
 |---|---|---|---|---|---|---|
@@ -87,7 +87,11 @@ make lane     # figures, training on the model and the whole transistor lane at 
 
 `.ci/run` installs what it needs, runs `make all` and `make test`, runs
 `signoff run` on each configuration in `signoff/`, and prints
-`signoff/pending` and its own CPU time. CI_TIME_LINE
+`signoff/pending` and its own CPU time. On 8 cores it takes about an hour
+and far more than the plan's 180 CPU minutes, most of it the block figures
+that the model and lane benches each measure at every corner (the
+clock-units decks alone take about 27 CPU minutes a corner). This is open as
+`ci_cpu` in `signoff/pending`.
 
 Other targets: `make figures` (the tt block figures that the logic bench
 reads, `model/figures_tt.json`), `make logic-tests` (the logic's own slice
