@@ -37,14 +37,14 @@ model, and runs the whole transistor lane on the codes it found.
 
 Every circuit figure is from the schematic (no block is drawn yet). The
 source column says whether a figure comes from the model or the schematic,
-and the run column names the run that made it. "CI" is a `.ci/run` in a
-fresh clone, and "CI of 011c11a" the one of the first lane.
+and the run column names the run that made it. "CI of" names a `.ci/run` in a
+fresh clone of that commit.
 
 | Row | Figure | Limit | Value | Source | Run | Status |
 |---|---|---|---|---|---|---|
 | deemph_0db to deemph_6db | `driver.deemph_*_db` | within 0.7 dB | 0.00, -1.91, -3.98, -5.95 dB at tt; -2.08, -4.29, -6.37 at ss; -1.73, -3.65, -5.51 at ff | schematic, cascoded driver | `signoff sim signoff/ulldq.toml driver` at each corner | met on the schematic; the rows ask for the extracted driver |
 | prbs_typical, prbs_bits_typical | `lane.bit_errors`, `lane.bits_compared` | 0, at least 127 | 2 errors in 192 bits at tt; eye 170.5 mV at 0.027 UI from centre on the even slicer, -37.7 mV at 0.361 UI on the odd one | schematic | lane at tt on the codes trained from its own tt decks (de 1, references 29 and 30, delay 75, range 0, duty -8) | bits met, errors unmet |
-| prbs_every_corner and the eye rows | `lane.*` | | no ss lane: the block figures stop at ss | schematic | CI | unmet at ss |
+| prbs_every_corner and the eye rows | `lane.*` | | no ss lane: its block figures stop in the clock-units deck at full rate, range 1 | schematic | CI of 5be69bc (lane bench at ss) | unmet at ss |
 | slicer_phase (project) | `lane.phase_error_ui` | at most 0.05 UI | 0.027 UI even, 0.361 UI odd at tt | schematic | same lane run | unmet |
 | margin_full | `model.margin_ui` | at least 0.25 UI | 0.254 UI at tt, 0.273 UI at ff, no ss figures | model | tt: `ulldq_model run` on the lane bench's tt decks; ff: `signoff sim signoff/ulldq.toml model --corner ff_n20C_1v89` | unmet at ss |
 | margin_half | `model.margin_half_ui` | at least 0.35 UI | 0.663 UI at ff, no ss figures | model | ff model bench as above | unmet at ss; no 0.8 Gb/s lane on transistors yet |
