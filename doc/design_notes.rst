@@ -1634,3 +1634,14 @@ composed weight (the clock-units deck measures each duty bit alone, and the
 code -8 sets three of them) or the forwarded clock's own duty error, which
 the route passes and the clock-units deck, fed from ideal pads, does not
 see. This is open under ``prbs_typical``.
+
+**The ff lane finds no operating point.** In the CI run of 5be69bc the ff
+lane bench trained on the model (delay 60, duty -8, references 25 and 25)
+and then stopped in ngspice with ``Transient op failed, timestep too
+small`` at a node of the forwarded-clock driver ``xckn``. With the pair
+parked high, ``clk_rx`` has no defined state at the operating point, which
+the clock_path bench at ff met first and passed only with ``rshunt=1e10``.
+The lane deck carries no such aid yet, so the ff lane is open under
+``lane_ff_operating_point``. The same CI run's model bench gave
+``margin_ui`` 0.277, ``margin_half_ui`` 0.597 and ``wake_words`` 11 at tt,
+and the ss model and lane benches stopped in their block figures.
