@@ -186,7 +186,7 @@ Verdict tx_duty_case(const Context& context) {
     // Scale the line so that code 127 spans 3 UI
     const ClockUnits& units = setup.figures.units[full][0][even];
     double full_scale = 0;
-    for (int bit = 0; bit < 7; ++bit) full_scale += units.delay[bit] - units.base;
+    for (int bit = 0; bit < 7; ++bit) full_scale += units.delay_step[bit];
     options.delay_scale = 3 * Link::tick / full_scale;
     auto link = make_link(setup, options);
     Training training = bring_up(*link, full, train_words);
@@ -427,7 +427,6 @@ int waveform_mode(const Values& values) {
     const Responses& responses = setup.responses;
     EdgeTable fext = make_edge_table(responses.fext, responses.dt, responses.delay, 0.6 * n_edge, 0.6 * n_edge);
     auto source = [&](double pad) { return 2.0 * (pad - figures.vddq); };
-    double ramp = 0.5 * figures.rise / 0.6;
 
     // Each shift pair is "n1:n2" in bits, the neighbours' first bit against the victim's
     std::vector<std::pair<double, double>> pairs;
@@ -495,7 +494,7 @@ int waveform_mode(const Values& values) {
         out << "{\"ui_s\": " << ui << ", \"bits\": " << victim.size() << ", \"dt_s\": " << dt;
         for (int s = 0; s < 2; ++s) {
             int edge = half_rate ? 0 : s;
-            double sample = figures.launch_clock[edge] - figures.launch_data[s] - ramp + setup.channel.clock_delay
+            double sample = clock_arrival(figures, setup.channel, edge) - figures.launch_data[s]
                             + figures.insertion(rate, range, static_cast<Slicer>(s), delay, duty);
             out << ", \"sample_" << (s == even ? "even" : "odd") << "_s\": " << sample;
         }

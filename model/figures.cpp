@@ -35,6 +35,42 @@ std::vector<double> numbers(const Json& parent, const std::string& key, std::siz
 }
 
 const char* rate_name(int rate) { return rate == full ? "full" : "half"; }
+
+// The deck reads the code-0 base first, before its clock has settled, and
+// reads it again after the duty bits. A file with that second reading
+// (rebase) composes from it. Otherwise the drift is taken from the duty
+// settings of a slicer that the duty code does not move: the even slicer at
+// 1.6 Gb/s, whose rising edge the adjuster leaves alone, and both slicers at
+// 0.8 Gb/s, where div2 takes rising edges only. The odd slicer at 1.6 Gb/s
+// takes the even slicer's drift, and each of its duty bits is read against
+// the even slicer of the same setting, so that the drift does not enter the
+// weights.
+void compose(ClockUnits (&units)[2], int rate, const std::string& path) {
+    bool rebased = units[even].settled > 0 && units[odd].settled > 0;
+    if ((units[even].settled > 0) != (units[odd].settled > 0))
+        throw std::runtime_error(path + ": a rebase figure for one slicer only");
+    if (!rebased) {
+        double drift[2] = {0, 0};
+        for (int s = 0; s < 2; ++s) {
+            for (double reading : units[s].duty) drift[s] += reading - units[s].base;
+            drift[s] /= 6;
+        }
+        if (rate == full) drift[odd] = drift[even];
+        for (int s = 0; s < 2; ++s) units[s].settled = units[s].base + drift[s];
+    }
+    for (int s = 0; s < 2; ++s) {
+        for (int bit = 0; bit < 7; ++bit) units[s].delay_step[bit] = units[s].delay[bit] - units[s].settled;
+        for (int bit = 0; bit < 6; ++bit) {
+            if (rate == full && s == even)
+                units[s].duty_step[bit] = 0;
+            else if (rate == full)
+                units[s].duty_step[bit] = (units[odd].duty[bit] - units[even].duty[bit])
+                                          - (units[odd].settled - units[even].settled);
+            else
+                units[s].duty_step[bit] = units[s].duty[bit] - units[s].settled;
+        }
+    }
+}
 const char* slicer_name(int slicer) { return slicer == even ? "even" : "odd"; }
 
 }  // namespace
@@ -108,8 +144,11 @@ Figures read_figures(const std::string& path) {
                     units.delay[bit] = 1e-12 * number(clock, head + "dly" + std::to_string(bit) + tail, 0, 20000);
                 for (int bit = 0; bit < 6; ++bit)
                     units.duty[bit] = 1e-12 * number(clock, head + "duty" + std::to_string(bit) + tail, 0, 20000);
+                std::string rebase = head + "rebase" + tail;
+                if (clock.has(rebase)) units.settled = 1e-12 * number(clock, rebase, 1, 20000);
                 units.present = true;
             }
+        for (int range = 0; range < 2; ++range) compose(out.units[rate][range], rate, path);
     }
     return out;
 }
@@ -123,12 +162,12 @@ double Figures::insertion(Rate rate, int range, Slicer slicer, int delay, int du
     if (!units.present) throw std::runtime_error(source + ": no clock figures for this rate");
 
     // The line and the duty adjuster are built of identical units, so each
-    // set bit adds its own measured step to the code-0 delay.
-    double total = units.base;
+    // set bit adds its own measured step to the settled code-0 delay.
+    double total = units.settled;
     for (int bit = 0; bit < 7; ++bit)
-        if ((delay >> bit) & 1) total += units.delay[bit] - units.base;
+        if ((delay >> bit) & 1) total += units.delay_step[bit];
     for (int bit = 0; bit < 6; ++bit)
-        if ((duty >> bit) & 1) total += units.duty[bit] - units.base;
+        if ((duty >> bit) & 1) total += units.duty_step[bit];
     return total;
 }
 

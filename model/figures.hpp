@@ -11,9 +11,14 @@ enum Slicer { even = 0, odd = 1 };
 
 struct ClockUnits {
     bool present = false;
-    double base = 0;                  // s, code 0, duty 0
+    double base = 0;                  // s, code 0, duty 0, as read first
     std::array<double, 7> delay{};    // s, delay code 1 << bit, duty 0
     std::array<double, 6> duty{};     // s, duty code with only that bit set, delay 0
+
+    // Composition weights, set by read_figures
+    double settled = 0;               // s, code 0, duty 0, once the deck's clock has settled
+    std::array<double, 7> delay_step{};
+    std::array<double, 6> duty_step{};
 };
 
 struct Figures {

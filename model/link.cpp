@@ -78,6 +78,13 @@ Channel make_channel(const std::vector<double>& through, const std::vector<doubl
     return channel;
 }
 
+// clock_delay runs from the start of a rising ramp to the received crossing.
+// The legs of the pair cross at launch_clock on both edges and the route
+// delays both crossings alike, so the rising ramp is taken out on either edge.
+double clock_arrival(const Figures& figures, const Channel& channel, int edge) {
+    return figures.launch_clock.at(edge) - half_ramp(figures, true) + channel.clock_delay;
+}
+
 // LINK
 
 Link::Link(const Figures& figures, const Channel& channel, const LinkOptions& options, LogicFactory factory)
@@ -142,11 +149,11 @@ double Link::insertion(int index, Slicer slicer) const {
     Rate rate = slice.pins.rate_half ? half : full;
     const ClockUnits& units = figures_.units[rate][slice.pins.range ? 1 : 0][slicer];
     if (!units.present) throw std::runtime_error(figures_.source + ": no clock figures for 0.8 Gb/s");
-    double total = units.base;
+    double total = units.settled;
     for (int bit = 0; bit < 7; ++bit)
-        if ((slice.pins.delay >> bit) & 1) total += options_.delay_scale * (units.delay[bit] - units.base);
+        if ((slice.pins.delay >> bit) & 1) total += options_.delay_scale * units.delay_step[bit];
     for (int bit = 0; bit < 6; ++bit)
-        if ((slice.pins.duty >> bit) & 1) total += options_.duty_scale * (units.duty[bit] - units.base);
+        if ((slice.pins.duty >> bit) & 1) total += options_.duty_scale * units.duty_step[bit];
     // The RX duty error comes before div2, which takes rising edges only at 0.8 Gb/s
     total += options_.clock_phase + (slicer == odd && rate == full ? options_.rx_duty_error : 0.0);
     return total;
@@ -303,8 +310,7 @@ void Link::slot(int index, Slice& slice) {
     if (!pins.ck_en) return;
     Slicer slicer = static_cast<Slicer>(k % 2);
     int edge_kind = slice.rate_half ? 0 : phase;
-    double nominal = t + figures_.launch_clock[edge_kind] - half_ramp(figures_, edge_kind == 0)
-                     + channel_.clock_delay + insertion(index, slicer);
+    double nominal = t + clock_arrival(figures_, channel_, edge_kind) + insertion(index, slicer);
     RxEdge edge{nominal + gauss(slice, options_.clock_jitter), nominal, k, slicer, t};
     auto position = slice.edges.end();
     while (position != slice.edges.begin() && std::prev(position)->time > edge.time) --position;

@@ -72,6 +72,10 @@ struct Channel {
 Channel make_channel(const std::vector<double>& through, const std::vector<double>& fext, double dt,
                      double delay, const Figures& figures, double extra_pole = 0);
 
+// Gated-clock edge to the forwarded pair's crossing at the RX pad, for a
+// rising (edge 0) or falling (edge 1) edge
+double clock_arrival(const Figures& figures, const Channel& channel, int edge);
+
 struct LinkOptions {
     int slices = 16;
     bool impairments = true;       // random jitter and slicer noise

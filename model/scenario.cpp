@@ -190,7 +190,7 @@ Setup load_setup(const std::string& figures_path, const std::string& route_path,
 int ui_codes(const Link& link, Rate rate) {
     const ClockUnits& units = link.figures().units[rate][rate == half ? 1 : 0][even];
     double full_scale = 0;
-    for (int bit = 0; bit < 7; ++bit) full_scale += units.delay[bit] - units.base;
+    for (int bit = 0; bit < 7; ++bit) full_scale += units.delay_step[bit];
     double step = link.options().delay_scale * full_scale / 127.0;
     double ui = rate == half ? 2 * Link::tick : Link::tick;
     return std::clamp(static_cast<int>(std::lround(ui / step)), 1, 255);

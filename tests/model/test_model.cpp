@@ -9,6 +9,7 @@
 #include "channel.hpp"
 #include "figures.hpp"
 #include "json.hpp"
+#include "link.hpp"
 #include "margin.hpp"
 
 using namespace ulldq;
@@ -142,6 +143,46 @@ void test_figures() {
     check(throws([] { Json::parse("{\"a\": 1} x", "inline"); }), "text after the document fails");
 }
 
+// The deck's first base reading can lag its settled clock, and the weights
+// come from the settled state: bits read against it, duty bits of the odd
+// slicer against the even slicer of the same setting.
+void test_composition() {
+    Figures drift = read_figures(cases_dir + "/figures_drift.json");
+    check(std::fabs(drift.insertion(full, 0, even, 5, 0) - 750e-12) < 1e-15,
+          "delay code 5 composes from the settled base, not the early reading");
+    check(std::fabs(drift.insertion(full, 0, even, 0, 63) - 700e-12) < 1e-15,
+          "the duty code leaves the even slicer alone");
+    check(std::fabs(drift.insertion(full, 0, odd, 0, 63) - 698e-12) < 1e-15,
+          "duty code -1 composes the odd slicer's bits against the even slicer");
+    check(std::fabs(drift.insertion(full, 0, odd, 0, 1) - drift.insertion(full, 0, odd, 0, 0) - 5e-12) < 1e-15,
+          "duty bit 0 moves the odd slicer by its own weight");
+
+    Figures rebased = read_figures(cases_dir + "/figures_rebase.json");
+    check(std::fabs(rebased.insertion(full, 0, even, 5, 0) - 748e-12) < 1e-15,
+          "a file with a second base reading composes from it");
+    check(std::fabs(rebased.insertion(full, 0, odd, 0, 63) - 695e-12) < 1e-15,
+          "duty code -1 against the second base reading");
+    check(std::fabs(rebased.insertion(full, 1, even, 5, 0) - 900e-12) < 1e-15,
+          "range 1 without a second reading keeps its own base");
+    check(throws([] { read_figures(cases_dir + "/figures_rebase_one.json"); }),
+          "a second base reading on one slicer only fails");
+}
+
+// Both edges of the pair cross through the route alike, whatever the ramps
+void test_clock_arrival() {
+    Figures figures = read_figures(cases_dir + "/figures_good.json");
+    Channel channel;
+    channel.clock_delay = 400e-12;
+    double rising = clock_arrival(figures, channel, 0);
+    double falling = clock_arrival(figures, channel, 1);
+    double ramp = 0.5 * figures.rise / 0.6;
+    check(std::fabs(rising - (figures.launch_clock[0] - ramp + 400e-12)) < 1e-18,
+          "rising edge arrives after its launch and the route");
+    check(std::fabs((falling - rising) - (figures.launch_clock[1] - figures.launch_clock[0])) < 1e-18,
+          "falling edge keeps its launch spacing, not the ramps' difference");
+    check(figures.rise != figures.fall, "the test figures have unequal ramps");
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -151,7 +192,8 @@ int main(int argc, char** argv) {
     }
     cases_dir = argv[1];
     std::vector<std::function<void()>> tests = {test_gaussian_edge, test_noise_only, test_bathtub_orders,
-                                                test_edge_table, test_track_tail, test_figures};
+                                                test_edge_table, test_track_tail, test_figures,
+                                                test_composition, test_clock_arrival};
     for (auto& test : tests) {
         try {
             test();
