@@ -31,6 +31,13 @@ on each rising edge of ``wclk``, so the gate passes the word period that
 starts at edge n exactly when ``gate_en`` was high before edge n. The TX
 word for that period is loaded into a holding register at edge n, from the
 PRBS generator in training and from ``tx_word`` in mission mode.
+The bring-up command restarts the generator from SEED. The controller
+gives the slices of a channel seeds far apart in the sequence, so that
+during training each slice's neighbours send other bits than its own and
+their crosstalk does not line up with its edges. Neither the per-slicer
+check nor the rotation search nor the locked checker depends on the seed,
+because each of them follows the received bits or the generator's own
+words.
 
 We assume that ``bclk_tx`` rises 0 to 8 ns after the ``wclk`` edge that
 starts its word, with the ``wclk`` edge evaluated first where both fall in
@@ -93,6 +100,10 @@ The register port writes on ``wclk`` while ``reg_write`` is high.
      - WAKE (read only)
      - 7:0 word clocks from the wake command to the first correct word, 255 if none within 64
      - 0
+   * - 0x06
+     - SEED
+     - 6:0 PRBS7 state loaded into the generator by the bring-up command (0 loads 0x7F)
+     - 0x7F
    * - 0x08 + 8r
      - DE
      - 1:0 de-emphasis code

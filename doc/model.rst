@@ -30,7 +30,10 @@ reaches the even slicer (even slots) or the odd slicer (odd slots) at
 ``t_slot + t_launch_clock + t_route + t_insertion(code)``
 
 where ``t_route`` is the crossing delay of the forwarded clock through the
-route, taken from the route's own response to a clock pattern. The RX
+route, taken from the route's own response to a clock pattern. The two
+legs of the pair are the same driver on the same route, so both crossings
+take the same ``t_route``, and the pair's duty at the receiver is the one
+that ``t_launch_clock`` gives at the TX pads. The RX
 divider counts the edges that actually arrive, so ``bclk_rx`` follows the
 bits sent with their flight delay, and the word rotation can take any of
 its 16 values. Edges in flight when the gate shuts still arrive, and the RX
@@ -84,10 +87,22 @@ The insertion delay of each slicer is composed from the clock-units
 figures, which are measured at code 0 and at each single bit of the delay
 and duty codes, for each rate and range:
 
-``t_insertion = base + sum over set delay bits (t_bit - base) + sum over set duty bits (t_bit - base)``
+``t_insertion = base + sum over set delay bits w_delay + sum over set duty bits w_duty``
 
-Duty bit 5 is measured at code -32, so two's complement codes compose the
-same way.
+The line carries one clock and ``phase_split`` takes both slicer clocks
+from its output, so each delay bit's weight ``w_delay`` is the even
+slicer's reading less its base, on both slicers. A single reading after a
+large code step can catch a pulse that was in flight. At tt the odd
+slicer's bit-6 reading lay 59 ps below the even one, while the full sweep
+of every code keeps the two slicers within 8 ps of their code-0 spacing
+from code 65 to 127. At 1.6 Gb/s the duty adjuster moves only the falling
+edge, so the even slicer takes no duty weight, and each odd duty bit is
+read against the even slicer of the same setting,
+``w_duty = (t_bit,odd - t_bit,even) - (base_odd - base_even)``. This also
+removes the deck's drift between its settings (about 5 ps between its two
+readings of the base at tt). At 0.8 Gb/s div2 takes rising edges only, and
+the duty readings are used as they are. Duty bit 5 is measured at code
+-32, so two's complement codes compose the same way.
 
 .. list-table:: Impairments
    :header-rows: 1
@@ -118,13 +133,16 @@ A slice is trained when ``ready`` is high with no time-out. The logic's
 own PRBS then keeps running with the locked checker, and the idle and wake
 case is run on it.
 
+Before bring-up the model writes each slice's SEED register with the
+PRBS7 state 48 i bits (modulo 127) into the sequence for slice ``i``, so
+neighbours train on bits 48 apart. With one seed on every slice the far-end
+crosstalk of training lined up with each victim's own edges, and the
+slicers trained about 0.09 UI late in the eye that independent data
+leaves.
+
 For the margins the model switches every slice to mission mode, in which
 the TX sends ``tx_word``, and gives each slice its own random words from a
-fixed seed. Training sends the same PRBS7 on every slice at nearly the
-same phase, so the far-end crosstalk of training is aligned with the
-victim's own edges, while mission data is not. On the development figures
-the slicers trained on aligned PRBS sat about 0.09 UI late in the eye that
-independent data leaves, and the margin fell from 0.65 to 0.28 UI.
+fixed seed.
 
 Margin
 ------

@@ -35,43 +35,32 @@ std::vector<double> numbers(const Json& parent, const std::string& key, std::siz
 }
 
 const char* rate_name(int rate) { return rate == full ? "full" : "half"; }
+const char* slicer_name(int slicer) { return slicer == even ? "even" : "odd"; }
 
-// The deck reads the code-0 base first, before its clock has settled, and
-// reads it again after the duty bits. A file with that second reading
-// (rebase) composes from it. Otherwise the drift is taken from the duty
-// settings of a slicer that the duty code does not move: the even slicer at
-// 1.6 Gb/s, whose rising edge the adjuster leaves alone, and both slicers at
-// 0.8 Gb/s, where div2 takes rising edges only. The odd slicer at 1.6 Gb/s
-// takes the even slicer's drift, and each of its duty bits is read against
-// the even slicer of the same setting, so that the drift does not enter the
-// weights.
-void compose(ClockUnits (&units)[2], int rate, const std::string& path) {
-    bool rebased = units[even].settled > 0 && units[odd].settled > 0;
-    if ((units[even].settled > 0) != (units[odd].settled > 0))
-        throw std::runtime_error(path + ": a rebase figure for one slicer only");
-    if (!rebased) {
-        double drift[2] = {0, 0};
-        for (int s = 0; s < 2; ++s) {
-            for (double reading : units[s].duty) drift[s] += reading - units[s].base;
-            drift[s] /= 6;
-        }
-        if (rate == full) drift[odd] = drift[even];
-        for (int s = 0; s < 2; ++s) units[s].settled = units[s].base + drift[s];
-    }
+// The line carries one clock and phase_split takes both slicer clocks from
+// its output, so every delay bit moves both slicers alike, and the even
+// slicer's reading serves both. A single reading after a large code step can
+// catch a pulse that was in flight: at tt the odd slicer's bit-6 reading lay
+// 59 ps below the even one, while a sweep of every code kept the two within
+// 8 ps. The duty adjuster moves only the falling edge, so at 1.6 Gb/s the even
+// slicer takes no duty weight and each odd duty bit is read against the even
+// slicer of the same setting, which also removes the deck's drift between
+// settings. At 0.8 Gb/s div2 takes rising edges only and the readings are
+// used as they are.
+void compose(ClockUnits (&units)[2], int rate) {
     for (int s = 0; s < 2; ++s) {
-        for (int bit = 0; bit < 7; ++bit) units[s].delay_step[bit] = units[s].delay[bit] - units[s].settled;
+        for (int bit = 0; bit < 7; ++bit) units[s].delay_step[bit] = units[even].delay[bit] - units[even].base;
         for (int bit = 0; bit < 6; ++bit) {
             if (rate == full && s == even)
                 units[s].duty_step[bit] = 0;
             else if (rate == full)
                 units[s].duty_step[bit] = (units[odd].duty[bit] - units[even].duty[bit])
-                                          - (units[odd].settled - units[even].settled);
+                                          - (units[odd].base - units[even].base);
             else
-                units[s].duty_step[bit] = units[s].duty[bit] - units[s].settled;
+                units[s].duty_step[bit] = units[s].duty[bit] - units[s].base;
         }
     }
 }
-const char* slicer_name(int slicer) { return slicer == even ? "even" : "odd"; }
 
 }  // namespace
 
@@ -144,11 +133,9 @@ Figures read_figures(const std::string& path) {
                     units.delay[bit] = 1e-12 * number(clock, head + "dly" + std::to_string(bit) + tail, 0, 20000);
                 for (int bit = 0; bit < 6; ++bit)
                     units.duty[bit] = 1e-12 * number(clock, head + "duty" + std::to_string(bit) + tail, 0, 20000);
-                std::string rebase = head + "rebase" + tail;
-                if (clock.has(rebase)) units.settled = 1e-12 * number(clock, rebase, 1, 20000);
                 units.present = true;
             }
-        for (int range = 0; range < 2; ++range) compose(out.units[rate][range], rate, path);
+        for (int range = 0; range < 2; ++range) compose(out.units[rate][range], rate);
     }
     return out;
 }
@@ -162,8 +149,8 @@ double Figures::insertion(Rate rate, int range, Slicer slicer, int delay, int du
     if (!units.present) throw std::runtime_error(source + ": no clock figures for this rate");
 
     // The line and the duty adjuster are built of identical units, so each
-    // set bit adds its own measured step to the settled code-0 delay.
-    double total = units.settled;
+    // set bit adds its own measured step to the code-0 delay.
+    double total = units.base;
     for (int bit = 0; bit < 7; ++bit)
         if ((delay >> bit) & 1) total += units.delay_step[bit];
     for (int bit = 0; bit < 6; ++bit)

@@ -11,12 +11,11 @@ enum Slicer { even = 0, odd = 1 };
 
 struct ClockUnits {
     bool present = false;
-    double base = 0;                  // s, code 0, duty 0, as read first
+    double base = 0;                  // s, code 0, duty 0
     std::array<double, 7> delay{};    // s, delay code 1 << bit, duty 0
     std::array<double, 6> duty{};     // s, duty code with only that bit set, delay 0
 
-    // Composition weights, set by read_figures
-    double settled = 0;               // s, code 0, duty 0, once the deck's clock has settled
+    // Composition weights on base, set by read_figures
     std::array<double, 7> delay_step{};
     std::array<double, 6> duty_step{};
 };

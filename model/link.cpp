@@ -149,7 +149,7 @@ double Link::insertion(int index, Slicer slicer) const {
     Rate rate = slice.pins.rate_half ? half : full;
     const ClockUnits& units = figures_.units[rate][slice.pins.range ? 1 : 0][slicer];
     if (!units.present) throw std::runtime_error(figures_.source + ": no clock figures for 0.8 Gb/s");
-    double total = units.settled;
+    double total = units.base;
     for (int bit = 0; bit < 7; ++bit)
         if ((slice.pins.delay >> bit) & 1) total += options_.delay_scale * units.delay_step[bit];
     for (int bit = 0; bit < 6; ++bit)

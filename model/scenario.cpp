@@ -198,7 +198,16 @@ int ui_codes(const Link& link, Rate rate) {
 
 namespace {
 
+// PRBS7 state after `steps` bits from the reset state, as the logic steps it
+int prbs_state(int steps) {
+    int state = 0x7f;
+    for (int k = 0; k < steps; ++k) state = (((state >> 1) ^ state) & 1) << 6 | state >> 1;
+    return state;
+}
+
 void configure(Link& link, Rate rate, int de) {
+    // Neighbours train 48 bits apart in the sequence, as far as 16 slices allow
+    for (int i = 0; i < link.slices(); ++i) link.write(i, reg::seed, prbs_state((48 * i) % 127));
     link.write(-1, reg::bank(0, reg::ui), ui_codes(link, full));
     if (link.figures().has_rate(half)) link.write(-1, reg::bank(1, reg::ui), ui_codes(link, half));
     if (de >= 0) link.write(-1, reg::bank(rate, reg::de), de);

@@ -17,6 +17,7 @@ constexpr int status = 0x02;
 constexpr int settle = 0x03;
 constexpr int errors = 0x04;
 constexpr int wake = 0x05;
+constexpr int seed = 0x06;
 constexpr int bringup = 1 << 0;
 constexpr int rate = 1 << 1;
 constexpr int idle = 1 << 2;

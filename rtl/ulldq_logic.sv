@@ -43,6 +43,7 @@ module ulldq_logic (
   logic        mode_half;
   logic        mode_mission;
   logic [7:0]  settle;
+  logic [6:0]  prbs_seed;
   logic [15:0] status;
   logic [15:0] error_count;
   logic [7:0]  wake_words;
@@ -97,7 +98,7 @@ module ulldq_logic (
   ulldq_regs regs (
     .wclk, .rst_n, .reg_write, .reg_addr, .reg_wdata, .reg_rdata,
     .cmd_bringup, .cmd_rate, .cmd_idle, .cmd_wake, .cmd_clear,
-    .mode_half, .mode_mission, .settle,
+    .mode_half, .mode_mission, .settle, .prbs_seed,
     .status, .error_count, .wake_words,
     .rate_half, .jump, .de, .ref_even, .ref_odd, .delay, .range, .duty,
     .rotation, .latency, .ui_codes, .codes_steady,
@@ -132,6 +133,8 @@ module ulldq_logic (
   // PRBS
   ulldq_prbs prbs (
     .wclk, .rst_n, .tx_advance, .gen_word,
+    // Each slice trains on its own phase of the sequence, so neighbours do not line up with it
+    .seed_load(cmd_bringup), .seed(prbs_seed),
     .word_valid, .rx_raw, .rotation, .aligned_valid, .aligned_word,
     .even_bad, .odd_bad, .search_latency, .rotation_match,
     .check_off(mode_mission || restarting), .lock_req, .latency, .wake_start, .clear(cmd_clear),

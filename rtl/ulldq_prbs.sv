@@ -6,6 +6,8 @@ module ulldq_prbs (
 
   // GENERATOR
   input  logic        tx_advance,     // the TX takes a word this cycle
+  input  logic        seed_load,      // restart the generator from seed
+  input  logic [6:0]  seed,
   output logic [15:0] gen_word,
 
   // RECEIVED WORDS
@@ -76,6 +78,8 @@ module ulldq_prbs (
       gen_state <= 7'h7f;
       for (int k = 0; k < 8; k++)
         history[k] <= 16'd0;
+    end else if (seed_load) begin
+      gen_state <= (seed == 7'd0) ? 7'h7f : seed;
     end else if (tx_advance) begin
       gen_state  <= gen_word[15:9];
       history[0] <= gen_word;

@@ -19,6 +19,7 @@ module ulldq_regs (
   output logic        mode_half,
   output logic        mode_mission,
   output logic [7:0]  settle,
+  output logic [6:0]  prbs_seed,
 
   // STATUS
   input  logic [15:0] status,
@@ -58,6 +59,7 @@ module ulldq_regs (
   localparam logic [4:0] ADDR_SETTLE = 5'h03;
   localparam logic [4:0] ADDR_ERRORS = 5'h04;
   localparam logic [4:0] ADDR_WAKE   = 5'h05;
+  localparam logic [4:0] ADDR_SEED   = 5'h06;
   localparam logic [2:0] BANK_DE     = 3'd0;
   localparam logic [2:0] BANK_REF    = 3'd1;
   localparam logic [2:0] BANK_DELAY  = 3'd2;
@@ -101,6 +103,7 @@ module ulldq_regs (
       mode_half    <= 1'b0;
       mode_mission <= 1'b0;
       settle       <= 8'd12;
+      prbs_seed    <= 7'h7f;
       for (int r = 0; r < 2; r++) begin
         bank_de[r]       <= 2'd1;
         bank_ref_even[r] <= 6'd30;
@@ -133,6 +136,8 @@ module ulldq_regs (
         end
         if (reg_addr == ADDR_SETTLE)
           settle <= reg_wdata[7:0];
+        if (reg_addr == ADDR_SEED)
+          prbs_seed <= reg_wdata[6:0];
         if (bank_hit) begin
           case (bank_field)
             BANK_DE:    bank_de[bank_sel] <= reg_wdata[1:0];
@@ -177,6 +182,7 @@ module ulldq_regs (
       ADDR_SETTLE: reg_rdata = {8'd0, settle};
       ADDR_ERRORS: reg_rdata = error_count;
       ADDR_WAKE:   reg_rdata = {8'd0, wake_words};
+      ADDR_SEED:   reg_rdata = {9'd0, prbs_seed};
       default: begin
         if (bank_hit) begin
           case (bank_field)

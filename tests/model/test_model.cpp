@@ -143,29 +143,21 @@ void test_figures() {
     check(throws([] { Json::parse("{\"a\": 1} x", "inline"); }), "text after the document fails");
 }
 
-// The deck's first base reading can lag its settled clock, and the weights
-// come from the settled state: bits read against it, duty bits of the odd
-// slicer against the even slicer of the same setting.
+// One slicer's reading of a delay bit can catch a pulse in flight, and the
+// deck can drift between settings. Delay bits take the even slicer's weight
+// on both slicers, and odd duty bits are read against the even slicer.
 void test_composition() {
-    Figures drift = read_figures(cases_dir + "/figures_drift.json");
-    check(std::fabs(drift.insertion(full, 0, even, 5, 0) - 750e-12) < 1e-15,
-          "delay code 5 composes from the settled base, not the early reading");
-    check(std::fabs(drift.insertion(full, 0, even, 0, 63) - 700e-12) < 1e-15,
+    Figures glitch = read_figures(cases_dir + "/figures_glitch.json");
+    check(std::fabs(glitch.insertion(full, 0, odd, 64, 0) - 1343e-12) < 1e-15,
+          "delay bit 6 moves the odd slicer by the even slicer's weight");
+    check(std::fabs(glitch.insertion(full, 0, even, 5, 0) - 750e-12) < 1e-15,
+          "delay code 5 composes bits 0 and 2");
+    check(std::fabs(glitch.insertion(full, 0, even, 0, 63) - 700e-12) < 1e-15,
           "the duty code leaves the even slicer alone");
-    check(std::fabs(drift.insertion(full, 0, odd, 0, 63) - 698e-12) < 1e-15,
+    check(std::fabs(glitch.insertion(full, 0, odd, 0, 63) - 698e-12) < 1e-15,
           "duty code -1 composes the odd slicer's bits against the even slicer");
-    check(std::fabs(drift.insertion(full, 0, odd, 0, 1) - drift.insertion(full, 0, odd, 0, 0) - 5e-12) < 1e-15,
+    check(std::fabs(glitch.insertion(full, 0, odd, 0, 1) - glitch.insertion(full, 0, odd, 0, 0) - 5e-12) < 1e-15,
           "duty bit 0 moves the odd slicer by its own weight");
-
-    Figures rebased = read_figures(cases_dir + "/figures_rebase.json");
-    check(std::fabs(rebased.insertion(full, 0, even, 5, 0) - 748e-12) < 1e-15,
-          "a file with a second base reading composes from it");
-    check(std::fabs(rebased.insertion(full, 0, odd, 0, 63) - 695e-12) < 1e-15,
-          "duty code -1 against the second base reading");
-    check(std::fabs(rebased.insertion(full, 1, even, 5, 0) - 900e-12) < 1e-15,
-          "range 1 without a second reading keeps its own base");
-    check(throws([] { read_figures(cases_dir + "/figures_rebase_one.json"); }),
-          "a second base reading on one slicer only fails");
 }
 
 // Both edges of the pair cross through the route alike, whatever the ramps
