@@ -93,9 +93,10 @@ The line carries one clock and ``phase_split`` takes both slicer clocks
 from its output, so each delay bit's weight ``w_delay`` is the even
 slicer's reading less its base, on both slicers. A single reading after a
 large code step can catch a pulse that was in flight. At tt the odd
-slicer's bit-6 reading lay 59 ps below the even one, while the full sweep
-of every code keeps the two slicers within 8 ps of their code-0 spacing
-from code 65 to 127. At 1.6 Gb/s the duty adjuster moves only the falling
+slicer's bit-6 reading put it 27.5 ps ahead of the even slicer, against
+31.6 ps behind at code 0, while the first full sweep at tt (block notes)
+kept the odd slicer 23 to 44 ps behind the even one at every code from 65
+to 127. At 1.6 Gb/s the duty adjuster moves only the falling
 edge, so the even slicer takes no duty weight, and each odd duty bit is
 read against the even slicer of the same setting,
 ``w_duty = (t_bit,odd - t_bit,even) - (base_odd - base_even)``. This also

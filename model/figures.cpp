@@ -41,8 +41,10 @@ const char* slicer_name(int slicer) { return slicer == even ? "even" : "odd"; }
 // its output, so every delay bit moves both slicers alike, and the even
 // slicer's reading serves both. A single reading after a large code step can
 // catch a pulse that was in flight: at tt the odd slicer's bit-6 reading lay
-// 59 ps below the even one, while a sweep of every code kept the two within
-// 8 ps. The duty adjuster moves only the falling edge, so at 1.6 Gb/s the even
+// 59 ps below the even one, while a sweep of every code kept their spacing
+// within 13 ps of its code-0 value above code 64.
+//
+// The duty adjuster moves only the falling edge, so at 1.6 Gb/s the even
 // slicer takes no duty weight and each odd duty bit is read against the even
 // slicer of the same setting, which also removes the deck's drift between
 // settings. At 0.8 Gb/s div2 takes rising edges only and the readings are
