@@ -80,7 +80,9 @@ ladder settles toward VDDQ. Each slicer has its own offset, which is the
 slicer bench's offset of the nominal device plus a draw from a normal
 distribution of 8.8 mV (the worst pre-trim sigma of the slicer bench's 16
 seeds over the three corners) with a fixed seed. The reference search
-trims it as in silicon. An input within half the slicer's sensitivity
+trims it as in silicon. The middle slice, whose codes the lane bench
+takes, keeps the nominal offset alone, because the lane simulates the
+nominal slicer. An input within half the slicer's sensitivity
 gives a random decision.
 
 The insertion delay of each slicer is composed from the clock-units

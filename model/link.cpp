@@ -100,7 +100,8 @@ Link::Link(const Figures& figures, const Channel& channel, const LinkOptions& op
         slice.logic = factory(i);
         slice.random.seed(options.seed + 7919 * static_cast<uint64_t>(i));
         for (int s = 0; s < 2; ++s) {
-            slice.offset[s] = figures_.offset + figures_.offset_sigma * normal(offsets);
+            double draw = normal(offsets);
+            slice.offset[s] = figures_.offset + (i == options.nominal_slice ? 0.0 : figures_.offset_sigma * draw);
             slice.ref[s].from = slice.ref[s].to = figures_.vddq;
         }
         slice.track.set(0.0, park);

@@ -84,6 +84,7 @@ struct LinkOptions {
     double noise = 2e-3;           // V rms at the slicer
     uint64_t seed = 0x5eed;
     uint64_t offset_seed = 0x0ff5e7;
+    int nominal_slice = -1;        // slice whose slicers keep the nominal offset, as the lane's do
 
     // Impairments of the logic bench, added to every slice
     double clock_phase = 0;        // s, on both slicers' sampling instants

@@ -66,6 +66,8 @@ RateResult train_and_measure(const Setup& setup, Rate rate, int slices, int bits
                              std::ostream& log) {
     LinkOptions options;
     options.slices = slices;
+    // The lane takes the middle slice's codes and simulates the nominal slicer
+    options.nominal_slice = slices / 2;
     RateResult out;
     out.link = std::make_unique<Link>(setup.figures, setup.channel, options, verilated_logic());
     Link& link = *out.link;
