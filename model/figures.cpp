@@ -139,6 +139,16 @@ Figures read_figures(const std::string& path) {
             }
         for (int range = 0; range < 2; ++range) compose(out.units[rate][range], rate);
     }
+
+    // The clock-units deck drives the RX pads from ideal sources. The pair
+    // deck measures the spacing of the two slicers' decisions behind the real
+    // pair, and the difference goes to the odd slicer at 1.6 Gb/s.
+    if (clock.has("pair_spacing_full_ps")) {
+        double spacing = 1e-12 * number(clock, "pair_spacing_full_ps", 300, 950);
+        const ClockUnits* units = out.units[full][0];
+        double predicted = 625e-12 + out.launch_clock[1] - out.launch_clock[0] + units[odd].base - units[even].base;
+        out.pair_error = spacing - predicted;
+    }
     return out;
 }
 
@@ -157,6 +167,7 @@ double Figures::insertion(Rate rate, int range, Slicer slicer, int delay, int du
         if ((delay >> bit) & 1) total += units.delay_step[bit];
     for (int bit = 0; bit < 6; ++bit)
         if ((duty >> bit) & 1) total += units.duty_step[bit];
+    if (rate == full && slicer == odd) total += pair_error;
     return total;
 }
 

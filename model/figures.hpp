@@ -48,6 +48,9 @@ struct Figures {
 
     // CLOCK PATH, RX pad to each slicer's decision: [rate][range][slicer]
     ClockUnits units[2][2][2];
+    // Odd slicer's decision against the clock units' prediction at 1.6 Gb/s,
+    // from a deck of the whole forwarded pair; 0 when the file has none
+    double pair_error = 0;            // s
 
     bool has_rate(Rate rate) const;
     double insertion(Rate rate, int range, Slicer slicer, int delay, int duty) const;

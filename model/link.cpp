@@ -156,7 +156,8 @@ double Link::insertion(int index, Slicer slicer) const {
     for (int bit = 0; bit < 6; ++bit)
         if ((slice.pins.duty >> bit) & 1) total += options_.duty_scale * units.duty_step[bit];
     // The RX duty error comes before div2, which takes rising edges only at 0.8 Gb/s
-    total += options_.clock_phase + (slicer == odd && rate == full ? options_.rx_duty_error : 0.0);
+    if (slicer == odd && rate == full) total += figures_.pair_error + options_.rx_duty_error;
+    total += options_.clock_phase;
     return total;
 }
 

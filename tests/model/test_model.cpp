@@ -160,6 +160,18 @@ void test_composition() {
           "duty bit 0 moves the odd slicer by its own weight");
 }
 
+// The pair deck's spacing replaces the ideal pads' on the odd slicer at 1.6 Gb/s
+void test_pair_spacing() {
+    Figures pair = read_figures(cases_dir + "/figures_pair.json");
+    check(std::fabs(pair.pair_error + 34e-12) < 1e-15, "600 ps of spacing against 634 ps predicted");
+    check(std::fabs(pair.insertion(full, 0, odd, 0, 0) - 669e-12) < 1e-15, "the odd slicer takes the difference");
+    check(std::fabs(pair.insertion(full, 1, odd, 0, 0) - 769e-12) < 1e-15, "at either range");
+    check(std::fabs(pair.insertion(full, 0, even, 0, 0) - 700e-12) < 1e-15, "the even slicer does not");
+    Figures plain = read_figures(cases_dir + "/figures_good.json");
+    check(plain.pair_error == 0, "a file without the pair deck adds nothing");
+    check(throws([] { read_figures(cases_dir + "/figures_pair_bad.json"); }), "a spacing out of range fails");
+}
+
 // Both edges of the pair cross through the route alike, whatever the ramps
 void test_clock_arrival() {
     Figures figures = read_figures(cases_dir + "/figures_good.json");
@@ -185,7 +197,7 @@ int main(int argc, char** argv) {
     cases_dir = argv[1];
     std::vector<std::function<void()>> tests = {test_gaussian_edge, test_noise_only, test_bathtub_orders,
                                                 test_edge_table, test_track_tail, test_figures,
-                                                test_composition, test_clock_arrival};
+                                                test_composition, test_clock_arrival, test_pair_spacing};
     for (auto& test : tests) {
         try {
             test();
