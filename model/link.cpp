@@ -75,6 +75,48 @@ Channel make_channel(const std::vector<double>& through, const std::vector<doubl
         previous = v;
     }
     if (channel.clock_delay < 0) throw std::runtime_error("no rising crossing of the forwarded clock found");
+
+    // Forwarded pair: each leg toggles with its ramps centred on the TX
+    // crossings of the launch figures. The route passes each leg's DC level
+    // whole and takes 10 dB off the fundamental, so a TX duty error comes out
+    // several times larger at the receiver.
+    std::array<Track, 2> legs;
+    for (Track& leg : legs) {
+        leg.set(0.0, high);
+        leg.reset_history();
+    }
+    int cycles = static_cast<int>(std::ceil(channel.span / (2 * Link::tick))) + 4;
+    double last_cycle = 0;
+    for (int k = 0; k < cycles; ++k) {
+        double start = 2 * k * Link::tick;
+        double up = start + figures.launch_clock[0];
+        double down = start + Link::tick + figures.launch_clock[1];
+        legs[0].set(up - half_ramp(figures, true), high);
+        legs[1].set(up - half_ramp(figures, false), low);
+        legs[0].set(down - half_ramp(figures, false), low);
+        legs[1].set(down - half_ramp(figures, true), high);
+        if (k < cycles - 2) last_cycle = start;
+        if (k % 32 == 0)
+            for (Track& leg : legs) leg.prune(start - 30e-9, channel.span);
+    }
+    auto difference = [&](double t) {
+        return legs[0].evaluate(channel.through, t) - legs[1].evaluate(channel.through, t);
+    };
+    for (int edge = 0; edge < 2; ++edge) {
+        double origin = last_cycle + edge * Link::tick;
+        double sign = edge == 0 ? 1.0 : -1.0;
+        double previous = sign * difference(origin);
+        channel.pair_arrival[edge] = -1;
+        for (double t = 1e-12; t < 2 * Link::tick + delay; t += 1e-12) {
+            double v = sign * difference(origin + t);
+            if (previous < 0 && v >= 0) {
+                channel.pair_arrival[edge] = t - 1e-12 * v / (v - previous);
+                break;
+            }
+            previous = v;
+        }
+        if (channel.pair_arrival[edge] < 0) throw std::runtime_error("no crossing of the forwarded pair found");
+    }
     return channel;
 }
 
@@ -82,6 +124,7 @@ Channel make_channel(const std::vector<double>& through, const std::vector<doubl
 // The legs of the pair cross at launch_clock on both edges and the route
 // delays both crossings alike, so the rising ramp is taken out on either edge.
 double clock_arrival(const Figures& figures, const Channel& channel, int edge) {
+    if (channel.pair_arrival[0] > 0) return channel.pair_arrival.at(edge);
     return figures.launch_clock.at(edge) - half_ramp(figures, true) + channel.clock_delay;
 }
 

@@ -66,6 +66,9 @@ struct Channel {
     EdgeTable fext;
     double span = 0;          // s, length of the tables
     double clock_delay = 0;   // s, forwarded-clock source edge to its crossing at the RX pad
+    // s, gated-clock edge to the pair's crossing at the RX pad, rising and
+    // falling, with the TX pair's duty passed through the route
+    std::array<double, 2> pair_arrival{};
 };
 
 // extra_pole adds a single pole (s) behind the route, for a route lossier than the real one

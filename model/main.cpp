@@ -111,7 +111,8 @@ int run_bench(const Arguments& args) {
     // 1.6 Gb/s on the 10 dB route, then idle and wake on the same link
     double start = cpu_seconds();
     Setup setup = load_setup(args.get("figures"), args.get("route"), "route_dq", 0.0);
-    log << "corner " << setup.figures.corner << ", clock crossing delay " << setup.channel.clock_delay << " s\n";
+    log << "corner " << setup.figures.corner << ", clock crossing delay " << setup.channel.clock_delay
+        << " s, pair arrivals " << setup.channel.pair_arrival[0] << " and " << setup.channel.pair_arrival[1] << " s\n";
     bool wake = args.get("wake", "1") == "1";
     RateResult main = train_and_measure(setup, full, slices, bits, de, wake, log);
     if (main.trained) {

@@ -176,7 +176,7 @@ void test_pair_spacing() {
 void test_clock_arrival() {
     Figures figures = read_figures(cases_dir + "/figures_good.json");
     Channel channel;
-    channel.clock_delay = 400e-12;
+    channel.clock_delay = 400e-12;    // no pair arrivals, as a channel made by hand
     double rising = clock_arrival(figures, channel, 0);
     double falling = clock_arrival(figures, channel, 1);
     double ramp = 0.5 * figures.rise / 0.6;
@@ -185,6 +185,27 @@ void test_clock_arrival() {
     check(std::fabs((falling - rising) - (figures.launch_clock[1] - figures.launch_clock[0])) < 1e-18,
           "falling edge keeps its launch spacing, not the ramps' difference");
     check(figures.rise != figures.fall, "the test figures have unequal ramps");
+}
+
+// The pair keeps its TX crossings through a lossless route, and a route
+// that loses the fundamental but passes DC makes a TX duty error larger
+void test_pair_arrival() {
+    Figures figures = read_figures(cases_dir + "/figures_good.json");
+    double dt = 1e-12;
+    std::vector<double> step(20000, 0.5), quiet(20000, 0.0);
+    Channel flat = make_channel(step, quiet, dt, 100e-12, figures);
+    check(std::fabs(flat.pair_arrival[0] - (figures.launch_clock[0] + 100e-12)) < 2e-12,
+          "rising pair edge arrives at its TX crossing plus the delay");
+    check(std::fabs(flat.pair_arrival[1] - (figures.launch_clock[1] + 100e-12)) < 2e-12,
+          "falling pair edge arrives at its TX crossing plus the delay");
+    check(std::fabs(clock_arrival(figures, flat, 1) - flat.pair_arrival[1]) < 1e-18,
+          "clock_arrival takes the pair's crossing");
+    Channel lossy = make_channel(step, quiet, dt, 100e-12, figures, 1e-9);
+    double tx_error = figures.launch_clock[1] - figures.launch_clock[0];
+    double rx_error = lossy.pair_arrival[1] - lossy.pair_arrival[0];
+    check(tx_error > 0 && rx_error > 2 * tx_error && rx_error < 6 * tx_error,
+          "a lossy route makes the TX duty error larger at the receiver (" + std::to_string(rx_error * 1e12)
+              + " ps from " + std::to_string(tx_error * 1e12) + " ps)");
 }
 
 }  // namespace
@@ -197,7 +218,8 @@ int main(int argc, char** argv) {
     cases_dir = argv[1];
     std::vector<std::function<void()>> tests = {test_gaussian_edge, test_noise_only, test_bathtub_orders,
                                                 test_edge_table, test_track_tail, test_figures,
-                                                test_composition, test_clock_arrival, test_pair_spacing};
+                                                test_composition, test_clock_arrival, test_pair_spacing,
+                                                test_pair_arrival};
     for (auto& test : tests) {
         try {
             test();
