@@ -102,12 +102,15 @@ Channel make_channel(const std::vector<double>& through, const std::vector<doubl
     auto difference = [&](double t) {
         return legs[0].evaluate(channel.through, t) - legs[1].evaluate(channel.through, t);
     };
+    // The search starts at the edge's own TX crossing, so that the crossing
+    // of an earlier edge still in the route is not taken for it.
     for (int edge = 0; edge < 2; ++edge) {
         double origin = last_cycle + edge * Link::tick;
         double sign = edge == 0 ? 1.0 : -1.0;
-        double previous = sign * difference(origin);
+        double first = figures.launch_clock[edge];
+        double previous = sign * difference(origin + first);
         channel.pair_arrival[edge] = -1;
-        for (double t = 1e-12; t < 2 * Link::tick + delay; t += 1e-12) {
+        for (double t = first + 1e-12; t < first + 2 * Link::tick + delay; t += 1e-12) {
             double v = sign * difference(origin + t);
             if (previous < 0 && v >= 0) {
                 channel.pair_arrival[edge] = t - 1e-12 * v / (v - previous);
