@@ -29,11 +29,14 @@ reaches the even slicer (even slots) or the odd slicer (odd slots) at
 
 ``t_slot + t_launch_clock + t_route + t_insertion(code)``
 
-where ``t_route`` is the crossing delay of the forwarded clock through the
-route, taken from the route's own response to a clock pattern. The two
-legs of the pair are the same driver on the same route, so both crossings
-take the same ``t_route``, and the pair's duty at the receiver is the one
-that ``t_launch_clock`` gives at the TX pads. The RX
+where ``t_launch_clock + t_route`` is the arrival of the pair's crossing
+at the receiver. The model finds it for the rising and the falling edge
+apart: both legs toggle through the route for the length of its response,
+each with its ramps centred on the launch figures' TX crossings, and the
+arrival is the crossing of the received difference. The route passes each
+leg's DC level whole and takes 10 dB off the fundamental, so a TX duty
+error reaches the receiver about twice as large at tt (3.7 ps at the TX
+pads became 6.7 ps, ``ulldq_model run`` on ``model/figures_tt.json``). The RX
 divider counts the edges that actually arrive, so ``bclk_rx`` follows the
 bits sent with their flight delay, and the word rotation can take any of
 its 16 values. Edges in flight when the gate shuts still arrive, and the RX
@@ -101,7 +104,12 @@ kept the odd slicer 23 to 44 ps behind the even one at every code from 65
 to 127. At 1.6 Gb/s the duty adjuster moves only the falling
 edge, so the even slicer takes no duty weight, and each odd duty bit is
 read against the even slicer of the same setting,
-``w_duty = (t_bit,odd - t_bit,even) - (base_odd - base_even)``. This also
+``w_duty = (t_bit,odd - t_bit,even) - (base_odd - base_even)``.
+When the figures carry ``clock.pair_spacing_full_ps`` from
+``benches/fwd_pair.sp`` (the odd slicer's decision after the even one, at
+delay 0 and duty 0, behind the whole forwarded pair), its difference from
+what the launch and clock-units figures predict is added to the odd slicer
+at 1.6 Gb/s. This also
 removes the deck's drift between its settings (about 5 ps between its two
 readings of the base at tt). At 0.8 Gb/s div2 takes rising edges only, and
 the duty readings are used as they are. Duty bit 5 is measured at code
