@@ -424,6 +424,9 @@ two values or out of its range fail the script.
    * - ``benches/clock_units.sp``
      - every ``ins_`` figure it prints
      - about 1300 s at tt
+   * - ``benches/fwd_pair.sp``
+     - ``pair_spacing_full_ps`` (not run by the script yet)
+     - about 5 minutes of wall time at tt on a loaded machine
 
 The first four decks took 280 s at tt, 281 s at ss and 364 s at ff
 (``benches/model_figures.py`` under ``signoff sim`` at each corner, ff on a
@@ -499,3 +502,6 @@ nominal device, so it is the systematic part only.
    * - ``clock.ins_<rate>_r<range>_<unit>_<slicer>_ps``
      - ps
      - every figure of the clock-units deck, rate ``full`` or ``half``, range 0 or 1, unit ``base``, ``dly0`` to ``dly6`` or ``duty0`` to ``duty5``, slicer ``even`` or ``odd``. The 56 ``full`` figures are required, and the ``half`` ones come all or none.
+   * - ``clock.pair_spacing_full_ps`` (optional)
+     - ps
+     - odd slicer's decision after the even slicer's behind the whole forwarded pair, delay 0, duty 0, 1.6 Gb/s, from ``benches/fwd_pair.sp``
