@@ -275,10 +275,25 @@ and margins at 1.6 Gb/s, then 0.8 Gb/s, then the 13 dB route. Nearly all of it i
 sixteen Verilated copies take about 1 %. Loading a route's responses takes
 about 6 s, and the logic bench loads them once for all its cases.
 
-No figures file written by ``benches/model_figures.py`` itself exists
-yet, because the script has not yet accepted a run of the clock-units
-deck, so neither bench has run under ``signoff``. The design notes record
-what the runs on our own files showed.
+On ``model/figures_tt.json``, which ``make figures`` wrote with
+``benches/model_figures.py``, one run of 16 slices (``ulldq_model run
+--slices 16``) took 173 s of CPU and gave the figures below. The model
+bench itself, which measures its own block figures, was not run for
+them.
+
+.. list-table:: Model figures on ``model/figures_tt.json``
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - ``margin_ui``
+     - 0.447 UI
+   * - ``margin_half_ui``
+     - 0.652 UI
+   * - ``wake_words``, ``wake_code_changes``
+     - 11, 0
+   * - ``margin_13db_ui``
+     - 0.142 UI
 
 The model bench's functions serve the lane bench as well:
 ``measure_figures(env, workdir)`` returns the corner's figures file,
