@@ -1645,3 +1645,158 @@ The lane deck carries no such aid yet, so the ff lane is open under
 ``lane_ff_operating_point``. The same CI run's model bench gave
 ``margin_ui`` 0.277, ``margin_half_ui`` 0.597 and ``wake_words`` 11 at tt,
 and the ss model and lane benches stopped in their block figures.
+
+Model against the lane
+----------------------
+
+The lane runs below are ``signoff sim signoff/ulldq.toml lane --corner
+tt_025C_1v80 --samples 0`` with the codes given as ``ULLDQ_CODES``, or
+copies of the deck that such a run wrote, changed as each note says and
+run with ngspice alone. The model runs are ``ulldq_model run --slices 16
+--half 0 --wake 0 --stretch 0`` and the logic bench is ``benches/logic.py``,
+both on ``model/figures_tt.json``.
+
+**The odd slicer's clock on the lane was early because of the lane's
+operating point.** On the lane of the model's codes (de-emphasis 1,
+references 29 and 30, delay 75, duty -8, 2 errors in 192 bits) the spacing
+from each ``cke`` edge to the next ``cko`` edge grew from 380 to 442 and
+476 ps over 25 to 50, 50 to 90 and 90 to 158 ns, and the odd slicer sampled
+0.28 to 0.39 UI ahead of its eye centre in each of those spans. A copy of
+that deck cut at 50 ns with the pair saved showed ``ckp_tx`` at 0.870 V at
+the operating point. The park latch of ``clk_gate`` (``pk``, held by its
+keeper while ``c4`` is low) can settle either way there, and in this deck
+it came up with the pair's positive leg driven low, so the ODT's current
+flowed in that leg's route until the first clock edge released it. The
+route's slow skin branches then keep the received legs apart, by 0.13 V at
+10 to 20 ns and 0.08 V at 40 to 49 ns, and the received pair was high for
+464 to 520 ps of each period instead of about 625 ps. The same deck with
+``.ic v(xslice.xgate.pk)=1.8`` came up with both legs high, and its
+``cke`` to ``cko`` spacing held at 604 to 607 ps over the whole record
+(delay 77, duty 0). The lane bench needs the park latch defined at the
+operating point. The clock_path bench starts the same way, so its
+``high_time_ps`` of 510 ps at tt may carry the same offset.
+
+**The model's falling clock edges were 48 ps late.** The model took the
+forwarded clock's route delay from the start of a rising ramp, and took
+the falling ramp's half out of the falling edges, so every odd sampling
+instant was half the difference of the two ramps (48 ps at tt) later than
+the pair's crossing. Both edges now come from the pair (below), and a unit
+test holds the falling edge to its launch spacing with unequal ramps.
+
+**The clock-units deck's bit-6 reading of the odd slicer is not the
+line's.** It put the odd slicer 27.5 ps ahead of the even one at delay 64,
+against 31.6 ps behind at code 0, so the composed odd clock stepped back
+28.6 ps from code 63 to 64. The first full sweep at tt (block notes) kept
+the odd slicer 23 to 44 ps behind the even one at every code from 65 to
+127, and a deck of the forwarded pair with the whole RX clock path at a
+fixed delay 77 put ``cke`` to ``cko`` at 659.4 ps against 657.5 ps at code 0.
+Training centres a run in delay codes, so the step moved the odd slicer
+about 33 ps off its eye centre on the model (bring-up at -2 dB, 0.053 UI),
+and the logic bench failed every centring case. Each delay bit now takes
+the even slicer's weight on both slicers.
+
+**The duty bits carried the deck's drift.** The deck read the even slicer
+4.5 ps later in every duty setting than in the base setting, although the
+duty code moves only the falling edge, and the model added that to both
+slicers once per set bit. Each odd duty bit is now read against the even
+slicer of the same setting, which gives 16.1, 32.1, 64.6, 127.7 and
+-254.5 ps for bits 1 to 5 at tt, 8 ps a code as on the duty adjuster's own
+bench. Bit 0 reads -3.5 ps, the wrong way. It is measured right after the
+-32 setting and is probably caught the same way as bit 6, but nothing else
+gives its weight, so the model uses it as read.
+
+**A TX duty error grows on the way to the receiver.** The lane deck with the
+park latch defined, cut at 40 ns with the clock path saved (delay 77, duty
+0), had ``gclk`` high for 613.7 ps, the pair high for 612.9 ps at the TX
+pads and 590.8 ps at the RX pads, and ``cke`` to ``cko`` at 609.9 ps. The
+pair deck with the gate's output lightly loaded had 633.8, 626.9 and
+624.2 ps and 659.4 ps. The serialiser's load on ``clk_gate``'s output
+takes about 20 ps of high time off ``gclk``, and the route makes the pair's
+12 ps TX error about 34 ps at the receiver. The launch deck stands in for
+the gate with two larger inverters and reads 3.7 ps of TX error, so the
+model's TX duty is 8 ps short of the lane's. The model now finds each
+pair crossing by toggling both legs through its route, which passes the
+DC level and takes 10 dB off the fundamental, so the 3.7 ps of the launch
+figures arrives as 6.7 ps (``ulldq_model run``, pair arrivals in its log).
+``benches/fwd_pair.sp`` measures the decision spacing behind the whole
+pair (661.3 ps at tt at delay 0, a spread of 4.7 ps over eight periods),
+and the model adds its difference from the launch and clock-units
+prediction to the odd slicer when the figures carry it. No figures file
+carries it yet.
+
+**Aligned training PRBS put the slicers late in mission data.** Each slice
+now loads its own PRBS7 state from the SEED register at bring-up, and the
+model seeds neighbours 48 bits apart. With the notes above applied,
+``margin_ui`` was 0.279 UI before the seeds and 0.442 UI with them, and
+the even slicers' distances to their early and late 1e-12 edges, 0.13 to
+0.23 UI apart before, differ by at most 0.06 UI with every change of this
+section in place (``margin_ui`` 0.417 UI).
+
+**The model's trained phase is early in the lane's own eye.** With the
+model's codes of the middle slice before the pair arrivals (delay 70, duty
+-4, references 30 and 30) the model's own slicer input on the lane's
+stimulus, folded at the model's sampling instants with the lane's eye
+code, put the even slicer 0.075 to 0.109 UI and the odd slicer 0.097 to
+0.105 UI ahead of the eye centre for two neighbour alignments. The eye centre at a fixed alignment of three
+PRBS7 streams is not the centre that training finds on its own seeds, and
+the band and the reference do not explain it (0.067 to 0.099 UI at 0 mV
+and with the reference at the eye's middle). The lane's ``phase_error_ui``
+is taken on one such alignment.
+
+**The trial window of the duty loop assumes one delay code per duty code.**
+With the corrected duty weights one duty code moves the odd slicer 0.67
+delay codes at tt. The phase sweep then timed out in step 4 at 6/8 UI,
+where both trial scans found no pair; the same case trained with the duty
+steps scaled by 1.25 and by 1.5 (a copy of the model). After the pair
+arrivals changed, the phase sweep passed at every phase, so the case no
+longer shows it. The window rule is a training step and was not changed.
+
+**The lossy route still times out in the coarse step.** ``lossy_route`` ends
+in step 2 on all three slices, as before these changes.
+
+**The lane on the corrected model's codes is still off its eye centres.**
+Three lane runs at tt, 30 bytes each, gave the figures below. The first
+used the codes of the model with the falling-edge fix and the first
+composition change, before the seeds (de-emphasis 1, references 29 and 29,
+delay 77, duty 0). The second is its deck with the park latch defined at
+the operating point. The third used the middle slice's codes of the model
+with every change of this section but the pair arrivals (references 30 and
+30, delay 70, duty -4); with the pair arrivals the model gives duty -3,
+which was not run on the lane.
+
+.. list-table:: Lane at tt on the model's codes
+   :header-rows: 1
+
+   * - Codes (delay, duty)
+     - Deck
+     - Errors
+     - Even slicer
+     - Odd slicer
+   * - 77, 0
+     - lane bench
+     - 0 in 192
+     - -0.011 UI, 199.3 mV
+     - +0.206 UI, 39.1 mV
+   * - 77, 0
+     - park latch defined
+     - 0 in 200
+     - +0.049 UI, 174.9 mV
+     - +0.126 UI, 132.0 mV
+   * - 70, -4
+     - lane bench
+     - 2 in 192
+     - +0.130 UI, 41.4 mV
+     - +0.406 UI, -40.4 mV
+
+A positive phase error means the slicer samples ahead of its eye centre.
+With the seeds, training moved the delay code from 77 to 70, about 86 ps
+earlier, which the lane's own eye does not follow (previous note). On the
+deck with the park latch defined, the odd slicer sat 0.077 UI (48 ps)
+further ahead than the even one. The model spaced the two slicers 650 to
+653 ps apart at these codes, and the lane 605 ps. The TX duty of the real gate
+output explains about 22 ps of it at the receiver (the note on the TX duty
+error), and the rest is not explained. The references sat 25 to 39 mV
+below the middle of the lane's eyes in every run. On the lane's own clock
+edges the model's slicer input gave eye middles within 7 mV of the lane's,
+so the difference lies in where the reference scan settles on the model,
+which was not traced further.
