@@ -9,15 +9,15 @@ vterm vterm 0 {vdd}
 vhi hi 0 {vdd}
 
 * GATED CLOCK
-* 800 MHz through 50 ohm and two inverters, standing in for the clock gate's
-* output stage. The delays are taken from gclk, so only its edge rate matters.
+* 800 MHz through 50 ohm into the clock gate, open from the start, with the
+* serialiser and the replica as its loads. The delays are taken from the
+* gate's input, so the gate's own duty error reaches the pads as it does in
+* the slice.
 vclk clk_src 0 pulse(0 {vdd} 0.2n 40p 40p 585p 1.25n)
-rclk clk_src clk_in 50
-xg1p gclk_b clk_in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xg1n gclk_b clk_in 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xg2p gclk gclk_b vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xg2n gclk gclk_b 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+rclk clk_src clk 50
+xgate clk hi gclk park vdd 0 clk_gate
 cw_gclk gclk 0 15f                 ; wire, gate to serialiser and replica
+cw_park park 0 2f
 
 * RESET AND BYTE
 * The byte 0 1 1 1 0 0 1 0 repeats, so every byte has a rising and a falling
@@ -44,7 +44,7 @@ cw_dprev dprev 0 8f
 xdq dout dprev lo lo hi pad_dq vdd vddq 0 tx_driver
 
 * FORWARDED CLOCK
-xfwd gclk lo ckt ckbt vdd 0 fwd_clock
+xfwd gclk park ckt ckbt vdd 0 fwd_clock
 cw_ckt ckt 0 8f
 cw_ckbt ckbt 0 8f
 xckp ckt ckbt lo lo hi pad_ckp vddq vddq 0 tx_driver
@@ -62,8 +62,8 @@ cp_ckn pad_ckn 0 200f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 10p 15.5n
-linearize gclk dout pad_dq pad_ckp pad_ckn
-wrdata launch.dat gclk dout pad_dq pad_ckp pad_ckn
+tran 10p 21n
+linearize clk gclk dout pad_dq pad_ckp pad_ckn
+wrdata launch.dat clk gclk dout pad_dq pad_ckp pad_ckn
 .endc
 .end
