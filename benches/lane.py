@@ -38,6 +38,7 @@ NEIGHBOUR_LAUNCH = GATE_OPEN + 1.5e-9
 BYTE_LAUNCH = 5.1e-9  # in phase with bclk_tx rising at tt (10.09 ns, then every byte)
 BYTE_CLEARANCE = 1.0e-9
 VICTIM_SEED = 0x7F
+WARM_TEMP = 25.0
 VECTORS = (["v(dq_rx)", "v(xslice.vref_e)", "v(xslice.vref_o)", "v(xslice.cke)",
             "v(xslice.cko)", "v(bclk_tx)", "v(bclk_rx)", "v(dq_tx)"]
            + [f"v(b{i})" for i in range(8)] + [f"v(q{i})" for i in range(8)]
@@ -97,7 +98,7 @@ def byte_lines(vdd, nbytes, seed, launch):
 
 
 def build_deck(env, codes, nbytes, standins, neighbour_seeds=NEIGHBOUR_SEEDS,
-               neighbour_launch=NEIGHBOUR_LAUNCH, victim_seed=VICTIM_SEED):
+               neighbour_launch=NEIGHBOUR_LAUNCH, victim_seed=VICTIM_SEED, nodeset=None):
     vdd = float(env["SIGNOFF_VDD"])
     header = env["SIGNOFF_HEADER"]
     netlist = env["SIGNOFF_NETLIST"]
@@ -187,11 +188,16 @@ def build_deck(env, codes, nbytes, standins, neighbour_seeds=NEIGHBOUR_SEEDS,
     # transistor lane needs 10 ps to keep the delay line's timing, which came
     # out 13 ps late with no cap.
     max_step = "5p" if standins else "10p"
+    if nodeset:
+        lines.append(f".include {nodeset}")
     lines += [
         # KLU factors this matrix of coupled route cells about eight times faster
         ".options klu",
         # Device bypass skips reloading a transistor whose terminals did not move
         ".options bypass=1",
+        # Looser Newton and truncation tolerances take 11% fewer iterations and
+        # move the slicer clocks by at most 3 ps.
+        ".options reltol=2e-3 abstol=1e-10 vntol=1e-5",
         # Keeping every node of a 140 ns run took 3.7 GB a corner
         ".save " + " ".join(VECTORS),
         f".tran 1p {stop:.4g} 0 {max_step}",
@@ -207,6 +213,52 @@ def build_deck(env, codes, nbytes, standins, neighbour_seeds=NEIGHBOUR_SEEDS,
         ".end",
     ]
     return "\n".join(lines) + "\n", vdd, stop
+
+
+# WARM START
+
+def operating_point_deck(deck):
+    """The lane deck as one operating point at WARM_TEMP that writes every node."""
+    lines = deck.splitlines()
+    control = lines.index(".control")
+    body = [line for line in lines[1:control] if not line.startswith((".save", ".tran"))]
+    return "\n".join([lines[0]] + body[:1] + [f".temp {WARM_TEMP:g}"] + body[1:] + [
+        ".control",
+        "set num_threads=1",
+        "set filetype=ascii",
+        "op",
+        "write lane_op.raw",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def nodeset_lines(voltages, per_line=8):
+    items = [f"v({name})={value:.5g}" for name, value in sorted(voltages.items())]
+    return [(".nodeset " if start == 0 else "+ ") + " ".join(items[start:start + per_line])
+            for start in range(0, len(items), per_line)]
+
+
+def warm_start(deck, workdir):
+    """Operating point of the deck at WARM_TEMP, written as a nodeset file.
+
+    With the kit's ff models at -20 C the cold start fails in gmin and
+    source stepping (timestep too small at the forwarded-clock driver), while
+    the same deck at 25 C converges, and from its node voltages the -20 C
+    operating point converges in a few iterations.
+    """
+    (workdir / "lane_op.sp").write_text(operating_point_deck(deck))
+    raw = workdir / "lane_op.raw"
+    if raw.exists():
+        raw.unlink()
+    run = subprocess.run(["ngspice", "-b", "lane_op.sp"], cwd=workdir, capture_output=True, text=True)
+    (workdir / "lane_op.log").write_text(run.stdout + run.stderr)
+    if run.returncode != 0:
+        raise MeasureError(f"warm-start operating point failed (exit {run.returncode}), see {workdir / 'lane_op.log'}")
+    voltages = waveform.read_operating_point(raw)
+    path = workdir / "lane_nodeset.spice"
+    path.write_text("\n".join(nodeset_lines(voltages)) + "\n")
+    return path
 
 
 # MEASUREMENT
@@ -340,7 +392,7 @@ def model_eye(table, vdd, sent, settle, codes, figures_path, folder, neighbour_s
 
 def main():
     env = dict(os.environ)
-    for key in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"):
+    for key in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP"):
         if not env.get(key):
             print(f"lane: {key} is not set", file=sys.stderr)
             return 2
@@ -358,6 +410,13 @@ def main():
     standins = "all" if standin == "all" else [name for name in standin.split(",") if name]
 
     deck, vdd, _ = build_deck(env, codes, nbytes, standins)
+    if float(env["SIGNOFF_TEMP"]) != WARM_TEMP:
+        try:
+            nodeset = warm_start(deck, workdir)
+        except MeasureError as error:
+            print(f"lane: {error}", file=sys.stderr)
+            return 1
+        deck, vdd, _ = build_deck(env, codes, nbytes, standins, nodeset=nodeset)
     (workdir / "lane.sp").write_text(deck)
     run = subprocess.run(["ngspice", "-b", "lane.sp"], cwd=workdir, capture_output=True, text=True)
     (workdir / "lane.log").write_text(run.stdout + run.stderr)

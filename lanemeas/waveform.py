@@ -26,6 +26,57 @@ def read_table(path, columns):
     return table
 
 
+def read_operating_point(path):
+    """Read the node voltages of an ASCII ngspice raw file of one operating
+    point. Returns a dict from node name to volts, leaving out branch
+    currents and device-internal nodes (names with '#')."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: operating point file not found")
+    with open(path, errors="replace") as handle:
+        lines = handle.read().splitlines()
+
+    # HEADER
+    if "Variables:" not in lines or "Values:" not in lines:
+        raise MeasureError(f"{path}: no variable list or no values")
+    start = lines.index("Variables:")
+    fields = dict(line.partition(":")[::2] for line in lines[:start])
+    if fields.get("Flags", "").strip() != "real" or fields.get("No. Points", "").strip() != "1":
+        raise MeasureError(f"{path}: expected one real point, found flags '{fields.get('Flags', '').strip()}' "
+                           f"and {fields.get('No. Points', '').strip()} points")
+    try:
+        count = int(fields["No. Variables"])
+    except (KeyError, ValueError):
+        raise MeasureError(f"{path}: no variable count") from None
+
+    # NAMES
+    names = []
+    for line in lines[start + 1:start + 1 + count]:
+        parts = line.split()
+        if len(parts) < 3 or parts[0] != str(len(names)):
+            raise MeasureError(f"{path}: unreadable variable line '{line}'")
+        names.append(parts[1])
+    if len(names) != count:
+        raise MeasureError(f"{path}: {len(names)} variable lines for {count} variables")
+
+    # VALUES
+    tokens = " ".join(lines[lines.index("Values:") + 1:]).split()
+    if len(tokens) != count + 1 or tokens[0] != "0":
+        raise MeasureError(f"{path}: {len(tokens) - 1} values for {count} variables")
+    voltages = {}
+    for name, text in zip(names, tokens[1:]):
+        try:
+            value = float(text)
+        except ValueError:
+            value = math.nan
+        if not math.isfinite(value):
+            raise MeasureError(f"{path}: {name} is '{text}', not a finite number")
+        if name.startswith("v(") and name.endswith(")") and "#" not in name:
+            voltages[name[2:-1]] = value
+    if not voltages:
+        raise MeasureError(f"{path}: no node voltages")
+    return voltages
+
+
 def extremes(time, signal, t_start, t_stop):
     """Highest and lowest value of `signal` over [t_start, t_stop], with the
     ends interpolated."""

@@ -141,6 +141,65 @@ class ExtremesTest(unittest.TestCase):
             waveform.extremes(time, signal[:-1], 2e-10, 8e-10)
 
 
+OPERATING_POINT = """Title: lane
+Date: today
+Plotname: Operating Point
+Flags: real
+No. Variables: 5
+No. Points: 1
+Variables:
+\t0\tv(vdd)\tvoltage
+\t1\tv(xslice.park)\tvoltage
+\t2\tv(m.xslice.xn1.msky130_fd_pr__nfet_01v8#drain)\tvoltage
+\t3\tvvdd#branch\tcurrent
+\t4\tv(xslice.ckr)\tvoltage
+Values:
+ 0\t1.890000000000000e+00
+\t4.200000000000000e-06
+\t9.000000000000000e-01
+\t-2.500000000000000e-03
+\t1.250000000000000e+00
+"""
+
+
+class OperatingPointTest(unittest.TestCase):
+
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+        self.addCleanup(self.folder.cleanup)
+
+    def write(self, text):
+        path = os.path.join(self.folder.name, "lane_op.raw")
+        with open(path, "w") as handle:
+            handle.write(text)
+        return path
+
+    def test_node_voltages_only(self):
+        voltages = waveform.read_operating_point(self.write(OPERATING_POINT))
+        self.assertEqual(voltages, {"vdd": 1.89, "xslice.park": 4.2e-6, "xslice.ckr": 1.25})
+
+    def test_missing_file(self):
+        with self.assertRaisesRegex(MeasureError, "not found"):
+            waveform.read_operating_point(os.path.join(self.folder.name, "absent.raw"))
+
+    def test_truncated_values(self):
+        text = OPERATING_POINT.rsplit("\t1.25", 1)[0]
+        with self.assertRaisesRegex(MeasureError, "4 values for 5 variables"):
+            waveform.read_operating_point(self.write(text))
+
+    def test_garbled_value(self):
+        with self.assertRaisesRegex(MeasureError, "xslice.park"):
+            waveform.read_operating_point(self.write(OPERATING_POINT.replace("4.200000000000000e-06", "nan")))
+        with self.assertRaisesRegex(MeasureError, "xslice.park"):
+            waveform.read_operating_point(self.write(OPERATING_POINT.replace("4.200000000000000e-06", "4.2x")))
+
+    def test_transient_or_empty_file(self):
+        with self.assertRaisesRegex(MeasureError, "one real point"):
+            waveform.read_operating_point(self.write(OPERATING_POINT.replace("No. Points: 1", "No. Points: 2")))
+        with self.assertRaisesRegex(MeasureError, "no variable list or no values"):
+            waveform.read_operating_point(self.write(""))
+
+
 # BIT STREAMS
 
 class PrbsTest(unittest.TestCase):
