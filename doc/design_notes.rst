@@ -1800,3 +1800,224 @@ below the middle of the lane's eyes in every run. On the lane's own clock
 edges the model's slicer input gave eye middles within 7 mV of the lane's,
 so the difference lies in where the reference scan settles on the model,
 which was not traced further.
+
+Lane cost, second pass
+----------------------
+
+We profiled the lane again after the cascoded driver and ``duty_adjust``
+went in, changed the transient's tolerances, and gave the operating point a
+warm start away from 25 C so that the ff lane runs. No block and no route
+netlist changed. The profile runs are copies of the lane deck run straight
+in ngspice with ``rusage all`` for 40 ns at tt on the model's tt codes
+(de-emphasis 1, references 29 and 30, delay 75, range 0, duty -8). The
+machine ran other benches beside ours at a load average of 8 to 16 on 8
+cores, and the time to expand the same deck varied from 9 s to 38 s
+between runs, so CPU times here are inflated and noisy. Iteration and
+time-point counts do not depend on the load, and the comparisons lean on
+them.
+
+**Where the time goes.** Reading and expanding the deck takes 17 to 21 s in
+our runs and the operating point 267 iterations (dynamic gmin
+stepping), about 6 s. The transient of 16389 equations then spends 70% of
+its time loading the devices, 12% factoring, 5% in truncation error and 4%
+solving, at about 4 iterations a time point. The first 40 ns took 5311
+points (307 rejected) and 21122 iterations.
+
+The 10 ps step cap sets the step. We wrote every time point of ``cke`` and
+found 74% of the steps at the cap from 20 to 40 ns, and 82% even before the
+gate opens, when only the TX clocks and the byte sources move. Another 8% are under 2 ps, right
+after the corners of the bench's PWL and pulse sources, which are
+breakpoints. The lane therefore costs about 118 points a nanosecond
+whatever the data do, and a step schedule that is tight only where the
+clocks cross would not help, because some clock edge is in flight at
+every instant (the 800 MHz clock, the TX dividers, the stages of the
+delay line and the slicers).
+
+.. list-table:: Candidates on the first 40 ns at tt (direct ngspice runs, same stimulus, against the 10 ps cap at default tolerances)
+   :header-rows: 1
+
+   * - Step control
+     - Points
+     - Iterations
+     - ``cke`` shift, mean (max)
+     - ``cko`` shift, mean (max)
+     - Decisions changed
+   * - 10 ps cap, default tolerances (lane before)
+     - 5311
+     - 21122
+     - 0
+     - 0
+     - 0
+   * - 10 ps cap, ``reltol=2e-3``
+     - 4834
+     - 19333
+     - -0.3 (1.0) ps
+     - -0.7 (2.3) ps
+     - 0
+   * - 10 ps cap, ``reltol=2e-3 abstol=1e-10 vntol=1e-5`` (adopted)
+     - 4837
+     - 18880
+     - -1.6 (3.0) ps
+     - -0.7 (2.4) ps
+     - 0
+   * - 10 ps cap, ``reltol=3e-3``
+     - 4730
+     - 18867
+     - -0.6 (1.2) ps
+     - -2.2 (4.2) ps
+     - 0
+   * - 12 ps cap, ``reltol=2e-3``
+     - 4287
+     - 17560
+     - +3.2 (4.4) ps
+     - +3.8 (5.6) ps
+     - 0
+   * - 20 ps cap, ``reltol=2e-3``
+     - 3287
+     - 14374
+     - +19.5 (23.3) ps
+     - +26.0 (40.6) ps
+     - 0
+
+The decisions are the signs of the slicer input at each slicer clock edge
+from 20 to 40 ns. The bench takes the third row, which saves 11% of the
+iterations and keeps both slicer clocks within 3 ps. A 12 ps cap would
+save 17% but moves the clocks by up to 5.6 ps. The shifts at 12 ps and
+20 ps both fit a clock error that grows with the square of the step.
+
+**What was not taken.**
+
+- Fewer skipped bits. The first three received words after the RX clock
+  starts hold 8 of the 10 errors of the tt run, so a shorter skip adds
+  bits only by counting start-up errors. Skipping 24 instead of 32 bits
+  would add 8 bits at the same error count, about 4%.
+- Fewer bits. The lane compares 192 bits in 158.3 ns, and the fixed part
+  (start and wake) would weigh more on a shorter run.
+- A cheaper start. Reading the deck and the operating point take about
+  2% of a run at tt.
+- Fewer saved vectors. Writing and reading the 27 vectors takes under 5 s.
+
+The largest fixed cost is in the clock path, not in the bench. The gate
+opens at 3.3 ns, ``cke`` makes one pulse at 11.1 ns and then none until
+20.06 ns, and the first RX byte-clock edge comes at 21.0 ns (tt run below).
+About 17 ns of every lane run therefore pass before the first received
+word, on top of the 32 bits that the comparison skips.
+
+**The ff operating point.** At ff the cold start fails in dynamic and true
+gmin stepping and in source stepping, and the transient operating point
+then stops with ``timestep too small`` at a node of ``xckn``. The same deck
+with the ff models at 25 C converges in 306 iterations. Its operating point
+has ``park`` low, so the forwarded pair sits at full differential and ``clk_rx`` has a defined input. From those node
+voltages as a nodeset, the -20 C operating point converged in 22
+iterations. The bench now runs an operating point of its own deck at 25 C
+first whenever the corner is at another temperature, and includes every
+node voltage of it as a nodeset (``lane_nodeset.spice``). A nodeset only
+starts the iteration, so the result is the operating point at the corner's
+own temperature. That operating point, like the tt one, has the pair
+unparked, which the section on the model against the lane found to keep
+the received legs apart for over 100 ns at tt. Both tt runs below start
+the same way, so their comparison holds, but the ff figures carry that
+start.
+
+.. list-table:: Whole lane before and after, same codes and stimulus (``signoff sim signoff/ulldq.toml lane --samples 0`` with ``ULLDQ_CODES``)
+   :header-rows: 1
+
+   * - Figure
+     - tt before
+     - tt after
+     - ff after
+   * - ``bits_compared``, ``bit_errors``
+     - 192, 2
+     - 192, 2
+     - 200, 1
+   * - ``eye_height_mv`` (even / odd)
+     - -37.7 (170.5 / -37.7)
+     - -37.2 (167.5 / -37.2)
+     - 74.8 (144.7 / 74.8)
+   * - ``eye_width_ui`` (even / odd)
+     - 0.388 (0.388 / 0.487)
+     - 0.385 (0.385 / 0.488)
+     - 0 (0 / 0)
+   * - ``phase_error_ui`` (even / odd)
+     - 0.361 (0.027 / 0.361)
+     - 0.363 (0.029 / 0.363)
+     - not measured
+   * - ``energy_pj_per_bit``, ``energy_clock_pj_per_bit``
+     - 16.69, 35.46
+     - 16.69, 35.48
+     - 19.92, 42.95
+   * - ``pad_max_v``, ``pad_min_v``
+     - 2.211, 0.597
+     - 2.212, 0.597
+     - 2.358, 0.556
+   * - ``byte_clearance_ps``
+     - 2431
+     - 2431
+     - 2111
+   * - Time points (rejected), iterations
+     - 19701 (546), 81324
+     - 18782 (129), 75564
+     - 18836 (119), 80333
+   * - ngspice CPU (reading and analysis), whole command CPU
+     - 1804 s, not recorded
+     - 1488 s, 1463 s
+     - 1617 s, 1619 s
+   * - ngspice CPU per compared bit
+     - 9.4 s
+     - 7.7 s
+     - 8.1 s
+
+The tt before run is the lane run behind the README's tt figures (same deck
+apart from the tolerances). On the whole run the slicer clock edges of the
+two tt runs agree within 3.1 ps (``cke``) and 2.5 ps (``cko``) after 20 ns,
+the slicer input at every edge within 1.9 mV with no change of sign, and
+every received word is the same. The iterations fell by 7%. The CPU fell
+by 18%, but the before run read its deck in 52 s against 17 s, so the
+machine was busier then and most of the rest is load. The plan's 3 CPU s a
+bit is not met, and these tolerances cannot meet it. What is left is
+2533 transistors loaded 4 times a point at about 118 points a
+nanosecond, with the step held at 10 ps by the delay line's accuracy.
+
+**The ff lane on the model's ff codes.** The ff column ran on the codes that
+the lane bench trained at ff in the CI run of 5be69bc (de-emphasis 1,
+references 25 and 25, delay 60, range 0, duty -8), given as ``ULLDQ_CODES``.
+The cells netlist is the same as in that run, and neither the block decks
+nor the model nor the logic had changed up to 5d86a6a, where these runs
+were made. The model has changed on the main line since. We started the training
+again at ff and stopped it, because its block decks all run at once and
+this run had two cores. The lane found its operating point in 21
+iterations and compared 200 bits with one error. Both eyes are open (144.7
+and 74.8 mV), but the trained references sit 74.9 mV (even) and 98.2 mV
+(odd) below the middle of their eyes, about 7 and 9 ladder steps, so
+neither slicer has a reference 24 mV inside its eye, the widths read 0 and
+the phase errors are not measured. The model's references at ff are
+therefore open under ``prbs_every_corner`` and the eye rows. The warm
+start added about 16 s for the 25 C run and 34 s of nodeset iterations
+to the 1619 s of the command (2863 nodes, which ngspice loads slowly).
+
+**Attempts at the ff operating point.** Each was an operating point of the
+ff lane deck run straight in ngspice.
+
+- ``rshunt=1e10``, as in the clock_path bench, and ``rshunt=1e8``: gmin
+  and source stepping failed as before, so no node floats that a shunt
+  can hold.
+- 40 source steps without gmin stepping failed. With Sparse instead of
+  KLU, dynamic and true gmin stepping failed as with KLU, so the solver's
+  pivoting is not the cause.
+- A nodeset on the eight nodes of ``clk_rx`` for one output state, and
+  one on ``park``, ``ckt`` and ``ckbt`` for a pair at full differential:
+  the direct iteration and gmin stepping still failed.
+- ngspice's transient operating point with a 2 ns supply ramp and 10 ps
+  steps over 4 ns had not finished after 10 CPU minutes, and we stopped
+  it. A start from a ramp would also leave the reference hold capacitors
+  to settle during the lane.
+- The ff models at 25 C converged, and a nodeset of every node from that
+  run converged at -20 C, as above. A nodeset of only the 1667 nodes
+  inside the slice had not converged after 10 CPU minutes, so the bench
+  keeps every node.
+- With the park latch held high by ``.ic v(xslice.xgate.pk)`` as well as
+  the warm-start nodeset, so that the pair starts parked, the -20 C
+  operating point failed in dynamic gmin stepping, and we stopped it in
+  true gmin stepping. Holding the latch and first stage of ``clk_rx``
+  (``xa``, ``xb``, ``o1n``, ``o1p``) in one state as well failed the same
+  way. A parked start at ff is open.
