@@ -1866,6 +1866,12 @@ delay line and the slicers).
      - -0.6 (1.2) ps
      - -2.2 (4.2) ps
      - 0
+   * - 11 ps cap, adopted tolerances
+     - 4554
+     - 17892
+     - +0.2 (1.0) ps
+     - +2.0 (4.5) ps
+     - 0
    * - 12 ps cap, ``reltol=2e-3``
      - 4287
      - 17560
@@ -1882,8 +1888,10 @@ delay line and the slicers).
 The decisions are the signs of the slicer input at each slicer clock edge
 from 20 to 40 ns. The bench takes the third row, which saves 11% of the
 iterations and keeps both slicer clocks within 3 ps. A 12 ps cap would
-save 17% but moves the clocks by up to 5.6 ps. The shifts at 12 ps and
-20 ps both fit a clock error that grows with the square of the step.
+save 17% but moves the clocks by up to 5.6 ps, and 11 ps with the adopted
+tolerances saves 5% more than the bench but moves ``cko`` by up to 4.5 ps.
+The shifts at 12 ps and 20 ps both fit a clock error that grows with the
+square of the step.
 
 **What was not taken.**
 
