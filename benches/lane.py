@@ -39,6 +39,7 @@ BYTE_LAUNCH = 5.1e-9  # in phase with bclk_tx rising at tt (10.09 ns, then every
 BYTE_CLEARANCE = 1.0e-9
 VICTIM_SEED = 0x7F
 WARM_TEMP = 25.0
+PARK_NODE = "xslice.xgate.pk"       # park latch of the clock gate
 VECTORS = (["v(dq_rx)", "v(xslice.vref_e)", "v(xslice.vref_o)", "v(xslice.cke)",
             "v(xslice.cko)", "v(bclk_tx)", "v(bclk_rx)", "v(dq_tx)"]
            + [f"v(b{i})" for i in range(8)] + [f"v(q{i})" for i in range(8)]
@@ -188,8 +189,14 @@ def build_deck(env, codes, nbytes, standins, neighbour_seeds=NEIGHBOUR_SEEDS,
     # transistor lane needs 10 ps to keep the delay line's timing, which came
     # out 13 ps late with no cap.
     max_step = "5p" if standins else "10p"
+    # The park latch has no state at a DC operating point, and the pair came
+    # up with one leg driven low, whose DC level the route's skin branches
+    # then hold on the received legs for hundreds of ns. Silicon has been
+    # parked long before bring-up, so the lane starts parked.
     if nodeset:
         lines.append(f".include {nodeset}")
+    elif parked_start(standins):
+        lines.append(f".ic v({PARK_NODE})={vdd}")
     lines += [
         # KLU factors this matrix of coupled route cells about eight times faster
         ".options klu",
@@ -217,8 +224,13 @@ def build_deck(env, codes, nbytes, standins, neighbour_seeds=NEIGHBOUR_SEEDS,
 
 # WARM START
 
+def parked_start(standins):
+    return standins != "all" and "clk_gate" not in (standins or [])
+
+
 def operating_point_deck(deck):
-    """The lane deck as one operating point at WARM_TEMP that writes every node."""
+    """The lane deck at WARM_TEMP, parked by its .ic, as the first point of a
+    transient that writes every node. A plain .op ignores the .ic."""
     lines = deck.splitlines()
     control = lines.index(".control")
     body = [line for line in lines[1:control] if not line.startswith((".save", ".tran"))]
@@ -226,7 +238,7 @@ def operating_point_deck(deck):
         ".control",
         "set num_threads=1",
         "set filetype=ascii",
-        "op",
+        "tran 1p 1p",
         "write lane_op.raw",
         ".endc",
         ".end",
@@ -255,7 +267,7 @@ def warm_start(deck, workdir):
     (workdir / "lane_op.log").write_text(run.stdout + run.stderr)
     if run.returncode != 0:
         raise MeasureError(f"warm-start operating point failed (exit {run.returncode}), see {workdir / 'lane_op.log'}")
-    voltages = waveform.read_operating_point(raw)
+    voltages = waveform.read_operating_point(raw, first_of_transient=True)
     path = workdir / "lane_nodeset.spice"
     path.write_text("\n".join(nodeset_lines(voltages)) + "\n")
     return path

@@ -26,10 +26,11 @@ def read_table(path, columns):
     return table
 
 
-def read_operating_point(path):
+def read_operating_point(path, first_of_transient=False):
     """Read the node voltages of an ASCII ngspice raw file of one operating
-    point. Returns a dict from node name to volts, leaving out branch
-    currents and device-internal nodes (names with '#')."""
+    point, or with first_of_transient the first point of a transient.
+    Returns a dict from node name to volts, leaving out branch currents and
+    device-internal nodes (names with '#')."""
     if not os.path.isfile(path):
         raise MeasureError(f"{path}: operating point file not found")
     with open(path, errors="replace") as handle:
@@ -40,9 +41,11 @@ def read_operating_point(path):
         raise MeasureError(f"{path}: no variable list or no values")
     start = lines.index("Variables:")
     fields = dict(line.partition(":")[::2] for line in lines[:start])
-    if fields.get("Flags", "").strip() != "real" or fields.get("No. Points", "").strip() != "1":
+    points_text = fields.get("No. Points", "").strip()
+    points = int(points_text) if points_text.isdigit() else 0
+    if fields.get("Flags", "").strip() != "real" or points < 1 or (points != 1 and not first_of_transient):
         raise MeasureError(f"{path}: expected one real point, found flags '{fields.get('Flags', '').strip()}' "
-                           f"and {fields.get('No. Points', '').strip()} points")
+                           f"and {points_text} points")
     try:
         count = int(fields["No. Variables"])
     except (KeyError, ValueError):
@@ -60,8 +63,12 @@ def read_operating_point(path):
 
     # VALUES
     tokens = " ".join(lines[lines.index("Values:") + 1:]).split()
-    if len(tokens) != count + 1 or tokens[0] != "0":
-        raise MeasureError(f"{path}: {len(tokens) - 1} values for {count} variables")
+    if len(tokens) != points * (count + 1) or tokens[0] != "0":
+        raise MeasureError(f"{path}: {len(tokens) - points} values for {count} variables at {points} points")
+    if first_of_transient:
+        if names[0] != "time" or float(tokens[1]) != 0.0:
+            raise MeasureError(f"{path}: the first point is not a transient's start")
+        tokens = tokens[:count + 1]
     voltages = {}
     for name, text in zip(names, tokens[1:]):
         try:

@@ -199,6 +199,19 @@ class OperatingPointTest(unittest.TestCase):
         with self.assertRaisesRegex(MeasureError, "no variable list or no values"):
             waveform.read_operating_point(self.write(""))
 
+    def test_first_point_of_a_transient(self):
+        text = ("Title: t\nPlotname: Transient Analysis\nFlags: real\nNo. Variables: 3\nNo. Points: 2\n"
+                "Variables:\n\t0\ttime\ttime\n\t1\tv(xslice.xgate.pk)\tvoltage\n\t2\tv(ckp_tx)\tvoltage\n"
+                "Values:\n 0\t0.0\n\t1.8\n\t0.9\n 1\t1e-12\n\t1.7\n\t1.1\n")
+        voltages = waveform.read_operating_point(self.write(text), first_of_transient=True)
+        self.assertEqual(voltages, {"xslice.xgate.pk": 1.8, "ckp_tx": 0.9})
+        with self.assertRaisesRegex(MeasureError, "one real point"):
+            waveform.read_operating_point(self.write(text))
+        with self.assertRaisesRegex(MeasureError, "not a transient's start"):
+            waveform.read_operating_point(self.write(text.replace(" 0\t0.0", " 0\t5e-12")), first_of_transient=True)
+        with self.assertRaisesRegex(MeasureError, "values for 3 variables at 2 points"):
+            waveform.read_operating_point(self.write(text.rsplit("\t1.1", 1)[0]), first_of_transient=True)
+
 
 # BIT STREAMS
 
