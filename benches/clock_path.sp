@@ -4,46 +4,65 @@ forwarded clock from the gate to both slicers' decisions
 .include $ROOT/channel/route.spice
 
 * SCHEDULE
-* A bring-up opening from 3 to 8 ns is followed by a reset of the RX
-* dividers, as bring-up does, and the figures are taken from t0 on. Times
-* count TX clock periods (tl) from t0. The gate then opens four times: at
-* code 0, at code 64 (stepped once to 63 while running), and twice at code
-* 127. Enable edge j (0 to 7) sits (po + j)/8 of a period after a whole
-* period, so the four runs step the enable through the whole period. With
-* dseg = 1 a fifth opening at code 0 steps the duty code through 12 values.
-.param rh=0 rg=0 po=0 dseg=0
+* One run. A bring-up opening from 3 to 8 ns is followed by a reset of the
+* RX dividers at 10 ns, as bring-up does, and the figures are taken from t0
+* on. Times count TX clock periods (tl) from t0, and every span is sized
+* for ss. The gate opens four times, and enable edge j (0 to 7) sits j/8 of
+* a period after a whole period, so the eight edges step through the whole
+* period.
+*   a1  full rate, range 0, code 0; 63, 64 and 127 while running, then duty
+*       -32, 31, 1, 2, 4, 8 and 16 at code 127; shut at s1
+*   r1  range 1, codes 0 with the gate shut and the line empty
+*   a2  full rate, range 1, code 0; 63, 64 and 127 while running; shut at s2
+*   r2  half rate and a reset of the RX dividers, line empty
+*   a3  half rate, range 1, reopened at code 127; shut at s3
+*   a4  reopened after four periods with edges still in the line; shut at s4
+* The step from 63 to 64 is the carry through every bit, made while edges
+* are in flight as the logic's one step a word is.
 .param tl=1.25n t0=15n ph={tl/8}
-.param to1={t0+po*ph} ts1={t0+8*tl+(po+1)*ph} tc64={t0+15*tl} to2={t0+16*tl+(po+2)*ph}
-.param tc63={t0+24*tl} ts2={t0+30*tl+(po+3)*ph} tc127={t0+37*tl} to3={t0+38*tl+(po+4)*ph}
-.param ts3={t0+46*tl+(po+5)*ph} to4={t0+53*tl+(po+6)*ph} ts4={t0+59*tl+(po+7)*ph}
-.param tc0={t0+66*tl} to5={t0+67*tl} td={t0+71*tl} ts5={t0+107*tl}
+.param a1={t0} c63a={t0+10*tl} c64a={t0+12*tl} c127a={t0+18*tl}
+.param d1={t0+21*tl} d2={t0+24*tl} d3={t0+27*tl} d4={t0+30*tl} d5={t0+33*tl} d6={t0+36*tl} d7={t0+39*tl}
+.param s1={t0+42*tl+ph} r1={t0+51*tl}
+.param a2={t0+52*tl+2*ph} c63b={t0+64*tl} c64b={t0+66*tl} c127b={t0+75*tl} s2={t0+85*tl+3*ph}
+.param r2={t0+97*tl} a3={t0+99*tl+4*ph} s3={t0+105*tl+5*ph} a4={t0+109*tl+6*ph} s4={t0+115*tl+7*ph}
+.param tend={t0+130*tl}
 
 * SUPPLIES
 vvdd vdd 0 {vdd}
 vvddqck vddq_ck 0 {vdd}
 
-* CLOCK, RESET AND GATE ENABLE
+* CLOCK, RESETS AND GATE ENABLE
 vclk clk_src 0 pulse(0 {vdd} 0.5n 40p 40p 585p 1.25n)
 rclk clk_src clk 50
-vrst rst_src 0 pwl(0 {vdd} 2n {vdd} 2.05n 0 10n 0 10.05n {vdd} 11n {vdd} 11.05n 0)
+vrst rst_src 0 pwl(0 {vdd} 2n {vdd} 2.05n 0 10n 0 10.05n {vdd} 11n {vdd} 11.05n 0
++ {r2} 0 {r2+50p} {vdd} {r2+tl} {vdd} {r2+tl+50p} 0)
 rrst rst_src rst_rx 200
-ven en_src 0 pwl(0 0 3n 0 3.05n {vdd} 8n {vdd} 8.05n 0 {to1} 0 {to1+50p} {vdd} {ts1} {vdd} {ts1+50p} 0
-+ {to2} 0 {to2+50p} {vdd}
-+ {ts2} {vdd} {ts2+50p} 0 {to3} 0 {to3+50p} {vdd} {ts3} {vdd} {ts3+50p} 0 {to4} 0 {to4+50p} {vdd}
-+ {ts4} {vdd} {ts4+50p} 0 {to5} 0 {to5+50p} {vdd*dseg} {ts5} {vdd*dseg} {ts5+50p} 0)
+ven en_src 0 pwl(0 0 3n 0 3.05n {vdd} 8n {vdd} 8.05n 0 {a1} 0 {a1+50p} {vdd} {s1} {vdd} {s1+50p} 0
++ {a2} 0 {a2+50p} {vdd} {s2} {vdd} {s2+50p} 0 {a3} 0 {a3+50p} {vdd} {s3} {vdd} {s3+50p} 0
++ {a4} 0 {a4+50p} {vdd} {s4} {vdd} {s4+50p} 0)
 ren en_src gate_en 200
 
+* RATE AND RANGE
+vrg s_range 0 pwl(0 0 {r1} 0 {r1+30p} {vdd})
+rrg s_range range 1k
+vrh s_rate 0 pwl(0 0 {r2} 0 {r2+30p} {vdd})
+rrh s_rate rate_half 1k
+
 * DELAY CODE
-* 0, then 64 and 63 in one step, then 127, then 0 again for the duty steps.
-* Every other change is made with the gate shut and the line empty.
-vd6 s_dly6 0 pwl(0 0 {tc64} 0 {tc64+30p} {vdd} {tc63} {vdd} {tc63+30p} 0 {tc127} 0 {tc127+30p} {vdd}
-+ {tc0} {vdd} {tc0+30p} {vdd*(1-dseg)})
-vd5 s_dly5 0 pwl(0 0 {tc63} 0 {tc63+30p} {vdd} {tc0} {vdd} {tc0+30p} {vdd*(1-dseg)})
-vd4 s_dly4 0 pwl(0 0 {tc63} 0 {tc63+30p} {vdd} {tc0} {vdd} {tc0+30p} {vdd*(1-dseg)})
-vd3 s_dly3 0 pwl(0 0 {tc63} 0 {tc63+30p} {vdd} {tc0} {vdd} {tc0+30p} {vdd*(1-dseg)})
-vd2 s_dly2 0 pwl(0 0 {tc63} 0 {tc63+30p} {vdd} {tc0} {vdd} {tc0+30p} {vdd*(1-dseg)})
-vd1 s_dly1 0 pwl(0 0 {tc63} 0 {tc63+30p} {vdd} {tc0} {vdd} {tc0+30p} {vdd*(1-dseg)})
-vd0 s_dly0 0 pwl(0 0 {tc63} 0 {tc63+30p} {vdd} {tc0} {vdd} {tc0+30p} {vdd*(1-dseg)})
+* 0, 63, 64 and 127 at each range; 127 stays through both half-rate openings.
+vd6 s_dly6 0 pwl(0 0 {c64a} 0 {c64a+30p} {vdd} {r1} {vdd} {r1+30p} 0 {c64b} 0 {c64b+30p} {vdd})
+vd5 s_dly5 0 pwl(0 0 {c63a} 0 {c63a+30p} {vdd} {c64a} {vdd} {c64a+30p} 0 {c127a} 0 {c127a+30p} {vdd}
++ {r1} {vdd} {r1+30p} 0 {c63b} 0 {c63b+30p} {vdd} {c64b} {vdd} {c64b+30p} 0 {c127b} 0 {c127b+30p} {vdd})
+vd4 s_dly4 0 pwl(0 0 {c63a} 0 {c63a+30p} {vdd} {c64a} {vdd} {c64a+30p} 0 {c127a} 0 {c127a+30p} {vdd}
++ {r1} {vdd} {r1+30p} 0 {c63b} 0 {c63b+30p} {vdd} {c64b} {vdd} {c64b+30p} 0 {c127b} 0 {c127b+30p} {vdd})
+vd3 s_dly3 0 pwl(0 0 {c63a} 0 {c63a+30p} {vdd} {c64a} {vdd} {c64a+30p} 0 {c127a} 0 {c127a+30p} {vdd}
++ {r1} {vdd} {r1+30p} 0 {c63b} 0 {c63b+30p} {vdd} {c64b} {vdd} {c64b+30p} 0 {c127b} 0 {c127b+30p} {vdd})
+vd2 s_dly2 0 pwl(0 0 {c63a} 0 {c63a+30p} {vdd} {c64a} {vdd} {c64a+30p} 0 {c127a} 0 {c127a+30p} {vdd}
++ {r1} {vdd} {r1+30p} 0 {c63b} 0 {c63b+30p} {vdd} {c64b} {vdd} {c64b+30p} 0 {c127b} 0 {c127b+30p} {vdd})
+vd1 s_dly1 0 pwl(0 0 {c63a} 0 {c63a+30p} {vdd} {c64a} {vdd} {c64a+30p} 0 {c127a} 0 {c127a+30p} {vdd}
++ {r1} {vdd} {r1+30p} 0 {c63b} 0 {c63b+30p} {vdd} {c64b} {vdd} {c64b+30p} 0 {c127b} 0 {c127b+30p} {vdd})
+vd0 s_dly0 0 pwl(0 0 {c63a} 0 {c63a+30p} {vdd} {c64a} {vdd} {c64a+30p} 0 {c127a} 0 {c127a+30p} {vdd}
++ {r1} {vdd} {r1+30p} 0 {c63b} 0 {c63b+30p} {vdd} {c64b} {vdd} {c64b+30p} 0 {c127b} 0 {c127b+30p} {vdd})
 rd6 s_dly6 dly6 1k
 rd5 s_dly5 dly5 1k
 rd4 s_dly4 dly4 1k
@@ -53,33 +72,14 @@ rd1 s_dly1 dly1 1k
 rd0 s_dly0 dly0 1k
 
 * DUTY CODE
-* -32 -31 -17 -16 -1 0 1 2 15 16 30 31, three periods each from td
-vu5 s_duty5 0 pwl(0 0 {td+0*tl} {vdd*dseg*0} {td+0*tl+30p} {vdd*dseg*1} {td+15*tl} {vdd*dseg*1}
-+ {td+15*tl+30p} {vdd*dseg*0})
-vu4 s_duty4 0 pwl(0 0 {td+9*tl} {vdd*dseg*0} {td+9*tl+30p} {vdd*dseg*1} {td+15*tl} {vdd*dseg*1}
-+ {td+15*tl+30p} {vdd*dseg*0} {td+27*tl} {vdd*dseg*0} {td+27*tl+30p} {vdd*dseg*1} {td+36*tl}
-+ {vdd*dseg} {td+36*tl+30p} 0)
-vu3 s_duty3 0 pwl(0 0 {td+6*tl} {vdd*dseg*0} {td+6*tl+30p} {vdd*dseg*1} {td+9*tl} {vdd*dseg*1}
-+ {td+9*tl+30p} {vdd*dseg*0} {td+12*tl} {vdd*dseg*0} {td+12*tl+30p} {vdd*dseg*1} {td+15*tl}
-+ {vdd*dseg*1} {td+15*tl+30p} {vdd*dseg*0} {td+24*tl} {vdd*dseg*0} {td+24*tl+30p} {vdd*dseg*1}
-+ {td+27*tl} {vdd*dseg*1} {td+27*tl+30p} {vdd*dseg*0} {td+30*tl} {vdd*dseg*0} {td+30*tl+30p}
-+ {vdd*dseg*1} {td+36*tl} {vdd*dseg} {td+36*tl+30p} 0)
-vu2 s_duty2 0 pwl(0 0 {td+6*tl} {vdd*dseg*0} {td+6*tl+30p} {vdd*dseg*1} {td+9*tl} {vdd*dseg*1}
-+ {td+9*tl+30p} {vdd*dseg*0} {td+12*tl} {vdd*dseg*0} {td+12*tl+30p} {vdd*dseg*1} {td+15*tl}
-+ {vdd*dseg*1} {td+15*tl+30p} {vdd*dseg*0} {td+24*tl} {vdd*dseg*0} {td+24*tl+30p} {vdd*dseg*1}
-+ {td+27*tl} {vdd*dseg*1} {td+27*tl+30p} {vdd*dseg*0} {td+30*tl} {vdd*dseg*0} {td+30*tl+30p}
-+ {vdd*dseg*1} {td+36*tl} {vdd*dseg} {td+36*tl+30p} 0)
-vu1 s_duty1 0 pwl(0 0 {td+6*tl} {vdd*dseg*0} {td+6*tl+30p} {vdd*dseg*1} {td+9*tl} {vdd*dseg*1}
-+ {td+9*tl+30p} {vdd*dseg*0} {td+12*tl} {vdd*dseg*0} {td+12*tl+30p} {vdd*dseg*1} {td+15*tl}
-+ {vdd*dseg*1} {td+15*tl+30p} {vdd*dseg*0} {td+21*tl} {vdd*dseg*0} {td+21*tl+30p} {vdd*dseg*1}
-+ {td+27*tl} {vdd*dseg*1} {td+27*tl+30p} {vdd*dseg*0} {td+30*tl} {vdd*dseg*0} {td+30*tl+30p}
-+ {vdd*dseg*1} {td+36*tl} {vdd*dseg} {td+36*tl+30p} 0)
-vu0 s_duty0 0 pwl(0 0 {td+3*tl} {vdd*dseg*0} {td+3*tl+30p} {vdd*dseg*1} {td+9*tl} {vdd*dseg*1}
-+ {td+9*tl+30p} {vdd*dseg*0} {td+12*tl} {vdd*dseg*0} {td+12*tl+30p} {vdd*dseg*1} {td+15*tl}
-+ {vdd*dseg*1} {td+15*tl+30p} {vdd*dseg*0} {td+18*tl} {vdd*dseg*0} {td+18*tl+30p} {vdd*dseg*1}
-+ {td+21*tl} {vdd*dseg*1} {td+21*tl+30p} {vdd*dseg*0} {td+24*tl} {vdd*dseg*0} {td+24*tl+30p}
-+ {vdd*dseg*1} {td+27*tl} {vdd*dseg*1} {td+27*tl+30p} {vdd*dseg*0} {td+33*tl} {vdd*dseg*0}
-+ {td+33*tl+30p} {vdd*dseg*1} {td+36*tl} {vdd*dseg} {td+36*tl+30p} 0)
+* -32, 31, 1, 2, 4, 8 and 16 from d1 to d7, three periods each, and 0 again
+* at r1 with the gate shut.
+vu5 s_duty5 0 pwl(0 0 {d1} 0 {d1+30p} {vdd} {d2} {vdd} {d2+30p} 0)
+vu4 s_duty4 0 pwl(0 0 {d2} 0 {d2+30p} {vdd} {d3} {vdd} {d3+30p} 0 {d7} 0 {d7+30p} {vdd} {r1} {vdd} {r1+30p} 0)
+vu3 s_duty3 0 pwl(0 0 {d2} 0 {d2+30p} {vdd} {d3} {vdd} {d3+30p} 0 {d6} 0 {d6+30p} {vdd} {d7} {vdd} {d7+30p} 0)
+vu2 s_duty2 0 pwl(0 0 {d2} 0 {d2+30p} {vdd} {d3} {vdd} {d3+30p} 0 {d5} 0 {d5+30p} {vdd} {d6} {vdd} {d6+30p} 0)
+vu1 s_duty1 0 pwl(0 0 {d2} 0 {d2+30p} {vdd} {d3} {vdd} {d3+30p} 0 {d4} 0 {d4+30p} {vdd} {d5} {vdd} {d5+30p} 0)
+vu0 s_duty0 0 pwl(0 0 {d2} 0 {d2+30p} {vdd} {d4} {vdd} {d4+30p} 0)
 ru5 s_duty5 duty5 1k
 ru4 s_duty4 duty4 1k
 ru3 s_duty3 duty3 1k
@@ -88,10 +88,6 @@ ru1 s_duty1 duty1 1k
 ru0 s_duty0 duty0 1k
 
 * STATIC INPUTS
-vrg s_range 0 {vdd*rg}
-rrg s_range range 1k
-vrh s_rate 0 {vdd*rh}
-rrh s_rate rate_half 1k
 von s_on 0 {vdd}
 rodt s_on odt_en 1k
 
@@ -159,35 +155,21 @@ cbclk bclk_rx 0 10f
 
 * KLU factors the coupled route cells several times faster. With both legs
 * parked high the pull-down stacks of the clock drivers float, and the
-* operating point at ff converged only with rshunt.
-.options klu rshunt=1e10
-.save v(gate_en) v(gclk) v(ckp_rx) v(ckn_rx) v(ckr) v(ckw) v(ckl) v(ckd) v(cke) v(cko)
-+ v(sae_n) v(sao_n) v(dly6) v(dly5) v(dly0) v(duty5) v(duty4) v(duty3) v(duty2) v(duty1) v(duty0)
+* operating point at ff converged only with rshunt. The delay line adds up
+* its stages' truncation error, so the step stays capped at 10 ps (a 20 ps
+* cap made range 1 at code 64 29 ps slower at tt). Bypass with the looser
+* abstol and vntol moved that delay by 0.2 ps and saves a fifth of the time.
+.options klu rshunt=1e10 bypass=1 abstol=1e-10 vntol=1e-5
+.save v(gate_en) v(gclk) v(ckp_rx) v(ckn_rx) v(ckr) v(ckw) v(ckl) v(ckd) v(cke) v(cko) v(sae_n) v(sao_n)
++ v(dly6) v(dly5) v(dly0) v(duty5) v(duty4) v(duty3) v(duty2) v(duty1) v(duty0) v(range) v(rate_half)
+.tran 1p {tend} 0 10p
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-
-* RUNS
-* full rate at range 0 with the duty steps, full rate at range 1, and half
-* rate at both ranges
-foreach run 0 1 2 3
-  let rate = floor($run/2)
-  let rng = $run - 2*rate
-  let pos = 0.5*rng + 0.25*rate
-  let seg = ($run = 0)
-  alterparam rh = $&rate
-  alterparam rg = $&rng
-  alterparam po = $&pos
-  alterparam dseg = $&seg
-  reset
-  let stop = 15n + (66 + 48*seg)*1.25n
-  tran 1p $&stop 0 10p
-  wrdata clock_path_{$run}.dat v(gate_en) v(gclk) v(ckp_rx) v(ckn_rx) v(ckr) v(ckw) v(ckl) v(ckd) v(cke) v(cko) v(sae_n) v(sao_n) v(dly6) v(dly5) v(dly0) v(duty5) v(duty4) v(duty3) v(duty2) v(duty1) v(duty0)
-  echo "clock_path run {$run} written"
-  destroy all
-end
+run
+wrdata clock_path.dat v(gate_en) v(gclk) v(ckp_rx) v(ckn_rx) v(ckr) v(ckw) v(ckl) v(ckd) v(cke) v(cko) v(sae_n) v(sao_n) v(dly6) v(dly5) v(dly0) v(duty5) v(duty4) v(duty3) v(duty2) v(duty1) v(duty0) v(range) v(rate_half)
 rusage totcputime
 .endc
 .end

@@ -1,14 +1,21 @@
 clock insertion delays for the link model, one code bit at a time
 .include $ROOT/levels/deserialiser.spice
 
-* SETTINGS
-* Fifteen settings of dw each from t1: base, duty -32, 1, 2, 4, 8 and 16,
-* base again, then delay 1, 2, 4, 8, 16, 32 and 64. The second base keeps
-* the duty code's return apart from the first delay step. Every change
-* widens the pulses in flight apart from -32 and the return to duty 0,
-* which narrow them by at most 32 duty steps. A setting lasts one clock
-* period more than the block it changes takes to pass an edge at ss.
-.param rh=0 rg=0 t1=3n dw=5n
+* SCHEDULE
+* Fifteen settings from s0: base, duty -32, 1, 2, 4, 8 and 16, base again,
+* then delay 1, 2, 4, 8, 16, 32 and 64. The second base keeps the duty code's
+* return apart from the first delay step. A setting lasts one period of the
+* block's input, for the first edge after the change to enter the block,
+* then the block's delay scaled by pace, then 200 ps. Pace 1 fits tt; the
+* default fits ss, and the figures script sets it for each corner. Every
+* change widens the pulses in flight apart from -32 and the return to duty
+* 0, which narrow them by at most 32 duty steps.
+.param pace=1.5 rh=0 rg=0
+.param t1=1.5n tper={1.25n*(1+rh)}
+.param du={tper+pace*1.7n+0.2n} dl={tper+pace*(1+rg)*2.1n+0.2n} ds={pace*(1+rg)*12.5p}
+.param s0={t1+2*tper} s1={s0+du} s2={s1+du} s3={s2+du} s4={s3+du} s5={s4+du} s6={s5+du} s7={s6+du}
+.param s8={s7+du} s9={s8+dl+ds} s10={s9+dl+2*ds} s11={s10+dl+4*ds} s12={s11+dl+8*ds}
+.param s13={s12+dl+16*ds} s14={s13+dl+32*ds} s15={s14+dl+64*ds} tend={s15+pace*0.8n}
 
 * SUPPLIES
 vvdd vdd 0 {vdd}
@@ -24,23 +31,31 @@ rckn ckn_src ckn_rx 40
 cckp ckp_rx 0 200f
 cckn ckn_rx 0 200f
 epad padd 0 ckp_rx ckn_rx 1
-vrst rst_src 0 pwl(0 {vdd} 2n {vdd} 2.05n 0)
+vrst rst_src 0 pwl(0 {vdd} 1n {vdd} 1.05n 0)
 rrst rst_src rst_rx 200
 
+* SETTING MARKER
+* Steps by one at the start of each setting, for the measurement. It drives
+* nothing.
+vmark mark 0 pwl(0 0 {s0} 0 {s0+1p} 1 {s1} 1 {s1+1p} 2 {s2} 2 {s2+1p} 3 {s3} 3 {s3+1p} 4 {s4} 4 {s4+1p} 5
++ {s5} 5 {s5+1p} 6 {s6} 6 {s6+1p} 7 {s7} 7 {s7+1p} 8 {s8} 8 {s8+1p} 9 {s9} 9 {s9+1p} 10 {s10} 10
++ {s10+1p} 11 {s11} 11 {s11+1p} 12 {s12} 12 {s12+1p} 13 {s13} 13 {s13+1p} 14 {s14} 14 {s14+1p} 15
++ {s15} 15 {s15+1p} 16)
+
 * CODES
-vd6 s_dly6 0 pwl(0 0 {t1+14*dw} 0 {t1+14*dw+30p} {vdd})
-vd5 s_dly5 0 pwl(0 0 {t1+13*dw} 0 {t1+13*dw+30p} {vdd} {t1+14*dw} {vdd} {t1+14*dw+30p} 0)
-vd4 s_dly4 0 pwl(0 0 {t1+12*dw} 0 {t1+12*dw+30p} {vdd} {t1+13*dw} {vdd} {t1+13*dw+30p} 0)
-vd3 s_dly3 0 pwl(0 0 {t1+11*dw} 0 {t1+11*dw+30p} {vdd} {t1+12*dw} {vdd} {t1+12*dw+30p} 0)
-vd2 s_dly2 0 pwl(0 0 {t1+10*dw} 0 {t1+10*dw+30p} {vdd} {t1+11*dw} {vdd} {t1+11*dw+30p} 0)
-vd1 s_dly1 0 pwl(0 0 {t1+9*dw} 0 {t1+9*dw+30p} {vdd} {t1+10*dw} {vdd} {t1+10*dw+30p} 0)
-vd0 s_dly0 0 pwl(0 0 {t1+8*dw} 0 {t1+8*dw+30p} {vdd} {t1+9*dw} {vdd} {t1+9*dw+30p} 0)
-vu5 s_duty5 0 pwl(0 0 {t1+1*dw} 0 {t1+1*dw+30p} {vdd} {t1+2*dw} {vdd} {t1+2*dw+30p} 0)
-vu4 s_duty4 0 pwl(0 0 {t1+6*dw} 0 {t1+6*dw+30p} {vdd} {t1+7*dw} {vdd} {t1+7*dw+30p} 0)
-vu3 s_duty3 0 pwl(0 0 {t1+5*dw} 0 {t1+5*dw+30p} {vdd} {t1+6*dw} {vdd} {t1+6*dw+30p} 0)
-vu2 s_duty2 0 pwl(0 0 {t1+4*dw} 0 {t1+4*dw+30p} {vdd} {t1+5*dw} {vdd} {t1+5*dw+30p} 0)
-vu1 s_duty1 0 pwl(0 0 {t1+3*dw} 0 {t1+3*dw+30p} {vdd} {t1+4*dw} {vdd} {t1+4*dw+30p} 0)
-vu0 s_duty0 0 pwl(0 0 {t1+2*dw} 0 {t1+2*dw+30p} {vdd} {t1+3*dw} {vdd} {t1+3*dw+30p} 0)
+vd6 s_dly6 0 pwl(0 0 {s14} 0 {s14+30p} {vdd})
+vd5 s_dly5 0 pwl(0 0 {s13} 0 {s13+30p} {vdd} {s14} {vdd} {s14+30p} 0)
+vd4 s_dly4 0 pwl(0 0 {s12} 0 {s12+30p} {vdd} {s13} {vdd} {s13+30p} 0)
+vd3 s_dly3 0 pwl(0 0 {s11} 0 {s11+30p} {vdd} {s12} {vdd} {s12+30p} 0)
+vd2 s_dly2 0 pwl(0 0 {s10} 0 {s10+30p} {vdd} {s11} {vdd} {s11+30p} 0)
+vd1 s_dly1 0 pwl(0 0 {s9} 0 {s9+30p} {vdd} {s10} {vdd} {s10+30p} 0)
+vd0 s_dly0 0 pwl(0 0 {s8} 0 {s8+30p} {vdd} {s9} {vdd} {s9+30p} 0)
+vu5 s_duty5 0 pwl(0 0 {s1} 0 {s1+30p} {vdd} {s2} {vdd} {s2+30p} 0)
+vu4 s_duty4 0 pwl(0 0 {s6} 0 {s6+30p} {vdd} {s7} {vdd} {s7+30p} 0)
+vu3 s_duty3 0 pwl(0 0 {s5} 0 {s5+30p} {vdd} {s6} {vdd} {s6+30p} 0)
+vu2 s_duty2 0 pwl(0 0 {s4} 0 {s4+30p} {vdd} {s5} {vdd} {s5+30p} 0)
+vu1 s_duty1 0 pwl(0 0 {s3} 0 {s3+30p} {vdd} {s4} {vdd} {s4+30p} 0)
+vu0 s_duty0 0 pwl(0 0 {s2} 0 {s2+30p} {vdd} {s3} {vdd} {s3+30p} 0)
 rd6 s_dly6 dly6 1k
 rd5 s_dly5 dly5 1k
 rd4 s_dly4 dly4 1k
@@ -99,8 +114,11 @@ cq6 q6 0 10f
 cq7 q7 0 10f
 cbclk bclk_rx 0 10f
 
+* The delay line adds up its stages' truncation error, so the step stays
+* capped at 10 ps (a 20 ps cap made range 1 at code 64 29 ps slower at tt).
 .options klu
-.save v(padd) v(ckr) v(ckw) v(ckl) v(ckd) v(sae_n) v(sao_n) v(vdd)
+.save v(padd) v(ckr) v(ckw) v(ckl) v(ckd) v(sae_n) v(sao_n) v(vdd) v(mark)
+.tran 1p {tend} 0 10p
 
 .control
 set num_threads=1
@@ -112,13 +130,10 @@ set names = ( base duty5 duty0 duty1 duty2 duty3 duty4 rebase dly0 dly1 dly2 dly
 foreach run 0 1 2 3
   let rate = floor($run/2)
   let rng = $run - 2*rate
-  let dwell = 5n + 2.5n*rng + 1.25n*rate
   alterparam rh = $&rate
   alterparam rg = $&rng
-  alterparam dw = $&dwell
   reset
-  let stop = 3n + 15*dwell + 1n
-  tran 1p $&stop 0 10p
+  run
   let vh = v(vdd)[0]/2
   let n = length(time)
   let later = time[1,n-1]
@@ -131,13 +146,23 @@ foreach run 0 1 2 3
 * MEASUREMENT
 * Edges are counted from the start, when every node is at rest. The edge
 * measured is the first to enter the block under test after the change:
-* duty_adjust for a duty setting at full rate, the delay line otherwise. It
-* must leave that block before the next change.
+* duty_adjust for the base and duty settings, the delay line for the delay
+* settings. It must leave that block before the next change. At half rate
+* the line toggles on every rising edge of duty_adjust's output, so rising
+* edge 2k-1 there feeds the even slicer's edge k and rising edge 2k the odd
+* slicer's.
   let s = 0
+  let slack = 1
   foreach name $names
-    let start = 3n + s*dwell + 30p
-    let stop = start + dwell - 50p
-    let atduty = (s lt 8) and (rate = 0)
+    let low = s + 0.5
+    let high = s + 1.5
+    let tbegin = -1
+    let tnext = -1
+    meas tran tbegin when v(mark)=$&low rise=1
+    meas tran tnext when v(mark)=$&high rise=1
+    let start = tbegin + 100p
+    let stop = tnext - 20p
+    let atduty = s lt 8
     foreach odd 0 1
       if $odd = 0
         set slicer = even
@@ -145,16 +170,26 @@ foreach run 0 1 2 3
         set slicer = odd
       end
       if atduty
-        let high = v(ckr) gt vh
+        let level = v(ckr) gt vh
       else
-        let high = v(ckl) gt vh
+        let level = v(ckl) gt vh
       end
-      if $odd = 0
-        let edges = high[1,n-1]*(1 - high[0,n-2])
+      if ($odd = 0) or (atduty and (rate = 1))
+        let edges = level[1,n-1]*(1 - level[0,n-2])
       else
-        let edges = high[0,n-2]*(1 - high[1,n-1])
+        let edges = level[0,n-2]*(1 - level[1,n-1])
       end
       let k = mean(edges*(later lt start))*(n - 1) + 1
+      let kpad = k
+      let kout = k
+      if atduty and (rate = 1)
+        let kout = k + ((k - 2*floor(k/2)) = $odd)
+        let kpad = kout
+        let k = floor((kout + 1)/2)
+      end
+      if (atduty = 0) and (rate = 1)
+        let kpad = 2*k - 1 + $odd
+      end
       let tdec = -1
       let tpad = -1
       let tout = -1
@@ -163,46 +198,50 @@ foreach run 0 1 2 3
       else
         meas tran tdec when v(sao_n)=vh fall=$&k
       end
+      if (rate = 1) or ($odd = 0)
+        meas tran tpad when v(padd)=0 rise=$&kpad
+      else
+        meas tran tpad when v(padd)=0 fall=$&kpad
+      end
       if atduty
-        if $odd = 0
-          meas tran tout when v(ckw)=vh rise=$&k
-          meas tran tpad when v(padd)=0 rise=$&k
+        if (rate = 1) or ($odd = 0)
+          meas tran tout when v(ckw)=vh rise=$&kout
         else
-          meas tran tout when v(ckw)=vh fall=$&k
-          meas tran tpad when v(padd)=0 fall=$&k
+          meas tran tout when v(ckw)=vh fall=$&kout
         end
       else
         if $odd = 0
-          meas tran tout when v(ckd)=vh rise=$&k
+          meas tran tout when v(ckd)=vh rise=$&kout
         else
-          meas tran tout when v(ckd)=vh fall=$&k
-        end
-        if rate = 0
-          if $odd = 0
-            meas tran tpad when v(padd)=0 rise=$&k
-          else
-            meas tran tpad when v(padd)=0 fall=$&k
-          end
-        else
-          let edge = 2*k - 1 + $odd
-          meas tran tpad when v(padd)=0 rise=$&edge
+          meas tran tout when v(ckd)=vh fall=$&kout
         end
       end
-      if (tdec lt 0) or (tpad lt 0) or (tout lt 0) or (tout gt stop)
+      if (tbegin lt 0) or (tnext lt 0) or (tdec lt 0) or (tpad lt 0) or (tout lt 0)
         let failures = $failures + 1
         set failures = "$&failures"
         echo "failed measure: {$ratename} range {$&rng} {$name} {$slicer}"
       else
-        let ins = (tdec - tpad)*1e12
-        if s = 7
-          echo "check_{$ratename}_r{$&rng}_rebase_{$slicer}_ps = $&ins"
+        if tout gt stop
+          let failures = $failures + 1
+          set failures = "$&failures"
+          echo "failed measure: {$ratename} range {$&rng} {$name} {$slicer}, the edge was still in the block when the next setting began, so pace must grow"
         else
-          echo "ins_{$ratename}_r{$&rng}_{$name}_{$slicer}_ps = $&ins"
+          let ins = (tdec - tpad)*1e12
+          if stop - tout lt slack
+            let slack = stop - tout
+          end
+          if s = 7
+            echo "check_{$ratename}_r{$&rng}_rebase_{$slicer}_ps = $&ins"
+          else
+            echo "ins_{$ratename}_r{$&rng}_{$name}_{$slicer}_ps = $&ins"
+          end
         end
       end
     end
     let s = s + 1
   end
+  let slack = slack*1e12
+  echo "slack_{$ratename}_r{$&rng}_ps = $&slack"
   destroy all
 end
 echo "meas_failures = $failures"

@@ -30,6 +30,9 @@ DECKS = [
 
 CLOCK_LOOP = "foreach run 0 1 2 3"
 CLOCK_RUNS = (0, 1, 2, 3)
+CLOCK_PACE_LINE = ".param pace=1.5 "
+# The deck's default pace fits ss, so an unknown process gets it.
+CLOCK_PACE = {"tt": 1.1, "ff": 1.0, "ss": 1.5}
 CLOCK_FIGURE = re.compile(r"^\s*(ins_|check_|meas_failures\b)")
 CODES = (0, 2, 4, 6)              # de-emphasis in dB of codes 0 to 3
 UI = 625e-12
@@ -72,13 +75,13 @@ def check_log(name, text):
             raise FigureError(f"{name}: ngspice reported '{line.strip()}'")
 
 
-def run_deck(name, body, env, folder, edit=None):
+def run_deck(name, body, env, folder, edits=()):
     folder.mkdir(parents=True, exist_ok=True)
     text = deck_text(ROOT / body, env)
-    if edit:
-        if edit[0] not in text:
-            raise FigureError(f"{name}: '{edit[0]}' is not in {body}")
-        text = text.replace(edit[0], edit[1])
+    for old, new in edits:
+        if old not in text:
+            raise FigureError(f"{name}: '{old}' is not in {body}")
+        text = text.replace(old, new)
     (folder / f"{name}.sp").write_text(text)
     # wait4 gives this deck's own CPU while the others run beside it
     with open(folder / f"{name}.log", "w") as log_file:
@@ -92,6 +95,10 @@ def run_deck(name, body, env, folder, edit=None):
         raise FigureError(f"{name}: ngspice exited with {process.returncode}, see {folder / (name + '.log')}")
     check_log(name, log)
     return log, cpu
+
+
+def clock_pace(process):
+    return CLOCK_PACE.get(process, CLOCK_PACE["ss"])
 
 
 # PARSING
@@ -284,9 +291,10 @@ def collect(env, folder, origin):
         for name, body in DECKS:
             if name == "clock_units":
                 # Its four rate and range runs are independent, so each gets a deck of its own.
+                pace = clock_pace(env.get("SIGNOFF_PROCESS"))
                 for run in CLOCK_RUNS:
-                    running[f"{name}_{run}"] = pool.submit(run_deck, f"{name}_{run}", body, env, folder,
-                                                           (CLOCK_LOOP, f"foreach run {run}"))
+                    edits = [(CLOCK_LOOP, f"foreach run {run}"), (CLOCK_PACE_LINE, f".param pace={pace} ")]
+                    running[f"{name}_{run}"] = pool.submit(run_deck, f"{name}_{run}", body, env, folder, edits)
             else:
                 running[name] = pool.submit(run_deck, name, body, env, folder)
         for name, job in running.items():
@@ -355,6 +363,8 @@ def main():
         print(f"model_figures: {', '.join(missing)} not set, run under signoff or give --corner", file=sys.stderr)
         return 2
     env = {key: os.environ[key] for key in ENVIRONMENT}
+    if os.environ.get("SIGNOFF_PROCESS"):
+        env["SIGNOFF_PROCESS"] = os.environ["SIGNOFF_PROCESS"]
     folder = pathlib.Path(env["SIGNOFF_DIR"]) / "figures"
     origin = args.origin or f"python3 benches/model_figures.py at {env['SIGNOFF_CORNER']}"
 

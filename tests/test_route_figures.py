@@ -267,6 +267,25 @@ class RunTest(unittest.TestCase):
         self.assertEqual(text.splitlines()[0], '{"generated": "by a test",')
         self.assertEqual(mf.json.loads(text), result)
 
+    def test_clock_deck_carries_the_edited_lines(self):
+        deck = (ROOT / "benches" / "clock_units.sp").read_text()
+        self.assertIn(mf.CLOCK_LOOP, deck)
+        self.assertIn(mf.CLOCK_PACE_LINE, deck)
+
+    def test_clock_pace_by_process(self):
+        self.assertLess(mf.clock_pace("tt"), mf.clock_pace("ss"))
+        self.assertLessEqual(mf.clock_pace("ff"), mf.clock_pace("tt"))
+        self.assertEqual(mf.clock_pace("nokit"), mf.clock_pace("ss"))
+        self.assertEqual(mf.clock_pace(None), mf.clock_pace("ss"))
+
+    def test_missing_edit_fails_before_the_run(self):
+        with tempfile.TemporaryDirectory() as folder:
+            env = {"SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "25", "SIGNOFF_HEADER": "/h.spice",
+                   "SIGNOFF_NETLIST": "/n.spice"}
+            with self.assertRaises(mf.FigureError):
+                mf.run_deck("clock_units_0", "benches/clock_units.sp", env, pathlib.Path(folder),
+                            [(mf.CLOCK_LOOP, "foreach run 0"), (".param pace=9 ", ".param pace=1 ")])
+
     def test_without_signoff_environment(self):
         env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
         run = subprocess.run([sys.executable, str(ROOT / "benches" / "model_figures.py"), "--out", "/dev/null"],
