@@ -10,22 +10,24 @@ forwarded clock from the gate to both slicers' decisions
 * for ss. The gate opens four times, and enable edge j (0 to 7) sits j/8 of
 * a period after a whole period, so the eight edges step through the whole
 * period.
-*   a1  full rate, range 0, code 0; 63, 64 and 127 while running, then duty
-*       -32, 31, 1, 2, 4, 8 and 16 at code 127; shut at s1
-*   r1  range 1, codes 0 with the gate shut and the line empty
+*   a1  full rate, range 0, code 0; duty -32, 31, 1, 2, 4, 8 and 16 from d1,
+*       then duty 0 and codes 63, 64 and 127 while running; shut at s1
+*   r1  range 1 and code 0 with the gate shut and the line empty
 *   a2  full rate, range 1, code 0; 63, 64 and 127 while running; shut at s2
 *   r2  half rate and a reset of the RX dividers, line empty
 *   a3  half rate, range 1, reopened at code 127; shut at s3
 *   a4  reopened after four periods with edges still in the line; shut at s4
-* The step from 63 to 64 is the carry through every bit, made while edges
-* are in flight as the logic's one step a word is.
+* The duty steps run at code 0: at code 127 and tt the line lost two of
+* the 260 ps pulses that duty -32 leaves. The step from 63 to 64 is the
+* carry through every bit, made while edges are in flight as the logic's one
+* step a word is.
 .param tl=1.25n t0=15n ph={tl/8}
-.param a1={t0} c63a={t0+10*tl} c64a={t0+12*tl} c127a={t0+18*tl}
-.param d1={t0+21*tl} d2={t0+24*tl} d3={t0+27*tl} d4={t0+30*tl} d5={t0+33*tl} d6={t0+36*tl} d7={t0+39*tl}
-.param s1={t0+42*tl+ph} r1={t0+51*tl}
-.param a2={t0+52*tl+2*ph} c63b={t0+64*tl} c64b={t0+66*tl} c127b={t0+75*tl} s2={t0+85*tl+3*ph}
-.param r2={t0+97*tl} a3={t0+99*tl+4*ph} s3={t0+105*tl+5*ph} a4={t0+109*tl+6*ph} s4={t0+115*tl+7*ph}
-.param tend={t0+130*tl}
+.param a1={t0} d1={t0+8*tl} d2={t0+11*tl} d3={t0+14*tl} d4={t0+17*tl} d5={t0+20*tl} d6={t0+23*tl}
+.param d7={t0+26*tl} z1={t0+29*tl} c63a={t0+31*tl} c64a={t0+33*tl} c127a={t0+39*tl}
+.param s1={t0+46*tl+ph} r1={t0+55*tl}
+.param a2={t0+56*tl+2*ph} c63b={t0+68*tl} c64b={t0+70*tl} c127b={t0+79*tl} s2={t0+89*tl+3*ph}
+.param r2={t0+101*tl} a3={t0+103*tl+4*ph} s3={t0+109*tl+5*ph} a4={t0+113*tl+6*ph} s4={t0+119*tl+7*ph}
+.param tend={t0+134*tl}
 
 * SUPPLIES
 vvdd vdd 0 {vdd}
@@ -72,10 +74,9 @@ rd1 s_dly1 dly1 1k
 rd0 s_dly0 dly0 1k
 
 * DUTY CODE
-* -32, 31, 1, 2, 4, 8 and 16 from d1 to d7, three periods each, and 0 again
-* at r1 with the gate shut.
+* -32, 31, 1, 2, 4, 8 and 16 from d1 to d7, three periods each, then 0.
 vu5 s_duty5 0 pwl(0 0 {d1} 0 {d1+30p} {vdd} {d2} {vdd} {d2+30p} 0)
-vu4 s_duty4 0 pwl(0 0 {d2} 0 {d2+30p} {vdd} {d3} {vdd} {d3+30p} 0 {d7} 0 {d7+30p} {vdd} {r1} {vdd} {r1+30p} 0)
+vu4 s_duty4 0 pwl(0 0 {d2} 0 {d2+30p} {vdd} {d3} {vdd} {d3+30p} 0 {d7} 0 {d7+30p} {vdd} {z1} {vdd} {z1+30p} 0)
 vu3 s_duty3 0 pwl(0 0 {d2} 0 {d2+30p} {vdd} {d3} {vdd} {d3+30p} 0 {d6} 0 {d6+30p} {vdd} {d7} {vdd} {d7+30p} 0)
 vu2 s_duty2 0 pwl(0 0 {d2} 0 {d2+30p} {vdd} {d3} {vdd} {d3+30p} 0 {d5} 0 {d5+30p} {vdd} {d6} {vdd} {d6+30p} 0)
 vu1 s_duty1 0 pwl(0 0 {d2} 0 {d2+30p} {vdd} {d3} {vdd} {d3+30p} 0 {d4} 0 {d4+30p} {vdd} {d5} {vdd} {d5+30p} 0)
@@ -170,6 +171,6 @@ set wr_singlescale
 set wr_vecnames
 run
 wrdata clock_path.dat v(gate_en) v(gclk) v(ckp_rx) v(ckn_rx) v(ckr) v(ckw) v(ckl) v(ckd) v(cke) v(cko) v(sae_n) v(sao_n) v(dly6) v(dly5) v(dly0) v(duty5) v(duty4) v(duty3) v(duty2) v(duty1) v(duty0) v(range) v(rate_half)
-rusage totcputime
+rusage all
 .endc
 .end

@@ -4,15 +4,16 @@ clock insertion delays for the link model, one code bit at a time
 * SCHEDULE
 * Fifteen settings from s0: base, duty -32, 1, 2, 4, 8 and 16, base again,
 * then delay 1, 2, 4, 8, 16, 32 and 64. The second base keeps the duty code's
-* return apart from the first delay step. A setting lasts one period of the
-* block's input, for the first edge after the change to enter the block,
-* then the block's delay scaled by pace, then 200 ps. Pace 1 fits tt; the
-* default fits ss, and the figures script sets it for each corner. Every
-* change widens the pulses in flight apart from -32 and the return to duty
-* 0, which narrow them by at most 32 duty steps.
+* return apart from the first delay step. A setting lasts one and a half
+* periods of the block's input, for an edge and the opposite edge before it
+* to enter the block after the change, then the block's delay scaled by
+* pace, then 200 ps. Pace 1 fits tt; the default fits ss, and the figures
+* script sets it for each corner. Every change widens the pulses in flight
+* apart from -32 and the return to duty 0, which narrow them by at most 32
+* duty steps.
 .param pace=1.5 rh=0 rg=0
 .param t1=1.5n tper={1.25n*(1+rh)}
-.param du={tper+pace*1.7n+0.2n} dl={tper+pace*(1+rg)*2.1n+0.2n} ds={pace*(1+rg)*12.5p}
+.param du={1.5*tper+pace*1.7n+0.2n} dl={1.5*tper+pace*(1+rg)*2.1n+0.2n} ds={pace*(1+rg)*12.5p}
 .param s0={t1+2*tper} s1={s0+du} s2={s1+du} s3={s2+du} s4={s3+du} s5={s4+du} s6={s5+du} s7={s6+du}
 .param s8={s7+du} s9={s8+dl+ds} s10={s9+dl+2*ds} s11={s10+dl+4*ds} s12={s11+dl+8*ds}
 .param s13={s12+dl+16*ds} s14={s13+dl+32*ds} s15={s14+dl+64*ds} tend={s15+pace*0.8n}
@@ -144,13 +145,15 @@ foreach run 0 1 2 3
   end
 
 * MEASUREMENT
-* Edges are counted from the start, when every node is at rest. The edge
-* measured is the first to enter the block under test after the change:
-* duty_adjust for the base and duty settings, the delay line for the delay
-* settings. It must leave that block before the next change. At half rate
-* the line toggles on every rising edge of duty_adjust's output, so rising
-* edge 2k-1 there feeds the even slicer's edge k and rising edge 2k the odd
-* slicer's.
+* Edges are counted from the start, when every node is at rest, and every
+* node starts low. The edge measured is the first to enter the block under
+* test after the change whose opposite edge before it entered after the
+* change too: the delay line's nodes remember the last pulse, and the first
+* edge after a change moved by up to 23 ps with it. The block is duty_adjust
+* for the base and duty settings and the delay line for the delay settings,
+* and the edge must leave it before the next change. At half rate the line
+* toggles on every rising edge of duty_adjust's output, so rising edge 2k-1
+* there feeds the even slicer's edge k and rising edge 2k the odd slicer's.
   let s = 0
   let slack = 1
   foreach name $names
@@ -174,16 +177,18 @@ foreach run 0 1 2 3
       else
         let level = v(ckl) gt vh
       end
-      if ($odd = 0) or (atduty and (rate = 1))
-        let edges = level[1,n-1]*(1 - level[0,n-2])
+      let rises = mean(level[1,n-1]*(1 - level[0,n-2])*(later lt start))*(n - 1)
+      let falls = mean(level[0,n-2]*(1 - level[1,n-1])*(later lt start))*(n - 1)
+      if $odd = 0
+        let k = falls + 2
       else
-        let edges = level[0,n-2]*(1 - level[1,n-1])
+        let k = rises + 1
       end
-      let k = mean(edges*(later lt start))*(n - 1) + 1
       let kpad = k
       let kout = k
       if atduty and (rate = 1)
-        let kout = k + ((k - 2*floor(k/2)) = $odd)
+        let kout = rises + 2
+        let kout = kout + ((kout - 2*floor(kout/2)) = $odd)
         let kpad = kout
         let k = floor((kout + 1)/2)
       end

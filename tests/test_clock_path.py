@@ -20,9 +20,9 @@ COLUMNS = clock_path.COLUMNS
 # Bring-up, two full-rate openings with a long park, a reset to half rate,
 # and two half-rate openings with a short park between them.
 WINDOWS = [(0.3e-9, 1.6e-9), (8e-9, 48e-9), (62e-9, 90e-9), (105e-9, 112e-9), (116e-9, 122e-9)]
-DELAY = [(0.0, 0), (14e-9, 63), (16e-9, 64), (22e-9, 127), (54e-9, 0), (70e-9, 63), (72e-9, 64), (78e-9, 127)]
-DUTY = [(0.0, 0), (26e-9, -32), (29e-9, 31), (32e-9, 1), (35e-9, 2), (38e-9, 4), (41e-9, 8), (44e-9, 16),
-        (54e-9, 0)]
+DELAY = [(0.0, 0), (34e-9, 63), (36e-9, 64), (42e-9, 127), (54e-9, 0), (70e-9, 63), (72e-9, 64), (78e-9, 127)]
+DUTY = [(0.0, 0), (12e-9, -32), (15e-9, 31), (18e-9, 1), (21e-9, 2), (24e-9, 4), (27e-9, 8), (30e-9, 16),
+        (33e-9, 0)]
 RANGE_AT = 54e-9
 HALF_AT = 100e-9
 STOP = 135e-9
