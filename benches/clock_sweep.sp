@@ -1,9 +1,10 @@
 clock insertion delay at every delay code, full rate, range 0
 .include $ROOT/levels/deserialiser.spice
 
-* Each code stands for one clock period more than the line takes to pass an
-* edge at the longest code.
-.param rh=0 rg=0 t1=3n dw=4.8n
+* Each code stands for one and a half periods, for an edge and the opposite
+* edge before it to enter the line, plus the line's delay at code 127 scaled
+* by pace and 200 ps. Pace 1 fits tt and the default fits ss.
+.param pace=1.5 rh=0 rg=0 t1=1.5n s0={t1+2.5n} dw={1.875n+pace*3.7n+0.2n}
 
 * SUPPLIES
 vvdd vdd 0 {vdd}
@@ -19,20 +20,20 @@ rckn ckn_src ckn_rx 40
 cckp ckp_rx 0 200f
 cckn ckn_rx 0 200f
 epad padd 0 ckp_rx ckn_rx 1
-vrst rst_src 0 pwl(0 {vdd} 2n {vdd} 2.05n 0)
+vrst rst_src 0 pwl(0 {vdd} 1n {vdd} 1.05n 0)
 rrst rst_src rst_rx 200
 
 * CODES
-* The delay code counts up from 0 to 127, one step every dw from t1, as a
+* The delay code counts up from 0 to 127, one step every dw from s0, as a
 * binary counter of pulse sources, so every change widens the pulses in
 * flight. The duty code stays 0.
-vd6 s_dly6 0 pulse(0 {vdd} {t1+64*dw} 30p 30p {64*dw-30p} {128*dw})
-vd5 s_dly5 0 pulse(0 {vdd} {t1+32*dw} 30p 30p {32*dw-30p} {64*dw})
-vd4 s_dly4 0 pulse(0 {vdd} {t1+16*dw} 30p 30p {16*dw-30p} {32*dw})
-vd3 s_dly3 0 pulse(0 {vdd} {t1+8*dw} 30p 30p {8*dw-30p} {16*dw})
-vd2 s_dly2 0 pulse(0 {vdd} {t1+4*dw} 30p 30p {4*dw-30p} {8*dw})
-vd1 s_dly1 0 pulse(0 {vdd} {t1+2*dw} 30p 30p {2*dw-30p} {4*dw})
-vd0 s_dly0 0 pulse(0 {vdd} {t1+dw} 30p 30p {dw-30p} {2*dw})
+vd6 s_dly6 0 pulse(0 {vdd} {s0+64*dw} 30p 30p {64*dw-30p} {128*dw})
+vd5 s_dly5 0 pulse(0 {vdd} {s0+32*dw} 30p 30p {32*dw-30p} {64*dw})
+vd4 s_dly4 0 pulse(0 {vdd} {s0+16*dw} 30p 30p {16*dw-30p} {32*dw})
+vd3 s_dly3 0 pulse(0 {vdd} {s0+8*dw} 30p 30p {8*dw-30p} {16*dw})
+vd2 s_dly2 0 pulse(0 {vdd} {s0+4*dw} 30p 30p {4*dw-30p} {8*dw})
+vd1 s_dly1 0 pulse(0 {vdd} {s0+2*dw} 30p 30p {2*dw-30p} {4*dw})
+vd0 s_dly0 0 pulse(0 {vdd} {s0+dw} 30p 30p {dw-30p} {2*dw})
 vu5 s_duty5 0 0
 vu4 s_duty4 0 0
 vu3 s_duty3 0 0
@@ -98,40 +99,56 @@ cq7 q7 0 10f
 cbclk bclk_rx 0 10f
 
 .options klu
-.save v(padd) v(ckl) v(ckd) v(sae_n) v(sao_n) v(vdd)
+.save v(padd) v(ckl) v(ckd) v(sae_n) v(sao_n) v(vdd) v(s_dly0) v(s_dly1)
+.tran 1p {s0+128*dw+1n} 0 10p
 
 .control
 set num_threads=1
 set failures = 0
-tran 1p 619n 0 10p
+let slack = 1
+run
 let vh = v(vdd)[0]/2
 let n = length(time)
 let later = time[1,n-1]
-let dwell = 4.8n
+
+* SCHEDULE
+* The first steps of bits 0 and 1 give the dwell and the start.
+let tone = -1
+let ttwo = -1
+meas tran tone when v(s_dly0)=vh rise=1
+meas tran ttwo when v(s_dly1)=vh rise=1
+let dwell = ttwo - tone
+let s0 = tone - dwell - 15p
+if (tone lt 0) or (ttwo lt 0)
+  let failures = 1
+  set failures = "1"
+  echo "failed measure: the code sources never step"
+end
 
 * MEASUREMENT
 * As in the unit bench: the first edge to enter the line after the code
-* moves, which must leave it before the next move.
-let high = v(ckl) gt vh
-let rises = high[1,n-1]*(1 - high[0,n-2])
-let falls = high[0,n-2]*(1 - high[1,n-1])
+* moves whose opposite edge before it entered after the move too, which
+* must leave the line before the next move.
+let level = v(ckl) gt vh
+let rises = level[1,n-1]*(1 - level[0,n-2])
+let falls = level[0,n-2]*(1 - level[1,n-1])
 let code = 0
 repeat 128
-  let start = 3n + code*dwell + 30p
-  let stop = start + dwell - 50p
+  let start = s0 + code*dwell + 100p
+  let stop = s0 + (code + 1)*dwell - 20p
   foreach odd 0 1
     let tdec = -1
     let tpad = -1
     let tout = -1
     if $odd = 0
       set slicer = even
-      let k = mean(rises*(later lt start))*(n - 1) + 1
+      let k = mean(falls*(later lt start))*(n - 1) + 2
       meas tran tdec when v(sae_n)=vh fall=$&k
       meas tran tout when v(ckd)=vh rise=$&k
       meas tran tpad when v(padd)=0 rise=$&k
     else
       set slicer = odd
-      let k = mean(falls*(later lt start))*(n - 1) + 1
+      let k = mean(rises*(later lt start))*(n - 1) + 1
       meas tran tdec when v(sao_n)=vh fall=$&k
       meas tran tout when v(ckd)=vh fall=$&k
       meas tran tpad when v(padd)=0 fall=$&k
@@ -141,12 +158,17 @@ repeat 128
       set failures = "$&failures"
       echo "failed measure: code {$&code} {$slicer}"
     else
+      if stop - tout lt slack
+        let slack = stop - tout
+      end
       let ins = (tdec - tpad)*1e12
       echo "ins_full_r0_code{$&code}_{$slicer}_ps = $&ins"
     end
   end
   let code = code + 1
 end
+let slack = slack*1e12
+echo "slack_ps = $&slack"
 echo "meas_failures = $failures"
 .endc
 .end
