@@ -97,6 +97,21 @@ def run_deck(name, body, env, folder, edits=()):
     return log, cpu
 
 
+def figure_jobs(environ):
+    """Decks run side by side, every one at once unless ULLDQ_FIGURE_JOBS
+    says how many."""
+    word = environ.get("ULLDQ_FIGURE_JOBS")
+    if word is None:
+        return len(DECKS) + len(CLOCK_RUNS) - 1
+    try:
+        jobs = int(word)
+    except ValueError:
+        raise FigureError(f"ULLDQ_FIGURE_JOBS reads '{word}', not a count") from None
+    if jobs < 1:
+        raise FigureError(f"ULLDQ_FIGURE_JOBS reads {jobs}, fewer than one deck at a time")
+    return jobs
+
+
 def clock_pace(process):
     return CLOCK_PACE.get(process, CLOCK_PACE["ss"])
 
@@ -285,8 +300,8 @@ def collect(env, folder, origin):
     logs, cpu = {}, {}
     # The decks are independent, so they run side by side and the bench waits
     # only for the longest, the clock units.
-    jobs = int(env.get("ULLDQ_FIGURE_JOBS", len(DECKS) + len(CLOCK_RUNS) - 1))
-    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+    jobs = figure_jobs(os.environ)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
         running = {}
         for name, body in DECKS:
             if name == "clock_units":

@@ -272,6 +272,14 @@ class RunTest(unittest.TestCase):
         self.assertIn(mf.CLOCK_LOOP, deck)
         self.assertIn(mf.CLOCK_PACE_LINE, deck)
 
+    def test_figure_jobs(self):
+        self.assertEqual(mf.figure_jobs({}), len(mf.DECKS) + len(mf.CLOCK_RUNS) - 1)
+        self.assertEqual(mf.figure_jobs({"ULLDQ_FIGURE_JOBS": "2"}), 2)
+        for word in ("0", "two", ""):
+            with self.subTest(word=word):
+                with self.assertRaises(mf.FigureError):
+                    mf.figure_jobs({"ULLDQ_FIGURE_JOBS": word})
+
     def test_clock_pace_by_process(self):
         self.assertLess(mf.clock_pace("tt"), mf.clock_pace("ss"))
         self.assertLessEqual(mf.clock_pace("ff"), mf.clock_pace("tt"))
