@@ -15,7 +15,6 @@ DELAY_CODES = {(0, 0, 0): 0, (0, 1, 1): 63, (1, 0, 0): 64, (1, 1, 1): 127}
 INSERTION_CODES = {("full", 0): (0, 64, 127), ("full", 1): (0, 64, 127), ("half", 1): (127,)}
 DUTY_UNITS = (1, 2, 4, 8, 16, -32)
 DUTY_CODES = DUTY_UNITS + (31,)
-DUTY_DELAY = 0
 PAD_WINDOW = 1.0e-9
 DECISION_WINDOW = 1.0e-9
 MUX_WINDOW = 0.5e-9
@@ -222,6 +221,24 @@ class Run:
                 found.setdefault(key, []).append((decision - pad, line_in, line_out))
         return {key: values[-2] if len(values) > 1 else values[-1] for key, values in found.items()}
 
+    def duty_delays(self):
+        """Delay of duty_adjust's falling edge, from the receiver's falling
+        edge to its own, for each duty code at full rate and range 0. A code
+        counts where it held while the edge crossed the block. Other codes
+        take their last edge, and code 0 the median of its edges."""
+        found = {}
+        for start, stop in self.bursts():
+            if self.rate(start + 1e-12) != "full":
+                continue
+            entries, exits = fifo(self.ckr_fall, self.ckw_fall, start, stop)
+            for entry, leave in zip(entries, exits):
+                if math.isnan(leave) or self.range(entry) != 0:
+                    continue
+                duty = self.duty(entry - GUARD)
+                if duty == self.duty(leave + SETTLE):
+                    found.setdefault(duty, []).append(leave - entry)
+        return {duty: float(np.median(delays)) if duty == 0 else delays[-1] for duty, delays in found.items()}
+
     def high_times(self, edges):
         """High time at the even slicer clock, and the line's own change of
         high time, for the even edge whose line input and output rise at
@@ -336,14 +353,15 @@ def measure(workdir, vdd, missing=None):
             if 127 in found:
                 figures[f"delay_range_{tag}_ui"] = (found[127][0] - found[0][0]) / UI[rate]
 
-    # duty codes, against duty 0 at the same delay code
-    reference = odd.get(("full", 0, DUTY_DELAY, 0))
-    absent = [code for code in DUTY_CODES if ("full", 0, DUTY_DELAY, code) not in odd]
-    if reference is None or absent:
-        missing.append(f"duty codes {absent or [0]}")
+    # duty codes
+    # The receiver's high time drifts for tens of ns after a reopening, so
+    # the duty code's effect is taken across duty_adjust alone.
+    delays = run.duty_delays()
+    absent = [code for code in (0,) + DUTY_CODES if code not in delays]
+    if absent:
+        missing.append(f"duty codes {absent}")
     else:
-        figures.update(duty_figures({code: odd[("full", 0, DUTY_DELAY, code)][0] - reference[0]
-                                     for code in DUTY_CODES}))
+        figures.update(duty_figures({code: delays[code] - delays[0] for code in DUTY_CODES}))
 
     # pulse counts at every drained checkpoint, added over the segments
     lost = slip = 0

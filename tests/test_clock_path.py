@@ -45,19 +45,21 @@ def code_at(table, when):
 
 class Synthetic:
     """The bench's waveforms drawn from edge lists. The receiver adds 200
-    ps, duty_adjust 1 ns (more than a period) plus duty_step a code on the
-    falling edge, the line (300 ps + line_step a code) times one more for
-    range 1, the splitter 50 ps and the slicer 100 ps; the odd slicer adds
-    odd_extra. At half rate the line toggles on every rising edge of
-    duty_adjust after the reset, the first one rising."""
+    ps, and drift times the time to its falling edge. duty_adjust adds 1 ns
+    (more than a period), and duty_step a code to the falling edge. The
+    line adds 300 ps + line_step a code, twice at range 1, the splitter 50
+    ps and the slicer 100 ps, and the odd slicer odd_extra. At half rate the
+    line toggles on every rising edge of duty_adjust after the reset, the
+    first one rising."""
 
-    def __init__(self, line_step=10e-12, odd_extra=30e-12, duty_step=8e-12, drop=(), half_starts_odd=False):
+    def __init__(self, line_step=10e-12, odd_extra=30e-12, duty_step=8e-12, drop=(), half_starts_odd=False,
+                 drift=0.0):
         self.time = np.arange(0.0, STOP, STEP)
         t = self.time
         sent = [w0 + k * T for w0, w1 in WINDOWS for k in range(int((w1 - w0) / T) + 1) if w0 + k * T < w1]
         pad = [s + 700e-12 for s in sent]
         received = [p + 200e-12 for p in pad if not any(abs(p - d) < 1e-12 for d in drop)]
-        ckr_fall = [r + T / 2 for r in received]
+        ckr_fall = [r + T / 2 + drift * r for r in received]
         ckw_rise = [r + 1.0e-9 for r in received]
         ckw_fall = [f + 1.0e-9 + code_at(DUTY, f) * duty_step for f in ckr_fall]
         ckl_rise, ckl_fall = [], []
@@ -227,6 +229,12 @@ class MeasureTest(unittest.TestCase):
     def test_duty_sign_shows(self):
         figures, _ = self.run_bench(duty_step=-8e-12)
         self.assertEqual(figures["duty_reversals"], 63)
+
+    def test_receiver_drift_stays_out_of_the_duty_figures(self):
+        # the receiver's high time grows by 2 ps a ns, 60 ps over the steps
+        figures, _ = self.run_bench(drift=2e-3)
+        self.assertAlmostEqual(figures["duty_range_ui"], 31 * 8 / 625, delta=0.001)
+        self.assertAlmostEqual(figures["duty_step_ui"], 8 / 625, delta=0.001)
 
     def test_lost_pulse_counted_in_either_segment(self):
         for window in (1, 3):
