@@ -350,7 +350,7 @@ def run_under_signoff(corner, out):
         f'include = "{LIMITS}"\nname = "figures"\n\n'
         f'[library]\ncells = {json.dumps(cells)}\nschematic = "analog/{{cell}}.spice"\n\n'
         f'[spice]\ninit = ["set num_threads=1"]\n\n'
-        f'[[bench]]\nname = "figures"\ncommand = "{command}"\ncell = {json.dumps(cells)}\nminutes = 30\n')
+        f'[[bench]]\nname = "figures"\ncommand = "{command}"\ncell = {json.dumps(cells)}\nminutes = 60\n')
     run = subprocess.run(["signoff", "sim", str(config.relative_to(ROOT)), "figures", "--corner", corner,
                           "--samples", "0"], cwd=ROOT, capture_output=True, text=True)
     sys.stdout.write(run.stdout)
