@@ -142,13 +142,13 @@ repeat 128
     let tout = -1
     if $odd = 0
       set slicer = even
-      let k = mean(falls*(later lt start))*(n - 1) + 2
+      let k = floor(mean(falls*(later lt start))*(n - 1) + 0.5) + 2
       meas tran tdec when v(sae_n)=vh fall=$&k
       meas tran tout when v(ckd)=vh rise=$&k
       meas tran tpad when v(padd)=0 rise=$&k
     else
       set slicer = odd
-      let k = mean(rises*(later lt start))*(n - 1) + 1
+      let k = floor(mean(rises*(later lt start))*(n - 1) + 0.5) + 1
       meas tran tdec when v(sao_n)=vh fall=$&k
       meas tran tout when v(ckd)=vh fall=$&k
       meas tran tpad when v(padd)=0 fall=$&k

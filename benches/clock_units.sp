@@ -145,6 +145,8 @@ foreach run 0 1 2 3
   end
 
 * MEASUREMENT
+* A count taken as a mean times the length comes out a hair under a whole
+* number, so it is rounded before floor and parity use it.
 * Edges are counted from the start, when every node is at rest, and every
 * node starts low. The edge measured is the first to enter the block under
 * test after the change whose opposite edge before it entered after the
@@ -177,8 +179,8 @@ foreach run 0 1 2 3
       else
         let level = v(ckl) gt vh
       end
-      let rises = mean(level[1,n-1]*(1 - level[0,n-2])*(later lt start))*(n - 1)
-      let falls = mean(level[0,n-2]*(1 - level[1,n-1])*(later lt start))*(n - 1)
+      let rises = floor(mean(level[1,n-1]*(1 - level[0,n-2])*(later lt start))*(n - 1) + 0.5)
+      let falls = floor(mean(level[0,n-2]*(1 - level[1,n-1])*(later lt start))*(n - 1) + 0.5)
       if $odd = 0
         let k = falls + 2
       else
