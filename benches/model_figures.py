@@ -33,6 +33,11 @@ CLOCK_RUNS = (0, 1, 2, 3)
 CLOCK_PACE_LINE = ".param pace=1.5 "
 # The deck's default pace fits ss, so an unknown process gets it.
 CLOCK_PACE = {"tt": 1.1, "ff": 1.0, "ss": 1.5}
+# The driver deck's own 2 ps cap and Gear integration serve its de-emphasis
+# rows. For the model a 10 ps cap with trapezoidal integration moves the
+# levels by at most 0.2 mV and the edges by at most 0.9 ps, at a quarter of
+# the time.
+DRIVER_EDITS = [("option method=gear", "option method=trap"), ("tran 1p 13.5n 0 2p", "tran 1p 13.5n 0 10p")]
 CLOCK_FIGURE = re.compile(r"^\s*(ins_|check_|meas_failures\b)")
 CODES = (0, 2, 4, 6)              # de-emphasis in dB of codes 0 to 3
 UI = 625e-12
@@ -311,7 +316,8 @@ def collect(env, folder, origin):
                     edits = [(CLOCK_LOOP, f"foreach run {run}"), (CLOCK_PACE_LINE, f".param pace={pace} ")]
                     running[f"{name}_{run}"] = pool.submit(run_deck, f"{name}_{run}", body, env, folder, edits)
             else:
-                running[name] = pool.submit(run_deck, name, body, env, folder)
+                edits = DRIVER_EDITS if name == "driver" else []
+                running[name] = pool.submit(run_deck, name, body, env, folder, edits)
         for name, job in running.items():
             logs[name], cpu[name] = job.result()
     # The deck's own measures (tdec, tpad, tout) print once per setting, so

@@ -280,6 +280,11 @@ class RunTest(unittest.TestCase):
                 with self.assertRaises(mf.FigureError):
                     mf.figure_jobs({"ULLDQ_FIGURE_JOBS": word})
 
+    def test_driver_deck_carries_the_edited_lines(self):
+        deck = (ROOT / "benches" / "driver.sp").read_text()
+        for old, _ in mf.DRIVER_EDITS:
+            self.assertIn(old, deck)
+
     def test_clock_pace_by_process(self):
         self.assertLess(mf.clock_pace("tt"), mf.clock_pace("ss"))
         self.assertLessEqual(mf.clock_pace("ff"), mf.clock_pace("tt"))
