@@ -72,15 +72,19 @@ def since(edges, start, stop):
 def fifo(entries, exits, start, stop):
     """Exit time of each entry between start and stop, in order. The block
     is empty at start, so the n-th exit after the first entry belongs to the
-    n-th entry."""
-    entries = entries[(entries > start) & (entries <= stop)]
-    if len(entries) == 0:
-        return entries, entries
-    exits = exits[exits > entries[0]]
-    count = min(len(entries), len(exits))
-    paired = np.full(len(entries), math.nan)
-    paired[:count] = exits[:count]
-    return entries, paired
+    n-th entry. Exits are taken up to the next entry after stop, and where
+    their number differs from the entries' a pulse was lost or split inside
+    the block, so no exit is paired."""
+    inside = entries[(entries > start) & (entries <= stop)]
+    paired = np.full(len(inside), math.nan)
+    if len(inside) == 0:
+        return inside, paired
+    later = entries[entries > stop]
+    horizon = later[0] if len(later) else math.inf
+    found = exits[(exits > inside[0]) & (exits < horizon)]
+    if len(found) == len(inside):
+        paired[:] = found
+    return inside, paired
 
 
 # THE RUN
@@ -288,20 +292,18 @@ class Run:
     def first_edges(self):
         """For each counted opening, the delay from the first gated edge to
         the first RX edge, less the same delay for the last edge of that
-        opening."""
+        opening, or nan where the receiver's edges do not match those sent."""
         shifts = []
-        for opening in self.opens[1:]:
-            after = self.shuts[self.shuts > opening]
-            closing = after[0] if len(after) else self.t[-1]
-            sent = self.gclk[(self.gclk > opening) & (self.gclk < closing)]
-            if len(sent) < 2:
+        for index, opening in enumerate(self.opens[1:], 1):
+            # The gate passes the edge it latched before the enable fell, so
+            # an opening's edges run up to the next opening.
+            following = self.opens[index + 1] if index + 1 < len(self.opens) else self.t[-1]
+            sent = self.gclk[(self.gclk > opening) & (self.gclk < following)]
+            received = self.ckr_rise[(self.ckr_rise > sent[0]) & (self.ckr_rise < following)] if len(sent) else []
+            if len(sent) < 2 or len(received) != len(sent):
+                shifts.append(math.nan)
                 continue
-            first_rx = int(np.searchsorted(self.ckr_rise, sent[0]))
-            last_rx = first_rx + len(sent) - 1
-            if last_rx >= len(self.ckr_rise):
-                shifts.append(math.inf)
-                continue
-            shifts.append((self.ckr_rise[first_rx] - sent[0]) - (self.ckr_rise[last_rx] - sent[-1]))
+            shifts.append((received[0] - sent[0]) - (received[-1] - sent[-1]))
         return shifts
 
 
@@ -374,7 +376,7 @@ def measure(workdir, vdd, missing=None):
     figures["lost_pulses"] = lost
     figures["divider_slip"] = slip
     shifts = run.first_edges()
-    if not shifts:
+    if not shifts or any(math.isnan(shift) for shift in shifts):
         missing.append("first edges")
     else:
         figures["first_edge_ps"] = max(shifts, key=abs) * 1e12

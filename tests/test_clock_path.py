@@ -53,7 +53,7 @@ class Synthetic:
     first one rising."""
 
     def __init__(self, line_step=10e-12, odd_extra=30e-12, duty_step=8e-12, drop=(), half_starts_odd=False,
-                 drift=0.0):
+                 drift=0.0, line_drop=None):
         self.time = np.arange(0.0, STOP, STEP)
         t = self.time
         sent = [w0 + k * T for w0, w1 in WINDOWS for k in range(int((w1 - w0) / T) + 1) if w0 + k * T < w1]
@@ -74,6 +74,8 @@ class Synthetic:
         line = lambda e: e + (300e-12 + code_at(DELAY, e) * line_step) * (2 if e > RANGE_AT else 1)
         ckd_rise = [line(e) for e in ckl_rise]
         ckd_fall = [line(e) for e in ckl_fall]
+        if line_drop is not None:
+            del ckd_rise[line_drop], ckd_fall[line_drop]
         cke_rise = [e + 50e-12 for e in ckd_rise]
         cke_fall = [e + 50e-12 for e in ckd_fall]
         cko_rise = [e + 50e-12 + odd_extra for e in ckd_fall]
@@ -132,6 +134,12 @@ class CrossingTest(unittest.TestCase):
         got_entries, got_exits = clock_path.fifo(entries, exits, 0.9, 9.0)
         self.assertEqual(list(got_entries), [1.0, 2.0, 3.0])
         self.assertEqual(list(got_exits), [2.5, 3.5, 4.5])
+
+    def test_fifo_pairs_nothing_after_a_lost_edge(self):
+        entries = np.array([1.0, 2.0, 3.0, 10.0])
+        for exits in (np.array([2.5, 4.5, 12.0]), np.array([2.5, 3.0, 3.5, 4.5, 12.0])):
+            _, got_exits = clock_path.fifo(entries, exits, 0.9, 9.0)
+            self.assertTrue(np.all(np.isnan(got_exits)))
 
 
 class DutyTest(unittest.TestCase):
@@ -239,9 +247,21 @@ class MeasureTest(unittest.TestCase):
     def test_lost_pulse_counted_in_either_segment(self):
         for window in (1, 3):
             with self.subTest(window=window):
-                figures, _ = self.run_bench(drop=(sent_edge(window, 3),))
+                figures, missing = self.run_bench(drop=(sent_edge(window, 3),))
                 self.assertEqual(figures["lost_pulses"], 1)
                 self.assertGreaterEqual(figures["divider_slip"], 1)
+                self.assertTrue(missing)
+
+    def test_delays_after_a_pulse_lost_in_the_line_are_not_reported(self):
+        # The line drops a pulse early in the second opening, so that burst
+        # gives no insertion delay and the first one still does.
+        index = len([w for w in WINDOWS[:2] for k in range(int((w[1] - w[0]) / T) + 1)
+                     if w[0] + k * T < w[1]]) + 2
+        figures, missing = self.run_bench(line_drop=index)
+        self.assertEqual(figures["lost_pulses"], 1)
+        self.assertNotIn("ins_full_r1_0_even_ps", figures)
+        self.assertIn("full_r1 code 0", missing)
+        self.assertAlmostEqual(figures["ins_full_r0_0_even_ps"], 1650, delta=2)
 
     def test_lost_pulses_added_over_segments(self):
         figures, _ = self.run_bench(drop=(sent_edge(1, 3), sent_edge(3, 2)))
