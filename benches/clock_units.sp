@@ -145,17 +145,17 @@ foreach run 0 1 2 3
   end
 
 * MEASUREMENT
-* A count taken as a mean times the length comes out a hair under a whole
-* number, so it is rounded before floor and parity use it.
 * Edges are counted from the start, when every node is at rest, and every
 * node starts low. The edge measured is the first to enter the block under
 * test after the change whose opposite edge before it entered after the
-* change too: the delay line's nodes remember the last pulse, and the first
-* edge after a change moved by up to 23 ps with it. The block is duty_adjust
-* for the base and duty settings and the delay line for the delay settings,
-* and the edge must leave it before the next change. At half rate the line
-* toggles on every rising edge of duty_adjust's output, so rising edge 2k-1
-* there feeds the even slicer's edge k and rising edge 2k the odd slicer's.
+* change too. The first edge after a change read up to 59 ps off, because
+* its opposite edge had crossed part of the line at the old code. The block
+* is duty_adjust for the base and duty settings and the delay line for the
+* delay settings, and the edge must leave it before the next change. At half
+* rate the line toggles on every rising edge of duty_adjust's output, so
+* rising edge 2k-1 there feeds the even slicer's edge k and rising edge 2k
+* the odd slicer's. A count taken as a mean times the length comes out a
+* hair under a whole number, so it is rounded before floor and parity use it.
   let s = 0
   let slack = 1
   foreach name $names
