@@ -148,7 +148,7 @@ foreach run 0 1 2 3
 * Edges are counted from the start, when every node is at rest, and every
 * node starts low. The edge measured is the first to enter the block under
 * test after the change whose opposite edge before it entered after the
-* change too. The first edge after a change read up to 59 ps off, because
+* change too. The first edge after a change read up to 60 ps off, because
 * its opposite edge had crossed part of the line at the old code. The block
 * is duty_adjust for the base and duty settings and the delay line for the
 * delay settings, and the edge must leave it before the next change. At half
