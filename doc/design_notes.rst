@@ -2029,3 +2029,339 @@ ff lane deck run straight in ngspice.
   true gmin stepping. Holding the latch and first stage of ``clk_rx``
   (``xa``, ``xb``, ``o1n``, ``o1p``) in one state as well failed the same
   way. A parked start at ff is open.
+
+Clock bench cost
+----------------
+
+The clock-units deck gives the model its clock insertion delays, and the
+clock_path bench checks the RX clock path for lost pulses, divider slip and
+the duty range. Both cost far more than the plan allows, so we profiled them
+at tt and changed their schedules. No cell of the slice was changed. Runs
+named below are ``signoff sim`` of private configurations that list the
+same cells as ``benches/blocks.toml``, with ``--samples 0``, and their CPU is
+ngspice's own analysis time from ``rusage all``. Other simulations shared
+the machine throughout (load average 5 to 13 on 8 cores), which inflates
+every CPU time here, so point and iteration counts are given beside them.
+
+**Where the time goes.** Shorter copies of both decks were run at tt, and
+blocks were taken out of copies to split the device load per Newton
+iteration.
+
+.. list-table:: Profile of shortened copies, tt
+   :header-rows: 1
+
+   * - Copy
+     - Simulated
+     - Points (rejected)
+     - Iterations a point
+     - Transient CPU
+     - Load a iteration
+   * - clock units, full rate, range 0
+     - 15 ns
+     - 1630 (0)
+     - 3.8
+     - 72.0 s
+     - 9.11 ms
+   * - the same without slicers, latches and deserialiser
+     - 15 ns
+     - 1630 (0)
+     - 3.6
+     - 52.2 s
+     - 6.85 ms
+   * - the same without the line and phase splitter
+     - 15 ns
+     - 1630 (0)
+     - 3.6
+     - 14.9 s
+     - 1.95 ms
+   * - clk_rx and the pad sources only
+     - 15 ns
+     - 1618 (0)
+     - 2.9
+     - 1.0 s
+     - 0.16 ms
+   * - clock_path, bring-up and first opening
+     - 25 ns
+     - 3039 (150)
+     - 3.8
+     - 177.0 s
+     - 11.77 ms
+   * - the same with the TX side, route and ODT only
+     - 25 ns
+     - 3348 (331)
+     - 3.4
+     - 25.8 s
+     - 1.62 ms
+
+The delay line carries 54% of the clock-units load, the slicers, latches
+and deserialiser 25%, duty_adjust with div2 and the rate mux 20% and clk_rx
+2%. Loading the transistors is 78% of the transient. The 10 ps cap sets the
+step: with a 50 ps cap the same copy took 526 points and 30.4 s. In the
+clock_path copy the route and drivers alone take 134 points a ns, more than
+the cap allows, and the receive side adds 86% of the load. Reading the deck
+takes 4.4 s and the operating point 332 iterations (3.4 s) in the unit
+deck, and 1151 iterations (15.6 s) in clock_path, whose parked pair gives
+the receiver nothing to decide on.
+
+**The step cap stays at 10 ps.** The line adds up the truncation error of
+its stages, so we held range 1 at code 64 in a copy of the unit deck for 17
+ns and compared the insertion delay of its third even edge.
+
+.. list-table:: Solver options on the insertion delay at range 1, code 64, tt
+   :header-rows: 1
+
+   * - Options
+     - Points
+     - Transient CPU
+     - Change
+   * - 10 ps cap (the decks' own)
+     - 1850
+     - 84.6 s
+     - 7863.0 ps
+   * - 20 ps cap
+     - 1003
+     - 49.5 s
+     - +29.4 ps
+   * - 30 ps cap, bypass
+     - 737
+     - 33.0 s
+     - +74.2 ps
+   * - 50 ps cap
+     - 580
+     - 33.5 s
+     - +174.3 ps
+   * - 50 ps cap, bypass, ``chgtol=1e-15``
+     - 1265
+     - 51.3 s
+     - +23.7 ps
+   * - no cap, bypass, ``trtol=1``
+     - 1380
+     - 56.9 s
+     - +18.0 ps
+   * - no cap, bypass, ``newtrunc``
+     - 507
+     - 26.1 s
+     - +216.6 ps
+   * - 10 ps cap, bypass
+     - 1850
+     - 69.8 s
+     - -0.9 ps
+   * - 10 ps cap, bypass, ``abstol=1e-10 vntol=1e-5``
+     - 1850
+     - 69.1 s
+     - -0.1 ps
+
+The error grows about as the square of the cap, and none of the coarser
+caps or truncation settings we tried came within a picosecond. Bypass with the looser tolerances
+looked free on this copy, but over a whole full-rate run at range 0 it moved
+every one of the 30 figures by -1.7 to -2.8 ps (mean -2.3 ps) for 42% less
+time (``cu_ref0`` against ``cu_byp0``, tt). The unit weights moved by -0.3
+to +1.0 ps. The unit deck therefore keeps the plain solver. The clock_path
+deck uses bypass with those tolerances, because none of its rows rests on a
+picosecond.
+
+**Unit deck schedule.** Each setting used to last 5 to 8.75 ns whatever it
+changed. A setting now lasts one and a half periods of its block's input,
+then that block's delay scaled by ``pace``, then 200 ps: duty_adjust's for
+the base and duty settings and the line's at the code for the delay
+settings. A marker source steps at every setting, so the measurement reads
+the schedule back from the run instead of repeating its arithmetic. The
+figures script sets pace 1.1 at tt, 1.0 at ff and 1.5 at ss, which is also
+the deck's default. A measured edge that has not left its block before the
+next setting fails with a message naming pace. At pace 1.1 the smallest
+margin left at tt was 375 ps (full rate, range 0), 580 ps (range 1), 539 ps
+(half rate, range 0) and 696 ps (range 1). The ss pace rests on an earlier
+ss run of the old deck, whose insertion delays were 1.34 times those at tt;
+the new deck has not been run at ss or ff. The four rate and range runs stay four transients: each must start with
+the line empty and the dividers reset, which a reset gives, and the model
+and lane benches run them side by side, so they wait only for the longest.
+
+**The first edge after a change remembers the last pulse.** The deck took
+the first edge to enter the block after a change. Its opposite edge before
+it had entered at the old code, and the measured edge moved with it: code 64
+at range 0 read 59.9 ps short on the odd slicer, and code 32 25.1 ps short
+on the even one (``cu_ref0`` against ``cu_fin0``, tt). In the committed tt figures the odd slicer at
+code 64 sits 27.5 ps before the even one, while at code 0 it sits 31.6 ps
+after it. The deck now takes the first edge whose opposite edge also
+entered after the change. Taking the edge one period later moved no figure
+by more than 2.0 ps (``cu_new0`` against ``cu_new0b``, both with bypass,
+tt). The new figures put the odd slicer 34.0 ps after the even one at code
+64, and duty bit 0 weighs 7.9 ps against 1.3 ps before (``cu_fin0``). The
+model took the old weights, so its odd slicer sat about 60 ps early at
+codes 64 and above. The tt lane's codes (delay 75, duty -8) use both bit 6
+and the duty bits, so this may be part of the odd slicer's error under
+``prbs_typical``, which we have not rerun.
+
+**Half-rate duty settings read a period off.** The first whole run of the
+new deck gave three half-rate duty settings 2500 ps (even) and 1250 ps (odd)
+short. Edge counts are taken as a mean times the vector length, which came
+out a hair under a whole number, and ``floor`` and the parity test then
+picked the wrong edge of duty_adjust's output. The counts are now rounded
+first (``make figures`` at tt, run 2 of the clock-units deck).
+
+**The base still drifts.** The second base setting reads 11.2 ps (range 0)
+and 22.7 ps (range 1) above the first on the even slicer (``cu_fin0``,
+``cu_fin1``), and a later edge of the same setting reads the same, so this
+is no single-pulse memory. It comes after the duty settings, and we have
+not found its cause. The composition uses the first base, and
+``check_*_rebase_*`` keeps the difference in view.
+
+**The sweep follows the unit deck.** The full sweep that ``make
+clock-compose`` compares with the composed table now takes its edges by the
+same rule and its dwell from pace, and reads its schedule back from the code
+sources. A copy that ran only its first six codes at tt measured every one,
+with steps of 10.0 to 14.2 ps and 2072 ps of margin left (``sw_short``).
+The whole sweep was not run, so the composition error in the open items is
+from the old decks.
+
+**clock_path in one run.** The old bench ran four transients a corner
+(157.5 ns and three of 97.5 ns) and exited 1 at every corner, because at
+range 1 its schedule moved the code from 64 to 63 before an edge had crossed
+the line. It now makes one transient of 182.5 ns at every corner.
+
+- A bring-up opening and a divider reset, then four counted openings whose
+  eight enable edges sit 0/8 to 7/8 of a period after a whole period.
+- Full rate at range 0 and then range 1, each opened at code 0 and stepped
+  to 63, 64 and 127 while running, so the insertion delays at the shortest,
+  middle and longest code come from one opening and the carry from 63 to 64
+  is made with edges in flight.
+- Half rate at range 1 after a divider reset, reopened at code 127, shut,
+  and reopened four periods later with edges still in the line.
+- Every span is sized for ss, and every code change that is not a single
+  step waits for the line to drain with the gate shut.
+
+Each slicer clock edge is traced back through the line and duty_adjust to
+its pad crossing, and it counts for a code only if that code held from its
+entry to its exit of the block. A block whose exits do not match its entries
+in number between two drained points gives no delay at all, because pairing
+in order is then wrong. Lost pulses and the slip are counted at every
+reopening after a park of at least 8 ns and at the end, added over the
+spans between divider resets, and after a reset the first edge sent must
+reach the even slicer first.
+
+**Duty steps at code 127 lost pulses.** The first tt run took the duty
+steps at code 127. At duty -32 the receiver's 490 ps pulses left duty_adjust
+260 ps wide and the line dropped two of them, so the run reported 2 lost
+pulses and a slip of 2 (``clock_path`` at tt, first run). The steps now run
+at code 0, as before. A long code with a strongly negative duty code is an
+operating point the line cannot carry at tt.
+
+**Duty figures moved with the receiver.** Taken from the odd slicer's
+insertion delay, the duty steps read a largest step of 0.078 UI with 15
+reversals in the second tt run. The receiver's high time grew from 480 to
+557 ps over the 55 ns after the reopening (the route's slow tail), and an
+insertion-based change mistakes that for duty. duty_adjust's own falling
+edge delay stayed at 142 to 143 ps at duty 0 over the same time. The bench
+now takes the duty code's effect as the change of that delay, from the
+receiver's falling edge to duty_adjust's, which gives 0.401 UI, 0.0133 UI
+and no reversal on the same run. The step is composed from the six unit
+weights over all 63 pairs of adjacent codes, the ends are measured, and the
+composed code 31 agrees with the measured one within 0.5 ps.
+
+**The gate passes one edge after its enable falls.** ``first_edge_ps``
+counted an opening's sent edges up to the enable's fall and missed the edge
+the gate had already latched, so two openings read as unmatched. Edges now
+count up to the next opening.
+
+**Figures at each corner.** Each run is ``signoff sim`` of the clock_path
+bench at the corner given, with the measurement of the final commit (run
+again on the tt and ss waveforms).
+
+.. list-table:: clock_path figures
+   :header-rows: 1
+
+   * - Figure
+     - tt_025C_1v80
+     - ss_110C_1v71
+     - ff_n20C_1v89
+   * - ``lost_pulses``, ``divider_slip``
+     - 0, 0
+     - 5, 5
+     - 0, 0
+   * - ``duty_range_ui``, ``duty_step_ui``
+     - 0.401, 0.0133
+     - not measured
+     - 0.370, 0.0170
+   * - ``first_edge_ps``
+     - -449
+     - -462
+     - -374
+   * - ``high_time_ps`` (full rate, range 0, code 0)
+     - 500
+     - not measured
+     - 526
+   * - insertion at range 0, codes 0, 64, 127, even (ps)
+     - 4439, 5209, 5992
+     - not measured
+     - 3429, 4097, 4766
+   * - insertion at range 1, codes 0, 64, 127, even (ps)
+     - 6327, 7880, 9440
+     - 8524, 10450, 12320
+     - 4862, 6191, 7530
+   * - ``line_high_change`` at range 0 and 1 (ps)
+     - 12.9, 17.0
+     - not measured, 80.7
+     - 3.5, 4.7
+   * - CPU
+     - 1019 s
+     - 903 s
+     - 1096 s
+
+At ss the receiver gave 342 to 355 ps pulses early in the first counted
+opening, duty_adjust dropped two of them and the line three more, so the
+range-0 delays and the duty figures are not measured there and the bench
+exits 1. Range 1 and half rate lost nothing at ss. This is the pulse loss
+of ``clock_path_ss``, on today's cells.
+
+**Before and after.** The old times are those recorded for the ``make
+figures`` run at tt of "Lane on the model's codes" (2296 s in all), and the
+old clock_path time is from "RX clock path repair". Our own ``make
+figures`` run with one deck at a time ran past the 30 minutes that its
+generated configuration allowed, so the unit runs were timed again on their
+own, and the script now allows an hour.
+
+.. list-table:: CPU a corner at tt
+   :header-rows: 1
+
+   * - Deck
+     - Before
+     - After
+     - Run
+   * - clock units, full rate, ranges 0 and 1
+     - 372 s, 528 s
+     - 325 s, 401 s
+     - ``cu_fin0``, ``cu_fin1``
+   * - clock units, half rate, ranges 0 and 1
+     - 447 s, 622 s
+     - 475 s, 647 s
+     - ``cu_fin2``, ``cu_fin3``
+   * - driver, as run for the model
+     - 145 s (134 s in ``drv_ref``)
+     - 29 s
+     - ``drv_t10``
+   * - slicer, ladder, launch
+     - 28 s, 112 s, 43 s
+     - unchanged
+     -
+   * - clock_path
+     - 56 min (four runs)
+     - 1019 s
+     - ``clock_path`` at tt
+
+The model now runs the driver deck with a 10 ps cap and trapezoidal
+integration. Against the deck's own 2 ps cap and Gear integration that moved
+the levels the model takes by at most 0.17 mV, the rise time by 0.84 ps and
+the fall time by 0.01 ps, and the de-emphasis by at most 0.002 dB.
+
+Neither target is met. The block figures take about 2060 s at tt against
+the plan's 4 minutes, 1848 s of it in the unit deck, and clock_path takes
+1019 s against 6 minutes. The unit deck simulates 372 ns instead of 428 ns,
+but the wait for the opposite edge, which the figures need, gave back most
+of the saving at half rate. What is left is simulated time: each of the
+seven delay bits at four rate and range settings must hold while an edge
+crosses a line of 2 to 5 ns, the cap holds every nanosecond to at least 100
+points, and the device load does not shrink without simplifying a block.
+The unit weights of the duty code measured within 2.2 ps of each other at
+both ranges and within 1 ps of zero at half rate, so measuring them at
+range 0 and full rate only would take about a quarter off the unit deck,
+which is for the plan to decide.
