@@ -2170,9 +2170,11 @@ figures script sets pace 1.1 at tt, 1.0 at ff and 1.5 at ss, which is also
 the deck's default. A measured edge that has not left its block before the
 next setting fails with a message naming pace. At pace 1.1 the smallest
 margin left at tt was 375 ps (full rate, range 0), 580 ps (range 1), 539 ps
-(half rate, range 0) and 696 ps (range 1). The ss pace rests on an earlier
-ss run of the old deck, whose insertion delays were 1.34 times those at tt;
-the new deck has not been run at ss or ff. The four rate and range runs stay four transients: each must start with
+(half rate, range 0) and 696 ps (range 1). At ff and pace 1.0 the four
+runs measured every figure with at least 769 ps left, in 1760 s
+(``cuff0`` to ``cuff3``). The ss pace rests on an earlier ss run of the old
+deck, whose insertion delays were 1.34 times those at tt; the new deck has
+not been run at ss. The four rate and range runs stay four transients: each must start with
 the line empty and the dividers reset, which a reset gives, and the model
 and lane benches run them side by side, so they wait only for the longest.
 
