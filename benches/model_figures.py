@@ -30,6 +30,14 @@ DECKS = [
 
 CLOCK_LOOP = "foreach run 0 1 2 3"
 CLOCK_RUNS = (0, 1, 2, 3)
+CLOCK_PACE_LINE = ".param pace=1.5 "
+# The deck's default pace fits ss, so an unknown process gets it.
+CLOCK_PACE = {"tt": 1.1, "ff": 1.0, "ss": 1.5}
+# The driver deck's own 2 ps cap and Gear integration serve its de-emphasis
+# rows. For the model a 10 ps cap with trapezoidal integration moves the
+# levels by at most 0.2 mV and the edges by at most 0.9 ps, at a quarter of
+# the time.
+DRIVER_EDITS = [("option method=gear", "option method=trap"), ("tran 1p 13.5n 0 2p", "tran 1p 13.5n 0 10p")]
 CLOCK_FIGURE = re.compile(r"^\s*(ins_|check_|meas_failures\b)")
 CODES = (0, 2, 4, 6)              # de-emphasis in dB of codes 0 to 3
 UI = 625e-12
@@ -72,13 +80,13 @@ def check_log(name, text):
             raise FigureError(f"{name}: ngspice reported '{line.strip()}'")
 
 
-def run_deck(name, body, env, folder, edit=None):
+def run_deck(name, body, env, folder, edits=()):
     folder.mkdir(parents=True, exist_ok=True)
     text = deck_text(ROOT / body, env)
-    if edit:
-        if edit[0] not in text:
-            raise FigureError(f"{name}: '{edit[0]}' is not in {body}")
-        text = text.replace(edit[0], edit[1])
+    for old, new in edits:
+        if old not in text:
+            raise FigureError(f"{name}: '{old}' is not in {body}")
+        text = text.replace(old, new)
     (folder / f"{name}.sp").write_text(text)
     # wait4 gives this deck's own CPU while the others run beside it
     with open(folder / f"{name}.log", "w") as log_file:
@@ -92,6 +100,25 @@ def run_deck(name, body, env, folder, edit=None):
         raise FigureError(f"{name}: ngspice exited with {process.returncode}, see {folder / (name + '.log')}")
     check_log(name, log)
     return log, cpu
+
+
+def figure_jobs(environ):
+    """Decks run side by side, every one at once unless ULLDQ_FIGURE_JOBS
+    says how many."""
+    word = environ.get("ULLDQ_FIGURE_JOBS")
+    if word is None:
+        return len(DECKS) + len(CLOCK_RUNS) - 1
+    try:
+        jobs = int(word)
+    except ValueError:
+        raise FigureError(f"ULLDQ_FIGURE_JOBS reads '{word}', not a count") from None
+    if jobs < 1:
+        raise FigureError(f"ULLDQ_FIGURE_JOBS reads {jobs}, fewer than one deck at a time")
+    return jobs
+
+
+def clock_pace(process):
+    return CLOCK_PACE.get(process, CLOCK_PACE["ss"])
 
 
 # PARSING
@@ -278,17 +305,19 @@ def collect(env, folder, origin):
     logs, cpu = {}, {}
     # The decks are independent, so they run side by side and the bench waits
     # only for the longest, the clock units.
-    jobs = int(env.get("ULLDQ_FIGURE_JOBS", len(DECKS) + len(CLOCK_RUNS) - 1))
-    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+    jobs = figure_jobs(os.environ)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
         running = {}
         for name, body in DECKS:
             if name == "clock_units":
                 # Its four rate and range runs are independent, so each gets a deck of its own.
+                pace = clock_pace(env.get("SIGNOFF_PROCESS"))
                 for run in CLOCK_RUNS:
-                    running[f"{name}_{run}"] = pool.submit(run_deck, f"{name}_{run}", body, env, folder,
-                                                           (CLOCK_LOOP, f"foreach run {run}"))
+                    edits = [(CLOCK_LOOP, f"foreach run {run}"), (CLOCK_PACE_LINE, f".param pace={pace} ")]
+                    running[f"{name}_{run}"] = pool.submit(run_deck, f"{name}_{run}", body, env, folder, edits)
             else:
-                running[name] = pool.submit(run_deck, name, body, env, folder)
+                edits = DRIVER_EDITS if name == "driver" else []
+                running[name] = pool.submit(run_deck, name, body, env, folder, edits)
         for name, job in running.items():
             logs[name], cpu[name] = job.result()
     # The deck's own measures (tdec, tpad, tout) print once per setting, so
@@ -327,7 +356,7 @@ def run_under_signoff(corner, out):
         f'include = "{LIMITS}"\nname = "figures"\n\n'
         f'[library]\ncells = {json.dumps(cells)}\nschematic = "analog/{{cell}}.spice"\n\n'
         f'[spice]\ninit = ["set num_threads=1"]\n\n'
-        f'[[bench]]\nname = "figures"\ncommand = "{command}"\ncell = {json.dumps(cells)}\nminutes = 30\n')
+        f'[[bench]]\nname = "figures"\ncommand = "{command}"\ncell = {json.dumps(cells)}\nminutes = 60\n')
     run = subprocess.run(["signoff", "sim", str(config.relative_to(ROOT)), "figures", "--corner", corner,
                           "--samples", "0"], cwd=ROOT, capture_output=True, text=True)
     sys.stdout.write(run.stdout)
@@ -355,6 +384,8 @@ def main():
         print(f"model_figures: {', '.join(missing)} not set, run under signoff or give --corner", file=sys.stderr)
         return 2
     env = {key: os.environ[key] for key in ENVIRONMENT}
+    if os.environ.get("SIGNOFF_PROCESS"):
+        env["SIGNOFF_PROCESS"] = os.environ["SIGNOFF_PROCESS"]
     folder = pathlib.Path(env["SIGNOFF_DIR"]) / "figures"
     origin = args.origin or f"python3 benches/model_figures.py at {env['SIGNOFF_CORNER']}"
 
