@@ -42,6 +42,7 @@ CLOCK_FIGURE = re.compile(r"^\s*(ins_|check_|meas_failures\b)")
 CODES = (0, 2, 4, 6)              # de-emphasis in dB of codes 0 to 3
 UI = 625e-12
 LAUNCH_SETTLE = 9e-9              # s, start of the steady byte stream in benches/launch.sp
+CLOCKS_PER_BYTE = 4               # the launch deck's byte pattern repeats every four clock periods
 LAUNCH_SPREAD = 3e-12             # s, largest spread of one launch delay over the record
 SETTLE_WINDOW_NS = 100.0          # the ladder bench reads an unsettled run as its whole window
 CLOCK_NAME = re.compile(r"^ins_(full|half)_r[01]_(base|dly[0-6]|duty[0-5])_(even|odd)_ps$")
@@ -213,23 +214,30 @@ def clock_figures(figures):
 
 
 # LAUNCH DELAYS
-def steady_mean(samples, what):
-    if not samples:
+def steady_mean(samples, what, period=1):
+    """Mean of a steady run of delays. With period > 1 the delays repeat
+    with the byte pattern, so only the means of whole pattern periods must
+    agree, and the mean is taken over whole periods."""
+    if len(samples) < period:
         raise FigureError(f"launch: no {what} in the steady part of the record")
-    if max(samples) - min(samples) > LAUNCH_SPREAD:
-        raise FigureError(f"launch: {what} spreads over {1e12 * (max(samples) - min(samples)):.1f} ps, "
+    whole = len(samples) - len(samples) % period
+    means = [sum(samples[k:k + period]) / period for k in range(0, whole, period)]
+    if max(means) - min(means) > LAUNCH_SPREAD:
+        raise FigureError(f"launch: {what} spreads over {1e12 * (max(means) - min(means)):.1f} ps, "
                           "the stream is not steady")
-    return sum(samples) / len(samples)
+    return sum(samples[:whole]) / whole
 
 
-def launch_delays(table, vdd, settle=LAUNCH_SETTLE):
+def launch_delays(table, vdd, settle=LAUNCH_SETTLE, edges=None):
     """Delays from the gated clock (gclk) to the data pad and to the
     crossing of the forwarded pair. A data edge belongs to the last gclk
     edge before its dout edge, because the final mux switches on gclk."""
     time = table["time"]
     half = vdd / 2
-    edges = sorted([(t, "rise") for t in bits.crossings(time, table["gclk"], half, True)]
-                   + [(t, "fall") for t in bits.crossings(time, table["gclk"], half, False)])
+    if edges is None:
+        edges = [(t, "rise") for t in bits.crossings(time, table["gclk"], half, True)]
+        edges += [(t, "fall") for t in bits.crossings(time, table["gclk"], half, False)]
+    edges = sorted(edges)
     edge_times = np.array([t for t, _ in edges])
     if edge_times.size < 4:
         raise FigureError("launch: gclk does not toggle")
@@ -278,16 +286,43 @@ def launch_delays(table, vdd, settle=LAUNCH_SETTLE):
         out[f"launch_data_{name}_rise_ps"] = 1e12 * rise
         out[f"launch_data_{name}_fall_ps"] = 1e12 * fall
     for direction in ("rise", "fall"):
-        out[f"launch_clock_{direction}_ps"] = 1e12 * steady_mean(clock[direction], f"forwarded-clock {direction}")
+        out[f"launch_clock_{direction}_ps"] = 1e12 * steady_mean(clock[direction], f"forwarded-clock {direction}",
+                                                                 period=CLOCKS_PER_BYTE)
     return out
+
+
+def gate_edges(table, vdd):
+    """The gated clock's rising edges, with each falling edge placed where a
+    gate without duty error would put it: one input high time after the
+    rise. Delays taken from these edges carry the gate's own duty error to
+    the pads, as the model needs."""
+    time = table["time"]
+    half = vdd / 2
+    rising_in = bits.crossings(time, table["clk"], half, True)
+    falling_in = bits.crossings(time, table["clk"], half, False)
+    edges = []
+    for t_out in bits.crossings(time, table["gclk"], half, True):
+        if rising_in.size == 0 or t_out <= rising_in[0]:
+            continue
+        before = rising_in[(rising_in < t_out) & (rising_in > t_out - 2 * UI)]
+        if before.size == 0:
+            raise FigureError(f"launch: gclk rise at {t_out:g} s follows no clk rise within a period")
+        after = falling_in[falling_in > before[-1]]
+        if after.size == 0:
+            continue
+        edges.append((t_out, "rise"))
+        edges.append((t_out + after[0] - before[-1], "fall"))
+    if not edges:
+        raise FigureError("launch: the clock gate passes no edge")
+    return edges
 
 
 def launch_figures(folder, vdd):
     try:
-        table = waveform.read_table(folder / "launch.dat", ["gclk", "dout", "pad_dq", "pad_ckp", "pad_ckn"])
+        table = waveform.read_table(folder / "launch.dat", ["clk", "gclk", "dout", "pad_dq", "pad_ckp", "pad_ckn"])
     except MeasureError as error:
         raise FigureError(f"launch: {error}") from None
-    return launch_delays(table, vdd)
+    return launch_delays(table, vdd, edges=gate_edges(table, vdd))
 
 
 # WHOLE RUN

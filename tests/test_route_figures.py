@@ -123,6 +123,38 @@ class LaunchTest(unittest.TestCase):
         with self.assertRaises(mf.FigureError):
             mf.launch_delays(launch_table(DATA, CLOCK, stop=4e-9), VDD, settle=5e-9)
 
+    def test_gate_duty_error_reaches_the_clock_fall(self):
+        # The gate's input leads its output by 300 ps and is high 12 ps longer
+        # than the output, so the output falls 12 ps early. Taken from the
+        # input, the clock fall reads 12 ps shorter and the rise is unchanged.
+        table = launch_table(DATA, CLOCK)
+        events = []
+        t = 0.3e-9 - 300e-12
+        while t < table["time"][-1] - 1e-9:
+            events += [(t, True), (t + PERIOD / 2 + 12e-12, False)]
+            t += PERIOD
+        table["clk"] = ramps(table["time"], events, 0.0, 0.0, VDD)
+        out = mf.launch_delays(table, VDD, settle=5e-9, edges=mf.gate_edges(table, VDD))
+        self.assertAlmostEqual(out["launch_clock_rise_ps"], 530, delta=0.5)
+        self.assertAlmostEqual(out["launch_clock_fall_ps"], 503, delta=0.5)
+        self.assertAlmostEqual(out["launch_data_odd_rise_ps"], 488, delta=0.5)
+        self.assertAlmostEqual(out["launch_data_even_rise_ps"], 480, delta=0.5)
+
+    def test_gate_edges_without_input_clock_fail(self):
+        table = launch_table(DATA, CLOCK)
+        table["clk"] = np.zeros_like(table["time"])
+        with self.assertRaises(mf.FigureError):
+            mf.gate_edges(table, VDD)
+
+    def test_byte_periodic_delays_are_steady(self):
+        self.assertAlmostEqual(mf.steady_mean([1e-12, 5e-12, 1e-12, 5e-12] * 2, "x", period=4), 3e-12)
+        with self.assertRaises(mf.FigureError):
+            mf.steady_mean([1e-12, 5e-12, 1e-12, 5e-12], "x")
+        with self.assertRaises(mf.FigureError):
+            mf.steady_mean([1e-12] * 4 + [6e-12] * 4, "x", period=4)
+        with self.assertRaises(mf.FigureError):
+            mf.steady_mean([1e-12] * 3, "x", period=4)
+
     def test_missing_wave_file_fails(self):
         with tempfile.TemporaryDirectory() as folder:
             with self.assertRaises(mf.FigureError):
