@@ -2367,3 +2367,151 @@ The unit weights of the duty code measured within 2.2 ps of each other at
 both ranges and within 1 ps of zero at half rate, so measuring them at
 range 0 and full rate only would take about a quarter off the unit deck,
 which is for the plan to decide.
+
+RX clock path at ss
+-------------------
+
+Runs named ``clk_rx`` are ``signoff sim benches/blocks.toml clk_rx
+--samples 0`` at the corners of the limits, and ``signoff sim
+benches/crossed.toml clk_rx --samples 0`` at the crossings. Direct runs are
+ngspice decks on the same corner headers.
+
+Receiver pair out of saturation at the top common mode
+   The old ``clk_rx`` had an nfet pair with diode-connected pfet loads. At
+   ss_110C_1v71 its operating point with no differential put the pair's
+   drains at 0.96 V and its sources at 0.89 V at a common mode of 1.71 V,
+   so 0.08 V was left across the pair, against 0.40 V at 1.3 V. At
+   ss_n20C_1v71 the drains sat at 0.73 V and the sources at 0.71 V, and the
+   second stage's tail had 15 mV across it, which is why that crossing made
+   no edge at the top. With 200 mV peak at 800 MHz the delay from the pads
+   to ``ck`` at ss_110C_1v71 fell from 739 ps at 1.3 V to 603 ps at 1.71 V
+   (direct run), so while the common mode falls after a park every edge is
+   moved by a different amount. The first stage now has kit poly loads
+   (res_high_po, 0.69 um by 11 um) that drop about 0.45 V, a standard-Vt
+   pair whose body effect raises its threshold to about 0.8 V at the top,
+   and a cross-coupled nfet pair on its own tail for the hysteresis. The
+   delay now moves by 12 to 26 ps over the whole common-mode range.
+
+No hysteresis from the first poly-loaded stage
+   The first cut had a cross-coupled pair of 2 um on a quarter of the
+   pair's current and 4.4 kohm loads. Its stage gave under 1 mV of
+   hysteresis and the 16 to 20 mV at ``ck`` came from the output keepers (direct run at
+   ss_110C_1v71), because the pair's transconductance times the load was
+   below one. A wider cross-coupled pair (8 um), a tail of three quarters
+   of the input pair's and 5.7 kohm loads give a loop gain near two.
+
+Hysteresis spread over corners
+   The hysteresis is lowest at ff_110C_1v71 at the top common mode and
+   highest at ss_n20C_1v89. With a cross-coupled tail of half the pair's it
+   was 41 mV at tt and 22 mV at ff_110C_1v71 at the top, where the parked
+   pair's 15 mV of ripple then made edges (``parked_high_errors`` 35). With
+   three quarters it is 37 mV there and 77 mV at ss_n20C_1v89, below a
+   quarter of the 400 mV peak-to-peak swing. Wider input pairs and longer
+   loads did not narrow the spread of about two to one.
+
+Rise and fall of the second stage
+   With the poly-loaded first stage the second stage's mirrors, on 44 uA
+   each, gave ``ck`` a rise 29 ps faster than its fall at ss_110C_1v71. The
+   mirror node falls through the diode-connected pfet more slowly than it
+   rises, and the two opposite mirrors do not cancel it all. Tails of four
+   units bring it to 15 ps at ss and at most 8 ps elsewhere.
+
+.. list-table:: ``clk_rx`` after the change (``clk_rx`` runs, 200 mV peak)
+   :header-rows: 1
+
+   * - Corner
+     - Hysteresis at 1.4 V, at the top (mV)
+     - High time at 1.3 V, at the top (ps)
+     - Rise minus fall delay, worst (ps)
+     - Rise delay at 1.3 V, at the top (ps)
+     - Parked high, errors
+   * - tt_025C_1v80
+     - 64.7, 56.9
+     - 631.6, 631.6
+     - 6.6
+     - 505, 489
+     - 0
+   * - ss_110C_1v71
+     - 64.2, 59.5
+     - 640.0, 640.0
+     - 15.0
+     - 608, 596
+     - 0
+   * - ff_n20C_1v89
+     - 63.6, 51.1
+     - 627.0, 627.0
+     - 2.0
+     - 412, 386
+     - 0
+   * - ss_n20C_1v71
+     - 63.7, 59.2
+     - 628.9, 629.1
+     - 4.1
+     - 593, 580
+     - 0
+   * - ss_n20C_1v89
+     - 77.3, 69.4
+     - 631.4, 631.5
+     - 6.5
+     - 541, 523
+     - 0
+   * - ff_110C_1v71
+     - 44.7, 36.6
+     - 632.9, 632.8
+     - 7.9
+     - 472, 458
+     - 0
+   * - ff_025C_1v80_rchigh
+     - 60.4, 48.7
+     - 629.9, 629.8
+     - 4.9
+     - 506, 482
+     - 0
+   * - ss_025C_1v80_rclow
+     - 67.2, 61.7
+     - 631.8, 631.9
+     - 6.9
+     - 496, 484
+     - 0
+
+At ss_110C_1v71 the receiver's delay from the pads is now 596 to 608 ps,
+against 603 to 739 ps before, and its tails carry 14 units of the reference
+current against 8. The block figures that carry the insertion delay change
+with it.
+
+Short clock path at ss
+   A copy of ``benches/clock_path.sp`` cut to one bring-up opening, an RX
+   reset and two counted openings of 12 periods with 7.5 ns of park between
+   them, at full rate and duty 0, ran at ss_110C_1v71 (not committed). At
+   range 0, code 0 no pulse was lost at any node. ``clk_rx`` gave 739 ps and
+   then 521 to 542 ps of high time after the first opening and 798 ps and
+   then 568 to 587 ps after the second, against 920, 470 and 340 ps before
+   the change. The first RX edge came 2.84 and 2.80 ns after the gate's
+   enable rose at ``ckr`` and 7.92 and 7.88 ns at ``cke``. At range 1, code
+   127 ``cke`` made 17 rising edges for 24 sent by the end of the 70 ns run,
+   the first 14.6 ns after the gate opened, with 270 to 480 ps of high time
+   for 531 to 808 ps at the line's input. The receiver and ``duty_adjust``
+   lost nothing there.
+
+Pulses shrink in the loaded line at ss
+   This is open. Fed with a clean clock through two inverters (direct run at
+   ss_110C_1v71), the line at range 0, code 127 gave 671 ps for 668 ps in
+   but 342 ps for 493 ps, and at range 1, code 127 passed 664 ps for 668 ps
+   and lost every pulse of 543 ps and 443 ps. A pulse short of about 600 ps
+   shrinks further at every loaded node, while a longer one is kept. We
+   first took the unit loads, which charge through an nfet switch to about
+   vdd less one threshold, for the cause. A low-Vt switch gave 384 ps for
+   493 ps, a high-Vt cap 352 ps, and a transmission-gate switch lost every
+   pulse at range 0, code 127, we think because its full-swing load slows
+   each node further, so the partial charge is not the main cause. Line inverters of
+   1.5 and 2 times the width gave 467 and 478 ps for 493 ps at range 0,
+   code 127, and 429 and 460 ps at range 1, code 127, so the edge time of
+   the loaded nodes sets the shrink. The same change cuts the delay per
+   unit. On a single step at ff_n20C_1v89 the present line spans 1.41 ns
+   from code 0 to 127 at range 0 (2.27 UI at 1.6 Gb/s) and 2.83 ns at
+   range 1 (2.26 UI at 0.8 Gb/s), only 13% above the 2.0 UI that the range
+   rows need, and with inverters twice as wide range 0 spans 0.66 ns
+   (1.05 UI). The line and ``duty_adjust`` are therefore unchanged. The
+   fix to try is more pairs with fewer units on each node, which keeps the
+   delay per code and shortens every edge at the cost of insertion delay
+   and power.
