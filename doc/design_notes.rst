@@ -2390,7 +2390,7 @@ Receiver pair out of saturation at the top common mode
    (res_high_po, 0.69 um by 11 um) that drop about 0.45 V, a standard-Vt
    pair whose body effect raises its threshold to about 0.8 V at the top,
    and a cross-coupled nfet pair on its own tail for the hysteresis. The
-   delay now moves by 12 to 26 ps over the whole common-mode range.
+   delay now moves by 13 to 26 ps over the whole common-mode range.
 
 No hysteresis from the first poly-loaded stage
    The first cut had a cross-coupled pair of 2 um on a quarter of the
@@ -2414,7 +2414,16 @@ Rise and fall of the second stage
    each, gave ``ck`` a rise 29 ps faster than its fall at ss_110C_1v71. The
    mirror node falls through the diode-connected pfet more slowly than it
    rises, and the two opposite mirrors do not cancel it all. Tails of four
-   units bring it to 15 ps at ss and at most 8 ps elsewhere.
+   units bring it to 15 ps at ss and at most 8 ps elsewhere, and with the
+   header below it is at most 14 ps at every corner.
+
+Current while disabled
+   With ``en`` low the old and the new receiver both drew 93 uA at
+   ss_110C_1v71 and 214 uA at ff_n20C_1v89 (direct run with 800 MHz at the
+   pads) while ``ck`` stayed low. Both legs sit high, so both nfets of the
+   first mirror stage conduct around their idle tail and carry current from
+   the diode-connected pfet to the pull-down that holds ``o2a`` low. A pfet
+   header on that mirror, off with ``en`` low, brings it to 21 nA.
 
 .. list-table:: ``clk_rx`` after the change (``clk_rx`` runs, 200 mV peak)
    :header-rows: 1
@@ -2426,55 +2435,55 @@ Rise and fall of the second stage
      - Rise delay at 1.3 V, at the top (ps)
      - Parked high, errors
    * - tt_025C_1v80
-     - 64.7, 56.9
-     - 631.6, 631.6
-     - 6.6
-     - 505, 489
+     - 64.7, 57.0
+     - 622.8, 623.1
+     - 2.2
+     - 513, 496
      - 0
    * - ss_110C_1v71
      - 64.2, 59.5
-     - 640.0, 640.0
-     - 15.0
-     - 608, 596
+     - 630.4, 630.6
+     - 5.6
+     - 617, 604
      - 0
    * - ff_n20C_1v89
      - 63.6, 51.1
-     - 627.0, 627.0
-     - 2.0
-     - 412, 386
+     - 620.1, 620.2
+     - 4.9
+     - 418, 392
      - 0
    * - ss_n20C_1v71
-     - 63.7, 59.2
-     - 628.9, 629.1
-     - 4.1
-     - 593, 580
+     - 63.8, 59.3
+     - 611.3, 612.2
+     - 13.7
+     - 608, 595
      - 0
    * - ss_n20C_1v89
-     - 77.3, 69.4
-     - 631.4, 631.5
-     - 6.5
-     - 541, 523
+     - 77.4, 69.4
+     - 620.6, 621.2
+     - 4.4
+     - 551, 532
      - 0
    * - ff_110C_1v71
      - 44.7, 36.6
-     - 632.9, 632.8
-     - 7.9
-     - 472, 458
+     - 626.0, 625.9
+     - 1.0
+     - 478, 463
      - 0
    * - ff_025C_1v80_rchigh
      - 60.4, 48.7
-     - 629.9, 629.8
-     - 4.9
-     - 506, 482
+     - 623.8, 623.9
+     - 1.2
+     - 512, 487
      - 0
    * - ss_025C_1v80_rclow
-     - 67.2, 61.7
-     - 631.8, 631.9
-     - 6.9
-     - 496, 484
+     - 67.2, 61.8
+     - 617.2, 617.8
+     - 7.8
+     - 509, 496
      - 0
 
-At ss_110C_1v71 the receiver's delay from the pads is now 596 to 608 ps,
+At ss_110C_1v71 the receiver's delay from the pads is now 604 to 617 ps,
 against 603 to 739 ps before, and its tails carry 14 units of the reference
 current against 8. The block figures that carry the insertion delay change
 with it.
@@ -2482,7 +2491,8 @@ with it.
 Short clock path at ss
    A copy of ``benches/clock_path.sp`` cut to one bring-up opening, an RX
    reset and two counted openings of 12 periods with 7.5 ns of park between
-   them, at full rate and duty 0, ran at ss_110C_1v71 (not committed). At
+   them, at full rate and duty 0, ran at ss_110C_1v71 (not committed) on
+   the receiver of 3675c3b, before the header was added. At
    range 0, code 0 no pulse was lost at any node. ``clk_rx`` gave 739 ps and
    then 521 to 542 ps of high time after the first opening and 798 ps and
    then 568 to 587 ps after the second, against 920, 470 and 340 ps before
