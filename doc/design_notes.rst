@@ -2491,17 +2491,19 @@ with it.
 Short clock path at ss
    A copy of ``benches/clock_path.sp`` cut to one bring-up opening, an RX
    reset and two counted openings of 12 periods with 7.5 ns of park between
-   them, at full rate and duty 0, ran at ss_110C_1v71 (not committed) on
-   the receiver of 3675c3b, before the header was added. At
-   range 0, code 0 no pulse was lost at any node. ``clk_rx`` gave 739 ps and
-   then 521 to 542 ps of high time after the first opening and 798 ps and
-   then 568 to 587 ps after the second, against 920, 470 and 340 ps before
-   the change. The first RX edge came 2.84 and 2.80 ns after the gate's
-   enable rose at ``ckr`` and 7.92 and 7.88 ns at ``cke``. At range 1, code
-   127 ``cke`` made 17 rising edges for 24 sent by the end of the 70 ns run,
-   the first 14.6 ns after the gate opened, with 270 to 480 ps of high time
-   for 531 to 808 ps at the line's input. The receiver and ``duty_adjust``
-   lost nothing there.
+   them, at full rate and duty 0, ran at ss_110C_1v71 (not committed). At
+   range 0, code 0 no pulse was lost at any node. ``clk_rx`` gave 729 ps and
+   then 511 to 533 ps of high time after the first opening and 788 ps and
+   then 558 to 578 ps after the second, against 920, 470 and 340 ps before
+   the change. The shortfall from 625 ps is the forwarded pair's own duty,
+   which the receiver alone keeps within 6 ps on a clean clock. The first
+   RX edge came 2.85 and 2.81 ns after the gate's enable rose at ``ckr``
+   and 7.93 and 7.89 ns at ``cke``. At range 1, code 127 ``cke`` made 15
+   rising edges for 24 sent by the end of the 70 ns run, the first 14.6 ns
+   after the gate opened, with 23 to 575 ps of high time for 521 to 799 ps
+   at the line's input. The receiver and ``duty_adjust`` lost nothing
+   there. An earlier run without the header gave the same picture with 7
+   pulses lost at range 1.
 
 Pulses shrink in the loaded line at ss
    This is open. Fed with a clean clock through two inverters (direct run at
