@@ -15,7 +15,7 @@ MODEL_CORE_OBJECTS := $(MODEL_CORE:%=$(MODEL_BUILD)/obj/%.o)
 MODEL_RUN_OBJECTS := $(MODEL_RUN:%=$(MODEL_BUILD)/obj/%.o) $(MODEL_BUILD)/obj/route.o \
 	$(MODEL_BUILD)/obj/logic_verilated.o
 
-.PHONY: model model-test model-deemphasis
+.PHONY: model model-test model-deemphasis training-trace
 
 model: $(MODEL_BUILD)/ulldq_model
 
@@ -55,3 +55,10 @@ model-test: $(MODEL_BUILD)/model_test
 model-deemphasis: model
 	python3 benches/model_figures.py --corner ss_110C_1v71 --out $(MODEL_BUILD)/figures_ss.json
 	python3 benches/model.py --deemphasis $(MODEL_BUILD)/figures_ss.json
+
+# Codes and sequencer state of one bring-up at tt, drawn for the logic notes
+training-trace: model
+	$(MODEL_BUILD)/ulldq_model trace --figures model/figures_tt.json --route channel/route_elements.txt \
+		--out $(MODEL_BUILD)/training_trace_tt.csv
+	$(PYTHON) benches/plot_training.py $(MODEL_BUILD)/training_trace_tt.csv --out doc/img/training_trace.png \
+		--title "Bring-up of one slice at tt_025C_1v80, 1.6 Gb/s"

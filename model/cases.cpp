@@ -39,15 +39,17 @@ struct Context {
     std::string figures;
     std::string route;
     double lossy_pole;
+    double lossy_flat_db;
     int lossy_de;
 };
 
 // The route's responses take seconds each, so every case shares them
-const Setup& setup_for(const Context& context, double pole) {
-    static std::map<double, Setup> setups;
-    auto found = setups.find(pole);
+const Setup& setup_for(const Context& context, double pole, double flat_db = 0) {
+    static std::map<std::pair<double, double>, Setup> setups;
+    auto key = std::make_pair(pole, flat_db);
+    auto found = setups.find(key);
     if (found == setups.end())
-        found = setups.emplace(pole, load_setup(context.figures, context.route, "route_dq", pole)).first;
+        found = setups.emplace(key, load_setup(context.figures, context.route, "route_dq", pole, flat_db)).first;
     return found->second;
 }
 
@@ -124,7 +126,7 @@ Verdict lossy_route(const Context& context) {
     // A single pole behind the 10 dB route, with -6 dB of de-emphasis, leaves
     // an eye too small for five reference codes but wide enough for coarse
     // centring. The window of poles that does this is narrow (see the notes).
-    const Setup& setup = setup_for(context, context.lossy_pole);
+    const Setup& setup = setup_for(context, context.lossy_pole, context.lossy_flat_db);
     auto link = make_link(setup, case_options());
     Training training = bring_up(*link, full, train_words, context.lossy_de);
     Verdict verdict;
@@ -335,7 +337,8 @@ void print(const std::string& name, const Verdict& verdict) {
 
 int run_case(const std::string& name, const Values& values) {
     Context context{value(values, "figures"), value(values, "route"),
-                    std::stod(value(values, "lossy-pole", "0.57e-9")), std::stoi(value(values, "lossy-de", "3"))};
+                    std::stod(value(values, "lossy-pole", "0.57e-9")), std::stod(value(values, "lossy-flat-db", "0")),
+                    std::stoi(value(values, "lossy-de", "3"))};
     std::vector<std::pair<std::string, std::function<void()>>> cases;
     for (int de = 0; de < 4; ++de)
         cases.emplace_back("bringup_de" + std::to_string(de),

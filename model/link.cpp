@@ -29,15 +29,25 @@ std::vector<double> with_pole(const std::vector<double>& step, double dt, double
     return out;
 }
 
+std::vector<double> with_flat_loss(const std::vector<double>& step, double loss_db) {
+    if (!(loss_db >= 0) || !std::isfinite(loss_db)) throw std::runtime_error("flat loss must be a finite dB figure of 0 or more");
+    double gain = std::pow(10.0, -loss_db / 20.0);
+    std::vector<double> out(step.size());
+    for (std::size_t i = 0; i < step.size(); ++i) out[i] = gain * step[i];
+    return out;
+}
+
 }  // namespace
 
 // CHANNEL
 
 Channel make_channel(const std::vector<double>& through, const std::vector<double>& fext, double dt,
-                     double delay, const Figures& figures, double extra_pole) {
+                     double delay, const Figures& figures, double extra_pole, double flat_loss_db) {
     Channel channel;
-    channel.through = make_edge_table(with_pole(through, dt, extra_pole), dt, delay, figures.rise, figures.fall);
-    channel.fext = make_edge_table(with_pole(fext, dt, extra_pole), dt, delay, figures.rise, figures.fall);
+    channel.through = make_edge_table(with_flat_loss(with_pole(through, dt, extra_pole), flat_loss_db), dt, delay,
+                                      figures.rise, figures.fall);
+    channel.fext = make_edge_table(with_flat_loss(with_pole(fext, dt, extra_pole), flat_loss_db), dt, delay,
+                                   figures.rise, figures.fall);
     channel.span = dt * static_cast<double>(through.size()) + delay;
 
     // Forwarded-clock crossing: a 0 dB driver toggling every tick until the

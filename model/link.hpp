@@ -71,9 +71,10 @@ struct Channel {
     std::array<double, 2> pair_arrival{};
 };
 
-// extra_pole adds a single pole (s) behind the route, for a route lossier than the real one
+// extra_pole adds a single pole (s) behind the route and flat_loss_db a loss
+// equal at every frequency, each for a route lossier than the real one
 Channel make_channel(const std::vector<double>& through, const std::vector<double>& fext, double dt,
-                     double delay, const Figures& figures, double extra_pole = 0);
+                     double delay, const Figures& figures, double extra_pole = 0, double flat_loss_db = 0);
 
 // Gated-clock edge to the forwarded pair's crossing at the RX pad, for a
 // rising (edge 0) or falling (edge 1) edge

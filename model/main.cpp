@@ -5,6 +5,7 @@
 #include <iostream>
 #include <map>
 #include <memory>
+#include <sstream>
 #include <stdexcept>
 #include <string>
 #include <vector>
@@ -40,7 +41,7 @@ struct Arguments {
 
 Arguments parse(int argc, char** argv) {
     Arguments out;
-    if (argc < 2) throw std::runtime_error("usage: ulldq_model run|waveform|case [--key value ...]");
+    if (argc < 2) throw std::runtime_error("usage: ulldq_model run|waveform|case|trace [--key value ...]");
     out.mode = argv[1];
     for (int i = 2; i < argc; ++i) {
         std::string key = argv[i];
@@ -175,6 +176,48 @@ int run_bench(const Arguments& args) {
     return failed ? 1 : 0;
 }
 
+// One bring-up of one slice, with its codes and sequencer state written at
+// every word clock on which one of them changed, and at the last one
+int trace_mode(const Arguments& args) {
+    Setup setup = load_setup(args.get("figures"), args.get("route"), "route_dq", 0.0);
+    LinkOptions options;
+    options.slices = 1;
+    Link link(setup.figures, setup.channel, options, verilated_logic());
+    std::ofstream out(args.get("out"));
+    if (!out) throw std::runtime_error("cannot write " + args.get("out"));
+    out << "word,state,de,ref_even,ref_odd,delay,duty\n";
+    std::string last;
+    long last_word = -1;
+    auto row = [&](long word) {
+        Codes codes = applied_codes(link, 0);
+        std::ostringstream line;
+        line << static_cast<int>(link.pins(0).state) << "," << codes.de << "," << codes.ref_even << ","
+             << codes.ref_odd << "," << codes.delay << "," << codes.duty;
+        if (line.str() != last) {
+            out << word << "," << line.str() << "\n";
+            last = line.str();
+            last_word = word;
+        }
+        return line.str();
+    };
+    long words = static_cast<long>(args.number("words", 400000));
+    int de = static_cast<int>(args.number("de", -1));
+    long final_word = 0;
+    std::string final_line;
+    Training training = bring_up(link, full, words, de, [&](long word) {
+        final_line = row(word);
+        final_word = word;
+    });
+    if (final_word != last_word) out << final_word << "," << final_line << "\n";
+    if (!out) throw std::runtime_error("writing " + args.get("out") + " failed");
+    std::printf("trace_words = %ld\n", training.words);
+    if (!training.all_ready) {
+        std::cerr << "model: the traced bring-up did not finish ready\n";
+        return 1;
+    }
+    return 0;
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -183,6 +226,7 @@ int main(int argc, char** argv) {
         if (args.mode == "run") return run_bench(args);
         if (args.mode == "waveform") return waveform_mode(args.values);
         if (args.mode == "case") return run_case(args.get("name"), args.values);
+        if (args.mode == "trace") return trace_mode(args);
         throw std::runtime_error("unknown mode " + args.mode);
     } catch (const std::exception& error) {
         std::cerr << "model: " << error.what() << "\n";

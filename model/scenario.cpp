@@ -31,11 +31,16 @@ Codes applied_codes(const Link& link, int slice) {
 
 // TRAINING
 
-Training wait_trained(Link& link, long max_words) {
+Training wait_trained(Link& link, long max_words, const WordHook& each_word) {
     Training out;
     long start = link.now_tick();
     while ((link.now_tick() - start) / Link::ticks_per_word < max_words) {
-        link.run_words(16);
+        if (each_word) {
+            link.run_words(1);
+            each_word((link.now_tick() - start) / Link::ticks_per_word);
+        } else {
+            link.run_words(16);
+        }
         bool settled = true;
         for (int i = 0; i < link.slices(); ++i)
             settled = settled && (link.pins(i).ready || link.pins(i).timeout);
@@ -175,7 +180,7 @@ namespace ulldq {
 // SET-UP
 
 Setup load_setup(const std::string& figures_path, const std::string& route_path, const std::string& variant,
-                 double extra_pole) {
+                 double extra_pole, double flat_loss_db) {
     Setup setup;
     setup.figures = read_figures(figures_path);
     Route route = read_route(route_path, variant);
@@ -183,7 +188,7 @@ Setup load_setup(const std::string& figures_path, const std::string& route_path,
     setup.responses = step_responses(route, z0, z0, 2e-12, 1.2e-6);
     const Responses& responses = setup.responses;
     setup.channel = make_channel(responses.through, responses.fext, responses.dt, responses.delay, setup.figures,
-                                 extra_pole);
+                                 extra_pole, flat_loss_db);
     return setup;
 }
 
@@ -216,15 +221,22 @@ void configure(Link& link, Rate rate, int de) {
 
 }  // namespace
 
-Training bring_up(Link& link, Rate rate, long max_words, int de) {
+Training bring_up(Link& link, Rate rate, long max_words, int de, const WordHook& each_word) {
     link.set_reset(true);
     link.run_words(4);
     link.set_reset(false);
     link.run_words(4);
     configure(link, rate, de);
     link.write(-1, reg::command, reg::bringup);
-    link.run_words(8);
-    return wait_trained(link, max_words);
+    if (!each_word) {
+        link.run_words(8);
+        return wait_trained(link, max_words);
+    }
+    for (long word = 1; word <= 8; ++word) {
+        link.run_words(1);
+        each_word(word);
+    }
+    return wait_trained(link, max_words, [&](long word) { each_word(word + 8); });
 }
 
 Training retrain(Link& link, Rate rate, long max_words) {

@@ -1,5 +1,6 @@
 #pragma once
 
+#include <functional>
 #include <ostream>
 #include <string>
 #include <vector>
@@ -36,9 +37,9 @@ struct Setup {
     Responses responses;
 };
 
-// extra_pole (s) makes a route lossier than the variant, for the logic bench
+// extra_pole (s) and flat_loss_db make a route lossier than the variant, for the logic bench
 Setup load_setup(const std::string& figures_path, const std::string& route_path, const std::string& variant,
-                 double extra_pole);
+                 double extra_pole, double flat_loss_db = 0);
 
 struct Codes {
     int de = 0, ref_even = 0, ref_odd = 0, delay = 0, range = 0, duty = 0, rate_half = 0;
@@ -57,15 +58,18 @@ struct Training {
 // Delay codes in one UI of a rate, from the clock figures and the options' scale
 int ui_codes(const Link& link, Rate rate);
 
+// Called after every word clock of a traced bring-up, with the words since the command
+using WordHook = std::function<void(long word)>;
+
 // Reset, set the rate, de-emphasis and UI codes, then bring-up on every
 // slice, bounded by max_words. de < 0 keeps the reset value.
-Training bring_up(Link& link, Rate rate, long max_words, int de = -1);
+Training bring_up(Link& link, Rate rate, long max_words, int de = -1, const WordHook& each_word = {});
 // Bring-up at another rate without a reset
 Training retrain(Link& link, Rate rate, long max_words);
 // Rate change to stored codes; returns once every slice is ready again
 Training change_rate(Link& link, Rate rate, long max_words);
 // Wait for every slice to be ready or timed out
-Training wait_trained(Link& link, long max_words);
+Training wait_trained(Link& link, long max_words, const WordHook& each_word = {});
 
 // Mission mode with independent random words on every slice, so that the
 // neighbours' data is not aligned with the victim's
