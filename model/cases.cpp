@@ -7,6 +7,7 @@
 #include <iostream>
 #include <sstream>
 #include <stdexcept>
+#include <tuple>
 #include <vector>
 
 #include "json.hpp"
@@ -41,15 +42,17 @@ struct Context {
     double lossy_pole;
     double lossy_flat_db;
     int lossy_de;
+    std::string lossy_variant;
 };
 
 // The route's responses take seconds each, so every case shares them
-const Setup& setup_for(const Context& context, double pole, double flat_db = 0) {
-    static std::map<std::pair<double, double>, Setup> setups;
-    auto key = std::make_pair(pole, flat_db);
+const Setup& setup_for(const Context& context, double pole, double flat_db = 0,
+                       const std::string& variant = "route_dq") {
+    static std::map<std::tuple<std::string, double, double>, Setup> setups;
+    auto key = std::make_tuple(variant, pole, flat_db);
     auto found = setups.find(key);
     if (found == setups.end())
-        found = setups.emplace(key, load_setup(context.figures, context.route, "route_dq", pole, flat_db)).first;
+        found = setups.emplace(key, load_setup(context.figures, context.route, variant, pole, flat_db)).first;
     return found->second;
 }
 
@@ -126,7 +129,7 @@ Verdict lossy_route(const Context& context) {
     // A single pole behind the 10 dB route, with -6 dB of de-emphasis, leaves
     // an eye too small for five reference codes but wide enough for coarse
     // centring. The window of poles that does this is narrow (see the notes).
-    const Setup& setup = setup_for(context, context.lossy_pole, context.lossy_flat_db);
+    const Setup& setup = setup_for(context, context.lossy_pole, context.lossy_flat_db, context.lossy_variant);
     auto link = make_link(setup, case_options());
     Training training = bring_up(*link, full, train_words, context.lossy_de);
     Verdict verdict;
@@ -338,7 +341,7 @@ void print(const std::string& name, const Verdict& verdict) {
 int run_case(const std::string& name, const Values& values) {
     Context context{value(values, "figures"), value(values, "route"),
                     std::stod(value(values, "lossy-pole", "0.57e-9")), std::stod(value(values, "lossy-flat-db", "0")),
-                    std::stoi(value(values, "lossy-de", "3"))};
+                    std::stoi(value(values, "lossy-de", "3")), value(values, "lossy-variant", "route_dq")};
     std::vector<std::pair<std::string, std::function<void()>>> cases;
     for (int de = 0; de < 4; ++de)
         cases.emplace_back("bringup_de" + std::to_string(de),

@@ -208,6 +208,23 @@ void test_pair_arrival() {
               + " ps from " + std::to_string(tx_error * 1e12) + " ps)");
 }
 
+// A flat loss scales the route's response at every lag and keeps its timing
+void test_flat_loss() {
+    Figures figures = read_figures(cases_dir + "/figures_good.json");
+    double dt = 1e-12;
+    std::vector<double> step(20000, 0.5), quiet(20000, 0.0);
+    Channel plain = make_channel(step, quiet, dt, 100e-12, figures);
+    Channel lossy = make_channel(step, quiet, dt, 100e-12, figures, 0.0, 20.0 * std::log10(4.0));
+    double worst = 0;
+    for (double lag : {120e-12, 160e-12, 400e-12, 5e-9})
+        for (bool rising : {true, false})
+            worst = std::max(worst, std::fabs(lossy.through.at(lag, rising) - 0.25 * plain.through.at(lag, rising)));
+    check(plain.through.at(5e-9, true) > 0.4 && worst < 1e-12, "12 dB of flat loss leaves a quarter of the response");
+    check(std::fabs(lossy.clock_delay - plain.clock_delay) < 1e-13, "a flat loss keeps the clock's crossing");
+    check(throws([&] { make_channel(step, quiet, dt, 100e-12, figures, 0.0, -3.0); }), "a negative flat loss fails");
+    check(throws([&] { make_channel(step, quiet, dt, 100e-12, figures, 0.0, NAN); }), "a flat loss of NaN fails");
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -219,7 +236,7 @@ int main(int argc, char** argv) {
     std::vector<std::function<void()>> tests = {test_gaussian_edge, test_noise_only, test_bathtub_orders,
                                                 test_edge_table, test_track_tail, test_figures,
                                                 test_composition, test_clock_arrival, test_pair_spacing,
-                                                test_pair_arrival};
+                                                test_pair_arrival, test_flat_loss};
     for (auto& test : tests) {
         try {
             test();
