@@ -141,7 +141,9 @@ Verdict lossy_route(const Context& context) {
     return verdict;
 }
 
-Verdict phase_sweep(const Context& context) {
+// duty_ui of RX duty error at a duty step of duty_scale makes the duty loop run at every phase
+Verdict phase_sweep(const Context& context, double duty_ui = 0.0, double duty_scale = 1.0,
+                    const char* figure = "centring_error_ui") {
     const Setup& setup = setup_for(context, 0.0);
     Verdict verdict;
     double worst = 0;
@@ -150,6 +152,8 @@ Verdict phase_sweep(const Context& context) {
         LinkOptions options = case_options();
         options.slices = 1;
         options.clock_phase = k * Link::tick / 8;
+        options.rx_duty_error = duty_ui * Link::tick;
+        options.duty_scale = duty_scale;
         auto link = make_link(setup, options);
         Training training = bring_up(*link, full, train_words);
         verdict.detail += " [" + std::to_string(k) + "/8 UI: " + describe(training);
@@ -162,7 +166,7 @@ Verdict phase_sweep(const Context& context) {
         worst = std::max(worst, worst_centring(*link, verdict.detail));
         verdict.detail += "]";
     }
-    std::printf("centring_error_ui = %.4f\n", worst);
+    std::printf("%s = %.4f\n", figure, worst);
     verdict.pass = every && worst <= centring_limit;
     return verdict;
 }
@@ -364,6 +368,14 @@ int run_case(const std::string& name, const Values& values) {
             double scale = corner.second;
             cases.emplace_back(label, [&, label, duty, scale] { print(label, duty_case(context, duty, scale)); });
         }
+    for (auto corner : corners) {
+        std::string label = std::string("phase_duty_") + corner.first;
+        std::string figure = "centring_error_" + std::string(corner.first) + "_ui";
+        double scale = corner.second;
+        cases.emplace_back(label, [&, label, figure, scale] {
+            print(label, phase_sweep(context, 0.2, scale, figure.c_str()));
+        });
+    }
     cases.emplace_back("tx_duty_3ui", [&] { print("tx_duty_3ui", tx_duty_case(context)); });
     cases.emplace_back("rate_duty", [&] { print("rate_duty", cr3_case(context)); });
     cases.emplace_back("idle_wake", [&] {

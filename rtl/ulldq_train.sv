@@ -49,6 +49,7 @@ module ulldq_train (
   localparam int REF_MIN     = 5;
   localparam int UI_NOMINAL  = 50;    // a measured UI must lie within 0.75 and 1.5 of this
   localparam logic signed [5:0] DUTY_TRIAL = 6'sd8;
+  localparam int TRIAL_MOVE = 6;      // expected odd move over the trial, in delay codes
   localparam logic [6:0] DELAY_TOP = 7'd127;
   localparam logic [6:0] REF_TOP   = 7'd63;
 
@@ -187,12 +188,14 @@ module ulldq_train (
   assign coarse_mid  = 7'(({1'b0, pair_even} + {1'b0, pair_odd}) >> 1);
   assign ui_gap      = (ui_seen > ui_out) ? ui_seen - ui_out : ui_out - ui_seen;
 
-  // The odd window follows the trial's expected move of one delay code per
-  // duty code towards the even eye, whatever the separation. A window moved
-  // only by the separation lost the eye once the gain passed about 1.
+  // The odd window follows the trial's expected move towards the even eye,
+  // whatever the separation. One duty code moves the odd slicer 0.57 to 0.8
+  // delay codes over the corners, so the window moves by three quarters of
+  // the trial, which misses the eye by at most 2 codes for gains of 0.5 to 1.
+  // A window moved by the whole trial missed it by 2.7 codes at tt.
   always_comb begin
-    trial_odd_wide = (sep_now < 8'sd0) ? $signed({2'b00, best_centre[1]}) + 9'(DUTY_TRIAL)
-                                      : $signed({2'b00, best_centre[1]}) - 9'(DUTY_TRIAL);
+    trial_odd_wide = (sep_now < 8'sd0) ? $signed({2'b00, best_centre[1]}) + 9'(TRIAL_MOVE)
+                                      : $signed({2'b00, best_centre[1]}) - 9'(TRIAL_MOVE);
     if (trial_odd_wide < 9'sd0)
       trial_odd_centre = 7'd0;
     else if (trial_odd_wide > 9'sd127)

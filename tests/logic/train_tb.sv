@@ -219,7 +219,7 @@ module train_tb;
   real         worst;
   real         sweep_errors [2] = '{0.20, 0.30};
   real         grid_eyes [2]    = '{0.75, 0.8};
-  real         grid_gains [3]   = '{0.7, 1.0, 1.2};
+  real         grid_gains [5]   = '{0.57, 0.7, 0.8, 1.0, 1.2};
   real         grid_seps [3]    = '{2.5, 4.0, 6.0};
 
   initial begin
