@@ -247,7 +247,7 @@ The steps run in this order:
    centre from the pair, so both runs come from the same UI. A window that
    reaches past an end of the line is clipped there. The first scan is at
    duty 0. A trial duty code of 8 follows, with the sign that should bring
-   the slicers together, and the odd window moves 8 delay codes towards the
+   the slicers together, and the odd window moves 6 delay codes towards the
    even centre with it. The change of separation over the trial gives the
    separation per duty code, and each later scan sets the duty code that
    should cancel the separation. The step ends when the centres agree
@@ -268,12 +268,25 @@ sits about 33 ps (0.026 UI) from its own centre, plus up to one delay code
 from the rounding of the centres.
 
 We assume a positive duty code makes the odd slicer sample later, so its
-centre moves to lower delay codes, by about one delay code per duty code.
-The loop measures the real gain, so the opposite sign costs at most one
-more scan (the trial is retried with the other sign when it moves the odd
-run out of its window). While the clock runs, the delay and duty codes
+centre moves to lower delay codes. One duty code moves it 0.57 to 0.8
+delay codes over the corners (0.67 at tt), so the trial's odd window moves
+by three quarters of the trial and misses the eye by at most 2 codes for
+any gain from 0.5 to 1. The loop measures the real gain, so the opposite
+sign costs at most one more scan (the trial is retried with the other sign
+when it moves the odd run out of its window). While the clock runs, the delay and duty codes
 move one step per word clock. They change at once only while the gate is
 shut.
+
+The trace below is one bring-up of one slice at 1.6 Gb/s on the tt block
+figures, drawn by ``make training-trace`` (``ulldq_model trace`` on
+``model/figures_tt.json``, plotted by ``benches/plot_training.py``). The
+delay ramps are the coarse sweep and the three fine scans (duty 0, the
+trial of -8 and the loop's code of -3), and the reference ramp between
+them is the reference scan. The slice was ready 18,006 word clocks after
+the command, with delay 72, duty -3 and references 30 and 29.
+
+.. image:: img/training_trace.png
+   :alt: Sequencer state, delay, reference, duty and de-emphasis codes against the word clock during one bring-up
 
 Time-outs
 ---------

@@ -259,12 +259,29 @@ margin.
      - one RX byte-clock edge dropped in idle is flagged after wake
    * - ``duty_020_*``, ``duty_030_*``
      - an RX clock duty error of 0.2 or 0.30 UI trained out to within 0.05 UI on both slicers, with the duty step of the figures scaled by 1.0 (tt), 1.2 (ss) and 0.85 (ff)
+   * - ``phase_duty_tt``, ``phase_duty_ss``, ``phase_duty_ff``
+     - the phase sweep with 0.2 UI of RX duty error and the duty step scaled as for ``duty_020_*``, so the duty loop runs at every phase, and the worst is printed as ``centring_error_tt_ui``, ``centring_error_ss_ui`` and ``centring_error_ff_ui``
    * - ``tx_duty_3ui``
      - 26 ps of TX duty error with the line scaled to 3 UI, both slicers within 0.05 UI
    * - ``rate_duty``
      - 0.8, 1.6 (with a duty code trained against 0.2 UI of duty error) and 0.8 Gb/s again, ending locked with equal TX and RX divider counts
    * - ``idle_wake``
      - idle and wake within 64 word clocks with every code unchanged
+
+The lossy route of ``lossy_route`` can be changed for a sweep with
+``ulldq_model case --name lossy_route`` and ``--lossy-pole`` (s),
+``--lossy-flat-db`` (a loss equal at every frequency, which scales the
+route's response about VDDQ), ``--lossy-variant`` (``route_dq`` or
+``route_dq_13db``) and ``--lossy-de``. The defaults are the case's route.
+
+``ulldq_model trace --figures F --route R --out TRACE.csv`` brings up one
+slice at 1.6 Gb/s and writes the word clock, sequencer state and the
+``de``, ``ref_even``, ``ref_odd``, ``delay`` and ``duty`` codes at every
+word clock on which one of them changed, and at the last one. It fails
+when the slice does not end ready. ``make training-trace`` runs it on the
+tt figures and draws ``doc/img/training_trace.png`` with
+``benches/plot_training.py``, which refuses a trace with a wrong header, a
+garbled row, a code out of range or a word clock that does not rise.
 
 Run time and status
 -------------------
