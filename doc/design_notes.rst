@@ -2367,3 +2367,63 @@ The unit weights of the duty code measured within 2.2 ps of each other at
 both ranges and within 1 ps of zero at half rate, so measuring them at
 range 0 and full rate only would take about a quarter off the unit deck,
 which is for the plan to decide.
+
+Training loop
+-------------
+
+The logic bench runs below are ``python3 benches/logic.py`` on
+``model/figures_tt.json``. Single cases were run as ``ulldq_model case
+--name NAME`` on the same figures, and the slice bench is ``make
+logic-tests``.
+
+**The duty trial's odd window missed the eye at the model's duty steps.**
+The trial window moved the odd slicer's window by the whole trial of 8
+delay codes, while one duty code moves the odd slicer 0.67 delay codes at
+tt, 0.80 at the ss step and 0.57 at the ff step, so the window sat 1.6 to
+3.4 codes past the eye. We added the phase sweep with 0.2 UI of RX duty
+error at each of the three duty steps to the logic bench
+(``phase_duty_tt``, ``phase_duty_ss``, ``phase_duty_ff``), so that the
+duty loop runs at every phase. With the old window ``phase_duty_ff`` timed
+out in step 4 at 6/8 UI (a model built from the old logic in
+``build/model_old``). The window now moves by 6 codes, three quarters of
+the trial, which misses the eye by at most 2 codes for any gain from 0.5
+to 1. All three sweeps then trained at every phase, with worst centring
+errors of 0.039 (tt), 0.049 (ss) and 0.043 UI (ff) against the cases'
+0.05 UI. The ss figure leaves little room. The plain ``phase_sweep`` went
+from 0.025 to 0.041 UI, its worst now the odd slicer at 5/8 UI, and the
+cause of that change was not looked into.
+
+**No lossy route makes the reference step the one that times out.** With
+the case's route (10 dB route, 0.57 ns pole, -6 dB) every slice timed out
+in step 2 before and after the duty change. A pole narrows the eye
+before it lowers it, so we added a loss equal at every frequency
+(``--lossy-flat-db``), which keeps the crossings. On this POD link such a
+loss scales the swing about VDDQ by a factor k, so we expect the eye's
+middle to rise by (1 - k) of its distance from VDDQ while its height
+falls to k of its own, away from the tried references. At -6 dB the slices trained up to 3 dB, 3.2 dB
+left one slice in step 2, and from 3.4 dB to 8 dB every slice timed out
+in step 2. At 0 dB the change came between 3.0 and 3.6 dB, and at -2 dB
+between 3.2 and 4 dB, with one slice timing out in step 4 at 3.4 dB.
+We then tried the 13 dB route with poles of 0 to 0.34 ns at -2 dB, 0 to
+0.3 ns at -6 dB, 0.3 ns at -4 dB and 0.3 and 0.4 ns at 0 dB, and the
+10 dB route with poles of 0.4 to 0.6 ns at -2 dB and 0.4 to 0.5 ns at
+-4 dB. The closest were the 13 dB route at -2 dB with a 0.28 ns pole
+and at -4 dB with a 0.3 ns pole, where two slices timed out in step 3 and
+one in step 2, and the 10 dB route at -4 dB with a 0.4 ns pole, where
+only slice 0 timed out (in step 3) and the other two trained. Between
+training and the coarse time-out the slices always split. Coarse centring
+tries only the implied reference and 8 codes either side, and it needs a
+run of 0.25 UI, while the reference scan needs 5 codes (51 mV). An eye
+that passes the first and fails the second must be under 5 codes tall,
+at least 0.25 UI wide at its middle and, for a diamond-shaped eye,
+centred within about 1.5 codes of a tried reference, on every slice at
+once. The coarse step follows the
+plan's Logic section, so we left it alone. The case's route is unchanged
+and ``lossy_route`` stays failed.
+
+**The slice bench's trial grid now holds the model's gains.** The grid of
+``make logic-tests`` had gains of 0.7, 1.0 and 1.2 delay codes per duty
+code. We added 0.57 and 0.8, the ff and ss steps on the tt figures. With
+the new window all 30 grid cases trained, the worst within 0.032 UI
+(0.022 UI at the two new gains), and the bench's 44 cases passed in 16
+minutes.

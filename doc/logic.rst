@@ -338,8 +338,8 @@ duty code moves the odd slicer only at 1.6 Gb/s. At 0.8 Gb/s the odd
 slicer keeps a fixed split, 0.06 UI unless a case sets another. Cases
 marked ff use 2.12 UI of line (59.9 codes a UI). The real loop is closed
 by the link model. The table lists the results of one ``make
-logic-tests`` run (32 cases, no failure), which took 10 to 13 minutes
-on one core.
+logic-tests`` run (44 cases, no failure), which took 16 minutes on one
+core.
 
 .. list-table:: Slice bench results
    :header-rows: 1
@@ -370,8 +370,8 @@ on one core.
      - duty code 0 at 0.8 Gb/s, phase error -0.048 UI (even) and 0.004 UI (odd), 1.6 Gb/s duty code kept
    * - ff, clock-to-data phase over a whole UI in 10 steps, 0.20 and 0.30 UI of duty error
      - all trained, worst phase error 0.016 and 0.021 UI
-   * - ff, duty trial grid: eyes 0.75 and 0.8 UI, 0.7, 1.0 and 1.2 delay codes per duty code, 2.5, 4 and 6 codes of separation
-     - all 18 trained, worst phase error 0.025 UI
+   * - ff, duty trial grid: eyes 0.75 and 0.8 UI, 0.57, 0.7, 0.8, 1.0 and 1.2 delay codes per duty code, 2.5, 4 and 6 codes of separation
+     - all 30 trained, worst phase error 0.032 UI (0.022 UI at 0.57 and 0.8)
    * - RX divider one edge late at a rate change
      - ``lock_fail`` raised, ``locked`` low
 
