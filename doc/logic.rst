@@ -247,7 +247,7 @@ The steps run in this order:
    centre from the pair, so both runs come from the same UI. A window that
    reaches past an end of the line is clipped there. The first scan is at
    duty 0. A trial duty code of 8 follows, with the sign that should bring
-   the slicers together, and the odd window moves 8 delay codes towards the
+   the slicers together, and the odd window moves 6 delay codes towards the
    even centre with it. The change of separation over the trial gives the
    separation per duty code, and each later scan sets the duty code that
    should cancel the separation. The step ends when the centres agree
@@ -268,12 +268,25 @@ sits about 33 ps (0.026 UI) from its own centre, plus up to one delay code
 from the rounding of the centres.
 
 We assume a positive duty code makes the odd slicer sample later, so its
-centre moves to lower delay codes, by about one delay code per duty code.
-The loop measures the real gain, so the opposite sign costs at most one
-more scan (the trial is retried with the other sign when it moves the odd
-run out of its window). While the clock runs, the delay and duty codes
+centre moves to lower delay codes. One duty code moves it 0.57 to 0.8
+delay codes over the corners (0.67 at tt), so the trial's odd window moves
+by three quarters of the trial and misses the eye by at most 2 codes for
+any gain from 0.5 to 1. The loop measures the real gain, so the opposite
+sign costs at most one more scan (the trial is retried with the other sign
+when it moves the odd run out of its window). While the clock runs, the delay and duty codes
 move one step per word clock. They change at once only while the gate is
 shut.
+
+The trace below is one bring-up of one slice at 1.6 Gb/s on the tt block
+figures, drawn by ``make training-trace`` (``ulldq_model trace`` on
+``model/figures_tt.json``, plotted by ``benches/plot_training.py``). The
+delay ramps are the coarse sweep and the three fine scans (duty 0, the
+trial of -8 and the loop's code of -3), and the reference ramp between
+them is the reference scan. The slice was ready 18,006 word clocks after
+the command, with delay 72, duty -3 and references 30 and 29.
+
+.. image:: img/training_trace.png
+   :alt: Sequencer state, delay, reference, duty and de-emphasis codes against the word clock during one bring-up
 
 Time-outs
 ---------
@@ -325,8 +338,8 @@ duty code moves the odd slicer only at 1.6 Gb/s. At 0.8 Gb/s the odd
 slicer keeps a fixed split, 0.06 UI unless a case sets another. Cases
 marked ff use 2.12 UI of line (59.9 codes a UI). The real loop is closed
 by the link model. The table lists the results of one ``make
-logic-tests`` run (32 cases, no failure), which took 10 to 13 minutes
-on one core.
+logic-tests`` run (44 cases, no failure), which took 16 minutes on one
+core.
 
 .. list-table:: Slice bench results
    :header-rows: 1
@@ -357,8 +370,8 @@ on one core.
      - duty code 0 at 0.8 Gb/s, phase error -0.048 UI (even) and 0.004 UI (odd), 1.6 Gb/s duty code kept
    * - ff, clock-to-data phase over a whole UI in 10 steps, 0.20 and 0.30 UI of duty error
      - all trained, worst phase error 0.016 and 0.021 UI
-   * - ff, duty trial grid: eyes 0.75 and 0.8 UI, 0.7, 1.0 and 1.2 delay codes per duty code, 2.5, 4 and 6 codes of separation
-     - all 18 trained, worst phase error 0.025 UI
+   * - ff, duty trial grid: eyes 0.75 and 0.8 UI, 0.57, 0.7, 0.8, 1.0 and 1.2 delay codes per duty code, 2.5, 4 and 6 codes of separation
+     - all 30 trained, worst phase error 0.032 UI (0.022 UI at 0.57 and 0.8)
    * - RX divider one edge late at a rate change
      - ``lock_fail`` raised, ``locked`` low
 

@@ -7,6 +7,7 @@
 #include <iostream>
 #include <sstream>
 #include <stdexcept>
+#include <tuple>
 #include <vector>
 
 #include "json.hpp"
@@ -39,15 +40,19 @@ struct Context {
     std::string figures;
     std::string route;
     double lossy_pole;
+    double lossy_flat_db;
     int lossy_de;
+    std::string lossy_variant;
 };
 
 // The route's responses take seconds each, so every case shares them
-const Setup& setup_for(const Context& context, double pole) {
-    static std::map<double, Setup> setups;
-    auto found = setups.find(pole);
+const Setup& setup_for(const Context& context, double pole, double flat_db = 0,
+                       const std::string& variant = "route_dq") {
+    static std::map<std::tuple<std::string, double, double>, Setup> setups;
+    auto key = std::make_tuple(variant, pole, flat_db);
+    auto found = setups.find(key);
     if (found == setups.end())
-        found = setups.emplace(pole, load_setup(context.figures, context.route, "route_dq", pole)).first;
+        found = setups.emplace(key, load_setup(context.figures, context.route, variant, pole, flat_db)).first;
     return found->second;
 }
 
@@ -124,7 +129,7 @@ Verdict lossy_route(const Context& context) {
     // A single pole behind the 10 dB route, with -6 dB of de-emphasis, leaves
     // an eye too small for five reference codes but wide enough for coarse
     // centring. The window of poles that does this is narrow (see the notes).
-    const Setup& setup = setup_for(context, context.lossy_pole);
+    const Setup& setup = setup_for(context, context.lossy_pole, context.lossy_flat_db, context.lossy_variant);
     auto link = make_link(setup, case_options());
     Training training = bring_up(*link, full, train_words, context.lossy_de);
     Verdict verdict;
@@ -136,7 +141,9 @@ Verdict lossy_route(const Context& context) {
     return verdict;
 }
 
-Verdict phase_sweep(const Context& context) {
+// duty_ui of RX duty error at a duty step of duty_scale makes the duty loop run at every phase
+Verdict phase_sweep(const Context& context, double duty_ui = 0.0, double duty_scale = 1.0,
+                    const char* figure = "centring_error_ui") {
     const Setup& setup = setup_for(context, 0.0);
     Verdict verdict;
     double worst = 0;
@@ -145,6 +152,8 @@ Verdict phase_sweep(const Context& context) {
         LinkOptions options = case_options();
         options.slices = 1;
         options.clock_phase = k * Link::tick / 8;
+        options.rx_duty_error = duty_ui * Link::tick;
+        options.duty_scale = duty_scale;
         auto link = make_link(setup, options);
         Training training = bring_up(*link, full, train_words);
         verdict.detail += " [" + std::to_string(k) + "/8 UI: " + describe(training);
@@ -157,7 +166,7 @@ Verdict phase_sweep(const Context& context) {
         worst = std::max(worst, worst_centring(*link, verdict.detail));
         verdict.detail += "]";
     }
-    std::printf("centring_error_ui = %.4f\n", worst);
+    std::printf("%s = %.4f\n", figure, worst);
     verdict.pass = every && worst <= centring_limit;
     return verdict;
 }
@@ -335,7 +344,8 @@ void print(const std::string& name, const Verdict& verdict) {
 
 int run_case(const std::string& name, const Values& values) {
     Context context{value(values, "figures"), value(values, "route"),
-                    std::stod(value(values, "lossy-pole", "0.57e-9")), std::stoi(value(values, "lossy-de", "3"))};
+                    std::stod(value(values, "lossy-pole", "0.57e-9")), std::stod(value(values, "lossy-flat-db", "0")),
+                    std::stoi(value(values, "lossy-de", "3")), value(values, "lossy-variant", "route_dq")};
     std::vector<std::pair<std::string, std::function<void()>>> cases;
     for (int de = 0; de < 4; ++de)
         cases.emplace_back("bringup_de" + std::to_string(de),
@@ -358,6 +368,14 @@ int run_case(const std::string& name, const Values& values) {
             double scale = corner.second;
             cases.emplace_back(label, [&, label, duty, scale] { print(label, duty_case(context, duty, scale)); });
         }
+    for (auto corner : corners) {
+        std::string label = std::string("phase_duty_") + corner.first;
+        std::string figure = "centring_error_" + std::string(corner.first) + "_ui";
+        double scale = corner.second;
+        cases.emplace_back(label, [&, label, figure, scale] {
+            print(label, phase_sweep(context, 0.2, scale, figure.c_str()));
+        });
+    }
     cases.emplace_back("tx_duty_3ui", [&] { print("tx_duty_3ui", tx_duty_case(context)); });
     cases.emplace_back("rate_duty", [&] { print("rate_duty", cr3_case(context)); });
     cases.emplace_back("idle_wake", [&] {
