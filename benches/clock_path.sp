@@ -160,6 +160,10 @@ cbclk bclk_rx 0 10f
 * its stages' truncation error, so the step stays capped at 10 ps (a 20 ps
 * cap made range 1 at code 64 29 ps slower at tt). Bypass with the looser
 * abstol and vntol moved that delay by 0.2 ps and saves a fifth of the time.
+* The park latch has no state at a DC operating point. Held parked there, as
+* silicon is long before bring-up, the pair starts with both legs high and
+* the ff operating point converges; left free it came up with one leg low.
+.ic v(xgate.pk)={vdd}
 .options klu rshunt=1e10 bypass=1 abstol=1e-10 vntol=1e-5
 .save v(gate_en) v(gclk) v(ckp_rx) v(ckn_rx) v(ckr) v(ckw) v(ckl) v(ckd) v(cke) v(cko) v(sae_n) v(sao_n)
 + v(dly6) v(dly5) v(dly0) v(duty5) v(duty4) v(duty3) v(duty2) v(duty1) v(duty0) v(range) v(rate_half)
