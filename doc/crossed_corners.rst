@@ -332,3 +332,15 @@ the ladder does not settle within 100 ns at ``ss_n20C_1v71``. Three of five
 ``clock_path`` crossings were not run. Everything else ran and met its row,
 except the ``clk_rx`` hysteresis, which stays near 10 mV as at the fast
 corner of the limits.
+
+The receiver after the change
+-----------------------------
+
+``clk_rx`` now has a poly-loaded first stage (design notes, "RX clock path
+at ss"). Rerun at all five crossings with ``signoff sim
+benches/crossed.toml clk_rx --samples 0``, it found every measure, made
+edges at the top of its common-mode range, held a parked pair with 15 mV
+of ripple without an edge, and gave 36.6 to 69.4 mV of hysteresis at the
+top. The clock_path crossings were not run again, so the lost edges at
+``ss_n20C_1v71`` and the missing edge at ``ff_110C_1v71`` above are from
+the old receiver and stay listed under ``crossed_clock_path``.

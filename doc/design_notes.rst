@@ -2587,3 +2587,85 @@ code. We added 0.57 and 0.8, the ff and ss steps on the tt figures. With
 the new window all 30 grid cases trained, the worst within 0.032 UI
 (0.022 UI at the two new gains), and the bench's 44 cases passed in 16
 minutes.
+
+Corners on the repaired receiver
+--------------------------------
+
+The runs below are ``signoff sim signoff/ulldq.toml BENCH --corner CORNER
+--samples 0`` on the main line after the new ``clk_rx``, the clock bench
+changes, the model fixes and the training changes were merged. Each lane
+bench measured its own block figures, trained the logic on the model and
+ran the transistor lane on the codes found. The model rows were read by
+``ulldq_model run`` on the figures file that each lane bench wrote, which
+the model bench measures again with the same decks at the same corner.
+
+**The launch deck hid the clock gate's duty error.** It stood in for
+``clk_gate`` with two inverters and read 3.7 ps of TX duty error, while
+the lane's gate, loaded by the serialiser and the replica, lost about
+20 ps of high time. The deck now drives the real gate, open from the
+start, and the delays are taken from the gate's input clock, so the
+gate's own duty error reaches the model (tt: the forwarded clock's fall
+now leads its rise by 11.8 ps, and the odd data launch moved 11 ps). The
+clock launch is averaged over whole byte periods because the gate's high
+time follows the byte pattern by up to 3.4 ps.
+
+**The lane and the clock path started unparked.** As the model notes
+found, the park latch has no state at a DC operating point, and the lane
+came up with one leg of the pair low. A ``.nodeset`` on the latch was
+dropped by gmin stepping, and starting the TX clock high only moved the
+unknown state to the enable latch, so both gave an unparked pair again
+(direct operating points of the ff lane deck at 25 C). An ``.ic`` on the
+latch holds it parked. At tt it goes straight into the lane deck. At the
+other corners the warm start now takes the first point of a 25 C
+transient with that ``.ic``, and from those node voltages the -20 C
+operating point converged with both legs at 1.89 V and no gmin stepping.
+The clock_path deck at ff failed its operating point with the new
+receiver (gmin and source stepping failed). Of four trials (no bypass,
+the ``.ic``, ``rshunt`` of 1e8, tighter tolerances) the ``.ic`` and the
+smaller shunt converged, and only the ``.ic`` came up parked, so the deck
+now carries it.
+
+**Model rows at every corner.** On the figures of the three lane benches
+the model gave ``margin_ui`` 0.409, 0.322 and 0.408 UI at tt, ss and ff,
+``margin_half_ui`` 0.631, 0.593 and 0.668 UI, ``wake_words`` 11, 12 and
+11 with no code changed, and ``margin_13db_ui`` 0.207, 0.073 and 0.186
+UI. The stretch figure misses its 0.1 UI at ss.
+
+**De-emphasis at ss.** ``python3 benches/model.py --deemphasis`` on the ss
+figures trained every slice from reset at each code. The worst margins
+were 0.263, 0.343 and 0.192 UI at 0, -2 and -4 dB, so the reset value of
+-2 dB stays. At -6 dB three of 16 slices timed out in coarse centring and
+the sweep stopped there, which is listed as ``deemphasis_6db_ss``.
+
+**The RX clock path at every corner.** With the new receiver and the
+parked start, clock_path (c510bce) lost no pulse and slipped no divider
+count at tt, ss and ff, with the first RX edge 234, 216 and 241 ps ahead
+of the steady delay after a reopening. The duty range was 0.400, 0.454 and
+0.372 UI and the largest step 0.0133, 0.0156 and 0.0136 UI. An ss run of
+the same deck without the ``.ic`` read a step of 0.072 UI with one
+reversal, because the duty settings then followed a start with one leg
+low, and the receiver's high time was still moving. The runs took 953,
+923 and 1036 CPU s.
+
+**The lane closes at every corner but samples off centre.** The tt lane
+compared 208 bits with no error on delay 27, duty 0 and references 30 and
+29, but both slicers sampled 0.24 (even) and 0.23 UI (odd) from their eye
+centres, where the eye reads -6.6 and -24.7 mV within 0.12 UI, and the
+references sat 31 and 36 mV from the eyes' middles. The ss lane compared
+200 bits with no error on delay 50 and references 32 and 34, with eyes of
+80.3 and 71.5 mV, widths of 0.554 and 0.619 UI and phase errors of 0.141
+and 0.169 UI. On the lane's own stimulus at the lane's own clock edges the
+model read -19.9 mV against -24.7 mV at tt and 62.3 against 71.5 mV at ss
+(``model_error_pct`` 12.8). The ff lane compared 208 bits with no error on
+delay 63 and references 25 and 26, with eyes of 137.1 and 146.0 mV, but
+the references sat 74 and 71 mV below the eyes' middles, so the width
+across 24 mV either side of the even reference is 0 and the model read
+20.7% high (165.4 mV). The model's waveforms therefore agree with
+the lane where both are sampled at the same instants, and the error is in
+where the model puts the slicer clocks. The clock-units deck drives the
+receiver from pads with 400 mV of swing and 200 ps edges at 1.4 V, while
+the lane's received pair has lost 10 dB at 800 MHz and sits near VDDQ.
+Our first suspect is the receiver's delay on that slower, smaller pair;
+it has not been measured yet. This stays open under ``slicer_phase`` and
+``model_clock_delay``. The lane benches took 3456, 3702 and 3694 CPU s at
+tt, ss and ff, of which the block figures took 1945, 2176 and 1992 s.

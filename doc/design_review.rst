@@ -201,22 +201,26 @@ Findings of the review of the first lane
      - At ss the RX clock path loses pulses, the deserialiser makes 9 words
        and no eye can be folded.
      - high
-     - The pair is parked high (RV3), and the delay line spreads every code
-       bit along both halves so that a carry never cuts a pulse in flight.
-     - The clock_path bench's ``lost_pulses`` at every corner (0 at tt and
-       ff, 14 at ss in ``signoff sim benches/blocks.toml clock_path``
-       runs), and the lane at ss. Still open at ss under
-       ``clock_lost_pulses``.
+     - The pair is parked high (RV3), the delay line spreads every code
+       bit along both halves so that a carry never cuts a pulse in flight,
+       and ``clk_rx`` has a poly-loaded first stage whose pair stays in
+       saturation up to a common mode of vdd.
+     - The clock_path bench's ``lost_pulses`` at every corner (0 at tt, ss
+       and ff in ``signoff sim signoff/ulldq.toml clock_path`` on c510bce,
+       where 14 were lost at ss before the receiver changed), and the lane
+       at ss (200 bits, no error). The line's thin margin for short pulses
+       at ss is listed as ``clock_path_ss``.
    * - RV2
      - A duty difference between the forwarded legs puts the slicers 0.19
        UI apart, and one delay code cannot centre both.
      - high
      - ``duty_adjust`` after ``clk_rx`` moves the falling edge by a signed
        ``duty[5:0]``, trained in the closed loop of fine centring.
-     - The clock_path bench's ``duty_range_ui`` (0.401 tt, 0.371 ff) and
-       ``duty_step_ui`` (0.018 tt, 0.017 ff); the lane's per-slicer
-       ``phase_error``; the logic bench's ``duty_020`` and ``duty_030``
-       cases at the three step sizes.
+     - The clock_path bench's ``duty_range_ui`` (0.400, 0.454 and 0.372 UI
+       at tt, ss and ff) and ``duty_step_ui`` (0.0133, 0.0156 and 0.0136
+       UI), same runs; the logic bench's duty cases and phase sweeps at the
+       three step sizes. The lane's per-slicer ``phase_error`` is still
+       0.14 to 0.24 UI (``slicer_phase``, ``model_clock_delay``).
    * - RV3
      - A pair parked at full differential hides the first 13 edges after
        the gate opens.
@@ -226,15 +230,16 @@ Findings of the review of the first lane
        tied on.
      - The clock_path bench's ``divider_slip`` and ``first_edge_ps`` after
        every reopening, with the enable stepped through the period in
-       eighths (slip 0 at tt and ff, 5 at ss).
+       eighths (slip 0 at tt, ss and ff, c510bce).
    * - RV4
      - The delay line loses high time, and at range 1 collapses 625 ps
        pulses.
      - high
      - At 0.8 Gb/s the RX ``div2`` sits ahead of the line. At 1.6 Gb/s the
        duty loop takes out what the line changes.
-     - The clock_path bench's ``line_high_change_full_r0_ps`` (9.5 ps tt,
-       2.7 ps ff) and the delay range at each rate.
+     - The clock_path bench's ``line_high_change_full_r0_ps`` (0.9, 0.6
+       and 3.4 ps at tt, ss and ff, c510bce) and the delay range at each
+       rate.
    * - RV5
      - A full-scale reference change settles in 83 ns at ss, past the scan's
        wait.
@@ -248,17 +253,18 @@ Findings of the review of the first lane
      - medium
      - PWL byte source (no XSPICE device, so trtol stays 7), a 10 ps step
        cap, device bypass, 30 bytes.
-     - The before and after in the design notes (13.0 and 5.9 CPU s a bit
-       at tt on a loaded machine). The 3 s target is not met
+     - The before and after in the design notes (13.0, 5.9 and then 7.7
+       CPU s a bit at tt on loaded machines, the last with looser
+       tolerances on an unchanged stimulus). The 3 s target is not met
        (``lane_cost``).
    * - RV7
      - The TX pad rises 0.43 V above VDDQ through near-end crosstalk.
      - medium
      - NMOS cascodes at ``vddq`` in every pull-down leg. The pull-up PMOS
        devices are not protected yet.
-     - The lane's ``pad_max_v`` and ``pad_min_v`` at every corner,
-       ``make stress`` and the device-limit note. Open under
-       ``driver_pullup_stress``.
+     - The lane's ``pad_max_v`` and ``pad_min_v`` at every corner (2.212,
+       2.056 and 2.358 V high at tt, ss and ff on 0993be9), ``make stress``
+       and the device-limit note. Open under ``driver_pullup_stress``.
 
 Findings of the review of the changed clock path
 ------------------------------------------------
@@ -304,9 +310,11 @@ Findings of the review of the changed clock path
      - Code 0 and each single bit of the delay and duty codes in one deck
        a corner, composed in the model, and ``make clock-compose`` against
        a full sweep.
-     - ``benches/clock_units.sp`` in the block figures. The deck still
-       takes 36 minutes at tt on one core, which the block figures now
-       split into four decks side by side (``clock_cost``).
+     - ``benches/clock_units.sp`` in the block figures, four decks side by
+       side, each setting as long as its edge needs. The four still take
+       about 31 CPU minutes a corner (``clock_path_cost``), and the
+       composed table has not been checked against a new sweep
+       (``clock_compose``).
 
 Review of the changed training and driver
 -----------------------------------------

@@ -38,32 +38,42 @@ model, and runs the whole transistor lane on the codes it found.
 Every circuit figure is from the schematic (no block is drawn yet). The
 source column says whether a figure comes from the model or the schematic,
 and the run column names the run that made it. "CI of" names a `.ci/run` in a
-fresh clone of that commit.
+fresh clone of that commit. The lane bench runs below are `signoff sim
+signoff/ulldq.toml lane --corner CORNER --samples 0` on 0993be9, and the
+clock_path runs the same command for clock_path on c510bce.
 
 | Row | Figure | Limit | Value | Source | Run | Status |
 |---|---|---|---|---|---|---|
 | deemph_0db to deemph_6db | `driver.deemph_*_db` | within 0.7 dB | 0.00, -1.91, -3.98, -5.95 dB at tt; -2.08, -4.29, -6.37 at ss; -1.73, -3.65, -5.51 at ff | schematic, cascoded driver | `signoff sim signoff/ulldq.toml driver` at each corner | met on the schematic; the rows ask for the extracted driver |
-| prbs_typical, prbs_bits_typical | `lane.bit_errors`, `lane.bits_compared` | 0, at least 127 | 2 errors in 192 bits at tt; eye 170.5 mV at 0.027 UI from centre on the even slicer, -37.7 mV at 0.361 UI on the odd one | schematic | lane at tt on the codes trained from its own tt decks (de 1, references 29 and 30, delay 75, range 0, duty -8) | bits met, errors unmet |
-| prbs_every_corner and the eye rows | `lane.*` | | no ss lane: its block figures stop in the clock-units deck at full rate, range 1 | schematic | CI of 5be69bc (lane bench at ss) | unmet at ss |
-| slicer_phase (project) | `lane.phase_error_ui` | at most 0.05 UI | 0.027 UI even, 0.361 UI odd at tt | schematic | same lane run | unmet |
-| margin_full | `model.margin_ui` | at least 0.25 UI | 0.254 UI at tt, 0.273 UI at ff, no ss figures | model | tt: `ulldq_model run` on the lane bench's tt decks; ff: `signoff sim signoff/ulldq.toml model --corner ff_n20C_1v89` | unmet at ss |
-| margin_half | `model.margin_half_ui` | at least 0.35 UI | 0.663 UI at ff, no ss figures | model | ff model bench as above | unmet at ss; no 0.8 Gb/s lane on transistors yet |
-| margin_13db (stretch) | `model.margin_13db_ui` | at least 0.1 UI | 0.125 UI at ff | model | ff model bench | gates nothing |
-| wake_words, wake_codes | `model.wake_*` | at most 64, 0 | 11 words and 0 codes at tt (the logic bench's `idle_wake` case) and at ff | model | tt: `ulldq_model case` on the tt figures; ff: the ff model bench | unmet at ss (no figures) |
+| prbs_typical, prbs_bits_typical | `lane.bit_errors`, `lane.bits_compared` | 0, at least 127 | 0 errors in 208 bits at tt | schematic | lane bench at tt, codes trained on the model in the same run (de 1, references 30 and 29, delay 27, range 0, duty 0) | met |
+| prbs_every_corner, prbs_bits_every_corner | same | 0, at least 127 | 0 in 208 bits at tt, 0 in 200 at ss, 0 in 208 at ff | schematic | lane bench at each corner on its own trained codes (ss: references 32 and 34, delay 50; ff: references 25 and 26, delay 63; de 1 and duty 0 at both) | met |
+| eye_height | `lane.eye_height_mv` | at least 100 mV | -24.7 mV at tt, 71.5 mV at ss, 137.1 mV at ff | schematic | same lane runs | unmet at tt and ss |
+| eye_width | `lane.eye_width_ui` | at least 0.40 UI | 0.447 UI at tt, 0.554 UI at ss, 0 at ff | schematic | same | unmet at ff (references 71 to 74 mV off the eyes' middles) |
+| model_agreement | `lane.model_error_pct` | at most 20% | 12.8% at ss, 20.7% at ff, undefined at tt (closed eye at the trained phase) | model against schematic | same | unmet at tt and ff |
+| slicer_phase (project) | `lane.phase_error_ui` | at most 0.05 UI | 0.244 UI at tt, 0.169 UI at ss, not measured at ff | schematic | same | unmet |
+| margin_full | `model.margin_ui` | at least 0.25 UI | 0.409, 0.322 and 0.408 UI at tt, ss and ff | model | `ulldq_model run` on the figures of each lane bench run above (the model bench measures the same decks) | met |
+| margin_half | `model.margin_half_ui` | at least 0.35 UI | 0.631, 0.593 and 0.668 UI | model | same | met on the model; no 0.8 Gb/s lane on transistors yet |
+| margin_13db (stretch) | `model.margin_13db_ui` | at least 0.1 UI | 0.207, 0.073 and 0.186 UI | model | same | unmet at ss, gates nothing |
+| wake_words, wake_codes | `model.wake_*` | at most 64, 0 | 11, 12 and 11 words, no code changed | model | same | met |
 | route_pulse | `channel.pulse_error_pct` | at most 5% | 0.0046% (victim), 0.029% (crosstalk) | model against ngspice | `signoff sim signoff/ulldq.toml channel` | met |
 | route_rc_step | `channel.rc_step_error_pct` | at most 2% | 0.0007% | model | same | met |
 | route_loss, stretch_route_loss, route_fext, pad_cap | `channel.*` | | 10.00 dB, 13.00 dB, 4.01%, 200 fF | route model in ngspice | same | met |
-| logic_cases | `logic.cases` | at least 8 | 19 | model and logic | `ulldq_model case --name all` on the tt figures | met |
-| logic_bench | `logic.failures` | 0 | 12 of 19 fail (odd slicer 0.05 to 0.08 UI late, lossy route times out in coarse centring) | model and logic | same | unmet |
+| logic_cases | `logic.cases` | at least 8 | 22 | model and logic | `python3 benches/logic.py` on `model/figures_tt.json` | met |
+| logic_bench | `logic.failures` | 0 | 1 of 22 fails (`lossy_route` times out in coarse centring, not in the reference step) | model and logic | same | unmet |
 | reset_known | `reset.unknown_outputs` | 0 | 0 over 411 word clocks | logic, Icarus | `signoff sim signoff/ulldq.toml reset` | met |
 | slicer_offset | `slicer.offset_mv` | at most 12 mV | 5.07 mV (tt, seed 9 of 16) | schematic | CI of 011c11a | met |
 | ladder rows | `ladder.*` | | step 10.72 mV, no reversal, 0.5975 and 0.9546 VDDQ | schematic | CI of 011c11a | met |
-| clock_lost_pulses, clock_divider_slip (project) | `clock_path.*` | 0, 0 | 0 and 0 at tt and ff, 14 and 5 at ss | schematic | `signoff sim benches/blocks.toml clock_path` at each corner | unmet at ss; the bench runs outside CI for its cost |
-| clock_duty_range, clock_duty_step (project) | `clock_path.duty_*` | at least 0.30 UI, at most 0.02 UI | 0.401 and 0.018 UI at tt, 0.371 and 0.017 UI at ff | schematic | same | not measured at ss |
-| energy (stretch) | `lane.energy_pj_per_bit` | at most 10 pJ/bit | 16.69 pJ/bit at tt, forwarded clock apart (35.46 pJ/bit) | schematic | same lane run | unmet, gates nothing |
-| pad voltage (RV7) | `lane.pad_max_v`, `lane.pad_min_v` | | 2.211 V and 0.597 V at tt | schematic | same lane run | the pull-up PMOS devices stay over the kit's limits |
+| clock_lost_pulses, clock_divider_slip (project) | `clock_path.*` | 0, 0 | 0 and 0 at tt and ss | schematic | `signoff sim signoff/ulldq.toml clock_path` at each corner | met at tt and ss; ff below |
+| clock_duty_range, clock_duty_step (project) | `clock_path.duty_*` | at least 0.30 UI, at most 0.02 UI | 0.400 and 0.0133 UI at tt, 0.454 and 0.0156 UI at ss | schematic | same | met at tt and ss; ff below |
+| energy (stretch) | `lane.energy_pj_per_bit` | at most 10 pJ/bit | 16.71 pJ/bit at tt, forwarded clock apart (34.82 pJ/bit) | schematic | tt lane run above | unmet, gates nothing |
+| pad voltage (RV7) | `lane.pad_max_v`, `lane.pad_min_v` | | 2.212 and 0.597 V at tt, 2.056 and 0.628 V at ss, 2.358 and 0.556 V at ff | schematic | lane runs above | the pull-up PMOS devices stay over the kit's limits |
 
-The lane compares about 190 bits at tt. A short transistor run proves no
+The eye at ss (`doc/img/eye_ss.png`) is drawn by `benches/plot_eye.py` from
+the ss lane run above, and the training trace
+(`doc/img/training_trace.png`) by `make training-trace` on
+`model/figures_tt.json`.
+
+The lane compares about 200 bits at each corner. A short transistor run proves no
 low error rate, and ngspice's devices make no noise in a transient. Rates
 at 1e-12 are the model's estimates, with 4 ps rms of random jitter on data
 and clock and 2 mV rms of noise at the slicer. Only a `signoff run` whose
@@ -87,20 +97,19 @@ make lane     # figures, training on the model and the whole transistor lane at 
 
 `.ci/run` installs what it needs, runs `make all` and `make test`, runs
 `signoff run` on each configuration in `signoff/`, and prints
-`signoff/pending` and its own CPU time. On 8 cores it takes about an hour
-and far more than the plan's 180 CPU minutes, most of it the block figures
-that the model and lane benches each measure at every corner (the
-clock-units decks alone take about 27 CPU minutes a corner). This is open as
-`ci_cpu` in `signoff/pending`.
+`signoff/pending` and its own CPU time. It takes far more than the plan's
+180 CPU minutes: each lane bench took about an hour of CPU a corner, of it
+33 to 36 minutes for the block figures that the model bench measures again,
+and clock_path 15 to 17 minutes a corner. This is open as `ci_cpu` in
+`signoff/pending`.
 
 Other targets: `make figures` (the tt block figures that the logic bench
 reads, `model/figures_tt.json`), `make logic-tests` (the logic's own slice
-bench, 32 cases, about 13 minutes), `make reset`, `make lint`,
+bench, 44 cases, about 16 minutes), `make training-trace`, `make reset`, `make lint`,
 `make check-wake-slip`, `make lane-standin`, `make route`, `make
 clock-compose`, `make stress` (driver terminal voltages) and `make crossed`
 (every block bench at the crossed corners, outside CI, about three hours).
-`make bench-NAME` runs one bench of `benches/blocks.toml`, among them the
-clock_path bench, which takes about an hour a corner.
+`make bench-NAME` runs one bench of `benches/blocks.toml`.
 
 ## Layout
 
