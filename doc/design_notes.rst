@@ -2665,7 +2665,25 @@ the lane where both are sampled at the same instants, and the error is in
 where the model puts the slicer clocks. The clock-units deck drives the
 receiver from pads with 400 mV of swing and 200 ps edges at 1.4 V, while
 the lane's received pair has lost 10 dB at 800 MHz and sits near VDDQ.
-Our first suspect is the receiver's delay on that slower, smaller pair;
-it has not been measured yet. This stays open under ``slicer_phase`` and
-``model_clock_delay``. The lane benches took 3456, 3702 and 3694 CPU s at
+Our first suspect was the receiver's delay on that slower, smaller pair,
+which the check below rules out. This stays open under ``slicer_phase``
+and ``model_clock_delay``. The lane benches took 3456, 3702 and 3694 CPU s at
 tt, ss and ff, of which the block figures took 1945, 2176 and 1992 s.
+
+**Where the model's slicer clock goes wrong.** Two checks on the tt
+clock_path waveforms (c510bce) narrow ``model_clock_delay`` down. From the
+RX pad crossing to the even slicer's decision at code 0 the bench reads
+4321 ps against 4303 ps in the clock-units deck, and from the gated clock
+to the RX pad crossing 1304.5 ps (rising) and 1294.3 ps (falling) against
+the model's 1301.6 and 1281.0 ps. The receiver path and the pair's arrival
+therefore account for 20 to 30 ps. The model, however, samples the slicer
+input at the decision, the moment ``sae_n`` crosses half the supply, and
+the same waveforms put that decision 82 ps after the slicer clock crosses
+half the supply at the StrongARM's input (50 mV of overdrive, both
+slicers). A StrongARM takes its sample near its clock edge and spends the
+rest regenerating, so the model's sampling instant is late by about that
+much, and training on the model puts the real slicers early, as the tt
+lane showed (0.24 and 0.23 UI ahead of centre). The fix is to take the
+sampling instant at the clock edge plus the slicer's aperture offset,
+measured on the slicer bench, instead of at the decision. It has not been
+made yet.

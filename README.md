@@ -97,8 +97,9 @@ make lane     # figures, training on the model and the whole transistor lane at 
 
 `.ci/run` installs what it needs, runs `make all` and `make test`, runs
 `signoff run` on each configuration in `signoff/`, and prints
-`signoff/pending` and its own CPU time. It takes far more than the plan's
-180 CPU minutes: each lane bench took about an hour of CPU a corner, of it
+`signoff/pending` and its own CPU time. On 25bc029 it took 60 minutes on 8
+cores and 404 CPU minutes, far more than the plan's 180: each lane bench
+took about an hour of CPU a corner, of it
 33 to 36 minutes for the block figures that the model bench measures again,
 and clock_path 15 to 17 minutes a corner. This is open as `ci_cpu` in
 `signoff/pending`.
