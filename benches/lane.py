@@ -252,12 +252,14 @@ def nodeset_lines(voltages, per_line=8):
 
 
 def warm_start(deck, workdir):
-    """Operating point of the deck at WARM_TEMP, written as a nodeset file.
+    """Parked operating point of the deck at WARM_TEMP, written as a nodeset
+    file.
 
     With the kit's ff models at -20 C the cold start fails in gmin and
-    source stepping (timestep too small at the forwarded-clock driver), while
-    the same deck at 25 C converges, and from its node voltages the -20 C
-    operating point converges in a few iterations.
+    source stepping (timestep too small at the forwarded-clock driver), and
+    an .ic on the park latch there fails the same way, while the same deck
+    at 25 C converges with the .ic, and from its node voltages the -20 C
+    operating point converges parked in a few iterations.
     """
     (workdir / "lane_op.sp").write_text(operating_point_deck(deck))
     raw = workdir / "lane_op.raw"
