@@ -118,7 +118,7 @@ cbclk bclk_rx 0 10f
 * The delay line adds up its stages' truncation error, so the step stays
 * capped at 10 ps (a 20 ps cap made range 1 at code 64 29 ps slower at tt).
 .options klu
-.save v(padd) v(ckr) v(ckw) v(ckl) v(ckd) v(sae_n) v(sao_n) v(vdd) v(mark)
+.save v(padd) v(ckr) v(ckw) v(ckl) v(ckd) v(cke) v(cko) v(vdd) v(mark)
 .tran 1p {tend} 0 10p
 
 .control
@@ -197,13 +197,13 @@ foreach run 0 1 2 3
       if (atduty = 0) and (rate = 1)
         let kpad = 2*k - 1 + $odd
       end
-      let tdec = -1
+      let tclk = -1
       let tpad = -1
       let tout = -1
       if $odd = 0
-        meas tran tdec when v(sae_n)=vh fall=$&k
+        meas tran tclk when v(cke)=vh rise=$&k
       else
-        meas tran tdec when v(sao_n)=vh fall=$&k
+        meas tran tclk when v(cko)=vh rise=$&k
       end
       if (rate = 1) or ($odd = 0)
         meas tran tpad when v(padd)=0 rise=$&kpad
@@ -223,7 +223,7 @@ foreach run 0 1 2 3
           meas tran tout when v(ckd)=vh fall=$&kout
         end
       end
-      if (tbegin lt 0) or (tnext lt 0) or (tdec lt 0) or (tpad lt 0) or (tout lt 0)
+      if (tbegin lt 0) or (tnext lt 0) or (tclk lt 0) or (tpad lt 0) or (tout lt 0)
         let failures = $failures + 1
         set failures = "$&failures"
         echo "failed measure: {$ratename} range {$&rng} {$name} {$slicer}"
@@ -233,7 +233,7 @@ foreach run 0 1 2 3
           set failures = "$&failures"
           echo "failed measure: {$ratename} range {$&rng} {$name} {$slicer}, the edge was still in the block when the next setting began, so pace must grow"
         else
-          let ins = (tdec - tpad)*1e12
+          let ins = (tclk - tpad)*1e12
           if stop - tout lt slack
             let slack = stop - tout
           end
