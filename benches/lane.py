@@ -323,16 +323,23 @@ def measure_energy(table, vdd, settle):
     return slice_pj, clock_pj
 
 
-def measure_eyes(table, vdd, sent, settle):
-    """One eye for each slicer, folded over two UI about its own clock edges
-    and labelled with the sent bit that each edge samples."""
+def sampling_instants(table, clock, vdd, settle, aperture):
+    """Where a slicer samples: its clock's mid crossings plus the aperture
+    delay that the slicer bench measured at this corner."""
+    time = table["time"]
+    edges = bits.crossings(time, table[clock], vdd / 2) + aperture
+    return edges[(edges > settle) & (edges < time[-1] - UI)]
+
+
+def measure_eyes(table, vdd, sent, settle, aperture):
+    """One eye for each slicer, folded over two UI about the instants it
+    samples and labelled with the sent bit that each instant samples."""
     time = table["time"]
     signal = table["v(dq_rx)"]
     eyes, ref_errors = [], []
     for clock, ref_name in (("v(xslice.cke)", "v(xslice.vref_e)"), ("v(xslice.cko)", "v(xslice.vref_o)")):
         vref = table[ref_name]
-        edges = bits.crossings(time, table[clock], vdd / 2)
-        edges = edges[(edges > settle) & (edges < time[-1] - UI)]
+        edges = sampling_instants(table, clock, vdd, settle, aperture)
         if len(edges) < 20:
             raise MeasureError(f"only {len(edges)} edges of {clock} after the lane settles")
         seen = bits.sample(time, signal - vref, edges, 0.0)
@@ -374,10 +381,11 @@ def first_bit_time(table, sent, start, vdd):
     return 0.5 * (candidates[run[0]] + candidates[run[-1]])
 
 
-def model_eye(table, vdd, sent, settle, codes, figures_path, folder, neighbour_seeds, neighbour_launch):
+def model_eye(table, vdd, sent, settle, codes, figures_path, folder, neighbour_seeds, neighbour_launch,
+              aperture):
     """The model's slicer input on the lane's own stimulus, noise and jitter
-    off, folded by the lane's eye code about the lane's own slicer clock
-    edges. Returns the worst height of the two slicers."""
+    off, folded by the lane's eye code about the lane's own sampling
+    instants. Returns the worst height of the two slicers."""
     time = table["time"]
     tx_edges = bits.crossings(time, table["v(bclk_tx)"], vdd / 2)
     start = first_bit_time(table, sent, tx_edges[tx_edges > GATE_OPEN][0], vdd)
@@ -390,8 +398,7 @@ def model_eye(table, vdd, sent, settle, codes, figures_path, folder, neighbour_s
     heights = []
     for clock, lane_reference, reference in (("v(xslice.cke)", "v(xslice.vref_e)", "v(vref_e)"),
                                              ("v(xslice.cko)", "v(xslice.vref_o)", "v(vref_o)")):
-        edges = bits.crossings(time, table[clock], vdd / 2)
-        edges = edges[(edges > settle) & (edges < time[-1] - UI)]
+        edges = sampling_instants(table, clock, vdd, settle, aperture)
         seen = bits.sample(time, table["v(dq_rx)"] - table[lane_reference], edges, 0.0)
         labels = np.asarray(bits.half_rate_labels(sent, seen))
         edges = edges - start
@@ -459,8 +466,14 @@ def main():
 
     # A broken RX clock leaves no eye to fold. The bits above still stand, and
     # the eye figures are left out, so their rows read as not measured.
+    if figures_path is None:
+        aperture = 0.0
+        print("lane: codes were given, so the eyes are folded at the slicer clock edges", file=sys.stderr)
+    else:
+        aperture = 1e-12 * json.loads(figures_path.read_text())["slicer"]["aperture_ps"]
+    print(f"aperture_ps = {aperture * 1e12:.1f}")
     try:
-        eyes, ref_errors, worst = measure_eyes(table, vdd, sent, settle)
+        eyes, ref_errors, worst = measure_eyes(table, vdd, sent, settle, aperture)
     except MeasureError as error:
         print(f"lane: no eye measured: {error}", file=sys.stderr)
         return 0
@@ -479,7 +492,7 @@ def main():
         return 0
     try:
         height = model_eye(table, vdd, sent, settle, codes, figures_path, workdir / "model",
-                           NEIGHBOUR_SEEDS, NEIGHBOUR_LAUNCH)
+                           NEIGHBOUR_SEEDS, NEIGHBOUR_LAUNCH, aperture)
     except (link.ModelError, MeasureError, OSError, ValueError, KeyError) as error:
         # The lane's own figures above still stand, and model_error_pct is
         # left out, so its row reads as not measured.

@@ -172,10 +172,14 @@ def slicer_figures(figures):
     sensitivity = take(figures, "slicer", "sensitivity_mv", 0, 999)
     if sensitivity >= 999:
         raise FigureError("slicer: no input up to 10 mV is resolved in time")
+    aperture = take(figures, "slicer", "aperture_ps", -200, 999)
+    if aperture >= 999:
+        raise FigureError("slicer: the sampling instant lies outside its search")
     return {
         "offset_mv": take(figures, "slicer", "offset_raw_mv", -100, 100),
         "sensitivity_mv": sensitivity,
         "hysteresis_mv": take(figures, "slicer", "hysteresis_mv", 0, 100),
+        "aperture_ps": aperture,
     }
 
 

@@ -1,6 +1,6 @@
 slicer offset, resolution and clock to output
 
-.param vcm=1.35 vin=0 pre=0 amp=0
+.param vcm=1.35 vin=0 pre=0 amp=0 tdata=1.0n tr=40p tw=1.21n tper=2.5n
 
 * SUPPLIES
 Vvdd vdd 0 {vdd}
@@ -10,7 +10,7 @@ Vckdd ckdd 0 {vdd}
 * DATA INPUT
 Vinp pad_src 0 {vcm+vin}
 Vpre pad_pre pad_src pulse({pre-vin} 0 2.25n 40p 40p 10n 20n)
-Vpat pad_drv pad_pre pulse({-amp} {amp} 1.0n 40p 40p 1.21n 2.5n)
+Vpat pad_drv pad_pre pulse({-amp} {amp} {tdata} {tr} {tr} {tw} {tper})
 Rinp pad_drv inp 40
 Cpad inp vss 200f                  ; pad and ESD
 
@@ -181,6 +181,111 @@ if $sense_failed = 1
   let sensitivity_mv = 999
 end
 echo sensitivity_mv = $&sensitivity_mv
+
+* SAMPLING INSTANT
+* A 200 mV step about the offset with a 100 ps ramp, about a received edge,
+* is moved across the clock edge at 1.57 ns (rising data) and the one at
+* 2.82 ns (falling data, after a high decision). The flip of the decision
+* gives the instant the slicer samples, taken from the clock's mid crossing
+* to the input's crossing of the threshold at the slicer's own pin.
+destroy all
+alterparam vin = $offset
+alterparam pre = $offset
+alterparam amp = 0.1
+alterparam tr = 100p
+alterparam tper = 10n
+set apertures = ( )
+set aperture_failed = 0
+foreach falling 0 1
+  if $falling = 0
+    set early = 1.2n
+    set late = 1.7n
+  else
+    set early = 1.4n
+    set late = 1.9n
+  end
+  let tries = 0
+  set early_gap = 0
+  set late_gap = 0
+  while tries < 11
+    if tries = 0
+      set at = $early
+    else
+      if tries = 1
+        set at = $late
+      else
+        let middle = ($early + $late)/2
+        set at = "$&middle"
+      end
+    end
+    if $falling = 0
+      alterparam tdata = $at
+      alterparam tw = 1.15n
+    else
+      alterparam tdata = 1.0n
+      alterparam tw = $at
+    end
+    reset
+    tran 1p 3.58n 0 4p
+    let vh = v(vdd)[0]/2
+    let vth = v(ref_src)[0] + $offset
+    let tclk = -1
+    let tin = -1
+    let qold = v(vdd)[0]
+    if $falling = 0
+      meas tran tclk when v(clk)=vh rise=1 td=1.4n
+      meas tran tin when v(inp)=vth rise=1 td=0.9n
+      meas tran qnew find v(q) at=2.5n
+      let taken = qnew gt vh
+    else
+      meas tran tclk when v(clk)=vh rise=1 td=2.65n
+      meas tran tin when v(inp)=vth fall=1 td=2.0n
+      meas tran qold find v(q) at=2.5n
+      meas tran qnew find v(q) at=3.55n
+      let taken = (qnew lt vh) * (qold gt vh)
+    end
+    if (tclk lt 0) or (tin lt 0)
+      set aperture_failed = 1
+    end
+    let gap = tin - tclk
+    set gap = "$&gap"
+    if tries = 0
+      if taken = 0
+        set aperture_failed = 1
+      end
+      set early_gap = $gap
+    else
+      if tries = 1
+        if taken
+          set aperture_failed = 1
+        end
+        set late_gap = $gap
+      else
+        if taken
+          set early = $at
+          set early_gap = $gap
+        else
+          set late = $at
+          set late_gap = $gap
+        end
+      end
+    end
+    destroy all
+    let tries = tries + 1
+  end
+  let instant = 1e12*($early_gap + $late_gap)/2
+  set apertures = ( $apertures "$&instant" )
+end
+let aperture_rise_ps = $apertures[1]
+let aperture_fall_ps = $apertures[2]
+let aperture_ps = (aperture_rise_ps + aperture_fall_ps)/2
+* An end of the search that decides the wrong way leaves the instant unknown.
+if $aperture_failed = 1
+  let aperture_ps = 999
+end
+print aperture_rise_ps
+print aperture_fall_ps
+print aperture_ps
 .endc
 
 .end

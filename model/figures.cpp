@@ -107,6 +107,7 @@ Figures read_figures(const std::string& path) {
     out.offset = 1e-3 * number(slicer, "offset_mv", -100, 100);
     out.offset_sigma = slicer_sigma;
     out.sensitivity = 1e-3 * number(slicer, "sensitivity_mv", 0, 50);
+    out.aperture = 1e-12 * number(slicer, "aperture_ps", -200, 200);
 
     // LADDER
     const Json& ladder = root.at("ladder");
@@ -168,7 +169,7 @@ double Figures::insertion(Rate rate, int range, Slicer slicer, int delay, int du
     for (int bit = 0; bit < 6; ++bit)
         if ((duty >> bit) & 1) total += units.duty_step[bit];
     if (rate == full && slicer == odd) total += pair_error;
-    return total;
+    return total + aperture;
 }
 
 double Figures::reference(Slicer slicer, int code) const {

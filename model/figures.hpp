@@ -41,18 +41,20 @@ struct Figures {
     double offset = 0;                // V, nominal device, before trim
     double offset_sigma = 0;          // V, mismatch before trim
     double sensitivity = 0;           // V
+    double aperture = 0;              // s, clock edge to the instant sampled
 
     // LADDER
     std::array<std::vector<double>, 2> taps;   // V, 64 a selector
     double settle_full = 0;           // s, full-scale change to 1 mV
 
-    // CLOCK PATH, RX pad to each slicer's decision: [rate][range][slicer]
+    // CLOCK PATH, RX pad to each slicer's clock edge: [rate][range][slicer]
     ClockUnits units[2][2][2];
     // Odd slicer's decision against the clock units' prediction at 1.6 Gb/s,
     // from a deck of the whole forwarded pair; 0 when the file has none
     double pair_error = 0;            // s
 
     bool has_rate(Rate rate) const;
+    // RX pad to the instant the slicer samples, composed from the unit weights
     double insertion(Rate rate, int range, Slicer slicer, int delay, int duty) const;
     double reference(Slicer slicer, int code) const;
     double settle_tau() const;

@@ -213,7 +213,7 @@ double Link::insertion(int index, Slicer slicer) const {
         if ((slice.pins.duty >> bit) & 1) total += options_.duty_scale * units.duty_step[bit];
     // The RX duty error comes before div2, which takes rising edges only at 0.8 Gb/s
     if (slicer == odd && rate == full) total += figures_.pair_error + options_.rx_duty_error;
-    total += options_.clock_phase;
+    total += figures_.aperture + options_.clock_phase;
     return total;
 }
 

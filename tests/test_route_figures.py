@@ -220,10 +220,13 @@ class ParseTest(unittest.TestCase):
             mf.driver_figures(figures, VDD)
 
     def test_slicer(self):
-        figures = {"offset_raw_mv": -2.7, "offset_mv": 2.7, "sensitivity_mv": 1.4, "hysteresis_mv": 0.15}
+        figures = {"offset_raw_mv": -2.7, "offset_mv": 2.7, "sensitivity_mv": 1.4, "hysteresis_mv": 0.15,
+                   "aperture_ps": 26.8}
         self.assertEqual(mf.slicer_figures(figures),
-                         {"offset_mv": -2.7, "sensitivity_mv": 1.4, "hysteresis_mv": 0.15})
-        for key in ("offset_mv", "sensitivity_mv"):
+                         {"offset_mv": -2.7, "sensitivity_mv": 1.4, "hysteresis_mv": 0.15, "aperture_ps": 26.8})
+        with self.assertRaises(mf.FigureError):
+            mf.slicer_figures({key: value for key, value in figures.items() if key != "aperture_ps"})
+        for key in ("offset_mv", "sensitivity_mv", "aperture_ps"):
             with self.subTest(key=key):
                 with self.assertRaises(mf.FigureError):
                     mf.slicer_figures(dict(figures, **{key: 999}))

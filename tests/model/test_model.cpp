@@ -129,13 +129,15 @@ void test_track_tail() {
 void test_figures() {
     Figures figures = read_figures(cases_dir + "/figures_good.json");
     double composed = figures.insertion(full, 0, even, 5, 0);
-    check(std::fabs(composed - (700e-12 + 10e-12 + 40e-12)) < 1e-15, "delay code 5 composes bits 0 and 2");
+    check(std::fabs(figures.aperture - 25e-12) < 1e-18, "the slicer samples 25 ps after its clock edge");
+    check(std::fabs(composed - (700e-12 + 10e-12 + 40e-12 + 25e-12)) < 1e-15,
+          "delay code 5 composes bits 0 and 2, and the aperture follows");
     double duty = figures.insertion(full, 1, odd, 0, 63);
-    check(std::fabs(duty - (803e-12 - 5e-12)) < 1e-15, "duty code -1 composes every duty bit, bit 5 at -32");
+    check(std::fabs(duty - (803e-12 - 5e-12 + 25e-12)) < 1e-15, "duty code -1 composes every duty bit, bit 5 at -32");
     check(figures.has_rate(full) && !figures.has_rate(half), "a file without 0.8 Gb/s clock figures says so");
     check(std::fabs(figures.reference(odd, 63) - 168.0 / 176 * 1.8) < 1e-4, "reference tap 63");
     for (const char* name : {"figures_truncated.json", "figures_missing.json", "figures_short_ladder.json",
-                             "figures_text.json", "no_such_file.json"}) {
+                             "figures_text.json", "figures_no_aperture.json", "no_such_file.json"}) {
         std::string path = cases_dir + "/" + name;
         check(throws([&] { read_figures(path); }), std::string("garbled figures fail: ") + name);
     }
