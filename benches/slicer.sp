@@ -229,24 +229,27 @@ foreach falling 0 1
     tran 1p 3.58n 0 4p
     let vh = v(vdd)[0]/2
     let vth = v(ref_src)[0] + $offset
-    let tclk = -1
-    let tin = -1
-    let qold = v(vdd)[0]
+    let positions = vector(length(time))
     if $falling = 0
-      meas tran tclk when v(clk)=vh rise=1 td=1.4n
-      meas tran tin when v(inp)=vth rise=1 td=0.9n
-      meas tran qnew find v(q) at=2.5n
-      let taken = qnew gt vh
+      let after = (time gt 1.4n) * (v(clk) gt vh)
+      let reached = (time gt 0.9n) * (v(inp) gt vth)
+      let taken = v(q)[vecmin(positions + (time lt 2.5n)*1e9)] gt vh
     else
-      meas tran tclk when v(clk)=vh rise=1 td=2.65n
-      meas tran tin when v(inp)=vth fall=1 td=2.0n
-      meas tran qold find v(q) at=2.5n
-      meas tran qnew find v(q) at=3.55n
+      let after = (time gt 2.65n) * (v(clk) gt vh)
+      let reached = (time gt 2.0n) * (v(inp) lt vth)
+      let qold = v(q)[vecmin(positions + (time lt 2.5n)*1e9)]
+      let qnew = v(q)[vecmin(positions + (time lt 3.55n)*1e9)]
       let taken = (qnew lt vh) * (qold gt vh)
     end
-    if (tclk lt 0) or (tin lt 0)
+    let kclk = vecmin(positions + (after eq 0)*1e9)
+    let kin = vecmin(positions + (reached eq 0)*1e9)
+    if (kclk ge length(time)) or (kin ge length(time))
       set aperture_failed = 1
+      let kclk = 1
+      let kin = 1
     end
+    let tclk = time[kclk-1] + (vh - v(clk)[kclk-1])*(time[kclk] - time[kclk-1])/(v(clk)[kclk] - v(clk)[kclk-1])
+    let tin = time[kin-1] + (vth - v(inp)[kin-1])*(time[kin] - time[kin-1])/(v(inp)[kin] - v(inp)[kin-1])
     let gap = tin - tclk
     set gap = "$&gap"
     if tries = 0
