@@ -24,6 +24,7 @@ def main():
     parser.add_argument("--title", default="")
     parser.add_argument("--out", default="doc/img/eye_tt.png")
     parser.add_argument("--start", type=float, default=30e-9, help="first time folded, after start-up")
+    parser.add_argument("--aperture", type=float, default=0.0, help="slicer bench's aperture_ps at the corner")
     args = parser.parse_args()
 
     columns = ["v(dq_rx)", "v(xslice.vref_e)", "v(xslice.vref_o)", "v(xslice.cke)", "v(xslice.cko)"]
@@ -46,9 +47,11 @@ def main():
                  linestyle="--", label="vref odd")
     odd = bits.crossings(time, table["v(xslice.cko)"][keep], 0.9)
     offset = np.median([(o - e) for o in odd for e in edges if 0 < o - e < 2 * UI]) / UI - 1.0
-    axis.axvline(0.0, color="black", linewidth=0.8, label="even clock")
-    axis.axvline(offset, color="gray", linewidth=0.8, linestyle="--", label="odd clock, one UI back")
-    axis.set_xlabel("time from the even slicer clock (UI)")
+    # sampling instants, the clock edges plus the slicer's aperture
+    shift = args.aperture * 1e-12 / UI
+    axis.axvline(shift, color="black", linewidth=0.8, label="even sampling instant")
+    axis.axvline(offset + shift, color="gray", linewidth=0.8, linestyle="--", label="odd, one UI back")
+    axis.set_xlabel("time from the even slicer clock edge (UI)")
     axis.set_ylabel("slicer input (V)")
     axis.set_title(args.title, fontsize=9)
     axis.legend(fontsize=7, loc="lower right")
