@@ -23,6 +23,8 @@ constexpr long train_words = 400000;
 constexpr double centring_limit = 0.05;   // UI, each slicer after training
 constexpr int step_reference = 3;
 constexpr int checker_flags = 7 << 5;   // status: check_error, wake_fail, lock_fail
+constexpr int status_ready = 1 << 0;
+constexpr int status_timeout = 1 << 2;
 
 std::string value(const Values& values, const std::string& key, const std::string& fallback = "") {
     auto found = values.find(key);
@@ -43,16 +45,17 @@ struct Context {
     double lossy_flat_db;
     int lossy_de;
     std::string lossy_variant;
+    double lossy_skin;
 };
 
 // The route's responses take seconds each, so every case shares them
 const Setup& setup_for(const Context& context, double pole, double flat_db = 0,
-                       const std::string& variant = "route_dq") {
-    static std::map<std::tuple<std::string, double, double>, Setup> setups;
-    auto key = std::make_tuple(variant, pole, flat_db);
+                       const std::string& variant = "route_dq", double skin = 1) {
+    static std::map<std::tuple<std::string, double, double, double>, Setup> setups;
+    auto key = std::make_tuple(variant, pole, flat_db, skin);
     auto found = setups.find(key);
     if (found == setups.end())
-        found = setups.emplace(key, load_setup(context.figures, context.route, variant, pole, flat_db)).first;
+        found = setups.emplace(key, load_setup(context.figures, context.route, variant, pole, flat_db, skin)).first;
     return found->second;
 }
 
@@ -71,6 +74,12 @@ std::string describe(const Training& training) {
     out << training.words << " words, " << (training.all_ready ? "ready" : "not ready");
     for (std::size_t k = 0; k < training.timed_out.size(); ++k)
         out << ", slice " << training.timed_out[k] << " timed out in step " << training.steps[k];
+    return out.str();
+}
+
+std::string statuses(Link& link) {
+    std::ostringstream out;
+    for (int i = 0; i < link.slices(); ++i) out << ", slice " << i << " status 0x" << std::hex << link.read(i, reg::status);
     return out.str();
 }
 
@@ -126,18 +135,28 @@ Verdict bringup_at(const Context& context, int de) {
 }
 
 Verdict lossy_route(const Context& context) {
-    // A single pole behind the 10 dB route, with -6 dB of de-emphasis, leaves
-    // an eye too small for five reference codes but wide enough for coarse
-    // centring. The window of poles that does this is narrow (see the notes).
-    const Setup& setup = setup_for(context, context.lossy_pole, context.lossy_flat_db, context.lossy_variant);
+    // The route's skin loss scaled by 2.45 (17.8 dB at 800 MHz) leaves an eye
+    // at -2 dB that is still about 0.3 UI wide at the implied reference but
+    // fewer than five codes tall. The window of scales is narrow (see the notes).
+    const Setup& setup = setup_for(context, context.lossy_pole, context.lossy_flat_db, context.lossy_variant,
+                                   context.lossy_skin);
     auto link = make_link(setup, case_options());
     Training training = bring_up(*link, full, train_words, context.lossy_de);
     Verdict verdict;
-    verdict.detail = describe(training);
+    char loss[64];
+    std::snprintf(loss, sizeof loss, "route %.2f dB at 800 MHz, de %d, ", setup.loss_db, context.lossy_de);
+    verdict.detail = loss + describe(training) + statuses(*link);
     bool every = static_cast<int>(training.timed_out.size()) == link->slices();
     bool in_reference = every;
     for (int step : training.steps) in_reference = in_reference && step == step_reference;
-    verdict.pass = every && in_reference;
+    // The flag as the controller reads it: timeout set, ready low, the step in bits 10:8
+    bool flagged = true;
+    for (int i = 0; i < link->slices(); ++i) {
+        uint16_t status = link->read(i, reg::status);
+        flagged = flagged && (status & status_timeout) && !(status & status_ready)
+                  && ((status >> 8) & 7) == step_reference;
+    }
+    verdict.pass = every && in_reference && flagged;
     return verdict;
 }
 
@@ -222,12 +241,6 @@ TwoRates two_rates(const Context& context, const LinkOptions& options) {
     out.slow = bring_up(*out.link, half, train_words);
     out.fast = retrain(*out.link, full, train_words);
     return out;
-}
-
-std::string statuses(Link& link) {
-    std::ostringstream out;
-    for (int i = 0; i < link.slices(); ++i) out << ", slice " << i << " status 0x" << std::hex << link.read(i, reg::status);
-    return out.str();
 }
 
 bool counts_equal(Link& link, std::string& detail) {
@@ -344,8 +357,9 @@ void print(const std::string& name, const Verdict& verdict) {
 
 int run_case(const std::string& name, const Values& values) {
     Context context{value(values, "figures"), value(values, "route"),
-                    std::stod(value(values, "lossy-pole", "0.57e-9")), std::stod(value(values, "lossy-flat-db", "0")),
-                    std::stoi(value(values, "lossy-de", "3")), value(values, "lossy-variant", "route_dq")};
+                    std::stod(value(values, "lossy-pole", "0")), std::stod(value(values, "lossy-flat-db", "0")),
+                    std::stoi(value(values, "lossy-de", "1")), value(values, "lossy-variant", "route_dq"),
+                    std::stod(value(values, "lossy-skin", "2.45"))};
     std::vector<std::pair<std::string, std::function<void()>>> cases;
     for (int de = 0; de < 4; ++de)
         cases.emplace_back("bringup_de" + std::to_string(de),

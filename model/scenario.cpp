@@ -179,12 +179,25 @@ namespace ulldq {
 
 // SET-UP
 
+void scale_skin(Route& route, double scale) {
+    if (!(scale > 0) || !std::isfinite(scale)) throw std::runtime_error("skin scale must be a positive number");
+    for (LossSection& section : route.sections)
+        for (auto& [r, l] : section.skin) {
+            r *= scale;
+            l *= scale;
+        }
+}
+
 Setup load_setup(const std::string& figures_path, const std::string& route_path, const std::string& variant,
-                 double extra_pole, double flat_loss_db) {
+                 double extra_pole, double flat_loss_db, double skin_scale) {
     Setup setup;
     setup.figures = read_figures(figures_path);
     Route route = read_route(route_path, variant);
+    scale_skin(route, skin_scale);
     double z0 = route.z0;
+    double w = 2 * 3.14159265358979323846 * 800e6;
+    setup.loss_db = -20 * std::log10(2 * std::abs(transfer(route, z0, z0, 800e6).through)) + flat_loss_db
+                    + 10 * std::log10(1 + w * w * extra_pole * extra_pole);
     setup.responses = step_responses(route, z0, z0, 2e-12, 1.2e-6);
     const Responses& responses = setup.responses;
     setup.channel = make_channel(responses.through, responses.fext, responses.dt, responses.delay, setup.figures,

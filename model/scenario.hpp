@@ -35,11 +35,16 @@ struct Setup {
     Figures figures;
     Channel channel;
     Responses responses;
+    double loss_db = 0;   // victim at 800 MHz, 40 ohm at both ends, neighbours terminated alike
 };
 
-// extra_pole (s) and flat_loss_db make a route lossier than the variant, for the logic bench
+// Multiplies every skin cell's R and L, and so the skin impedance at every
+// frequency, by scale. Throws unless scale is positive and finite.
+void scale_skin(Route& route, double scale);
+
+// extra_pole (s), flat_loss_db and skin_scale make a route lossier than the variant, for the logic bench
 Setup load_setup(const std::string& figures_path, const std::string& route_path, const std::string& variant,
-                 double extra_pole, double flat_loss_db = 0);
+                 double extra_pole, double flat_loss_db = 0, double skin_scale = 1);
 
 struct Codes {
     int de = 0, ref_even = 0, ref_odd = 0, delay = 0, range = 0, duty = 0, rate_half = 0;
