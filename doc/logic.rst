@@ -323,7 +323,7 @@ directions. Coarse centring needs a quarter of a UI at one fixed
 reference, and the reference scan needs 5 codes (about 51 mV) at the
 coarse centre. A route too lossy for the reference search therefore
 leaves an eye that is still a quarter UI wide near its middle but fewer
-than 5 codes tall. Strong de-emphasis on a long route gives that shape,
+than 5 codes tall. De-emphasis on a long route gives that shape,
 because the edges stay sharp while the slow skin tail moves the levels
 from bit to bit. The logic bench's ``lossy_route`` case runs the route
 with 2.45 times its skin loss (17.8 dB at 800 MHz) at -2 dB, and every
