@@ -2687,3 +2687,136 @@ lane showed (0.24 and 0.23 UI ahead of centre). The fix is to take the
 sampling instant at the clock edge plus the slicer's aperture offset,
 measured on the slicer bench, instead of at the decision. It has not been
 made yet.
+
+Lossy route on the model
+------------------------
+
+The runs below are ``ulldq_model case --name lossy_route`` with three
+slices, as in the logic bench, and a study program on the model's library
+that we kept out of the project. The study counts each slicer's errors
+against the sent bits at every reference and delay code that training
+visited, and draws each slicer's noise-free eye from the model's
+sampling. Unless a run names the remade figures, it used the tt figures
+of afd89ee, which predate the slicer's aperture figure. For the model
+that reads it we added ``aperture_ps`` to a copy of that file, at 0 unless a value is
+given, and values from -100 to 50 ps moved the sampling instant over the
+range that the change to the clock-edge instant was expected to cover.
+
+**The pole closes the eye's width with its height.** With the case's old
+route (10 dB route, 0.57 ns pole, -6 dB) every slice timed out in step 2.
+The noise-free eyes were 4 codes tall, with their middles at codes 33.5
+to 35.5, and at most 0.27 UI wide at their best code. At the implied code
+37 they were at most 0.20 UI wide and closed on four of the six slicers.
+A pole narrows the eye as fast as it lowers it, and here it also left the
+middle 2 to 3 codes under the implied reference.
+
+**A shelf gives the right shape in the wrong place.** The model's flat
+loss scales the swing about VDDQ and lifts the eye away from the tried
+references (see "Training loop"). We also tried a parallel R-L cell of
+200 to 400 ohm with its corner at 1 MHz in series with every conductor,
+which passes DC and takes 11 to 16 dB off the band. Its eyes were 0.75 to
+0.8 UI wide and 4 to 8 codes tall, the shape the case needs, but at
+-6 dB their middles moved with the cell's resistance, from about code 42
+to 47, so the reference they met depended on its value. Such an element
+is not a route, and it was not trained on.
+
+**More skin loss makes the eye wide and short.** Scaling every skin
+cell's R and L, which is what the route generator's skin scale does,
+keeps the edges sharp while the slow skin tail moves the levels from bit
+to bit. At 2.4 times the route's skin loss and -2 dB the noise-free eyes
+were 0.44 to 0.47 UI wide over 5 to 6 codes about their middles (codes 30
+to 32, against the implied 30) and came to a point 9 or 10 codes tall.
+With noise, jitter and the coarse centre lying between the two slicers'
+centres, the reference scan then finds only 2 to 5 codes. A longer route
+(skin, dielectric, DC resistance and the line itself scaled together)
+narrows the eye faster. At -6 dB it trained up to 1.4 times the length
+(13.5 dB), split at 1.5 and timed out in step 2 on every slice from 1.6
+times on. Three times the dielectric loss still trained.
+
+.. list-table:: Skin-scaled routes, three slices
+   :header-rows: 1
+
+   * - De-emphasis
+     - Skin scale (loss at 800 MHz)
+     - Outcome
+   * - -6 dB
+     - 1.5 to 1.7 (13.0 to 14.1 dB)
+     - ready
+   * - -6 dB
+     - 1.8, 1.9
+     - one, then two slices in step 3, the rest ready
+   * - -6 dB
+     - 1.95, 2.0, 2.1 (15.4 to 16.2 dB)
+     - all in step 3
+   * - -6 dB
+     - 2.05, 2.15
+     - slice 0 in step 2, the rest in step 3
+   * - -6 dB
+     - 2.2 to 2.5
+     - slices 0 and 2 in step 2, slice 1 in step 3
+   * - -6 dB
+     - 2.75, 3.0
+     - all in step 2
+   * - -4 dB
+     - 2.0 to 2.5
+     - ready
+   * - -4 dB
+     - 2.6 to 2.9
+     - slice 1 in step 2, the others in step 3 or 2
+   * - -2 dB
+     - 2.2 (16.6 dB)
+     - slice 1 in step 3, the rest ready
+   * - -2 dB
+     - 2.3 to 2.5 (17.1 to 18.0 dB)
+     - all in step 3
+   * - -2 dB
+     - 2.55 to 2.7
+     - slices 0 and 1 in step 2, slice 2 in step 3
+   * - -2 dB
+     - 2.8
+     - all in step 2
+   * - 0 dB
+     - 2.5 and above
+     - all in step 2
+
+At -6 dB the slicer that decides is slice 0's odd one, whose offset of
+10.7 mV leaves a widest run of 14 codes at code 37 against the 12 that a
+quarter UI needs, so the noise decides between steps 2 and 3. At -4 dB
+it is slice 1's even slicer (offset -10.2 mV). The -2 dB window is the
+only one without a hole.
+
+**The case's route.** ``lossy_route`` now runs at -2 dB, the reset value,
+over the route with 2.45 times its skin loss (17.81 dB at 800 MHz,
+against 17.77 dB from the route generator's own formula at that scale,
+pads apart). It passes only when every slice times out in step 3 and
+STATUS on every slice shows ``timeout`` set, ``ready`` low and step 3.
+All three slices timed out in step 3 on the older figures with aperture
+offsets of -100, -50, 0, 25 and 50 ps, and with noise seeds 1, 2 and 3 at
+0 ps. There the neighbouring scales were weaker: 2.4 left slice 0 ready at
+25 ps, and 2.5 sent slice 1 to step 2 at 25 ps. On the copies at 0 and
+-50 ps the whole case list passed (``ulldq_model case --name all``, 22
+cases, 175 and 167 s).
+
+On the remade tt figures (aperture 26.8 ps), ``signoff sim
+signoff/ulldq.toml logic`` on e6953f0 gave 22 cases and 0 failures in
+180 s. ``lossy_route`` read 17.81 dB, and slices 0, 1 and 2 timed out in
+step 3 after 9536 word clocks with STATUS 0x8304 on each. The study's
+widest runs there were 13 to 19 delay codes in coarse centring (12
+needed) and 3 or 4 codes in the reference scan (5 needed on both
+slicers). On these figures the window at the default seed is 2.35 to
+2.45. At 2.45 the slices also timed out in step 3 with noise seeds 1, 2
+and 3, while 2.4 left slice 2 ready at seed 3, and 2.5 sent slice 0 (the
+default seed) or slice 1 (seed 3) to step 2. The case therefore sits
+near the top of a window about 0.1 wide, and a change of the figures can
+move it out again.
+
+**Sixteen slices still split.** With 16 slices at 2.45 and -2 dB, 13
+slices timed out in step 3 and 3 in step 2, and at 2.4 15 and 1 (study,
+aperture 0). Slices 0, 6 and 8 ended in step 2. Each of them has a
+slicer whose offset is 9 mV or more, which puts the implied reference on
+the upper shoulder of its eye, but slices 7, 12 and 13, with offsets of
+10.8 to 12.1 mV, reached step 3, so near that offset the noise decides. A
+fixed-reference coarse step and a 5-code reference scan leave only a
+narrow band of routes between the two time-outs, and the band shrinks as
+the slices' offsets spread, so the case keeps three slices like every
+other logic-bench case.
