@@ -2798,8 +2798,8 @@ offsets of -100, -50, 0, 25 and 50 ps, and with noise seeds 1, 2 and 3 at
 cases, 175 and 167 s).
 
 On the remade tt figures (aperture 26.8 ps), ``signoff sim
-signoff/ulldq.toml logic`` on e6953f0 gave 22 cases and 0 failures in
-180 s. ``lossy_route`` read 17.81 dB, and slices 0, 1 and 2 timed out in
+signoff/ulldq.toml logic`` on 389762b gave 22 cases and 0 failures in
+174 s. ``lossy_route`` read 17.81 dB, and slices 0, 1 and 2 timed out in
 step 3 after 9536 word clocks with STATUS 0x8304 on each. The study's
 widest runs there were 13 to 19 delay codes in coarse centring (12
 needed) and 3 or 4 codes in the reference scan (5 needed on both
