@@ -113,9 +113,10 @@ Findings of the first review
      - The reference scan always finds the reset code and never times out.
      - medium
      - A scan needs an error-free run of at least 5 codes or 0.25 UI.
-     - The logic bench's ``lossy_route`` case. On the test figures it
-       times out in coarse centring, not in the reference step, and stays
-       a listed miss (``logic_lossy_route``).
+     - The logic bench's ``lossy_route`` case, on a route with 2.45 times
+       its skin loss at -2 dB: every slice times out in the reference step
+       (``signoff sim signoff/ulldq.toml logic`` on 389762b, tt figures of
+       09ecf21).
 
 Cases from the second review
 ----------------------------

@@ -248,7 +248,7 @@ margin.
    * - ``bringup_de0`` to ``bringup_de3``
      - bring-up at each de-emphasis code ends ready and locked, every slicer within 0.05 UI of its eye centre
    * - ``lossy_route``
-     - at -6 dB over the 10 dB route followed by a single 0.57 ns pole, every slice times out in the reference step (3)
+     - at -2 dB over the route with 2.45 times its skin loss (17.8 dB at 800 MHz), every slice times out in the reference step (3), with the time-out set, ready low and step 3 in STATUS
    * - ``phase_sweep``
      - with the clock-to-data phase moved in eight steps over a whole UI, every run trains and every slicer ends within 0.05 UI of its centre, and the worst is printed as ``centring_error_ui``
    * - ``rate_down``, ``rate_up``
@@ -272,7 +272,11 @@ The lossy route of ``lossy_route`` can be changed for a sweep with
 ``ulldq_model case --name lossy_route`` and ``--lossy-pole`` (s),
 ``--lossy-flat-db`` (a loss equal at every frequency, which scales the
 route's response about VDDQ), ``--lossy-variant`` (``route_dq`` or
-``route_dq_13db``) and ``--lossy-de``. The defaults are the case's route.
+``route_dq_13db``), ``--lossy-de`` and ``--lossy-skin`` (multiplies every
+skin cell's R and L). The defaults are the case's route: no pole, -2 dB
+and a skin scale of 2.45. Every slice times out in the reference step only
+for skin scales of about 2.35 to 2.45 on the tt figures, so remade figures
+can move the case out of that window.
 
 ``ulldq_model trace --figures F --route R --out TRACE.csv`` brings up one
 slice at 1.6 Gb/s and writes the word clock, sequencer state and the
