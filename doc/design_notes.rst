@@ -2820,3 +2820,141 @@ fixed-reference coarse step and a 5-code reference scan leave only a
 narrow band of routes between the two time-outs, and the band shrinks as
 the slices' offsets spread, so the case keeps three slices like every
 other logic-bench case.
+
+Sampling instant and the three lanes
+------------------------------------
+
+The tt lane of the last landing sampled both slicers about 0.24 UI ahead
+of their eye centres. The clock-units deck took each insertion delay to
+the StrongARM's decision, which comes 82 ps after the slicer clock edge at
+tt, and the model sampled the slicer input there. A StrongARM takes its
+sample near its clock edge and spends the rest regenerating, so the
+model's instant was late by most of that.
+
+**Fix.** The clock-units deck now takes each insertion delay to the
+slicer clock's mid crossing (``cke``, ``cko``), and the slicer bench
+measures where the slicer samples after that crossing. A 200 mV step about
+the slicer's offset, with a 100 ps ramp, is moved across a rising clock
+edge (rising data) and across the next one (falling data, after a high
+decision). Eleven runs each bisect the data crossing at which the
+decision flips, and ``aperture_ps`` is the mean of the two flips, read
+from the clock's mid crossing to the input's crossing of the threshold at
+the slicer pin. It reads 26.8 ps at tt (29.9 rising, 23.8 falling), 35.7
+ps at ss and 18.2 ps at ff (``signoff sim signoff/ulldq.toml slicer`` at
+tt, and the lane runs below). The model adds it to every insertion delay,
+and the lane folds its eyes at each clock edge plus the same figure from
+its own block run. Two first tries failed. A deck that read its
+crossings with ``meas`` printed the same names in every run, which the
+figures script rightly rejects, so the crossings are now interpolated from
+the vectors. Runs that ended exactly at 3.6 ns stopped with ``timestep too
+small`` on the last point, so those runs end at 3.58 ns with a 4 ps step
+cap.
+
+**Lanes on the new instant.** ``signoff sim signoff/ulldq.toml lane
+--corner CORNER --samples 0`` on a77d516 (ULLDQ_FIGURE_JOBS=2):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - codes (references, delay)
+     - 30, 29, 32
+     - 34, 32, 100
+     - 25, 26, 66
+   * - ``bits_compared``, ``bit_errors``
+     - 208, 0
+     - 200, 0
+     - 208, 0
+   * - ``eye_height_mv`` (even / odd)
+     - 130.6 (161.2 / 130.6)
+     - 190.5 (190.5 / 201.0)
+     - 144.6 (144.6 / 145.3)
+   * - ``eye_width_ui`` (even / odd)
+     - 0.445 (0.521 / 0.445)
+     - 0.552 (0.624 / 0.552)
+     - 0 (0 / 0.103)
+   * - ``phase_error_ui`` (even / odd)
+     - 0.102 / 0.085
+     - -0.115 / -0.052
+     - not measured / 0.230
+   * - ``ref_error_*_mv`` (even / odd)
+     - 29.9 / 34.0
+     - -10.7 / -9.5
+     - 74.8 / 71.3
+   * - ``model_error_pct`` (model / lane height)
+     - 7.0 (139.8 / 130.6)
+     - 14.2 (163.5 / 190.5)
+     - 14.4 (165.5 / 144.6)
+
+The eye rows now hold at tt and ss, and the eye height and model agreement
+hold at every corner. The tt training moved from delay 27 to 32, about
+the 55 ps that the change predicts. Two errors remain.
+
+**The model's forwarded clock.** Measured against the waveforms of a tt
+lane with more nodes saved, the model's clock reached the slicers 66.5 ps
+(even) and 45.9 ps (odd) early. The launch deck loads the TX clock pads
+with 40 ohm and 200 fF, where the route delays their crossing by about
+8 ps. The model sent the pair through the coupled data route, while the
+lane has two single lines, 31.3 ps (rising) and 15.8 ps (falling)
+longer. The clock-units deck drives ``clk_rx`` from an ideal 400 mV pair
+with 200 ps edges, and the received pair is slower, so the receiver adds
+27.3 ps (even) and 21.3 ps (odd). A launch deck that measures all three
+terms brings the model within 10.5 and 6.0 ps at tt, but it adds about 15
+CPU minutes a corner to each of the model and lane benches, and it has
+not run in a lane. It stays on its branch (``model_clock_delay``).
+
+**The lane's neighbours.** The lane starts its crosstalk sources at a
+fixed time, so they switch 0.43 UI after the victim's bit edges at tt and
+0.02 UI at ss, while neighbouring slices switch on the same clock as the
+victim. On the tt lane's stimulus, that phase moves the model's eye
+centre by 64 ps (even) and 83 ps (odd). With the clock fix alone, the
+model predicts 0.18 UI at tt on this lane, so the two changes must land
+together (``lane_neighbour_phase``).
+
+**The references at ff.** The ladder's taps in the lane equal the
+model's within 0.6 mV at every corner, but the slicer input's low level
+differs. Between the 2nd and 98th percentiles the lane's input spans
+1.211 to 1.815 V at ff and the model's 1.145 to 1.798 V, and at ss 1.082
+to 1.661 V against 1.159 to 1.641 V (tt 1.149 to 1.742 V against 1.165 to
+1.721 V). The model terminates the route in an ideal 40 ohm and takes the
+driver's levels into an ideal 40 ohm, while the lane's ODT and driver legs
+follow the kit's resistor corner (low at ff, high at ss). The trained
+references therefore sit about 73 mV under the eye's middle at ff, and
+the width at the reference closes (``lane_references``). The fix is to
+take the ODT's and the driver's resistance from their benches at the
+corner.
+
+**Model rows on the new figures.** ``ulldq_model run`` on each lane's
+figures file gave ``margin_ui`` 0.389, 0.342 and 0.427 UI at tt, ss and
+ff, ``wake_words`` 11, 12 and 11 with no code changed, ``margin_half_ui``
+0.622 and 0.670 UI at tt and ff, and ``margin_13db_ui`` 0.137 and 0.235
+UI at tt and ff. At ss slices 12 and 15 timed out in fine centring at 0.8
+Gb/s with the others at delay 26 or 27 of range 1, so no
+``margin_half_ui`` is printed there (``margin_half``), and the 13 dB
+training did not finish on every slice. The cause was not found this
+session.
+
+**Branches kept for the next landing.** Three changes were made and
+measured on their own branches and not merged, because none has run in a
+lane and each moves the figures the lanes train on.
+
+- ``model-timing``: the launch deck and the model terms above.
+- ``units-cost``: the clock-units deck in one transient a corner, with a
+  reset between the rate and range parts as the product makes it. It
+  took 1644 s against 1725 s at tt on a loaded machine (about 13% less on
+  equal load), moved figures by up to 4.3 ps, and found the second-base
+  drift to be the rebase edge still in the line when the code stepped
+  (``clock_units_drift``). At ss one model run on it left a slice timed
+  out at 0.8 Gb/s, as on main.
+- ``clock-cross``: a delay line of two half-rate lines merged by an XOR,
+  which passes every pulse at ss code 127 where the present line loses
+  pulses of 444 ps (range 0) and 544 ps (range 1). It adds 355 to 600 ps
+  of insertion, 10 to 15 ps of alternation between slicer edges and 55%
+  of clock_path CPU. The same branch widens the clock_path script's edge
+  window from 0.5 to 1 ns, after which clock_path on the present line
+  lost no pulse at ss_n20C_1v71 and ff_110C_1v71 (``crossed_clock_path``).
+  The clk_gate bench's park check ran at tt, ss and ff with no runt and no
+  park error over 477 periods each (gate delay 306, 406 and 244 ps).

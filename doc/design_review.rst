@@ -220,8 +220,11 @@ Findings of the review of the first lane
      - The clock_path bench's ``duty_range_ui`` (0.400, 0.454 and 0.372 UI
        at tt, ss and ff) and ``duty_step_ui`` (0.0133, 0.0156 and 0.0136
        UI), same runs; the logic bench's duty cases and phase sweeps at the
-       three step sizes. The lane's per-slicer ``phase_error`` is still
-       0.14 to 0.24 UI (``slicer_phase``, ``model_clock_delay``).
+       three step sizes. With the model sampling at each slicer's clock
+       edge plus its aperture, the lane's per-slicer ``phase_error`` is
+       0.102 and 0.085 UI at tt and -0.115 and -0.052 UI at ss (lane bench
+       on a77d516), still over 0.05 UI (``slicer_phase``,
+       ``model_clock_delay``, ``lane_neighbour_phase``).
    * - RV3
      - A pair parked at full differential hides the first 13 edges after
        the gate opens.

@@ -39,37 +39,40 @@ Every circuit figure is from the schematic (no block is drawn yet). The
 source column says whether a figure comes from the model or the schematic,
 and the run column names the run that made it. "CI of" names a `.ci/run` in a
 fresh clone of that commit. The lane bench runs below are `signoff sim
-signoff/ulldq.toml lane --corner CORNER --samples 0` on 0993be9, and the
-clock_path runs the same command for clock_path on c510bce.
+signoff/ulldq.toml lane --corner CORNER --samples 0` on a77d516, the model
+rows come from `ulldq_model run` on the figures file of each of those runs
+(the model bench measures the same decks at the same corner), and the
+clock_path runs are the same command for clock_path on c510bce.
 
 | Row | Figure | Limit | Value | Source | Run | Status |
 |---|---|---|---|---|---|---|
 | deemph_0db to deemph_6db | `driver.deemph_*_db` | within 0.7 dB | 0.00, -1.91, -3.98, -5.95 dB at tt; -2.08, -4.29, -6.37 at ss; -1.73, -3.65, -5.51 at ff | schematic, cascoded driver | `signoff sim signoff/ulldq.toml driver` at each corner | met on the schematic; the rows ask for the extracted driver |
-| prbs_typical, prbs_bits_typical | `lane.bit_errors`, `lane.bits_compared` | 0, at least 127 | 0 errors in 208 bits at tt | schematic | lane bench at tt, codes trained on the model in the same run (de 1, references 30 and 29, delay 27, range 0, duty 0) | met |
-| prbs_every_corner, prbs_bits_every_corner | same | 0, at least 127 | 0 in 208 bits at tt, 0 in 200 at ss, 0 in 208 at ff | schematic | lane bench at each corner on its own trained codes (ss: references 32 and 34, delay 50; ff: references 25 and 26, delay 63; de 1 and duty 0 at both) | met |
-| eye_height | `lane.eye_height_mv` | at least 100 mV | -24.7 mV at tt, 71.5 mV at ss, 137.1 mV at ff | schematic | same lane runs | unmet at tt and ss |
-| eye_width | `lane.eye_width_ui` | at least 0.40 UI | 0.447 UI at tt, 0.554 UI at ss, 0 at ff | schematic | same | unmet at ff (references 71 to 74 mV off the eyes' middles) |
-| model_agreement | `lane.model_error_pct` | at most 20% | 12.8% at ss, 20.7% at ff, undefined at tt (closed eye at the trained phase) | model against schematic | same | unmet at tt and ff |
-| slicer_phase (project) | `lane.phase_error_ui` | at most 0.05 UI | 0.244 UI at tt, 0.169 UI at ss, not measured at ff | schematic | same | unmet |
-| margin_full | `model.margin_ui` | at least 0.25 UI | 0.409, 0.322 and 0.408 UI at tt, ss and ff | model | `ulldq_model run` on the figures of each lane bench run above (the model bench measures the same decks) | met |
-| margin_half | `model.margin_half_ui` | at least 0.35 UI | 0.631, 0.593 and 0.668 UI | model | same | met on the model; no 0.8 Gb/s lane on transistors yet |
-| margin_13db (stretch) | `model.margin_13db_ui` | at least 0.1 UI | 0.207, 0.073 and 0.186 UI | model | same | unmet at ss, gates nothing |
+| prbs_typical, prbs_bits_typical | `lane.bit_errors`, `lane.bits_compared` | 0, at least 127 | 0 errors in 208 bits at tt | schematic | lane bench at tt, codes trained on the model in the same run (de 1, references 30 and 29, delay 32, range 0, duty 0) | met |
+| prbs_every_corner, prbs_bits_every_corner | same | 0, at least 127 | 0 in 208 bits at tt, 0 in 200 at ss, 0 in 208 at ff | schematic | lane bench at each corner on its own trained codes (ss: references 34 and 32, delay 100; ff: references 25 and 26, delay 66; de 1 and duty 0 at both) | met |
+| eye_height | `lane.eye_height_mv` | at least 100 mV | 130.6 mV at tt, 190.5 mV at ss, 144.6 mV at ff | schematic | same lane runs | met on the schematic; the row asks for the extracted driver |
+| eye_width | `lane.eye_width_ui` | at least 0.40 UI | 0.445 UI at tt, 0.552 UI at ss, 0 at ff | schematic | same | unmet at ff (references 71 to 75 mV under the eyes' middles) |
+| model_agreement | `lane.model_error_pct` | at most 20% | 7.0% at tt, 14.2% at ss, 14.4% at ff | model against schematic | same | met |
+| slicer_phase (project) | `lane.phase_error_ui` | at most 0.05 UI | 0.102 UI at tt, 0.115 UI at ss, not measured at ff | schematic | same | unmet |
+| margin_full | `model.margin_ui` | at least 0.25 UI | 0.389, 0.342 and 0.427 UI at tt, ss and ff | model | `ulldq_model run` on the figures of each lane bench run above | met |
+| margin_half | `model.margin_half_ui` | at least 0.35 UI | 0.622 UI at tt and 0.670 UI at ff; at ss two of 16 slices time out in fine centring at 0.8 Gb/s, so no figure | model | same | unmet at ss; no 0.8 Gb/s lane on transistors yet |
+| margin_13db (stretch) | `model.margin_13db_ui` | at least 0.1 UI | 0.137 UI at tt, 0.235 UI at ff; at ss the 13 dB training does not finish on every slice | model | same | not measured at ss, gates nothing |
 | wake_words, wake_codes | `model.wake_*` | at most 64, 0 | 11, 12 and 11 words, no code changed | model | same | met |
 | route_pulse | `channel.pulse_error_pct` | at most 5% | 0.0046% (victim), 0.029% (crosstalk) | model against ngspice | `signoff sim signoff/ulldq.toml channel` | met |
 | route_rc_step | `channel.rc_step_error_pct` | at most 2% | 0.0007% | model | same | met |
 | route_loss, stretch_route_loss, route_fext, pad_cap | `channel.*` | | 10.00 dB, 13.00 dB, 4.01%, 200 fF | route model in ngspice | same | met |
 | logic_cases | `logic.cases` | at least 8 | 22 | model and logic | `python3 benches/logic.py` on `model/figures_tt.json` | met |
-| logic_bench | `logic.failures` | 0 | 1 of 22 fails (`lossy_route` times out in coarse centring, not in the reference step) | model and logic | same | unmet |
+| logic_bench | `logic.failures` | 0 | 0 of 22 (`lossy_route` times out in the reference step on every slice) | model and logic | `signoff sim signoff/ulldq.toml logic` on 389762b | met |
 | reset_known | `reset.unknown_outputs` | 0 | 0 over 411 word clocks | logic, Icarus | `signoff sim signoff/ulldq.toml reset` | met |
 | slicer_offset | `slicer.offset_mv` | at most 12 mV | 5.07 mV (tt, seed 9 of 16) | schematic | CI of 011c11a | met |
 | ladder rows | `ladder.*` | | step 10.72 mV, no reversal, 0.5975 and 0.9546 VDDQ | schematic | CI of 011c11a | met |
 | clock_lost_pulses, clock_divider_slip (project) | `clock_path.*` | 0, 0 | 0 and 0 at tt and ss | schematic | `signoff sim signoff/ulldq.toml clock_path` at each corner | met at tt and ss; ff below |
 | clock_duty_range, clock_duty_step (project) | `clock_path.duty_*` | at least 0.30 UI, at most 0.02 UI | 0.400 and 0.0133 UI at tt, 0.454 and 0.0156 UI at ss | schematic | same | met at tt and ss; ff below |
-| energy (stretch) | `lane.energy_pj_per_bit` | at most 10 pJ/bit | 16.71 pJ/bit at tt, forwarded clock apart (34.82 pJ/bit) | schematic | tt lane run above | unmet, gates nothing |
+| energy (stretch) | `lane.energy_pj_per_bit` | at most 10 pJ/bit | 16.72 pJ/bit at tt, forwarded clock apart (34.82 pJ/bit) | schematic | tt lane run above | unmet, gates nothing |
 | pad voltage (RV7) | `lane.pad_max_v`, `lane.pad_min_v` | | 2.212 and 0.597 V at tt, 2.056 and 0.628 V at ss, 2.358 and 0.556 V at ff | schematic | lane runs above | the pull-up PMOS devices stay over the kit's limits |
 
 The eye at ss (`doc/img/eye_ss.png`) is drawn by `benches/plot_eye.py` from
-the ss lane run above, and the training trace
+the ss lane run above, with the sampling instants marked (`--aperture
+35.7`), and the training trace
 (`doc/img/training_trace.png`) by `make training-trace` on
 `model/figures_tt.json`.
 
