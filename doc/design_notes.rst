@@ -2958,3 +2958,14 @@ lane and each moves the figures the lanes train on.
   lost no pulse at ss_n20C_1v71 and ff_110C_1v71 (``crossed_clock_path``).
   The clk_gate bench's park check ran at tt, ss and ff with no runt and no
   park error over 477 periods each (gate delay 306, 406 and 244 ps).
+
+**CI on the new instant.** ``.ci/run`` in a fresh clone of 434bf44 with an
+empty HOME exited 0 with ``SIGNOFF OPEN``: 31 of 40 specification items
+passed, every failing item was listed in ``signoff/pending``, and the
+logic fault was caught. Every lane and model figure matched the runs
+above. It took 53 minutes of wall time and 337 CPU minutes on 8 cores.
+A tt lane of the ``model-timing`` branch with the neighbours moved onto
+the victim's edges (branch ``timing-lane``) ran beside it and stopped
+when the kernel's out-of-memory killer ended its launch deck, which held
+2.8 GB. That deck keeps two receive clock paths, so its memory must be
+cut before it runs in CI beside the other block decks.

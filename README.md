@@ -100,12 +100,11 @@ make lane     # figures, training on the model and the whole transistor lane at 
 
 `.ci/run` installs what it needs, runs `make all` and `make test`, runs
 `signoff run` on each configuration in `signoff/`, and prints
-`signoff/pending` and its own CPU time. On 25bc029 it took 60 minutes on 8
-cores and 404 CPU minutes, far more than the plan's 180: each lane bench
-took about an hour of CPU a corner, of it
-33 to 36 minutes for the block figures that the model bench measures again,
-and clock_path 15 to 17 minutes a corner. This is open as `ci_cpu` in
-`signoff/pending`.
+`signoff/pending` and its own CPU time. On 434bf44 it took 53 minutes on 8
+cores and 337 CPU minutes, far more than the plan's 180: the lane and
+model benches each measure the block figures at every corner, and
+clock_path takes 15 to 17 CPU minutes a corner. This is open as `ci_cpu`
+in `signoff/pending`.
 
 Other targets: `make figures` (the tt block figures that the logic bench
 reads, `model/figures_tt.json`), `make logic-tests` (the logic's own slice
