@@ -2962,7 +2962,8 @@ lane and each moves the figures the lanes train on.
 **CI on the new instant.** ``.ci/run`` in a fresh clone of 434bf44 with an
 empty HOME exited 0 with ``SIGNOFF OPEN``: 31 of 40 specification items
 passed, every failing item was listed in ``signoff/pending``, and the
-logic fault was caught. Every lane and model figure matched the runs
+logic fault was caught. The lane and model figures read back (bits, eye,
+phase, model error and margins) matched the runs
 above. It took 53 minutes of wall time and 337 CPU minutes on 8 cores.
 A tt lane of the ``model-timing`` branch with the neighbours moved onto
 the victim's edges (branch ``timing-lane``) ran beside it and stopped
