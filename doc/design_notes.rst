@@ -2970,3 +2970,15 @@ the victim's edges (branch ``timing-lane``) ran beside it and stopped
 when the kernel's out-of-memory killer ended its launch deck, which held
 2.8 GB. That deck keeps two receive clock paths, so its memory must be
 cut before it runs in CI beside the other block decks.
+
+**The timing branch in a lane.** Run alone after CI, ``signoff sim
+signoff/ulldq.toml lane --samples 0`` on branch ``timing-lane`` (7ff8d7b,
+ULLDQ_FIGURE_JOBS=3) trained delay 29 at tt and 52 at ss. At tt it
+compared 208 bits with no error, with eyes of 202.0 and 149.6 mV, widths
+of 0.524 and 0.459 UI, phase errors of 0.029 and 0.046 UI and a model
+error of 13.5%. At ss it compared 200 bits with no error, with eyes of
+146.3 and 148.1 mV, widths of 0.540 and 0.566 UI, phase errors of 0.041
+and 0.039 UI and a model error of 9.3%. The slicer phase therefore holds
+at tt and ss on that branch. It was not run at ff, where the references
+still sit far from the eye middles, and its launch deck must be made
+cheaper in CPU and memory before it can run in CI.
