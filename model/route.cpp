@@ -388,6 +388,11 @@ Route read_route(const std::string& path, const std::string& variant) {
 }
 
 // FREQUENCY RESPONSE
+double loss_db(const Route& route, double r_source, double r_load, double freq) {
+    double divider = std::isinf(r_load) ? 1.0 : r_load / (r_source + r_load);
+    return -20 * std::log10(std::abs(transfer(route, r_source, r_load, freq).through) / divider);
+}
+
 Transfer transfer(const Route& route, double r_source, double r_load, double freq) {
     if (route.victim.empty() || route.victim.size() != route.neighbour.size())
         throw std::runtime_error("route: victim and neighbours differ in length");

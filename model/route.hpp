@@ -61,6 +61,9 @@ struct Transfer {
 
 Transfer transfer(const Route& route, double r_source, double r_load, double freq);
 
+// Insertion loss at freq, in dB, against the resistive divider of the two ends
+double loss_db(const Route& route, double r_source, double r_load, double freq);
+
 // Response to a 1 V pulse of the given number of samples, from a step response
 std::vector<double> pulse_response(const std::vector<double>& step, std::size_t width);
 

@@ -132,7 +132,7 @@ int run_loss(const Options& options) {
     const double rs = options["rs"], rl = options["rl"];
     const ulldq::Transfer h = ulldq::transfer(route, rs, rl, options["freq"]);
     const double divider = std::isinf(rl) ? 1.0 : rl / (rs + rl);
-    std::printf("loss_db = %.6f\n", -20 * std::log10(std::abs(h.through) / divider));
+    std::printf("loss_db = %.6f\n", ulldq::loss_db(route, rs, rl, options["freq"]));
     std::printf("fext_db = %.6f\n", 20 * std::log10(std::abs(h.fext) / divider));
     return 0;
 }

@@ -196,7 +196,7 @@ Setup load_setup(const std::string& figures_path, const std::string& route_path,
     scale_skin(route, skin_scale);
     double z0 = route.z0;
     double w = 2 * 3.14159265358979323846 * 800e6;
-    setup.loss_db = -20 * std::log10(2 * std::abs(transfer(route, z0, z0, 800e6).through)) + flat_loss_db
+    setup.loss_db = loss_db(route, z0, z0, 800e6) + flat_loss_db
                     + 10 * std::log10(1 + w * w * extra_pole * extra_pole);
     setup.responses = step_responses(route, z0, z0, 2e-12, 1.2e-6);
     const Responses& responses = setup.responses;
