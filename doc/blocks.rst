@@ -120,13 +120,17 @@ Serialiser, dividers and clock gate
 
 The serialiser captures the byte on the falling edge of its 200 MHz clock,
 half a byte after ``bclk`` launched it, and merges it through a mux tree at
-200, 400 and 800 MHz. A second final mux, fed from the half-rate streams
-retimed by half a period, makes ``dprev``. ``fwd_clock`` is a copy of the
-final mux, so the forwarded clock leaves with the data. The inputs that
-would be tied low take ``park`` from the gate, which holds both legs high
-while the gate is shut.
+200, 400 and 800 MHz. The 400 MHz divider runs on ``clkn``, so the half-rate
+streams move just after ``clk`` falls and are captured a whole period later.
+A second final mux, fed from the half-rate streams retimed by half a period,
+makes ``dprev``. ``fwd_clock`` is a copy of the final mux, so the forwarded
+clock leaves with the data. The inputs that would be tied low take ``park``
+from the gate, which holds both legs high while the gate is shut.
 
-.. list-table:: Serialiser bench (``make bench-serialiser``), 97 bits a corner
+The gate's enable latch has a minimum keeper that is clocked off while
+``clk`` is low, so the write stacks never fight it.
+
+.. list-table:: Serialiser bench, 97 bits a corner (``make bench-serialiser`` at each corner; the commit of the run was not recorded, the figures were first written down in 011c11a)
    :header-rows: 1
 
    * - Figure
@@ -150,19 +154,27 @@ while the gate is shut.
      - 496
      - 587
 
-The deserialiser bench (160 bits) and the clock gate bench (enable edges
-stepped through the whole period, 477 periods) found no error and no runt
-pulse at any corner.
+The half-rate capture leaves at least 560 ps of setup and 580 ps of hold at
+ss and 860 ps and 350 ps at ff (dev deck ``build/dev/ser/dbg.sp``, commit not
+recorded). The deserialiser bench (160 bits) and the clock gate bench
+(enable edges stepped through the whole period, 477 periods) found no error
+and no runt pulse at any corner (``make bench-deserialiser`` and ``make
+bench-clk_gate``, commit not recorded, first written down in 011c11a). The
+gate's park check ran at tt, ss and ff with no runt and no park error over
+477 periods each, with 306, 406 and 244 ps of gate delay (branch
+``clock-cross``, commit not recorded).
 
 Reference ladder and selectors
 ------------------------------
 
 The ladder is 176 identical units, each four ``res_high_po`` segments of
-5.73 um by 2.7 um in parallel (about 62 um2), so the step stays below 11 mV
-under mismatch. The string draws 181 uA at tt and 225 uA at ff. Each
-selector is a two-level decoded PMOS tree with a 1 pF MIM on ``vref``.
+5.73 um by 2.7 um in parallel (about 62 um2). The poly head dominates the
+unit's mismatch, so long segments keep the step below 11 mV. The string
+draws 181 uA at tt and 225 uA at ff (first written down in 011c11a, run not
+recorded). Each selector is a two-level decoded PMOS tree of 8 and 16 um
+switches with a 1 pF MIM on ``vref``.
 
-.. list-table:: Ladder bench (CI)
+.. list-table:: Ladder bench (CI of 011c11a)
    :header-rows: 1
 
    * - Figure
@@ -181,26 +193,55 @@ selector is a two-level decoded PMOS tree with a 1 pF MIM on ``vref``.
      - 0.9546 VDDQ (ff)
      - at least 0.95 VDDQ
 
-A full-scale change on both selectors settles to 1 mV in 66 ns at tt and
-83 ns at ss, longer than the 5 word clocks planned (``ref_settle``).
+Four mismatch samples at ``ff_n20C_1v89`` gave largest steps of 10.82 to
+10.85 mV. A full-scale change on both selectors settles to 1 mV in 65.8 ns
+at tt and 83.3 ns at ss, one selector alone in 51.0 and 64.4 ns, and a
+single step in 17.0 and 19.9 ns, against the 50 ns planned. The two
+selectors share the ladder, so a full-scale change on one moves the other
+reference by up to 71.6 mV at tt, 68.0 mV at ss and 76.6 mV at ff
+(``neighbour_kick_mv``), and the training logic must not judge the other
+slicer right after a large code change. These ladder figures are from
+``benches/ladder.sp`` at each corner; the commit of those runs was not
+recorded.
 
 Slicer
 ------
 
-The StrongARM has a 6/0.25 um NMOS input pair and 3/0.2 um latch NMOS, and
-resolves 5 mV within 351 ps at ss. Its raw offset sigma is 7.9 to 8.8 mV
-over 16 seeds. The slicer bench finds the offset by a search within one run
-and reports the residue after a reference trim in ladder steps.
+The StrongARM has a 6/0.25 um NMOS input pair, 3/0.2 um latch NMOS, a 6 um
+tail and a 2.5 um PMOS latch. Both outputs are buffered by inverters before
+the set-reset latch, and a second inverter drives the latch's pull-ups, so
+the slicer's load does not depend on the held state. The output reset PMOS
+are 1.5 um.
 
-.. list-table:: Slicer bench (CI, 16 seeds at each corner)
+.. list-table:: Slicer figures
    :header-rows: 1
 
    * - Figure
-     - Worst
-     - Row
-   * - offset after trim
-     - 5.07 mV (tt, seed 9)
-     - at most 12 mV
+     - Value
+     - Run
+   * - offset after trim, worst of 16 seeds a corner
+     - 5.07 mV (tt, seed 9), row at most 12 mV
+     - CI of 011c11a
+   * - raw offset sigma, 16 seeds
+     - 7.9 to 8.8 mV
+     - CI of 011c11a
+   * - 5 mV resolved within
+     - 351 ps at ss
+     - CI of 011c11a
+   * - hysteresis with 1.5 um output resets
+     - 0.2 mV at ss
+     - slicer testbench, commit not recorded
+   * - kickback on the reference
+     - 10 mV
+     - slicer testbench, commit not recorded
+   * - ``aperture_ps`` at tt, ss, ff
+     - 26.8 (29.9 rising, 23.8 falling), 35.7, 18.2 ps
+     - block figures of the lane runs on a77d516
+
+The aperture is the mean of two bisections, each moving a 200 mV step with a
+100 ps ramp across a rising clock edge, read from the clock's mid crossing
+to the input's crossing of the threshold. The model samples there and the
+lane folds its eyes there.
 
 Clock path
 ----------
@@ -212,14 +253,72 @@ both legs sit at VDDQ like the data pin and the pair carries no
 differential. ``park`` is the gate's latched enable passed on while the
 gate's delayed clock (``c4``) is high, so it rises where the first withheld
 pulse would have risen and falls on the first gated edge. The clock
-drivers' ``oe`` is tied on.
+drivers' ``oe`` is tied on. An ``.ic`` on the park latch holds the pair
+parked at the operating point in the lane and clock_path decks, because the
+latch has no state at DC.
 
-At the receiver, ``clk_rx`` (low-Vt NMOS pair, part cross-coupled load)
-feeds ``duty_adjust``. Its output goes to the line directly at 1.6 Gb/s and
-through ``div2`` at 0.8 Gb/s, chosen by a ``mux2`` on ``rate_half``, and
-``div2`` is reset with the other RX dividers by ``rst_rx``. The line output
-feeds ``phase_split``, which clocks the even slicer on ``ck`` and the odd
-one on ``ckb``.
+At the receiver, ``clk_rx`` feeds ``duty_adjust``. Its output goes to the
+line directly at 1.6 Gb/s and through ``div2`` at 0.8 Gb/s, chosen by a
+``mux2`` on ``rate_half``, and ``div2`` is reset with the other RX dividers by
+``rst_rx``. The line output feeds ``phase_split``, which clocks the even
+slicer on ``ck`` and the odd one on ``ckb``.
+
+``clk_rx``'s first stage is a standard-Vt NMOS pair on kit poly loads
+(``res_high_po``, 0.69 um by 11 um, about 0.45 V of drop), so the pair stays
+saturated up to a common mode of VDDQ. An 8 um cross-coupled pair on its own
+tail, three quarters of the input pair's, gives the hysteresis. A PMOS header
+on the first mirror stage cuts the current to 21 nA while ``en`` is low.
+
+.. list-table:: ``clk_rx`` at 200 mV peak (``signoff sim benches/blocks.toml clk_rx --samples 0``, and ``benches/crossed.toml`` at the crossings, on the receiver of 697818c)
+   :header-rows: 1
+
+   * - Corner
+     - Hysteresis at 1.4 V, at the top (mV)
+     - High time at 1.3 V, at the top (ps)
+     - Rise minus fall delay, worst (ps)
+     - Rise delay at 1.3 V, at the top (ps)
+   * - tt_025C_1v80
+     - 64.7, 57.0
+     - 622.8, 623.1
+     - 2.2
+     - 513, 496
+   * - ss_110C_1v71
+     - 64.2, 59.5
+     - 630.4, 630.6
+     - 5.6
+     - 617, 604
+   * - ff_n20C_1v89
+     - 63.6, 51.1
+     - 620.1, 620.2
+     - 4.9
+     - 418, 392
+   * - ss_n20C_1v71
+     - 63.8, 59.3
+     - 611.3, 612.2
+     - 13.7
+     - 608, 595
+   * - ss_n20C_1v89
+     - 77.4, 69.4
+     - 620.6, 621.2
+     - 4.4
+     - 551, 532
+   * - ff_110C_1v71
+     - 44.7, 36.6
+     - 626.0, 625.9
+     - 1.0
+     - 478, 463
+   * - ff_025C_1v80_rchigh
+     - 60.4, 48.7
+     - 623.8, 623.9
+     - 1.2
+     - 512, 487
+   * - ss_025C_1v80_rclow
+     - 67.2, 61.8
+     - 617.2, 617.8
+     - 7.8
+     - 509, 496
+
+The parked-high hold made no edge at any of these corners.
 
 ``duty_adjust`` holds two identical lines of eight loaded inverter pairs.
 The reference line carries 32 switched units and runs on the inverted
@@ -232,9 +331,12 @@ direction, and the latch is held clear while both lines are low.
 The delay line is two equal halves of 16 inverter pairs with switched loads
 on both nodes of every pair. Every pair holds 4, 2 and 1 units of bits 6, 5
 and 4 and one unit of a lower bit or the dummy, so a carry changes each
-pair by at most one unit. At range 1 the clock runs through both halves.
+pair by at most one unit. At range 1 the clock runs through both halves,
+and at range 0 the second half is parked low. Range selection uses
+transmission gates between inverter pairs. The delay-line bench has not been
+run on the line with spread bits, and its earlier figures no longer apply.
 
-.. list-table:: ``duty_adjust`` alone, direct ngspice sweep of 22 codes from -32 to 31 with an 800 MHz input
+.. list-table:: ``duty_adjust`` alone, direct ngspice sweep of 22 codes from -32 to 31 with an 800 MHz input (commit not recorded, first written down in e4ca851)
    :header-rows: 1
 
    * - Figure
@@ -258,111 +360,141 @@ pair by at most one unit. At range 1 the clock runs through both halves.
      - +285
      - +245
 
-The clock_path bench (``benches/clock_path.sp`` with ``benches/clock_path.py``)
-drives the pair from the gate through the route into the whole RX clock
-path, loaded by both slicers and the deserialiser. After one bring-up
-opening it opens the gate at code 0, at code 64 (then one step to 63 while
-running) and twice at code 127, at full and half rate and at both ranges,
-with the enable edges stepped through the clock period in eighths. At full
-rate and range 0 it also steps the duty code. Insertion delays run from the
-RX pad crossing to the slicer's decision. These figures are from
-``signoff sim`` runs of the bench with ``--samples 0`` in a configuration
-with the cells of ``benches/blocks.toml``.
+Clock benches
+-------------
 
-.. list-table:: clock_path bench
+The clock_path bench (``benches/clock_path.sp`` with
+``benches/clock_path.py``) drives the pair from the gate through the route
+into the whole RX clock path, loaded by both slicers and the deserialiser,
+in one transient of 182.5 ns a corner:
+
+- a bring-up opening and a divider reset, then four counted openings whose
+  enable edges sit 0/8 to 7/8 of a period after a whole period,
+- full rate at range 0 and then range 1, each opened at code 0 and stepped
+  to 63, 64 and 127 while running,
+- half rate at range 1 after a divider reset, reopened at code 127, shut and
+  reopened four periods later with edges still in the line,
+- the duty steps at code 0, taken as the change of ``duty_adjust``'s own
+  falling-edge delay, so the receiver's drift after a reopening stays out.
+
+Each slicer clock edge is traced back through the line and ``duty_adjust``
+to its pad crossing, and insertion delays run from the RX pad crossing to
+the slicer's decision. Lost pulses and the slip are counted at every
+reopening after a park of at least 8 ns.
+
+.. list-table:: clock_path (``signoff sim signoff/ulldq.toml clock_path --corner CORNER --samples 0`` on c510bce)
    :header-rows: 1
 
    * - Figure
      - tt
      - ss
      - ff
-   * - ``lost_pulses``
-     - 0
-     - 14
-     - 0
-   * - ``divider_slip``
-     - 0
-     - 5
-     - 0
-   * - ``first_edge_ps``
-     - -443
-     - -428
-     - -367
-   * - ``ins_full_r0_0_even_ps``, ``_odd_ps``
-     - 4440, 4422
-     - not valid
-     - 3433, 3456
-   * - ``ins_full_r0_127_even_ps``, ``_odd_ps``
-     - 5987, 5990
-     - not valid
-     - 4762, 4794
-   * - ``high_time_ps`` (slicer clock, code 0, duty 0)
-     - 510
-     - 353
-     - 531
-   * - ``line_high_change_full_r0_ps``
-     - 9.5
-     - not valid
-     - 2.7
-   * - ``delay_range_full_r0_ui``
-     - 2.48
-     - not valid
-     - 2.13
-   * - ``delay_range_half_r1_ui``
-     - 2.51
-     - not valid
-     - 2.14
+   * - ``lost_pulses``, ``divider_slip``
+     - 0, 0
+     - 0, 0
+     - 0, 0
+   * - first RX edge after a reopening, ahead of the steady delay (ps)
+     - 234
+     - 216
+     - 241
    * - ``duty_range_ui``
-     - 0.401
-     - not measured
-     - 0.371
+     - 0.400
+     - 0.454
+     - 0.372
    * - ``duty_step_ui``
-     - 0.018
-     - not measured
-     - 0.017
+     - 0.0133
+     - 0.0156
+     - 0.0136
+   * - CPU (s)
+     - 953
+     - 923
+     - 1036
 
-At ss the RX clock loses pulses, so edges can no longer be matched to their
-decisions and the insertion figures there are not valid. A run that ends at
-code 127 still holds edges in the line at its end, so its last opening is
-left out of the pulse counts. At range 1 no edge crosses the whole line at
-code 64 before the code steps to 63, so that code is missing there and the
-bench fails. The first RX edge after every reopening comes
-about 0.43 ns early against the steady delay, because the pair starts from
-no differential. The delay step printed by the bench is taken between two
-openings, so it carries the drift of the route's slow tail, and the unit
-bench below gives the step.
-
-``clk_rx`` is unchanged. Its bench gave 17.6, 30.3 and 9.2 mV of hysteresis
-at tt, ss and ff, below the 40 mV planned (``clk_rx_hysteresis``). The
-delay-line bench has not been run on the line with spread bits, and its
-earlier figures no longer apply.
-
-The clock_units bench (``benches/clock_units.sp``) drives the RX pads with a
+The clock-units deck (``benches/clock_units.sp``) drives the RX pads with a
 400 mV differential clock through 40 ohm and 200 fF and prints the
-insertion delay at code 0 and at each single bit of the delay and duty
-codes, at both ranges and rates, as ``ins_<rate>_r<range>_<setting>_<slicer>_ps``.
-``make clock-compose`` composes every delay code at full rate and range 0
-from those unit weights and compares it with ``benches/clock_sweep.sp``.
-In the first sweep at tt (``signoff sim`` of ``clock_units`` and
-``clock_sweep`` at tt, ``--samples 0``) 3 of the 256 measures failed, because
-at some phases the chosen edge left the line after the code moved on, so
-``make clock-compose`` refuses the table. Over the other 253 points the
-composed delay was off by up to 87 ps (0.14 UI, code 124, odd slicer) and by
-21 ps on average. The sweep itself spans 2.49 UI with a largest step of
-26 ps (0.041 UI) at tt.
+insertion delay to each slicer clock's mid crossing at code 0 and at each
+single bit of the delay and duty codes, at both ranges and rates, as
+``ins_<rate>_r<range>_<setting>_<slicer>_ps``. A setting lasts one and a half
+periods of its block's input, then that block's delay scaled by ``pace``
+(1.1 at tt, 1.0 at ff, 1.5 at ss), then 200 ps. The measured edge is the
+first one whose opposite edge also entered after the change. The four rate
+and range parts are four transients run side by side. At tt they took 325,
+401, 475 and 647 s (``cu_fin0`` to ``cu_fin3`` on the clock-cost branch,
+merged in e8839cb).
 
-.. list-table:: Wall time a corner on one core of a loaded machine (minutes)
+``make clock-compose`` composes every delay code at full rate and range 0
+from the unit weights and compares it with ``benches/clock_sweep.sp``. On
+the old decks the composed delay was off by up to 87 ps (0.14 UI, code 124,
+odd slicer) and 21 ps on average, over 253 of 256 points, and the sweep
+spanned 2.49 UI with a largest step of 26 ps (``signoff sim`` of
+``clock_units`` and ``clock_sweep`` at tt, recorded in fd0f02b). It has not
+been measured on the present decks (``clock_compose``).
+
+Pad voltage against the kit's ranges
+------------------------------------
+
+Near-end crosstalk and the route's stored current lift the data pad above
+VDDQ. The lane's pad reads 2.212 and 0.597 V at tt, 2.056 and 0.628 V at ss
+and 2.358 and 0.556 V at ff (``lane.pad_max_v`` and ``lane.pad_min_v``,
+lane runs on a77d516). ``benches/driver_stress.sp`` (``make stress``) forces
+every pad to VDDQ + 0.43 V and 0.56 V at every corner and records each
+pad-side device's terminal voltages. The limits are the operating ranges of
+the SkyWater SKY130 PDK documentation, *Device Details*, sections "1.8V NMOS
+FET", "1.8V PMOS FET" and "P+ poly precision resistors". A leg device
+conducts both ways, so the gate is held to 1.95 V against either diffusion.
+
+.. list-table:: Pad-side devices (``make stress`` at 264cb16, V unless given)
    :header-rows: 1
 
-   * - Bench
+   * - Devices
+     - Quantity
+     - Limit
      - tt
      - ss
      - ff
-   * - clock_path
-     - 56
-     - 56
-     - 65
-   * - clock_units
-     - 36
-     - not finished
-     - not run
+   * - cascodes ``Xnca`` to ``Xncd``
+     - drain to source, gate to either diffusion
+     - 1.95
+     - 1.05, 1.77
+     - 1.04, 1.68
+     - 1.02, 1.87
+   * - switches ``Xnsa``, ``Xnob`` to ``Xnod``
+     - drain to source, gate to either diffusion
+     - 1.95
+     - 1.68, 1.94
+     - 1.56, 1.83
+     - 1.75, 2.04
+   * - arms ``Xnab`` to ``Xnad``
+     - junction forward
+     - 0.3
+     - 0.32
+     - 0.27
+     - 0.32
+   * - pull-up stacks ``Xpob`` to ``Xpod``
+     - gate to either diffusion
+     - 1.95
+     - 2.23
+     - 2.12
+     - 2.32
+   * - pull-up stacks and arms
+     - junction forward
+     - 0.1
+     - 0.54
+     - 0.48
+     - 0.58
+   * - weak pull-up ``Xpsa``
+     - junction forward
+     - 0.1
+     - 0.24
+     - 0.20
+     - 0.26
+   * - poly units
+     - peak current (uA/um)
+     - 500
+     - 489
+     - 402
+     - 606
+
+The pull-up side is over its ranges (``driver_pullup_stress``, attempts in
+the design notes). The switch gate at ff is kicked to 2.04 V when the
+transition legs release.

@@ -25,18 +25,22 @@ TX slot starts on every tick at 1.6 Gb/s and on every second tick at
 and after it, as the logic expects.
 
 Every slot launches one data bit and one forwarded-clock edge. The edge
-reaches the even slicer (even slots) or the odd slicer (odd slots) at
+makes the even slicer (even slots) or the odd slicer (odd slots) sample at
 
-``t_slot + t_launch_clock + t_route + t_insertion(code)``
+``t_slot + t_launch_clock + t_route + t_insertion(code) + t_aperture``
 
 where ``t_launch_clock + t_route`` is the arrival of the pair's crossing
-at the receiver. The model finds it for the rising and the falling edge
+at the receiver, ``t_insertion`` runs from there to the slicer clock's mid
+crossing, and ``t_aperture`` is the slicer bench's ``aperture_ps``. A
+StrongARM takes its sample near its clock edge and spends the rest of the
+cycle regenerating, so the model does not sample at the decision. The model finds it for the rising and the falling edge
 apart: both legs toggle through the route for the length of its response,
 each with its ramps centred on the launch figures' TX crossings, and the
 arrival is the crossing of the received difference. The route passes each
 leg's DC level whole and takes 10 dB off the fundamental, so a TX duty
 error reaches the receiver about twice as large at tt (3.7 ps at the TX
-pads became 6.7 ps, ``ulldq_model run`` on ``model/figures_tt.json``). The RX
+pads became 6.7 ps, ``ulldq_model run`` on ``model/figures_tt.json`` as
+committed in 3594125). The RX
 divider counts the edges that actually arrive, so ``bclk_rx`` follows the
 bits sent with their flight delay, and the word rotation can take any of
 its 16 values. Edges in flight when the gate shuts still arrive, and the RX
@@ -96,12 +100,9 @@ and duty codes, for each rate and range:
 
 The line carries one clock and ``phase_split`` takes both slicer clocks
 from its output, so each delay bit's weight ``w_delay`` is the even
-slicer's reading less its base, on both slicers. A single reading after a
-large code step can catch a pulse that was in flight. At tt the odd
-slicer's bit-6 reading put it 27.5 ps ahead of the even slicer, against
-31.6 ps behind at code 0, while the first full sweep at tt (block notes)
-kept the odd slicer 23 to 44 ps behind the even one at every code from 65
-to 127. At 1.6 Gb/s the duty adjuster moves only the falling
+slicer's reading less its base, on both slicers, because a single odd
+reading after a large code step can catch a pulse that was in flight. At
+1.6 Gb/s the duty adjuster moves only the falling
 edge, so the even slicer takes no duty weight, and each odd duty bit is
 read against the even slicer of the same setting,
 ``w_duty = (t_bit,odd - t_bit,even) - (base_odd - base_even)``.
@@ -275,46 +276,58 @@ route's response about VDDQ), ``--lossy-variant`` (``route_dq`` or
 ``route_dq_13db``), ``--lossy-de`` and ``--lossy-skin`` (multiplies every
 skin cell's R and L). The defaults are the case's route: no pole, -2 dB
 and a skin scale of 2.45. Every slice times out in the reference step only
-for skin scales of about 2.35 to 2.45 on the tt figures, so remade figures
-can move the case out of that window.
+for skin scales of about 2.35 to 2.45 on the tt figures of 09ecf21 (a
+study program on the model's library, kept out of the project), so remade
+figures can move the case out of that window.
 
 ``ulldq_model trace --figures F --route R --out TRACE.csv`` brings up one
 slice at 1.6 Gb/s and writes the word clock, sequencer state and the
 ``de``, ``ref_even``, ``ref_odd``, ``delay`` and ``duty`` codes at every
 word clock on which one of them changed, and at the last one. It fails
-when the slice does not end ready. ``make training-trace`` runs it on the
-tt figures and draws ``doc/img/training_trace.png`` with
+when the slice does not end ready. ``make training-trace`` (part of ``make
+plots``) runs it on ``model/figures_tt.json`` and draws
+``doc/img/training_trace.png`` with
 ``benches/plot_training.py``, which refuses a trace with a wrong header, a
 garbled row, a code out of range or a word clock that does not rise.
 
-Run time and status
--------------------
+Run time and figures
+--------------------
 
-On the tt block figures, with the clock-units figures of a working copy
-of that deck, one model run of 16 slices took 142 s of CPU: training, wake
-and margins at 1.6 Gb/s, then 0.8 Gb/s, then the 13 dB route. Nearly all of it is the waveform sums; the
-sixteen Verilated copies take about 1 %. Loading a route's responses takes
-about 6 s, and the logic bench loads them once for all its cases.
+One run of 16 slices (``ulldq_model run --slices 16``) trains, wakes and
+measures the margins at 1.6 Gb/s, then at 0.8 Gb/s, then over the 13 dB
+route. Nearly all of its CPU is the waveform sums, and the sixteen
+Verilated copies take about 1%. It took 173 s of CPU on
+``model/figures_tt.json`` as committed in 3594125. Loading a route's
+responses takes about 6 s, and the logic bench loads them once for all its
+cases.
 
-On ``model/figures_tt.json``, which ``make figures`` wrote with
-``benches/model_figures.py``, one run of 16 slices (``ulldq_model run
---slices 16``) took 173 s of CPU and gave the figures below. The model
-bench itself, which measures its own block figures, was not run for
-them.
-
-.. list-table:: Model figures on ``model/figures_tt.json``
+.. list-table:: Model figures (``ulldq_model run`` on the figures file that each lane run on a77d516 wrote at its corner)
    :header-rows: 1
 
    * - Figure
-     - Value
+     - tt
+     - ss
+     - ff
    * - ``margin_ui``
-     - 0.447 UI
+     - 0.389 UI
+     - 0.342 UI
+     - 0.427 UI
    * - ``margin_half_ui``
-     - 0.652 UI
+     - 0.622 UI
+     - none, slices 12 and 15 time out in fine centring
+     - 0.670 UI
    * - ``wake_words``, ``wake_code_changes``
      - 11, 0
+     - 12, 0
+     - 11, 0
    * - ``margin_13db_ui``
-     - 0.142 UI
+     - 0.137 UI
+     - training does not finish on every slice
+     - 0.235 UI
+
+The present ``model/figures_tt.json`` was written at 09ecf21 by the lane
+bench's block decks at tt. No run of the model alone on that file was
+recorded.
 
 The model bench's functions serve the lane bench as well:
 ``measure_figures(env, workdir)`` returns the corner's figures file,
@@ -384,14 +397,16 @@ care:
 ``build/model/route_tool`` (``make route-tool``) prints step or pulse
 responses, the loss at one frequency, the pulse comparison and the RC
 check. A step response of ``route_dq`` over 1.2 us at a 2 ps step takes
-about 6 s of CPU.
+about 6 s of CPU (run not recorded).
 
 The channel bench checks the C++ route in two ways, with the results below
 (``signoff sim signoff/ulldq.toml channel --samples 0`` at each corner, the
-same at all three because the route has no corner).
+same at all three because the route has no corner; the commit of the run
+was not recorded, and the figures were first written down in f68cc94).
 
-- ``rc_step_error_pct`` puts 1 cm of 240 ohm/cm and 2.5 pF/cm, as 400 RC
-  cells, through the same chain and FFT code, driven by an ideal source
+- ``rc_step_error_pct`` puts 1 cm of the distributed RC line of *Driver
+  Pre-emphasis Techniques for On-Chip Global Buses*, section 2 (240 ohm/cm
+  and 2.5 pF/cm), as 400 RC cells, through the same chain and FFT code, driven by an ideal source
   into an open end, on a 1 ps grid over 5 ns. It is compared with the
   analytic far-end step ``1 - (4/pi) sum (-1)^n/(2n+1) exp(-(2n+1)^2 pi^2
   t/(4RC))``. The error is the largest difference as a share of the final
@@ -439,47 +454,51 @@ again, and nothing is cached. A missing deck, an ngspice error or failed
 measure, and a figure that is missing, not a number, printed twice with
 two values or out of its range fail the script.
 
-.. list-table:: Block decks and their CPU time a corner (one core)
+.. list-table:: Block decks and their CPU time at tt (one core, loaded machine)
    :header-rows: 1
 
    * - Deck
      - Figures taken
-     - CPU tt, ss, ff
+     - CPU
    * - ``benches/driver.sp``
      - pad levels of each de-emphasis code, rise and fall time
-     - 122, 131, 148 s
+     - 29 s (``drv_t10``, clock-cost branch)
    * - ``benches/slicer.sp``
-     - offset before trim, sensitivity, hysteresis
-     - 25, 24, 27 s
+     - offset before trim, sensitivity, hysteresis, aperture
+     - 28 s before the aperture search (run not recorded)
    * - ``benches/ladder.sp``
      - 64 taps of each selector, settling
-     - 91, 86, 134 s
+     - 112 s (run not recorded)
    * - ``benches/launch.sp``
      - TX launch delays of data and forwarded clock
-     - 41, 40, 54 s
+     - 43 s before it drove the real gate (run not recorded)
    * - ``benches/clock_units.sp``
-     - every ``ins_`` figure it prints
-     - about 1300 s at tt
+     - every ``ins_`` figure it prints, four decks side by side
+     - 325, 401, 475 and 647 s (``cu_fin0`` to ``cu_fin3``, clock-cost branch)
    * - ``benches/fwd_pair.sp``
      - ``pair_spacing_full_ps`` (not run by the script yet)
-     - about 5 minutes of wall time at tt on a loaded machine
+     - about 5 minutes of wall time (run not recorded)
 
-The first four decks took 280 s at tt, 281 s at ss and 364 s at ff
-(``benches/model_figures.py`` under ``signoff sim`` at each corner, ff on a
-fully loaded machine). The clock-units deck ran for 22 minutes at tt in
-``make figures`` and reported 42 failed measures, so the script wrote no
-file and ``model/figures_tt.json`` is not made yet. The block figures are
-therefore well over the budget of about 4 minutes a corner. The driver and
-ladder decks were already cut from 159 and 138 s at tt by KLU.
+In the lane runs on 0993be9 the block figures took 1945, 2176 and 1992 s of
+CPU at tt, ss and ff, against a budget of about 4 minutes a corner
+(``clock_path_cost`` and ``ci_cpu`` in the open items). The driver deck runs
+at a 10 ps cap with trapezoidal integration, which moved the model's levels
+by at most 0.17 mV and its edges by under 1 ps against the deck's own
+settings.
 
 ``make figures`` runs the script at tt_025C_1v80 through ``signoff sim``
 of a one-bench configuration under ``build/figures`` and writes
 ``model/figures_tt.json`` for the logic bench. The file says in its
-``generated`` key how it was made.
+``generated`` key how it was made. The slicer deck also prints
+``aperture_ps``, where the slicer samples after its clock's mid crossing.
 
-The launch deck drives the gated clock (``gclk``) through two inverters
-into the serialiser and the forwarded-clock replica, each into its own
-``tx_driver`` with 200 fF and 40 ohm to VDDQ at the pad. The byte 0 1 1 1 0
+The launch deck drives 800 MHz through 50 ohm into the real clock gate,
+open from the start and loaded by the serialiser and the forwarded-clock
+replica, each into its own ``tx_driver`` with 200 fF and 40 ohm to VDDQ at
+the pad. The delays are taken from the gate's input clock, so the gate's own
+duty error reaches the launch figures, and the forwarded-clock delays are
+averaged over whole byte periods because the gate's high time follows the
+byte pattern. The byte 0 1 1 1 0
 0 1 0 repeats, so every byte has both data edges after both phases of the
 final mux. From 9 ns on, each data pad crossing at the middle of its swing
 is paired with the last ``gclk`` edge before its ``dout`` edge, because the
@@ -490,9 +509,9 @@ fails, because the stream is then not steady.
 
 The slicer's sensitivity is the smallest step about the offset that sets
 ``q`` within half a clock period (625 ps) in both directions, found by
-bisection on a log scale between 10 uV and 10 mV. It reads 1.3 to 1.8 mV,
-far above what the regeneration time alone allows (5 mV resolves in 270
-ps at tt), because the kickback of each decision is still decaying on the
+bisection on a log scale between 10 uV and 10 mV. It read 1.3 to 1.8 mV
+(slicer deck of the block figures, commit not recorded, first written down
+in f68cc94), far above what the regeneration time alone allows, because the kickback of each decision is still decaying on the
 reference's 5 kohm and 1 pF at the next one. The offset comes from the
 nominal device, so it is the systematic part only.
 
@@ -529,6 +548,9 @@ nominal device, so it is the systematic part only.
    * - ``slicer.sensitivity_mv``, ``slicer.hysteresis_mv``
      - mV
      - as above, and the threshold difference after a low and a high decision
+   * - ``slicer.aperture_ps``
+     - ps
+     - from the slicer clock's mid crossing to the instant sampled, mean of a rising and a falling input
    * - ``ladder.taps_even_v``, ``ladder.taps_odd_v``
      - V
      - 64 reference voltages of each selector, codes 0 to 63

@@ -21,7 +21,8 @@ const char* usage =
     "       route_tool pulse-error ELEMENTS VARIANT WAVES [--start S] [--rs R] [--rl R] [--dt S] [--width S] [--edge S]\n"
     "       route_tool rc-check [--cells N] [--dt S] [--span S]\n";
 
-// RC check line, 1 cm of 240 ohm/cm and 2.5 pF/cm
+// RC check line, 1 cm of the distributed RC line of "Driver Pre-emphasis
+// Techniques for On-Chip Global Buses", section 2 (240 ohm/cm, 2.5 pF/cm)
 constexpr double rc_ohm = 240.0;
 constexpr double rc_farad = 2.5e-12;
 

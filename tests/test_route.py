@@ -98,7 +98,8 @@ class RouteTest(unittest.TestCase):
         self.assertAlmostEqual(result["loss_db"], expected, delta=0.002)
 
     def test_rc_line_follows_the_analytic_step(self):
-        # 1 cm of 240 ohm/cm and 2.5 pF/cm in 200 cells through the element list reader
+        # 1 cm of the distributed RC line of "Driver Pre-emphasis Techniques for On-Chip
+        # Global Buses", section 2 (240 ohm/cm, 2.5 pF/cm), in 200 cells through the element list reader
         path = self.write("rc.txt", rc_elements(240.0, 2.5e-12, 200))
         out = tool("step", path, "rc", "--rs", 0, "--rl", "inf", "--dt", 1e-12, "--span", 4e-9).stdout
         data = table(out)
