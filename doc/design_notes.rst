@@ -388,8 +388,13 @@ mean is rounded down.
 **Lossy route timing out in the wrong step.** A pole closes the eye's width
 before its height, so ``lossy_route`` timed out in step 2. The case runs 2.45
 times the skin loss at -2 dB, and all three slices time out in step 3
-(``signoff sim signoff/ulldq.toml logic`` on 389762b). The case works only
-for skin scales of about 2.35 to 2.45 on the tt figures.
+(``signoff sim signoff/ulldq.toml logic`` on 389762b). A flat loss, a pole
+on the 13 dB route and a shelf did not split the steps. Scaling the skin loss
+did: all three slices reached step 3 at 1.95 to 2.1 times at -6 dB and 2.3
+to 2.5 times at -2 dB, the only window without a hole (``ulldq_model case
+--name lossy_route`` and a study program kept out of the project, figures of
+afd89ee). On the figures of 09ecf21 the window is 2.35 to 2.45, so remade
+figures can move the case out of it.
 
 .. Add new logic notes above this line.
 

@@ -46,23 +46,23 @@ clock_path runs are the same command for clock_path on c510bce.
 
 | Row | Figure | Limit | Value | Source | Run | Status |
 |---|---|---|---|---|---|---|
-| deemph_0db to deemph_6db | `driver.deemph_*_db` | within 0.7 dB | 0.00, -1.91, -3.98, -5.95 dB at tt; -2.08, -4.29, -6.37 at ss; -1.73, -3.65, -5.51 at ff | schematic, cascoded driver | `signoff sim signoff/ulldq.toml driver` at each corner | met on the schematic; the rows ask for the extracted driver |
+| deemph_0db to deemph_6db | `driver.deemph_*_db` | within 0.7 dB | 0.00, -1.91, -3.98, -5.95 dB at tt; -2.08, -4.29, -6.37 at ss; -1.73, -3.65, -5.51 at ff | schematic, cascoded driver | `signoff sim signoff/ulldq.toml driver` at each corner on 5db64d5 | met on the schematic; the rows ask for the extracted driver |
 | prbs_typical, prbs_bits_typical | `lane.bit_errors`, `lane.bits_compared` | 0, at least 127 | 0 errors in 208 bits at tt | schematic | lane bench at tt, codes trained on the model in the same run (de 1, references 30 and 29, delay 32, range 0, duty 0) | met |
 | prbs_every_corner, prbs_bits_every_corner | same | 0, at least 127 | 0 in 208 bits at tt, 0 in 200 at ss, 0 in 208 at ff | schematic | lane bench at each corner on its own trained codes (ss: references 34 and 32, delay 100; ff: references 25 and 26, delay 66; de 1 and duty 0 at both) | met |
 | eye_height | `lane.eye_height_mv` | at least 100 mV | 130.6 mV at tt, 190.5 mV at ss, 144.6 mV at ff | schematic | same lane runs | met on the schematic; the row asks for the extracted driver |
 | eye_width | `lane.eye_width_ui` | at least 0.40 UI | 0.445 UI at tt, 0.552 UI at ss, 0 at ff | schematic | same | unmet at ff (references 71 to 75 mV under the eyes' middles) |
 | model_agreement | `lane.model_error_pct` | at most 20% | 7.0% at tt, 14.2% at ss, 14.4% at ff | model against schematic | same | met |
-| slicer_phase (project) | `lane.phase_error_ui` | at most 0.05 UI | 0.102 UI at tt, 0.115 UI at ss, not measured at ff | schematic | same | unmet |
+| slicer_phase (project) | `lane.phase_error_ui` | at most 0.05 UI | 0.102 UI at tt, 0.115 UI at ss, 0.230 UI at ff (odd slicer; the even slicer's eye has no width at its reference, so it has no phase figure) | schematic | same | unmet |
 | margin_full | `model.margin_ui` | at least 0.25 UI | 0.389, 0.342 and 0.427 UI at tt, ss and ff | model | `ulldq_model run` on the figures of each lane bench run above | met |
 | margin_half | `model.margin_half_ui` | at least 0.35 UI | 0.622 UI at tt and 0.670 UI at ff; at ss two of 16 slices time out in fine centring at 0.8 Gb/s, so no figure | model | same | unmet at ss; no 0.8 Gb/s lane on transistors yet |
 | margin_13db (stretch) | `model.margin_13db_ui` | at least 0.1 UI | 0.137 UI at tt, 0.235 UI at ff; at ss the 13 dB training does not finish on every slice | model | same | not measured at ss, gates nothing |
 | wake_words, wake_codes | `model.wake_*` | at most 64, 0 | 11, 12 and 11 words, no code changed | model | same | met |
-| route_pulse | `channel.pulse_error_pct` | at most 5% | 0.0046% (victim), 0.029% (crosstalk) | model against ngspice | `signoff sim signoff/ulldq.toml channel` | met |
+| route_pulse | `channel.pulse_error_pct` | at most 5% | 0.0046% (victim), 0.029% (crosstalk) | model against ngspice | `signoff sim signoff/ulldq.toml channel`, commit not recorded (first written down in f68cc94) | met |
 | route_rc_step | `channel.rc_step_error_pct` | at most 2% | 0.0007% | model | same | met |
 | route_loss, stretch_route_loss, route_fext, pad_cap | `channel.*` | | 10.00 dB, 13.00 dB, 4.01%, 200 fF | route model in ngspice | same | met |
-| logic_cases | `logic.cases` | at least 8 | 22 | model and logic | `python3 benches/logic.py` on `model/figures_tt.json` | met |
+| logic_cases | `logic.cases` | at least 8 | 22 | model and logic | `signoff sim signoff/ulldq.toml logic` on 389762b | met |
 | logic_bench | `logic.failures` | 0 | 0 of 22 (`lossy_route` times out in the reference step on every slice) | model and logic | `signoff sim signoff/ulldq.toml logic` on 389762b | met |
-| reset_known | `reset.unknown_outputs` | 0 | 0 over 411 word clocks | logic, Icarus | `signoff sim signoff/ulldq.toml reset` | met |
+| reset_known | `reset.unknown_outputs` | 0 | 0 over 411 word clocks | logic, Icarus | `signoff sim signoff/ulldq.toml reset`, commit not recorded (first written down in 0a8beb9) | met |
 | slicer_offset | `slicer.offset_mv` | at most 12 mV | 5.07 mV (tt, seed 9 of 16) | schematic | CI of 011c11a | met |
 | ladder rows | `ladder.*` | | step 10.72 mV, no reversal, 0.5975 and 0.9546 VDDQ | schematic | CI of 011c11a | met |
 | clock_lost_pulses, clock_divider_slip (project) | `clock_path.*` | 0, 0 | 0 and 0 at tt and ss | schematic | `signoff sim signoff/ulldq.toml clock_path` at each corner | met at tt and ss; ff below |
@@ -70,11 +70,13 @@ clock_path runs are the same command for clock_path on c510bce.
 | energy (stretch) | `lane.energy_pj_per_bit` | at most 10 pJ/bit | 16.72 pJ/bit at tt, forwarded clock apart (34.82 pJ/bit) | schematic | tt lane run above | unmet, gates nothing |
 | pad voltage (RV7) | `lane.pad_max_v`, `lane.pad_min_v` | | 2.212 and 0.597 V at tt, 2.056 and 0.628 V at ss, 2.358 and 0.556 V at ff | schematic | lane runs above | the pull-up PMOS devices stay over the kit's limits |
 
-The eye at ss (`doc/img/eye_ss.png`) is drawn by `benches/plot_eye.py` from
-the ss lane run above, with the sampling instants marked (`--aperture
-35.7`), and the training trace
-(`doc/img/training_trace.png`) by `make training-trace` on
-`model/figures_tt.json`.
+`make plots` redraws every committed plot from its run:
+
+| Plot | Drawn by | From |
+|---|---|---|
+| `doc/img/eye_ss.png` | `benches/plot_eye.py` | the ss lane run on a77d516 above (200 bits, sampling instants at the clock edges plus its 35.7 ps aperture); `make plots EYE_RUN=FOLDER` takes the folder of such a run, holding `lane.dat` and `model/figures.json`, and fails without one |
+| `doc/img/training_trace.png` | `make training-trace` (`benches/plot_training.py`) | one bring-up on `model/figures_tt.json` as written at 09ecf21 |
+| `doc/img/channel_loss.png` | `channel/plot_loss.py` | the route generator, checked first against the committed route netlists (`make route-check`); drawn at 2ff3556 |
 
 The lane compares about 200 bits at each corner. A short transistor run proves no
 low error rate, and ngspice's devices make no noise in a transient. Rates
@@ -86,13 +88,14 @@ OPEN`, with every unmet row and every part not built yet listed in
 
 ## Set-up
 
-The project needs ngspice 45, Python 3 with numpy, g++, Verilator 5,
-Icarus Verilog, the SKY130 PDK at `$PDK_ROOT/sky130A`, and `signoff`, the
+The project needs ngspice 45, Python 3 with numpy (and matplotlib for the
+plots), g++, Verilator 5, Icarus Verilog, the SKY130 PDK at `$PDK_ROOT/sky130A`, and `signoff`, the
 sign-off tool that simulates every bench at each corner and judges each
 figure against the specification's rows. Only a last line of `SIGNOFF
 PASS` from it is signed off.
 
 ```
+python3 -m pip install numpy matplotlib   # or apt-get install python3-numpy python3-matplotlib
 make all      # route netlists checked against their generator, the model and the route tool
 make test     # unit tests of the measurement code, route, model and benches, and the logic lint
 make lane     # figures, training on the model and the whole transistor lane at tt_025C_1v80
@@ -103,15 +106,17 @@ make lane     # figures, training on the model and the whole transistor lane at 
 `signoff/pending` and its own CPU time. On 434bf44 it took 53 minutes on 8
 cores and 337 CPU minutes, far more than the plan's 180: the lane and
 model benches each measure the block figures at every corner, and
-clock_path takes 15 to 17 CPU minutes a corner. This is open as `ci_cpu`
+clock_path takes 15 to 17 CPU minutes a corner (its runs on c510bce). This is open as `ci_cpu`
 in `signoff/pending`.
 
 Other targets: `make figures` (the tt block figures that the logic bench
 reads, `model/figures_tt.json`), `make logic-tests` (the logic's own slice
-bench, 44 cases, about 16 minutes), `make training-trace`, `make reset`, `make lint`,
+bench, 44 cases, about 16 minutes with the trial grid of 6bf1b08), `make plots`
+(every committed plot, above), `make training-trace`, `make reset`, `make lint`,
 `make check-wake-slip`, `make lane-standin`, `make route`, `make
 clock-compose`, `make stress` (driver terminal voltages) and `make crossed`
-(every block bench at the crossed corners, outside CI, about three hours).
+(every block bench at the crossed corners, outside CI; its time of about
+three hours was not recorded with a run).
 `make bench-NAME` runs one bench of `benches/blocks.toml`.
 
 ## Layout
@@ -127,5 +132,5 @@ clock-compose`, `make stress` (driver terminal voltages) and `make crossed`
 | `lanemeas/` | eye, bit comparison and energy measurement of the lane bench |
 | `signoff/` | the sign-off configuration, the locked limits and the open items |
 | `doc/` | design notes, design review, blocks, logic, model, route, crossed corners and plots |
-| `mk/` | make fragments of the logic, model, route, clock and crossed-corner targets |
+| `mk/` | make fragments of the logic, model, route, clock, crossed-corner and plot targets |
 | `tests/` | unit tests, the faults, and the stand-ins and model test figures in `tests/cases/` |
