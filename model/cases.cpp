@@ -21,10 +21,17 @@ namespace {
 constexpr int case_slices = 3;
 constexpr long train_words = 400000;
 constexpr double centring_limit = 0.05;   // UI, each slicer after training
+constexpr int step_start = 1;
 constexpr int step_reference = 3;
+constexpr int step_lock = 6;
 constexpr int checker_flags = 7 << 5;   // status: check_error, wake_fail, lock_fail
 constexpr int status_ready = 1 << 0;
+constexpr int status_locked = 1 << 1;
 constexpr int status_timeout = 1 << 2;
+constexpr int status_busy = 1 << 3;
+constexpr int status_lock_fail = 1 << 7;
+constexpr int state_lock = 6;
+constexpr long command_words = 2000;   // bound on a restart without training
 
 std::string value(const Values& values, const std::string& key, const std::string& fallback = "") {
     auto found = values.find(key);
@@ -348,6 +355,154 @@ Verdict wake_cases(const Context& context, bool drop, long& wake_words_out) {
     return verdict;
 }
 
+// LOCK STEP
+
+// Trained at 1.6 Gb/s and running, or an empty link with the reason in detail
+std::unique_ptr<Link> trained_link(const Context& context, std::string& detail) {
+    const Setup& setup = setup_for(context, 0.0);
+    auto link = make_link(setup, case_options());
+    Training training = bring_up(*link, full, train_words);
+    detail = describe(training);
+    if (!clean(training)) return nullptr;
+    link->run_words(64);
+    return link;
+}
+
+uint16_t step_of(uint16_t status) { return (status >> 8) & 7; }
+
+// Every slice either ready or in the failed state, within max_words
+bool wait_settled(Link& link, long max_words, long& words) {
+    for (words = 0; words < max_words; ++words) {
+        bool settled = true;
+        for (int i = 0; i < link.slices(); ++i)
+            settled = settled && !(link.read(i, reg::status) & status_busy);
+        if (settled && words > 0) return true;
+        link.run_words(1);
+    }
+    return false;
+}
+
+Verdict lock_retry(const Context& context) {
+    Verdict verdict;
+    auto link = trained_link(context, verdict.detail);
+    if (!link) return verdict;
+
+    // A restart with the RX divider one cycle late fails its lock
+    for (int i = 0; i < link->slices(); ++i) link->skip_rx_edges(i, 2);
+    Training failed = change_rate(*link, full, command_words);
+    link->run_words(64);
+    verdict.detail += "; late restart: " + describe(failed) + statuses(*link);
+    bool every_failed = true;
+    for (int i = 0; i < link->slices(); ++i)
+        every_failed = every_failed && (link->read(i, reg::status) & status_lock_fail);
+    if (!every_failed) return verdict;
+
+    // The retry restarts cleanly, so its lock must be the outcome seen with ready
+    link->write(-1, reg::mode, 0);
+    link->write(-1, reg::command, reg::rate);
+    int n = link->slices();
+    std::vector<bool> left(n, false);
+    std::vector<int> at_ready(n, -1);
+    for (long w = 0; w < command_words; ++w) {
+        link->run_words(1);
+        bool all_seen = true;
+        for (int i = 0; i < n; ++i) {
+            if (at_ready[i] >= 0) continue;
+            if (!link->pins(i).ready)
+                left[i] = true;
+            else if (left[i])
+                at_ready[i] = link->read(i, reg::status);
+            all_seen = all_seen && at_ready[i] >= 0;
+        }
+        if (all_seen) break;
+    }
+    link->run_words(64);
+    bool outcome = true;
+    std::ostringstream out;
+    for (int i = 0; i < n; ++i) {
+        out << "; slice " << i << " status at ready 0x" << std::hex << at_ready[i] << std::dec;
+        outcome = outcome && at_ready[i] >= 0 && (at_ready[i] & (status_locked | status_lock_fail));
+    }
+    verdict.detail += "; retry" + out.str() + statuses(*link);
+    verdict.pass = outcome && all_locked(*link) && !any_flagged(*link);
+    return verdict;
+}
+
+Verdict lock_mission_seek(const Context& context) {
+    Verdict verdict;
+    auto link = trained_link(context, verdict.detail);
+    if (!link) return verdict;
+
+    // The late RX divider keeps the checker seeking, and mission mode is
+    // written as soon as the sequencer waits on it
+    for (int i = 0; i < link->slices(); ++i) link->skip_rx_edges(i, 2);
+    link->write(-1, reg::mode, 0);
+    link->write(-1, reg::command, reg::rate);
+    int n = link->slices();
+    std::vector<long> written(n, -1);
+    long word = 0;
+    for (; word < command_words; ++word) {
+        link->run_words(1);
+        bool all_written = true;
+        for (int i = 0; i < n; ++i) {
+            if (written[i] < 0 && link->pins(i).state == state_lock && !link->pins(i).locked) {
+                link->write(i, reg::mode, reg::mode_mission);
+                written[i] = word;
+            }
+            all_written = all_written && written[i] >= 0;
+        }
+        if (all_written) break;
+    }
+    for (int i = 0; i < n; ++i)
+        if (written[i] < 0) {
+            verdict.detail += "; slice " + std::to_string(i) + " never waited on the lock" + statuses(*link);
+            return verdict;
+        }
+
+    long words = 0;
+    bool settled = wait_settled(*link, command_words, words);
+    verdict.detail += "; mission mode written in the lock step, " + std::string(settled ? "settled" : "still busy")
+                      + " after " + std::to_string(words) + " word clocks" + statuses(*link);
+    bool timed_out = settled;
+    for (int i = 0; i < n; ++i) {
+        uint16_t status = link->read(i, reg::status);
+        timed_out = timed_out && (status & status_timeout) && !(status & status_ready) && step_of(status) == step_lock;
+    }
+    verdict.pass = timed_out;
+    return verdict;
+}
+
+Verdict rate_from_fail(const Context& context) {
+    Verdict verdict;
+    auto link = trained_link(context, verdict.detail);
+    if (!link) return verdict;
+
+    // 100 word clocks without an RX byte clock fail the restart in its first step
+    for (int i = 0; i < link->slices(); ++i) link->drop_bclk_rx(i, 200);
+    Training failed = change_rate(*link, full, command_words);
+    verdict.detail += "; restart without RX clock: " + describe(failed);
+    bool every = static_cast<int>(failed.timed_out.size()) == link->slices();
+    for (int step : failed.steps) every = every && step == step_start;
+    if (!every) return verdict;
+    link->run_words(256);
+
+    link->write(-1, reg::mode, 0);
+    link->write(-1, reg::command, reg::rate);
+    link->run_words(8);
+    long words = 0;
+    bool settled = wait_settled(*link, command_words, words);
+    link->run_words(64);
+    verdict.detail += "; rate change from the failed state: " + std::string(settled ? "settled" : "still busy")
+                      + " after " + std::to_string(words + 8) + " word clocks" + statuses(*link);
+    bool clear = settled;
+    for (int i = 0; i < link->slices(); ++i) {
+        uint16_t status = link->read(i, reg::status);
+        clear = clear && (status & status_ready) && !(status & status_timeout) && step_of(status) == 0;
+    }
+    verdict.pass = clear && all_locked(*link) && !any_flagged(*link);
+    return verdict;
+}
+
 void print(const std::string& name, const Verdict& verdict) {
     std::printf("case %s: %s: %s\n", name.c_str(), verdict.pass ? "pass" : "fail", verdict.detail.c_str());
     std::fflush(stdout);
@@ -398,6 +553,10 @@ int run_case(const std::string& name, const Values& values) {
         std::printf("wake_words = %ld\n", words);
         print("idle_wake", verdict);
     });
+
+    cases.emplace_back("lock_retry", [&] { print("lock_retry", lock_retry(context)); });
+    cases.emplace_back("lock_mission_seek", [&] { print("lock_mission_seek", lock_mission_seek(context)); });
+    cases.emplace_back("rate_from_fail", [&] { print("rate_from_fail", rate_from_fail(context)); });
 
     bool found = false;
     for (auto& entry : cases) {
