@@ -178,14 +178,16 @@ module ulldq_prbs (
         error_count <= 16'd0;
       end
 
+      // lock_fail clears only while the checker is off. The sequencer samples
+      // it on the edge after lock_req, so a clear there would pass for an outcome.
       if (check_off) begin
         check_state <= CHECK_OFF;
         locked      <= 1'b0;
+        lock_fail   <= 1'b0;
       end else if (lock_req) begin
         check_state <= CHECK_SEEK;
         seek_count  <= 7'd0;
         locked      <= 1'b0;
-        lock_fail   <= 1'b0;
         check_error <= 1'b0;
         wake_fail   <= 1'b0;
         error_count <= 16'd0;

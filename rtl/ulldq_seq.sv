@@ -55,6 +55,7 @@ module ulldq_seq (
   localparam int RESET_WORDS = 4;
   localparam int FILL_WORDS  = 16;
   localparam int WAKE_WORDS  = 2;     // ODT and driver settle ahead of the first edge
+  localparam int LOCK_CLOCKS = 160;   // the checker's 64 words at 0.8 Gb/s and its pipeline
 
   localparam logic [3:0] S_OFF    = 4'd0;
   localparam logic [3:0] S_STOP   = 4'd1;
@@ -70,11 +71,14 @@ module ulldq_seq (
   localparam logic [3:0] S_WAKE   = 4'd11;
 
   localparam logic [2:0] STEP_START = 3'd1;
+  localparam logic [2:0] STEP_LOCK  = 3'd6;
 
   logic       half_phase;             // second cycle of a word at 0.8 Gb/s
   logic       word_edge;              // gate_en may change here
   logic       run_training;           // this pass through the restart trains
   logic [4:0] count;
+  logic [7:0] lock_count;
+  logic       command_taken;
 
   assign word_edge  = !rate_half || half_phase;
   assign tx_advance = gate_en && !half_phase;
@@ -82,6 +86,10 @@ module ulldq_seq (
   assign idle       = (state == S_IDLE);
   assign restarting = (state == S_STOP) || (state == S_RESET) || (state == S_START) ||
                       (state == S_FILL) || (state == S_TRAIN);
+  assign command_taken = cmd_bringup ||
+                         (cmd_rate && (state == S_READY || state == S_FAIL)) ||
+                         (cmd_idle && state == S_READY) ||
+                         (cmd_wake && state == S_IDLE);
 
   // WORD PHASE
   always_ff @(posedge wclk or negedge rst_n) begin
@@ -91,6 +99,16 @@ module ulldq_seq (
       half_phase <= 1'b0;
     else
       half_phase <= !half_phase;
+  end
+
+  // LOCK TIME-OUT
+  always_ff @(posedge wclk or negedge rst_n) begin
+    if (!rst_n)
+      lock_count <= 8'd0;
+    else if (state == S_LOCK)
+      lock_count <= lock_count + 8'd1;
+    else
+      lock_count <= 8'd0;
   end
 
   // SEQUENCE
@@ -121,7 +139,7 @@ module ulldq_seq (
       lock_req     <= 1'b0;
       wake_start   <= 1'b0;
 
-      if (cmd_clear) begin
+      if (cmd_clear || command_taken) begin
         timeout      <= 1'b0;
         timeout_step <= 3'd0;
       end
@@ -131,8 +149,6 @@ module ulldq_seq (
         train_cancel <= busy;
         run_training <= 1'b1;
         ready        <= 1'b0;
-        timeout      <= 1'b0;
-        timeout_step <= 3'd0;
         count        <= 5'd0;
         state        <= S_STOP;
       end else case (state)
@@ -236,12 +252,16 @@ module ulldq_seq (
           end
         end
 
-        // The checker seeks its lock for a bounded number of words and
-        // reports a failure itself, so either outcome ends here.
+        // The checker reports its own failure after 64 words. Mission mode
+        // written meanwhile turns it off without one, hence the time-out.
         S_LOCK: begin
           if (locked || lock_fail) begin
             ready <= 1'b1;
             state <= S_READY;
+          end else if (lock_count == 8'(LOCK_CLOCKS - 1)) begin
+            timeout      <= 1'b1;
+            timeout_step <= STEP_LOCK;
+            state        <= S_FAIL;
           end
         end
 
