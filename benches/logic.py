@@ -3,10 +3,12 @@
 import os
 import pathlib
 import re
+import resource
 import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+BINARY = ROOT / "build" / "model" / "ulldq_model"
 FIGURES = ROOT / "model" / "figures_tt.json"
 ROUTE = ROOT / "channel" / "route_elements.txt"
 CASES = ["bringup_de0", "bringup_de1", "bringup_de2", "bringup_de3", "lossy_route", "phase_sweep",
@@ -18,43 +20,15 @@ CASE_LINE = re.compile(r"^case (\w+): (pass|fail): (.*)$")
 FIGURE_LINE = re.compile(r"^(\w+) = (-?[0-9.]+(?:[eE][-+]?[0-9]+)?)$")
 
 
-def model_for(rtl, workdir):
-    """The model binary for this RTL folder. A folder other than the
-    project's own (a patched copy) gets a model of its own in workdir."""
-    if rtl.resolve() == (ROOT / "rtl").resolve():
-        binary = ROOT / "build" / "model" / "ulldq_model"
-        if not binary.is_file():
-            raise RuntimeError(f"{binary} is missing; build it with 'make model' first")
-        return binary
-    build = workdir / "model"
-    run = subprocess.run(["make", "-f", "mk/model.mk", "model", f"RTL_DIR={rtl}", f"MODEL_BUILD={build}"],
-                         cwd=ROOT, capture_output=True, text=True)
-    (workdir / "model_build.log").write_text(run.stdout + run.stderr)
-    if run.returncode != 0:
-        raise RuntimeError(f"model build for {rtl} failed, see {workdir / 'model_build.log'}")
-    return build / "ulldq_model"
-
-
 def main():
     workdir = pathlib.Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic_bench")
     workdir.mkdir(parents=True, exist_ok=True)
-    rtl = pathlib.Path(os.environ.get("ULLDQ_RTL", ROOT / "rtl"))
-    if not rtl.is_absolute():
-        rtl = ROOT / rtl
-    if not (rtl / "ulldq_logic.sv").is_file():
-        print(f"logic: no ulldq_logic.sv in {rtl}", file=sys.stderr)
-        return 1
-    for path in (FIGURES, ROUTE):
+    for path in (BINARY, FIGURES, ROUTE):
         if not path.is_file():
             print(f"logic: {path} is missing", file=sys.stderr)
             return 1
-    try:
-        binary = model_for(rtl, workdir)
-    except RuntimeError as error:
-        print(f"logic: {error}", file=sys.stderr)
-        return 1
 
-    run = subprocess.run([str(binary), "case", "--name", "all", "--figures", str(FIGURES), "--route", str(ROUTE)],
+    run = subprocess.run([str(BINARY), "case", "--name", "all", "--figures", str(FIGURES), "--route", str(ROUTE)],
                          cwd=workdir, capture_output=True, text=True)
     (workdir / "cases.log").write_text(run.stdout + run.stderr)
     if run.returncode != 0:
@@ -74,7 +48,17 @@ def main():
         print(f"{name} = {value:.4g}")
     print(f"cases = {len(verdicts)}")
     print(f"failures = {failures}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
     return 0
+
+
+def cpu_seconds():
+    """User and system time of this process and of every child it has waited for."""
+    total = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        usage = resource.getrusage(who)
+        total += usage.ru_utime + usage.ru_stime
+    return total
 
 
 def tally(text):

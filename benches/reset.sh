@@ -44,3 +44,11 @@ fi
 grep '^unknown bit' "$log" || true
 echo "words_after_release = $words"
 echo "unknown_outputs = $unknown"
+
+# Redirected rather than piped, so that times runs in this shell and counts its children
+times > "$work/times.txt"
+awk '{ for (i = 1; i <= NF; i++) { gsub(",", ".", $i); split($i, part, "m"); total += part[1] * 60 + part[2] } }
+     END { if (NR != 2) exit 1; printf "cpu_s = %.2f\n", total }' "$work/times.txt" || {
+    echo "reset: no CPU times" >&2
+    exit 1
+}

@@ -1,5 +1,6 @@
 import os
 import re
+import resource
 import subprocess
 import tempfile
 import unittest
@@ -80,6 +81,23 @@ class ResetBench(unittest.TestCase):
 """
         result = self.run_bench(stand_in(body))
         self.assertNotEqual(result.returncode, 0)
+
+    def test_cpu_figure(self):
+        # A stand-in that spends about a second of CPU at time 0; the bench's
+        # figure must match what this process sees of its child.
+        body = """
+  longint sink = 0;
+  initial for (int k = 0; k < 3000000; k++) sink = sink + k;
+"""
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        result = self.run_bench(stand_in(body))
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        self.assertEqual(result.returncode, 0, result.stderr)
+        found = re.findall(r"^cpu_s = ([0-9.]+)$", result.stdout, re.M)
+        self.assertEqual(len(found), 1, result.stdout)
+        seen = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+        self.assertGreater(seen, 0.3)
+        self.assertAlmostEqual(float(found[0]), seen, delta=0.1 * seen + 0.05)
 
     def test_compile_error_fails(self):
         result = self.run_bench(stand_in("  assign ready = ;"))
