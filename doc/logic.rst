@@ -175,7 +175,15 @@ output one step per word clock, as training does.
      - state
      - sequencer state
 
-Bits 5 to 7 are cleared by the clear command and by every new lock.
+The clear command clears bits 2 and 5 to 7 and ``timeout_step``.
+``check_error`` and ``wake_fail`` are also cleared when a lock starts.
+``lock_fail`` is held low while the checker is off (during a restart or
+training, and in mission mode) and is left alone when a lock starts,
+because the sequencer reads it on the next edge and would take a stale
+flag for the new lock's outcome. ``timeout`` and ``timeout_step`` are also
+cleared by every command that the sequencer takes, so a rate change from
+the failed state never leaves ``timeout`` beside ``ready``. A command that
+is not taken in the present state changes no flag.
 
 Commands
 --------
@@ -191,9 +199,16 @@ the checker locks. A bring-up command is taken in any state.
 A rate change makes the same restart at the rate in MODE with that bank's
 stored codes and no training. In PRBS mode the checker then looks for a
 word equal to the generator's at the stored rotation and latency. It locks on the first
-match, or raises ``lock_fail`` after 64 words. A rate change is taken in
-the ready and failed states, and a change to the rate already applied is
-a plain restart.
+match, or raises ``lock_fail`` after 64 words. Either outcome ends the
+lock step with ``ready`` set. A rate change is taken in the ready and
+failed states, and a change to the rate already applied is a plain
+restart.
+
+The lock step has a time-out of its own, 160 word clocks from the lock
+request (64 words take 128 word clocks at 0.8 Gb/s). It is needed because
+mission mode written while the checker seeks turns the checker off
+without ``lock_fail``. The sequencer then stops in its failed state with
+``timeout`` set and step 6 in ``timeout_step``.
 
 Idle shuts the gate on a word boundary, and 4 word clocks later lowers
 ``odt_en`` and parks the driver (``drv_oe`` low). ``ref_en`` and ``ck_en``
@@ -294,7 +309,7 @@ Time-outs
 Every step is bounded by counts, and a step that ends without a result
 raises ``timeout`` with its number in ``timeout_step``. The sequencer then
 stops in its failed state with ``ready`` low, and the codes of the last
-step that passed are put back and stored.
+step that passed are put back and stored. The lock step moves no code.
 
 .. list-table::
    :header-rows: 1
@@ -317,6 +332,9 @@ step that passed are put back and stored.
    * - 5
      - rotation search
      - no rotation matches at any of the 8 latencies
+   * - 6
+     - lock
+     - the checker neither locks nor raises ``lock_fail`` within 160 word clocks of the lock request
 
 Coarse centring and the reference scan judge the same eye in two
 directions. Coarse centring needs a quarter of a UI at one fixed
@@ -342,6 +360,23 @@ byte clocks free-running, walks ``reg_addr`` over the whole map and runs
 411 word clocks. It prints ``unknown_outputs``, the number of output bits
 that were X or Z at any word clock after release, and reads 0. Its own
 tests are in ``tests/logic/test_reset.py``.
+
+The logic bench (``benches/logic.py``) runs the link model's cases around
+the Verilated logic. Three of them hold the lock step to the rules above,
+at 1.6 Gb/s on three trained slices:
+
+- ``lock_retry``: a restart with the RX divider one cycle late fails its
+  lock, and a clean retry must show ``locked`` in STATUS on the word clock
+  at which ``ready`` rises.
+- ``lock_mission_seek``: after the same late restart, mission mode is
+  written as soon as the sequencer waits on the checker. Every slice must
+  end in the failed state with ``timeout`` set and step 6.
+- ``rate_from_fail``: a restart without an RX byte clock times out in
+  step 1, and a rate change from there must end ready and locked with
+  ``timeout`` and ``timeout_step`` clear.
+
+The logic bench and the reset test print their own CPU time, children
+included, as ``cpu_s``.
 
 ``make logic-tests`` runs a small self-checking testbench
 (``tests/logic/train_tb.sv``) around a crude behavioural slice, in which
