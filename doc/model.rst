@@ -234,9 +234,8 @@ simulation or the model fails, and when the model binary was not built.
      - ``margin_ui`` over the 13 dB route
 
 The logic bench (``benches/logic.py``) closes the logic's loops around the
-model with the tt figures (``model/figures_tt.json``) and three slices. It
-builds a model of its own when ``ULLDQ_RTL`` points at another copy of the
-logic. Every case checks itself and a failed case is counted, never
+model with the tt figures (``model/figures_tt.json``) and three slices, on
+the model built from ``rtl/``. Every case checks itself and a failed case is counted, never
 dropped. A slicer's distance from its eye centre is half the difference of
 its distances to the two edges of its noise-free eye, sampled as for the
 margin.
@@ -268,6 +267,12 @@ margin.
      - 0.8, 1.6 (with a duty code trained against 0.2 UI of duty error) and 0.8 Gb/s again, ending locked with equal TX and RX divider counts
    * - ``idle_wake``
      - idle and wake within 64 word clocks with every code unchanged
+   * - ``lock_retry``
+     - a lock retried after a failed one ends ready and locked, never ready with neither outcome
+   * - ``lock_mission_seek``
+     - mission mode written while the checker seeks ends in the lock step's time-out (step 6) within 160 word clocks
+   * - ``rate_from_fail``
+     - a rate change taken from the failed state ends ready with ``timeout`` and its step clear
 
 The lossy route of ``lossy_route`` can be changed for a sweep with
 ``ulldq_model case --name lossy_route`` and ``--lossy-pole`` (s),
