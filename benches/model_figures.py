@@ -25,20 +25,22 @@ DECKS = [
     ("slicer", "benches/slicer.sp"),
     ("ladder", "benches/ladder.sp"),
     ("launch", "benches/launch.sp"),
+    ("duty_units", "benches/duty_units.sp"),
     ("clock_units", "benches/clock_units.sp"),
 ]
 
-CLOCK_LOOP = "foreach run 0 1 2 3"
-CLOCK_RUNS = (0, 1, 2, 3)
-CLOCK_PACE_LINE = ".param pace=1.5 "
-# The deck's default pace fits ss, so an unknown process gets it.
+# The unit decks take these from the head the script writes, so they must not
+# set them themselves.
+CLOCK_DECKS = ("duty_units", "clock_units")
+CLOCK_PARAMETERS = ("pace", "tmax")
+# The slowest pace fits ss, so an unknown process gets it.
 CLOCK_PACE = {"tt": 1.1, "ff": 1.0, "ss": 1.5}
+CLOCK_STEP = "10p"
 # The driver deck's own 2 ps cap and Gear integration serve its de-emphasis
 # rows. For the model a 10 ps cap with trapezoidal integration moves the
 # levels by at most 0.2 mV and the edges by at most 0.9 ps, at a quarter of
 # the time.
 DRIVER_EDITS = [("option method=gear", "option method=trap"), ("tran 1p 13.5n 0 2p", "tran 1p 13.5n 0 10p")]
-CLOCK_FIGURE = re.compile(r"^\s*(ins_|check_|meas_failures\b)")
 CODES = (0, 2, 4, 6)              # de-emphasis in dB of codes 0 to 3
 UI = 625e-12
 LAUNCH_SETTLE = 9e-9              # s, start of the steady byte stream in benches/launch.sp
@@ -55,7 +57,7 @@ class FigureError(Exception):
 
 
 # DECK RUNS
-def deck_text(body_path, env):
+def deck_text(body_path, env, parameters=None):
     lines = pathlib.Path(body_path).read_text().replace("$ROOT", str(ROOT)).splitlines()
     if not lines:
         raise FigureError(f"{body_path} is empty")
@@ -69,6 +71,11 @@ def deck_text(body_path, env):
         # less time on the driver and ladder decks.
         ".options klu",
     ]
+    for name, value in (parameters or {}).items():
+        # A second .param of the same name in the body would win silently
+        if re.search(rf"^\.param\b.*\b{name}\s*=", "\n".join(lines), re.MULTILINE | re.IGNORECASE):
+            raise FigureError(f"{body_path} sets {name} itself, so the script's value would not hold")
+        head.append(f".param {name}={value}")
     return "\n".join(head + lines[1:]) + "\n"
 
 
@@ -81,18 +88,20 @@ def check_log(name, text):
             raise FigureError(f"{name}: ngspice reported '{line.strip()}'")
 
 
-def run_deck(name, body, env, folder, edits=()):
+def run_deck(name, body, env, folder, edits=(), parameters=None):
     folder.mkdir(parents=True, exist_ok=True)
-    text = deck_text(ROOT / body, env)
+    text = deck_text(ROOT / body, env, parameters)
     for old, new in edits:
         if old not in text:
             raise FigureError(f"{name}: '{old}' is not in {body}")
         text = text.replace(old, new)
     (folder / f"{name}.sp").write_text(text)
-    # wait4 gives this deck's own CPU while the others run beside it
+    # skywaterpdk halves the kit's subcircuit expansion, which grows with the
+    # square of the device count, and leaves every result as it was.
+    # wait4 gives this deck's own CPU while the others run beside it.
     with open(folder / f"{name}.log", "w") as log_file:
-        process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log_file,
-                                   stderr=subprocess.STDOUT)
+        process = subprocess.Popen(["ngspice", "-D", "skywaterpdk", "-b", f"{name}.sp"], cwd=folder,
+                                   stdout=log_file, stderr=subprocess.STDOUT)
         _, status, usage = os.wait4(process.pid, 0)
         process.returncode = os.waitstatus_to_exitcode(status)
     cpu = usage.ru_utime + usage.ru_stime
@@ -103,19 +112,24 @@ def run_deck(name, body, env, folder, edits=()):
     return log, cpu
 
 
-def figure_jobs(environ):
-    """Decks run side by side, every one at once unless ULLDQ_FIGURE_JOBS
-    says how many."""
+def usable_cores():
+    return len(os.sched_getaffinity(0))
+
+
+def figure_jobs(environ, cores=None):
+    """Decks run side by side, one a usable core, or fewer where
+    ULLDQ_FIGURE_JOBS says so."""
+    cores = usable_cores() if cores is None else cores
     word = environ.get("ULLDQ_FIGURE_JOBS")
     if word is None:
-        return len(DECKS) + len(CLOCK_RUNS) - 1
+        return cores
     try:
         jobs = int(word)
     except ValueError:
         raise FigureError(f"ULLDQ_FIGURE_JOBS reads '{word}', not a count") from None
     if jobs < 1:
         raise FigureError(f"ULLDQ_FIGURE_JOBS reads {jobs}, fewer than one deck at a time")
-    return jobs
+    return min(jobs, cores)
 
 
 def clock_pace(process):
@@ -196,12 +210,10 @@ def ladder_figures(figures, vddq):
 
 
 def clock_figures(figures):
-    if figures.get("meas_failures", 0) != 0:
-        raise FigureError(f"clock_units: {figures['meas_failures']:g} measures failed")
-    out = {name: value for name, value in figures.items() if name.startswith("ins_")}
+    out = dict(figures)
     for name in out:
         if not CLOCK_NAME.match(name):
-            raise FigureError(f"clock_units: unexpected figure {name}")
+            raise FigureError(f"clock units: unexpected figure {name}")
     for rate in ("full", "half"):
         wanted = [f"ins_{rate}_r{r}_{unit}_{s}_ps" for r in (0, 1) for s in ("even", "odd")
                   for unit in ["base"] + [f"dly{b}" for b in range(7)] + [f"duty{b}" for b in range(6)]]
@@ -210,11 +222,188 @@ def clock_figures(figures):
             continue
         missing = [name for name in wanted if name not in out]
         if missing:
-            raise FigureError(f"clock_units: {len(missing)} figures missing, first {missing[0]}")
+            raise FigureError(f"clock units: {len(missing)} figures missing, first {missing[0]}")
     for name, value in out.items():
         if not 0 < value < 20000:
-            raise FigureError(f"clock_units: {name} = {value:g} ps is out of range")
+            raise FigureError(f"clock units: {name} = {value:g} ps is out of range")
     return dict(sorted(out.items()))
+
+
+# CLOCK UNITS
+DUTY_SETTINGS = ("base", "duty5", "duty0", "duty1", "duty2", "duty3", "duty4", "half")
+LINE_SETTINGS = ("base", "dly0", "dly1", "dly2", "dly3", "dly4", "dly5", "dly6", "range0")
+SETTLE = 100e-12                  # s, code buffers switch the loads within this after a change
+EXIT_MARGIN = 20e-12              # s, a measured edge leaves the block this long before the next change
+
+
+def setting_starts(table, count, deck):
+    """Start of each setting, where the marker steps from k to k + 1."""
+    starts = []
+    for k in range(count):
+        found = bits.crossings(table["time"], table["mark"], k + 0.5, True)
+        if found.size != 1:
+            raise FigureError(f"{deck}: the marker crosses {k + 0.5} {found.size} times")
+        starts.append(float(found[0]))
+    if any(later <= earlier for earlier, later in zip(starts, starts[1:])):
+        raise FigureError(f"{deck}: settings are out of order")
+    return starts + [float(table["time"][-1])]
+
+
+def node_edges(table, name, level):
+    return (bits.crossings(table["time"], table[name], level, True),
+            bits.crossings(table["time"], table[name], level, False))
+
+
+def first_after(times, moment):
+    later = times[times > moment]
+    return float(later[0]) if later.size else None
+
+
+def last_before(times, moment):
+    earlier = times[times < moment]
+    return float(earlier[-1]) if earlier.size else None
+
+
+def counted(inputs, outputs, index, deck, what):
+    """Output edge `index` of a block whose nodes start at rest, so its
+    output edges follow its input edges one for one."""
+    if outputs.size == 0 or inputs.size == 0 or outputs[0] <= inputs[0]:
+        raise FigureError(f"{deck}: {what} does not start after its input")
+    if index >= outputs.size:
+        raise FigureError(f"{deck}: {what} edge {index} never arrives")
+    return float(outputs[index])
+
+
+def duty_delays(table, vdd):
+    """Pad-to-ckw delays of the edges measured in each setting of the duty
+    deck, and pad-to-ckl delays of both slicers' edges at code 0 at each
+    rate. The measured edge is the first to enter duty_adjust after the
+    change whose opposite edge before it entered after the change too."""
+    deck = "duty_units"
+    starts = setting_starts(table, len(DUTY_SETTINGS), deck)
+    half = vdd / 2
+    pad = table["ckp_rx"] - table["ckn_rx"]
+    pad_rise = bits.crossings(table["time"], pad, 0.0, True)
+    pad_fall = bits.crossings(table["time"], pad, 0.0, False)
+    ckr_rise, ckr_fall = node_edges(table, "ckr", half)
+    ckw_rise, ckw_fall = node_edges(table, "ckw", half)
+    ckh_rise, ckh_fall = node_edges(table, "ckh", half)
+    ckl_rise, ckl_fall = node_edges(table, "ckl", half)
+
+    out = {}
+    for k, name in enumerate(DUTY_SETTINGS[:-1]):
+        begin, end = starts[k] + SETTLE, starts[k + 1] - EXIT_MARGIN
+        for direction, own, opposite, pads, outputs in (("rise", ckr_rise, ckr_fall, pad_rise, ckw_rise),
+                                                        ("fall", ckr_fall, ckr_rise, pad_fall, ckw_fall)):
+            before = first_after(opposite, begin)
+            entry = None if before is None else first_after(own, before)
+            if entry is None:
+                raise FigureError(f"{deck}: no {direction} edge enters duty_adjust in setting {name}")
+            index = int(np.count_nonzero(own < entry))
+            exit_time = counted(own, outputs, index, deck, f"ckw {direction}")
+            if exit_time > end:
+                raise FigureError(f"{deck}: the {direction} edge of setting {name} was still in duty_adjust "
+                                  "when the next setting began, so pace must grow")
+            counted(pads, own, index, deck, f"ckr {direction}")
+            out[(name, direction)] = exit_time - float(pads[index])
+            if name == "base":
+                mux = first_after(ckl_rise if direction == "rise" else ckl_fall, exit_time)
+                if mux is None or mux > end:
+                    raise FigureError(f"{deck}: ckl does not follow ckw in setting base")
+                out[("full", "even" if direction == "rise" else "odd")] = mux - float(pads[index])
+
+    # At 0.8 Gb/s div2 toggles on ckw's rising edges, and ckh's rising and
+    # falling edges clock the even and the odd slicer.
+    begin, end = starts[-2] + SETTLE, starts[-1]
+    for slicer, divided, outputs in (("even", ckh_rise, ckl_rise), ("odd", ckh_fall, ckl_fall)):
+        mux = first_after(outputs, begin + 2 * UI)
+        divider = None if mux is None else last_before(divided, mux)
+        source = None if divider is None else last_before(ckw_rise, divider)
+        if source is None or mux > end:
+            raise FigureError(f"{deck}: no {slicer} edge through div2 at 0.8 Gb/s")
+        index = int(np.count_nonzero(ckw_rise < source))
+        out[("half", slicer)] = mux - float(pad_rise[index]) if index < pad_rise.size else None
+        if out[("half", slicer)] is None or not 0 < out[("half", slicer)] < 10e-9:
+            raise FigureError(f"{deck}: the {slicer} edge at 0.8 Gb/s follows no pad edge")
+    return out
+
+
+def line_delays(table, vdd):
+    """Delays from ckl through the line in each setting of the line deck: to
+    the slicer clocks (cke follows a rising, cko a falling ckl edge) and to
+    node a, the end of the line's first half. Each setting sends, after its
+    change, a falling edge F0, then R1 and F1 after 625 ps each, then R2 and
+    F2 after 1.25 ns each, and the next setting's first edge R0 just before
+    it begins, so each node carries three edges of each polarity within the
+    setting: R0, R1, R2 and F0, F1, F2."""
+    deck = "clock_units"
+    starts = setting_starts(table, len(LINE_SETTINGS), deck)
+    half = vdd / 2
+    ckl_rise, ckl_fall = node_edges(table, "ckl", half)
+    a_rise, a_fall = node_edges(table, "half_line", half)
+    cke_rise = bits.crossings(table["time"], table["cke"], half, True)
+    cko_rise = bits.crossings(table["time"], table["cko"], half, True)
+
+    out = {}
+    for k, name in enumerate(LINE_SETTINGS):
+        begin, end = starts[k], starts[k + 1]
+        window = lambda times: times[(times > begin) & (times < end)]
+        rises, falls = window(ckl_rise), window(ckl_fall)
+        if rises.size < 2 or falls.size != 3 or falls[0] < begin + SETTLE:
+            raise FigureError(f"{deck}: setting {name} drives {rises.size} rising and {falls.size} falling "
+                              "edges into the line, or drives them before the code settled")
+        inputs = {"R1": rises[0], "R2": rises[1], "F1": falls[1], "F2": falls[2]}
+        for node, rise, fall in (("slicer", cke_rise, cko_rise), ("half_line", a_rise, a_fall)):
+            seen_rise, seen_fall = window(rise), window(fall)
+            if seen_rise.size != 3 or seen_fall.size != 3:
+                raise FigureError(f"{deck}: {node} shows {seen_rise.size} rising and {seen_fall.size} falling "
+                                  f"edges in setting {name}, so an edge was lost or pace must grow")
+            for edge, seen in (("R1", seen_rise[1]), ("R2", seen_rise[2]), ("F1", seen_fall[1]),
+                               ("F2", seen_fall[2])):
+                delay = seen - inputs[edge]
+                if not 0 < delay < end - begin:
+                    raise FigureError(f"{deck}: {node} edge {edge} of setting {name} reads {delay:g} s")
+                out[(name, node, edge)] = delay
+    return out
+
+
+# Edge through the line and delay to the rate mux for each rate and slicer
+SLICER_EDGES = {("full", "even"): "R1", ("full", "odd"): "F1", ("half", "even"): "R2", ("half", "odd"): "F2"}
+
+
+def compose_clock(duty, line):
+    """ins_ figures in ps, from pad to each slicer clock: the code-0 delay
+    to ckl plus the code-0 delay from ckl, and for each code bit that
+    delay plus the bit's own step in its deck. duty_adjust moves only the
+    falling edge, so at 1.6 Gb/s the odd slicer takes the falling step and
+    the even slicer the rising one, and at 0.8 Gb/s both take the rising
+    step through div2."""
+    out = {}
+    for (rate, slicer), edge in SLICER_EDGES.items():
+        for range_ in (0, 1):
+            head = f"ins_{rate}_r{range_}"
+            tail = f"_{slicer}_ps"
+            code0 = line[("range0" if range_ == 0 else "base", "slicer", edge)]
+            base = duty[(rate, slicer)] + code0
+            out[head + "_base" + tail] = 1e12 * base
+            node = "half_line" if range_ == 0 else "slicer"
+            for bit in range(7):
+                step = line[(f"dly{bit}", node, edge)] - line[("base", node, edge)]
+                out[head + f"_dly{bit}" + tail] = 1e12 * (base + step)
+            direction = "fall" if (rate, slicer) == ("full", "odd") else "rise"
+            for bit in range(6):
+                step = duty[(f"duty{bit}", direction)] - duty[("base", direction)]
+                out[head + f"_duty{bit}" + tail] = 1e12 * (base + step)
+    return out
+
+
+def clock_units_figures(folder, vdd):
+    try:
+        duty = waveform.read_table(folder / "duty_units.dat", ["mark", "ckp_rx", "ckn_rx", "ckr", "ckw", "ckh", "ckl"])
+        line = waveform.read_table(folder / "clock_units.dat", ["mark", "ckl", "half_line", "cke", "cko"])
+    except MeasureError as error:
+        raise FigureError(f"clock units: {error}") from None
+    return clock_figures(compose_clock(duty_delays(duty, vdd), line_delays(line, vdd)))
 
 
 # LAUNCH DELAYS
@@ -342,27 +531,20 @@ def collect(env, folder, origin):
         raise FigureError(f"{', '.join(missing)} not found, so the block figures cannot be made")
     vdd = float(env["SIGNOFF_VDD"])
     logs, cpu = {}, {}
-    # The decks are independent, so they run side by side and the bench waits
-    # only for the longest, the clock units.
+    unit_parameters = {"pace": clock_pace(env.get("SIGNOFF_PROCESS")), "tmax": CLOCK_STEP}
+    # The decks are independent, so they run side by side, longest first.
     jobs = figure_jobs(os.environ)
+    order = sorted(DECKS, key=lambda deck: deck[0] != "clock_units")
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
         running = {}
-        for name, body in DECKS:
-            if name == "clock_units":
-                # Its four rate and range runs are independent, so each gets a deck of its own.
-                pace = clock_pace(env.get("SIGNOFF_PROCESS"))
-                for run in CLOCK_RUNS:
-                    edits = [(CLOCK_LOOP, f"foreach run {run}"), (CLOCK_PACE_LINE, f".param pace={pace} ")]
-                    running[f"{name}_{run}"] = pool.submit(run_deck, f"{name}_{run}", body, env, folder, edits)
-            else:
-                edits = DRIVER_EDITS if name == "driver" else []
-                running[name] = pool.submit(run_deck, name, body, env, folder, edits)
+        for name, body in order:
+            edits = DRIVER_EDITS if name == "driver" else []
+            parameters = unit_parameters if name in CLOCK_DECKS else None
+            running[name] = pool.submit(run_deck, name, body, env, folder, edits, parameters)
         for name, job in running.items():
             logs[name], cpu[name] = job.result()
-    # The deck's own measures (tdec, tpad, tout) print once per setting, so
-    # only its echoed figures are read.
-    logs["clock_units"] = "\n".join(line for run in CLOCK_RUNS for line in logs.pop(f"clock_units_{run}").splitlines()
-                                    if CLOCK_FIGURE.match(line))
+    for name in CLOCK_DECKS:
+        logs.pop(name)
 
     figures = {name: parse_figures(text) for name, text in logs.items()}
     driver = driver_figures(figures["driver"], vdd)
@@ -376,7 +558,7 @@ def collect(env, folder, origin):
         "driver": driver,
         "slicer": slicer_figures(figures["slicer"]),
         "ladder": ladder_figures(figures["ladder"], vdd),
-        "clock": clock_figures(figures["clock_units"]),
+        "clock": clock_units_figures(folder, vdd),
     }
     return result, cpu
 

@@ -171,6 +171,156 @@ def full_clock(rates=("full",)):
     return out
 
 
+def marker(time, starts):
+    mark = np.zeros_like(time)
+    for k, start in enumerate(starts):
+        mark[time >= start] = k + 1
+    return mark
+
+
+def duty_table(steps, stall=None):
+    """The duty deck's nodes: pad edges every 625 ps, ckr 200 ps behind,
+    ckw 1.8 ns behind ckr with the setting's step on its falling edge,
+    div2 150 ps (rising) and 170 ps (falling) behind ckw's rising edges,
+    and ckl 120 ps behind ckw, or 130 ps behind ckh from the last setting."""
+    stop = 1.5e-9 + 2 * PERIOD + 9 * 4e-9
+    time = np.arange(0, stop, STEP)
+    starts = [1.5e-9 + 2 * PERIOD + k * 4e-9 for k in range(8)]
+    setting = lambda t: max(0, int(np.searchsorted(starts, t, side="right")) - 1)
+    pad_events, ckr_events, ckw_events, ckh_events, ckl_events = [], [], [], [], []
+    high = False
+    t = 1.6e-9
+    while t < stop - 0.1e-9:
+        rising = not high
+        high = rising
+        pad_events.append((t, rising))
+        ckr_events.append((t + 200e-12, rising))
+        k = setting(t + 200e-12)
+        delay = 1.8e-9 + (0 if rising else steps[k]) + (3e-9 if stall == k and not rising else 0)
+        ckw_events.append((t + 200e-12 + delay, rising))
+        t += PERIOD / 2
+    ckw_events.sort()
+    divided = False
+    for t_edge, rising in ckw_events:
+        if rising:
+            divided = not divided
+            ckh_events.append((t_edge + (150e-12 if divided else 170e-12), divided))
+        if t_edge < starts[7]:
+            ckl_events.append((t_edge + 120e-12, rising))
+    ckl_events += [(t_edge + 130e-12, rising) for t_edge, rising in ckh_events if t_edge > starts[7] + 50e-12]
+    ckl_events.sort()
+    pad = ramps(time, pad_events, -0.4, -0.4, 0.4, ramp=100e-12)
+    return {"time": time, "mark": marker(time, starts), "ckp_rx": 1.4 + pad / 2, "ckn_rx": 1.4 - pad / 2,
+            "ckr": ramps(time, ckr_events, 0.0, 0.0, VDD), "ckw": ramps(time, ckw_events, 0.0, 0.0, VDD),
+            "ckh": ramps(time, ckh_events, 0.0, 0.0, VDD), "ckl": ramps(time, ckl_events, 0.0, 0.0, VDD)}
+
+
+DUTY_STEPS = [0.0, -250e-12, 8e-12, 16e-12, 32e-12, 64e-12, 128e-12, 0.0]
+
+
+def line_table(rise_steps, fall_steps, lose=None):
+    """The line deck's nodes for nine settings of 10 ns: the pattern edges at
+    ckl, node a 1.9 ns behind them plus the setting's step, and the slicer
+    clocks 4 ns behind plus twice the step (range 1), or 2.1 ns behind at
+    range 0 in the last setting. cke follows rising and cko falling ckl edges."""
+    setting_length = 10e-9
+    starts = [1e-9 + k * setting_length for k in range(9)]
+    stop = starts[-1] + setting_length
+    time = np.arange(0, stop, STEP)
+    inputs = [(starts[0] - 0.3e-9, True)]
+    for k, start in enumerate(starts):
+        for offset, rising in ((0.3e-9, False), (0.925e-9, True), (1.55e-9, False), (2.8e-9, True), (4.05e-9, False)):
+            inputs.append((start + offset, rising))
+        if k < 8:
+            inputs.append((starts[k + 1] - 0.3e-9, True))
+    setting = lambda t: max(0, int(np.searchsorted(starts, t, side="right")) - 1)
+    half_line, cke, cko = [], [], []
+    for t, rising in inputs:
+        k = setting(t + 0.31e-9)
+        step = rise_steps[k] if rising else fall_steps[k]
+        half_line.append((t + 1.9e-9 + step, rising))
+        through = t + (2.1e-9 if k == 8 else 4e-9 + 2 * step)
+        if k == lose and rising:
+            continue
+        if rising:
+            cke.append((through, True))
+            cke.append((through + 0.6e-9, False))
+        else:
+            cko.append((through + 10e-12, True))
+            cko.append((through + 0.6e-9, False))
+    return {"time": time, "mark": marker(time, starts), "ckl": ramps(time, inputs, 0.0, 0.0, VDD),
+            "half_line": ramps(time, half_line, 0.0, 0.0, VDD), "cke": ramps(time, sorted(cke), 0.0, 0.0, VDD),
+            "cko": ramps(time, sorted(cko), 0.0, 0.0, VDD)}
+
+
+RISE_STEPS = [0.0, 10e-12, 20e-12, 40e-12, 80e-12, 160e-12, 320e-12, 640e-12, 0.0]
+FALL_STEPS = [0.0, 11e-12, 22e-12, 44e-12, 88e-12, 176e-12, 352e-12, 704e-12, 0.0]
+
+
+class ClockUnitTest(unittest.TestCase):
+
+    def test_duty_delays(self):
+        out = mf.duty_delays(duty_table(DUTY_STEPS), VDD)
+        self.assertAlmostEqual(out[("base", "rise")], 2000e-12, delta=0.5e-12)
+        self.assertAlmostEqual(out[("base", "fall")], 2000e-12, delta=0.5e-12)
+        self.assertAlmostEqual(out[("duty5", "fall")], 1750e-12, delta=0.5e-12)
+        self.assertAlmostEqual(out[("duty4", "fall")], 2128e-12, delta=0.5e-12)
+        self.assertAlmostEqual(out[("duty4", "rise")], 2000e-12, delta=0.5e-12)
+        self.assertAlmostEqual(out[("full", "even")], 2120e-12, delta=0.5e-12)
+        self.assertAlmostEqual(out[("half", "even")], 2280e-12, delta=0.5e-12)
+        self.assertAlmostEqual(out[("half", "odd")], 2300e-12, delta=0.5e-12)
+
+    def test_duty_edge_in_flight_fails(self):
+        with self.assertRaises(mf.FigureError):
+            mf.duty_delays(duty_table(DUTY_STEPS, stall=3), VDD)
+
+    def test_duty_missing_nodes_fail(self):
+        table = duty_table(DUTY_STEPS)
+        table["ckw"] = np.zeros_like(table["time"])
+        with self.assertRaises(mf.FigureError):
+            mf.duty_delays(table, VDD)
+        table = duty_table(DUTY_STEPS)
+        table["mark"] = np.zeros_like(table["time"])
+        with self.assertRaises(mf.FigureError):
+            mf.duty_delays(table, VDD)
+
+    def test_line_delays(self):
+        out = mf.line_delays(line_table(RISE_STEPS, FALL_STEPS), VDD)
+        self.assertAlmostEqual(out[("base", "slicer", "R1")], 4000e-12, delta=0.5e-12)
+        self.assertAlmostEqual(out[("base", "slicer", "F2")], 4010e-12, delta=0.5e-12)
+        self.assertAlmostEqual(out[("dly6", "slicer", "R2")], 5280e-12, delta=0.5e-12)
+        self.assertAlmostEqual(out[("dly6", "slicer", "F1")], 5418e-12, delta=0.5e-12)
+        self.assertAlmostEqual(out[("dly2", "half_line", "R1")], 1940e-12, delta=0.5e-12)
+        self.assertAlmostEqual(out[("dly2", "half_line", "F1")], 1944e-12, delta=0.5e-12)
+        self.assertAlmostEqual(out[("range0", "slicer", "R1")], 2100e-12, delta=0.5e-12)
+
+    def test_line_lost_edge_fails(self):
+        with self.assertRaises(mf.FigureError):
+            mf.line_delays(line_table(RISE_STEPS, FALL_STEPS, lose=4), VDD)
+
+    def test_compose(self):
+        duty = {("full", "even"): 2.0e-9, ("full", "odd"): 2.1e-9, ("half", "even"): 2.2e-9,
+                ("half", "odd"): 2.3e-9, ("base", "rise"): 1.0e-9, ("base", "fall"): 1.0e-9}
+        for bit in range(6):
+            duty[(f"duty{bit}", "rise")] = 1.0e-9 + 1e-12 * bit
+            duty[(f"duty{bit}", "fall")] = 1.0e-9 + 10e-12 * (bit + 1)
+        line = {}
+        for k, name in enumerate(mf.LINE_SETTINGS):
+            for edge, extra in (("R1", 0), ("F1", 1e-12), ("R2", 2e-12), ("F2", 3e-12)):
+                line[(name, "slicer", edge)] = 4e-9 + extra + (100e-12 * k if k < 8 else -2e-9)
+                line[(name, "half_line", edge)] = 2e-9 + extra + 40e-12 * k
+        out = mf.clock_figures(mf.compose_clock(duty, line))
+        self.assertAlmostEqual(out["ins_full_r1_base_even_ps"], 6000, delta=1e-6)
+        self.assertAlmostEqual(out["ins_full_r1_base_odd_ps"], 6101, delta=1e-6)
+        self.assertAlmostEqual(out["ins_full_r0_base_even_ps"], 4000, delta=1e-6)
+        self.assertAlmostEqual(out["ins_half_r1_base_odd_ps"], 6303, delta=1e-6)
+        self.assertAlmostEqual(out["ins_full_r1_dly6_even_ps"], 6700, delta=1e-6)
+        self.assertAlmostEqual(out["ins_full_r0_dly6_even_ps"], 4280, delta=1e-6)
+        self.assertAlmostEqual(out["ins_full_r1_duty5_odd_ps"], 6161, delta=1e-6)
+        self.assertAlmostEqual(out["ins_full_r1_duty5_even_ps"], 6005, delta=1e-6)
+        self.assertAlmostEqual(out["ins_half_r0_duty3_odd_ps"], 2300 + 2003 + 3, delta=1e-6)
+
+
 class ParseTest(unittest.TestCase):
 
     def test_figure_lines(self):
@@ -302,14 +452,28 @@ class RunTest(unittest.TestCase):
         self.assertEqual(text.splitlines()[0], '{"generated": "by a test",')
         self.assertEqual(mf.json.loads(text), result)
 
-    def test_clock_deck_carries_the_edited_lines(self):
-        deck = (ROOT / "benches" / "clock_units.sp").read_text()
-        self.assertIn(mf.CLOCK_LOOP, deck)
-        self.assertIn(mf.CLOCK_PACE_LINE, deck)
+    def test_unit_decks_take_the_script_parameters(self):
+        env = {"SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "25", "SIGNOFF_HEADER": "/h.spice",
+               "SIGNOFF_NETLIST": "/n.spice"}
+        for name in mf.CLOCK_DECKS:
+            body = ROOT / "benches" / f"{name}.sp"
+            self.assertIn("{tmax}", body.read_text())
+            lines = mf.deck_text(body, env, {"pace": 1.1, "tmax": "10p"}).splitlines()
+            self.assertEqual(lines[6:8], [".param pace=1.1", ".param tmax=10p"])
+
+    def test_parameter_set_by_the_deck_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            body = pathlib.Path(folder, "body.sp")
+            body.write_text("title line\n.param lead=1n pace=1.5\n.end\n")
+            with self.assertRaises(mf.FigureError):
+                mf.deck_text(body, {"SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "25", "SIGNOFF_HEADER": "/h",
+                                    "SIGNOFF_NETLIST": "/n"}, {"pace": 1.1})
 
     def test_figure_jobs(self):
-        self.assertEqual(mf.figure_jobs({}), len(mf.DECKS) + len(mf.CLOCK_RUNS) - 1)
-        self.assertEqual(mf.figure_jobs({"ULLDQ_FIGURE_JOBS": "2"}), 2)
+        self.assertEqual(mf.figure_jobs({}, cores=2), 2)
+        self.assertEqual(mf.figure_jobs({"ULLDQ_FIGURE_JOBS": "2"}, cores=8), 2)
+        self.assertEqual(mf.figure_jobs({"ULLDQ_FIGURE_JOBS": "6"}, cores=2), 2)
+        self.assertEqual(mf.figure_jobs({}), len(os.sched_getaffinity(0)))
         for word in ("0", "two", ""):
             with self.subTest(word=word):
                 with self.assertRaises(mf.FigureError):
@@ -331,8 +495,8 @@ class RunTest(unittest.TestCase):
             env = {"SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "25", "SIGNOFF_HEADER": "/h.spice",
                    "SIGNOFF_NETLIST": "/n.spice"}
             with self.assertRaises(mf.FigureError):
-                mf.run_deck("clock_units_0", "benches/clock_units.sp", env, pathlib.Path(folder),
-                            [(mf.CLOCK_LOOP, "foreach run 0"), (".param pace=9 ", ".param pace=1 ")])
+                mf.run_deck("driver", "benches/driver.sp", env, pathlib.Path(folder),
+                            [("option method=nokit", "option method=trap")])
 
     def test_without_signoff_environment(self):
         env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
