@@ -187,4 +187,12 @@ if grep -qi "error" "$log" "$pulse_log"; then
     echo "channel: ngspice reported an error, see $log and $pulse_log" >&2
     status=1
 fi
+
+# CPU
+# Every child above ran in the foreground, so times counts it. Its second
+# line holds the children's user and system time.
+wait
+cpu=$(times | awk 'function sec(t) { split(t, p, "m"); return p[1] * 60 + p[2] }
+    { total += sec($1) + sec($2) } END { printf "%.1f", total }')
+echo "cpu_s = $cpu"
 exit $status

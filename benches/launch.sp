@@ -62,6 +62,7 @@ cp_ckn pad_ckn 0 200f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+save clk gclk dout pad_dq pad_ckp pad_ckn
 tran 10p 21n
 linearize clk gclk dout pad_dq pad_ckp pad_ckn
 wrdata launch.dat clk gclk dout pad_dq pad_ckp pad_ckn

@@ -5,6 +5,7 @@ import math
 import os
 import pathlib
 import re
+import resource
 import subprocess
 import sys
 
@@ -148,6 +149,15 @@ def deemphasis_sweep(figures_path, workdir, model=None):
 
 # BENCH
 
+def cpu_seconds():
+    """CPU of this process and of every child it has waited for."""
+    total = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        usage = resource.getrusage(who)
+        total += usage.ru_utime + usage.ru_stime
+    return total
+
+
 def main():
     if len(sys.argv) == 3 and sys.argv[1] == "--deemphasis":
         workdir = ROOT / "build" / "model" / "deemphasis"
@@ -181,6 +191,8 @@ def main():
     if missing:
         print(f"model: no {', '.join(missing)} from the model", file=sys.stderr)
         return 1
+    # Every subprocess.run above has returned, so all children are counted
+    print(f"cpu_s = {cpu_seconds():.1f}")
     return 0
 
 

@@ -1,5 +1,7 @@
 import importlib.util
 import pathlib
+import subprocess
+import sys
 import unittest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -25,6 +27,14 @@ class ModelOutput(unittest.TestCase):
         for text in ("margin_ui = nan\n", "margin_ui = 0.3 UI\n", "margin_ui 0.3\n", "Segmentation fault\n"):
             with self.assertRaises(model.ModelError, msg=text):
                 model.parse_figures(text, "test")
+
+    def test_cpu_counts_waited_children(self):
+        before = model.cpu_seconds()
+        subprocess.run([sys.executable, "-c", "import time\nend = time.process_time() + 0.4\n"
+                        "while time.process_time() < end: pass"], check=True)
+        spent = model.cpu_seconds() - before
+        self.assertGreater(spent, 0.35)
+        self.assertLess(spent, 2.0)
 
     def test_missing_binary_fails(self):
         with self.assertRaises(model.ModelError):
