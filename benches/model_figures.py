@@ -35,6 +35,9 @@ CLOCK_DECKS = ("duty_units", "clock_units")
 CLOCK_PARAMETERS = ("pace", "tmax")
 # The slowest pace fits ss, so an unknown process gets it.
 CLOCK_PACE = {"tt": 1.1, "ff": 1.0, "ss": 1.5}
+# The line adds up its stages' truncation error. A 20 ps cap made the code-0
+# delay through the line at range 1 26 ps longer at tt and moved the code
+# steps by up to 4.4 ps, so the cap stays at 10 ps.
 CLOCK_STEP = "10p"
 # The driver deck's own 2 ps cap and Gear integration serve its de-emphasis
 # rows. For the model a 10 ps cap with trapezoidal integration moves the
@@ -569,7 +572,7 @@ def run_under_signoff(corner, out):
     cells = sorted(path.stem for path in (ROOT / "analog").glob("*.spice"))
     folder = ROOT / "build" / "figures"
     folder.mkdir(parents=True, exist_ok=True)
-    config = folder / "figures.toml"
+    config = folder / f"figures_{corner}.toml"
     target = pathlib.Path(out).resolve()
     command = (f"python3 benches/model_figures.py --out {target} "
                f"--origin 'make figures, signoff sim at {corner}'")
@@ -578,11 +581,14 @@ def run_under_signoff(corner, out):
         f'[library]\ncells = {json.dumps(cells)}\nschematic = "analog/{{cell}}.spice"\n\n'
         f'[spice]\ninit = ["set num_threads=1"]\n\n'
         f'[[bench]]\nname = "figures"\ncommand = "{command}"\ncell = {json.dumps(cells)}\nminutes = 60\n')
+    # Each corner gets its own run folder, so corners can run side by side
+    runs = ROOT / "build" / "signoff" / f"figures_{corner}"
     run = subprocess.run(["signoff", "sim", str(config.relative_to(ROOT)), "figures", "--corner", corner,
-                          "--samples", "0"], cwd=ROOT, capture_output=True, text=True)
+                          "--samples", "0", "--out", str(runs.relative_to(ROOT))], cwd=ROOT, capture_output=True,
+                         text=True)
     sys.stdout.write(run.stdout)
     sys.stderr.write(run.stderr)
-    log = ROOT / "build" / "signoff" / "figures.sim.figures" / "spec" / "figures" / corner / "command.log"
+    log = runs / "spec" / "figures" / corner / "command.log"
     if log.is_file():
         sys.stdout.write(log.read_text())
     if run.returncode != 0 or not target.is_file() or target.stat().st_mtime < config.stat().st_mtime:
