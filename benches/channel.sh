@@ -189,10 +189,12 @@ if grep -qi "error" "$log" "$pulse_log"; then
 fi
 
 # CPU
-# Every child above ran in the foreground, so times counts it. Its second
-# line holds the children's user and system time.
+# Every child above ran in the foreground and has been waited for, so times
+# counts it. times must run in this shell, not in a pipe's subshell, and its
+# second line holds the children's user and system time.
 wait
-cpu=$(times | awk 'function sec(t) { split(t, p, "m"); return p[1] * 60 + p[2] }
-    { total += sec($1) + sec($2) } END { printf "%.1f", total }')
+times > "$work/channel_times.txt"
+cpu=$(awk 'function sec(t) { split(t, p, "m"); return p[1] * 60 + p[2] }
+    { total += sec($1) + sec($2) } END { printf "%.1f", total }' "$work/channel_times.txt")
 echo "cpu_s = $cpu"
 exit $status
