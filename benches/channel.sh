@@ -187,4 +187,14 @@ if grep -qi "error" "$log" "$pulse_log"; then
     echo "channel: ngspice reported an error, see $log and $pulse_log" >&2
     status=1
 fi
+
+# CPU
+# Every child above ran in the foreground and has been waited for, so times
+# counts it. times must run in this shell, not in a pipe's subshell, and its
+# second line holds the children's user and system time.
+wait
+times > "$work/channel_times.txt"
+cpu=$(awk 'function sec(t) { split(t, p, "m"); return p[1] * 60 + p[2] }
+    { total += sec($1) + sec($2) } END { printf "%.1f", total }' "$work/channel_times.txt")
+echo "cpu_s = $cpu"
 exit $status
