@@ -17,7 +17,10 @@ DUTY_UNITS = (1, 2, 4, 8, 16, -32)
 DUTY_CODES = DUTY_UNITS + (31,)
 PAD_WINDOW = 1.0e-9
 DECISION_WINDOW = 1.0e-9
-MUX_WINDOW = 0.5e-9
+# div2's falling output lags duty_adjust by 528 ps at ss_n20C_1v71. The
+# window stays under one period of duty_adjust's output (1.25 ns), so it can
+# never reach back to the edge before.
+MUX_WINDOW = 1.0e-9
 DIVIDER_LEAD = 0.3e-9
 LOOKAHEAD = 3e-9
 RECEIVER_LOOKAHEAD = 0.8e-9

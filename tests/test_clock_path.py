@@ -50,10 +50,10 @@ class Synthetic:
     line adds 300 ps + line_step a code, twice at range 1, the splitter 50
     ps and the slicer 100 ps, and the odd slicer odd_extra. At half rate the
     line toggles on every rising edge of duty_adjust after the reset, the
-    first one rising."""
+    first one rising, divider_lag after it."""
 
     def __init__(self, line_step=10e-12, odd_extra=30e-12, duty_step=8e-12, drop=(), half_starts_odd=False,
-                 drift=0.0, line_drop=None):
+                 drift=0.0, line_drop=None, divider_lag=0.0):
         self.time = np.arange(0.0, STOP, STEP)
         t = self.time
         sent = [w0 + k * T for w0, w1 in WINDOWS for k in range(int((w1 - w0) / T) + 1) if w0 + k * T < w1]
@@ -70,7 +70,7 @@ class Synthetic:
                 ckl_fall.append(fall)
             else:
                 level = not level
-                (ckl_rise if level else ckl_fall).append(rise)
+                (ckl_rise if level else ckl_fall).append(rise + divider_lag)
         line = lambda e: e + (300e-12 + code_at(DELAY, e) * line_step) * (2 if e > RANGE_AT else 1)
         ckd_rise = [line(e) for e in ckl_rise]
         ckd_fall = [line(e) for e in ckl_fall]
@@ -229,6 +229,15 @@ class MeasureTest(unittest.TestCase):
         # at half rate each slicer is timed from its own rising pad edge
         self.assertAlmostEqual(figures["ins_half_r1_127_even_ps"], 1350 + 2 * 1570, delta=2)
         self.assertAlmostEqual(figures["ins_half_r1_127_odd_ps"], 1380 + 2 * 1570, delta=2)
+
+    def test_slow_divider_output_still_paired(self):
+        # div2's output 528 ps behind duty_adjust, as at ss_n20C_1v71
+        figures, missing = self.run_bench(divider_lag=528e-12)
+        self.assertEqual(missing, [])
+        self.assertAlmostEqual(figures["ins_half_r1_127_even_ps"], 1350 + 528 + 2 * 1570, delta=2)
+        self.assertAlmostEqual(figures["ins_half_r1_127_odd_ps"], 1380 + 528 + 2 * 1570, delta=2)
+        self.assertEqual(figures["lost_pulses"], 0)
+        self.assertEqual(figures["divider_slip"], 0)
 
     def test_swapped_slicers_show(self):
         figures, _ = self.run_bench(odd_extra=-30e-12)
