@@ -4,12 +4,13 @@ forwarded clock from the gate to both slicers' decisions
 .include $ROOT/channel/route.spice
 
 * SCHEDULE
-* One run. A bring-up opening from 3 to 8 ns is followed by a reset of the
-* RX dividers at 10 ns, as bring-up does, and the figures are taken from t0
-* on. Times count TX clock periods (tl) from t0, and every span is sized
-* for ss. The gate opens four times, and enable edge j (0 to 7) sits j/8 of
-* a period after a whole period, so the eight edges step through the whole
-* period.
+* One run. The supplies ramp with the gate shut, and the first clock edge
+* parks the pair. A bring-up opening from 2.5 to 5 ns is followed by a reset
+* of the RX dividers at 8.5 ns, as bring-up does, and the figures are taken
+* from t0 on. Times count TX clock periods (tl) from t0, and every span is
+* sized for ss. The gate opens four times, and enable edge j (0 to 7) sits
+* j/8 of a period after a whole period, so the eight edges step through the
+* whole period.
 *   a1  full rate, range 0, code 0; duty -32, 31, 1, 2, 4, 8 and 16 from d1,
 *       then duty 0 and codes 63, 64 and 127 while running; shut at s1
 *   r1  range 1 and code 0 with the gate shut and the line empty
@@ -18,28 +19,30 @@ forwarded clock from the gate to both slicers' decisions
 *   a3  half rate, range 1, reopened at code 127; shut at s3
 *   a4  reopened after four periods with edges still in the line; shut at s4
 * The duty steps run at code 0: at code 127 and tt the line lost two of
-* the 260 ps pulses that duty -32 leaves. The step from 63 to 64 is the
-* carry through every bit, made while edges are in flight as the logic's one
-* step a word is.
-.param tl=1.25n t0=15n ph={tl/8}
-.param a1={t0} d1={t0+8*tl} d2={t0+11*tl} d3={t0+14*tl} d4={t0+17*tl} d5={t0+20*tl} d6={t0+23*tl}
-.param d7={t0+26*tl} z1={t0+29*tl} c63a={t0+31*tl} c64a={t0+33*tl} c127a={t0+39*tl}
-.param s1={t0+46*tl+ph} r1={t0+55*tl}
-.param a2={t0+56*tl+2*ph} c63b={t0+68*tl} c64b={t0+70*tl} c127b={t0+79*tl} s2={t0+89*tl+3*ph}
-.param r2={t0+101*tl} a3={t0+103*tl+4*ph} s3={t0+109*tl+5*ph} a4={t0+113*tl+6*ph} s4={t0+119*tl+7*ph}
-.param tend={t0+134*tl}
+* the 260 ps pulses that duty -32 leaves. Each duty code lasts three periods
+* because duty_adjust alone takes up to 2.2 ns at ss. The step from 63 to 64
+* is the carry through every bit, made while edges are in flight as the
+* logic's one step a word is. A code lasts until at least two edges have
+* crossed the line at ss, and each shut until the line has drained.
+.param tramp=0.4n tl=1.25n t0=11n ph={tl/8}
+.param a1={t0} d1={t0+7*tl} d2={t0+10*tl} d3={t0+13*tl} d4={t0+16*tl} d5={t0+19*tl} d6={t0+22*tl}
+.param d7={t0+25*tl} z1={t0+28*tl} c63a={t0+29*tl} c64a={t0+31*tl} c127a={t0+37*tl}
+.param s1={t0+39*tl+ph} r1={t0+47*tl}
+.param a2={t0+48*tl+2*ph} c63b={t0+58*tl} c64b={t0+60*tl} c127b={t0+69*tl} s2={t0+71*tl+3*ph}
+.param r2={t0+83*tl} a3={t0+85*tl+4*ph} s3={t0+89*tl+5*ph} a4={t0+93*tl+6*ph} s4={t0+97*tl+7*ph}
+.param tend={t0+109.5*tl}
 
 * SUPPLIES
-vvdd vdd 0 {vdd}
-vvddqck vddq_ck 0 {vdd}
+vvdd vdd 0 pwl(0 0 {tramp} {vdd})
+vvddqck vddq_ck 0 pwl(0 0 {tramp} {vdd})
 
 * CLOCK, RESETS AND GATE ENABLE
 vclk clk_src 0 pulse(0 {vdd} 0.5n 40p 40p 585p 1.25n)
 rclk clk_src clk 50
-vrst rst_src 0 pwl(0 {vdd} 2n {vdd} 2.05n 0 10n 0 10.05n {vdd} 11n {vdd} 11.05n 0
+vrst rst_src 0 pwl(0 0 {tramp} {vdd} 2n {vdd} 2.05n 0 8.5n 0 8.55n {vdd} 9.5n {vdd} 9.55n 0
 + {r2} 0 {r2+50p} {vdd} {r2+tl} {vdd} {r2+tl+50p} 0)
 rrst rst_src rst_rx 200
-ven en_src 0 pwl(0 0 3n 0 3.05n {vdd} 8n {vdd} 8.05n 0 {a1} 0 {a1+50p} {vdd} {s1} {vdd} {s1+50p} 0
+ven en_src 0 pwl(0 0 2.5n 0 2.55n {vdd} 5n {vdd} 5.05n 0 {a1} 0 {a1+50p} {vdd} {s1} {vdd} {s1+50p} 0
 + {a2} 0 {a2+50p} {vdd} {s2} {vdd} {s2+50p} 0 {a3} 0 {a3+50p} {vdd} {s3} {vdd} {s3+50p} 0
 + {a4} 0 {a4+50p} {vdd} {s4} {vdd} {s4+50p} 0)
 ren en_src gate_en 200
@@ -89,13 +92,12 @@ ru1 s_duty1 duty1 1k
 ru0 s_duty0 duty0 1k
 
 * STATIC INPUTS
-von s_on 0 {vdd}
+von s_on 0 pwl(0 0 {tramp} {vdd})
 rodt s_on odt_en 1k
 
 * The parked pair gives clk_rx no differential, so it is enabled only after
-* the operating point. Enabled at power-up it has no defined state, and the
-* operating point failed to converge at ff.
-vcken s_cken 0 pwl(0 0 0.2n 0 0.25n {vdd})
+* the first clock edge has parked the pair.
+vcken s_cken 0 pwl(0 0 1n 0 1.05n {vdd})
 rcken s_cken ck_en 1k
 
 * TX CLOCK
@@ -131,10 +133,10 @@ cw_cko cko 0 10f
 * SLICERS
 * The data input sits 50 mV above the reference, so every clock edge gives
 * a decision on outn.
-vdq dq_src 0 {0.75*vdd+0.05}
+vdq dq_src 0 pwl(0 0 {tramp} {0.75*vdd+0.05})
 rdq dq_src dq_rx 20
 cpad dq_rx 0 220f
-vref ref_src 0 {0.75*vdd}
+vref ref_src 0 pwl(0 0 {tramp} {0.75*vdd})
 rref ref_src vref 2.5k
 cref vref 0 1p
 xsae dq_rx vref cke sae_p sae_n vdd 0 strongarm
@@ -155,16 +157,17 @@ cq7 q7 0 10f
 cbclk bclk_rx 0 10f
 
 * KLU factors the coupled route cells several times faster. With both legs
-* parked high the pull-down stacks of the clock drivers float, and the
-* operating point at ff converged only with rshunt. The delay line adds up
-* its stages' truncation error, so the step stays capped at 10 ps (a 20 ps
-* cap made range 1 at code 64 29 ps slower at tt). Bypass with the looser
-* abstol and vntol moved that delay by 0.2 ps and saves a fifth of the time.
-* The park latch has no state at a DC operating point. Held parked there, as
-* silicon is long before bring-up, the pair starts with both legs high and
-* the ff operating point converges; left free it came up with one leg low.
-.ic v(xgate.pk)={vdd}
-.options klu rshunt=1e10 bypass=1 abstol=1e-10 vntol=1e-5
+* parked high the pull-down stacks of the clock drivers float, and rshunt
+* gives them a path to ground. The delay line adds up its stages' truncation
+* error, so the step stays capped at 10 ps. A 20 ps cap moved duty_adjust's
+* unit weights by up to 3 ps and gave the duty code a reversal at tt. Bypass
+* with the looser abstol and vntol saves a fifth of the time.
+* The supplies start at 0 V, where every node is defined, and the operating
+* point converges by Newton iteration alone (about 250 iterations at ff, so
+* itl1 is raised). The park latch has no state at a DC point with the
+* supplies up, and a start held there by .ic reached the ff operating point
+* only through ngspice's transient fallback.
+.options itl1=500 klu rshunt=1e10 bypass=1 abstol=1e-10 vntol=1e-5
 .save v(gate_en) v(gclk) v(ckp_rx) v(ckn_rx) v(ckr) v(ckw) v(ckl) v(ckd) v(cke) v(cko) v(sae_n) v(sao_n)
 + v(dly6) v(dly5) v(dly0) v(duty5) v(duty4) v(duty3) v(duty2) v(duty1) v(duty0) v(range) v(rate_half)
 .tran 1p {tend} 0 10p
