@@ -322,7 +322,8 @@ Not run: ``clock_path`` at ``ss_n20C_1v89``, ``ff_025C_1v80_rchigh`` and
 ``ss_025C_1v80_rclow`` on 5aed34d, for lack of time (about 50 minutes a
 crossing). A first attempt at ``ss_025C_1v80_rclow`` on 5db64d5 wrote no
 waveform files because that commit's deck named them ``clock_path_$run.dat``,
-which 798bd27 fixed. The delay-line sweep is not run.
+which 798bd27 fixed. The delay-line sweep is not run. Those three crossings
+were run later on the repaired receiver (below).
 
 Summary for the ``Crossed corners`` item: the serialiser bench fails to load
 at every corner, ``clk_rx`` stops at the top of its common-mode range at the
@@ -344,3 +345,76 @@ of ripple without an edge, and gave 36.6 to 69.4 mV of hysteresis at the
 top. The clock_path crossings were not run again, so the lost edges at
 ``ss_n20C_1v71`` and the missing edge at ``ff_110C_1v71`` above are from
 the old receiver and stay listed under ``crossed_clock_path``.
+
+The clock path on the repaired receiver
+---------------------------------------
+
+We ran the clock_path bench once at the three crossings left out above, on
+2bcf4a2 with ``signoff sim benches/crossed.toml clock_path --corner CORNER
+--samples 0 -j 1``. Its bench entry in ``benches/crossed.toml`` is the same
+as in ``signoff/ulldq.toml``. At that commit the bench starts from a supply
+ramp that the gate parks on its first clock edge, runs 148 ns, and pairs an
+edge at the line's input with duty_adjust's output within 1 ns, which div2's
+528 ps lag at ``ss_n20C_1v71`` needs. Each operating point converged without
+gmin or source stepping.
+
+.. list-table:: clock_path at three crossings (2bcf4a2)
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - ``ss_n20C_1v89``
+     - ``ff_025C_1v80_rchigh``
+     - ``ss_025C_1v80_rclow``
+   * - ``lost_pulses``
+     - 0
+     - 0
+     - 0
+     - 0
+   * - ``divider_slip``
+     - 0
+     - 0
+     - 0
+     - 0
+   * - ``duty_range_ui``
+     - at least 0.30
+     - 0.438
+     - 0.375
+     - 0.454
+   * - ``duty_step_ui``
+     - at most 0.02
+     - 0.0147
+     - 0.0143
+     - 0.0155
+   * - ``duty_reversals``
+     - 0 (monotonic)
+     - 0
+     - 0
+     - 0
+   * - ``first_edge_ps``
+     - (none set)
+     - -230
+     - -257
+     - -210
+   * - ``delay_range_full_r0_ui``, ``delay_range_full_r1_ui``
+     - at least 2.0
+     - 2.67, 5.34
+     - 2.25, 4.49
+     - 2.86, 5.71
+   * - ``ins_full_r0_0_even_ps``, ``ins_full_r1_127_even_ps``
+     - (none set)
+     - 4795, 10280
+     - 3699, 8065
+     - 5207, 11160
+   * - ngspice analysis time (CPU s)
+     - 300 (plan)
+     - 874
+     - 837
+     - 763
+
+Nothing failed at these three crossings. Every pulse sent reached both
+slicers, the RX divider kept its count after each reopening, and the duty
+code met both of its rows with no reversal. The figures were taken on a
+machine shared with other simulations, which inflates the CPU times. The
+crossings ``ss_n20C_1v71`` and ``ff_110C_1v71`` were not run again on this
+bench, so their earlier results above still stand.
