@@ -149,7 +149,7 @@ meas tran vpu find v(padp) at=13n
 let r_pullup_ohm = (vq - vpu)/10m
 meas tran vsw_pd find v(x3.pnb) at=tt0
 let sw_share_pd_pct = 100*vsw_pd/vt3
-meas tran vsw_pu find v(xp.ppb) at=13n
+meas tran vsw_pu find v(xp.pp) at=13n
 let sw_share_pu_pct = 100*(vq - vsw_pu)/(vq - vpu)
 meas tran vpd find v(padn) at=13n
 let r_pulldown_ohm = vpd/10m

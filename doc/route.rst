@@ -161,3 +161,41 @@ source swing to about 0.65 of it within 50 ps after the edge ends.
 .. figure:: img/channel_loss.png
 
    Insertion loss of both routes with 40 ohm ends, with and without the pads.
+
+Stored current
+--------------
+
+The route reaches its 10 dB in 75 mm with far more skin loss than a copper
+trace of its 2.5 ohm would have. Its series resistance at 800 MHz is about
+116 ohm, 46 times the DC value, and the skin ladder that carries this loss
+reaches down to 1 MHz. At low frequency every R-L cell of that ladder passes
+its current through its inductor, so the cells store current like one large
+series inductance:
+
+- 1.18 uH of internal inductance in the DQ victim (1.24 uH in ``route``), the
+  sum of the skin cells' inductance,
+- 60 times the line's own external inductance of 19.6 nH (490 ps at 40 ohm),
+- time constants up to 159 ns, the L/R of the 1 MHz cell.
+
+These figures are read from ``channel/route.spice`` by the driver stress
+bench (``signoff sim benches/crossed.toml driver_stress``, figures
+``route_internal_uh``, ``route_external_nh`` and ``route_tau_ns``).
+
+A run of 0s draws current from the far-end termination through the route
+into the driver's pull-down. When the pull-down lets go, that current keeps
+flowing into the driver pad, which therefore rises above VDDQ on the 0-to-1
+bit and stays above it for much of a run of 1s. With ideal switched resistors
+on PRBS7 the pad peaks at 2.20 V at 0 dB and 1.8 V, and at 2.33 to 2.37 V with
+fast-corner ends at 1.89 V, before the neighbours' near-end crosstalk. Every
+POD driver on this route sees this, so its pad-side devices must be rated for
+it. The driver's pull-up holds every 1 at about 40 ohm to take the current
+back to VDDQ through conducting legs (see the driver notes in the blocks
+document).
+
+RC check line
+-------------
+
+The C++ route is checked against the analytic step response of a
+distributed RC line of 240 ohm/cm and 2.5 pF/cm, the on-chip interconnect of
+"Driver Pre-emphasis Techniques for On-Chip Global Buses", section 2. The
+channel bench reports the difference as ``rc_step_error_pct``.

@@ -2,6 +2,6 @@ class MeasureError(Exception):
     """A waveform or bit record that cannot be measured."""
 
 
-from lanemeas import bits, energy, eye, prbs, waveform  # noqa: E402
+from lanemeas import bits, energy, eye, prbs, stress, waveform  # noqa: E402
 
-__all__ = ["MeasureError", "bits", "energy", "eye", "prbs", "waveform"]
+__all__ = ["MeasureError", "bits", "energy", "eye", "prbs", "stress", "waveform"]

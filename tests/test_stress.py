@@ -1,0 +1,178 @@
+import unittest
+
+import numpy as np
+
+from lanemeas import MeasureError, stress
+
+VDDQ = 1.8
+TIME = np.linspace(0.0, 1e-9, 11)
+NMOS = (("xa", "nmos", "da", "ga", "sa", "vss"),)
+PMOS = (("xp", "pmos", "dp", "gp", "vddq", "vddq"),)
+
+
+def table(**nodes):
+    out = {"time": TIME, "v(dq_tx)": np.full(TIME.size, VDDQ)}
+    for name, value in nodes.items():
+        out[f"v(xslice.xdq.{name})"] = np.broadcast_to(np.asarray(value, dtype=float), TIME.shape).copy()
+    return out
+
+
+def ramp(low, high):
+    return np.linspace(low, high, TIME.size)
+
+
+class NmosTest(unittest.TestCase):
+    def test_known_answer(self):
+        # drain swept from 1.0 to 1.5 V, gate at 1.0 V, source at 0.2 V, body at vss
+        result = stress.device_stress(table(da=ramp(1.0, 1.5), ga=1.0, sa=0.2), VDDQ, devices=NMOS)
+        worst = result["nmos"]
+        self.assertAlmostEqual(worst["vds"][0], 1.3)
+        self.assertAlmostEqual(worst["vgs"][0], 0.8)
+        self.assertAlmostEqual(worst["vgd"][0], 0.5)
+        self.assertAlmostEqual(worst["forward"][0], -0.2)
+        self.assertAlmostEqual(worst["reverse"][0], 1.5)
+        self.assertAlmostEqual(worst["margin"], 1.95 - 1.5)
+        self.assertEqual(result["worst_type"], "nmos")
+
+    def test_swapped_terminals_act_the_same(self):
+        # the lower channel terminal is the source whichever pin it is on
+        forward = stress.device_stress(table(da=1.5, ga=1.0, sa=0.2), VDDQ, devices=NMOS)["nmos"]
+        swapped = stress.device_stress(table(da=0.2, ga=1.0, sa=1.5), VDDQ, devices=NMOS)["nmos"]
+        for quantity in ("vgs", "vgd", "vds"):
+            self.assertAlmostEqual(forward[quantity][0], swapped[quantity][0])
+        self.assertAlmostEqual(forward["vgs"][0], 0.8)
+
+    def test_forward_bias_sign(self):
+        # a source 0.25 V below vss forward-biases the junction by 0.25 V
+        worst = stress.device_stress(table(da=1.0, ga=0.0, sa=-0.25), VDDQ, devices=NMOS)["nmos"]
+        self.assertAlmostEqual(worst["forward"][0], 0.25)
+        self.assertAlmostEqual(worst["margin"], 0.05)
+
+    def test_pad_above_range(self):
+        worst = stress.device_stress(table(da=2.4, ga=0.0, sa=0.0), VDDQ, devices=NMOS)
+        self.assertAlmostEqual(worst["nmos"]["vds"][0], 2.4)
+        self.assertAlmostEqual(worst["margin"], 1.95 - 2.4)
+
+
+class PmosTest(unittest.TestCase):
+    def test_drain_above_well(self):
+        # an on pull-up carrying current back into vddq: drain 0.08 V above its well
+        worst = stress.device_stress(table(dp=VDDQ + 0.08, gp=0.0), VDDQ, devices=PMOS)["pmos"]
+        self.assertAlmostEqual(worst["forward"][0], 0.08)
+        self.assertAlmostEqual(worst["vgs"][0], VDDQ + 0.08)
+        self.assertAlmostEqual(worst["vgd"][0], VDDQ)
+        self.assertAlmostEqual(worst["margin"], 0.1 - 0.08)
+
+    def test_off_with_pad_low(self):
+        worst = stress.device_stress(table(dp=0.5, gp=VDDQ), VDDQ, devices=PMOS)["pmos"]
+        self.assertAlmostEqual(worst["vgs"][0], 0.0)
+        self.assertAlmostEqual(worst["vgd"][0], 1.3)
+        self.assertAlmostEqual(worst["reverse"][0], 1.3)
+        self.assertAlmostEqual(worst["forward"][0], 0.0)
+
+
+class WorstTest(unittest.TestCase):
+    DEVICES = (("xa", "nmos", "da", "vss", "vss", "vss"), ("xb", "nmos", "db", "vss", "vss", "vss"))
+
+    def test_both_orders(self):
+        for first, second, name in ((1.2, 0.7, "xa"), (0.7, 1.2, "xb")):
+            worst = stress.device_stress(table(da=first, db=second), VDDQ, devices=self.DEVICES)["nmos"]
+            self.assertAlmostEqual(worst["vds"][0], 1.2)
+            self.assertEqual(worst["vds"][1], name)
+
+    def test_worst_type_both_orders(self):
+        devices = NMOS + PMOS
+        low = stress.device_stress(table(da=1.0, ga=1.0, sa=0.0, dp=VDDQ + 0.05, gp=0.0), VDDQ, devices=devices)
+        self.assertEqual(low["worst_type"], "pmos")
+        high = stress.device_stress(table(da=1.9, ga=1.0, sa=0.0, dp=VDDQ, gp=0.0), VDDQ, devices=devices)
+        self.assertEqual(high["worst_type"], "nmos")
+        self.assertAlmostEqual(high["margin"], 0.05)
+
+    def test_peak_inside_record(self):
+        # one sample at 2.0 V in the middle is the worst, not the ends
+        spike = np.full(TIME.size, 0.5)
+        spike[5] = 2.0
+        worst = stress.device_stress(table(da=spike), VDDQ, devices=self.DEVICES[:1])["nmos"]
+        self.assertAlmostEqual(worst["vds"][0], 2.0)
+
+    def test_start_skips_early_points(self):
+        early = np.full(TIME.size, 0.5)
+        early[0] = 2.0
+        worst = stress.device_stress(table(da=early), VDDQ, devices=self.DEVICES[:1], start=0.5e-9)["nmos"]
+        self.assertAlmostEqual(worst["vds"][0], 0.5)
+
+
+class PolyTest(unittest.TestCase):
+    def test_pad_to_leg(self):
+        devices = (("xr", "poly", "pad", None, "pn", None),)
+        data = table(pn=ramp(0.0, 1.0))
+        data["v(dq_tx)"] = ramp(2.4, 1.0)
+        worst = stress.device_stress(data, VDDQ, devices=devices)["poly"]
+        self.assertAlmostEqual(worst["vr"][0], 2.4)
+        self.assertAlmostEqual(worst["margin"], 5.0 - 2.4)
+
+
+class DriverTest(unittest.TestCase):
+    def test_lane_vectors(self):
+        names = stress.vectors()
+        self.assertEqual(names[0], "v(dq_tx)")
+        for node in ("pna", "pnb", "pnc", "pnd", "pp", "cna", "mnb", "gn", "gp", "an1", "an2", "an3"):
+            self.assertIn(f"v(xslice.xdq.{node})", names)
+        self.assertNotIn("v(xslice.xdq.vddq)", names)
+
+    def test_every_driver_type_has_a_range(self):
+        for _, kind, *_ in stress.DRIVER:
+            self.assertIn(kind, stress.RANGES)
+
+    def test_figures(self):
+        data = {name: np.full(TIME.size, 0.5) for name in stress.vectors()}
+        data["time"] = TIME
+        found = stress.figures(stress.device_stress(data, VDDQ))
+        self.assertIn("stress_pmos_vgd_v", found)
+        self.assertIn("stress_nmos_margin_v", found)
+        self.assertIn("stress_margin_v", found)
+        self.assertAlmostEqual(found["stress_pmos_forward_v"], 0.0)
+
+
+class BadInputTest(unittest.TestCase):
+    def test_missing_node(self):
+        data = table(da=1.0, ga=1.0)
+        with self.assertRaisesRegex(MeasureError, "xdq.sa"):
+            stress.device_stress(data, VDDQ, devices=NMOS)
+
+    def test_missing_pad(self):
+        data = table(da=1.0, ga=1.0, sa=0.0)
+        del data["v(dq_tx)"]
+        with self.assertRaises(MeasureError):
+            stress.device_stress(data, VDDQ, devices=NMOS)
+
+    def test_missing_time(self):
+        data = table(da=1.0, ga=1.0, sa=0.0)
+        del data["time"]
+        with self.assertRaises(MeasureError):
+            stress.device_stress(data, VDDQ, devices=NMOS)
+
+    def test_garbled_values(self):
+        data = table(da=1.0, ga=1.0, sa=0.0)
+        data["v(xslice.xdq.da)"][3] = np.nan
+        with self.assertRaises(MeasureError):
+            stress.device_stress(data, VDDQ, devices=NMOS)
+
+    def test_short_vector(self):
+        data = table(da=1.0, ga=1.0, sa=0.0)
+        data["v(xslice.xdq.sa)"] = data["v(xslice.xdq.sa)"][:5]
+        with self.assertRaises(MeasureError):
+            stress.device_stress(data, VDDQ, devices=NMOS)
+
+    def test_unknown_type(self):
+        with self.assertRaises(MeasureError):
+            stress.device_stress(table(da=1.0), VDDQ, devices=(("xq", "nokit_fet", "da", "vss", "vss", "vss"),))
+
+    def test_vdd_gate_without_value(self):
+        devices = (("xa", "nmos", "da", "vdd", "vss", "vss"),)
+        with self.assertRaises(MeasureError):
+            stress.device_stress(table(da=1.0), VDDQ, devices=devices)
+
+
+if __name__ == "__main__":
+    unittest.main()
