@@ -68,19 +68,63 @@ c and d (8, 5 and 3 units) are tri-state stacks with the ``d`` device at the
 pad and the ``dprev`` arm at the rail, and the de-emphasis code either holds
 a segment's arm on, which makes it a weak leg, or lets ``dprev`` drive it,
 which makes it a transition leg. A held 0 therefore sees 24, 16, 11 or 8
-units (40, 60, 87 and 120 ohm). The pull-up side mirrors the pull-down. The
-data path to the legs is three stages and the arm path four, sized so that
-the arm edge lands within 20 ps of the data edge at every corner.
+units (40, 60, 87 and 120 ohm). The data path to the legs is three stages
+and the arm path four, sized so that the arm edge lands within 20 ps of the
+data edge at every corner.
 
-Every pull-down leg starts at the pad with a 1.8 V NMOS cascode whose gate
-sits at ``vddq``, because near-end crosstalk lifts the pad up to 0.43 V
-above VDDQ and the switches below must not see it. The cascode and its
-switch together stay under 20% of the leg (13.1% at ss). The pull-up PMOS
-devices still see the lifted pad (``driver_pullup_stress``).
+All 24 pull-up units follow ``d`` alone, so every 1 is held at about 40 ohm
+and de-emphasis stays on the 0s. Both ends of a held 1 sit at VDDQ, so the
+hold draws no line current. It keeps every pull-up leg conducting while the
+pad is above VDDQ, where the route's stored current puts it on runs of 1s
+(see the route document).
+
+The pad-side devices are kept within the kit's operating ranges as follows.
+
+- Each pull-down leg meets the pad through a 1.8 V NMOS cascode with its gate
+  at ``vddq``. The cascodes sit in their own p-wells over deep n-well with the
+  body tied to the source, because a body at ``vss`` would reverse-bias the
+  drain by the whole pad voltage, past the device's 1.95 V. The p-well's
+  junction to the deep n-well is entered as its capacitance at 1 V reverse,
+  because the kit's diode model stopped the operating point.
+- The pull-up switch is 7.9% of its leg at tt, so the current that the pad
+  returns through it lifts its drain less than 0.1 V above its n-well.
+- ``gp`` rises slowly and 60 to 90 ps after ``gn``, so a pull-up leg lets go
+  only once the pull-down holds the pad. With a fast ``gp`` edge the gate
+  capacitance kicked the pull-up drains 0.34 V above their well.
+
+A first version with thick-oxide cascodes (``nfet_g5v0d10v5``, 64/0.5 um)
+put 24% of the leg in the switches and 895 fF on the pad at tt, and was
+dropped.
+
+.. list-table:: Kit operating ranges used for the pad-side devices (SKY130 device details)
+   :header-rows: 1
+
+   * - Device
+     - Gate to source or drain
+     - Drain to source
+     - Junction forward
+     - Junction reverse
+   * - ``nfet_01v8``
+     - 1.95 V
+     - 1.95 V
+     - 0.3 V
+     - 1.95 V
+   * - ``pfet_01v8``
+     - 1.95 V
+     - 1.95 V
+     - 0.1 V
+     - 1.95 V
+   * - ``nfet_g5v0d10v5``, ``pfet_g5v0d10v5``
+     - 5.5 V
+     - 11.0 V
+     - 0 V
+     - 5.5 V
+
+``res_high_po`` is valid up to 5.0 V across it and 500 uA/um of width.
 
 The driver bench loads the pad with exactly 40 ohm to VDDQ and 200 fF.
 
-.. list-table:: Driver bench, cascoded driver (``signoff sim signoff/ulldq.toml driver`` at each corner)
+.. list-table:: Driver bench, held pull-up (``signoff sim signoff/ulldq.toml driver --samples 0`` at each corner)
    :header-rows: 1
 
    * - Figure
@@ -94,24 +138,39 @@ The driver bench loads the pad with exactly 40 ohm to VDDQ and 200 fF.
      - 0.00
      - -0.7 to 0.7
    * - ``deemph_2_db``
-     - -1.91
-     - -2.08
-     - -1.73
+     - -1.94
+     - -2.10
+     - -1.76
      - -2.7 to -1.3
    * - ``deemph_4_db``
-     - -3.98
-     - -4.29
-     - -3.65
+     - -4.03
+     - -4.32
+     - -3.70
      - -4.7 to -3.3
    * - ``deemph_6_db``
-     - -5.95
-     - -6.37
-     - -5.51
+     - -6.00
+     - -6.38
+     - -5.57
      - -6.7 to -5.3
+   * - ``rise_ps`` (20 to 80%)
+     - 125
+     - 148
+     - 108
+     -
+   * - ``fall_ps``
+     - 65
+     - 85
+     - 62
+     -
+   * - ``arm_skew_ps``
+     - -7
+     - 2
+     - 9
+     -
 
-The driver's own devices add 320 to 560 fF to the pad (417 fF at tt), on
-top of the route's 200 fF, and its rising edge takes 96 ps at tt against 36
-ps before the cascodes (``driver_edges``). Its inputs present 18 fF (``d``) and 15 fF (``dprev``).
+The driver's own devices add 400 to 620 fF to the pad when it is high (495
+fF at tt), on top of the route's 200 fF. Its inputs present 18 fF (``d``)
+and 15 fF (``dprev``).
 The termination reads 39.8, 47.1 and 33.7 ohm at tt, ss and ff
 (``make bench-odt``).
 

@@ -184,9 +184,10 @@ bench (``signoff sim benches/crossed.toml driver_stress``, figures
 A run of 0s draws current from the far-end termination through the route
 into the driver's pull-down. When the pull-down lets go, that current keeps
 flowing into the driver pad, which therefore rises above VDDQ on the 0-to-1
-bit and stays above it for much of a run of 1s. With ideal switched resistors
-on PRBS7 the pad peaks at 2.20 V at 0 dB and 1.8 V, and at 2.33 to 2.37 V with
-fast-corner ends at 1.89 V, before the neighbours' near-end crosstalk. Every
+bit and stays above it for much of a run of 1s. In the driver stress bench
+(20 ns of 0s, 10 ns of 1s, then 127 bits of PRBS7 with both neighbours
+switching) the pad peaks at 2.06 V at tt, 1.92 V at ss and 2.20 V at ff at
+0 dB. Every
 POD driver on this route sees this, so its pad-side devices must be rated for
 it. The driver's pull-up holds every 1 at about 40 ohm to take the current
 back to VDDQ through conducting legs (see the driver notes in the blocks

@@ -51,6 +51,7 @@ crossed-clean:
 	rm -rf $(CROSSED_OUT)
 
 # PAD ABOVE VDDQ
+# The driver into route_dq and the ODT at codes 0 and 3, its pad-side devices against the kit's ranges
 STRESS_OUT ?= build/stress
 STRESS_CORNERS := tt_025C_1v80 ss_110C_1v71 ff_n20C_1v89
 
@@ -65,4 +66,7 @@ $(STRESS_OUT)/%.log:
 	@echo "run driver_stress $* samples 0" > $@; \
 	signoff sim $(CROSSED_CONFIG) driver_stress --corner $* --samples 0 -j 1 --out $(STRESS_OUT)/$* >> $@ 2>&1; \
 	echo "exit $$? driver_stress $*" >> $@; \
-	grep -hE '^(pad_|r_unit|res_|nmos_|pmos_)' $(STRESS_OUT)/$*/spec/driver_stress/$*/run.log >> $@ || echo "exit 1 no figures" >> $@
+	grep -hE '^(stress_|pad_|gp_after_gn_|route_|cpu_s|worst )' $(STRESS_OUT)/$*/spec/driver_stress/$*/command.log >> $@ \
+	    || echo "exit 1 no figures" >> $@; \
+	awk '$$1 == "stress_margin_v" && $$3 < 0 { print "exit 1 a pad-side device is outside its range" }' $@ >> $@.tmp; \
+	cat $@.tmp >> $@; rm -f $@.tmp
