@@ -73,33 +73,26 @@ Xan3n an3 anb3 vss vss sky130_fd_pr__nfet_01v8 w=5.5 l=0.15 ad=1.595 as=1.595 pd
 * keeps 24, 16, 11 or 8 units on for codes 0 to 3.
 * The pad rises about 0.6 V above vddq at ff on a run of 1s, because the route's skin inductance
 * keeps the current of the last 0s flowing. Every leg therefore meets the pad through a cascode
-* with its gate at vddq, in its own p-well over deep n-well with the body tied to its source, so
-* no junction of it sees the pad against vss. A bulk at vss would reverse-bias the drain by the
-* whole pad voltage, past the 1.95 V of the thin-oxide device. Each p-well's junction to its deep
-* n-well is its capacitance at 1 V reverse from the kit's pw2dn diode, whose own model stops the
-* operating point of this deck.
+* with its gate at vddq, which keeps the pad's excess off the switches. Its body stays at vss
+* because the kit's range holds VBS at the acting source, which the cascode keeps below vddq.
 Xrna pad pna vss sky130_fd_pr__res_high_po w=2.85 l=6.2 m=8                                          ; w=2.85 keeps the head near 14% of the unit
-Xnca pna vddq cna cna sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=2.175 as=3.262 pd=16.16 ps=24.24 m=8
+Xnca pna vddq cna vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=2.175 as=3.262 pd=16.16 ps=24.24 m=8
 Xnsa cna gn vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=2.175 as=3.262 pd=16.16 ps=24.24 m=8
-Cpwa cna vddq 138f                                                                                   ; p-well of 400 um2 over deep n-well
 
 Xrnb pad pnb vss sky130_fd_pr__res_high_po w=2.85 l=6.2 m=8
-Xncb pnb vddq cnb cnb sky130_fd_pr__nfet_01v8 w=22.5 l=0.15 ad=3.262 as=4.35 pd=24.24 ps=32.32 m=8       ; three devices at 37 ohm each
+Xncb pnb vddq cnb vss sky130_fd_pr__nfet_01v8 w=22.5 l=0.15 ad=3.262 as=4.35 pd=24.24 ps=32.32 m=8       ; three devices at 37 ohm each
 Xnob cnb gn mnb vss sky130_fd_pr__nfet_01v8 w=22.5 l=0.15 ad=3.262 as=4.35 pd=24.24 ps=32.32 m=8
 Xnab mnb an1 vss vss sky130_fd_pr__nfet_01v8 w=22.5 l=0.15 ad=3.262 as=4.35 pd=24.24 ps=32.32 m=8
-Cpwb cnb vddq 190f
 
 Xrnc pad pnc vss sky130_fd_pr__res_high_po w=2.85 l=6.2 m=5
-Xncc pnc vddq cnc cnc sky130_fd_pr__nfet_01v8 w=22.5 l=0.15 ad=3.262 as=4.35 pd=24.24 ps=32.32 m=5
+Xncc pnc vddq cnc vss sky130_fd_pr__nfet_01v8 w=22.5 l=0.15 ad=3.262 as=4.35 pd=24.24 ps=32.32 m=5
 Xnoc cnc gn mnc vss sky130_fd_pr__nfet_01v8 w=22.5 l=0.15 ad=3.262 as=4.35 pd=24.24 ps=32.32 m=5
 Xnac mnc an2 vss vss sky130_fd_pr__nfet_01v8 w=22.5 l=0.15 ad=3.262 as=4.35 pd=24.24 ps=32.32 m=5
-Cpwc cnc vddq 124f
 
 Xrnd pad pnd vss sky130_fd_pr__res_high_po w=2.85 l=6.2 m=3
-Xncd pnd vddq cnd cnd sky130_fd_pr__nfet_01v8 w=22.5 l=0.15 ad=3.262 as=4.35 pd=24.24 ps=32.32 m=3
+Xncd pnd vddq cnd vss sky130_fd_pr__nfet_01v8 w=22.5 l=0.15 ad=3.262 as=4.35 pd=24.24 ps=32.32 m=3
 Xnod cnd gn mnd vss sky130_fd_pr__nfet_01v8 w=22.5 l=0.15 ad=3.262 as=4.35 pd=24.24 ps=32.32 m=3
 Xnad mnd an3 vss vss sky130_fd_pr__nfet_01v8 w=22.5 l=0.15 ad=3.262 as=4.35 pd=24.24 ps=32.32 m=3
-Cpwd cnd vddq 82f
 
 * PULL-UP LEGS
 * All 24 units follow d, so every 1 is held at about 40 ohm and the stored current returns to vddq

@@ -5,8 +5,10 @@ from lanemeas import MeasureError
 # KIT RANGES
 # Operating voltages where the kit's SPICE models are valid, from the SKY130 device details
 # (1.8V NMOS FET, 1.8V PMOS FET, 5.0V/10.5V NMOS and PMOS FET, P+ poly precision resistors).
-# Gate to drain takes the gate to source range because the devices are symmetric. Forward and
-# reverse are the body junctions, read from the VBS range.
+# Gate to drain takes the gate to source range because the devices are symmetric. The body
+# junction is judged by VBS at the acting source, the lower channel terminal of an NMOS and the
+# higher of a PMOS. A point with VBS and VDS both inside the table is inside the models' range,
+# so the drain may sit up to VDS minus VBS from the body.
 RANGES = {
     "nmos": {"vgs": 1.95, "vgd": 1.95, "vds": 1.95, "forward": 0.3, "reverse": 1.95},
     "pmos": {"vgs": 1.95, "vgd": 1.95, "vds": 1.95, "forward": 0.1, "reverse": 1.95},
@@ -24,17 +26,16 @@ MODELS = {
 
 # PAD-SIDE DEVICES OF TX_DRIVER
 # (name, type, drain, gate, source, body); a resistor lists its two ends as drain and source.
-# The cascodes sit in their own p-wells with the body tied to the source.
 DRIVER = (
     ("xrna", "poly", "pad", None, "pna", None),
     ("xrnb", "poly", "pad", None, "pnb", None),
     ("xrnc", "poly", "pad", None, "pnc", None),
     ("xrnd", "poly", "pad", None, "pnd", None),
     ("xrp", "poly", "pad", None, "pp", None),
-    ("xnca", "nmos", "pna", "vddq", "cna", "cna"),
-    ("xncb", "nmos", "pnb", "vddq", "cnb", "cnb"),
-    ("xncc", "nmos", "pnc", "vddq", "cnc", "cnc"),
-    ("xncd", "nmos", "pnd", "vddq", "cnd", "cnd"),
+    ("xnca", "nmos", "pna", "vddq", "cna", "vss"),
+    ("xncb", "nmos", "pnb", "vddq", "cnb", "vss"),
+    ("xncc", "nmos", "pnc", "vddq", "cnc", "vss"),
+    ("xncd", "nmos", "pnd", "vddq", "cnd", "vss"),
     ("xnsa", "nmos", "cna", "gn", "vss", "vss"),
     ("xnob", "nmos", "cnb", "gn", "mnb", "vss"),
     ("xnab", "nmos", "mnb", "an1", "vss", "vss"),
@@ -107,11 +108,11 @@ def device_stress(table, vddq, vdd=None, devices=DRIVER, prefix="xslice.xdq", pa
             if kind.startswith("nmos"):
                 acting_source, acting_drain = low, high
                 forward = vb - low
-                reverse = high - vb
+                reverse = low - vb
             else:
                 acting_source, acting_drain = high, low
                 forward = high - vb
-                reverse = vb - low
+                reverse = vb - high
             found = {
                 "vgs": np.max(np.abs(vg - acting_source)),
                 "vgd": np.max(np.abs(vg - acting_drain)),

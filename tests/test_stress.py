@@ -30,17 +30,35 @@ class NmosTest(unittest.TestCase):
         self.assertAlmostEqual(worst["vgs"][0], 0.8)
         self.assertAlmostEqual(worst["vgd"][0], 0.5)
         self.assertAlmostEqual(worst["forward"][0], -0.2)
-        self.assertAlmostEqual(worst["reverse"][0], 1.5)
-        self.assertAlmostEqual(worst["margin"], 1.95 - 1.5)
+        self.assertAlmostEqual(worst["reverse"][0], 0.2)
+        self.assertAlmostEqual(worst["margin"], 0.3 + 0.2)
         self.assertEqual(result["worst_type"], "nmos")
+
+    def test_cascode_over_pad(self):
+        # pad at 2.4 V on the drain, gate at vddq, source at 1.3 V, body at vss: the drain sits
+        # 2.4 V above the body, which the table allows because VBS is -1.3 V and VDS 1.1 V
+        devices = (("xc", "nmos", "pc", "vddq", "sc", "vss"),)
+        worst = stress.device_stress(table(pc=2.4, sc=1.3), VDDQ, devices=devices)["nmos"]
+        self.assertAlmostEqual(worst["reverse"][0], 1.3)
+        self.assertAlmostEqual(worst["vds"][0], 1.1)
+        self.assertAlmostEqual(worst["vgs"][0], 0.5)
+        self.assertAlmostEqual(worst["vgd"][0], 0.6)
+        self.assertAlmostEqual(worst["margin"], 1.95 - 1.3)
+
+    def test_reverse_past_range(self):
+        # a source lifted to 2.1 V over a body at vss is past the 1.95 V of VBS
+        worst = stress.device_stress(table(da=2.2, ga=1.8, sa=2.1), VDDQ, devices=NMOS)["nmos"]
+        self.assertAlmostEqual(worst["reverse"][0], 2.1)
+        self.assertAlmostEqual(worst["margin"], 1.95 - 2.1)
 
     def test_swapped_terminals_act_the_same(self):
         # the lower channel terminal is the source whichever pin it is on
         forward = stress.device_stress(table(da=1.5, ga=1.0, sa=0.2), VDDQ, devices=NMOS)["nmos"]
         swapped = stress.device_stress(table(da=0.2, ga=1.0, sa=1.5), VDDQ, devices=NMOS)["nmos"]
-        for quantity in ("vgs", "vgd", "vds"):
+        for quantity in ("vgs", "vgd", "vds", "forward", "reverse"):
             self.assertAlmostEqual(forward[quantity][0], swapped[quantity][0])
         self.assertAlmostEqual(forward["vgs"][0], 0.8)
+        self.assertAlmostEqual(forward["reverse"][0], 0.2)
 
     def test_forward_bias_sign(self):
         # a source 0.25 V below vss forward-biases the junction by 0.25 V
@@ -51,6 +69,7 @@ class NmosTest(unittest.TestCase):
     def test_pad_above_range(self):
         worst = stress.device_stress(table(da=2.4, ga=0.0, sa=0.0), VDDQ, devices=NMOS)
         self.assertAlmostEqual(worst["nmos"]["vds"][0], 2.4)
+        self.assertAlmostEqual(worst["nmos"]["reverse"][0], 0.0)
         self.assertAlmostEqual(worst["margin"], 1.95 - 2.4)
 
 
@@ -67,8 +86,17 @@ class PmosTest(unittest.TestCase):
         worst = stress.device_stress(table(dp=0.5, gp=VDDQ), VDDQ, devices=PMOS)["pmos"]
         self.assertAlmostEqual(worst["vgs"][0], 0.0)
         self.assertAlmostEqual(worst["vgd"][0], 1.3)
-        self.assertAlmostEqual(worst["reverse"][0], 1.3)
+        self.assertAlmostEqual(worst["reverse"][0], 0.0)
         self.assertAlmostEqual(worst["forward"][0], 0.0)
+
+    def test_stacked_source_below_well(self):
+        # upper terminal at 1.2 V, lower at 0.5 V, well at vddq: 0.6 V of reverse VBS
+        devices = (("xq", "pmos", "dq", "gq", "sq", "vddq"),)
+        worst = stress.device_stress(table(dq=0.5, gq=1.8, sq=1.2), VDDQ, devices=devices)["pmos"]
+        self.assertAlmostEqual(worst["reverse"][0], 0.6)
+        self.assertAlmostEqual(worst["vds"][0], 0.7)
+        swapped = stress.device_stress(table(dq=1.2, gq=1.8, sq=0.5), VDDQ, devices=devices)["pmos"]
+        self.assertAlmostEqual(swapped["reverse"][0], 0.6)
 
 
 class WorstTest(unittest.TestCase):
@@ -79,6 +107,14 @@ class WorstTest(unittest.TestCase):
             worst = stress.device_stress(table(da=first, db=second), VDDQ, devices=self.DEVICES)["nmos"]
             self.assertAlmostEqual(worst["vds"][0], 1.2)
             self.assertEqual(worst["vds"][1], name)
+
+    def test_reverse_both_orders(self):
+        devices = (("xa", "nmos", "da", "vss", "sa", "vss"), ("xb", "nmos", "db", "vss", "sb", "vss"))
+        for first, second, name in ((1.4, 0.9, "xa"), (0.9, 1.4, "xb")):
+            data = table(da=1.8, sa=first, db=1.8, sb=second)
+            worst = stress.device_stress(data, VDDQ, devices=devices)["nmos"]
+            self.assertAlmostEqual(worst["reverse"][0], 1.4)
+            self.assertEqual(worst["reverse"][1], name)
 
     def test_worst_type_both_orders(self):
         devices = NMOS + PMOS
@@ -167,6 +203,11 @@ class BadInputTest(unittest.TestCase):
     def test_unknown_type(self):
         with self.assertRaises(MeasureError):
             stress.device_stress(table(da=1.0), VDDQ, devices=(("xq", "nokit_fet", "da", "vss", "vss", "vss"),))
+
+    def test_missing_body(self):
+        devices = (("xa", "nmos", "da", "ga", "vss", "ba"),)
+        with self.assertRaisesRegex(MeasureError, "xdq.ba"):
+            stress.device_stress(table(da=1.0, ga=1.0), VDDQ, devices=devices)
 
     def test_vdd_gate_without_value(self):
         devices = (("xa", "nmos", "da", "vdd", "vss", "vss"),)
