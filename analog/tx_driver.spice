@@ -29,8 +29,27 @@ Xgnbpa gnb db vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=2.32 as=3.48 pd=17.
 Xgnbpb gnb oe vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=2.32 as=3.48 pd=17.16 ps=25.74
 Xgnbna gnb db gnbm vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=1.45 as=2.9 pd=10.58 ps=21.16
 Xgnbnb gnbm oe vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=1.45 as=2.9 pd=10.58 ps=21.16
-Xgnp gn gnb vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=0.15 ad=7.25 as=8.7 pd=52.9 ps=63.48             ; 480 um of leg gates
-Xgnn gn gnb vss vss sky130_fd_pr__nfet_01v8 w=25 l=0.15 ad=3.625 as=4.833 pd=26.74 ps=35.65
+Xgnp gn gnb vdd vdd sky130_fd_pr__pfet_01v8 w=13 l=0.15 ad=1.885 as=3.77 pd=13.58 ps=27.16             ; 120 um of segment a gates
+Xgnn gn gnb vss vss sky130_fd_pr__nfet_01v8 w=6.5 l=0.15 ad=1.885 as=1.885 pd=13.58 ps=13.58
+
+* gn1 to gn3 are gn and the segment's arm, so a transition switch lets go with its arm. Under a
+* shared gn the released stacks' channels rose 1.1 V under a held gate and lifted gn 0.13 V above
+* vdd at ff. gnb is on the rail side of each series pair because its edge kicked the output the
+* same way. The pairs are kept near 0.12 um per um of load for the same reason.
+Xg1pa g1m gnb vdd vdd sky130_fd_pr__pfet_01v8 w=22 l=0.15 ad=3.19 as=6.38 pd=22.58 ps=45.16           ; 180 um of segment b gates
+Xg1pb gn1 anb1 g1m vdd sky130_fd_pr__pfet_01v8 w=22 l=0.15 ad=3.19 as=6.38 pd=22.58 ps=45.16
+Xg1na gn1 gnb vss vss sky130_fd_pr__nfet_01v8 w=9.5 l=0.15 ad=1.377 as=2.755 pd=10.08 ps=20.16
+Xg1nb gn1 anb1 vss vss sky130_fd_pr__nfet_01v8 w=19 l=0.15 ad=2.755 as=5.51 pd=19.58 ps=39.16
+
+Xg2pa g2m gnb vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.15 ad=2.03 as=4.06 pd=14.58 ps=29.16
+Xg2pb gn2 anb2 g2m vdd sky130_fd_pr__pfet_01v8 w=14 l=0.15 ad=2.03 as=4.06 pd=14.58 ps=29.16
+Xg2na gn2 gnb vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xg2nb gn2 anb2 vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=1.74 as=3.48 pd=12.58 ps=25.16
+
+Xg3pa g3m gnb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xg3pb gn3 anb3 g3m vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xg3na gn3 gnb vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
+Xg3nb gn3 anb3 vss vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58
 
 Xgpbpa gpb db vdd vdd sky130_fd_pr__pfet_01v8 w=44 l=0.15 ad=6.38 as=7.656 pd=46.9 ps=56.28
 Xgpbpb gpb oe vdd vdd sky130_fd_pr__pfet_01v8 w=44 l=0.15 ad=6.38 as=7.656 pd=46.9 ps=56.28
@@ -40,7 +59,8 @@ Xgpp gp gpb vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.15 ad=8.7 as=10.15 pd=63.48
 Xgpn gp gpb vss vss sky130_fd_pr__nfet_01v8 w=90 l=0.15 ad=13.05 as=14.5 pd=95.1 ps=105.6              ; 1080 um of leg gates
 
 * ARM PRE-DRIVER
-* an is dprev or a weak segment
+* an is dprev or a weak segment. Its pull-down is weak on purpose, so the arm lets go after the
+* switch above it and holds their shared node at vss while that switch turns off.
 Xdpbp dprevb dprev vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=1.16 as=2.32 pd=8.58 ps=17.16          ; 15 fF at dprev, close to d
 Xdpbn dprevb dprev vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xdpdp dprevd dprevb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=1.16 as=2.32 pd=8.58 ps=17.16      ; drives the three arm gates, slow enough to land on gn
@@ -51,25 +71,25 @@ Xanb1pb anb1 t1b anb1m vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=2.32 as=3.48 p
 Xanb1na anb1 dprevd vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xanb1nb anb1 t1b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xan1p an1 anb1 vdd vdd sky130_fd_pr__pfet_01v8 w=28 l=0.15 ad=4.06 as=5.413 pd=29.74 ps=39.65              ; 120 um of arm gates
-Xan1n an1 anb1 vss vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 ad=2.03 as=3.045 pd=15.16 ps=22.74
+Xan1n an1 anb1 vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
 
 Xanb2pa anb2m dprevd vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=1.16 as=2.32 pd=8.58 ps=17.16
 Xanb2pb anb2 t2b anb2m vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=1.16 as=2.32 pd=8.58 ps=17.16
 Xanb2na anb2 dprevd vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 Xanb2nb anb2 t2b vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 Xan2p an2 anb2 vdd vdd sky130_fd_pr__pfet_01v8 w=17 l=0.15 ad=2.465 as=3.697 pd=18.16 ps=27.24
-Xan2n an2 anb2 vss vss sky130_fd_pr__nfet_01v8 w=8.5 l=0.15 ad=1.232 as=2.465 pd=9.08 ps=18.16
+Xan2n an2 anb2 vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
 
 Xanb3pa anb3m dprevd vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 Xanb3pb anb3 t3b anb3m vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 Xanb3na anb3 dprevd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xanb3nb anb3 t3b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xan3p an3 anb3 vdd vdd sky130_fd_pr__pfet_01v8 w=11 l=0.15 ad=1.595 as=2.392 pd=12.16 ps=18.24
-Xan3n an3 anb3 vss vss sky130_fd_pr__nfet_01v8 w=5.5 l=0.15 ad=1.595 as=1.595 pd=11.58 ps=11.58
+Xan3n an3 anb3 vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38
 
 * PULL-DOWN LEGS
 * A unit leg is 849 ohm of poly and about 110 ohm of switch, 960 ohm at tt. Segment a (8 units)
-* is always weak. Segments b, c, d (8, 5, 3 units) are tri-state stacks, gn above the arm. A held 0
+* is always weak. Segments b, c, d (8, 5, 3 units) are tri-state stacks, gn1 to gn3 above the arm. A held 0
 * keeps 24, 16, 11 or 8 units on for codes 0 to 3.
 * The pad rises about 0.6 V above vddq at ff on a run of 1s, because the route's skin inductance
 * keeps the current of the last 0s flowing. Every leg therefore meets the pad through a cascode
@@ -81,17 +101,17 @@ Xnsa cna gn vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=2.175 as=3.262 pd=16.
 
 Xrnb pad pnb vss sky130_fd_pr__res_high_po w=2.85 l=6.2 m=8
 Xncb pnb vddq cnb vss sky130_fd_pr__nfet_01v8 w=22.5 l=0.15 ad=3.262 as=4.35 pd=24.24 ps=32.32 m=8       ; three devices at 37 ohm each
-Xnob cnb gn mnb vss sky130_fd_pr__nfet_01v8 w=22.5 l=0.15 ad=3.262 as=4.35 pd=24.24 ps=32.32 m=8
+Xnob cnb gn1 mnb vss sky130_fd_pr__nfet_01v8 w=22.5 l=0.15 ad=3.262 as=4.35 pd=24.24 ps=32.32 m=8
 Xnab mnb an1 vss vss sky130_fd_pr__nfet_01v8 w=22.5 l=0.15 ad=3.262 as=4.35 pd=24.24 ps=32.32 m=8
 
 Xrnc pad pnc vss sky130_fd_pr__res_high_po w=2.85 l=6.2 m=5
 Xncc pnc vddq cnc vss sky130_fd_pr__nfet_01v8 w=22.5 l=0.15 ad=3.262 as=4.35 pd=24.24 ps=32.32 m=5
-Xnoc cnc gn mnc vss sky130_fd_pr__nfet_01v8 w=22.5 l=0.15 ad=3.262 as=4.35 pd=24.24 ps=32.32 m=5
+Xnoc cnc gn2 mnc vss sky130_fd_pr__nfet_01v8 w=22.5 l=0.15 ad=3.262 as=4.35 pd=24.24 ps=32.32 m=5
 Xnac mnc an2 vss vss sky130_fd_pr__nfet_01v8 w=22.5 l=0.15 ad=3.262 as=4.35 pd=24.24 ps=32.32 m=5
 
 Xrnd pad pnd vss sky130_fd_pr__res_high_po w=2.85 l=6.2 m=3
 Xncd pnd vddq cnd vss sky130_fd_pr__nfet_01v8 w=22.5 l=0.15 ad=3.262 as=4.35 pd=24.24 ps=32.32 m=3
-Xnod cnd gn mnd vss sky130_fd_pr__nfet_01v8 w=22.5 l=0.15 ad=3.262 as=4.35 pd=24.24 ps=32.32 m=3
+Xnod cnd gn3 mnd vss sky130_fd_pr__nfet_01v8 w=22.5 l=0.15 ad=3.262 as=4.35 pd=24.24 ps=32.32 m=3
 Xnad mnd an3 vss vss sky130_fd_pr__nfet_01v8 w=22.5 l=0.15 ad=3.262 as=4.35 pd=24.24 ps=32.32 m=3
 
 * PULL-UP LEGS
@@ -103,7 +123,10 @@ Xps pp gp vddq vddq sky130_fd_pr__pfet_01v8 w=45 l=0.15 ad=6.525 as=8.7 pd=48 ps
 
 * WIRE ESTIMATES
 Cwpad pad vss 30f
-Cwgn gn vss 20f
+Cwgn gn vss 8f
+Cwgn1 gn1 vss 10f
+Cwgn2 gn2 vss 8f
+Cwgn3 gn3 vss 6f
 Cwgp gp vss 60f
 Cwdb db vss 5f
 Cwgnb gnb vss 4f
