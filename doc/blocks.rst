@@ -64,13 +64,20 @@ Driver
 A unit leg is 960 ohm: 849 ohm of ``res_high_po`` (2.85 um by 6.2 um) in
 series with about 110 ohm of switch, which keeps the switch at 8 to 16% of
 the leg over corners. Segment a (8 units) always holds the pad. Segments b,
-c and d (8, 5 and 3 units) are tri-state stacks with the ``d`` device at the
+c and d (8, 5 and 3 units) are tri-state stacks with the data switch at the
 pad and the ``dprev`` arm at the rail, and the de-emphasis code either holds
 a segment's arm on, which makes it a weak leg, or lets ``dprev`` drive it,
 which makes it a transition leg. A held 0 therefore sees 24, 16, 11 or 8
 units (40, 60, 87 and 120 ohm). The data path to the legs is three stages
 and the arm path four, sized so that the arm edge lands within 20 ps of the
 data edge at every corner.
+
+Segment a's switches are driven by ``gn``. The data switch of each
+transition segment has its own gate (``gn1`` to ``gn3``), a NOR of ``gnb``
+and the segment's ``anb``, so it is high only while ``d`` is 0 and the
+segment is armed, and it lets go together with its arm. The arm's own
+pull-down is weak, so the arm lets go last and holds the node between the
+two switches at ``vss``.
 
 All 24 pull-up units follow ``d`` alone, so every 1 is held at about 40 ohm
 and de-emphasis stays on the 0s. Both ends of a held 1 sit at VDDQ, so the
@@ -81,20 +88,29 @@ pad is above VDDQ, where the route's stored current puts it on runs of 1s
 The pad-side devices are kept within the kit's operating ranges as follows.
 
 - Each pull-down leg meets the pad through a 1.8 V NMOS cascode with its gate
-  at ``vddq``. The cascodes sit in their own p-wells over deep n-well with the
-  body tied to the source, because a body at ``vss`` would reverse-bias the
-  drain by the whole pad voltage, past the device's 1.95 V. The p-well's
-  junction to the deep n-well is entered as its capacitance at 1 V reverse,
-  because the kit's diode model stopped the operating point.
+  at ``vddq`` and its body at ``vss``. Its source stays below ``vddq``, so
+  its VBS and VDS stay inside the table while its drain follows the pad.
 - The pull-up switch is 7.9% of its leg at tt, so the current that the pad
-  returns through it lifts its drain less than 0.1 V above its n-well.
-- ``gp`` rises slowly and 60 to 90 ps after ``gn``, so a pull-up leg lets go
-  only once the pull-down holds the pad. With a fast ``gp`` edge the gate
+  returns through it lifts its drain about 0.05 V above its n-well.
+- ``gp`` rises slowly and 58 to 72 ps after ``gn``, so a pull-up leg lets
+  go only once the pull-down holds the pad. With a fast ``gp`` edge the gate
   capacitance kicked the pull-up drains 0.34 V above their well.
 
-A first version with thick-oxide cascodes (``nfet_g5v0d10v5``, 64/0.5 um)
-put 24% of the leg in the switches and 895 fF on the pad at tt, and was
-dropped.
+With one ``gn`` for all segments (80511a4), a released stack's nodes rose
+about 1.1 V under the still-held data switches one UI after a 1-to-0 bit,
+and their channel charge lifted ``gn`` to 2.02 V at ff (1.89 V supply),
+past the 1.95 V of segment a's switch. A stronger ``gn`` driver lowered the
+peak too little and slowed the pad's rise, so the gate was split instead.
+In each NOR, ``gnb`` drives the rail-side device of the series pair and the
+pair is kept near 0.12 um per um of load, because a wider pair, or ``gnb``
+on the output side, kicked ``gn1`` to ``gn3`` past 1.94 V on their input
+edges at ff.
+
+Two earlier versions were dropped. Thick-oxide cascodes (``nfet_g5v0d10v5``,
+64/0.5 um) put 24% of the leg in the switches and 895 fF on the pad at tt.
+Cascodes in their own p-wells over deep n-well, tied to their sources,
+needed fixed capacitors in place of the kit's p-well junction and added
+about 120 fF to the pad.
 
 .. list-table:: Kit operating ranges used for the pad-side devices (SKY130 device details)
    :header-rows: 1
@@ -102,8 +118,8 @@ dropped.
    * - Device
      - Gate to source or drain
      - Drain to source
-     - Junction forward
-     - Junction reverse
+     - Body forward
+     - Body reverse
    * - ``nfet_01v8``
      - 1.95 V
      - 1.95 V
@@ -120,11 +136,16 @@ dropped.
      - 0 V
      - 5.5 V
 
-``res_high_po`` is valid up to 5.0 V across it and 500 uA/um of width.
+The body is judged by VBS at the acting source, which is the lower channel
+terminal of an NMOS and the higher of a PMOS. A point with VBS and VDS both
+inside the table is inside the models' range, so a drain may sit up to VDS
+minus VBS away from its body. Gate to drain takes the gate to source range
+because the devices are symmetric. ``res_high_po`` is valid up to 5.0 V
+across it and 500 uA/um of width.
 
 The driver bench loads the pad with exactly 40 ohm to VDDQ and 200 fF.
 
-.. list-table:: Driver bench, held pull-up (``signoff sim signoff/ulldq.toml driver --samples 0`` at each corner)
+.. list-table:: Driver bench at 3c85f3f (``signoff sim signoff/ulldq.toml driver --corner CORNER --samples 0``)
    :header-rows: 1
 
    * - Figure
@@ -138,41 +159,89 @@ The driver bench loads the pad with exactly 40 ohm to VDDQ and 200 fF.
      - 0.00
      - -0.7 to 0.7
    * - ``deemph_2_db``
-     - -1.94
-     - -2.10
-     - -1.76
+     - -1.84
+     - -1.86
+     - -1.78
      - -2.7 to -1.3
    * - ``deemph_4_db``
-     - -4.03
-     - -4.32
-     - -3.70
+     - -3.93
+     - -4.02
+     - -3.74
      - -4.7 to -3.3
    * - ``deemph_6_db``
-     - -6.00
-     - -6.38
-     - -5.57
+     - -5.75
+     - -5.80
+     - -5.60
      - -6.7 to -5.3
    * - ``rise_ps`` (20 to 80%)
-     - 125
-     - 148
-     - 108
+     - 100
+     - 119
+     - 84
      -
    * - ``fall_ps``
-     - 65
-     - 85
-     - 62
+     - 86
+     - 105
+     - 67
      -
    * - ``arm_skew_ps``
-     - -7
-     - 2
+     - 4
      - 9
+     - 8
+     -
+   * - ``c_pad_high_ff``
+     - 377
+     - 496
+     - 324
      -
 
-The driver's own devices add 400 to 620 fF to the pad when it is high (495
-fF at tt), on top of the route's 200 fF. Its inputs present 18 fF (``d``)
-and 15 fF (``dprev``).
+The driver's own devices add 324 to 496 fF to the pad when it is high (377
+fF at tt) and 377 to 476 fF when it is low, on top of the route's 200 fF.
+Its inputs present 18 fF (``d``) and 15 fF (``dprev``).
 The termination reads 39.8, 47.1 and 33.7 ohm at tt, ss and ff
 (``make bench-odt``).
+
+The stress bench drives the pad into ``route_dq`` and the ODT at codes 0
+and 3 with 20 ns of 0s, 10 ns of 1s and 127 bits of PRBS7, both neighbours
+switching. Every pad-side device is judged against the table above.
+
+.. list-table:: Stress bench at 3c85f3f (``signoff sim benches/crossed.toml driver_stress --corner CORNER --samples 0``), worst of codes 0 and 3
+   :header-rows: 1
+
+   * - Figure
+     - tt_025C_1v80
+     - ss_110C_1v71
+     - ff_n20C_1v89
+   * - Pad maximum
+     - 2.060 V
+     - 1.918 V
+     - 2.200 V
+   * - Pad minimum
+     - 0.545 V
+     - 0.582 V
+     - 0.500 V
+   * - NMOS margin (worst quantity)
+     - 0.119 V (forward, ``xnod``)
+     - 0.144 V (forward, ``xnob``)
+     - 0.027 V (VGS, ``xnob``)
+   * - PMOS margin (worst quantity)
+     - 0.046 V (forward, ``xps``)
+     - 0.052 V (forward, ``xps``)
+     - 0.025 V (VGS, ``xps``)
+   * - Poly margin
+     - 3.55 V
+     - 3.68 V
+     - 3.42 V
+   * - Cascode VDS, reverse VBS
+     - 1.071 V, 1.674 V
+     - 1.022 V, 1.558 V
+     - 1.053 V, 1.748 V
+
+The cascode row is read from the bench's saved waveforms (``driver_stress.dat``)
+over the same window. On runs of 1s a cascode's source creeps up to within
+0.15 V of ``vddq``, which sets its reverse VBS. Each corner took 78 to 116
+CPU s in these runs, with the machine's load average near 6. The deck of
+80511a4 took 45 to 62 CPU s a corner in its first runs and 87 CPU s at tt
+when rerun under that load.
 
 Serialiser, dividers and clock gate
 -----------------------------------
