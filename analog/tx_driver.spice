@@ -27,8 +27,8 @@ Xdbn db d vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=
 
 Xgnbpa gnb db vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=2.32 as=3.48 pd=17.16 ps=25.74             ; fanout about 4 onto gn
 Xgnbpb gnb oe vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=2.32 as=3.48 pd=17.16 ps=25.74
-Xgnbna gnb db gnbm vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=1.45 as=2.9 pd=10.58 ps=21.16
-Xgnbnb gnbm oe vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=1.45 as=2.9 pd=10.58 ps=21.16
+Xgnbna gnb db gnbm vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=1.74 as=3.48 pd=12.58 ps=25.16
+Xgnbnb gnbm oe vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=1.74 as=3.48 pd=12.58 ps=25.16
 Xgnp gn gnb vdd vdd sky130_fd_pr__pfet_01v8 w=13 l=0.15 ad=1.885 as=3.77 pd=13.58 ps=27.16             ; 120 um of segment a gates
 Xgnn gn gnb vss vss sky130_fd_pr__nfet_01v8 w=6.5 l=0.15 ad=1.885 as=1.885 pd=13.58 ps=13.58
 
@@ -36,17 +36,17 @@ Xgnn gn gnb vss vss sky130_fd_pr__nfet_01v8 w=6.5 l=0.15 ad=1.885 as=1.885 pd=13
 * shared gn the released stacks' channels rose 1.1 V under a held gate and lifted gn 0.13 V above
 * vdd at ff. gnb is on the rail side of each series pair because its edge kicked the output the
 * same way. The pairs are kept near 0.12 um per um of load for the same reason.
-Xg1pa g1m gnb vdd vdd sky130_fd_pr__pfet_01v8 w=22 l=0.15 ad=3.19 as=6.38 pd=22.58 ps=45.16           ; 180 um of segment b gates
+Xg1pa g1m gnb vdd vdd sky130_fd_pr__pfet_01v8 w=33 l=0.15 ad=4.785 as=9.57 pd=33.58 ps=67.16           ; 180 um of segment b gates
 Xg1pb gn1 anb1 g1m vdd sky130_fd_pr__pfet_01v8 w=22 l=0.15 ad=3.19 as=6.38 pd=22.58 ps=45.16
 Xg1na gn1 gnb vss vss sky130_fd_pr__nfet_01v8 w=9.5 l=0.15 ad=1.377 as=2.755 pd=10.08 ps=20.16
 Xg1nb gn1 anb1 vss vss sky130_fd_pr__nfet_01v8 w=19 l=0.15 ad=2.755 as=5.51 pd=19.58 ps=39.16
 
-Xg2pa g2m gnb vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.15 ad=2.03 as=4.06 pd=14.58 ps=29.16
+Xg2pa g2m gnb vdd vdd sky130_fd_pr__pfet_01v8 w=21 l=0.15 ad=3.045 as=6.09 pd=21.58 ps=43.16
 Xg2pb gn2 anb2 g2m vdd sky130_fd_pr__pfet_01v8 w=14 l=0.15 ad=2.03 as=4.06 pd=14.58 ps=29.16
 Xg2na gn2 gnb vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 Xg2nb gn2 anb2 vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=1.74 as=3.48 pd=12.58 ps=25.16
 
-Xg3pa g3m gnb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xg3pa g3m gnb vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=1.74 as=3.48 pd=12.58 ps=25.16
 Xg3pb gn3 anb3 g3m vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xg3na gn3 gnb vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
 Xg3nb gn3 anb3 vss vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58
