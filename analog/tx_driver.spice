@@ -35,7 +35,7 @@ Xgnn gn gnb vss vss sky130_fd_pr__nfet_01v8 w=6.5 l=0.15 ad=1.885 as=1.885 pd=13
 * gn1 to gn3 are gn and the segment's arm, so a transition switch lets go with its arm. Under a
 * shared gn the released stacks' channels rose 1.1 V under a held gate and lifted gn 0.13 V above
 * vdd at ff. gnb is on the rail side of each series pair because its edge kicked the output the
-* same way. The pairs are kept near 0.12 um per um of load for the same reason.
+* same way. The output-side device is kept near 0.12 um per um of load for the same reason.
 Xg1pa g1m gnb vdd vdd sky130_fd_pr__pfet_01v8 w=33 l=0.15 ad=4.785 as=9.57 pd=33.58 ps=67.16           ; 180 um of segment b gates
 Xg1pb gn1 anb1 g1m vdd sky130_fd_pr__pfet_01v8 w=22 l=0.15 ad=3.19 as=6.38 pd=22.58 ps=45.16
 Xg1na gn1 gnb vss vss sky130_fd_pr__nfet_01v8 w=9.5 l=0.15 ad=1.377 as=2.755 pd=10.08 ps=20.16

@@ -92,7 +92,7 @@ The pad-side devices are kept within the kit's operating ranges as follows.
   its VBS and VDS stay inside the table while its drain follows the pad.
 - The pull-up switch is 7.9% of its leg at tt, so the current that the pad
   returns through it lifts its drain about 0.05 V above its n-well.
-- ``gp`` rises slowly and 58 to 72 ps after ``gn``, so a pull-up leg lets
+- ``gp`` rises slowly and 58 to 73 ps after ``gn``, so a pull-up leg lets
   go only once the pull-down holds the pad. With a fast ``gp`` edge the gate
   capacitance kicked the pull-up drains 0.34 V above their well.
 
@@ -102,15 +102,15 @@ and their channel charge lifted ``gn`` to 2.02 V at ff (1.89 V supply),
 past the 1.95 V of segment a's switch. A stronger ``gn`` driver lowered the
 peak too little and slowed the pad's rise, so the gate was split instead.
 In each NOR, ``gnb`` drives the rail-side device of the series pair and the
-pair is kept near 0.12 um per um of load, because a wider pair, or ``gnb``
-on the output side, kicked ``gn1`` to ``gn3`` past 1.94 V on their input
-edges at ff.
+output-side device is kept near 0.12 um per um of load, because a wider
+one, or ``gnb`` on the output side, kicked ``gn1`` to ``gn3`` well above
+``vdd`` on their input edges at ff.
 
 Two earlier versions were dropped. Thick-oxide cascodes (``nfet_g5v0d10v5``,
 64/0.5 um) put 24% of the leg in the switches and 895 fF on the pad at tt.
 Cascodes in their own p-wells over deep n-well, tied to their sources,
-needed fixed capacitors in place of the kit's p-well junction and added
-about 120 fF to the pad.
+needed fixed capacitors in place of the kit's p-well junction and put 495
+fF on the pad at tt (08d07b0).
 
 .. list-table:: Kit operating ranges used for the pad-side devices (SKY130 device details)
    :header-rows: 1
@@ -145,7 +145,7 @@ across it and 500 uA/um of width.
 
 The driver bench loads the pad with exactly 40 ohm to VDDQ and 200 fF.
 
-.. list-table:: Driver bench at 3c85f3f (``signoff sim signoff/ulldq.toml driver --corner CORNER --samples 0``)
+.. list-table:: Driver bench at a2d1679 (``signoff sim signoff/ulldq.toml driver --corner CORNER --samples 0``)
    :header-rows: 1
 
    * - Figure
@@ -159,34 +159,34 @@ The driver bench loads the pad with exactly 40 ohm to VDDQ and 200 fF.
      - 0.00
      - -0.7 to 0.7
    * - ``deemph_2_db``
-     - -1.84
-     - -1.86
+     - -1.96
+     - -2.10
      - -1.78
      - -2.7 to -1.3
    * - ``deemph_4_db``
-     - -3.93
-     - -4.02
-     - -3.74
+     - -4.07
+     - -4.34
+     - -3.73
      - -4.7 to -3.3
    * - ``deemph_6_db``
-     - -5.75
-     - -5.80
-     - -5.60
+     - -6.02
+     - -6.31
+     - -5.61
      - -6.7 to -5.3
    * - ``rise_ps`` (20 to 80%)
-     - 100
-     - 119
-     - 84
+     - 109
+     - 132
+     - 91
      -
    * - ``fall_ps``
-     - 86
-     - 105
-     - 67
+     - 64
+     - 80
+     - 54
      -
    * - ``arm_skew_ps``
-     - 4
-     - 9
+     - 3
      - 8
+     - 7
      -
    * - ``c_pad_high_ff``
      - 377
@@ -204,7 +204,7 @@ The stress bench drives the pad into ``route_dq`` and the ODT at codes 0
 and 3 with 20 ns of 0s, 10 ns of 1s and 127 bits of PRBS7, both neighbours
 switching. Every pad-side device is judged against the table above.
 
-.. list-table:: Stress bench at 3c85f3f (``signoff sim benches/crossed.toml driver_stress --corner CORNER --samples 0``), worst of codes 0 and 3
+.. list-table:: Stress bench at a2d1679 (``signoff sim benches/crossed.toml driver_stress --corner CORNER --samples 0``), worst of codes 0 and 3
    :header-rows: 1
 
    * - Figure
@@ -212,9 +212,9 @@ switching. Every pad-side device is judged against the table above.
      - ss_110C_1v71
      - ff_n20C_1v89
    * - Pad maximum
-     - 2.060 V
-     - 1.918 V
-     - 2.200 V
+     - 2.059 V
+     - 1.916 V
+     - 2.199 V
    * - Pad minimum
      - 0.545 V
      - 0.582 V
@@ -222,26 +222,30 @@ switching. Every pad-side device is judged against the table above.
    * - NMOS margin (worst quantity)
      - 0.119 V (forward, ``xnod``)
      - 0.144 V (forward, ``xnob``)
-     - 0.027 V (VGS, ``xnob``)
+     - 0.025 V (VGS, ``xnoc``)
    * - PMOS margin (worst quantity)
      - 0.046 V (forward, ``xps``)
      - 0.052 V (forward, ``xps``)
      - 0.025 V (VGS, ``xps``)
    * - Poly margin
-     - 3.55 V
-     - 3.68 V
-     - 3.42 V
+     - 3.64 V
+     - 3.74 V
+     - 3.49 V
    * - Cascode VDS, reverse VBS
-     - 1.071 V, 1.674 V
-     - 1.022 V, 1.558 V
-     - 1.053 V, 1.748 V
+     - 1.082 V, 1.678 V
+     - 1.035 V, 1.561 V
+     - 1.072 V, 1.750 V
+   * - CPU
+     - 60 s
+     - 78 s
+     - 72 s
 
 The cascode row is read from the bench's saved waveforms (``driver_stress.dat``)
 over the same window. On runs of 1s a cascode's source creeps up to within
-0.15 V of ``vddq``, which sets its reverse VBS. Each corner took 78 to 116
-CPU s in these runs, with the machine's load average near 6. The deck of
-80511a4 took 45 to 62 CPU s a corner in its first runs and 87 CPU s at tt
-when rerun under that load.
+0.15 V of ``vddq``, which sets its reverse VBS. The CPU figures were taken
+with the machine's load average near 6. The deck of 80511a4 took 45 to 62
+CPU s a corner in its first runs and 87 CPU s at tt when rerun under a
+similar load, so the bench's own cost is under about 60 CPU s a corner.
 
 Serialiser, dividers and clock gate
 -----------------------------------
