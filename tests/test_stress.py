@@ -152,7 +152,7 @@ class DriverTest(unittest.TestCase):
     def test_lane_vectors(self):
         names = stress.vectors()
         self.assertEqual(names[0], "v(dq_tx)")
-        for node in ("pna", "pnb", "pnc", "pnd", "pp", "cna", "mnb", "gn", "gp", "an1", "an2", "an3"):
+        for node in ("pna", "pnb", "pnc", "pnd", "pp", "cna", "mnb", "gn", "gn1", "gn2", "gn3", "gp", "an1", "an2", "an3"):
             self.assertIn(f"v(xslice.xdq.{node})", names)
         self.assertNotIn("v(xslice.xdq.vddq)", names)
 
