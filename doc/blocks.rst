@@ -245,7 +245,7 @@ over the same window. On runs of 1s a cascode's source creeps up to within
 0.15 V of ``vddq``, which sets its reverse VBS. The CPU figures were taken
 with the machine's load average near 6. The deck of 80511a4 took 45 to 62
 CPU s a corner in its first runs and 87 CPU s at tt when rerun under a
-similar load, so the bench's own cost is under about 60 CPU s a corner.
+similar load, so the load roughly doubles the figure.
 
 Serialiser, dividers and clock gate
 -----------------------------------
