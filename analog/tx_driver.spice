@@ -69,7 +69,7 @@ Xan3n an3 anb3 vss vss sky130_fd_pr__nfet_01v8 w=5.5 l=0.15 ad=1.595 as=1.595 pd
 
 * PULL-DOWN LEGS
 * A unit leg is 849 ohm of poly and about 110 ohm of switch, 960 ohm at tt. Segment a (8 units)
-* is always weak. Segments b, c, d (8, 5, 3 units) are tri-state stacks, gn above the arm. A held 0
+* is always weak. Segments b, c, d (8, 5, 3 units) are tri-state stacks, the arm above gn. A held 0
 * keeps 24, 16, 11 or 8 units on for codes 0 to 3.
 * The pad rises about 0.6 V above vddq at ff on a run of 1s, because the route's skin inductance
 * keeps the current of the last 0s flowing. Every leg therefore meets the pad through a cascode
@@ -81,18 +81,18 @@ Xnsa cna gn vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=2.175 as=3.262 pd=16.
 
 Xrnb pad pnb vss sky130_fd_pr__res_high_po w=2.85 l=6.2 m=8
 Xncb pnb vddq cnb vss sky130_fd_pr__nfet_01v8 w=22.5 l=0.15 ad=3.262 as=4.35 pd=24.24 ps=32.32 m=8       ; three devices at 37 ohm each
-Xnob cnb gn mnb vss sky130_fd_pr__nfet_01v8 w=22.5 l=0.15 ad=3.262 as=4.35 pd=24.24 ps=32.32 m=8
-Xnab mnb an1 vss vss sky130_fd_pr__nfet_01v8 w=22.5 l=0.15 ad=3.262 as=4.35 pd=24.24 ps=32.32 m=8
+Xnab cnb an1 mnb vss sky130_fd_pr__nfet_01v8 w=22.5 l=0.15 ad=3.262 as=4.35 pd=24.24 ps=32.32 m=8
+Xnob mnb gn vss vss sky130_fd_pr__nfet_01v8 w=22.5 l=0.15 ad=3.262 as=4.35 pd=24.24 ps=32.32 m=8
 
 Xrnc pad pnc vss sky130_fd_pr__res_high_po w=2.85 l=6.2 m=5
 Xncc pnc vddq cnc vss sky130_fd_pr__nfet_01v8 w=22.5 l=0.15 ad=3.262 as=4.35 pd=24.24 ps=32.32 m=5
-Xnoc cnc gn mnc vss sky130_fd_pr__nfet_01v8 w=22.5 l=0.15 ad=3.262 as=4.35 pd=24.24 ps=32.32 m=5
-Xnac mnc an2 vss vss sky130_fd_pr__nfet_01v8 w=22.5 l=0.15 ad=3.262 as=4.35 pd=24.24 ps=32.32 m=5
+Xnac cnc an2 mnc vss sky130_fd_pr__nfet_01v8 w=22.5 l=0.15 ad=3.262 as=4.35 pd=24.24 ps=32.32 m=5
+Xnoc mnc gn vss vss sky130_fd_pr__nfet_01v8 w=22.5 l=0.15 ad=3.262 as=4.35 pd=24.24 ps=32.32 m=5
 
 Xrnd pad pnd vss sky130_fd_pr__res_high_po w=2.85 l=6.2 m=3
 Xncd pnd vddq cnd vss sky130_fd_pr__nfet_01v8 w=22.5 l=0.15 ad=3.262 as=4.35 pd=24.24 ps=32.32 m=3
-Xnod cnd gn mnd vss sky130_fd_pr__nfet_01v8 w=22.5 l=0.15 ad=3.262 as=4.35 pd=24.24 ps=32.32 m=3
-Xnad mnd an3 vss vss sky130_fd_pr__nfet_01v8 w=22.5 l=0.15 ad=3.262 as=4.35 pd=24.24 ps=32.32 m=3
+Xnad cnd an3 mnd vss sky130_fd_pr__nfet_01v8 w=22.5 l=0.15 ad=3.262 as=4.35 pd=24.24 ps=32.32 m=3
+Xnod mnd gn vss vss sky130_fd_pr__nfet_01v8 w=22.5 l=0.15 ad=3.262 as=4.35 pd=24.24 ps=32.32 m=3
 
 * PULL-UP LEGS
 * All 24 units follow d, so every 1 is held at about 40 ohm and the stored current returns to vddq

@@ -37,12 +37,12 @@ DRIVER = (
     ("xncc", "nmos", "pnc", "vddq", "cnc", "vss"),
     ("xncd", "nmos", "pnd", "vddq", "cnd", "vss"),
     ("xnsa", "nmos", "cna", "gn", "vss", "vss"),
-    ("xnob", "nmos", "cnb", "gn", "mnb", "vss"),
-    ("xnab", "nmos", "mnb", "an1", "vss", "vss"),
-    ("xnoc", "nmos", "cnc", "gn", "mnc", "vss"),
-    ("xnac", "nmos", "mnc", "an2", "vss", "vss"),
-    ("xnod", "nmos", "cnd", "gn", "mnd", "vss"),
-    ("xnad", "nmos", "mnd", "an3", "vss", "vss"),
+    ("xnab", "nmos", "cnb", "an1", "mnb", "vss"),
+    ("xnob", "nmos", "mnb", "gn", "vss", "vss"),
+    ("xnac", "nmos", "cnc", "an2", "mnc", "vss"),
+    ("xnoc", "nmos", "mnc", "gn", "vss", "vss"),
+    ("xnad", "nmos", "cnd", "an3", "mnd", "vss"),
+    ("xnod", "nmos", "mnd", "gn", "vss", "vss"),
     ("xps", "pmos", "pp", "gp", "vddq", "vddq"),
 )
 RAILS = ("vss", "vddq", "vdd", "pad")

@@ -1,3 +1,4 @@
+import pathlib
 import unittest
 
 import numpy as np
@@ -155,6 +156,26 @@ class DriverTest(unittest.TestCase):
         for node in ("pna", "pnb", "pnc", "pnd", "pp", "cna", "mnb", "gn", "gp", "an1", "an2", "an3"):
             self.assertIn(f"v(xslice.xdq.{node})", names)
         self.assertNotIn("v(xslice.xdq.vddq)", names)
+
+    def test_table_follows_netlist(self):
+        text = (pathlib.Path(__file__).resolve().parent.parent / "analog" / "tx_driver.spice").read_text()
+        netlist = {}
+        for line in text.splitlines():
+            fields = line.split()
+            if fields and fields[0][0] in "Xx":
+                netlist[fields[0].lower()] = fields[1:6]
+        for name, kind, drain, gate, source, body in stress.DRIVER:
+            self.assertIn(name, netlist)
+            if kind == "poly":
+                self.assertEqual(netlist[name][:2], [drain, source], name)
+            else:
+                self.assertEqual(netlist[name][:4], [drain, gate, source, body], name)
+
+    def test_data_switch_under_arm(self):
+        devices = {name: (drain, gate, source) for name, _, drain, gate, source, _ in stress.DRIVER}
+        for segment, arm in (("b", "an1"), ("c", "an2"), ("d", "an3")):
+            self.assertEqual(devices[f"xna{segment}"], (f"cn{segment}", arm, f"mn{segment}"))
+            self.assertEqual(devices[f"xno{segment}"], (f"mn{segment}", "gn", "vss"))
 
     def test_every_driver_type_has_a_range(self):
         for _, kind, *_ in stress.DRIVER:
