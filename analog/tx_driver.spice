@@ -75,6 +75,13 @@ Xan3n an3 anb3 vss vss sky130_fd_pr__nfet_01v8 w=5.5 l=0.15 ad=1.595 as=1.595 pd
 * keeps the current of the last 0s flowing. Every leg therefore meets the pad through a cascode
 * with its gate at vddq, which keeps the pad's excess off the switches. Its body stays at vss
 * because the kit's range holds VBS at the acting source, which the cascode keeps below vddq.
+* In a transition stack the arm sits above the data switch. When the arm lets go one UI after a
+* 1-to-0, the data switch still holds the middle node at vss, so no channel under gn moves and gn
+* stays at vdd. With gn above the arm, the released node rose 1.1 V and lifted gn past the range
+* of segment a's switch at ff.
+* The MIM capacitor on each middle node is about 30 fF a unit. On a 0 between two 1s both switches
+* turn off together and their channel charge pulled the floating node 0.29 V below vss at tt, at
+* the edge of the body range.
 Xrna pad pna vss sky130_fd_pr__res_high_po w=2.85 l=6.2 m=8                                          ; w=2.85 keeps the head near 14% of the unit
 Xnca pna vddq cna vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=2.175 as=3.262 pd=16.16 ps=24.24 m=8
 Xnsa cna gn vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=2.175 as=3.262 pd=16.16 ps=24.24 m=8
@@ -83,16 +90,19 @@ Xrnb pad pnb vss sky130_fd_pr__res_high_po w=2.85 l=6.2 m=8
 Xncb pnb vddq cnb vss sky130_fd_pr__nfet_01v8 w=22.5 l=0.15 ad=3.262 as=4.35 pd=24.24 ps=32.32 m=8       ; three devices at 37 ohm each
 Xnab cnb an1 mnb vss sky130_fd_pr__nfet_01v8 w=22.5 l=0.15 ad=3.262 as=4.35 pd=24.24 ps=32.32 m=8
 Xnob mnb gn vss vss sky130_fd_pr__nfet_01v8 w=22.5 l=0.15 ad=3.262 as=4.35 pd=24.24 ps=32.32 m=8
+Xcmb mnb vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 
 Xrnc pad pnc vss sky130_fd_pr__res_high_po w=2.85 l=6.2 m=5
 Xncc pnc vddq cnc vss sky130_fd_pr__nfet_01v8 w=22.5 l=0.15 ad=3.262 as=4.35 pd=24.24 ps=32.32 m=5
 Xnac cnc an2 mnc vss sky130_fd_pr__nfet_01v8 w=22.5 l=0.15 ad=3.262 as=4.35 pd=24.24 ps=32.32 m=5
 Xnoc mnc gn vss vss sky130_fd_pr__nfet_01v8 w=22.5 l=0.15 ad=3.262 as=4.35 pd=24.24 ps=32.32 m=5
+Xcmc mnc vss sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7
 
 Xrnd pad pnd vss sky130_fd_pr__res_high_po w=2.85 l=6.2 m=3
 Xncd pnd vddq cnd vss sky130_fd_pr__nfet_01v8 w=22.5 l=0.15 ad=3.262 as=4.35 pd=24.24 ps=32.32 m=3
 Xnad cnd an3 mnd vss sky130_fd_pr__nfet_01v8 w=22.5 l=0.15 ad=3.262 as=4.35 pd=24.24 ps=32.32 m=3
 Xnod mnd gn vss vss sky130_fd_pr__nfet_01v8 w=22.5 l=0.15 ad=3.262 as=4.35 pd=24.24 ps=32.32 m=3
+Xcmd mnd vss sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
 
 * PULL-UP LEGS
 * All 24 units follow d, so every 1 is held at about 40 ohm and the stored current returns to vddq
