@@ -84,8 +84,10 @@ cpn padn 0 200f
 
 .control
 set num_threads=1
-option method=gear
-tran 1p 13.5n 0 2p
+* Trapezoidal steps of up to 10 ps read the de-emphasis within 0.015 dB, the edges within 2.2 ps
+* and the arm skew within 0.8 ps of Gear at 2 ps (tt and ff), at about a seventh of the time.
+option method=trap
+tran 1p 13.5n 0 10p
 
 let vq = v(vddq0)[0]
 let ui = 625p

@@ -39,11 +39,6 @@ CLOCK_PACE = {"tt": 1.1, "ff": 1.0, "ss": 1.5}
 # delay through the line at range 1 26 ps longer at tt and moved the code
 # steps by up to 4.4 ps, so the cap stays at 10 ps.
 CLOCK_STEP = "10p"
-# The driver deck's own 2 ps cap and Gear integration serve its de-emphasis
-# rows. For the model a 10 ps cap with trapezoidal integration moves the
-# levels by at most 0.2 mV and the edges by at most 0.9 ps, at a quarter of
-# the time.
-DRIVER_EDITS = [("option method=gear", "option method=trap"), ("tran 1p 13.5n 0 2p", "tran 1p 13.5n 0 10p")]
 CODES = (0, 2, 4, 6)              # de-emphasis in dB of codes 0 to 3
 UI = 625e-12
 LAUNCH_SETTLE = 9e-9              # s, start of the steady byte stream in benches/launch.sp
@@ -91,13 +86,9 @@ def check_log(name, text):
             raise FigureError(f"{name}: ngspice reported '{line.strip()}'")
 
 
-def run_deck(name, body, env, folder, edits=(), parameters=None):
+def run_deck(name, body, env, folder, parameters=None):
     folder.mkdir(parents=True, exist_ok=True)
     text = deck_text(ROOT / body, env, parameters)
-    for old, new in edits:
-        if old not in text:
-            raise FigureError(f"{name}: '{old}' is not in {body}")
-        text = text.replace(old, new)
     (folder / f"{name}.sp").write_text(text)
     # skywaterpdk halves the kit's subcircuit expansion, which grows with the
     # square of the device count, and leaves every result as it was.
@@ -541,9 +532,8 @@ def collect(env, folder, origin):
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
         running = {}
         for name, body in order:
-            edits = DRIVER_EDITS if name == "driver" else []
             parameters = unit_parameters if name in CLOCK_DECKS else None
-            running[name] = pool.submit(run_deck, name, body, env, folder, edits, parameters)
+            running[name] = pool.submit(run_deck, name, body, env, folder, parameters)
         for name, job in running.items():
             logs[name], cpu[name] = job.result()
     for name in CLOCK_DECKS:

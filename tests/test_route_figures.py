@@ -479,24 +479,11 @@ class RunTest(unittest.TestCase):
                 with self.assertRaises(mf.FigureError):
                     mf.figure_jobs({"ULLDQ_FIGURE_JOBS": word})
 
-    def test_driver_deck_carries_the_edited_lines(self):
-        deck = (ROOT / "benches" / "driver.sp").read_text()
-        for old, _ in mf.DRIVER_EDITS:
-            self.assertIn(old, deck)
-
     def test_clock_pace_by_process(self):
         self.assertLess(mf.clock_pace("tt"), mf.clock_pace("ss"))
         self.assertLessEqual(mf.clock_pace("ff"), mf.clock_pace("tt"))
         self.assertEqual(mf.clock_pace("nokit"), mf.clock_pace("ss"))
         self.assertEqual(mf.clock_pace(None), mf.clock_pace("ss"))
-
-    def test_missing_edit_fails_before_the_run(self):
-        with tempfile.TemporaryDirectory() as folder:
-            env = {"SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "25", "SIGNOFF_HEADER": "/h.spice",
-                   "SIGNOFF_NETLIST": "/n.spice"}
-            with self.assertRaises(mf.FigureError):
-                mf.run_deck("driver", "benches/driver.sp", env, pathlib.Path(folder),
-                            [("option method=nokit", "option method=trap")])
 
     def test_without_signoff_environment(self):
         env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
