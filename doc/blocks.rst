@@ -64,20 +64,18 @@ Driver
 A unit leg is 960 ohm: 849 ohm of ``res_high_po`` (2.85 um by 6.2 um) in
 series with about 110 ohm of switch, which keeps the switch at 8 to 16% of
 the leg over corners. Segment a (8 units) always holds the pad. Segments b,
-c and d (8, 5 and 3 units) are tri-state stacks with the data switch at the
-pad and the ``dprev`` arm at the rail, and the de-emphasis code either holds
+c and d (8, 5 and 3 units) are tri-state stacks with the ``dprev`` arm
+next to the cascode and the data switch at the rail, and the de-emphasis code either holds
 a segment's arm on, which makes it a weak leg, or lets ``dprev`` drive it,
 which makes it a transition leg. A held 0 therefore sees 24, 16, 11 or 8
 units (40, 60, 87 and 120 ohm). The data path to the legs is three stages
 and the arm path four, sized so that the arm edge lands within 20 ps of the
 data edge at every corner.
 
-Segment a's switches are driven by ``gn``. The data switch of each
-transition segment has its own gate (``gn1`` to ``gn3``), a NOR of ``gnb``
-and the segment's ``anb``, so it is high only while ``d`` is 0 and the
-segment is armed, and it lets go together with its arm. The arm's own
-pull-down is weak, so the arm lets go last and holds the node between the
-two switches at ``vss``.
+Every data switch, weak or transition, is driven by ``gn``, so the path
+from ``d`` to the legs is inverters only. Each transition stack's middle
+node carries a kit MIM capacitor of about 30 fF a unit (``Xcmb`` to
+``Xcmd``).
 
 All 24 pull-up units follow ``d`` alone, so every 1 is held at about 40 ohm
 and de-emphasis stays on the 0s. Both ends of a held 1 sit at VDDQ, so the
@@ -96,21 +94,24 @@ The pad-side devices are kept within the kit's operating ranges as follows.
   go only once the pull-down holds the pad. With a fast ``gp`` edge the gate
   capacitance kicked the pull-up drains 0.34 V above their well.
 
-With one ``gn`` for all segments (80511a4), a released stack's nodes rose
-about 1.1 V under the still-held data switches one UI after a 1-to-0 bit,
-and their channel charge lifted ``gn`` to 2.02 V at ff (1.89 V supply),
-past the 1.95 V of segment a's switch. A stronger ``gn`` driver lowered the
-peak too little and slowed the pad's rise, so the gate was split instead.
-In each NOR, ``gnb`` drives the rail-side device of the series pair and the
-output-side device is kept near 0.12 um per um of load, because a wider
-one, or ``gnb`` on the output side, kicked ``gn1`` to ``gn3`` well above
-``vdd`` on their input edges at ff.
+With the data switch at the pad side of the arm (80511a4), a released
+stack's nodes rose about 1.1 V under the still-held data switches one UI
+after a 1-to-0 bit, and their channel charge lifted ``gn`` to 2.02 V at ff
+(1.89 V supply), past the 1.95 V of segment a's switch. With the arm above
+the data switch the middle node of a released stack is held at ``vss`` by
+the data switch still on, and ``gn`` sees no rising channel (91421cd). The
+arm and data switch of a 0 between two 1s turn off together, and their
+channel charge pulled the floating middle node 0.287 V below ``vss`` at tt,
+13 mV inside the body's forward range, so the MIM capacitor holds it to
+0.16 to 0.18 V (2e922ff).
 
-Two earlier versions were dropped. Thick-oxide cascodes (``nfet_g5v0d10v5``,
-64/0.5 um) put 24% of the leg in the switches and 895 fF on the pad at tt.
-Cascodes in their own p-wells over deep n-well, tied to their sources,
-needed fixed capacitors in place of the kit's p-well junction and put 495
-fF on the pad at tt (08d07b0).
+Three other arrangements were dropped. Thick-oxide cascodes
+(``nfet_g5v0d10v5``, 64/0.5 um) put 24% of the leg in the switches and 895
+fF on the pad at tt. Cascodes in their own p-wells over deep n-well, tied to
+their sources, needed fixed capacitors in place of the kit's p-well junction
+and put 495 fF on the pad at tt (08d07b0). Gating each transition data switch
+with a NOR of ``gnb`` and its arm met every range (a2d1679), but it puts
+logic into the data path, which the driver's transition legs exist to avoid.
 
 .. list-table:: Kit operating ranges used for the pad-side devices (SKY130 device details)
    :header-rows: 1
@@ -145,7 +146,7 @@ across it and 500 uA/um of width.
 
 The driver bench loads the pad with exactly 40 ohm to VDDQ and 200 fF.
 
-.. list-table:: Driver bench at a2d1679 (``signoff sim signoff/ulldq.toml driver --corner CORNER --samples 0``)
+.. list-table:: Driver bench at 2e922ff's driver on the 10 ps trapezoidal deck (``signoff sim signoff/ulldq.toml driver --corner CORNER --samples 0``)
    :header-rows: 1
 
    * - Figure
@@ -159,39 +160,44 @@ The driver bench loads the pad with exactly 40 ohm to VDDQ and 200 fF.
      - 0.00
      - -0.7 to 0.7
    * - ``deemph_2_db``
-     - -1.96
-     - -2.10
+     - -1.95
+     - -2.09
      - -1.78
      - -2.7 to -1.3
    * - ``deemph_4_db``
-     - -4.07
-     - -4.34
+     - -4.06
+     - -4.32
      - -3.73
      - -4.7 to -3.3
    * - ``deemph_6_db``
      - -6.02
-     - -6.31
+     - -6.33
      - -5.61
      - -6.7 to -5.3
    * - ``rise_ps`` (20 to 80%)
-     - 109
-     - 132
-     - 91
+     - 98
+     - 121
+     - 82
      -
    * - ``fall_ps``
-     - 64
-     - 80
-     - 54
+     - 59
+     - 77
+     - 56
      -
    * - ``arm_skew_ps``
-     - 3
-     - 8
-     - 7
+     - -12.0
+     - -11.5
+     - -5.5
      -
    * - ``c_pad_high_ff``
      - 377
      - 496
      - 324
+     -
+   * - ``c_pad_low_ff``
+     - 427
+     - 477
+     - 378
      -
 
 The driver's own devices add 324 to 496 fF to the pad when it is high (377
@@ -204,7 +210,7 @@ The stress bench drives the pad into ``route_dq`` and the ODT at codes 0
 and 3 with 20 ns of 0s, 10 ns of 1s and 127 bits of PRBS7, both neighbours
 switching. Every pad-side device is judged against the table above.
 
-.. list-table:: Stress bench at a2d1679 (``signoff sim benches/crossed.toml driver_stress --corner CORNER --samples 0``), worst of codes 0 and 3
+.. list-table:: Stress bench at 54cf536 (``signoff sim benches/crossed.toml driver_stress --corner CORNER --samples 0``), worst of codes 0 and 3
    :header-rows: 1
 
    * - Figure
@@ -212,40 +218,35 @@ switching. Every pad-side device is judged against the table above.
      - ss_110C_1v71
      - ff_n20C_1v89
    * - Pad maximum
-     - 2.059 V
-     - 1.916 V
+     - 2.058 V
+     - 1.914 V
      - 2.199 V
    * - Pad minimum
      - 0.545 V
      - 0.582 V
      - 0.500 V
-   * - NMOS margin (worst quantity)
-     - 0.119 V (forward, ``xnod``)
-     - 0.144 V (forward, ``xnob``)
-     - 0.025 V (VGS, ``xnoc``)
-   * - PMOS margin (worst quantity)
-     - 0.046 V (forward, ``xps``)
-     - 0.052 V (forward, ``xps``)
-     - 0.025 V (VGS, ``xps``)
+   * - NMOS margin
+     - 0.117 V (forward, code 3)
+     - 0.138 V (forward, code 3)
+     - 0.034 V (VGS 1.916 V, ``xnsa``)
+   * - PMOS margin
+     - 0.049 V (forward, ``xps``)
+     - 0.055 V (forward, ``xps``)
+     - 0.025 V (VGS 1.925 V, ``xps``)
    * - Poly margin
-     - 3.64 V
-     - 3.74 V
-     - 3.49 V
-   * - Cascode VDS, reverse VBS
-     - 1.082 V, 1.678 V
-     - 1.035 V, 1.561 V
-     - 1.072 V, 1.750 V
+     - 3.73 V
+     - 3.82 V
+     - 3.63 V
    * - CPU
      - 60 s
-     - 78 s
-     - 72 s
+     - 65 s
+     - 64 s
 
-The cascode row is read from the bench's saved waveforms (``driver_stress.dat``)
-over the same window. On runs of 1s a cascode's source creeps up to within
-0.15 V of ``vddq``, which sets its reverse VBS. The CPU figures were taken
-with the machine's load average near 6. The deck of 80511a4 took 45 to 62
-CPU s a corner in its first runs and 87 CPU s at tt when rerun under a
-similar load, so the load roughly doubles the figure.
+The worst margin is the pull-up switch's VGS at ff: its drain is lifted
+with the pad while ``gp`` sits at ``vss``. The bench's pad peaks sit under
+the lane's (2.21 V at tt and 2.36 V at ff on the old driver, a77d516),
+because the lane's neighbours and stimulus differ, so the devices are
+judged on the lane's own waveforms as well.
 
 Serialiser, dividers and clock gate
 -----------------------------------

@@ -188,7 +188,7 @@ bit and stays above it for much of a run of 1s. In the driver stress bench
 (20 ns of 0s, 10 ns of 1s, then 127 bits of PRBS7 with both neighbours
 switching) the pad peaks at 2.06 V at tt, 1.92 V at ss and 2.20 V at ff at
 0 dB (``signoff sim benches/crossed.toml driver_stress --corner CORNER
---samples 0`` at a2d1679). Every POD driver on this route sees this, so its
+--samples 0`` at 54cf536). Every POD driver on this route sees this, so its
 pad-side devices must be rated for it. The driver's pull-up holds every 1 at about 40 ohm to take the current
 back to VDDQ through conducting legs (see the driver notes in the blocks
 document).
