@@ -4,6 +4,7 @@ import json
 import math
 import os
 import pathlib
+import resource
 import subprocess
 import sys
 
@@ -12,27 +13,27 @@ sys.path.insert(0, str(ROOT))
 
 import numpy as np  # noqa: E402
 
-from lanemeas import MeasureError, bits, energy, eye, waveform  # noqa: E402
+from lanemeas import MeasureError, bits, energy, waveform  # noqa: E402
+from lanemeas.lane import (BYTE_PERIOD, UI, first_bit_time, instance_nets, measure_eyes,  # noqa: E402
+                           model_heights, subckt_pins, worst_figures)
 from lanemeas.prbs import prbs7  # noqa: E402
+from lanemeas.worst import worst  # noqa: E402
 
 sys.path.insert(0, str(ROOT / "benches"))
 import model as link  # noqa: E402
 
-UI = 625e-12
 CLOCK_PERIOD = 2 * UI
-BYTE_PERIOD = 8 * UI
 CLOCK_START = 0.5e-9
 RESET_END = 2.0e-9
 GATE_OPEN = 3.3e-9
 SKIP_BITS = 32
-EYE_BAND = 0.024
-EYE_WINDOW = 0.12
 MAX_LATENCY = 96
 LEAF_CELLS = ["tspc_latch", "mux2", "div2", "clk_gate", "tx_driver", "odt",
               "ref_ladder", "ref_select", "strongarm", "sr_latch", "clk_rx",
               "duty_adjust", "delay_line", "phase_split"]
 LEVELS = ["word_clock", "serialiser", "fwd_clock", "deserialiser"]
 STANDIN_DIR = ROOT / "tests" / "cases" / "standins"
+SLICE = ROOT / "levels" / "slice.spice"
 NEIGHBOUR_SEEDS = (0x15, 0x5A)
 NEIGHBOUR_LAUNCH = GATE_OPEN + 1.5e-9
 BYTE_LAUNCH = 5.1e-9  # in phase with bclk_tx rising at tt (10.09 ns, then every byte)
@@ -67,6 +68,17 @@ def trained_codes(env, folder):
 
 def code_bits(value, width):
     return [(value >> bit) & 1 for bit in reversed(range(width))]
+
+
+def slice_nets(static):
+    """The bench's net on each slice pin. Pins and nets share names, but for
+    ground."""
+    names = (["clk", "rst_tx", "gate_en", "bclk_tx", "wclk", "dq_tx", "ckp_tx", "ckn_tx", "dq_rx", "ckp_rx",
+              "ckn_rx", "rst_rx", "bclk_rx", "vdd", "vddq", "vddq_ck"]
+             + [f"b{i}" for i in range(8)] + [f"q{i}" for i in range(8)] + list(static))
+    nets = {name: name for name in names}
+    nets["vss"] = "0"
+    return nets
 
 
 # BENCH SOURCES
@@ -122,7 +134,7 @@ def build_deck(env, codes, nbytes, standins, neighbour_seeds=NEIGHBOUR_SEEDS,
                 lines.append(f".include {STANDIN_DIR / (cell + '.spice')}")
         delay = 0.25e-9 + codes["delay"] * (10e-12 if not codes["range"] else 20e-12)
         lines.append(f".param standin_delay={delay:.4g}")
-    lines.append(f".include {ROOT / 'levels' / 'slice.spice'}")
+    lines.append(f".include {SLICE}")
     lines.append(f".include {ROOT / 'channel' / 'route.spice'}")
 
     # supplies
@@ -170,15 +182,9 @@ def build_deck(env, codes, nbytes, standins, neighbour_seeds=NEIGHBOUR_SEEDS,
         lines.append(f"rt{index} n{index}_far vbench 40")
 
     # slice and route
-    slice_pins = ("clk rst_tx gate_en b0 b1 b2 b3 b4 b5 b6 b7 bclk_tx wclk de1 de0 oe "
-                  "dq_tx ckp_tx ckn_tx dq_rx ckp_rx ckn_rx rst_rx odt_en ref_en ck_en "
-                  + " ".join(f"refe{i}" for i in reversed(range(6))) + " "
-                  + " ".join(f"refo{i}" for i in reversed(range(6))) + " "
-                  + " ".join(f"dly{i}" for i in reversed(range(7))) + " range rate_half "
-                  + " ".join(f"duty{i}" for i in reversed(range(6))) + " "
-                  + " ".join(f"q{i}" for i in range(8)) + " bclk_rx vdd vddq vddq_ck 0 slice")
+    nets = instance_nets(subckt_pins(SLICE, "slice"), slice_nets(static))
     lines += [
-        f"xslice {slice_pins}",
+        "xslice " + " ".join(nets) + " slice",
         "xroute dq_tx dq_rx n1_near n1_far n2_near n2_far 0 route_dq",
         "xroutep ckp_tx ckp_rx 0 route",
         "xrouten ckn_tx ckn_rx 0 route",
@@ -323,63 +329,7 @@ def measure_energy(table, vdd, settle):
     return slice_pj, clock_pj
 
 
-def sampling_instants(table, clock, vdd, settle, aperture):
-    """Where a slicer samples: its clock's mid crossings plus the aperture
-    delay that the slicer bench measured at this corner."""
-    time = table["time"]
-    edges = bits.crossings(time, table[clock], vdd / 2) + aperture
-    return edges[(edges > settle) & (edges < time[-1] - UI)]
-
-
-def measure_eyes(table, vdd, sent, settle, aperture):
-    """One eye for each slicer, folded over two UI about the instants it
-    samples and labelled with the sent bit that each instant samples."""
-    time = table["time"]
-    signal = table["v(dq_rx)"]
-    eyes, ref_errors = [], []
-    for clock, ref_name in (("v(xslice.cke)", "v(xslice.vref_e)"), ("v(xslice.cko)", "v(xslice.vref_o)")):
-        vref = table[ref_name]
-        edges = sampling_instants(table, clock, vdd, settle, aperture)
-        if len(edges) < 20:
-            raise MeasureError(f"only {len(edges)} edges of {clock} after the lane settles")
-        seen = bits.sample(time, signal - vref, edges, 0.0)
-        labels = bits.half_rate_labels(sent, seen)
-        folded = eye.fold(time, signal, vref, edges - UI, labels, 2 * UI, points=256)
-        found = eye.measure(folded, 0.5, band=EYE_BAND, window=EYE_WINDOW / 2)
-        eyes.append(eye.Eye(found.height, 2 * found.width, found.centre, 2 * found.phase_error))
-        centre = found.centre if not math.isnan(found.centre) else 0.5
-        middle = 0.5 * (np.interp(centre, folded.theta, folded.low_of_ones, period=1.0)
-                        + np.interp(centre, folded.theta, folded.high_of_zeros, period=1.0))
-        ref_errors.append(float(middle))
-    return eyes, ref_errors, eye.worst(eyes)
-
-
 # MODEL AGAINST LANE
-
-def first_bit_time(table, sent, start, vdd):
-    """Pad time of the first sent bit's leading edge. The pad read at mid-bit
-    agrees with every sent bit over a plateau nearly a UI wide, and the edge
-    sits at the plateau's middle."""
-    time = table["time"]
-    pad = table["v(dq_tx)"]
-    after = time > start
-    middle = 0.5 * (np.percentile(pad[after], 95) + np.percentile(pad[after], 5))
-    wanted = np.asarray(sent) == 1
-    centres = (np.arange(len(sent)) + 0.5) * UI
-    centres = centres[centres < time[-1] - start - 4 * BYTE_PERIOD]
-    if len(centres) < 64:
-        raise MeasureError(f"only {len(centres)} sent bits to place on the pad")
-    candidates = np.arange(start - 2 * BYTE_PERIOD, start + 4 * BYTE_PERIOD, 2e-12)
-    at = candidates[:, None] + centres[None, :]
-    read = np.interp(at.ravel(), time, pad).reshape(at.shape) > middle
-    score = np.mean(read == wanted[None, :len(centres)], axis=1)
-    best = score.max()
-    if best < 0.99:
-        raise MeasureError(f"the pad agrees with the sent bits at {best:.3f} at best")
-    top = np.flatnonzero(score == best)
-    run = top[: np.argmax(np.diff(np.append(top, top[-1] + 2)) > 1) + 1]
-    return 0.5 * (candidates[run[0]] + candidates[run[-1]])
-
 
 def model_eye(table, vdd, sent, settle, codes, figures_path, folder, neighbour_seeds, neighbour_launch,
               aperture):
@@ -388,31 +338,21 @@ def model_eye(table, vdd, sent, settle, codes, figures_path, folder, neighbour_s
     instants. Returns the worst height of the two slicers."""
     time = table["time"]
     tx_edges = bits.crossings(time, table["v(bclk_tx)"], vdd / 2)
-    start = first_bit_time(table, sent, tx_edges[tx_edges > GATE_OPEN][0], vdd)
+    tx_edges = tx_edges[tx_edges > GATE_OPEN]
+    if len(tx_edges) == 0:
+        raise MeasureError("no TX byte-clock edge after the gate opens")
+    start = first_bit_time(table, sent, tx_edges[0])
     nbits = len(sent) + 16
     neighbours = [prbs7(nbits, seed) for seed in neighbour_seeds]
     # both sources are centred on their edges: the neighbours' 50 ps ramps start at their launch
     shift = (neighbour_launch + 25e-12 - start) / UI
     paths, _ = link.waveforms(figures_path, folder, codes, sent, neighbours, [(shift, shift)])
     model = waveform.read_table(paths[0], ["v(dq_rx)", "v(vref_e)", "v(vref_o)"])
-    heights = []
-    for clock, lane_reference, reference in (("v(xslice.cke)", "v(xslice.vref_e)", "v(vref_e)"),
-                                             ("v(xslice.cko)", "v(xslice.vref_o)", "v(vref_o)")):
-        edges = sampling_instants(table, clock, vdd, settle, aperture)
-        seen = bits.sample(time, table["v(dq_rx)"] - table[lane_reference], edges, 0.0)
-        labels = np.asarray(bits.half_rate_labels(sent, seen))
-        edges = edges - start
-        keep = (edges - UI > model["time"][0]) & (edges + UI < model["time"][-1])
-        if keep.sum() < 20:
-            raise MeasureError(f"only {keep.sum()} lane edges of {clock} fall in the model's record")
-        folded = eye.fold(model["time"], model["v(dq_rx)"], model[reference], edges[keep] - UI, labels[keep],
-                          2 * UI, points=256)
-        heights.append(eye.measure(folded, 0.5, band=EYE_BAND, window=EYE_WINDOW / 2).height)
-    return min(heights)
+    heights = model_heights(table, model, vdd, sent, settle, aperture, start)
+    return worst(heights, False, "model eye height")
 
 
-def main():
-    env = dict(os.environ)
+def bench(env, account):
     for key in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP"):
         if not env.get(key):
             print(f"lane: {key} is not set", file=sys.stderr)
@@ -426,6 +366,7 @@ def main():
         return 1
     for name, value in trained.items():
         print(f"model_{name} = {value:.4g}")
+    account["lane_start"] = cpu_seconds()
     nbytes = int(env.get("ULLDQ_BYTES", "30"))
     standin = env.get("ULLDQ_STANDIN", "")
     standins = "all" if standin == "all" else [name for name in standin.split(",") if name]
@@ -456,6 +397,7 @@ def main():
 
     print(f"lane codes: {json.dumps(codes)}")
     print(f"bits_compared = {result.bits_compared}")
+    account["bits"] = result.bits_compared
     print(f"bit_errors = {result.bit_errors}")
     print(f"latency_bits = {result.latency}")
     print(f"energy_pj_per_bit = {slice_pj:.2f}")
@@ -473,7 +415,7 @@ def main():
         aperture = 1e-12 * json.loads(figures_path.read_text())["slicer"]["aperture_ps"]
     print(f"aperture_ps = {aperture * 1e12:.1f}")
     try:
-        eyes, ref_errors, worst = measure_eyes(table, vdd, sent, settle, aperture)
+        eyes, ref_errors = measure_eyes(table, vdd, sent, settle, aperture)
     except MeasureError as error:
         print(f"lane: no eye measured: {error}", file=sys.stderr)
         return 0
@@ -481,10 +423,19 @@ def main():
         print(f"eye_height_{name}_mv = {found.height * 1e3:.1f}")
         print(f"ref_error_{name}_mv = {ref_error * 1e3:.1f}")
         print(f"eye_width_{name}_ui = {found.width:.3f}")
-        print(f"phase_error_{name}_ui = {found.phase_error:.3f}")
-    print(f"eye_height_mv = {worst.height * 1e3:.1f}")
-    print(f"eye_width_ui = {worst.width:.3f}")
-    print(f"phase_error_ui = {max(abs(found.phase_error) for found in eyes):.3f}")
+        if math.isnan(found.phase_error):
+            print(f"lane: the {name} eye is closed, so it has no phase error", file=sys.stderr)
+        else:
+            print(f"phase_error_{name}_ui = {found.phase_error:.3f}")
+
+    # A figure that fails is left out, so its row reads as not measured.
+    figures = worst_figures(eyes)
+    for name, scale, unit, digits in (("eye_height", 1e3, "mv", 1), ("eye_width", 1, "ui", 3),
+                                      ("phase_error", 1, "ui", 3)):
+        if isinstance(figures[name], MeasureError):
+            print(f"lane: no {name}: {figures[name]}", file=sys.stderr)
+        else:
+            print(f"{name}_{unit} = {figures[name] * scale:.{digits}f}")
 
     # MODEL AGREEMENT
     if figures_path is None:
@@ -499,9 +450,32 @@ def main():
         print(f"lane: model comparison failed: {error}", file=sys.stderr)
         return 0
     print(f"model_eye_height_mv = {height * 1e3:.1f}")
-    if worst.height > 0:
-        print(f"model_error_pct = {100 * abs(height - worst.height) / worst.height:.1f}")
+    lane_height = figures["eye_height"]
+    if not isinstance(lane_height, MeasureError) and lane_height > 0:
+        print(f"model_error_pct = {100 * abs(height - lane_height) / lane_height:.1f}")
     return 0
+
+
+def cpu_seconds():
+    """This process's CPU and that of every child it has waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def main():
+    account = {}
+    status = bench(dict(os.environ), account)
+
+    # CPU
+    total = cpu_seconds()
+    print(f"cpu_s = {total:.0f}")
+    if "lane_start" in account:
+        lane = total - account["lane_start"]
+        print(f"lane_cpu_s = {lane:.0f}")
+        if account.get("bits"):
+            print(f"cpu_per_bit_s = {lane / account['bits']:.2f}")
+    return status
 
 
 if __name__ == "__main__":

@@ -100,6 +100,9 @@ def half_rate_labels(sent, seen):
         if best is None or _better(found, best[1]):
             best = (half_stream, found)
     half_stream, found = best
+    if 4 * found.bit_errors > len(seen):
+        raise MeasureError(f"a slicer's samples match no alignment of the sent bits "
+                           f"({found.bit_errors} of {len(seen)} differ at best)")
     return half_stream[np.arange(len(seen)) - found.latency]
 
 

@@ -89,17 +89,6 @@ def measure(folded, phase, band=0.024, window=0.12):
     return Eye(height, float(width), float(centre), float(_wrap(centre - phase, upper=True)))
 
 
-def worst(results):
-    """Smallest height and width and largest |phase_error| over several eyes."""
-    results = list(results)
-    if not results:
-        raise MeasureError("no eye results to combine")
-    skewed = max(results, key=lambda eye: math.inf if math.isnan(eye.phase_error)
-                 else abs(eye.phase_error))
-    return Eye(min(eye.height for eye in results), min(eye.width for eye in results),
-               skewed.centre, skewed.phase_error)
-
-
 def _wrap(distance, upper=False):
     # Circular distance in [-0.5, 0.5), or (-0.5, 0.5] when upper is set
     if upper:

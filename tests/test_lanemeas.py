@@ -358,6 +358,18 @@ class CompareTest(unittest.TestCase):
         with self.assertRaisesRegex(MeasureError, "no latency"):
             bits.half_rate_labels(sent, seen)
 
+    def test_half_rate_labels_with_no_alignment(self):
+        sent = prbs.prbs7(200)
+        with self.assertRaisesRegex(MeasureError, "match no alignment"):
+            bits.half_rate_labels(sent, np.ones(60, dtype=int))
+        # a quarter of the samples wrong still aligns, one more does not
+        seen = sent[0::2][20:80].copy()
+        seen[:15] ^= 1
+        np.testing.assert_array_equal(bits.half_rate_labels(sent, seen), sent[0::2][20:80])
+        seen[15] ^= 1
+        with self.assertRaisesRegex(MeasureError, "match no alignment"):
+            bits.half_rate_labels(sent, seen)
+
     def test_nothing_to_compare(self):
         sent = prbs.prbs7(20)
         with self.assertRaisesRegex(MeasureError, "no latency"):
@@ -437,19 +449,6 @@ class EyeTest(unittest.TestCase):
             eye.fold(time, v, VREF, starts, self.values[:-2], UI)
         with self.assertRaisesRegex(MeasureError, "both 1 and 0"):
             eye.fold(time, v, VREF, starts, np.ones(139, dtype=int), UI)
-
-    def test_worst_in_either_order(self):
-        first = eye.Eye(height=0.30, width=0.90, centre=0.52, phase_error=0.02)
-        second = eye.Eye(height=0.25, width=0.95, centre=0.41, phase_error=-0.09)
-        for pair in ((first, second), (second, first)):
-            self.assertEqual(eye.worst(pair), (0.25, 0.90, 0.41, -0.09))
-        closed = eye.Eye(height=0.01, width=0.0, centre=math.nan, phase_error=math.nan)
-        for triple in ((first, second, closed), (closed, second, first)):
-            result = eye.worst(triple)
-            self.assertEqual(result.width, 0.0)
-            self.assertTrue(math.isnan(result.phase_error))
-        with self.assertRaises(MeasureError):
-            eye.worst([])
 
     def test_from_waveform_file(self):
         time, v = nrz(self.values)
