@@ -27,6 +27,7 @@ CLOCK_START = 0.5e-9
 RESET_END = 2.0e-9
 GATE_OPEN = 3.3e-9
 SKIP_BITS = 32
+HISTORY_BITS = 254      # each slicer meets every PRBS7 history
 MAX_LATENCY = 96
 LEAF_CELLS = ["tspc_latch", "mux2", "div2", "clk_gate", "tx_driver", "odt",
               "ref_ladder", "ref_select", "strongarm", "sr_latch", "clk_rx",
@@ -192,8 +193,9 @@ def build_deck(env, codes, nbytes, standins, neighbour_seeds=NEIGHBOUR_SEEDS,
 
     # The stand-ins' XSPICE events share breakpoints with the bench sources,
     # and without a 5 ps cap ngspice cut the step to 1e-24 s there. The
-    # transistor lane needs 10 ps to keep the delay line's timing, which came
-    # out 13 ps late with no cap.
+    # transistor lane needs 10 ps to keep the slicer clocks' timing. On the
+    # same codes at tt a 20 ps cap moved both slicers' phase error by 0.03 UI
+    # and a 40 ps cap by 0.08 UI.
     max_step = "5p" if standins else "10p"
     # The park latch has no state at a DC operating point, and the pair came
     # up with one leg driven low, whose DC level the route's skin branches
@@ -209,8 +211,10 @@ def build_deck(env, codes, nbytes, standins, neighbour_seeds=NEIGHBOUR_SEEDS,
         # Device bypass skips reloading a transistor whose terminals did not move
         ".options bypass=1",
         # Looser Newton and truncation tolerances take 11% fewer iterations and
-        # move the slicer clocks by at most 3 ps.
-        ".options reltol=2e-3 abstol=1e-10 vntol=1e-5",
+        # move the slicer clocks by at most 3 ps. The absolute floors of 1 nA
+        # and 0.1 mV save 5% more and moved the eyes by at most 4 mV and 0.003
+        # UI at tt.
+        ".options reltol=2e-3 abstol=1e-9 vntol=1e-4",
         # Keeping every node of a 140 ns run took 3.7 GB a corner
         ".save " + " ".join(VECTORS),
         f".tran 1p {stop:.4g} 0 {max_step}",
@@ -367,7 +371,7 @@ def bench(env, account):
     for name, value in trained.items():
         print(f"model_{name} = {value:.4g}")
     account["lane_start"] = cpu_seconds()
-    nbytes = int(env.get("ULLDQ_BYTES", "30"))
+    nbytes = int(env.get("ULLDQ_BYTES", str(math.ceil((HISTORY_BITS + SKIP_BITS) / 8))))
     standin = env.get("ULLDQ_STANDIN", "")
     standins = "all" if standin == "all" else [name for name in standin.split(",") if name]
 
@@ -397,6 +401,9 @@ def bench(env, account):
 
     print(f"lane codes: {json.dumps(codes)}")
     print(f"bits_compared = {result.bits_compared}")
+    if result.bits_compared < HISTORY_BITS:
+        print(f"lane: {result.bits_compared} bits compared, fewer than the {HISTORY_BITS} that meet every "
+              f"PRBS7 history at both slicers", file=sys.stderr)
     account["bits"] = result.bits_compared
     print(f"bit_errors = {result.bit_errors}")
     print(f"latency_bits = {result.latency}")
