@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT))
 
 import numpy as np  # noqa: E402
 
-from lanemeas import MeasureError, bits, energy, waveform  # noqa: E402
+from lanemeas import MeasureError, bits, energy, stress, waveform  # noqa: E402
 from lanemeas.lane import (BYTE_PERIOD, UI, first_bit_time, instance_nets, measure_eyes,  # noqa: E402
                            model_heights, subckt_pins, worst_figures)
 from lanemeas.prbs import prbs7  # noqa: E402
@@ -46,6 +46,13 @@ VECTORS = (["v(dq_rx)", "v(xslice.vref_e)", "v(xslice.vref_o)", "v(xslice.cke)",
             "v(xslice.cko)", "v(bclk_tx)", "v(bclk_rx)", "v(dq_tx)"]
            + [f"v(b{i})" for i in range(8)] + [f"v(q{i})" for i in range(8)]
            + ["i(vvdd)", "i(vvddq)", "i(vvddqck)"])
+
+
+def lane_vectors(standins):
+    """The bench's vectors, and the driver's pad-side nodes when the driver is on transistors."""
+    if standins == "all" or "tx_driver" in (standins or []):
+        return list(VECTORS)
+    return list(VECTORS) + [name for name in stress.vectors() if name not in VECTORS]
 
 
 # CODES FROM THE MODEL
@@ -216,7 +223,7 @@ def build_deck(env, codes, nbytes, standins, neighbour_seeds=NEIGHBOUR_SEEDS,
         # UI at tt.
         ".options reltol=2e-3 abstol=1e-9 vntol=1e-4",
         # Keeping every node of a 140 ns run took 3.7 GB a corner
-        ".save " + " ".join(VECTORS),
+        ".save " + " ".join(lane_vectors(standins)),
         f".tran 1p {stop:.4g} 0 {max_step}",
         ".control",
         "set num_threads=1",
@@ -224,8 +231,8 @@ def build_deck(env, codes, nbytes, standins, neighbour_seeds=NEIGHBOUR_SEEDS,
         "set wr_vecnames",
         "run",
         "rusage all",
-        "linearize " + " ".join(VECTORS),
-        "wrdata lane.dat " + " ".join(VECTORS),
+        "linearize " + " ".join(lane_vectors(standins)),
+        "wrdata lane.dat " + " ".join(lane_vectors(standins)),
         ".endc",
         ".end",
     ]
@@ -391,7 +398,7 @@ def bench(env, account):
         return 1
 
     try:
-        table = waveform.read_table(workdir / "lane.dat", VECTORS)
+        table = waveform.read_table(workdir / "lane.dat", lane_vectors(standins))
         sent, settle, result, clearance = measure_bits(table, vdd, nbytes)
         slice_pj, clock_pj = measure_energy(table, vdd, settle)
         pad_max, pad_min = waveform.extremes(table["time"], table["v(dq_tx)"], settle, table["time"][-1])
@@ -412,6 +419,18 @@ def bench(env, account):
     print(f"pad_max_v = {pad_max:.3f}")
     print(f"pad_min_v = {pad_min:.3f}")
     print(f"byte_clearance_ps = {clearance * 1e12:.0f}")
+
+    # PAD-SIDE DEVICES
+    # Judged from the gate's opening on, because the parked start holds every node at rest.
+    if len(lane_vectors(standins)) > len(VECTORS):
+        try:
+            found = stress.device_stress(table, vddq=vdd, vdd=vdd, start=GATE_OPEN)
+        except MeasureError as error:
+            print(f"lane: pad-side devices not judged: {error}", file=sys.stderr)
+            return 1
+        for name, value in stress.figures(found).items():
+            print(f"{name} = {value:.4f}")
+        print(f"stress_worst_type = {found['worst_type']}", file=sys.stderr)
 
     # A broken RX clock leaves no eye to fold. The bits above still stand, and
     # the eye figures are left out, so their rows read as not measured.
