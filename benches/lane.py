@@ -371,7 +371,9 @@ def bench(env, account):
     for name, value in trained.items():
         print(f"model_{name} = {value:.4g}")
     account["lane_start"] = cpu_seconds()
-    nbytes = int(env.get("ULLDQ_BYTES", str(math.ceil((HISTORY_BITS + SKIP_BITS) / 8))))
+    # One word more, because at ss the RX byte clock starts a word later and
+    # 36 bytes compared only 248 bits there.
+    nbytes = int(env.get("ULLDQ_BYTES", str(math.ceil((HISTORY_BITS + SKIP_BITS) / 8) + 1)))
     standin = env.get("ULLDQ_STANDIN", "")
     standins = "all" if standin == "all" else [name for name in standin.split(",") if name]
 
