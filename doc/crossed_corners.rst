@@ -418,3 +418,83 @@ code met both of its rows with no reversal. The figures were taken on a
 machine shared with other simulations, which inflates the CPU times. The
 crossings ``ss_n20C_1v71`` and ``ff_110C_1v71`` were not run again on this
 bench, so their earlier results above still stand.
+
+The driver with the held pull-up
+--------------------------------
+
+The driver changed after these runs (every 1 held by all 24 pull-up units,
+the arm above the data switch in each transition stack). We ran its bench and
+the stress bench once at each crossing on 5946592 (``signoff sim
+benches/crossed.toml driver --corner CORNER --samples 0``, and the same for
+``driver_stress``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - ss_n20C_1v71
+     - ss_n20C_1v89
+     - ff_110C_1v71
+     - ff_025C_1v80_rchigh
+     - ss_025C_1v80_rclow
+   * - ``deemph_2_db``
+     - -2.7 to -1.3
+     - -1.90
+     - -2.03
+     - -1.86
+     - -2.05
+     - -1.82
+   * - ``deemph_4_db``
+     - -4.7 to -3.3
+     - -4.04
+     - -4.19
+     - -3.92
+     - -4.24
+     - -3.82
+   * - ``deemph_6_db``
+     - -6.7 to -5.3
+     - -5.90
+     - -6.21
+     - -5.81
+     - -6.29
+     - -5.66
+   * - ``r_trans_ohm``
+     - 31.6 to 52
+     - 46.9
+     - 43.3
+     - 38.4
+     - 43.8
+     - 35.8
+   * - ``arm_skew_ps``
+     - within 20
+     - -16.7
+     - -11.3
+     - -17.7
+     - -10.8
+     - -12.3
+   * - rise, fall (ps)
+     -
+     - 103, 52
+     - 107, 57
+     - 96, 84
+     - 104, 67
+     - 92, 55
+   * - pad maximum at 0 dB (V)
+     -
+     - 1.935
+     - 2.138
+     - 1.970
+     - 2.032
+     - 2.085
+   * - ``stress_margin_v``
+     - at least 0
+     - 0.042
+     - 0.022
+     - 0.051
+     - 0.059
+     - 0.036
+
+Every de-emphasis code met its row and every pad-side device stayed inside
+its kit range. The thinnest margin is 22 mV at ``ss_n20C_1v89``, where the
+supply is high and the pad peaks at 2.14 V.

@@ -72,6 +72,13 @@ voltages are the nodeset at the corner (a04db24). Shunts of 1e10 and 1e8,
 source stepping alone, Sparse, nodesets on ``clk_rx`` or the park nodes and a
 supply ramp all failed first (direct operating points of the ff deck).
 
+**Labels without an alignment.** ``half_rate_labels`` returned labels when
+33 of 74 samples differed. It now fails when over a quarter differ
+(``tests/test_lanemeas.py``, 7fb201d).
+
+**Fewer than 254 bits at ss.** The RX byte clock starts a word later at ss,
+so 36 bytes compared 248 bits (lane at ss on be5f6bb). The lane sends 37.
+
 .. Add new lane bench notes above this line.
 
 Route
@@ -196,6 +203,36 @@ an NMOS cascode at ``vddq`` (264cb16, ``make stress``), which leaves the
 switches at 1.75 V or less and costs rising edge (36 to 96 ps at tt,
 ``driver_edges``). The pull-up side is in the table below.
 
+**Pad above VDDQ on runs of 1s.** The route's skin ladders carry the current
+of a run of 0s on into the pad, 2.21 V at tt and 2.36 V at ff (CI of
+702f700). Every 1 is now held by all 24 pull-up units, ``gp`` rises after
+``gn``, and every pad-side device is judged against its kit range
+(``driver_stress`` and the lane's ``stress_margin_v``, 54cf536).
+
+**Thick-oxide cascodes too large.** ``nfet_g5v0d10v5`` cascodes took 24% of the
+leg and put 895 fF on the pad at tt (driver bench, uncommitted tree). Dropped.
+
+**Isolated p-well cascodes.** Tied to their sources over deep n-well, they put
+495 fF on the pad, and the kit's p-well diode broke the operating point, so
+fixed capacitors stood in (08d07b0). The body junction is judged by VBS at the
+acting source, which the cascodes meet with their bodies at ``vss``
+(80511a4).
+
+**Fast ``gp`` kicked the pull-up drains.** 0.34 V above their n-well at tt
+through the gate capacitance, against 0.1 V. ``gp`` is weak on purpose and
+rises 60 to 90 ps after ``gn`` (stress bench, 17593d9).
+
+**``gn`` lifted by released stacks.** One UI after a 1-to-0 the arm released
+its stack under a data switch still on, and the rising channel lifted ``gn``
+to 2.018 V at ff, code 3 (stress bench at 80511a4). The arm now sits above the
+data switch (91421cd). A NOR of ``gn`` and the arm also met the range, but it
+puts logic into the data path and was not taken (a2d1679).
+
+**Floating middle node below ``vss``.** With the swapped stack a 0 between two
+1s turns both switches off together, and the node went 0.287 V below ``vss``
+at tt against 0.3 V of forward range (91421cd). A MIM capacitor of about 30 fF
+a unit holds it to 0.18 V (2e922ff).
+
 .. Add new driver notes above this line.
 
 Reference ladder and slicer
@@ -303,6 +340,16 @@ rebase edge still in the line when the code stepped (``clock_units_drift``).
 ``clk_gate`` and read 3.7 ps, while the loaded gate loses about 20 ps. The
 deck drives the real gate (e9855d5, a0977ff).
 
+**Operating point only through the transient fallback.** clock_path's start
+needed gmin stepping at tt and the transient op at ff, and a ``.nodeset`` of
+the parked latch came up unparked at ff. The supplies and inputs now ramp
+from 0 V in 0.4 ns and the gate parks on the first clock edge, so every
+corner converges directly (2bcf4a2).
+
+**Edge window too short for a slow divider.** div2's falling output lags 528
+ps at ss_n20C_1v71, past the 0.5 ns window behind duty_adjust. The window is
+1 ns, under one period (ca757a3, ``test_slow_divider_output_still_paired``).
+
 .. Add new clock path notes above this line.
 
 Link model and block figures
@@ -350,6 +397,17 @@ This stays open (``deemphasis_6db_ss``).
 on a77d516 the 13 dB training did not finish on every slice. The row is a
 stretch and gates nothing.
 
+**Unit weights on the whole receive path.** Four clock-units transients of
+1.1 GB took 1553 CPU s at tt (``model_figures.py`` at 702f700). The delay-line
+weights now come from a line between its real neighbours and the duty weights
+from clk_rx and duty_adjust into div2, in two short decks. The even-slicer
+steps moved by at most 2.7 ps and the duty steps by 1.8 ps (97b7919).
+
+**Driver fault above the row.** The deliberate arm slip takes ``margin_ui``
+at tt from 0.376 to 0.275 UI, still above the specification's 0.25 UI (model
+bench on a patched copy of 5946592's parent). It is judged by the timing
+budget's 0.32 UI held at tt.
+
 .. Add new model notes above this line.
 
 Logic training
@@ -395,6 +453,19 @@ to 2.5 times at -2 dB, the only window without a hole (``ulldq_model case
 --name lossy_route`` and a study program kept out of the project, figures of
 afd89ee). On the figures of 09ecf21 the window is 2.35 to 2.45, so remade
 figures can move the case out of it.
+
+**Lock retried with no outcome.** ``lock_fail`` was cleared on the edge at
+which the sequencer first sampled it, so a retried lock left S_LOCK ready with
+neither flag (``lock_retry`` on ee2f949). It now clears while the checker is
+off (1d1dbbb).
+
+**Lock step with no time-out.** Mission mode written during the seek left
+S_LOCK busy for good (``lock_mission_seek`` on ee2f949). S_LOCK times out
+after 160 word clocks as step 6 (1d1dbbb).
+
+**``timeout`` beside ``ready``.** A rate change from the fail state kept the
+old time-out flag (``rate_from_fail`` on ee2f949). Every command taken clears
+it (1d1dbbb).
 
 .. Add new logic notes above this line.
 

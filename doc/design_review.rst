@@ -376,3 +376,118 @@ found, and the plan's Logic section is kept with the per-slicer windows.
      - low
      - The odd window moves by the trial's expected move.
      - The slice bench's trial grid (18 cases, worst 0.025 UI).
+
+Review of the lane at every corner
+----------------------------------
+
+After the lane ran at every corner, the logic, the model, the results and
+the analog netlists were read again, with CI's own lane runs. Each finding
+was shown by a run or a line of code. A second reading of the plan as
+changed for them added CP1 to CP4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - LM1
+     - At ff the model ends the route in an ideal 40 ohm while the lane's
+       ODT and driver legs follow the kit's poly, so its low level sits
+       about 70 mV under the lane's and the references train about 7 codes
+       low (eye width 0 UI at ff).
+     - high
+     - Not fixed yet. The driver and ODT benches are to give the model its
+       ends at the corner.
+     - Open under ``lane_references`` and ``ulldq:spec:eye_width``.
+   * - LM2
+     - The model's forwarded clock goes through the data driver and the
+       victim's route with ideal receiver edges, so the slicers land 0.10
+       UI early at tt and 0.23 UI (odd) at ff.
+     - high
+     - Not fixed yet. One launch deck a corner is to give the clock's
+       arrival at code 0.
+     - Open under ``model_clock_delay`` and ``ulldq:spec:slicer_phase``.
+   * - LM3
+     - A lock retried after a failed one ended ready with no outcome,
+       mission mode written during the seek left S_LOCK busy, and a rate
+       change from the fail state left ``timeout`` set.
+     - high
+     - ``lock_fail`` clears while the checker is off, S_LOCK times out
+       after 160 word clocks as step 6, and every command taken clears
+       ``timeout`` and its step.
+     - Logic-bench cases ``lock_retry``, ``lock_mission_seek`` and
+       ``rate_from_fail``, each failing on ee2f949 and passing on 1d1dbbb
+       (``python3 benches/logic.py``, 25 cases, 0 failures).
+   * - LM4
+     - The model uses 8.8 mV of slicer offset sigma at every corner.
+     - medium
+     - Not fixed yet.
+     - Open under ``slicer_sigma``.
+   * - LM5
+     - The lane's neighbours keep fixed seeds and switch 0.43 UI after the
+       victim's edges at tt.
+     - medium
+     - Not fixed yet.
+     - Open under ``lane_neighbours`` and ``lane_neighbour_phase``.
+   * - LM6
+     - The lane runs on a random model slice's codes, whose slicer offset
+       the schematic lane does not have.
+     - medium
+     - Not fixed yet.
+     - Open under ``lane_slice_codes``.
+   * - LM7
+     - ``max([0.102, nan])`` is 0.102, so a closed odd eye printed the even
+       slicer's phase error.
+     - medium
+     - Every worst-of in the lane goes through ``lanemeas.worst``, which
+       fails on a missing figure. The lane's measurement functions moved to
+       ``lanemeas.lane``.
+     - ``tests/test_lane_measure.py``: both orders, a closed eye on either
+       side, and known answers for the sampling instants, eye folding,
+       first bit time and model eye.
+   * - LM8
+     - CI took 296 CPU minutes on 702f700, past two hours on two cores.
+     - high
+     - Each command bench prints ``cpu_s``. Block figures 1782 to 390 CPU
+       s at tt, clock_path 902 to 781 s, the driver deck 210 to 20 s, the
+       lane 6.44 to 5.41 CPU s a bit. Not within budget yet.
+     - The CPU table in the design notes. Open under ``ci_cpu``.
+   * - LM9
+     - The route's stored current lifts the TX pad to 2.21 V at tt and
+       2.36 V at ff, past the thin-oxide pull-up's range.
+     - high
+     - Every 1 held by all 24 pull-up units, ``gp`` released after ``gn``,
+       cascodes with their bodies at ``vss``, transition stacks with the
+       arm above the data switch and a MIM capacitor on the middle node.
+     - The driver stress bench at every corner (worst margin 25 mV at ff,
+       54cf536), and ``pad_device_range`` on the lane's own waveforms.
+   * - CP1
+     - The plan's CPU table summed to 163 minutes against 150.
+     - high
+     - Unit weights on delay_line and duty_adjust between their real
+       neighbours, in two short decks. The budget is still missed.
+     - Open under ``ci_cpu``.
+   * - CP2
+     - The lane's eye lies in the route's tail, 11 to 23 mV above steady
+       state, and each slicer met about 104 PRBS7 histories.
+     - high
+     - The lane compares at least 254 bits. The middle comparison is not
+       built yet.
+     - ``lane.bits_compared`` at every corner. Open under
+       ``lane_tail_middle``.
+   * - CP3
+     - Switched ends do not superpose: 233 against 271 mV of eye at -4 dB.
+     - high
+     - Not fixed yet.
+     - Open under ``model_switched_ends``.
+   * - CP4
+     - A held pull-up does not lower the pad's peak (2.200 against 2.209 V
+       at 0 dB).
+     - medium
+     - The hold stays. Every pad-side device is judged against its kit
+       range instead.
+     - The stress bench and ``pad_device_range``.
