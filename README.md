@@ -74,8 +74,8 @@ clock_path runs are the same command for clock_path on c510bce.
 
 | Plot | Drawn by | From |
 |---|---|---|
-| `doc/img/eye_ss.png` | `benches/plot_eye.py` | the ss lane run on a77d516 above (200 bits, sampling instants at the clock edges plus its 35.7 ps aperture); `make plots EYE_RUN=FOLDER` takes the folder of such a run, holding `lane.dat` and `model/figures.json`, and fails without one |
-| `doc/img/training_trace.png` | `make training-trace` (`benches/plot_training.py`) | one bring-up on `model/figures_tt.json` as written at 09ecf21 |
+| `doc/img/eye_ss.png` | `benches/plot_eye.py` | the ss lane run on df70ed9 (`signoff sim signoff/ulldq.toml lane --corner ss_110C_1v71 --samples 0`, 248 bits, sampling instants at the clock edges plus its 35.7 ps aperture); `make plots EYE_RUN=FOLDER` takes the folder of such a run, holding `lane.dat` and `model/figures.json`, and fails without one |
+| `doc/img/training_trace.png` | `make training-trace` (`benches/plot_training.py`) | one bring-up on `model/figures_tt.json` as written at 5946592 |
 | `doc/img/channel_loss.png` | `channel/plot_loss.py` | the route generator, checked first against the committed route netlists (`make route-check`); drawn at 2ff3556 |
 
 The lane compares about 200 bits at each corner. A short transistor run proves no
