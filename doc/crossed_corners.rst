@@ -498,3 +498,42 @@ benches/crossed.toml driver --corner CORNER --samples 0``, and the same for
 Every de-emphasis code met its row and every pad-side device stayed inside
 its kit range. The thinnest margin is 22 mV at ``ss_n20C_1v89``, where the
 supply is high and the pad peaks at 2.14 V.
+
+The two other crossings of the clock path
+-----------------------------------------
+
+The clock_path crossings that failed on the old receiver were run again on
+the present bench (1 ns edge window, ramped start) on 5946592 with
+``signoff sim benches/crossed.toml clock_path --corner CORNER --samples 0
+-j 1``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - ss_n20C_1v71
+     - ff_110C_1v71
+   * - ``lost_pulses``
+     - 0
+     - 0
+     - 0
+   * - ``divider_slip``
+     - 0
+     - 0
+     - 0
+   * - ``duty_range_ui``
+     - at least 0.30
+     - 0.495
+     - 0.369
+   * - ``duty_step_ui``
+     - at most 0.02
+     - 0.0162
+     - 0.0130
+   * - ``delay_range_full_r0_ui``
+     - at least 2.0 (plan)
+     - 3.03
+     - 2.35
+
+With these, clock_path meets its rows at all five crossings. The reference
+settling at ``ss_n20C_1v71`` (above) was not run again and stays listed.
