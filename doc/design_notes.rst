@@ -13,26 +13,12 @@ clone of commit X. A run given without a commit was recorded without one.
 Lane bench and stand-ins
 ------------------------
 
-**Repeated waveform times.** The first stand-in lane stopped in the reader
-(``time is not strictly increasing``) because ngspice writes breakpoint times
-twice at six digits. The deck linearises its vectors onto the 1 ps print step
-(``ULLDQ_STANDIN=all signoff sim ... lane``).
-
-**Stand-in clock stuck at 0.6 V.** The stand-in delay line's 50 ohm input hung
-on the 200 ohm receiver output, so no bit was compared. Its input is now
-buffered (second stand-in run).
-
-**Stand-in lane sampling on the crossing.** At delay 40 the stand-in lane had
-47 errors in 200 bits, the odd clock path being 0.09 UI shorter. The delay
-moved to 70 (stand-in lane, tt).
-
-**Stand-in deserialiser pairs swapped.** 50 errors in 200 bits, because the
-stand-in word register is clocked 40 ps after the RX edge. The word was
-reordered (stand-in lane, tt).
-
-**Start-up byte counted.** One error in the first byte, sent from the parked
-level. The bench skips 32 bits, and the stand-in lane then closed with no
-error in 184 bits at delay 70 (``ULLDQ_STANDIN=all``, tt).
+**Stand-in lane faults.** The first stand-in lanes stopped on repeated
+breakpoint times in ``wrdata`` (vectors now linearised onto a 1 ps step), a
+stand-in line input loading the receiver to 0.6 V (buffered), slicers
+sampling on the crossing (delay 70), a stand-in word register clocked late
+(reordered), and the parked first byte (32 bits skipped). The stand-in lane
+then closed with no error in 184 bits (``ULLDQ_STANDIN=all``, tt).
 
 **Time step too small on a static node.** Mixed lanes stopped at 8.625 ns,
 because an XSPICE event in the stand-ins shared a source breakpoint. A 5 ps
@@ -270,17 +256,13 @@ last point, so crossings come from the vectors and runs end at 3.58 ns
 RX clock path
 -------------
 
-**Range bit doubling the node load.** At ff the 625 ps pulse grew to 800 ps
-(``probe2.sp``). Range 1 now adds an equal second half.
-
-**Logic gates in the clock.** A NOR added 17 ps of high time (``probe5.sp``).
-Transmission gates between inverter pairs leave under 2 ps.
-
-**Slow output edge.** -25 ps at ff and +30 ps at ss (``cal.sp``). Every node
-outside the loaded pairs got a short edge.
-
-**Phase-split skew.** 6.5 and 9.8 ps at tt. 5 um PMOS in both output
-inverters, within 2.5 ps at tt and 5.1 ps at ss (``ps.sp``).
+**Delay line first cut.** The range bit doubled the node load (625 ps pulses
+grew to 800 ps at ff, ``probe2.sp``), a NOR in the clock added 17 ps of high
+time (``probe5.sp``), the output edge moved -25 and +30 ps at ff and ss
+(``cal.sp``) and phase_split skewed 6.5 to 9.8 ps at tt (``ps.sp``). Range 1
+now adds an equal second half, transmission gates sit between inverter pairs
+(under 2 ps), every node outside the loaded pairs has a short edge, and 5 um
+PMOS in both output inverters keep the skew within 5.1 ps.
 
 **Runts and first edges in the bench.** The first edge came 15 ps late and a
 runt first pulse lost edges at code 125 (``e1.sp``, ``c125.sp``, ss). The
@@ -333,8 +315,9 @@ line (``clock_path``, tt). The duty steps run at code 0, and a long code with
 a strongly negative duty code stays open (``clock_duty_code127``).
 
 **Base reading drifting.** The second base setting read 11.2 and 22.7 ps late
-(``cu_fin0``, ``cu_fin1``). On branch ``units-cost`` it was traced to the
-rebase edge still in the line when the code stepped (``clock_units_drift``).
+(``cu_fin0``, ``cu_fin1``), because the rebase edge was still in the line when
+the code stepped. The unit decks were replaced by two fixtures without a
+second base reading (97b7919).
 
 **Launch deck hiding the gate's duty error.** Two inverters stood in for
 ``clk_gate`` and read 3.7 ps, while the loaded gate loses about 20 ps. The
@@ -560,35 +543,23 @@ margin_half at ss
    * - clock units in one transient
      - none, one slice times out
      - model run on branch ``units-cost``
+   * - line and duty fixtures, final driver
+     - 0.608 UI, met
+     - ``signoff sim signoff/ulldq.toml model --corner ss_110C_1v71`` on 5946592
 
-The cause was not found.
+Why two slices timed out on the earlier figures was not found. The row is met
+on the present figures, so it is no longer open.
 
 .. Add new margin_half attempts above this line.
 
 driver_pullup_stress
 ~~~~~~~~~~~~~~~~~~~~
 
-A PMOS whose drain follows the pad above ``vddq`` forward-biases its junction
-and sees the pad on its gate. Figures are ``make stress`` or direct runs of
-the ff driver deck.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Change
-     - Figure at ff
-     - Run
-   * - none (cascoded driver)
-     - 2.32 V gate, 0.58 V junction forward bias
-     - ``make stress`` at 264cb16
-   * - pull-up arms tied on
-     - 1.96 V gate, 0.22 V junction, transition-only pull-up lost
-     - ``driver_stress`` on a copy of the driver
-   * - ``Xgpp`` halved, quartered
-     - pad peak 2.02 and 1.96 V, fall 44 and 79 ps
-     - direct runs, not at tt or ss
-
-.. Add new pull-up attempts above this line.
+Before this round the pull-up PMOS saw 2.32 V of gate and 0.58 V of junction
+forward bias at ff (``make stress`` at 264cb16). Tying the pull-up arms on
+gave 1.96 V and 0.22 V, and a weaker ``gp`` driver lowered the pad to 2.02 V
+at the cost of the fall (direct runs). The held pull-up and the later driver
+notes above met every range (``pad_device_range``), so the row is closed.
 
 clock_path_ss
 ~~~~~~~~~~~~~
@@ -649,6 +620,31 @@ Caps of 12 and 20 ps moved the slicer clocks by 5.6 and 40.6 ps and were not
 taken. Fewer bits or skipped bits, a cheaper start and fewer vectors each
 save under 5%.
 
+Later attempts, each against a tight run of the same deck on the same tt
+codes (30 bytes, ``build/runs/exp.py`` beside the lane bench, 702f700):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - CPU a compared bit at tt
+     - Moved against the tight run
+   * - none (tight run)
+     - 6.44 s
+     -
+   * - 20 ps cap
+     - 4.04 s
+     - phase -0.03 UI, heights +38 and +43 mV; not taken
+   * - 40 ps cap
+     - 3.71 s
+     - phase -0.08 UI, heights +87 and +103 mV; not taken
+   * - B sources without breakpoints
+     - 6.52 s
+     - within 0.003 UI and 4.3 mV; no saving
+   * - ``abstol=1e-9 vntol=1e-4``
+     - 5.05 s (lane at tt on df70ed9)
+     - heights -3.7 and -2.6 mV, phase +0.003 UI; taken (be5f6bb)
+
 .. Add new lane_cost attempts above this line.
 
 clock_path_cost and ci_cpu
@@ -678,5 +674,27 @@ clock_path_cost and ci_cpu
 
 Coarser caps and truncation settings moved the unit delays by 18 to 217 ps
 and were not taken.
+
+.. list-table:: This round
+   :header-rows: 1
+
+   * - Change
+     - Figure
+     - Run
+   * - delay and duty unit weights on two fixtures between their real neighbours
+     - block figures 1782 to 453 CPU s at tt
+     - ``model_figures.py`` on 702f700 and 97b7919
+   * - 20 ps cap on the line fixture
+     - code-0 delays +26 ps, steps up to 4.4 ps; not taken
+     - same, on 97b7919
+   * - driver deck at a 10 ps trapezoidal step for the rows too
+     - 210 to 20 CPU s a corner, within 0.015 dB
+     - driver bench at tt and ff, 54cf536
+   * - clock_path schedule 182.5 to 148 ns, ramped start
+     - 902 to 781 CPU s at tt
+     - ``clock_path`` on 702f700 and 2bcf4a2
+   * - clock_path at 20 ps cap and ``trtol=20``, 30 ps and ``reltol=5e-3``
+     - 408 and 331 s, duty step 0.0173 and 0.0184 UI, insertion +19 to +106 ps; not taken
+     - same deck, 2bcf4a2
 
 .. Add new cost attempts above this line.
