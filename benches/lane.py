@@ -4,7 +4,6 @@ import json
 import math
 import os
 import pathlib
-import resource
 import subprocess
 import sys
 
@@ -377,7 +376,7 @@ def bench(env, account):
         return 1
     for name, value in trained.items():
         print(f"model_{name} = {value:.4g}")
-    account["lane_start"] = cpu_seconds()
+    account["lane_start"] = link.cpu_seconds()
     # One word more, because at ss the RX byte clock starts a word later and
     # 36 bytes compared only 248 bits there.
     nbytes = int(env.get("ULLDQ_BYTES", str(math.ceil((HISTORY_BITS + SKIP_BITS) / 8) + 1)))
@@ -484,19 +483,12 @@ def bench(env, account):
     return 0
 
 
-def cpu_seconds():
-    """This process's CPU and that of every child it has waited for."""
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
-
-
 def main():
     account = {}
     status = bench(dict(os.environ), account)
 
     # CPU
-    total = cpu_seconds()
+    total = link.cpu_seconds()
     print(f"cpu_s = {total:.0f}")
     if "lane_start" in account:
         lane = total - account["lane_start"]

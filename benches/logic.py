@@ -3,11 +3,14 @@
 import os
 import pathlib
 import re
-import resource
 import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+from model import cpu_seconds  # noqa: E402
+
 BINARY = ROOT / "build" / "model" / "ulldq_model"
 FIGURES = ROOT / "model" / "figures_tt.json"
 ROUTE = ROOT / "channel" / "route_elements.txt"
@@ -50,15 +53,6 @@ def main():
     print(f"failures = {failures}")
     print(f"cpu_s = {cpu_seconds():.1f}")
     return 0
-
-
-def cpu_seconds():
-    """User and system time of this process and of every child it has waited for."""
-    total = 0.0
-    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
-        usage = resource.getrusage(who)
-        total += usage.ru_utime + usage.ru_stime
-    return total
 
 
 def tally(text):
