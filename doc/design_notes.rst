@@ -697,4 +697,42 @@ and were not taken.
      - 408 and 331 s, duty step 0.0173 and 0.0184 UI, insertion +19 to +106 ps; not taken
      - same deck, 2bcf4a2
 
+CPU by bench, before and after this round. Before: CI of 702f700 (296 CPU
+minutes, 45 minutes on 8 cores), with the block figures from
+``model_figures.py`` at 702f700 and clock_path from its runs on c510bce.
+After: CI of 5e3ca79 (236 CPU minutes, 44.5 minutes on 8 cores), each
+command bench's ``cpu_s``. The deck benches print no CPU, and their after
+figures are the ``signoff sim`` runs named.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Before, CPU s a corner
+     - After, CPU s a corner (tt, ss, ff)
+   * - block figures, in each of the lane and model benches
+     - 1500 to 1650
+     - 390, 443, 439 (lane runs on df70ed9)
+   * - lane, whole bench
+     - about 3000 (1347 for 208 bits at tt)
+     - 2099, 2104, 2278 (264, 256, 264 bits)
+   * - model, whole bench
+     - about 1700
+     - 698, 723, 762
+   * - clock_path
+     - 923 to 1036
+     - 781, 704, 731 (2bcf4a2)
+   * - driver
+     - about 210
+     - about 20 (54cf536)
+   * - slicer, 16 seeds
+     - not recorded
+     - 424 at tt (5946592)
+   * - ladder, channel
+     - not recorded
+     - 93 at tt; 53, 54, 55
+   * - logic (no corners)
+     - 160
+     - 189
+
 .. Add new cost attempts above this line.

@@ -454,8 +454,10 @@ changed for them added CP1 to CP4.
      - high
      - Each command bench prints ``cpu_s``. Block figures 1782 to 390 CPU
        s at tt, clock_path 902 to 781 s, the driver deck 210 to 20 s, the
-       lane 6.44 to 5.41 CPU s a bit. Not within budget yet.
-     - The CPU table in the design notes. Open under ``ci_cpu``.
+       lane 6.44 to 5.05 CPU s a bit on the same codes. Not within budget
+       yet.
+     - CI of 5e3ca79: 236 CPU minutes, 44.5 minutes on 8 cores. The CPU
+       table in the design notes. Open under ``ci_cpu``.
    * - LM9
      - The route's stored current lifts the TX pad to 2.21 V at tt and
        2.36 V at ff, past the thin-oxide pull-up's range.

@@ -36,39 +36,43 @@ model, and runs the whole transistor lane on the codes it found.
 ## Results
 
 Every circuit figure is from the schematic (no block is drawn yet). The
-source column says whether a figure comes from the model or the schematic,
-and the run column names the run that made it. "CI of" names a `.ci/run` in a
-fresh clone of that commit. The lane bench runs below are `signoff sim
-signoff/ulldq.toml lane --corner CORNER --samples 0` on a77d516, the model
-rows come from `ulldq_model run` on the figures file of each of those runs
-(the model bench measures the same decks at the same corner), and the
-clock_path runs are the same command for clock_path on c510bce.
+source column says whether a figure comes from the model or the schematic.
+Every figure below is from one `.ci/run` in a fresh clone of 5e3ca79 with an
+empty HOME ("CI of 5e3ca79"), unless the run column names another. The lane
+bench there measured its block figures, trained the logic on the model and
+ran the transistor lane on the codes found, at each corner.
 
 | Row | Figure | Limit | Value | Source | Run | Status |
 |---|---|---|---|---|---|---|
-| deemph_0db to deemph_6db | `driver.deemph_*_db` | within 0.7 dB | 0.00, -1.91, -3.98, -5.95 dB at tt; -2.08, -4.29, -6.37 at ss; -1.73, -3.65, -5.51 at ff | schematic, cascoded driver | `signoff sim signoff/ulldq.toml driver` at each corner on 5db64d5 | met on the schematic; the rows ask for the extracted driver |
-| prbs_typical, prbs_bits_typical | `lane.bit_errors`, `lane.bits_compared` | 0, at least 127 | 0 errors in 208 bits at tt | schematic | lane bench at tt, codes trained on the model in the same run (de 1, references 30 and 29, delay 32, range 0, duty 0) | met |
-| prbs_every_corner, prbs_bits_every_corner | same | 0, at least 127 | 0 in 208 bits at tt, 0 in 200 at ss, 0 in 208 at ff | schematic | lane bench at each corner on its own trained codes (ss: references 34 and 32, delay 100; ff: references 25 and 26, delay 66; de 1 and duty 0 at both) | met |
-| eye_height | `lane.eye_height_mv` | at least 100 mV | 130.6 mV at tt, 190.5 mV at ss, 144.6 mV at ff | schematic | same lane runs | met on the schematic; the row asks for the extracted driver |
-| eye_width | `lane.eye_width_ui` | at least 0.40 UI | 0.445 UI at tt, 0.552 UI at ss, 0 at ff | schematic | same | unmet at ff (references 71 to 75 mV under the eyes' middles) |
-| model_agreement | `lane.model_error_pct` | at most 20% | 7.0% at tt, 14.2% at ss, 14.4% at ff | model against schematic | same | met |
-| slicer_phase (project) | `lane.phase_error_ui` | at most 0.05 UI | 0.102 UI at tt, 0.115 UI at ss, 0.230 UI at ff (odd slicer; the even slicer's eye has no width at its reference, so it has no phase figure) | schematic | same | unmet |
-| margin_full | `model.margin_ui` | at least 0.25 UI | 0.389, 0.342 and 0.427 UI at tt, ss and ff | model | `ulldq_model run` on the figures of each lane bench run above | met |
-| margin_half | `model.margin_half_ui` | at least 0.35 UI | 0.622 UI at tt and 0.670 UI at ff; at ss two of 16 slices time out in fine centring at 0.8 Gb/s, so no figure | model | same | unmet at ss; no 0.8 Gb/s lane on transistors yet |
-| margin_13db (stretch) | `model.margin_13db_ui` | at least 0.1 UI | 0.137 UI at tt, 0.235 UI at ff; at ss the 13 dB training does not finish on every slice | model | same | not measured at ss, gates nothing |
-| wake_words, wake_codes | `model.wake_*` | at most 64, 0 | 11, 12 and 11 words, no code changed | model | same | met |
-| route_pulse | `channel.pulse_error_pct` | at most 5% | 0.0046% (victim), 0.029% (crosstalk) | model against ngspice | `signoff sim signoff/ulldq.toml channel`, commit not recorded (first written down in f68cc94) | met |
-| route_rc_step | `channel.rc_step_error_pct` | at most 2% | 0.0007% | model | same | met |
-| route_loss, stretch_route_loss, route_fext, pad_cap | `channel.*` | | 10.00 dB, 13.00 dB, 4.01%, 200 fF | route model in ngspice | same | met |
-| logic_cases | `logic.cases` | at least 8 | 22 | model and logic | `signoff sim signoff/ulldq.toml logic` on 389762b | met |
-| logic_bench | `logic.failures` | 0 | 0 of 22 (`lossy_route` times out in the reference step on every slice) | model and logic | `signoff sim signoff/ulldq.toml logic` on 389762b | met |
-| reset_known | `reset.unknown_outputs` | 0 | 0 over 411 word clocks | logic, Icarus | `signoff sim signoff/ulldq.toml reset`, commit not recorded (first written down in 0a8beb9) | met |
-| slicer_offset | `slicer.offset_mv` | at most 12 mV | 5.07 mV (tt, seed 9 of 16) | schematic | CI of 011c11a | met |
-| ladder rows | `ladder.*` | | step 10.72 mV, no reversal, 0.5975 and 0.9546 VDDQ | schematic | CI of 011c11a | met |
-| clock_lost_pulses, clock_divider_slip (project) | `clock_path.*` | 0, 0 | 0 and 0 at tt and ss | schematic | `signoff sim signoff/ulldq.toml clock_path` at each corner | met at tt and ss; ff below |
-| clock_duty_range, clock_duty_step (project) | `clock_path.duty_*` | at least 0.30 UI, at most 0.02 UI | 0.400 and 0.0133 UI at tt, 0.454 and 0.0156 UI at ss | schematic | same | met at tt and ss; ff below |
-| energy (stretch) | `lane.energy_pj_per_bit` | at most 10 pJ/bit | 16.72 pJ/bit at tt, forwarded clock apart (34.82 pJ/bit) | schematic | tt lane run above | unmet, gates nothing |
-| pad voltage (RV7) | `lane.pad_max_v`, `lane.pad_min_v` | | 2.212 and 0.597 V at tt, 2.056 and 0.628 V at ss, 2.358 and 0.556 V at ff | schematic | lane runs above | the pull-up PMOS devices stay over the kit's limits |
+| deemph_0db to deemph_6db | `driver.deemph_*_db` | within 0.7 dB | 0.00, -1.95, -4.06, -6.02 dB at tt; 0.00, -2.09, -4.32, -6.33 at ss; 0.00, -1.78, -3.73, -5.61 at ff | schematic, driver with held pull-up | CI of 5e3ca79 | met on the schematic; the rows ask for the extracted driver |
+| prbs_typical, prbs_bits_typical | `lane.bit_errors`, `lane.bits_compared` | 0, at least 127 | 0 errors in 264 bits at tt | schematic | CI of 5e3ca79 (codes: de 1, references 31 and 29, delay 31, range 0, duty 0) | met |
+| prbs_every_corner, prbs_bits_every_corner | same | 0, at least 127 | 0 in 264 at tt, 0 in 256 at ss, 0 in 264 at ff | schematic | CI of 5e3ca79 (ss: references 35 and 33, delay 99, duty 0; ff: references 25 and 26, delay 68, duty -2; de 1 at both) | met |
+| eye_height | `lane.eye_height_mv` | at least 100 mV | 140.7 mV at tt, 140.1 mV at ss, 141.9 mV at ff | schematic | CI of 5e3ca79 | met on the schematic; the row asks for the extracted driver |
+| eye_width | `lane.eye_width_ui` | at least 0.40 UI | 0.428 UI at tt, 0.500 UI at ss, 0 at ff | schematic | CI of 5e3ca79 | unmet at ff (references 65 and 62 mV under the eyes' middles) |
+| model_agreement | `lane.model_error_pct` | at most 20% | 14.8% at tt, 14.8% at ss, 21.4% at ff | model against schematic | CI of 5e3ca79 | unmet at ff since the held pull-up (14.4% on a77d516) |
+| slicer_phase (project) | `lane.phase_error_ui` | at most 0.05 UI | 0.080 UI at tt, 0.120 UI at ss; at ff the even eye has no width at its reference (odd 0.202 UI) | schematic | CI of 5e3ca79 | unmet |
+| pad_device_range (project) | `lane.stress_margin_v` | at least 0 V | 0.054 V at tt, 0.059 V at ss, 0.028 V at ff (the pull-up switch's gate to source at ff) | schematic | CI of 5e3ca79 | met |
+| margin_full | `model.margin_ui` | at least 0.25 UI | 0.421, 0.354 and 0.420 UI at tt, ss and ff | model | CI of 5e3ca79 | met |
+| margin_budget_tt (project) | `model.margin_ui` | at least 0.32 UI at tt | 0.421 UI | model | CI of 5e3ca79 | met |
+| margin_half | `model.margin_half_ui` | at least 0.35 UI | 0.642, 0.608 and 0.689 UI | model | CI of 5e3ca79 | met on the model; no 0.8 Gb/s lane on transistors yet |
+| margin_13db (stretch) | `model.margin_13db_ui` | at least 0.1 UI | 0.071 UI at tt, 0.122 UI at ff; at ss the 13 dB training does not finish on every slice | model | CI of 5e3ca79 | unmet at tt, gates nothing |
+| wake_words, wake_codes | `model.wake_*` | at most 64, 0 | 11, 12 and 11 words, no code changed | model | CI of 5e3ca79 | met |
+| route_pulse | `channel.pulse_error_pct` | at most 5% | 0.029% | model against ngspice | CI of 5e3ca79 | met |
+| route_rc_step | `channel.rc_step_error_pct` | at most 2% | 0.0007% | model | CI of 5e3ca79 | met |
+| route_loss, stretch_route_loss, route_fext, pad_cap | `channel.*` | | 10.00 dB, 13.00 dB, 4.01%, 200 fF | route model in ngspice | CI of 5e3ca79 | met |
+| logic_cases, logic_bench | `logic.cases`, `logic.failures` | at least 8, 0 | 25 cases, 0 failures (`lossy_route` times out in the reference step on every slice) | model and logic | CI of 5e3ca79 | met |
+| reset_known | `reset.unknown_outputs` | 0 | 0 over 411 word clocks | logic, Icarus | CI of 5e3ca79 | met |
+| slicer_offset | `slicer.offset_mv` | at most 12 mV | 5.07, 4.53 and 4.69 mV, worst of 16 seeds at tt, ss and ff | schematic | CI of 5e3ca79 | met |
+| ladder rows | `ladder.*` | | step 10.21, 9.69 and 10.72 mV, no reversal, 0.5975 and 0.9546 VDDQ at worst | schematic | CI of 5e3ca79 | met |
+| clock rows (project) | `clock_path.*` | 0, 0, at least 0.30 UI, at most 0.02 UI | no lost pulse or slip; duty range 0.399, 0.454 and 0.371 UI, step 0.0150, 0.0150 and 0.0151 UI | schematic | CI of 5e3ca79 | met |
+| energy (stretch) | `lane.energy_pj_per_bit` | at most 10 pJ/bit | 16.80, 14.32 and 20.35 pJ/bit, the forwarded clock apart (38.0, 32.2 and 45.7 pJ/bit) | schematic | CI of 5e3ca79 | unmet, gates nothing |
+| pad voltage | `lane.pad_max_v`, `lane.pad_min_v` | | 2.028 and 0.612 V at tt, 1.901 and 0.641 V at ss, 2.159 and 0.574 V at ff | schematic | CI of 5e3ca79 | judged by pad_device_range |
+
+The driver fault (`tests/faults/circuit_deemph_arm.patch`) and the logic
+fault (`tests/faults/logic_wake_reseed.patch`) were both caught in that CI.
+The driver fault takes `margin_ui` at tt from 0.376 to 0.275 UI (model bench
+on a patched copy), above the specification's 0.25 UI, so it is judged by
+the timing budget's 0.32 UI held at tt.
 
 `make plots` redraws every committed plot from its run:
 
@@ -103,11 +107,15 @@ make lane     # figures, training on the model and the whole transistor lane at 
 
 `.ci/run` installs what it needs, runs `make all` and `make test`, runs
 `signoff run` on each configuration in `signoff/`, and prints
-`signoff/pending` and its own CPU time. On 434bf44 it took 53 minutes on 8
-cores and 337 CPU minutes, far more than the plan's 180: the lane and
-model benches each measure the block figures at every corner, and
-clock_path takes 15 to 17 CPU minutes a corner (its runs on c510bce). This is open as `ci_cpu`
-in `signoff/pending`.
+`signoff/pending` and its own CPU time. Each command bench prints its own
+CPU as `cpu_s`. In a fresh clone of 5e3ca79 with an empty HOME it took 44.5
+minutes on 8 cores and 236 CPU minutes (233.9 user and 1.8 system, children
+included), against the plan's 140, and ended in `SIGNOFF OPEN` with exit 0.
+On a two-core machine that is about two hours. The lane bench takes 2100 to
+2280 CPU s a corner (5.5 to 5.9 CPU s a compared bit after its block
+figures and training), the model bench 700 to 760 s, clock_path about 750
+s, and the slicer's 16 seeds about 425 s. This is open as `ci_cpu` in
+`signoff/pending`, with a line for each bench over its share.
 
 Other targets: `make figures` (the tt block figures that the logic bench
 reads, `model/figures_tt.json`), `make logic-tests` (the logic's own slice
