@@ -459,37 +459,40 @@ again, and nothing is cached. A missing deck, an ngspice error or failed
 measure, and a figure that is missing, not a number, printed twice with
 two values or out of its range fail the script.
 
-.. list-table:: Block decks and their CPU time at tt (one core, loaded machine)
+.. list-table:: Block decks and their CPU at tt, ss and ff (the ss and ff lane runs on df70ed9, tt from the same runs)
    :header-rows: 1
 
    * - Deck
      - Figures taken
-     - CPU
+     - CPU (s)
    * - ``benches/driver.sp``
      - pad levels of each de-emphasis code, rise and fall time
-     - 29 s (``drv_t10``, clock-cost branch)
+     - 12, 10, 18
    * - ``benches/slicer.sp``
      - offset before trim, sensitivity, hysteresis, aperture
-     - 28 s before the aperture search (run not recorded)
+     - 28, 25, 27
    * - ``benches/ladder.sp``
      - 64 taps of each selector, settling
-     - 112 s (run not recorded)
+     - 65, 74, 89
    * - ``benches/launch.sp``
      - TX launch delays of data and forwarded clock
-     - 43 s before it drove the real gate (run not recorded)
+     - 35, 36, 45
    * - ``benches/clock_units.sp``
-     - every ``ins_`` figure it prints, four decks side by side
-     - 325, 401, 475 and 647 s (``cu_fin0`` to ``cu_fin3``, clock-cost branch)
-   * - ``benches/fwd_pair.sp``
-     - ``pair_spacing_full_ps`` (not run by the script yet)
-     - about 5 minutes of wall time (run not recorded)
+     - delay-line weights and code-0 delays from the rate mux to the slicer clocks, one transient
+     - 223, 268, 228
+   * - ``benches/duty_units.sp``
+     - duty weights and code-0 delays from the pads through clk_rx and duty_adjust to the rate mux
+     - 27, 30, 33
 
-In the lane runs on 0993be9 the block figures took 1945, 2176 and 1992 s of
-CPU at tt, ss and ff, against a budget of about 4 minutes a corner
-(``clock_path_cost`` and ``ci_cpu`` in the open items). The driver deck runs
-at a 10 ps cap with trapezoidal integration, which moved the model's levels
-by at most 0.17 mV and its edges by under 1 ps against the deck's own
-settings.
+Each ``ins_`` figure is the pad-to-rate-mux delay of the duty deck plus the
+rate-mux-to-slicer-clock delay of the line deck. The line deck holds the
+delay line between duty_adjust's output buffer, div2 and the rate mux on
+one side and phase_split, both slicers and the deserialiser on the other,
+and steps range 1 through code 0 and each single delay bit, then range 0 at
+code 0, in one transient. The script passes ``pace`` and ``tmax`` to these
+two decks as ``.param`` lines in their head. The driver deck runs at a 10
+ps trapezoidal step for its rows and the model alike. The whole set takes
+390 to 443 CPU s a corner against about 300 in the plan (``figures_cost``).
 
 ``make figures`` runs the script at tt_025C_1v80 through ``signoff sim``
 of a one-bench configuration under ``build/figures`` and writes
