@@ -459,7 +459,7 @@ again, and nothing is cached. A missing deck, an ngspice error or failed
 measure, and a figure that is missing, not a number, printed twice with
 two values or out of its range fail the script.
 
-.. list-table:: Block decks and their CPU at tt, ss and ff (the ss and ff lane runs on df70ed9, tt from the same runs)
+.. list-table:: Block decks and their CPU at tt, ss and ff (lane runs on df70ed9)
    :header-rows: 1
 
    * - Deck
