@@ -70,28 +70,20 @@ so 36 bytes compared 248 bits (lane at ss on be5f6bb). The lane sends 37.
 Route
 -----
 
-**Loss tuning at its limit.** The generator reported a skin scale of exactly 10
-and 7.6 dB, the section list holding one loss section a segment. It now holds
-one a section and stops on a target out of reach (``python3
-channel/gen_route.py``).
-
-**Generator against ngspice above 800 MHz.** 9.98 against 10.00 dB, growing to
-0.23 dB at 2 GHz, because the cascade and netlist placed the dielectric
-branches on opposite sides of the coupling inductor. Both are built from one
-element list and agree to 1e-4 dB from 400 MHz to 2 GHz (direct ngspice AC
-run).
+**Route generator.** Loss tuning stopped at 7.6 dB with one loss section a
+segment (now one a section, failing on a target out of reach), and the
+cascade and netlist placed the dielectric branches on opposite sides of the
+coupling inductor (0.23 dB apart at 2 GHz). Both are now built from one
+element list and agree to 1e-4 dB (``channel/gen_route.py``, AC runs).
 
 **Far-end crosstalk too low.** Board-only coupling gave 0.52%. All three
 segments are coupled at Cm/C 0.07 and Lm/L 0.33, giving 4.01% (``signoff sim
 build/dev/chan.toml channel``, all corners).
 
-**Transient blow-up with short T lines.** 4 to 6 ps lossless lines diverged to
-1e215 V under a 10 ps step. Every conductor is an L-C ladder, and 125 ns of
-three lines and two clocks runs in 18 s (direct ngspice runs).
-
-**Coupled victim losing 10.39 dB.** The quiet neighbours took energy from the
-victim. The generator solves the three conductors and tunes the victim alone,
-to 10.00 dB, and Lm/L went to 0.33 to hold 4.01% (direct ngspice AC run).
+**Route transients.** 4 to 6 ps lossless lines diverged under a 10 ps step,
+so every conductor is an L-C ladder. Quiet neighbours took the victim to
+10.39 dB, so the victim alone is tuned to 10.00 dB with Lm/L 0.33 for 4.01%
+(direct ngspice runs).
 
 **Ramp on the C++ step.** An FFT period of 65 ns wrapped the 160 ns skin tail
 around. The period now covers twelve time constants of the slowest branch
@@ -103,16 +95,11 @@ around. The period now covers twelve time constants of the slowest branch
 Measurement code
 ----------------
 
-**Fold width with early bit windows.** A test expected 0.952 UI and got 0.871
-UI, because windows started 0.1 UI early. This is the intended behaviour, now
-stated in ``lanemeas.eye.fold`` (``tests/test_lanemeas.py``).
-
-**Edge interpolation untested.** Swapping ``min`` for ``max`` passed every
-test. A case with both margins failing within one grid step now catches it
-(0.396 against 0.4 UI).
-
-**Latency chosen on a short overlap.** A test with 100 bits picked latency 97
-on 3 bits. ``compare`` takes ``min_bits``.
+**Gaps in the measurement tests.** A fold test assumed windows that start
+on the bit, a swapped ``min`` and ``max`` in the edge interpolation passed
+every test, and ``compare`` picked a latency on 3 overlapping bits. The fold
+is documented, a two-margin case catches the swap, and ``compare`` takes
+``min_bits`` (``tests/test_lanemeas.py``).
 
 **Shared bit grid.** One grid for both slicers read 147 mV where a direct
 search gave 100 mV (tt waveforms of the first CI run). Each slicer is folded
@@ -195,29 +182,21 @@ of a run of 0s on into the pad, 2.21 V at tt and 2.36 V at ff (CI of
 ``gn``, and every pad-side device is judged against its kit range
 (``driver_stress`` and the lane's ``stress_margin_v``, 54cf536).
 
-**Thick-oxide cascodes too large.** ``nfet_g5v0d10v5`` cascodes took 24% of the
-leg and put 895 fF on the pad at tt (driver bench, uncommitted tree). Dropped.
-
-**Isolated p-well cascodes.** Tied to their sources over deep n-well, they put
-495 fF on the pad, and the kit's p-well diode broke the operating point, so
-fixed capacitors stood in (08d07b0). The body junction is judged by VBS at the
-acting source, which the cascodes meet with their bodies at ``vss``
-(80511a4).
-
-**Fast ``gp`` kicked the pull-up drains.** 0.34 V above their n-well at tt
-through the gate capacitance, against 0.1 V. ``gp`` is weak on purpose and
-rises 60 to 90 ps after ``gn`` (stress bench, 17593d9).
+**Pad-side arrangements tried.** Thick-oxide cascodes took 24% of the leg
+and 895 fF of pad (uncommitted tree). Cascodes in isolated p-wells put 495 fF
+on the pad and needed fixed capacitors for the kit's p-well diode, which broke
+the operating point (08d07b0); judged by VBS at the acting source, the
+cascodes meet the range with their bodies at ``vss`` (80511a4). A fast ``gp``
+kicked the pull-up drains 0.34 V above their well, so ``gp`` is weak and
+rises 60 to 90 ps after ``gn`` (17593d9).
 
 **``gn`` lifted by released stacks.** One UI after a 1-to-0 the arm released
 its stack under a data switch still on, and the rising channel lifted ``gn``
-to 2.018 V at ff, code 3 (stress bench at 80511a4). The arm now sits above the
-data switch (91421cd). A NOR of ``gn`` and the arm also met the range, but it
-puts logic into the data path and was not taken (a2d1679).
-
-**Floating middle node below ``vss``.** With the swapped stack a 0 between two
-1s turns both switches off together, and the node went 0.287 V below ``vss``
-at tt against 0.3 V of forward range (91421cd). A MIM capacitor of about 30 fF
-a unit holds it to 0.18 V (2e922ff).
+to 2.018 V at ff (stress bench, 80511a4). The arm now sits above the data
+switch (91421cd). A NOR of ``gn`` and the arm also met the range but puts
+logic into the data path, so it was not taken (a2d1679). With the swap a 0
+between two 1s floated the middle node 0.287 V below ``vss`` at tt, so a MIM
+capacitor of about 30 fF a unit holds it to 0.18 V (2e922ff).
 
 .. Add new driver notes above this line.
 
@@ -427,28 +406,19 @@ benches/logic.py``).
 mean is rounded down.
 
 **Lossy route timing out in the wrong step.** A pole closes the eye's width
-before its height, so ``lossy_route`` timed out in step 2. The case runs 2.45
-times the skin loss at -2 dB, and all three slices time out in step 3
-(``signoff sim signoff/ulldq.toml logic`` on 389762b). A flat loss, a pole
-on the 13 dB route and a shelf did not split the steps. Scaling the skin loss
-did: all three slices reached step 3 at 1.95 to 2.1 times at -6 dB and 2.3
-to 2.5 times at -2 dB, the only window without a hole (``ulldq_model case
---name lossy_route`` and a study program kept out of the project, figures of
-afd89ee). On the figures of 09ecf21 the window is 2.35 to 2.45, so remade
-figures can move the case out of it.
+before its height, so ``lossy_route`` timed out in step 2. Scaling the skin
+loss splits the steps: at -2 dB and 2.45 times the skin loss all three slices
+time out in step 3 (``signoff sim signoff/ulldq.toml logic`` on 389762b). The
+window is 2.35 to 2.45 on the figures of 09ecf21 (``ulldq_model case --name
+lossy_route`` sweeps), so remade figures can move the case out of it.
 
-**Lock retried with no outcome.** ``lock_fail`` was cleared on the edge at
-which the sequencer first sampled it, so a retried lock left S_LOCK ready with
-neither flag (``lock_retry`` on ee2f949). It now clears while the checker is
-off (1d1dbbb).
-
-**Lock step with no time-out.** Mission mode written during the seek left
-S_LOCK busy for good (``lock_mission_seek`` on ee2f949). S_LOCK times out
-after 160 word clocks as step 6 (1d1dbbb).
-
-**``timeout`` beside ``ready``.** A rate change from the fail state kept the
-old time-out flag (``rate_from_fail`` on ee2f949). Every command taken clears
-it (1d1dbbb).
+**Lock step faults.** A retried lock ended ready with neither flag, because
+``lock_fail`` cleared on the edge the sequencer first sampled it; mission mode
+written during the seek left S_LOCK busy for good; and a rate change from the
+fail state kept ``timeout`` (``lock_retry``, ``lock_mission_seek`` and
+``rate_from_fail`` failing on ee2f949). ``lock_fail`` now clears while the
+checker is off, S_LOCK times out after 160 word clocks as step 6, and every
+command taken clears ``timeout`` (1d1dbbb).
 
 .. Add new logic notes above this line.
 
@@ -595,33 +565,14 @@ lane_cost
 ~~~~~~~~~
 
 The plan allows 3 CPU s a compared bit. Most of the time is device loading
-at about 118 points a ns, the 10 ps cap set by the delay line's accuracy.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Change
-     - CPU a compared bit at tt
-     - Run
-   * - XSPICE byte source, 5 ps cap
-     - 13.0 s
-     - ``signoff sim signoff/ulldq.toml lane`` on 0b304ec
-   * - PWL sources, 10 ps cap, bypass, 30 bytes
-     - 5.9 s
-     - same, on the deck of e7b27c4 (commit of the run not recorded)
-   * - cascoded driver and duty adjuster in the slice
-     - 9.4 s on a loaded machine
-     - same, on 5d86a6a
-   * - ``reltol=2e-3 abstol=1e-10 vntol=1e-5``
-     - 7.7 s
-     - same, on 5d86a6a with the change of a04db24
-
-Caps of 12 and 20 ps moved the slicer clocks by 5.6 and 40.6 ps and were not
-taken. Fewer bits or skipped bits, a cheaper start and fewer vectors each
-save under 5%.
+under a 10 ps cap, which the delay line's accuracy sets. Earlier steps took
+it from 13.0 s (XSPICE byte source, 5 ps cap, 0b304ec) to 5.9 s (PWL
+sources, bypass, e7b27c4's deck) and back to 7.7 to 9.4 s with the cascoded
+driver and duty adjuster (5d86a6a, loaded machine). Caps of 12 and 20 ps
+moved the slicer clocks by 5.6 and 40.6 ps then.
 
 Later attempts, each against a tight run of the same deck on the same tt
-codes (30 bytes, ``build/runs/exp.py`` beside the lane bench, 702f700):
+codes (30 bytes, a run script kept out of the project, 702f700):
 
 .. list-table::
    :header-rows: 1
@@ -650,30 +601,13 @@ codes (30 bytes, ``build/runs/exp.py`` beside the lane bench, 702f700):
 clock_path_cost and ci_cpu
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-.. list-table::
-   :header-rows: 1
-
-   * - Change
-     - Figure
-     - Run
-   * - four clock_path transients a corner
-     - 56 minutes at tt on a loaded core
-     - ``clock_path``, RX clock path repair
-   * - one clock_path transient, bypass
-     - 1019 s at tt
-     - ``clock_path`` on the clock-cost branch (merged in e8839cb)
-   * - unit settings sized by pace, driver deck at a 10 ps cap
-     - units 325 to 647 s a part, driver 145 to 29 s
-     - ``cu_fin0`` to ``cu_fin3`` and ``drv_t10`` on the same branch
-   * - unit deck in one transient
-     - 1644 s against 1725 s at tt
-     - branch ``units-cost``
-   * - whole CI
-     - 337 CPU minutes, 53 minutes on 8 cores
-     - CI of 434bf44
-
-Coarser caps and truncation settings moved the unit delays by 18 to 217 ps
-and were not taken.
+Earlier rounds took clock_path from four transients (56 minutes at tt on a
+loaded core) to one of 1019 s (clock-cost branch, merged in e8839cb), sized
+the unit settings by pace (325 to 647 s a part) and put the model's driver
+deck at a 10 ps cap (145 to 29 s). A one-transient unit deck saved 5% (1644
+against 1725 s, branch ``units-cost``). Coarser caps and truncation settings
+moved the unit delays by 18 to 217 ps and were not taken. CI took 337 CPU
+minutes and 53 minutes on 8 cores (CI of 434bf44).
 
 .. list-table:: This round
    :header-rows: 1
