@@ -367,7 +367,7 @@ steps moved by at most 2.7 ps and the duty steps by 1.8 ps (97b7919).
 
 **Driver fault above the row.** The deliberate arm slip takes ``margin_ui``
 at tt from 0.376 to 0.275 UI, still above the specification's 0.25 UI (model
-bench on a patched copy of 5946592's parent). It is judged by the timing
+bench at tt on a patched copy of 8884abf). It is judged by the timing
 budget's 0.32 UI held at tt.
 
 .. Add new model notes above this line.
