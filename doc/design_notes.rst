@@ -635,7 +635,8 @@ CPU by bench, before and after this round. Before: CI of 702f700 (296 CPU
 minutes, 45 minutes on 8 cores), with the block figures from
 ``model_figures.py`` at 702f700 and clock_path from its runs on c510bce.
 After: CI of 5e3ca79 (236 CPU minutes, 44.5 minutes on 8 cores), each
-command bench's ``cpu_s``. The deck benches print no CPU, and their after
+command bench's ``cpu_s``; CI of 375e211 gave the same figures in 197 CPU
+minutes. The deck benches print no CPU, and their after
 figures are the ``signoff sim`` runs named.
 
 .. list-table::

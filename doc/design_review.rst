@@ -456,8 +456,9 @@ changed for them added CP1 to CP4.
        s at tt, clock_path 902 to 781 s, the driver deck 210 to 20 s, the
        lane 6.44 to 5.05 CPU s a bit on the same codes. Not within budget
        yet.
-     - CI of 5e3ca79: 236 CPU minutes, 44.5 minutes on 8 cores. The CPU
-       table in the design notes. Open under ``ci_cpu``.
+     - CI of 375e211: 197 CPU minutes, 38 minutes on 8 cores (236 and 44.5
+       on 5e3ca79). The CPU table in the design notes. Open under
+       ``ci_cpu``.
    * - LM9
      - The route's stored current lifts the TX pad to 2.21 V at tt and
        2.36 V at ff, past the thin-oxide pull-up's range.

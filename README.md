@@ -108,13 +108,17 @@ make lane     # figures, training on the model and the whole transistor lane at 
 `.ci/run` installs what it needs, runs `make all` and `make test`, runs
 `signoff run` on each configuration in `signoff/`, and prints
 `signoff/pending` and its own CPU time. Each command bench prints its own
-CPU as `cpu_s`. In a fresh clone of 5e3ca79 with an empty HOME it took 44.5
-minutes on 8 cores and 236 CPU minutes (233.9 user and 1.8 system, children
-included), against the plan's 140, and ended in `SIGNOFF OPEN` with exit 0.
-On a two-core machine that is about two hours. The lane bench takes 2100 to
-2280 CPU s a corner (5.5 to 5.9 CPU s a compared bit after its block
-figures and training), the model bench 700 to 760 s, clock_path about 750
-s, and the slicer's 16 seeds about 425 s. This is open as `ci_cpu` in
+CPU as `cpu_s`. In a fresh clone of 375e211 with an empty HOME it took 38
+minutes on 8 cores and 197 CPU minutes (195.4 user and 1.6 system, children
+included), against the plan's 140, and ended in `SIGNOFF OPEN` with exit 0
+and the same figures as the run on 5e3ca79 in the table above, which took
+44.5 minutes and 236 CPU minutes. CPU time moves by about a fifth between
+such runs on this machine. On a two-core machine that is 100 to 120
+minutes. In the run on 375e211 the lane bench took 1797 to 1944 CPU s a
+corner (4.9 to 5.1 CPU s a compared bit after its block figures and
+training), the model bench 512 to 549 s, and the channel bench 36 to 39 s.
+clock_path takes about 750 s a corner and the slicer's 16 seeds about 425 s
+(their own runs, named in the design notes). This is open as `ci_cpu` in
 `signoff/pending`, with a line for each bench over its share.
 
 Other targets: `make figures` (the tt block figures that the logic bench
