@@ -37,20 +37,12 @@ trained ``duty_adjust`` after ``clk_rx`` was added (5febc94).
 **Whole lane too slow.** The first all-transistor lane had not finished after
 30 minutes. KLU took a 3 ns piece from 128 s to 47 s, so the deck selects it.
 
-**Late receiver missed.** The RX clock started 16 ns after the TX clock and
-the comparison searched no negative latency (69 errors in 151 bits,
-``swap.sh full2``). ``lanemeas.bits.compare`` takes a lowest latency, and the
-same waveforms gave 160 bits with no error.
-
-**Forwarded clock losing its first edges.** The pair was parked at full
-differential, so ``clk_rx`` saw no crossing for 16 ns after the gate opened
-(``swap.sh full2``). The replica now parks both legs high (5febc94).
-
-**Pair unparked at the operating point.** The park latch has no state at a DC
-operating point, and the lane came up with ``ckp_tx`` at 0.870 V, keeping the
-received legs 0.13 V apart for tens of ns (copy of a tt lane deck of the
-model's codes). A ``.nodeset`` was dropped by gmin stepping, so an ``.ic`` on
-the latch is used, through the warm start away from 25 C (f4b3f6b).
+**Clock start-up in the lane.** A receiver starting 16 ns late needed a
+negative latency in ``compare`` (160 bits with no error then), a pair parked
+at full differential hid the first edges for 16 ns (both legs now park high,
+5febc94), and the park latch has no DC state, so the lane starts with an
+``.ic`` on it through the warm start (f4b3f6b). All from ``swap.sh full2`` and
+copies of a tt lane deck.
 
 **No ff operating point.** The ff lane stopped with ``timestep too small`` at
 ``xckn`` (CI of 5be69bc). An operating point at 25 C is run first and its node
@@ -147,34 +139,24 @@ serialiser --corner ss_110C_1v71``).
 Driver and termination
 ----------------------
 
-**Strong legs released early.** The arm path was 130 ps faster than the data
-path, giving -3.8 dB for -6 dB. The arm path got four stages and the data path
-a small input inverter, -6.04 dB (``benches/driver.sp``, direct, tt).
+**Arm timing.** The arm path ran 130 ps ahead of the data path (-3.8 dB for
+-6 dB), and arm gates on ``dprev`` directly loaded it with 62 fF. The arm path
+has four stages behind a 15 fF input, the data path a small input inverter,
+and wider final arm inverters bring the skew to 11, 18 and 17 ps at tt, ss and
+ff (``benches/driver.sp``, direct and signoff runs).
 
-**Arm gates on ``dprev`` directly.** 62 fF of input load and still 32 ps late.
-The four-stage arm keeps ``dprev`` at 15 fF (direct run, tt).
-
-**Arm edge behind the data edge.** 26, 39 and 33 ps at tt, ss and ff. Wider
-final arm inverters and NOR NMOS gave 11, 18 and 17 ps (``arm_skew_ps``,
-signoff runs of ``benches/driver.sp``).
-
-**Pad capacitance differing by simulator mode.** 95 fF direct against 64 fF
-under ``signoff sim``, because the poly model needs ``ngbehavior=hsa``, now in
-the block folder's ``.spiceinit``.
-
-**525 fF from single-finger junctions.** Junction areas were rewritten for
-fingered devices, 303 and 355 fF with pull-ups and pull-downs on
+**Driver bench readings.** The poly model needs ``ngbehavior=hsa`` (95 fF
+direct against 64 fF under ``signoff sim``), single-finger junction areas gave
+525 fF (303 and 355 fF once rewritten), and the low level read after the legs
+released gave short edges. The block folder's ``.spiceinit`` sets the mode,
+the junctions follow the fingers, and the bench takes the first 0's minimum
 (``benches/driver.sp``, tt).
-
-**Edges measured on part of the swing.** The low level was read at 4.5 ns,
-after the legs released (30 and 22 ps). The bench takes the first 0's
-minimum, 35 and 46 ps (signoff run, tt).
 
 **Pull-down switches above 1.95 V.** Near-end crosstalk lifts the pad to 2.32 V
 at ff, all of it across the pad-side switch. Every pull-down leg starts with
 an NMOS cascode at ``vddq`` (264cb16, ``make stress``), which leaves the
 switches at 1.75 V or less and costs rising edge (36 to 96 ps at tt,
-``driver_edges``). The pull-up side is in the table below.
+``driver_edges``).
 
 **Pad above VDDQ on runs of 1s.** The route's skin ladders carry the current
 of a run of 0s on into the pad, 2.21 V at tt and 2.36 V at ff (CI of
@@ -208,19 +190,12 @@ string's resistance at tap0 and the two 1 pF holds. Four 5.73 um segments a
 unit and 8 and 16 um switches gave 65.8 ns at tt and 83.3 ns at ss
 (``benches/ladder.sp``). The 50 ns target is not met.
 
-**Slicer repeating its decision.** A NAND latch on the outputs loaded them by
-state, and +5 mV after -5 mV did not resolve (slicer testbench, tt). Both
-outputs are buffered by inverters.
-
-**Hysteresis through the pull-ups.** 4.5, 2.4 and 8.5 mV at tt, ss and ff. A
-second inverter drives the pull-ups, 0.15, 0.20 and 0.15 mV.
-
-**Offset sigma 10.7 mV.** The input pair had little gain at 1.35 V of common
-mode. A 6/0.25 um pair and 3/0.2 um latch NMOS gave 8.1 mV at tt and 8.8 mV
-at ss (16 seeds each), and kickback rose from 7.7 to 10 mV.
-
-**Hysteresis from the output reset.** After upsizing, 1 um resets left 2.0 mV
-at ss. At 1.5 um it is 0.2 mV.
+**Slicer first cut.** A NAND latch loaded the outputs by state (+5 mV after
+-5 mV did not resolve), the pull-ups and 1 um output resets left 2.0 to 8.5 mV
+of hysteresis, and a weak input pair gave 10.7 mV of offset sigma (slicer
+testbench). The outputs are buffered, a second inverter drives the pull-ups,
+the resets are 1.5 um (0.2 mV), and a 6/0.25 um pair gives 8.1 and 8.8 mV of
+sigma at tt and ss over 16 seeds, with kickback up from 7.7 to 10 mV.
 
 **Model sampling at the decision.** The model sampled 82 ps after the slicer
 clock edge, so training put the slicers 0.24 UI early (tt lane on 0993be9, tt
@@ -243,60 +218,41 @@ now adds an equal second half, transmission gates sit between inverter pairs
 (under 2 ps), every node outside the loaded pairs has a short edge, and 5 um
 PMOS in both output inverters keep the skew within 5.1 ps.
 
-**Runts and first edges in the bench.** The first edge came 15 ps late and a
-runt first pulse lost edges at code 125 (``e1.sp``, ``c125.sp``, ss). The
-delay-line bench skips the first edge and matches edges in a window.
+**Delay-line bench artefacts.** The first edge came 15 ps late and a runt
+first pulse lost edges at code 125 at ss, and a 50 ps print step moved code 64
+by 54 ps. The bench skips the first edge, matches edges in a window and prints
+at 20 ps (``e1.sp``, ``c125.sp``, ``speed.sp``).
 
-**Print step moving the delay.** 50 ps moved code 64 by 54 ps (``speed.sp``).
-The delay-line bench uses 20 ps.
+**Duty and delay codes.** The duty adjuster jumped from 567 to 720 ps at code
+0 between two modes, its steps varied from 8 to 20 ps by unit position, and a
+delay carry from 64 to 63 left a 200 ps runt. A set-reset latch set by the
+reference line and cleared by the trim line replaced the modes, units sit on
+rising nodes with the low bits spread (7.8 to 9.6 ps at every corner), and
+every pair holds units of bits 6, 5 and 4 and one lower bit (798bd27).
 
-**Duty adjuster jumping at code 0.** 567 to 720 ps from code -1 to 0, two modes
-switching through different stacks. A set-reset latch set by the reference
-line and cleared by the trim line replaced it.
+**clock_path counting errors.** Misnamed waveform files, pulses in flight
+counted as lost, a decision after the run's end, unrounded half-rate counts
+and a missed latched edge (798bd27 to cc1d1a7) were fixed in the script. 6 of
+8 pulses were lost at ss when the receiver was enabled 3 ns before the
+opening, so it is enabled at 0.2 ns and bring-up opens the gate once.
 
-**Duty step by unit position.** 20 ps at code 15 to 16 against 8 ps. Units sit
-only on rising nodes and the low bits are spread, 7.8 to 9.6 ps at every
-corner (direct sweep).
+**Unit and duty readings.** Code 64 read 59.9 ps short when the measured
+edge's opposite edge had crossed at the old code (69197a6), duty figures taken
+across the receiver followed its drift (0.078 UI, 15 reversals) and are taken
+across ``duty_adjust`` alone (0.401 UI, 0.0133 UI step, 9a9d313), and the old
+unit deck's second base reading came 11 and 23 ps late. Two fixtures without
+a second base reading replaced that deck (97b7919).
 
-**Carry cutting a pulse.** Code 64 to 63 left a 200 ps runt (``clock_path``,
-tt). Every pair holds units of bits 6, 5 and 4 and one lower bit (798bd27).
-
-**Bench counting errors.** Waveform files named ``clock_path_`` (``{$run}``
-fixed it), 6 pulses in flight counted as lost at range 1 (ea863e5), the last
-decision after the run's end at ss (f33e49c), three half-rate duty settings a
-period off from unrounded counts (875b034), and an opening's latched edge
-missed (cc1d1a7).
-
-**First opening after power-up.** 6 of 8 pulses lost at ss with the receiver
-enabled 3 ns before. It is enabled at 0.2 ns and bring-up opens the gate once
-(``clock_path``, ss).
-
-**Unit settings remembering the last pulse.** Code 64 read 59.9 ps short on
-the odd slicer (``cu_ref0`` against ``cu_fin0``). The measured edge must have
-its opposite edge after the change (69197a6).
-
-**Duty figures following the receiver's drift.** 0.078 UI with 15 reversals.
-The step is taken across ``duty_adjust`` alone, 0.401 UI range and 0.0133 UI
-step (9a9d313, tt).
-
-**Receiver out of saturation at the top.** At ss the old pair had 0.08 V at a
-1.71 V common mode and its delay moved 136 ps with common mode. Poly loads,
-a standard-Vt pair and a cross-coupled pair on its own tail hold it to 13 to
-26 ps (e082fcc, ``clk_rx`` runs). A first cut gave under 1 mV of hysteresis
-and a half-size tail let the parked pair's ripple make 35 edges at
-ff_110C_1v71. An 8 um pair on three quarters of the tail fixed both.
-
-**Receiver current while disabled.** 93 uA at ss and 214 uA at ff. A header on
-the first mirror brings it to 21 nA (697818c, direct run).
+**Receiver at the top of its range.** At ss the old pair had 0.08 V at a
+1.71 V common mode and its delay moved 136 ps with common mode. Poly loads, a
+standard-Vt pair and a cross-coupled pair on its own tail (8 um, three
+quarters of the tail, after a first cut with under 1 mV of hysteresis) hold it
+to 13 to 26 ps (e082fcc), and a header on the first mirror cuts the disabled
+current from 93 to 214 uA to 21 nA (697818c).
 
 **Duty steps at code 127.** At duty -32 the 260 ps pulses were lost in the
 line (``clock_path``, tt). The duty steps run at code 0, and a long code with
 a strongly negative duty code stays open (``clock_duty_code127``).
-
-**Base reading drifting.** The second base setting read 11.2 and 22.7 ps late
-(``cu_fin0``, ``cu_fin1``), because the rebase edge was still in the line when
-the code stepped. The unit decks were replaced by two fixtures without a
-second base reading (97b7919).
 
 **Launch deck hiding the gate's duty error.** Two inverters stood in for
 ``clk_gate`` and read 3.7 ps, while the loaded gate loses about 20 ps. The
@@ -317,22 +273,12 @@ ps at ss_n20C_1v71, past the 0.5 ns window behind duty_adjust. The window is
 Link model and block figures
 ----------------------------
 
-**Recovered gmin step failing the figures.** The ff driver deck stopped on a
-warning. The script fails only on errors, failed measures and interrupted
-runs (0ea6dfc).
-
-**Clock-units deck unreadable.** It stopped on ``duty_adjust`` missing from
-the cell list, then ``RHS inf``, then 42 failed measures, then ``tdec``
-printed twice (``make figures``). The script reads only the echoed figures
-(f14a6cb) and ``model/figures_tt.json`` was first written at 3594125.
-
-**Driver edge table 2% high.** The moving average summed one sample too many.
-It now sums its exact width, under a unit test (``ulldq_model run --slices
-1``, development figures).
-
-**Wake lost behind a late byte clock.** The model loaded the word register half
-a byte late. It follows ``levels/deserialiser.spice``, and wake locked after 10
-word clocks (``ulldq_model case --name idle_wake``, development figures).
+**Figure script and model faults.** The script stopped on a recovered gmin
+warning and on the old unit deck's repeated ``meas`` names, so it fails only
+on errors, failed measures and interrupted runs and reads echoed figures
+(0ea6dfc, f14a6cb). The model's edge average summed one sample too many, and
+its word register loaded half a byte late, which lost wake (unit test,
+``ulldq_model case --name idle_wake``).
 
 **Training on aligned PRBS.** All slices trained on one PRBS7, so crosstalk
 moved every edge alike and mission margin fell from 0.65 to 0.28 UI
@@ -355,9 +301,10 @@ had the largest margin (0.343 against 0.263 and 0.192 UI at 0 and -4 dB)
 (``python3 benches/model.py --deemphasis`` on the ss figures of 0993be9).
 This stays open (``deemphasis_6db_ss``).
 
-**13 dB margin at ss.** ``margin_13db_ui`` was 0.073 UI at ss on 0993be9, and
-on a77d516 the 13 dB training did not finish on every slice. The row is a
-stretch and gates nothing.
+**Model agreement lost at ff.** With the held pull-up the lane's ff eye stayed
+at 141.9 mV while the model's rose to 172.3 mV, 21.4% against 20% (CI of
+375e211; 14.4% on a77d516). The model still ends the route in an ideal 40 ohm
+with one source impedance (LM1, CP3), which the next round replaces.
 
 **Unit weights on the whole receive path.** Four clock-units transients of
 1.1 GB took 1553 CPU s at tt (``model_figures.py`` at 702f700). The delay-line
@@ -378,8 +325,11 @@ Logic training
 These runs are ``make logic-tests`` (slice bench) and ``ulldq_model case`` on
 the model's test figures unless named.
 
-**Codes let go a cycle early.** The delay stepped away for one word clock when
-training ended. The override holds through the store cycle.
+**Codes let go and stale registers.** The delay stepped away for one word
+clock when training ended, a stale UI of 60 codes refused the true 43, and
+rounding the mean up cost 0.03 UI on the ff units. The override holds through
+the store cycle, the UI check uses a nominal 50 codes (38 to 75), and the mean
+is rounded down.
 
 **Coarse pairs cut by the line's ends.** Timed out at 0.6 and 0.8 UI of phase.
 Windows are clipped at the ends and pairs an eighth of a UI clear win
@@ -388,9 +338,6 @@ Windows are clipped at the ends and pairs an eighth of a UI clear win
 **Duty trial with no room.** Wide eyes and 0.30 UI of duty error timed out in
 step 4. The UI is measured from like edges and the odd window moves with the
 trial, within 0.013 UI.
-
-**Stale UI register.** A UI of 60 codes refused the true 43. The check uses a
-nominal 50 codes (38 to 75), within 0.020 UI.
 
 **No duty effect at 0.8 Gb/s.** ``div2`` takes rising edges only, so every
 slice timed out in step 4 (ff clock units). Fine centring at 0.8 Gb/s ends
@@ -401,9 +348,6 @@ after its first scan (f6bf798), and ``margin_half_ui`` read 0.673
 0.80 delay codes, and ``phase_duty_ff`` timed out at 6/8 UI. The window moves
 6 codes, worst 0.039, 0.049 and 0.043 UI (6bf1b08, ``python3
 benches/logic.py``).
-
-**Rounding the mean up.** It cost 0.03 UI of margin on the ff units, so the
-mean is rounded down.
 
 **Lossy route timing out in the wrong step.** A pole closes the eye's width
 before its height, so ``lossy_route`` timed out in step 2. Scaling the skin
@@ -452,6 +396,9 @@ driver's resistance from their benches at the corner.
    * - sampling at clock edge plus aperture
      - 0 / 0.103, 74.8 and 71.3 mV
      - same command on a77d516
+   * - held pull-up, unit-weight fixtures, 264 bits
+     - 0 / 0.061, 65.4 and 61.7 mV
+     - CI of 375e211
 
 .. Add new eye_width attempts above this line.
 
@@ -489,6 +436,9 @@ the neighbours' phase (``lane_neighbour_phase``), which must land together.
    * - model clock terms and neighbours on the victim's edges
      - 0.029 / 0.046 at tt, 0.041 / 0.039 at ss, not run at ff
      - lane on branch ``timing-lane`` at 7ff8d7b
+   * - held pull-up, unit-weight fixtures (no clock terms)
+     - 0.080 / 0.063 at tt, -0.120 / -0.042 at ss, none / 0.202 at ff
+     - CI of 375e211
 
 The ``timing-lane`` launch deck held 2.8 GB and was killed beside CI (CI of
 434bf44), so it must shrink before it lands.
