@@ -158,10 +158,13 @@ cbclk bclk_rx 0 10f
 
 * KLU factors the coupled route cells several times faster. With both legs
 * parked high the pull-down stacks of the clock drivers float, and rshunt
-* gives them a path to ground. The delay line adds up its stages' truncation
-* error, so the step stays capped at 10 ps. A 20 ps cap moved duty_adjust's
-* unit weights by up to 3 ps and gave the duty code a reversal at tt. Bypass
-* with the looser abstol and vntol saves a fifth of the time.
+* gives them a path to ground. duty_adjust and the delay line add up the
+* truncation error of every loaded stage, and it grows about with the square
+* of the step. Against a run at a 5 ps cap with default tolerances, this
+* 10 ps cap makes every insertion delay 6 to 11 ps longer and the duty step
+* 0.002 UI larger at tt. A 7 ps cap keeps them within 4.4 ps and a 20 ps cap
+* makes them 19 to 41 ps longer. Bypass with the looser abstol and vntol
+* saves a fifth of the time.
 * The supplies start at 0 V, where every node is defined, and the operating
 * point converges by Newton iteration alone (about 250 iterations at ff, so
 * itl1 is raised). The park latch has no state at a DC point with the
