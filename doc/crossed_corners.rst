@@ -537,3 +537,62 @@ the present bench (1 ns edge window, ramped start) on 5946592 with
 
 With these, clock_path meets its rows at all five crossings. The reference
 settling at ``ss_n20C_1v71`` (above) was not run again and stays listed.
+
+The clock path at ss_n20C_1v89 on the present driver
+----------------------------------------------------
+
+The driver gained its held pull-up after the run on 2bcf4a2, and the
+forwarded pair is driven by two of them. We ran the bench once more at
+``ss_n20C_1v89`` on 7f1a453 with ``signoff sim benches/crossed.toml
+clock_path --corner ss_n20C_1v89 --samples 0 -j 1``. Its entry in
+``benches/crossed.toml`` is still the same as in ``signoff/ulldq.toml``, and
+the clock path's own blocks and schedule are those of 2bcf4a2.
+
+.. list-table:: clock_path at ``ss_n20C_1v89``
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - 2bcf4a2
+     - 7f1a453
+   * - ``lost_pulses``
+     - 0
+     - 0
+     - 0
+   * - ``divider_slip``
+     - 0
+     - 0
+     - 0
+   * - ``duty_range_ui``
+     - at least 0.30
+     - 0.438
+     - 0.438
+   * - ``duty_step_ui``
+     - at most 0.02
+     - 0.0147
+     - 0.0151
+   * - ``duty_reversals``
+     - 0 (monotonic)
+     - 0
+     - 0
+   * - ``first_edge_ps``
+     - (none set)
+     - -230
+     - -240
+   * - ``delay_range_full_r0_ui``, ``delay_range_full_r1_ui``
+     - at least 2.0
+     - 2.67, 5.34
+     - 2.67, 5.34
+   * - ``ins_full_r0_0_even_ps``, ``ins_full_r1_127_even_ps``
+     - (none set)
+     - 4795, 10280
+     - 4798, 10290
+   * - ngspice analysis time (CPU s)
+     - 300 (plan)
+     - 874
+     - 538
+
+Every row is met again. The step cap and tolerances are unchanged, and the
+CPU time is still above the plan's line. We did not trace the drop from
+874 s, since both the driver netlist and the machine's load differ between
+the two runs.
