@@ -156,7 +156,7 @@ cq6 q6 0 10f
 cq7 q7 0 10f
 cbclk bclk_rx 0 10f
 
-* KLU factors the coupled route cells several times faster. With both legs
+* KLU suits the long ladders of the two routes. With both legs
 * parked high the pull-down stacks of the clock drivers float, and rshunt
 * gives them a path to ground. duty_adjust and the delay line add up the
 * truncation error of every loaded stage, and it grows about with the square

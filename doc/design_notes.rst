@@ -445,41 +445,15 @@ The ``timing-lane`` launch deck held 2.8 GB and was killed beside CI (CI of
 
 .. Add new slicer_phase attempts above this line.
 
-margin_half at ss
-~~~~~~~~~~~~~~~~~
+Closed rows
+~~~~~~~~~~~
 
-.. list-table::
-   :header-rows: 1
-
-   * - Change
-     - ``margin_half_ui`` at ss
-     - Run
-   * - new receiver, parked start
-     - 0.593 UI
-     - ``ulldq_model run`` on the ss lane's figures, 0993be9
-   * - sampling at clock edge plus aperture
-     - none, slices 12 and 15 time out in fine centring
-     - ``ulldq_model run`` on the ss lane's figures, a77d516
-   * - clock units in one transient
-     - none, one slice times out
-     - model run on branch ``units-cost``
-   * - line and duty fixtures, final driver
-     - 0.608 UI, met
-     - ``signoff sim signoff/ulldq.toml model --corner ss_110C_1v71`` on 5946592
-
-Why two slices timed out on the earlier figures was not found. The row is met
-on the present figures, so it is no longer open.
-
-.. Add new margin_half attempts above this line.
-
-driver_pullup_stress
-~~~~~~~~~~~~~~~~~~~~
-
-Before this round the pull-up PMOS saw 2.32 V of gate and 0.58 V of junction
-forward bias at ff (``make stress`` at 264cb16). Tying the pull-up arms on
-gave 1.96 V and 0.22 V, and a weaker ``gp`` driver lowered the pad to 2.02 V
-at the cost of the fall (direct runs). The held pull-up and the later driver
-notes above met every range (``pad_device_range``), so the row is closed.
+``margin_half`` at ss timed out on two slices in fine centring on the figures
+of a77d516 (the cause was not found) and reads 0.608 UI on the line and duty
+fixtures (``signoff sim signoff/ulldq.toml model --corner ss_110C_1v71`` on
+5946592). The driver's pull-up saw 2.32 V of gate and 0.58 V of forward bias
+at ff (``make stress`` at 264cb16), and the held pull-up and the driver notes
+above met every range (``pad_device_range``).
 
 clock_path_ss
 ~~~~~~~~~~~~~
