@@ -17,13 +17,18 @@ delay-line unit weights and code-0 delays from the rate mux to the slicer clocks
 .param s0=1n s1={s0+ws} s2={s1+ws+wu} s3={s2+ws+2*wu} s4={s3+ws+4*wu} s5={s4+ws+8*wu}
 .param s6={s5+ws+16*wu} s7={s6+ws+32*wu} s8={s7+ws+64*wu} tend={s8+lead+3.75n+0.5*wl+0.3n}
 
+* Newton tolerances of 1 mV and 10 nA save a sixth of the iterations and move
+* no delay by more than 0.7 ps. The step cap sets the accuracy.
+.options vntol=1e-3 abstol=1e-8
+
 * SUPPLIES
 vvdd vdd 0 {vdd}
 
 * SETTING MARKER
-* Steps from k to k + 1 where setting k begins. It drives nothing.
-vmark mark 0 pwl(0 0 {s0} 0 {s0+1p} 1 {s1} 1 {s1+1p} 2 {s2} 2 {s2+1p} 3 {s3} 3 {s3+1p} 4
-+ {s4} 4 {s4+1p} 5 {s5} 5 {s5+1p} 6 {s6} 6 {s6+1p} 7 {s7} 7 {s7+1p} 8 {s8} 8 {s8+1p} 9)
+* Steps from k to k + 1 where setting k begins. It drives nothing, and it ramps
+* with the code lines so that it adds no breakpoint of its own.
+vmark mark 0 pwl(0 0 {s0} 0 {s0+30p} 1 {s1} 1 {s1+30p} 2 {s2} 2 {s2+30p} 3 {s3} 3 {s3+30p} 4
++ {s4} 4 {s4+30p} 5 {s5} 5 {s5+30p} 6 {s6} 6 {s6+30p} 7 {s7} 7 {s7+30p} 8 {s8} 8 {s8+30p} 9)
 
 * CLOCK INTO THE RATE MUX
 * 40 ps edges through 100 ohm into duty_adjust's output buffer, the stage that

@@ -134,7 +134,11 @@ alter vodd2 dc = 0
 alter vodd3 dc = 0
 alter vodd4 dc = 0
 alter vodd5 dc = 0
-tran 20p 820n 0 100p
+* The references settle over tens of ns, so the step is left to reltol and
+* capped at 1 ns. The record is resampled every 20 ps to time the 1 mV band.
+save vref_even vref_odd
+tran 20p 820n 0 1n
+linearize vref_even vref_odd
 
 * A run that never settles reads as the full 100 ns window.
 let window = (time gt 20.05n) * (time lt 120n)

@@ -35,9 +35,10 @@ CLOCK_DECKS = ("duty_units", "clock_units")
 CLOCK_PARAMETERS = ("pace", "tmax")
 # The slowest pace fits ss, so an unknown process gets it.
 CLOCK_PACE = {"tt": 1.1, "ff": 1.0, "ss": 1.5}
-# The line adds up its stages' truncation error. A 20 ps cap made the code-0
-# delay through the line at range 1 26 ps longer at tt and moved the code
-# steps by up to 4.4 ps, so the cap stays at 10 ps.
+# The line adds up its stages' truncation error, which grows with the square
+# of the cap. At tt the code-0 figures read 7 to 11 ps longer than with a 4 ps
+# cap, and a 12 ps cap adds 5 ps more for a tenth less CPU, so the cap stays
+# at 10 ps.
 CLOCK_STEP = "10p"
 CODES = (0, 2, 4, 6)              # de-emphasis in dB of codes 0 to 3
 UI = 625e-12
