@@ -18,7 +18,7 @@ delay-line unit weights and code-0 delays from the rate mux to the slicer clocks
 .param s6={s5+ws+16*wu} s7={s6+ws+32*wu} s8={s7+ws+64*wu} tend={s8+lead+3.75n+0.5*wl+0.3n}
 
 * Newton tolerances of 1 mV and 10 nA save a sixth of the iterations and move
-* no delay by more than 0.7 ps. The step cap sets the accuracy.
+* no figure by more than 1 ps. The step cap sets the accuracy.
 .options vntol=1e-3 abstol=1e-8
 
 * SUPPLIES

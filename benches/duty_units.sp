@@ -14,7 +14,7 @@ duty-adjust unit weights and code-0 delays from the clock pads to the rate mux
 .param tend={s7+du+2*tper}
 
 * Newton tolerances of 1 mV and 10 nA save a sixth of the iterations and move
-* no delay by more than 0.2 ps. The step cap sets the accuracy.
+* no figure by more than 1 ps. The step cap sets the accuracy.
 .options vntol=1e-3 abstol=1e-8
 
 * SUPPLIES
