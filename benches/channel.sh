@@ -7,6 +7,7 @@ set -euo pipefail
 
 root=$(pwd)
 tool=$root/build/model/route_tool
+model=$root/build/model/ulldq_model
 elements=$root/channel/route_elements.txt
 work=${SIGNOFF_DIR:?SIGNOFF_DIR is not set}
 netlist=${SIGNOFF_NETLIST:?SIGNOFF_NETLIST is not set}
@@ -143,6 +144,12 @@ for source in "$root/model/route.hpp" "$root/model/route.cpp" "$root/model/route
         exit 1
     fi
 done
+for source in "$root"/model/*.cpp "$root"/model/*.hpp; do
+    if [ ! -x "$model" ] || [ "$source" -nt "$model" ]; then
+        echo "channel: $model is missing or older than $source, run make model" >&2
+        exit 1
+    fi
+done
 
 if ! ngspice -b "$deck" > "$log" 2>&1; then
     echo "channel: ngspice failed, see $log" >&2
@@ -167,10 +174,22 @@ if ! "$tool" rc-check >> "$model_log" 2>&1; then
     exit 1
 fi
 
+# SWITCHED ENDS
+# The model's route behind the driver's switched ends against the same
+# switched conductances on route in ngspice, once for each de-emphasis code.
+# The ends are those of the committed tt block figures, and the route itself
+# has no corner.
+if ! python3 "$root/channel/switched_ends.py" --figures "$root/model/figures_tt.json" --elements "$elements" \
+        --model "$model" --netlist "$netlist" ${header:+--header "$header"} --work "$work" >> "$model_log" 2>&1; then
+    echo "channel: switched ends failed, see $model_log" >&2
+    exit 1
+fi
+
 # FIGURES
 # Every figure must appear as a plain number the expected number of times.
 status=0
-for pair in loss_800_db:1 loss_13db_route_db:1 fext_pct:2 pad_cap_ff:4 pulse_error_pct:2 rc_step_error_pct:1; do
+for pair in loss_800_db:1 loss_13db_route_db:1 fext_pct:2 pad_cap_ff:4 pulse_error_pct:2 rc_step_error_pct:1 \
+        switched_end_error_mv:4; do
     name=${pair%%:*}
     want=${pair##*:}
     values=$(cat "$log" "$model_log" |

@@ -22,8 +22,12 @@ vhi hi 0 {vdd}
 * STIMULUS
 * Bits 1111 00000 1 0 1 00000 111 from 1 ns, one UI of 625 ps each. The sources are
 * inverted by the input buffers, and dprev is the same pattern one UI later.
-vsd sd 0 pwl(0 0 3475.0p 0 3525.0p {vdd} 6600.0p {vdd} 6650.0p 0 7225.0p 0 7275.0p {vdd} 7850.0p {vdd} 7900.0p 0 8475.0p 0 8525.0p {vdd} 11600.0p {vdd} 11650.0p 0)
-vsp sp 0 pwl(0 0 4100.0p 0 4150.0p {vdd} 7225.0p {vdd} 7275.0p 0 7850.0p 0 7900.0p {vdd} 8475.0p {vdd} 8525.0p 0 9100.0p 0 9150.0p {vdd} 12225.0p {vdd} 12275.0p 0)
+vsd sdsrc 0 pwl(0 0 3475.0p 0 3525.0p {vdd} 6600.0p {vdd} 6650.0p 0 7225.0p 0 7275.0p {vdd} 7850.0p {vdd} 7900.0p 0 8475.0p 0 8525.0p {vdd} 11600.0p {vdd} 11650.0p 0)
+vsp spsrc 0 pwl(0 0 4100.0p 0 4150.0p {vdd} 7225.0p {vdd} 7275.0p 0 7850.0p 0 7900.0p {vdd} 8475.0p {vdd} 8525.0p 0 9100.0p 0 9150.0p {vdd} 12225.0p {vdd} 12275.0p 0)
+
+* The offsets stay at 0 in the transient. The static probes set them to vdd to hold a 0 on d or dprev.
+vsdo sd sdsrc 0
+vspo sp spsrc 0
 
 * INPUT BUFFERS
 Xbd0p d0s sd vin vin sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -50,10 +54,15 @@ Xbp4p p4 sp vin vin sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 
 Xbp4n p4 sp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * DRIVERS, ONE PER CODE
-x0 d0 p0 0 0 hi pad0 vdd0 vddq0 0 tx_driver
-x1 d1 p1 0 hi hi pad1 vdd1 vddq1 0 tx_driver
-x2 d2 p2 hi 0 hi pad2 vdd2 vddq2 0 tx_driver
-x3 d3 p3 hi hi hi pad3 vdd3 vddq3 0 tx_driver
+* Each has its own vss, so that its pull-down current is read apart from its pull-up's.
+x0 d0 p0 0 0 hi pad0 vdd0 vddq0 vss0 tx_driver
+x1 d1 p1 0 hi hi pad1 vdd1 vddq1 vss1 tx_driver
+x2 d2 p2 hi 0 hi pad2 vdd2 vddq2 vss2 tx_driver
+x3 d3 p3 hi hi hi pad3 vdd3 vddq3 vss3 tx_driver
+vss0 vss0 0 0
+vss1 vss1 0 0
+vss2 vss2 0 0
+vss3 vss3 0 0
 
 * ROUTE LOAD
 rt0 pad0 vterm0 40
@@ -84,10 +93,91 @@ cpn padn 0 200f
 
 .control
 set num_threads=1
+
+* DRIVER ENDS FOR THE MODEL
+* Each driver state is held static at every code, and its pull-up and pull-down are read as secants
+* from their own vddq and vss currents. A 0 is read into 40 ohm to vddq, as the route's end holds it.
+* A 1 is read with the load returned to ground, because into vddq it carries no current, so its
+* pull-up secant spans the lower half of the swing.
+op
+let vq_dc = v(vddq0)
+set vq_dc = $&vq_dc
+
+* high
+alter vsdo dc = 0
+alter vspo dc = 0
+alter vterm dc = 0
+alter vterm0 dc = 0
+alter vterm3 dc = 0
+op
+foreach code 0 1 2 3
+  let db = 2*$code
+  set db = $&db
+  let up = (v(vddq$code) - v(pad$code))/(-i(vddq$code))
+  let down = v(pad$code)/i(vss$code)
+  echo "pullup_high_{$db}_ohm = $&up"
+  echo "pulldown_high_{$db}_ohm = $&down"
+end
+
+* rise
+alter vsdo dc = 0
+alter vspo dc = $vq_dc
+alter vterm dc = 0
+alter vterm0 dc = 0
+alter vterm3 dc = 0
+op
+foreach code 0 1 2 3
+  let db = 2*$code
+  set db = $&db
+  let up = (v(vddq$code) - v(pad$code))/(-i(vddq$code))
+  let down = v(pad$code)/i(vss$code)
+  echo "pullup_rise_{$db}_ohm = $&up"
+  echo "pulldown_rise_{$db}_ohm = $&down"
+end
+
+* fall
+alter vsdo dc = $vq_dc
+alter vspo dc = 0
+alter vterm dc = $vq_dc
+alter vterm0 dc = $vq_dc
+alter vterm3 dc = $vq_dc
+op
+foreach code 0 1 2 3
+  let db = 2*$code
+  set db = $&db
+  let up = (v(vddq$code) - v(pad$code))/(-i(vddq$code))
+  let down = v(pad$code)/i(vss$code)
+  echo "pullup_fall_{$db}_ohm = $&up"
+  echo "pulldown_fall_{$db}_ohm = $&down"
+end
+
+* held
+alter vsdo dc = $vq_dc
+alter vspo dc = $vq_dc
+alter vterm dc = $vq_dc
+alter vterm0 dc = $vq_dc
+alter vterm3 dc = $vq_dc
+op
+foreach code 0 1 2 3
+  let db = 2*$code
+  set db = $&db
+  let up = (v(vddq$code) - v(pad$code))/(-i(vddq$code))
+  let down = v(pad$code)/i(vss$code)
+  echo "pullup_held_{$db}_ohm = $&up"
+  echo "pulldown_held_{$db}_ohm = $&down"
+end
+
+alter vsdo dc = 0
+alter vspo dc = 0
+alter vterm dc = $vq_dc
+alter vterm0 dc = $vq_dc
+alter vterm3 dc = $vq_dc
+
 * Trapezoidal steps of up to 10 ps read the de-emphasis within 0.015 dB, the edges within 2.2 ps
 * and the arm skew within 0.8 ps of Gear at 2 ps (tt and ff), at about a seventh of the time.
 option method=trap
 tran 1p 13.5n 0 10p
+set tran_plot = $curplot
 
 let vq = v(vddq0)[0]
 let ui = 625p
@@ -183,7 +273,7 @@ ac lin 1 800meg 800meg
 let c_pad_high_ff = -1e15*imag(1/v(padp))/(2*pi*800e6) - 200
 let c_pad_low_ff = 1e15*imag(1/v(padn))/(2*pi*800e6) - 200
 print c_pad_high_ff c_pad_low_ff
-setplot tran1
+setplot $tran_plot
 
 print deemph_0_db deemph_2_db deemph_4_db deemph_6_db deemph_6b_db
 print r_trans_ohm r_held_0_ohm r_held_6_ohm r_pullup_ohm r_pulldown_ohm sw_share_pd_pct sw_share_pu_pct

@@ -22,6 +22,7 @@ ENVIRONMENT = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP
 # Decks in the order they run. Each includes its own levels through $ROOT.
 DECKS = [
     ("driver", "benches/driver.sp"),
+    ("odt", "benches/odt.sp"),
     ("slicer", "benches/slicer.sp"),
     ("ladder", "benches/ladder.sp"),
     ("launch", "benches/launch.sp"),
@@ -40,6 +41,7 @@ CLOCK_PACE = {"tt": 1.1, "ff": 1.0, "ss": 1.5}
 # steps by up to 4.4 ps, so the cap stays at 10 ps.
 CLOCK_STEP = "10p"
 CODES = (0, 2, 4, 6)              # de-emphasis in dB of codes 0 to 3
+DRIVER_STATES = ("high", "rise", "fall", "held")
 UI = 625e-12
 LAUNCH_SETTLE = 9e-9              # s, start of the steady byte stream in benches/launch.sp
 CLOCKS_PER_BYTE = 4               # the launch deck's byte pattern repeats every four clock periods
@@ -171,7 +173,35 @@ def driver_figures(figures, vddq):
             raise FigureError(f"driver: a 0 of code {code} is not below its 1")
     out["rise_ps"] = take(figures, "driver", "rise_ps", 1, 500)
     out["fall_ps"] = take(figures, "driver", "fall_ps", 1, 500)
+    out.update(driver_ends(figures))
     return out
+
+
+def driver_ends(figures):
+    """Pull-up and pull-down secants of each driver state at every code. The
+    side that is off reads as its leakage, and the side that drives must be
+    the stronger one by far."""
+    out = {}
+    for state in DRIVER_STATES:
+        for side in ("pullup", "pulldown"):
+            out[f"{side}_{state}_ohm"] = [take(figures, "driver", f"{side}_{state}_{db}_ohm", 1.0, 1e13)
+                                          for db in CODES]
+        for code in range(4):
+            up, down = out[f"pullup_{state}_ohm"][code], out[f"pulldown_{state}_ohm"][code]
+            driving, off = (up, down) if state in ("high", "rise") else (down, up)
+            if not (driving < 1000 and off > 100 * driving):
+                raise FigureError(f"driver: the {state} state of code {code} reads {up:g} ohm up and "
+                                  f"{down:g} ohm down, so its driving side is not the stronger")
+    # The probes' pad capacitance, less the bench's 200 fF, at a held 1 and a held 0
+    high = take(figures, "driver", "c_pad_high_ff", 0, 2000)
+    low = take(figures, "driver", "c_pad_low_ff", 0, 2000)
+    out["pad_cap_ff"] = 0.5 * (high + low)
+    return out
+
+
+def odt_figures(figures):
+    return {"r_ohm": take(figures, "odt", "r_odt_ohm", 10, 200),
+            "pad_cap_ff": take(figures, "odt", "c_pad_ff", 0, 2000)}
 
 
 def slicer_figures(figures):
@@ -549,6 +579,7 @@ def collect(env, folder, origin):
         "temp_c": float(env["SIGNOFF_TEMP"]),
         "vddq_v": vdd,
         "driver": driver,
+        "odt": odt_figures(figures["odt"]),
         "slicer": slicer_figures(figures["slicer"]),
         "ladder": ladder_figures(figures["ladder"], vdd),
         "clock": clock_units_figures(folder, vdd),

@@ -617,6 +617,7 @@ int waveform_mode(const Values& values) {
 
     const Responses& responses = setup.responses;
     EdgeTable fext = make_edge_table(responses.fext, responses.dt, responses.delay, 0.6 * n_edge, 0.6 * n_edge);
+    // A bench source behind z0 into z0 puts half of its emf on the pad
     auto source = [&](double pad) { return 2.0 * (pad - figures.vddq); };
 
     // Each shift pair is "n1:n2" in bits, the neighbours' first bit against the victim's
@@ -631,22 +632,21 @@ int waveform_mode(const Values& values) {
 
     // The victim is parked high before its first bit, and bit n's source
     // edge is centred on n UI.
-    Track victim_track;
-    victim_track.set(-1e-6, source(figures.high[de]));
-    victim_track.reset_history();
+    SwitchedSource victim_source;
+    victim_source.reset(setup.channel.tables, figures.end(de, state_high));
     int previous = 1;
     for (std::size_t n = 0; n < victim.size(); ++n) {
         int bit = victim[n];
-        double pad = bit ? figures.high[de] : (previous ? figures.first_zero[de] : figures.held_zero[de]);
-        double level = source(pad);
-        bool rising = level > victim_track.level();
+        End end = figures.end(de, driver_state(bit, previous));
+        bool rising = victim_source.rising(end);
         int phase = static_cast<int>(n % 2);
         double half = 0.5 * (rising ? figures.rise : figures.fall) / 0.6;
         double skew = figures.launch_edge[phase][rising] - figures.launch_data[phase];
-        victim_track.set(n * ui + skew - half, level);
+        victim_source.schedule(n * ui + skew - half, end);
         previous = bit;
     }
     double stop = victim.size() * ui + 2e-9;
+    victim_source.advance(stop + 1e-9);
 
     for (std::size_t p = 0; p < pairs.size(); ++p) {
         std::vector<Track> tracks(2);
@@ -667,7 +667,7 @@ int waveform_mode(const Values& values) {
         double vref_even = figures.reference(even, ref_even), vref_odd = figures.reference(odd, ref_odd);
         for (long i = 0; i * dt <= stop; ++i) {
             double t = i * dt;
-            double v = figures.vddq + victim_track.evaluate(setup.channel.through, t)
+            double v = figures.vddq + victim_source.through(t)
                        + tracks[0].evaluate(fext, t) + tracks[1].evaluate(fext, t);
             std::snprintf(line, sizeof line, "%.6e %.6e %.6e %.6e\n", t, v, vref_even, vref_odd);
             out << line;
@@ -691,6 +691,42 @@ int waveform_mode(const Values& values) {
         }
         out << "}\n";
     }
+    return 0;
+}
+
+int ends_mode(const Values& values) {
+    double grid = std::stod(value(values, "grid", "125e-12"));
+    Setup setup = load_setup(value(values, "figures"), value(values, "route"), value(values, "variant", "route"), 0.0,
+                             0.0, 1.0, grid);
+    const Figures& figures = setup.figures;
+    int code = std::stoi(value(values, "code"));
+    if (code < 0 || code > 3) throw std::runtime_error("--code: " + std::to_string(code) + " is not 0 to 3");
+    std::vector<int> bits = bit_list(value(values, "bits"), "--bits");
+    double ui = std::stod(value(values, "ui", "625e-12"));
+    double lead = std::stod(value(values, "lead", "2e-9"));
+    double dt = std::stod(value(values, "dt", "5e-12"));
+    if (!(ui > 0) || !(lead >= 0) || !(dt > 0)) throw std::runtime_error("--ui, --lead and --dt must be positive");
+
+    // Parked high before the first bit
+    SwitchedSource source;
+    source.reset(setup.channel.tables, figures.end(code, state_high));
+    int previous = 1;
+    for (std::size_t n = 0; n < bits.size(); ++n) {
+        source.schedule(lead + n * ui, figures.end(code, driver_state(bits[n], previous)));
+        previous = bits[n];
+    }
+    double stop = lead + bits.size() * ui + 2e-9;
+    source.advance(stop + 1e-9);
+
+    std::ofstream out(value(values, "out"));
+    if (!out) throw std::runtime_error(value(values, "out") + ": cannot write");
+    out << "time v(far)\n";
+    char line[80];
+    for (long i = 0; i * dt <= stop; ++i) {
+        std::snprintf(line, sizeof line, "%.6e %.6e\n", i * dt, figures.vddq + source.through(i * dt));
+        out << line;
+    }
+    if (!out) throw std::runtime_error(value(values, "out") + ": write failed");
     return 0;
 }
 

@@ -14,4 +14,8 @@ int run_case(const std::string& name, const Values& values);
 // Slicer-input waveform of a given victim and two neighbours, noise and jitter off
 int waveform_mode(const Values& values);
 
+// Far end of one line behind the driver's switched ends, each bit's edge
+// starting on the UI grid, for the channel bench's comparison with ngspice
+int ends_mode(const Values& values);
+
 }  // namespace ulldq

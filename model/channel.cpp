@@ -63,6 +63,15 @@ void Track::set(double time, double level, bool allow_equal) {
     near_.insert(position, change);
 }
 
+void Track::add(double time, double delta) {
+    if (delta == 0.0) return;
+    level_ += delta;
+    Transition change{time, delta, delta > 0};
+    auto position = near_.end();
+    while (position != near_.begin() && std::prev(position)->time > time) --position;
+    near_.insert(position, change);
+}
+
 double Track::tail_sum(const EdgeTable& table, double t) const {
     // Each bucket acts through its sum and its first moment about its
     // middle, a first-order expansion of the slow tail.
@@ -77,9 +86,9 @@ double Track::tail_sum(const EdgeTable& table, double t) const {
 }
 
 double Track::tail(const EdgeTable& table, long quantum) const {
-    std::size_t which = 1;
-    if (tables_[0] == &table || tables_[0] == nullptr)
-        which = 0;
+    // A slot for each table the track is read through, the last one shared
+    std::size_t which = 0;
+    while (which + 1 < tables_.size() && tables_[which] != &table && tables_[which] != nullptr) ++which;
     tables_[which] = &table;
     Cached& entry = cache_[8 * which + static_cast<std::size_t>(quantum & 7)];
     if (entry.table == &table && entry.quantum == quantum && entry.version == version_) return entry.value;
@@ -130,5 +139,67 @@ void Track::reset_history() {
     settled_ = level_;
     ++version_;
 }
+
+// SWITCHED ENDS
+
+double SwitchedSource::settled_source(const End& end) const {
+    return end.emf / (1.0 + (end.resistance - tables_->reference) * tables_->settled);
+}
+
+void SwitchedSource::reset(const SwitchedTables& tables, const End& end) {
+    if (!(tables.reference > 0) || !(tables.admittance > 0) || !(tables.settled > 0) || !(tables.grid > 0))
+        throw std::runtime_error("switched tables are not set up");
+    tables_ = &tables;
+    track_ = Track{};
+    pending_.clear();
+    end_ = scheduled_ = end;
+    track_.set(0.0, settled_source(end));
+    track_.reset_history();
+    next_grid_ = 0;
+}
+
+void SwitchedSource::schedule(double time, const End& next) {
+    if (next == scheduled_) return;
+    if (!pending_.empty() && time < pending_.back().first)
+        throw std::runtime_error("driver ends scheduled out of time order");
+    pending_.emplace_back(time, next);
+    scheduled_ = next;
+}
+
+bool SwitchedSource::rising(const End& next) const {
+    return settled_source(next) > settled_source(scheduled_);
+}
+
+void SwitchedSource::commit(double time, bool change) {
+    // i = admittance u + current(t), with current(t) from the history of u,
+    // and u = e - (R - reference) i, solved for u
+    double extra = end_.resistance - tables_->reference;
+    double history = track_.evaluate(tables_->current, time);
+    double source = (end_.emf - extra * history) / (1.0 + extra * tables_->admittance);
+    double delta = source - track_.level();
+    if (change ? delta != 0.0 : std::fabs(delta) > threshold) track_.add(time, delta);
+}
+
+void SwitchedSource::advance(double until) {
+    for (;;) {
+        double change = pending_.empty() ? 1e300 : pending_.front().first;
+        double time = std::min(change, next_grid_);
+        if (time > until) break;
+        if (change <= next_grid_) {
+            end_ = pending_.front().second;
+            pending_.pop_front();
+            commit(time, true);
+        } else {
+            commit(time, false);
+            next_grid_ += tables_->grid;
+        }
+    }
+}
+
+double SwitchedSource::through(double t) const { return track_.evaluate(tables_->through, t); }
+
+double SwitchedSource::fext(double t) const { return track_.evaluate(tables_->fext, t); }
+
+void SwitchedSource::prune(double now, double table_span) { track_.prune(now, table_span); }
 
 }  // namespace ulldq

@@ -29,6 +29,15 @@ struct Transition {
     bool rising;
 };
 
+// A driver state seen from the route: a Thevenin source, its emf counted
+// from vddq, behind its resistance
+struct End {
+    double emf = 0;          // V
+    double resistance = 0;   // ohm
+
+    bool operator==(const End& other) const { return emf == other.emf && resistance == other.resistance; }
+};
+
 // The source voltage of one driver as a list of its changes. Changes older
 // than the exact window are merged into buckets by launch time, and those
 // older than the table are folded into one settled sum. The buckets' slow
@@ -40,6 +49,7 @@ public:
     static constexpr double tail_step = 5e-9;
 
     void set(double time, double level, bool allow_equal = false);
+    void add(double time, double delta);
     double level() const { return level_; }
     double evaluate(const EdgeTable& table, double t) const;
     void prune(double now, double table_span);
@@ -65,8 +75,54 @@ private:
     long version_ = 0;
     std::deque<Transition> near_;
     std::deque<Bucket> far_;
-    mutable std::array<const EdgeTable*, 2> tables_{};
-    mutable std::array<Cached, 16> cache_{};
+    mutable std::array<const EdgeTable*, 3> tables_{};
+    mutable std::array<Cached, 24> cache_{};
+};
+
+// SWITCHED ENDS
+// The route's responses through one reference source resistance. current
+// holds the near-end current's step response less admittance, the line's
+// own admittance on an edge, so it starts near zero.
+struct SwitchedTables {
+    double reference = 0;    // ohm
+    double admittance = 0;   // S, 1 / (reference + z0)
+    double settled = 0;      // S, near-end current per volt of source, settled
+    double grid = 125e-12;   // s, between updates of the source
+    EdgeTable through;
+    EdgeTable fext;
+    EdgeTable current;
+};
+
+// One driver whose resistance changes with its state, solved through the
+// reference tables. An end (e, R) drives the same current as the reference
+// source u = e - (R - reference) i, so u is stepped on a grid as the
+// route's current i moves, and through the tables on every change of state.
+// Changes are scheduled in time order and committed by advance.
+class SwitchedSource {
+public:
+    static constexpr double threshold = 0.1e-3;   // V of u, smaller updates are left out
+
+    void reset(const SwitchedTables& tables, const End& end);
+    void schedule(double time, const End& next);
+    void advance(double until);
+    // Whether the settled far end of next lies above that of the last end scheduled
+    bool rising(const End& next) const;
+    const End& scheduled() const { return scheduled_; }
+
+    double through(double t) const;
+    double fext(double t) const;
+    void prune(double now, double table_span);
+
+private:
+    double settled_source(const End& end) const;
+    void commit(double time, bool change);
+
+    const SwitchedTables* tables_ = nullptr;
+    Track track_;
+    std::deque<std::pair<double, End>> pending_;
+    End end_;
+    End scheduled_;
+    double next_grid_ = 0;
 };
 
 }  // namespace ulldq

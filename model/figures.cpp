@@ -99,6 +99,27 @@ Figures read_figures(const std::string& path) {
                 driver.has(key) ? 1e-12 * number(driver, key, 0, 2000) : out.launch_data[phase];
         }
     }
+    // The side that drives must be far stronger than the side that is off,
+    // so a state read with its legs swapped fails here.
+    const char* states[] = {"high", "rise", "fall", "held"};
+    for (int state = 0; state < 4; ++state) {
+        auto up = numbers(driver, std::string("pullup_") + states[state] + "_ohm", 4, 1.0, 1e13);
+        auto down = numbers(driver, std::string("pulldown_") + states[state] + "_ohm", 4, 1.0, 1e13);
+        for (int code = 0; code < 4; ++code) {
+            out.pull_up[code][state] = up[code];
+            out.pull_down[code][state] = down[code];
+            bool one = state == state_high || state == state_rise;
+            double driving = one ? up[code] : down[code], off = one ? down[code] : up[code];
+            if (!(driving < 1000 && off > 100 * driving))
+                throw std::runtime_error(path + ": the " + states[state] + " state of code " + std::to_string(code)
+                                         + " does not drive with its " + (one ? "pull-up" : "pull-down"));
+        }
+    }
+    out.driver_cap = 1e-15 * number(driver, "pad_cap_ff", 0, 2000);
+    const Json& odt = root.at("odt");
+    out.odt = number(odt, "r_ohm", 10, 200);
+    out.odt_cap = 1e-15 * number(odt, "pad_cap_ff", 0, 2000);
+
     out.launch_clock[0] = 1e-12 * number(driver, "launch_clock_rise_ps", 0, 2000);
     out.launch_clock[1] = 1e-12 * number(driver, "launch_clock_fall_ps", 0, 2000);
 
@@ -151,6 +172,16 @@ Figures read_figures(const std::string& path) {
         out.pair_error = spacing - predicted;
     }
     return out;
+}
+
+DriverState driver_state(int bit, int previous) {
+    if (bit) return previous ? state_high : state_rise;
+    return previous ? state_fall : state_held;
+}
+
+End Figures::end(int code, DriverState state) const {
+    double up = 1.0 / pull_up.at(code & 3)[state], down = 1.0 / pull_down.at(code & 3)[state];
+    return End{vddq * up / (up + down) - vddq, 1.0 / (up + down)};
 }
 
 bool Figures::has_rate(Rate rate) const {

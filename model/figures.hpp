@@ -4,10 +4,16 @@
 #include <string>
 #include <vector>
 
+#include "channel.hpp"
+
 namespace ulldq {
 
 enum Rate { full = 0, half = 1 };
 enum Slicer { even = 0, odd = 1 };
+// A 1 after a 1, a 1 after a 0, a 0 after a 1, a 0 after a 0
+enum DriverState { state_high = 0, state_rise = 1, state_fall = 2, state_held = 3 };
+
+DriverState driver_state(int bit, int previous);
 
 struct ClockUnits {
     bool present = false;
@@ -32,6 +38,13 @@ struct Figures {
     double rise = 0;                  // s, 20 to 80 %
     double fall = 0;
 
+    // DRIVER AND ODT ENDS
+    std::array<std::array<double, 4>, 4> pull_up{};    // ohm, [code][state]
+    std::array<std::array<double, 4>, 4> pull_down{};  // ohm, [code][state]
+    double driver_cap = 0;            // F, device capacitance at the pad
+    double odt = 0;                   // ohm
+    double odt_cap = 0;               // F
+
     // LAUNCH, gated clock edge to the TX pad
     std::array<double, 2> launch_data{};   // s, even and odd final-mux phase
     std::array<std::array<double, 2>, 2> launch_edge{};  // s, [phase][rising], pad crossing of each edge
@@ -54,6 +67,7 @@ struct Figures {
     double pair_error = 0;            // s
 
     bool has_rate(Rate rate) const;
+    End end(int code, DriverState state) const;
     // RX pad to the instant the slicer samples, composed from the unit weights
     double insertion(Rate rate, int range, Slicer slicer, int delay, int duty) const;
     double reference(Slicer slicer, int code) const;

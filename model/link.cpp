@@ -8,11 +8,6 @@ namespace ulldq {
 
 namespace {
 
-double source_level(const Figures& figures, double pad) {
-    // A Thevenin source behind 40 ohm into 40 ohm puts half of it on the pad
-    return 2.0 * (pad - figures.vddq);
-}
-
 double half_ramp(const Figures& figures, bool rising) {
     return 0.5 * (rising ? figures.rise : figures.fall) / 0.6;
 }
@@ -41,43 +36,54 @@ std::vector<double> with_flat_loss(const std::vector<double>& step, double loss_
 
 // CHANNEL
 
-Channel make_channel(const std::vector<double>& through, const std::vector<double>& fext, double dt,
-                     double delay, const Figures& figures, double extra_pole, double flat_loss_db) {
+Channel make_channel(const std::vector<double>& through, const std::vector<double>& fext,
+                     const std::vector<double>& current, double dt, double delay, double reference, double z0,
+                     const Figures& figures, double extra_pole, double flat_loss_db, double grid) {
+    if (current.size() < 16 || !(reference > 0) || !(z0 > 0) || !(grid > 0))
+        throw std::runtime_error("route tables without a near-end current, reference or grid");
     Channel channel;
-    channel.through = make_edge_table(with_flat_loss(with_pole(through, dt, extra_pole), flat_loss_db), dt, delay,
-                                      figures.rise, figures.fall);
-    channel.fext = make_edge_table(with_flat_loss(with_pole(fext, dt, extra_pole), flat_loss_db), dt, delay,
-                                   figures.rise, figures.fall);
+    SwitchedTables& tables = channel.tables;
+    tables.reference = reference;
+    tables.admittance = 1.0 / (reference + z0);
+    tables.settled = current.back();
+    tables.grid = grid;
+    tables.through = make_edge_table(with_flat_loss(with_pole(through, dt, extra_pole), flat_loss_db), dt, delay,
+                                     figures.rise, figures.fall);
+    tables.fext = make_edge_table(with_flat_loss(with_pole(fext, dt, extra_pole), flat_loss_db), dt, delay,
+                                  figures.rise, figures.fall);
+    std::vector<double> history(current.size());
+    for (std::size_t i = 0; i < current.size(); ++i) history[i] = current[i] - tables.admittance;
+    tables.current = make_edge_table(history, dt, 0.0, figures.rise, figures.fall);
     channel.span = dt * static_cast<double>(through.size()) + delay;
 
     // Forwarded-clock crossing: a 0 dB driver toggling every tick until the
     // route's tail has settled, then the crossing of the last rising edge
     // through the mean of the received swing.
-    Track clock;
-    double high = source_level(figures, figures.high[0]);
-    double low = source_level(figures, figures.first_zero[0]);
-    clock.set(0.0, high);
-    clock.reset_history();
+    End park = figures.end(0, state_high), high = figures.end(0, state_rise), low = figures.end(0, state_fall);
+    SwitchedSource clock;
+    clock.reset(channel.tables, park);
     int toggles = static_cast<int>(std::ceil(channel.span / Link::tick)) + 8;
     double last_rise = 0;
     for (int k = 0; k < toggles; ++k) {
         bool rising = k % 2 == 1;
         double start = k * Link::tick;
-        clock.set(start, rising ? high : low);
+        clock.advance(start);
+        clock.schedule(start, rising ? high : low);
         if (rising && k < toggles - 4) last_rise = start;
         if (k % 64 == 0) clock.prune(start - 30e-9, channel.span);
     }
+    clock.advance(toggles * Link::tick + 4e-9);
     double top = -1e9, bottom = 1e9;
     for (int i = 0; i < 250; ++i) {
-        double v = clock.evaluate(channel.through, last_rise + i * 10e-12);
+        double v = clock.through(last_rise + i * 10e-12);
         top = std::max(top, v);
         bottom = std::min(bottom, v);
     }
     double middle = 0.5 * (top + bottom);
-    double previous = clock.evaluate(channel.through, last_rise) - middle;
+    double previous = clock.through(last_rise) - middle;
     channel.clock_delay = -1;
     for (double t = 1e-12; t < 2 * Link::tick + delay; t += 1e-12) {
-        double v = clock.evaluate(channel.through, last_rise + t) - middle;
+        double v = clock.through(last_rise + t) - middle;
         if (previous < 0 && v >= 0) {
             channel.clock_delay = t - 1e-12 * v / (v - previous);
             break;
@@ -90,28 +96,25 @@ Channel make_channel(const std::vector<double>& through, const std::vector<doubl
     // crossings of the launch figures. The route passes each leg's DC level
     // whole and takes 10 dB off the fundamental, so a TX duty error comes out
     // several times larger at the receiver.
-    std::array<Track, 2> legs;
-    for (Track& leg : legs) {
-        leg.set(0.0, high);
-        leg.reset_history();
-    }
+    std::array<SwitchedSource, 2> legs;
+    for (SwitchedSource& leg : legs) leg.reset(channel.tables, park);
     int cycles = static_cast<int>(std::ceil(channel.span / (2 * Link::tick))) + 4;
     double last_cycle = 0;
     for (int k = 0; k < cycles; ++k) {
         double start = 2 * k * Link::tick;
         double up = start + figures.launch_clock[0];
         double down = start + Link::tick + figures.launch_clock[1];
-        legs[0].set(up - half_ramp(figures, true), high);
-        legs[1].set(up - half_ramp(figures, false), low);
-        legs[0].set(down - half_ramp(figures, false), low);
-        legs[1].set(down - half_ramp(figures, true), high);
+        for (SwitchedSource& leg : legs) leg.advance(start);
+        legs[0].schedule(up - half_ramp(figures, true), high);
+        legs[1].schedule(up - half_ramp(figures, false), low);
+        legs[0].schedule(down - half_ramp(figures, false), low);
+        legs[1].schedule(down - half_ramp(figures, true), high);
         if (k < cycles - 2) last_cycle = start;
         if (k % 32 == 0)
-            for (Track& leg : legs) leg.prune(start - 30e-9, channel.span);
+            for (SwitchedSource& leg : legs) leg.prune(start - 30e-9, channel.span);
     }
-    auto difference = [&](double t) {
-        return legs[0].evaluate(channel.through, t) - legs[1].evaluate(channel.through, t);
-    };
+    for (SwitchedSource& leg : legs) leg.advance(2 * cycles * Link::tick + 4e-9);
+    auto difference = [&](double t) { return legs[0].through(t) - legs[1].through(t); };
     // The search starts at the edge's own TX crossing, so that the crossing
     // of an earlier edge still in the route is not taken for it.
     for (int edge = 0; edge < 2; ++edge) {
@@ -150,7 +153,6 @@ Link::Link(const Figures& figures, const Channel& channel, const LinkOptions& op
     writes_.resize(options.slices);
     std::mt19937_64 offsets(options.offset_seed);
     std::normal_distribution<double> normal(0.0, 1.0);
-    double park = source_level(figures_, figures_.high[0]);
     for (int i = 0; i < options.slices; ++i) {
         Slice& slice = slices_[i];
         slice.logic = factory(i);
@@ -160,8 +162,7 @@ Link::Link(const Figures& figures, const Channel& channel, const LinkOptions& op
             slice.offset[s] = figures_.offset + (i == options.nominal_slice ? 0.0 : figures_.offset_sigma * draw);
             slice.ref[s].from = slice.ref[s].to = figures_.vddq;
         }
-        slice.track.set(0.0, park);
-        slice.track.reset_history();
+        slice.source.reset(channel_.tables, figures_.end(0, state_high));
         slice.sent_bits.fill(1);
         eval(slice);
     }
@@ -195,10 +196,8 @@ uint16_t Link::read(int slice, int address) {
     return s.pins.reg_rdata;
 }
 
-double Link::level(const Slice& slice, int bit, int previous) const {
-    int code = slice.pins.de & 3;
-    double pad = bit ? figures_.high[code] : (previous ? figures_.first_zero[code] : figures_.held_zero[code]);
-    return source_level(figures_, pad);
+End Link::end(const Slice& slice, int bit, int previous) const {
+    return figures_.end(slice.pins.de & 3, driver_state(bit, previous));
 }
 
 double Link::insertion(int index, Slicer slicer) const {
@@ -241,9 +240,9 @@ void Link::follow_codes(Slice& slice, double t) {
 
 double Link::slicer_input(int index, double t) const {
     int n = slices();
-    double v = figures_.vddq + slices_[index].track.evaluate(channel_.through, t);
-    if (n >= 2) v += slices_[(index + 1) % n].track.evaluate(channel_.fext, t);
-    if (n >= 3) v += slices_[(index + n - 1) % n].track.evaluate(channel_.fext, t);
+    double v = figures_.vddq + slices_[index].source.through(t);
+    if (n >= 2) v += slices_[(index + 1) % n].source.fext(t);
+    if (n >= 3) v += slices_[(index + n - 1) % n].source.fext(t);
     return v;
 }
 
@@ -253,7 +252,8 @@ void Link::run_ticks(long count) {
     for (long c = 0; c < count; ++c) {
         double t = now();
 
-        // RX edges up to this tick
+        // Driver ends committed up to this tick, then RX edges up to it
+        for (Slice& slice : slices_) slice.source.advance(t);
         for (int i = 0; i < slices(); ++i) {
             Slice& slice = slices_[i];
             while (!slice.edges.empty() && slice.edges.front().time < t) {
@@ -271,13 +271,13 @@ void Link::run_ticks(long count) {
             if (slice.gate_open) {
                 if (!slice.rate_half || (tick_ - slice.open_tick) % 2 == 0) slot(i, slice);
             } else if (!slice.pins.drv_oe) {
-                slice.track.set(t, source_level(figures_, figures_.high[slice.pins.de & 3]));
+                slice.source.schedule(t, figures_.end(slice.pins.de & 3, state_high));
                 slice.last_bit = 1;
             }
         }
 
         if (tick_ % 64 == 0)
-            for (Slice& slice : slices_) slice.track.prune(t - 10e-9, channel_.span);
+            for (Slice& slice : slices_) slice.source.prune(t - 10e-9, channel_.span);
         ++tick_;
     }
 }
@@ -354,13 +354,12 @@ void Link::slot(int index, Slice& slice) {
     // Data bit
     int bit = slice.serial.front();
     slice.serial.pop_front();
-    double target = pins.drv_oe ? level(slice, bit, slice.last_bit)
-                                : source_level(figures_, figures_.high[pins.de & 3]);
-    bool rising = target > slice.track.level();
+    End target = pins.drv_oe ? end(slice, bit, slice.last_bit) : figures_.end(pins.de & 3, state_high);
+    bool rising = slice.source.rising(target);
     int phase = static_cast<int>(k % 2);
     double launch = t + figures_.launch_edge[phase][rising] + (phase ? options_.tx_duty_error : 0.0)
                     - half_ramp(figures_, rising) + gauss(slice, options_.data_jitter);
-    slice.track.set(launch, target);
+    slice.source.schedule(launch, target);
     slice.last_bit = pins.drv_oe ? bit : 1;
     slice.sent_bits[k % 1024] = bit;
 

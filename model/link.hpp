@@ -62,8 +62,7 @@ using LogicFactory = std::function<std::unique_ptr<Logic>(int slice)>;
 
 // ROUTE AND DRIVER EDGES
 struct Channel {
-    EdgeTable through;
-    EdgeTable fext;
+    SwitchedTables tables;    // one pair of tables for each driver resistance
     double span = 0;          // s, length of the tables
     double clock_delay = 0;   // s, forwarded-clock source edge to its crossing at the RX pad
     // s, gated-clock edge to the pair's crossing at the RX pad, rising and
@@ -71,10 +70,15 @@ struct Channel {
     std::array<double, 2> pair_arrival{};
 };
 
-// extra_pole adds a single pole (s) behind the route and flat_loss_db a loss
-// equal at every frequency, each for a route lossier than the real one
-Channel make_channel(const std::vector<double>& through, const std::vector<double>& fext, double dt,
-                     double delay, const Figures& figures, double extra_pole = 0, double flat_loss_db = 0);
+// through, fext and current are the route's step responses behind the
+// reference source resistance, current at the near end from t = 0. grid is
+// the step of the switched sources' updates. extra_pole adds a single pole
+// (s) behind the route and flat_loss_db a loss equal at every frequency, each
+// for a route lossier than the real one.
+Channel make_channel(const std::vector<double>& through, const std::vector<double>& fext,
+                     const std::vector<double>& current, double dt, double delay, double reference, double z0,
+                     const Figures& figures, double extra_pole = 0, double flat_loss_db = 0,
+                     double grid = 125e-12);
 
 // Gated-clock edge to the forwarded pair's crossing at the RX pad, for a
 // rising (edge 0) or falling (edge 1) edge
@@ -177,7 +181,7 @@ private:
     struct Slice {
         std::unique_ptr<Logic> logic;
         Pins pins;
-        Track track;
+        SwitchedSource source;
 
         // TX
         bool gate_open = false;
@@ -214,7 +218,7 @@ private:
     void evaluate_pending(int index, Slice& slice, double before);
     void eval(Slice& slice);
     void follow_codes(Slice& slice, double t);
-    double level(const Slice& slice, int bit, int previous) const;
+    End end(const Slice& slice, int bit, int previous) const;
     double ui(const Slice& slice) const { return slice.rate_half ? 2 * tick : tick; }
     double gauss(Slice& slice, double rms);
 

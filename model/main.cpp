@@ -41,7 +41,7 @@ struct Arguments {
 
 Arguments parse(int argc, char** argv) {
     Arguments out;
-    if (argc < 2) throw std::runtime_error("usage: ulldq_model run|waveform|case|trace [--key value ...]");
+    if (argc < 2) throw std::runtime_error("usage: ulldq_model run|waveform|ends|case|trace [--key value ...]");
     out.mode = argv[1];
     for (int i = 2; i < argc; ++i) {
         std::string key = argv[i];
@@ -225,6 +225,7 @@ int main(int argc, char** argv) {
         Arguments args = parse(argc, argv);
         if (args.mode == "run") return run_bench(args);
         if (args.mode == "waveform") return waveform_mode(args.values);
+        if (args.mode == "ends") return ends_mode(args.values);
         if (args.mode == "case") return run_case(args.get("name"), args.values);
         if (args.mode == "trace") return trace_mode(args);
         throw std::runtime_error("unknown mode " + args.mode);

@@ -394,16 +394,26 @@ double loss_db(const Route& route, double r_source, double r_load, double freq) 
 }
 
 Transfer transfer(const Route& route, double r_source, double r_load, double freq) {
+    return transfers(route, {r_source}, r_load, freq).front();
+}
+
+std::vector<Transfer> transfers(const Route& route, const std::vector<double>& r_sources, double r_load,
+                                double freq) {
     if (route.victim.empty() || route.victim.size() != route.neighbour.size())
         throw std::runtime_error("route: victim and neighbours differ in length");
-    if (!(r_source >= 0) || !(r_load > 0) || !(freq >= 0))
+    if (r_sources.empty() || !(r_load > 0) || !(freq >= 0))
         throw std::runtime_error("route: bad termination or frequency");
+    for (double r_source : r_sources)
+        if (!(r_source >= 0))
+            throw std::runtime_error("route: bad source resistance");
+    if (!(route.die_near >= 0) || !(route.die_far >= 0))
+        throw std::runtime_error("route: bad die capacitance");
 
     const double w = 2 * pi * freq;
     const Complex jw(0, w);
     Chain chain;
-    const Complex pad = jw * route.cpad;
-    chain.shunt_diagonal({pad, pad, pad});
+    const Complex near = jw * (route.cpad + route.die_near), far = jw * (route.cpad + route.die_far);
+    chain.shunt_diagonal({near, near, near});
 
     for (std::size_t i = 0; i < route.victim.size(); ++i) {
         const Element& mine = route.victim[i];
@@ -429,24 +439,38 @@ Transfer transfer(const Route& route, double r_source, double r_load, double fre
         if (i % 8 == 7)
             chain.rescale();
     }
-    chain.shunt_diagonal({pad, pad, pad});
+    chain.shunt_diagonal({far, far, far});
     chain.rescale();
 
     // Source V = V1 + Rs I1 and load I2 = V2 / RL give V = M V2
     const double g_load = std::isinf(r_load) ? 0.0 : 1.0 / r_load;
-    Matrix m;
-    for (int i = 0; i < 9; ++i)
-        m[i] = chain.a[i] + chain.b[i] * g_load + r_source * (chain.c[i] + chain.d[i] * g_load);
-    const Matrix solved = inverse(m);
     const double shrink = std::exp(-chain.log_scale);
-    return {solved[0] * shrink, solved[1] * shrink};
+    std::vector<Transfer> out;
+    for (double r_source : r_sources) {
+        Matrix m;
+        for (int i = 0; i < 9; ++i)
+            m[i] = chain.a[i] + chain.b[i] * g_load + r_source * (chain.c[i] + chain.d[i] * g_load);
+        const Matrix solved = inverse(m);
+        // V1 = (A + B / RL) V2, and the scale of the chain cancels
+        Complex near = 0;
+        for (int k = 0; k < 3; ++k)
+            near += (chain.a[k] + chain.b[k] * g_load) * solved[3 * k];
+        out.push_back({solved[0] * shrink, solved[1] * shrink, near});
+    }
+    return out;
 }
 
 // STEP RESPONSES
 Responses step_responses(const Route& route, double r_source, double r_load, double dt, double span) {
+    return step_responses(route, std::vector<double>{r_source}, r_load, dt, span).front();
+}
+
+std::vector<Responses> step_responses(const Route& route, const std::vector<double>& r_sources, double r_load,
+                                      double dt, double span) {
     if (!(dt > 0) || !(span >= dt) || span / dt > 1e7)
         throw std::runtime_error("route: bad time grid");
     const std::size_t samples = static_cast<std::size_t>(std::llround(span / dt)) + 1;
+    const std::size_t count = r_sources.size();
 
     // The skin tail of the impulse response wraps around the FFT period and
     // adds a ramp to the step, so the period also covers 12 time constants
@@ -457,36 +481,89 @@ Responses step_responses(const Route& route, double r_source, double r_load, dou
     while (static_cast<double>(n) * dt < period)
         n <<= 1;
 
-    // Bins above the ladder cut-off are left at zero once the response has
+    // Bins above the ladder cut-off are left at zero once every response has
     // fallen under 1e-13 for 32 bins in a row.
-    std::vector<Complex> through(n / 2 + 1), fext(n / 2 + 1);
+    std::vector<std::vector<Complex>> through(count, std::vector<Complex>(n / 2 + 1)),
+        fext(count, std::vector<Complex>(n / 2 + 1)), current(count, std::vector<Complex>(n / 2 + 1));
     int quiet = 0;
+    std::size_t last = 0;
     for (std::size_t k = 0; k <= n / 2 && quiet < 32; ++k) {
-        const Transfer h = transfer(route, r_source, r_load, static_cast<double>(k) / (static_cast<double>(n) * dt));
-        through[k] = h.through;
-        fext[k] = h.fext;
-        quiet = (std::abs(h.through) < 1e-13 && std::abs(h.fext) < 1e-13) ? quiet + 1 : 0;
+        const std::vector<Transfer> h =
+            transfers(route, r_sources, r_load, static_cast<double>(k) / (static_cast<double>(n) * dt));
+        bool small = true;
+        for (std::size_t s = 0; s < count; ++s) {
+            through[s][k] = h[s].through;
+            fext[s][k] = h[s].fext;
+            current[s][k] = h[s].near;
+            small = small && std::abs(h[s].through) < 1e-13 && std::abs(h[s].fext) < 1e-13;
+        }
+        quiet = small ? quiet + 1 : 0;
+        last = k;
     }
-    const std::vector<double> step = step_from_spectrum(through, n);
-    const std::vector<double> crosstalk = step_from_spectrum(fext, n);
 
-    // Take out the delay up to 20 ps before the first sign of either response
-    const double threshold = 1e-4 * std::abs(through[0]);
-    std::size_t onset = 0;
-    while (onset < n && std::abs(step[onset]) < threshold && std::abs(crosstalk[onset]) < threshold)
-        ++onset;
+    // Nothing returns from the far end above the cut-off, so the line's input
+    // impedance stays at its value there and only the pads' capacitance moves
+    // the near end on to the last bin. Cutting the near end off there left a
+    // ringing spike at t = 0 that biased the whole step.
+    const double pad_cap = route.cpad + route.die_near;
+    const double w_last = 2 * pi * static_cast<double>(last) / (static_cast<double>(n) * dt);
+    for (std::size_t s = 0; s < count; ++s) {
+        const double rs = r_sources[s];
+        const Complex near = current[s][last];
+        if (!(rs > 0) || last == 0 || std::abs(1.0 - near) == 0)
+            continue;
+        const Complex line = 1.0 / (1.0 / (rs * near / (1.0 - near)) - Complex(0, w_last * pad_cap));
+        for (std::size_t k = last + 1; k <= n / 2; ++k) {
+            const double w = 2 * pi * static_cast<double>(k) / (static_cast<double>(n) * dt);
+            const Complex z = 1.0 / (1.0 / line + Complex(0, w * pad_cap));
+            current[s][k] = z / (rs + z);
+        }
+    }
+    std::vector<std::vector<double>> steps, crosstalks, currents;
+    std::vector<double> dc(count);
+    for (std::size_t s = 0; s < count; ++s) {
+        dc[s] = std::abs(through[s][0]);
+        steps.push_back(step_from_spectrum(through[s], n));
+        crosstalks.push_back(step_from_spectrum(fext[s], n));
+        // The near-end current is taken from the pad's voltage, whose
+        // spectrum falls with frequency, rather than from its own spectrum,
+        // which keeps the pads' charging spike up to the last bin.
+        std::vector<double> own;
+        if (r_sources[s] > 0) {
+            own = step_from_spectrum(current[s], n);
+            own.resize(samples);
+            for (double& value : own) value = (1.0 - value) / r_sources[s];
+        }
+        currents.push_back(std::move(own));
+        std::vector<Complex>().swap(through[s]);
+        std::vector<Complex>().swap(fext[s]);
+        std::vector<Complex>().swap(current[s]);
+    }
+
+    // Take out the delay up to 20 ps before the first sign of any response
+    std::size_t onset = n;
+    for (std::size_t s = 0; s < count; ++s) {
+        const double threshold = 1e-4 * dc[s];
+        std::size_t first = 0;
+        while (first < n && std::abs(steps[s][first]) < threshold && std::abs(crosstalks[s][first]) < threshold)
+            ++first;
+        onset = std::min(onset, first);
+    }
     const std::size_t margin = std::max<std::size_t>(2, static_cast<std::size_t>(std::llround(20e-12 / dt)));
     const std::size_t start = onset > margin ? onset - margin : 0;
     if (start + samples > n / 2 || static_cast<double>(start) * dt > onset_bound)
         throw std::runtime_error("route: onset beyond the expected delay");
 
-    Responses out;
-    out.dt = dt;
-    out.delay = static_cast<double>(start) * dt;
-    out.through.assign(step.begin() + static_cast<std::ptrdiff_t>(start),
-                       step.begin() + static_cast<std::ptrdiff_t>(start + samples));
-    out.fext.assign(crosstalk.begin() + static_cast<std::ptrdiff_t>(start),
-                    crosstalk.begin() + static_cast<std::ptrdiff_t>(start + samples));
+    std::vector<Responses> out(count);
+    for (std::size_t s = 0; s < count; ++s) {
+        out[s].dt = dt;
+        out[s].delay = static_cast<double>(start) * dt;
+        out[s].through.assign(steps[s].begin() + static_cast<std::ptrdiff_t>(start),
+                              steps[s].begin() + static_cast<std::ptrdiff_t>(start + samples));
+        out[s].fext.assign(crosstalks[s].begin() + static_cast<std::ptrdiff_t>(start),
+                           crosstalks[s].begin() + static_cast<std::ptrdiff_t>(start + samples));
+        out[s].current = std::move(currents[s]);
+    }
     return out;
 }
 

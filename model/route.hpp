@@ -29,6 +29,8 @@ struct Route {
     std::string variant;
     double z0 = 0;                   // ohm
     double cpad = 0;                 // F, at each end of every conductor
+    double die_near = 0;             // F, device capacitance beside the near pads
+    double die_far = 0;              // F, beside the far pads
     double coupling_l = 0;           // Lm / L
     double coupling_c = 0;           // Cm / C
     std::vector<LossSection> sections;
@@ -48,18 +50,27 @@ struct Responses {
     double delay;                 // s, bulk delay taken out
     std::vector<double> through;  // victim far-end step response to a 1 V source step, from t = 0
     std::vector<double> fext;     // victim far-end step response to a 1 V step on one neighbour's source
+    std::vector<double> current;  // A, victim near-end current for a 1 V source step, from t = 0, no delay out,
+                                  // empty for a source of 0 ohm
 };
 
 // Every conductor has r_source at its near end and r_load at its far end
 // (r_load may be infinite), with the pads inside both.
 Responses step_responses(const Route& route, double r_source, double r_load, double dt, double span);
 
+// One set of responses for each source resistance, on one time grid with one
+// delay taken out, for a driver that switches its resistance
+std::vector<Responses> step_responses(const Route& route, const std::vector<double>& r_sources, double r_load,
+                                      double dt, double span);
+
 struct Transfer {
     std::complex<double> through;  // victim far end over the victim's source voltage
     std::complex<double> fext;     // victim far end over one neighbour's source voltage
+    std::complex<double> near;     // victim near end over the victim's source voltage
 };
 
 Transfer transfer(const Route& route, double r_source, double r_load, double freq);
+std::vector<Transfer> transfers(const Route& route, const std::vector<double>& r_sources, double r_load, double freq);
 
 // Insertion loss at freq, in dB, against the resistive divider of the two ends
 double loss_db(const Route& route, double r_source, double r_load, double freq);

@@ -189,7 +189,7 @@ void scale_skin(Route& route, double scale) {
 }
 
 Setup load_setup(const std::string& figures_path, const std::string& route_path, const std::string& variant,
-                 double extra_pole, double flat_loss_db, double skin_scale) {
+                 double extra_pole, double flat_loss_db, double skin_scale, double grid) {
     Setup setup;
     setup.figures = read_figures(figures_path);
     Route route = read_route(route_path, variant);
@@ -198,10 +198,15 @@ Setup load_setup(const std::string& figures_path, const std::string& route_path,
     double w = 2 * 3.14159265358979323846 * 800e6;
     setup.loss_db = loss_db(route, z0, z0, 800e6) + flat_loss_db
                     + 10 * std::log10(1 + w * w * extra_pole * extra_pole);
-    setup.responses = step_responses(route, z0, z0, 2e-12, 1.2e-6);
+
+    // The route ends in the ODT, both ends carry the die's own pad capacitance,
+    // and every driver end is solved through one table set behind z0
+    route.die_near = setup.figures.driver_cap;
+    route.die_far = setup.figures.odt_cap;
+    setup.responses = step_responses(route, z0, setup.figures.odt, 2e-12, 1.2e-6);
     const Responses& responses = setup.responses;
-    setup.channel = make_channel(responses.through, responses.fext, responses.dt, responses.delay, setup.figures,
-                                 extra_pole, flat_loss_db);
+    setup.channel = make_channel(responses.through, responses.fext, responses.current, responses.dt,
+                                 responses.delay, z0, z0, setup.figures, extra_pole, flat_loss_db, grid);
     return setup;
 }
 

@@ -34,7 +34,7 @@ inline int bank(int rate_half, Field field) { return 0x08 + 8 * rate_half + fiel
 struct Setup {
     Figures figures;
     Channel channel;
-    Responses responses;
+    Responses responses;  // with z0 at the near end, for bench sources
     double loss_db = 0;   // victim at 800 MHz, 40 ohm at both ends, neighbours terminated alike
 };
 
@@ -44,7 +44,7 @@ void scale_skin(Route& route, double scale);
 
 // extra_pole (s), flat_loss_db and skin_scale make a route lossier than the variant, for the logic bench
 Setup load_setup(const std::string& figures_path, const std::string& route_path, const std::string& variant,
-                 double extra_pole, double flat_loss_db = 0, double skin_scale = 1);
+                 double extra_pole, double flat_loss_db = 0, double skin_scale = 1, double grid = 125e-12);
 
 struct Codes {
     int de = 0, ref_even = 0, ref_odd = 0, delay = 0, range = 0, duty = 0, rate_half = 0;

@@ -351,7 +351,36 @@ class ParseTest(unittest.TestCase):
             figures[f"high_{db}_v"] = 1.8
             figures[f"first_zero_{db}_v"] = 0.80 + 0.01 * code
             figures[f"held_zero_{db}_v"] = 0.80 + 0.2 * code
+            for state in mf.DRIVER_STATES:
+                one = state in ("high", "rise")
+                figures[f"pullup_{state}_{db}_ohm"] = 38.0 if one else 2e8
+                figures[f"pulldown_{state}_{db}_ohm"] = 7e7 if one else (40.0 + 27.0 * code if state == "held" else 40.0)
+        figures["c_pad_high_ff"] = 380.0
+        figures["c_pad_low_ff"] = 420.0
         return figures
+
+    def test_driver_ends_in_code_order(self):
+        out = mf.driver_figures(self.driver(), VDD)
+        np.testing.assert_allclose(out["pulldown_held_ohm"], [40.0, 67.0, 94.0, 121.0])
+        np.testing.assert_allclose(out["pullup_high_ohm"], [38.0] * 4)
+        self.assertAlmostEqual(out["pad_cap_ff"], 400.0)
+
+    def test_driver_swapped_or_missing_end_fails(self):
+        figures = self.driver()
+        figures["pullup_fall_4_ohm"], figures["pulldown_fall_4_ohm"] = 40.0, 2e8
+        with self.assertRaises(mf.FigureError):
+            mf.driver_figures(figures, VDD)
+        figures = self.driver()
+        del figures["pulldown_held_6_ohm"]
+        with self.assertRaises(mf.FigureError):
+            mf.driver_figures(figures, VDD)
+
+    def test_odt(self):
+        self.assertEqual(mf.odt_figures({"r_odt_ohm": 39.8, "c_pad_ff": 62.7}), {"r_ohm": 39.8, "pad_cap_ff": 62.7})
+        with self.assertRaises(mf.FigureError):
+            mf.odt_figures({"r_odt_ohm": 39.8})
+        with self.assertRaises(mf.FigureError):
+            mf.odt_figures({"r_odt_ohm": 4.0, "c_pad_ff": 62.7})
 
     def test_driver_levels_in_code_order(self):
         out = mf.driver_figures(self.driver(), VDD)

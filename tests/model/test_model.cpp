@@ -137,7 +137,8 @@ void test_figures() {
     check(figures.has_rate(full) && !figures.has_rate(half), "a file without 0.8 Gb/s clock figures says so");
     check(std::fabs(figures.reference(odd, 63) - 168.0 / 176 * 1.8) < 1e-4, "reference tap 63");
     for (const char* name : {"figures_truncated.json", "figures_missing.json", "figures_short_ladder.json",
-                             "figures_text.json", "figures_no_aperture.json", "no_such_file.json"}) {
+                             "figures_text.json", "figures_no_aperture.json", "figures_no_ends.json",
+                             "figures_no_odt.json", "no_such_file.json"}) {
         std::string path = cases_dir + "/" + name;
         check(throws([&] { read_figures(path); }), std::string("garbled figures fail: ") + name);
     }
@@ -189,20 +190,28 @@ void test_clock_arrival() {
     check(figures.rise != figures.fall, "the test figures have unequal ramps");
 }
 
+// Every driver resistance of the figures gets the same step response
+Channel same_channel(const Figures& figures, const std::vector<double>& step, const std::vector<double>& fext,
+                     double dt, double delay, double pole = 0, double flat_db = 0) {
+    std::vector<double> resistances = end_resistances(figures);
+    std::vector<std::vector<double>> steps(resistances.size(), step), crosstalk(resistances.size(), fext);
+    return make_channel(resistances, steps, crosstalk, dt, delay, figures, pole, flat_db);
+}
+
 // The pair keeps its TX crossings through a lossless route, and a route
 // that loses the fundamental but passes DC makes a TX duty error larger
 void test_pair_arrival() {
     Figures figures = read_figures(cases_dir + "/figures_good.json");
     double dt = 1e-12;
     std::vector<double> step(20000, 0.5), quiet(20000, 0.0);
-    Channel flat = make_channel(step, quiet, dt, 100e-12, figures);
+    Channel flat = same_channel(figures, step, quiet, dt, 100e-12);
     check(std::fabs(flat.pair_arrival[0] - (figures.launch_clock[0] + 100e-12)) < 2e-12,
           "rising pair edge arrives at its TX crossing plus the delay");
     check(std::fabs(flat.pair_arrival[1] - (figures.launch_clock[1] + 100e-12)) < 2e-12,
           "falling pair edge arrives at its TX crossing plus the delay");
     check(std::fabs(clock_arrival(figures, flat, 1) - flat.pair_arrival[1]) < 1e-18,
           "clock_arrival takes the pair's crossing");
-    Channel lossy = make_channel(step, quiet, dt, 100e-12, figures, 1e-9);
+    Channel lossy = same_channel(figures, step, quiet, dt, 100e-12, 1e-9);
     double tx_error = figures.launch_clock[1] - figures.launch_clock[0];
     double rx_error = lossy.pair_arrival[1] - lossy.pair_arrival[0];
     check(tx_error > 0 && rx_error > 2 * tx_error && rx_error < 6 * tx_error,
@@ -215,16 +224,73 @@ void test_flat_loss() {
     Figures figures = read_figures(cases_dir + "/figures_good.json");
     double dt = 1e-12;
     std::vector<double> step(20000, 0.5), quiet(20000, 0.0);
-    Channel plain = make_channel(step, quiet, dt, 100e-12, figures);
-    Channel lossy = make_channel(step, quiet, dt, 100e-12, figures, 0.0, 20.0 * std::log10(4.0));
+    Channel plain = same_channel(figures, step, quiet, dt, 100e-12);
+    Channel lossy = same_channel(figures, step, quiet, dt, 100e-12, 0.0, 20.0 * std::log10(4.0));
     double worst = 0;
     for (double lag : {120e-12, 160e-12, 400e-12, 5e-9})
         for (bool rising : {true, false})
-            worst = std::max(worst, std::fabs(lossy.through.at(lag, rising) - 0.25 * plain.through.at(lag, rising)));
-    check(plain.through.at(5e-9, true) > 0.4 && worst < 1e-12, "12 dB of flat loss leaves a quarter of the response");
+            worst = std::max(worst, std::fabs(lossy.tables.through[0].at(lag, rising) - 0.25 * plain.tables.through[0].at(lag, rising)));
+    check(plain.tables.through[0].at(5e-9, true) > 0.4 && worst < 1e-12, "12 dB of flat loss leaves a quarter of the response");
     check(std::fabs(lossy.clock_delay - plain.clock_delay) < 1e-13, "a flat loss keeps the clock's crossing");
-    check(throws([&] { make_channel(step, quiet, dt, 100e-12, figures, 0.0, -3.0); }), "a negative flat loss fails");
-    check(throws([&] { make_channel(step, quiet, dt, 100e-12, figures, 0.0, NAN); }), "a flat loss of NaN fails");
+    check(throws([&] { same_channel(figures, step, quiet, dt, 100e-12, 0.0, -3.0); }), "a negative flat loss fails");
+    check(throws([&] { same_channel(figures, step, quiet, dt, 100e-12, 0.0, NAN); }), "a flat loss of NaN fails");
+}
+
+// SWITCHED ENDS
+// Tables of a route that is a bare 40 ohm far end, so each is the divider
+// of its source resistance into 40 ohm at every lag
+SwitchedTables divider_tables(const std::vector<double>& resistances) {
+    SwitchedTables tables;
+    tables.resistances = resistances;
+    for (double resistance : resistances) {
+        std::vector<double> step(2000, 40.0 / (resistance + 40.0));
+        tables.through.push_back(make_edge_table(step, 1e-12, 0, 30e-12, 30e-12));
+        tables.fext.push_back(make_edge_table(std::vector<double>(2000, 0.0), 1e-12, 0, 30e-12, 30e-12));
+    }
+    return tables;
+}
+
+void test_divider_levels() {
+    Figures figures = read_figures(cases_dir + "/figures_good.json");
+    SwitchedTables tables = divider_tables(end_resistances(figures));
+    check(tables.resistances.size() == 4, "four distinct driver resistances in the test figures");
+    // Code 3 holds a 0 through 120 ohm and takes a 1-to-0 bit through 40 ohm
+    const int bits[] = {0, 0, 0, 1, 0, 1, 1, 0, 0};
+    const double levels[] = {0.9, 1.35, 1.35, 1.8, 0.9, 1.8, 1.8, 0.9, 1.35};
+    SwitchedSource source;
+    source.reset(tables, figures.end(3, state_high));
+    double worst = 0;
+    int previous = 1;
+    for (int n = 0; n < 9; ++n) {
+        source.change(n * 1e-9, figures.end(3, driver_state(bits[n], previous)));
+        previous = bits[n];
+        worst = std::max(worst, std::fabs(figures.vddq + source.through(n * 1e-9 + 0.5e-9) - levels[n]));
+    }
+    check(worst < 1e-5, "switched ends hold each divider level, a held 0 at 1.35 V and a 1-to-0 bit at 0.9 V ("
+                            + std::to_string(worst * 1e3) + " mV off)");
+    check(throws([&] { source.change(10e-9, End{-1.8, 75.0}); }), "an end with no table fails");
+}
+
+void test_matched_step() {
+    Figures figures = read_figures(cases_dir + "/figures_good.json");
+    double dt = 2e-12;
+    std::vector<double> step(20000);
+    for (std::size_t i = 0; i < step.size(); ++i) step[i] = 0.5 * std::erfc(std::sqrt(60e-12 / ((i + 1) * dt)));
+    SwitchedTables tables;
+    tables.resistances = {40.0};
+    tables.through.push_back(make_edge_table(step, dt, 100e-12, 60e-12, 60e-12));
+    tables.fext.push_back(make_edge_table(std::vector<double>(step.size(), 0.0), dt, 100e-12, 60e-12, 60e-12));
+    SwitchedSource source;
+    source.reset(tables, figures.end(0, state_high));
+    source.change(1e-9, figures.end(0, state_fall));
+    double worst = 0;
+    for (double lag : {50e-12, 150e-12, 400e-12, 2e-9, 30e-9})
+        worst = std::max(worst, std::fabs(source.through(1e-9 + lag) - (-1.8) * tables.through[0].at(lag, false)));
+    check(worst < 1e-6, "a 1-to-0 step into a matched end is the route's own step response, 1.8 V of emf");
+    check(std::fabs(source.through(1e-6) + 1.8 * tables.through[0].final) < 1e-5,
+          "and settles at the step's final value");
+    check(throws([] { read_figures(cases_dir + "/figures_swapped_end.json"); }),
+          "a state with its pull-up and pull-down swapped fails");
 }
 
 }  // namespace
@@ -238,7 +304,8 @@ int main(int argc, char** argv) {
     std::vector<std::function<void()>> tests = {test_gaussian_edge, test_noise_only, test_bathtub_orders,
                                                 test_edge_table, test_track_tail, test_figures,
                                                 test_composition, test_clock_arrival, test_pair_spacing,
-                                                test_pair_arrival, test_flat_loss};
+                                                test_pair_arrival, test_flat_loss, test_divider_levels,
+                                                test_matched_step};
     for (auto& test : tests) {
         try {
             test();
