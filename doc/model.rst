@@ -55,22 +55,67 @@ byte. The serialiser sends a byte from the eighth slot after the
 Driver and route
 ----------------
 
-Each slice's driver is a Thevenin source behind 40 ohm. Its voltage is set
-from the driver bench's pad levels into 40 ohm for the slice's present
-de-emphasis code: a 1 at the high level, the first 0 after a 1 at the
-transition level and every further 0 at the held level. Each change of the
-source is a linear ramp whose 20 to 80 % time is the bench's rise or fall
-time, centred on the bench's launch delay for the final-mux phase of that
-bit. The slicer input is
+Each slice's driver is a Thevenin source whose resistance changes with its
+state. The driver bench holds every state static at every de-emphasis code
+and reads its pull-up and pull-down as secants from their own supply
+currents, a 0 into 40 ohm to VDDQ and a 1 into 40 ohm to ground. A bit is
+in one of four states: a 1 after a 1 (``high``), a 1 after a 0 (``rise``),
+a 0 after a 1 (``fall``) and a 0 after a 0 (``held``). With ``g_up`` and
+``g_down`` the conductances of a state, its source against VDDQ is
 
-``v = VDDQ + sum of changes x through step + sum of neighbour changes x FEXT step``
+``e = VDDQ g_up / (g_up + g_down) - VDDQ``, ``R = 1 / (g_up + g_down)``
 
-with the route's victim and crosstalk step responses for 40 ohm at both
-ends, the bulk delay put back in. The responses span 1.2 us at a 2 ps step,
-because the skin ladder's tail lasts well past 100 ns. To keep the cost
-down, changes older than 40 ns are merged into 5 ns buckets (sum and first
+The far end is the ODT bench's resistance, and both ends carry the die's
+own pad capacitance beside the route's 200 fF: the driver bench's probes
+at 800 MHz (mean of a held 1 and a held 0) and the ODT bench's.
+
+Switched ends do not superpose through one source impedance. The route
+stores current in its skin ladders for up to 159 ns, and that current
+flows through whatever resistance the driver has at the time. The model
+therefore solves the route through one set of step responses taken with a
+reference source resistance ``R0`` (the route's 40 ohm) and drives it with
+a reference source ``u(t)`` that puts the same current into the route as
+the real end. With ``i(t)`` the near-end current,
+
+``u = e - (R - R0) i``
+
+The route's near-end current is ``i = u / (R0 + Z0) + h(t)``, where
+``1 / (R0 + Z0)`` is the line's admittance on an edge and ``h`` is the
+history: every earlier change of ``u`` times the near-end current's step
+response less that admittance. Solved for ``u``,
+
+``u = (e - (R - R0) h) / (1 + (R - R0) / (R0 + Z0))``
+
+``u`` is recomputed on every change of state and on a 125 ps grid between
+them, and a change of more than 0.1 mV is kept as a step of ``u``. Each
+step of ``u`` is a linear ramp whose 20 to 80 % time is the bench's rise
+time where the far end's settled level goes up and its fall time where it
+goes down, so a held 0 after a first 0 takes the rise time. The ramp is
+centred on the bench's launch delay for the final-mux phase of that bit.
+The slicer input is
+
+``v = VDDQ + sum of steps of u x through step + sum of neighbour steps x FEXT step``
+
+with the route's victim and crosstalk step responses behind ``R0``, the
+bulk delay put back in. The responses span 1.2 us at a 2 ps step, because
+the skin ladder's tail lasts well past 100 ns. To keep the cost down,
+changes older than 40 ns are merged into 5 ns buckets (sum and first
 moment), and their tail is computed on a 5 ns grid and interpolated. The
 unit test holds this to 0.5 mV of the exact sum over 3 us of random data.
+
+The near-end current is taken from the pad's voltage, ``i = (1 - v_near) /
+R0`` for a 1 V source step. Its spectrum runs past the bins where the far
+end has fallen to nothing, so above them the line's input impedance is
+held at its last value and only the pad capacitance changes. The channel
+bench holds the result against ngspice with the same switched
+conductances on ``route`` (``switched_end_error_mv``, every code). With
+the tt ends it read 0.8, 2.0, 2.1 and 2.6 mV for codes 0 to 3 on a 125 ps
+grid, 0.8 to 4.0 mV on a 156 ps grid and up to 21.7 mV on a 625 ps grid,
+because the far end's reflections reach the near end within a few hundred
+picoseconds (``channel/switched_ends.py`` on the tt ends of the driver
+bench at 2c0fade). Superposing an edge response for each pair of states,
+each from a settled start, read 41 to 335 mV, because the route is never
+settled.
 
 Slice ``i`` takes far-end crosstalk from slices ``i - 1`` and ``i + 1``. The
 channel is closed into a ring, so slices 0 and 15 are each other's
@@ -537,7 +582,16 @@ nominal device, so it is the systematic part only.
      - the corner of the decks (VDDQ equals VDD)
    * - ``driver.high_v``, ``driver.first_zero_v``, ``driver.held_zero_v``
      - V
-     - four values each, de-emphasis codes 0 to 3 (0, -2, -4, -6 dB): pad before the first 0, at the end of a first 0 and at a held 0, into exactly 40 ohm to VDDQ and 200 fF
+     - four values each, de-emphasis codes 0 to 3 (0, -2, -4, -6 dB): pad before the first 0, at the end of a first 0 and at a held 0, into exactly 40 ohm to VDDQ and 200 fF. They are checked for order and no longer drive the route, which takes the ends below.
+   * - ``driver.pullup_<state>_ohm``, ``driver.pulldown_<state>_ohm``
+     - ohm
+     - four values each, codes 0 to 3, for each state ``high``, ``rise``, ``fall`` and ``held``: secant of the pull-up from VDDQ and of the pull-down to ground, with the side that is off at its leakage
+   * - ``driver.pad_cap_ff``
+     - fF
+     - the driver's own capacitance at the pad at 800 MHz, mean of a held 1 and a held 0
+   * - ``odt.r_ohm``, ``odt.pad_cap_ff``
+     - ohm, fF
+     - ODT secant from VDDQ to a pad at 0.75 VDDQ, and its capacitance at 800 MHz
    * - ``driver.rise_ps``, ``driver.fall_ps``
      - ps
      - 20 to 80 % pad edges of code 3

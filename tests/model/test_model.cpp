@@ -190,12 +190,12 @@ void test_clock_arrival() {
     check(figures.rise != figures.fall, "the test figures have unequal ramps");
 }
 
-// Every driver resistance of the figures gets the same step response
+// A channel made from the same step for every response, with no history of
+// the near-end current
 Channel same_channel(const Figures& figures, const std::vector<double>& step, const std::vector<double>& fext,
                      double dt, double delay, double pole = 0, double flat_db = 0) {
-    std::vector<double> resistances = end_resistances(figures);
-    std::vector<std::vector<double>> steps(resistances.size(), step), crosstalk(resistances.size(), fext);
-    return make_channel(resistances, steps, crosstalk, dt, delay, figures, pole, flat_db);
+    std::vector<double> current(step.size(), 1.0 / 80.0);
+    return make_channel(step, fext, current, dt, delay, 40.0, 40.0, figures, pole, flat_db);
 }
 
 // The pair keeps its TX crossings through a lossless route, and a route
@@ -229,46 +229,53 @@ void test_flat_loss() {
     double worst = 0;
     for (double lag : {120e-12, 160e-12, 400e-12, 5e-9})
         for (bool rising : {true, false})
-            worst = std::max(worst, std::fabs(lossy.tables.through[0].at(lag, rising) - 0.25 * plain.tables.through[0].at(lag, rising)));
-    check(plain.tables.through[0].at(5e-9, true) > 0.4 && worst < 1e-12, "12 dB of flat loss leaves a quarter of the response");
+            worst = std::max(worst, std::fabs(lossy.tables.through.at(lag, rising) - 0.25 * plain.tables.through.at(lag, rising)));
+    check(plain.tables.through.at(5e-9, true) > 0.4 && worst < 1e-12, "12 dB of flat loss leaves a quarter of the response");
     check(std::fabs(lossy.clock_delay - plain.clock_delay) < 1e-13, "a flat loss keeps the clock's crossing");
     check(throws([&] { same_channel(figures, step, quiet, dt, 100e-12, 0.0, -3.0); }), "a negative flat loss fails");
     check(throws([&] { same_channel(figures, step, quiet, dt, 100e-12, 0.0, NAN); }), "a flat loss of NaN fails");
 }
 
 // SWITCHED ENDS
-// Tables of a route that is a bare 40 ohm far end, so each is the divider
-// of its source resistance into 40 ohm at every lag
-SwitchedTables divider_tables(const std::vector<double>& resistances) {
+// Tables behind a 40 ohm reference into a route that is a bare 40 ohm far
+// end, so every far-end level is the divider of the driver's end into 40 ohm.
+// The admittance on an edge is given as if the line were 30 ohm, so that the
+// current's history is not zero and the solution has to settle through it.
+SwitchedTables divider_tables() {
     SwitchedTables tables;
-    tables.resistances = resistances;
-    for (double resistance : resistances) {
-        std::vector<double> step(2000, 40.0 / (resistance + 40.0));
-        tables.through.push_back(make_edge_table(step, 1e-12, 0, 30e-12, 30e-12));
-        tables.fext.push_back(make_edge_table(std::vector<double>(2000, 0.0), 1e-12, 0, 30e-12, 30e-12));
-    }
+    tables.reference = 40.0;
+    tables.admittance = 1.0 / 70.0;
+    tables.settled = 1.0 / 80.0;
+    std::vector<double> through(2000, 0.5), history(2000, 1.0 / 80.0 - 1.0 / 70.0);
+    tables.through = make_edge_table(through, 1e-12, 0, 30e-12, 30e-12);
+    tables.fext = make_edge_table(std::vector<double>(2000, 0.0), 1e-12, 0, 30e-12, 30e-12);
+    tables.current = make_edge_table(history, 1e-12, 0, 30e-12, 30e-12);
     return tables;
 }
 
 void test_divider_levels() {
     Figures figures = read_figures(cases_dir + "/figures_good.json");
-    SwitchedTables tables = divider_tables(end_resistances(figures));
-    check(tables.resistances.size() == 4, "four distinct driver resistances in the test figures");
+    SwitchedTables tables = divider_tables();
     // Code 3 holds a 0 through 120 ohm and takes a 1-to-0 bit through 40 ohm
     const int bits[] = {0, 0, 0, 1, 0, 1, 1, 0, 0};
     const double levels[] = {0.9, 1.35, 1.35, 1.8, 0.9, 1.8, 1.8, 0.9, 1.35};
     SwitchedSource source;
     source.reset(tables, figures.end(3, state_high));
-    double worst = 0;
     int previous = 1;
     for (int n = 0; n < 9; ++n) {
-        source.change(n * 1e-9, figures.end(3, driver_state(bits[n], previous)));
+        source.schedule(n * 2e-9, figures.end(3, driver_state(bits[n], previous)));
         previous = bits[n];
-        worst = std::max(worst, std::fabs(figures.vddq + source.through(n * 1e-9 + 0.5e-9) - levels[n]));
     }
-    check(worst < 1e-5, "switched ends hold each divider level, a held 0 at 1.35 V and a 1-to-0 bit at 0.9 V ("
-                            + std::to_string(worst * 1e3) + " mV off)");
-    check(throws([&] { source.change(10e-9, End{-1.8, 75.0}); }), "an end with no table fails");
+    source.advance(20e-9);
+    double worst = 0;
+    for (int n = 0; n < 9; ++n)
+        worst = std::max(worst, std::fabs(figures.vddq + source.through(n * 2e-9 + 1.5e-9) - levels[n]));
+    check(worst < 0.2e-3, "switched ends settle at each divider level, a held 0 at 1.35 V and a 1-to-0 bit at 0.9 V ("
+                              + std::to_string(worst * 1e3) + " mV off)");
+    SwitchedSource late;
+    late.reset(tables, figures.end(3, state_high));
+    late.schedule(2e-9, figures.end(3, state_fall));
+    check(throws([&] { late.schedule(1e-9, figures.end(3, state_held)); }), "an end scheduled out of order fails");
 }
 
 void test_matched_step() {
@@ -276,19 +283,29 @@ void test_matched_step() {
     double dt = 2e-12;
     std::vector<double> step(20000);
     for (std::size_t i = 0; i < step.size(); ++i) step[i] = 0.5 * std::erfc(std::sqrt(60e-12 / ((i + 1) * dt)));
+    // A matched line with no memory at its near end: the current is the edge's alone
     SwitchedTables tables;
-    tables.resistances = {40.0};
-    tables.through.push_back(make_edge_table(step, dt, 100e-12, 60e-12, 60e-12));
-    tables.fext.push_back(make_edge_table(std::vector<double>(step.size(), 0.0), dt, 100e-12, 60e-12, 60e-12));
+    tables.reference = 40.0;
+    tables.admittance = tables.settled = 1.0 / 80.0;
+    tables.through = make_edge_table(step, dt, 100e-12, 60e-12, 60e-12);
+    tables.fext = make_edge_table(std::vector<double>(step.size(), 0.0), dt, 100e-12, 60e-12, 60e-12);
+    tables.current = make_edge_table(std::vector<double>(step.size(), 0.0), dt, 0, 60e-12, 60e-12);
     SwitchedSource source;
     source.reset(tables, figures.end(0, state_high));
-    source.change(1e-9, figures.end(0, state_fall));
+    source.schedule(1e-9, figures.end(0, state_fall));
+    source.advance(40e-9);
     double worst = 0;
     for (double lag : {50e-12, 150e-12, 400e-12, 2e-9, 30e-9})
-        worst = std::max(worst, std::fabs(source.through(1e-9 + lag) - (-1.8) * tables.through[0].at(lag, false)));
-    check(worst < 1e-6, "a 1-to-0 step into a matched end is the route's own step response, 1.8 V of emf");
-    check(std::fabs(source.through(1e-6) + 1.8 * tables.through[0].final) < 1e-5,
-          "and settles at the step's final value");
+        worst = std::max(worst, std::fabs(source.through(1e-9 + lag) - (-1.8) * tables.through.at(lag, false)));
+    check(worst < 1e-5, "a 1-to-0 step into a matched end is the route's own step response, 1.8 V of emf");
+
+    // The same step into a held 0 of 120 ohm launches half of it
+    SwitchedSource held;
+    held.reset(tables, figures.end(3, state_high));
+    held.schedule(1e-9, figures.end(3, state_held));
+    held.advance(40e-9);
+    check(std::fabs(held.through(1e-9 + 2e-9) - (-0.9) * tables.through.at(2e-9, false)) < 1e-5,
+          "a 120 ohm end launches 40 / 160 of the emf where 40 ohm launches a half");
     check(throws([] { read_figures(cases_dir + "/figures_swapped_end.json"); }),
           "a state with its pull-up and pull-down swapped fails");
 }
