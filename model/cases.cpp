@@ -645,8 +645,13 @@ int waveform_mode(const Values& values) {
         victim_source.schedule(n * ui + skew - half, end);
         previous = bit;
     }
+    // The source commits its updates as it goes, so it is read forward once
     double stop = victim.size() * ui + 2e-9;
-    victim_source.advance(stop + 1e-9);
+    std::vector<double> victim_wave;
+    for (long i = 0; i * dt <= stop; ++i) {
+        victim_source.advance(i * dt);
+        victim_wave.push_back(victim_source.through(i * dt));
+    }
 
     for (std::size_t p = 0; p < pairs.size(); ++p) {
         std::vector<Track> tracks(2);
@@ -667,7 +672,7 @@ int waveform_mode(const Values& values) {
         double vref_even = figures.reference(even, ref_even), vref_odd = figures.reference(odd, ref_odd);
         for (long i = 0; i * dt <= stop; ++i) {
             double t = i * dt;
-            double v = figures.vddq + victim_source.through(t)
+            double v = figures.vddq + victim_wave[static_cast<std::size_t>(i)]
                        + tracks[0].evaluate(fext, t) + tracks[1].evaluate(fext, t);
             std::snprintf(line, sizeof line, "%.6e %.6e %.6e %.6e\n", t, v, vref_even, vref_odd);
             out << line;
@@ -716,13 +721,13 @@ int ends_mode(const Values& values) {
         previous = bits[n];
     }
     double stop = lead + bits.size() * ui + 2e-9;
-    source.advance(stop + 1e-9);
 
     std::ofstream out(value(values, "out"));
     if (!out) throw std::runtime_error(value(values, "out") + ": cannot write");
     out << "time v(far)\n";
     char line[80];
     for (long i = 0; i * dt <= stop; ++i) {
+        source.advance(i * dt);
         std::snprintf(line, sizeof line, "%.6e %.6e\n", i * dt, figures.vddq + source.through(i * dt));
         out << line;
     }

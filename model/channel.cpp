@@ -115,7 +115,7 @@ double Track::evaluate(const EdgeTable& table, double t) const {
 }
 
 void Track::prune(double now, double table_span) {
-    double horizon = now - exact_window;
+    double horizon = now - exact_window_;
     if (!near_.empty() && near_.front().time < horizon) ++version_;
     while (!near_.empty() && near_.front().time < horizon) {
         const Transition& change = near_.front();
@@ -147,15 +147,18 @@ double SwitchedSource::settled_source(const End& end) const {
 }
 
 void SwitchedSource::reset(const SwitchedTables& tables, const End& end) {
-    if (!(tables.reference > 0) || !(tables.admittance > 0) || !(tables.settled > 0) || !(tables.grid > 0))
+    if (!(tables.reference > 0) || !(tables.admittance > 0) || !(tables.settled > 0) || !(tables.grid > 0)
+        || !(tables.span > 0))
         throw std::runtime_error("switched tables are not set up");
     tables_ = &tables;
-    track_ = Track{};
+    changes_ = Track{};
+    corrections_ = Track{correction_window};
     pending_.clear();
     end_ = scheduled_ = end;
-    track_.set(0.0, settled_source(end));
-    track_.reset_history();
+    changes_.set(0.0, settled_source(end));
+    changes_.reset_history();
     next_grid_ = 0;
+    commits_ = 0;
 }
 
 void SwitchedSource::schedule(double time, const End& next) {
@@ -174,10 +177,15 @@ void SwitchedSource::commit(double time, bool change) {
     // i = admittance u + current(t), with current(t) from the history of u,
     // and u = e - (R - reference) i, solved for u
     double extra = end_.resistance - tables_->reference;
-    double history = track_.evaluate(tables_->current, time);
+    double history = changes_.evaluate(tables_->current, time) + corrections_.evaluate(tables_->current, time);
     double source = (end_.emf - extra * history) / (1.0 + extra * tables_->admittance);
-    double delta = source - track_.level();
-    if (change ? delta != 0.0 : std::fabs(delta) > threshold) track_.add(time, delta);
+    double delta = source - level();
+    if (change) {
+        if (delta != 0.0) changes_.add(time, delta);
+    } else if (std::fabs(delta) > threshold) {
+        corrections_.add(time, delta);
+    }
+    if (++commits_ % 16 == 0) corrections_.prune(time - 1e-9, tables_->span);
 }
 
 void SwitchedSource::advance(double until) {
@@ -196,10 +204,17 @@ void SwitchedSource::advance(double until) {
     }
 }
 
-double SwitchedSource::through(double t) const { return track_.evaluate(tables_->through, t); }
+double SwitchedSource::through(double t) const {
+    return changes_.evaluate(tables_->through, t) + corrections_.evaluate(tables_->through, t);
+}
 
-double SwitchedSource::fext(double t) const { return track_.evaluate(tables_->fext, t); }
+double SwitchedSource::fext(double t) const {
+    return changes_.evaluate(tables_->fext, t) + corrections_.evaluate(tables_->fext, t);
+}
 
-void SwitchedSource::prune(double now, double table_span) { track_.prune(now, table_span); }
+void SwitchedSource::prune(double now, double table_span) {
+    changes_.prune(now, table_span);
+    corrections_.prune(now, table_span);
+}
 
 }  // namespace ulldq

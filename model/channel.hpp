@@ -44,9 +44,10 @@ struct End {
 // tail is cached on a coarse time grid and interpolated.
 class Track {
 public:
-    static constexpr double exact_window = 40e-9;
     static constexpr double bucket_width = 5e-9;
     static constexpr double tail_step = 5e-9;
+
+    explicit Track(double exact_window = 40e-9) : exact_window_(exact_window) {}
 
     void set(double time, double level, bool allow_equal = false);
     void add(double time, double delta);
@@ -70,6 +71,7 @@ private:
     double tail(const EdgeTable& table, long quantum) const;
     double tail_sum(const EdgeTable& table, double t) const;
 
+    double exact_window_;
     double level_ = 0;
     double settled_ = 0;
     long version_ = 0;
@@ -88,6 +90,7 @@ struct SwitchedTables {
     double admittance = 0;   // S, 1 / (reference + z0)
     double settled = 0;      // S, near-end current per volt of source, settled
     double grid = 125e-12;   // s, between updates of the source
+    double span = 0;         // s, length of the tables
     EdgeTable through;
     EdgeTable fext;
     EdgeTable current;
@@ -97,10 +100,13 @@ struct SwitchedTables {
 // reference tables. An end (e, R) drives the same current as the reference
 // source u = e - (R - reference) i, so u is stepped on a grid as the
 // route's current i moves, and through the tables on every change of state.
-// Changes are scheduled in time order and committed by advance.
+// Changes are scheduled in time order and committed by advance, and the
+// source is read at most a few nanoseconds behind the last advance, because
+// older corrections are merged.
 class SwitchedSource {
 public:
     static constexpr double threshold = 0.1e-3;   // V of u, smaller updates are left out
+    static constexpr double correction_window = 15e-9;
 
     void reset(const SwitchedTables& tables, const End& end);
     void schedule(double time, const End& next);
@@ -117,8 +123,15 @@ private:
     double settled_source(const End& end) const;
     void commit(double time, bool change);
 
+    double level() const { return changes_.level() + corrections_.level(); }
+
+    // Changes of state are kept exact for the usual window. The grid's small
+    // corrections go into buckets after a few nanoseconds, to keep the cost
+    // of each evaluation down.
     const SwitchedTables* tables_ = nullptr;
-    Track track_;
+    Track changes_;
+    Track corrections_{correction_window};
+    long commits_ = 0;
     std::deque<std::pair<double, End>> pending_;
     End end_;
     End scheduled_;

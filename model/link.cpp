@@ -47,6 +47,7 @@ Channel make_channel(const std::vector<double>& through, const std::vector<doubl
     tables.admittance = 1.0 / (reference + z0);
     tables.settled = current.back();
     tables.grid = grid;
+    tables.span = dt * static_cast<double>(through.size()) + delay;
     tables.through = make_edge_table(with_flat_loss(with_pole(through, dt, extra_pole), flat_loss_db), dt, delay,
                                      figures.rise, figures.fall);
     tables.fext = make_edge_table(with_flat_loss(with_pole(fext, dt, extra_pole), flat_loss_db), dt, delay,

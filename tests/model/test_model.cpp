@@ -246,6 +246,7 @@ SwitchedTables divider_tables() {
     tables.reference = 40.0;
     tables.admittance = 1.0 / 70.0;
     tables.settled = 1.0 / 80.0;
+    tables.span = 2e-9;
     std::vector<double> through(2000, 0.5), history(2000, 1.0 / 80.0 - 1.0 / 70.0);
     tables.through = make_edge_table(through, 1e-12, 0, 30e-12, 30e-12);
     tables.fext = make_edge_table(std::vector<double>(2000, 0.0), 1e-12, 0, 30e-12, 30e-12);
@@ -266,10 +267,11 @@ void test_divider_levels() {
         source.schedule(n * 2e-9, figures.end(3, driver_state(bits[n], previous)));
         previous = bits[n];
     }
-    source.advance(20e-9);
     double worst = 0;
-    for (int n = 0; n < 9; ++n)
+    for (int n = 0; n < 9; ++n) {
+        source.advance(n * 2e-9 + 1.5e-9);
         worst = std::max(worst, std::fabs(figures.vddq + source.through(n * 2e-9 + 1.5e-9) - levels[n]));
+    }
     check(worst < 0.2e-3, "switched ends settle at each divider level, a held 0 at 1.35 V and a 1-to-0 bit at 0.9 V ("
                               + std::to_string(worst * 1e3) + " mV off)");
     SwitchedSource late;
@@ -287,23 +289,25 @@ void test_matched_step() {
     SwitchedTables tables;
     tables.reference = 40.0;
     tables.admittance = tables.settled = 1.0 / 80.0;
+    tables.span = 40e-9;
     tables.through = make_edge_table(step, dt, 100e-12, 60e-12, 60e-12);
     tables.fext = make_edge_table(std::vector<double>(step.size(), 0.0), dt, 100e-12, 60e-12, 60e-12);
     tables.current = make_edge_table(std::vector<double>(step.size(), 0.0), dt, 0, 60e-12, 60e-12);
     SwitchedSource source;
     source.reset(tables, figures.end(0, state_high));
     source.schedule(1e-9, figures.end(0, state_fall));
-    source.advance(40e-9);
     double worst = 0;
-    for (double lag : {50e-12, 150e-12, 400e-12, 2e-9, 30e-9})
+    for (double lag : {50e-12, 150e-12, 400e-12, 2e-9, 30e-9}) {
+        source.advance(1e-9 + lag);
         worst = std::max(worst, std::fabs(source.through(1e-9 + lag) - (-1.8) * tables.through.at(lag, false)));
+    }
     check(worst < 1e-5, "a 1-to-0 step into a matched end is the route's own step response, 1.8 V of emf");
 
     // The same step into a held 0 of 120 ohm launches half of it
     SwitchedSource held;
     held.reset(tables, figures.end(3, state_high));
     held.schedule(1e-9, figures.end(3, state_held));
-    held.advance(40e-9);
+    held.advance(3e-9);
     check(std::fabs(held.through(1e-9 + 2e-9) - (-0.9) * tables.through.at(2e-9, false)) < 1e-5,
           "a 120 ohm end launches 40 / 160 of the emf where 40 ohm launches a half");
     check(throws([] { read_figures(cases_dir + "/figures_swapped_end.json"); }),
