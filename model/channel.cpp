@@ -208,9 +208,9 @@ double SwitchedSource::through(double t) const {
     return changes_.evaluate(tables_->through, t) + corrections_.evaluate(tables_->through, t);
 }
 
-double SwitchedSource::fext(double t) const {
-    return changes_.evaluate(tables_->fext, t) + corrections_.evaluate(tables_->fext, t);
-}
+// The corrections are slow and small, and crosstalk passes no DC, so they
+// are left out of a neighbour's crosstalk.
+double SwitchedSource::fext(double t) const { return changes_.evaluate(tables_->fext, t); }
 
 void SwitchedSource::prune(double now, double table_span) {
     changes_.prune(now, table_span);

@@ -105,7 +105,7 @@ struct SwitchedTables {
 // older corrections are merged.
 class SwitchedSource {
 public:
-    static constexpr double threshold = 0.1e-3;   // V of u, smaller updates are left out
+    static constexpr double threshold = 0.5e-3;   // V of u, smaller updates are left out
     static constexpr double correction_window = 15e-9;
 
     void reset(const SwitchedTables& tables, const End& end);

@@ -277,7 +277,7 @@ void Link::run_ticks(long count) {
             }
         }
 
-        if (tick_ % 64 == 0)
+        if (tick_ % 8 == 0)
             for (Slice& slice : slices_) slice.source.prune(t - 10e-9, channel_.span);
         ++tick_;
     }
