@@ -87,7 +87,10 @@ response less that admittance. Solved for ``u``,
 ``u = (e - (R - R0) h) / (1 + (R - R0) / (R0 + Z0))``
 
 ``u`` is recomputed on every change of state and on a 125 ps grid between
-them, and a change of more than 0.1 mV is kept as a step of ``u``. Each
+them, and a change of more than 0.5 mV is kept as a step of ``u``. The
+grid's corrections are kept exact for 15 ns and then merged like the rest,
+and a neighbour's crosstalk leaves them out, because they are slow and
+crosstalk passes no DC. Each
 step of ``u`` is a linear ramp whose 20 to 80 % time is the bench's rise
 time where the far end's settled level goes up and its fall time where it
 goes down, so a held 0 after a first 0 takes the rise time. The ramp is
@@ -108,14 +111,21 @@ R0`` for a 1 V source step. Its spectrum runs past the bins where the far
 end has fallen to nothing, so above them the line's input impedance is
 held at its last value and only the pad capacitance changes. The channel
 bench holds the result against ngspice with the same switched
-conductances on ``route`` (``switched_end_error_mv``, every code). With
-the tt ends it read 0.8, 2.0, 2.1 and 2.6 mV for codes 0 to 3 on a 125 ps
-grid, 0.8 to 4.0 mV on a 156 ps grid and up to 21.7 mV on a 625 ps grid,
-because the far end's reflections reach the near end within a few hundred
-picoseconds (``channel/switched_ends.py`` on the tt ends of the driver
-bench at 2c0fade). Superposing an edge response for each pair of states,
-each from a settled start, read 41 to 335 mV, because the route is never
-settled.
+conductances on ``route`` (``switched_end_error_mv``, every code, at most
+5 mV), and the figures below come from the tt ends of the driver bench.
+
+- On a 125 ps grid with a 0.1 mV dead band the channel bench read 0.8, 2.0,
+  2.1 and 2.6 mV for codes 0 to 3 (``signoff sim`` at tt on 2c0fade).
+- ``channel/switched_ends.py`` on the working tree before 2b780ba read up
+  to 4.0 mV on a 156 ps grid and up to 21.7 mV on a 625 ps grid, because
+  the far end's reflections reach the near end within a few hundred
+  picoseconds. A 1 mV dead band read up to 2.8 mV.
+- Superposing an edge response for each pair of states, each from a
+  settled start, read 41 to 335 mV (the same script, before 2c0fade),
+  because the route is never settled.
+
+The switched ends cost time. At tt one ``ulldq_model run`` of 16 slices
+at both rates, without the stretch route, took 410 CPU s on 2b780ba.
 
 Slice ``i`` takes far-end crosstalk from slices ``i - 1`` and ``i + 1``. The
 channel is closed into a ring, so slices 0 and 15 are each other's
