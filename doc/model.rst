@@ -114,8 +114,9 @@ bench holds the result against ngspice with the same switched
 conductances on ``route`` (``switched_end_error_mv``, every code, at most
 5 mV), and the figures below come from the tt ends of the driver bench.
 
-- On a 125 ps grid with a 0.1 mV dead band the channel bench read 0.8, 2.0,
-  2.1 and 2.6 mV for codes 0 to 3 (``signoff sim`` at tt on 2c0fade).
+- On the 125 ps grid with the 0.5 mV dead band the channel bench read 0.83,
+  2.02, 2.07 and 2.55 mV for codes 0 to 3 (``signoff sim`` at tt on
+  c760edb), and 0.77 to 2.58 mV with a 0.1 mV dead band (2c0fade).
 - ``channel/switched_ends.py`` on the working tree before 2b780ba read up
   to 4.0 mV on a 156 ps grid and up to 21.7 mV on a 625 ps grid, because
   the far end's reflections reach the near end within a few hundred
