@@ -15,6 +15,13 @@ double EdgeTable::at(double lag, bool rising) const {
     return table[index] + frac * (table[index + 1] - table[index]);
 }
 
+EdgeTable::Coarse EdgeTable::coarse_at(long m) const {
+    if (m >= 0 && static_cast<std::size_t>(m) < coarse.size()) return coarse[static_cast<std::size_t>(m)];
+    if (m >= 0) return Coarse{final, 0.0};
+    double lag = (static_cast<double>(m) - 0.5) * coarse_step;
+    return Coarse{at(lag, true), (at(lag + slope_step, true) - at(lag - slope_step, true)) / (2 * slope_step)};
+}
+
 namespace {
 
 std::vector<double> ramped(const std::vector<double>& step, double dt, double duration) {
@@ -49,6 +56,18 @@ EdgeTable make_edge_table(const std::vector<double>& step, double dt, double del
     table.final = step.back();
     table.rise = ramped(step, dt, std::max(rise / 0.6, dt));
     table.fall = ramped(step, dt, std::max(fall / 0.6, dt));
+
+    // Coarse lags up to the first whose slope reaches past the table, where
+    // the value is final and the slope 0
+    double end = table.delay + static_cast<double>(table.rise.size()) * dt + EdgeTable::slope_step;
+    long count = static_cast<long>(std::ceil(end / EdgeTable::coarse_step + 0.5)) + 1;
+    table.coarse.reserve(static_cast<std::size_t>(count));
+    for (long m = 0; m < count; ++m) {
+        double lag = (static_cast<double>(m) - 0.5) * EdgeTable::coarse_step;
+        double slope = (table.at(lag + EdgeTable::slope_step, true) - table.at(lag - EdgeTable::slope_step, true))
+                       / (2 * EdgeTable::slope_step);
+        table.coarse.push_back({table.at(lag, true), slope});
+    }
     return table;
 }
 
@@ -72,15 +91,15 @@ void Track::add(double time, double delta) {
     near_.insert(position, change);
 }
 
-double Track::tail_sum(const EdgeTable& table, double t) const {
+double Track::tail_sum(const EdgeTable& table, long quantum) const {
     // Each bucket acts through its sum and its first moment about its
-    // middle, a first-order expansion of the slow tail.
+    // middle, a first-order expansion of the slow tail. Buckets and quanta
+    // share one grid, so the lags come from the table's coarse entries.
+    static_assert(bucket_width == tail_step, "buckets and tail quanta must share a grid");
     double sum = settled_ * table.final;
-    double h = 0.25e-9;
     for (const Bucket& bucket : far_) {
-        double lag = t - bucket.start - 0.5 * bucket_width;
-        double slope = (table.at(lag + h, true) - table.at(lag - h, true)) / (2 * h);
-        sum += bucket.sum * table.at(lag, true) - bucket.moment * slope;
+        EdgeTable::Coarse lag = table.coarse_at(quantum - bucket.index);
+        sum += bucket.sum * lag.value - bucket.moment * lag.slope;
     }
     return sum;
 }
@@ -95,7 +114,7 @@ double Track::tail(const EdgeTable& table, long quantum) const {
     entry.table = &table;
     entry.quantum = quantum;
     entry.version = version_;
-    entry.value = tail_sum(table, quantum * tail_step);
+    entry.value = tail_sum(table, quantum);
     return entry.value;
 }
 
@@ -106,10 +125,23 @@ double Track::evaluate(const EdgeTable& table, double t) const {
     double low = tail(table, quantum);
     double high = tail(table, quantum + 1);
     double sum = low + frac * (high - low);
+
+    // EdgeTable::at inline, with the curve picked by index rather than by a
+    // branch, which random data mispredicts half of the time
+    const double* curves[2] = {table.fall.data(), table.rise.data()};
+    const std::size_t size = table.rise.size();
     for (auto it = near_.rbegin(); it != near_.rend(); ++it) {
         double lag = t - it->time;
         if (lag <= table.delay) continue;
-        sum += it->delta * table.at(lag, it->rising);
+        double x = (lag - table.delay) / table.dt;
+        std::size_t index = static_cast<std::size_t>(x);
+        if (index + 1 >= size) {
+            sum += it->delta * table.final;
+            continue;
+        }
+        const double* curve = curves[it->rising ? 1 : 0] + index;
+        double frac = x - static_cast<double>(index);
+        sum += it->delta * (curve[0] + frac * (curve[1] - curve[0]));
     }
     return sum;
 }
@@ -119,8 +151,9 @@ void Track::prune(double now, double table_span) {
     if (!near_.empty() && near_.front().time < horizon) ++version_;
     while (!near_.empty() && near_.front().time < horizon) {
         const Transition& change = near_.front();
-        double start = std::floor(change.time / bucket_width) * bucket_width;
-        if (far_.empty() || far_.back().start < start - 0.5 * bucket_width) far_.push_back(Bucket{start});
+        long index = static_cast<long>(std::floor(change.time / bucket_width));
+        double start = static_cast<double>(index) * bucket_width;
+        if (far_.empty() || far_.back().start < start - 0.5 * bucket_width) far_.push_back(Bucket{index, start});
         Bucket& bucket = far_.back();
         bucket.sum += change.delta;
         bucket.moment += change.delta * (change.time - bucket.start - 0.5 * bucket_width);

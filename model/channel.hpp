@@ -10,13 +10,25 @@ namespace ulldq {
 // time, with the bulk delay put back in. Lag is counted from the start of
 // the source edge.
 struct EdgeTable {
+    static constexpr double coarse_step = 5e-9;   // s, grid of the merged tail
+    static constexpr double slope_step = 0.25e-9; // s, half the span of the tail's slope
+
+    // The rising response and its slope at the middle of a coarse bucket,
+    // entry m at lag (m - 0.5) coarse_step
+    struct Coarse {
+        double value;
+        double slope;
+    };
+
     double dt = 0;
     double delay = 0;
     double final = 0;
     std::vector<double> rise;
     std::vector<double> fall;
+    std::vector<Coarse> coarse;
 
     double at(double lag, bool rising) const;
+    Coarse coarse_at(long m) const;
 };
 
 // rise and fall are 20 to 80 % times of the pad; the source ramp is linear,
@@ -44,8 +56,8 @@ struct End {
 // tail is cached on a coarse time grid and interpolated.
 class Track {
 public:
-    static constexpr double bucket_width = 5e-9;
-    static constexpr double tail_step = 5e-9;
+    static constexpr double bucket_width = EdgeTable::coarse_step;
+    static constexpr double tail_step = EdgeTable::coarse_step;
 
     explicit Track(double exact_window = 40e-9) : exact_window_(exact_window) {}
 
@@ -58,6 +70,7 @@ public:
 
 private:
     struct Bucket {
+        long index;   // start over bucket_width
         double start;
         double sum = 0;
         double moment = 0;  // sum of delta * (time - middle)
@@ -69,7 +82,7 @@ private:
         double value = 0;
     };
     double tail(const EdgeTable& table, long quantum) const;
-    double tail_sum(const EdgeTable& table, double t) const;
+    double tail_sum(const EdgeTable& table, long quantum) const;
 
     double exact_window_;
     double level_ = 0;
