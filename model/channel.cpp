@@ -15,9 +15,7 @@ double EdgeTable::at(double lag, bool rising) const {
     return table[index] + frac * (table[index + 1] - table[index]);
 }
 
-EdgeTable::Coarse EdgeTable::coarse_at(long m) const {
-    if (m >= 0 && static_cast<std::size_t>(m) < coarse.size()) return coarse[static_cast<std::size_t>(m)];
-    if (m >= 0) return Coarse{final, 0.0};
+EdgeTable::Coarse EdgeTable::coarse_before(long m) const {
     double lag = (static_cast<double>(m) - 0.5) * coarse_step;
     return Coarse{at(lag, true), (at(lag + slope_step, true) - at(lag - slope_step, true)) / (2 * slope_step)};
 }

@@ -28,7 +28,11 @@ struct EdgeTable {
     std::vector<Coarse> coarse;
 
     double at(double lag, bool rising) const;
-    Coarse coarse_at(long m) const;
+    Coarse coarse_at(long m) const {
+        if (m >= 0 && static_cast<std::size_t>(m) < coarse.size()) return coarse[static_cast<std::size_t>(m)];
+        return m >= 0 ? Coarse{final, 0.0} : coarse_before(m);
+    }
+    Coarse coarse_before(long m) const;   // lags before the first entry
 };
 
 // rise and fall are 20 to 80 % times of the pad; the source ramp is linear,

@@ -60,14 +60,17 @@ bool same(const Element& a, const Element& b) {
 }
 
 // MATRIX ALGEBRA
-Matrix product(const Matrix& a, const Matrix& b) {
-    Matrix out{};
-    for (int r = 0; r < 3; ++r)
-        for (int k = 0; k < 3; ++k) {
-            const Complex x = a[3 * r + k];
-            for (int c = 0; c < 3; ++c)
-                out[3 * r + c] += x * b[3 * k + c];
-        }
+// a times [s m m; m o 0; m 0 o], the pattern of every coupled element. The
+// zero terms are left out and the rest summed in the order of a full product,
+// so the result does not change in the last bit.
+Matrix product_coupled(const Matrix& a, Complex self, Complex mutual, Complex other) {
+    Matrix out;
+    for (int r = 0; r < 3; ++r) {
+        const Complex x0 = a[3 * r], x1 = a[3 * r + 1], x2 = a[3 * r + 2];
+        out[3 * r] = x0 * self + x1 * mutual + x2 * mutual;
+        out[3 * r + 1] = x0 * mutual + x1 * other;
+        out[3 * r + 2] = x0 * mutual + x2 * other;
+    }
     return out;
 }
 
@@ -102,8 +105,8 @@ struct Chain {
             a[4 * i] = d[4 * i] = 1.0;
     }
 
-    void series(const Matrix& z) {
-        const Matrix az = product(a, z), cz = product(c, z);
+    void series_coupled(Complex self, Complex mutual, Complex other) {
+        const Matrix az = product_coupled(a, self, mutual, other), cz = product_coupled(c, self, mutual, other);
         for (int i = 0; i < 9; ++i) {
             b[i] += az[i];
             d[i] += cz[i];
@@ -118,8 +121,8 @@ struct Chain {
             }
     }
 
-    void shunt(const Matrix& y) {
-        const Matrix by = product(b, y), dy = product(d, y);
+    void shunt_coupled(Complex self, Complex mutual, Complex other) {
+        const Matrix by = product_coupled(b, self, mutual, other), dy = product_coupled(d, self, mutual, other);
         for (int i = 0; i < 9; ++i) {
             a[i] += by[i];
             c[i] += dy[i];
@@ -423,11 +426,11 @@ std::vector<Transfer> transfers(const Route& route, const std::vector<double>& r
         if (mine.kind == Element::inductor) {
             const Complex self = jw * mine.value, other = jw * theirs.value;
             const Complex mutual = jw * route.coupling_l * std::sqrt(mine.value * theirs.value);
-            chain.series({self, mutual, mutual, mutual, other, 0.0, mutual, 0.0, other});
+            chain.series_coupled(self, mutual, other);
         } else if (mine.kind == Element::capacitor) {
             const Complex cm = jw * mine.mutual;
             const Complex self = jw * mine.value + 2.0 * cm, other = jw * theirs.value + cm;
-            chain.shunt({self, -cm, -cm, -cm, other, 0.0, -cm, 0.0, other});
+            chain.shunt_coupled(self, -cm, other);
         } else {
             const LossSection& own = route.sections.at(mine.section);
             const LossSection& next = route.sections.at(theirs.section);
