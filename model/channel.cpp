@@ -80,10 +80,22 @@ void Track::set(double time, double level, bool allow_equal) {
     near_.insert(position, change);
 }
 
-void Track::add(double time, double delta) {
+GridCurve make_grid_curve(const EdgeTable& table, double grid, double span) {
+    if (!(grid > 0) || !(span >= 0)) throw std::runtime_error("grid curve without a grid step or span");
+    GridCurve curve;
+    curve.grid = grid;
+    std::size_t count = static_cast<std::size_t>(std::ceil(span / grid)) + 1;
+    for (std::size_t m = 0; m < count; ++m) {
+        curve.rise.push_back(table.at(static_cast<double>(m) * grid, true));
+        curve.fall.push_back(table.at(static_cast<double>(m) * grid, false));
+    }
+    return curve;
+}
+
+void Track::add(double time, double delta, long step) {
     if (delta == 0.0) return;
     level_ += delta;
-    Transition change{time, delta, delta > 0};
+    Transition change{time, delta, delta > 0, step};
     auto position = near_.end();
     while (position != near_.begin() && std::prev(position)->time > time) --position;
     near_.insert(position, change);
@@ -116,13 +128,37 @@ double Track::tail(const EdgeTable& table, long quantum) const {
     return entry.value;
 }
 
-double Track::evaluate(const EdgeTable& table, double t) const {
+double Track::tail_at(const EdgeTable& table, double t) const {
     double position = t / tail_step;
     long quantum = static_cast<long>(std::floor(position));
     double frac = position - static_cast<double>(quantum);
     double low = tail(table, quantum);
     double high = tail(table, quantum + 1);
-    double sum = low + frac * (high - low);
+    return low + frac * (high - low);
+}
+
+double Track::evaluate(const EdgeTable& table, const GridCurve& curve, long step, double t) const {
+    // A change on the grid at lag m grid takes entry m, which is the table at
+    // that lag but for the rounding of the grid's running time. Changes off
+    // the grid or past the curve are read from the table.
+    double sum = tail_at(table, t);
+    const std::vector<double>* curves[2] = {&curve.fall, &curve.rise};
+    for (auto it = near_.rbegin(); it != near_.rend(); ++it) {
+        const std::vector<double>& own = *curves[it->rising ? 1 : 0];
+        long m = step - it->step;
+        if (it->step >= 0 && m >= 0 && static_cast<std::size_t>(m) < own.size()) {
+            sum += it->delta * own[static_cast<std::size_t>(m)];
+            continue;
+        }
+        double lag = t - it->time;
+        if (lag <= table.delay) continue;
+        sum += it->delta * table.at(lag, it->rising);
+    }
+    return sum;
+}
+
+double Track::evaluate(const EdgeTable& table, double t) const {
+    double sum = tail_at(table, t);
 
     // EdgeTable::at inline, with the curve picked by index rather than by a
     // branch, which random data mispredicts half of the time
@@ -189,7 +225,11 @@ void SwitchedSource::reset(const SwitchedTables& tables, const End& end) {
     changes_.set(0.0, settled_source(end));
     changes_.reset_history();
     next_grid_ = 0;
+    grid_step_ = 0;
     commits_ = 0;
+    // Corrections stay exact for their window and up to 16 commits more,
+    // each at most one grid step apart
+    grid_current_ = make_grid_curve(tables.current, tables.grid, correction_window + 20 * tables.grid);
 }
 
 void SwitchedSource::schedule(double time, const End& next) {
@@ -208,13 +248,15 @@ void SwitchedSource::commit(double time, bool change) {
     // i = admittance u + current(t), with current(t) from the history of u,
     // and u = e - (R - reference) i, solved for u
     double extra = end_.resistance - tables_->reference;
-    double history = changes_.evaluate(tables_->current, time) + corrections_.evaluate(tables_->current, time);
+    double history = changes_.evaluate(tables_->current, time)
+                     + (change ? corrections_.evaluate(tables_->current, time)
+                               : corrections_.evaluate(tables_->current, grid_current_, grid_step_, time));
     double source = (end_.emf - extra * history) / (1.0 + extra * tables_->admittance);
     double delta = source - level();
     if (change) {
         if (delta != 0.0) changes_.add(time, delta);
     } else if (std::fabs(delta) > threshold) {
-        corrections_.add(time, delta);
+        corrections_.add(time, delta, grid_step_);
     }
     if (++commits_ % 16 == 0) corrections_.prune(time - 1e-9, tables_->span);
 }
@@ -231,6 +273,7 @@ void SwitchedSource::advance(double until) {
         } else {
             commit(time, false);
             next_grid_ += tables_->grid;
+            ++grid_step_;
         }
     }
 }

@@ -40,10 +40,20 @@ struct EdgeTable {
 EdgeTable make_edge_table(const std::vector<double>& step, double dt, double delay, double rise, double fall);
 
 struct Transition {
-    double time;   // s, start of the source edge
-    double delta;  // V, change of the source voltage
+    double time;     // s, start of the source edge
+    double delta;    // V, change of the source voltage
     bool rising;
+    long step = -1;  // index on a source's update grid, or -1 off the grid
 };
+
+// An edge table read at whole steps of an update grid, entry m at lag m grid
+struct GridCurve {
+    double grid = 0;
+    std::vector<double> rise;
+    std::vector<double> fall;
+};
+
+GridCurve make_grid_curve(const EdgeTable& table, double grid, double span);
 
 // A driver state seen from the route: a Thevenin source, its emf counted
 // from vddq, behind its resistance
@@ -66,9 +76,12 @@ public:
     explicit Track(double exact_window = 40e-9) : exact_window_(exact_window) {}
 
     void set(double time, double level, bool allow_equal = false);
-    void add(double time, double delta);
+    void add(double time, double delta, long step = -1);
     double level() const { return level_; }
     double evaluate(const EdgeTable& table, double t) const;
+    // The same sum at step of the curve's grid (t), with the changes on that
+    // grid read from the curve
+    double evaluate(const EdgeTable& table, const GridCurve& curve, long step, double t) const;
     void prune(double now, double table_span);
     void reset_history();
 
@@ -86,6 +99,7 @@ private:
         double value = 0;
     };
     double tail(const EdgeTable& table, long quantum) const;
+    double tail_at(const EdgeTable& table, double t) const;
     double tail_sum(const EdgeTable& table, long quantum) const;
 
     double exact_window_;
@@ -146,6 +160,7 @@ private:
     // corrections go into buckets after a few nanoseconds, to keep the cost
     // of each evaluation down.
     const SwitchedTables* tables_ = nullptr;
+    GridCurve grid_current_;
     Track changes_;
     Track corrections_{correction_window};
     long commits_ = 0;
@@ -153,6 +168,7 @@ private:
     End end_;
     End scheduled_;
     double next_grid_ = 0;
+    long grid_step_ = 0;
 };
 
 }  // namespace ulldq
