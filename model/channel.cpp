@@ -180,23 +180,44 @@ double Track::evaluate(const EdgeTable& table, double t) const {
     return sum;
 }
 
+void Track::shift_tail(long index, double sum, double moment, double settled) {
+    // Cached tails take the change of one bucket in place of a new sum over
+    // every bucket, which differs from it only by rounding.
+    for (Cached& entry : cache_) {
+        if (entry.version != version_ || entry.table == nullptr) continue;
+        EdgeTable::Coarse lag = entry.table->coarse_at(entry.quantum - index);
+        entry.value += settled * entry.table->final + sum * lag.value - moment * lag.slope;
+    }
+}
+
 void Track::prune(double now, double table_span) {
     double horizon = now - exact_window_;
-    if (!near_.empty() && near_.front().time < horizon) ++version_;
+    Bucket* open = nullptr;
+    double added_sum = 0, added_moment = 0;
     while (!near_.empty() && near_.front().time < horizon) {
         const Transition& change = near_.front();
         long index = static_cast<long>(std::floor(change.time / bucket_width));
         double start = static_cast<double>(index) * bucket_width;
         if (far_.empty() || far_.back().start < start - 0.5 * bucket_width) far_.push_back(Bucket{index, start});
         Bucket& bucket = far_.back();
+        if (open != &bucket) {
+            if (open) shift_tail(open->index, added_sum, added_moment, 0.0);
+            open = &bucket;
+            added_sum = added_moment = 0;
+        }
+        double moment = change.delta * (change.time - bucket.start - 0.5 * bucket_width);
         bucket.sum += change.delta;
-        bucket.moment += change.delta * (change.time - bucket.start - 0.5 * bucket_width);
+        bucket.moment += moment;
+        added_sum += change.delta;
+        added_moment += moment;
         near_.pop_front();
     }
+    if (open) shift_tail(open->index, added_sum, added_moment, 0.0);
     while (!far_.empty() && far_.front().start + bucket_width < now - table_span) {
-        settled_ += far_.front().sum;
+        const Bucket& oldest = far_.front();
+        settled_ += oldest.sum;
+        shift_tail(oldest.index, -oldest.sum, -oldest.moment, oldest.sum);
         far_.pop_front();
-        ++version_;
     }
 }
 

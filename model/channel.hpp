@@ -67,7 +67,9 @@ struct End {
 // The source voltage of one driver as a list of its changes. Changes older
 // than the exact window are merged into buckets by launch time, and those
 // older than the table are folded into one settled sum. The buckets' slow
-// tail is cached on a coarse time grid and interpolated.
+// tail is cached on a coarse time grid and interpolated. A prune moves the
+// cached tails by the buckets it changes, so every table a track is read
+// through must outlive the track.
 class Track {
 public:
     static constexpr double bucket_width = EdgeTable::coarse_step;
@@ -99,6 +101,7 @@ private:
         double value = 0;
     };
     double tail(const EdgeTable& table, long quantum) const;
+    void shift_tail(long index, double sum, double moment, double settled);
     double tail_at(const EdgeTable& table, double t) const;
     double tail_sum(const EdgeTable& table, long quantum) const;
 

@@ -125,6 +125,63 @@ void test_track_tail() {
     check(worst < 0.5e-3, "merged tail within 0.5 mV of the exact sum (" + std::to_string(worst * 1e3) + " mV)");
 }
 
+void test_cached_tail() {
+    // One track read at every edge, so that its cached tails are moved by
+    // each prune, against one read only at the end from fresh sums. The short
+    // table lets buckets settle as well.
+    double dt = 2e-12;
+    std::vector<double> step(100000);
+    for (std::size_t i = 0; i < step.size(); ++i)
+        step[i] = 0.5 * std::erfc(std::sqrt(60e-12 / ((i + 1) * dt)));
+    EdgeTable table = make_edge_table(step, dt, 500e-12, 60e-12, 30e-12);
+    double span = dt * step.size() + 500e-12;
+    Track read, fresh;
+    std::mt19937 random(11);
+    double t = 0;
+    for (int k = 0; k < 3200; ++k) {
+        t = k * 625e-12;
+        double level = (random() & 1) ? 0.0 : -1.8;
+        read.set(t, level);
+        fresh.set(t, level);
+        read.evaluate(table, t);
+        if (k % 8 == 7) {
+            read.prune(t - 10e-9, span);
+            fresh.prune(t - 10e-9, span);
+        }
+    }
+    double worst = 0;
+    for (double back : {0.0, 0.7e-9, 3.3e-9})
+        worst = std::max(worst, std::fabs(read.evaluate(table, t - back) - fresh.evaluate(table, t - back)));
+    std::printf("cached tails: worst %.3g V\n", worst);
+    check(worst < 1e-12, "cached tails moved by each prune match fresh sums");
+}
+
+void test_grid_curve() {
+    // Changes on a 125 ps grid, one off it and one past the curve's span,
+    // read through the curve and through the table at every grid step
+    double dt = 2e-12, grid = 125e-12;
+    std::vector<double> step(20000);
+    for (std::size_t i = 0; i < step.size(); ++i) step[i] = 0.5 * std::erfc(std::sqrt(60e-12 / ((i + 1) * dt)));
+    EdgeTable table = make_edge_table(step, dt, 0, 60e-12, 30e-12);
+    GridCurve curve = make_grid_curve(table, grid, 5e-9);
+    Track track(100e-9);
+    std::mt19937 random(3);
+    double worst = 0, spread = 0;
+    double grid_time = 0;
+    for (long n = 0; n < 120; ++n) {
+        if (n == 10) track.add(grid_time + 40e-12, 0.2);
+        if (n % 3 != 0) track.add(grid_time, (random() & 1) ? 1e-3 : -1.5e-3, n);
+        grid_time += grid;
+        double by_curve = track.evaluate(table, curve, n + 1, grid_time);
+        double by_table = track.evaluate(table, grid_time);
+        worst = std::max(worst, std::fabs(by_curve - by_table));
+        spread = std::max(spread, std::fabs(by_table));
+    }
+    std::printf("grid curve: worst %.3g V, largest sum %.3g V\n", worst, spread);
+    check(worst < 1e-12 && spread > 0.05, "grid changes read from the curve match the table");
+    check(throws([&] { make_grid_curve(table, 0.0, 5e-9); }), "a grid curve without a grid step fails");
+}
+
 // FIGURES
 void test_figures() {
     Figures figures = read_figures(cases_dir + "/figures_good.json");
@@ -323,7 +380,8 @@ int main(int argc, char** argv) {
     }
     cases_dir = argv[1];
     std::vector<std::function<void()>> tests = {test_gaussian_edge, test_noise_only, test_bathtub_orders,
-                                                test_edge_table, test_track_tail, test_figures,
+                                                test_edge_table, test_track_tail, test_cached_tail,
+                                                test_grid_curve, test_figures,
                                                 test_composition, test_clock_arrival, test_pair_spacing,
                                                 test_pair_arrival, test_flat_loss, test_divider_levels,
                                                 test_matched_step};
