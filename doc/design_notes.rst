@@ -522,18 +522,18 @@ codes (30 bytes, a run script kept out of the project, 702f700):
 
 .. Add new lane_cost attempts above this line.
 
-clock_path_cost and ci_cpu
-~~~~~~~~~~~~~~~~~~~~~~~~~~
+clock_path_cost, figures_cost and ci_cpu
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Earlier rounds took clock_path from four transients (56 minutes at tt on a
-loaded core) to one of 1019 s (clock-cost branch, merged in e8839cb), sized
-the unit settings by pace (325 to 647 s a part) and put the model's driver
-deck at a 10 ps cap (145 to 29 s). A one-transient unit deck saved 5% (1644
-against 1725 s, branch ``units-cost``). Coarser caps and truncation settings
-moved the unit delays by 18 to 217 ps and were not taken. CI took 337 CPU
-minutes and 53 minutes on 8 cores (CI of 434bf44).
+Every clock figure is set by the step cap. The trapezoidal error of each
+loaded stage of duty_adjust and the delay line adds a delay that grows about
+with the square of the step, so a long path multiplies it. Against a 5 ps
+cap with default tolerances the present 10 ps cap makes every clock_path
+insertion delay 6 to 11 ps long, and the line fixture reads 7 to 11 ps long.
+A 106 ps move seen with a 30 ps cap was the same error (+24 ps in
+duty_adjust, +75 ps at the line's output), not a measurement fault.
 
-.. list-table:: This round
+.. list-table::
    :header-rows: 1
 
    * - Change
@@ -542,18 +542,24 @@ minutes and 53 minutes on 8 cores (CI of 434bf44).
    * - delay and duty unit weights on two fixtures between their real neighbours
      - block figures 1782 to 453 CPU s at tt
      - ``model_figures.py`` on 702f700 and 97b7919
-   * - 20 ps cap on the line fixture
-     - code-0 delays +26 ps, steps up to 4.4 ps; not taken
-     - same, on 97b7919
    * - driver deck at a 10 ps trapezoidal step for the rows too
      - 210 to 20 CPU s a corner, within 0.015 dB
      - driver bench at tt and ff, 54cf536
    * - clock_path schedule 182.5 to 148 ns, ramped start
      - 902 to 781 CPU s at tt
      - ``clock_path`` on 702f700 and 2bcf4a2
-   * - clock_path at 20 ps cap and ``trtol=20``, 30 ps and ``reltol=5e-3``
-     - 408 and 331 s, duty step 0.0173 and 0.0184 UI, insertion +19 to +106 ps; not taken
-     - same deck, 2bcf4a2
+   * - clock_path caps of 6, 7, 10, 20 and 30 ps (with ``reltol=5e-3``)
+     - 827, 778, 630, 457 and 265 CPU s; insertion error up to 4.5, 4.4, 11.2, 41.2 and 107.4 ps
+     - copies of the tt deck of 5f96b58; none taken
+   * - Gear integration at 10 ps, orders 2 and 4
+     - line output +24 ps against +7.1 ps for trapezoidal
+     - 26 ns copies of the same deck
+   * - ladder deck at a 1 ns cap, resampled at 20 ps, two vectors saved
+     - 69 to 18 CPU s at tt, settle time within 0.05 ns
+     - ``make figures`` on e583fbf
+   * - unit and launch decks at 1 mV and 10 nA Newton tolerances
+     - clock_units 261 to 203 CPU s at tt, figures within 0.9 ps at every corner
+     - same; block figures 328, 358 and 370 CPU s at tt, ss and ff
 
 CPU by bench, before and after this round. Before: CI of 702f700 (296 CPU
 minutes, 45 minutes on 8 cores), with the block figures from
