@@ -199,13 +199,14 @@ def build_deck(env, codes, nbytes, standins, neighbour_seeds=NEIGHBOUR_SEEDS,
 
     # The stand-ins' XSPICE events share breakpoints with the bench sources,
     # and without a 5 ps cap ngspice cut the step to 1e-24 s there. On the
-    # transistor lane the slicer clock edges drift late with the square of the
-    # cap. Against a 5 ps cap with default tolerances and no bypass they moved
-    # 2.7, 4.5 and 9.3 ps on average (4.9, 5.8 and 11.1 ps at worst) under caps
-    # of 8, 10 and 12.5 ps, and the sampled input by 1.9, 2.8 and 6.1 mV, with
-    # the same bits. The 8 and 12.5 ps caps take 13% more and 12% fewer
-    # iterations than 10 ps. Gear integration put the clocks 21 ps late, and
-    # a 20 ps cap under trtol=1 put them 7.5 ps late for 43% more iterations.
+    # transistor lane the slicer clock edges drift late roughly with the square
+    # of the cap. Against a 5 ps cap with default tolerances and no bypass they
+    # moved 2.7, 4.5 and 9.3 ps on average (4.9, 5.8 and 11.1 ps at worst)
+    # under caps of 8, 10 and 12.5 ps, and the sampled input by 1.9, 2.8 and
+    # 6.1 mV, with the same bits. That reference sat 1.7 ps late of a 2.5 ps
+    # cap. The 8 and 12.5 ps caps take 13% more and 12% fewer iterations than
+    # 10 ps. Gear integration put the clocks 21 ps late, and a 20 ps cap under
+    # trtol=1 put them 7.5 ps late for 43% more iterations.
     max_step = "5p" if standins else "10p"
     # The park latch has no state at a DC operating point, and the pair came
     # up with one leg driven low, whose DC level the route's skin branches
