@@ -68,6 +68,7 @@ def trained_codes(env, folder):
                 raise link.ModelError(f"ULLDQ_CODES has no {key}")
         return codes, None, {}
     folder.mkdir(parents=True, exist_ok=True)
+    link.model_binary()
     figures_path = link.measure_figures(env, folder)
     printed, trained = link.train(figures_path, folder, stretch=False, extra=["--half", "0", "--wake", "0"])
     return trained["codes"], figures_path, printed
