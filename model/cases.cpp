@@ -1,10 +1,12 @@
 #include "cases.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <fstream>
 #include <functional>
 #include <iostream>
+#include <memory>
 #include <sstream>
 #include <stdexcept>
 #include <tuple>
@@ -53,6 +55,7 @@ struct Context {
     int lossy_de;
     std::string lossy_variant;
     double lossy_skin;
+    bool lossy_scan;     // skin scale chosen from the eye, without --lossy-skin
 };
 
 // The route's responses take seconds each, so every case shares them
@@ -141,18 +144,225 @@ Verdict bringup_at(const Context& context, int de) {
     return verdict;
 }
 
+// LOSSY ROUTE
+
+constexpr int implied_reference[4] = {27, 30, 32, 37};   // coarse centring's reference by de-emphasis code
+constexpr int reference_run = 5;                           // codes the reference scan needs
+constexpr double coarse_run = 0.25;                        // UI coarse centring needs
+constexpr long eye_bits = 254;                             // every PRBS7 history on each slicer
+constexpr int probe_code = 8;                              // codes above the implied reference
+
+// Skin scales tried in order for the lossy route
+const std::vector<double> lossy_scales = {2.26, 2.28, 2.30, 2.32, 2.34, 2.36, 2.38, 2.40, 2.42, 2.44,
+                                          2.46, 2.48, 2.50, 2.55, 2.60, 2.65, 2.70, 2.80};
+
+// PRBS7 at fixed codes and no training, so that the lossy route's eye is
+// measured without the logic under test
+class PatternLogic : public Logic {
+public:
+    PatternLogic(int steps, int de, int reference, int delay) : de_(de), reference_(reference), delay_(delay) {
+        for (int k = 0; k < steps; ++k) next_bit();
+    }
+
+    void eval(Pins& pins) override {
+        pins.gate_en = pins.drv_oe = pins.odt_en = pins.ref_en = pins.ck_en = true;
+        pins.div_rst = pins.rate_half = pins.range = false;
+        pins.de = static_cast<uint8_t>(de_);
+        pins.ref_even = pins.ref_odd = static_cast<uint8_t>(reference_);
+        pins.delay = static_cast<uint8_t>(delay_);
+        pins.duty = 0;
+        if (pins.bclk_tx && !clock_) {
+            byte_ = 0;
+            for (int bit = 0; bit < 8; ++bit) byte_ |= next_bit() << bit;
+        }
+        clock_ = pins.bclk_tx;
+        pins.tx_byte = static_cast<uint8_t>(byte_);
+    }
+
+private:
+    int next_bit() {
+        int bit = state_ & 1;
+        state_ = (((state_ >> 1) ^ state_) & 1) << 6 | state_ >> 1;
+        return bit;
+    }
+
+    int de_, reference_, delay_;
+    int state_ = 0x7f;
+    int byte_ = 0xff;
+    bool clock_ = false;
+};
+
+// Noise-free samples of every slicer over two UI about its sampling instant,
+// with the neighbours 48 bits apart as in training
+std::vector<Sampled> pattern_samples(const Setup& setup, int de, int reference, int delay) {
+    LinkOptions options = case_options();
+    options.impairments = false;
+    Link link(setup.figures, setup.channel, options, [de, reference, delay](int slice) {
+        return std::make_unique<PatternLogic>((48 * slice) % 127, de, reference, delay);
+    });
+    link.run_words(200);
+    SamplingPlan plan;
+    plan.bits = eye_bits;
+    plan.half_points = plan.points_per_ui;
+    link.start_sampling(plan);
+    for (long word = 0; !link.sampling_done(); ++word) {
+        if (word > 4000) throw std::runtime_error("lossy eye: sampling did not finish");
+        link.run_words(1);
+    }
+    std::vector<Sampled> out;
+    for (int i = 0; i < link.slices(); ++i)
+        for (int s = 0; s < 2; ++s) out.push_back(link.sampled(i, static_cast<Slicer>(s)));
+    return out;
+}
+
+struct SlicerEye {
+    double width = 0;   // UI at the implied reference
+    double height = 0;  // V, at the middle of the open phases
+    int codes = 0;      // ladder codes inside the eye there
+};
+
+// One slicer's eye from its samples at the implied reference and at a
+// second code. The change between the two runs gives each sample's bit, and
+// so the eye's rails with the slicer's offset taken out.
+SlicerEye slicer_eye(const Figures& figures, Slicer slicer, const Sampled& sampled, const Sampled& other,
+                     int reference, int other_code) {
+    double step_up = figures.reference(slicer, other_code) - figures.reference(slicer, reference);
+    if (sampled.samples.size() != static_cast<std::size_t>(eye_bits) || other.samples.size() != sampled.samples.size()
+        || !(std::fabs(step_up) > 1e-3))
+        throw std::runtime_error("lossy eye: the two pattern runs differ");
+    int points = static_cast<int>(sampled.samples[0].size());
+    std::vector<double> worst(points, INFINITY), top(points, INFINITY), bottom(points, -INFINITY);
+    for (std::size_t b = 0; b < sampled.samples.size(); ++b) {
+        double sign = (sampled.samples[b][0] - other.samples[b][0]) / step_up;
+        for (int k = 0; k < points; ++k) {
+            double here = sampled.samples[b][k];
+            if (!(std::fabs(sign) > 0.5 && std::fabs((here - other.samples[b][k]) / step_up - sign) < 1e-6))
+                throw std::runtime_error("lossy eye: a sample moved by other than the reference step");
+            worst[k] = std::min(worst[k], here);
+            if (sign > 0)
+                top[k] = std::min(top[k], here);
+            else
+                bottom[k] = std::max(bottom[k], -here);
+        }
+    }
+
+    SlicerEye eye;
+    int best = static_cast<int>(std::max_element(worst.begin(), worst.end()) - worst.begin());
+    if (!(worst[best] > 0)) return eye;
+    Sampled centred = sampled;
+    centred.centre = best;
+    Bathtub tub = bathtub(centred, 0.0, 0.0, 0.0, 1e-9);
+    if (tub.early >= best * sampled.step || tub.late >= (points - 1 - best) * sampled.step)
+        throw std::runtime_error("lossy eye: the eye reaches the end of the phase grid");
+    eye.width = (tub.early + tub.late) / (sampled.step * SamplingPlan{}.points_per_ui);
+
+    // The rails are relative to the implied reference, as is every code below
+    int middle = best + static_cast<int>(std::lround(0.5 * (tub.late - tub.early) / sampled.step));
+    eye.height = top[middle] - bottom[middle];
+    for (int code = 0; code < 64; ++code) {
+        double level = figures.reference(slicer, code) - figures.reference(slicer, reference);
+        eye.codes += level - bottom[middle] > 0.5 * figures.sensitivity
+                     && top[middle] - level > 0.5 * figures.sensitivity;
+    }
+    return eye;
+}
+
+struct LossyEye {
+    double width = INFINITY;   // UI, the narrowest slice at its wider pairing
+    double height = 0;         // V, the tallest shorter slicer of any pairing
+    int codes = 0;             // its codes
+};
+
+// Which launch phase each slicer samples depends on the delay code, and on
+// this route the two phases' eyes differ by up to 15 mV, so every slice is
+// measured at two delay codes one UI apart. Coarse centring keeps the pair
+// with the wider narrower run, and the reference scan fails when either
+// slicer of the pair is short, so the width is the better pairing's and the
+// height the worse pairing's.
+LossyEye lossy_eye(const Setup& setup, int de) {
+    const Figures& figures = setup.figures;
+    LinkOptions options = case_options();
+    int reference = implied_reference[de];
+    int other_code = reference + probe_code;
+    Link probe(figures, setup.channel, options, verilated_logic());
+    int delays[2] = {24, 24 + ui_codes(probe, full)};
+    if (delays[1] > 127) throw std::runtime_error("lossy eye: one UI is more than the delay line");
+
+    std::vector<std::vector<SlicerEye>> eyes(2);
+    for (int pairing = 0; pairing < 2; ++pairing) {
+        std::vector<Sampled> at_reference = pattern_samples(setup, de, reference, delays[pairing]);
+        std::vector<Sampled> at_other = pattern_samples(setup, de, other_code, delays[pairing]);
+        if (at_reference.size() != at_other.size()) throw std::runtime_error("lossy eye: the two pattern runs differ");
+        for (std::size_t n = 0; n < at_reference.size(); ++n)
+            eyes[pairing].push_back(slicer_eye(figures, static_cast<Slicer>(n % 2), at_reference[n], at_other[n],
+                                               reference, other_code));
+    }
+
+    LossyEye eye;
+    for (int slice = 0; slice < options.slices; ++slice) {
+        double width = 0;
+        for (int pairing = 0; pairing < 2; ++pairing) {
+            const SlicerEye& even_eye = eyes[pairing][2 * slice];
+            const SlicerEye& odd_eye = eyes[pairing][2 * slice + 1];
+            width = std::max(width, std::min(even_eye.width, odd_eye.width));
+            const SlicerEye& shorter = even_eye.codes <= odd_eye.codes ? even_eye : odd_eye;
+            if (shorter.codes > eye.codes || (shorter.codes == eye.codes && shorter.height > eye.height)) {
+                eye.codes = shorter.codes;
+                eye.height = shorter.height;
+            }
+        }
+        eye.width = std::min(eye.width, width);
+    }
+    return eye;
+}
+
+// The route's skin loss is scaled until the eye at the implied reference is
+// still wide enough for coarse centring but too short for the reference
+// scan, so that every slice must time out in the reference step. A pole
+// closes the width first and times out in step 2 instead.
 Verdict lossy_route(const Context& context) {
-    // The route's skin loss scaled by 2.45 (17.8 dB at 800 MHz) leaves an eye
-    // at -2 dB that is still about 0.3 UI wide at the implied reference but
-    // fewer than five codes tall. The window of scales is narrow (see the notes).
-    const Setup& setup = setup_for(context, context.lossy_pole, context.lossy_flat_db, context.lossy_variant,
-                                   context.lossy_skin);
-    auto link = make_link(setup, case_options());
-    Training training = bring_up(*link, full, train_words, context.lossy_de);
+    if (!(context.lossy_de >= 0 && context.lossy_de <= 3)) throw std::runtime_error("--lossy-de is not 0 to 3");
+    std::vector<double> scales = lossy_scales;
+    if (!context.lossy_scan) scales.assign(1, context.lossy_skin);
+
+    // The noise-free eye must keep coarse centring's quarter UI with two
+    // sigma of data and clock jitter at each edge.
+    LinkOptions options = case_options();
+    double wide = coarse_run + 4 * std::hypot(options.data_jitter, options.clock_jitter) / Link::tick;
+
+    // Each scale's responses are used once, so they are not kept
+    Setup chosen;
+    double scale = 0;
+    LossyEye eye;
+    bool shaped = false;
+    std::string scan;
+    for (double candidate : scales) {
+        scale = candidate;
+        chosen = load_setup(context.figures, context.route, context.lossy_variant, context.lossy_pole,
+                            context.lossy_flat_db, scale);
+        eye = lossy_eye(chosen, context.lossy_de);
+        char line[96];
+        std::snprintf(line, sizeof line, "%s%.2f %.3f UI %d codes", scan.empty() ? "" : ", ", scale, eye.width,
+                      eye.codes);
+        scan += line;
+        shaped = eye.width >= wide && eye.codes < reference_run;
+        if (shaped) break;
+    }
+
     Verdict verdict;
-    char loss[64];
-    std::snprintf(loss, sizeof loss, "route %.2f dB at 800 MHz, de %d, ", setup.loss_db, context.lossy_de);
-    verdict.detail = loss + describe(training) + statuses(*link);
+    char rule[96];
+    std::snprintf(rule, sizeof rule, "eye of %.3f UI under %d codes at code %d", wide, reference_run,
+                  implied_reference[context.lossy_de]);
+    verdict.detail = (shaped ? "" : "no skin scale gives an ") + std::string(rule) + " (scan " + scan + "), ";
+    if (!shaped && context.lossy_scan) return verdict;
+
+    // A single scale from --lossy-skin is trained even when its eye has the wrong shape
+    auto link = make_link(chosen, case_options());
+    Training training = bring_up(*link, full, train_words, context.lossy_de);
+    char loss[160];
+    std::snprintf(loss, sizeof loss, "skin scale %.2f, route %.2f dB at 800 MHz, de %d, eye %.3f UI, %.1f mV, "
+                  "%d codes, ", scale, chosen.loss_db, context.lossy_de, eye.width, 1e3 * eye.height, eye.codes);
+    verdict.detail += loss + describe(training) + statuses(*link);
     bool every = static_cast<int>(training.timed_out.size()) == link->slices();
     bool in_reference = every;
     for (int step : training.steps) in_reference = in_reference && step == step_reference;
@@ -163,7 +373,7 @@ Verdict lossy_route(const Context& context) {
         flagged = flagged && (status & status_timeout) && !(status & status_ready)
                   && ((status >> 8) & 7) == step_reference;
     }
-    verdict.pass = every && in_reference && flagged;
+    verdict.pass = shaped && every && in_reference && flagged;
     return verdict;
 }
 
@@ -514,7 +724,7 @@ int run_case(const std::string& name, const Values& values) {
     Context context{value(values, "figures"), value(values, "route"),
                     std::stod(value(values, "lossy-pole", "0")), std::stod(value(values, "lossy-flat-db", "0")),
                     std::stoi(value(values, "lossy-de", "1")), value(values, "lossy-variant", "route_dq"),
-                    std::stod(value(values, "lossy-skin", "2.45"))};
+                    std::stod(value(values, "lossy-skin", "1")), values.count("lossy-skin") == 0};
     std::vector<std::pair<std::string, std::function<void()>>> cases;
     for (int de = 0; de < 4; ++de)
         cases.emplace_back("bringup_de" + std::to_string(de),
