@@ -219,6 +219,8 @@ struct SlicerEye {
     double width = 0;   // UI at the implied reference
     double height = 0;  // V, at the middle of the open phases
     int codes = 0;      // ladder codes inside the eye there
+    double top = 0;     // V, rails there from the implied reference
+    double bottom = 0;
 };
 
 // One slicer's eye from its samples at the implied reference and at a
@@ -258,7 +260,9 @@ SlicerEye slicer_eye(const Figures& figures, Slicer slicer, const Sampled& sampl
 
     // The rails are relative to the implied reference, as is every code below
     int middle = best + static_cast<int>(std::lround(0.5 * (tub.late - tub.early) / sampled.step));
-    eye.height = top[middle] - bottom[middle];
+    eye.top = top[middle];
+    eye.bottom = bottom[middle];
+    eye.height = eye.top - eye.bottom;
     for (int code = 0; code < 64; ++code) {
         double level = figures.reference(slicer, code) - figures.reference(slicer, reference);
         eye.codes += level - bottom[middle] > 0.5 * figures.sensitivity
@@ -272,6 +276,28 @@ struct LossyEye {
     double height = 0;         // V, the tallest shorter slicer of any pairing
     int codes = 0;             // its codes
 };
+
+// eyes[pairing][2 * slice + slicer]
+LossyEye combine_pairings(const std::vector<std::vector<SlicerEye>>& eyes) {
+    if (eyes.size() != 2 || eyes[0].empty() || eyes[0].size() % 2 || eyes[1].size() != eyes[0].size())
+        throw std::runtime_error("lossy eye: pairings of unequal slices");
+    LossyEye eye;
+    for (std::size_t slice = 0; slice < eyes[0].size() / 2; ++slice) {
+        double width = 0;
+        for (int pairing = 0; pairing < 2; ++pairing) {
+            const SlicerEye& even_eye = eyes[pairing][2 * slice];
+            const SlicerEye& odd_eye = eyes[pairing][2 * slice + 1];
+            width = std::max(width, std::min(even_eye.width, odd_eye.width));
+            const SlicerEye& shorter = even_eye.codes <= odd_eye.codes ? even_eye : odd_eye;
+            if (shorter.codes > eye.codes || (shorter.codes == eye.codes && shorter.height > eye.height)) {
+                eye.codes = shorter.codes;
+                eye.height = shorter.height;
+            }
+        }
+        eye.width = std::min(eye.width, width);
+    }
+    return eye;
+}
 
 // Which launch phase each slicer samples depends on the delay code, and on
 // this route the two phases' eyes differ by up to 15 mV, so every slice is
@@ -298,22 +324,7 @@ LossyEye lossy_eye(const Setup& setup, int de) {
                                                reference, other_code));
     }
 
-    LossyEye eye;
-    for (int slice = 0; slice < options.slices; ++slice) {
-        double width = 0;
-        for (int pairing = 0; pairing < 2; ++pairing) {
-            const SlicerEye& even_eye = eyes[pairing][2 * slice];
-            const SlicerEye& odd_eye = eyes[pairing][2 * slice + 1];
-            width = std::max(width, std::min(even_eye.width, odd_eye.width));
-            const SlicerEye& shorter = even_eye.codes <= odd_eye.codes ? even_eye : odd_eye;
-            if (shorter.codes > eye.codes || (shorter.codes == eye.codes && shorter.height > eye.height)) {
-                eye.codes = shorter.codes;
-                eye.height = shorter.height;
-            }
-        }
-        eye.width = std::min(eye.width, width);
-    }
-    return eye;
+    return combine_pairings(eyes);
 }
 
 // The route's skin loss is scaled until the eye at the implied reference is
@@ -374,6 +385,106 @@ Verdict lossy_route(const Context& context) {
                   && ((status >> 8) & 7) == step_reference;
     }
     verdict.pass = shaped && every && in_reference && flagged;
+    return verdict;
+}
+
+// KNOWN ANSWERS OF THE LOSSY EYE
+
+// Samples of a square eye with rails top and bottom (V, from the
+// reference), width UI wide and centred offset UI from the sampling
+// instant. Outside it every bit decides wrong by 10 to 70 mV.
+std::pair<Sampled, Sampled> synthetic_eye(double width, double offset, double top, double bottom, double step_up) {
+    Sampled at_reference, at_other;
+    at_reference.step = at_other.step = Link::tick / 64;
+    at_reference.centre = at_other.centre = 64;
+    for (long b = 0; b < eye_bits; ++b) {
+        double sign = b % 3 ? 1.0 : -1.0;
+        std::vector<double> row(129), other(129);
+        for (int k = 0; k < 129; ++k) {
+            bool open = std::fabs((k - 64) / 64.0 - offset) < 0.5 * width;
+            row[k] = open ? (sign > 0 ? top : -bottom) : -0.01 * (b % 7 + 1);
+            other[k] = row[k] - sign * step_up;
+        }
+        at_reference.samples.push_back(row);
+        at_other.samples.push_back(other);
+    }
+    return {at_reference, at_other};
+}
+
+Verdict lossy_eye_check(const Context& context) {
+    Figures figures = read_figures(context.figures);
+    Verdict verdict;
+    std::ostringstream out;
+    int reference = 30, other_code = reference + probe_code;
+    double step_up = figures.reference(even, other_code) - figures.reference(even, reference);
+    auto codes_between = [&](double low, double high) {
+        int count = 0;
+        for (int code = 0; code < 64; ++code) {
+            double level = figures.reference(even, code) - figures.reference(even, reference);
+            count += level > low && level < high;
+        }
+        return count;
+    };
+    double guard = 0.5 * figures.sensitivity;
+    bool good = true;
+    auto expect = [&](bool condition, const std::string& what) {
+        if (!condition) out << " " << what;
+        good = good && condition;
+    };
+
+    // An eye taller above the reference than below, off the sampling instant
+    auto [high, high_other] = synthetic_eye(0.40, 0.15, 0.040, -0.020, step_up);
+    SlicerEye upper = slicer_eye(figures, even, high, high_other, reference, other_code);
+    expect(std::fabs(upper.width - 0.40) <= 1.5 / 64, "width of 0.40 UI read " + std::to_string(upper.width));
+    expect(std::fabs(upper.height - 0.060) < 1e-3, "height of 60 mV read " + std::to_string(upper.height));
+    expect(std::fabs(upper.top - 0.040) < 1e-6 && std::fabs(upper.bottom + 0.020) < 1e-6,
+           "rails of +40 and -20 mV read " + std::to_string(upper.top) + " and " + std::to_string(upper.bottom));
+    int inside = codes_between(-0.020 + guard, 0.040 - guard);
+    expect(upper.codes == inside && inside >= 4,
+           "codes of the upper eye read " + std::to_string(upper.codes) + " against " + std::to_string(inside));
+
+    // Half the width and the height
+    auto [narrow, narrow_other] = synthetic_eye(0.20, -0.10, 0.015, -0.015, step_up);
+    SlicerEye small = slicer_eye(figures, even, narrow, narrow_other, reference, other_code);
+    expect(std::fabs(small.width - 0.20) <= 1.5 / 64, "width of 0.20 UI read " + std::to_string(small.width));
+    expect(std::fabs(small.height - 0.030) < 1e-3, "height of 30 mV read " + std::to_string(small.height));
+
+    // Worst and best of the pairings, in both orders
+    // The second order swaps the slices, the pairings and the slicers of each pair
+    SlicerEye tall{0.40, 0.07, 7}, wide{0.40, 0.06, 6}, mid{0.30, 0.05, 5}, thin{0.20, 0.03, 3};
+    for (int order = 0; order < 2; ++order) {
+        std::vector<std::vector<SlicerEye>> eyes = {{wide, thin, wide, tall}, {mid, wide, thin, mid}};
+        if (order) eyes = {{mid, thin, wide, mid}, {tall, wide, thin, wide}};
+        LossyEye eye = combine_pairings(eyes);
+        expect(std::fabs(eye.width - 0.30) < 1e-12, "combined width read " + std::to_string(eye.width));
+        expect(eye.codes == 6 && std::fabs(eye.height - 0.06) < 1e-12,
+               "combined codes read " + std::to_string(eye.codes));
+    }
+
+    // Garbled inputs must throw
+    auto throws = [&](const std::function<void()>& call, const std::string& what) {
+        bool thrown = false;
+        try {
+            call();
+        } catch (const std::runtime_error&) {
+            thrown = true;
+        }
+        expect(thrown, what + " was accepted");
+    };
+    throws([&] { slicer_eye(figures, even, high, high, reference, other_code); }, "an unmoved second run");
+    throws([&] {
+        Sampled shorter = high;
+        shorter.samples.pop_back();
+        slicer_eye(figures, even, shorter, high_other, reference, other_code);
+    }, "a missing bit");
+    throws([&] {
+        auto [edge, edge_other] = synthetic_eye(0.40, 0.85, 0.040, -0.020, step_up);
+        slicer_eye(figures, even, edge, edge_other, reference, other_code);
+    }, "an eye at the end of the grid");
+    throws([&] { combine_pairings({{wide, wide}, {wide}}); }, "pairings of unequal slices");
+
+    verdict.pass = good;
+    verdict.detail = good ? "widths, heights, codes, pairings and garbled inputs as expected" : out.str();
     return verdict;
 }
 
@@ -767,6 +878,12 @@ int run_case(const std::string& name, const Values& values) {
     cases.emplace_back("lock_retry", [&] { print("lock_retry", lock_retry(context)); });
     cases.emplace_back("lock_mission_seek", [&] { print("lock_mission_seek", lock_mission_seek(context)); });
     cases.emplace_back("rate_from_fail", [&] { print("rate_from_fail", rate_from_fail(context)); });
+
+    // Known answers of the lossy case's eye, kept out of "all"
+    if (name == "lossy_eye_check") {
+        print(name, lossy_eye_check(context));
+        return 0;
+    }
 
     bool found = false;
     for (auto& entry : cases) {

@@ -47,6 +47,7 @@ class LossyRoute(unittest.TestCase):
         verdict, detail = self.verdict(text)
         self.assertEqual(verdict, "fail", detail)
         self.assertIn(", ready", detail)
+        self.assertTrue(detail.startswith("no skin scale gives an eye"), detail)
         self.assertAlmostEqual(self.loss(detail), gen_route.victim_loss_db(800e6, victim_skin_scale()), delta=0.1)
 
     def test_scaled_skin_matches_the_generator(self):
@@ -67,6 +68,22 @@ class LossyRoute(unittest.TestCase):
         code, text = self.case("--lossy-skin", "half")
         self.assertNotEqual(code, 0)
         self.assertNotIn("pass", text)
+
+
+    def test_eye_known_answers(self):
+        self.assertTrue(os.path.isfile(MODEL), f"{MODEL} is missing; build it with 'make model' first")
+        run = subprocess.run([MODEL, "case", "--name", "lossy_eye_check", "--figures", FIGURES, "--route", ROUTE],
+                             capture_output=True, text=True, timeout=60)
+        self.assertEqual(run.returncode, 0, run.stderr)
+        self.assertEqual(run.stdout.strip(),
+                         "case lossy_eye_check: pass: widths, heights, codes, pairings and garbled inputs as expected")
+
+    def test_eye_check_without_figures_fails(self):
+        missing = os.path.join(ROOT, "tests", "cases", "model", "no_such_figures.json")
+        run = subprocess.run([MODEL, "case", "--name", "lossy_eye_check", "--figures", missing, "--route", ROUTE],
+                             capture_output=True, text=True, timeout=60)
+        self.assertNotEqual(run.returncode, 0)
+        self.assertNotIn("pass", run.stdout)
 
 
 if __name__ == "__main__":
