@@ -160,14 +160,16 @@ double Track::evaluate(const EdgeTable& table, const GridCurve& curve, long step
 double Track::evaluate(const EdgeTable& table, double t) const {
     double sum = tail_at(table, t);
 
-    // EdgeTable::at inline, with the curve picked by index rather than by a
-    // branch, which random data mispredicts half of the time
+    // EdgeTable::at inline, with a multiply for its divide and the curve
+    // picked by index rather than by a branch, which random data mispredicts
+    // half of the time
     const double* curves[2] = {table.fall.data(), table.rise.data()};
     const std::size_t size = table.rise.size();
+    const double inverse = 1.0 / table.dt, start = t - table.delay;
     for (auto it = near_.rbegin(); it != near_.rend(); ++it) {
-        double lag = t - it->time;
-        if (lag <= table.delay) continue;
-        double x = (lag - table.delay) / table.dt;
+        double lag = start - it->time;
+        if (lag <= 0) continue;
+        double x = lag * inverse;
         std::size_t index = static_cast<std::size_t>(x);
         if (index + 1 >= size) {
             sum += it->delta * table.final;
