@@ -157,29 +157,56 @@ double Track::evaluate(const EdgeTable& table, const GridCurve& curve, long step
     return sum;
 }
 
-double Track::evaluate(const EdgeTable& table, double t) const {
-    double sum = tail_at(table, t);
+namespace {
 
-    // EdgeTable::at inline, with a multiply for its divide and the curve
-    // picked by index rather than by a branch, which random data mispredicts
-    // half of the time
-    const double* curves[2] = {table.fall.data(), table.rise.data()};
-    const std::size_t size = table.rise.size();
-    const double inverse = 1.0 / table.dt, start = t - table.delay;
-    for (auto it = near_.rbegin(); it != near_.rend(); ++it) {
-        double lag = start - it->time;
-        if (lag <= 0) continue;
+// EdgeTable::at inline for one change, with a multiply for its divide and
+// the curve picked by index rather than by a branch, which random data
+// mispredicts half of the time
+struct TableReader {
+    const double* curves[2];
+    std::size_t size;
+    double inverse, delay, final;
+
+    explicit TableReader(const EdgeTable& table)
+        : curves{table.fall.data(), table.rise.data()}, size(table.rise.size()), inverse(1.0 / table.dt),
+          delay(table.delay), final(table.final) {}
+
+    // start is the time of the read less the table's delay
+    double term(const Transition& change, double start) const {
+        double lag = start - change.time;
+        if (lag <= 0) return 0.0;
         double x = lag * inverse;
         std::size_t index = static_cast<std::size_t>(x);
-        if (index + 1 >= size) {
-            sum += it->delta * table.final;
-            continue;
-        }
-        const double* curve = curves[it->rising ? 1 : 0] + index;
+        if (index + 1 >= size) return change.delta * final;
+        const double* curve = curves[change.rising ? 1 : 0] + index;
         double frac = x - static_cast<double>(index);
-        sum += it->delta * (curve[0] + frac * (curve[1] - curve[0]));
+        return change.delta * (curve[0] + frac * (curve[1] - curve[0]));
     }
+};
+
+}  // namespace
+
+double Track::evaluate(const EdgeTable& table, double t) const {
+    double sum = tail_at(table, t);
+    TableReader reader(table);
+    double start = t - table.delay;
+    for (auto it = near_.rbegin(); it != near_.rend(); ++it) sum += reader.term(*it, start);
     return sum;
+}
+
+void Track::evaluate(const EdgeTable& table, const std::vector<double>& times, std::vector<double>& out) const {
+    // Change by change over every time, which keeps each change's reads in
+    // one stretch of the table. Every sum takes its terms in the order of a
+    // single read, so the results are the same to the last bit.
+    out.resize(times.size());
+    std::vector<double> starts(times.size());
+    for (std::size_t i = 0; i < times.size(); ++i) {
+        out[i] = tail_at(table, times[i]);
+        starts[i] = times[i] - table.delay;
+    }
+    TableReader reader(table);
+    for (auto it = near_.rbegin(); it != near_.rend(); ++it)
+        for (std::size_t i = 0; i < times.size(); ++i) out[i] += reader.term(*it, starts[i]);
 }
 
 void Track::shift_tail(long index, double sum, double moment, double settled) {
@@ -305,9 +332,20 @@ double SwitchedSource::through(double t) const {
     return changes_.evaluate(tables_->through, t) + corrections_.evaluate(tables_->through, t);
 }
 
+void SwitchedSource::through(const std::vector<double>& times, std::vector<double>& out) const {
+    std::vector<double> corrections;
+    changes_.evaluate(tables_->through, times, out);
+    corrections_.evaluate(tables_->through, times, corrections);
+    for (std::size_t i = 0; i < times.size(); ++i) out[i] += corrections[i];
+}
+
 // The corrections are slow and small, and crosstalk passes no DC, so they
 // are left out of a neighbour's crosstalk.
 double SwitchedSource::fext(double t) const { return changes_.evaluate(tables_->fext, t); }
+
+void SwitchedSource::fext(const std::vector<double>& times, std::vector<double>& out) const {
+    changes_.evaluate(tables_->fext, times, out);
+}
 
 void SwitchedSource::prune(double now, double table_span) {
     changes_.prune(now, table_span);

@@ -84,6 +84,8 @@ public:
     // The same sum at step of the curve's grid (t), with the changes on that
     // grid read from the curve
     double evaluate(const EdgeTable& table, const GridCurve& curve, long step, double t) const;
+    // The sum at each of times, into out
+    void evaluate(const EdgeTable& table, const std::vector<double>& times, std::vector<double>& out) const;
     void prune(double now, double table_span);
     void reset_history();
 
@@ -151,6 +153,8 @@ public:
 
     double through(double t) const;
     double fext(double t) const;
+    void through(const std::vector<double>& times, std::vector<double>& out) const;
+    void fext(const std::vector<double>& times, std::vector<double>& out) const;
     void prune(double now, double table_span);
 
 private:

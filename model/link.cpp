@@ -247,6 +247,20 @@ double Link::slicer_input(int index, double t) const {
     return v;
 }
 
+void Link::slicer_input(int index, const std::vector<double>& times, std::vector<double>& out) const {
+    int n = slices();
+    std::vector<double> next, previous;
+    slices_[index].source.through(times, out);
+    if (n >= 2) slices_[(index + 1) % n].source.fext(times, next);
+    if (n >= 3) slices_[(index + n - 1) % n].source.fext(times, previous);
+    for (std::size_t i = 0; i < times.size(); ++i) {
+        double v = figures_.vddq + out[i];
+        if (n >= 2) v += next[i];
+        if (n >= 3) v += previous[i];
+        out[i] = v;
+    }
+}
+
 // TIME LOOP
 
 void Link::run_ticks(long count) {
@@ -456,9 +470,11 @@ void Link::evaluate_pending(int index, Slice& slice, double before) {
         Sampled& sampled = slice.sampled[p.slicer];
         double vref = reference(index, static_cast<Slicer>(p.slicer), p.time) + slice.offset[p.slicer];
         double sign = p.bit ? 1.0 : -1.0;
-        std::vector<double> row(2 * plan_.half_points + 1);
+        std::vector<double> times(2 * plan_.half_points + 1), row;
         for (int g = -plan_.half_points; g <= plan_.half_points; ++g)
-            row[g + plan_.half_points] = sign * (slicer_input(index, p.time + g * sampled.step) - vref);
+            times[g + plan_.half_points] = p.time + g * sampled.step;
+        slicer_input(index, times, row);
+        for (double& value : row) value = sign * (value - vref);
         sampled.samples.push_back(std::move(row));
     }
 }

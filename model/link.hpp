@@ -159,6 +159,7 @@ public:
 
     // Slicer input of a slice at a time, without noise
     double slicer_input(int slice, double t) const;
+    void slicer_input(int slice, const std::vector<double>& times, std::vector<double>& out) const;
 
 private:
     struct RxEdge {
