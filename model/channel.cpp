@@ -277,9 +277,9 @@ void SwitchedSource::reset(const SwitchedTables& tables, const End& end) {
     next_grid_ = 0;
     grid_step_ = 0;
     commits_ = 0;
-    // Corrections stay exact for their window and up to 16 commits more,
-    // each at most one grid step apart
-    grid_current_ = make_grid_curve(tables.current, tables.grid, correction_window + 20 * tables.grid);
+    // A correction leaves the exact list at a prune 1 ns behind a commit,
+    // and prunes come every 16 commits, each at most one grid step apart
+    grid_current_ = make_grid_curve(tables.current, tables.grid, correction_window + 1e-9 + 20 * tables.grid);
 }
 
 void SwitchedSource::schedule(double time, const End& next) {
