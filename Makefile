@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/ulldq.toml
 CORNER ?= tt_025C_1v80
 
-.PHONY: all route route-check test lane lane-standin check-wake-slip signoff clean
+.PHONY: all route route-check test lane lane-standin check-wake-slip check-reference-run signoff clean
 
 all: route-check route-elements-check model route-tool
 
@@ -45,6 +45,12 @@ check-wake-slip: model
 	build/model/ulldq_model case --name bclk_rx_drop --figures model/figures_tt.json \
 		--route channel/route_elements.txt | tee build/logic/wake_slip.log
 	grep -q '^case bclk_rx_drop: pass' build/logic/wake_slip.log
+
+check-reference-run: model
+	mkdir -p build/logic
+	build/model/ulldq_model case --name lossy_route --figures model/figures_tt.json \
+		--route channel/route_elements.txt | tee build/logic/reference_run.log
+	grep -q '^case lossy_route: pass' build/logic/reference_run.log
 
 # SIGN-OFF
 signoff:

@@ -13,36 +13,18 @@ clone of commit X. A run given without a commit was recorded without one.
 Lane bench and stand-ins
 ------------------------
 
-**Stand-in lane faults.** The first stand-in lanes stopped on repeated
-breakpoint times in ``wrdata`` (vectors now linearised onto a 1 ps step), a
-stand-in line input loading the receiver to 0.6 V (buffered), slicers
-sampling on the crossing (delay 70), a stand-in word register clocked late
-(reordered), and the parked first byte (32 bits skipped). The stand-in lane
-then closed with no error in 184 bits (``ULLDQ_STANDIN=all``, tt).
-
-**Time step too small on a static node.** Mixed lanes stopped at 8.625 ns,
-because an XSPICE event in the stand-ins shared a source breakpoint. A 5 ps
-maximum step removed it (12 ns ladder swap runs, tt). The transistor lane
-later dropped XSPICE sources altogether (lane cost table below).
-
-**RX clock path on transistors.** With the transistor clock path 80 of 168
-bits were wrong at delay 70, the slicers 0.31 and 0.12 UI off centre from
-insertion delay and duty error (``swap.sh swap_clk``, tt).
-
-**Route multiplying the clock's duty error.** Each clock leg's DC level passes
-the route whole while the fundamental loses 10 dB, so 612 ps of high time at
-the gate became 464 ps at the RX pads (``swap.sh swap_ser``, 25 ns, tt). A
-trained ``duty_adjust`` after ``clk_rx`` was added (5febc94).
-
-**Whole lane too slow.** The first all-transistor lane had not finished after
-30 minutes. KLU took a 3 ns piece from 128 s to 47 s, so the deck selects it.
-
-**Clock start-up in the lane.** A receiver starting 16 ns late needed a
-negative latency in ``compare`` (160 bits with no error then), a pair parked
-at full differential hid the first edges for 16 ns (both legs now park high,
-5febc94), and the park latch has no DC state, so the lane starts with an
-``.ic`` on it through the warm start (f4b3f6b). All from ``swap.sh full2`` and
-copies of a tt lane deck.
+**First lanes.** Stand-in lanes stopped on repeated breakpoint times in
+``wrdata`` (vectors now linearised at 1 ps), a stand-in loading the receiver
+to 0.6 V, slicers sampling on the crossing and the parked first byte (32
+bits skipped), and mixed lanes on an XSPICE event sharing a source
+breakpoint (5 ps cap with stand-ins). On transistors the clock path put 80
+of 168 bits wrong, 0.31 and 0.12 UI off centre, and the route passed each
+clock leg's DC level whole while the fundamental lost 10 dB, so 612 ps of
+high time became 464 ps (``swap.sh`` runs at tt). A trained
+``duty_adjust`` after ``clk_rx`` was added (5febc94). KLU took a 3 ns piece
+from 128 s to 47 s. A pair parked at full differential hid the first edges
+for 16 ns (both legs now park high), and the park latch has no DC state,
+so the lane starts with an ``.ic`` on it (f4b3f6b).
 
 **No ff operating point.** The ff lane stopped with ``timestep too small`` at
 ``xckn`` (CI of 5be69bc). An operating point at 25 C is run first and its node
@@ -62,49 +44,28 @@ so 36 bytes compared 248 bits (lane at ss on be5f6bb). The lane sends 37.
 Route
 -----
 
-**Route generator.** Loss tuning stopped at 7.6 dB with one loss section a
-segment (now one a section, failing on a target out of reach), and the
-cascade and netlist placed the dielectric branches on opposite sides of the
-coupling inductor (0.23 dB apart at 2 GHz). Both are now built from one
-element list and agree to 1e-4 dB (``channel/gen_route.py``, AC runs).
-
-**Far-end crosstalk too low.** Board-only coupling gave 0.52%. All three
-segments are coupled at Cm/C 0.07 and Lm/L 0.33, giving 4.01% (``signoff sim
-build/dev/chan.toml channel``, all corners).
-
-**Route transients.** 4 to 6 ps lossless lines diverged under a 10 ps step,
-so every conductor is an L-C ladder. Quiet neighbours took the victim to
-10.39 dB, so the victim alone is tuned to 10.00 dB with Lm/L 0.33 for 4.01%
-(direct ngspice runs).
-
-**Ramp on the C++ step.** An FFT period of 65 ns wrapped the 160 ns skin tail
-around. The period now covers twelve time constants of the slowest branch
-(``build/model/route_tool step channel/route_elements.txt route_dq --span
-20e-9``).
+**Route generator and transients.** Loss tuning stopped at 7.6 dB with one
+loss section a segment, and the cascade and netlist placed the dielectric
+branches on opposite sides of the coupling inductor (0.23 dB apart at 2
+GHz). Both are built from one element list and agree to 1e-4 dB. Board-only
+coupling gave 0.52% far-end crosstalk, so all three segments are coupled at
+Cm/C 0.07 and Lm/L 0.33 (4.01%). Lossless lines of 4 to 6 ps diverged under a
+10 ps step, so every conductor is an L-C ladder. An FFT period of 65 ns
+wrapped the 160 ns skin tail around the C++ step, so the period covers
+twelve time constants of the slowest branch.
 
 .. Add new route notes above this line.
 
 Measurement code
 ----------------
 
-**Gaps in the measurement tests.** A fold test assumed windows that start
-on the bit, a swapped ``min`` and ``max`` in the edge interpolation passed
-every test, and ``compare`` picked a latency on 3 overlapping bits. The fold
-is documented, a two-margin case catches the swap, and ``compare`` takes
-``min_bits`` (``tests/test_lanemeas.py``).
-
-**Shared bit grid.** One grid for both slicers read 147 mV where a direct
-search gave 100 mV (tt waveforms of the first CI run). Each slicer is folded
-about its own clock edges and reads 100.3 mV.
-
-**Nothing printed on a broken RX clock.** The bench prints bits and energy
-first and leaves out only the eye figures (ss waveforms of the third CI run).
-
-**Out of memory at ss.** ngspice was killed at 3.7 GB with every node saved
-(first CI run). The deck saves only what it writes, 1.5 GB for a 4 ns piece.
-
-**PRBS7 alias in the half-rate labels.** At 30 bytes a clean alias beat the
-true half. Only latencies that label every sample are tried (627fcc1).
+**Measurement faults.** A fold test assumed windows that start on the bit,
+a swapped ``min`` and ``max`` in the edge interpolation passed every test,
+``compare`` picked a latency on 3 overlapping bits, one bit grid for both
+slicers read 147 mV where a direct search gave 100 mV, a broken RX clock
+printed nothing, every node saved took 3.7 GB at ss, and a PRBS7 alias beat
+the true half at 30 bytes. Each is fixed with a test in
+``tests/test_lanemeas.py`` (627fcc1 for the alias).
 
 **Model eye closed against an open lane.** -611 against 76 mV, because the
 lane's first bit was 275 ps early and the model was labelled from its own
@@ -116,18 +77,12 @@ folded on the lane's clock edges, 83.5 against 76.3 mV (tt lane-cost record).
 Serialiser, dividers and clock gate
 -----------------------------------
 
-**Gate latch never closing.** An always-on keeper beat the write stacks. A
-minimum keeper clocked off while ``clk`` is low replaced it
-(``build/dev/ser/cg.sp``, tt).
-
-**Bench too slow with ``d_dff`` sources.** XSPICE cut ``trtol`` to 1 and the
-run passed 12 minutes. Byte edges are placed by ``alterparam``, 3 minutes a
-corner (``signoff sim build/dev/ser.toml serialiser``).
-
-**Pass on a failed run.** ``bit_errors = 0`` printed with every ``meas``
-failed, ``vdd`` being invisible in ``.control``. Counts start at their worst
-and the supply is read from its node. A planted wrong bit then gave 6 errors
-(``build/dev/ser/neg.sp``, ``cgneg.sp``).
+**Serialiser bench.** An always-on keeper beat the gate latch's write
+stacks (a keeper clocked off while ``clk`` is low replaced it), ``d_dff``
+sources cut ``trtol`` to 1 and ran past 12 minutes (byte edges now placed
+by ``alterparam``), and ``bit_errors = 0`` printed with every ``meas``
+failed because ``vdd`` is invisible in ``.control``. Counts start at their
+worst, and a planted wrong bit gave 6 errors (``build/dev/ser`` decks).
 
 **Late half-rate capture at ss.** Two bit errors at ss_110C_1v71, the 400 MHz
 divider moving the streams where ``clk`` falls. It runs on ``clkn``, leaving
@@ -350,11 +305,11 @@ after its first scan (f6bf798), and ``margin_half_ui`` read 0.673
 benches/logic.py``).
 
 **Lossy route timing out in the wrong step.** A pole closes the eye's width
-before its height, so ``lossy_route`` timed out in step 2. Scaling the skin
-loss splits the steps: at -2 dB and 2.45 times the skin loss all three slices
-time out in step 3 (``signoff sim signoff/ulldq.toml logic`` on 389762b). The
-window is 2.35 to 2.45 on the figures of 09ecf21 (``ulldq_model case --name
-lossy_route`` sweeps), so remade figures can move the case out of it.
+before its height, so skin loss is scaled instead. A fixed scale of 2.45 sat
+on the edge of slice 1's eye, and the cheaper figure decks (d457a0a) moved
+it into step 2 (``python3 benches/logic.py`` on 09b28f4). The case now
+takes the first scale of a scan whose untrained model eye has the shape, 2.36
+on the figures of 06648d0 and 5f96b58 (f712033).
 
 **Lock step faults.** A retried lock ended ready with neither flag, because
 ``lock_fail`` cleared on the edge the sequencer first sampled it; mission mode
@@ -488,39 +443,51 @@ at ss_110C_1v71, range 0 and 1, code 127).
 lane_cost
 ~~~~~~~~~
 
-The plan allows 3 CPU s a compared bit. Most of the time is device loading
-under a 10 ps cap, which the delay line's accuracy sets. Earlier steps took
-it from 13.0 s (XSPICE byte source, 5 ps cap, 0b304ec) to 5.9 s (PWL
-sources, bypass, e7b27c4's deck) and back to 7.7 to 9.4 s with the cascoded
-driver and duty adjuster (5d86a6a, loaded machine). Caps of 12 and 20 ps
-moved the slicer clocks by 5.6 and 40.6 ps then.
+The plan allows 3 CPU s a compared bit. About 70% of the lane's CPU is
+loading the kit's transistors, at 3.8 to 3.9 Newton iterations a point
+whatever the tolerances, and the 10 ps cap sets nearly every point. The
+slicer clocks drift late about with the square of the cap, as in the clock
+path, while the iterations fall only about as its square root. Earlier
+rounds took the lane from 13.0 s (XSPICE byte source, 0b304ec) to 5.05 s a
+bit (PWL sources, bypass, ``abstol=1e-9 vntol=1e-4``, df70ed9).
 
-Later attempts, each against a tight run of the same deck on the same tt
-codes (30 bytes, a run script kept out of the project, 702f700):
+This round's trials are copies of one tt lane deck (10 bytes, 48 compared
+bits, fixed codes, 5f96b58) against a reference at a 5 ps cap with default
+tolerances and no bypass, which itself sits 1.7 ps late of a 2.5 ps cap. No
+trial changed a compared bit.
 
 .. list-table::
    :header-rows: 1
 
-   * - Change
-     - CPU a compared bit at tt
-     - Moved against the tight run
-   * - none (tight run)
-     - 6.44 s
-     -
-   * - 20 ps cap
-     - 4.04 s
-     - phase -0.03 UI, heights +38 and +43 mV; not taken
-   * - 40 ps cap
-     - 3.71 s
-     - phase -0.08 UI, heights +87 and +103 mV; not taken
-   * - B sources without breakpoints
-     - 6.52 s
-     - within 0.003 UI and 4.3 mV; no saving
-   * - ``abstol=1e-9 vntol=1e-4``
-     - 5.05 s (lane at tt on df70ed9)
-     - heights -3.7 and -2.6 mV, phase +0.003 UI; taken (be5f6bb)
+   * - Setting
+     - Iterations
+     - Clock edges late, mean (worst)
+     - Sampled input
+   * - present (10 ps, ``reltol=2e-3``, bypass)
+     - 26981
+     - 4.7 ps (5.8 ps)
+     - 2.8 mV
+   * - present with bypass off
+     - 26893 (a fifth more CPU)
+     - 6.5 ps (7.0 ps)
+     - 4.4 mV
+   * - 8 ps and 12.5 ps caps
+     - 30499 and 23794
+     - 2.5 and 9.2 ps (4.9 and 11.1 ps)
+     - 1.9 and 6.1 mV
+   * - 20 ps cap with ``trtol=1``
+     - 38477
+     - 7.7 ps (10.5 ps)
+     - 6.0 mV
+   * - Gear at 10 ps
+     - 27814
+     - 20.9 ps (24.2 ps)
+     - 15.3 mV
 
-.. Add new lane_cost attempts above this line.
+A 40% saving would need a cap near 25 ps, tens of ps of clock error against
+a slicer_phase row of 0.05 UI, so the settings stay. Sixteen skipped bits
+and two bytes fewer would save 5% but fold fewer than 254 bits. The whole
+lanes on 2c46482 took 5.15, 5.22 and 5.42 CPU s a bit at tt, ss and ff.
 
 clock_path_cost, figures_cost and ci_cpu
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

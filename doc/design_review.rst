@@ -113,10 +113,12 @@ Findings of the first review
      - The reference scan always finds the reset code and never times out.
      - medium
      - A scan needs an error-free run of at least 5 codes or 0.25 UI.
-     - The logic bench's ``lossy_route`` case, on a route with 2.45 times
-       its skin loss at -2 dB: every slice times out in the reference step
-       (``signoff sim signoff/ulldq.toml logic`` on 389762b, tt figures of
-       09ecf21).
+     - The logic bench's ``lossy_route`` case, on the first skin scale
+       whose untrained model eye is wide enough for coarse centring but
+       under 5 codes tall: every slice times out in the reference step
+       (``python3 benches/logic.py`` on f712033). A deliberate test bug
+       that accepts a 4-code run fails the case (``make
+       check-reference-run``).
 
 Cases from the second review
 ----------------------------

@@ -343,11 +343,13 @@ coarse centre. A route too lossy for the reference search therefore
 leaves an eye that is still a quarter UI wide near its middle but fewer
 than 5 codes tall. De-emphasis on a long route gives that shape,
 because the edges stay sharp while the slow skin tail moves the levels
-from bit to bit. The logic bench's ``lossy_route`` case runs the route
-with 2.45 times its skin loss (17.8 dB at 800 MHz) at -2 dB, and every
-slice must time out in step 3 with the flag raised in STATUS. The range
-of routes that does this is narrow, and the design notes give the sweeps
-behind the choice.
+from bit to bit. The logic bench's ``lossy_route`` case scans the route's skin loss at
+-2 dB and takes the first scale whose model eye has that shape, measured
+without training at fixed codes: every slice at least 0.286 UI wide at
+code 30 (the quarter UI plus two sigma of edge jitter) and its shorter
+slicer under 5 codes tall. At that scale every slice must time out in
+step 3 with the flag raised in STATUS. The case fails when no scale in the
+scan has the shape.
 
 Verification
 ------------

@@ -304,7 +304,7 @@ margin.
    * - ``bringup_de0`` to ``bringup_de3``
      - bring-up at each de-emphasis code ends ready and locked, every slicer within 0.05 UI of its eye centre
    * - ``lossy_route``
-     - at -2 dB over the route with 2.45 times its skin loss (17.8 dB at 800 MHz), every slice times out in the reference step (3), with the time-out set, ready low and step 3 in STATUS
+     - at -2 dB over the first skin scale of a fixed scan (2.26 to 2.80) whose untrained model eye is at least 0.286 UI wide at code 30 and under 5 codes tall, every slice times out in the reference step (3), with the time-out set, ready low and step 3 in STATUS
    * - ``phase_sweep``
      - with the clock-to-data phase moved in eight steps over a whole UI, every run trains and every slicer ends within 0.05 UI of its centre, and the worst is printed as ``centring_error_ui``
    * - ``rate_down``, ``rate_up``
@@ -335,11 +335,12 @@ The lossy route of ``lossy_route`` can be changed for a sweep with
 ``--lossy-flat-db`` (a loss equal at every frequency, which scales the
 route's response about VDDQ), ``--lossy-variant`` (``route_dq`` or
 ``route_dq_13db``), ``--lossy-de`` and ``--lossy-skin`` (multiplies every
-skin cell's R and L). The defaults are the case's route: no pole, -2 dB
-and a skin scale of 2.45. Every slice times out in the reference step only
-for skin scales of about 2.35 to 2.45 on the tt figures of 09ecf21 (a
-study program on the model's library, kept out of the project), so remade
-figures can move the case out of that window.
+skin cell's R and L). The defaults are the case's route: no pole and
+-2 dB, with the skin scale taken from the scan. A given ``--lossy-skin``
+trains at that one scale, and the verdict still needs the eye's shape
+there. ``ulldq_model case --name lossy_eye_check`` tests the eye
+measurement on synthetic eyes. On the tt figures of 06648d0 and of
+5f96b58 the scan takes 2.36 (17.39 dB, 0.308 UI, 50.2 mV, 4 codes).
 
 ``ulldq_model trace --figures F --route R --out TRACE.csv`` brings up one
 slice at 1.6 Gb/s and writes the word clock, sequencer state and the
