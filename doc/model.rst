@@ -125,8 +125,11 @@ conductances on ``route`` (``switched_end_error_mv``, every code, at most
   settled start, read 41 to 335 mV (the same script, before 2c0fade),
   because the route is never settled.
 
-The switched ends cost time. At tt one ``ulldq_model run`` of 16 slices
-at both rates, without the stretch route, took 410 CPU s on 2b780ba.
+At tt one ``ulldq_model run`` of 16 slices at both rates, without the
+stretch route, takes 105 to 119 CPU s (0775a29, 342.5 s before on f66d9c6).
+Each track keeps its cached tails through a prune by shifting them, and
+reads the corrections' history from a current curve sampled on the 125 ps
+grid, so every table that a track reads must outlive the track.
 
 Slice ``i`` takes far-end crosstalk from slices ``i - 1`` and ``i + 1``. The
 channel is closed into a ring, so slices 0 and 15 are each other's
