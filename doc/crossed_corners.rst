@@ -298,6 +298,11 @@ do not come within 1 mV inside the bench's 100 ns window (83 ns at
 crossing may or may not fit it. The fall to code 0 is the slow direction,
 which points at the PMOS tree's overdrive at the bottom taps (about 1.02 V at
 1.71 V) and the string's higher resistance when cold (154 uA).
+Run again on 5f96b58 and on the cheaper ladder deck of e583fbf
+(``signoff sim benches/crossed.toml ladder --corner ss_n20C_1v71``), the
+fall, the single step and the wake read 99.85 to 99.95 ns, at the end of the
+window, while the rise settles in 21.9 ns and a step of both selectors in
+42.5 ns. The step, monotonic, bottom and top rows are met there.
 
 **Clock path at ss, cold and low supply.** At ``ss_n20C_1v71`` the
 ``clock_path`` bench (5aed34d) ends in its measurement script with ``full_r0:

@@ -173,11 +173,6 @@ now adds an equal second half, transmission gates sit between inverter pairs
 (under 2 ps), every node outside the loaded pairs has a short edge, and 5 um
 PMOS in both output inverters keep the skew within 5.1 ps.
 
-**Delay-line bench artefacts.** The first edge came 15 ps late and a runt
-first pulse lost edges at code 125 at ss, and a 50 ps print step moved code 64
-by 54 ps. The bench skips the first edge, matches edges in a window and prints
-at 20 ps (``e1.sp``, ``c125.sp``, ``speed.sp``).
-
 **Duty and delay codes.** The duty adjuster jumped from 567 to 720 ps at code
 0 between two modes, its steps varied from 8 to 20 ps by unit position, and a
 delay carry from 64 to 63 left a 200 ps runt. A set-reset latch set by the
@@ -185,11 +180,13 @@ reference line and cleared by the trim line replaced the modes, units sit on
 rising nodes with the low bits spread (7.8 to 9.6 ps at every corner), and
 every pair holds units of bits 6, 5 and 4 and one lower bit (798bd27).
 
-**clock_path counting errors.** Misnamed waveform files, pulses in flight
-counted as lost, a decision after the run's end, unrounded half-rate counts
-and a missed latched edge (798bd27 to cc1d1a7) were fixed in the script. 6 of
-8 pulses were lost at ss when the receiver was enabled 3 ns before the
-opening, so it is enabled at 0.2 ns and bring-up opens the gate once.
+**Bench artefacts.** The delay-line bench's first edge came 15 ps late, a
+runt first pulse lost edges at code 125 at ss, and a 50 ps print step moved
+code 64 by 54 ps, so it skips the first edge, matches edges in a window and
+prints at 20 ps. clock_path miscounted through misnamed files, pulses in
+flight, a decision after the run's end and unrounded half-rate counts
+(798bd27 to cc1d1a7), and lost 6 of 8 pulses at ss with the receiver enabled
+3 ns before the opening, so it is enabled at 0.2 ns.
 
 **Unit and duty readings.** Code 64 read 59.9 ps short when the measured
 edge's opposite edge had crossed at the old code (69197a6), duty figures taken
@@ -258,8 +255,19 @@ This stays open (``deemphasis_6db_ss``).
 
 **Model agreement lost at ff.** With the held pull-up the lane's ff eye stayed
 at 141.9 mV while the model's rose to 172.3 mV, 21.4% against 20% (CI of
-375e211; 14.4% on a77d516). The model still ends the route in an ideal 40 ohm
-with one source impedance (LM1, CP3), which the next round replaces.
+375e211), and the references trained 62 to 65 mV under the lane's eye
+middles, closing the width. The model ended the route in an ideal 40 ohm
+behind one source impedance (LM1, CP3). It now drives the route through the
+driver's pull-up and pull-down of each state and the ODT, measured at the
+corner, and the ff lane reads 3.5% and 0.519 UI, with the references 24 and
+30 mV under the middles (lane at ff on 50594f2). Edge responses from settled
+starts missed ngspice by 41 to 335 mV, because the route never settles.
+
+**Switched ends three times slower.** One ``ulldq_model run`` took 342.5 CPU
+s at tt and the logic bench 928 s (f66d9c6), because every prune re-summed
+the cached tails and every commit re-summed the current history. Tails
+shifted through prunes and a history curve on the 125 ps grid give 105 to
+119 s with the same codes and margins to six digits (0775a29).
 
 **Unit weights on the whole receive path.** Four clock-units transients of
 1.1 GB took 1553 CPU s at tt (``model_figures.py`` at 702f700). The delay-line
@@ -270,7 +278,9 @@ steps moved by at most 2.7 ps and the duty steps by 1.8 ps (97b7919).
 **Driver fault above the row.** The deliberate arm slip takes ``margin_ui``
 at tt from 0.376 to 0.275 UI, still above the specification's 0.25 UI (model
 bench at tt on a patched copy of 8884abf). It is judged by the timing
-budget's 0.32 UI held at tt.
+budget's 0.32 UI held at tt. On the switched-end model it reads 0.318 UI
+against 0.419 UI unpatched (patched copy of 650283a, CI of c02098e), 0.002 UI
+under the row.
 
 .. Add new model notes above this line.
 
@@ -327,36 +337,6 @@ Open rows and their attempts
 Each table lists what was changed, the figure it gave and its run. A row
 stays open until met in CI.
 
-eye_width at ff
-~~~~~~~~~~~~~~~
-
-The trained references sit far under the lane's eye middles at ff, so the
-width across 24 mV about the reference closes. The model terminates the
-route in an ideal 40 ohm, while the lane's ODT and driver follow the kit's
-resistor corner (``lane_references``). The fix to try is the ODT's and
-driver's resistance from their benches at the corner.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Change
-     - Width (even / odd), reference error
-     - Run
-   * - ff lane on the CI codes of 5be69bc, warm start
-     - 0 / 0, 74.9 and 98.2 mV
-     - ``signoff sim signoff/ulldq.toml lane --corner ff_n20C_1v89`` at 5d86a6a
-   * - new receiver, parked start
-     - 0, 74 and 71 mV
-     - same command on 0993be9
-   * - sampling at clock edge plus aperture
-     - 0 / 0.103, 74.8 and 71.3 mV
-     - same command on a77d516
-   * - held pull-up, unit-weight fixtures, 264 bits
-     - 0 / 0.061, 65.4 and 61.7 mV
-     - CI of 375e211
-
-.. Add new eye_width attempts above this line.
-
 slicer_phase
 ~~~~~~~~~~~~
 
@@ -394,6 +374,9 @@ the neighbours' phase (``lane_neighbour_phase``), which must land together.
    * - held pull-up, unit-weight fixtures (no clock terms)
      - 0.080 / 0.063 at tt, -0.120 / -0.042 at ss, none / 0.202 at ff
      - CI of 375e211
+   * - switched ends in the model
+     - 0.060 / 0.043 at tt, -0.092 / -0.059 at ss, -0.023 / 0.012 at ff
+     - lanes at each corner on 50594f2
 
 The ``timing-lane`` launch deck held 2.8 GB and was killed beside CI (CI of
 434bf44), so it must shrink before it lands.
@@ -408,7 +391,11 @@ of a77d516 (the cause was not found) and reads 0.608 UI on the line and duty
 fixtures (``signoff sim signoff/ulldq.toml model --corner ss_110C_1v71`` on
 5946592). The driver's pull-up saw 2.32 V of gate and 0.58 V of forward bias
 at ff (``make stress`` at 264cb16), and the held pull-up and the driver notes
-above met every range (``pad_device_range``).
+above met every range (``pad_device_range``). ``eye_width`` at ff read 0 UI
+on every lane from 5d86a6a to 375e211 (references 62 to 98 mV under the
+eye middles, through a warm start, a new receiver, sampling at the aperture
+and the held pull-up) and 0.519 UI once the model took the switched ends
+(lanes on 50594f2: 0.429, 0.418 and 0.519 UI at tt, ss and ff).
 
 clock_path_ss
 ~~~~~~~~~~~~~
@@ -528,12 +515,9 @@ duty_adjust, +75 ps at the line's output), not a measurement fault.
      - clock_units 261 to 203 CPU s at tt, figures within 0.9 ps at every corner
      - same; block figures 328, 358 and 370 CPU s at tt, ss and ff
 
-CPU by bench, before and after this round. Before: CI of 702f700 (296 CPU
-minutes, 45 minutes on 8 cores), with the block figures from
-``model_figures.py`` at 702f700 and clock_path from its runs on c510bce.
-After: CI of 5e3ca79 (236 CPU minutes, 44.5 minutes on 8 cores), each
-command bench's ``cpu_s``; CI of 375e211 gave the same figures in 197 CPU
-minutes. The deck benches print no CPU, and their after
+CPU by bench, before and after this round: CI of 375e211 (197 CPU minutes,
+38 minutes on 8 cores) and CI of c02098e (168 CPU minutes, 33.7 minutes),
+each command bench's ``cpu_s``. The deck benches print no CPU, and their
 figures are the ``signoff sim`` runs named.
 
 .. list-table::
@@ -543,28 +527,25 @@ figures are the ``signoff sim`` runs named.
      - Before, CPU s a corner
      - After, CPU s a corner (tt, ss, ff)
    * - block figures, in each of the lane and model benches
-     - 1500 to 1650
      - 390, 443, 439 (lane runs on df70ed9)
+     - 328, 358, 370 (``make figures`` and figure runs on e583fbf)
    * - lane, whole bench
-     - about 3000 (1347 for 208 bits at tt)
-     - 2099, 2104, 2278 (264, 256, 264 bits)
+     - 1797 to 1944
+     - 1489, 1525, 1616 (4.42 to 4.61 s a compared bit)
    * - model, whole bench
-     - about 1700
-     - 698, 723, 762
+     - 512 to 549
+     - 446, 521, 586 (switched ends, 342.5 s to 105 to 119 s a model run)
    * - clock_path
-     - 923 to 1036
      - 781, 704, 731 (2bcf4a2)
-   * - driver
-     - about 210
-     - about 20 (54cf536)
+     - 630, 563, 622 (5f96b58 and 7f1a453, settings unchanged)
    * - slicer, 16 seeds
-     - not recorded
      - 424 at tt (5946592)
-   * - ladder, channel
-     - not recorded
-     - 93 at tt; 53, 54, 55
+     - not measured again
+   * - channel
+     - 36 to 39
+     - 80, 58, 66 (``switched_end_error_mv`` added)
    * - logic (no corners)
-     - 160
-     - 189
+     - 113
+     - 223 (``lossy_route`` scans its skin scale)
 
 .. Add new cost attempts above this line.

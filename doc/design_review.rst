@@ -402,9 +402,12 @@ changed for them added CP1 to CP4.
        about 70 mV under the lane's and the references train about 7 codes
        low (eye width 0 UI at ff).
      - high
-     - Not fixed yet. The driver and ODT benches are to give the model its
-       ends at the corner.
-     - Open under ``lane_references`` and ``ulldq:spec:eye_width``.
+     - The driver bench gives the pull-up and pull-down of each state of
+       each code and the ODT bench its resistance and pad capacitance at
+       the corner, and the model drives the route through them.
+     - Lanes on 50594f2: eye width 0.429, 0.418 and 0.519 UI at tt, ss and
+       ff, model error 1.3, 18.3 and 3.5%. The references still sit 12 to
+       30 mV under the lane's middles (``lane_references``).
    * - LM2
      - The model's forwarded clock goes through the data driver and the
        victim's route with ideal receiver edges, so the slicers land 0.10
@@ -454,12 +457,14 @@ changed for them added CP1 to CP4.
    * - LM8
      - CI took 296 CPU minutes on 702f700, past two hours on two cores.
      - high
-     - Each command bench prints ``cpu_s``. Block figures 1782 to 390 CPU
-       s at tt, clock_path 902 to 781 s, the driver deck 210 to 20 s, the
-       lane 6.44 to 5.05 CPU s a bit on the same codes. Not within budget
-       yet.
-     - CI of 375e211: 197 CPU minutes, 38 minutes on 8 cores (236 and 44.5
-       on 5e3ca79). The CPU table in the design notes. Open under
+     - Each command bench prints ``cpu_s``. Block figures 1782 to 328 CPU
+       s at tt, clock_path 902 to 630 s, the driver deck 210 to 20 s, the
+       lane 6.44 to 4.42 CPU s a bit, the switched-end model 342.5 to about
+       110 s a run. The 10 ps cap is already 5 to 11 ps long against a 5 ps
+       cap, and its error grows with the square of the step, so the clock
+       and lane decks take no longer step. Not within budget yet.
+     - CI of c02098e: 168 CPU minutes, 33.7 minutes on 8 cores (197 on
+       375e211). The CPU table in the design notes. Open under
        ``ci_cpu``.
    * - LM9
      - The route's stored current lifts the TX pad to 2.21 V at tt and
@@ -474,7 +479,9 @@ changed for them added CP1 to CP4.
      - The plan's CPU table summed to 163 minutes against 150.
      - high
      - Unit weights on delay_line and duty_adjust between their real
-       neighbours, in two short decks. The budget is still missed.
+       neighbours, in two short decks, and step-cap trials on the lane,
+       clock_path and unit decks against tight references. The budget is
+       still missed.
      - Open under ``ci_cpu``.
    * - CP2
      - The lane's eye lies in the route's tail, 11 to 23 mV above steady
@@ -487,8 +494,13 @@ changed for them added CP1 to CP4.
    * - CP3
      - Switched ends do not superpose: 233 against 271 mV of eye at -4 dB.
      - high
-     - Not fixed yet.
-     - Open under ``model_switched_ends``.
+     - A reference source behind 40 ohm carries the same near-end current as
+       the switched end, recomputed on each change of state and on a 125 ps
+       grid (Link model).
+     - The channel bench's ``switched_end_error_mv`` against ngspice on the
+       same switched resistors: 0.83, 2.02, 2.07 and 2.55 mV at codes 0 to 3
+       (project row ``switched_ends``, 5 mV; channel bench at tt on c760edb
+       and 0775a29).
    * - CP4
      - A held pull-up does not lower the pad's peak (2.200 against 2.209 V
        at 0 dB).
