@@ -99,12 +99,18 @@ void test_edge_table() {
     check(throws([] { make_edge_table({1.0, NAN}, 1e-12, 0, 1e-12, 1e-12); }), "a step with a bad value fails");
 }
 
+// A slow skin-effect step, erfc of the square root of its time constant over time
+std::vector<double> skin_step(std::size_t count, double dt) {
+    std::vector<double> step(count);
+    for (std::size_t i = 0; i < count; ++i)
+        step[i] = 0.5 * std::erfc(std::sqrt(60e-12 / ((i + 1) * dt)));
+    return step;
+}
+
 void test_track_tail() {
     // A slow skin-effect tail, and random edges every 625 ps for 3 us
     double dt = 2e-12;
-    std::vector<double> step(600000);
-    for (std::size_t i = 0; i < step.size(); ++i)
-        step[i] = 0.5 * std::erfc(std::sqrt(60e-12 / ((i + 1) * dt)));
+    std::vector<double> step = skin_step(600000, dt);
     EdgeTable table = make_edge_table(step, dt, 500e-12, 60e-12, 60e-12);
     double span = dt * step.size() + 500e-12;
     Track exact, merged;
@@ -130,9 +136,7 @@ void test_cached_tail() {
     // each prune, against one read only at the end from fresh sums. The short
     // table lets buckets settle as well.
     double dt = 2e-12;
-    std::vector<double> step(100000);
-    for (std::size_t i = 0; i < step.size(); ++i)
-        step[i] = 0.5 * std::erfc(std::sqrt(60e-12 / ((i + 1) * dt)));
+    std::vector<double> step = skin_step(100000, dt);
     EdgeTable table = make_edge_table(step, dt, 500e-12, 60e-12, 30e-12);
     double span = dt * step.size() + 500e-12;
     Track read, fresh;
