@@ -463,8 +463,8 @@ changed for them added CP1 to CP4.
        110 s a run. The 10 ps cap is already 5 to 11 ps long against a 5 ps
        cap, and its error grows with the square of the step, so the clock
        and lane decks take no longer step. Not within budget yet.
-     - CI of c02098e: 168 CPU minutes, 33.7 minutes on 8 cores (197 on
-       375e211). The CPU table in the design notes. Open under
+     - CI of c02098e: 168 CPU minutes, 33.7 minutes on 8 cores (211 and
+       41.7 on 6129297, 197 on 375e211). The CPU table in the design notes. Open under
        ``ci_cpu``.
    * - LM9
      - The route's stored current lifts the TX pad to 2.21 V at tt and

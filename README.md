@@ -114,8 +114,11 @@ make lane     # figures, training on the model and the whole transistor lane at 
 CPU as `cpu_s`. In a fresh clone of c02098e with an empty HOME it took 33.7
 minutes on 8 cores and 168 CPU minutes (166.6 user and 1.4 system, children
 included), against the plan's 140, and ended in `SIGNOFF OPEN` with exit 0,
-36 of 43 specification items and both faults passed. On a two-core machine
-that is about 85 to 100 minutes. The lane bench took 1489 to 1616 CPU s a
+36 of 43 specification items and both faults passed. A second run in a
+fresh clone of 6129297 (tests and documents changed only) gave the same
+figures in 41.7 minutes and 211 CPU minutes, every bench about a quarter
+slower, so CPU time moves by that much between runs on this machine. On a
+two-core machine that is about 85 to 110 minutes. The lane bench took 1489 to 1616 CPU s a
 corner (4.42 to 4.61 CPU s a compared bit after its block figures and
 training), the model bench 446 to 586 s, the logic bench 223 s and the
 channel bench 58 to 80 s. clock_path takes 563 to 630 s a corner and the
