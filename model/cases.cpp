@@ -182,7 +182,7 @@ public:
 private:
     int next_bit() {
         int bit = state_ & 1;
-        state_ = (((state_ >> 1) ^ state_) & 1) << 6 | state_ >> 1;
+        state_ = prbs_next(state_);
         return bit;
     }
 

@@ -219,12 +219,16 @@ int ui_codes(const Link& link, Rate rate) {
     return std::clamp(static_cast<int>(std::lround(ui / step)), 1, 255);
 }
 
+int prbs_next(int state) {
+    return (((state >> 1) ^ state) & 1) << 6 | state >> 1;
+}
+
 namespace {
 
-// PRBS7 state after `steps` bits from the reset state, as the logic steps it
+// PRBS7 state after `steps` bits from the reset state
 int prbs_state(int steps) {
     int state = 0x7f;
-    for (int k = 0; k < steps; ++k) state = (((state >> 1) ^ state) & 1) << 6 | state >> 1;
+    for (int k = 0; k < steps; ++k) state = prbs_next(state);
     return state;
 }
 

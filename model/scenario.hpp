@@ -63,6 +63,9 @@ struct Training {
 // Delay codes in one UI of a rate, from the clock figures and the options' scale
 int ui_codes(const Link& link, Rate rate);
 
+// PRBS7 state one bit on, as the logic steps it
+int prbs_next(int state);
+
 // Called after every word clock of a traced bring-up, with the words since the command
 using WordHook = std::function<void(long word)>;
 
