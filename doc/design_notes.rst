@@ -318,8 +318,9 @@ benches/logic.py``).
 before its height, so skin loss is scaled instead. A fixed scale of 2.45 sat
 on the edge of slice 1's eye, and the cheaper figure decks (d457a0a) moved
 it into step 2 (``python3 benches/logic.py`` on 09b28f4). The case now
-takes the first scale of a scan whose untrained model eye has the shape, 2.36
-on the figures of 06648d0 and 5f96b58 (f712033).
+takes the first scale of a scan whose untrained model eye has the shape: 2.36
+on the figures of d457a0a and 5f96b58 (f712033), 2.30 on the switched-end
+figures of 06648d0 (CI of c02098e).
 
 **Lock step faults.** A retried lock ended ready with neither flag, because
 ``lock_fail`` cleared on the edge the sequencer first sampled it; mission mode

@@ -342,8 +342,9 @@ skin cell's R and L). The defaults are the case's route: no pole and
 -2 dB, with the skin scale taken from the scan. A given ``--lossy-skin``
 trains at that one scale, and the verdict still needs the eye's shape
 there. ``ulldq_model case --name lossy_eye_check`` tests the eye
-measurement on synthetic eyes. On the tt figures of 06648d0 and of
-5f96b58 the scan takes 2.36 (17.39 dB, 0.308 UI, 50.2 mV, 4 codes).
+measurement on synthetic eyes. On the tt figures of 06648d0 the scan takes
+2.30 (17.11 dB, 0.328 UI, 48.0 mV, 4 codes, CI of c02098e), and on those of
+d457a0a and 5f96b58 it took 2.36.
 
 ``ulldq_model trace --figures F --route R --out TRACE.csv`` brings up one
 slice at 1.6 Gb/s and writes the word clock, sequencer state and the

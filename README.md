@@ -62,7 +62,7 @@ the route through the driver's and ODT's measured ends at the corner.
 | route_pulse | `channel.pulse_error_pct` | at most 5% | 0.029% | model against ngspice | CI of c02098e | met |
 | route_rc_step | `channel.rc_step_error_pct` | at most 2% | 0.0007% | model | CI of c02098e | met |
 | route_loss, stretch_route_loss, route_fext, pad_cap | `channel.*` | | 10.00 dB, 13.00 dB, 4.01%, 200 fF | route model in ngspice | CI of c02098e | met |
-| logic_cases, logic_bench | `logic.cases`, `logic.failures` | at least 8, 0 | 25 cases, 0 failures (`lossy_route` times out in the reference step on every slice at the scanned skin scale 2.36) | model and logic | CI of c02098e | met |
+| logic_cases, logic_bench | `logic.cases`, `logic.failures` | at least 8, 0 | 25 cases, 0 failures (`lossy_route` times out in the reference step on every slice at the scanned skin scale 2.30, 17.11 dB) | model and logic | CI of c02098e | met |
 | reset_known | `reset.unknown_outputs` | 0 | 0 over 411 word clocks | logic, Icarus | CI of c02098e | met |
 | slicer_offset | `slicer.offset_mv` | at most 12 mV | 5.07, 4.53 and 4.69 mV, worst of 16 seeds at tt, ss and ff | schematic | CI of c02098e | met |
 | ladder rows | `ladder.*` | | step 10.21, 9.69 and 10.72 mV, no reversal, 0.5971 and 0.9546 VDDQ at worst | schematic | CI of c02098e | met |
