@@ -1,6 +1,6 @@
 slicer offset, resolution and clock to output
 
-.param vcm=1.35 vin=0 pre=0 amp=0 tdata=1.0n tr=40p tw=1.21n tper=2.5n
+.param vcm=1.35
 
 * SUPPLIES
 Vvdd vdd 0 {vdd}
@@ -8,9 +8,9 @@ Vvss vss 0 0
 Vckdd ckdd 0 {vdd}
 
 * DATA INPUT
-Vinp pad_src 0 {vcm+vin}
-Vpre pad_pre pad_src pulse({pre-vin} 0 2.25n 40p 40p 10n 20n)
-Vpat pad_drv pad_pre pulse({-amp} {amp} {tdata} {tr} {tr} {tw} {tper})
+Vinp pad_src 0 {vcm}
+Vpre pad_pre pad_src pulse(0 0 2.25n 40p 40p 10n 20n)
+Vpat pad_drv pad_pre pulse(0 0 1.0n 40p 40p 1.21n 2.5n)
 Rinp pad_drv inp 40
 Cpad inp vss 200f                  ; pad and ESD
 
@@ -35,37 +35,69 @@ Cwqb qb vss 2f
 set num_threads=1
 set failed = 0
 
+* The input sources are changed with alter rather than alterparam and reset,
+* because a reset reloads the circuit with the kit's models, which took about
+* a quarter of a capped run.
+let vcm = @vinp[dc]
+let held = @vpre[pulse]
+let pattern = @vpat[pulse]
+
 * OFFSET SEARCH
 * Two cycles at pre set the held decision before the one that is read. The search
 * runs once after a low and once after a high decision to expose hysteresis.
+* The first search starts at +-25 mV and the second 0.78 mV either side of the
+* first one's upper end, both on the 48.8 uV cells of a +-100 mV search. Either
+* falls back to +-100 mV when one of its ends decides the wrong way.
+* Runs that read only the final decision are capped at 5 ps, and the end
+* checks, at least 0.5 mV from a threshold, at 10 ps. Against 2 ps on every
+* run, the offset and the hysteresis moved by at most one cell (16 seeds at
+* tt, 8 at ss and ff).
 set thresholds = ( )
+let centre = 0
+let bracket = 0.025
+let steps = 10
 foreach prev -0.15 0.15
-  alterparam pre = $prev
-  set lo = -0.1
-  set hi = 0.1
+  let searching = 1
+  while searching
+    let low = centre - bracket
+    let high = centre + bracket
+    set lo = "$&low"
+    set hi = "$&high"
+    let wrong = 0
+    foreach level $lo $hi
+      let source = vcm + $level
+      let held[0] = $prev - $level
+      alter vinp dc = $&source
+      alter @vpre[pulse] = [ $&held ]
+      tran 2p 3.6n 0 10p
+      let decision = v(q)[length(v(q))-1] gt v(vdd)[0]/2
+      if decision ne ($level gt centre)
+        let wrong = 1
+      end
+      destroy all
+    end
 
-  alterparam vin = $lo
-  reset
-  tran 2p 3.6n
-  if v(q)[length(v(q))-1] > v(vdd)[0]/2
-    set failed = 1
+    if wrong and (bracket < 0.1)
+      let centre = 0
+      let bracket = 0.1
+      let steps = 12
+    else
+      if wrong
+        set failed = 1
+      end
+      let searching = 0
+    end
   end
-  destroy all
-  alterparam vin = $hi
-  reset
-  tran 2p 3.6n
-  if v(q)[length(v(q))-1] < v(vdd)[0]/2
-    set failed = 1
-  end
-  destroy all
 
   let count = 0
-  while count < 12
+  while count < steps
     let mid = ($lo + $hi)/2
     set mid = "$&mid"
-    alterparam vin = $mid
-    reset
-    tran 2p 3.6n
+    let source = vcm + $mid
+    let held[0] = $prev - $mid
+    alter vinp dc = $&source
+    alter @vpre[pulse] = [ $&held ]
+    tran 2p 3.6n 0 5p
     if v(q)[length(v(q))-1] > v(vdd)[0]/2
       set hi = $mid
     else
@@ -76,6 +108,9 @@ foreach prev -0.15 0.15
   end
   let threshold = ($lo + $hi)/2
   set thresholds = ( $thresholds "$&threshold" )
+  let centre = $hi
+  let bracket = 0.1/128
+  let steps = 5
 end
 let offset = ($thresholds[1] + $thresholds[2])/2
 let hysteresis_mv = 1e3*abs($thresholds[2] - $thresholds[1])
@@ -83,11 +118,15 @@ set offset = "$&offset"
 set hysteresis_mv = "$&hysteresis_mv"
 
 * RESOLUTION AT 5 MV
-alterparam vin = $offset
-alterparam pre = $offset
-alterparam amp = 0.005
-reset
-tran 1p 3.6n
+* A 4 ps cap moved resolve_ps and clk_to_q_ps by at most 0.3 ps against 1 ps.
+let source = vcm + $offset
+let held[0] = 0
+let pattern[0] = -0.005
+let pattern[1] = 0.005
+alter vinp dc = $&source
+alter @vpre[pulse] = [ $&held ]
+alter @vpat[pulse] = [ $&pattern ]
+tran 1p 3.6n 0 4p
 let vh = v(vdd)[0]/2
 let vsup = v(vdd)[0]
 set vsup = "$&vsup"
@@ -98,9 +137,10 @@ set resolve_ps = "$&resolve_ps"
 destroy all
 
 * CLOCK TO OUTPUT AT 50 MV
-alterparam amp = 0.05
-reset
-tran 1p 3.6n
+let pattern[0] = -0.05
+let pattern[1] = 0.05
+alter @vpat[pulse] = [ $&pattern ]
+tran 1p 3.6n 0 4p
 let vh = v(vdd)[0]/2
 meas tran t50_rise trig v(clk) val=$&vh rise=1 td=1.4n targ v(q) val=$&vh rise=1 td=1.4n
 meas tran t50_fall trig v(clk) val=$&vh rise=1 td=2.65n targ v(q) val=$&vh fall=1 td=2.65n
@@ -140,7 +180,8 @@ print energy_fj
 * Smallest step about the offset that sets q within half a clock period
 * (625 ps) in both directions, by bisection on a log scale from 10 uV to
 * 10 mV. q must hold its old state up to each clock edge, or the try fails.
-* A slicer that misses at 10 mV reads 999 mV.
+* A slicer that misses at 10 mV reads 999 mV. The 5 ps cap moved the result
+* by at most one step of the search (11%) against 2 ps.
 set sense_low = -11.5129
 set sense_high = -4.60517
 set sense_failed = 0
@@ -153,9 +194,10 @@ while tries < 7
     let try = exp(($sense_low + $sense_high)/2)
   end
   set try = "$&try"
-  alterparam amp = $try
-  reset
-  tran 2p 3.6n
+  let pattern[0] = -$try
+  let pattern[1] = $try
+  alter @vpat[pulse] = [ $&pattern ]
+  tran 2p 3.6n 0 5p
   let vh = v(vdd)[0]/2
   let edge_rise = vecmin(time + (((time gt 1.4n) * (v(clk) gt vh)) eq 0))
   let edge_fall = vecmin(time + (((time gt 2.65n) * (v(clk) gt vh)) eq 0))
@@ -188,12 +230,14 @@ echo sensitivity_mv = $&sensitivity_mv
 * 2.82 ns (falling data, after a high decision). The flip of the decision
 * gives the instant the slicer samples, taken from the clock's mid crossing
 * to the input's crossing of the threshold at the slicer's own pin.
+* A 10 ps cap moved each instant by at most 0.94 ps (one cell of the search)
+* against 4 ps. The rising search reads q at 2.5 ns, so its runs stop at 2.52 ns.
 destroy all
-alterparam vin = $offset
-alterparam pre = $offset
-alterparam amp = 0.1
-alterparam tr = 100p
-alterparam tper = 10n
+let pattern[0] = -0.1
+let pattern[1] = 0.1
+let pattern[3] = 100p
+let pattern[4] = 100p
+let pattern[6] = 10n
 set apertures = ( )
 set aperture_failed = 0
 foreach falling 0 1
@@ -219,14 +263,16 @@ foreach falling 0 1
       end
     end
     if $falling = 0
-      alterparam tdata = $at
-      alterparam tw = 1.15n
+      let pattern[2] = $at
+      let pattern[5] = 1.15n
+      alter @vpat[pulse] = [ $&pattern ]
+      tran 2p 2.52n 0 10p
     else
-      alterparam tdata = 1.0n
-      alterparam tw = $at
+      let pattern[2] = 1.0n
+      let pattern[5] = $at
+      alter @vpat[pulse] = [ $&pattern ]
+      tran 2p 3.58n 0 10p
     end
-    reset
-    tran 1p 3.58n 0 4p
     let vh = v(vdd)[0]/2
     let vth = v(ref_src)[0] + $offset
     let positions = vector(length(time))
