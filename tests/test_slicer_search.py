@@ -1,6 +1,5 @@
 import pathlib
 import re
-import shutil
 import subprocess
 import tempfile
 import unittest
@@ -42,7 +41,6 @@ def run_bench(offset, hysteresis, latch=None):
     return result, figures
 
 
-@unittest.skipUnless(shutil.which("ngspice"), "ngspice is not installed")
 class OffsetSearch(unittest.TestCase):
     def check(self, offset_mv, hysteresis_mv):
         result, figures = run_bench(offset_mv * 1e-3, hysteresis_mv * 1e-3)
