@@ -1,5 +1,12 @@
 POD driver with transition-triggered de-emphasis into 40 ohm and 200 fF, 1.6 Gb/s
 
+* Gmin stepping is skipped, so an operating point that direct Newton misses goes straight to
+* source stepping. At ss and ff both kinds of gmin stepping failed on most of the seven
+* operating points, after up to 8000 iterations each, before source stepping found them.
+* At ff the off sides' leakage secants move by up to 2.4% and the parked pad's drop by 0.4 mV,
+* and no other figure by more than 0.07 ps or 0.06 fF.
+.options gminsteps=0
+
 * SUPPLIES
 * Each driver has its own vdd, vddq and termination source so the supply split can be read
 * per code. The termination current is the pull-down current.
@@ -175,8 +182,11 @@ alter vterm3 dc = $vq_dc
 
 * Trapezoidal steps of up to 10 ps read the de-emphasis within 0.015 dB, the edges within 2.2 ps
 * and the arm skew within 0.8 ps of Gear at 2 ps (tt and ff), at about a seventh of the time.
-option method=trap
+* Newton tolerances of 1 mV and 10 nA in the transient alone save 3 to 7% of its iterations
+* and move no edge or delay by more than 0.06 ps and no level by more than 0.1 mV.
+option method=trap vntol=1e-3 abstol=1e-8
 tran 1p 13.5n 0 10p
+option vntol=1e-6 abstol=1e-12
 set tran_plot = $curplot
 
 let vq = v(vddq0)[0]

@@ -8,10 +8,15 @@ duty-adjust unit weights and code-0 delays from the clock pads to the rate mux
 * periods, for an edge and the opposite edge before it to enter duty_adjust
 * after the change, then the block's delay scaled by pace, then 200 ps. Only
 * the -32 step narrows the pulses in flight, by at most 32 duty steps.
+* The slowest edge (code 16 falling, or code 0 through the rate mux) took
+* 1.53, 2.02 and 1.25 ns at tt, ss and ff, which 1.45 ns of pace leaves
+* 145, 235 and 280 ps of slack on an edge that enters as late as it can.
+* s7 ends a period after its setting length, because its divided edge can
+* come up to 3.75 ns after the change.
 .param t1=1.5n tper=1.25n
-.param du={1.5*tper+pace*1.7n+0.2n}
+.param du={1.5*tper+pace*1.45n+0.2n}
 .param s0={t1+2*tper} s1={s0+du} s2={s1+du} s3={s2+du} s4={s3+du} s5={s4+du} s6={s5+du} s7={s6+du}
-.param tend={s7+du+2*tper}
+.param tend={s7+du+tper}
 
 * Newton tolerances of 1 mV and 10 nA save a sixth of the iterations and move
 * no figure by more than 1 ps. The step cap sets the accuracy.

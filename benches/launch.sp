@@ -6,6 +6,11 @@ TX launch delays of data and forwarded clock from the gated clock to the pads
 * move no delay by more than 0.1 ps.
 .options vntol=1e-3 abstol=1e-8
 
+* Gmin stepping is skipped, so an operating point that direct Newton misses goes straight to
+* source stepping. At ff both kinds of gmin stepping failed after 2000 iterations before
+* source stepping found the transient's operating point.
+.options gminsteps=0
+
 * SUPPLIES
 vvdd vdd 0 {vdd}
 vvddq vddq 0 {vdd}
@@ -26,8 +31,9 @@ cw_park park 0 2f
 * RESET AND BYTE
 * The byte 0 1 1 1 0 0 1 0 repeats, so every byte has a rising and a falling
 * data edge after each phase of the final mux, in either bit order. The
-* serialiser streams it steadily from about 9 ns, where the measurement of
-* benches/model_figures.py starts.
+* serialiser streams it steadily from about 7 ns at ss, and the measurement of
+* benches/model_figures.py starts at 8 ns. Two bytes of steady stream, to
+* 18 ns, read every delay within 0.02 ps of three bytes from 9 ns.
 vrst rst_src 0 pwl(0 {vdd} 0.5n {vdd} 0.55n 0)
 rrst rst_src rst 200
 rb0 lo b0 1k
@@ -67,7 +73,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save clk gclk dout pad_dq pad_ckp pad_ckn
-tran 10p 21n
+tran 10p 18n
 linearize clk gclk dout pad_dq pad_ckp pad_ckn
 wrdata launch.dat clk gclk dout pad_dq pad_ckp pad_ckn
 .endc
