@@ -12,6 +12,9 @@
 #include <tuple>
 #include <vector>
 
+#include <sys/wait.h>
+#include <unistd.h>
+
 #include "json.hpp"
 #include "logic_verilated.hpp"
 #include "scenario.hpp"
@@ -126,6 +129,56 @@ bool any_flagged(Link& link) {
         if (!link.pins(i).locked || (status & checker_flags)) return true;
     }
     return false;
+}
+
+// TRAINED LINK
+// Six cases start from the same bring-up at 1.6 Gb/s. It is run once, and
+// each of those cases goes on in a forked copy of the process, so that every
+// case starts from exactly the link that it would have trained itself and
+// none sees what another did to it.
+struct Trained {
+    std::unique_ptr<Link> link;   // empty when the bring-up was not clean
+    std::string detail;
+};
+
+const Trained& shared_training(const Context& context) {
+    static std::unique_ptr<Trained> trained;
+    if (!trained) {
+        auto run = std::make_unique<Trained>();
+        run->link = make_link(setup_for(context, 0.0), case_options());
+        Training training = bring_up(*run->link, full, train_words);
+        run->detail = describe(training);
+        if (clean(training))
+            run->link->run_words(64);
+        else
+            run->link.reset();
+        trained = std::move(run);
+    }
+    return *trained;
+}
+
+// The child prints the case's lines and its own failure to run; a child that
+// ends any other way fails the case in the parent.
+void on_trained(const Context& context, const std::string& name,
+                const std::function<void(Link*, const std::string&)>& body) {
+    const Trained& trained = shared_training(context);
+    std::fflush(stdout);
+    std::fflush(stderr);
+    pid_t child = fork();
+    if (child < 0) throw std::runtime_error("cannot fork the trained link");
+    if (child == 0) {
+        try {
+            body(trained.link.get(), trained.detail);
+        } catch (const std::exception& error) {
+            std::printf("case %s: fail: could not run: %s\n", name.c_str(), error.what());
+        }
+        std::fflush(stdout);
+        std::fflush(stderr);
+        std::_Exit(0);
+    }
+    int status = 0;
+    if (waitpid(child, &status, 0) != child || !WIFEXITED(status) || WEXITSTATUS(status) != 0)
+        throw std::runtime_error("the copy of the trained link ended abnormally");
 }
 
 // CASES
@@ -623,14 +676,10 @@ Verdict cr3_case(const Context& context) {
     return verdict;
 }
 
-Verdict rx_late_case(const Context& context) {
-    const Setup& setup = setup_for(context, 0.0);
-    auto link = make_link(setup, case_options());
-    Training training = bring_up(*link, full, train_words);
+Verdict rx_late_case(Link* link, const std::string& trained) {
     Verdict verdict;
-    verdict.detail = describe(training);
-    if (!clean(training)) return verdict;
-    link->run_words(64);
+    verdict.detail = trained;
+    if (!link) return verdict;
     // A restart at the same rate resets both dividers; the RX one then starts one clock cycle late
     for (int i = 0; i < link->slices(); ++i) link->skip_rx_edges(i, 2);
     Training restart = change_rate(*link, full, 20000);
@@ -648,14 +697,10 @@ Verdict rx_late_case(const Context& context) {
     return verdict;
 }
 
-Verdict wake_cases(const Context& context, bool drop, long& wake_words_out) {
-    const Setup& setup = setup_for(context, 0.0);
-    auto link = make_link(setup, case_options());
-    Training training = bring_up(*link, full, train_words);
+Verdict wake_cases(Link* link, const std::string& trained, bool drop, long& wake_words_out) {
     Verdict verdict;
-    verdict.detail = describe(training);
-    if (!clean(training)) return verdict;
-    link->run_words(64);
+    verdict.detail = trained;
+    if (!link) return verdict;
     std::ostringstream log;
     WakeResult wake = idle_and_wake(*link, 200, log, drop);
     std::string text = log.str();
@@ -678,17 +723,6 @@ Verdict wake_cases(const Context& context, bool drop, long& wake_words_out) {
 
 // LOCK STEP
 
-// Trained at 1.6 Gb/s and running, or an empty link with the reason in detail
-std::unique_ptr<Link> trained_link(const Context& context, std::string& detail) {
-    const Setup& setup = setup_for(context, 0.0);
-    auto link = make_link(setup, case_options());
-    Training training = bring_up(*link, full, train_words);
-    detail = describe(training);
-    if (!clean(training)) return nullptr;
-    link->run_words(64);
-    return link;
-}
-
 uint16_t step_of(uint16_t status) { return (status >> 8) & 7; }
 
 // Every slice either ready or in the failed state, within max_words
@@ -703,9 +737,9 @@ bool wait_settled(Link& link, long max_words, long& words) {
     return false;
 }
 
-Verdict lock_retry(const Context& context) {
+Verdict lock_retry(Link* link, const std::string& trained) {
     Verdict verdict;
-    auto link = trained_link(context, verdict.detail);
+    verdict.detail = trained;
     if (!link) return verdict;
 
     // A restart with the RX divider one cycle late fails its lock
@@ -749,9 +783,9 @@ Verdict lock_retry(const Context& context) {
     return verdict;
 }
 
-Verdict lock_mission_seek(const Context& context) {
+Verdict lock_mission_seek(Link* link, const std::string& trained) {
     Verdict verdict;
-    auto link = trained_link(context, verdict.detail);
+    verdict.detail = trained;
     if (!link) return verdict;
 
     // The late RX divider keeps the checker seeking, and mission mode is
@@ -793,9 +827,9 @@ Verdict lock_mission_seek(const Context& context) {
     return verdict;
 }
 
-Verdict rate_from_fail(const Context& context) {
+Verdict rate_from_fail(Link* link, const std::string& trained) {
     Verdict verdict;
-    auto link = trained_link(context, verdict.detail);
+    verdict.detail = trained;
     if (!link) return verdict;
 
     // 100 word clocks without an RX byte clock fail the restart in its first step
@@ -845,10 +879,16 @@ int run_case(const std::string& name, const Values& values) {
     cases.emplace_back("rate_change", [&] {
         for (auto& result : rate_cases(context)) print(result.first, result.second);
     });
-    cases.emplace_back("rx_late", [&] { print("rx_late", rx_late_case(context)); });
+    cases.emplace_back("rx_late", [&] {
+        on_trained(context, "rx_late", [](Link* link, const std::string& trained) {
+            print("rx_late", rx_late_case(link, trained));
+        });
+    });
     cases.emplace_back("bclk_rx_drop", [&] {
-        long unused = 0;
-        print("bclk_rx_drop", wake_cases(context, true, unused));
+        on_trained(context, "bclk_rx_drop", [](Link* link, const std::string& trained) {
+            long unused = 0;
+            print("bclk_rx_drop", wake_cases(link, trained, true, unused));
+        });
     });
     // Duty step sizes of tt, ss and ff as scales of the figures' own step
     const std::pair<const char*, double> corners[] = {{"tt", 1.0}, {"ss", 1.2}, {"ff", 0.85}};
@@ -869,15 +909,23 @@ int run_case(const std::string& name, const Values& values) {
     cases.emplace_back("tx_duty_3ui", [&] { print("tx_duty_3ui", tx_duty_case(context)); });
     cases.emplace_back("rate_duty", [&] { print("rate_duty", cr3_case(context)); });
     cases.emplace_back("idle_wake", [&] {
-        long words = 0;
-        Verdict verdict = wake_cases(context, false, words);
-        std::printf("wake_words = %ld\n", words);
-        print("idle_wake", verdict);
+        on_trained(context, "idle_wake", [](Link* link, const std::string& trained) {
+            long words = 0;
+            Verdict verdict = wake_cases(link, trained, false, words);
+            std::printf("wake_words = %ld\n", words);
+            print("idle_wake", verdict);
+        });
     });
 
-    cases.emplace_back("lock_retry", [&] { print("lock_retry", lock_retry(context)); });
-    cases.emplace_back("lock_mission_seek", [&] { print("lock_mission_seek", lock_mission_seek(context)); });
-    cases.emplace_back("rate_from_fail", [&] { print("rate_from_fail", rate_from_fail(context)); });
+    using LockCase = Verdict (*)(Link*, const std::string&);
+    const std::pair<const char*, LockCase> lock_cases[] = {
+        {"lock_retry", lock_retry}, {"lock_mission_seek", lock_mission_seek}, {"rate_from_fail", rate_from_fail}};
+    for (auto lock_case : lock_cases)
+        cases.emplace_back(lock_case.first, [&, lock_case] {
+            on_trained(context, lock_case.first, [lock_case](Link* link, const std::string& trained) {
+                print(lock_case.first, lock_case.second(link, trained));
+            });
+        });
 
     // Known answers of the lossy case's eye, kept out of "all"
     if (name == "lossy_eye_check") {
