@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/ulldq.toml
 CORNER ?= tt_025C_1v80
 
-.PHONY: all route route-check test lane lane-standin check-wake-slip check-reference-run signoff clean
+.PHONY: all route route-generated route-check test lane lane-standin check-wake-slip check-reference-run signoff clean
 
 all: route-check route-elements-check model route-tool
 
@@ -10,9 +10,12 @@ all: route-check route-elements-check model route-tool
 route:
 	OPENBLAS_NUM_THREADS=1 $(PYTHON) channel/gen_route.py
 
-route-check:
+# Phony, so the generator runs on every make, and once for both checks
+route-generated:
 	mkdir -p build/route
 	OPENBLAS_NUM_THREADS=1 $(PYTHON) channel/gen_route.py --out build/route
+
+route-check: route-generated
 	diff -q build/route/route.spice channel/route.spice
 	diff -q build/route/route_13db.spice channel/route_13db.spice
 

@@ -26,7 +26,7 @@ build/model/obj/%.o: model/%.cpp $(MODEL_HEADERS)
 
 build/model/obj/route.o: $(ROUTE_SOURCE) model/route.hpp
 	mkdir -p build/model/obj
-	$(MODEL_CXX) $(MODEL_CXXFLAGS) -Imodel -c $< -o $@
+	$(MODEL_CXX) $(MODEL_CXXFLAGS) -Wpedantic -Imodel -c $< -o $@
 
 # Verilator's own headers are not clean under -Wextra
 build/model/obj/logic_verilated.o: model/logic_verilated.cpp $(MODEL_HEADERS) $(MODEL_VERILATED)

@@ -4,18 +4,13 @@ ROUTE_CXXFLAGS := -std=c++17 -O2 -Wall -Wextra -Wpedantic
 .PHONY: route-elements-check route-tool route-test figures
 
 # ROUTE ELEMENT LIST
-route-elements-check:
-	mkdir -p build/route
-	OPENBLAS_NUM_THREADS=1 $(PYTHON) channel/gen_route.py --out build/route
+route-elements-check: route-generated
 	diff -q build/route/route_elements.txt channel/route_elements.txt
 
 # C++ ROUTE
-build/model/route.o: model/route.cpp model/route.hpp
-	mkdir -p build/model
-	$(CXX) $(ROUTE_CXXFLAGS) -c -o $@ model/route.cpp
-
-build/model/route_tool: model/route_tool.cpp model/route.hpp build/model/route.o
-	$(CXX) $(ROUTE_CXXFLAGS) -o $@ model/route_tool.cpp build/model/route.o
+# The tool links the model's own route object, which is compiled with -Wpedantic too
+build/model/route_tool: model/route_tool.cpp model/route.hpp build/model/obj/route.o
+	$(CXX) $(ROUTE_CXXFLAGS) -o $@ model/route_tool.cpp build/model/obj/route.o
 
 route-tool: build/model/route_tool
 
