@@ -1,3 +1,4 @@
+import functools
 import math
 import os
 import pathlib
@@ -137,8 +138,14 @@ class RouteTest(unittest.TestCase):
         np.testing.assert_allclose(pulses[:, 1], steps[:, 1] - shifted, atol=1e-9)
 
     # PULSE COMPARISON
+    # Every wave file is scaled from one pulse run of the tool
+    @staticmethod
+    @functools.lru_cache(maxsize=None)
+    def pulse():
+        return tool("pulse", ELEMENTS, "route_dq", "--span", 6e-9).stdout
+
     def waves(self, through_gain, fext_gain, start=100e-12):
-        out = tool("pulse", ELEMENTS, "route_dq", "--span", 6e-9).stdout
+        out = self.pulse()
         data = table(out)
         time = data[:, 0] + delay_of(out) + start
         rows = np.column_stack([time, through_gain * data[:, 1], time, fext_gain * data[:, 2]])
