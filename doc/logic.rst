@@ -380,6 +380,15 @@ at 1.6 Gb/s on three trained slices:
 The logic bench and the reset test print their own CPU time, children
 included, as ``cpu_s``.
 
+Six cases start from the same bring-up at 1.6 Gb/s on three slices:
+``rx_late``, ``bclk_rx_drop``, ``idle_wake`` and the three lock cases. The
+model trains that link once, on the first of them, and runs each case in a
+forked copy of its process. Every case therefore starts from exactly the
+link that it would have trained alone, and none sees what another did to
+it. A copy that ends other than normally fails its case. The bench's output
+is the same byte for byte as with one bring-up a case, and its CPU time
+includes the copies.
+
 ``make logic-tests`` runs a small self-checking testbench
 (``tests/logic/train_tb.sv``) around a crude behavioural slice, in which
 each slicer returns its bit inside an eye whose width shrinks with the
