@@ -18,18 +18,22 @@ forwarded clock from the gate to both slicers' decisions
 *   r2  half rate and a reset of the RX dividers, line empty
 *   a3  half rate, range 1, reopened at code 127; shut at s3
 *   a4  reopened after four periods with edges still in the line; shut at s4
+*       after six periods
 * The duty steps run at code 0: at code 127 and tt the line lost two of
 * the 260 ps pulses that duty -32 leaves. Each duty code lasts three periods
 * because duty_adjust alone takes up to 2.2 ns at ss. The step from 63 to 64
 * is the carry through every bit, made while edges are in flight as the
-* logic's one step a word is. A code lasts until at least two edges have
-* crossed the line at ss, and each shut until the line has drained.
+* logic's one step a word is. The first edge after a code change or a
+* reopening reads up to 230 ps long at ss and the post script takes the last
+* edge but one, so every code and opening lasts until at least three edges
+* have crossed the line whole at ff, where fewest are in flight. Each shut
+* lasts until the line has drained at ss.
 .param tramp=0.4n tl=1.25n t0=11n ph={tl/8}
 .param a1={t0} d1={t0+7*tl} d2={t0+10*tl} d3={t0+13*tl} d4={t0+16*tl} d5={t0+19*tl} d6={t0+22*tl}
 .param d7={t0+25*tl} z1={t0+28*tl} c63a={t0+29*tl} c64a={t0+31*tl} c127a={t0+37*tl}
-.param s1={t0+39*tl+ph} r1={t0+47*tl}
-.param a2={t0+48*tl+2*ph} c63b={t0+58*tl} c64b={t0+60*tl} c127b={t0+69*tl} s2={t0+71*tl+3*ph}
-.param r2={t0+83*tl} a3={t0+85*tl+4*ph} s3={t0+89*tl+5*ph} a4={t0+93*tl+6*ph} s4={t0+97*tl+7*ph}
+.param s1={t0+38*tl+ph} r1={t0+46*tl}
+.param a2={t0+46*tl+2*ph} c63b={t0+58*tl} c64b={t0+60*tl} c127b={t0+69*tl} s2={t0+70*tl+3*ph}
+.param r2={t0+82*tl} a3={t0+83*tl+4*ph} s3={t0+87*tl+5*ph} a4={t0+91*tl+6*ph} s4={t0+97*tl+7*ph}
 .param tend={t0+109.5*tl}
 
 * SUPPLIES
