@@ -10,12 +10,14 @@ delay-line unit weights and code-0 delays from the rate mux to the slicer clocks
 * falling edge 1.25 ns apart (0.8 Gb/s). An edge's delay through the line
 * depends on how long its loads were charged before it, which is the half
 * period ahead of it. The next change waits until the last edge has left the
-* line. The line's first half ends at node a, which carries range 0's code
-* weights, because at range 0 the code reaches no load after that node.
+* line, which leaves 0.28 to 0.6 ns at every corner (wl and wu, the code-0
+* delay and the code-1 weight at range 1, scaled by pace). The line's first
+* half ends at node a, which carries range 0's code weights, because at range
+* 0 the code reaches no load after that node.
 .param lead=0.3n
-.param wl={pace*4.2n} wu={pace*25p} ws={lead+3.75n+wl+0.3n}
+.param wl={pace*4.0n} wu={pace*22p} ws={lead+3.75n+wl+0.3n}
 .param s0=1n s1={s0+ws} s2={s1+ws+wu} s3={s2+ws+2*wu} s4={s3+ws+4*wu} s5={s4+ws+8*wu}
-.param s6={s5+ws+16*wu} s7={s6+ws+32*wu} s8={s7+ws+64*wu} tend={s8+lead+3.75n+0.5*wl+0.3n}
+.param s6={s5+ws+16*wu} s7={s6+ws+32*wu} s8={s7+ws+64*wu} tend={s8+lead+3.75n+0.55*wl+0.3n}
 
 * Newton tolerances of 1 mV and 10 nA save a sixth of the iterations and move
 * no figure by more than 1 ps. The step cap sets the accuracy.

@@ -34,8 +34,9 @@ DECKS = [
 # set them themselves.
 CLOCK_DECKS = ("duty_units", "clock_units")
 CLOCK_PARAMETERS = ("pace", "tmax")
-# The slowest pace fits ss, so an unknown process gets it.
-CLOCK_PACE = {"tt": 1.1, "ff": 1.0, "ss": 1.5}
+# The slowest pace fits ss, so an unknown process gets it. The line at ff
+# takes 0.76 of its delay at tt, so ff's pace sits below tt's.
+CLOCK_PACE = {"tt": 1.1, "ff": 0.85, "ss": 1.5}
 # The line adds up its stages' truncation error, which grows with the square
 # of the cap. At tt the code-0 figures read 7 to 11 ps longer than with a 4 ps
 # cap, and a 12 ps cap adds 5 ps more for a tenth less CPU, so the cap stays
