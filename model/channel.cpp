@@ -76,7 +76,8 @@ void Track::set(double time, double level, bool allow_equal) {
     Transition change{time, delta, delta > 0};
     // Jitter can swap two close changes; keep the list in time order
     auto position = near_.end();
-    while (position != near_.begin() && std::prev(position)->time > time) --position;
+    auto first = near_.begin() + static_cast<std::ptrdiff_t>(first_);
+    while (position != first && std::prev(position)->time > time) --position;
     near_.insert(position, change);
 }
 
@@ -97,7 +98,8 @@ void Track::add(double time, double delta, long step) {
     level_ += delta;
     Transition change{time, delta, delta > 0, step};
     auto position = near_.end();
-    while (position != near_.begin() && std::prev(position)->time > time) --position;
+    auto first = near_.begin() + static_cast<std::ptrdiff_t>(first_);
+    while (position != first && std::prev(position)->time > time) --position;
     near_.insert(position, change);
 }
 
@@ -143,7 +145,9 @@ double Track::evaluate(const EdgeTable& table, const GridCurve& curve, long step
     // the grid or past the curve are read from the table.
     double sum = tail_at(table, t);
     const std::vector<double>* curves[2] = {&curve.fall, &curve.rise};
-    for (auto it = near_.rbegin(); it != near_.rend(); ++it) {
+    const Transition* first = near_.data() + first_;
+    for (const Transition* it = near_.data() + near_.size(); it != first;) {
+        --it;
         const std::vector<double>& own = *curves[it->rising ? 1 : 0];
         long m = step - it->step;
         if (it->step >= 0 && m >= 0 && static_cast<std::size_t>(m) < own.size()) {
@@ -182,6 +186,37 @@ struct TableReader {
         double frac = x - static_cast<double>(index);
         return change.delta * (curve[0] + frac * (curve[1] - curve[0]));
     }
+
+    // term() of a change whose lag is positive and inside the table. A
+    // signed index converts to double without the unsigned fix-up, to the
+    // same value.
+    double inside(const Transition& change, double start) const {
+        double x = (start - change.time) * inverse;
+        long index = static_cast<long>(x);
+        const double* curve = curves[change.rising ? 1 : 0] + index;
+        double frac = x - static_cast<double>(index);
+        return change.delta * (curve[0] + frac * (curve[1] - curve[0]));
+    }
+
+    // sum plus the terms of [first, last), newest first, as term() adds them.
+    // Lags grow toward the oldest change, so the changes at or after the
+    // read are a run at the newest end, whose zeros move the sum once at
+    // most, and the table holds every other lag when it holds the oldest.
+    double add(const Transition* first, const Transition* last, double start, double sum) const {
+        const Transition* it = last;
+        if (it != first && !(start - std::prev(it)->time > 0)) {
+            while (it != first && !(start - std::prev(it)->time > 0)) --it;
+            sum += 0.0;
+        }
+        if (it == first) return sum;
+        double oldest = (start - first->time) * inverse;
+        if (oldest >= 9e18 || static_cast<std::size_t>(oldest) + 1 >= size) {
+            while (it != first) sum += term(*--it, start);
+            return sum;
+        }
+        while (it != first) sum += inside(*--it, start);
+        return sum;
+    }
 };
 
 }  // namespace
@@ -189,24 +224,12 @@ struct TableReader {
 double Track::evaluate(const EdgeTable& table, double t) const {
     double sum = tail_at(table, t);
     TableReader reader(table);
-    double start = t - table.delay;
-    for (auto it = near_.rbegin(); it != near_.rend(); ++it) sum += reader.term(*it, start);
-    return sum;
+    return reader.add(near_.data() + first_, near_.data() + near_.size(), t - table.delay, sum);
 }
 
 void Track::evaluate(const EdgeTable& table, const std::vector<double>& times, std::vector<double>& out) const {
-    // Change by change over every time, which keeps each change's reads in
-    // one stretch of the table. Every sum takes its terms in the order of a
-    // single read, so the results are the same to the last bit.
     out.resize(times.size());
-    std::vector<double> starts(times.size());
-    for (std::size_t i = 0; i < times.size(); ++i) {
-        out[i] = tail_at(table, times[i]);
-        starts[i] = times[i] - table.delay;
-    }
-    TableReader reader(table);
-    for (auto it = near_.rbegin(); it != near_.rend(); ++it)
-        for (std::size_t i = 0; i < times.size(); ++i) out[i] += reader.term(*it, starts[i]);
+    for (std::size_t i = 0; i < times.size(); ++i) out[i] = evaluate(table, times[i]);
 }
 
 void Track::shift_tail(long index, double sum, double moment, double settled) {
@@ -223,8 +246,8 @@ void Track::prune(double now, double table_span) {
     double horizon = now - exact_window_;
     Bucket* open = nullptr;
     double added_sum = 0, added_moment = 0;
-    while (!near_.empty() && near_.front().time < horizon) {
-        const Transition& change = near_.front();
+    while (first_ < near_.size() && near_[first_].time < horizon) {
+        const Transition& change = near_[first_];
         long index = static_cast<long>(std::floor(change.time / bucket_width));
         double start = static_cast<double>(index) * bucket_width;
         if (far_.empty() || far_.back().start < start - 0.5 * bucket_width) far_.push_back(Bucket{index, start});
@@ -239,7 +262,11 @@ void Track::prune(double now, double table_span) {
         bucket.moment += moment;
         added_sum += change.delta;
         added_moment += moment;
-        near_.pop_front();
+        ++first_;
+    }
+    if (first_ == near_.size() || first_ >= 256) {
+        near_.erase(near_.begin(), near_.begin() + static_cast<std::ptrdiff_t>(first_));
+        first_ = 0;
     }
     if (open) shift_tail(open->index, added_sum, added_moment, 0.0);
     while (!far_.empty() && far_.front().start + bucket_width < now - table_span) {
@@ -252,6 +279,7 @@ void Track::prune(double now, double table_span) {
 
 void Track::reset_history() {
     near_.clear();
+    first_ = 0;
     far_.clear();
     settled_ = level_;
     ++version_;

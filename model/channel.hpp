@@ -111,7 +111,10 @@ private:
     double level_ = 0;
     double settled_ = 0;
     long version_ = 0;
-    std::deque<Transition> near_;
+    // Exact changes in time order from first_, in one block so that a sum
+    // runs down a plain array
+    std::vector<Transition> near_;
+    std::size_t first_ = 0;
     std::deque<Bucket> far_;
     mutable std::array<const EdgeTable*, 3> tables_{};
     mutable std::array<Cached, 24> cache_{};

@@ -131,6 +131,42 @@ void test_track_tail() {
     check(worst < 0.5e-3, "merged tail within 0.5 mV of the exact sum (" + std::to_string(worst * 1e3) + " mV)");
 }
 
+void test_exact_sum() {
+    // Reads before, among and after five changes of both signs, the oldest
+    // reaching past a short table, against the table read change by change.
+    // The reads fall a quarter step off the table's points, because its last
+    // point and its final value differ and the two reads round a lag there
+    // apart.
+    double dt = 2e-12, delay = 100e-12;
+    std::vector<double> step = skin_step(400, dt);
+    EdgeTable table = make_edge_table(step, dt, delay, 60e-12, 30e-12);
+    Track track(1e-6);
+    const double times[] = {0.0, 0.3e-9, 0.35e-9, 0.9e-9, 1.2e-9};
+    const double levels[] = {1.0, 0.2, -0.7, 0.5, 0.1};
+    for (int k = 0; k < 5; ++k) track.set(times[k], levels[k]);
+    double worst = 0, largest = 0;
+    int silent = 0, settled = 0;
+    for (int n = 0; n < 380; ++n) {
+        double t = -0.1e-9 + n * 7e-12 + 0.5e-12;
+        double expected = 0, previous = 0;
+        for (int k = 0; k < 5; ++k) {
+            double delta = levels[k] - previous;
+            previous = levels[k];
+            double lag = t - times[k];
+            if (lag > delay) expected += delta * table.at(lag, delta > 0);
+            if (lag > delay + dt * step.size()) ++settled;
+        }
+        double read = track.evaluate(table, t);
+        if (t <= delay) silent += read == 0.0;
+        worst = std::max(worst, std::fabs(read - expected));
+        largest = std::max(largest, std::fabs(expected));
+    }
+    std::printf("exact sum: worst %.3g V, largest %.3g V, %d silent reads, %d settled terms\n", worst, largest, silent,
+                settled);
+    check(worst < 1e-12 && largest > 0.1 && silent == 29 && settled > 100,
+          "exact changes read before, among and past the table match the table");
+}
+
 void test_cached_tail() {
     // One track read at every edge, so that its cached tails are moved by
     // each prune, against one read only at the end from fresh sums. The short
@@ -384,7 +420,7 @@ int main(int argc, char** argv) {
     }
     cases_dir = argv[1];
     std::vector<std::function<void()>> tests = {test_gaussian_edge, test_noise_only, test_bathtub_orders,
-                                                test_edge_table, test_track_tail, test_cached_tail,
+                                                test_edge_table, test_exact_sum, test_track_tail, test_cached_tail,
                                                 test_grid_curve, test_figures,
                                                 test_composition, test_clock_arrival, test_pair_spacing,
                                                 test_pair_arrival, test_flat_loss, test_divider_levels,
