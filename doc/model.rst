@@ -367,6 +367,33 @@ Verilated copies take about 1%. It took 173 s of CPU on
 responses takes about 6 s, and the logic bench loads them once for all its
 cases.
 
+Each track keeps its exact changes in one array in time order, and a sum
+checks the table's bounds once, on its oldest change, rather than on every
+term. Every term is still added in the same order, so the log, the codes and
+the printed figures are the same to the last digit. Much of a sum's time is
+spent waiting on the tables, which are larger than one core's cache, and
+the CPU of a run moves by up to a quarter with the load on the machine.
+The table gives the user CPU of whole runs (``ulldq_model run --slices 16
+--stretch 1`` on the figures file of ``signoff sim signoff/ulldq.toml model
+--corner C --samples 0`` on f948d74), before (f948d74) and after (a52ee4e),
+in two rounds run back to back on one core.
+
+.. list-table:: CPU of one model run
+   :header-rows: 1
+
+   * - Corner
+     - f948d74
+     - a52ee4e
+   * - tt
+     - 148.7 s, 155.5 s
+     - 131.4 s, 129.6 s
+   * - ss
+     - 181.2 s
+     - 142.7 s
+   * - ff
+     - 201.9 s, 280.0 s
+     - 229.3 s, 165.4 s
+
 .. list-table:: Model figures (``ulldq_model run`` on the figures file that each lane run on a77d516 wrote at its corner)
    :header-rows: 1
 
