@@ -442,8 +442,10 @@ changed for them added CP1 to CP4.
      - The lane runs on a random model slice's codes, whose slicer offset
        the schematic lane does not have.
      - medium
-     - Not fixed yet.
-     - Open under ``lane_slice_codes``.
+     - The middle slice, whose codes the lane takes, keeps the slicer
+       bench's nominal offset with no draw (d5d1d4f).
+     - The references stay open under ``lane_references``, and the two
+       trained positions under ``model_positions``.
    * - LM7
      - ``max([0.102, nan])`` is 0.102, so a closed odd eye printed the even
        slicer's phase error.
