@@ -601,3 +601,63 @@ Every row is met again. The step cap and tolerances are unchanged, and the
 CPU time is still above the plan's line. We did not trace the drop from
 874 s, since both the driver netlist and the machine's load differ between
 the two runs.
+
+The cheaper slicer and driver decks
+-----------------------------------
+
+The slicer deck now changes its sources in place and caps its decision runs,
+and the driver deck skips gmin stepping. We ran the slicer bench once at each
+crossing on f21b2dc with the nominal device (``signoff sim
+benches/crossed.toml slicer --corner CORNER --samples 0 -j 1``). Every search
+ended inside its first bracket, and no figure read 999.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Offset (mV)
+     - Hysteresis (mV)
+     - Sensitivity (mV)
+     - Resolution at 5 mV (ps)
+     - Clock to q at 50 mV (ps)
+     - Sampling instant (ps)
+   * - ss_n20C_1v71
+     - 2.20
+     - 0.24
+     - 1.43
+     - 362.7
+     - 274.8
+     - 33.4
+   * - ss_n20C_1v89
+     - 2.39
+     - 0.15
+     - 1.43
+     - 282.8
+     - 226.6
+     - 28.7
+   * - ff_110C_1v71
+     - 2.66
+     - 0.20
+     - 1.78
+     - 265.1
+     - 218.3
+     - 27.0
+   * - ff_025C_1v80_rchigh
+     - 3.54
+     - 0.20
+     - 1.43
+     - 235.1
+     - 192.1
+     - 21.7
+   * - ss_025C_1v80_rclow
+     - 2.00
+     - 0.15
+     - 1.60
+     - 315.0
+     - 253.0
+     - 31.8
+
+The driver bench ran at the five crossings on 27d6111 (``signoff sim
+benches/crossed.toml driver --corner CORNER --samples 0``), and each run
+ended with its four de-emphasis rows met. Their figures were not kept, so
+they are not given here.

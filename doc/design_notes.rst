@@ -13,18 +13,15 @@ clone of commit X. A run given without a commit was recorded without one.
 Lane bench and stand-ins
 ------------------------
 
-**First lanes.** Stand-in lanes stopped on repeated breakpoint times in
-``wrdata`` (vectors now linearised at 1 ps), a stand-in loading the receiver
-to 0.6 V, slicers sampling on the crossing and the parked first byte (32
-bits skipped), and mixed lanes on an XSPICE event sharing a source
-breakpoint (5 ps cap with stand-ins). On transistors the clock path put 80
-of 168 bits wrong, 0.31 and 0.12 UI off centre, and the route passed each
-clock leg's DC level whole while the fundamental lost 10 dB, so 612 ps of
-high time became 464 ps (``swap.sh`` runs at tt). A trained
-``duty_adjust`` after ``clk_rx`` was added (5febc94). KLU took a 3 ns piece
-from 128 s to 47 s. A pair parked at full differential hid the first edges
-for 16 ns (both legs now park high), and the park latch has no DC state,
-so the lane starts with an ``.ic`` on it (f4b3f6b).
+**First lanes.** Stand-in lanes stopped on repeated ``wrdata`` times, a
+loaded receiver, slicers sampling on the crossing, the parked first byte (32
+bits now skipped) and XSPICE events on source breakpoints (5 ps cap). On
+transistors the route passed each clock leg's DC level whole while the
+fundamental lost 10 dB, so 612 ps of high time became 464 ps and 80 of 168
+bits were wrong (``swap.sh`` at tt); a trained ``duty_adjust`` followed
+(5febc94). A pair parked at full differential hid the first edges for 16 ns,
+so both legs park high and the lane starts with an ``.ic`` on the park latch
+(f4b3f6b).
 
 **No ff operating point.** The ff lane stopped with ``timestep too small`` at
 ``xckn`` (CI of 5be69bc). An operating point at 25 C is run first and its node
@@ -59,13 +56,11 @@ twelve time constants of the slowest branch.
 Measurement code
 ----------------
 
-**Measurement faults.** A fold test assumed windows that start on the bit,
-a swapped ``min`` and ``max`` in the edge interpolation passed every test,
-``compare`` picked a latency on 3 overlapping bits, one bit grid for both
-slicers read 147 mV where a direct search gave 100 mV, a broken RX clock
-printed nothing, every node saved took 3.7 GB at ss, and a PRBS7 alias beat
-the true half at 30 bytes. Each is fixed with a test in
-``tests/test_lanemeas.py`` (627fcc1 for the alias).
+**Measurement faults.** A swapped ``min`` and ``max`` passed every test,
+``compare`` took a latency from 3 bits, one bit grid for both slicers read
+147 mV against 100 mV, a broken RX clock printed nothing, and a PRBS7 alias
+beat the true half at 30 bytes. Each has a test in ``tests/test_lanemeas.py``
+(627fcc1 for the alias).
 
 **Model eye closed against an open lane.** -611 against 76 mV, because the
 lane's first bit was 275 ps early and the model was labelled from its own
@@ -100,11 +95,10 @@ has four stages behind a 15 fF input, the data path a small input inverter,
 and wider final arm inverters bring the skew to 11, 18 and 17 ps at tt, ss and
 ff (``benches/driver.sp``, direct and signoff runs).
 
-**Driver bench readings.** The poly model needs ``ngbehavior=hsa`` (95 fF
-direct against 64 fF under ``signoff sim``), single-finger junction areas gave
-525 fF (303 and 355 fF once rewritten), and the low level read after the legs
-released gave short edges. The block folder's ``.spiceinit`` sets the mode,
-the junctions follow the fingers, and the bench takes the first 0's minimum
+**Driver bench readings.** The poly model needs ``ngbehavior=hsa`` (95
+against 64 fF), single-finger junctions gave 525 fF of pad, and the low level
+read after the legs released gave short edges. The mode is set, junctions
+follow the fingers and the bench takes the first 0's minimum
 (``benches/driver.sp``, tt).
 
 **Pull-down switches above 1.95 V.** Near-end crosstalk lifts the pad to 2.32 V
@@ -120,12 +114,11 @@ of a run of 0s on into the pad, 2.21 V at tt and 2.36 V at ff (CI of
 (``driver_stress`` and the lane's ``stress_margin_v``, 54cf536).
 
 **Pad-side arrangements tried.** Thick-oxide cascodes took 24% of the leg
-and 895 fF of pad (uncommitted tree). Cascodes in isolated p-wells put 495 fF
-on the pad and needed fixed capacitors for the kit's p-well diode, which broke
-the operating point (08d07b0); judged by VBS at the acting source, the
-cascodes meet the range with their bodies at ``vss`` (80511a4). A fast ``gp``
-kicked the pull-up drains 0.34 V above their well, so ``gp`` is weak and
-rises 60 to 90 ps after ``gn`` (17593d9).
+and 895 fF of pad (uncommitted tree), and isolated p-wells put 495 fF on the
+pad and broke the operating point (08d07b0). The cascodes meet the range with
+their bodies at ``vss`` (80511a4). A fast ``gp`` kicked the pull-up drains
+0.34 V above their well, so ``gp`` is weak and rises 60 to 90 ps after
+``gn`` (17593d9).
 
 **``gn`` lifted by released stacks.** One UI after a 1-to-0 the arm released
 its stack under a data switch still on, and the rising channel lifted ``gn``
@@ -145,12 +138,10 @@ string's resistance at tap0 and the two 1 pF holds. Four 5.73 um segments a
 unit and 8 and 16 um switches gave 65.8 ns at tt and 83.3 ns at ss
 (``benches/ladder.sp``). The 50 ns target is not met.
 
-**Slicer first cut.** A NAND latch loaded the outputs by state (+5 mV after
--5 mV did not resolve), the pull-ups and 1 um output resets left 2.0 to 8.5 mV
-of hysteresis, and a weak input pair gave 10.7 mV of offset sigma (slicer
-testbench). The outputs are buffered, a second inverter drives the pull-ups,
-the resets are 1.5 um (0.2 mV), and a 6/0.25 um pair gives 8.1 and 8.8 mV of
-sigma at tt and ss over 16 seeds, with kickback up from 7.7 to 10 mV.
+**Slicer first cut.** A NAND latch loaded the outputs by state, the resets
+left up to 8.5 mV of hysteresis and the input pair gave 10.7 mV of offset
+sigma. Buffered outputs, 1.5 um resets (0.2 mV) and a 6/0.25 um pair give
+8.1 and 8.8 mV of sigma at tt and ss over 16 seeds.
 
 **Model sampling at the decision.** The model sampled 82 ps after the slicer
 clock edge, so training put the slicers 0.24 UI early (tt lane on 0993be9, tt
@@ -166,41 +157,31 @@ RX clock path
 -------------
 
 **Delay line first cut.** The range bit doubled the node load (625 ps pulses
-grew to 800 ps at ff, ``probe2.sp``), a NOR in the clock added 17 ps of high
-time (``probe5.sp``), the output edge moved -25 and +30 ps at ff and ss
-(``cal.sp``) and phase_split skewed 6.5 to 9.8 ps at tt (``ps.sp``). Range 1
-now adds an equal second half, transmission gates sit between inverter pairs
-(under 2 ps), every node outside the loaded pairs has a short edge, and 5 um
-PMOS in both output inverters keep the skew within 5.1 ps.
+grew to 800 ps at ff), a NOR in the clock added 17 ps of high time, and
+phase_split skewed 6.5 to 9.8 ps at tt (probe decks). Range 1 adds an equal
+second half, transmission gates sit between inverter pairs, and 5 um PMOS
+in both output inverters keep the skew within 5.1 ps.
 
-**Duty and delay codes.** The duty adjuster jumped from 567 to 720 ps at code
-0 between two modes, its steps varied from 8 to 20 ps by unit position, and a
-delay carry from 64 to 63 left a 200 ps runt. A set-reset latch set by the
-reference line and cleared by the trim line replaced the modes, units sit on
-rising nodes with the low bits spread (7.8 to 9.6 ps at every corner), and
-every pair holds units of bits 6, 5 and 4 and one lower bit (798bd27).
+**Duty and delay codes.** The duty adjuster jumped 153 ps between two modes
+and a delay carry from 64 to 63 left a 200 ps runt. A set-reset latch
+replaced the modes, and every pair of the line holds units of bits 6, 5 and
+4 and one lower bit (798bd27).
 
-**Bench artefacts.** The delay-line bench's first edge came 15 ps late, a
-runt first pulse lost edges at code 125 at ss, and a 50 ps print step moved
-code 64 by 54 ps, so it skips the first edge, matches edges in a window and
-prints at 20 ps. clock_path miscounted through misnamed files, pulses in
-flight, a decision after the run's end and unrounded half-rate counts
-(798bd27 to cc1d1a7), and lost 6 of 8 pulses at ss with the receiver enabled
-3 ns before the opening, so it is enabled at 0.2 ns.
+**Bench artefacts.** The delay-line bench's first edge came 15 ps late and
+a 50 ps print step moved code 64 by 54 ps, so it skips the first edge and
+prints at 20 ps. clock_path miscounted pulses in flight, a decision after
+the run's end and half-rate counts (798bd27 to cc1d1a7), and lost 6 of 8
+pulses at ss with the receiver enabled late, so it is enabled at 0.2 ns.
 
-**Unit and duty readings.** Code 64 read 59.9 ps short when the measured
-edge's opposite edge had crossed at the old code (69197a6), duty figures taken
-across the receiver followed its drift (0.078 UI, 15 reversals) and are taken
-across ``duty_adjust`` alone (0.401 UI, 0.0133 UI step, 9a9d313), and the old
-unit deck's second base reading came 11 and 23 ps late. Two fixtures without
-a second base reading replaced that deck (97b7919).
+**Unit and duty readings.** Code 64 read 59.9 ps short when the opposite
+edge had crossed at the old code (69197a6), and duty figures across the
+receiver followed its drift (15 reversals), so they are taken across
+``duty_adjust`` alone (9a9d313).
 
-**Receiver at the top of its range.** At ss the old pair had 0.08 V at a
-1.71 V common mode and its delay moved 136 ps with common mode. Poly loads, a
-standard-Vt pair and a cross-coupled pair on its own tail (8 um, three
-quarters of the tail, after a first cut with under 1 mV of hysteresis) hold it
-to 13 to 26 ps (e082fcc), and a header on the first mirror cuts the disabled
-current from 93 to 214 uA to 21 nA (697818c).
+**Receiver at the top of its range.** At ss the old pair had 0.08 V of
+headroom and its delay moved 136 ps with common mode. Poly loads, a
+standard-Vt pair and a cross-coupled pair on its own tail hold it to 13 to
+26 ps (e082fcc), and a header cuts the disabled current to 21 nA (697818c).
 
 **Duty steps at code 127.** At duty -32 the 260 ps pulses were lost in the
 line (``clock_path``, tt). The duty steps run at code 0, and a long code with
@@ -220,6 +201,13 @@ corner converges directly (2bcf4a2).
 ps at ss_n20C_1v71, past the 0.5 ns window behind duty_adjust. The window is
 1 ns, under one period (ca757a3, ``test_slow_divider_output_still_paired``).
 
+**Insertion from an unsettled edge.** At ss range 1 code 0 read 66 ps long
+and the half-rate even insertion 147 ps long, from the first edge after the
+gate reopened or the short park (clock_path on 7f1a453). Each setting now
+holds three whole edges at ff, the two spans gaining two periods from the
+code-127 spans and the shut gaps, and read 8426 and 12450 ps at ss against
+8480 and 12590 ps (clock_path at each corner on 3447f74).
+
 .. Add new clock path notes above this line.
 
 Link model and block figures
@@ -233,10 +221,8 @@ its word register loaded half a byte late, which lost wake (unit test,
 ``ulldq_model case --name idle_wake``).
 
 **Training on aligned PRBS.** All slices trained on one PRBS7, so crosstalk
-moved every edge alike and mission margin fell from 0.65 to 0.28 UI
-(development figures). Each slice loads its own SEED, neighbours 48 bits
-apart (265dbe6), and ``margin_ui`` went from 0.279 to 0.442 UI
-(``ulldq_model run`` on ``model/figures_tt.json`` of 3594125).
+moved every edge alike. Each slice loads its own SEED (265dbe6), and
+``margin_ui`` went from 0.279 to 0.442 UI (``ulldq_model run`` at 3594125).
 
 **Clock composition.** Falling clock edges were 48 ps late, fixed in 5f0ef2d.
 The odd slicer's bit-6 reading stepped back 28.6 ps, so delay bits take the
@@ -253,15 +239,12 @@ had the largest margin (0.343 against 0.263 and 0.192 UI at 0 and -4 dB)
 (``python3 benches/model.py --deemphasis`` on the ss figures of 0993be9).
 This stays open (``deemphasis_6db_ss``).
 
-**Model agreement lost at ff.** With the held pull-up the lane's ff eye stayed
-at 141.9 mV while the model's rose to 172.3 mV, 21.4% against 20% (CI of
-375e211), and the references trained 62 to 65 mV under the lane's eye
-middles, closing the width. The model ended the route in an ideal 40 ohm
-behind one source impedance (LM1, CP3). It now drives the route through the
-driver's pull-up and pull-down of each state and the ODT, measured at the
-corner, and the ff lane reads 3.5% and 0.519 UI, with the references 24 and
-30 mV under the middles (lane at ff on 50594f2). Edge responses from settled
-starts missed ngspice by 41 to 335 mV, because the route never settles.
+**Model agreement lost at ff.** With the held pull-up the model's ff eye
+read 21.4% above the lane's and the references trained 62 to 65 mV low (CI of
+375e211), because the model ended the route in an ideal 40 ohm (LM1, CP3). It
+now drives the route through the measured pull-up, pull-down and ODT, and the
+ff lane reads 3.5% and 0.519 UI (50594f2). Edge responses from settled starts
+missed ngspice by up to 335 mV, because the route never settles.
 
 **Switched ends three times slower.** One ``ulldq_model run`` took 342.5 CPU
 s at tt and the logic bench 928 s (f66d9c6), because every prune re-summed
@@ -269,18 +252,27 @@ the cached tails and every commit re-summed the current history. Tails
 shifted through prunes and a history curve on the 125 ps grid give 105 to
 119 s with the same codes and margins to six digits (0775a29).
 
-**Unit weights on the whole receive path.** Four clock-units transients of
-1.1 GB took 1553 CPU s at tt (``model_figures.py`` at 702f700). The delay-line
-weights now come from a line between its real neighbours and the duty weights
-from clk_rx and duty_adjust into div2, in two short decks. The even-slicer
-steps moved by at most 2.7 ps and the duty steps by 1.8 ps (97b7919).
+**Unit weights on the whole receive path.** Four transients of 1.1 GB took
+1553 CPU s at tt (702f700). Two short decks between the blocks' real
+neighbours replaced them, within 2.7 ps (97b7919).
 
 **Driver fault above the row.** The deliberate arm slip takes ``margin_ui``
 at tt from 0.376 to 0.275 UI, still above the specification's 0.25 UI (model
 bench at tt on a patched copy of 8884abf). It is judged by the timing
 budget's 0.32 UI held at tt. On the switched-end model it reads 0.318 UI
 against 0.419 UI unpatched (patched copy of 650283a, CI of c02098e), 0.002 UI
-under the row.
+under the row, and 0.264 against 0.407 UI on the figures of 498e5c0 (model
+bench at tt on a patched copy and on the tree).
+
+**Two trained positions.** The delay code trains to either of two eye
+positions one UI apart, and the lane runs the middle slice's. On the figures
+of f21b2dc, 7 of 16 slices took 56 and 9 took 100 at ss, and the middle
+slice's 56 put the model's eye at the lane's instants 30.9% above the lane's
+(176.3 against 134.6 mV), where 99 on the figures of c02098e gave 18.3%
+(lanes at ss on f21b2dc and in CI of c02098e). Moves of 0.04 mV in the
+driver's levels flip the middle slice (``ulldq_model run`` on the ss figures
+with one block swapped back). This is open under ``model_positions``, and
+``model_agreement`` is open at ss.
 
 .. Add new model notes above this line.
 
@@ -290,24 +282,20 @@ Logic training
 These runs are ``make logic-tests`` (slice bench) and ``ulldq_model case`` on
 the model's test figures unless named.
 
-**Codes let go and stale registers.** The delay stepped away for one word
-clock when training ended, a stale UI of 60 codes refused the true 43, and
-rounding the mean up cost 0.03 UI on the ff units. The override holds through
-the store cycle, the UI check uses a nominal 50 codes (38 to 75), and the mean
-is rounded down.
+**Codes let go and stale registers.** The delay stepped away for a word
+clock when training ended and a stale UI of 60 codes refused the true 43. The
+override holds through the store cycle and the UI check uses 38 to 75 codes.
 
 **Coarse pairs cut by the line's ends.** Timed out at 0.6 and 0.8 UI of phase.
 Windows are clipped at the ends and pairs an eighth of a UI clear win
 (f6bf798), within 0.016 and 0.021 UI on the ff step.
 
 **Duty trial with no room.** Wide eyes and 0.30 UI of duty error timed out in
-step 4. The UI is measured from like edges and the odd window moves with the
-trial, within 0.013 UI.
+step 4, so the odd window moves with the trial (within 0.013 UI).
 
 **No duty effect at 0.8 Gb/s.** ``div2`` takes rising edges only, so every
-slice timed out in step 4 (ff clock units). Fine centring at 0.8 Gb/s ends
-after its first scan (f6bf798), and ``margin_half_ui`` read 0.673
-(``ulldq_model run --slices 3`` on uncommitted ff clock units).
+slice timed out in step 4. Fine centring at 0.8 Gb/s ends after its first
+scan (f6bf798).
 
 **Trial window missing the eye.** One duty code moves the odd slicer 0.57 to
 0.80 delay codes, and ``phase_duty_ff`` timed out at 6/8 UI. The window moves
@@ -378,25 +366,44 @@ the neighbours' phase (``lane_neighbour_phase``), which must land together.
    * - switched ends in the model
      - 0.060 / 0.043 at tt, -0.092 / -0.059 at ss, -0.023 / 0.012 at ff
      - lanes at each corner on 50594f2
+   * - cheaper figure decks, delay codes 84, 56 and 67 (the other trained position at tt and ss)
+     - -0.008 / 0.073 at tt, -0.093 / -0.024 at ss, -0.003 / 0.002 at ff
+     - CI of 9c2a1da
 
 The ``timing-lane`` launch deck held 2.8 GB and was killed beside CI (CI of
 434bf44), so it must shrink before it lands.
 
 .. Add new slicer_phase attempts above this line.
 
+model_agreement
+~~~~~~~~~~~~~~~
+
+The row holds at tt and ff (6.4 and 3.6%) and at one of the two trained
+positions at ss (``model_positions``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - State
+     - Lane and model eye at ss (mV), error
+     - Run
+   * - delay code 99
+     - 139.9 and 165.5, 18.3%
+     - CI of c02098e
+   * - delay code 56, one UI earlier
+     - 134.6 and 176.3, 30.9%
+     - CI of 9c2a1da
+
+.. Add new model_agreement attempts above this line.
+
 Closed rows
 ~~~~~~~~~~~
 
-``margin_half`` at ss timed out on two slices in fine centring on the figures
-of a77d516 (the cause was not found) and reads 0.608 UI on the line and duty
-fixtures (``signoff sim signoff/ulldq.toml model --corner ss_110C_1v71`` on
-5946592). The driver's pull-up saw 2.32 V of gate and 0.58 V of forward bias
-at ff (``make stress`` at 264cb16), and the held pull-up and the driver notes
-above met every range (``pad_device_range``). ``eye_width`` at ff read 0 UI
-on every lane from 5d86a6a to 375e211 (references 62 to 98 mV under the
-eye middles, through a warm start, a new receiver, sampling at the aperture
-and the held pull-up) and 0.519 UI once the model took the switched ends
-(lanes on 50594f2: 0.429, 0.418 and 0.519 UI at tt, ss and ff).
+``margin_half`` at ss timed out on two slices on the figures of a77d516 and
+met on the line and duty fixtures (model at ss on 5946592).
+``pad_device_range`` failed at ff (2.32 V of gate, ``make stress`` at
+264cb16) until the held pull-up. ``eye_width`` at ff read 0 UI from 5d86a6a
+to 375e211 and 0.519 UI with the switched ends (lanes on 50594f2).
 
 clock_path_ss
 ~~~~~~~~~~~~~
@@ -432,12 +439,11 @@ lane_cost
 ~~~~~~~~~
 
 The plan allows 3 CPU s a compared bit. About 70% of the lane's CPU is
-loading the kit's transistors, at 3.8 to 3.9 Newton iterations a point
-whatever the tolerances, and the 10 ps cap sets nearly every point. The
-slicer clocks drift late about with the square of the cap, as in the clock
-path, while the iterations fall only about as its square root. Earlier
-rounds took the lane from 13.0 s (XSPICE byte source, 0b304ec) to 5.05 s a
-bit (PWL sources, bypass, ``abstol=1e-9 vntol=1e-4``, df70ed9).
+loading the kit's transistors (1015 of 1465 s at tt in CI of 6129297), at
+3.8 to 3.9 Newton iterations a point whatever the tolerances, and the 10 ps
+cap sets nearly every point. The slicer clocks drift late about with the
+square of the cap, while the iterations fall only about as its square root.
+Earlier rounds went from 13.0 s (0b304ec) to 5.05 s a bit (df70ed9).
 
 This round's trials are copies of one tt lane deck (10 bytes, 48 compared
 bits, fixed codes, 5f96b58) against a reference at a 5 ps cap with default
@@ -515,38 +521,57 @@ duty_adjust, +75 ps at the line's output), not a measurement fault.
    * - unit and launch decks at 1 mV and 10 nA Newton tolerances
      - clock_units 261 to 203 CPU s at tt, figures within 0.9 ps at every corner
      - same; block figures 328, 358 and 370 CPU s at tt, ss and ff
+   * - slicer deck: sources changed in place, 5 and 10 ps caps on decision runs, narrower brackets
+     - 28.6 to 10.4 CPU s a seed at tt, every figure within one cell of its search (offset 49 uV, instant 0.9 ps)
+     - slicer bench at each corner on 0a78d25
+   * - driver and launch decks without gmin stepping, launch record 21 to 18 ns
+     - driver 38.5 to 19.0 s at ss and 51.9 to 22.4 s at ff, launch 52.8 to 39.3 s at ff, within 0.0004 dB and 0.02 ps
+     - deck runs on 27d6111
+   * - duty_units and clock_units settings shortened to their slowest edge
+     - 7 to 10% fewer iterations and 2 to 9% fewer points, no CPU change measurable, within 1.7 and 0.02 ps
+     - deck runs on 27d6111 and 3d6c54f
+   * - ladder deck without gmin stepping, with ``itl1`` raised, or as one DC sweep
+     - 22175, 35375 and 22015 iterations at ff against 17870; none taken
+     - deck runs at ff, not committed
+   * - model: each track's exact changes in one array
+     - 12 to 21% less CPU a run at tt and ss, the same codes and margins
+     - ``ulldq_model run`` on a52ee4e
+   * - logic bench: six cases go on from one bring-up in forked copies
+     - 312 to 268 CPU s, the same output
+     - ``python3 benches/logic.py`` on f948d74 and 138433d
 
-CPU by bench, before and after this round: CI of 375e211 (197 CPU minutes,
-38 minutes on 8 cores) and CI of c02098e (168 CPU minutes, 33.7 minutes),
-each command bench's ``cpu_s``. The deck benches print no CPU, and their
-figures are the ``signoff sim`` runs named.
+CPU by bench in CI of c02098e (168 CPU minutes, 33.7 minutes on 8 cores)
+and CI of 9c2a1da (181 CPU minutes, 38.8 minutes), each command bench's
+``cpu_s`` and ngspice's analysis time for clock_path. The lane's transient
+changed only in its codes and took a fifth more CPU in the second run, so the
+machine's pace moves about that much between runs.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
-     - Before, CPU s a corner
-     - After, CPU s a corner (tt, ss, ff)
+     - CI of c02098e, CPU s a corner (tt, ss, ff)
+     - CI of 9c2a1da, CPU s a corner (tt, ss, ff)
    * - block figures, in each of the lane and model benches
-     - 390, 443, 439 (lane runs on df70ed9)
-     - 328, 358, 370 (``make figures`` and figure runs on e583fbf)
+     - 328, 358, 370 (``make figures`` on e583fbf)
+     - 322, 347, 369
    * - lane, whole bench
-     - 1797 to 1944
-     - 1489, 1525, 1616 (4.42 to 4.61 s a compared bit)
+     - 1489, 1525, 1616
+     - 1850, 1785, 1929 (5.73, 5.41, 5.68 s a compared bit)
    * - model, whole bench
-     - 512 to 549
-     - 446, 521, 586 (switched ends, 342.5 s to 105 to 119 s a model run)
+     - 446, 521, 586
+     - 475, 519, 598
    * - clock_path
-     - 781, 704, 731 (2bcf4a2)
-     - 630, 563, 622 (5f96b58 and 7f1a453, settings unchanged)
+     - 630, 563, 622 (own runs on 5f96b58 and 7f1a453)
+     - 627, 619, 659
    * - slicer, 16 seeds
-     - 424 at tt (5946592)
-     - not measured again
+     - about 380 (24 s a seed, own runs)
+     - about 165 (10.4 s a seed, own runs on 0a78d25)
    * - channel
-     - 36 to 39
-     - 80, 58, 66 (``switched_end_error_mv`` added)
+     - 80, 58, 66
+     - 77, 71, 67
    * - logic (no corners)
-     - 113
-     - 223 (``lossy_route`` scans its skin scale)
+     - 223
+     - 241
 
 .. Add new cost attempts above this line.

@@ -462,12 +462,13 @@ changed for them added CP1 to CP4.
      - Each command bench prints ``cpu_s``. Block figures 1782 to 328 CPU
        s at tt, clock_path 902 to 630 s, the driver deck 210 to 20 s, the
        lane 6.44 to 4.42 CPU s a bit, the switched-end model 342.5 to about
-       110 s a run. The 10 ps cap is already 5 to 11 ps long against a 5 ps
-       cap, and its error grows with the square of the step, so the clock
-       and lane decks take no longer step. Not within budget yet.
-     - CI of c02098e: 168 CPU minutes, 33.7 minutes on 8 cores (211 and
-       41.7 on 6129297, 197 on 375e211). The CPU table in the design notes. Open under
-       ``ci_cpu``.
+       110 s a run, the slicer 28.6 to 10.4 s a seed. The 10 ps cap is
+       already 5 to 11 ps long against a 5 ps cap, and its error grows with
+       the square of the step, so the clock and lane decks take no longer
+       step. Not within budget yet.
+     - CI of 9c2a1da: 181 CPU minutes, 38.8 minutes on 8 cores, on a run
+       whose lane transient took a fifth longer than in CI of c02098e (168
+       minutes). The CPU table in the design notes. Open under ``ci_cpu``.
    * - LM9
      - The route's stored current lifts the TX pad to 2.21 V at tt and
        2.36 V at ff, past the thin-oxide pull-up's range.

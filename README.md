@@ -37,45 +37,51 @@ model, and runs the whole transistor lane on the codes it found.
 
 Every circuit figure is from the schematic (no block is drawn yet). The
 source column says whether a figure comes from the model or the schematic.
-Every figure below is from one `.ci/run` in a fresh clone of c02098e with an
-empty HOME ("CI of c02098e"), unless the run column names another. The lane
+Every figure below is from one `.ci/run` in a fresh clone of 9c2a1da with an
+empty HOME ("CI of 9c2a1da"), unless the run column names another. The lane
 bench there measured its block figures, trained the logic on the model and
-ran the transistor lane on the codes found, at each corner. The model drives
-the route through the driver's and ODT's measured ends at the corner.
+ran the transistor lane on the codes of the model's middle slice, at each
+corner. The model drives the route through the driver's and ODT's measured
+ends at the corner.
 
 | Row | Figure | Limit | Value | Source | Run | Status |
 |---|---|---|---|---|---|---|
-| deemph_0db to deemph_6db | `driver.deemph_*_db` | within 0.7 dB | 0.00, -1.95, -4.06, -6.02 dB at tt; 0.00, -2.09, -4.32, -6.33 at ss; 0.00, -1.78, -3.73, -5.61 at ff | schematic, driver with held pull-up | CI of c02098e | met on the schematic; the rows ask for the extracted driver |
-| prbs_typical, prbs_bits_typical | `lane.bit_errors`, `lane.bits_compared` | 0, at least 127 | 0 errors in 264 bits at tt | schematic | CI of c02098e (codes: de 1, references 30 and 29, delay 32, range 0, duty 0) | met |
-| prbs_every_corner, prbs_bits_every_corner | same | 0, at least 127 | 0 in 264 at tt, 0 in 256 at ss, 0 in 264 at ff | schematic | CI of c02098e (ss: references 31 and 28, delay 99, duty 0; ff: references 29 and 30, delay 68, duty -2; de 1 at both) | met |
-| eye_height | `lane.eye_height_mv` | at least 100 mV | 161.0 mV at tt, 139.9 mV at ss, 141.8 mV at ff | schematic | CI of c02098e | met on the schematic; the row asks for the extracted driver |
-| eye_width | `lane.eye_width_ui` | at least 0.40 UI | 0.429 UI at tt, 0.418 UI at ss, 0.519 UI at ff | schematic | CI of c02098e | met on the schematic |
-| model_agreement | `lane.model_error_pct` | at most 20% | 1.3% at tt, 18.3% at ss, 3.5% at ff | model against schematic | CI of c02098e | met |
-| slicer_phase (project) | `lane.phase_error_ui` | at most 0.05 UI | 0.060 and 0.043 UI (even, odd) at tt, 0.092 and 0.059 UI at ss, 0.023 and 0.012 UI at ff | schematic | CI of c02098e | unmet at tt and ss |
-| pad_device_range (project) | `lane.stress_margin_v` | at least 0 V | 0.054 V at tt, 0.059 V at ss, 0.028 V at ff (the pull-up switch's gate to source at ff) | schematic | CI of c02098e | met |
-| margin_full | `model.margin_ui` | at least 0.25 UI | 0.419, 0.388 and 0.404 UI at tt, ss and ff | model | CI of c02098e | met |
-| margin_budget_tt (project) | `model.margin_ui` | at least 0.32 UI at tt | 0.419 UI | model | CI of c02098e | met |
-| margin_half | `model.margin_half_ui` | at least 0.35 UI | 0.668, 0.639 and 0.652 UI | model | CI of c02098e | met on the model; no 0.8 Gb/s lane on transistors yet |
-| margin_13db (stretch) | `model.margin_13db_ui` | at least 0.1 UI | 0.051 UI at tt, 0 at ff; at ss the 13 dB training does not finish on every slice | model | CI of c02098e | unmet, gates nothing |
-| wake_words, wake_codes | `model.wake_*` | at most 64, 0 | 11, 12 and 11 words, no code changed | model | CI of c02098e | met |
-| switched_ends (project) | `channel.switched_end_error_mv` | at most 5 mV | 0.83, 2.02, 2.07 and 2.55 mV at de-emphasis codes 0 to 3 | model against ngspice | CI of c02098e | met |
-| route_pulse | `channel.pulse_error_pct` | at most 5% | 0.029% | model against ngspice | CI of c02098e | met |
-| route_rc_step | `channel.rc_step_error_pct` | at most 2% | 0.0007% | model | CI of c02098e | met |
-| route_loss, stretch_route_loss, route_fext, pad_cap | `channel.*` | | 10.00 dB, 13.00 dB, 4.01%, 200 fF | route model in ngspice | CI of c02098e | met |
-| logic_cases, logic_bench | `logic.cases`, `logic.failures` | at least 8, 0 | 25 cases, 0 failures (`lossy_route` times out in the reference step on every slice at the scanned skin scale 2.30, 17.11 dB) | model and logic | CI of c02098e | met |
-| reset_known | `reset.unknown_outputs` | 0 | 0 over 411 word clocks | logic, Icarus | CI of c02098e | met |
-| slicer_offset | `slicer.offset_mv` | at most 12 mV | 5.07, 4.53 and 4.69 mV, worst of 16 seeds at tt, ss and ff | schematic | CI of c02098e | met |
-| ladder rows | `ladder.*` | | step 10.21, 9.69 and 10.72 mV, no reversal, 0.5971 and 0.9546 VDDQ at worst | schematic | CI of c02098e | met |
-| clock rows (project) | `clock_path.*` | 0, 0, at least 0.30 UI, at most 0.02 UI | no lost pulse or slip; duty range 0.399, 0.454 and 0.371 UI, step 0.0150, 0.0150 and 0.0151 UI | schematic | CI of c02098e | met |
-| energy (stretch) | `lane.energy_pj_per_bit` | at most 10 pJ/bit | 16.80, 14.32 and 20.35 pJ/bit, the forwarded clock apart (38.0, 32.2 and 45.7 pJ/bit) | schematic | CI of c02098e | unmet, gates nothing |
-| pad voltage | `lane.pad_max_v`, `lane.pad_min_v` | | 2.028 and 0.612 V at tt, 1.901 and 0.641 V at ss, 2.159 and 0.574 V at ff | schematic | CI of c02098e | judged by pad_device_range |
+| deemph_0db to deemph_6db | `driver.deemph_*_db` | within 0.7 dB | 0.00, -1.95, -4.06, -6.02 dB at tt; 0.00, -2.09, -4.32, -6.33 at ss; 0.00, -1.78, -3.73, -5.61 at ff | schematic, driver with held pull-up | CI of 9c2a1da | met on the schematic; the rows ask for the extracted driver |
+| prbs_typical, prbs_bits_typical | `lane.bit_errors`, `lane.bits_compared` | 0, at least 127 | 0 errors in 256 bits at tt | schematic | CI of 9c2a1da (codes: de 1, references 29 and 31, delay 84, range 0, duty 0) | met |
+| prbs_every_corner, prbs_bits_every_corner | same | 0, at least 127 | 0 in 256 at tt, 0 in 256 at ss, 0 in 264 at ff | schematic | CI of 9c2a1da (ss: references 28 and 30, delay 56; ff: references 29 and 30, delay 67; de 1 and duty 0 at both) | met |
+| eye_height | `lane.eye_height_mv` | at least 100 mV | 175.7 mV at tt, 134.6 mV at ss, 141.5 mV at ff | schematic | CI of 9c2a1da | met on the schematic; the row asks for the extracted driver |
+| eye_width | `lane.eye_width_ui` | at least 0.40 UI | 0.432 UI at tt, 0.419 UI at ss, 0.522 UI at ff | schematic | CI of 9c2a1da | met on the schematic |
+| model_agreement | `lane.model_error_pct` | at most 20% | 6.4% at tt, 30.9% at ss, 3.6% at ff | model against schematic | CI of 9c2a1da | unmet at ss; 18.3% at ss at the other trained delay position (CI of c02098e) |
+| slicer_phase (project) | `lane.phase_error_ui` | at most 0.05 UI | 0.008 and 0.073 UI (even, odd) at tt, 0.093 and 0.024 UI at ss, 0.003 and 0.002 UI at ff | schematic | CI of 9c2a1da | unmet at tt and ss |
+| pad_device_range (project) | `lane.stress_margin_v` | at least 0 V | 0.054 V at tt, 0.059 V at ss, 0.028 V at ff (the pull-up switch's gate to source at ff) | schematic | CI of 9c2a1da | met |
+| margin_full | `model.margin_ui` | at least 0.25 UI | 0.407, 0.365 and 0.422 UI at tt, ss and ff | model | CI of 9c2a1da | met |
+| margin_budget_tt (project) | `model.margin_ui` | at least 0.32 UI at tt | 0.407 UI | model | CI of 9c2a1da | met |
+| margin_half | `model.margin_half_ui` | at least 0.35 UI | 0.665, 0.640 and 0.652 UI | model | CI of 9c2a1da | met on the model; no 0.8 Gb/s lane on transistors yet |
+| margin_13db (stretch) | `model.margin_13db_ui` | at least 0.1 UI | 0.128 UI at tt, 0.136 UI at ss, 0.067 UI at ff | model | CI of 9c2a1da | unmet at ff, gates nothing |
+| wake_words, wake_codes | `model.wake_*` | at most 64, 0 | 11, 12 and 11 words, no code changed | model | CI of 9c2a1da | met |
+| switched_ends (project) | `channel.switched_end_error_mv` | at most 5 mV | 0.84, 2.02, 2.07 and 2.56 mV at de-emphasis codes 0 to 3 | model against ngspice | CI of 9c2a1da | met |
+| route_pulse | `channel.pulse_error_pct` | at most 5% | 0.029% | model against ngspice | CI of 9c2a1da | met |
+| route_rc_step | `channel.rc_step_error_pct` | at most 2% | 0.0007% | model | CI of 9c2a1da | met |
+| route_loss, stretch_route_loss, route_fext, pad_cap | `channel.*` | | 10.00 dB, 13.00 dB, 4.01%, 200 fF | route model in ngspice | CI of 9c2a1da | met |
+| logic_cases, logic_bench | `logic.cases`, `logic.failures` | at least 8, 0 | 25 cases, 0 failures (`lossy_route` times out in the reference step on every slice at the scanned skin scale 2.30) | model and logic | CI of 9c2a1da | met |
+| reset_known | `reset.unknown_outputs` | 0 | 0 over 411 word clocks | logic, Icarus | CI of 9c2a1da | met |
+| slicer_offset | `slicer.offset_mv` | at most 12 mV | 5.07, 4.53 and 4.69 mV, worst of 16 seeds at tt, ss and ff | schematic | CI of 9c2a1da | met |
+| ladder rows | `ladder.*` | | step 10.21, 9.69 and 10.72 mV, no reversal, 0.5971 and 0.9546 VDDQ at worst | schematic | CI of 9c2a1da | met |
+| clock rows (project) | `clock_path.*` | 0, 0, at least 0.30 UI, at most 0.02 UI | no lost pulse or slip; duty range 0.399, 0.454 and 0.371 UI, step 0.0150, 0.0150 and 0.0151 UI | schematic | CI of 9c2a1da | met |
+| energy (stretch) | `lane.energy_pj_per_bit` | at most 10 pJ/bit | 16.94, 14.21 and 20.35 pJ/bit, the forwarded clock apart (38.0, 32.2 and 45.7 pJ/bit) | schematic | CI of 9c2a1da | unmet, gates nothing |
+| pad voltage | `lane.pad_max_v`, `lane.pad_min_v` | | 2.028 and 0.612 V at tt, 1.901 and 0.641 V at ss, 2.159 and 0.574 V at ff | schematic | CI of 9c2a1da | judged by pad_device_range |
+
+The model's training puts each slice's delay code at one of two eye
+positions one UI apart, and the lane runs the middle slice's. On the figures
+of this CI it took the other position at tt and ss than in CI of c02098e
+(delay 84 against 32, 56 against 99), and at ss the model's eye at the
+lane's instants then reads 30.9% above the lane's. `signoff/pending` lists
+this under `model_positions` and the row as open.
 
 The driver fault (`tests/faults/circuit_deemph_arm.patch`) and the logic
 fault (`tests/faults/logic_wake_reseed.patch`) were both caught in that CI.
-The driver fault takes `margin_ui` at tt from 0.419 to 0.318 UI on the
-switched-end model (model bench on a patched copy of 650283a), above the
-specification's 0.25 UI, so it is judged by the timing budget's 0.32 UI held
-at tt, which it misses by 0.002 UI.
+The driver fault takes `margin_ui` at tt from 0.407 to 0.264 UI (model bench
+on a patched copy of 498e5c0), under the timing budget's 0.32 UI held at tt.
 
 `make plots` redraws every committed plot from its run:
 
@@ -111,20 +117,19 @@ make lane     # figures, training on the model and the whole transistor lane at 
 `.ci/run` installs what it needs, runs `make all` and `make test`, runs
 `signoff run` on each configuration in `signoff/`, and prints
 `signoff/pending` and its own CPU time. Each command bench prints its own
-CPU as `cpu_s`. In a fresh clone of c02098e with an empty HOME it took 33.7
-minutes on 8 cores and 168 CPU minutes (166.6 user and 1.4 system, children
+CPU as `cpu_s`. In a fresh clone of 9c2a1da with an empty HOME it took 38.8
+minutes on 8 cores and 181 CPU minutes (179.6 user and 1.5 system, children
 included), against the plan's 140, and ended in `SIGNOFF OPEN` with exit 0,
-36 of 43 specification items and both faults passed. A second run in a
-fresh clone of 6129297 (tests and documents changed only) gave the same
-figures in 41.7 minutes and 211 CPU minutes, every bench about a quarter
-slower, so CPU time moves by that much between runs on this machine. On a
-two-core machine that is about 85 to 110 minutes. The lane bench took 1489 to 1616 CPU s a
-corner (4.42 to 4.61 CPU s a compared bit after its block figures and
-training), the model bench 446 to 586 s, the logic bench 223 s and the
-channel bench 58 to 80 s. clock_path takes 563 to 630 s a corner and the
-slicer's 16 seeds about 425 s (their own runs, named in the design notes).
-The clock and lane figures are set by the 10 ps step cap, whose error grows
-with the square of the step, so this stays open as `ci_cpu` in
+35 of 43 specification items and both faults passed. On a two-core machine
+that is about 90 to 100 minutes. The same work moves by about a fifth
+between runs on this machine: the lane's transient, whose deck changed only
+in its codes, took 1386 to 1500 CPU s there against 1160 to 1220 s in CI of
+c02098e (168 CPU minutes). The lane bench took 1785 to 1929 CPU s a corner
+(5.41 to 5.73 CPU s a compared bit after its block figures and training), the
+model bench 475 to 598 s, clock_path 619 to 659 s, the logic bench 241 s and
+the channel bench 67 to 77 s. The slicer's 16 seeds take about 165 s a corner
+(own runs). The clock and lane figures are set by the 10 ps step cap, whose
+error grows with the square of the step, so this stays open as `ci_cpu` in
 `signoff/pending`, with a line for each bench over its share.
 
 Other targets: `make figures` (the tt block figures that the logic bench
