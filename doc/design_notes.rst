@@ -272,7 +272,14 @@ slice's 56 put the model's eye at the lane's instants 30.9% above the lane's
 (lanes at ss on f21b2dc and in CI of c02098e). Moves of 0.04 mV in the
 driver's levels flip the middle slice (``ulldq_model run`` on the ss figures
 with one block swapped back). This is open under ``model_positions``, and
-``model_agreement`` is open at ss.
+``model_agreement`` is open at ss. Both lanes' waveforms agree with the
+model's in amplitude and slow level, and differ in edge timing by bit
+parity. The TX pad's late rising edge falls on the odd-indexed bits of the
+victim's stream, while the model gives ``launch_data_even`` (96.6 ps) to the
+even-indexed ones. At delay 56 the late even slicer reads the bits that the
+model places about 85 ps late. With the lane's pad edge times in a copy of
+the figures, the ss error reads 22.7% at 99 and 24.5% at 56 (``ulldq_model
+waveform`` on both lanes' stimulus, open under ``model_launch_parity``).
 
 .. Add new model notes above this line.
 

@@ -75,7 +75,9 @@ The model's training puts each slice's delay code at one of two eye
 positions one UI apart, and the lane runs the middle slice's. On the figures
 of this CI it took the other position at tt and ss than in CI of c02098e
 (delay 84 against 32, 56 against 99), and at ss the model's eye at the
-lane's instants then reads 30.9% above the lane's. `signoff/pending` lists
+lane's instants then reads 30.9% above the lane's. Most of the difference
+is the TX launch skew, which the lane's pad shows on the other bit parity
+than the model gives it (`model_launch_parity`). `signoff/pending` lists
 this under `model_positions` and the row as open.
 
 The driver fault (`tests/faults/circuit_deemph_arm.patch`) and the logic
