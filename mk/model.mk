@@ -16,20 +16,9 @@ MODEL_RUN_OBJECTS := $(MODEL_RUN:%=build/model/obj/%.o) build/model/obj/route.o 
 
 model: build/model/ulldq_model
 
-# Verilator rewrites its makefiles on every run, and its runtime library
-# depends on them, so an RTL edit would rebuild the runtime too. The runtime
-# is kept while both makefiles read exactly as they did at its last build.
-VERILATED_DIR := build/model/obj_dir
-
 $(MODEL_VERILATED): $(wildcard rtl/*.sv)
 	mkdir -p build/model
-	verilator --cc -O3 --top-module ulldq_logic --Mdir $(VERILATED_DIR) rtl/*.sv
-	cd $(VERILATED_DIR) && unchanged=; \
-	if cmp -s Vulldq_logic.mk Vulldq_logic.mk.built && cmp -s Vulldq_logic_classes.mk Vulldq_logic_classes.mk.built; \
-	then unchanged="-o Vulldq_logic.mk"; fi; \
-	rm -f Vulldq_logic.mk.built Vulldq_logic_classes.mk.built; \
-	$(MAKE) -f Vulldq_logic.mk -j 1 $$unchanged && cp Vulldq_logic.mk Vulldq_logic.mk.built \
-	    && cp Vulldq_logic_classes.mk Vulldq_logic_classes.mk.built
+	verilator --cc --build -j 1 -O3 --top-module ulldq_logic --Mdir build/model/obj_dir rtl/*.sv
 
 build/model/obj/%.o: model/%.cpp $(MODEL_HEADERS)
 	mkdir -p build/model/obj
