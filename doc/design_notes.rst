@@ -41,15 +41,13 @@ so 36 bytes compared 248 bits (lane at ss on be5f6bb). The lane sends 37.
 Route
 -----
 
-**Route generator and transients.** Loss tuning stopped at 7.6 dB with one
-loss section a segment, and the cascade and netlist placed the dielectric
-branches on opposite sides of the coupling inductor (0.23 dB apart at 2
-GHz). Both are built from one element list and agree to 1e-4 dB. Board-only
-coupling gave 0.52% far-end crosstalk, so all three segments are coupled at
-Cm/C 0.07 and Lm/L 0.33 (4.01%). Lossless lines of 4 to 6 ps diverged under a
-10 ps step, so every conductor is an L-C ladder. An FFT period of 65 ns
-wrapped the 160 ns skin tail around the C++ step, so the period covers
-twelve time constants of the slowest branch.
+**Route generator and transients.** The cascade and netlist placed the
+dielectric branches on opposite sides of the coupling inductor (0.23 dB
+apart), so both are built from one element list (1e-4 dB). Board-only
+coupling gave 0.52% far-end crosstalk, so all three segments are coupled
+(4.01%). Lossless lines diverged under a 10 ps step, so every conductor is
+an L-C ladder, and the FFT period covers twelve time constants of the
+slowest skin branch.
 
 .. Add new route notes above this line.
 
@@ -73,16 +71,14 @@ Serialiser, dividers and clock gate
 -----------------------------------
 
 **Serialiser bench.** An always-on keeper beat the gate latch's write
-stacks (a keeper clocked off while ``clk`` is low replaced it), ``d_dff``
-sources cut ``trtol`` to 1 and ran past 12 minutes (byte edges now placed
-by ``alterparam``), and ``bit_errors = 0`` printed with every ``meas``
-failed because ``vdd`` is invisible in ``.control``. Counts start at their
-worst, and a planted wrong bit gave 6 errors (``build/dev/ser`` decks).
+stacks (now clocked off while ``clk`` is low), and ``bit_errors = 0``
+printed with every ``meas`` failed because ``vdd`` is invisible in
+``.control``. Counts start at their worst, and a planted wrong bit gave 6
+errors (``build/dev/ser`` decks).
 
-**Late half-rate capture at ss.** Two bit errors at ss_110C_1v71, the 400 MHz
-divider moving the streams where ``clk`` falls. It runs on ``clkn``, leaving
-560 ps of setup and 580 ps of hold at ss (``signoff sim build/dev/ser.toml
-serialiser --corner ss_110C_1v71``).
+**Late half-rate capture at ss.** The 400 MHz divider moved the streams where
+``clk`` falls (two errors at ss). It runs on ``clkn``, with 560 ps of setup
+and 580 ps of hold (``build/dev/ser.toml`` serialiser at ss).
 
 .. Add new serialiser notes above this line.
 
@@ -90,10 +86,8 @@ Driver and termination
 ----------------------
 
 **Arm timing.** The arm path ran 130 ps ahead of the data path (-3.8 dB for
--6 dB), and arm gates on ``dprev`` directly loaded it with 62 fF. The arm path
-has four stages behind a 15 fF input, the data path a small input inverter,
-and wider final arm inverters bring the skew to 11, 18 and 17 ps at tt, ss and
-ff (``benches/driver.sp``, direct and signoff runs).
+-6 dB). Four arm stages behind a 15 fF input bring the skew to 11, 18 and 17
+ps at tt, ss and ff (``benches/driver.sp``).
 
 **Driver bench readings.** The poly model needs ``ngbehavior=hsa`` (95
 against 64 fF), single-finger junctions gave 525 fF of pad, and the low level
@@ -120,13 +114,11 @@ their bodies at ``vss`` (80511a4). A fast ``gp`` kicked the pull-up drains
 0.34 V above their well, so ``gp`` is weak and rises 60 to 90 ps after
 ``gn`` (17593d9).
 
-**``gn`` lifted by released stacks.** One UI after a 1-to-0 the arm released
-its stack under a data switch still on, and the rising channel lifted ``gn``
-to 2.018 V at ff (stress bench, 80511a4). The arm now sits above the data
-switch (91421cd). A NOR of ``gn`` and the arm also met the range but puts
-logic into the data path, so it was not taken (a2d1679). With the swap a 0
-between two 1s floated the middle node 0.287 V below ``vss`` at tt, so a MIM
-capacitor of about 30 fF a unit holds it to 0.18 V (2e922ff).
+**``gn`` lifted by released stacks.** The arm released its stack under a
+data switch still on and lifted ``gn`` to 2.018 V at ff (stress bench,
+80511a4), so the arm sits above the data switch (91421cd). A 0 between two
+1s then floated the middle node 0.287 V below ``vss``, and a MIM capacitor
+of about 30 fF a unit holds it to 0.18 V (2e922ff).
 
 .. Add new driver notes above this line.
 
@@ -265,21 +257,15 @@ under the row, and 0.264 against 0.407 UI on the figures of 498e5c0 (model
 bench at tt on a patched copy and on the tree).
 
 **Two trained positions.** The delay code trains to either of two eye
-positions one UI apart, and the lane runs the middle slice's. On the figures
-of f21b2dc, 7 of 16 slices took 56 and 9 took 100 at ss, and the middle
-slice's 56 put the model's eye at the lane's instants 30.9% above the lane's
-(176.3 against 134.6 mV), where 99 on the figures of c02098e gave 18.3%
-(lanes at ss on f21b2dc and in CI of c02098e). Moves of 0.04 mV in the
-driver's levels flip the middle slice (``ulldq_model run`` on the ss figures
-with one block swapped back). This is open under ``model_positions``, and
-``model_agreement`` is open at ss. Both lanes' waveforms agree with the
-model's in amplitude and slow level, and differ in edge timing by bit
-parity. The TX pad's late rising edge falls on the odd-indexed bits of the
-victim's stream, while the model gives ``launch_data_even`` (96.6 ps) to the
-even-indexed ones. At delay 56 the late even slicer reads the bits that the
-model places about 85 ps late. With the lane's pad edge times in a copy of
-the figures, the ss error reads 22.7% at 99 and 24.5% at 56 (``ulldq_model
-waveform`` on both lanes' stimulus, open under ``model_launch_parity``).
+positions one UI apart, and the lane runs the middle slice's. At ss its 56
+put the model's eye 30.9% above the lane's, where 99 gave 18.3% (CI of
+9c2a1da and of c02098e), and 0.04 mV in the driver's levels flips it
+(``ulldq_model run`` with one block swapped back). The two waveforms differ
+by bit parity: the pad's late rising edge falls on the odd-indexed bits,
+while the model gives ``launch_data_even`` (96.6 ps) to the even-indexed
+ones. With the lane's pad edge times the ss error reads 22.7% at 99 and
+24.5% at 56 (``ulldq_model waveform`` on both lanes' stimulus). Open under
+``model_positions`` and ``model_launch_parity``.
 
 .. Add new model notes above this line.
 
