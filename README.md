@@ -132,7 +132,10 @@ model bench 475 to 598 s, clock_path 619 to 659 s, the logic bench 241 s and
 the channel bench 67 to 77 s. The slicer's 16 seeds take about 165 s a corner
 (own runs). The clock and lane figures are set by the 10 ps step cap, whose
 error grows with the square of the step, so this stays open as `ci_cpu` in
-`signoff/pending`, with a line for each bench over its share.
+`signoff/pending`, with a line for each bench over its share. A second
+`.ci/run` in a fresh clone of bd6243b (documents and the Verilator build
+rule changed only) gave the same values file, both faults caught, in 37.4
+minutes and 172 CPU minutes (170.7 user and 1.6 system).
 
 Other targets: `make figures` (the tt block figures that the logic bench
 reads, `model/figures_tt.json`), `make logic-tests` (the logic's own slice
