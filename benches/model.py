@@ -15,7 +15,9 @@ sys.path.insert(0, str(ROOT))
 MODEL = ROOT / "build" / "model" / "ulldq_model"
 ROUTE = ROOT / "channel" / "route_elements.txt"
 FIGURES_SCRIPT = ROOT / "benches" / "model_figures.py"
-FIGURE_NAMES = ("margin_ui", "wake_words", "wake_code_changes", "margin_half_ui", "margin_13db_ui")
+FIGURE_NAMES = ("margin_ui", "trim_offset_mv", "wake_words", "wake_code_changes", "margin_half_ui", "margin_13db_ui")
+# The slicer bench's samples, whose offsets the model's slices take
+SLICER_SEEDS = 16
 LINE = re.compile(r"^(\w+) = (-?[0-9.]+(?:[eE][-+]?[0-9]+)?)$")
 
 
@@ -32,8 +34,9 @@ def model_binary(model=None):
 
 # BLOCK FIGURES
 
-def measure_figures(env, workdir):
-    """Run the block decks at the bench's corner and return the figures file."""
+def measure_figures(env, workdir, seeds=0):
+    """Run the block decks at the bench's corner and return the figures file,
+    with the slicer offsets of mismatch seeds 1 to `seeds`."""
     for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_CORNER"):
         if not env.get(key):
             raise ModelError(f"{key} is not set")
@@ -43,7 +46,7 @@ def measure_figures(env, workdir):
     log = workdir / "model_figures.log"
     if out.exists():
         out.unlink()
-    run = subprocess.run([sys.executable, str(FIGURES_SCRIPT), "--out", str(out)], cwd=ROOT,
+    run = subprocess.run([sys.executable, str(FIGURES_SCRIPT), "--out", str(out), "--seeds", str(seeds)], cwd=ROOT,
                          env=dict(env, SIGNOFF_DIR=str(workdir)), capture_output=True, text=True)
     log.write_text(run.stdout + run.stderr)
     if run.returncode != 0 or not out.is_file():
@@ -177,8 +180,8 @@ def main():
     workdir.mkdir(parents=True, exist_ok=True)
     try:
         model = model_binary()
-        figures_path = measure_figures(env, workdir)
-        figures, codes = train(figures_path, workdir, model)
+        figures_path = measure_figures(env, workdir, SLICER_SEEDS)
+        figures, codes = train(figures_path, workdir, model, extra=["--offsets", "seeds"])
     except (ModelError, OSError, ValueError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
@@ -187,7 +190,7 @@ def main():
     for name in FIGURE_NAMES:
         if name in figures:
             print(f"{name} = {figures[name]:.4g}")
-    missing = [name for name in ("margin_ui", "wake_words", "wake_code_changes") if name not in figures]
+    missing = [name for name in ("margin_ui", "trim_offset_mv", "wake_words", "wake_code_changes") if name not in figures]
     if missing:
         print(f"model: no {', '.join(missing)} from the model", file=sys.stderr)
         return 1

@@ -53,6 +53,14 @@ CLOCK_NAME = re.compile(r"^ins_(full|half)_r[01]_(base|dly[0-6]|duty[0-5])_(even
 FAILED_MEASURE = re.compile(r"\bmeas\b.*\bfailed")
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
+# The slicer bench's own deck, cut before its resolution runs, gives each
+# mismatch seed's offset. Its samples run under the kit's mismatch with
+# .option seed set to the sample's number, counted from 1.
+SLICER_DECK = "benches/slicer.sp"
+SLICER_CUT = "* RESOLUTION AT 5 MV"
+MISMATCH_OFF = re.compile(r"^\.param MC_MM_SWITCH=0\s*$", re.MULTILINE)
+SEED_LINE = re.compile(r"^\.option seed=\d+\s*$", re.MULTILINE)
+
 
 class FigureError(Exception):
     pass
@@ -79,6 +87,39 @@ def deck_text(body_path, env, parameters=None):
             raise FigureError(f"{body_path} sets {name} itself, so the script's value would not hold")
         head.append(f".param {name}={value}")
     return "\n".join(head + lines[1:]) + "\n"
+
+
+def seeded_header(text, seed):
+    """The corner's header with the kit's mismatch on and the given seed."""
+    if len(MISMATCH_OFF.findall(text)) != 1 or len(SEED_LINE.findall(text)) != 1:
+        raise FigureError("the header has no single MC_MM_SWITCH=0 and .option seed line to set a mismatch seed by")
+    text = MISMATCH_OFF.sub(".param MC_MM_SWITCH=1", text)
+    return SEED_LINE.sub(f".option seed={seed}", text)
+
+
+def offset_deck_body():
+    """The slicer deck up to its resolution runs, printing the offset."""
+    lines = (ROOT / SLICER_DECK).read_text().splitlines()
+    if lines.count(SLICER_CUT) != 1:
+        raise FigureError(f"{SLICER_DECK} has no single '{SLICER_CUT}' line to end the offset search at")
+    body = lines[:lines.index(SLICER_CUT)]
+    body += ["let offset_raw_mv = 1e3*$offset", "print offset_raw_mv", "echo search_failed = $failed",
+             ".endc", ".end"]
+    return "\n".join(body) + "\n"
+
+
+def run_offset_seed(seed, env, folder):
+    """Raw offset in mV of the slicer bench's circuit under one mismatch seed."""
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / f"header_seed{seed}.spice"
+    header.write_text(seeded_header(pathlib.Path(env["SIGNOFF_HEADER"]).read_text(), seed))
+    body = folder / f"slicer_seed{seed}.body"
+    body.write_text(offset_deck_body())
+    log, cpu = run_deck(f"slicer_seed{seed}", body, dict(env, SIGNOFF_HEADER=str(header)), folder)
+    figures = parse_figures(log)
+    if take(figures, f"slicer seed {seed}", "search_failed", 0, 1) != 0:
+        raise FigureError(f"slicer seed {seed}: the offset lies outside the search range")
+    return take(figures, f"slicer seed {seed}", "offset_raw_mv", -100, 100), cpu
 
 
 def check_log(name, text):
@@ -551,7 +592,7 @@ def write_figures(path, result):
     path.write_text("{" + json.dumps(result, indent=2)[1:].lstrip() + "\n")
 
 
-def collect(env, folder, origin):
+def collect(env, folder, origin, seeds=0):
     missing = [body for _, body in DECKS if not (ROOT / body).is_file()]
     if missing:
         raise FigureError(f"{', '.join(missing)} not found, so the block figures cannot be made")
@@ -566,8 +607,13 @@ def collect(env, folder, origin):
         for name, body in order:
             parameters = unit_parameters if name in CLOCK_DECKS else None
             running[name] = pool.submit(run_deck, name, body, env, folder, parameters)
+        seeded = [pool.submit(run_offset_seed, seed, env, folder / "seeds") for seed in range(1, seeds + 1)]
         for name, job in running.items():
             logs[name], cpu[name] = job.result()
+        seed_offsets = []
+        for seed, job in enumerate(seeded, start=1):
+            offset, cpu[f"slicer_seed{seed}"] = job.result()
+            seed_offsets.append(offset)
     for name in CLOCK_DECKS:
         logs.pop(name)
 
@@ -582,14 +628,14 @@ def collect(env, folder, origin):
         "vddq_v": vdd,
         "driver": driver,
         "odt": odt_figures(figures["odt"]),
-        "slicer": slicer_figures(figures["slicer"]),
+        "slicer": dict(slicer_figures(figures["slicer"]), **({"seed_offsets_mv": seed_offsets} if seeds else {})),
         "ladder": ladder_figures(figures["ladder"], vdd),
         "clock": clock_units_figures(folder, vdd),
     }
     return result, cpu
 
 
-def run_under_signoff(corner, out):
+def run_under_signoff(corner, out, seeds=0):
     # Outside a bench the script runs itself as the one bench of a
     # configuration under build/, with every cell schematic in analog/.
     cells = sorted(path.stem for path in (ROOT / "analog").glob("*.spice"))
@@ -597,7 +643,7 @@ def run_under_signoff(corner, out):
     folder.mkdir(parents=True, exist_ok=True)
     config = folder / f"figures_{corner}.toml"
     target = pathlib.Path(out).resolve()
-    command = (f"python3 benches/model_figures.py --out {target} "
+    command = (f"python3 benches/model_figures.py --out {target} --seeds {seeds} "
                f"--origin 'make figures, signoff sim at {corner}'")
     config.write_text(
         f'include = "{LIMITS}"\nname = "figures"\n\n'
@@ -625,9 +671,10 @@ def main():
     parser.add_argument("--out", required=True, help="JSON file of block figures")
     parser.add_argument("--corner", help="run under signoff sim at this corner")
     parser.add_argument("--origin", help="how the run was started, for the file's generated key")
+    parser.add_argument("--seeds", type=int, default=0, help="also the slicer offset of mismatch seeds 1 to N")
     args = parser.parse_args()
     if args.corner:
-        return run_under_signoff(args.corner, args.out)
+        return run_under_signoff(args.corner, args.out, args.seeds)
 
     missing = [key for key in ENVIRONMENT if not os.environ.get(key)]
     if missing:
@@ -640,7 +687,7 @@ def main():
     origin = args.origin or f"python3 benches/model_figures.py at {env['SIGNOFF_CORNER']}"
 
     try:
-        result, cpu = collect(env, folder, origin)
+        result, cpu = collect(env, folder, origin, args.seeds)
     except (FigureError, OSError) as error:
         print(f"model_figures: {error}", file=sys.stderr)
         return 1

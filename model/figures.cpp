@@ -127,6 +127,16 @@ Figures read_figures(const std::string& path) {
     const Json& slicer = root.at("slicer");
     out.offset = 1e-3 * number(slicer, "offset_mv", -100, 100);
     out.offset_sigma = slicer_sigma;
+    if (slicer.has("seed_offsets_mv")) {
+        std::vector<double> seeds = slicer.at("seed_offsets_mv").as_numbers();
+        if (seeds.empty()) throw std::runtime_error(slicer.at("seed_offsets_mv").where + ": no seed");
+        for (double mv : seeds) {
+            if (!(mv >= -100 && mv <= 100))
+                throw std::runtime_error(slicer.at("seed_offsets_mv").where + ": " + std::to_string(mv)
+                                         + " mV is outside -100 to 100");
+            out.seed_offsets.push_back(1e-3 * mv);
+        }
+    }
     out.sensitivity = 1e-3 * number(slicer, "sensitivity_mv", 0, 50);
     out.aperture = 1e-12 * number(slicer, "aperture_ps", -200, 200);
 

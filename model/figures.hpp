@@ -53,6 +53,7 @@ struct Figures {
     // SLICER
     double offset = 0;                // V, nominal device, before trim
     double offset_sigma = 0;          // V, mismatch before trim
+    std::vector<double> seed_offsets; // V, before trim, one a mismatch seed of the slicer bench; may be empty
     double sensitivity = 0;           // V
     double aperture = 0;              // s, clock edge to the instant sampled
 

@@ -145,11 +145,27 @@ double clock_arrival(const Figures& figures, const Channel& channel, int edge) {
     return figures.launch_clock.at(edge) - half_ramp(figures, true) + channel.clock_delay;
 }
 
+std::vector<std::array<double, 2>> seed_pairs(const std::vector<double>& seeds, int slices, int nominal_slice,
+                                              double nominal_offset) {
+    if (seeds.size() < 2) throw std::runtime_error("the figures hold no slicer offsets of mismatch seeds");
+    std::vector<std::array<double, 2>> out(slices, {nominal_offset, nominal_offset});
+    std::size_t k = 0;
+    for (int i = 0; i < slices; ++i) {
+        if (i == nominal_slice) continue;
+        out[i] = {seeds[k % seeds.size()], seeds[(k + 1) % seeds.size()]};
+        ++k;
+    }
+    return out;
+}
+
 // LINK
 
 Link::Link(const Figures& figures, const Channel& channel, const LinkOptions& options, LogicFactory factory)
     : figures_(figures), channel_(channel), options_(options) {
     if (options.slices < 1) throw std::runtime_error("link needs at least one slice");
+    if (!options.offsets.empty() && static_cast<int>(options.offsets.size()) != options.slices)
+        throw std::runtime_error("link has " + std::to_string(options.offsets.size()) + " slicer offset pairs for "
+                                 + std::to_string(options.slices) + " slices");
     slices_.resize(options.slices);
     writes_.resize(options.slices);
     std::mt19937_64 offsets(options.offset_seed);
@@ -160,7 +176,12 @@ Link::Link(const Figures& figures, const Channel& channel, const LinkOptions& op
         slice.random.seed(options.seed + 7919 * static_cast<uint64_t>(i));
         for (int s = 0; s < 2; ++s) {
             double draw = normal(offsets);
-            slice.offset[s] = figures_.offset + (i == options.nominal_slice ? 0.0 : figures_.offset_sigma * draw);
+            if (i == options.nominal_slice)
+                slice.offset[s] = figures_.offset;
+            else if (!options.offsets.empty())
+                slice.offset[s] = options.offsets[i][s];
+            else
+                slice.offset[s] = figures_.offset + figures_.offset_sigma * draw;
             slice.ref[s].from = slice.ref[s].to = figures_.vddq;
         }
         slice.source.reset(channel_.tables, figures_.end(0, state_high));
@@ -333,6 +354,7 @@ void Link::word_clock_edge(bool rising) {
             slice.tx_slot = 0;
             slice.serial.assign(8, 1);
             slice.rx_count = 0;
+            slice.rx_phase = 0;
             slice.shift = 0;
             slice.skip = slice.skip_after_reset;
             slice.edges.clear();
@@ -405,9 +427,7 @@ void Link::receive(int index, Slice& slice, const RxEdge& edge) {
         for (const Pending& p : slice.pending) queued += p.slicer == edge.slicer;
         if (static_cast<int>(slice.sampled[edge.slicer].samples.size()) + queued < slice.wanted) {
             double unit = ui(slice);
-            double data_lag = 0.5 * (figures_.launch_data[0] + figures_.launch_data[1])
-                              - half_ramp(figures_, true) + channel_.clock_delay + 0.5 * unit;
-            long shift = std::lround((edge.nominal - edge.launch - data_lag) / unit);
+            long shift = std::lround((edge.nominal - edge.launch - data_lag(slice)) / unit);
             long sent = edge.slot + shift;
             if (sent >= 0 && sent < slice.tx_slot && slice.tx_slot - sent < 1000)
                 slice.pending.push_back(Pending{edge.nominal, edge.slicer, slice.sent_bits[sent % 1024]});
@@ -420,8 +440,10 @@ void Link::receive(int index, Slice& slice, const RxEdge& edge) {
     }
 
     // Deserialiser: the word register loads with the byte's last bit and
-    // bclk_rx (its inverse) rises half a byte later
-    int position = static_cast<int>(slice.rx_count % 8);
+    // bclk_rx (its inverse) rises half a byte later. A slicer's samples keep
+    // their parity in the byte whatever edge comes first after reset.
+    if (slice.rx_count == 0) slice.rx_phase = edge.slicer == byte_first_slicer ? 0 : 1;
+    int position = static_cast<int>((slice.rx_count + slice.rx_phase) % 8);
     slice.shift = static_cast<uint8_t>(slice.shift | (bit << position));
     if (position == 7) {
         pins.rx_byte = slice.shift;
@@ -442,6 +464,18 @@ void Link::receive(int index, Slice& slice, const RxEdge& edge) {
 }
 
 // SAMPLING
+
+double Link::data_lag(const Slice& slice) const {
+    return 0.5 * (figures_.launch_data[0] + figures_.launch_data[1]) - half_ramp(figures_, true)
+           + channel_.clock_delay + 0.5 * ui(slice);
+}
+
+int Link::sampled_phase(int index, Slicer slicer) const {
+    const Slice& slice = slices_[index];
+    double lag = clock_arrival(figures_, channel_, slice.rate_half ? 0 : slicer) + insertion(index, slicer);
+    long shift = std::lround((lag - data_lag(slice)) / ui(slice));
+    return static_cast<int>(((slicer + shift) % 2 + 2) % 2);
+}
 
 void Link::start_sampling(const SamplingPlan& plan) {
     plan_ = plan;

@@ -93,6 +93,9 @@ struct LinkOptions {
     uint64_t seed = 0x5eed;
     uint64_t offset_seed = 0x0ff5e7;
     int nominal_slice = -1;        // slice whose slicers keep the nominal offset, as the lane's do
+    // V, each slice's even and odd slicer offset before trim, in place of the
+    // random draws; empty for the draws. The nominal slice keeps the nominal offset.
+    std::vector<std::array<double, 2>> offsets;
 
     // Impairments of the logic bench, added to every slice
     double clock_phase = 0;        // s, on both slicers' sampling instants
@@ -109,6 +112,17 @@ struct SamplingPlan {
     int half_points = 48;    // grid points either side
     int points_per_ui = 64;
 };
+
+// Even and odd slicer offsets of each slice, taken from the offsets of a
+// list of mismatch seeds. Each seed sits on the odd slicer of one slice and
+// the even slicer of the next, and the nominal slice keeps the nominal
+// offset. Throws with fewer than two seeds.
+std::vector<std::array<double, 2>> seed_pairs(const std::vector<double>& seeds, int slices, int nominal_slice,
+                                              double nominal_offset);
+
+// The slicer whose sample the deserialiser's word register puts in q0, the
+// first bit of a byte. The other slicer's samples fill the odd bits.
+constexpr Slicer byte_first_slicer = odd;
 
 class Link {
 public:
@@ -148,6 +162,9 @@ public:
     // Bytes taken from tx_byte in the present word, by half word (-1 for none)
     int word_byte(int slice, int half) const { return slices_[slice].word_bytes[half]; }
     double reference(int slice, Slicer slicer, double t) const;
+    double slicer_offset(int slice, Slicer slicer) const { return slices_[slice].offset[slicer]; }
+    // Final-mux phase of the TX bits that a slicer samples at the present codes
+    int sampled_phase(int slice, Slicer slicer) const;
 
     // Insertion delay of a slicer for the slice's present codes
     double insertion(int slice, Slicer slicer) const;
@@ -197,6 +214,7 @@ private:
         // RX
         std::deque<RxEdge> edges;
         long rx_count = 0;
+        int rx_phase = 0;         // byte position of the first edge after reset
         uint8_t shift = 0;
         int skip = 0;
         int skip_after_reset = 0;
@@ -221,6 +239,7 @@ private:
     void follow_codes(Slice& slice, double t);
     End end(const Slice& slice, int bit, int previous) const;
     double ui(const Slice& slice) const { return slice.rate_half ? 2 * tick : tick; }
+    double data_lag(const Slice& slice) const;   // s, launch to the middle of a received bit
     double gauss(Slice& slice, double rms);
 
     Figures figures_;

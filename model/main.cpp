@@ -1,3 +1,5 @@
+#include <algorithm>
+#include <array>
 #include <chrono>
 #include <cmath>
 #include <cstdio>
@@ -64,9 +66,10 @@ struct RateResult {
 };
 
 RateResult train_and_measure(const Setup& setup, Rate rate, int slices, int bits, int de, bool wake,
-                             std::ostream& log) {
+                             const std::vector<std::array<double, 2>>& offsets, std::ostream& log) {
     LinkOptions options;
     options.slices = slices;
+    options.offsets = offsets;
     // The lane takes the middle slice's codes and simulates the nominal slicer
     options.nominal_slice = slices / 2;
     RateResult out;
@@ -101,6 +104,48 @@ RateResult train_and_measure(const Setup& setup, Rate rate, int slices, int bits
     return out;
 }
 
+// OFFSET AFTER TRIM
+// Each seeded slicer's threshold against the mean threshold that the same
+// bring-up gives every slicer of the link at the nominal offset, among those
+// that sample the same final-mux phase of the TX. The phase decides the eye
+// that a slicer sees, and the mean takes out the search's scatter of a code.
+bool trim_offset(const Setup& setup, int slices, int de, const Link& seeded, double& worst, std::ostream& log) {
+    LinkOptions options;
+    options.slices = slices;
+    options.nominal_slice = slices / 2;
+    options.offsets.assign(slices, {setup.figures.offset, setup.figures.offset});
+    Link nominal(setup.figures, setup.channel, options, verilated_logic());
+    Training training = bring_up(nominal, full, 400000, de);
+    if (!training.all_ready || !training.timed_out.empty()) {
+        std::cerr << "model: bring-up at the nominal slicer offset did not finish on every slice\n";
+        return false;
+    }
+
+    auto threshold = [&](const Link& link, int slice, int slicer) {
+        Codes codes = applied_codes(link, slice);
+        int ref = slicer == even ? codes.ref_even : codes.ref_odd;
+        Slicer which = static_cast<Slicer>(slicer);
+        return Threshold{setup.figures.taps[slicer].at(ref) + link.slicer_offset(slice, which),
+                         link.sampled_phase(slice, which)};
+    };
+    std::vector<Threshold> nominal_thresholds, trimmed;
+    for (int i = 0; i < slices; ++i) {
+        log << "  slice " << i << " codes at the nominal offset " << applied_codes(nominal, i).json() << "\n";
+        for (int s = 0; s < 2; ++s) nominal_thresholds.push_back(threshold(nominal, i, s));
+    }
+    for (int i = 0; i < slices; ++i) {
+        if (i == options.nominal_slice) continue;
+        for (int s = 0; s < 2; ++s) {
+            trimmed.push_back(threshold(seeded, i, s));
+            log << "  slice " << i << (s == even ? " even" : " odd") << ": offset "
+                << 1e3 * seeded.slicer_offset(i, static_cast<Slicer>(s)) << " mV, threshold "
+                << 1e3 * trimmed.back().volts << " mV, TX phase " << trimmed.back().phase << "\n";
+        }
+    }
+    worst = worst_trim(nominal_thresholds, trimmed);
+    return true;
+}
+
 int run_bench(const Arguments& args) {
     int slices = static_cast<int>(args.number("slices", 16));
     int bits = static_cast<int>(args.number("bits", 508));
@@ -115,9 +160,21 @@ int run_bench(const Arguments& args) {
     log << "corner " << setup.figures.corner << ", clock crossing delay " << setup.channel.clock_delay
         << " s, pair arrivals " << setup.channel.pair_arrival[0] << " and " << setup.channel.pair_arrival[1] << " s\n";
     bool wake = args.get("wake", "1") == "1";
-    RateResult main = train_and_measure(setup, full, slices, bits, de, wake, log);
+    std::string offset_source = args.get("offsets", "draws");
+    if (offset_source != "draws" && offset_source != "seeds")
+        throw std::runtime_error("--offsets takes draws or seeds, not " + offset_source);
+    std::vector<std::array<double, 2>> offsets;
+    if (offset_source == "seeds") offsets = seed_pairs(setup.figures.seed_offsets, slices, slices / 2, setup.figures.offset);
+    RateResult main = train_and_measure(setup, full, slices, bits, de, wake, offsets, log);
     if (main.trained) {
         figures.emplace_back("margin_ui", main.margin_ui);
+    }
+    if (main.trained && !offsets.empty()) {
+        double trim = 0;
+        if (trim_offset(setup, slices, de, *main.link, trim, log))
+            figures.emplace_back("trim_offset_mv", 1e3 * trim);
+        else
+            failed = true;
     }
     if (main.trained && wake) {
         if (main.wake.measured) {
@@ -150,7 +207,7 @@ int run_bench(const Arguments& args) {
         log << "0.8 Gb/s not asked for\n";
     } else if (setup.figures.has_rate(half)) {
         start = cpu_seconds();
-        RateResult slow = train_and_measure(setup, half, slices, bits, de, false, log);
+        RateResult slow = train_and_measure(setup, half, slices, bits, de, false, offsets, log);
         log << "cpu " << cpu_seconds() - start << " s\n";
         if (slow.trained)
             figures.emplace_back("margin_half_ui", slow.margin_ui);
@@ -164,7 +221,7 @@ int run_bench(const Arguments& args) {
     if (args.get("stretch", "1") == "1") {
         start = cpu_seconds();
         Setup lossy = load_setup(args.get("figures"), args.get("route"), "route_dq_13db", 0.0);
-        RateResult stretch = train_and_measure(lossy, full, slices, bits, de, false, log);
+        RateResult stretch = train_and_measure(lossy, full, slices, bits, de, false, offsets, log);
         log << "cpu " << cpu_seconds() - start << " s\n";
         if (stretch.trained)
             figures.emplace_back("margin_13db_ui", stretch.margin_ui);

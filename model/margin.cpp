@@ -3,6 +3,7 @@
 #include <algorithm>
 #include <cmath>
 #include <stdexcept>
+#include <string>
 
 namespace ulldq {
 
@@ -121,6 +122,27 @@ Bathtub bathtub(const Sampled& sampled, double jitter_rms, double noise_rms, dou
     out.late = edge[1];
     out.margin = 2 * std::min(out.early, out.late);
     return out;
+}
+
+double worst_trim(const std::vector<Threshold>& nominal, const std::vector<Threshold>& trimmed) {
+    if (nominal.empty() || trimmed.empty()) throw std::runtime_error("no thresholds to compare");
+    double sum[2] = {0, 0};
+    int count[2] = {0, 0};
+    for (const Threshold& t : nominal) {
+        if (t.phase != 0 && t.phase != 1) throw std::runtime_error("a nominal threshold has no phase 0 or 1");
+        if (!std::isfinite(t.volts)) throw std::runtime_error("a nominal threshold is not finite");
+        sum[t.phase] += t.volts;
+        ++count[t.phase];
+    }
+    double worst = 0;
+    for (const Threshold& t : trimmed) {
+        if (t.phase != 0 && t.phase != 1) throw std::runtime_error("a trimmed threshold has no phase 0 or 1");
+        if (!std::isfinite(t.volts)) throw std::runtime_error("a trimmed threshold is not finite");
+        if (count[t.phase] == 0)
+            throw std::runtime_error("no nominal threshold samples phase " + std::to_string(t.phase));
+        worst = std::max(worst, std::fabs(t.volts - sum[t.phase] / count[t.phase]));
+    }
+    return worst;
 }
 
 double worst_margin(const std::vector<double>& margins) {

@@ -32,4 +32,16 @@ Bathtub bathtub(const Sampled& sampled, double jitter_rms, double noise_rms, dou
 // Smallest of several margins; throws on an empty list.
 double worst_margin(const std::vector<double>& margins);
 
+// A slicer's threshold (reference tap plus offset) and the final-mux phase of
+// the TX bits that it samples
+struct Threshold {
+    double volts = 0;
+    int phase = 0;
+};
+
+// Largest distance of a trimmed threshold from the mean of the nominal ones
+// of its phase. Throws on an empty list, a phase other than 0 or 1, or a
+// phase that no nominal threshold samples.
+double worst_trim(const std::vector<Threshold>& nominal, const std::vector<Threshold>& trimmed);
+
 }  // namespace ulldq

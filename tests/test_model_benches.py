@@ -16,6 +16,15 @@ def load(name):
 
 model = load("model")
 logic = load("logic")
+figures = load("model_figures")
+
+HEADER = """* tt_025C_1v80
+.param MC_MM_SWITCH=0
+.param MC_PR_SWITCH=0
+.include corners/tt.spice
+.option seed=1
+.temp 25
+"""
 
 
 class ModelOutput(unittest.TestCase):
@@ -39,6 +48,37 @@ class ModelOutput(unittest.TestCase):
     def test_missing_binary_fails(self):
         with self.assertRaises(model.ModelError):
             model.model_binary(ROOT / "build" / "no_such_model")
+
+
+class SeededSlicer(unittest.TestCase):
+    def test_header_takes_the_seed(self):
+        text = figures.seeded_header(HEADER, 7)
+        self.assertIn(".param MC_MM_SWITCH=1\n", text)
+        self.assertIn(".option seed=7\n", text)
+        self.assertNotIn("seed=1\n", text)
+        self.assertIn(".param MC_PR_SWITCH=0\n", text)
+
+    def test_header_without_a_switch_fails(self):
+        for text in (HEADER.replace(".param MC_MM_SWITCH=0\n", ""), HEADER.replace(".option seed=1\n", ""),
+                     HEADER + ".param MC_MM_SWITCH=0\n"):
+            with self.assertRaises(figures.FigureError):
+                figures.seeded_header(text, 3)
+
+    def test_offset_deck_ends_before_the_resolution_runs(self):
+        body = figures.offset_deck_body()
+        self.assertNotIn(figures.SLICER_CUT, body)
+        self.assertIn("* OFFSET SEARCH", body)
+        self.assertTrue(body.rstrip().endswith(".end"))
+        self.assertIn("print offset_raw_mv", body)
+
+    def test_deck_without_the_cut_fails(self):
+        original = figures.SLICER_CUT
+        figures.SLICER_CUT = "* NO SUCH SECTION"
+        try:
+            with self.assertRaises(figures.FigureError):
+                figures.offset_deck_body()
+        finally:
+            figures.SLICER_CUT = original
 
 
 class LogicOutput(unittest.TestCase):

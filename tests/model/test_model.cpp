@@ -413,6 +413,39 @@ void test_matched_step() {
 
 }  // namespace
 
+// OFFSET AFTER TRIM
+void test_worst_trim() {
+    std::vector<Threshold> nominal = {{1.000, 0}, {1.010, 0}, {0.980, 1}};
+    double worst = worst_trim(nominal, {{1.012, 0}, {0.975, 1}});
+    check(std::fabs(worst - 0.007) < 1e-12, "trim against the mean of its own phase, 7 mV");
+    check(std::fabs(worst_trim(nominal, {{0.975, 1}, {1.012, 0}}) - 0.007) < 1e-12, "the same in the other order");
+    check(std::fabs(worst_trim(nominal, {{0.991, 0}, {1.000, 1}}) - 0.020) < 1e-12,
+          "a threshold below the mean counts by its size");
+    check(std::fabs(worst_trim(nominal, {{0.980, 0}}) - 0.025) < 1e-12, "a phase-1 level on phase 0 is no match");
+    check(throws([&] { worst_trim({{1.0, 0}}, {{1.0, 1}}); }), "a phase with no nominal threshold fails");
+    check(throws([&] { worst_trim({}, {{1.0, 0}}); }), "no nominal threshold fails");
+    check(throws([&] { worst_trim(nominal, {{1.0, 2}}); }), "a phase other than 0 or 1 fails");
+    check(throws([&] { worst_trim(nominal, {{NAN, 0}}); }), "a threshold that is not a number fails");
+}
+
+void test_seed_pairs() {
+    std::vector<double> seeds = {0.001, 0.002, 0.003, 0.004};
+    auto pairs = seed_pairs(seeds, 5, 2, 0.0005);
+    check(pairs[2][0] == 0.0005 && pairs[2][1] == 0.0005, "the nominal slice keeps the nominal offset");
+    check(pairs[0][0] == 0.001 && pairs[0][1] == 0.002 && pairs[1][0] == 0.002 && pairs[1][1] == 0.003,
+          "a seed sits on the odd slicer of one slice and the even slicer of the next");
+    check(pairs[3][0] == 0.003 && pairs[4][0] == 0.004 && pairs[4][1] == 0.001, "the seeds wrap past the nominal slice");
+    check(throws([] { seed_pairs({0.001}, 4, 2, 0.0); }), "fewer than two seeds fail");
+    Figures figures = read_figures(cases_dir + "/figures_seeds.json");
+    check(figures.seed_offsets.size() == 3 && std::fabs(figures.seed_offsets[1] + 6.5e-3) < 1e-15,
+          "seed offsets are read in mV");
+    check(read_figures(cases_dir + "/figures_good.json").seed_offsets.empty(), "a file without seeds has none");
+    for (const char* name : {"figures_seed_range.json", "figures_seed_empty.json"}) {
+        std::string path = cases_dir + "/" + name;
+        check(throws([&] { read_figures(path); }), std::string("garbled seed offsets fail: ") + name);
+    }
+}
+
 int main(int argc, char** argv) {
     if (argc < 2) {
         std::fprintf(stderr, "usage: model_test CASES_DIR\n");
@@ -424,7 +457,7 @@ int main(int argc, char** argv) {
                                                 test_grid_curve, test_figures,
                                                 test_composition, test_clock_arrival, test_pair_spacing,
                                                 test_pair_arrival, test_flat_loss, test_divider_levels,
-                                                test_matched_step};
+                                                test_matched_step, test_worst_trim, test_seed_pairs};
     for (auto& test : tests) {
         try {
             test();
