@@ -163,6 +163,8 @@ end
 * ROTATION SEARCH
 let best_e = 8*nword
 let best_l = 8*nword
+let shift_e = -1
+let shift_l = -1
 let s = 0
 while s lt nexp - 8*nword
   let errs_e = 0
@@ -175,14 +177,27 @@ while s lt nexp - 8*nword
   end
   if errs_e lt best_e
     let best_e = errs_e
+    let shift_e = s
   end
   if errs_l lt best_l
     let best_l = errs_l
+    let shift_l = s
   end
   let s = s + 1
 end
 let bit_errors = best_e + best_l + nunstable
 let bits_compared = 16*nword
+
+* BIT ORDER
+* The logic takes q0 from the even slicer, so the best shift must be even in
+* both copies. A copy that matched no shift counts as odd.
+let first_bit_odd = 0
+if (shift_e lt 0) | (shift_e - 2*floor(shift_e/2) gt 0)
+  let first_bit_odd = 1
+end
+if (shift_l lt 0) | (shift_l - 2*floor(shift_l/2) gt 0)
+  let first_bit_odd = 1
+end
 
 * POWER AND LOAD
 meas tran ie avg i(vddearly) from=20n to=60n
@@ -197,6 +212,7 @@ let cin_ck_ff = 1e15*qck/vdd
 echo "bit_errors = $&bit_errors"
 echo "unstable_bits = $&nunstable"
 echo "bits_compared = $&bits_compared"
+echo "first_bit_odd = $&first_bit_odd"
 echo "power_uw = $&power_uw"
 echo "cin_ck_ff = $&cin_ck_ff"
 .endc

@@ -9,7 +9,9 @@ xbclk c4b c4b vss bclk vdd vss mux2
 
 * EVEN SHIFT CHAIN
 * Latches alternate between ck and ckb. Every tap is a ckb latch, so all
-* taps move together just after ck falls.
+* taps move together just after ck falls. The even chain has one more stage,
+* because at equal depth the odd tap holds the older decision, and the first
+* bit of a byte is an even one.
 xes even ck es vdd vss tspc_latch
 xe1 es ckb e1 vdd vss tspc_latch
 xe1h e1 ck e1h vdd vss tspc_latch
@@ -18,6 +20,8 @@ xe2h e2 ck e2h vdd vss tspc_latch
 xe3 e2h ckb e3 vdd vss tspc_latch
 xe3h e3 ck e3h vdd vss tspc_latch
 xe4 e3h ckb e4 vdd vss tspc_latch
+xe4h e4 ck e4h vdd vss tspc_latch
+xe5 e4h ckb e5 vdd vss tspc_latch
 
 * ODD SHIFT CHAIN
 * The odd slicer output moves just after ck falls, so it enters on a ck latch.
@@ -32,14 +36,15 @@ xo4 o3h ckb o4 vdd vss tspc_latch
 
 * WORD REGISTER
 * Loaded on the rising edge of c4, half a byte away from the rising edge of bclk.
-xm0 o4 c4b m0 vdd vss tspc_latch
-xm1 e4 c4b m1 vdd vss tspc_latch
-xm2 o3 c4b m2 vdd vss tspc_latch
-xm3 e3 c4b m3 vdd vss tspc_latch
-xm4 o2 c4b m4 vdd vss tspc_latch
-xm5 e2 c4b m5 vdd vss tspc_latch
-xm6 o1 c4b m6 vdd vss tspc_latch
-xm7 e1 c4b m7 vdd vss tspc_latch
+* q0 is the oldest bit and comes from the even chain.
+xm0 e5 c4b m0 vdd vss tspc_latch
+xm1 o4 c4b m1 vdd vss tspc_latch
+xm2 e4 c4b m2 vdd vss tspc_latch
+xm3 o3 c4b m3 vdd vss tspc_latch
+xm4 e3 c4b m4 vdd vss tspc_latch
+xm5 o2 c4b m5 vdd vss tspc_latch
+xm6 e2 c4b m6 vdd vss tspc_latch
+xm7 o1 c4b m7 vdd vss tspc_latch
 xs0 m0 c4 q0 vdd vss tspc_latch
 xs1 m1 c4 q1 vdd vss tspc_latch
 xs2 m2 c4 q2 vdd vss tspc_latch
@@ -50,8 +55,8 @@ xs6 m6 c4 q6 vdd vss tspc_latch
 xs7 m7 c4 q7 vdd vss tspc_latch
 
 * WIRE ESTIMATES
-cwck ck vss 5f
-cwckb ckb vss 5f
+cwck ck vss 5.6f
+cwckb ckb vss 5.6f
 cwc2 c2 vss 1f
 cwc4 c4 vss 4f
 cwc4b c4b vss 4f

@@ -122,7 +122,7 @@ std::vector<std::array<double, 2>> seed_pairs(const std::vector<double>& seeds, 
 
 // The slicer whose sample the deserialiser's word register puts in q0, the
 // first bit of a byte. The other slicer's samples fill the odd bits.
-constexpr Slicer byte_first_slicer = odd;
+constexpr Slicer byte_first_slicer = even;
 
 class Link {
 public:
