@@ -69,8 +69,11 @@ def trained_codes(env, folder):
         return codes, None, {}
     folder.mkdir(parents=True, exist_ok=True)
     link.model_binary()
-    figures_path = link.measure_figures(env, folder)
-    printed, trained = link.train(figures_path, folder, stretch=False, extra=["--half", "0", "--wake", "0"])
+    # The lane takes the middle slice's codes from the same link as the model
+    # bench, whose other slices carry the slicer bench's seeds.
+    figures_path = link.measure_figures(env, folder, link.SLICER_SEEDS)
+    printed, trained = link.train(figures_path, folder, stretch=False,
+                                  extra=["--half", "0", "--wake", "0", "--offsets", "seeds", "--trim", "0"])
     return trained["codes"], figures_path, printed
 
 

@@ -260,6 +260,20 @@ makes ``dprev``. ``fwd_clock`` is a copy of the final mux, so the forwarded
 clock leaves with the data. The inputs that would be tied low take ``park``
 from the gate, which holds both legs high while the gate is shut.
 
+The deserialiser shifts each slicer's decisions along its own chain of
+TSPC latches, clocked alternately by ``cke`` and ``cko``, so every tap moves
+just after ``cke`` falls. At equal depth the odd tap holds the older
+decision of a pair, so the even chain is one stage longer and the word
+register takes ``e5``, ``o4``, ``e4`` and so on to ``o1`` as ``q0`` to
+``q7``. ``q0`` is the first bit received and comes from the even (``cke``,
+``refe``) slicer, as the logic reads it. The bit-order bench
+(``benches/bit_order.sp``) holds the slice's pad at 0.78 VDDQ, sets
+``refe`` 0 and ``refo`` 63, swaps them, and reads three words each way. It
+found no misplaced bit in 48 at tt, ss and ff (``signoff sim`` on the files
+of dbed0de), against 48 of 48 before the even chain was lengthened. CI
+holds it at tt, because the order is wiring and the deck costs about 100
+CPU s a corner.
+
 The gate's enable latch has a minimum keeper that is clocked off while
 ``clk`` is low, so the write stacks never fight it.
 

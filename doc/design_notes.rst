@@ -143,6 +143,16 @@ printed its ``meas`` names twice and runs ending at 3.6 ns failed on their
 last point, so crossings come from the vectors and runs end at 3.58 ns
 (a77d516).
 
+**Slicers trimmed on each other's bits.** The word register took ``q0``,
+``q2``, ``q4`` and ``q6`` from the ``cko`` slicer, while the logic trims
+``refe`` and judges the duty trial on those bits as the ``cke`` slicer's. So
+each threshold carried the other slicer's offset. The model had the logic's
+order, and the lane runs without mismatch, so neither saw it. With the
+netlist's order and the slicer bench's 16 seeds the model left 26.1 mV after
+trim at tt and timed out in fine centring at ss and ff (8eab45d). The even
+chain is now one stage longer (dbed0de): 7.7, 6.3 and 8.2 mV after trim
+(``signoff sim`` of the model bench) and no misplaced bit on the slice.
+
 .. Add new ladder and slicer notes above this line.
 
 RX clock path
@@ -231,12 +241,10 @@ had the largest margin (0.343 against 0.263 and 0.192 UI at 0 and -4 dB)
 (``python3 benches/model.py --deemphasis`` on the ss figures of 0993be9).
 This stays open (``deemphasis_6db_ss``).
 
-**Model agreement lost at ff.** With the held pull-up the model's ff eye
-read 21.4% above the lane's and the references trained 62 to 65 mV low (CI of
-375e211), because the model ended the route in an ideal 40 ohm (LM1, CP3). It
-now drives the route through the measured pull-up, pull-down and ODT, and the
-ff lane reads 3.5% and 0.519 UI (50594f2). Edge responses from settled starts
-missed ngspice by up to 335 mV, because the route never settles.
+**Model agreement lost at ff.** The model's ff eye read 21.4% above the
+lane's (CI of 375e211), because it ended the route in an ideal 40 ohm (LM1,
+CP3). It now drives the route through the measured pull-up, pull-down and
+ODT, and the ff lane reads 3.5% (50594f2).
 
 **Switched ends three times slower.** One ``ulldq_model run`` took 342.5 CPU
 s at tt and the logic bench 928 s (f66d9c6), because every prune re-summed
@@ -248,24 +256,23 @@ shifted through prunes and a history curve on the 125 ps grid give 105 to
 1553 CPU s at tt (702f700). Two short decks between the blocks' real
 neighbours replaced them, within 2.7 ps (97b7919).
 
-**Driver fault above the row.** The deliberate arm slip takes ``margin_ui``
-at tt from 0.376 to 0.275 UI, still above the specification's 0.25 UI (model
-bench at tt on a patched copy of 8884abf). It is judged by the timing
-budget's 0.32 UI held at tt. On the switched-end model it reads 0.318 UI
-against 0.419 UI unpatched (patched copy of 650283a, CI of c02098e), 0.002 UI
-under the row, and 0.264 against 0.407 UI on the figures of 498e5c0 (model
-bench at tt on a patched copy and on the tree).
+**Driver fault above the row.** The deliberate arm slip took ``margin_ui``
+at tt from 0.376 to 0.275 UI, above the specification's 0.25 UI (patched copy
+of 8884abf), so it is judged by the timing budget's 0.32 UI held at tt. With
+the seeded slicers it reads 0.303 against 0.396 UI (model bench at tt on a
+patched copy of dbed0de and on dbed0de).
 
 **Two trained positions.** The delay code trains to either of two eye
-positions one UI apart, and the lane runs the middle slice's. At ss its 56
-put the model's eye 30.9% above the lane's, where 99 gave 18.3% (CI of
-9c2a1da and of c02098e), and 0.04 mV in the driver's levels flips it
-(``ulldq_model run`` with one block swapped back). The two waveforms differ
-by bit parity: the pad's late rising edge falls on the odd-indexed bits,
-while the model gives ``launch_data_even`` (96.6 ps) to the even-indexed
-ones. With the lane's pad edge times the ss error reads 22.7% at 99 and
-24.5% at 56 (``ulldq_model waveform`` on both lanes' stimulus). Open under
-``model_positions`` and ``model_launch_parity``.
+positions one UI apart, and 0.04 mV in the driver's levels flips the middle
+slice (``ulldq_model run`` with one block swapped back). At ss, 56 put the
+model's eye 30.9% above the lane's and 99 18.3% (CI of 9c2a1da and of
+c02098e). The model gives ``launch_data_even`` (96.6 ps) to the
+even-indexed bits, the pad to the odd-indexed ones, and with the lane's pad
+edges the ss error reads 22.7% at 99 and 24.5% at 56 (``ulldq_model
+waveform``). On dbed0de the lane's own training (other slices on random
+offsets) took 101 at ss, where both slicers sat 0.139 and 0.118 UI early
+and the eye read 65.9 mV. The lane now takes the middle slice's codes from
+the model bench's seeded link. Open under ``model_positions``.
 
 .. Add new model notes above this line.
 
@@ -296,12 +303,9 @@ scan (f6bf798).
 benches/logic.py``).
 
 **Lossy route timing out in the wrong step.** A pole closes the eye's width
-before its height, so skin loss is scaled instead. A fixed scale of 2.45 sat
-on the edge of slice 1's eye, and the cheaper figure decks (d457a0a) moved
-it into step 2 (``python3 benches/logic.py`` on 09b28f4). The case now
-takes the first scale of a scan whose untrained model eye has the shape: 2.36
-on the figures of d457a0a and 5f96b58 (f712033), 2.30 on the switched-end
-figures of 06648d0 (CI of c02098e).
+before its height, so skin loss is scaled instead. A fixed scale of 2.45
+moved into step 2 with the cheaper figure decks (09b28f4), so the case takes
+the first scale of a scan whose untrained model eye has the shape (f712033).
 
 **Lock step faults.** A retried lock ended ready with neither flag, because
 ``lock_fail`` cleared on the edge the sequencer first sampled it; mission mode
@@ -332,18 +336,9 @@ the neighbours' phase (``lane_neighbour_phase``), which must land together.
    * - Change
      - Phase error (even / odd, UI)
      - Run
-   * - codes trained on the model (delay 75, duty -8)
-     - 0.027 / 0.361 at tt
-     - ``signoff sim signoff/ulldq.toml lane`` with ``ULLDQ_CODES``, commit not recorded
-   * - falling-edge fix, delay 77, duty 0
-     - -0.011 / +0.206 at tt
-     - same
-   * - the same deck with the park latch held
-     - +0.049 / +0.126 at tt
-     - copy of that deck in ngspice
-   * - seeds per slice, delay 70, duty -4
-     - +0.130 / +0.406 at tt
-     - lane with ``ULLDQ_CODES``
+   * - first cuts (model codes, falling-edge fix, park latch held, seeds per slice)
+     - 0.027 / 0.361 to 0.130 / 0.406 at tt
+     - lanes with ``ULLDQ_CODES``, commit not recorded
    * - new receiver, parked start
      - 0.24 / 0.23 at tt, 0.141 / 0.169 at ss, none at ff
      - lane at each corner on 0993be9

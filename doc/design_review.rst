@@ -478,6 +478,12 @@ changed for them added CP1 to CP4.
        arm above the data switch and a MIM capacitor on the middle node.
      - The driver stress bench at every corner (worst margin 25 mV at ff,
        54cf536), and ``pad_device_range`` on the lane's own waveforms.
+   * - LM10
+     - ``q0``, ``q2``, ``q4`` and ``q6`` came from the ``cko`` slicer, which
+       the logic trims as ``cke``'s: 26.1 mV after trim at tt.
+     - high
+     - Even chain one stage longer, model in the netlist's order.
+     - ``bit_order``, ``trim_offset``.
    * - CP1
      - The plan's CPU table summed to 163 minutes against 150.
      - high

@@ -49,7 +49,10 @@ divider keeps its count through idle.
 The deserialiser is modelled on ``levels/deserialiser.spice``. Its word
 register loads with the last bit of a byte, which is when ``bclk_rx``
 falls, and ``bclk_rx`` rises half a byte later, when the logic takes the
-byte. The serialiser sends a byte from the eighth slot after the
+byte. The even (``cke``) slicer's samples fill bits 0, 2, 4 and 6, as the
+netlist's word register is wired (``byte_first_slicer`` in
+``model/link.hpp``, which ``tests/test_bit_order.py`` traces through the
+netlists). The serialiser sends a byte from the eighth slot after the
 ``bclk_tx`` edge that launched it.
 
 Driver and route
@@ -142,13 +145,23 @@ Slicers
 Each slicer compares the slicer input with the ladder tap of its code. A
 code change settles exponentially, with a time constant that takes a
 full-scale step to 1 mV in the ladder bench's settling time. A disabled
-ladder settles toward VDDQ. Each slicer has its own offset, which is the
-slicer bench's offset of the nominal device plus a draw from a normal
-distribution of 8.8 mV (the worst pre-trim sigma of the slicer bench's 16
-seeds over the three corners) with a fixed seed. The reference search
-trims it as in silicon. The middle slice, whose codes the lane bench
-takes, keeps the nominal offset alone, because the lane simulates the
-nominal slicer. An input within half the slicer's sensitivity
+ladder settles toward VDDQ. Each slicer has its own offset before trim.
+In the model bench these are the raw offsets of the slicer bench's 16
+mismatch seeds at the bench's corner, each seed on the odd slicer of one
+slice and the even slicer of the next. Where the figures hold no seeds
+(the logic bench and the lane's training), the offset is the nominal
+device's plus a draw from a normal distribution of 8.8 mV with a fixed
+seed. The reference search trims it as in silicon. The middle slice, whose
+codes the lane bench takes, keeps the nominal offset alone, because the
+lane simulates the nominal slicer.
+
+The offset after trim (``trim_offset_mv``) is taken from a second bring-up
+of the same link with the nominal offset on every slicer. Each seeded
+slicer's threshold, its reference tap plus its offset, is compared with
+the mean nominal threshold of the slicers that sample the same final-mux
+phase of the TX, because that phase sets the eye a slicer sees. The worst
+distance is the figure. The mean takes out the search's scatter of about
+one code between runs. An input within half the slicer's sensitivity
 gives a random decision.
 
 The insertion delay of each slicer is composed from the clock-units
@@ -190,7 +203,10 @@ the duty readings are used as they are. Duty bit 5 is measured at code
    * - noise at each decision
      - 2 mV rms
      - as above
-   * - slicer offset before trim
+   * - slicer offset before trim, model bench
+     - the slicer bench's 16 seeds at the corner
+     - seeds 1 to 16 of the kit's mismatch
+   * - slicer offset before trim, elsewhere
      - 8.8 mV rms about the bench's nominal offset
      - 0x0ff5e7
 
@@ -283,6 +299,8 @@ simulation or the model fails, and when the model binary was not built.
      - Meaning
    * - ``margin_ui``
      - timing margin at an estimated 1e-12, 1.6 Gb/s, worst of 16 slices and both slicers
+   * - ``trim_offset_mv``
+     - offset after trim, worst of the 30 seeded slicers (see Slicers)
    * - ``margin_half_ui``
      - the same at 0.8 Gb/s with that rate's codes, printed only when the figures hold 0.8 Gb/s clock figures
    * - ``wake_words``
@@ -637,7 +655,7 @@ nominal device, so it is the systematic part only.
      - ODT secant from VDDQ to a pad at 0.75 VDDQ, and its capacitance at 800 MHz
    * - ``driver.rise_ps``, ``driver.fall_ps``
      - ps
-     - 20 to 80 % pad edges of code 3
+     - 20 to 80 % pad edges of code 3, inputs driven by the bench's own inverters
    * - ``driver.launch_data_even_ps``, ``driver.launch_data_odd_ps``
      - ps
      - ``gclk`` rising (even) or falling (odd) edge to the data pad crossing, mean of both data edges
@@ -650,6 +668,9 @@ nominal device, so it is the systematic part only.
    * - ``slicer.offset_mv``
      - mV
      - signed offset before trim, nominal device
+   * - ``slicer.seed_offsets_mv``
+     - mV
+     - the same under mismatch seeds 1 to 16, model bench only
    * - ``slicer.sensitivity_mv``, ``slicer.hysteresis_mv``
      - mV
      - as above, and the threshold difference after a low and a high decision

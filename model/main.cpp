@@ -169,7 +169,7 @@ int run_bench(const Arguments& args) {
     if (main.trained) {
         figures.emplace_back("margin_ui", main.margin_ui);
     }
-    if (main.trained && !offsets.empty()) {
+    if (main.trained && !offsets.empty() && args.get("trim", "1") == "1") {
         double trim = 0;
         if (trim_offset(setup, slices, de, *main.link, trim, log))
             figures.emplace_back("trim_offset_mv", 1e3 * trim);
