@@ -58,6 +58,70 @@ Leaf cells
      - in ck ckb
      - complementary slicer clocks
 
+Slice ports
+-----------
+
+``levels/slice.spice`` holds one bit slice. Its ports, in groups:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ports
+     - Direction
+     - Function
+   * - ``clk``
+     - in
+     - 800 MHz TX clock
+   * - ``rst_tx``
+     - in
+     - resets the serialiser's dividers and ``word_clock``; wired to the power-on reset
+   * - ``gate_en``, ``wclk``
+     - in, out
+     - clock gate enable from the logic, and the 100 MHz word clock to it
+   * - ``b0`` .. ``b7``, ``bclk_tx``
+     - in, out
+     - TX byte, ``b0`` first on the wire, and the 200 MHz byte clock
+   * - ``de1``, ``de0``, ``oe``
+     - in
+     - de-emphasis code and driver enable
+   * - ``dq_tx``, ``ckp_tx``, ``ckn_tx``
+     - out
+     - data and forwarded-clock pads
+   * - ``dq_rx``, ``ckp_rx``, ``ckn_rx``
+     - in
+     - received data and clock pads
+   * - ``rst_rx``
+     - in
+     - resets the RX dividers; wired to the logic's ``div_rst``
+   * - ``odt_en``, ``ref_en``, ``ck_en``
+     - in
+     - termination, reference ladder and clock receiver enables
+   * - ``refe5`` .. ``refe0``, ``refo5`` .. ``refo0``
+     - in
+     - reference codes of the even (``cke``) and odd (``cko``) slicers
+   * - ``dly6`` .. ``dly0``, ``range``, ``duty5`` .. ``duty0``
+     - in
+     - delay-line code and range, and the duty code
+   * - ``rate_half``
+     - in
+     - selects ``div2`` in the RX clock path; the TX has no rate input yet
+   * - ``q0`` .. ``q7``, ``bclk_rx``
+     - out
+     - received byte, ``q0`` first received and even bits from the even slicer, and its byte clock
+
+``rst_tx`` also resets ``word_clock``, so it must not take the logic's
+``div_rst``. That signal is high from the logic's reset until a word-clock
+edge, and the word clock gives no edge while ``rst_tx`` is high, so the
+logic would never start. ``rst_tx`` is released no later than the logic's
+reset. The gate opens and shuts on word boundaries, so the serialiser's
+dividers keep the phase that the power-on reset gave them.
+
+The serialiser has no rate input, and ``rate_half`` reaches only the RX
+clock mux. At ``rate_half`` = 1 the TX still sends 1.6 Gb/s with
+``bclk_tx`` at 200 MHz, while the logic expects 100 MHz and the RX
+``div2`` takes every other bit, so a 0.8 Gb/s bring-up fails on the slice
+as netlisted. The TX rate select is not built yet.
+
 Driver
 ------
 
@@ -174,12 +238,12 @@ The driver bench loads the pad with exactly 40 ohm to VDDQ and 200 fF.
      - -6.33
      - -5.61
      - -6.7 to -5.3
-   * - ``rise_ps`` (20 to 80%)
+   * - ``rise_ps`` (20 to 80%, code 3)
      - 98
      - 121
      - 82
      -
-   * - ``fall_ps``
+   * - ``fall_ps`` (code 3)
      - 59
      - 77
      - 56
@@ -199,6 +263,10 @@ The driver bench loads the pad with exactly 40 ohm to VDDQ and 200 fF.
      - 477
      - 378
      -
+
+The edge times are the code 3 driver's alone, with ``d`` and ``dprev``
+driven by the bench's own 8/4 um inverters. They do not give the pad's
+edges at the other codes, nor behind the serialiser's mux.
 
 The driver's own devices add 324 to 496 fF to the pad when it is high (377
 fF at tt) and 377 to 476 fF when it is low, on top of the route's 200 fF.
@@ -581,67 +649,9 @@ Pad voltage against the kit's ranges
 ------------------------------------
 
 Near-end crosstalk and the route's stored current lift the data pad above
-VDDQ. The lane's pad reads 2.212 and 0.597 V at tt, 2.056 and 0.628 V at ss
-and 2.358 and 0.556 V at ff (``lane.pad_max_v`` and ``lane.pad_min_v``,
-lane runs on a77d516). ``benches/driver_stress.sp`` (``make stress``) forces
-every pad to VDDQ + 0.43 V and 0.56 V at every corner and records each
-pad-side device's terminal voltages. The limits are the operating ranges of
-the SkyWater SKY130 PDK documentation, *Device Details*, sections "1.8V NMOS
-FET", "1.8V PMOS FET" and "P+ poly precision resistors". A leg device
-conducts both ways, so the gate is held to 1.95 V against either diffusion.
-
-.. list-table:: Pad-side devices (``make stress`` at 264cb16, V unless given)
-   :header-rows: 1
-
-   * - Devices
-     - Quantity
-     - Limit
-     - tt
-     - ss
-     - ff
-   * - cascodes ``Xnca`` to ``Xncd``
-     - drain to source, gate to either diffusion
-     - 1.95
-     - 1.05, 1.77
-     - 1.04, 1.68
-     - 1.02, 1.87
-   * - switches ``Xnsa``, ``Xnob`` to ``Xnod``
-     - drain to source, gate to either diffusion
-     - 1.95
-     - 1.68, 1.94
-     - 1.56, 1.83
-     - 1.75, 2.04
-   * - arms ``Xnab`` to ``Xnad``
-     - junction forward
-     - 0.3
-     - 0.32
-     - 0.27
-     - 0.32
-   * - pull-up stacks ``Xpob`` to ``Xpod``
-     - gate to either diffusion
-     - 1.95
-     - 2.23
-     - 2.12
-     - 2.32
-   * - pull-up stacks and arms
-     - junction forward
-     - 0.1
-     - 0.54
-     - 0.48
-     - 0.58
-   * - weak pull-up ``Xpsa``
-     - junction forward
-     - 0.1
-     - 0.24
-     - 0.20
-     - 0.26
-   * - poly units
-     - peak current (uA/um)
-     - 500
-     - 489
-     - 402
-     - 606
-
-The pull-up side is over its ranges (``driver_pullup_stress``, attempts in
-the design notes). The switch gate at ff is kicked to 2.04 V when the
-transition legs release.
+VDDQ. The limits are the operating ranges of the SkyWater SKY130 PDK
+documentation, *Device Details*, sections "1.8V NMOS FET", "1.8V PMOS FET"
+and "P+ poly precision resistors". A leg device conducts both ways, so the
+gate is held to 1.95 V against either diffusion. The present driver's
+pad-side devices are judged by the stress bench (Driver, above) and by
+``pad_device_range`` on the lane's own waveforms.

@@ -43,8 +43,8 @@ We assume that ``bclk_tx`` rises 0 to 8 ns after the ``wclk`` edge that
 starts its word, with the ``wclk`` edge evaluated first where both fall in
 the same simulation step. Only the first byte-clock edge of a word reads
 the word register. It launches the low byte and keeps the high byte, which
-the next edge launches. The byte phase is set by ``div_rst``, so the first
-``bclk_tx`` edge after a restart takes the low byte. Bit 0 of
+the next edge launches. ``div_rst`` resets the logic's own byte register, so
+the first ``bclk_tx`` edge after a restart takes the low byte. Bit 0 of
 ``tx_word`` goes first on the wire.
 
 At 0.8 Gb/s a word takes two ``wclk`` periods and ``bclk_tx`` runs at
@@ -191,7 +191,10 @@ Commands
 Bring-up restarts the clocks at the rate in MODE and trains that rate.
 The sequencer shuts the gate on a word boundary, waits 4 word clocks for
 edges in flight, asserts ``div_rst`` for 4 word clocks while ``rate_half``
-and the bank's codes are applied at once, and reopens the gate. ``odt_en``,
+and the bank's codes are applied at once, and reopens the gate.
+``div_rst`` goes to the slice's ``rst_rx`` and resets the logic's byte
+register and FIFO pointers. The slice's ``rst_tx`` stays on the power-on
+reset, because it also stops the word clock (Blocks, Slice ports). ``odt_en``,
 ``drv_oe``, ``ref_en`` and ``ck_en`` are raised with the restart. After the
 FIFO has started and 16 words have been received, training runs, and then
 the checker locks. A bring-up command is taken in any state.

@@ -13,7 +13,7 @@ module ulldq_logic (
   output logic [15:0] rx_word,       // mission data, on wclk
   output logic        rx_valid,
   output logic        gate_en,       // TX clock gate enable (the gate itself opens on a word boundary)
-  output logic        div_rst,       // TX and RX dividers and the FIFO pointers, asserted only while the gate is shut
+  output logic        div_rst,       // slice's rst_rx (its rst_tx stays on the power-on reset), byte register and FIFO pointers; only while the gate is shut
   output logic        rate_half,     // 0: 1.6 Gb/s, 1: 0.8 Gb/s
   output logic        odt_en,
   output logic        drv_oe,        // data driver enable; low parks the data pin high

@@ -56,7 +56,7 @@ ends at the corner.
 | pad_device_range (project) | `lane.stress_margin_v` | at least 0 V | 0.054 V at tt, 0.059 V at ss, 0.028 V at ff (the pull-up switch's gate to source at ff) | schematic | CI of 9c2a1da | met |
 | margin_full | `model.margin_ui` | at least 0.25 UI | 0.407, 0.365 and 0.422 UI at tt, ss and ff | model | CI of 9c2a1da | met |
 | margin_budget_tt (project) | `model.margin_ui` | at least 0.32 UI at tt | 0.407 UI | model | CI of 9c2a1da | met |
-| margin_half | `model.margin_half_ui` | at least 0.35 UI | 0.665, 0.640 and 0.652 UI | model | CI of 9c2a1da | met on the model; no 0.8 Gb/s lane on transistors yet |
+| margin_half | `model.margin_half_ui` | at least 0.35 UI | 0.665, 0.640 and 0.652 UI | model | CI of 9c2a1da | met on the model, for a TX that halves its rate; the slice has no TX rate select yet, so a 0.8 Gb/s bring-up on it fails (`half_speed`) |
 | margin_13db (stretch) | `model.margin_13db_ui` | at least 0.1 UI | 0.128 UI at tt, 0.136 UI at ss, 0.067 UI at ff | model | CI of 9c2a1da | unmet at ff, gates nothing |
 | wake_words, wake_codes | `model.wake_*` | at most 64, 0 | 11, 12 and 11 words, no code changed | model | CI of 9c2a1da | met |
 | switched_ends (project) | `channel.switched_end_error_mv` | at most 5 mV | 0.84, 2.02, 2.07 and 2.56 mV at de-emphasis codes 0 to 3 | model against ngspice | CI of 9c2a1da | met |
