@@ -440,6 +440,9 @@ are 1.5 um.
    * - raw offset sigma, 16 seeds
      - 7.9 to 8.8 mV
      - CI of 011c11a
+   * - offset after the logic's own trim on the model, 16 seeds a corner
+     - 7.65, 6.29 and 8.19 mV at tt, ss and ff
+     - CI of 310d528
    * - 5 mV resolved within
      - 351 ps at ss
      - CI of 011c11a

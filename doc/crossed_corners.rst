@@ -213,14 +213,14 @@ The driver, ladder, slicer and ODT circuits are the same at 264cb16 and
      - 0, 0
      - 0, 0
      - 264cb16
-   * - deserialiser, ``bit_errors`` in 160 bits
-     - 0
-     - 0
-     - 0
-     - 0
-     - 0
-     - 0
-     - 5db64d5
+   * - deserialiser, ``bit_errors`` in 160 bits, ``first_bit_odd``
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - dbed0de
    * - clk_gate, ``runt_pulses``, ``park_errors``
      - 0, 0
      - 0, 0

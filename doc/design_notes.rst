@@ -144,14 +144,12 @@ last point, so crossings come from the vectors and runs end at 3.58 ns
 (a77d516).
 
 **Slicers trimmed on each other's bits.** The word register took ``q0``,
-``q2``, ``q4`` and ``q6`` from the ``cko`` slicer, while the logic trims
-``refe`` and judges the duty trial on those bits as the ``cke`` slicer's. So
-each threshold carried the other slicer's offset. The model had the logic's
-order, and the lane runs without mismatch, so neither saw it. With the
-netlist's order and the slicer bench's 16 seeds the model left 26.1 mV after
-trim at tt and timed out in fine centring at ss and ff (8eab45d). The even
-chain is now one stage longer (dbed0de): 7.7, 6.3 and 8.2 mV after trim
-(``signoff sim`` of the model bench) and no misplaced bit on the slice.
+``q2``, ``q4`` and ``q6`` from the ``cko`` slicer, which the logic trims and
+judges as the ``cke`` one, so each threshold carried the other's offset. The
+model had the logic's order and the lane has no mismatch, so neither saw it.
+In the netlist's order with the 16 seeds the model left 26.1 mV after trim at
+tt and timed out in fine centring at ss and ff (8eab45d). The even chain is
+one stage longer (dbed0de): 7.7, 6.3 and 8.2 mV (CI of 310d528).
 
 .. Add new ladder and slicer notes above this line.
 
@@ -263,16 +261,11 @@ the seeded slicers it reads 0.303 against 0.396 UI (model bench at tt on a
 patched copy of dbed0de and on dbed0de).
 
 **Two trained positions.** The delay code trains to either of two eye
-positions one UI apart, and 0.04 mV in the driver's levels flips the middle
-slice (``ulldq_model run`` with one block swapped back). At ss, 56 put the
-model's eye 30.9% above the lane's and 99 18.3% (CI of 9c2a1da and of
-c02098e). The model gives ``launch_data_even`` (96.6 ps) to the
-even-indexed bits, the pad to the odd-indexed ones, and with the lane's pad
-edges the ss error reads 22.7% at 99 and 24.5% at 56 (``ulldq_model
-waveform``). On dbed0de the lane's own training (other slices on random
-offsets) took 101 at ss, where both slicers sat 0.139 and 0.118 UI early
-and the eye read 65.9 mV. The lane now takes the middle slice's codes from
-the model bench's seeded link. Open under ``model_positions``.
+positions one UI apart, and small changes anywhere in the link move the
+middle slice. At ss 56 read 30.9% and 99 18.3% of model error (CI of 9c2a1da
+and c02098e), and 101 left the lane's slicers 0.139 and 0.118 UI early with
+a 65.9 mV eye (lane's own training on dbed0de). The lane now takes the model
+bench's seeded link (1482599). Open under ``model_positions``.
 
 .. Add new model notes above this line.
 
@@ -357,6 +350,12 @@ the neighbours' phase (``lane_neighbour_phase``), which must land together.
    * - cheaper figure decks, delay codes 84, 56 and 67 (the other trained position at tt and ss)
      - -0.008 / 0.073 at tt, -0.093 / -0.024 at ss, -0.003 / 0.002 at ff
      - CI of 9c2a1da
+   * - even chain one stage longer, lane's own training, delay 101 at ss
+     - -0.139 / -0.118 at ss
+     - lane at ss on dbed0de
+   * - codes from the model bench's seeded link, delay 32, 56 and 68
+     - 0.058 / 0.040 at tt, -0.096 / -0.028 at ss, -0.025 / 0.010 at ff
+     - CI of 310d528
 
 The ``timing-lane`` launch deck held 2.8 GB and was killed beside CI (CI of
 434bf44), so it must shrink before it lands.
@@ -366,8 +365,8 @@ The ``timing-lane`` launch deck held 2.8 GB and was killed beside CI (CI of
 model_agreement
 ~~~~~~~~~~~~~~~
 
-The row holds at tt and ff (6.4 and 3.6%) and at one of the two trained
-positions at ss (``model_positions``).
+The row holds at tt and ff (1.1 and 3.7%, CI of 310d528) and at one of the
+two trained positions at ss (``model_positions``).
 
 .. list-table::
    :header-rows: 1
@@ -381,6 +380,9 @@ positions at ss (``model_positions``).
    * - delay code 56, one UI earlier
      - 134.6 and 176.3, 30.9%
      - CI of 9c2a1da
+   * - delay code 56, even chain one stage longer
+     - 130.7 and 172.5, 32.0%
+     - CI of 310d528
 
 .. Add new model_agreement attempts above this line.
 

@@ -37,8 +37,8 @@ model, and runs the whole transistor lane on the codes it found.
 
 Every circuit figure is from the schematic (no block is drawn yet). The
 source column says whether a figure comes from the model or the schematic.
-Every figure below is from one `.ci/run` in a fresh clone of 9c2a1da with an
-empty HOME ("CI of 9c2a1da"), unless the run column names another. The lane
+Every figure below is from one `.ci/run` in a fresh clone of 310d528 with an
+empty HOME ("CI of 310d528"), unless the run column names another. The lane
 bench there measured its block figures, trained the logic on the model and
 ran the transistor lane on the codes of the model's middle slice, at each
 corner. The model drives the route through the driver's and ODT's measured
@@ -46,44 +46,46 @@ ends at the corner.
 
 | Row | Figure | Limit | Value | Source | Run | Status |
 |---|---|---|---|---|---|---|
-| deemph_0db to deemph_6db | `driver.deemph_*_db` | within 0.7 dB | 0.00, -1.95, -4.06, -6.02 dB at tt; 0.00, -2.09, -4.32, -6.33 at ss; 0.00, -1.78, -3.73, -5.61 at ff | schematic, driver with held pull-up | CI of 9c2a1da | met on the schematic; the rows ask for the extracted driver |
-| prbs_typical, prbs_bits_typical | `lane.bit_errors`, `lane.bits_compared` | 0, at least 127 | 0 errors in 256 bits at tt | schematic | CI of 9c2a1da (codes: de 1, references 29 and 31, delay 84, range 0, duty 0) | met |
-| prbs_every_corner, prbs_bits_every_corner | same | 0, at least 127 | 0 in 256 at tt, 0 in 256 at ss, 0 in 264 at ff | schematic | CI of 9c2a1da (ss: references 28 and 30, delay 56; ff: references 29 and 30, delay 67; de 1 and duty 0 at both) | met |
-| eye_height | `lane.eye_height_mv` | at least 100 mV | 175.7 mV at tt, 134.6 mV at ss, 141.5 mV at ff | schematic | CI of 9c2a1da | met on the schematic; the row asks for the extracted driver |
-| eye_width | `lane.eye_width_ui` | at least 0.40 UI | 0.432 UI at tt, 0.419 UI at ss, 0.522 UI at ff | schematic | CI of 9c2a1da | met on the schematic |
-| model_agreement | `lane.model_error_pct` | at most 20% | 6.4% at tt, 30.9% at ss, 3.6% at ff | model against schematic | CI of 9c2a1da | unmet at ss; 18.3% at ss at the other trained delay position (CI of c02098e) |
-| slicer_phase (project) | `lane.phase_error_ui` | at most 0.05 UI | 0.008 and 0.073 UI (even, odd) at tt, 0.093 and 0.024 UI at ss, 0.003 and 0.002 UI at ff | schematic | CI of 9c2a1da | unmet at tt and ss |
-| pad_device_range (project) | `lane.stress_margin_v` | at least 0 V | 0.054 V at tt, 0.059 V at ss, 0.028 V at ff (the pull-up switch's gate to source at ff) | schematic | CI of 9c2a1da | met |
-| margin_full | `model.margin_ui` | at least 0.25 UI | 0.407, 0.365 and 0.422 UI at tt, ss and ff | model | CI of 9c2a1da | met |
-| margin_budget_tt (project) | `model.margin_ui` | at least 0.32 UI at tt | 0.407 UI | model | CI of 9c2a1da | met |
-| margin_half | `model.margin_half_ui` | at least 0.35 UI | 0.665, 0.640 and 0.652 UI | model | CI of 9c2a1da | met on the model, for a TX that halves its rate; the slice has no TX rate select yet, so a 0.8 Gb/s bring-up on it fails (`half_speed`) |
-| margin_13db (stretch) | `model.margin_13db_ui` | at least 0.1 UI | 0.128 UI at tt, 0.136 UI at ss, 0.067 UI at ff | model | CI of 9c2a1da | unmet at ff, gates nothing |
-| wake_words, wake_codes | `model.wake_*` | at most 64, 0 | 11, 12 and 11 words, no code changed | model | CI of 9c2a1da | met |
-| switched_ends (project) | `channel.switched_end_error_mv` | at most 5 mV | 0.84, 2.02, 2.07 and 2.56 mV at de-emphasis codes 0 to 3 | model against ngspice | CI of 9c2a1da | met |
-| route_pulse | `channel.pulse_error_pct` | at most 5% | 0.029% | model against ngspice | CI of 9c2a1da | met |
-| route_rc_step | `channel.rc_step_error_pct` | at most 2% | 0.0007% | model | CI of 9c2a1da | met |
-| route_loss, stretch_route_loss, route_fext, pad_cap | `channel.*` | | 10.00 dB, 13.00 dB, 4.01%, 200 fF | route model in ngspice | CI of 9c2a1da | met |
-| logic_cases, logic_bench | `logic.cases`, `logic.failures` | at least 8, 0 | 25 cases, 0 failures (`lossy_route` times out in the reference step on every slice at the scanned skin scale 2.30) | model and logic | CI of 9c2a1da | met |
-| reset_known | `reset.unknown_outputs` | 0 | 0 over 411 word clocks | logic, Icarus | CI of 9c2a1da | met |
-| slicer_offset | `slicer.offset_mv` | at most 12 mV | 5.07, 4.53 and 4.69 mV, worst of 16 seeds at tt, ss and ff | schematic | CI of 9c2a1da | met |
-| ladder rows | `ladder.*` | | step 10.21, 9.69 and 10.72 mV, no reversal, 0.5971 and 0.9546 VDDQ at worst | schematic | CI of 9c2a1da | met |
-| clock rows (project) | `clock_path.*` | 0, 0, at least 0.30 UI, at most 0.02 UI | no lost pulse or slip; duty range 0.399, 0.454 and 0.371 UI, step 0.0150, 0.0150 and 0.0151 UI | schematic | CI of 9c2a1da | met |
-| energy (stretch) | `lane.energy_pj_per_bit` | at most 10 pJ/bit | 16.94, 14.21 and 20.35 pJ/bit, the forwarded clock apart (38.0, 32.2 and 45.7 pJ/bit) | schematic | CI of 9c2a1da | unmet, gates nothing |
-| pad voltage | `lane.pad_max_v`, `lane.pad_min_v` | | 2.028 and 0.612 V at tt, 1.901 and 0.641 V at ss, 2.159 and 0.574 V at ff | schematic | CI of 9c2a1da | judged by pad_device_range |
+| deemph_0db to deemph_6db | `driver.deemph_*_db` | within 0.7 dB | 0.00, -1.95, -4.06, -6.02 dB at tt; 0.00, -2.09, -4.32, -6.33 at ss; 0.00, -1.78, -3.73, -5.61 at ff | schematic, driver with held pull-up | CI of 310d528 | met on the schematic; the rows ask for the extracted driver |
+| prbs_typical, prbs_bits_typical | `lane.bit_errors`, `lane.bits_compared` | 0, at least 127 | 0 errors in 264 bits at tt | schematic | CI of 310d528 (codes: de 1, references 31 and 29, delay 32, range 0, duty 0) | met |
+| prbs_every_corner, prbs_bits_every_corner | same | 0, at least 127 | 0 in 264 at tt, 0 in 256 at ss, 0 in 264 at ff | schematic | CI of 310d528 (ss: references 28 and 30, delay 56, duty 0; ff: references 29 and 30, delay 68, duty -2; de 1 at both) | met |
+| eye_height | `lane.eye_height_mv` | at least 100 mV | 163.3 mV at tt, 130.7 mV at ss, 141.4 mV at ff | schematic | CI of 310d528 | met on the schematic; the row asks for the extracted driver |
+| eye_width | `lane.eye_width_ui` | at least 0.40 UI | 0.429 UI at tt, 0.421 UI at ss, 0.518 UI at ff | schematic | CI of 310d528 | met on the schematic |
+| model_agreement | `lane.model_error_pct` | at most 20% | 1.1% at tt, 32.0% at ss, 3.7% at ff | model against schematic | CI of 310d528 | unmet at ss; 18.3% at ss at the other trained delay position (CI of c02098e) |
+| slicer_phase (project) | `lane.phase_error_ui` | at most 0.05 UI | 0.058 and 0.040 UI (even, odd) at tt, 0.096 and 0.028 UI at ss, 0.025 and 0.010 UI at ff | schematic | CI of 310d528 | unmet at tt and ss |
+| pad_device_range (project) | `lane.stress_margin_v` | at least 0 V | 0.054 V at tt, 0.059 V at ss, 0.028 V at ff (the pull-up switch's gate to source at ff) | schematic | CI of 310d528 | met |
+| margin_full | `model.margin_ui` | at least 0.25 UI | 0.396, 0.397 and 0.357 UI at tt, ss and ff | model | CI of 310d528 | met |
+| margin_budget_tt (project) | `model.margin_ui` | at least 0.32 UI at tt | 0.396 UI | model | CI of 310d528 | met |
+| margin_half | `model.margin_half_ui` | at least 0.35 UI | 0.668, 0.652 and 0.652 UI | model | CI of 310d528 | met on the model, for a TX that halves its rate; the slice has no TX rate select yet, so a 0.8 Gb/s bring-up on it fails (`half_speed`) |
+| margin_13db (stretch) | `model.margin_13db_ui` | at least 0.1 UI | 0.150 UI at tt, 0.201 UI at ss, 0.041 UI at ff | model | CI of 310d528 | unmet at ff, gates nothing |
+| wake_words, wake_codes | `model.wake_*` | at most 64, 0 | 11, 12 and 11 words, no code changed | model | CI of 310d528 | met |
+| trim_offset (project) | `model.trim_offset_mv` | at most 12 mV | 7.65, 6.29 and 8.19 mV at tt, ss and ff | model, on the slicer bench's 16 seeds at the corner | CI of 310d528 | met |
+| bit_order (project) | `bit_order.misplaced_bits` | 0 | 0 of 48 at tt; 0 at ss and ff outside CI | schematic, the whole slice | CI of 310d528; ss and ff on the files of dbed0de | met |
+| switched_ends (project) | `channel.switched_end_error_mv` | at most 5 mV | 0.84, 2.02, 2.07 and 2.56 mV at de-emphasis codes 0 to 3 | model against ngspice | CI of 310d528 | met |
+| route_pulse | `channel.pulse_error_pct` | at most 5% | 0.029% | model against ngspice | CI of 310d528 | met |
+| route_rc_step | `channel.rc_step_error_pct` | at most 2% | 0.0007% | model | CI of 310d528 | met |
+| route_loss, stretch_route_loss, route_fext, pad_cap | `channel.*` | | 10.00 dB, 13.00 dB, 4.01%, 200 fF | route model in ngspice | CI of 310d528 | met |
+| logic_cases, logic_bench | `logic.cases`, `logic.failures` | at least 8, 0 | 25 cases, 0 failures (`lossy_route` times out in the reference step on every slice at the scanned skin scale 2.30) | model and logic | CI of 310d528 | met |
+| reset_known | `reset.unknown_outputs` | 0 | 0 over 411 word clocks | logic, Icarus | CI of 310d528 | met |
+| slicer_offset | `slicer.offset_mv` | at most 12 mV | 5.07, 4.53 and 4.69 mV, worst of 16 seeds at tt, ss and ff | schematic | CI of 310d528 | met |
+| ladder rows | `ladder.*` | | step 10.21, 9.69 and 10.72 mV, no reversal, 0.5971 and 0.9546 VDDQ at worst | schematic | CI of 310d528 | met |
+| clock rows (project) | `clock_path.*` | 0, 0, at least 0.30 UI, at most 0.02 UI | no lost pulse or slip; duty range 0.399, 0.454 and 0.371 UI, step 0.0149, 0.0151 and 0.0151 UI | schematic | CI of 310d528 | met |
+| energy (stretch) | `lane.energy_pj_per_bit` | at most 10 pJ/bit | 16.81, 14.23 and 20.36 pJ/bit, the forwarded clock apart (38.0, 32.2 and 45.7 pJ/bit) | schematic | CI of 310d528 | unmet, gates nothing |
+| pad voltage | `lane.pad_max_v`, `lane.pad_min_v` | | 2.028 and 0.612 V at tt, 1.901 and 0.641 V at ss, 2.159 and 0.574 V at ff | schematic | CI of 310d528 | judged by pad_device_range |
 
 The model's training puts each slice's delay code at one of two eye
-positions one UI apart, and the lane runs the middle slice's. On the figures
-of this CI it took the other position at tt and ss than in CI of c02098e
-(delay 84 against 32, 56 against 99), and at ss the model's eye at the
-lane's instants then reads 30.9% above the lane's. Most of the difference
-is the TX launch skew, which the lane's pad shows on the other bit parity
-than the model gives it (`model_launch_parity`). `signoff/pending` lists
-this under `model_positions` and the row as open.
+positions one UI apart, and the lane runs the middle slice's, taken from
+the same bring-up as the model bench, whose other slices carry the slicer
+bench's mismatch seeds. The position moves with small changes anywhere in
+the link. At ss the lane's own bring-up with randomly drawn offsets on the
+other slices took delay 101, where both slicers sat 0.139 and 0.118 UI
+early and the eye read 65.9 mV (lane at ss on dbed0de), against 130.7 mV at
+delay 56 in this CI. `signoff/pending` lists this under `model_positions`.
 
 The driver fault (`tests/faults/circuit_deemph_arm.patch`) and the logic
 fault (`tests/faults/logic_wake_reseed.patch`) were both caught in that CI.
-The driver fault takes `margin_ui` at tt from 0.407 to 0.264 UI (model bench
-on a patched copy of 498e5c0), under the timing budget's 0.32 UI held at tt.
+The driver fault takes `margin_ui` at tt from 0.396 to 0.303 UI, under the
+timing budget's 0.32 UI held at tt.
 
 `make plots` redraws every committed plot from its run:
 
@@ -119,23 +121,21 @@ make lane     # figures, training on the model and the whole transistor lane at 
 `.ci/run` installs what it needs, runs `make all` and `make test`, runs
 `signoff run` on each configuration in `signoff/`, and prints
 `signoff/pending` and its own CPU time. Each command bench prints its own
-CPU as `cpu_s`. In a fresh clone of 9c2a1da with an empty HOME it took 38.8
-minutes on 8 cores and 181 CPU minutes (179.6 user and 1.5 system, children
-included), against the plan's 140, and ended in `SIGNOFF OPEN` with exit 0,
-35 of 43 specification items and both faults passed. On a two-core machine
-that is about 90 to 100 minutes. The same work moves by about a fifth
-between runs on this machine: the lane's transient, whose deck changed only
-in its codes, took 1386 to 1500 CPU s there against 1160 to 1220 s in CI of
-c02098e (168 CPU minutes). The lane bench took 1785 to 1929 CPU s a corner
-(5.41 to 5.73 CPU s a compared bit after its block figures and training), the
-model bench 475 to 598 s, clock_path 619 to 659 s, the logic bench 241 s and
-the channel bench 67 to 77 s. The slicer's 16 seeds take about 165 s a corner
-(own runs). The clock and lane figures are set by the 10 ps step cap, whose
-error grows with the square of the step, so this stays open as `ci_cpu` in
-`signoff/pending`, with a line for each bench over its share. A second
-`.ci/run` in a fresh clone of bd6243b (documents and the Verilator build
-rule changed only) gave the same values file, both faults caught, in 37.4
-minutes and 172 CPU minutes (170.7 user and 1.6 system).
+CPU as `cpu_s`. In a fresh clone of 310d528 with an empty HOME it took 22.0
+minutes on 8 cores and 103.5 CPU minutes (102.1 user and 1.4 system,
+children included), against the plan's 140, and ended in `SIGNOFF OPEN`
+with exit 0, 37 of 45 specification items and both faults passed. The lane
+bench took 990 to 1106 CPU s a corner (2.75 to 2.94 CPU s a compared bit
+after its block figures and training), the model bench 312 to 359 s (its
+block figures 204 to 223 s), clock_path 270 to 280 s of analysis, the
+bit-order deck 132 s at tt, the logic bench 135 s and the channel bench 34
+to 37 s. Less work took 172 to 181 CPU minutes in CI of bd6243b and 9c2a1da
+(this run adds the slicer seeds, a second bring-up and the bit-order deck),
+and the lane's transient, whose deck changed only in its codes and the
+deserialiser, took 1386 to 1500 CPU s a corner there against 705 to 776 s
+here. The CPU of one run moves by more than the budget's margin between
+runs on this machine, so `ci_cpu` and the bench cost lines stay open in
+`signoff/pending` until another run confirms it.
 
 Other targets: `make figures` (the tt block figures that the logic bench
 reads, `model/figures_tt.json`), `make logic-tests` (the logic's own slice
