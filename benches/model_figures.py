@@ -108,13 +108,11 @@ def offset_deck_body():
     return "\n".join(body) + "\n"
 
 
-def run_offset_seed(seed, env, folder):
-    """Raw offset in mV of the slicer bench's circuit under one mismatch seed."""
-    folder.mkdir(parents=True, exist_ok=True)
+def run_offset_seed(seed, header_text, body, env, folder):
+    """Raw offset in mV of the slicer bench's circuit under one mismatch seed,
+    from the offset deck `body` and the corner's header text."""
     header = folder / f"header_seed{seed}.spice"
-    header.write_text(seeded_header(pathlib.Path(env["SIGNOFF_HEADER"]).read_text(), seed))
-    body = folder / f"slicer_seed{seed}.body"
-    body.write_text(offset_deck_body())
+    header.write_text(seeded_header(header_text, seed))
     log, cpu = run_deck(f"slicer_seed{seed}", body, dict(env, SIGNOFF_HEADER=str(header)), folder)
     figures = parse_figures(log)
     if take(figures, f"slicer seed {seed}", "search_failed", 0, 1) != 0:
@@ -607,7 +605,15 @@ def collect(env, folder, origin, seeds=0):
         for name, body in order:
             parameters = unit_parameters if name in CLOCK_DECKS else None
             running[name] = pool.submit(run_deck, name, body, env, folder, parameters)
-        seeded = [pool.submit(run_offset_seed, seed, env, folder / "seeds") for seed in range(1, seeds + 1)]
+        seeded = []
+        if seeds:
+            seed_folder = folder / "seeds"
+            seed_folder.mkdir(parents=True, exist_ok=True)
+            body = seed_folder / "slicer_offset.body"
+            body.write_text(offset_deck_body())
+            header_text = pathlib.Path(env["SIGNOFF_HEADER"]).read_text()
+            seeded = [pool.submit(run_offset_seed, seed, header_text, body, env, seed_folder)
+                      for seed in range(1, seeds + 1)]
         for name, job in running.items():
             logs[name], cpu[name] = job.result()
         seed_offsets = []

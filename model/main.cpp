@@ -1,4 +1,3 @@
-#include <algorithm>
 #include <array>
 #include <chrono>
 #include <cmath>
@@ -65,13 +64,18 @@ struct RateResult {
     WakeResult wake;
 };
 
-RateResult train_and_measure(const Setup& setup, Rate rate, int slices, int bits, int de, bool wake,
-                             const std::vector<std::array<double, 2>>& offsets, std::ostream& log) {
+// The lane takes the middle slice's codes and simulates the nominal slicer
+LinkOptions bench_options(int slices, const std::vector<std::array<double, 2>>& offsets) {
     LinkOptions options;
     options.slices = slices;
     options.offsets = offsets;
-    // The lane takes the middle slice's codes and simulates the nominal slicer
     options.nominal_slice = slices / 2;
+    return options;
+}
+
+RateResult train_and_measure(const Setup& setup, Rate rate, int slices, int bits, int de, bool wake,
+                             const std::vector<std::array<double, 2>>& offsets, std::ostream& log) {
+    LinkOptions options = bench_options(slices, offsets);
     RateResult out;
     out.link = std::make_unique<Link>(setup.figures, setup.channel, options, verilated_logic());
     Link& link = *out.link;
@@ -110,10 +114,8 @@ RateResult train_and_measure(const Setup& setup, Rate rate, int slices, int bits
 // that sample the same final-mux phase of the TX. The phase decides the eye
 // that a slicer sees, and the mean takes out the search's scatter of a code.
 bool trim_offset(const Setup& setup, int slices, int de, const Link& seeded, double& worst, std::ostream& log) {
-    LinkOptions options;
-    options.slices = slices;
-    options.nominal_slice = slices / 2;
-    options.offsets.assign(slices, {setup.figures.offset, setup.figures.offset});
+    LinkOptions options = bench_options(slices, std::vector<std::array<double, 2>>(
+                                                        slices, {setup.figures.offset, setup.figures.offset}));
     Link nominal(setup.figures, setup.channel, options, verilated_logic());
     Training training = bring_up(nominal, full, 400000, de);
     if (!training.all_ready || !training.timed_out.empty()) {

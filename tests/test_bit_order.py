@@ -1,25 +1,17 @@
 import pathlib
 import re
+import sys
 import unittest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
 
-
-def subckt_pins(text, name):
-    """Pins of a .subckt, with continuation lines joined."""
-    joined = re.sub(r"\n\+", " ", text)
-    for line in joined.splitlines():
-        words = line.split()
-        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == name:
-            return words[2:]
-    raise ValueError(f"no subckt {name}")
+from lanemeas.lane import subckt_pins  # noqa: E402
 
 
 def instances(text, cell):
     """Every instance of `cell` in a netlist as a dict of pin to net."""
-    pins = {"tspc_latch": ["d", "clk", "q", "vdd", "vss"],
-            "sr_latch": ["s", "r", "q", "qb", "vdd", "vss"],
-            "strongarm": ["inp", "inn", "clk", "outp", "outn", "vdd", "vss"]}[cell]
+    pins = subckt_pins(ROOT / "analog" / f"{cell}.spice", cell)
     out = []
     for line in re.sub(r"\n\+", " ", text).splitlines():
         words = line.split("$")[0].split()
@@ -48,7 +40,7 @@ def first_bit_slicer(slice_text, deserialiser):
     """The logic's name (even or odd) of the slicer whose samples reach q0:
     the one whose reference comes from the refe selector."""
     port = first_bit_port(deserialiser)
-    pins = subckt_pins(deserialiser, "deserialiser")
+    pins = subckt_pins(ROOT / "levels" / "deserialiser.spice", "deserialiser")
     words = [line.split() for line in slice_text.splitlines() if line.split()[:1] == ["xdes"]]
     if len(words) != 1 or len(words[0]) != len(pins) + 2:
         raise ValueError("the slice has no single deserialiser instance with every pin")
