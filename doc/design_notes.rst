@@ -428,17 +428,17 @@ at ss_110C_1v71, range 0 and 1, code 127).
 lane_cost
 ~~~~~~~~~
 
-The plan allows 3 CPU s a compared bit. About 70% of the lane's CPU is
+Met in CI of 310d528 and of aa041af (last row of the cost table). The plan
+allows 3 CPU s a compared bit. About 70% of the lane's CPU is
 loading the kit's transistors (1015 of 1465 s at tt in CI of 6129297), at
 3.8 to 3.9 Newton iterations a point whatever the tolerances, and the 10 ps
 cap sets nearly every point. The slicer clocks drift late about with the
 square of the cap, while the iterations fall only about as its square root.
 Earlier rounds went from 13.0 s (0b304ec) to 5.05 s a bit (df70ed9).
 
-This round's trials are copies of one tt lane deck (10 bytes, 48 compared
-bits, fixed codes, 5f96b58) against a reference at a 5 ps cap with default
-tolerances and no bypass, which itself sits 1.7 ps late of a 2.5 ps cap. No
-trial changed a compared bit.
+The trials are copies of one tt lane deck (48 compared bits, 5f96b58)
+against a 5 ps cap with default tolerances and no bypass. No trial changed
+a compared bit.
 
 .. list-table::
    :header-rows: 1
@@ -469,12 +469,12 @@ trial changed a compared bit.
      - 15.3 mV
 
 A 40% saving would need a cap near 25 ps, tens of ps of clock error against
-a slicer_phase row of 0.05 UI, so the settings stay. Sixteen skipped bits
-and two bytes fewer would save 5% but fold fewer than 254 bits. The whole
-lanes on 2c46482 took 5.15, 5.22 and 5.42 CPU s a bit at tt, ss and ff.
+a slicer_phase row of 0.05 UI, so the settings stay.
 
 clock_path_cost, figures_cost and ci_cpu
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+All three were met in CI of 310d528 and of aa041af, on the decks below.
 
 Every clock figure is set by the step cap. The trapezoidal error of each
 loaded stage of duty_adjust and the delay line adds a delay that grows about
@@ -529,6 +529,9 @@ duty_adjust, +75 ps at the line's output), not a measurement fault.
    * - logic bench: six cases go on from one bring-up in forked copies
      - 312 to 268 CPU s, the same output
      - ``python3 benches/logic.py`` on f948d74 and 138433d
+   * - no deck change; seeds, a second bring-up and the bit-order deck added
+     - 103.5 and 88.7 CPU minutes, lane 2.52 to 2.94 s a bit, figures 191 to 223 s, clock_path 245 to 283 s
+     - CI of 310d528 and of aa041af, both under every budget
 
 CPU by bench in CI of c02098e (168 CPU minutes, 33.7 minutes on 8 cores)
 and CI of 9c2a1da (181 CPU minutes, 38.8 minutes), each command bench's

@@ -261,8 +261,8 @@ Findings of the review of the first lane
        cap, device bypass, 30 bytes.
      - The before and after in the design notes (13.0, 5.9 and then 7.7
        CPU s a bit at tt on loaded machines, the last with looser
-       tolerances on an unchanged stimulus). The 3 s target is not met
-       (``lane_cost``).
+       tolerances on an unchanged stimulus). 2.52 to 2.94 CPU s a bit in CI
+       of 310d528 and of aa041af, under the 3 s target.
    * - RV7
      - The TX pad rises 0.43 V above VDDQ through near-end crosstalk.
      - medium
@@ -318,7 +318,8 @@ Findings of the review of the changed clock path
        a full sweep.
      - ``benches/clock_units.sp`` in the block figures, four decks side by
        side, each setting as long as its edge needs. The four still take
-       about 31 CPU minutes a corner (``clock_path_cost``), and the
+       about 31 CPU minutes a corner then; the block figures took 191 to 223
+       CPU s a corner in CI of 310d528 and of aa041af, and the
        composed table has not been checked against a new sweep
        (``clock_compose``).
 
@@ -468,7 +469,8 @@ changed for them added CP1 to CP4.
        step. Not within budget yet.
      - CI of 9c2a1da: 181 CPU minutes, 38.8 minutes on 8 cores, on a run
        whose lane transient took a fifth longer than in CI of c02098e (168
-       minutes). The CPU table in the design notes. Open under ``ci_cpu``.
+       minutes). CI of 310d528 and of aa041af: 103.5 and 88.7 CPU minutes,
+       under 140. The CPU table in the design notes.
    * - LM9
      - The route's stored current lifts the TX pad to 2.21 V at tt and
        2.36 V at ff, past the thin-oxide pull-up's range.
@@ -489,9 +491,8 @@ changed for them added CP1 to CP4.
      - high
      - Unit weights on delay_line and duty_adjust between their real
        neighbours, in two short decks, and step-cap trials on the lane,
-       clock_path and unit decks against tight references. The budget is
-       still missed.
-     - Open under ``ci_cpu``.
+       clock_path and unit decks against tight references.
+     - CI of 310d528 and of aa041af: 103.5 and 88.7 CPU minutes.
    * - CP2
      - The lane's eye lies in the route's tail, 11 to 23 mV above steady
        state, and each slicer met about 104 PRBS7 histories.

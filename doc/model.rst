@@ -598,7 +598,8 @@ and steps range 1 through code 0 and each single delay bit, then range 0 at
 code 0, in one transient. The script passes ``pace`` and ``tmax`` to these
 two decks as ``.param`` lines in their head. The driver deck runs at a 10
 ps trapezoidal step for its rows and the model alike. The whole set takes
-390 to 443 CPU s a corner against about 300 in the plan (``figures_cost``).
+191 to 223 CPU s a corner in CI of 310d528 and of aa041af, against about 300
+in the plan.
 
 ``make figures`` runs the script at tt_025C_1v80 through ``signoff sim``
 of a one-bench configuration under ``build/figures`` and writes
