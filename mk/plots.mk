@@ -11,7 +11,7 @@ plots: plot-tools plot-eye-run plot-loss plot-training plot-eye
 
 plot-tools:
 	@$(PYTHON) -c "import numpy, matplotlib" 2>/dev/null || { \
-		echo "plots: numpy or matplotlib is missing (python3 -m pip install numpy matplotlib, or apt-get install python3-matplotlib)"; \
+		echo "plots: numpy or matplotlib is missing (. mk/python_env.sh gives both)"; \
 		exit 1; }
 
 plot-eye-run:

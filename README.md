@@ -113,7 +113,7 @@ figure against the specification's rows. Only a last line of `SIGNOFF
 PASS` from it is signed off.
 
 ```
-python3 -m pip install numpy matplotlib   # or apt-get install python3-numpy python3-matplotlib
+. mk/python_env.sh   # numpy and matplotlib from the distribution, or a virtual environment under build/
 make all      # route netlists checked against their generator, the model and the route tool
 make test     # unit tests of the measurement code, route, model and benches, and the logic lint
 make lane     # figures, training on the model and the whole transistor lane at tt_025C_1v80
