@@ -47,11 +47,16 @@ VECTORS = (["v(dq_rx)", "v(xslice.vref_e)", "v(xslice.vref_o)", "v(xslice.cke)",
            + ["i(vvdd)", "i(vvddq)", "i(vvddqck)"])
 
 
+def stress_groups(standins):
+    """Pad-side groups of the driver and ODT cells that are on transistors."""
+    if standins == "all":
+        return []
+    return [group for group in stress.SLICE if group[0] not in (standins or [])]
+
+
 def lane_vectors(standins):
-    """The bench's vectors, and the driver's pad-side nodes when the driver is on transistors."""
-    if standins == "all" or "tx_driver" in (standins or []):
-        return list(VECTORS)
-    return list(VECTORS) + [name for name in stress.vectors() if name not in VECTORS]
+    """The bench's vectors, and the pad-side nodes of every driver and ODT on transistors."""
+    return list(VECTORS) + [name for name in stress.slice_vectors(stress_groups(standins)) if name not in VECTORS]
 
 
 # CODES FROM THE MODEL
@@ -433,15 +438,18 @@ def bench(env, account):
 
     # PAD-SIDE DEVICES
     # Judged from the gate's opening on, because the parked start holds every node at rest.
-    if len(lane_vectors(standins)) > len(VECTORS):
+    if stress_groups(standins):
         try:
-            found = stress.device_stress(table, vddq=vdd, vdd=vdd, start=GATE_OPEN)
+            found = stress.slice_stress(table, vddq=vdd, vdd=vdd, groups=stress_groups(standins), start=GATE_OPEN)
         except MeasureError as error:
             print(f"lane: pad-side devices not judged: {error}", file=sys.stderr)
             return 1
         for name, value in stress.figures(found).items():
             print(f"{name} = {value:.4f}")
-        print(f"stress_worst_type = {found['worst_type']}", file=sys.stderr)
+        kind = found["worst_type"]
+        quantity = min((q for q in found[kind] if q != "margin"),
+                       key=lambda q: stress.RANGES[kind][q] - found[kind][q][0])
+        print(f"stress_worst = {kind} {quantity} of {found[kind][quantity][1]}", file=sys.stderr)
 
     # A broken RX clock leaves no eye to fold. The bits above still stand, and
     # the eye figures are left out, so their rows read as not measured.

@@ -45,7 +45,25 @@ DRIVER = (
     ("xnod", "nmos", "mnd", "gn", "vss", "vss"),
     ("xps", "pmos", "pp", "gp", "vddq", "vddq"),
 )
+
+# PAD-SIDE DEVICES OF ODT
+ODT = (
+    ("xrt", "poly", "pad", None, "mid", None),
+    ("xpt", "pmos", "mid", "enb", "vddq", "vddq"),
+)
 RAILS = ("vss", "vddq", "vdd", "pad")
+
+# PAD-SIDE GROUPS OF THE SLICE
+# (cell, devices, instance, pad vector) in the lane's naming. The forwarded
+# clock's drivers and terminations see the same route as the data pad.
+SLICE = (
+    ("tx_driver", DRIVER, "xslice.xdq", "v(dq_tx)"),
+    ("tx_driver", DRIVER, "xslice.xckp", "v(ckp_tx)"),
+    ("tx_driver", DRIVER, "xslice.xckn", "v(ckn_tx)"),
+    ("odt", ODT, "xslice.xodt", "v(dq_rx)"),
+    ("odt", ODT, "xslice.xodtp", "v(ckp_rx)"),
+    ("odt", ODT, "xslice.xodtn", "v(ckn_rx)"),
+)
 
 
 def vectors(devices=DRIVER, prefix="xslice.xdq", pad="v(dq_tx)"):
@@ -125,6 +143,11 @@ def device_stress(table, vddq, vdd=None, devices=DRIVER, prefix="xslice.xdq", pa
             if quantity not in worst or value > worst[quantity][0]:
                 worst[quantity] = (float(value), name)
 
+    return judged(result)
+
+
+def judged(result):
+    """Adds each type's margin to the kit's range, and the worst over types."""
     margins = {}
     for kind, worst in result.items():
         margins[kind] = min(RANGES[kind][quantity] - value for quantity, (value, _) in worst.items())
@@ -135,6 +158,38 @@ def device_stress(table, vddq, vdd=None, devices=DRIVER, prefix="xslice.xdq", pa
     result["margin"] = margins[worst_type]
     result["worst_type"] = worst_type
     return result
+
+
+def slice_groups(cells=None, groups=SLICE):
+    """The groups whose cell is on transistors; cells=None keeps them all."""
+    return [group for group in groups if cells is None or group[0] in cells]
+
+
+def slice_vectors(groups=SLICE):
+    names = []
+    for _, devices, prefix, pad in groups:
+        names += [name for name in vectors(devices, prefix, pad) if name not in names]
+    return names
+
+
+def slice_stress(table, vddq, vdd=None, groups=SLICE, start=None):
+    """device_stress over every group, each worst named by its instance."""
+    if not groups:
+        raise MeasureError("stress has no pad-side groups")
+    merged = {}
+    for _, devices, prefix, pad in groups:
+        found = device_stress(table, vddq, vdd, devices, prefix, pad, start)
+        for kind, worst in found.items():
+            if kind in ("margin", "worst_type"):
+                continue
+            target = merged.setdefault(kind, {})
+            for quantity, entry in worst.items():
+                if quantity == "margin":
+                    continue
+                value, name = entry
+                if quantity not in target or value > target[quantity][0]:
+                    target[quantity] = (value, f"{prefix}.{name}")
+    return judged(merged)
 
 
 def figures(result):

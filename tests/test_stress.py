@@ -238,3 +238,43 @@ class BadInputTest(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class SliceTest(unittest.TestCase):
+    GROUPS = (("tx_driver", NMOS, "xslice.xdq", "v(dq_tx)"),
+              ("tx_driver", NMOS, "xslice.xckp", "v(ckp_tx)"),
+              ("odt", PMOS, "xslice.xodt", "v(dq_rx)"))
+
+    def slice_table(self, ckp_drain):
+        out = {"time": TIME}
+        for pad in ("v(dq_tx)", "v(ckp_tx)", "v(dq_rx)"):
+            out[pad] = np.full(TIME.size, VDDQ)
+        for prefix, drain in (("xslice.xdq", 1.0), ("xslice.xckp", ckp_drain)):
+            out[f"v({prefix}.da)"] = np.full(TIME.size, drain)
+            out[f"v({prefix}.ga)"] = np.full(TIME.size, 1.0)
+            out[f"v({prefix}.sa)"] = np.full(TIME.size, 0.0)
+        out["v(xslice.xodt.dp)"] = np.full(TIME.size, 1.0)
+        out["v(xslice.xodt.gp)"] = np.full(TIME.size, VDDQ)
+        return out
+
+    def test_worst_group_named(self):
+        # the clock driver's drain at 1.9 V is the worst nmos VDS of the groups
+        result = stress.slice_stress(self.slice_table(1.9), VDDQ, groups=self.GROUPS)
+        self.assertAlmostEqual(result["nmos"]["vds"][0], 1.9)
+        self.assertEqual(result["nmos"]["vds"][1], "xslice.xckp.xa")
+        self.assertIn("pmos", result)
+
+    def test_missing_group_fails(self):
+        table = self.slice_table(1.0)
+        del table["v(xslice.xodt.gp)"]
+        with self.assertRaises(MeasureError):
+            stress.slice_stress(table, VDDQ, groups=self.GROUPS)
+
+    def test_no_group_fails(self):
+        with self.assertRaises(MeasureError):
+            stress.slice_stress(self.slice_table(1.0), VDDQ, groups=())
+
+    def test_slice_covers_every_pad(self):
+        instances = {group[2] for group in stress.SLICE}
+        self.assertEqual(instances, {"xslice.xdq", "xslice.xckp", "xslice.xckn",
+                                     "xslice.xodt", "xslice.xodtp", "xslice.xodtn"})
