@@ -192,21 +192,36 @@ set tran_plot = $curplot
 let vq = v(vddq0)[0]
 let ui = 625p
 
-* edge and delay, code 3
+* edges of every code, first fall and the rise after the 0-1-0 bit
+* Each code is read between vddq and its own first 0. A failed meas keeps its old value, so
+* every time is cleared first and a missed edge reads 0 ps.
+foreach code 0 1 2 3
+  let db = 2*$code
+  set db = $&db
+  let tf20 = 0
+  let tf80 = 0
+  let tr20 = 0
+  let tr80 = 0
+  meas tran vlow min v(pad$code) from=3.5n to=4.3n
+  let v20 = vlow + 0.2*(vq - vlow)
+  let v80 = vlow + 0.8*(vq - vlow)
+  meas tran tf20 when v(pad$code)=v20 fall=1
+  meas tran tf80 when v(pad$code)=v80 fall=1
+  meas tran tr20 when v(pad$code)=v20 rise=1 from=7.7n
+  meas tran tr80 when v(pad$code)=v80 rise=1 from=7.7n
+  let fall_{$db}_ps = (tf20 - tf80)*1e12
+  let rise_{$db}_ps = (tr80 - tr20)*1e12
+end
+let fall_ps = fall_6_ps
+let rise_ps = rise_6_ps
+
+* delay, code 3
 meas tran td_fall when v(d3)=vq/2 fall=1
 meas tran vlow min v(pad3) from=3.5n to=4.3n
 let vmid = (vq + vlow)/2
-let v20 = vlow + 0.2*(vq - vlow)
-let v80 = vlow + 0.8*(vq - vlow)
 meas tran tp_fall when v(pad3)=vmid fall=1
-meas tran tf20 when v(pad3)=v20 fall=1
-meas tran tf80 when v(pad3)=v80 fall=1
 meas tran td_rise when v(d3)=vq/2 rise=1 from=7.5n
 meas tran tp_rise when v(pad3)=vmid rise=1 from=7.7n
-meas tran tr20 when v(pad3)=v20 rise=1 from=7.7n
-meas tran tr80 when v(pad3)=v80 rise=1 from=7.7n
-let fall_ps = (tf20 - tf80)*1e12
-let rise_ps = (tr80 - tr20)*1e12
 let d_to_pad_fall_ps = (tp_fall - td_fall)*1e12
 let d_to_pad_rise_ps = (tp_rise - td_rise)*1e12
 let d_to_pad_ps = (d_to_pad_fall_ps + d_to_pad_rise_ps)/2
@@ -215,6 +230,16 @@ let d_to_pad_ps = (d_to_pad_fall_ps + d_to_pad_rise_ps)/2
 meas tran t_gn when v(x3.gn)=vq/2 rise=1 from=7.2n
 meas tran t_an when v(x3.an1)=vq/2 rise=1 from=7.2n
 let arm_skew_ps = (t_an - t_gn)*1e12
+
+* break-before-make, code 3
+* Time from the pull-down's gate crossing to the pull-up's on the rise after the 0-1-0 bit and
+* on the first fall, positive when the side that lets go crosses first.
+meas tran t_gn_down when v(x3.gn)=vq/2 fall=1 from=7.7n
+meas tran t_gp_down when v(x3.gp)=vq/2 fall=1 from=7.7n
+meas tran t_gn_up when v(x3.gn)=vq/2 rise=1 from=3.4n
+meas tran t_gp_up when v(x3.gp)=vq/2 rise=1 from=3.4n
+let gate_gap_rise_ps = (t_gp_down - t_gn_down)*1e12
+let gate_gap_fall_ps = (t_gn_up - t_gp_up)*1e12
 
 * levels, first 0 after 1s (bit 4) and after four 0s (bit 7)
 let tt0 = tp_fall + 0.9*ui
@@ -287,7 +312,8 @@ setplot $tran_plot
 
 print deemph_0_db deemph_2_db deemph_4_db deemph_6_db deemph_6b_db
 print r_trans_ohm r_held_0_ohm r_held_6_ohm r_pullup_ohm r_pulldown_ohm sw_share_pd_pct sw_share_pu_pct
-print rise_ps fall_ps d_to_pad_ps d_to_pad_fall_ps d_to_pad_rise_ps arm_skew_ps
+print rise_0_ps rise_2_ps rise_4_ps rise_6_ps fall_0_ps fall_2_ps fall_4_ps fall_6_ps
+print rise_ps fall_ps d_to_pad_ps d_to_pad_fall_ps d_to_pad_rise_ps arm_skew_ps gate_gap_rise_ps gate_gap_fall_ps
 print park_drop_mv cin_d_ff cin_dprev_ff i_vdd_0_ma i_vdd_6_ma i_vddq_6_ma i_term_0_ma i_term_6_ma
 
 * levels for the model: high before the first 0, end of the first 0, held 0
