@@ -67,6 +67,29 @@ Xanb3nb anb3 t3b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4
 Xan3p an3 anb3 vdd vdd sky130_fd_pr__pfet_01v8 w=11 l=0.15 ad=1.595 as=2.392 pd=12.16 ps=18.24
 Xan3n an3 anb3 vss vss sky130_fd_pr__nfet_01v8 w=5.5 l=0.15 ad=1.595 as=1.595 pd=11.58 ps=11.58
 
+* LEGS
+Xlegs pad gn gp an1 an2 an3 vddq vss pna pnb pnc pnd cna cnb cnc cnd mnb mnc mnd pp tx_driver_legs
+
+* WIRE ESTIMATES
+Cwgn gn vss 20f
+Cwgp gp vss 60f
+Cwdb db vss 5f
+Cwgnb gnb vss 4f
+Cwgpb gpb vss 8f
+Cwdpb dprevb vss 2f
+Cwdpd dprevd vss 8f
+Cwanb1 anb1 vss 3f
+Cwanb2 anb2 vss 2f
+Cwanb3 anb3 vss 2f
+Cwan1 an1 vss 10f
+Cwan2 an2 vss 8f
+Cwan3 an3 vss 6f
+
+.ends tx_driver
+
+.subckt tx_driver_legs pad gn gp an1 an2 an3 vddq vss pna pnb pnc pnd cna cnb cnc cnd mnb mnc mnd pp
+* The inner nodes are pins so that the driver's stress probes still find them one level down.
+
 * PULL-DOWN LEGS
 * A unit leg is 849 ohm of poly and about 110 ohm of switch, 960 ohm at tt. Segment a (8 units)
 * is always weak. Segments b, c, d (8, 5, 3 units) are tri-state stacks, the arm above gn. A held 0
@@ -113,18 +136,5 @@ Xps pp gp vddq vddq sky130_fd_pr__pfet_01v8 w=45 l=0.15 ad=6.525 as=8.7 pd=48 ps
 
 * WIRE ESTIMATES
 Cwpad pad vss 30f
-Cwgn gn vss 20f
-Cwgp gp vss 60f
-Cwdb db vss 5f
-Cwgnb gnb vss 4f
-Cwgpb gpb vss 8f
-Cwdpb dprevb vss 2f
-Cwdpd dprevd vss 8f
-Cwanb1 anb1 vss 3f
-Cwanb2 anb2 vss 2f
-Cwanb3 anb3 vss 2f
-Cwan1 an1 vss 10f
-Cwan2 an2 vss 8f
-Cwan3 an3 vss 6f
 
-.ends tx_driver
+.ends tx_driver_legs
