@@ -17,34 +17,39 @@ Xt2bp t2b de1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 Xt2bn t2b de1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * DATA PRE-DRIVER
-* gn and gp are both (not d) and oe. The first inverter is kept small on purpose, to slow
-* this three-stage path onto the four-stage arm path.
-* gp rises slowly and after gn, so a pull-up leg lets go only once the pull-down has the pad.
-* A fast gp edge kicked the pull-up drains through their gate capacitance 0.34 V above their
-* well while the pad was still above vddq.
-Xdbp db d vdd vdd sky130_fd_pr__pfet_01v8 w=11 l=0.15 ad=1.595 as=2.392 pd=12.16 ps=18.24               ; small on purpose, 18 fF at d
-Xdbn db d vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* gn and gp are both (not d) and oe. Each edge of gn is sized on its own: its rise lands on the
+* four-stage arm path, its fall starts the rise at the pad.
+* On a rise gp falls only once gn is low, because gpb's pull-up has a device on gn in series,
+* so the pull-up takes the pad only after the pull-down has let go. With both edges from db,
+* gp crossed 68 to 72 ps before gn at ss and the two sides fought for the pad.
+* On a fall gp rises slowly and after gn, so a pull-up leg lets go only once the pull-down has
+* the pad. A fast gp edge kicked the pull-up drains through their gate capacitance 0.34 V above
+* their well while the pad was still above vddq.
+Xdbp db d vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=2.9 as=3.866 pd=21.74 ps=27.8               ; 34 fF at d
+Xdbn db d vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=1.16 as=1.546 pd=9.74 ps=11.12
 
-Xgnbpa gnb db vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=2.32 as=3.48 pd=17.16 ps=25.74             ; fanout about 4 onto gn
+Xgnbpa gnb db vdd vdd sky130_fd_pr__pfet_01v8 w=35 l=0.15 ad=5.075 as=6.766 pd=36.74 ps=48.65               ; gn's fall sets the rise
 Xgnbpb gnb oe vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=2.32 as=3.48 pd=17.16 ps=25.74
-Xgnbna gnb db gnbm vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=1.45 as=2.9 pd=10.58 ps=21.16
-Xgnbnb gnbm oe vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=1.45 as=2.9 pd=10.58 ps=21.16
-Xgnp gn gnb vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=0.15 ad=7.25 as=8.7 pd=52.9 ps=63.48             ; 480 um of leg gates
-Xgnn gn gnb vss vss sky130_fd_pr__nfet_01v8 w=25 l=0.15 ad=3.625 as=4.833 pd=26.74 ps=35.65
+Xgnbna gnb db gnbm vss sky130_fd_pr__nfet_01v8 w=17 l=0.15 ad=2.465 as=3.286 pd=18.74 ps=23.63
+Xgnbnb gnbm oe vss vss sky130_fd_pr__nfet_01v8 w=17 l=0.15 ad=2.465 as=3.286 pd=18.74 ps=23.63
+Xgnp gn gnb vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.15 ad=8.7 as=11.598 pd=61.74 ps=83.4
+Xgnn gn gnb vss vss sky130_fd_pr__nfet_01v8 w=70 l=0.15 ad=10.15 as=13.531 pd=71.74 ps=97.3              ; 480 um of leg gates and gpb's gates
 
-Xgpbpa gpb db vdd vdd sky130_fd_pr__pfet_01v8 w=44 l=0.15 ad=6.38 as=7.656 pd=46.9 ps=56.28
-Xgpbpb gpb oe vdd vdd sky130_fd_pr__pfet_01v8 w=44 l=0.15 ad=6.38 as=7.656 pd=46.9 ps=56.28
-Xgpbna gpb db gpbm vss sky130_fd_pr__nfet_01v8 w=28 l=0.15 ad=4.06 as=5.413 pd=29.74 ps=39.65
-Xgpbnb gpbm oe vss vss sky130_fd_pr__nfet_01v8 w=28 l=0.15 ad=4.06 as=5.413 pd=29.74 ps=39.65
-Xgpp gp gpb vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.15 ad=8.7 as=10.15 pd=63.48 ps=74.06             ; weak on purpose
-Xgpn gp gpb vss vss sky130_fd_pr__nfet_01v8 w=90 l=0.15 ad=13.05 as=14.5 pd=95.1 ps=105.6              ; 1080 um of leg gates
+Xgpbpa gpbp db vdd vdd sky130_fd_pr__pfet_01v8 w=90 l=0.15 ad=13.05 as=17.397 pd=91.74 ps=125.1          ; series pair, twice the single device
+Xgpbpb gpbp oe vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=2.9 as=5.8 pd=21.74 ps=42.32
+Xgpbpc gpb gn gpbp vdd sky130_fd_pr__pfet_01v8 w=90 l=0.15 ad=13.05 as=17.397 pd=91.74 ps=125.1
+Xgpbna gpb db gpbm vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=5.8 as=7.732 pd=41.74 ps=55.6
+Xgpbnb gpbm oe vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=5.8 as=7.732 pd=41.74 ps=55.6
+Xgpbnc gpb gn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58                ; holds gpb low while gn is high
+Xgpp gp gpb vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.15 ad=8.7 as=11.598 pd=61.74 ps=83.4             ; weak on purpose
+Xgpn gp gpb vss vss sky130_fd_pr__nfet_01v8 w=90 l=0.15 ad=13.05 as=17.397 pd=91.74 ps=125.1            ; 1080 um of leg gates
 
 * ARM PRE-DRIVER
 * an is dprev or a weak segment
 Xdpbp dprevb dprev vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=1.16 as=2.32 pd=8.58 ps=17.16          ; 15 fF at dprev, close to d
 Xdpbn dprevb dprev vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xdpdp dprevd dprevb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=1.16 as=2.32 pd=8.58 ps=17.16      ; drives the three arm gates, slow enough to land on gn
-Xdpdn dprevd dprevb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xdpdp dprevd dprevb vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=0.87 as=1.74 pd=7.16 ps=13.16          ; drives the three arm gates, slow enough to land on gn
+Xdpdn dprevd dprevb vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 Xanb1pa anb1m dprevd vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=2.32 as=3.48 pd=17.16 ps=25.74      ; series pair, 4x the nmos
 Xanb1pb anb1 t1b anb1m vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=2.32 as=3.48 pd=17.16 ps=25.74
@@ -71,11 +76,11 @@ Xan3n an3 anb3 vss vss sky130_fd_pr__nfet_01v8 w=5.5 l=0.15 ad=1.595 as=1.595 pd
 Xlegs pad gn gp an1 an2 an3 vddq vss pna pnb pnc pnd cna cnb cnc cnd mnb mnc mnd pp tx_driver_legs
 
 * WIRE ESTIMATES
-Cwgn gn vss 20f
+Cwgn gn vss 25f
 Cwgp gp vss 60f
 Cwdb db vss 5f
 Cwgnb gnb vss 4f
-Cwgpb gpb vss 8f
+Cwgpb gpb vss 10f
 Cwdpb dprevb vss 2f
 Cwdpd dprevd vss 8f
 Cwanb1 anb1 vss 3f
