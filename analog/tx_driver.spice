@@ -45,7 +45,8 @@ Xgpp gp gpb vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.15 ad=8.7 as=11.598 pd=61.7
 Xgpn gp gpb vss vss sky130_fd_pr__nfet_01v8 w=90 l=0.15 ad=13.05 as=17.397 pd=91.74 ps=125.1            ; 1080 um of leg gates
 
 * ARM PRE-DRIVER
-* an is dprev or a weak segment
+* an is dprev or a weak segment. Its fall is kept slower than its rise, so that an armed stack
+* still holds at the end of its bit, which the pad reaches about 370 ps after d at ss.
 Xdpbp dprevb dprev vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=1.16 as=2.32 pd=8.58 ps=17.16          ; 15 fF at dprev, close to d
 Xdpbn dprevb dprev vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xdpdp dprevd dprevb vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=0.87 as=1.74 pd=7.16 ps=13.16          ; drives the three arm gates, slow enough to land on gn
@@ -56,21 +57,21 @@ Xanb1pb anb1 t1b anb1m vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=2.32 as=3.48 p
 Xanb1na anb1 dprevd vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xanb1nb anb1 t1b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xan1p an1 anb1 vdd vdd sky130_fd_pr__pfet_01v8 w=28 l=0.15 ad=4.06 as=5.413 pd=29.74 ps=39.65              ; 120 um of arm gates
-Xan1n an1 anb1 vss vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 ad=2.03 as=3.045 pd=15.16 ps=22.74
+Xan1n an1 anb1 vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=1.45 as=2.175 pd=11.16 ps=16.24               ; slow fall keeps the arm on to the end of the bit
 
 Xanb2pa anb2m dprevd vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=1.16 as=2.32 pd=8.58 ps=17.16
 Xanb2pb anb2 t2b anb2m vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=1.16 as=2.32 pd=8.58 ps=17.16
 Xanb2na anb2 dprevd vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 Xanb2nb anb2 t2b vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 Xan2p an2 anb2 vdd vdd sky130_fd_pr__pfet_01v8 w=17 l=0.15 ad=2.465 as=3.697 pd=18.16 ps=27.24
-Xan2n an2 anb2 vss vss sky130_fd_pr__nfet_01v8 w=8.5 l=0.15 ad=1.232 as=2.465 pd=9.08 ps=18.16
+Xan2n an2 anb2 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=0.87 as=1.74 pd=6.58 ps=12.58
 
 Xanb3pa anb3m dprevd vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 Xanb3pb anb3 t3b anb3m vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 Xanb3na anb3 dprevd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xanb3nb anb3 t3b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xan3p an3 anb3 vdd vdd sky130_fd_pr__pfet_01v8 w=11 l=0.15 ad=1.595 as=2.392 pd=12.16 ps=18.24
-Xan3n an3 anb3 vss vss sky130_fd_pr__nfet_01v8 w=5.5 l=0.15 ad=1.595 as=1.595 pd=11.58 ps=11.58
+Xan3n an3 anb3 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * LEGS
 Xlegs pad gn gp an1 an2 an3 vddq vss pna pnb pnc pnd cna cnb cnc cnd mnb mnc mnd pp tx_driver_legs
