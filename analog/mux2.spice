@@ -1,13 +1,23 @@
 .subckt mux2 a b sel y vdd vss
 
 * SELECT SPLIT
-* The true select passes an always-on transmission gate so that it arrives
-* together with the inverted one. Without it the output edge on a select
-* change moves by one inverter delay with the data polarity.
-xpi sn sel vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ 2x nmos for equal edges
-xni sn sel vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86  $ sn falls onto two wide pmos gates
-xpt sel vss sp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ pass gate sized to match the inverter delay
-xnt sel vdd sp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ same
+* sp comes through two inverters and sn through three. The second stage of
+* the long path and both stages of the short one run at about the same
+* fanout, and the long path's light first and strong last stage make up one
+* more such delay. Each path then has as much rising as falling delay, so
+* the two stay matched when the pmos to nmos strength moves with the corner.
+xpt1 tb sel vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26   $ minimum, 2x nmos
+xnt1 tb sel vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ minimum
+xpdm vdd tb vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98    $ dummy gate, sets the short path's delay
+xndm vss tb vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78    $ dummy gate
+xpt2 sp tb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26   $ drives 1.9 um of select gates
+xnt2 sp tb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xpc1 ca sel vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26   $ same as the short path's input
+xnc1 ca sel vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xpc2 cb ca vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26   $ fanout of three, like the short path
+xnc2 cb ca vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xpc3 sn cb vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.731 as=0.731 pd=5.62 ps=5.62   $ strong, about a third of a stage
+xnc3 sn cb vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.10 ps=3.10
 
 * INPUT A, ENABLED WHILE SEL IS LOW
 xpa1 pa a vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.189 pd=3.10 ps=1.56  $ pmos stack 2x the nmos stack
@@ -26,6 +36,9 @@ xpo y yb vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.731 as=0.731 pd=5.62
 xno y yb vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.10 ps=3.10  $ half the pmos
 
 * WIRE ESTIMATES
+cwtb tb vss 0.3f
+cwca ca vss 0.3f
+cwcb cb vss 0.3f
 cwsn sn vss 0.5f
 cwsp sp vss 0.5f
 cwyb yb vss 0.5f
