@@ -48,7 +48,7 @@ xnn1 nn1 l vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.126 as=0.244 pd=1.
 * set for equal rise and fall delays from clk, within 8 ps at every corner.
 xpg1 g1 gb vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.10 ps=3.10      $ 1.9 um on gb
 xng1 g1 gb vss vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.183 as=0.183 pd=1.84 ps=1.84      $ half the pmos
-xpg2 g2 g1 vdd vdd sky130_fd_pr__pfet_01v8 w=3.10 l=0.15 ad=0.899 as=0.899 pd=6.78 ps=6.78      $ under 2x the nmos, trims the duty error
+xpg2 g2 g1 vdd vdd sky130_fd_pr__pfet_01v8 w=3.25 l=0.15 ad=0.943 as=0.943 pd=7.08 ps=7.08      $ under 2x the nmos, trims the duty error
 xng2 g2 g1 vss vss sky130_fd_pr__nfet_01v8 w=1.89 l=0.15 ad=0.548 as=0.548 pd=4.36 ps=4.36      $ fanout of three
 xpo gclk g2 vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.480 as=3.480 pd=24.58 ps=24.58     $ 40 fF in 70 ps at ss
 xno gclk g2 vss vss sky130_fd_pr__nfet_01v8 w=5.04 l=0.15 ad=1.462 as=1.462 pd=10.66 ps=10.66   $ falls in 64 ps at ss

@@ -1,11 +1,10 @@
 .subckt mux2 a b sel y vdd vss
 
 * SELECT SPLIT
-* sp comes through two inverters and sn through three. The second stage of
-* the long path and both stages of the short one run at about the same
-* fanout, and the long path's light first and strong last stage make up one
-* more such delay. Each path then has as much rising as falling delay, so
-* the two stay matched when the pmos to nmos strength moves with the corner.
+* sp comes through two inverters and sn through three, sized so that each
+* path holds about as much rising as falling delay. The two paths then stay
+* matched when the pmos to nmos strength moves with the corner. The dummy
+* gate on tb sets the short path's delay.
 xpt1 tb sel vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26   $ minimum, 2x nmos
 xnt1 tb sel vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ minimum
 xpdm vdd tb vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98    $ dummy gate, sets the short path's delay
@@ -14,9 +13,9 @@ xpt2 sp tb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.
 xnt2 sp tb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xpc1 ca sel vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26   $ same as the short path's input
 xnc1 ca sel vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xpc2 cb ca vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26   $ fanout of three, like the short path
+xpc2 cb ca vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26   $ slow middle stage, fanout of three
 xnc2 cb ca vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xpc3 sn cb vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.731 as=0.731 pd=5.62 ps=5.62   $ strong, about a third of a stage
+xpc3 sn cb vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.731 as=0.731 pd=5.62 ps=5.62   $ fast last stage
 xnc3 sn cb vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.10 ps=3.10
 
 * INPUT A, ENABLED WHILE SEL IS LOW
