@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 
+import collections
 import json
 import math
 import os
@@ -150,6 +151,40 @@ def deemphasis_sweep(figures_path, workdir, model=None):
     return margins
 
 
+# LAUNCH SKEW AND DELAY POSITIONS
+
+def launch_skew(figures):
+    """After-rise less after-fall pad delay at 1.6 Gb/s on the rising and the
+    falling data edge (ps, signed), and the larger of the two in size."""
+    driver = figures["driver"]
+    out = {}
+    for edge in ("rise", "fall"):
+        after_rise = driver[f"launch_full_after_rise_{edge}_ps"]
+        after_fall = driver[f"launch_full_after_fall_{edge}_ps"]
+        out[f"launch_skew_{edge}_ps"] = after_rise - after_fall
+    out["launch_skew_ps"] = max(abs(value) for value in out.values())
+    return out
+
+
+def delay_positions(codes):
+    """Trained delay code of every slice at 1.6 Gb/s: the spread between the
+    largest and smallest, and the slices at each (range, code)."""
+    every = codes.get("every_slice")
+    if not every:
+        raise ModelError("trained codes list no slice")
+    if any(slice_codes.get("rate_half") for slice_codes in every):
+        raise ModelError("trained codes of some slice are not at 1.6 Gb/s")
+    delays = [int(slice_codes["delay"]) for slice_codes in every]
+    counts = collections.Counter((int(slice_codes["range"]), int(slice_codes["delay"])) for slice_codes in every)
+    return max(delays) - min(delays), dict(sorted(counts.items()))
+
+
+def positions_line(counts):
+    words = [f"{count} at {code}" + (f" (range {range_})" if range_ else "")
+             for (range_, code), count in counts.items()]
+    return "trained delay codes, slices at each: " + ", ".join(words)
+
+
 # BENCH
 
 def cpu_seconds():
@@ -186,10 +221,21 @@ def main():
         print(f"model: {error}", file=sys.stderr)
         return 1
 
+    try:
+        skew = launch_skew(json.loads(figures_path.read_text()))
+        spread, counts = delay_positions(codes)
+    except (ModelError, OSError, ValueError, KeyError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+
     print(f"trained codes: {json.dumps(codes['codes'])}")
     for name in FIGURE_NAMES:
         if name in figures:
             print(f"{name} = {figures[name]:.4g}")
+    for name, value in skew.items():
+        print(f"{name} = {value:.4g}")
+    print(positions_line(counts))
+    print(f"delay_spread_codes = {spread}")
     missing = [name for name in ("margin_ui", "trim_offset_mv", "wake_words", "wake_code_changes") if name not in figures]
     if missing:
         print(f"model: no {', '.join(missing)} from the model", file=sys.stderr)

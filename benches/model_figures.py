@@ -43,6 +43,10 @@ CLOCK_PACE = {"tt": 1.1, "ff": 0.85, "ss": 1.5}
 # at 10 ps.
 CLOCK_STEP = "10p"
 CODES = (0, 2, 4, 6)              # de-emphasis in dB of codes 0 to 3
+# Until the driver bench prints the edges of every code, a run without them
+# takes code 3's for all four.
+CODE_EDGES_REQUIRED = False
+EDGE_AGREEMENT_PS = 0.05          # code 3's edge printed twice, once per code and once alone
 DRIVER_STATES = ("high", "rise", "fall", "held")
 UI = 625e-12
 LAUNCH_SETTLE = 8e-9              # s, start of the steady byte stream in benches/launch.sp
@@ -214,7 +218,26 @@ def driver_figures(figures, vddq):
             raise FigureError(f"driver: a 0 of code {code} is not below its 1")
     out["rise_ps"] = take(figures, "driver", "rise_ps", 1, 500)
     out["fall_ps"] = take(figures, "driver", "fall_ps", 1, 500)
+    out.update(code_edges(figures))
     out.update(driver_ends(figures))
+    return out
+
+
+def code_edges(figures):
+    """Rise and fall of each de-emphasis code. A driver bench that prints
+    none of them gives code 3's edges alone, and the model then takes those
+    at every code; one that prints any must print all eight."""
+    names = [f"{edge}_{db}_ps" for edge in ("rise", "fall") for db in CODES]
+    if not any(name in figures for name in names):
+        if CODE_EDGES_REQUIRED:
+            raise FigureError(f"driver: no {names[0]}, the edges of each code are missing")
+        return {}
+    out = {f"{edge}_by_code_ps": [take(figures, "driver", f"{edge}_{db}_ps", 1, 500) for db in CODES]
+           for edge in ("rise", "fall")}
+    for edge in ("rise", "fall"):
+        if abs(out[f"{edge}_by_code_ps"][3] - figures[f"{edge}_ps"]) > EDGE_AGREEMENT_PS:
+            raise FigureError(f"driver: {edge}_{CODES[3]}_ps reads {out[f'{edge}_by_code_ps'][3]:g}, "
+                              f"not {edge}_ps = {figures[f'{edge}_ps']:g}")
     return out
 
 
@@ -536,13 +559,16 @@ def launch_delays(table, vdd, settle=LAUNCH_SETTLE, edges=None):
                 raise FigureError(f"launch: clock crossing at {t_cross:g} s follows no gclk edge within a period")
             clock[direction].append(t_cross - before[-1])
 
+    # Named by the gclk edge that sends the bit, never by the bit's index:
+    # the final mux sends d1, d3, d5 and d7 after a rise.
     out = {}
-    for phase, name in (("rise", "even"), ("fall", "odd")):
+    for phase in ("rise", "fall"):
         rise = steady_mean(data[(phase, "rise")], f"rising data edge after a gclk {phase}")
         fall = steady_mean(data[(phase, "fall")], f"falling data edge after a gclk {phase}")
-        out[f"launch_data_{name}_ps"] = 0.5e12 * (rise + fall)
-        out[f"launch_data_{name}_rise_ps"] = 1e12 * rise
-        out[f"launch_data_{name}_fall_ps"] = 1e12 * fall
+        head = f"launch_full_after_{phase}"
+        out[f"{head}_ps"] = 0.5e12 * (rise + fall)
+        out[f"{head}_rise_ps"] = 1e12 * rise
+        out[f"{head}_fall_ps"] = 1e12 * fall
     for direction in ("rise", "fall"):
         out[f"launch_clock_{direction}_ps"] = 1e12 * steady_mean(clock[direction], f"forwarded-clock {direction}",
                                                                  period=CLOCKS_PER_BYTE)
@@ -641,7 +667,7 @@ def collect(env, folder, origin, seeds=0):
     return result, cpu
 
 
-def run_under_signoff(corner, out, seeds=0):
+def run_under_signoff(corner, out, seeds=0, runs=None):
     # Outside a bench the script runs itself as the one bench of a
     # configuration under build/, with every cell schematic in analog/.
     cells = sorted(path.stem for path in (ROOT / "analog").glob("*.spice"))
@@ -657,10 +683,9 @@ def run_under_signoff(corner, out, seeds=0):
         f'[spice]\ninit = ["set num_threads=1"]\n\n'
         f'[[bench]]\nname = "figures"\ncommand = "{command}"\ncell = {json.dumps(cells)}\nminutes = 60\n')
     # Each corner gets its own run folder, so corners can run side by side
-    runs = ROOT / "build" / "signoff" / f"figures_{corner}"
+    runs = (pathlib.Path(runs).resolve() if runs else ROOT / "build" / "signoff") / f"figures_{corner}"
     run = subprocess.run(["signoff", "sim", str(config.relative_to(ROOT)), "figures", "--corner", corner,
-                          "--samples", "0", "--out", str(runs.relative_to(ROOT))], cwd=ROOT, capture_output=True,
-                         text=True)
+                          "--samples", "0", "--out", str(runs)], cwd=ROOT, capture_output=True, text=True)
     sys.stdout.write(run.stdout)
     sys.stderr.write(run.stderr)
     log = runs / "spec" / "figures" / corner / "command.log"
@@ -678,9 +703,10 @@ def main():
     parser.add_argument("--corner", help="run under signoff sim at this corner")
     parser.add_argument("--origin", help="how the run was started, for the file's generated key")
     parser.add_argument("--seeds", type=int, default=0, help="also the slicer offset of mismatch seeds 1 to N")
+    parser.add_argument("--runs", help="with --corner, the folder for the decks' runs (default build/signoff)")
     args = parser.parse_args()
     if args.corner:
-        return run_under_signoff(args.corner, args.out, args.seeds)
+        return run_under_signoff(args.corner, args.out, args.seeds, args.runs)
 
     missing = [key for key in ENVIRONMENT if not os.environ.get(key)]
     if missing:

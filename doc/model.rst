@@ -24,8 +24,10 @@ TX slot starts on every tick at 1.6 Gb/s and on every second tick at
 ``bclk_tx`` rises on every eighth slot, in the same tick as the word clock
 and after it, as the logic expects.
 
-Every slot launches one data bit and one forwarded-clock edge. The edge
-makes the even slicer (even slots) or the odd slicer (odd slots) sample at
+Every slot launches one data bit and one forwarded-clock edge. Slots
+start on a ``gclk`` rise, so the even slots are the ones after a rise and
+carry the rising edge of the pair. The edge makes the even slicer (even
+slots) or the odd slicer (odd slots) sample at
 
 ``t_slot + t_launch_clock + t_route + t_insertion(code) + t_aperture``
 
@@ -52,8 +54,19 @@ falls, and ``bclk_rx`` rises half a byte later, when the logic takes the
 byte. The even (``cke``) slicer's samples fill bits 0, 2, 4 and 6, as the
 netlist's word register is wired (``byte_first_slicer`` in
 ``model/link.hpp``, which ``tests/test_bit_order.py`` traces through the
-netlists). The serialiser sends a byte from the eighth slot after the
-``bclk_tx`` edge that launched it.
+netlists). The serialiser sends a byte from the ninth slot after the
+``bclk_tx`` edge that launched it, so that d0 leaves in an odd slot.
+
+The serialiser's final mux passes ``e`` (d0, d2, d4 and d6) while ``gclk``
+is low and ``o`` (d1, d3, d5 and d7) while it is high. A bit therefore
+takes the launch delays of the edge that sends it, after a fall for the
+even bits of a byte and after a rise for the odd ones, and never those of
+its index or slot alone (``sending_edge`` in ``model/figures.hpp``). At
+0.8 Gb/s both edges of the divided select follow a ``gclk`` rise, so every
+bit takes the after-rise delays until the launch deck measures that rate.
+A unit test gives a 40 ps skew to the after-rise figures alone and checks
+that the pad crossings of d1, d3, d5 and d7 move by it and the others do
+not, on bytes 0x55 and 0xaa.
 
 Driver and route
 ----------------
@@ -94,10 +107,13 @@ them, and a change of more than 0.5 mV is kept as a step of ``u``. The
 grid's corrections are kept exact for 15 ns and then merged like the rest,
 and a neighbour's crosstalk leaves them out, because they are slow and
 crosstalk passes no DC. Each
-step of ``u`` is a linear ramp whose 20 to 80 % time is the bench's rise
-time where the far end's settled level goes up and its fall time where it
-goes down, so a held 0 after a first 0 takes the rise time. The ramp is
-centred on the bench's launch delay for the final-mux phase of that bit.
+step of ``u`` is a linear ramp whose 20 to 80 % time is the driver
+bench's rise time of the de-emphasis code in use where the far end's
+settled level goes up and its fall time where it goes down, so a held 0
+after a first 0 takes the rise time. Where the figures give code 3's edges
+alone, every code takes those. The ramp is centred on the launch delay of
+the ``gclk`` edge that sends the bit, for the pad edge of its direction.
+The forwarded clock's drivers sit at code 0 and take its edges.
 The slicer input is
 
 ``v = VDDQ + sum of steps of u x through step + sum of neighbour steps x FEXT step``
@@ -259,6 +275,14 @@ The sampled part has no noise and no jitter, and both are added only in
 step 2. The rate is therefore an estimate for Gaussian jitter and noise of
 the sizes above, not a count of errors.
 
+A unit test runs this path on a one-slice link over a flat route with an
+alternating byte, where every bit has the same eye and each edge is a
+single crossing. There the 1e-12 edge lies ``7.0345 sqrt(sigma_data^2 +
+sigma_clock^2 + (sigma_v / slope)^2)`` inside the noise-free crossing. The
+margin is held within 0.003 UI of that closed form at 4 and 4 ps, 8 and 4
+ps and 4 and 8 ps rms, and doubling either jitter takes about 0.07 UI
+off it.
+
 Wake
 ----
 
@@ -309,6 +333,15 @@ simulation or the model fails, and when the model binary was not built.
      - codes changed by idle and wake, every slice
    * - ``margin_13db_ui``
      - ``margin_ui`` over the 13 dB route
+   * - ``launch_skew_rise_ps``, ``launch_skew_fall_ps``
+     - pad delay after a ``gclk`` rise less that after a fall at 1.6 Gb/s, on the rising and on the falling data edge, signed, from the launch deck at the bench's corner
+   * - ``launch_skew_ps``
+     - the larger of the two in size
+   * - ``delay_spread_codes``
+     - largest less smallest trained delay code over the 16 slices at 1.6 Gb/s
+
+A line before ``delay_spread_codes`` lists the trained delay codes and the
+number of slices at each, with the range where it is not 0.
 
 The logic bench (``benches/logic.py``) closes the logic's loops around the
 model with the tt figures (``model/figures_tt.json``) and three slices, on
@@ -603,8 +636,9 @@ in the plan.
 
 ``make figures`` runs the script at tt_025C_1v80 through ``signoff sim``
 of a one-bench configuration under ``build/figures`` and writes
-``model/figures_tt.json`` for the logic bench. The file says in its
-``generated`` key how it was made. The slicer deck also prints
+``model/figures_tt.json`` for the logic bench. With ``--corner``, the
+script's ``--runs`` option puts the decks' runs in another folder. The file
+says in its ``generated`` key how it was made. The slicer deck also prints
 ``aperture_ps``, where the slicer samples after its clock's mid crossing.
 
 The launch deck drives 800 MHz through 50 ohm into the real clock gate,
@@ -657,12 +691,15 @@ nominal device, so it is the systematic part only.
    * - ``driver.rise_ps``, ``driver.fall_ps``
      - ps
      - 20 to 80 % pad edges of code 3, inputs driven by the bench's own inverters
-   * - ``driver.launch_data_even_ps``, ``driver.launch_data_odd_ps``
+   * - ``driver.rise_by_code_ps``, ``driver.fall_by_code_ps`` (optional)
      - ps
-     - ``gclk`` rising (even) or falling (odd) edge to the data pad crossing, mean of both data edges
-   * - ``driver.launch_data_even_rise_ps`` and the other three
+     - four values each, the same edges at codes 0 to 3, both or neither, with code 3 within 0.05 ps of ``rise_ps`` and ``fall_ps``. The script writes them when the driver bench prints ``rise_<dB>_ps`` and ``fall_<dB>_ps``, and then needs all eight.
+   * - ``driver.launch_full_after_rise_ps``, ``driver.launch_full_after_fall_ps``
      - ps
-     - the same for each data edge apart
+     - at 1.6 Gb/s, ``gclk`` rising or falling edge to the crossing of the data pad that it sends (d1, d3, d5 and d7 after a rise, d0, d2, d4 and d6 after a fall), mean of both data edges
+   * - ``driver.launch_full_after_rise_rise_ps`` and the other three
+     - ps
+     - the same for each data edge apart, the last word naming the pad's edge
    * - ``driver.launch_clock_rise_ps``, ``driver.launch_clock_fall_ps``
      - ps
      - ``gclk`` rising or falling edge to the crossing of the forwarded pair at the pads

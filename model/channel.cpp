@@ -5,15 +5,20 @@
 
 namespace ulldq {
 
-double EdgeTable::at(double lag, bool rising) const {
-    const std::vector<double>& table = rising ? rise : fall;
-    double x = (lag - delay) / dt;
+namespace {
+
+double read_curve(const EdgeTable& owner, const std::vector<double>& table, double lag) {
+    double x = (lag - owner.delay) / owner.dt;
     if (x <= 0) return 0.0;
     std::size_t index = static_cast<std::size_t>(x);
-    if (index + 1 >= table.size()) return final;
+    if (index + 1 >= table.size()) return owner.final;
     double frac = x - static_cast<double>(index);
     return table[index] + frac * (table[index + 1] - table[index]);
 }
+
+}  // namespace
+
+double EdgeTable::at(double lag, bool rising, int code) const { return read_curve(*this, curve(code, rising), lag); }
 
 EdgeTable::Coarse EdgeTable::coarse_before(long m) const {
     double lag = (static_cast<double>(m) - 0.5) * coarse_step;
@@ -45,6 +50,11 @@ std::vector<double> ramped(const std::vector<double>& step, double dt, double du
 }  // namespace
 
 EdgeTable make_edge_table(const std::vector<double>& step, double dt, double delay, double rise, double fall) {
+    return make_edge_table(step, dt, delay, {rise, rise, rise, rise}, {fall, fall, fall, fall});
+}
+
+EdgeTable make_edge_table(const std::vector<double>& step, double dt, double delay, const std::array<double, 4>& rise,
+                          const std::array<double, 4>& fall) {
     if (step.size() < 16 || !(dt > 0)) throw std::runtime_error("step response is empty or has no time step");
     for (double value : step)
         if (!std::isfinite(value)) throw std::runtime_error("step response holds a value that is not finite");
@@ -52,12 +62,27 @@ EdgeTable make_edge_table(const std::vector<double>& step, double dt, double del
     table.dt = dt;
     table.delay = delay;
     table.final = step.back();
-    table.rise = ramped(step, dt, std::max(rise / 0.6, dt));
-    table.fall = ramped(step, dt, std::max(fall / 0.6, dt));
+
+    // Codes with the same edges share their curves, to keep long tables small
+    for (int code = 0; code < 4; ++code) {
+        int pair = code;
+        for (int earlier = 0; earlier < code; ++earlier)
+            if (rise[earlier] == rise[code] && fall[earlier] == fall[code]) {
+                pair = table.pair_of_code[earlier];
+                break;
+            }
+        if (pair == code) {
+            pair = static_cast<int>(table.curves.size() / 2);
+            table.curves.push_back(ramped(step, dt, std::max(fall[code] / 0.6, dt)));
+            table.curves.push_back(ramped(step, dt, std::max(rise[code] / 0.6, dt)));
+        }
+        table.pair_of_code[code] = pair;
+    }
 
     // Coarse lags up to the first whose slope reaches past the table, where
-    // the value is final and the slope 0
-    double end = table.delay + static_cast<double>(table.rise.size()) * dt + EdgeTable::slope_step;
+    // the value is final and the slope 0. The tail is far slower than any
+    // edge, so it is read through code 0's rising one.
+    double end = table.delay + static_cast<double>(table.size()) * dt + EdgeTable::slope_step;
     long count = static_cast<long>(std::ceil(end / EdgeTable::coarse_step + 0.5)) + 1;
     table.coarse.reserve(static_cast<std::size_t>(count));
     for (long m = 0; m < count; ++m) {
@@ -73,7 +98,7 @@ void Track::set(double time, double level, bool allow_equal) {
     double delta = level - level_;
     if (delta == 0.0 && !allow_equal) return;
     level_ = level;
-    Transition change{time, delta, delta > 0};
+    Transition change{time, delta, delta > 0 ? 1 : 0};
     // Jitter can swap two close changes; keep the list in time order
     auto position = near_.end();
     auto first = near_.begin() + static_cast<std::ptrdiff_t>(first_);
@@ -85,18 +110,20 @@ GridCurve make_grid_curve(const EdgeTable& table, double grid, double span) {
     if (!(grid > 0) || !(span >= 0)) throw std::runtime_error("grid curve without a grid step or span");
     GridCurve curve;
     curve.grid = grid;
+    curve.pair_of_code = table.pair_of_code;
     std::size_t count = static_cast<std::size_t>(std::ceil(span / grid)) + 1;
-    for (std::size_t m = 0; m < count; ++m) {
-        curve.rise.push_back(table.at(static_cast<double>(m) * grid, true));
-        curve.fall.push_back(table.at(static_cast<double>(m) * grid, false));
+    for (const std::vector<double>& own : table.curves) {
+        std::vector<double> read;
+        for (std::size_t m = 0; m < count; ++m) read.push_back(read_curve(table, own, static_cast<double>(m) * grid));
+        curve.curves.push_back(std::move(read));
     }
     return curve;
 }
 
-void Track::add(double time, double delta, long step) {
+void Track::add(double time, double delta, long step, int code) {
     if (delta == 0.0) return;
     level_ += delta;
-    Transition change{time, delta, delta > 0, step};
+    Transition change{time, delta, 2 * (code & 3) + (delta > 0 ? 1 : 0), step};
     auto position = near_.end();
     auto first = near_.begin() + static_cast<std::ptrdiff_t>(first_);
     while (position != first && std::prev(position)->time > time) --position;
@@ -144,11 +171,12 @@ double Track::evaluate(const EdgeTable& table, const GridCurve& curve, long step
     // that lag but for the rounding of the grid's running time. Changes off
     // the grid or past the curve are read from the table.
     double sum = tail_at(table, t);
-    const std::vector<double>* curves[2] = {&curve.fall, &curve.rise};
     const Transition* first = near_.data() + first_;
     for (const Transition* it = near_.data() + near_.size(); it != first;) {
         --it;
-        const std::vector<double>& own = *curves[it->rising ? 1 : 0];
+        int code = it->curve / 2;
+        bool rising = it->curve % 2;
+        const std::vector<double>& own = curve.curves[2 * static_cast<std::size_t>(curve.pair_of_code[code]) + rising];
         long m = step - it->step;
         if (it->step >= 0 && m >= 0 && static_cast<std::size_t>(m) < own.size()) {
             sum += it->delta * own[static_cast<std::size_t>(m)];
@@ -156,7 +184,7 @@ double Track::evaluate(const EdgeTable& table, const GridCurve& curve, long step
         }
         double lag = t - it->time;
         if (lag <= table.delay) continue;
-        sum += it->delta * table.at(lag, it->rising);
+        sum += it->delta * table.at(lag, rising, code);
     }
     return sum;
 }
@@ -167,13 +195,14 @@ namespace {
 // the curve picked by index rather than by a branch, which random data
 // mispredicts half of the time
 struct TableReader {
-    const double* curves[2];
+    const double* curves[8];
     std::size_t size;
     double inverse, delay, final;
 
     explicit TableReader(const EdgeTable& table)
-        : curves{table.fall.data(), table.rise.data()}, size(table.rise.size()), inverse(1.0 / table.dt),
-          delay(table.delay), final(table.final) {}
+        : size(table.size()), inverse(1.0 / table.dt), delay(table.delay), final(table.final) {
+        for (int index = 0; index < 8; ++index) curves[index] = table.curve(index / 2, index % 2).data();
+    }
 
     // start is the time of the read less the table's delay
     double term(const Transition& change, double start) const {
@@ -182,7 +211,7 @@ struct TableReader {
         double x = lag * inverse;
         std::size_t index = static_cast<std::size_t>(x);
         if (index + 1 >= size) return change.delta * final;
-        const double* curve = curves[change.rising ? 1 : 0] + index;
+        const double* curve = curves[change.curve] + index;
         double frac = x - static_cast<double>(index);
         return change.delta * (curve[0] + frac * (curve[1] - curve[0]));
     }
@@ -193,7 +222,7 @@ struct TableReader {
     double inside(const Transition& change, double start) const {
         double x = (start - change.time) * inverse;
         long index = static_cast<long>(x);
-        const double* curve = curves[change.rising ? 1 : 0] + index;
+        const double* curve = curves[change.curve] + index;
         double frac = x - static_cast<double>(index);
         return change.delta * (curve[0] + frac * (curve[1] - curve[0]));
     }
@@ -332,9 +361,9 @@ void SwitchedSource::commit(double time, bool change) {
     double source = (end_.emf - extra * history) / (1.0 + extra * tables_->admittance);
     double delta = source - level();
     if (change) {
-        if (delta != 0.0) changes_.add(time, delta);
+        if (delta != 0.0) changes_.add(time, delta, -1, end_.code);
     } else if (std::fabs(delta) > threshold) {
-        corrections_.add(time, delta, grid_step_);
+        corrections_.add(time, delta, grid_step_, end_.code);
     }
     if (++commits_ % 16 == 0) corrections_.prune(time - 1e-9, tables_->span);
 }

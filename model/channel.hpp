@@ -23,11 +23,17 @@ struct EdgeTable {
     double dt = 0;
     double delay = 0;
     double final = 0;
-    std::vector<double> rise;
-    std::vector<double> fall;
+    // Responses through each distinct edge, falling then rising, and the
+    // pair that each de-emphasis code takes
+    std::vector<std::vector<double>> curves;
+    std::array<int, 4> pair_of_code{};
     std::vector<Coarse> coarse;
 
-    double at(double lag, bool rising) const;
+    std::size_t size() const { return curves.empty() ? 0 : curves[0].size(); }
+    const std::vector<double>& curve(int code, bool rising) const {
+        return curves[2 * static_cast<std::size_t>(pair_of_code[code & 3]) + (rising ? 1 : 0)];
+    }
+    double at(double lag, bool rising, int code = 0) const;
     Coarse coarse_at(long m) const {
         if (m >= 0 && static_cast<std::size_t>(m) < coarse.size()) return coarse[static_cast<std::size_t>(m)];
         return m >= 0 ? Coarse{final, 0.0} : coarse_before(m);
@@ -36,21 +42,25 @@ struct EdgeTable {
 };
 
 // rise and fall are 20 to 80 % times of the pad; the source ramp is linear,
-// so it lasts rise / 0.6.
+// so it lasts rise / 0.6. Every code takes the one pair of edges.
 EdgeTable make_edge_table(const std::vector<double>& step, double dt, double delay, double rise, double fall);
+// Edges of each de-emphasis code
+EdgeTable make_edge_table(const std::vector<double>& step, double dt, double delay, const std::array<double, 4>& rise,
+                          const std::array<double, 4>& fall);
 
 struct Transition {
     double time;     // s, start of the source edge
     double delta;    // V, change of the source voltage
-    bool rising;
+    int curve;       // 2 code + rising
     long step = -1;  // index on a source's update grid, or -1 off the grid
 };
 
-// An edge table read at whole steps of an update grid, entry m at lag m grid
+// An edge table read at whole steps of an update grid, entry m at lag m grid,
+// a curve for each of the table's
 struct GridCurve {
     double grid = 0;
-    std::vector<double> rise;
-    std::vector<double> fall;
+    std::vector<std::vector<double>> curves;
+    std::array<int, 4> pair_of_code{};
 };
 
 GridCurve make_grid_curve(const EdgeTable& table, double grid, double span);
@@ -60,8 +70,11 @@ GridCurve make_grid_curve(const EdgeTable& table, double grid, double span);
 struct End {
     double emf = 0;          // V
     double resistance = 0;   // ohm
+    int code = 0;            // de-emphasis code, whose edges the change takes
 
-    bool operator==(const End& other) const { return emf == other.emf && resistance == other.resistance; }
+    bool operator==(const End& other) const {
+        return emf == other.emf && resistance == other.resistance && code == other.code;
+    }
 };
 
 // The source voltage of one driver as a list of its changes. Changes older
@@ -78,7 +91,8 @@ public:
     explicit Track(double exact_window = 40e-9) : exact_window_(exact_window) {}
 
     void set(double time, double level, bool allow_equal = false);
-    void add(double time, double delta, long step = -1);
+    // A change through the edges of a de-emphasis code
+    void add(double time, double delta, long step = -1, int code = 0);
     double level() const { return level_; }
     double evaluate(const EdgeTable& table, double t) const;
     // The same sum at step of the curve's grid (t), with the changes on that

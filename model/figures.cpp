@@ -88,16 +88,29 @@ Figures read_figures(const std::string& path) {
     }
     out.rise = 1e-12 * number(driver, "rise_ps", 1, 500);
     out.fall = 1e-12 * number(driver, "fall_ps", 1, 500);
-    out.launch_data[even] = 1e-12 * number(driver, "launch_data_even_ps", 0, 2000);
-    out.launch_data[odd] = 1e-12 * number(driver, "launch_data_odd_ps", 0, 2000);
-    // Rising and falling pad edges cross at their own times where the bench gives them
-    for (int phase = 0; phase < 2; ++phase) {
-        std::string head = phase == even ? "launch_data_even" : "launch_data_odd";
-        for (int rising = 0; rising < 2; ++rising) {
-            std::string key = head + (rising ? "_rise_ps" : "_fall_ps");
-            out.launch_edge[phase][rising] =
-                driver.has(key) ? 1e-12 * number(driver, key, 0, 2000) : out.launch_data[phase];
+    // Edges of each code go together or not at all. Without them every code
+    // takes code 3's edges, as the driver bench gave before it measured each.
+    out.edges_by_code = driver.has("rise_by_code_ps") || driver.has("fall_by_code_ps");
+    if (out.edges_by_code) {
+        auto rises = numbers(driver, "rise_by_code_ps", 4, 1, 500);
+        auto falls = numbers(driver, "fall_by_code_ps", 4, 1, 500);
+        for (int code = 0; code < 4; ++code) {
+            out.code_rise[code] = 1e-12 * rises[code];
+            out.code_fall[code] = 1e-12 * falls[code];
         }
+        if (!(std::fabs(out.code_rise[3] - out.rise) <= 0.05e-12 && std::fabs(out.code_fall[3] - out.fall) <= 0.05e-12))
+            throw std::runtime_error(path + ": code 3's edges differ from rise_ps and fall_ps");
+    } else {
+        out.code_rise.fill(out.rise);
+        out.code_fall.fill(out.fall);
+    }
+
+    // LAUNCH
+    for (int edge = 0; edge < 2; ++edge) {
+        std::string head = edge == after_rise ? "launch_full_after_rise" : "launch_full_after_fall";
+        out.launch_data[edge] = 1e-12 * number(driver, head + "_ps", 0, 2000);
+        out.launch_edge[edge][1] = 1e-12 * number(driver, head + "_rise_ps", 0, 2000);
+        out.launch_edge[edge][0] = 1e-12 * number(driver, head + "_fall_ps", 0, 2000);
     }
     // The side that drives must be far stronger than the side that is off,
     // so a state read with its legs swapped fails here.
@@ -191,7 +204,7 @@ DriverState driver_state(int bit, int previous) {
 
 End Figures::end(int code, DriverState state) const {
     double up = 1.0 / pull_up.at(code & 3)[state], down = 1.0 / pull_down.at(code & 3)[state];
-    return End{vddq * up / (up + down) - vddq, 1.0 / (up + down)};
+    return End{vddq * up / (up + down) - vddq, 1.0 / (up + down), code & 3};
 }
 
 bool Figures::has_rate(Rate rate) const {

@@ -12,8 +12,14 @@ enum Rate { full = 0, half = 1 };
 enum Slicer { even = 0, odd = 1 };
 // A 1 after a 1, a 1 after a 0, a 0 after a 1, a 0 after a 0
 enum DriverState { state_high = 0, state_rise = 1, state_fall = 2, state_held = 3 };
+// The gated-clock edge that sends a bit through the serialiser's final mux
+enum LaunchEdge { after_rise = 0, after_fall = 1 };
 
 DriverState driver_state(int bit, int previous);
+
+// The final mux passes d0, d2, d4 and d6 while gclk is low and d1, d3, d5
+// and d7 while it is high, so the even bits of a byte leave after a fall.
+inline LaunchEdge sending_edge(int bit_in_byte) { return bit_in_byte % 2 ? after_rise : after_fall; }
 
 struct ClockUnits {
     bool present = false;
@@ -35,8 +41,11 @@ struct Figures {
     std::array<double, 4> high{};     // V
     std::array<double, 4> first_zero{};
     std::array<double, 4> held_zero{};
-    double rise = 0;                  // s, 20 to 80 %
+    double rise = 0;                  // s, 20 to 80 %, code 3
     double fall = 0;
+    std::array<double, 4> code_rise{};   // s, 20 to 80 %, per de-emphasis code
+    std::array<double, 4> code_fall{};
+    bool edges_by_code = false;       // false where the file gives code 3's edges alone
 
     // DRIVER AND ODT ENDS
     std::array<std::array<double, 4>, 4> pull_up{};    // ohm, [code][state]
@@ -45,9 +54,9 @@ struct Figures {
     double odt = 0;                   // ohm
     double odt_cap = 0;               // F
 
-    // LAUNCH, gated clock edge to the TX pad
-    std::array<double, 2> launch_data{};   // s, even and odd final-mux phase
-    std::array<std::array<double, 2>, 2> launch_edge{};  // s, [phase][rising], pad crossing of each edge
+    // LAUNCH AT 1.6 GB/S, gated clock edge to the TX pad
+    std::array<double, 2> launch_data{};   // s, [LaunchEdge], mean of the pad's two edges
+    std::array<std::array<double, 2>, 2> launch_edge{};  // s, [LaunchEdge][rising], pad crossing of each edge
     std::array<double, 2> launch_clock{};  // s, rising and falling forwarded-clock edge
 
     // SLICER
@@ -69,6 +78,7 @@ struct Figures {
 
     bool has_rate(Rate rate) const;
     End end(int code, DriverState state) const;
+    double edge(int code, bool rising) const { return rising ? code_rise.at(code & 3) : code_fall.at(code & 3); }
     // RX pad to the instant the slicer samples, composed from the unit weights
     double insertion(Rate rate, int range, Slicer slicer, int delay, int duty) const;
     double reference(Slicer slicer, int code) const;

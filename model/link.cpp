@@ -8,9 +8,12 @@ namespace ulldq {
 
 namespace {
 
-double half_ramp(const Figures& figures, bool rising) {
-    return 0.5 * (rising ? figures.rise : figures.fall) / 0.6;
-}
+// Bits queued in the serialiser ahead of a byte. A byte and one bit put d0
+// in an odd slot, after a gclk fall, as the final mux sends it.
+constexpr std::size_t serial_depth = 9;
+
+// The forwarded clock's drivers sit at code 0
+double half_ramp(const Figures& figures, bool rising, int code = 0) { return 0.5 * figures.edge(code, rising) / 0.6; }
 
 std::vector<double> with_pole(const std::vector<double>& step, double dt, double pole) {
     if (!(pole > 0)) return step;
@@ -49,12 +52,12 @@ Channel make_channel(const std::vector<double>& through, const std::vector<doubl
     tables.grid = grid;
     tables.span = dt * static_cast<double>(through.size()) + delay;
     tables.through = make_edge_table(with_flat_loss(with_pole(through, dt, extra_pole), flat_loss_db), dt, delay,
-                                     figures.rise, figures.fall);
+                                     figures.code_rise, figures.code_fall);
     tables.fext = make_edge_table(with_flat_loss(with_pole(fext, dt, extra_pole), flat_loss_db), dt, delay,
-                                  figures.rise, figures.fall);
+                                  figures.code_rise, figures.code_fall);
     std::vector<double> history(current.size());
     for (std::size_t i = 0; i < current.size(); ++i) history[i] = current[i] - tables.admittance;
-    tables.current = make_edge_table(history, dt, 0.0, figures.rise, figures.fall);
+    tables.current = make_edge_table(history, dt, 0.0, figures.code_rise, figures.code_fall);
     channel.span = dt * static_cast<double>(through.size()) + delay;
 
     // Forwarded-clock crossing: a 0 dB driver toggling every tick until the
@@ -352,7 +355,7 @@ void Link::word_clock_edge(bool rising) {
         // Dividers and FIFO pointers reset while the gate is shut
         if (pins.div_rst && !slice.gate_open) {
             slice.tx_slot = 0;
-            slice.serial.assign(8, 1);
+            slice.serial.assign(serial_depth, 1);
             slice.rx_count = 0;
             slice.rx_phase = 0;
             slice.shift = 0;
@@ -373,7 +376,7 @@ void Link::slot(int index, Slice& slice) {
     Pins& pins = slice.pins;
     double t = now();
     long k = slice.tx_slot++;
-    if (slice.serial.size() < 8) slice.serial.resize(8, 1);
+    if (slice.serial.size() < serial_depth) slice.serial.resize(serial_depth, 1);
 
     // TX byte clock
     if (k % 8 == 0) {
@@ -394,8 +397,12 @@ void Link::slot(int index, Slice& slice) {
     End target = pins.drv_oe ? end(slice, bit, slice.last_bit) : figures_.end(pins.de & 3, state_high);
     bool rising = slice.source.rising(target);
     int phase = static_cast<int>(k % 2);
-    double launch = t + figures_.launch_edge[phase][rising] + (phase ? options_.tx_duty_error : 0.0)
-                    - half_ramp(figures_, rising) + gauss(slice, options_.data_jitter);
+    // Slots start on a gclk rise. At 0.8 Gb/s both edges of the divided
+    // select follow a gclk rise, so every bit takes the after-rise delays
+    // until the launch deck measures that rate.
+    LaunchEdge sender = phase == 0 || slice.rate_half ? after_rise : after_fall;
+    double launch = t + figures_.launch_edge[sender][rising] + (sender == after_fall ? options_.tx_duty_error : 0.0)
+                    - half_ramp(figures_, rising, target.code) + gauss(slice, options_.data_jitter);
     slice.source.schedule(launch, target);
     slice.last_bit = pins.drv_oe ? bit : 1;
     slice.sent_bits[k % 1024] = bit;
@@ -511,6 +518,44 @@ void Link::evaluate_pending(int index, Slice& slice, double before) {
         for (double& value : row) value = sign * (value - vref);
         sampled.samples.push_back(std::move(row));
     }
+}
+
+// MARGINS
+
+std::vector<SlicerMargin> measure_margins(Link& link, int bits, long max_words) {
+    bool impairments = link.options().impairments;
+    link.set_impairments(false);
+    SamplingPlan plan;
+    plan.bits = bits;
+    link.start_sampling(plan);
+    long start = link.now_tick();
+    while (!link.sampling_done()) {
+        if ((link.now_tick() - start) / Link::ticks_per_word > max_words)
+            throw std::runtime_error("margin sampling did not collect its bits in time");
+        link.run_words(8);
+    }
+    link.set_impairments(impairments);
+
+    const LinkOptions& options = link.options();
+    double jitter = std::hypot(options.data_jitter, options.clock_jitter);
+    std::vector<SlicerMargin> out;
+    for (int i = 0; i < link.slices(); ++i)
+        for (int s = 0; s < 2; ++s) {
+            const Sampled& sampled = link.sampled(i, static_cast<Slicer>(s));
+            SlicerMargin margin;
+            margin.slice = i;
+            margin.slicer = static_cast<Slicer>(s);
+            margin.ui = sampled.step * link.plan().points_per_ui;
+            margin.tub = bathtub(sampled, jitter, options.noise, link.figures().sensitivity);
+            out.push_back(margin);
+        }
+    return out;
+}
+
+double worst_ui(const std::vector<SlicerMargin>& margins) {
+    std::vector<double> values;
+    for (const SlicerMargin& m : margins) values.push_back(m.tub.margin / m.ui);
+    return worst_margin(values);
 }
 
 }  // namespace ulldq

@@ -100,7 +100,7 @@ struct LinkOptions {
     // Impairments of the logic bench, added to every slice
     double clock_phase = 0;        // s, on both slicers' sampling instants
     double rx_duty_error = 0;      // s, on the odd slicer alone
-    double tx_duty_error = 0;      // s, on the odd final-mux phase's data launch
+    double tx_duty_error = 0;      // s, on the data launched after a gclk fall
     double delay_scale = 1;        // on each delay-line step
     double duty_scale = 1;         // on each duty step
     double bclk_tx_lag = 0.5;      // ticks from the gated clock edge to bclk_tx
@@ -163,7 +163,8 @@ public:
     int word_byte(int slice, int half) const { return slices_[slice].word_bytes[half]; }
     double reference(int slice, Slicer slicer, double t) const;
     double slicer_offset(int slice, Slicer slicer) const { return slices_[slice].offset[slicer]; }
-    // Final-mux phase of the TX bits that a slicer samples at the present codes
+    // Gated-clock edge (a LaunchEdge) that sent the TX bits that a slicer
+    // samples at the present codes
     int sampled_phase(int slice, Slicer slicer) const;
 
     // Insertion delay of a slicer for the slice's present codes
@@ -252,5 +253,19 @@ private:
     long word_ = 0;
     SamplingPlan plan_;
 };
+
+// MARGINS
+
+struct SlicerMargin {
+    int slice;
+    Slicer slicer;
+    Bathtub tub;
+    double ui;
+};
+
+// Noise-free samples of the running data, with the jitter and noise of the
+// options added analytically
+std::vector<SlicerMargin> measure_margins(Link& link, int bits, long max_words);
+double worst_ui(const std::vector<SlicerMargin>& margins);
 
 }  // namespace ulldq

@@ -81,44 +81,6 @@ void start_mission(Link& link, uint64_t seed) {
     link.run_words(16);
 }
 
-// MARGINS
-
-std::vector<SlicerMargin> measure_margins(Link& link, int bits, long max_words) {
-    bool impairments = link.options().impairments;
-    link.set_impairments(false);
-    SamplingPlan plan;
-    plan.bits = bits;
-    link.start_sampling(plan);
-    long start = link.now_tick();
-    while (!link.sampling_done()) {
-        if ((link.now_tick() - start) / Link::ticks_per_word > max_words)
-            throw std::runtime_error("margin sampling did not collect its bits in time");
-        link.run_words(8);
-    }
-    link.set_impairments(impairments);
-
-    const LinkOptions& options = link.options();
-    double jitter = std::hypot(options.data_jitter, options.clock_jitter);
-    std::vector<SlicerMargin> out;
-    for (int i = 0; i < link.slices(); ++i)
-        for (int s = 0; s < 2; ++s) {
-            const Sampled& sampled = link.sampled(i, static_cast<Slicer>(s));
-            SlicerMargin margin;
-            margin.slice = i;
-            margin.slicer = static_cast<Slicer>(s);
-            margin.ui = sampled.step * link.plan().points_per_ui;
-            margin.tub = bathtub(sampled, jitter, options.noise, link.figures().sensitivity);
-            out.push_back(margin);
-        }
-    return out;
-}
-
-double worst_ui(const std::vector<SlicerMargin>& margins) {
-    std::vector<double> values;
-    for (const SlicerMargin& m : margins) values.push_back(m.tub.margin / m.ui);
-    return worst_margin(values);
-}
-
 // WORD LOG
 
 void WordLog::record(Link& link) {

@@ -83,18 +83,6 @@ Training wait_trained(Link& link, long max_words, const WordHook& each_word = {}
 // neighbours' data is not aligned with the victim's
 void start_mission(Link& link, uint64_t seed);
 
-struct SlicerMargin {
-    int slice;
-    Slicer slicer;
-    Bathtub tub;
-    double ui;
-};
-
-// Noise-free samples of the running mission data, with the jitter and
-// noise of the options added analytically
-std::vector<SlicerMargin> measure_margins(Link& link, int bits, long max_words);
-double worst_ui(const std::vector<SlicerMargin>& margins);
-
 // TX and RX words on the word clock, for whole-word comparison
 class WordLog {
 public:

@@ -111,5 +111,72 @@ class LogicOutput(unittest.TestCase):
                 logic.tally(bad)
 
 
+class CodeEdges(unittest.TestCase):
+    EDGES = {f"{edge}_{db}_ps": value for edge, base in (("rise", 100.0), ("fall", 60.0))
+             for db, value in zip(figures.CODES, (base + 40, base + 25, base + 10, base))}
+    CODE3 = {"rise_ps": 100.0, "fall_ps": 60.0}
+
+    def test_edges_of_each_code(self):
+        out = figures.code_edges(dict(self.CODE3, **self.EDGES))
+        self.assertEqual(out["rise_by_code_ps"], [140.0, 125.0, 110.0, 100.0])
+        self.assertEqual(out["fall_by_code_ps"], [100.0, 85.0, 70.0, 60.0])
+
+    def test_driver_bench_without_them(self):
+        # Code 3's edges alone pass only until the per-code names are required
+        if figures.CODE_EDGES_REQUIRED:
+            with self.assertRaises(figures.FigureError):
+                figures.code_edges(dict(self.CODE3))
+        else:
+            self.assertEqual(figures.code_edges(dict(self.CODE3)), {})
+
+    def test_one_missing_code_fails(self):
+        for name in self.EDGES:
+            partial = dict(self.CODE3, **self.EDGES)
+            del partial[name]
+            with self.assertRaises(figures.FigureError, msg=name):
+                figures.code_edges(partial)
+
+    def test_out_of_range_or_disagreeing_code_three_fails(self):
+        for name, value in (("rise_2_ps", 700.0), ("fall_0_ps", 0.5), ("rise_6_ps", 101.0)):
+            with self.assertRaises(figures.FigureError, msg=name):
+                figures.code_edges(dict(self.CODE3, **dict(self.EDGES, **{name: value})))
+
+
+class BenchPrints(unittest.TestCase):
+    DRIVER = {"launch_full_after_rise_rise_ps": 640.0, "launch_full_after_rise_fall_ps": 560.0,
+              "launch_full_after_fall_rise_ps": 575.0, "launch_full_after_fall_fall_ps": 570.0}
+
+    def test_launch_skew(self):
+        skew = model.launch_skew({"driver": self.DRIVER})
+        self.assertAlmostEqual(skew["launch_skew_rise_ps"], 65.0)
+        self.assertAlmostEqual(skew["launch_skew_fall_ps"], -10.0)
+        self.assertAlmostEqual(skew["launch_skew_ps"], 65.0)
+        other = dict(self.DRIVER, launch_full_after_fall_fall_ps=600.0)
+        self.assertAlmostEqual(model.launch_skew({"driver": other})["launch_skew_ps"], 65.0)
+        other = dict(self.DRIVER, launch_full_after_fall_fall_ps=660.0)
+        self.assertAlmostEqual(model.launch_skew({"driver": other})["launch_skew_ps"], 100.0)
+
+    def test_old_launch_names_fail(self):
+        with self.assertRaises(KeyError):
+            model.launch_skew({"driver": {"launch_data_even_rise_ps": 1.0}})
+
+    def test_delay_positions(self):
+        every = [{"delay": 31, "range": 0, "rate_half": 0}] * 11 + [{"delay": 84, "range": 0, "rate_half": 0}] * 5
+        spread, counts = model.delay_positions({"every_slice": every})
+        self.assertEqual(spread, 53)
+        self.assertEqual(counts, {(0, 31): 11, (0, 84): 5})
+        line = model.positions_line(counts)
+        self.assertIn("11 at 31", line)
+        self.assertIn("5 at 84", line)
+        self.assertEqual(model.parse_figures(f"delay_spread_codes = {spread}\n", "test"), {"delay_spread_codes": 53.0})
+        with self.assertRaises(model.ModelError):
+            model.parse_figures(line + "\n", "test")
+
+    def test_no_slices_or_half_rate_fails(self):
+        for codes in ({}, {"every_slice": []}, {"every_slice": [{"delay": 3, "range": 0, "rate_half": 1}]}):
+            with self.assertRaises(model.ModelError):
+                model.delay_positions(codes)
+
+
 if __name__ == "__main__":
     unittest.main()

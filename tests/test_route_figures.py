@@ -79,12 +79,12 @@ class LaunchTest(unittest.TestCase):
 
     def test_known_delays(self):
         out = mf.launch_delays(launch_table(DATA, CLOCK), VDD, settle=5e-9)
-        self.assertAlmostEqual(out["launch_data_even_rise_ps"], 480, delta=0.5)
-        self.assertAlmostEqual(out["launch_data_even_fall_ps"], 470, delta=0.5)
-        self.assertAlmostEqual(out["launch_data_odd_rise_ps"], 500, delta=0.5)
-        self.assertAlmostEqual(out["launch_data_odd_fall_ps"], 455, delta=0.5)
-        self.assertAlmostEqual(out["launch_data_even_ps"], 475, delta=0.5)
-        self.assertAlmostEqual(out["launch_data_odd_ps"], 477.5, delta=0.5)
+        self.assertAlmostEqual(out["launch_full_after_rise_rise_ps"], 480, delta=0.5)
+        self.assertAlmostEqual(out["launch_full_after_rise_fall_ps"], 470, delta=0.5)
+        self.assertAlmostEqual(out["launch_full_after_fall_rise_ps"], 500, delta=0.5)
+        self.assertAlmostEqual(out["launch_full_after_fall_fall_ps"], 455, delta=0.5)
+        self.assertAlmostEqual(out["launch_full_after_rise_ps"], 475, delta=0.5)
+        self.assertAlmostEqual(out["launch_full_after_fall_ps"], 477.5, delta=0.5)
         self.assertAlmostEqual(out["launch_clock_rise_ps"], 530, delta=0.5)
         self.assertAlmostEqual(out["launch_clock_fall_ps"], 515, delta=0.5)
 
@@ -92,10 +92,10 @@ class LaunchTest(unittest.TestCase):
         data = {("rise", "rise"): 455e-12, ("rise", "fall"): 500e-12, ("fall", "rise"): 470e-12,
                 ("fall", "fall"): 480e-12}
         out = mf.launch_delays(launch_table(data, {"rise": 515e-12, "fall": 530e-12}), VDD, settle=5e-9)
-        self.assertAlmostEqual(out["launch_data_even_rise_ps"], 455, delta=0.5)
-        self.assertAlmostEqual(out["launch_data_even_fall_ps"], 500, delta=0.5)
-        self.assertAlmostEqual(out["launch_data_odd_rise_ps"], 470, delta=0.5)
-        self.assertAlmostEqual(out["launch_data_odd_fall_ps"], 480, delta=0.5)
+        self.assertAlmostEqual(out["launch_full_after_rise_rise_ps"], 455, delta=0.5)
+        self.assertAlmostEqual(out["launch_full_after_rise_fall_ps"], 500, delta=0.5)
+        self.assertAlmostEqual(out["launch_full_after_fall_rise_ps"], 470, delta=0.5)
+        self.assertAlmostEqual(out["launch_full_after_fall_fall_ps"], 480, delta=0.5)
         self.assertAlmostEqual(out["launch_clock_rise_ps"], 515, delta=0.5)
         self.assertAlmostEqual(out["launch_clock_fall_ps"], 530, delta=0.5)
 
@@ -104,7 +104,7 @@ class LaunchTest(unittest.TestCase):
         # is found from dout and not from the pad.
         data = {key: value + 250e-12 for key, value in DATA.items()}
         out = mf.launch_delays(launch_table(data, CLOCK), VDD, settle=5e-9)
-        self.assertAlmostEqual(out["launch_data_odd_rise_ps"], 750, delta=0.5)
+        self.assertAlmostEqual(out["launch_full_after_fall_rise_ps"], 750, delta=0.5)
 
     def test_unsteady_stream_fails(self):
         with self.assertRaises(mf.FigureError):
@@ -137,8 +137,8 @@ class LaunchTest(unittest.TestCase):
         out = mf.launch_delays(table, VDD, settle=5e-9, edges=mf.gate_edges(table, VDD))
         self.assertAlmostEqual(out["launch_clock_rise_ps"], 530, delta=0.5)
         self.assertAlmostEqual(out["launch_clock_fall_ps"], 503, delta=0.5)
-        self.assertAlmostEqual(out["launch_data_odd_rise_ps"], 488, delta=0.5)
-        self.assertAlmostEqual(out["launch_data_even_rise_ps"], 480, delta=0.5)
+        self.assertAlmostEqual(out["launch_full_after_fall_rise_ps"], 488, delta=0.5)
+        self.assertAlmostEqual(out["launch_full_after_rise_rise_ps"], 480, delta=0.5)
 
     def test_gate_edges_without_input_clock_fail(self):
         table = launch_table(DATA, CLOCK)

@@ -1,6 +1,7 @@
 #include <cmath>
 #include <cstdio>
 #include <functional>
+#include <memory>
 #include <random>
 #include <stdexcept>
 #include <string>
@@ -411,6 +412,191 @@ void test_matched_step() {
           "a state with its pull-up and pull-down swapped fails");
 }
 
+// EDGES OF EACH CODE
+void test_code_edges() {
+    Figures figures = read_figures(cases_dir + "/figures_code_edges.json");
+    check(figures.edges_by_code && std::fabs(figures.edge(1, true) - 50e-12) < 1e-18
+              && std::fabs(figures.edge(2, false) - 65e-12) < 1e-18 && std::fabs(figures.rise - 60e-12) < 1e-18,
+          "each code's edges are read beside code 3's");
+    Figures plain = read_figures(cases_dir + "/figures_good.json");
+    check(!plain.edges_by_code && plain.edge(0, true) == plain.rise && plain.edge(1, false) == plain.fall,
+          "a file with code 3's edges alone gives them to every code");
+    for (const char* name : {"figures_code_rise_only.json", "figures_code_edge_range.json", "figures_code_three.json"}) {
+        std::string path = cases_dir + "/" + name;
+        check(throws([&] { read_figures(path); }), std::string("garbled code edges fail: ") + name);
+    }
+
+    // A flat route: the pad's 20 to 80 % time is the code's own rise or fall
+    std::vector<double> step(20000, 0.5), quiet(20000, 0.0);
+    std::vector<double> current(step.size(), 1.0 / 80.0);
+    Channel channel = make_channel(step, quiet, current, 1e-12, 100e-12, 40.0, 40.0, figures);
+    double worst = 0;
+    for (int code = 0; code < 4; ++code)
+        for (bool rising : {true, false}) {
+            SwitchedSource source;
+            source.reset(channel.tables, figures.end(code, rising ? state_fall : state_high));
+            source.schedule(1e-9, figures.end(code, rising ? state_rise : state_fall));
+            source.advance(3e-9);
+            double low = source.through(0.5e-9), high = source.through(2.5e-9);
+            auto when = [&](double fraction) -> double {
+                double level = low + fraction * (high - low);
+                for (double t = 1e-9; t < 2.5e-9; t += 0.1e-12)
+                    if ((source.through(t) - level) * (high - low) >= 0) return t;
+                return NAN;
+            };
+            double edge = when(0.8) - when(0.2);
+            worst = std::max(worst, std::fabs(edge - figures.edge(code, rising)));
+        }
+    check(worst < 0.5e-12, "every code's pad edge keeps its own 20 to 80 % time (worst "
+                               + std::to_string(worst * 1e12) + " ps off)");
+}
+
+// LINK WITHOUT THE LOGIC
+// Opens the gate at once and sends one byte over and over at fixed codes
+class FixedLogic : public Logic {
+public:
+    FixedLogic(uint8_t byte, int delay) : byte_(byte), delay_(delay) {}
+    void eval(Pins& pins) override {
+        pins.gate_en = pins.drv_oe = pins.ck_en = pins.odt_en = pins.ref_en = true;
+        pins.tx_byte = byte_;
+        pins.de = 0;
+        pins.ref_even = pins.ref_odd = 27;    // 1.35 V, the middle of the flat route's swing
+        pins.delay = static_cast<uint8_t>(delay_);
+    }
+
+private:
+    uint8_t byte_;
+    int delay_;
+};
+
+std::unique_ptr<Link> fixed_link(const Figures& figures, const Channel& channel, uint8_t byte, int delay,
+                                 double data_jitter = 0, double clock_jitter = 0, double noise = 0) {
+    LinkOptions options;
+    options.slices = 1;
+    options.offsets = {{0.0, 0.0}};
+    options.data_jitter = data_jitter;
+    options.clock_jitter = clock_jitter;
+    options.noise = noise;
+    return std::make_unique<Link>(figures, channel, options,
+                                  [=](int) { return std::make_unique<FixedLogic>(byte, delay); });
+}
+
+// Crossing of a level by the slicer input between two times, and its sense
+double crossing(const Link& link, double level, double from, double to, bool& rising) {
+    double previous = link.slicer_input(0, from) - level;
+    for (double t = from + 0.5e-12; t <= to; t += 0.5e-12) {
+        double v = link.slicer_input(0, t) - level;
+        if ((previous < 0) != (v < 0)) {
+            rising = v > previous;
+            return t - 0.5e-12 * v / (v - previous);
+        }
+        previous = v;
+    }
+    return NAN;
+}
+
+// A skew on the bits sent after a gclk rise moves d1, d3, d5 and d7 alone.
+// With 0x55 those bits are the 0s, with 0xaa the 1s, so the test needs no
+// knowledge of the slots that carry them.
+void test_launch_edges() {
+    Figures plain = read_figures(cases_dir + "/figures_good.json");
+    Figures skewed = plain;
+    for (double& delay : skewed.launch_edge[after_rise]) delay += 40e-12;
+    skewed.launch_data[after_rise] += 40e-12;
+    std::vector<double> step(20000, 0.5), quiet(20000, 0.0);
+    std::vector<double> current(step.size(), 1.0 / 80.0);
+    Channel channel = make_channel(step, quiet, current, 1e-12, 100e-12, 40.0, 40.0, plain);
+
+    for (int byte : {0x55, 0xaa}) {
+        auto before = fixed_link(plain, channel, static_cast<uint8_t>(byte), 0);
+        auto after = fixed_link(skewed, channel, static_cast<uint8_t>(byte), 0);
+        before->run_ticks(64);
+        after->run_ticks(64);
+        int odd_moved = 0, even_still = 0, other = 0;
+        for (int k = 17; k < 57; ++k) {
+            double from = k * Link::tick + 200e-12, to = from + Link::tick;
+            bool rising = false, rising_after = false;
+            double shift = crossing(*after, 1.35, from, to, rising_after) - crossing(*before, 1.35, from, to, rising);
+            // A rising crossing starts a 1
+            bool odd_bit = rising == (byte == 0xaa);
+            if (odd_bit && std::fabs(shift - 40e-12) < 0.5e-12)
+                ++odd_moved;
+            else if (!odd_bit && std::fabs(shift) < 0.5e-12)
+                ++even_still;
+            else
+                ++other;
+        }
+        char label[120];
+        std::snprintf(label, sizeof label, "byte 0x%02x: %d odd bits moved by 40 ps, %d even bits still, %d other",
+                      byte, odd_moved, even_still, other);
+        check(odd_moved == 20 && even_still == 20 && other == 0, label);
+    }
+}
+
+// MARGIN AGAINST ITS CLOSED FORM
+// An alternating byte on a flat route gives every bit the same eye, whose
+// edges are single crossings. The 1e-12 edge then lies Q^-1(1e-12) sigma
+// inside the crossing, with sigma the hypot of data jitter, clock jitter
+// and the noise over the edge's slope.
+void test_margin_closed_form() {
+    Figures figures = read_figures(cases_dir + "/figures_good.json");
+    std::vector<double> step(20000, 0.5), quiet(20000, 0.0);
+    std::vector<double> current(step.size(), 1.0 / 80.0);
+    Channel channel = make_channel(step, quiet, current, 1e-12, 100e-12, 40.0, 40.0, figures);
+
+    // The delay code that puts the even slicer nearest the middle of a bit
+    double data = 0.5 * (figures.launch_data[0] + figures.launch_data[1]) + 100e-12 + 0.5 * Link::tick;
+    int delay = 0;
+    double best = 1;
+    for (int code = 0; code < 128; ++code) {
+        double lag = clock_arrival(figures, channel, 0) + figures.insertion(full, 0, even, code, 0) - data;
+        double off = std::fabs(lag - Link::tick * std::round(lag / Link::tick));
+        if (off < best) {
+            best = off;
+            delay = code;
+        }
+    }
+
+    const double q = 7.0345;   // Q^-1(1e-12)
+    const double noise = 2e-3;
+    struct Case {
+        double data, clock;
+    } cases[] = {{4e-12, 4e-12}, {8e-12, 4e-12}, {4e-12, 8e-12}};
+    double margins[3] = {0, 0, 0};
+    for (int c = 0; c < 3; ++c) {
+        auto link = fixed_link(figures, channel, 0x55, delay, cases[c].data, cases[c].clock, noise);
+        link->run_ticks(160);
+        std::vector<SlicerMargin> found = measure_margins(*link, 32, 2000);
+
+        // Clean crossings and slopes on each side of each slicer's eye
+        double expected = 1;
+        for (const SlicerMargin& m : found) {
+            const Sampled& sampled = link->sampled(0, m.slicer);
+            const std::vector<double>& row = sampled.samples.front();
+            double sigma_time = std::hypot(cases[c].data, cases[c].clock);
+            for (int side : {-1, 1}) {
+                int k = sampled.centre;
+                while (k + side >= 0 && k + side < static_cast<int>(row.size())
+                       && row[k + side] - figures.sensitivity > 0)
+                    k += side;
+                double inside = row[k] - figures.sensitivity, outside = row[k + side] - figures.sensitivity;
+                double distance = (std::abs(k - sampled.centre) + inside / (inside - outside)) * sampled.step;
+                double slope = (inside - outside) / sampled.step;
+                double sigma = std::hypot(sigma_time, noise / slope);
+                expected = std::min(expected, 2 * (distance - q * sigma) / m.ui);
+            }
+        }
+        margins[c] = worst_ui(found);
+        char label[160];
+        std::snprintf(label, sizeof label,
+                      "data %.0f ps and clock %.0f ps rms: margin %.4f UI against %.4f UI from the closed form",
+                      cases[c].data * 1e12, cases[c].clock * 1e12, margins[c], expected);
+        check(std::fabs(margins[c] - expected) < 0.003, label);
+    }
+    check(margins[0] - margins[1] > 0.03 && margins[0] - margins[2] > 0.03,
+          "doubling either jitter takes more than 0.03 UI off the margin");
+}
+
 }  // namespace
 
 // OFFSET AFTER TRIM
@@ -457,7 +643,8 @@ int main(int argc, char** argv) {
                                                 test_grid_curve, test_figures,
                                                 test_composition, test_clock_arrival, test_pair_spacing,
                                                 test_pair_arrival, test_flat_loss, test_divider_levels,
-                                                test_matched_step, test_worst_trim, test_seed_pairs};
+                                                test_matched_step, test_code_edges, test_launch_edges,
+                                                test_margin_closed_form, test_worst_trim, test_seed_pairs};
     for (auto& test : tests) {
         try {
             test();
