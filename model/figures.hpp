@@ -19,7 +19,7 @@ DriverState driver_state(int bit, int previous);
 
 // The final mux passes d0, d2, d4 and d6 while gclk is low and d1, d3, d5
 // and d7 while it is high, so the even bits of a byte leave after a fall.
-inline LaunchEdge sending_edge(int bit_in_byte) { return bit_in_byte % 2 ? after_rise : after_fall; }
+constexpr LaunchEdge sending_edge(int bit_in_byte) { return bit_in_byte % 2 ? after_rise : after_fall; }
 
 struct ClockUnits {
     bool present = false;

@@ -11,6 +11,7 @@ namespace {
 // Bits queued in the serialiser ahead of a byte. A byte and one bit put d0
 // in an odd slot, after a gclk fall, as the final mux sends it.
 constexpr std::size_t serial_depth = 9;
+static_assert(sending_edge(0) == (serial_depth % 2 ? after_fall : after_rise), "d0 must leave after a gclk fall");
 
 // The forwarded clock's drivers sit at code 0
 double half_ramp(const Figures& figures, bool rising, int code = 0) { return 0.5 * figures.edge(code, rising) / 0.6; }
