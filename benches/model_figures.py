@@ -43,9 +43,6 @@ CLOCK_PACE = {"tt": 1.1, "ff": 0.85, "ss": 1.5}
 # at 10 ps.
 CLOCK_STEP = "10p"
 CODES = (0, 2, 4, 6)              # de-emphasis in dB of codes 0 to 3
-# Until the driver bench prints the edges of every code, a run without them
-# takes code 3's for all four.
-CODE_EDGES_REQUIRED = False
 EDGE_AGREEMENT_PS = 0.05          # code 3's edge printed twice, once per code and once alone
 DRIVER_STATES = ("high", "rise", "fall", "held")
 UI = 625e-12
@@ -224,14 +221,8 @@ def driver_figures(figures, vddq):
 
 
 def code_edges(figures):
-    """Rise and fall of each de-emphasis code. A driver bench that prints
-    none of them gives code 3's edges alone, and the model then takes those
-    at every code; one that prints any must print all eight."""
-    names = [f"{edge}_{db}_ps" for edge in ("rise", "fall") for db in CODES]
-    if not any(name in figures for name in names):
-        if CODE_EDGES_REQUIRED:
-            raise FigureError(f"driver: no {names[0]}, the edges of each code are missing")
-        return {}
+    """Rise and fall of each de-emphasis code, code 3's agreeing with the
+    edges printed alone."""
     out = {f"{edge}_by_code_ps": [take(figures, "driver", f"{edge}_{db}_ps", 1, 500) for db in CODES]
            for edge in ("rise", "fall")}
     for edge in ("rise", "fall"):

@@ -40,8 +40,8 @@ def read_ends(path):
             "vddq": float(figures["vddq_v"]),
             "ends": ends,
             # The model's linear source ramp lasts the 20 to 80 % time over 0.6
-            "rise": driver["rise_ps"] * 1e-12 / 0.6,
-            "fall": driver["fall_ps"] * 1e-12 / 0.6,
+            "rise": [edge * 1e-12 / 0.6 for edge in code_edges(driver, "rise")],
+            "fall": [edge * 1e-12 / 0.6 for edge in code_edges(driver, "fall")],
             "driver_cap": driver["pad_cap_ff"] * 1e-15,
             "odt": float(odt["r_ohm"]),
             "odt_cap": odt["pad_cap_ff"] * 1e-15,
@@ -53,6 +53,17 @@ def read_ends(path):
             if not (math.isfinite(up) and math.isfinite(down) and up > 0 and down > 0):
                 raise EndsError(f"{path}: code {code} {state} has a conductance that is not positive")
     return out
+
+
+def code_edges(driver, edge):
+    """Each code's 20 to 80 % time. A figures file without them gives code
+    3's edge at every code, as the model reads it."""
+    if f"{edge}_by_code_ps" not in driver:
+        return [driver[f"{edge}_ps"]] * 4
+    edges = [float(value) for value in driver[f"{edge}_by_code_ps"]]
+    if len(edges) != 4:
+        raise ValueError(f"{edge}_by_code_ps holds {len(edges)} codes")
+    return edges
 
 
 def state_of(bit, previous):
@@ -95,7 +106,7 @@ def deck(figures, bits, netlist, header=None, waves="switched_ends.txt", step=ST
     lines += [f".include {netlist}", f".include {ROOT / 'channel' / 'route.spice'}", "",
               f"vq vq 0 {figures['vddq']}"]
     for code in range(4):
-        up, down = conductance_steps(bits, figures["ends"][code], figures["rise"], figures["fall"])
+        up, down = conductance_steps(bits, figures["ends"][code], figures["rise"][code], figures["fall"][code])
         lines += [
             "",
             f"* CODE {code}",

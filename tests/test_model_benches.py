@@ -122,12 +122,8 @@ class CodeEdges(unittest.TestCase):
         self.assertEqual(out["fall_by_code_ps"], [100.0, 85.0, 70.0, 60.0])
 
     def test_driver_bench_without_them(self):
-        # Code 3's edges alone pass only until the per-code names are required
-        if figures.CODE_EDGES_REQUIRED:
-            with self.assertRaises(figures.FigureError):
-                figures.code_edges(dict(self.CODE3))
-        else:
-            self.assertEqual(figures.code_edges(dict(self.CODE3)), {})
+        with self.assertRaises(figures.FigureError):
+            figures.code_edges(dict(self.CODE3))
 
     def test_one_missing_code_fails(self):
         for name in self.EDGES:

@@ -34,8 +34,15 @@ class ReadEnds(unittest.TestCase):
         up, down = ends["ends"][3]["held"]
         self.assertAlmostEqual(1 / down, 120.0)
         self.assertLess(up, 1e-7)
-        self.assertAlmostEqual(ends["rise"], 60e-12 / 0.6)
+        self.assertEqual(ends["rise"], [60e-12 / 0.6] * 4)
         self.assertAlmostEqual(ends["odt"], 40.0)
+
+    def test_edges_of_each_code(self):
+        ends = se.read_ends(CASES / "figures_code_edges.json")
+        figures = json.loads((CASES / "figures_code_edges.json").read_text())["driver"]
+        for edge in ("rise", "fall"):
+            self.assertEqual(ends[edge], [value * 1e-12 / 0.6 for value in figures[f"{edge}_by_code_ps"]])
+        self.assertNotEqual(ends["rise"][0], ends["rise"][3])
 
     def test_missing_and_garbled(self):
         for name in ("figures_no_ends.json", "figures_no_odt.json", "figures_truncated.json", "no_such_file.json"):
