@@ -141,9 +141,12 @@ struct Trained {
     std::string detail;
 };
 
+// Released by run_case, because a link left to the static destructors can
+// outlive the Verilated context that its models were built in.
+std::unique_ptr<Trained> shared_link;
+
 const Trained& shared_training(const Context& context) {
-    static std::unique_ptr<Trained> trained;
-    if (!trained) {
+    if (!shared_link) {
         auto run = std::make_unique<Trained>();
         run->link = make_link(setup_for(context, 0.0), case_options());
         Training training = bring_up(*run->link, full, train_words);
@@ -152,9 +155,9 @@ const Trained& shared_training(const Context& context) {
             run->link->run_words(64);
         else
             run->link.reset();
-        trained = std::move(run);
+        shared_link = std::move(run);
     }
-    return *trained;
+    return *shared_link;
 }
 
 // The child prints the case's lines and its own failure to run; a child that
@@ -933,6 +936,9 @@ int run_case(const std::string& name, const Values& values) {
         return 0;
     }
 
+    struct Release {
+        ~Release() { shared_link.reset(); }
+    } release;
     bool found = false;
     for (auto& entry : cases) {
         if (name != "all" && name != entry.first) continue;
