@@ -18,7 +18,7 @@ CASES = ["bringup_de0", "bringup_de1", "bringup_de2", "bringup_de3", "lossy_rout
          "rate_down", "rate_up", "rx_late", "bclk_rx_drop",
          "duty_020_tt", "duty_020_ss", "duty_020_ff", "duty_030_tt", "duty_030_ss", "duty_030_ff",
          "phase_duty_tt", "phase_duty_ss", "phase_duty_ff",
-         "tx_duty_3ui", "rate_duty", "idle_wake", "lock_retry", "lock_mission_seek", "rate_from_fail"]
+         "tx_duty_3ui", "rate_duty", "idle_wake", "idle_drain", "lock_retry", "lock_mission_seek", "rate_from_fail"]
 CASE_LINE = re.compile(r"^case (\w+): (pass|fail): (.*)$")
 FIGURE_LINE = re.compile(r"^(\w+) = (-?[0-9.]+(?:[eE][-+]?[0-9]+)?)$")
 

@@ -36,6 +36,8 @@ constexpr int status_timeout = 1 << 2;
 constexpr int status_busy = 1 << 3;
 constexpr int status_lock_fail = 1 << 7;
 constexpr int state_lock = 6;
+constexpr int state_ready = 7;
+constexpr int drain_words = 4;          // word clocks from the gate shutting to ODT and driver off in idle
 constexpr long command_words = 2000;   // bound on a restart without training
 
 std::string value(const Values& values, const std::string& key, const std::string& fallback = "") {
@@ -724,6 +726,59 @@ Verdict wake_cases(Link* link, const std::string& trained, bool drop, long& wake
     return verdict;
 }
 
+// IDLE DRAIN
+// Two idles in a row, each followed by a wake. ODT and the driver must turn
+// off exactly drain_words word clocks after the gate shuts on both.
+Verdict idle_drain(Link* link, const std::string& trained) {
+    Verdict verdict;
+    verdict.detail = trained;
+    if (!link) return verdict;
+    int n = link->slices();
+    bool pass = true;
+    for (int round = 0; round < 2; ++round) {
+        std::vector<long> gate_off(n, -1), odt_off(n, -1), driver_off(n, -1);
+        link->write(-1, reg::command, reg::idle);
+        for (long word = 0; word < 64; ++word) {
+            link->run_words(1);
+            for (int i = 0; i < n; ++i) {
+                const Pins& pins = link->pins(i);
+                if (gate_off[i] < 0 && !pins.gate_en) gate_off[i] = word;
+                if (odt_off[i] < 0 && !pins.odt_en) odt_off[i] = word;
+                if (driver_off[i] < 0 && !pins.drv_oe) driver_off[i] = word;
+            }
+        }
+        verdict.detail += round == 0 ? "; first idle:" : "; second idle:";
+        for (int i = 0; i < n; ++i) {
+            bool shut = gate_off[i] >= 0 && odt_off[i] >= 0 && driver_off[i] >= 0;
+            verdict.detail += (i ? ", slice " : " slice ") + std::to_string(i);
+            if (!shut) {
+                verdict.detail += " never parked";
+                pass = false;
+                continue;
+            }
+            long drain = odt_off[i] - gate_off[i];
+            verdict.detail += " drains " + std::to_string(drain) + " word clocks";
+            if (driver_off[i] != odt_off[i])
+                verdict.detail += " (driver " + std::to_string(driver_off[i] - gate_off[i]) + ")";
+            pass = pass && drain == drain_words && driver_off[i] == odt_off[i];
+        }
+
+        link->write(-1, reg::command, reg::wakeup);
+        long words = 0;
+        bool awake = false;
+        for (; words < 256 && !awake; ++words) {
+            link->run_words(1);
+            awake = true;
+            for (int i = 0; i < n; ++i) awake = awake && link->pins(i).state == state_ready && link->pins(i).gate_en;
+        }
+        verdict.detail += awake ? ", awake after " + std::to_string(words) + " word clocks" : ", not awake";
+        pass = pass && awake;
+        link->run_words(64);
+    }
+    verdict.pass = pass && all_locked(*link) && !any_flagged(*link);
+    return verdict;
+}
+
 // LOCK STEP
 
 uint16_t step_of(uint16_t status) { return (status >> 8) & 7; }
@@ -917,6 +972,11 @@ int run_case(const std::string& name, const Values& values) {
             Verdict verdict = wake_cases(link, trained, false, words);
             std::printf("wake_words = %ld\n", words);
             print("idle_wake", verdict);
+        });
+    });
+    cases.emplace_back("idle_drain", [&] {
+        on_trained(context, "idle_drain", [](Link* link, const std::string& trained) {
+            print("idle_drain", idle_drain(link, trained));
         });
     });
 

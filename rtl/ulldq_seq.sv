@@ -159,6 +159,7 @@ module ulldq_seq (
             count        <= 5'd0;
             state        <= S_STOP;
           end else if (cmd_idle && state == S_READY) begin
+            count <= 5'd0;
             state <= S_PARK;
           end else if (cmd_wake && state == S_IDLE) begin
             odt_en     <= 1'b1;
