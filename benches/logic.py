@@ -14,7 +14,7 @@ from model import cpu_seconds  # noqa: E402
 BINARY = ROOT / "build" / "model" / "ulldq_model"
 FIGURES = ROOT / "model" / "figures_tt.json"
 ROUTE = ROOT / "channel" / "route_elements.txt"
-CASES = ["bringup_de0", "bringup_de1", "bringup_de2", "bringup_de3", "lossy_route", "phase_sweep",
+CASES = ["bringup_de0", "bringup_de1", "bringup_de2", "bringup_de3", "lossy_route", "phase_sweep", "two_eyes",
          "rate_down", "rate_up", "rx_late", "bclk_rx_drop",
          "duty_020_tt", "duty_020_ss", "duty_020_ff", "duty_030_tt", "duty_030_ss", "duty_030_ff",
          "phase_duty_tt", "phase_duty_ss", "phase_duty_ff",

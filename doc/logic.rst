@@ -253,8 +253,13 @@ The steps run in this order:
    lie within half a UI. A pair whose runs both keep an eighth of a UI from
    the line's ends is preferred to any other, because an eye widens after
    the reference scan and a run that then reaches an end is lost to the
-   fine scan. Among pairs of the same kind, the one with the widest weaker
-   run is kept. The UI is measured in the same sweep from the spacing of
+   fine scan. Among pairs of the same kind, the one whose midpoint lies
+   nearest the middle of the line is kept (the first of a tie), which leaves
+   the most room for drift either way. The line spans more than two UI at
+   tt and ss, so two eyes can qualify. Width is not compared beyond the
+   minimum, because two eyes one UI apart differ by about a code, and on
+   the first trained slices a choice on width followed 0.04 mV in the
+   driver's levels. The UI is measured in the same sweep from the spacing of
    like edges of one slicer's runs, which must lie between 38 and 75
    codes. If it differs from the assumed UI by more than an eighth, the
    sweep runs once more with the measured value. Without a pair the sweep

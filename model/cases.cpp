@@ -38,6 +38,7 @@ constexpr int status_lock_fail = 1 << 7;
 constexpr int state_lock = 6;
 constexpr int state_ready = 7;
 constexpr int drain_words = 4;          // word clocks from the gate shutting to ODT and driver off in idle
+constexpr int delay_top = 127;
 constexpr long command_words = 2000;   // bound on a restart without training
 
 std::string value(const Values& values, const std::string& key, const std::string& fallback = "") {
@@ -576,6 +577,66 @@ Verdict phase_sweep(const Context& context, double duty_ui = 0.0, double duty_sc
     return verdict;
 }
 
+// TWO EYES IN THE LINE
+// The line spans more than two UI at tt, so the clock phase can put two eyes
+// clear of its ends, one 0.3 UI from the middle of the delay range and the
+// other 0.7 UI from it on the far side. A probe bring-up at phase 0 gives the
+// positions of the eyes, one UI apart, and the phase then moves them there
+// with the nearer eye below the middle and again above it.
+Verdict two_eyes(const Context& context) {
+    const Setup& setup = setup_for(context, 0.0);
+    Verdict verdict;
+    LinkOptions probe_options = case_options();
+    probe_options.slices = 1;
+    auto probe = make_link(setup, probe_options);
+    Training probe_training = bring_up(*probe, full, train_words);
+    verdict.detail = "probe at phase 0: " + describe(probe_training);
+    if (!clean(probe_training)) return verdict;
+    int ui = ui_codes(*probe, full);
+    int probe_delay = applied_codes(*probe, 0).delay;
+    verdict.detail += ", delay " + std::to_string(probe_delay) + ", " + std::to_string(ui) + " codes a UI";
+
+    const double middle = 0.5 * delay_top;
+    bool pass = true;
+    for (int side : {-1, 1}) {
+        double nearer = middle + side * 0.3 * ui;
+        double farther = nearer - side * ui;
+        double shift = nearer - probe_delay;
+        shift -= ui * std::round(shift / ui);
+
+        // Both eyes must keep a quarter UI run an eighth of a UI from the ends
+        double reach = 0.375 * ui;
+        bool both = farther >= reach && farther <= delay_top - reach;
+
+        LinkOptions options = case_options();
+        options.clock_phase = -shift * Link::tick / ui;
+        auto link = make_link(setup, options);
+        Training training = bring_up(*link, full, train_words);
+        char head[160];
+        std::snprintf(head, sizeof head, " [nearer eye %s the middle at %.1f, farther at %.1f, phase %+.3f UI: ",
+                      side < 0 ? "below" : "above", nearer, farther, options.clock_phase / Link::tick);
+        verdict.detail += head + describe(training);
+        if (!both) verdict.detail += ", the farther eye is not clear of the ends";
+        if (!clean(training) || !both) {
+            pass = false;
+            verdict.detail += "]";
+            continue;
+        }
+        link->run_words(64);
+        double error = worst_centring(*link, verdict.detail);
+        bool chosen = true;
+        for (int i = 0; i < link->slices(); ++i) {
+            int delay = applied_codes(*link, i).delay;
+            verdict.detail += ", slice " + std::to_string(i) + " delay " + std::to_string(delay);
+            chosen = chosen && std::fabs(delay - nearer) <= 0.15 * ui;
+        }
+        verdict.detail += "]";
+        pass = pass && chosen && error <= centring_limit && all_locked(*link);
+    }
+    verdict.pass = pass;
+    return verdict;
+}
+
 Verdict duty_case(const Context& context, double duty_ui, double duty_scale) {
     const Setup& setup = setup_for(context, 0.0);
     LinkOptions options = case_options();
@@ -934,6 +995,7 @@ int run_case(const std::string& name, const Values& values) {
                            [&, de] { print("bringup_de" + std::to_string(de), bringup_at(context, de)); });
     cases.emplace_back("lossy_route", [&] { print("lossy_route", lossy_route(context)); });
     cases.emplace_back("phase_sweep", [&] { print("phase_sweep", phase_sweep(context)); });
+    cases.emplace_back("two_eyes", [&] { print("two_eyes", two_eyes(context)); });
     cases.emplace_back("rate_change", [&] {
         for (auto& result : rate_cases(context)) print(result.first, result.second);
     });

@@ -89,19 +89,21 @@ module ulldq_train (
 
   // PAIRS OF RUNS
   // A run of one slicer pairs with the other slicer's latest run when their
-  // centres lie within half a UI, and the widest weaker run wins. A pair
-  // whose runs both keep an eighth of a UI from the line's ends beats any
-  // other, because an eye widens after the reference scan and a run that
-  // then reaches an end is lost to the fine scan. The fine windows are
-  // clipped at the ends rather than required to fit in the line.
+  // centres lie within half a UI. A pair whose runs both keep an eighth of a
+  // UI from the line's ends beats any other, because an eye widens after
+  // the reference scan and a run that then reaches an end is lost to the
+  // fine scan. The fine windows are clipped at the ends rather than required
+  // to fit in the line. Among pairs of the same kind the one whose midpoint
+  // lies nearest the middle of the line wins, and the first of a tie. Width
+  // is never compared, because two eyes one UI apart differ by a code or so
+  // and a choice on it follows the noise.
   logic       last_valid   [2];
   logic [6:0] last_centre  [2];
-  logic [7:0] last_width   [2];
   logic       last_clear   [2];
   logic       pair_found;
   logic [6:0] pair_even;
   logic [6:0] pair_odd;
-  logic [8:0] pair_metric;            // clear of the ends, then weaker width
+  logic [7:0] pair_metric;            // clear of the ends, then nearness to the middle
 
   // UI FROM THE EDGES OF ONE SLICER'S RUNS
   // Like edges of one slicer's runs lie one UI apart, and a run cut by an end
@@ -229,11 +231,12 @@ module ulldq_train (
   logic       completes       [2];
   logic       partner_valid   [2];
   logic [6:0] partner_centre  [2];
-  logic [7:0] partner_width   [2];
   logic [7:0] pair_gap        [2];
   logic       run_clear       [2];
   logic       partner_clear   [2];
-  logic [8:0] pair_metric_new [2];
+  logic [7:0] pair_sum        [2];
+  logic [6:0] pair_offset     [2];    // twice the midpoint's distance from the middle
+  logic [7:0] pair_metric_new [2];
   logic       pair_ok         [2];
   logic       in_window       [2];
   logic       run_ends        [2];
@@ -269,12 +272,13 @@ module ulldq_train (
     for (int s = 0; s < 2; s++) begin
       partner_valid[s]   = completes[1-s] || last_valid[1-s];
       partner_centre[s]  = completes[1-s] ? run_centre[1-s] : last_centre[1-s];
-      partner_width[s]   = completes[1-s] ? run_width[1-s] : last_width[1-s];
       partner_clear[s]   = completes[1-s] ? run_clear[1-s] : last_clear[1-s];
       pair_gap[s]        = (run_centre[s] > partner_centre[s]) ? {1'b0, run_centre[s] - partner_centre[s]}
                                                                : {1'b0, partner_centre[s] - run_centre[s]};
-      pair_metric_new[s] = {run_clear[s] && partner_clear[s],
-                            (run_width[s] < partner_width[s]) ? run_width[s] : partner_width[s]};
+      pair_sum[s]        = {1'b0, run_centre[s]} + {1'b0, partner_centre[s]};
+      pair_offset[s]     = 7'((pair_sum[s] > {1'b0, DELAY_TOP}) ? pair_sum[s] - {1'b0, DELAY_TOP}
+                                                                : {1'b0, DELAY_TOP} - pair_sum[s]);
+      pair_metric_new[s] = {run_clear[s] && partner_clear[s], DELAY_TOP - pair_offset[s]};
       pair_even_new[s]   = (s == 0) ? run_centre[s] : partner_centre[s];
       pair_odd_new[s]    = (s == 0) ? partner_centre[s] : run_centre[s];
       pair_ok[s]         = completes[s] && partner_valid[s] && pair_gap[s] <= half_ui;
@@ -325,7 +329,6 @@ module ulldq_train (
         best_metric[s] <= 8'd0;
         last_valid[s]  <= 1'b0;
         last_centre[s] <= 7'd0;
-        last_width[s]  <= 8'd0;
         last_clear[s]  <= 1'b0;
         prev_end_ok[s]   <= 1'b0;
         prev_end[s]      <= 7'd0;
@@ -339,7 +342,7 @@ module ulldq_train (
       ui_redone      <= 1'b0;
       ui_seen_valid  <= 1'b0;
       ui_seen        <= 8'd0;
-      pair_metric    <= 9'd0;
+      pair_metric    <= 8'd0;
       good_ref_even  <= 6'd0;
       good_ref_odd   <= 6'd0;
       good_delay     <= 7'd0;
@@ -735,7 +738,6 @@ module ulldq_train (
                   if (completes[s]) begin
                     last_valid[s]  <= 1'b1;
                     last_centre[s] <= run_centre[s];
-                    last_width[s]  <= run_width[s];
                     last_clear[s]  <= run_clear[s];
                   end
                   if (pair_ok[s] && (!pair_found || pair_metric_new[s] > pair_metric)) begin
