@@ -48,7 +48,8 @@ module ulldq_train (
   localparam int FINE_LOOPS  = 8;
   localparam int REF_MIN     = 5;
   localparam int UI_NOMINAL  = 50;    // a measured UI must lie within 0.75 and 1.5 of this
-  localparam logic signed [5:0] DUTY_TRIAL = 6'sd8;
+  localparam int TRIAL_SIZE = 8;     // duty codes of the trial, either sign
+  localparam logic signed [5:0] DUTY_TRIAL = 6'(TRIAL_SIZE);
   localparam int TRIAL_MOVE = 6;      // expected odd move over the trial, in delay codes
   localparam logic [6:0] DELAY_TOP = 7'd127;
   localparam logic [6:0] REF_TOP   = 7'd63;
@@ -60,7 +61,7 @@ module ulldq_train (
 
   typedef enum logic [4:0] {
     T_IDLE, T_COARSE_SET, T_COARSE_EVAL,
-    T_REF_SET, T_REF_EVAL, T_FINE_SET, T_FINE_EVAL, T_DIVIDE, T_DIVIDE_DONE,
+    T_REF_SET, T_REF_EVAL, T_FINE_SET, T_FINE_EVAL, T_PRODUCT, T_DIVIDE, T_DIVIDE_DONE,
     T_ROT_SET, T_ROT_WAIT, T_ROT_COUNT, T_ROT_EVAL, T_FINISH, T_FAIL,
     T_SCAN_START, T_SCAN_MOVE, T_SCAN_WAIT, T_SCAN_SETTLE, T_SCAN_COUNT, T_SCAN_POINT
   } train_t;
@@ -134,11 +135,14 @@ module ulldq_train (
   logic [3:0]        fine_loops;
   logic signed [7:0] sep_first;
   logic signed [8:0] sep_change;
-  logic signed [5:0] trial_code;
+  logic              trial_negative;
   logic [15:0]       rot_good;
   logic [4:0]        rot_words;
 
   // DIVIDER, ROUND(numerator / denominator) ON MAGNITUDES
+  // The product and the rounded dividend take a word clock each, because the
+  // chain from the centres through both missed the word clock at ss.
+  logic [12:0] product;               // magnitude of the separation times the trial code
   logic [12:0] div_dividend;
   logic [7:0]  div_divisor;
   logic [7:0]  div_remainder;
@@ -159,7 +163,6 @@ module ulldq_train (
   logic signed [8:0] trial_odd_wide;
   logic [6:0]        trial_odd_centre;
   logic [7:0]        change_size;
-  logic signed [13:0] numerator;
   logic [6:0]        window_lo [2];
   logic [6:0]        window_hi [2];
   logic [3:0]        rot_first;
@@ -206,7 +209,6 @@ module ulldq_train (
       trial_odd_centre = 7'(trial_odd_wide);
   end
   assign change_size = 8'(sep_change[8] ? -sep_change : sep_change);
-  assign numerator  = 14'(-(sep_now * trial_code));
 
   always_comb begin
     for (int s = 0; s < 2; s++) begin
@@ -358,9 +360,10 @@ module ulldq_train (
       fine_loops     <= 4'd0;
       sep_first      <= 8'sd0;
       sep_change     <= 9'sd0;
-      trial_code     <= 6'sd0;
+      trial_negative <= 1'b0;
       rot_good       <= 16'd0;
       rot_words      <= 5'd0;
+      product        <= 13'd0;
       div_dividend   <= 13'd0;
       div_divisor    <= 8'd0;
       div_remainder  <= 8'd0;
@@ -541,26 +544,33 @@ module ulldq_train (
                 if (sep_now == sep_first) begin
                   state <= T_FAIL;
                 end else begin
-                  sep_change <= 9'(sep_now) - 9'(sep_first);
-                  trial_code <= $signed(duty);
-                  fine_phase <= 2'd2;
-                  state      <= T_DIVIDE;
+                  sep_change     <= 9'(sep_now) - 9'(sep_first);
+                  trial_negative <= duty[5];
+                  fine_phase     <= 2'd2;
+                  state          <= T_PRODUCT;
                 end
               end else if (fine_loops == 4'(FINE_LOOPS - 1)) begin
                 state <= T_FAIL;
               end else begin
                 fine_loops <= fine_loops + 4'd1;
-                state      <= T_DIVIDE;
+                state      <= T_PRODUCT;
               end
             end
           end
 
           // Duty step = -sep * trial / (change of sep over the trial), rounded.
+          // The trial code is always TRIAL_SIZE of either sign, so the product
+          // needs no multiplier.
+          T_PRODUCT: begin
+            product      <= 13'(sep_size * TRIAL_SIZE);
+            div_negative <= (sep_size != 8'd0 && sep_now[7] == trial_negative) ^ sep_change[8];
+            div_divisor  <= change_size;
+            state        <= T_DIVIDE;
+          end
+
           T_DIVIDE: begin
             if (div_bits == 4'd0) begin
-              div_dividend  <= 13'(numerator[13] ? -numerator : numerator) + 13'(change_size >> 1);
-              div_divisor   <= change_size;
-              div_negative  <= numerator[13] ^ sep_change[8];
+              div_dividend  <= product + 13'(div_divisor >> 1);
               div_remainder <= 8'd0;
               div_quotient  <= 13'd0;
               div_bits      <= 4'd13;
