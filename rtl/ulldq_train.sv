@@ -61,9 +61,9 @@ module ulldq_train (
 
   typedef enum logic [4:0] {
     T_IDLE, T_COARSE_SET, T_COARSE_EVAL,
-    T_REF_SET, T_REF_EVAL, T_FINE_SET, T_FINE_EVAL, T_PRODUCT, T_DIVIDE, T_DIVIDE_DONE,
+    T_REF_SET, T_REF_EVAL, T_FINE_SET, T_FINE_SPAN, T_FINE_EVAL, T_PRODUCT, T_DIVIDE, T_DIVIDE_DONE,
     T_ROT_SET, T_ROT_WAIT, T_ROT_COUNT, T_ROT_EVAL, T_FINISH, T_FAIL,
-    T_SCAN_START, T_SCAN_MOVE, T_SCAN_WAIT, T_SCAN_SETTLE, T_SCAN_COUNT, T_SCAN_POINT
+    T_SCAN_START, T_SCAN_MOVE, T_SCAN_WAIT, T_SCAN_SETTLE, T_SCAN_COUNT, T_SCAN_POINT, T_SCAN_END
   } train_t;
 
   train_t     state;
@@ -105,6 +105,7 @@ module ulldq_train (
   logic [6:0] pair_even;
   logic [6:0] pair_odd;
   logic [7:0] pair_metric;            // clear of the ends, then nearness to the middle
+  logic [6:0] coarse_mid;             // midpoint of the pair
 
   // UI FROM THE EDGES OF ONE SLICER'S RUNS
   // Like edges of one slicer's runs lie one UI apart, and a run cut by an end
@@ -156,10 +157,12 @@ module ulldq_train (
   logic [7:0]        half_ui;
   logic [7:0]        quarter_ui;
   logic [7:0]        eighth_ui;
-  logic signed [7:0] sep_now;
+  logic signed [7:0] sep_now_d;
+  logic [7:0]        sep_size_d;
+  logic [6:0]        pair_mid_d;
+  logic signed [7:0] sep_now;         // registered copies of the above
   logic [7:0]        sep_size;
   logic [6:0]        pair_mid;
-  logic [6:0]        coarse_mid;
   logic signed [8:0] trial_odd_wide;
   logic [6:0]        trial_odd_centre;
   logic [7:0]        change_size;
@@ -187,11 +190,9 @@ module ulldq_train (
   assign half_ui    = {1'b0, ui_out[7:1]};
   assign quarter_ui = {2'b0, ui_out[7:2]};
   assign eighth_ui  = {3'b0, ui_out[7:3]};
-  assign sep_now    = $signed({1'b0, best_centre[1]}) - $signed({1'b0, best_centre[0]});
-  assign sep_size   = sep_now[7] ? 8'(-sep_now) : 8'(sep_now);
-  assign pair_mid    = 7'(({1'b0, best_centre[0]} + {1'b0, best_centre[1]}) >> 1);
-  assign coarse_mid  = 7'(({1'b0, pair_even} + {1'b0, pair_odd}) >> 1);
-  assign ui_gap      = (ui_seen > ui_out) ? ui_seen - ui_out : ui_out - ui_seen;
+  assign sep_now_d    = $signed({1'b0, best_centre[1]}) - $signed({1'b0, best_centre[0]});
+  assign sep_size_d   = sep_now_d[7] ? 8'(-sep_now_d) : 8'(sep_now_d);
+  assign pair_mid_d   = 7'(({1'b0, best_centre[0]} + {1'b0, best_centre[1]}) >> 1);
 
   // The odd window follows the trial's expected move towards the even eye,
   // whatever the separation. One duty code moves the odd slicer 0.57 to 0.8
@@ -227,6 +228,21 @@ module ulldq_train (
 
   // RUN OF THE CURRENT POINT
   logic       point_bad  [2];
+  logic [7:0] run_width_d       [2];
+  logic [6:0] run_centre_d      [2];
+  logic       in_window_d       [2];
+  logic       completes_d       [2];
+  logic       run_ends_d        [2];
+  logic       run_tops_d        [2];
+  logic       run_clear_d       [2];
+  logic [7:0] end_spacing_d     [2];
+  logic [7:0] start_spacing_d   [2];
+  logic       end_plausible_d   [2];
+  logic       start_plausible_d [2];
+  logic       partner_valid_d   [2];
+  logic [6:0] partner_centre_d  [2];
+  logic       partner_clear_d   [2];
+
   logic [7:0] run_width  [2];
   logic [6:0] run_centre [2];
 
@@ -249,32 +265,98 @@ module ulldq_train (
   logic       start_plausible [2];
   logic [6:0] pair_even_new   [2];
   logic [6:0] pair_odd_new    [2];
+  logic [7:0] start_gap       [2];    // from the assumed UI
+  logic [7:0] end_gap         [2];
 
   assign point_bad[0] = even_seen;
   assign point_bad[1] = odd_seen;
 
+  // The run measures are registered on the last counted word, so they take
+  // that word's result ahead of the seen flags.
+  logic point_bad_d [2];
+
+  assign point_bad_d[0] = even_seen || (state == T_SCAN_COUNT && result_valid && even_bad);
+  assign point_bad_d[1] = odd_seen || (state == T_SCAN_COUNT && result_valid && odd_bad);
+
   always_comb begin
     for (int s = 0; s < 2; s++) begin
-      run_width[s]   = {1'b0, scan_code} - {1'b0, run_start[s]};
-      run_centre[s]  = 7'(({1'b0, run_start[s]} + {1'b0, scan_code} - 8'd1) >> 1);
-      in_window[s]      = scan_code >= track_lo[s] && scan_code <= track_hi[s];
-      completes[s]   = track_on[s] && in_window[s] && in_run[s] && point_bad[s] && !run_cut[s] &&
-                       run_width[s] >= min_width;
-      run_ends[s]      = track_on[s] && in_window[s] && in_run[s] && point_bad[s] && run_width[s] >= min_width;
-      run_tops[s]      = track_on[s] && in_window[s] && in_run[s] && !point_bad[s] && !run_cut[s] &&
-                         scan_code == track_hi[s] && run_width[s] + 8'd1 >= min_width;
-      run_clear[s]     = {1'b0, run_start[s]} >= eighth_ui && {1'b0, scan_code} + eighth_ui <= 8'd128;
-      end_spacing[s]   = {1'b0, scan_code} - 8'd1 - {1'b0, prev_end[s]};
-      start_spacing[s] = {1'b0, run_start[s]} - {1'b0, prev_start[s]};
-      end_plausible[s]   = prev_end_ok[s] && {end_spacing[s], 2'b00} >= 10'(UI_NOMINAL * 3) &&
-                           {1'b0, end_spacing[s], 1'b0} <= 10'(UI_NOMINAL * 3);
-      start_plausible[s] = prev_start_ok[s] && {start_spacing[s], 2'b00} >= 10'(UI_NOMINAL * 3) &&
-                           {1'b0, start_spacing[s], 1'b0} <= 10'(UI_NOMINAL * 3);
+      run_width_d[s]       = {1'b0, scan_code} - {1'b0, run_start[s]};
+      run_centre_d[s]      = 7'(({1'b0, run_start[s]} + {1'b0, scan_code} - 8'd1) >> 1);
+      in_window_d[s]       = scan_code >= track_lo[s] && scan_code <= track_hi[s];
+      completes_d[s]       = track_on[s] && in_window_d[s] && in_run[s] && point_bad_d[s] && !run_cut[s] &&
+                             run_width_d[s] >= min_width;
+      run_ends_d[s]        = track_on[s] && in_window_d[s] && in_run[s] && point_bad_d[s] &&
+                             run_width_d[s] >= min_width;
+      run_tops_d[s]        = track_on[s] && in_window_d[s] && in_run[s] && !point_bad_d[s] && !run_cut[s] &&
+                             scan_code == track_hi[s] && run_width_d[s] + 8'd1 >= min_width;
+      run_clear_d[s]       = {1'b0, run_start[s]} >= eighth_ui && {1'b0, scan_code} + eighth_ui <= 8'd128;
+      end_spacing_d[s]     = {1'b0, scan_code} - 8'd1 - {1'b0, prev_end[s]};
+      start_spacing_d[s]   = {1'b0, run_start[s]} - {1'b0, prev_start[s]};
+      end_plausible_d[s]   = prev_end_ok[s] && {end_spacing_d[s], 2'b00} >= 10'(UI_NOMINAL * 3) &&
+                             {1'b0, end_spacing_d[s], 1'b0} <= 10'(UI_NOMINAL * 3);
+      start_plausible_d[s] = prev_start_ok[s] && {start_spacing_d[s], 2'b00} >= 10'(UI_NOMINAL * 3) &&
+                             {1'b0, start_spacing_d[s], 1'b0} <= 10'(UI_NOMINAL * 3);
     end
     for (int s = 0; s < 2; s++) begin
-      partner_valid[s]   = completes[1-s] || last_valid[1-s];
-      partner_centre[s]  = completes[1-s] ? run_centre[1-s] : last_centre[1-s];
-      partner_clear[s]   = completes[1-s] ? run_clear[1-s] : last_clear[1-s];
+      partner_valid_d[s]  = completes_d[1-s] || last_valid[1-s];
+      partner_centre_d[s] = completes_d[1-s] ? run_centre_d[1-s] : last_centre[1-s];
+      partner_clear_d[s]  = completes_d[1-s] ? run_clear_d[1-s] : last_clear[1-s];
+    end
+  end
+
+  // JUDGEMENT PIPELINE
+  // The run measures of a scan point and the fine scan's results are
+  // registered on every word clock and read one word clock later, in the
+  // point and fine evaluation states, because each chain through both missed
+  // the word clock at ss. The end state gives the fine results that word
+  // clock. Coarse centring takes its midpoint and UI error from registers
+  // written with the pair and the UI, so only a fine scan has the end state.
+  always_ff @(posedge wclk or negedge rst_n) begin
+    if (!rst_n) begin
+      sep_now    <= 8'sd0;
+      sep_size   <= 8'd0;
+      pair_mid   <= 7'd0;
+      for (int s = 0; s < 2; s++) begin
+        run_width[s]       <= 8'd0;
+        run_centre[s]      <= 7'd0;
+        in_window[s]       <= 1'b0;
+        completes[s]       <= 1'b0;
+        run_ends[s]        <= 1'b0;
+        run_tops[s]        <= 1'b0;
+        run_clear[s]       <= 1'b0;
+        end_spacing[s]     <= 8'd0;
+        start_spacing[s]   <= 8'd0;
+        end_plausible[s]   <= 1'b0;
+        start_plausible[s] <= 1'b0;
+        partner_valid[s]   <= 1'b0;
+        partner_centre[s]  <= 7'd0;
+        partner_clear[s]   <= 1'b0;
+      end
+    end else begin
+      sep_now    <= sep_now_d;
+      sep_size   <= sep_size_d;
+      pair_mid   <= pair_mid_d;
+      for (int s = 0; s < 2; s++) begin
+        run_width[s]       <= run_width_d[s];
+        run_centre[s]      <= run_centre_d[s];
+        in_window[s]       <= in_window_d[s];
+        completes[s]       <= completes_d[s];
+        run_ends[s]        <= run_ends_d[s];
+        run_tops[s]        <= run_tops_d[s];
+        run_clear[s]       <= run_clear_d[s];
+        end_spacing[s]     <= end_spacing_d[s];
+        start_spacing[s]   <= start_spacing_d[s];
+        end_plausible[s]   <= end_plausible_d[s];
+        start_plausible[s] <= start_plausible_d[s];
+        partner_valid[s]   <= partner_valid_d[s];
+        partner_centre[s]  <= partner_centre_d[s];
+        partner_clear[s]   <= partner_clear_d[s];
+      end
+    end
+  end
+
+  always_comb begin
+    for (int s = 0; s < 2; s++) begin
       pair_gap[s]        = (run_centre[s] > partner_centre[s]) ? {1'b0, run_centre[s] - partner_centre[s]}
                                                                : {1'b0, partner_centre[s] - run_centre[s]};
       pair_sum[s]        = {1'b0, run_centre[s]} + {1'b0, partner_centre[s]};
@@ -284,6 +366,8 @@ module ulldq_train (
       pair_even_new[s]   = (s == 0) ? run_centre[s] : partner_centre[s];
       pair_odd_new[s]    = (s == 0) ? partner_centre[s] : run_centre[s];
       pair_ok[s]         = completes[s] && partner_valid[s] && pair_gap[s] <= half_ui;
+      start_gap[s]       = (start_spacing[s] > ui_out) ? start_spacing[s] - ui_out : ui_out - start_spacing[s];
+      end_gap[s]         = (end_spacing[s] > ui_out) ? end_spacing[s] - ui_out : ui_out - end_spacing[s];
     end
   end
 
@@ -340,10 +424,12 @@ module ulldq_train (
       pair_found     <= 1'b0;
       pair_even      <= 7'd0;
       pair_odd       <= 7'd0;
+      coarse_mid     <= 7'd0;
       measure_ui     <= 1'b0;
       ui_redone      <= 1'b0;
       ui_seen_valid  <= 1'b0;
       ui_seen        <= 8'd0;
+      ui_gap         <= 8'd0;
       pair_metric    <= 8'd0;
       good_ref_even  <= 6'd0;
       good_ref_odd   <= 6'd0;
@@ -504,8 +590,6 @@ module ulldq_train (
           // step there with the delay at the mean and duty 0.
           T_FINE_SET: begin
             scan_ref      <= 1'b0;
-            scan_lo       <= (window_lo[0] < window_lo[1]) ? window_lo[0] : window_lo[1];
-            scan_hi       <= (window_hi[0] > window_hi[1]) ? window_hi[0] : window_hi[1];
             min_width     <= quarter_ui;
             track_on[0]   <= 1'b1;
             track_on[1]   <= 1'b1;
@@ -514,7 +598,15 @@ module ulldq_train (
             track_hi[0]   <= window_hi[0];
             track_hi[1]   <= window_hi[1];
             scan_return   <= T_FINE_EVAL;
-            state         <= T_SCAN_START;
+            state         <= T_FINE_SPAN;
+          end
+
+          // The scan spans both windows, taken from the registered windows
+          // to keep the window arithmetic and the comparison apart.
+          T_FINE_SPAN: begin
+            scan_lo <= (track_lo[0] < track_lo[1]) ? track_lo[0] : track_lo[1];
+            scan_hi <= (track_hi[0] > track_hi[1]) ? track_hi[0] : track_hi[1];
+            state   <= T_SCAN_START;
           end
 
           T_FINE_EVAL: begin
@@ -723,10 +815,12 @@ module ulldq_train (
               if (measure_ui && ((run_ends[s] && !run_cut[s]) || run_tops[s]) && start_plausible[s]) begin
                 ui_seen_valid <= 1'b1;
                 ui_seen       <= start_spacing[s];
+                ui_gap        <= start_gap[s];
               end
               if (measure_ui && run_ends[s] && end_plausible[s]) begin
                 ui_seen_valid <= 1'b1;
                 ui_seen       <= end_spacing[s];
+                ui_gap        <= end_gap[s];
               end
 
               if (track_on[s] && in_window[s]) begin
@@ -755,17 +849,22 @@ module ulldq_train (
                     pair_even   <= pair_even_new[s];
                     pair_odd    <= pair_odd_new[s];
                     pair_metric <= pair_metric_new[s];
+                    coarse_mid  <= pair_sum[s][7:1];
                   end
                 end
               end
             end
-            if (scan_code == scan_hi) begin
+            if (scan_code == scan_hi && scan_return == T_FINE_EVAL) begin
+              state <= T_SCAN_END;
+            end else if (scan_code == scan_hi) begin
               state <= scan_return;
             end else begin
               scan_code <= scan_code + 7'd1;
               state     <= T_SCAN_MOVE;
             end
           end
+
+          T_SCAN_END: state <= scan_return;
 
           default: state <= T_IDLE;
         endcase
