@@ -36,6 +36,9 @@ constexpr int status_timeout = 1 << 2;
 constexpr int status_busy = 1 << 3;
 constexpr int status_lock_fail = 1 << 7;
 constexpr int state_lock = 6;
+constexpr int state_ready = 7;
+constexpr int drain_words = 4;          // word clocks from the gate shutting to ODT and driver off in idle
+constexpr int delay_top = 127;
 constexpr long command_words = 2000;   // bound on a restart without training
 
 std::string value(const Values& values, const std::string& key, const std::string& fallback = "") {
@@ -141,9 +144,12 @@ struct Trained {
     std::string detail;
 };
 
+// Released by run_case, because a link left to the static destructors can
+// outlive the Verilated context that its models were built in.
+std::unique_ptr<Trained> shared_link;
+
 const Trained& shared_training(const Context& context) {
-    static std::unique_ptr<Trained> trained;
-    if (!trained) {
+    if (!shared_link) {
         auto run = std::make_unique<Trained>();
         run->link = make_link(setup_for(context, 0.0), case_options());
         Training training = bring_up(*run->link, full, train_words);
@@ -152,9 +158,9 @@ const Trained& shared_training(const Context& context) {
             run->link->run_words(64);
         else
             run->link.reset();
-        trained = std::move(run);
+        shared_link = std::move(run);
     }
-    return *trained;
+    return *shared_link;
 }
 
 // The child prints the case's lines and its own failure to run; a child that
@@ -571,6 +577,66 @@ Verdict phase_sweep(const Context& context, double duty_ui = 0.0, double duty_sc
     return verdict;
 }
 
+// TWO EYES IN THE LINE
+// The line spans more than two UI at tt, so the clock phase can put two eyes
+// clear of its ends, one 0.3 UI from the middle of the delay range and the
+// other 0.7 UI from it on the far side. A probe bring-up at phase 0 gives the
+// positions of the eyes, one UI apart, and the phase then moves them there
+// with the nearer eye below the middle and again above it.
+Verdict two_eyes(const Context& context) {
+    const Setup& setup = setup_for(context, 0.0);
+    Verdict verdict;
+    LinkOptions probe_options = case_options();
+    probe_options.slices = 1;
+    auto probe = make_link(setup, probe_options);
+    Training probe_training = bring_up(*probe, full, train_words);
+    verdict.detail = "probe at phase 0: " + describe(probe_training);
+    if (!clean(probe_training)) return verdict;
+    int ui = ui_codes(*probe, full);
+    int probe_delay = applied_codes(*probe, 0).delay;
+    verdict.detail += ", delay " + std::to_string(probe_delay) + ", " + std::to_string(ui) + " codes a UI";
+
+    const double middle = 0.5 * delay_top;
+    bool pass = true;
+    for (int side : {-1, 1}) {
+        double nearer = middle + side * 0.3 * ui;
+        double farther = nearer - side * ui;
+        double shift = nearer - probe_delay;
+        shift -= ui * std::round(shift / ui);
+
+        // Both eyes must keep a quarter UI run an eighth of a UI from the ends
+        double reach = 0.375 * ui;
+        bool both = farther >= reach && farther <= delay_top - reach;
+
+        LinkOptions options = case_options();
+        options.clock_phase = -shift * Link::tick / ui;
+        auto link = make_link(setup, options);
+        Training training = bring_up(*link, full, train_words);
+        char head[160];
+        std::snprintf(head, sizeof head, " [nearer eye %s the middle at %.1f, farther at %.1f, phase %+.3f UI: ",
+                      side < 0 ? "below" : "above", nearer, farther, options.clock_phase / Link::tick);
+        verdict.detail += head + describe(training);
+        if (!both) verdict.detail += ", the farther eye is not clear of the ends";
+        if (!clean(training) || !both) {
+            pass = false;
+            verdict.detail += "]";
+            continue;
+        }
+        link->run_words(64);
+        double error = worst_centring(*link, verdict.detail);
+        bool chosen = true;
+        for (int i = 0; i < link->slices(); ++i) {
+            int delay = applied_codes(*link, i).delay;
+            verdict.detail += ", slice " + std::to_string(i) + " delay " + std::to_string(delay);
+            chosen = chosen && std::fabs(delay - nearer) <= 0.15 * ui;
+        }
+        verdict.detail += "]";
+        pass = pass && chosen && error <= centring_limit && all_locked(*link);
+    }
+    verdict.pass = pass;
+    return verdict;
+}
+
 Verdict duty_case(const Context& context, double duty_ui, double duty_scale) {
     const Setup& setup = setup_for(context, 0.0);
     LinkOptions options = case_options();
@@ -718,6 +784,59 @@ Verdict wake_cases(Link* link, const std::string& trained, bool drop, long& wake
         wake_words_out = wake.words;
         verdict.pass = wake.measured && wake.words <= 64 && wake.code_changes == 0 && !wake.flagged;
     }
+    return verdict;
+}
+
+// IDLE DRAIN
+// Two idles in a row, each followed by a wake. ODT and the driver must turn
+// off exactly drain_words word clocks after the gate shuts on both.
+Verdict idle_drain(Link* link, const std::string& trained) {
+    Verdict verdict;
+    verdict.detail = trained;
+    if (!link) return verdict;
+    int n = link->slices();
+    bool pass = true;
+    for (int round = 0; round < 2; ++round) {
+        std::vector<long> gate_off(n, -1), odt_off(n, -1), driver_off(n, -1);
+        link->write(-1, reg::command, reg::idle);
+        for (long word = 0; word < 64; ++word) {
+            link->run_words(1);
+            for (int i = 0; i < n; ++i) {
+                const Pins& pins = link->pins(i);
+                if (gate_off[i] < 0 && !pins.gate_en) gate_off[i] = word;
+                if (odt_off[i] < 0 && !pins.odt_en) odt_off[i] = word;
+                if (driver_off[i] < 0 && !pins.drv_oe) driver_off[i] = word;
+            }
+        }
+        verdict.detail += round == 0 ? "; first idle:" : "; second idle:";
+        for (int i = 0; i < n; ++i) {
+            bool shut = gate_off[i] >= 0 && odt_off[i] >= 0 && driver_off[i] >= 0;
+            verdict.detail += (i ? ", slice " : " slice ") + std::to_string(i);
+            if (!shut) {
+                verdict.detail += " never parked";
+                pass = false;
+                continue;
+            }
+            long drain = odt_off[i] - gate_off[i];
+            verdict.detail += " drains " + std::to_string(drain) + " word clocks";
+            if (driver_off[i] != odt_off[i])
+                verdict.detail += " (driver " + std::to_string(driver_off[i] - gate_off[i]) + ")";
+            pass = pass && drain == drain_words && driver_off[i] == odt_off[i];
+        }
+
+        link->write(-1, reg::command, reg::wakeup);
+        long words = 0;
+        bool awake = false;
+        for (; words < 256 && !awake; ++words) {
+            link->run_words(1);
+            awake = true;
+            for (int i = 0; i < n; ++i) awake = awake && link->pins(i).state == state_ready && link->pins(i).gate_en;
+        }
+        verdict.detail += awake ? ", awake after " + std::to_string(words) + " word clocks" : ", not awake";
+        pass = pass && awake;
+        link->run_words(64);
+    }
+    verdict.pass = pass && all_locked(*link) && !any_flagged(*link);
     return verdict;
 }
 
@@ -876,6 +995,7 @@ int run_case(const std::string& name, const Values& values) {
                            [&, de] { print("bringup_de" + std::to_string(de), bringup_at(context, de)); });
     cases.emplace_back("lossy_route", [&] { print("lossy_route", lossy_route(context)); });
     cases.emplace_back("phase_sweep", [&] { print("phase_sweep", phase_sweep(context)); });
+    cases.emplace_back("two_eyes", [&] { print("two_eyes", two_eyes(context)); });
     cases.emplace_back("rate_change", [&] {
         for (auto& result : rate_cases(context)) print(result.first, result.second);
     });
@@ -916,6 +1036,11 @@ int run_case(const std::string& name, const Values& values) {
             print("idle_wake", verdict);
         });
     });
+    cases.emplace_back("idle_drain", [&] {
+        on_trained(context, "idle_drain", [](Link* link, const std::string& trained) {
+            print("idle_drain", idle_drain(link, trained));
+        });
+    });
 
     using LockCase = Verdict (*)(Link*, const std::string&);
     const std::pair<const char*, LockCase> lock_cases[] = {
@@ -933,6 +1058,9 @@ int run_case(const std::string& name, const Values& values) {
         return 0;
     }
 
+    struct Release {
+        ~Release() { shared_link.reset(); }
+    } release;
     bool found = false;
     for (auto& entry : cases) {
         if (name != "all" && name != entry.first) continue;

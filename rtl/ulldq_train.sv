@@ -48,7 +48,8 @@ module ulldq_train (
   localparam int FINE_LOOPS  = 8;
   localparam int REF_MIN     = 5;
   localparam int UI_NOMINAL  = 50;    // a measured UI must lie within 0.75 and 1.5 of this
-  localparam logic signed [5:0] DUTY_TRIAL = 6'sd8;
+  localparam int TRIAL_SIZE = 8;     // duty codes of the trial, either sign
+  localparam logic signed [5:0] DUTY_TRIAL = 6'(TRIAL_SIZE);
   localparam int TRIAL_MOVE = 6;      // expected odd move over the trial, in delay codes
   localparam logic [6:0] DELAY_TOP = 7'd127;
   localparam logic [6:0] REF_TOP   = 7'd63;
@@ -60,9 +61,9 @@ module ulldq_train (
 
   typedef enum logic [4:0] {
     T_IDLE, T_COARSE_SET, T_COARSE_EVAL,
-    T_REF_SET, T_REF_EVAL, T_FINE_SET, T_FINE_EVAL, T_DIVIDE, T_DIVIDE_DONE,
+    T_REF_SET, T_REF_EVAL, T_FINE_SET, T_FINE_SPAN, T_FINE_EVAL, T_PRODUCT, T_DIVIDE, T_DIVIDE_DONE,
     T_ROT_SET, T_ROT_WAIT, T_ROT_COUNT, T_ROT_EVAL, T_FINISH, T_FAIL,
-    T_SCAN_START, T_SCAN_MOVE, T_SCAN_WAIT, T_SCAN_SETTLE, T_SCAN_COUNT, T_SCAN_POINT
+    T_SCAN_START, T_SCAN_MOVE, T_SCAN_WAIT, T_SCAN_SETTLE, T_SCAN_COUNT, T_SCAN_POINT, T_SCAN_END
   } train_t;
 
   train_t     state;
@@ -89,19 +90,22 @@ module ulldq_train (
 
   // PAIRS OF RUNS
   // A run of one slicer pairs with the other slicer's latest run when their
-  // centres lie within half a UI, and the widest weaker run wins. A pair
-  // whose runs both keep an eighth of a UI from the line's ends beats any
-  // other, because an eye widens after the reference scan and a run that
-  // then reaches an end is lost to the fine scan. The fine windows are
-  // clipped at the ends rather than required to fit in the line.
+  // centres lie within half a UI. A pair whose runs both keep an eighth of a
+  // UI from the line's ends beats any other, because an eye widens after
+  // the reference scan and a run that then reaches an end is lost to the
+  // fine scan. The fine windows are clipped at the ends rather than required
+  // to fit in the line. Among pairs of the same kind the one whose midpoint
+  // lies nearest the middle of the line wins, and the first of a tie. Width
+  // is never compared, because two eyes one UI apart differ by a code or so
+  // and a choice on it follows the noise.
   logic       last_valid   [2];
   logic [6:0] last_centre  [2];
-  logic [7:0] last_width   [2];
   logic       last_clear   [2];
   logic       pair_found;
   logic [6:0] pair_even;
   logic [6:0] pair_odd;
-  logic [8:0] pair_metric;            // clear of the ends, then weaker width
+  logic [7:0] pair_metric;            // clear of the ends, then nearness to the middle
+  logic [6:0] coarse_mid;             // midpoint of the pair
 
   // UI FROM THE EDGES OF ONE SLICER'S RUNS
   // Like edges of one slicer's runs lie one UI apart, and a run cut by an end
@@ -132,11 +136,14 @@ module ulldq_train (
   logic [3:0]        fine_loops;
   logic signed [7:0] sep_first;
   logic signed [8:0] sep_change;
-  logic signed [5:0] trial_code;
+  logic              trial_negative;
   logic [15:0]       rot_good;
   logic [4:0]        rot_words;
 
   // DIVIDER, ROUND(numerator / denominator) ON MAGNITUDES
+  // The product and the rounded dividend take a word clock each, because the
+  // chain from the centres through both missed the word clock at ss.
+  logic [12:0] product;               // magnitude of the separation times the trial code
   logic [12:0] div_dividend;
   logic [7:0]  div_divisor;
   logic [7:0]  div_remainder;
@@ -150,14 +157,15 @@ module ulldq_train (
   logic [7:0]        half_ui;
   logic [7:0]        quarter_ui;
   logic [7:0]        eighth_ui;
-  logic signed [7:0] sep_now;
+  logic signed [7:0] sep_now_d;
+  logic [7:0]        sep_size_d;
+  logic [6:0]        pair_mid_d;
+  logic signed [7:0] sep_now;         // registered copies of the above
   logic [7:0]        sep_size;
   logic [6:0]        pair_mid;
-  logic [6:0]        coarse_mid;
   logic signed [8:0] trial_odd_wide;
   logic [6:0]        trial_odd_centre;
   logic [7:0]        change_size;
-  logic signed [13:0] numerator;
   logic [6:0]        window_lo [2];
   logic [6:0]        window_hi [2];
   logic [3:0]        rot_first;
@@ -182,11 +190,9 @@ module ulldq_train (
   assign half_ui    = {1'b0, ui_out[7:1]};
   assign quarter_ui = {2'b0, ui_out[7:2]};
   assign eighth_ui  = {3'b0, ui_out[7:3]};
-  assign sep_now    = $signed({1'b0, best_centre[1]}) - $signed({1'b0, best_centre[0]});
-  assign sep_size   = sep_now[7] ? 8'(-sep_now) : 8'(sep_now);
-  assign pair_mid    = 7'(({1'b0, best_centre[0]} + {1'b0, best_centre[1]}) >> 1);
-  assign coarse_mid  = 7'(({1'b0, pair_even} + {1'b0, pair_odd}) >> 1);
-  assign ui_gap      = (ui_seen > ui_out) ? ui_seen - ui_out : ui_out - ui_seen;
+  assign sep_now_d    = $signed({1'b0, best_centre[1]}) - $signed({1'b0, best_centre[0]});
+  assign sep_size_d   = sep_now_d[7] ? 8'(-sep_now_d) : 8'(sep_now_d);
+  assign pair_mid_d   = 7'(({1'b0, best_centre[0]} + {1'b0, best_centre[1]}) >> 1);
 
   // The odd window follows the trial's expected move towards the even eye,
   // whatever the separation. One duty code moves the odd slicer 0.57 to 0.8
@@ -204,7 +210,6 @@ module ulldq_train (
       trial_odd_centre = 7'(trial_odd_wide);
   end
   assign change_size = 8'(sep_change[8] ? -sep_change : sep_change);
-  assign numerator  = 14'(-(sep_now * trial_code));
 
   always_comb begin
     for (int s = 0; s < 2; s++) begin
@@ -223,17 +228,33 @@ module ulldq_train (
 
   // RUN OF THE CURRENT POINT
   logic       point_bad  [2];
+  logic [7:0] run_width_d       [2];
+  logic [6:0] run_centre_d      [2];
+  logic       in_window_d       [2];
+  logic       completes_d       [2];
+  logic       run_ends_d        [2];
+  logic       run_tops_d        [2];
+  logic       run_clear_d       [2];
+  logic [7:0] end_spacing_d     [2];
+  logic [7:0] start_spacing_d   [2];
+  logic       end_plausible_d   [2];
+  logic       start_plausible_d [2];
+  logic       partner_valid_d   [2];
+  logic [6:0] partner_centre_d  [2];
+  logic       partner_clear_d   [2];
+
   logic [7:0] run_width  [2];
   logic [6:0] run_centre [2];
 
   logic       completes       [2];
   logic       partner_valid   [2];
   logic [6:0] partner_centre  [2];
-  logic [7:0] partner_width   [2];
   logic [7:0] pair_gap        [2];
   logic       run_clear       [2];
   logic       partner_clear   [2];
-  logic [8:0] pair_metric_new [2];
+  logic [7:0] pair_sum        [2];
+  logic [6:0] pair_offset     [2];    // twice the midpoint's distance from the middle
+  logic [7:0] pair_metric_new [2];
   logic       pair_ok         [2];
   logic       in_window       [2];
   logic       run_ends        [2];
@@ -244,40 +265,109 @@ module ulldq_train (
   logic       start_plausible [2];
   logic [6:0] pair_even_new   [2];
   logic [6:0] pair_odd_new    [2];
+  logic [7:0] start_gap       [2];    // from the assumed UI
+  logic [7:0] end_gap         [2];
 
   assign point_bad[0] = even_seen;
   assign point_bad[1] = odd_seen;
 
+  // The run measures are registered on the last counted word, so they take
+  // that word's result ahead of the seen flags.
+  logic point_bad_d [2];
+
+  assign point_bad_d[0] = even_seen || (state == T_SCAN_COUNT && result_valid && even_bad);
+  assign point_bad_d[1] = odd_seen || (state == T_SCAN_COUNT && result_valid && odd_bad);
+
   always_comb begin
     for (int s = 0; s < 2; s++) begin
-      run_width[s]   = {1'b0, scan_code} - {1'b0, run_start[s]};
-      run_centre[s]  = 7'(({1'b0, run_start[s]} + {1'b0, scan_code} - 8'd1) >> 1);
-      in_window[s]      = scan_code >= track_lo[s] && scan_code <= track_hi[s];
-      completes[s]   = track_on[s] && in_window[s] && in_run[s] && point_bad[s] && !run_cut[s] &&
-                       run_width[s] >= min_width;
-      run_ends[s]      = track_on[s] && in_window[s] && in_run[s] && point_bad[s] && run_width[s] >= min_width;
-      run_tops[s]      = track_on[s] && in_window[s] && in_run[s] && !point_bad[s] && !run_cut[s] &&
-                         scan_code == track_hi[s] && run_width[s] + 8'd1 >= min_width;
-      run_clear[s]     = {1'b0, run_start[s]} >= eighth_ui && {1'b0, scan_code} + eighth_ui <= 8'd128;
-      end_spacing[s]   = {1'b0, scan_code} - 8'd1 - {1'b0, prev_end[s]};
-      start_spacing[s] = {1'b0, run_start[s]} - {1'b0, prev_start[s]};
-      end_plausible[s]   = prev_end_ok[s] && {end_spacing[s], 2'b00} >= 10'(UI_NOMINAL * 3) &&
-                           {1'b0, end_spacing[s], 1'b0} <= 10'(UI_NOMINAL * 3);
-      start_plausible[s] = prev_start_ok[s] && {start_spacing[s], 2'b00} >= 10'(UI_NOMINAL * 3) &&
-                           {1'b0, start_spacing[s], 1'b0} <= 10'(UI_NOMINAL * 3);
+      run_width_d[s]       = {1'b0, scan_code} - {1'b0, run_start[s]};
+      run_centre_d[s]      = 7'(({1'b0, run_start[s]} + {1'b0, scan_code} - 8'd1) >> 1);
+      in_window_d[s]       = scan_code >= track_lo[s] && scan_code <= track_hi[s];
+      completes_d[s]       = track_on[s] && in_window_d[s] && in_run[s] && point_bad_d[s] && !run_cut[s] &&
+                             run_width_d[s] >= min_width;
+      run_ends_d[s]        = track_on[s] && in_window_d[s] && in_run[s] && point_bad_d[s] &&
+                             run_width_d[s] >= min_width;
+      run_tops_d[s]        = track_on[s] && in_window_d[s] && in_run[s] && !point_bad_d[s] && !run_cut[s] &&
+                             scan_code == track_hi[s] && run_width_d[s] + 8'd1 >= min_width;
+      run_clear_d[s]       = {1'b0, run_start[s]} >= eighth_ui && {1'b0, scan_code} + eighth_ui <= 8'd128;
+      end_spacing_d[s]     = {1'b0, scan_code} - 8'd1 - {1'b0, prev_end[s]};
+      start_spacing_d[s]   = {1'b0, run_start[s]} - {1'b0, prev_start[s]};
+      end_plausible_d[s]   = prev_end_ok[s] && {end_spacing_d[s], 2'b00} >= 10'(UI_NOMINAL * 3) &&
+                             {1'b0, end_spacing_d[s], 1'b0} <= 10'(UI_NOMINAL * 3);
+      start_plausible_d[s] = prev_start_ok[s] && {start_spacing_d[s], 2'b00} >= 10'(UI_NOMINAL * 3) &&
+                             {1'b0, start_spacing_d[s], 1'b0} <= 10'(UI_NOMINAL * 3);
     end
     for (int s = 0; s < 2; s++) begin
-      partner_valid[s]   = completes[1-s] || last_valid[1-s];
-      partner_centre[s]  = completes[1-s] ? run_centre[1-s] : last_centre[1-s];
-      partner_width[s]   = completes[1-s] ? run_width[1-s] : last_width[1-s];
-      partner_clear[s]   = completes[1-s] ? run_clear[1-s] : last_clear[1-s];
+      partner_valid_d[s]  = completes_d[1-s] || last_valid[1-s];
+      partner_centre_d[s] = completes_d[1-s] ? run_centre_d[1-s] : last_centre[1-s];
+      partner_clear_d[s]  = completes_d[1-s] ? run_clear_d[1-s] : last_clear[1-s];
+    end
+  end
+
+  // JUDGEMENT PIPELINE
+  // The run measures of a scan point and the fine scan's results are
+  // registered on every word clock and read one word clock later, in the
+  // point and fine evaluation states, because each chain through both missed
+  // the word clock at ss. The end state gives the fine results that word
+  // clock. Coarse centring takes its midpoint and UI error from registers
+  // written with the pair and the UI, so only a fine scan has the end state.
+  always_ff @(posedge wclk or negedge rst_n) begin
+    if (!rst_n) begin
+      sep_now    <= 8'sd0;
+      sep_size   <= 8'd0;
+      pair_mid   <= 7'd0;
+      for (int s = 0; s < 2; s++) begin
+        run_width[s]       <= 8'd0;
+        run_centre[s]      <= 7'd0;
+        in_window[s]       <= 1'b0;
+        completes[s]       <= 1'b0;
+        run_ends[s]        <= 1'b0;
+        run_tops[s]        <= 1'b0;
+        run_clear[s]       <= 1'b0;
+        end_spacing[s]     <= 8'd0;
+        start_spacing[s]   <= 8'd0;
+        end_plausible[s]   <= 1'b0;
+        start_plausible[s] <= 1'b0;
+        partner_valid[s]   <= 1'b0;
+        partner_centre[s]  <= 7'd0;
+        partner_clear[s]   <= 1'b0;
+      end
+    end else begin
+      sep_now    <= sep_now_d;
+      sep_size   <= sep_size_d;
+      pair_mid   <= pair_mid_d;
+      for (int s = 0; s < 2; s++) begin
+        run_width[s]       <= run_width_d[s];
+        run_centre[s]      <= run_centre_d[s];
+        in_window[s]       <= in_window_d[s];
+        completes[s]       <= completes_d[s];
+        run_ends[s]        <= run_ends_d[s];
+        run_tops[s]        <= run_tops_d[s];
+        run_clear[s]       <= run_clear_d[s];
+        end_spacing[s]     <= end_spacing_d[s];
+        start_spacing[s]   <= start_spacing_d[s];
+        end_plausible[s]   <= end_plausible_d[s];
+        start_plausible[s] <= start_plausible_d[s];
+        partner_valid[s]   <= partner_valid_d[s];
+        partner_centre[s]  <= partner_centre_d[s];
+        partner_clear[s]   <= partner_clear_d[s];
+      end
+    end
+  end
+
+  always_comb begin
+    for (int s = 0; s < 2; s++) begin
       pair_gap[s]        = (run_centre[s] > partner_centre[s]) ? {1'b0, run_centre[s] - partner_centre[s]}
                                                                : {1'b0, partner_centre[s] - run_centre[s]};
-      pair_metric_new[s] = {run_clear[s] && partner_clear[s],
-                            (run_width[s] < partner_width[s]) ? run_width[s] : partner_width[s]};
+      pair_sum[s]        = {1'b0, run_centre[s]} + {1'b0, partner_centre[s]};
+      pair_offset[s]     = 7'((pair_sum[s] > {1'b0, DELAY_TOP}) ? pair_sum[s] - {1'b0, DELAY_TOP}
+                                                                : {1'b0, DELAY_TOP} - pair_sum[s]);
+      pair_metric_new[s] = {run_clear[s] && partner_clear[s], DELAY_TOP - pair_offset[s]};
       pair_even_new[s]   = (s == 0) ? run_centre[s] : partner_centre[s];
       pair_odd_new[s]    = (s == 0) ? partner_centre[s] : run_centre[s];
       pair_ok[s]         = completes[s] && partner_valid[s] && pair_gap[s] <= half_ui;
+      start_gap[s]       = (start_spacing[s] > ui_out) ? start_spacing[s] - ui_out : ui_out - start_spacing[s];
+      end_gap[s]         = (end_spacing[s] > ui_out) ? end_spacing[s] - ui_out : ui_out - end_spacing[s];
     end
   end
 
@@ -325,7 +415,6 @@ module ulldq_train (
         best_metric[s] <= 8'd0;
         last_valid[s]  <= 1'b0;
         last_centre[s] <= 7'd0;
-        last_width[s]  <= 8'd0;
         last_clear[s]  <= 1'b0;
         prev_end_ok[s]   <= 1'b0;
         prev_end[s]      <= 7'd0;
@@ -335,11 +424,13 @@ module ulldq_train (
       pair_found     <= 1'b0;
       pair_even      <= 7'd0;
       pair_odd       <= 7'd0;
+      coarse_mid     <= 7'd0;
       measure_ui     <= 1'b0;
       ui_redone      <= 1'b0;
       ui_seen_valid  <= 1'b0;
       ui_seen        <= 8'd0;
-      pair_metric    <= 9'd0;
+      ui_gap         <= 8'd0;
+      pair_metric    <= 8'd0;
       good_ref_even  <= 6'd0;
       good_ref_odd   <= 6'd0;
       good_delay     <= 7'd0;
@@ -355,9 +446,10 @@ module ulldq_train (
       fine_loops     <= 4'd0;
       sep_first      <= 8'sd0;
       sep_change     <= 9'sd0;
-      trial_code     <= 6'sd0;
+      trial_negative <= 1'b0;
       rot_good       <= 16'd0;
       rot_words      <= 5'd0;
+      product        <= 13'd0;
       div_dividend   <= 13'd0;
       div_divisor    <= 8'd0;
       div_remainder  <= 8'd0;
@@ -498,8 +590,6 @@ module ulldq_train (
           // step there with the delay at the mean and duty 0.
           T_FINE_SET: begin
             scan_ref      <= 1'b0;
-            scan_lo       <= (window_lo[0] < window_lo[1]) ? window_lo[0] : window_lo[1];
-            scan_hi       <= (window_hi[0] > window_hi[1]) ? window_hi[0] : window_hi[1];
             min_width     <= quarter_ui;
             track_on[0]   <= 1'b1;
             track_on[1]   <= 1'b1;
@@ -508,7 +598,15 @@ module ulldq_train (
             track_hi[0]   <= window_hi[0];
             track_hi[1]   <= window_hi[1];
             scan_return   <= T_FINE_EVAL;
-            state         <= T_SCAN_START;
+            state         <= T_FINE_SPAN;
+          end
+
+          // The scan spans both windows, taken from the registered windows
+          // to keep the window arithmetic and the comparison apart.
+          T_FINE_SPAN: begin
+            scan_lo <= (track_lo[0] < track_lo[1]) ? track_lo[0] : track_lo[1];
+            scan_hi <= (track_hi[0] > track_hi[1]) ? track_hi[0] : track_hi[1];
+            state   <= T_SCAN_START;
           end
 
           T_FINE_EVAL: begin
@@ -538,26 +636,33 @@ module ulldq_train (
                 if (sep_now == sep_first) begin
                   state <= T_FAIL;
                 end else begin
-                  sep_change <= 9'(sep_now) - 9'(sep_first);
-                  trial_code <= $signed(duty);
-                  fine_phase <= 2'd2;
-                  state      <= T_DIVIDE;
+                  sep_change     <= 9'(sep_now) - 9'(sep_first);
+                  trial_negative <= duty[5];
+                  fine_phase     <= 2'd2;
+                  state          <= T_PRODUCT;
                 end
               end else if (fine_loops == 4'(FINE_LOOPS - 1)) begin
                 state <= T_FAIL;
               end else begin
                 fine_loops <= fine_loops + 4'd1;
-                state      <= T_DIVIDE;
+                state      <= T_PRODUCT;
               end
             end
           end
 
           // Duty step = -sep * trial / (change of sep over the trial), rounded.
+          // The trial code is always TRIAL_SIZE of either sign, so the product
+          // needs no multiplier.
+          T_PRODUCT: begin
+            product      <= 13'(sep_size * TRIAL_SIZE);
+            div_negative <= (sep_size != 8'd0 && sep_now[7] == trial_negative) ^ sep_change[8];
+            div_divisor  <= change_size;
+            state        <= T_DIVIDE;
+          end
+
           T_DIVIDE: begin
             if (div_bits == 4'd0) begin
-              div_dividend  <= 13'(numerator[13] ? -numerator : numerator) + 13'(change_size >> 1);
-              div_divisor   <= change_size;
-              div_negative  <= numerator[13] ^ sep_change[8];
+              div_dividend  <= product + 13'(div_divisor >> 1);
               div_remainder <= 8'd0;
               div_quotient  <= 13'd0;
               div_bits      <= 4'd13;
@@ -710,10 +815,12 @@ module ulldq_train (
               if (measure_ui && ((run_ends[s] && !run_cut[s]) || run_tops[s]) && start_plausible[s]) begin
                 ui_seen_valid <= 1'b1;
                 ui_seen       <= start_spacing[s];
+                ui_gap        <= start_gap[s];
               end
               if (measure_ui && run_ends[s] && end_plausible[s]) begin
                 ui_seen_valid <= 1'b1;
                 ui_seen       <= end_spacing[s];
+                ui_gap        <= end_gap[s];
               end
 
               if (track_on[s] && in_window[s]) begin
@@ -735,7 +842,6 @@ module ulldq_train (
                   if (completes[s]) begin
                     last_valid[s]  <= 1'b1;
                     last_centre[s] <= run_centre[s];
-                    last_width[s]  <= run_width[s];
                     last_clear[s]  <= run_clear[s];
                   end
                   if (pair_ok[s] && (!pair_found || pair_metric_new[s] > pair_metric)) begin
@@ -743,17 +849,22 @@ module ulldq_train (
                     pair_even   <= pair_even_new[s];
                     pair_odd    <= pair_odd_new[s];
                     pair_metric <= pair_metric_new[s];
+                    coarse_mid  <= pair_sum[s][7:1];
                   end
                 end
               end
             end
-            if (scan_code == scan_hi) begin
+            if (scan_code == scan_hi && scan_return == T_FINE_EVAL) begin
+              state <= T_SCAN_END;
+            end else if (scan_code == scan_hi) begin
               state <= scan_return;
             end else begin
               scan_code <= scan_code + 7'd1;
               state     <= T_SCAN_MOVE;
             end
           end
+
+          T_SCAN_END: state <= scan_return;
 
           default: state <= T_IDLE;
         endcase
