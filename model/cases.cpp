@@ -1142,9 +1142,10 @@ int waveform_mode(const Values& values) {
         int bit = victim[n];
         End end = figures.end(de, driver_state(bit, previous));
         bool rising = victim_source.rising(end);
-        int phase = static_cast<int>(n % 2);
-        double half = 0.5 * (rising ? figures.rise : figures.fall) / 0.6;
-        double skew = figures.launch_edge[phase][rising] - figures.launch_data[phase];
+        LaunchEdge sender = half_rate ? after_rise : sending_edge(static_cast<int>(n % 8));
+        double half = 0.5 * figures.edge(de, rising) / 0.6;
+        double skew = figures.launch_edge[sender][rising]
+                      - 0.5 * (figures.launch_data[after_rise] + figures.launch_data[after_fall]);
         victim_source.schedule(n * ui + skew - half, end);
         previous = bit;
     }

@@ -348,6 +348,8 @@ class ParseTest(unittest.TestCase):
     def driver(self):
         figures = {"rise_ps": 36.0, "fall_ps": 45.0}
         for code, db in enumerate(mf.CODES):
+            figures[f"rise_{db}_ps"] = 36.0 + 10.0 * (3 - code)
+            figures[f"fall_{db}_ps"] = 45.0
             figures[f"high_{db}_v"] = 1.8
             figures[f"first_zero_{db}_v"] = 0.80 + 0.01 * code
             figures[f"held_zero_{db}_v"] = 0.80 + 0.2 * code
