@@ -194,23 +194,24 @@ let ui = 625p
 
 * edges of every code, first fall and the rise after the 0-1-0 bit
 * Each code is read between vddq and its own first 0. A failed meas keeps its old value, so
-* every time is cleared first and a missed edge reads 0 ps.
+* every time is cleared first and a missed edge reads 0 ps. The names carry the code because
+* the figure script takes every printed name once.
 foreach code 0 1 2 3
   let db = 2*$code
   set db = $&db
-  let tf20 = 0
-  let tf80 = 0
-  let tr20 = 0
-  let tr80 = 0
-  meas tran vlow min v(pad$code) from=3.5n to=4.3n
-  let v20 = vlow + 0.2*(vq - vlow)
-  let v80 = vlow + 0.8*(vq - vlow)
-  meas tran tf20 when v(pad$code)=v20 fall=1
-  meas tran tf80 when v(pad$code)=v80 fall=1
-  meas tran tr20 when v(pad$code)=v20 rise=1 from=7.7n
-  meas tran tr80 when v(pad$code)=v80 rise=1 from=7.7n
-  let fall_{$db}_ps = (tf20 - tf80)*1e12
-  let rise_{$db}_ps = (tr80 - tr20)*1e12
+  let tf20_{$code} = 0
+  let tf80_{$code} = 0
+  let tr20_{$code} = 0
+  let tr80_{$code} = 0
+  meas tran vlow_{$code} min v(pad$code) from=3.5n to=4.3n
+  let v20 = vlow_{$code} + 0.2*(vq - vlow_{$code})
+  let v80 = vlow_{$code} + 0.8*(vq - vlow_{$code})
+  meas tran tf20_{$code} when v(pad$code)=v20 fall=1
+  meas tran tf80_{$code} when v(pad$code)=v80 fall=1
+  meas tran tr20_{$code} when v(pad$code)=v20 rise=1 from=7.7n
+  meas tran tr80_{$code} when v(pad$code)=v80 rise=1 from=7.7n
+  let fall_{$db}_ps = (tf20_{$code} - tf80_{$code})*1e12
+  let rise_{$db}_ps = (tr80_{$code} - tr20_{$code})*1e12
 end
 let fall_ps = fall_6_ps
 let rise_ps = rise_6_ps
