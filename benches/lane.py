@@ -35,7 +35,9 @@ LEVELS = ["word_clock", "serialiser", "fwd_clock", "deserialiser"]
 STANDIN_DIR = ROOT / "tests" / "cases" / "standins"
 SLICE = ROOT / "levels" / "slice.spice"
 NEIGHBOUR_SEEDS = (0x15, 0x5A)
-NEIGHBOUR_LAUNCH = GATE_OPEN + 1.5e-9
+NEIGHBOUR_LAUNCH = GATE_OPEN + 1.5e-9   # earliest first edge of the crosstalk sources
+NEIGHBOUR_EDGE = 50e-12
+CLOCK_EDGE = 40e-12
 BYTE_LAUNCH = 5.1e-9  # in phase with bclk_tx rising at tt (10.09 ns, then every byte)
 BYTE_CLEARANCE = 1.0e-9
 VICTIM_SEED = 0x7F
@@ -99,7 +101,20 @@ def slice_nets(static):
 
 # BENCH SOURCES
 
-def pwl_bits(name, node, sequence, vdd, start, period=UI, edge=50e-12, initial=None):
+def neighbour_launch(figures_path):
+    """First edge of the crosstalk sources, on the victim pad's own UI grid
+    at this corner, because neighbouring slices switch on the same clock.
+    The launch deck gives that grid's phase against the clock source's
+    rising midpoint. Given codes bring no figures, so the fixed start
+    stands."""
+    if figures_path is None:
+        return NEIGHBOUR_LAUNCH
+    phase = 1e-12 * json.loads(figures_path.read_text())["driver"]["launch_pad_phase_ps"]
+    first = CLOCK_START + CLOCK_EDGE / 2 + phase - NEIGHBOUR_EDGE / 2
+    return first + math.ceil((NEIGHBOUR_LAUNCH - first) / UI) * UI
+
+
+def pwl_bits(name, node, sequence, vdd, start, period=UI, edge=NEIGHBOUR_EDGE, initial=None):
     level = vdd if initial is None else initial
     points = [(0.0, level)]
     for index, bit in enumerate(sequence):
@@ -162,9 +177,9 @@ def build_deck(env, codes, nbytes, standins, neighbour_seeds=NEIGHBOUR_SEEDS,
     ]
 
     # clock, resets, enables
-    high = CLOCK_PERIOD / 2 - 40e-12
+    high = CLOCK_PERIOD / 2 - CLOCK_EDGE
     lines += [
-        f"vclk clk_src 0 pulse(0 {vdd} {CLOCK_START} 40p 40p {high} {CLOCK_PERIOD})",
+        f"vclk clk_src 0 pulse(0 {vdd} {CLOCK_START} {CLOCK_EDGE} {CLOCK_EDGE} {high} {CLOCK_PERIOD})",
         "rclk clk_src clk 50",
         f"vrst rst_src 0 pwl(0 {vdd} {RESET_END} {vdd} {RESET_END + 50e-12} 0)",
         "rrst_tx rst_src rst_tx 200",
@@ -370,7 +385,7 @@ def model_eye(table, vdd, sent, settle, codes, figures_path, folder, neighbour_s
     nbits = len(sent) + 16
     neighbours = [prbs7(nbits, seed) for seed in neighbour_seeds]
     # both sources are centred on their edges: the neighbours' 50 ps ramps start at their launch
-    shift = (neighbour_launch + 25e-12 - start) / UI
+    shift = (neighbour_launch + NEIGHBOUR_EDGE / 2 - start) / UI
     paths, _ = link.waveforms(figures_path, folder, codes, sent, neighbours, [(shift, shift)])
     model = waveform.read_table(paths[0], ["v(dq_rx)", "v(vref_e)", "v(vref_o)"])
     heights = model_heights(table, model, vdd, sent, settle, aperture, start)
@@ -398,14 +413,20 @@ def bench(env, account):
     standin = env.get("ULLDQ_STANDIN", "")
     standins = "all" if standin == "all" else [name for name in standin.split(",") if name]
 
-    deck, vdd, _ = build_deck(env, codes, nbytes, standins)
+    try:
+        crosstalk_start = neighbour_launch(figures_path)
+    except (OSError, ValueError, KeyError) as error:
+        print(f"lane: no launch phase for the crosstalk sources: {error}", file=sys.stderr)
+        return 1
+    print(f"neighbour_launch_ps = {crosstalk_start * 1e12:.1f}")
+    deck, vdd, _ = build_deck(env, codes, nbytes, standins, neighbour_launch=crosstalk_start)
     if float(env["SIGNOFF_TEMP"]) != WARM_TEMP:
         try:
             nodeset = warm_start(deck, workdir)
         except MeasureError as error:
             print(f"lane: {error}", file=sys.stderr)
             return 1
-        deck, vdd, _ = build_deck(env, codes, nbytes, standins, nodeset=nodeset)
+        deck, vdd, _ = build_deck(env, codes, nbytes, standins, neighbour_launch=crosstalk_start, nodeset=nodeset)
     (workdir / "lane.sp").write_text(deck)
     run = subprocess.run(["ngspice", "-b", "lane.sp"], cwd=workdir, capture_output=True, text=True)
     (workdir / "lane.log").write_text(run.stdout + run.stderr)
@@ -488,7 +509,7 @@ def bench(env, account):
         return 0
     try:
         height = model_eye(table, vdd, sent, settle, codes, figures_path, workdir / "model",
-                           NEIGHBOUR_SEEDS, NEIGHBOUR_LAUNCH, aperture)
+                           NEIGHBOUR_SEEDS, crosstalk_start, aperture)
     except (link.ModelError, MeasureError, OSError, ValueError, KeyError) as error:
         # The lane's own figures above still stand, and model_error_pct is
         # left out, so its row reads as not measured.

@@ -592,12 +592,35 @@ def gate_edges(table, vdd):
     return edges
 
 
+def pad_phase(table, vdd, settle=LAUNCH_SETTLE):
+    """Where the data pad's crossings fall on the UI grid of the clock at
+    the gate's input, counted from its first rising crossing: a circular
+    mean, since the grid wraps. The lane places its crosstalk sources on
+    this grid, as neighbouring slices on the same clock would switch."""
+    time = table["time"]
+    start = bits.crossings(time, table["clk"], vdd / 2, True)
+    if start.size == 0:
+        raise FigureError("launch: clk does not rise")
+    pad = table["pad_dq"]
+    steady = time >= settle
+    mid = 0.5 * (pad[steady].max() + pad[steady].min())
+    crossings = np.concatenate([bits.crossings(time, pad, mid, rising) for rising in (True, False)])
+    crossings = crossings[crossings >= settle]
+    if crossings.size < 4:
+        raise FigureError("launch: the data pad has too few steady crossings for its phase")
+    angle = 2 * np.pi * (crossings - start[0]) / UI
+    mean = math.atan2(np.mean(np.sin(angle)), np.mean(np.cos(angle)))
+    return {"launch_pad_phase_ps": 1e12 * (mean % (2 * np.pi)) * UI / (2 * np.pi)}
+
+
 def launch_figures(folder, vdd):
     try:
         table = waveform.read_table(folder / "launch.dat", ["clk", "gclk", "dout", "pad_dq", "pad_ckp", "pad_ckn"])
     except MeasureError as error:
         raise FigureError(f"launch: {error}") from None
-    return launch_delays(table, vdd, edges=gate_edges(table, vdd))
+    out = launch_delays(table, vdd, edges=gate_edges(table, vdd))
+    out.update(pad_phase(table, vdd))
+    return out
 
 
 # WHOLE RUN

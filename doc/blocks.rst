@@ -154,9 +154,47 @@ The pad-side devices are kept within the kit's operating ranges as follows.
   its VBS and VDS stay inside the table while its drain follows the pad.
 - The pull-up switch is 7.9% of its leg at tt, so the current that the pad
   returns through it lifts its drain about 0.05 V above its n-well.
-- ``gp`` rises slowly and 58 to 73 ps after ``gn``, so a pull-up leg lets
+- ``gp`` rises slowly and 57 to 80 ps after ``gn``, so a pull-up leg lets
   go only once the pull-down holds the pad. With a fast ``gp`` edge the gate
-  capacitance kicked the pull-up drains 0.34 V above their well.
+  capacitance kicked the pull-up drains 0.34 V above their well. The fall
+  is therefore not break-before-make, and it is 27 to 37 ps slower than the
+  legs with ideal gate ramps (``driver_edges``).
+
+The rise is break-before-make. ``gp``'s pre-driver pulls up through a
+device on ``gn`` in series with its data device, so ``gp`` falls only once
+``gn`` is low, and ``gn``'s falling and rising edges are sized apart: the
+first starts the pad's rise, the second must land on the arm path. The
+legs bench (``benches/driver_legs.sp``) drives the driver's own legs
+(``tx_driver_legs``) with ideal 25 ps gate ramps in break-before-make order
+beside four whole drivers, and the whole driver's rise stays within 8.1,
+-0.1 and -3.7 ps of the legs' at ss, tt and ff (worst code, legs bench on
+61a4e27, row ``predriver_rise``).
+
+.. list-table:: Pad edges, 20 to 80% into 40 ohm and 200 fF, codes 0 to 3 (driver and legs benches on 61a4e27)
+   :header-rows: 1
+
+   * - Corner
+     - Rise (ps)
+     - Fall (ps)
+     - Legs alone, rise (ps)
+   * - tt
+     - 107.1, 79.8, 66.1, 62.3
+     - 58.0 at every code
+     - 117.2, 84.9, 66.9, 60.9
+   * - ss
+     - 130.7, 103.3, 88.8, 82.3
+     - 77.3 at every code
+     - 142.8, 104.3, 81.7, 74.1
+   * - ff
+     - 79.8, 60.4, 52.7, 48.9
+     - 54.7 to 55.1
+     - 99.9, 70.2, 56.2, 51.5
+
+The cascodes and the MIM capacitors set the legs' own rise, because the
+pad charges their middle nodes through the poly. Without the capacitors the
+legs rose up to 29 ps faster at code 0, but a middle node fell to -0.40 V
+and the stress bench's margin at ff to 5 mV, so they stay. ``d`` now loads
+the final mux with 34 fF (18 fF before).
 
 With the data switch at the pad side of the arm (80511a4), a released
 stack's nodes rose about 1.1 V under the still-held data switches one UI
@@ -328,6 +366,21 @@ makes ``dprev``. ``fwd_clock`` is a copy of the final mux, so the forwarded
 clock leaves with the data. The inputs that would be tied low take ``park``
 from the gate, which holds both legs high while the gate is shut.
 
+The final mux sends d0, d2, d4 and d6 while ``clk`` is low, after a fall,
+and d1, d3, d5 and d7 after a rise, so a slow select edge parts the two
+halves. ``gclk`` leaves the gate through three stages (1.26/0.63, 3.25/1.89
+and 12/5.04 um) into six mux selects and its wire, and switches in 70 and
+63 ps (10 to 90%) at ss. Each ``mux2`` makes ``sp`` through two inverters,
+the first loaded by a dummy gate, and ``sn`` through three, with no
+pass-gate copy, whose fixed RC delay widened the skew as the select
+sharpened. The mux alone parts its rising outputs by at most 7.9 ps over
+select edges of 25 to 100 ps at the three corners (``benches/mux2.sp`` on
+6d1261d). At the pad the bits sent after a rise and after a fall part by
+1.8 and -8.1 ps (rising and falling edge) at ss, -1.7 and -4.7 ps at tt and
+5.5 and 5.0 ps at ff, against +58.6 and -41.3 ps at ss before (launch deck,
+row ``launch_skew``). The park output is 0.64/0.42 um, so that ``park``
+still moves with the replica's slower select.
+
 The deserialiser shifts each slicer's decisions along its own chain of
 TSPC latches, clocked alternately by ``cke`` and ``cko``, so every tap moves
 just after ``cke`` falls. At equal depth the odd tap holds the older
@@ -345,7 +398,7 @@ CPU s a corner.
 The gate's enable latch has a minimum keeper that is clocked off while
 ``clk`` is low, so the write stacks never fight it.
 
-.. list-table:: Serialiser bench, 97 bits a corner (``make bench-serialiser`` at each corner; the commit of the run was not recorded, the figures were first written down in 011c11a)
+.. list-table:: Serialiser bench, 97 bits a corner (``make bench-serialiser`` at each corner on 6d1261d)
    :header-rows: 1
 
    * - Figure
@@ -357,17 +410,20 @@ The gate's enable latch has a minimum keeper that is clocked off while
      - 0, 0
      - 0, 0
    * - clock to ``dout`` (ps)
-     - 211
-     - 271
-     - 170
+     - 281
+     - 368
+     - 223
    * - ``dprev`` against ``dout``, apart from one UI (ps)
-     - 1.6
-     - 9.8
-     - 9.0
+     - 7.7
+     - 6.8
+     - 7.5
    * - power with 30 fF loads (uW)
-     - 534
-     - 496
-     - 587
+     - 846
+     - 784
+     - 927
+
+The select paths of the six muxes cost about 58% more power than the
+pass-gate muxes (496 uW at ss on ab04b0b).
 
 The half-rate capture leaves at least 560 ps of setup and 580 ps of hold at
 ss and 860 ps and 350 ps at ff (dev deck ``build/dev/ser/dbg.sp``, commit not
@@ -376,8 +432,8 @@ recorded). The deserialiser bench (160 bits) and the clock gate bench
 and no runt pulse at any corner (``make bench-deserialiser`` and ``make
 bench-clk_gate``, commit not recorded, first written down in 011c11a). The
 gate's park check ran at tt, ss and ff with no runt and no park error over
-477 periods each, with 306, 406 and 244 ps of gate delay (branch
-``clock-cross``, commit not recorded).
+477 periods each, with 353, 471 and 280 ps of gate delay and 182, 167 and
+199 uW (clock gate bench at each corner on 6d1261d).
 
 Reference ladder and selectors
 ------------------------------

@@ -13,21 +13,15 @@ clone of commit X. A run given without a commit was recorded without one.
 Lane bench and stand-ins
 ------------------------
 
-**First lanes.** Stand-in lanes stopped on repeated ``wrdata`` times, a
-loaded receiver, slicers sampling on the crossing, the parked first byte (32
-bits now skipped) and XSPICE events on source breakpoints (5 ps cap). On
-transistors the route passed each clock leg's DC level whole while the
-fundamental lost 10 dB, so 612 ps of high time became 464 ps and 80 of 168
-bits were wrong (``swap.sh`` at tt); a trained ``duty_adjust`` followed
-(5febc94). A pair parked at full differential hid the first edges for 16 ns,
-so both legs park high and the lane starts with an ``.ic`` on the park latch
-(f4b3f6b).
+**First lanes.** On transistors the route passed each clock leg's DC level
+whole while the fundamental lost 10 dB, so 612 ps of high time became 464 ps
+and 80 of 168 bits were wrong (``swap.sh`` at tt); a trained ``duty_adjust``
+followed (5febc94). A pair parked at full differential hid the first edges
+for 16 ns, so both legs park high (f4b3f6b).
 
-**No ff operating point.** The ff lane stopped with ``timestep too small`` at
-``xckn`` (CI of 5be69bc). An operating point at 25 C is run first and its node
-voltages are the nodeset at the corner (a04db24). Shunts of 1e10 and 1e8,
-source stepping alone, Sparse, nodesets on ``clk_rx`` or the park nodes and a
-supply ramp all failed first (direct operating points of the ff deck).
+**No ff operating point.** The ff lane stopped with ``timestep too small``
+(CI of 5be69bc). An operating point at 25 C gives the nodeset at the corner
+(a04db24), after shunts, source stepping, Sparse and a supply ramp failed.
 
 **Labels without an alignment.** ``half_rate_labels`` returned labels when
 33 of 74 samples differed. It now fails when over a quarter differ
@@ -54,11 +48,9 @@ slowest skin branch.
 Measurement code
 ----------------
 
-**Measurement faults.** A swapped ``min`` and ``max`` passed every test,
-``compare`` took a latency from 3 bits, one bit grid for both slicers read
-147 mV against 100 mV, a broken RX clock printed nothing, and a PRBS7 alias
-beat the true half at 30 bytes. Each has a test in ``tests/test_lanemeas.py``
-(627fcc1 for the alias).
+**Measurement faults.** A swapped ``min`` and ``max`` passed every test, one
+bit grid for both slicers read 147 against 100 mV, and a PRBS7 alias beat
+the true half at 30 bytes. Each has a test (627fcc1 for the alias).
 
 **Model eye closed against an open lane.** -611 against 76 mV, because the
 lane's first bit was 275 ps early and the model was labelled from its own
@@ -79,6 +71,15 @@ errors (``build/dev/ser`` decks).
 **Late half-rate capture at ss.** The 400 MHz divider moved the streams where
 ``clk`` falls (two errors at ss). It runs on ``clkn``, with 560 ps of setup
 and 580 ps of hold (``build/dev/ser.toml`` serialiser at ss).
+
+**Bits sent after a clock rise left late.** gclk's one inverter drove six
+mux selects and rose in 347 ps at ss, and mux2's pass-gate select copy held
+back every rising bit sent after a rise: +58.6 and -41.3 ps between the
+halves at the pad (launch deck at ss on ab04b0b). gclk has a three-stage
+buffer (70 ps at ss), mux2 takes both selects from inverter paths, and the
+halves now part by at most 8.1 ps at any corner (``launch_skew``, 6d1261d).
+With the old mux the new buffer alone left 23.0 ps, and the first buffer
+left the gate's own duty error in the launch (-26.4 ps at ss).
 
 .. Add new serialiser notes above this line.
 
@@ -120,6 +121,19 @@ data switch still on and lifted ``gn`` to 2.018 V at ff (stress bench,
 1s then floated the middle node 0.287 V below ``vss``, and a MIM capacitor
 of about 30 fF a unit holds it to 0.18 V (2e922ff).
 
+**Rise slowed by a crowbar.** gp fell 68 ps before gn at ss, so the
+pull-up fought the pull-down, and the pad rose in 208 to 121 ps at codes 0
+to 3 (driver bench at ss on 9909d90). gp's fall now waits for gn through a
+series device, and the rise is 131 to 82 ps, within 8.1 ps of the legs with
+ideal drive (``predriver_rise``, 61a4e27). Without the MIM capacitors the
+legs gained up to 29 ps at code 0, but a middle node fell to -0.40 V and
+the stress margin at ff to 5 mV, so they stay.
+
+**Edge names printed twice.** The per-code edge loop printed ``tr20`` and
+its kin once a code, and the figure script takes each name once, so block
+figures stopped at every corner (model bench at ss on de9f1ba). The names
+carry the code (ee8b6ac).
+
 .. Add new driver notes above this line.
 
 Reference ladder and slicer
@@ -138,17 +152,12 @@ sigma. Buffered outputs, 1.5 um resets (0.2 mV) and a 6/0.25 um pair give
 **Model sampling at the decision.** The model sampled 82 ps after the slicer
 clock edge, so training put the slicers 0.24 UI early (tt lane on 0993be9, tt
 clock_path waveforms of c510bce). The slicer bench measures the aperture from
-the clock edge and the model and lane use it (1b3f874). The first deck
-printed its ``meas`` names twice and runs ending at 3.6 ns failed on their
-last point, so crossings come from the vectors and runs end at 3.58 ns
-(a77d516).
+the clock edge and the model and lane use it (1b3f874, a77d516).
 
 **Slicers trimmed on each other's bits.** The word register took ``q0``,
-``q2``, ``q4`` and ``q6`` from the ``cko`` slicer, which the logic trims and
-judges as the ``cke`` one, so each threshold carried the other's offset. The
-model had the logic's order and the lane has no mismatch, so neither saw it.
-In the netlist's order with the 16 seeds the model left 26.1 mV after trim at
-tt and timed out in fine centring at ss and ff (8eab45d). The even chain is
+``q2``, ``q4`` and ``q6`` from the ``cko`` slicer, which the logic trims as
+the ``cke`` one. In the netlist's order with the 16 seeds the model left
+26.1 mV after trim at tt (8eab45d). The even chain is
 one stage longer (dbed0de): 7.7, 6.3 and 8.2 mV (CI of 310d528).
 
 .. Add new ladder and slicer notes above this line.
@@ -157,21 +166,18 @@ RX clock path
 -------------
 
 **Delay line first cut.** The range bit doubled the node load (625 ps pulses
-grew to 800 ps at ff), a NOR in the clock added 17 ps of high time, and
-phase_split skewed 6.5 to 9.8 ps at tt (probe decks). Range 1 adds an equal
-second half, transmission gates sit between inverter pairs, and 5 um PMOS
-in both output inverters keep the skew within 5.1 ps.
+grew to 800 ps at ff) and phase_split skewed 6.5 to 9.8 ps at tt (probe
+decks). Range 1 adds an equal second half, and 5 um PMOS in both output
+inverters keep the skew within 5.1 ps.
 
 **Duty and delay codes.** The duty adjuster jumped 153 ps between two modes
 and a delay carry from 64 to 63 left a 200 ps runt. A set-reset latch
 replaced the modes, and every pair of the line holds units of bits 6, 5 and
 4 and one lower bit (798bd27).
 
-**Bench artefacts.** The delay-line bench's first edge came 15 ps late and
-a 50 ps print step moved code 64 by 54 ps, so it skips the first edge and
-prints at 20 ps. clock_path miscounted pulses in flight, a decision after
-the run's end and half-rate counts (798bd27 to cc1d1a7), and lost 6 of 8
-pulses at ss with the receiver enabled late, so it is enabled at 0.2 ns.
+**Bench artefacts.** A 50 ps print step moved code 64 by 54 ps, and
+clock_path miscounted pulses in flight and lost 6 of 8 at ss with the
+receiver enabled late (798bd27 to cc1d1a7).
 
 **Unit and duty readings.** Code 64 read 59.9 ps short when the opposite
 edge had crossed at the old code (69197a6), and duty figures across the
@@ -192,21 +198,16 @@ a strongly negative duty code stays open (``clock_duty_code127``).
 deck drives the real gate (e9855d5, a0977ff).
 
 **Operating point only through the transient fallback.** clock_path's start
-needed gmin stepping at tt and the transient op at ff, and a ``.nodeset`` of
-the parked latch came up unparked at ff. The supplies and inputs now ramp
-from 0 V in 0.4 ns and the gate parks on the first clock edge, so every
-corner converges directly (2bcf4a2).
+needed the transient op at ff. Supplies and inputs ramp from 0 V in 0.4 ns
+and the gate parks on the first edge (2bcf4a2).
 
 **Edge window too short for a slow divider.** div2's falling output lags 528
 ps at ss_n20C_1v71, past the 0.5 ns window behind duty_adjust. The window is
 1 ns, under one period (ca757a3, ``test_slow_divider_output_still_paired``).
 
-**Insertion from an unsettled edge.** At ss range 1 code 0 read 66 ps long
-and the half-rate even insertion 147 ps long, from the first edge after the
-gate reopened or the short park (clock_path on 7f1a453). Each setting now
-holds three whole edges at ff, the two spans gaining two periods from the
-code-127 spans and the shut gaps, and read 8426 and 12450 ps at ss against
-8480 and 12590 ps (clock_path at each corner on 3447f74).
+**Insertion from an unsettled edge.** At ss range 1 code 0 read 66 ps long,
+from the first edge after the gate reopened (clock_path on 7f1a453). Each
+setting now holds three whole edges (3447f74).
 
 .. Add new clock path notes above this line.
 
@@ -224,11 +225,9 @@ its word register loaded half a byte late, which lost wake (unit test,
 moved every edge alike. Each slice loads its own SEED (265dbe6), and
 ``margin_ui`` went from 0.279 to 0.442 UI (``ulldq_model run`` at 3594125).
 
-**Clock composition.** Falling clock edges were 48 ps late, fixed in 5f0ef2d.
-The odd slicer's bit-6 reading stepped back 28.6 ps, so delay bits take the
-even slicer's weight, and odd duty bits carried 4.5 ps of drift, so they are
-read against the even slicer of the same setting (265dbe6). Both showed on
-``model/figures_tt.json`` of 3594125.
+**Clock composition.** Falling clock edges were 48 ps late (5f0ef2d), and
+the odd slicer's bit-6 reading stepped back 28.6 ps, so delay bits take the
+even slicer's weight (265dbe6).
 
 **TX duty growing on the route.** 12 ps at the TX pads became 34 ps at the
 receiver. The model toggles both legs through the route (43dab88), and
@@ -245,27 +244,29 @@ CP3). It now drives the route through the measured pull-up, pull-down and
 ODT, and the ff lane reads 3.5% (50594f2).
 
 **Switched ends three times slower.** One ``ulldq_model run`` took 342.5 CPU
-s at tt and the logic bench 928 s (f66d9c6), because every prune re-summed
-the cached tails and every commit re-summed the current history. Tails
-shifted through prunes and a history curve on the 125 ps grid give 105 to
-119 s with the same codes and margins to six digits (0775a29).
+s at tt (f66d9c6), because every prune re-summed the cached tails. Shifted
+tails and a history curve on the 125 ps grid give 105 to 119 s with the
+same margins to six digits (0775a29).
 
 **Unit weights on the whole receive path.** Four transients of 1.1 GB took
 1553 CPU s at tt (702f700). Two short decks between the blocks' real
 neighbours replaced them, within 2.7 ps (97b7919).
 
 **Driver fault above the row.** The deliberate arm slip took ``margin_ui``
-at tt from 0.376 to 0.275 UI, above the specification's 0.25 UI (patched copy
-of 8884abf), so it is judged by the timing budget's 0.32 UI held at tt. With
-the seeded slicers it reads 0.303 against 0.396 UI (model bench at tt on a
-patched copy of dbed0de and on dbed0de).
+at tt from 0.376 to 0.275 UI, above the specification's 0.25 UI (8884abf),
+so it was judged by the timing budget's 0.32 UI held at tt (0.303 against
+0.396 UI on dbed0de). With the faster rise it reads 0.3247 against 0.4031
+UI and fails no model row (ab08119), so it is a listed miss.
 
-**Two trained positions.** The delay code trains to either of two eye
-positions one UI apart, and small changes anywhere in the link move the
-middle slice. At ss 56 read 30.9% and 99 18.3% of model error (CI of 9c2a1da
-and c02098e), and 101 left the lane's slicers 0.139 and 0.118 UI early with
-a 65.9 mV eye (lane's own training on dbed0de). The lane now takes the model
-bench's seeded link (1482599). Open under ``model_positions``.
+**Two trained positions.** Centring kept the wider of two eyes one UI
+apart, so small changes anywhere moved the middle slice: at ss 56 read
+30.9% and 99 18.3% of model error (CI of 9c2a1da and c02098e). The eye
+nearest the middle of the line now wins, and the 16 slices spread over 2, 1
+and 3 codes at tt, ss and ff (model bench on ab08119, ``one_eye``).
+
+**Launch mapped by bit index.** The model gave the delays after a gclk rise
+to d0, d2, d4 and d6, which leave after a fall. Its serialiser holds nine
+bits, so d0 leaves after a fall (ed3152d, ``test_launch_edges``).
 
 .. Add new model notes above this line.
 

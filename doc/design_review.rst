@@ -518,3 +518,129 @@ changed for them added CP1 to CP4.
      - The hold stays. Every pad-side device is judged against its kit
        range instead.
      - The stress bench and ``pad_device_range``.
+
+Review of the lane at the slow corner
+-------------------------------------
+
+Two more reviewers read the netlists, the RTL, the model and the waveforms
+of CI's ss lane, and ran the driver and launch decks at ss. A third read the
+plan as changed for their findings and ran the driver's legs and mux2 alone
+at ss (LC1 to LC3). The stock flow was tried once on the RTL (FL1, FL2).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - LP1
+     - gclk's one output inverter drove six mux selects and rose in 345 ps
+       at ss, and mux2's pass-gate select copy held back every rising bit
+       sent after a clock rise: +58.6 and -41.3 ps between the two halves
+       on the rising and falling pad edge (launch deck at ss on ab04b0b).
+     - high
+     - A three-stage gclk buffer (70 and 63 ps edges at ss) and a mux2
+       select from two matched inverter paths.
+     - Project row ``launch_skew``: 1.8 and -8.1 ps at ss, -1.7 and -4.7 ps
+       at tt, 5.5 and 5.0 ps at ff (launch deck on the merged launch and
+       driver, RUN_LAUNCH). The lane's eye of each slicer at ss (RUN_LANE).
+   * - LP2
+     - The model gave the delays after a gclk rise to d0, d2, d4 and d6,
+       which the final mux sends after a fall.
+     - high
+     - The figures are named after the edge and the rate
+       (``launch_full_after_rise_*``, ``launch_full_after_fall_*``), and the
+       model's serialiser holds nine bits ahead of the pad, so d0 leaves
+       after a fall. The waveform mode takes the same mapping.
+     - The model test ``test_launch_edges`` (a 40 ps after-rise skew moves
+       exactly d1, d3, d5 and d7), and ``model_agreement``.
+   * - LP3
+     - Centring kept the wider of two eyes one UI apart, so a move of
+       0.04 mV sent a slice to either (10 and 6 slices at tt).
+     - high
+     - Among eyes clear of the line's ends the one nearest the middle of
+       the delay range wins; width is a minimum only.
+     - The logic case ``two_eyes`` (old logic 45/97/98 against 47.6). The
+       model bench's ``delay_spread_codes``: RUN_SPREAD.
+   * - LP4
+     - The driver's pad rose in 208, 161, 135 and 121 ps at ss, codes 0 to
+       3, because gp fell 68 ps before gn and the pull-up fought the
+       pull-down.
+     - high
+     - gp's fall waits for gn through a series device in its pre-driver,
+       and gn's rise and fall are sized apart. The MIM capacitors stay:
+       without them a middle node fell to -0.40 V and the stress margin at
+       ff to 5 mV. The rise is now 131, 103, 89 and 82 ps at ss.
+     - Project row ``predriver_rise``: 8.1, -0.1 and -3.7 ps at ss, tt and
+       ff (legs bench). The fall still overlaps (``driver_edges``).
+   * - LP5
+     - The model took code 3's edges for every code.
+     - medium
+     - The driver bench prints every code's rise and fall, and the model
+       and the switched-ends deck take the code in use.
+     - The model test ``test_code_edges`` and the figure parser's tests.
+   * - LP6
+     - Nothing tested how the margin combines data and clock jitter.
+     - medium
+     - A flat one-slice link against its closed form.
+     - ``test_margin_closed_form``: 0.8360, 0.7627 and 0.7627 UI at 4/4,
+       8/4 and 4/8 ps against 0.8349, 0.7609 and 0.7609, within 0.003 UI.
+   * - LP7
+     - Idle entry kept bring-up's count, so the first idle drained 21 word
+       clocks and the next 3.
+     - low
+     - The count is cleared on entry.
+     - The logic case ``idle_drain`` (4 and 4 words).
+   * - LP8
+     - One model case run alone exited 1 after its pass line.
+     - low
+     - The shared trained link is released before the Verilated context.
+     - ``tests/logic/test_single_case.py``.
+   * - LP9
+     - ``model_agreement`` read 30.9% at ss and was put into pending.
+     - high
+     - LP1 to LP5.
+     - ``model_agreement`` at every corner: RUN_AGREE.
+   * - LP10
+     - CI stopped at ``pip install`` on an externally managed Python.
+     - medium
+     - numpy and matplotlib come from the distribution, or from a virtual
+       environment under ``build/``.
+     - ``.ci/run`` with only the system's directories on PATH: RUN_CI.
+   * - LC1
+     - The cascoded legs alone rise in 152 ps at code 0 at ss even with
+       ideal gate drive.
+     - high
+     - The bound is on the pre-driver, 15 ps over the legs' own rise.
+     - The legs bench: 142.8, 104.3, 81.7 and 74.1 ps at ss.
+   * - LC2
+     - A sharper select widens mux2's skew, because the pass-gate copy's
+       delay is a fixed RC.
+     - high
+     - No pass-gate copy; the clkp and clkn copies and the clock replica
+       move with the data muxes.
+     - The mux2 bench: at most 7.9 ps over select edges of 25 to 100 ps
+       at three corners (13.1 ps at ss for the old mux on the same deck).
+   * - LC3
+     - Nothing measures the 0.8 Gb/s launch.
+     - medium
+     - Not built. The model gives every 0.8 Gb/s bit the after-rise
+       delays until the TX rate divider exists.
+     - Open under ``half_speed``.
+   * - FL1
+     - The divider's load in the training logic arrived at 20.19 ns
+       post-route at the slow corner.
+     - high
+     - The product and the sum are registered over more word clocks, and
+       the scan's run measures are registered.
+     - A pre-placement stand-in (Yosys, OpenSTA at ss_100C_1v60, 5% late
+       derate): worst arrival 12.56 ns before and 7.72 ns after. The flow
+       is not built, so this is open under ``flow_setup_slow``.
+   * - FL2
+     - The flow trial cost 48.4 CPU minutes.
+     - medium
+     - Not built.
+     - Open under ``flow``.

@@ -1,8 +1,12 @@
 import importlib.util
+import json
 import pathlib
 import subprocess
 import sys
+import tempfile
 import unittest
+
+import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
@@ -176,3 +180,63 @@ class BenchPrints(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class PadPhase(unittest.TestCase):
+    UI = figures.UI
+
+    def table(self, offsets):
+        # clk rises at 1 ns and 2.25 ns; a square data wave crosses its middle at each offset
+        time = np.arange(0.0, 30e-9, 1e-12)
+        clk = np.where((time % 1.25e-9 >= 1e-9 % 1.25e-9) & (time % 1.25e-9 < 1e-9 % 1.25e-9 + 0.625e-9), 1.8, 0.0)
+        clk[time < 1e-9] = 0.0
+        level, pad = 0.0, np.zeros_like(time)
+        edges = sorted(1e-9 + k * self.UI + offsets[k % len(offsets)] for k in range(44))
+        for t in edges:
+            level = 1.8 - level
+            pad[time >= t] = level
+        return {"time": time, "clk": clk, "pad_dq": pad}
+
+    def test_known_phase(self):
+        found = figures.pad_phase(self.table([200e-12]), 1.8)["launch_pad_phase_ps"]
+        self.assertAlmostEqual(found, 200.0, delta=1.0)
+
+    def test_wraps_round_the_grid(self):
+        # crossings 10 ps either side of a grid point average to the point, not to half a UI
+        found = figures.pad_phase(self.table([-10e-12, 10e-12]), 1.8)["launch_pad_phase_ps"]
+        self.assertLess(min(found, 625.0 - found), 1.0)
+
+    def test_no_clock_fails(self):
+        table = self.table([200e-12])
+        table["clk"] = np.zeros_like(table["time"])
+        with self.assertRaises(figures.FigureError):
+            figures.pad_phase(table, 1.8)
+
+
+class NeighbourLaunch(unittest.TestCase):
+    def setUp(self):
+        sys.path.insert(0, str(ROOT / "benches"))
+        import lane
+        self.lane = lane
+
+    def test_on_the_victim_grid(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = pathlib.Path(folder) / "figures.json"
+            for phase in (26.7, 360.9, 600.0):
+                path.write_text(json.dumps({"driver": {"launch_pad_phase_ps": phase}}))
+                start = self.lane.neighbour_launch(path)
+                self.assertGreaterEqual(start, self.lane.NEIGHBOUR_LAUNCH)
+                self.assertLess(start, self.lane.NEIGHBOUR_LAUNCH + self.lane.UI)
+                centre = start + self.lane.NEIGHBOUR_EDGE / 2 - self.lane.CLOCK_START - self.lane.CLOCK_EDGE / 2
+                grid = (centre - 1e-12 * phase) / self.lane.UI
+                self.assertAlmostEqual(grid, round(grid), places=6)
+
+    def test_missing_phase_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = pathlib.Path(folder) / "figures.json"
+            path.write_text(json.dumps({"driver": {}}))
+            with self.assertRaises(KeyError):
+                self.lane.neighbour_launch(path)
+
+    def test_given_codes_keep_the_fixed_start(self):
+        self.assertEqual(self.lane.neighbour_launch(None), self.lane.NEIGHBOUR_LAUNCH)
