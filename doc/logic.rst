@@ -303,10 +303,10 @@ shut.
 The trace below is one bring-up of one slice at 1.6 Gb/s on the tt block
 figures, drawn by ``make training-trace`` (``ulldq_model trace`` on
 ``model/figures_tt.json``, plotted by ``benches/plot_training.py``). The
-delay ramps are the coarse sweep and the three fine scans (duty 0, the
-trial of -8 and the loop's code of -3), and the reference ramp between
-them is the reference scan. The slice was ready 18,006 word clocks after
-the command, with delay 72, duty -3 and references 30 and 29.
+delay ramps are the coarse sweep and one fine scan, and the reference ramp
+between them is the reference scan. The two centres agreed at duty 0, so no
+trial was needed. The slice was ready 12,477 word clocks after the command,
+with delay 86, duty 0 and references 31 and 29 (figures of 0737462).
 
 .. image:: img/training_trace.png
    :alt: Sequencer state, delay, reference, duty and de-emphasis codes against the word clock during one bring-up
@@ -384,6 +384,14 @@ at 1.6 Gb/s on three trained slices:
 - ``rate_from_fail``: a restart without an RX byte clock times out in
   step 1, and a rate change from there must end ready and locked with
   ``timeout`` and ``timeout_step`` clear.
+
+Two more hold the centring and idle rules:
+
+- ``two_eyes``: after a probe bring-up the clock phase puts the nearer of
+  two eyes 0.3 UI below the middle of the line and then 0.3 UI above it,
+  and every slice must land within 0.15 UI of the nearer one.
+- ``idle_drain``: two idles, each followed by a wake, must each keep the
+  ODT and driver on for 4 word clocks after the gate shuts.
 
 The logic bench and the reset test print their own CPU time, children
 included, as ``cpu_s``.
