@@ -30,6 +30,14 @@ for 16 ns, so both legs park high (f4b3f6b).
 **Fewer than 254 bits at ss.** The RX byte clock starts a word later at ss,
 so 36 bytes compared 248 bits (lane at ss on be5f6bb). The lane sends 37.
 
+**Crosstalk sources off the victim's grid.** The lane's two crosstalk
+sources started at a fixed time. The faster gate and final mux moved the
+victim about 150 ps later against them at ss, so their crosstalk fell 0.16
+UI before the victim's edges, and the ss eye read 87.2 mV and 0.371 UI (lane
+at ss on ab08119). The launch deck gives the pad's phase on the clock's UI
+grid and the sources start on it, as neighbouring slices on one clock do:
+161.8 mV and 0.466 UI (0737462).
+
 .. Add new lane bench notes above this line.
 
 Route
@@ -69,8 +77,7 @@ printed with every ``meas`` failed because ``vdd`` is invisible in
 errors (``build/dev/ser`` decks).
 
 **Late half-rate capture at ss.** The 400 MHz divider moved the streams where
-``clk`` falls (two errors at ss). It runs on ``clkn``, with 560 ps of setup
-and 580 ps of hold (``build/dev/ser.toml`` serialiser at ss).
+``clk`` falls (two errors at ss), so it runs on ``clkn``.
 
 **Bits sent after a clock rise left late.** gclk's one inverter drove six
 mux selects and rose in 347 ps at ss, and mux2's pass-gate select copy held
@@ -357,40 +364,22 @@ the neighbours' phase (``lane_neighbour_phase``), which must land together.
    * - codes from the model bench's seeded link, delay 32, 56 and 68
      - 0.058 / 0.040 at tt, -0.096 / -0.028 at ss, -0.025 / 0.010 at ff
      - CI of 310d528
+   * - launch halves matched, break-before-make rise, one eye, crosstalk on the victim's grid
+     - -0.036 / -0.070 at tt, -0.061 / -0.066 at ss, -0.031 / -0.042 at ff
+     - lanes at each corner on 0737462
 
 The ``timing-lane`` launch deck held 2.8 GB and was killed beside CI (CI of
 434bf44), so it must shrink before it lands.
 
 .. Add new slicer_phase attempts above this line.
 
-model_agreement
-~~~~~~~~~~~~~~~
-
-The row holds at tt and ff (1.1 and 3.7%, CI of 310d528) and at one of the
-two trained positions at ss (``model_positions``).
-
-.. list-table::
-   :header-rows: 1
-
-   * - State
-     - Lane and model eye at ss (mV), error
-     - Run
-   * - delay code 99
-     - 139.9 and 165.5, 18.3%
-     - CI of c02098e
-   * - delay code 56, one UI earlier
-     - 134.6 and 176.3, 30.9%
-     - CI of 9c2a1da
-   * - delay code 56, even chain one stage longer
-     - 130.7 and 172.5, 32.0%
-     - CI of 310d528
-
-.. Add new model_agreement attempts above this line.
-
 Closed rows
 ~~~~~~~~~~~
 
-``margin_half`` at ss timed out on two slices on the figures of a77d516 and
+``model_agreement`` at ss read 18.3 to 32.0% at either trained position
+(CI of c02098e, 9c2a1da and 310d528) and 19.9% with the launch, driver and
+centring repairs and the crosstalk sources on the victim's grid (lanes on
+0737462). ``margin_half`` at ss timed out on two slices on the figures of a77d516 and
 met on the line and duty fixtures (model at ss on 5946592).
 ``pad_device_range`` failed at ff (2.32 V of gate, ``make stress`` at
 264cb16) until the held pull-up. ``eye_width`` at ff read 0 UI from 5d86a6a

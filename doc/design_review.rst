@@ -545,8 +545,9 @@ at ss (LC1 to LC3). The stock flow was tried once on the RTL (FL1, FL2).
      - A three-stage gclk buffer (70 and 63 ps edges at ss) and a mux2
        select from two matched inverter paths.
      - Project row ``launch_skew``: 1.8 and -8.1 ps at ss, -1.7 and -4.7 ps
-       at tt, 5.5 and 5.0 ps at ff (launch deck on the merged launch and
-       driver, RUN_LAUNCH). The lane's eye of each slicer at ss (RUN_LANE).
+       at tt, 5.5 and 5.0 ps at ff (launch deck on 23ff779, the launch and
+       driver merged). The lane's eye of each slicer at ss: 161.8 and 168.4
+       mV (lane at ss on 0737462).
    * - LP2
      - The model gave the delays after a gclk rise to d0, d2, d4 and d6,
        which the final mux sends after a fall.
@@ -564,7 +565,8 @@ at ss (LC1 to LC3). The stock flow was tried once on the RTL (FL1, FL2).
      - Among eyes clear of the line's ends the one nearest the middle of
        the delay range wins; width is a minimum only.
      - The logic case ``two_eyes`` (old logic 45/97/98 against 47.6). The
-       model bench's ``delay_spread_codes``: RUN_SPREAD.
+       model bench's ``delay_spread_codes`` (row ``one_eye``): 2, 1 and 3
+       codes at tt, ss and ff (model bench on ab08119).
    * - LP4
      - The driver's pad rose in 208, 161, 135 and 121 ps at ss, codes 0 to
        3, because gp fell 68 ps before gn and the pull-up fought the
@@ -603,13 +605,15 @@ at ss (LC1 to LC3). The stock flow was tried once on the RTL (FL1, FL2).
      - ``model_agreement`` read 30.9% at ss and was put into pending.
      - high
      - LP1 to LP5.
-     - ``model_agreement`` at every corner: RUN_AGREE.
+     - ``model_agreement``: 13.3, 19.9 and 4.6% at tt, ss and ff (lanes on
+       0737462), with the crosstalk sources on the victim's grid.
    * - LP10
      - CI stopped at ``pip install`` on an externally managed Python.
      - medium
      - numpy and matplotlib come from the distribution, or from a virtual
        environment under ``build/``.
-     - ``.ci/run`` with only the system's directories on PATH: RUN_CI.
+     - ``.ci/run`` in a fresh clone with only the system's directories on
+       PATH and an empty HOME (CI of RUN_CI).
    * - LC1
      - The cascoded legs alone rise in 152 ps at code 0 at ss even with
        ideal gate drive.
