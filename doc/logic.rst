@@ -303,10 +303,10 @@ shut.
 The trace below is one bring-up of one slice at 1.6 Gb/s on the tt block
 figures, drawn by ``make training-trace`` (``ulldq_model trace`` on
 ``model/figures_tt.json``, plotted by ``benches/plot_training.py``). The
-delay ramps are the coarse sweep and one fine scan, and the reference ramp
-between them is the reference scan. The two centres agreed at duty 0, so no
-trial was needed. The slice was ready 12,477 word clocks after the command,
-with delay 86, duty 0 and references 31 and 29 (figures of 0737462).
+delay ramps are the coarse sweep and the fine scans at duty 0, at the trial
+code and at the loop's code, and the reference ramp between them is the
+reference scan. The slice was ready 17,898 word clocks after the command,
+with delay 87, duty -3 and references 30 and 30.
 
 .. image:: img/training_trace.png
    :alt: Sequencer state, delay, reference, duty and de-emphasis codes against the word clock during one bring-up
