@@ -613,7 +613,7 @@ at ss (LC1 to LC3). The stock flow was tried once on the RTL (FL1, FL2).
      - numpy and matplotlib come from the distribution, or from a virtual
        environment under ``build/``.
      - ``.ci/run`` in a fresh clone with only the system's directories on
-       PATH and an empty HOME (CI of RUN_CI).
+       PATH and an empty HOME (CI of 2f63c06 and of fca70c0).
    * - LC1
      - The cascoded legs alone rise in 152 ps at code 0 at ss even with
        ideal gate drive.
