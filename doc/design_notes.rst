@@ -316,6 +316,13 @@ fail state kept ``timeout`` (``lock_retry``, ``lock_mission_seek`` and
 checker is off, S_LOCK times out after 160 word clocks as step 6, and every
 command taken clears ``timeout`` (1d1dbbb).
 
+**Cases tied to old figures.** On the tt figures of this round's circuits
+3 of 27 logic cases failed (CI of 2f63c06): ``lossy_route`` found no skin
+scale whose eye is wide enough for coarse centring yet under 5 codes, and
+``phase_duty_tt`` and ``phase_duty_ff`` timed out in fine centring at 7/8 UI.
+The cause is not found. The bench runs on the earlier figures, where all 27
+pass (fca70c0), and ``logic_figures`` stays open.
+
 .. Add new logic notes above this line.
 
 Open rows and their attempts
