@@ -467,10 +467,8 @@ def bench(env, account):
             return 1
         for name, value in stress.figures(found).items():
             print(f"{name} = {value:.4f}")
-        kind = found["worst_type"]
-        quantity = min((q for q in found[kind] if q != "margin"),
-                       key=lambda q: stress.RANGES[kind][q] - found[kind][q][0])
-        print(f"stress_worst = {kind} {quantity} of {found[kind][quantity][1]}", file=sys.stderr)
+        print(f"stress_worst = {found['worst_type']} {found['worst_quantity']} of {found['worst_device']}",
+              file=sys.stderr)
 
     # A broken RX clock leaves no eye to fold. The bits above still stand, and
     # the eye figures are left out, so their rows read as not measured.

@@ -79,7 +79,8 @@ def vectors(devices=DRIVER, prefix="xslice.xdq", pad="v(dq_tx)"):
 def device_stress(table, vddq, vdd=None, devices=DRIVER, prefix="xslice.xdq", pad="v(dq_tx)", start=None):
     """Worst terminal voltages of every device type in `devices` over the table, and the margin
     to the kit's range. Returns {type: {quantity: (worst volts, device)}, ...} with a 'margin'
-    entry per type, and 'margin' and 'worst_type' over all types."""
+    entry per type, and 'margin', 'worst_type', 'worst_quantity' and 'worst_device'
+    over all types."""
     if "time" not in table:
         raise MeasureError("stress table has no time column")
     time = np.asarray(table["time"], dtype=float)
@@ -147,16 +148,21 @@ def device_stress(table, vddq, vdd=None, devices=DRIVER, prefix="xslice.xdq", pa
 
 
 def judged(result):
-    """Adds each type's margin to the kit's range, and the worst over types."""
+    """Adds each type's margin to the kit's range, and the worst over types
+    with its quantity and device."""
     margins = {}
+    nearest = {}
     for kind, worst in result.items():
-        margins[kind] = min(RANGES[kind][quantity] - value for quantity, (value, _) in worst.items())
+        nearest[kind] = min(worst, key=lambda quantity: RANGES[kind][quantity] - worst[quantity][0])
+        margins[kind] = RANGES[kind][nearest[kind]] - worst[nearest[kind]][0]
         worst["margin"] = margins[kind]
     if not margins:
         raise MeasureError("stress has no devices")
     worst_type = min(margins, key=margins.get)
     result["margin"] = margins[worst_type]
     result["worst_type"] = worst_type
+    result["worst_quantity"] = nearest[worst_type]
+    result["worst_device"] = result[worst_type][nearest[worst_type]][1]
     return result
 
 
@@ -180,7 +186,7 @@ def slice_stress(table, vddq, vdd=None, groups=SLICE, start=None):
     for _, devices, prefix, pad in groups:
         found = device_stress(table, vddq, vdd, devices, prefix, pad, start)
         for kind, worst in found.items():
-            if kind in ("margin", "worst_type"):
+            if kind in ("margin", "worst_type", "worst_quantity", "worst_device"):
                 continue
             target = merged.setdefault(kind, {})
             for quantity, entry in worst.items():

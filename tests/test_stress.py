@@ -125,6 +125,15 @@ class WorstTest(unittest.TestCase):
         self.assertEqual(high["worst_type"], "nmos")
         self.assertAlmostEqual(high["margin"], 0.05)
 
+    def test_worst_quantity_and_device_both_orders(self):
+        # gate to source is the nearest to its range, on whichever device has the higher gate
+        devices = (("xa", "nmos", "da", "ga", "sa", "vss"), ("xb", "nmos", "db", "gb", "sb", "vss"))
+        for first, second, name in ((1.9, 1.2, "xa"), (1.2, 1.9, "xb")):
+            data = table(da=1.0, ga=first, sa=0.0, db=1.0, gb=second, sb=0.0)
+            found = stress.device_stress(data, VDDQ, devices=devices)
+            self.assertEqual(found["worst_quantity"], "vgs")
+            self.assertEqual(found["worst_device"], name)
+
     def test_peak_inside_record(self):
         # one sample at 2.0 V in the middle is the worst, not the ends
         spike = np.full(TIME.size, 0.5)
