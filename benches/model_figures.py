@@ -28,6 +28,7 @@ DECKS = [
     ("launch", "benches/launch.sp"),
     ("duty_units", "benches/duty_units.sp"),
     ("clock_units", "benches/clock_units.sp"),
+    ("fwd_pair", "benches/fwd_pair.sp"),
 ]
 
 # The unit decks take these from the head the script writes, so they must not
@@ -49,6 +50,9 @@ UI = 625e-12
 LAUNCH_SETTLE = 8e-9              # s, start of the steady byte stream in benches/launch.sp
 CLOCKS_PER_BYTE = 4               # the launch deck's byte pattern repeats every four clock periods
 LAUNCH_SPREAD = 3e-12             # s, largest spread of one launch delay over the record
+PAIR_SETTLE = 14e-9               # s, first rate-mux edge taken in benches/fwd_pair.sp
+PAIR_SPREAD = 5e-12               # s, largest spread of the pair's phase at the rate mux
+PAIR_EDGES = 6
 SETTLE_WINDOW_NS = 100.0          # the ladder bench reads an unsettled run as its whole window
 CLOCK_NAME = re.compile(r"^ins_(full|half)_r[01]_(base|dly[0-6]|duty[0-5])_(even|odd)_ps$")
 FAILED_MEASURE = re.compile(r"\bmeas\b.*\bfailed")
@@ -482,7 +486,56 @@ def clock_units_figures(folder, vdd):
         line = waveform.read_table(folder / "clock_units.dat", ["mark", "ckl", "half_line", "cke", "cko"])
     except MeasureError as error:
         raise FigureError(f"clock units: {error}") from None
-    return clock_figures(compose_clock(duty_delays(duty, vdd), line_delays(line, vdd)))
+    delays = duty_delays(duty, vdd)
+    out = clock_figures(compose_clock(delays, line_delays(line, vdd)))
+    for slicer in ("even", "odd"):
+        value = 1e12 * delays[("full", slicer)]
+        if not 0 < value < 20000:
+            raise FigureError(f"duty units: the {slicer} edge reaches the rate mux after {value:g} ps")
+        out[f"mux_full_{slicer}_ps"] = value
+    return out
+
+
+# FORWARDED PAIR
+def pair_phases(table, vdd, settle=PAIR_SETTLE):
+    """Where the rate mux output (ckl) lands behind the whole forwarded pair,
+    after each gclk edge, within one clock period: its rising edges after a
+    gclk rise for the even slicer and its falling edges after a gclk fall
+    for the odd one. Counted modulo the period, because the pair starts
+    parked and clk_rx then gives edges of its own, so ckl's edges cannot be
+    counted back to gclk's. The clock-units figures give the whole periods."""
+    time = table["time"]
+    edges = gate_edges(table, vdd)
+    out = {}
+    for slicer, direction in (("even", "rise"), ("odd", "fall")):
+        sources = np.array([t for t, kind in edges if kind == direction])
+        arrivals = bits.crossings(time, table["ckl"], vdd / 2, direction == "rise")
+        arrivals = arrivals[arrivals >= settle]
+        if arrivals.size < PAIR_EDGES:
+            raise FigureError(f"fwd_pair: {arrivals.size} {direction} edges of ckl from "
+                              f"{settle * 1e9:g} ns, fewer than {PAIR_EDGES}")
+        phases = []
+        for arrival in arrivals:
+            before = sources[sources < arrival]
+            if before.size == 0 or arrival - before[-1] > 2 * UI:
+                raise FigureError(f"fwd_pair: ckl edge at {arrival:g} s follows no gclk {direction} within a period")
+            phases.append(arrival - before[-1])
+        angle = 2 * np.pi * np.array(phases) / (2 * UI)
+        mean = (math.atan2(np.mean(np.sin(angle)), np.mean(np.cos(angle))) % (2 * np.pi)) * 2 * UI / (2 * np.pi)
+        spread = (np.array(phases) - mean + UI) % (2 * UI) - UI
+        if spread.max() - spread.min() > PAIR_SPREAD:
+            raise FigureError(f"fwd_pair: the {slicer} phase spreads over {1e12 * (spread.max() - spread.min()):.1f} ps, "
+                              "the pair is not steady")
+        out[f"pair_mux_phase_full_{slicer}_ps"] = 1e12 * mean
+    return out
+
+
+def pair_figures(folder, vdd):
+    try:
+        table = waveform.read_table(folder / "fwd_pair.dat", ["clk", "gclk", "ckl"])
+    except MeasureError as error:
+        raise FigureError(f"fwd_pair: {error}") from None
+    return pair_phases(table, vdd)
 
 
 # LAUNCH DELAYS
@@ -660,7 +713,7 @@ def collect(env, folder, origin, seeds=0):
         for seed, job in enumerate(seeded, start=1):
             offset, cpu[f"slicer_seed{seed}"] = job.result()
             seed_offsets.append(offset)
-    for name in CLOCK_DECKS:
+    for name in CLOCK_DECKS + ("fwd_pair",):
         logs.pop(name)
 
     figures = {name: parse_figures(text) for name, text in logs.items()}
@@ -676,7 +729,7 @@ def collect(env, folder, origin, seeds=0):
         "odt": odt_figures(figures["odt"]),
         "slicer": dict(slicer_figures(figures["slicer"]), **({"seed_offsets_mv": seed_offsets} if seeds else {})),
         "ladder": ladder_figures(figures["ladder"], vdd),
-        "clock": clock_units_figures(folder, vdd),
+        "clock": dict(clock_units_figures(folder, vdd), **pair_figures(folder, vdd)),
     }
     return result, cpu
 

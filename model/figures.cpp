@@ -185,14 +185,22 @@ Figures read_figures(const std::string& path) {
         for (int range = 0; range < 2; ++range) compose(out.units[rate][range], rate);
     }
 
-    // The clock-units deck drives the RX pads from ideal sources. The pair
-    // deck measures the spacing of the two slicers' decisions behind the real
-    // pair, and the difference goes to the odd slicer at 1.6 Gb/s.
-    if (clock.has("pair_spacing_full_ps")) {
-        double spacing = 1e-12 * number(clock, "pair_spacing_full_ps", 300, 950);
-        const ClockUnits* units = out.units[full][0];
-        double predicted = 625e-12 + out.launch_clock[1] - out.launch_clock[0] + units[odd].base - units[even].base;
-        out.pair_error = spacing - predicted;
+    // The unit decks drive the RX pads from ideal sources. The pair deck
+    // gives where the rate mux output lands behind the whole forwarded pair,
+    // and the link takes its difference from the model's own arrival.
+    const char* pair_keys[] = {"mux_full_even_ps", "mux_full_odd_ps", "pair_mux_phase_full_even_ps",
+                               "pair_mux_phase_full_odd_ps"};
+    int found = 0;
+    for (const char* key : pair_keys) found += clock.has(key);
+    if (found != 0 && found != 4)
+        throw std::runtime_error(path + ": clock has " + std::to_string(found) + " of the four pair figures");
+    if (found == 4) {
+        out.pair_present = true;
+        for (int s = 0; s < 2; ++s) {
+            std::string tail = std::string("_full_") + slicer_name(s) + "_ps";
+            out.mux_delay[s] = 1e-12 * number(clock, "mux" + tail, 0, 20000);
+            out.pair_phase[s] = 1e-12 * number(clock, "pair_mux_phase" + tail, 0, 1250);
+        }
     }
     return out;
 }
@@ -222,7 +230,6 @@ double Figures::insertion(Rate rate, int range, Slicer slicer, int delay, int du
         if ((delay >> bit) & 1) total += units.delay_step[bit];
     for (int bit = 0; bit < 6; ++bit)
         if ((duty >> bit) & 1) total += units.duty_step[bit];
-    if (rate == full && slicer == odd) total += pair_error;
     return total + aperture;
 }
 

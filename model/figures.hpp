@@ -72,9 +72,11 @@ struct Figures {
 
     // CLOCK PATH, RX pad to each slicer's clock edge: [rate][range][slicer]
     ClockUnits units[2][2][2];
-    // Odd slicer's decision against the clock units' prediction at 1.6 Gb/s,
-    // from a deck of the whole forwarded pair; 0 when the file has none
-    double pair_error = 0;            // s
+    // Behind the idealised pads and behind the whole forwarded pair, at
+    // 1.6 Gb/s, duty 0, [slicer]; pair_present is false where the file has neither
+    bool pair_present = false;
+    std::array<double, 2> mux_delay{};    // s, RX pad crossing to the rate mux output
+    std::array<double, 2> pair_phase{};   // s, gated-clock edge to the rate mux output, within one clock period
 
     bool has_rate(Rate rate) const;
     End end(int code, DriverState state) const;

@@ -145,8 +145,24 @@ Channel make_channel(const std::vector<double>& through, const std::vector<doubl
 // The legs of the pair cross at launch_clock on both edges and the route
 // delays both crossings alike, so the rising ramp is taken out on either edge.
 double clock_arrival(const Figures& figures, const Channel& channel, int edge) {
-    if (channel.pair_arrival[0] > 0) return channel.pair_arrival.at(edge);
+    if (channel.pair_arrival[0] > 0) return channel.pair_arrival.at(edge) + channel.arrival_error.at(edge);
     return figures.launch_clock.at(edge) - half_ramp(figures, true) + channel.clock_delay;
+}
+
+std::array<double, 2> arrival_errors(const Figures& figures, const Channel& nominal, double max_error) {
+    if (!figures.pair_present) throw std::runtime_error(figures.source + ": no pair figures");
+    constexpr double period = 2 * Link::tick;
+    std::array<double, 2> out{};
+    for (int edge = 0; edge < 2; ++edge) {
+        double error = figures.pair_phase[edge] - (nominal.pair_arrival[edge] + figures.mux_delay[edge]);
+        error -= period * std::floor(error / period + 0.5);
+        if (!(std::fabs(error) <= max_error))
+            throw std::runtime_error(figures.source + ": the pair deck's " + (edge ? "odd" : "even")
+                                     + " phase lies " + std::to_string(error * 1e12)
+                                     + " ps from the model's, more than the clock figures can be off");
+        out[edge] = error;
+    }
+    return out;
 }
 
 std::vector<std::array<double, 2>> seed_pairs(const std::vector<double>& seeds, int slices, int nominal_slice,
@@ -237,7 +253,7 @@ double Link::insertion(int index, Slicer slicer) const {
     for (int bit = 0; bit < 6; ++bit)
         if ((slice.pins.duty >> bit) & 1) total += options_.duty_scale * units.duty_step[bit];
     // The RX duty error comes before div2, which takes rising edges only at 0.8 Gb/s
-    if (slicer == odd && rate == full) total += figures_.pair_error + options_.rx_duty_error;
+    if (slicer == odd && rate == full) total += options_.rx_duty_error;
     total += figures_.aperture + options_.clock_phase;
     return total;
 }

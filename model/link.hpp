@@ -68,6 +68,9 @@ struct Channel {
     // s, gated-clock edge to the pair's crossing at the RX pad, rising and
     // falling, with the TX pair's duty passed through the route
     std::array<double, 2> pair_arrival{};
+    // s, added to pair_arrival: the pair deck's rate mux edge against the
+    // nominal route's arrival and the idealised pads' delay, 0 without it
+    std::array<double, 2> arrival_error{};
 };
 
 // through, fext and current are the route's step responses behind the
@@ -83,6 +86,11 @@ Channel make_channel(const std::vector<double>& through, const std::vector<doubl
 // Gated-clock edge to the forwarded pair's crossing at the RX pad, for a
 // rising (edge 0) or falling (edge 1) edge
 double clock_arrival(const Figures& figures, const Channel& channel, int edge);
+
+// The pair deck's phase at the rate mux less the model's, pair_arrival plus
+// mux_delay, within half a clock period. Throws where the figures have no
+// pair deck or the two differ by more than max_error.
+std::array<double, 2> arrival_errors(const Figures& figures, const Channel& nominal, double max_error = 250e-12);
 
 struct LinkOptions {
     int slices = 16;

@@ -160,7 +160,8 @@ int run_bench(const Arguments& args) {
     double start = cpu_seconds();
     Setup setup = load_setup(args.get("figures"), args.get("route"), "route_dq", 0.0);
     log << "corner " << setup.figures.corner << ", clock crossing delay " << setup.channel.clock_delay
-        << " s, pair arrivals " << setup.channel.pair_arrival[0] << " and " << setup.channel.pair_arrival[1] << " s\n";
+        << " s, pair arrivals " << setup.channel.pair_arrival[0] << " and " << setup.channel.pair_arrival[1]
+        << " s, pair deck errors " << setup.channel.arrival_error[0] << " and " << setup.channel.arrival_error[1] << " s\n";
     bool wake = args.get("wake", "1") == "1";
     std::string offset_source = args.get("offsets", "draws");
     if (offset_source != "draws" && offset_source != "seeds")

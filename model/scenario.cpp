@@ -169,6 +169,15 @@ Setup load_setup(const std::string& figures_path, const std::string& route_path,
     const Responses& responses = setup.responses;
     setup.channel = make_channel(responses.through, responses.fext, responses.current, responses.dt,
                                  responses.delay, z0, z0, setup.figures, extra_pole, flat_loss_db, grid);
+
+    // The pair deck runs on the nominal route, so a lossier route keeps the
+    // nominal route's error and adds its own change of arrival.
+    if (setup.figures.pair_present) {
+        bool nominal = variant == "route_dq" && extra_pole == 0 && flat_loss_db == 0 && skin_scale == 1;
+        const Channel& reference =
+            nominal ? setup.channel : load_setup(figures_path, route_path, "route_dq", 0.0, 0.0, 1.0, grid).channel;
+        setup.channel.arrival_error = arrival_errors(setup.figures, reference);
+    }
     return setup;
 }
 

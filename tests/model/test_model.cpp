@@ -261,16 +261,27 @@ void test_composition() {
           "duty bit 0 moves the odd slicer by its own weight");
 }
 
-// The pair deck's spacing replaces the ideal pads' on the odd slicer at 1.6 Gb/s
-void test_pair_spacing() {
+// The pair deck's phase at the rate mux, against the model's arrival and
+// the idealised pads' delay, taken within half a clock period
+void test_pair_deck() {
     Figures pair = read_figures(cases_dir + "/figures_pair.json");
-    check(std::fabs(pair.pair_error + 34e-12) < 1e-15, "600 ps of spacing against 634 ps predicted");
-    check(std::fabs(pair.insertion(full, 0, odd, 0, 0) - 669e-12) < 1e-15, "the odd slicer takes the difference");
-    check(std::fabs(pair.insertion(full, 1, odd, 0, 0) - 769e-12) < 1e-15, "at either range");
-    check(std::fabs(pair.insertion(full, 0, even, 0, 0) - 700e-12) < 1e-15, "the even slicer does not");
     Figures plain = read_figures(cases_dir + "/figures_good.json");
-    check(plain.pair_error == 0, "a file without the pair deck adds nothing");
-    check(throws([] { read_figures(cases_dir + "/figures_pair_bad.json"); }), "a spacing out of range fails");
+    check(pair.pair_present && !plain.pair_present, "the pair figures are read where the file has them");
+    Channel channel;
+    channel.pair_arrival = {1.0e-9, 1.01e-9};
+    std::array<double, 2> errors = arrival_errors(pair, channel);
+    check(std::fabs(errors[0] - 40e-12) < 1e-15, "540 ps against 3000 ps predicted is 40 ps late");
+    check(std::fabs(errors[1] - 30e-12) < 1e-15, "10 ps against 3730 ps predicted wraps to 30 ps late");
+    channel.arrival_error = errors;
+    check(std::fabs(clock_arrival(pair, channel, 1) - 1.04e-9) < 1e-18, "the arrival carries the error");
+    check(std::fabs(pair.insertion(full, 0, odd, 0, 0) - plain.insertion(full, 0, odd, 0, 0)) < 1e-18,
+          "the insertion does not");
+    Channel far = channel;
+    far.pair_arrival[0] = 1.3e-9;
+    check(throws([&] { arrival_errors(pair, far); }), "a phase 260 ps from the model's fails");
+    check(throws([&] { arrival_errors(plain, channel); }), "a file without the pair deck gives no error");
+    check(throws([] { read_figures(cases_dir + "/figures_pair_bad.json"); }), "a phase beyond the period fails");
+    check(throws([] { read_figures(cases_dir + "/figures_pair_part.json"); }), "half of the pair figures fail");
 }
 
 // Both edges of the pair cross through the route alike, whatever the ramps
@@ -641,7 +652,7 @@ int main(int argc, char** argv) {
     std::vector<std::function<void()>> tests = {test_gaussian_edge, test_noise_only, test_bathtub_orders,
                                                 test_edge_table, test_exact_sum, test_track_tail, test_cached_tail,
                                                 test_grid_curve, test_figures,
-                                                test_composition, test_clock_arrival, test_pair_spacing,
+                                                test_composition, test_clock_arrival, test_pair_deck,
                                                 test_pair_arrival, test_flat_loss, test_divider_levels,
                                                 test_matched_step, test_code_edges, test_launch_edges,
                                                 test_margin_closed_form, test_worst_trim, test_seed_pairs};
