@@ -42,7 +42,10 @@ arrival is the crossing of the received difference. The route passes each
 leg's DC level whole and takes 10 dB off the fundamental, so a TX duty
 error reaches the receiver about twice as large at tt (3.7 ps at the TX
 pads became 6.7 ps, ``ulldq_model run`` on ``model/figures_tt.json`` as
-committed in 3594125). The RX
+committed in 3594125). Where the figures carry the pair deck's phases, the
+arrival of each edge also takes their difference from the model's own
+chain, which holds the TX drivers' error behind the route and clk_rx's
+behind the received pair (see Slicers). The RX
 divider counts the edges that actually arrive, so ``bclk_rx`` follows the
 bits sent with their flight delay, and the word rotation can take any of
 its 16 values. Edges in flight when the gate shuts still arrive, and the RX
@@ -194,15 +197,23 @@ reading after a large code step can catch a pulse that was in flight. At
 edge, so the even slicer takes no duty weight, and each odd duty bit is
 read against the even slicer of the same setting,
 ``w_duty = (t_bit,odd - t_bit,even) - (base_odd - base_even)``.
-When the figures carry ``clock.pair_spacing_full_ps`` from
-``benches/fwd_pair.sp`` (the odd slicer's decision after the even one, at
-delay 0 and duty 0, behind the whole forwarded pair), its difference from
-what the launch and clock-units figures predict is added to the odd slicer
-at 1.6 Gb/s. This also
-removes the deck's drift between its settings (about 5 ps between its two
-readings of the base at tt). At 0.8 Gb/s div2 takes rising edges only, and
-the duty readings are used as they are. Duty bit 5 is measured at code
+At 0.8 Gb/s div2 takes rising edges only, and the duty readings are used
+as they are. Duty bit 5 is measured at code
 -32, so two's complement codes compose the same way.
+
+The unit decks drive the RX pads from an idealised pair, and behind the
+real pair clk_rx is slower. ``benches/fwd_pair.sp`` runs the gated clock
+through the real clock gate, both clock drivers, both routes, the ODTs,
+clk_rx, duty_adjust and the rate mux at duty 0, and gives where ``ckl``
+lands after each ``gclk`` edge within one clock period. The model takes
+the difference from its own arrival on the nominal route plus the duty
+deck's pad-to-``ckl`` delay, wrapped to half a period, and adds it to the
+arrival of that edge, so both slicers at both rates carry it. A lossier
+route keeps the nominal route's difference. A difference above 250 ps is
+an error. At ss the real pair put ``ckl`` 40.0 and 38.5 ps later than the
+model had it (even, odd), of which about 11 ps came from the TX drivers
+behind the route, 3 ps from the route and 25 ps from clk_rx (lane at ss
+on 97d4f8f, pair deck of 81d6bde).
 
 .. list-table:: Impairments
    :header-rows: 1
@@ -622,6 +633,9 @@ two values or out of its range fail the script.
    * - ``benches/duty_units.sp``
      - duty weights and code-0 delays from the pads through clk_rx and duty_adjust to the rate mux
      - 27, 30, 33
+   * - ``benches/fwd_pair.sp``
+     - phase of the rate mux output behind the whole forwarded pair
+     - 19 at ss (81d6bde)
 
 Each ``ins_`` figure is the pad-to-rate-mux delay of the duty deck plus the
 rate-mux-to-slicer-clock delay of the line deck. The line deck holds the
@@ -724,6 +738,9 @@ nominal device, so it is the systematic part only.
    * - ``clock.ins_<rate>_r<range>_<unit>_<slicer>_ps``
      - ps
      - every figure of the clock-units deck, rate ``full`` or ``half``, range 0 or 1, unit ``base``, ``dly0`` to ``dly6`` or ``duty0`` to ``duty5``, slicer ``even`` or ``odd``. The 56 ``full`` figures are required, and the ``half`` ones come all or none.
-   * - ``clock.pair_spacing_full_ps`` (optional)
+   * - ``clock.mux_full_even_ps``, ``clock.mux_full_odd_ps`` (optional)
      - ps
-     - odd slicer's decision after the even slicer's behind the whole forwarded pair, delay 0, duty 0, 1.6 Gb/s, from ``benches/fwd_pair.sp``
+     - the duty deck's delay from the idealised pads' crossing to the rate mux output at code 0, 1.6 Gb/s, for the edge of each slicer
+   * - ``clock.pair_mux_phase_full_even_ps``, ``clock.pair_mux_phase_full_odd_ps`` (optional)
+     - ps
+     - from ``benches/fwd_pair.sp``, where the rate mux output lands after the ``gclk`` edge of each slicer, within 0 to 1250 ps, behind the whole forwarded pair. The four ``mux`` figures come all or none.

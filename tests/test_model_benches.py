@@ -213,6 +213,49 @@ class PadPhase(unittest.TestCase):
             figures.pad_phase(table, 1.8)
 
 
+class PairPhases(unittest.TestCase):
+    PERIOD = 2 * figures.UI
+
+    def table(self, even, odd, drift=0.0, stop=24e-9):
+        # gclk follows clk by 30 ps; ckl rises `even` after each gclk rise and
+        # falls `odd` after each nominal fall, drifting by `drift` an edge
+        time = np.arange(0.0, stop, 1e-12)
+        phase = (time - 0.2e-9) % self.PERIOD
+        clk = np.where((time >= 0.2e-9) & (phase < self.PERIOD / 2), 1.8, 0.0)
+        gclk = np.where((time >= 0.23e-9) & ((time - 0.23e-9) % self.PERIOD < self.PERIOD / 2), 1.8, 0.0)
+        ckl = np.zeros_like(time)
+        for k in range(int(stop / self.PERIOD)):
+            rise = 0.23e-9 + k * self.PERIOD + even + k * drift
+            fall = 0.23e-9 + k * self.PERIOD + self.PERIOD / 2 + odd + k * drift
+            ckl[time >= rise] = 1.8
+            ckl[time >= fall] = 0.0
+        return {"time": time, "clk": clk, "gclk": gclk, "ckl": ckl}
+
+    def test_known_phases(self):
+        found = figures.pair_phases(self.table(4223e-12, 4237e-12), 1.8)
+        self.assertAlmostEqual(found["pair_mux_phase_full_even_ps"], 4223.0 - 3 * 1250.0, delta=1.0)
+        self.assertAlmostEqual(found["pair_mux_phase_full_odd_ps"], 4237.0 - 3 * 1250.0, delta=1.0)
+
+    def test_phase_near_the_period_end(self):
+        found = figures.pair_phases(self.table(2495e-12, 2505e-12), 1.8)
+        self.assertAlmostEqual(found["pair_mux_phase_full_even_ps"], 1245.0, delta=1.0)
+        self.assertAlmostEqual(found["pair_mux_phase_full_odd_ps"], 5.0, delta=1.0)
+
+    def test_drifting_pair_fails(self):
+        with self.assertRaises(figures.FigureError):
+            figures.pair_phases(self.table(4223e-12, 4237e-12, drift=1.5e-12), 1.8)
+
+    def test_missing_mux_edges_fail(self):
+        table = self.table(4223e-12, 4237e-12)
+        table["ckl"] = np.zeros_like(table["time"])
+        with self.assertRaises(figures.FigureError):
+            figures.pair_phases(table, 1.8)
+
+    def test_short_record_fails(self):
+        with self.assertRaises(figures.FigureError):
+            figures.pair_phases(self.table(4223e-12, 4237e-12, stop=19e-9), 1.8)
+
+
 class NeighbourLaunch(unittest.TestCase):
     def setUp(self):
         sys.path.insert(0, str(ROOT / "benches"))
