@@ -498,36 +498,43 @@ def clock_units_figures(folder, vdd):
 
 # FORWARDED PAIR
 def pair_phases(table, vdd, settle=PAIR_SETTLE):
-    """Where the rate mux output (ckl) lands behind the whole forwarded pair,
-    after each gclk edge, within one clock period: its rising edges after a
-    gclk rise for the even slicer and its falling edges after a gclk fall
-    for the odd one. Counted modulo the period, because the pair starts
-    parked and clk_rx then gives edges of its own, so ckl's edges cannot be
-    counted back to gclk's. The clock-units figures give the whole periods."""
+    """Where the rate mux output (ckl) lands behind the whole forwarded pair
+    within one clock period, as the mean of its rising edge after a gclk
+    rise (even slicer) and its next falling edge after a gclk fall (odd
+    slicer). Counted modulo the period, because the pair starts parked and
+    clk_rx then gives edges of its own, so ckl's edges cannot be counted back
+    to gclk's. The clock-units figures give the whole periods. The mean is
+    taken because the route's slow skin branches still move the pair's duty
+    at the end of the record at tt, while the mean holds within a few ps."""
     time = table["time"]
+    period = 2 * UI
     edges = gate_edges(table, vdd)
-    out = {}
-    for slicer, direction in (("even", "rise"), ("odd", "fall")):
+    phases = {}
+    for direction in ("rise", "fall"):
         sources = np.array([t for t, kind in edges if kind == direction])
         arrivals = bits.crossings(time, table["ckl"], vdd / 2, direction == "rise")
         arrivals = arrivals[arrivals >= settle]
-        if arrivals.size < PAIR_EDGES:
-            raise FigureError(f"fwd_pair: {arrivals.size} {direction} edges of ckl from "
-                              f"{settle * 1e9:g} ns, fewer than {PAIR_EDGES}")
-        phases = []
+        found = []
         for arrival in arrivals:
             before = sources[sources < arrival]
-            if before.size == 0 or arrival - before[-1] > 2 * UI:
+            if before.size == 0 or arrival - before[-1] > period:
                 raise FigureError(f"fwd_pair: ckl edge at {arrival:g} s follows no gclk {direction} within a period")
-            phases.append(arrival - before[-1])
-        angle = 2 * np.pi * np.array(phases) / (2 * UI)
-        mean = (math.atan2(np.mean(np.sin(angle)), np.mean(np.cos(angle))) % (2 * np.pi)) * 2 * UI / (2 * np.pi)
-        spread = (np.array(phases) - mean + UI) % (2 * UI) - UI
-        if spread.max() - spread.min() > PAIR_SPREAD:
-            raise FigureError(f"fwd_pair: the {slicer} phase spreads over {1e12 * (spread.max() - spread.min()):.1f} ps, "
-                              "the pair is not steady")
-        out[f"pair_mux_phase_full_{slicer}_ps"] = 1e12 * mean
-    return out
+            found.append((arrival, arrival - before[-1]))
+        phases[direction] = found
+    means = []
+    for arrival, even in phases["rise"]:
+        later = [phase for t, phase in phases["fall"] if t > arrival]
+        if later:
+            means.append(even + 0.5 * ((later[0] - even + UI) % period - UI))
+    if len(means) < PAIR_EDGES:
+        raise FigureError(f"fwd_pair: {len(means)} pairs of ckl edges from {settle * 1e9:g} ns, fewer than {PAIR_EDGES}")
+    angle = 2 * np.pi * np.array(means) / period
+    mean = (math.atan2(np.mean(np.sin(angle)), np.mean(np.cos(angle))) % (2 * np.pi)) * period / (2 * np.pi)
+    spread = (np.array(means) - mean + UI) % period - UI
+    if spread.max() - spread.min() > PAIR_SPREAD:
+        raise FigureError(f"fwd_pair: the mean phase spreads over {1e12 * (spread.max() - spread.min()):.1f} ps, "
+                          "the pair is not steady")
+    return {"pair_mux_phase_full_ps": 1e12 * mean}
 
 
 def pair_figures(folder, vdd):

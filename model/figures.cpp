@@ -188,19 +188,16 @@ Figures read_figures(const std::string& path) {
     // The unit decks drive the RX pads from ideal sources. The pair deck
     // gives where the rate mux output lands behind the whole forwarded pair,
     // and the link takes its difference from the model's own arrival.
-    const char* pair_keys[] = {"mux_full_even_ps", "mux_full_odd_ps", "pair_mux_phase_full_even_ps",
-                               "pair_mux_phase_full_odd_ps"};
+    const char* pair_keys[] = {"mux_full_even_ps", "mux_full_odd_ps", "pair_mux_phase_full_ps"};
     int found = 0;
     for (const char* key : pair_keys) found += clock.has(key);
-    if (found != 0 && found != 4)
-        throw std::runtime_error(path + ": clock has " + std::to_string(found) + " of the four pair figures");
-    if (found == 4) {
+    if (found != 0 && found != 3)
+        throw std::runtime_error(path + ": clock has " + std::to_string(found) + " of the three pair figures");
+    if (found == 3) {
         out.pair_present = true;
-        for (int s = 0; s < 2; ++s) {
-            std::string tail = std::string("_full_") + slicer_name(s) + "_ps";
-            out.mux_delay[s] = 1e-12 * number(clock, "mux" + tail, 0, 20000);
-            out.pair_phase[s] = 1e-12 * number(clock, "pair_mux_phase" + tail, 0, 1250);
-        }
+        for (int s = 0; s < 2; ++s)
+            out.mux_delay[s] = 1e-12 * number(clock, std::string("mux_full_") + slicer_name(s) + "_ps", 0, 20000);
+        out.pair_phase = 1e-12 * number(clock, "pair_mux_phase_full_ps", 0, 1250);
     }
     return out;
 }

@@ -76,7 +76,7 @@ struct Figures {
     // 1.6 Gb/s, duty 0, [slicer]; pair_present is false where the file has neither
     bool pair_present = false;
     std::array<double, 2> mux_delay{};    // s, RX pad crossing to the rate mux output
-    std::array<double, 2> pair_phase{};   // s, gated-clock edge to the rate mux output, within one clock period
+    double pair_phase = 0;                // s, gated-clock edge to the rate mux output within one clock period, mean of both slicers
 
     bool has_rate(Rate rate) const;
     End end(int code, DriverState state) const;

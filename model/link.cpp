@@ -152,17 +152,14 @@ double clock_arrival(const Figures& figures, const Channel& channel, int edge) {
 std::array<double, 2> arrival_errors(const Figures& figures, const Channel& nominal, double max_error) {
     if (!figures.pair_present) throw std::runtime_error(figures.source + ": no pair figures");
     constexpr double period = 2 * Link::tick;
-    std::array<double, 2> out{};
-    for (int edge = 0; edge < 2; ++edge) {
-        double error = figures.pair_phase[edge] - (nominal.pair_arrival[edge] + figures.mux_delay[edge]);
-        error -= period * std::floor(error / period + 0.5);
-        if (!(std::fabs(error) <= max_error))
-            throw std::runtime_error(figures.source + ": the pair deck's " + (edge ? "odd" : "even")
-                                     + " phase lies " + std::to_string(error * 1e12)
-                                     + " ps from the model's, more than the clock figures can be off");
-        out[edge] = error;
-    }
-    return out;
+    auto wrap = [&](double t) { return t - period * std::floor(t / period + 0.5); };
+    double even = nominal.pair_arrival[0] + figures.mux_delay[0];
+    double odd = nominal.pair_arrival[1] + figures.mux_delay[1];
+    double error = wrap(figures.pair_phase - (even + 0.5 * wrap(odd - even)));
+    if (!(std::fabs(error) <= max_error))
+        throw std::runtime_error(figures.source + ": the pair deck's phase lies " + std::to_string(error * 1e12)
+                                 + " ps from the model's, more than the clock figures can be off");
+    return {error, error};
 }
 
 std::vector<std::array<double, 2>> seed_pairs(const std::vector<double>& seeds, int slices, int nominal_slice,

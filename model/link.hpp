@@ -88,8 +88,9 @@ Channel make_channel(const std::vector<double>& through, const std::vector<doubl
 double clock_arrival(const Figures& figures, const Channel& channel, int edge);
 
 // The pair deck's phase at the rate mux less the model's, pair_arrival plus
-// mux_delay, within half a clock period. Throws where the figures have no
-// pair deck or the two differ by more than max_error.
+// mux_delay, each the mean of both slicers, within half a clock period, for
+// both edges alike. Throws where the figures have no pair deck or the two
+// differ by more than max_error.
 std::array<double, 2> arrival_errors(const Figures& figures, const Channel& nominal, double max_error = 250e-12);
 
 struct LinkOptions {

@@ -216,9 +216,10 @@ class PadPhase(unittest.TestCase):
 class PairPhases(unittest.TestCase):
     PERIOD = 2 * figures.UI
 
-    def table(self, even, odd, drift=0.0, stop=24e-9):
+    def table(self, even, odd, drift=0.0, stop=24e-9, odd_drift=None):
         # gclk follows clk by 30 ps; ckl rises `even` after each gclk rise and
         # falls `odd` after each nominal fall, drifting by `drift` an edge
+        odd_drift = drift if odd_drift is None else odd_drift
         time = np.arange(0.0, stop, 1e-12)
         phase = (time - 0.2e-9) % self.PERIOD
         clk = np.where((time >= 0.2e-9) & (phase < self.PERIOD / 2), 1.8, 0.0)
@@ -226,20 +227,24 @@ class PairPhases(unittest.TestCase):
         ckl = np.zeros_like(time)
         for k in range(int(stop / self.PERIOD)):
             rise = 0.23e-9 + k * self.PERIOD + even + k * drift
-            fall = 0.23e-9 + k * self.PERIOD + self.PERIOD / 2 + odd + k * drift
+            fall = 0.23e-9 + k * self.PERIOD + self.PERIOD / 2 + odd + k * odd_drift
             ckl[time >= rise] = 1.8
             ckl[time >= fall] = 0.0
         return {"time": time, "clk": clk, "gclk": gclk, "ckl": ckl}
 
-    def test_known_phases(self):
+    def test_known_phase(self):
         found = figures.pair_phases(self.table(4223e-12, 4237e-12), 1.8)
-        self.assertAlmostEqual(found["pair_mux_phase_full_even_ps"], 4223.0 - 3 * 1250.0, delta=1.0)
-        self.assertAlmostEqual(found["pair_mux_phase_full_odd_ps"], 4237.0 - 3 * 1250.0, delta=1.0)
+        self.assertAlmostEqual(found["pair_mux_phase_full_ps"], 4230.0 - 3 * 1250.0, delta=1.0)
 
     def test_phase_near_the_period_end(self):
-        found = figures.pair_phases(self.table(2495e-12, 2505e-12), 1.8)
-        self.assertAlmostEqual(found["pair_mux_phase_full_even_ps"], 1245.0, delta=1.0)
-        self.assertAlmostEqual(found["pair_mux_phase_full_odd_ps"], 5.0, delta=1.0)
+        # 1245 and 5 ps average to the period's end, not to its middle
+        found = figures.pair_phases(self.table(2495e-12, 2505e-12), 1.8)["pair_mux_phase_full_ps"]
+        self.assertLess(min(found, 1250.0 - found), 1.0)
+
+    def test_duty_drift_alone_passes(self):
+        # the rising edge drifts early and the falling edge late by as much
+        found = figures.pair_phases(self.table(4223e-12, 4237e-12, drift=-2e-12, odd_drift=2e-12), 1.8)
+        self.assertAlmostEqual(found["pair_mux_phase_full_ps"], 4230.0 - 3 * 1250.0, delta=1.0)
 
     def test_drifting_pair_fails(self):
         with self.assertRaises(figures.FigureError):

@@ -262,7 +262,8 @@ void test_composition() {
 }
 
 // The pair deck's phase at the rate mux, against the model's arrival and
-// the idealised pads' delay, taken within half a clock period
+// the idealised pads' delay, each the mean of both slicers, taken within
+// half a clock period
 void test_pair_deck() {
     Figures pair = read_figures(cases_dir + "/figures_pair.json");
     Figures plain = read_figures(cases_dir + "/figures_good.json");
@@ -270,18 +271,23 @@ void test_pair_deck() {
     Channel channel;
     channel.pair_arrival = {1.0e-9, 1.01e-9};
     std::array<double, 2> errors = arrival_errors(pair, channel);
-    check(std::fabs(errors[0] - 40e-12) < 1e-15, "540 ps against 3000 ps predicted is 40 ps late");
-    check(std::fabs(errors[1] - 30e-12) < 1e-15, "10 ps against 3730 ps predicted wraps to 30 ps late");
+    check(std::fabs(errors[0] - 40e-12) < 1e-15 && errors[1] == errors[0],
+          "555 ps against 3015 ps predicted is 40 ps late on both edges");
+    Channel later = channel;
+    later.pair_arrival = {2.25e-9, 2.26e-9};
+    check(std::fabs(arrival_errors(pair, later)[0] - 40e-12) < 1e-15, "a period more arrival changes nothing");
+    later.pair_arrival = {1.0e-9, 2.26e-9};
+    check(std::fabs(arrival_errors(pair, later)[0] - 40e-12) < 1e-15, "nor a period more on the odd edge alone");
     channel.arrival_error = errors;
-    check(std::fabs(clock_arrival(pair, channel, 1) - 1.04e-9) < 1e-18, "the arrival carries the error");
+    check(std::fabs(clock_arrival(pair, channel, 1) - 1.05e-9) < 1e-18, "the arrival carries the error");
     check(std::fabs(pair.insertion(full, 0, odd, 0, 0) - plain.insertion(full, 0, odd, 0, 0)) < 1e-18,
           "the insertion does not");
     Channel far = channel;
-    far.pair_arrival[0] = 1.3e-9;
-    check(throws([&] { arrival_errors(pair, far); }), "a phase 260 ps from the model's fails");
+    far.pair_arrival = {0.74e-9, 0.75e-9};
+    check(throws([&] { arrival_errors(pair, far); }), "a phase 300 ps from the model's fails");
     check(throws([&] { arrival_errors(plain, channel); }), "a file without the pair deck gives no error");
     check(throws([] { read_figures(cases_dir + "/figures_pair_bad.json"); }), "a phase beyond the period fails");
-    check(throws([] { read_figures(cases_dir + "/figures_pair_part.json"); }), "half of the pair figures fail");
+    check(throws([] { read_figures(cases_dir + "/figures_pair_part.json"); }), "part of the pair figures fail");
 }
 
 // Both edges of the pair cross through the route alike, whatever the ramps
