@@ -334,9 +334,13 @@ stays open until met in CI.
 slicer_phase
 ~~~~~~~~~~~~
 
-The model places the slicer clocks wrongly. The remaining terms are the
-forwarded clock's load, route and receive delay (``model_clock_delay``) and
-the neighbours' phase (``lane_neighbour_phase``), which must land together.
+A negative phase error means the slicer samples after its eye centre. On
+the lane at ss of 97d4f8f, cke and cko rose 50 and 42 ps after the model's
+instants for the same codes: 11 ps from the TX clock drivers behind the
+route, 3 ps from the route, 25 ps from clk_rx behind the received pair and
+6 to 10 ps from the line's composition at code 56. The lane's eye centres
+lay 7 and 13 ps before the model's on the same stimulus, and the training
+sits 0.025 UI before the model's own eye centre by the lane's measure.
 
 .. list-table::
    :header-rows: 1
@@ -344,21 +348,12 @@ the neighbours' phase (``lane_neighbour_phase``), which must land together.
    * - Change
      - Phase error (even / odd, UI)
      - Run
-   * - first cuts (model codes, falling-edge fix, park latch held, seeds per slice)
-     - 0.027 / 0.361 to 0.130 / 0.406 at tt
-     - lanes with ``ULLDQ_CODES``, commit not recorded
-   * - new receiver, parked start
-     - 0.24 / 0.23 at tt, 0.141 / 0.169 at ss, none at ff
-     - lane at each corner on 0993be9
-   * - sampling at clock edge plus aperture
-     - 0.102 / 0.085 at tt, -0.115 / -0.052 at ss, none / 0.230 at ff
-     - lane at each corner on a77d516
+   * - first cuts, new receiver, parked start, sampling at clock edge plus aperture
+     - 0.027 / 0.361 at tt at best, then 0.102 / 0.085 at tt, -0.115 / -0.052 at ss, none / 0.230 at ff
+     - lanes with ``ULLDQ_CODES``, then on 0993be9 and a77d516
    * - model clock terms and neighbours on the victim's edges
      - 0.029 / 0.046 at tt, 0.041 / 0.039 at ss, not run at ff
      - lane on branch ``timing-lane`` at 7ff8d7b
-   * - held pull-up, unit-weight fixtures (no clock terms)
-     - 0.080 / 0.063 at tt, -0.120 / -0.042 at ss, none / 0.202 at ff
-     - CI of 375e211
    * - switched ends in the model
      - 0.060 / 0.043 at tt, -0.092 / -0.059 at ss, -0.023 / 0.012 at ff
      - lanes at each corner on 50594f2
@@ -374,9 +369,15 @@ the neighbours' phase (``lane_neighbour_phase``), which must land together.
    * - launch halves matched, break-before-make rise, one eye, crosstalk on the victim's grid
      - -0.036 / -0.070 at tt, -0.061 / -0.066 at ss, -0.031 / -0.042 at ff
      - lanes at each corner on 0737462
+   * - model's clock arrival moved by the whole pair's phase at the rate mux, per slicer
+     - -0.015 / -0.016 at ss
+     - lane at ss on 81d6bde
+   * - the same, one phase (mean of both slicers) for both
+     - 0.011 / 0.011 at tt, 0.010 / 0.002 at ss, 0.021 / 0.008 at ff
+     - lanes at each corner on c52283d
 
-The ``timing-lane`` launch deck held 2.8 GB and was killed beside CI (CI of
-434bf44), so it must shrink before it lands.
+On c52283d the model's ``margin_13db`` at ff reads 0.016 UI against 0.105
+UI without the pair figures (``margin_13db_ff``).
 
 .. Add new slicer_phase attempts above this line.
 

@@ -205,15 +205,19 @@ The unit decks drive the RX pads from an idealised pair, and behind the
 real pair clk_rx is slower. ``benches/fwd_pair.sp`` runs the gated clock
 through the real clock gate, both clock drivers, both routes, the ODTs,
 clk_rx, duty_adjust and the rate mux at duty 0, and gives where ``ckl``
-lands after each ``gclk`` edge within one clock period. The model takes
-the difference from its own arrival on the nominal route plus the duty
-deck's pad-to-``ckl`` delay, wrapped to half a period, and adds it to the
-arrival of that edge, so both slicers at both rates carry it. A lossier
-route keeps the nominal route's difference. A difference above 250 ps is
-an error. At ss the real pair put ``ckl`` 40.0 and 38.5 ps later than the
-model had it (even, odd), of which about 11 ps came from the TX drivers
-behind the route, 3 ps from the route and 25 ps from clk_rx (lane at ss
-on 97d4f8f, pair deck of 81d6bde).
+lands after the ``gclk`` edges within one clock period, as the mean of the
+even slicer's rising edge and the odd slicer's falling edge. The mean is
+used because the route's slow skin branches still move the received
+pair's duty by about 70 ps over the deck's 24 ns at tt, while the mean
+holds within 2 ps. The model takes the difference from the same mean of
+its own arrival on the nominal route plus the duty deck's pad-to-``ckl``
+delay, wrapped to half a period, and adds it to the arrival of both edges,
+so both slicers at both rates carry it. The pair's duty stays the model's
+own, from its route. A lossier route keeps the nominal route's
+difference, and a difference above 250 ps is an error. At ss the real pair
+put ``ckl`` 40.0 and 38.5 ps later than the model had it (even, odd), of
+which about 11 ps came from the TX drivers behind the route, 3 ps from the
+route and 25 ps from clk_rx (lane at ss on 97d4f8f, pair deck of 81d6bde).
 
 .. list-table:: Impairments
    :header-rows: 1
@@ -635,7 +639,7 @@ two values or out of its range fail the script.
      - 27, 30, 33
    * - ``benches/fwd_pair.sp``
      - phase of the rate mux output behind the whole forwarded pair
-     - 19 at ss (81d6bde)
+     - 22, 19, 30 (lanes on c52283d)
 
 Each ``ins_`` figure is the pad-to-rate-mux delay of the duty deck plus the
 rate-mux-to-slicer-clock delay of the line deck. The line deck holds the
@@ -741,6 +745,6 @@ nominal device, so it is the systematic part only.
    * - ``clock.mux_full_even_ps``, ``clock.mux_full_odd_ps`` (optional)
      - ps
      - the duty deck's delay from the idealised pads' crossing to the rate mux output at code 0, 1.6 Gb/s, for the edge of each slicer
-   * - ``clock.pair_mux_phase_full_even_ps``, ``clock.pair_mux_phase_full_odd_ps`` (optional)
+   * - ``clock.pair_mux_phase_full_ps`` (optional)
      - ps
-     - from ``benches/fwd_pair.sp``, where the rate mux output lands after the ``gclk`` edge of each slicer, within 0 to 1250 ps, behind the whole forwarded pair. The four ``mux`` figures come all or none.
+     - from ``benches/fwd_pair.sp``, where the rate mux output lands after the ``gclk`` edges behind the whole forwarded pair, 0 to 1250 ps, mean of the even slicer's rising and the odd slicer's falling edge. The three pair figures come all or none.
