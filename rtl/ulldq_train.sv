@@ -48,9 +48,9 @@ module ulldq_train (
   localparam int FINE_LOOPS  = 8;
   localparam int REF_MIN     = 5;
   localparam int UI_NOMINAL  = 50;    // a measured UI must lie within 0.75 and 1.5 of this
-  localparam int TRIAL_SIZE = 8;     // duty codes of the trial, either sign
+  localparam int TRIAL_SIZE = 16;    // duty codes of the trial, either sign
   localparam logic signed [5:0] DUTY_TRIAL = 6'(TRIAL_SIZE);
-  localparam int TRIAL_MOVE = 6;      // expected odd move over the trial, in delay codes
+  localparam int TRIAL_MOVE = 12;     // expected odd move over the trial, in delay codes
   localparam logic [6:0] DELAY_TOP = 7'd127;
   localparam logic [6:0] REF_TOP   = 7'd63;
 
@@ -157,6 +157,7 @@ module ulldq_train (
   logic [7:0]        half_ui;
   logic [7:0]        quarter_ui;
   logic [7:0]        eighth_ui;
+  logic [7:0]        window_reach;    // fine window, either side of its centre
   logic signed [7:0] sep_now_d;
   logic [7:0]        sep_size_d;
   logic [6:0]        pair_mid_d;
@@ -190,6 +191,7 @@ module ulldq_train (
   assign half_ui    = {1'b0, ui_out[7:1]};
   assign quarter_ui = {2'b0, ui_out[7:2]};
   assign eighth_ui  = {3'b0, ui_out[7:3]};
+  assign window_reach = half_ui + eighth_ui;
   assign sep_now_d    = $signed({1'b0, best_centre[1]}) - $signed({1'b0, best_centre[0]});
   assign sep_size_d   = sep_now_d[7] ? 8'(-sep_now_d) : 8'(sep_now_d);
   assign pair_mid_d   = 7'(({1'b0, best_centre[0]} + {1'b0, best_centre[1]}) >> 1);
@@ -197,8 +199,11 @@ module ulldq_train (
   // The odd window follows the trial's expected move towards the even eye,
   // whatever the separation. One duty code moves the odd slicer 0.57 to 0.8
   // delay codes over the corners, so the window moves by three quarters of
-  // the trial, which misses the eye by at most 2 codes for gains of 0.5 to 1.
-  // A window moved by the whole trial missed it by 2.7 codes at tt.
+  // the trial, which misses the eye by at most 4 codes for gains of 0.5 to 1.
+  // The trial is 16 codes because the loop's gain comes from its move, read
+  // from centres good to a code or so. A trial of 8 moved the odd eye about
+  // 5 codes, which the centres read as 2 to 4, and the loop's first step
+  // then overshot and put the eye past its window.
   always_comb begin
     trial_odd_wide = (sep_now < 8'sd0) ? $signed({2'b00, best_centre[1]}) + 9'(TRIAL_MOVE)
                                       : $signed({2'b00, best_centre[1]}) - 9'(TRIAL_MOVE);
@@ -211,11 +216,14 @@ module ulldq_train (
   end
   assign change_size = 8'(sep_change[8] ? -sep_change : sep_change);
 
+  // Five eighths of a UI either side leave a wide eye room for the loop's
+  // overshoot. Two whole runs of one slicer, one UI apart and each a quarter
+  // UI wide, still cannot both fit in the window.
   always_comb begin
     for (int s = 0; s < 2; s++) begin
-      window_lo[s] = ({1'b0, window_centre[s]} > half_ui) ? 7'({1'b0, window_centre[s]} - half_ui) : 7'd0;
-      window_hi[s] = ({1'b0, window_centre[s]} + half_ui > {1'b0, DELAY_TOP})
-                     ? DELAY_TOP : 7'({1'b0, window_centre[s]} + half_ui);
+      window_lo[s] = ({1'b0, window_centre[s]} > window_reach) ? 7'({1'b0, window_centre[s]} - window_reach) : 7'd0;
+      window_hi[s] = ({1'b0, window_centre[s]} + window_reach > {1'b0, DELAY_TOP})
+                     ? DELAY_TOP : 7'({1'b0, window_centre[s]} + window_reach);
     end
   end
 
@@ -583,8 +591,8 @@ module ulldq_train (
           end
 
           // FINE CENTRING AND DUTY LOOP
-          // Each slicer is judged only within half a UI of its own last
-          // centre, and the two centres started as a pair, so both runs come
+          // Each slicer is judged only within five eighths of a UI of its own
+          // last centre, and the two centres started as a pair, so both runs come
           // from the same UI. At 0.8 Gb/s the duty adjuster sits ahead of the
           // RX div2, which takes rising edges only, so the first scan ends the
           // step there with the delay at the mean and duty 0.
