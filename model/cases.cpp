@@ -212,8 +212,19 @@ constexpr long eye_bits = 254;                             // every PRBS7 histor
 constexpr int probe_code = 8;                              // codes above the implied reference
 
 // Skin scales tried in order for the lossy route
-const std::vector<double> lossy_scales = {2.26, 2.28, 2.30, 2.32, 2.34, 2.36, 2.38, 2.40, 2.42, 2.44,
-                                          2.46, 2.48, 2.50, 2.55, 2.60, 2.65, 2.70, 2.80};
+const std::vector<double> lossy_scales = {2.20, 2.22, 2.24, 2.26, 2.28, 2.30, 2.32, 2.34, 2.36, 2.38, 2.40,
+                                          2.42, 2.44, 2.46, 2.48, 2.50, 2.55, 2.60, 2.65, 2.70, 2.80};
+
+// Every slicer of the lossy route sits at the nominal offset. A random draw
+// moves a slicer's eye off the implied reference. On the tt figures of the
+// circuits of 2f63c06 one slicer's eye middle sat 17 mV above code 30, and
+// its slice was at most 0.24 UI wide there at every scale in the list, so
+// that slice would have stopped in coarse centring on any scale.
+LinkOptions lossy_options(const Figures& figures) {
+    LinkOptions options = case_options();
+    options.offsets.assign(options.slices, {figures.offset, figures.offset});
+    return options;
+}
 
 // PRBS7 at fixed codes and no training, so that the lossy route's eye is
 // measured without the logic under test
@@ -254,7 +265,7 @@ private:
 // Noise-free samples of every slicer over two UI about its sampling instant,
 // with the neighbours 48 bits apart as in training
 std::vector<Sampled> pattern_samples(const Setup& setup, int de, int reference, int delay) {
-    LinkOptions options = case_options();
+    LinkOptions options = lossy_options(setup.figures);
     options.impairments = false;
     Link link(setup.figures, setup.channel, options, [de, reference, delay](int slice) {
         return std::make_unique<PatternLogic>((48 * slice) % 127, de, reference, delay);
@@ -366,7 +377,7 @@ LossyEye combine_pairings(const std::vector<std::vector<SlicerEye>>& eyes) {
 // height the worse pairing's.
 LossyEye lossy_eye(const Setup& setup, int de) {
     const Figures& figures = setup.figures;
-    LinkOptions options = case_options();
+    LinkOptions options = lossy_options(figures);
     int reference = implied_reference[de];
     int other_code = reference + probe_code;
     Link probe(figures, setup.channel, options, verilated_logic());
@@ -427,7 +438,7 @@ Verdict lossy_route(const Context& context) {
     if (!shaped && context.lossy_scan) return verdict;
 
     // A single scale from --lossy-skin is trained even when its eye has the wrong shape
-    auto link = make_link(chosen, case_options());
+    auto link = make_link(chosen, lossy_options(chosen.figures));
     Training training = bring_up(*link, full, train_words, context.lossy_de);
     char loss[160];
     std::snprintf(loss, sizeof loss, "skin scale %.2f, route %.2f dB at 800 MHz, de %d, eye %.3f UI, %.1f mV, "
