@@ -298,10 +298,8 @@ step 4, so the odd window moves with the trial (within 0.013 UI).
 slice timed out in step 4. Fine centring at 0.8 Gb/s ends after its first
 scan (f6bf798).
 
-**Trial window missing the eye.** One duty code moves the odd slicer 0.57 to
-0.80 delay codes, and ``phase_duty_ff`` timed out at 6/8 UI. The window moves
-6 codes, worst 0.039, 0.049 and 0.043 UI (6bf1b08, ``python3
-benches/logic.py``).
+**Trial window missing the eye.** ``phase_duty_ff`` timed out at 6/8 UI, so
+the odd window moves with the trial (6bf1b08).
 
 **Lossy route timing out in the wrong step.** A pole closes the eye's width
 before its height, so skin loss is scaled instead. A fixed scale of 2.45
@@ -316,12 +314,15 @@ fail state kept ``timeout`` (``lock_retry``, ``lock_mission_seek`` and
 checker is off, S_LOCK times out after 160 word clocks as step 6, and every
 command taken clears ``timeout`` (1d1dbbb).
 
-**Cases tied to old figures.** On the tt figures of this round's circuits
-3 of 27 logic cases failed (CI of 2f63c06): ``lossy_route`` found no skin
-scale whose eye is wide enough for coarse centring yet under 5 codes, and
-``phase_duty_tt`` and ``phase_duty_ff`` timed out in fine centring at 7/8 UI.
-The cause is not found. The bench runs on the earlier figures, where all 27
-pass (fca70c0), and ``logic_figures`` stays open.
+**Cases tied to old figures.** On the tt figures of 2f63c06 three cases
+failed. At 7/8 UI an 8-code duty trial read 2 or 3 codes of move against
+about 5, the loop overshot, and the 42-code eye left its one-UI window
+(``phase_duty_tt`` and ``_ff``). The trial is 16 codes and the windows
+reach 5/8 UI (8d4e2de), a change of step 4. Over 24 phases, two duty errors
+and three duty scales, 2 of 144 bring-ups timed out before and none after
+(worst 0.049 UI). ``lossy_route`` failed on one slicer's offset draw, 17 mV
+off code 30, so its slicers sit at the nominal offset (8e23f9e). All 27
+pass on both figures (logic bench on 8aa00b1).
 
 .. Add new logic notes above this line.
 

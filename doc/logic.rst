@@ -266,15 +266,15 @@ The steps run in this order:
    is retried 8 codes above and then 8 codes below the implied reference.
 3. Reference scan. At the pair's midpoint both references are swept over
    0 to 63 together, each judged on its own slicer.
-4. Fine centring. Each slicer is scanned within half a UI of its own
-   centre from the pair, so both runs come from the same UI. A window that
-   reaches past an end of the line is clipped there. The first scan is at
-   duty 0. A trial duty code of 8 follows, with the sign that should bring
-   the slicers together, and the odd window moves 6 delay codes towards the
-   even centre with it. The change of separation over the trial gives the
-   separation per duty code, and each later scan sets the duty code that
-   should cancel the separation. The step ends when the centres agree
-   within one delay code, and the delay code then goes to their mean.
+4. Fine centring. Each slicer is scanned within five eighths of a UI of its
+   own centre from the pair, so both runs come from the same UI. A window
+   that reaches past an end of the line is clipped there. The first scan is
+   at duty 0. A trial duty code of 16 follows, with the sign that should
+   bring the slicers together, and the odd window moves 12 delay codes
+   towards the even centre with it. The change of separation over the trial
+   gives the separation per duty code, and each later scan sets the duty
+   code that should cancel the separation. The step ends when the centres
+   agree within one delay code, and the delay code then goes to their mean.
 5. Rotation search. At each latency of 0 to 7 words the received words
    are compared with the generator's at all 16 rotations over 16 words,
    and the first rotation and latency that match throughout are stored.
@@ -293,8 +293,13 @@ from the rounding of the centres.
 We assume a positive duty code makes the odd slicer sample later, so its
 centre moves to lower delay codes. One duty code moves it 0.57 to 0.8
 delay codes over the corners (0.67 at tt), so the trial's odd window moves
-by three quarters of the trial and misses the eye by at most 2 codes for
-any gain from 0.5 to 1. The loop measures the real gain, so the opposite
+by three quarters of the trial and misses the eye by at most 4 codes for
+any gain from 0.5 to 1. The loop takes its gain from the trial's move,
+and each centre is good to about a code, so the trial must move the odd
+eye well over 5 codes. The windows reach an eighth of a UI beyond half a
+UI, because an eye 0.8 UI wide had only 5 codes of room for the loop's
+overshoot in a window of one UI. Two whole runs of one slicer still cannot
+fit in one window. The loop measures the real gain, so the opposite
 sign costs at most one more scan (the trial is retried with the other sign
 when it moves the odd run out of its window). While the clock runs, the delay and duty codes
 move one step per word clock. They change at once only while the gate is
@@ -303,10 +308,10 @@ shut.
 The trace below is one bring-up of one slice at 1.6 Gb/s on the tt block
 figures, drawn by ``make training-trace`` (``ulldq_model trace`` on
 ``model/figures_tt.json``, plotted by ``benches/plot_training.py``). The
-delay ramps are the coarse sweep and the fine scans at duty 0, at the trial
-code and at the loop's code, and the reference ramp between them is the
-reference scan. The slice was ready 17,898 word clocks after the command,
-with delay 87, duty -3 and references 30 and 30.
+delay ramps are the coarse sweep and one fine scan, and the reference ramp
+between them is the reference scan. The two centres agreed at duty 0, so
+no trial was needed. The slice was ready 13,077 word clocks after the
+command, with delay 86, duty 0 and references 31 and 29 (8aa00b1).
 
 .. image:: img/training_trace.png
    :alt: Sequencer state, delay, reference, duty and de-emphasis codes against the word clock during one bring-up
@@ -355,9 +360,11 @@ from bit to bit. The logic bench's ``lossy_route`` case scans the route's skin l
 -2 dB and takes the first scale whose model eye has that shape, measured
 without training at fixed codes: every slice at least 0.286 UI wide at
 code 30 (the quarter UI plus two sigma of edge jitter) and its shorter
-slicer under 5 codes tall. At that scale every slice must time out in
-step 3 with the flag raised in STATUS. The case fails when no scale in the
-scan has the shape.
+slicer under 5 codes tall. Its slicers all sit at the nominal offset,
+because a random draw moves one slicer's eye off code 30 and that slice
+then fails coarse centring first. At that scale every slice must time out
+in step 3 with the flag raised in STATUS. The case fails when no scale in
+the scan (2.20 to 2.80) has the shape.
 
 Verification
 ------------
@@ -413,8 +420,7 @@ duty code moves the odd slicer only at 1.6 Gb/s. At 0.8 Gb/s the odd
 slicer keeps a fixed split, 0.06 UI unless a case sets another. Cases
 marked ff use 2.12 UI of line (59.9 codes a UI). The real loop is closed
 by the link model. The table lists the results of one ``make
-logic-tests`` run (44 cases, no failure), which took 16 minutes on one
-core.
+logic-tests`` run on 8aa00b1 (44 cases, no failure), which took 383 CPU s.
 
 .. list-table:: Slice bench results
    :header-rows: 1
@@ -446,11 +452,11 @@ core.
    * - ff, clock-to-data phase over a whole UI in 10 steps, 0.20 and 0.30 UI of duty error
      - all trained, worst phase error 0.016 and 0.021 UI
    * - ff, duty trial grid: eyes 0.75 and 0.8 UI, 0.57, 0.7, 0.8, 1.0 and 1.2 delay codes per duty code, 2.5, 4 and 6 codes of separation
-     - all 30 trained, worst phase error 0.032 UI (0.022 UI at 0.57 and 0.8)
+     - all 30 trained, worst phase error 0.015 UI
    * - RX divider one edge late at a rate change
      - ``lock_fail`` raised, ``locked`` low
 
-A bring-up took about 18,000 word clocks at 1.6 Gb/s and 23,000 at
-0.8 Gb/s on this bench, and 35,900 at 0.8 Gb/s on the ff step, where the
+A bring-up took about 19,800 word clocks at 1.6 Gb/s and 24,200 at
+0.8 Gb/s on this bench, and 37,200 at 0.8 Gb/s on the ff step, where the
 coarse sweep runs twice to measure the UI. Nearly all of it is scan
 points, each at least 44 words long (12 settling and 32 counted).

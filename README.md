@@ -45,9 +45,10 @@ on the codes of the model's middle slice, at each corner, with its two
 crosstalk sources on the victim pad's own UI grid. The model drives the
 route through the driver's and ODT's measured ends at the corner. That CI
 ended in `SIGNOFF FAIL` because the logic bench failed 3 of its 27 cases on
-the tt figures regenerated for this round's circuits; fca70c0 puts the
-logic bench back on the earlier figures (`logic_figures` in
-`signoff/pending`), and its CI gives the logic rows below.
+the tt figures regenerated for this round's circuits. 8aa00b1 commits
+those figures again after a change to fine centring and to the
+`lossy_route` case, and the logic rows below come from the logic bench
+alone on that commit, not from CI.
 
 | Row | Figure | Limit | Value | Source | Run | Status |
 |---|---|---|---|---|---|---|
@@ -73,7 +74,7 @@ logic bench back on the earlier figures (`logic_figures` in
 | route_pulse | `channel.pulse_error_pct` | at most 5% | 0.029% | model against ngspice | CI of 2f63c06 | met |
 | route_rc_step | `channel.rc_step_error_pct` | at most 2% | 0.0007% | model | CI of 2f63c06 | met |
 | route_loss, stretch_route_loss, route_fext, pad_cap | `channel.*` | | 10.00 dB, 13.00 dB, 4.01%, 200 fF | route model in ngspice | CI of 2f63c06 | met |
-| logic_cases, logic_bench | `logic.cases`, `logic.failures` | at least 8, 0 | 27 cases, 0 failures, on the tt figures of ab04b0b's circuits (on this round's figures 3 fail, `logic_figures`) | model and logic | CI of fca70c0 | met |
+| logic_cases, logic_bench | `logic.cases`, `logic.failures` | at least 8, 0 | 27 cases, 0 failures, on the tt figures of this round's circuits | model and logic | `signoff sim signoff/ulldq.toml logic` on 8aa00b1 | met |
 | reset_known | `reset.unknown_outputs` | 0 | 0 over 411 word clocks | logic, Icarus | CI of 2f63c06 | met |
 | slicer_offset | `slicer.offset_mv` | at most 12 mV | 5.07 mV, worst of 16 seeds at the three corners | schematic | CI of 2f63c06 | met |
 | ladder rows | `ladder.*` | | step 10.21, 9.69 and 10.72 mV, no reversal, 0.5975 and 0.9546 VDDQ at worst | schematic | CI of 2f63c06 | met |
