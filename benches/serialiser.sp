@@ -57,11 +57,25 @@ xfwd clkf 0 ck ckb vddf 0 fwd_clock  $ park held low, replica running
 xword clkw rstw wclk vddw 0 word_clock
 
 * LOADS
-* tx_driver inputs until their own capacitance is known
-cdout dout 0 30f
-cdprev dprev 0 30f
-cck ck 0 30f
-cckb ckb 0 30f
+* The data driver and the forwarded pair's drivers behind their input wires, each into 40 ohm
+* and the route's 200 fF, as in the slice.
+vddq vddq 0 {vdd}
+vterm vterm 0 {vdd}
+vhi hi 0 {vdd}
+vlo lo 0 0
+cwdout dout 0 8f
+cwdprev dprev 0 8f
+cwck ck 0 8f
+cwckb ckb 0 8f
+xdq dout dprev lo lo hi pad_dq vddq vddq 0 tx_driver
+xckp ck ckb lo lo hi pad_ckp vddq vddq 0 tx_driver
+xckn ckb ck lo lo hi pad_ckn vddq vddq 0 tx_driver
+rtdq pad_dq vterm 40
+cpdq pad_dq 0 200f
+rtckp pad_ckp vterm 40
+cpckp pad_ckp 0 200f
+rtckn pad_ckn vterm 40
+cpckn pad_ckn 0 200f
 cbclk bclk 0 10f
 cwclk wclk 0 10f
 
@@ -139,6 +153,23 @@ let cbr = (tckbrise - tclkf) - ui*floor((tckbrise - tclkf)/ui)
 let ck_to_dout_ps = 1e12*(0.5*(ccr + ccf) - tcd)
 let ck_to_ckb_ps = 1e12*(cbr - ccr)
 
+* OUTPUT EDGES
+* 10 to 90% of dout and ck into the drivers' inputs, one edge each way in the steady stream
+let v10 = 0.1*vdd
+let v90 = 0.9*vdd
+meas tran tdr10 when v(dout)=$&v10 rise=1 td=$&tfirst
+meas tran tdr90 when v(dout)=$&v90 rise=1 td=$&tdr10
+meas tran tdf90 when v(dout)=$&v90 fall=1 td=$&tfirst
+meas tran tdf10 when v(dout)=$&v10 fall=1 td=$&tdf90
+meas tran tcr10 when v(ck)=$&v10 rise=1 td=$&tfirst
+meas tran tcr90 when v(ck)=$&v90 rise=1 td=$&tcr10
+meas tran tcf90 when v(ck)=$&v90 fall=1 td=$&tfirst
+meas tran tcf10 when v(ck)=$&v10 fall=1 td=$&tcf90
+let dout_rise_ps = 1e12*(tdr90 - tdr10)
+let dout_fall_ps = 1e12*(tdf10 - tdf90)
+let ck_rise_ps = 1e12*(tcr90 - tcr10)
+let ck_fall_ps = 1e12*(tcf10 - tcf90)
+
 * BIT CHECK
 * Both outputs are sampled at every UI centre. The latency is the shift of
 * the expected stream that fits dout best, and dprev must fit one UI later.
@@ -208,6 +239,10 @@ echo "clk_to_dout_ps = $&clk_to_dout_ps"
 echo "dout_skew_ps = $&dout_skew_ps"
 echo "ck_to_dout_ps = $&ck_to_dout_ps"
 echo "ck_to_ckb_ps = $&ck_to_ckb_ps"
+echo "dout_rise_ps = $&dout_rise_ps"
+echo "dout_fall_ps = $&dout_fall_ps"
+echo "ck_rise_ps = $&ck_rise_ps"
+echo "ck_fall_ps = $&ck_fall_ps"
 echo "cin_d0_ff = $&cin_d0_ff"
 echo "cin_clk_ff = $&cin_clk_ff"
 echo "power_uw = $&power_uw"
