@@ -30,7 +30,7 @@ Xdcn dc da vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 p
 * fought for the pad.
 * On a fall gn crosses 20 to 28 ps before gp and gp rises in about 240 ps (ss). A pull-up that
 * lets go first, or a faster gp, lifts its drains more than 0.1 V above their well, because the
-* pad sits up to 0.35 V above vddq as a fall starts and the gp edge kicks the drains through
+* pad sits up to 0.31 V above vddq (ff) as a fall starts and the gp edge kicks the drains through
 * their gate capacitance. A wider lead slows the fall through the crowbar.
 Xdbp db dc vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 ad=4.64 as=6.187 pd=33.74 ps=44.48
 Xdbn db dc vss vss sky130_fd_pr__nfet_01v8 w=13 l=0.15 ad=1.885 as=2.513 pd=14.74 ps=18.07

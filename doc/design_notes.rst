@@ -97,17 +97,14 @@ Driver and termination
 -6 dB). Four arm stages behind a 15 fF input bring the skew to 11, 18 and 17
 ps at tt, ss and ff (``benches/driver.sp``).
 
-**Driver bench readings.** The poly model needs ``ngbehavior=hsa`` (95
-against 64 fF), single-finger junctions gave 525 fF of pad, and the low level
-read after the legs released gave short edges. The mode is set, junctions
-follow the fingers and the bench takes the first 0's minimum
-(``benches/driver.sp``, tt).
+**Driver bench readings.** The poly model needs ``ngbehavior=hsa``,
+single-finger junctions gave 525 fF of pad, and a level read after the legs
+released gave short edges (``benches/driver.sp``, tt).
 
 **Pull-down switches above 1.95 V.** Near-end crosstalk lifts the pad to 2.32 V
 at ff, all of it across the pad-side switch. Every pull-down leg starts with
 an NMOS cascode at ``vddq`` (264cb16, ``make stress``), which leaves the
-switches at 1.75 V or less and costs rising edge (36 to 96 ps at tt,
-``driver_edges``).
+switches at 1.75 V or less.
 
 **Pad above VDDQ on runs of 1s.** The route's skin ladders carry the current
 of a run of 0s on into the pad, 2.21 V at tt and 2.36 V at ff (CI of
@@ -118,9 +115,7 @@ of a run of 0s on into the pad, 2.21 V at tt and 2.36 V at ff (CI of
 **Pad-side arrangements tried.** Thick-oxide cascodes took 24% of the leg
 and 895 fF of pad (uncommitted tree), and isolated p-wells put 495 fF on the
 pad and broke the operating point (08d07b0). The cascodes meet the range with
-their bodies at ``vss`` (80511a4). A fast ``gp`` kicked the pull-up drains
-0.34 V above their well, so ``gp`` is weak and rises 60 to 90 ps after
-``gn`` (17593d9).
+their bodies at ``vss`` (80511a4).
 
 **``gn`` lifted by released stacks.** The arm released its stack under a
 data switch still on and lifted ``gn`` to 2.018 V at ff (stress bench,
@@ -132,14 +127,27 @@ of about 30 fF a unit holds it to 0.18 V (2e922ff).
 pull-up fought the pull-down, and the pad rose in 208 to 121 ps at codes 0
 to 3 (driver bench at ss on 9909d90). gp's fall now waits for gn through a
 series device, and the rise is 131 to 82 ps, within 8.1 ps of the legs with
-ideal drive (``predriver_rise``, 61a4e27). Without the MIM capacitors the
-legs gained up to 29 ps at code 0, but a middle node fell to -0.40 V and
-the stress margin at ff to 5 mV, so they stay.
+ideal drive (``predriver_rise``, 61a4e27).
 
-**Edge names printed twice.** The per-code edge loop printed ``tr20`` and
-its kin once a code, and the figure script takes each name once, so block
-figures stopped at every corner (model bench at ss on de9f1ba). The names
-carry the code (ee8b6ac).
+**Edge names printed twice.** Block figures stopped at every corner because
+the edge loop printed ``tr20`` once a code (model bench at ss on de9f1ba).
+The names carry the code (ee8b6ac).
+
+**Fall slowed by a late gp.** ``gp`` rose 57 to 80 ps after ``gn``, and
+the fall was 27 to 37 ps over the legs' (61a4e27). A break-before-make fall
+does not fit the kit's range: the pad sits up to 0.31 V above vddq as a fall
+starts, so a pull-up that lets go first has its drains lifted by the route's
+current and the ``gp`` edge. The legs bench's ramps in the stress deck gave
+0.47 V above the well at ss, and a 300 ps ``gp`` ramp 25 ps ahead of ``gn``
+0.18 V at tt (uncommitted decks). ``gn`` now rises in about 135 ps, 20 to 28
+ps ahead of ``gp`` (about 240 ps at ss). The fall is 14.3, 11.2 and 11.4 ps
+over the legs at ss, tt and ff (``predriver_fall``), with 15, 3.5 and 13 mV
+of stress margin. A 21 ps lead gave -5.5 mV at tt and a 36 ps lead 18 ps at
+ss.
+
+**Slow serialiser output.** ``dout`` rose in 263 ps (10 to 90%) at ss
+into the driver's 34 fF. Three-stage input buffers (11 fF) give 154 ps and
+126 ps (serialiser bench at ss) and add 90 ps from ``d`` to the pad.
 
 .. Add new driver notes above this line.
 
