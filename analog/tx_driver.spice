@@ -16,50 +16,39 @@ Xt3bn0 t3m de0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 Xt2bp t2b de1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xt2bn t2b de1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* INPUT BUFFERS
-* Three stages on each input keep d and dprev light for the serialiser's final muxes.
-Xdip da d vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58               ; 11 fF at d
-Xdin da d vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xdcp dc da vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=1.74 as=2.32 pd=13.74 ps=16.68
-Xdcn dc da vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-
 * DATA PRE-DRIVER
-* gn and gp are both (not d) and oe. On a rise gp falls only once gn is low, because gpb's
-* pull-up has a device on gn in series, so the pull-up takes the pad only after the pull-down
-* has let go. With both edges from db, gp crossed 68 to 72 ps before gn at ss and the two sides
-* fought for the pad.
-* On a fall gn crosses 20 to 28 ps before gp and gp rises in about 240 ps (ss). A pull-up that
-* lets go first, or a faster gp, lifts its drains more than 0.1 V above their well, because the
-* pad sits up to 0.31 V above vddq (ff) as a fall starts and the gp edge kicks the drains through
-* their gate capacitance. A wider lead slows the fall through the crowbar.
-Xdbp db dc vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 ad=4.64 as=6.187 pd=33.74 ps=44.48
-Xdbn db dc vss vss sky130_fd_pr__nfet_01v8 w=13 l=0.15 ad=1.885 as=2.513 pd=14.74 ps=18.07
+* gn and gp are both (not d) and oe. Each edge of gn is sized on its own: its rise lands on the
+* four-stage arm path, its fall starts the rise at the pad.
+* On a rise gp falls only once gn is low, because gpb's pull-up has a device on gn in series,
+* so the pull-up takes the pad only after the pull-down has let go. With both edges from db,
+* gp crossed 68 to 72 ps before gn at ss and the two sides fought for the pad.
+* On a fall gp rises slowly and after gn, so a pull-up leg lets go only once the pull-down has
+* the pad. A fast gp edge kicked the pull-up drains through their gate capacitance 0.34 V above
+* their well while the pad was still above vddq.
+Xdbp db d vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=2.9 as=3.866 pd=21.74 ps=27.8               ; 34 fF at d
+Xdbn db d vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=1.16 as=1.546 pd=9.74 ps=11.12
 
-Xgnbpa gnb db vdd vdd sky130_fd_pr__pfet_01v8 w=70 l=0.15 ad=10.15 as=13.53 pd=71.74 ps=97.3               ; gn's fall sets the rise
+Xgnbpa gnb db vdd vdd sky130_fd_pr__pfet_01v8 w=35 l=0.15 ad=5.075 as=6.766 pd=36.74 ps=48.65               ; gn's fall sets the rise
 Xgnbpb gnb oe vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=2.32 as=3.48 pd=17.16 ps=25.74
-Xgnbna gnb db gnbm vss sky130_fd_pr__nfet_01v8 w=21 l=0.15 ad=3.045 as=4.06 pd=22.74 ps=29.19               ; sets gn's lead over gp on a fall
-Xgnbnb gnbm oe vss vss sky130_fd_pr__nfet_01v8 w=21 l=0.15 ad=3.045 as=4.06 pd=22.74 ps=29.19
-Xgnp gn gnb vdd vdd sky130_fd_pr__pfet_01v8 w=110 l=0.15 ad=15.95 as=21.27 pd=111.7 ps=152.9               ; gn rises in about 135 ps at ss
+Xgnbna gnb db gnbm vss sky130_fd_pr__nfet_01v8 w=17 l=0.15 ad=2.465 as=3.286 pd=18.74 ps=23.63
+Xgnbnb gnbm oe vss vss sky130_fd_pr__nfet_01v8 w=17 l=0.15 ad=2.465 as=3.286 pd=18.74 ps=23.63
+Xgnp gn gnb vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.15 ad=8.7 as=11.598 pd=61.74 ps=83.4
 Xgnn gn gnb vss vss sky130_fd_pr__nfet_01v8 w=70 l=0.15 ad=10.15 as=13.531 pd=71.74 ps=97.3              ; 480 um of leg gates and gpb's gates
 
-Xgpbpa gpbp db vdd vdd sky130_fd_pr__pfet_01v8 w=130 l=0.15 ad=18.85 as=25.13 pd=131.7 ps=180.7               ; series pair, twice the single device
+Xgpbpa gpbp db vdd vdd sky130_fd_pr__pfet_01v8 w=90 l=0.15 ad=13.05 as=17.397 pd=91.74 ps=125.1          ; series pair, twice the single device
 Xgpbpb gpbp oe vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=2.9 as=5.8 pd=21.74 ps=42.32
-Xgpbpc gpb gn gpbp vdd sky130_fd_pr__pfet_01v8 w=130 l=0.15 ad=18.85 as=25.13 pd=131.7 ps=180.7
-Xgpbna gpb db gpbm vss sky130_fd_pr__nfet_01v8 w=130 l=0.15 ad=18.85 as=25.13 pd=131.7 ps=180.7               ; starts gp's rise soon after gn's
-Xgpbnb gpbm oe vss vss sky130_fd_pr__nfet_01v8 w=130 l=0.15 ad=18.85 as=25.13 pd=131.7 ps=180.7
+Xgpbpc gpb gn gpbp vdd sky130_fd_pr__pfet_01v8 w=90 l=0.15 ad=13.05 as=17.397 pd=91.74 ps=125.1
+Xgpbna gpb db gpbm vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=5.8 as=7.732 pd=41.74 ps=55.6
+Xgpbnb gpbm oe vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=5.8 as=7.732 pd=41.74 ps=55.6
 Xgpbnc gpb gn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58                ; holds gpb low while gn is high
-Xgpp gp gpb vdd vdd sky130_fd_pr__pfet_01v8 w=70 l=0.15 ad=10.15 as=13.53 pd=71.74 ps=97.3               ; gp rises in about 240 ps at ss, slow enough for the drains
+Xgpp gp gpb vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.15 ad=8.7 as=11.598 pd=61.74 ps=83.4             ; weak on purpose
 Xgpn gp gpb vss vss sky130_fd_pr__nfet_01v8 w=90 l=0.15 ad=13.05 as=17.397 pd=91.74 ps=125.1            ; 1080 um of leg gates
 
 * ARM PRE-DRIVER
 * an is dprev or a weak segment. Its fall is kept slower than its rise, so that an armed stack
-* still holds at the end of its bit, which the pad reaches about 450 ps after d at ss.
-Xdpap dpa dprev vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58               ; as d's buffer, 11 fF at dprev
-Xdpan dpa dprev vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xdpcp dpc dpa vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58               ; weak, so the arm still lands on gn
-Xdpcn dpc dpa vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-Xdpbp dprevb dpc vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=1.16 as=2.32 pd=8.58 ps=17.16
-Xdpbn dprevb dpc vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* still holds at the end of its bit, which the pad reaches about 370 ps after d at ss.
+Xdpbp dprevb dprev vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=1.16 as=2.32 pd=8.58 ps=17.16          ; 15 fF at dprev, close to d
+Xdpbn dprevb dprev vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xdpdp dprevd dprevb vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=0.87 as=1.74 pd=7.16 ps=13.16          ; drives the three arm gates, slow enough to land on gn
 Xdpdn dprevd dprevb vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
@@ -91,10 +80,6 @@ Xlegs pad gn gp an1 an2 an3 vddq vss pna pnb pnc pnd cna cnb cnc cnd mnb mnc mnd
 Cwgn gn vss 25f
 Cwgp gp vss 60f
 Cwdb db vss 5f
-Cwda da vss 1f
-Cwdc dc vss 2f
-Cwdpa dpa vss 1f
-Cwdpc dpc vss 1f
 Cwgnb gnb vss 4f
 Cwgpb gpb vss 10f
 Cwdpb dprevb vss 2f

@@ -132,10 +132,9 @@ c and d (8, 5 and 3 units) are tri-state stacks with the ``dprev`` arm
 next to the cascode and the data switch at the rail, and the de-emphasis code either holds
 a segment's arm on, which makes it a weak leg, or lets ``dprev`` drive it,
 which makes it a transition leg. A held 0 therefore sees 24, 16, 11 or 8
-units (40, 60, 87 and 120 ohm). The data path to the legs is five stages
-and the arm path six, sized so that the arm edge lands within 24 ps of the
-data edge at every corner. The first two stages of each are input buffers,
-so ``d`` and ``dprev`` load the serialiser's final muxes with 11 fF each.
+units (40, 60, 87 and 120 ohm). The data path to the legs is three stages
+and the arm path four, sized so that the arm edge lands within 20 ps of the
+data edge at every corner.
 
 Every data switch, weak or transition, is driven by ``gn``, so the path
 from ``d`` to the legs is inverters only. Each transition stack's middle
@@ -155,12 +154,11 @@ The pad-side devices are kept within the kit's operating ranges as follows.
   its VBS and VDS stay inside the table while its drain follows the pad.
 - The pull-up switch is 7.9% of its leg at tt, so the current that the pad
   returns through it lifts its drain about 0.05 V above its n-well.
-- On a fall ``gn`` crosses mid-swing 20 to 28 ps before ``gp``, and
-  ``gp`` rises in about 240 ps at ss, so a pull-up leg lets go only as the
-  pull-down takes the pad. The pad sits up to 0.31 V above VDDQ as a fall
-  starts, and a pull-up released first, or a faster ``gp`` edge, lifts its
-  drains more than 0.1 V above their well. The fall is therefore not
-  break-before-make (``driver_edges``).
+- ``gp`` rises slowly and 57 to 80 ps after ``gn``, so a pull-up leg lets
+  go only once the pull-down holds the pad. With a fast ``gp`` edge the gate
+  capacitance kicked the pull-up drains 0.34 V above their well. The fall
+  is therefore not break-before-make, and it is 27 to 37 ps slower than the
+  legs with ideal gate ramps (``driver_edges``).
 
 The rise is break-before-make. ``gp``'s pre-driver pulls up through a
 device on ``gn`` in series with its data device, so ``gp`` falls only once
@@ -168,44 +166,35 @@ device on ``gn`` in series with its data device, so ``gp`` falls only once
 first starts the pad's rise, the second must land on the arm path. The
 legs bench (``benches/driver_legs.sp``) drives the driver's own legs
 (``tx_driver_legs``) with ideal 25 ps gate ramps in break-before-make order
-beside four whole drivers. The whole driver's rise stays within 5.5, -5.1
-and -3.4 ps of the legs' at ss, tt and ff, and its fall within 14.3, 11.2
-and 11.4 ps (worst code, legs bench on 589c4e3, rows ``predriver_rise`` and
-``predriver_fall``). The stress bench leaves 15, 3.5 and 13 mV of margin to
-the kit's ranges (``make stress`` on 589c4e3).
+beside four whole drivers, and the whole driver's rise stays within 8.1,
+-0.1 and -3.7 ps of the legs' at ss, tt and ff (worst code, legs bench on
+61a4e27, row ``predriver_rise``).
 
-.. list-table:: Pad edges, 20 to 80% into 40 ohm and 200 fF, codes 0 to 3 (driver and legs benches on 589c4e3)
+.. list-table:: Pad edges, 20 to 80% into 40 ohm and 200 fF, codes 0 to 3 (driver and legs benches on 61a4e27)
    :header-rows: 1
 
    * - Corner
      - Rise (ps)
      - Fall (ps)
      - Legs alone, rise (ps)
-     - Legs alone, fall (ps)
    * - tt
-     - 105.0, 75.0, 63.2, 59.1
-     - 43.0 at every code
+     - 107.1, 79.8, 66.1, 62.3
+     - 58.0 at every code
      - 117.2, 84.9, 66.9, 60.9
-     - 30.1, 31.3, 32.0, 32.6
    * - ss
-     - 129.9, 102.0, 86.3, 79.8
-     - 54.7 at every code
+     - 130.7, 103.3, 88.8, 82.3
+     - 77.3 at every code
      - 142.8, 104.3, 81.7, 74.1
-     - 38.6, 40.4, 41.5, 42.2
    * - ff
-     - 79.9, 60.5, 52.9, 49.0
-     - 35.4 at every code
+     - 79.8, 60.4, 52.7, 48.9
+     - 54.7 to 55.1
      - 99.9, 70.2, 56.2, 51.5
-     - 23.4, 24.3, 24.8, 25.1
 
 The cascodes and the MIM capacitors set the legs' own rise, because the
 pad charges their middle nodes through the poly. Without the capacitors the
 legs rose up to 29 ps faster at code 0, but a middle node fell to -0.40 V
-and the stress bench's margin at ff to 5 mV, so they stay. From ``d`` to
-the pad takes 452, 365 and 277 ps at ss, tt and ff (driver bench on
-589c4e3), 90 ps more at ss than on 97d4f8f, and ``dout``
-rises in 154, 125 and 107 ps (10 to 90%) into the driver's input
-(serialiser bench on 589c4e3).
+and the stress bench's margin at ff to 5 mV, so they stay. ``d`` now loads
+the final mux with 34 fF (18 fF before).
 
 With the data switch at the pad side of the arm (80511a4), a released
 stack's nodes rose about 1.1 V under the still-held data switches one UI
@@ -409,7 +398,7 @@ CPU s a corner.
 The gate's enable latch has a minimum keeper that is clocked off while
 ``clk`` is low, so the write stacks never fight it.
 
-.. list-table:: Serialiser bench, 97 bits a corner, outputs into the drivers' inputs (``signoff sim benches/blocks.toml serialiser`` at each corner on 589c4e3)
+.. list-table:: Serialiser bench, 97 bits a corner (``make bench-serialiser`` at each corner on 6d1261d)
    :header-rows: 1
 
    * - Figure
@@ -421,25 +410,17 @@ The gate's enable latch has a minimum keeper that is clocked off while
      - 0, 0
      - 0, 0
    * - clock to ``dout`` (ps)
-     - 256
-     - 335
-     - 203
+     - 281
+     - 368
+     - 223
    * - ``dprev`` against ``dout``, apart from one UI (ps)
-     - 7.6
+     - 7.7
      - 6.8
-     - 7.2
-   * - ``dout`` rise and fall, 10 to 90% (ps)
-     - 125, 93
-     - 154, 126
-     - 107, 75
-   * - forwarded ``ck`` rise and fall, 10 to 90% (ps)
-     - 176, 127
-     - 214, 176
-     - 152, 101
-   * - power (uW)
-     - 815
-     - 756
-     - 894
+     - 7.5
+   * - power with 30 fF loads (uW)
+     - 846
+     - 784
+     - 927
 
 The select paths of the six muxes cost about 58% more power than the
 pass-gate muxes (496 uW at ss on ab04b0b).

@@ -115,7 +115,8 @@ of a run of 0s on into the pad, 2.21 V at tt and 2.36 V at ff (CI of
 **Pad-side arrangements tried.** Thick-oxide cascodes took 24% of the leg
 and 895 fF of pad (uncommitted tree), and isolated p-wells put 495 fF on the
 pad and broke the operating point (08d07b0). The cascodes meet the range with
-their bodies at ``vss`` (80511a4).
+their bodies at ``vss`` (80511a4). A fast ``gp`` kicked the pull-up drains
+0.34 V above their well, so ``gp`` rises after ``gn`` (17593d9).
 
 **``gn`` lifted by released stacks.** The arm released its stack under a
 data switch still on and lifted ``gn`` to 2.018 V at ff (stress bench,
@@ -133,21 +134,22 @@ ideal drive (``predriver_rise``, 61a4e27).
 the edge loop printed ``tr20`` once a code (model bench at ss on de9f1ba).
 The names carry the code (ee8b6ac).
 
-**Fall slowed by a late gp.** ``gp`` rose 57 to 80 ps after ``gn``, and
-the fall was 27 to 37 ps over the legs' (61a4e27). A break-before-make fall
+**Fall slowed by a late gp.** ``gp`` rises 57 to 80 ps after ``gn``, and
+the fall is 27 to 37 ps over the legs' (61a4e27). A break-before-make fall
 does not fit the kit's range: the pad sits up to 0.31 V above vddq as a fall
 starts, so a pull-up that lets go first has its drains lifted by the route's
 current and the ``gp`` edge. The legs bench's ramps in the stress deck gave
 0.47 V above the well at ss, and a 300 ps ``gp`` ramp 25 ps ahead of ``gn``
-0.18 V at tt (uncommitted decks). ``gn`` now rises in about 135 ps, 20 to 28
-ps ahead of ``gp`` (about 240 ps at ss). The fall is 14.3, 11.2 and 11.4 ps
-over the legs at ss, tt and ff (``predriver_fall``), with 15, 3.5 and 13 mV
-of stress margin. A 21 ps lead gave -5.5 mV at tt and a 36 ps lead 18 ps at
-ss.
+0.18 V at tt (uncommitted decks). A driver with ``gn`` 20 to 28 ps ahead,
+``gp`` at about 240 ps and 11 fF input buffers fell 14.3, 11.2 and 11.4 ps
+over the legs at ss, tt and ff with 15, 3.5 and 13 mV of stress margin
+(aa67fb4), but the lanes lost their eye to slicers 0.094 UI early and
+``model_agreement`` read 23.6% at tt and 23.9% at ss (lanes on 589c4e3;
+51.5% at ss without the buffers). It is reverted (``driver_edges``).
 
-**Slow serialiser output.** ``dout`` rose in 263 ps (10 to 90%) at ss
-into the driver's 34 fF. Three-stage input buffers (11 fF) give 154 ps and
-126 ps (serialiser bench at ss) and add 90 ps from ``d`` to the pad.
+**Slow serialiser output.** ``dout`` rises in 263 ps (10 to 90%) at ss into
+the driver's 34 fF (serialiser bench, which now loads the real drivers). The
+input buffers above gave 154 ps (589c4e3) and went with the driver.
 
 .. Add new driver notes above this line.
 

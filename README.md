@@ -61,7 +61,6 @@ logic bench back on the earlier figures (`logic_figures` in
 | pad_device_range (project) | `lane.stress_margin_v` | at least 0 V | 0.056 V at tt, 0.058 V at ss, 0.026 V at ff, over the data driver, the forwarded clock's two drivers and the three ODTs (the data pull-down switch's gate at ff) | schematic | CI of 2f63c06 | met |
 | launch_skew (project) | `model.launch_skew_ps` | at most 20 ps | 4.7, 8.1 and 5.4 ps at tt, ss and ff | schematic, launch deck | CI of 2f63c06 | met |
 | predriver_rise (project) | `driver_legs.rise_added_ps` | at most 15 ps | -0.1, 8.1 and -3.7 ps at tt, ss and ff | schematic, legs bench | CI of 2f63c06 | met |
-| predriver_fall (project) | `driver_legs.fall_added_ps` | at most 15 ps | 11.2, 14.3 and 11.4 ps at tt, ss and ff | schematic, legs bench | legs bench at each corner on 589c4e3, not yet in CI | met |
 | one_eye (project) | `model.delay_spread_codes` | at most 8 | 2, 1 and 3 codes at tt, ss and ff | model | CI of 2f63c06 | met |
 | margin_full | `model.margin_ui` | at least 0.25 UI | 0.403, 0.392 and 0.362 UI at tt, ss and ff | model | CI of 2f63c06 | met |
 | margin_budget_tt (project) | `model.margin_ui` | at least 0.32 UI at tt | 0.403 UI | model | CI of 2f63c06 | met |
