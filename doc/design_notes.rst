@@ -311,28 +311,31 @@ scan (f6bf798).
 **Trial window missing the eye.** ``phase_duty_ff`` timed out at 6/8 UI, so
 the odd window moves with the trial (6bf1b08).
 
-**Lossy route timing out in the wrong step.** A pole closes the eye's width
-before its height, so skin loss is scaled instead. A fixed scale of 2.45
-moved into step 2 with the cheaper figure decks (09b28f4), so the case takes
-the first scale of a scan whose untrained model eye has the shape (f712033).
+**Lossy route timing out in the wrong step.** A fixed skin scale moved into
+step 2 with new figure decks, so the case scans the scale (f712033).
 
-**Lock step faults.** A retried lock ended ready with neither flag, because
-``lock_fail`` cleared on the edge the sequencer first sampled it; mission mode
-written during the seek left S_LOCK busy for good; and a rate change from the
-fail state kept ``timeout`` (``lock_retry``, ``lock_mission_seek`` and
-``rate_from_fail`` failing on ee2f949). ``lock_fail`` now clears while the
-checker is off, S_LOCK times out after 160 word clocks as step 6, and every
-command taken clears ``timeout`` (1d1dbbb).
+**Lock step faults.** ``lock_retry``, ``lock_mission_seek`` and
+``rate_from_fail`` failed on ee2f949 (a stale ``lock_fail``, S_LOCK busy for
+good, ``timeout`` kept). ``lock_fail`` clears while the checker is off,
+S_LOCK times out after 160 word clocks and every command clears ``timeout``
+(1d1dbbb).
 
-**Cases tied to old figures.** On the tt figures of 2f63c06 three cases
-failed. At 7/8 UI an 8-code duty trial read 2 or 3 codes of move against
-about 5, the loop overshot, and the 42-code eye left its one-UI window
-(``phase_duty_tt`` and ``_ff``). The trial is 16 codes and the windows
-reach 5/8 UI (8d4e2de), a change of step 4. Over 24 phases, two duty errors
-and three duty scales, 2 of 144 bring-ups timed out before and none after
-(worst 0.049 UI). ``lossy_route`` failed on one slicer's offset draw, 17 mV
-off code 30, so its slicers sit at the nominal offset (8e23f9e). All 27
-pass on both figures (logic bench on 8aa00b1).
+**Cases tied to old figures.** At 7/8 UI an 8-code duty trial misread the
+loop gain and the eye left its window. The trial is 16 codes and the
+windows reach 5/8 UI (8d4e2de, a change of step 4). ``lossy_route`` sits at
+the nominal offset (8e23f9e).
+
+**Centres floored.** ``phase_duty_ff`` failed at 4/8 UI with the odd slicer
+0.051 UI from its centre (logic bench on f971508). Nearly every slicer sat
+early, by about 0.01 UI on average. Run centres and their mean were each
+floored, which put the delay about half a code low. Centres are now kept in
+half codes, the stop rule compares them exactly, and the mean is rounded,
+a change of step 4. The worst errors went from 0.039, 0.033 and 0.051 UI to
+0.020, 0.020 and 0.033 UI at tt, ss and ff, and all 27 cases pass (logic
+bench on the commit after f971508). ``margin_13db`` at ff did not follow
+(0.052 to 0.045 UI). On that route one odd slicer's 1e-12 eye centre lies
+about 0.07 UI from where its 32-word error-free run puts it, so the open
+cause is the error-free run as a centre estimate on a closed eye.
 
 .. Add new logic notes above this line.
 

@@ -273,8 +273,10 @@ The steps run in this order:
    bring the slicers together, and the odd window moves 12 delay codes
    towards the even centre with it. The change of separation over the trial
    gives the separation per duty code, and each later scan sets the duty
-   code that should cancel the separation. The step ends when the centres
-   agree within one delay code, and the delay code then goes to their mean.
+   code that should cancel the separation. Each run's centre is also kept in
+   half codes (its first plus its last error-free code). The step ends when
+   these centres agree within one delay code, and the delay code then goes
+   to their mean, rounded to the nearest code.
 5. Rotation search. At each latency of 0 to 7 words the received words
    are compared with the generator's at all 16 rotations over 16 words,
    and the first rotation and latency that match throughout are stored.
@@ -287,8 +289,8 @@ rising edges, so the duty code moves neither slicer. Fine centring there
 ends after the first scan. The delay code goes to the mean of the two
 centres and the duty code is stored as 0, whatever the separation.
 With the 66 ps split that the clock units give at ff, each slicer then
-sits about 33 ps (0.026 UI) from its own centre, plus up to one delay code
-from the rounding of the centres.
+sits about 33 ps (0.026 UI) from its own centre, plus up to half a delay
+code from the rounding of the mean.
 
 We assume a positive duty code makes the odd slicer sample later, so its
 centre moves to lower delay codes. One duty code moves it 0.57 to 0.8

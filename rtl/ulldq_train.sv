@@ -86,6 +86,7 @@ module ulldq_train (
   logic [6:0] run_start    [2];
   logic       found        [2];
   logic [6:0] best_centre  [2];
+  logic [7:0] best_sum     [2];    // run's first plus last code, a centre in half codes
   logic [7:0] best_metric  [2];
 
   // PAIRS OF RUNS
@@ -164,6 +165,9 @@ module ulldq_train (
   logic signed [7:0] sep_now;         // registered copies of the above
   logic [7:0]        sep_size;
   logic [6:0]        pair_mid;
+  logic signed [8:0] sep_half_d;      // odd minus even centre, half codes
+  logic              sep_close_d;
+  logic              sep_close;
   logic signed [8:0] trial_odd_wide;
   logic [6:0]        trial_odd_centre;
   logic [7:0]        change_size;
@@ -194,7 +198,12 @@ module ulldq_train (
   assign window_reach = half_ui + eighth_ui;
   assign sep_now_d    = $signed({1'b0, best_centre[1]}) - $signed({1'b0, best_centre[0]});
   assign sep_size_d   = sep_now_d[7] ? 8'(-sep_now_d) : 8'(sep_now_d);
-  assign pair_mid_d   = 7'(({1'b0, best_centre[0]} + {1'b0, best_centre[1]}) >> 1);
+  assign sep_half_d   = $signed({1'b0, best_sum[1]}) - $signed({1'b0, best_sum[0]});
+  assign sep_close_d  = sep_half_d >= -9'sd2 && sep_half_d <= 9'sd2;
+
+  // The mean of the two centres is rounded to the nearest code from their
+  // half-code sums. Floored centres put the slicers about half a code early.
+  assign pair_mid_d   = 7'((9'(best_sum[0]) + 9'(best_sum[1]) + 9'd2) >> 2);
 
   // The odd window follows the trial's expected move towards the even eye,
   // whatever the separation. One duty code moves the odd slicer 0.57 to 0.8
@@ -238,6 +247,7 @@ module ulldq_train (
   logic       point_bad  [2];
   logic [7:0] run_width_d       [2];
   logic [6:0] run_centre_d      [2];
+  logic [7:0] run_sum_d         [2];
   logic       in_window_d       [2];
   logic       completes_d       [2];
   logic       run_ends_d        [2];
@@ -253,6 +263,7 @@ module ulldq_train (
 
   logic [7:0] run_width  [2];
   logic [6:0] run_centre [2];
+  logic [7:0] run_sum    [2];
 
   logic       completes       [2];
   logic       partner_valid   [2];
@@ -289,7 +300,8 @@ module ulldq_train (
   always_comb begin
     for (int s = 0; s < 2; s++) begin
       run_width_d[s]       = {1'b0, scan_code} - {1'b0, run_start[s]};
-      run_centre_d[s]      = 7'(({1'b0, run_start[s]} + {1'b0, scan_code} - 8'd1) >> 1);
+      run_sum_d[s]         = {1'b0, run_start[s]} + {1'b0, scan_code} - 8'd1;
+      run_centre_d[s]      = run_sum_d[s][7:1];
       in_window_d[s]       = scan_code >= track_lo[s] && scan_code <= track_hi[s];
       completes_d[s]       = track_on[s] && in_window_d[s] && in_run[s] && point_bad_d[s] && !run_cut[s] &&
                              run_width_d[s] >= min_width;
@@ -324,9 +336,11 @@ module ulldq_train (
       sep_now    <= 8'sd0;
       sep_size   <= 8'd0;
       pair_mid   <= 7'd0;
+      sep_close  <= 1'b0;
       for (int s = 0; s < 2; s++) begin
         run_width[s]       <= 8'd0;
         run_centre[s]      <= 7'd0;
+        run_sum[s]         <= 8'd0;
         in_window[s]       <= 1'b0;
         completes[s]       <= 1'b0;
         run_ends[s]        <= 1'b0;
@@ -344,9 +358,11 @@ module ulldq_train (
       sep_now    <= sep_now_d;
       sep_size   <= sep_size_d;
       pair_mid   <= pair_mid_d;
+      sep_close  <= sep_close_d;
       for (int s = 0; s < 2; s++) begin
         run_width[s]       <= run_width_d[s];
         run_centre[s]      <= run_centre_d[s];
+        run_sum[s]         <= run_sum_d[s];
         in_window[s]       <= in_window_d[s];
         completes[s]       <= completes_d[s];
         run_ends[s]        <= run_ends_d[s];
@@ -420,6 +436,7 @@ module ulldq_train (
         run_start[s]   <= 7'd0;
         found[s]       <= 1'b0;
         best_centre[s] <= 7'd0;
+        best_sum[s]    <= 8'd0;
         best_metric[s] <= 8'd0;
         last_valid[s]  <= 1'b0;
         last_centre[s] <= 7'd0;
@@ -631,7 +648,7 @@ module ulldq_train (
               good_duty        <= duty;
               window_centre[0] <= best_centre[0];
               window_centre[1] <= (fine_phase == 2'd0) ? trial_odd_centre : best_centre[0];
-              if (sep_size <= 8'd1 || rate_half) begin
+              if (sep_close || rate_half) begin
                 delay <= pair_mid;
                 step  <= STEP_ROT;
                 state <= T_ROT_SET;
@@ -845,6 +862,7 @@ module ulldq_train (
                   if (completes[s] && (!found[s] || run_width[s] > best_metric[s])) begin
                     found[s]       <= 1'b1;
                     best_centre[s] <= run_centre[s];
+                    best_sum[s]    <= run_sum[s];
                     best_metric[s] <= run_width[s];
                   end
                   if (completes[s]) begin
