@@ -332,8 +332,8 @@ floored, which put the delay about half a code low. Centres are now kept in
 half codes, the stop rule compares them exactly, and the mean is rounded,
 a change of step 4. The worst errors went from 0.039, 0.033 and 0.051 UI to
 0.020, 0.020 and 0.033 UI at tt, ss and ff, and all 27 cases pass (logic
-bench on the commit after f971508). ``margin_13db`` at ff did not follow
-(0.052 to 0.045 UI). On that route one odd slicer's 1e-12 eye centre lies
+bench on 9afa6ac). ``margin_13db`` at ff did not follow (0.052 to 0.045 UI,
+model at ff on 9afa6ac), while ss reads 0.102 UI (model at ss on 9afa6ac). On that route one odd slicer's 1e-12 eye centre lies
 about 0.07 UI from where its 32-word error-free run puts it, so the open
 cause is the error-free run as a centre estimate on a closed eye.
 
