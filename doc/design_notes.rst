@@ -130,10 +130,6 @@ to 3 (driver bench at ss on 9909d90). gp's fall now waits for gn through a
 series device, and the rise is 131 to 82 ps, within 8.1 ps of the legs with
 ideal drive (``predriver_rise``, 61a4e27).
 
-**Edge names printed twice.** Block figures stopped at every corner because
-the edge loop printed ``tr20`` once a code (model bench at ss on de9f1ba).
-The names carry the code (ee8b6ac).
-
 **Fall slowed by a late gp.** ``gp`` rises 57 to 80 ps after ``gn``, and
 the fall is 27 to 37 ps over the legs' (61a4e27). A break-before-make fall
 does not fit the kit's range: the pad sits up to 0.31 V above vddq as a fall
@@ -145,7 +141,9 @@ current and the ``gp`` edge. The legs bench's ramps in the stress deck gave
 over the legs at ss, tt and ff with 15, 3.5 and 13 mV of stress margin
 (aa67fb4), but the lanes lost their eye to slicers 0.094 UI early and
 ``model_agreement`` read 23.6% at tt and 23.9% at ss (lanes on 589c4e3;
-51.5% at ss without the buffers). It is reverted (``driver_edges``).
+51.5% at ss without the buffers). Those lanes trained on a model whose
+forwarded clock did not pass through the clock's own drivers. It is
+reverted (``driver_edges``).
 
 **Slow serialiser output.** ``dout`` rises in 263 ps (10 to 90%) at ss into
 the driver's 34 fF (serialiser bench, which now loads the real drivers). The
@@ -160,16 +158,6 @@ Reference ladder and slicer
 string's resistance at tap0 and the two 1 pF holds. Four 5.73 um segments a
 unit and 8 and 16 um switches gave 65.8 ns at tt and 83.3 ns at ss
 (``benches/ladder.sp``). The 50 ns target is not met.
-
-**Slicer first cut.** A NAND latch loaded the outputs by state, the resets
-left up to 8.5 mV of hysteresis and the input pair gave 10.7 mV of offset
-sigma. Buffered outputs, 1.5 um resets (0.2 mV) and a 6/0.25 um pair give
-8.1 and 8.8 mV of sigma at tt and ss over 16 seeds.
-
-**Model sampling at the decision.** The model sampled 82 ps after the slicer
-clock edge, so training put the slicers 0.24 UI early (tt lane on 0993be9, tt
-clock_path waveforms of c510bce). The slicer bench measures the aperture from
-the clock edge and the model and lane use it (1b3f874, a77d516).
 
 **Slicers trimmed on each other's bits.** The word register took ``q0``,
 ``q2``, ``q4`` and ``q6`` from the ``cko`` slicer, which the logic trims as
@@ -395,6 +383,31 @@ UI without the pair figures (``margin_13db_ff``).
 
 .. Add new slicer_phase attempts above this line.
 
+margin_13db
+~~~~~~~~~~~
+
+A stretch row, which gates nothing. It read 0.105 UI at ff in CI of
+2f63c06. On the 13 dB route the eye is nearly closed, and the centre of a
+run with no error in 32 words lies far from the centre of the 1e-12 eye.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - margin_13db at ff (UI)
+     - Run
+   * - model's clock arrival on the pair deck's phase
+     - 0.016 (0.094 and 0.013 with the phase moved 7 ps either way)
+     - model bench at ff on c52283d
+   * - the same, with the 16-code duty trial and 5/8 UI windows
+     - 0.052
+     - model bench at ff on f971508
+   * - fine centres in half codes, rounded to the nearest code
+     - 0.045 (slice 5 odd 0.163 UI from the early and 0.023 UI from the late edge)
+     - model bench at ff on 9afa6ac (the RTL of 0f40a0c)
+
+.. Add new margin_13db attempts above this line.
+
 Closed rows
 ~~~~~~~~~~~
 
@@ -448,38 +461,9 @@ cap sets nearly every point. The slicer clocks drift late about with the
 square of the cap, while the iterations fall only about as its square root.
 Earlier rounds went from 13.0 s (0b304ec) to 5.05 s a bit (df70ed9).
 
-The trials are copies of one tt lane deck (48 compared bits, 5f96b58)
-against a 5 ps cap with default tolerances and no bypass. No trial changed
-a compared bit.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Setting
-     - Iterations
-     - Clock edges late, mean (worst)
-     - Sampled input
-   * - present (10 ps, ``reltol=2e-3``, bypass)
-     - 26981
-     - 4.7 ps (5.8 ps)
-     - 2.8 mV
-   * - present with bypass off
-     - 26893 (a fifth more CPU)
-     - 6.5 ps (7.0 ps)
-     - 4.4 mV
-   * - 8 ps and 12.5 ps caps
-     - 30499 and 23794
-     - 2.5 and 9.2 ps (4.9 and 11.1 ps)
-     - 1.9 and 6.1 mV
-   * - 20 ps cap with ``trtol=1``
-     - 38477
-     - 7.7 ps (10.5 ps)
-     - 6.0 mV
-   * - Gear at 10 ps
-     - 27814
-     - 20.9 ps (24.2 ps)
-     - 15.3 mV
-
+Trials on copies of one tt lane deck (48 bits, 5f96b58) against a 5 ps
+cap (8 and 12.5 ps caps, bypass off, ``trtol=1``, Gear) changed no compared
+bit and cost more or put 2.5 to 21 ps of error on the slicer clocks.
 A 40% saving would need a cap near 25 ps, tens of ps of clock error against
 a slicer_phase row of 0.05 UI, so the settings stay.
 
@@ -545,38 +529,8 @@ duty_adjust, +75 ps at the line's output), not a measurement fault.
      - 103.5 and 88.7 CPU minutes, lane 2.52 to 2.94 s a bit, figures 191 to 223 s, clock_path 245 to 283 s
      - CI of 310d528 and of aa041af, both under every budget
 
-CPU by bench in CI of c02098e (168 CPU minutes, 33.7 minutes on 8 cores)
-and CI of 9c2a1da (181 CPU minutes, 38.8 minutes), each command bench's
-``cpu_s`` and ngspice's analysis time for clock_path. The lane's transient
-changed only in its codes and took a fifth more CPU in the second run, so the
-machine's pace moves about that much between runs.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Bench
-     - CI of c02098e, CPU s a corner (tt, ss, ff)
-     - CI of 9c2a1da, CPU s a corner (tt, ss, ff)
-   * - block figures, in each of the lane and model benches
-     - 328, 358, 370 (``make figures`` on e583fbf)
-     - 322, 347, 369
-   * - lane, whole bench
-     - 1489, 1525, 1616
-     - 1850, 1785, 1929 (5.73, 5.41, 5.68 s a compared bit)
-   * - model, whole bench
-     - 446, 521, 586
-     - 475, 519, 598
-   * - clock_path
-     - 630, 563, 622 (own runs on 5f96b58 and 7f1a453)
-     - 627, 619, 659
-   * - slicer, 16 seeds
-     - about 380 (24 s a seed, own runs)
-     - about 165 (10.4 s a seed, own runs on 0a78d25)
-   * - channel
-     - 80, 58, 66
-     - 77, 71, 67
-   * - logic (no corners)
-     - 223
-     - 241
+CI of c02098e and of 9c2a1da ran the same decks in 168 and 181 CPU
+minutes, with the lane's unchanged transient a fifth dearer in the second,
+so the machine's pace moves about that much between runs.
 
 .. Add new cost attempts above this line.

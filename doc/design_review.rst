@@ -648,3 +648,56 @@ at ss (LC1 to LC3). The stock flow was tried once on the RTL (FL1, FL2).
      - medium
      - Not built.
      - Open under ``flow``.
+
+Review of the changed fine centring
+-----------------------------------
+
+The duty loop's trial grew from 8 to 16 duty codes and the fine windows to
+5/8 UI either side, because an 8-code trial misread the loop gain at 7/8 UI
+of clock phase. A reviewer with no part in the change read the
+specification, the plan, the logic document and the diff, and ran the RTL
+in Icarus on a grid of its own and the model's cases (run folder of the
+review, on dbdf2ea).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - TR1
+     - An eye pair half a UI above the middle of the ff line (59.9 codes a
+       UI, eyes 0.8 UI wide) with the odd slicer 2.5 to 6 codes below the
+       even one. The 16-code trial moves the odd eye past code 127, and the
+       flipped trial leaves it below its window, so step 4 times out.
+       9 of 15 gain and spacing cases time out, and all 15 trained with the
+       8-code trial (worst error 0.025 UI).
+     - high
+     - Not made. The window must follow the trial's expected move, or the
+       trial must go the way that keeps the eye on the line.
+     - Open under ``train_trial_line_end``. The logic bench's cases sit near
+       the middle of the line and pass.
+   * - TR2
+     - ``lossy_route`` now trains every slicer at the nominal offset. With
+       the real offset draws (9 draws, 27 slices) every slice still times
+       out with its flag, as the specification asks, but 14 of 27 stop in
+       coarse centring, not in the reference search, and the eye shape that
+       the case asks for is met in 1 draw of 9.
+     - low
+     - The case keeps the nominal offset, so it shows the reference search's
+       own time-out. The specification's case holds with the real draws too.
+     - The review's runs with real draws. Open under
+       ``lossy_route_offsets``.
+   * - TR3
+     - A window reach of UI/2 + UI/8 leaves 1 to 2 codes less than two
+       quarter-UI runs need for every UI from 38 to 75 codes, so a UI read
+       one code long lets two minimum runs fit in one window.
+     - low
+     - None yet. Real eyes are 0.56 to 0.8 UI wide, far above the minimum.
+     - Trace only, not run.
+
+The centring fix that followed (fine centres kept in half codes, rounded to
+the nearest code) was not put through this review.
