@@ -312,8 +312,8 @@ figures, drawn by ``make training-trace`` (``ulldq_model trace`` on
 ``model/figures_tt.json``, plotted by ``benches/plot_training.py``). The
 delay ramps are the coarse sweep and one fine scan, and the reference ramp
 between them is the reference scan. The two centres agreed at duty 0, so
-no trial was needed. The slice was ready 13,077 word clocks after the
-command, with delay 86, duty 0 and references 31 and 29 (8aa00b1).
+no trial was needed. The slice was ready 13,079 word clocks after the
+command, with delay 84, duty 0 and references 31 and 29 (76b5bdb).
 
 .. image:: img/training_trace.png
    :alt: Sequencer state, delay, reference, duty and de-emphasis codes against the word clock during one bring-up
