@@ -37,69 +37,73 @@ model, and runs the whole transistor lane on the codes it found.
 
 Every circuit figure is from the schematic (no block is drawn yet). The
 source column says whether a figure comes from the model or the schematic.
-Every figure below is from one `.ci/run` in a fresh clone of 2f63c06 with an
-empty HOME and only the system's directories on PATH ("CI of 2f63c06"),
+Every figure below is from one `.ci/run` in a fresh clone of 0f40a0c with an
+empty HOME and only the system's directories on PATH ("CI of 0f40a0c"),
 unless the run column names another. The lane bench there measured its
 block figures, trained the logic on the model and ran the transistor lane
-on the codes of the model's middle slice, at each corner, with its two
-crosstalk sources on the victim pad's own UI grid. The model drives the
-route through the driver's and ODT's measured ends at the corner. That CI
-ended in `SIGNOFF FAIL` because the logic bench failed 3 of its 27 cases on
-the tt figures regenerated for this round's circuits. 8aa00b1 commits
-those figures again after a change to fine centring and to the
-`lossy_route` case, and the logic rows below come from the logic bench
-alone on that commit, not from CI.
+on the codes of the model's middle slice, at each corner. The model drives
+the route through the driver's and ODT's measured ends at the corner, and
+places its slicer clocks on the phase that a deck of the whole forwarded
+pair gives. That CI ended in `SIGNOFF FAIL` only because two rows of
+`signoff/pending` had nothing left failing under them (the driver fault was
+caught again, and `margin_13db` is a stretch row that signoff prints as a
+note); 76b5bdb removes them.
 
 | Row | Figure | Limit | Value | Source | Run | Status |
 |---|---|---|---|---|---|---|
-| deemph_0db to deemph_6db | `driver.deemph_*_db` | within 0.7 dB | 0.00, -1.94, -4.05, -6.02 dB at tt; 0.00, -2.09, -4.32, -6.36 at ss; 0.00, -1.78, -3.73, -5.60 at ff | schematic, break-before-make rise | CI of 2f63c06 | met on the schematic; the rows ask for the extracted driver |
-| prbs_typical, prbs_bits_typical | `lane.bit_errors`, `lane.bits_compared` | 0, at least 127 | 0 errors in 256 bits at tt | schematic | CI of 2f63c06 (codes: de 1, references 31 and 31, delay 83, range 0, duty 0) | met |
-| prbs_every_corner, prbs_bits_every_corner | same | 0, at least 127 | 0 in 256 at tt, 0 in 256 at ss, 0 in 264 at ff | schematic | CI of 2f63c06 (ss: references 31 and 31, delay 56, duty 0; ff: references 30 and 30, delay 68, duty -2; de 1 at both) | met |
-| eye_height | `lane.eye_height_mv` | at least 100 mV | 181.0 mV at tt, 161.8 mV at ss (even; odd 168.4), 200.7 mV at ff | schematic | CI of 2f63c06 | met on the schematic; the row asks for the extracted driver |
-| eye_width | `lane.eye_width_ui` | at least 0.40 UI | 0.511 UI at tt, 0.466 UI at ss, 0.458 UI at ff | schematic | CI of 2f63c06 | met on the schematic |
-| model_agreement | `lane.model_error_pct` | at most 20% | 13.3% at tt, 19.9% at ss, 4.6% at ff | model against schematic | CI of 2f63c06 | met |
-| slicer_phase (project) | `lane.phase_error_ui` | at most 0.05 UI | 0.036 and 0.070 UI (even, odd) at tt, 0.061 and 0.066 UI at ss, 0.031 and 0.042 UI at ff, every slicer early | schematic | CI of 2f63c06 | unmet at tt and ss |
-| pad_device_range (project) | `lane.stress_margin_v` | at least 0 V | 0.056 V at tt, 0.058 V at ss, 0.026 V at ff, over the data driver, the forwarded clock's two drivers and the three ODTs (the data pull-down switch's gate at ff) | schematic | CI of 2f63c06 | met |
-| launch_skew (project) | `model.launch_skew_ps` | at most 20 ps | 4.7, 8.1 and 5.4 ps at tt, ss and ff | schematic, launch deck | CI of 2f63c06 | met |
-| predriver_rise (project) | `driver_legs.rise_added_ps` | at most 15 ps | -0.1, 8.1 and -3.7 ps at tt, ss and ff | schematic, legs bench | CI of 2f63c06 | met |
-| one_eye (project) | `model.delay_spread_codes` | at most 8 | 2, 1 and 3 codes at tt, ss and ff | model | CI of 2f63c06 | met |
-| margin_full | `model.margin_ui` | at least 0.25 UI | 0.403, 0.392 and 0.362 UI at tt, ss and ff | model | CI of 2f63c06 | met |
-| margin_budget_tt (project) | `model.margin_ui` | at least 0.32 UI at tt | 0.403 UI | model | CI of 2f63c06 | met |
-| margin_half | `model.margin_half_ui` | at least 0.35 UI | 0.666, 0.674 and 0.634 UI | model | CI of 2f63c06 | met on the model, for a TX that halves its rate; the slice has no TX rate select yet, so a 0.8 Gb/s bring-up on it fails (`half_speed`) |
-| margin_13db (stretch) | `model.margin_13db_ui` | at least 0.1 UI | 0.141 UI at tt, 0.155 UI at ss, 0.105 UI at ff | model | CI of 2f63c06 | met, gates nothing |
-| wake_words, wake_codes | `model.wake_*` | at most 64, 0 | 11, 12 and 11 words, no code changed | model | CI of 2f63c06 | met |
-| trim_offset (project) | `model.trim_offset_mv` | at most 12 mV | 10.07, 7.93 and 9.43 mV at tt, ss and ff | model, on the slicer bench's 16 seeds at the corner | CI of 2f63c06 | met |
-| bit_order (project) | `bit_order.misplaced_bits` | 0 | 0 of 48 at tt; 0 at ss outside CI | schematic, the whole slice | CI of 2f63c06; ss on 23ff779 | met |
-| switched_ends (project) | `channel.switched_end_error_mv` | at most 5 mV | 0.83, 2.03, 2.83 and 2.97 mV at de-emphasis codes 0 to 3, each code on its own edges (0.84, 2.02, 2.07 and 2.56 mV in CI of fca70c0, whose committed tt figures carry code 3's edges alone) | model against ngspice | CI of 2f63c06 | met |
-| route_pulse | `channel.pulse_error_pct` | at most 5% | 0.029% | model against ngspice | CI of 2f63c06 | met |
-| route_rc_step | `channel.rc_step_error_pct` | at most 2% | 0.0007% | model | CI of 2f63c06 | met |
-| route_loss, stretch_route_loss, route_fext, pad_cap | `channel.*` | | 10.00 dB, 13.00 dB, 4.01%, 200 fF | route model in ngspice | CI of 2f63c06 | met |
-| logic_cases, logic_bench | `logic.cases`, `logic.failures` | at least 8, 0 | 27 cases, 0 failures, on the tt figures of this round's circuits | model and logic | `signoff sim signoff/ulldq.toml logic` on 8aa00b1 | met |
-| reset_known | `reset.unknown_outputs` | 0 | 0 over 411 word clocks | logic, Icarus | CI of 2f63c06 | met |
-| slicer_offset | `slicer.offset_mv` | at most 12 mV | 5.07 mV, worst of 16 seeds at the three corners | schematic | CI of 2f63c06 | met |
-| ladder rows | `ladder.*` | | step 10.21, 9.69 and 10.72 mV, no reversal, 0.5975 and 0.9546 VDDQ at worst | schematic | CI of 2f63c06 | met |
-| clock rows (project) | `clock_path.*` | 0, 0, at least 0.30 UI, at most 0.02 UI | no lost pulse or slip; duty range 0.399, 0.453 and 0.370 UI, step 0.0139, 0.0152 and 0.0153 UI | schematic | CI of 2f63c06 | met |
-| energy (stretch) | `lane.energy_pj_per_bit` | at most 10 pJ/bit | 16.97, 14.24 and 20.37 pJ/bit, the forwarded clock apart (35.5, 29.9 and 42.8 pJ/bit) | schematic | CI of 2f63c06 | unmet, gates nothing |
-| pad voltage | `lane.pad_max_v`, `lane.pad_min_v` | | 2.012 and 0.610 V at tt, 1.902 and 0.644 V at ss, 2.136 and 0.575 V at ff | schematic | CI of 2f63c06 | judged by pad_device_range |
+| deemph_0db to deemph_6db | `driver.deemph_*_db` | within 0.7 dB | 0.00, -1.94, -4.05, -6.02 dB at tt; 0.00, -2.09, -4.32, -6.36 at ss; 0.00, -1.78, -3.73, -5.60 at ff | schematic | CI of 0f40a0c | met on the schematic; the rows ask for the extracted driver |
+| prbs_typical, prbs_bits_typical | `lane.bit_errors`, `lane.bits_compared` | 0, at least 127 | 0 errors in 256 bits at tt | schematic | CI of 0f40a0c (codes: de 1, references 30 and 31, delay 82, range 0, duty -3) | met |
+| prbs_every_corner, prbs_bits_every_corner | same | 0, at least 127 | 0 in 256 at tt, 0 in 256 at ss, 0 in 264 at ff | schematic | CI of 0f40a0c (ss: references 31 and 31, delay 54, duty 0; ff: references 30 and 30, delay 66, duty -3; de 1 at both) | met |
+| eye_height | `lane.eye_height_mv` | at least 100 mV | 180.1 mV at tt (odd), 178.3 mV at ss (even), 180.4 mV at ff (odd) | schematic | CI of 0f40a0c | met on the schematic; the row asks for the extracted driver |
+| eye_width | `lane.eye_width_ui` | at least 0.40 UI | 0.471 UI at tt, 0.467 UI at ss, 0.459 UI at ff | schematic | CI of 0f40a0c | met on the schematic |
+| model_agreement | `lane.model_error_pct` | at most 20% | 1.5% at tt, 5.2% at ss, 4.1% at ff | model against schematic | CI of 0f40a0c | met |
+| slicer_phase (project) | `lane.phase_error_ui` | at most 0.05 UI | 0.010 and 0.010 UI (even, odd) at tt, 0.014 and 0.021 UI at ss, 0.004 and 0.004 UI at ff | schematic | CI of 0f40a0c | met |
+| pad_device_range (project) | `lane.stress_margin_v` | at least 0 V | 0.056 V at tt, 0.058 V at ss, 0.026 V at ff, over the data driver, the forwarded clock's two drivers and the three ODTs | schematic | CI of 0f40a0c | met |
+| launch_skew (project) | `model.launch_skew_ps` | at most 20 ps | 4.7, 8.1 and 5.4 ps at tt, ss and ff | schematic, launch deck | CI of 0f40a0c | met |
+| predriver_rise (project) | `driver_legs.rise_added_ps` | at most 15 ps | -0.1, 8.1 and -3.7 ps at tt, ss and ff | schematic, legs bench | CI of 0f40a0c | met |
+| one_eye (project) | `model.delay_spread_codes` | at most 8 | 2, 2 and 3 codes at tt, ss and ff | model | CI of 0f40a0c | met |
+| margin_full | `model.margin_ui` | at least 0.25 UI | 0.449, 0.454 and 0.393 UI at tt, ss and ff | model | CI of 0f40a0c | met |
+| margin_budget_tt (project) | `model.margin_ui` | at least 0.32 UI at tt | 0.449 UI | model | CI of 0f40a0c | met |
+| margin_half | `model.margin_half_ui` | at least 0.35 UI | 0.661, 0.622 and 0.651 UI | model | CI of 0f40a0c | met on the model, for a TX that halves its rate; the slice has no TX rate select yet, so a 0.8 Gb/s bring-up on it fails (`half_speed`) |
+| margin_13db (stretch) | `model.margin_13db_ui` | at least 0.1 UI | 0.110 UI at tt, 0.102 UI at ss, 0.045 UI at ff | model | CI of 0f40a0c | missed at ff, gates nothing (`margin_13db_ff`) |
+| wake_words, wake_codes | `model.wake_*` | at most 64, 0 | 11, 12 and 11 words, no code changed | model | CI of 0f40a0c | met |
+| trim_offset (project) | `model.trim_offset_mv` | at most 12 mV | 9.75, 8.93 and 9.52 mV at tt, ss and ff | model, on the slicer bench's 16 seeds at the corner | CI of 0f40a0c | met |
+| bit_order (project) | `bit_order.misplaced_bits` | 0 | 0 of 48 at tt; 0 at ss outside CI | schematic, the whole slice | CI of 0f40a0c; ss on 23ff779 | met |
+| switched_ends (project) | `channel.switched_end_error_mv` | at most 5 mV | 0.83 to 2.97 mV over de-emphasis codes 0 to 3 | model against ngspice | CI of 0f40a0c | met |
+| route_pulse | `channel.pulse_error_pct` | at most 5% | 0.029% | model against ngspice | CI of 0f40a0c | met |
+| route_rc_step | `channel.rc_step_error_pct` | at most 2% | 0.0007% | model | CI of 0f40a0c | met |
+| route_loss, stretch_route_loss, route_fext, pad_cap | `channel.*` | | 10.00 dB, 13.00 dB, 4.01%, 200 fF | route model in ngspice | CI of 0f40a0c | met |
+| logic_cases, logic_bench | `logic.cases`, `logic.failures` | at least 8, 0 | 27 cases, 0 failures | model and logic | CI of 0f40a0c | met |
+| reset_known | `reset.unknown_outputs` | 0 | 0 | logic, Icarus | CI of 0f40a0c | met |
+| slicer_offset | `slicer.offset_mv` | at most 12 mV | 5.07 mV, worst of 16 seeds at the three corners | schematic | CI of 0f40a0c | met |
+| ladder rows | `ladder.*` | | step 10.21, 9.69 and 10.72 mV, no reversal, 0.5971 and 0.9546 VDDQ at worst | schematic | CI of 0f40a0c | met |
+| clock rows (project) | `clock_path.*` | 0, 0, at least 0.30 UI, at most 0.02 UI | no lost pulse or slip; duty range 0.399, 0.453 and 0.370 UI, step 0.0139, 0.0152 and 0.0153 UI | schematic | CI of 0f40a0c | met |
+| energy (stretch) | `lane.energy_pj_per_bit` | at most 10 pJ/bit | 16.96, 14.24 and 20.36 pJ/bit, the forwarded clock apart (35.5, 29.9 and 42.8 pJ/bit) | schematic | CI of 0f40a0c | unmet, gates nothing |
+| pad voltage | `lane.pad_max_v`, `lane.pad_min_v` | | 2.012 and 0.610 V at tt, 1.902 and 0.644 V at ss, 2.136 and 0.575 V at ff | schematic | CI of 0f40a0c | judged by pad_device_range |
 
-Coarse centring now takes the eye nearest the middle of the delay line, so
-the 16 model slices train within 2, 1 and 3 codes of each other at tt, ss
-and ff, and the lane's middle slice no longer moves between two eyes one
-UI apart. Both slicers still sit early, 0.036 to 0.070 UI, which stays
-open under `slicer_phase`.
+The model's forwarded clock now takes its phase from a deck of the real
+pair (clock gate, both clock drivers, both routes, the ODTs, clk_rx,
+duty_adjust and the rate mux), so the slicers that the model trains sit
+within 0.021 UI of the lane's eye centres at every corner. Before, the model
+put its slicer clocks 42 to 50 ps early at ss, mostly from clk_rx behind the
+received pair (25 ps) and the clock drivers behind the route (11 ps).
+Fine centring keeps its run centres in half codes and rounds their mean,
+which took the worst centring error of the logic bench from 0.051 to 0.033
+UI. The stretch row `margin_13db` misses at ff, where one slicer's
+error-free run on the 13 dB route lies about 0.07 UI from its 1e-12 eye
+centre.
 
-The logic fault (`tests/faults/logic_wake_reseed.patch`) was caught. The
-driver fault (`tests/faults/circuit_deemph_arm.patch`) is a listed miss:
-since the break-before-make rise it takes `margin_ui` at tt from 0.403 to
-0.325 UI, above the timing budget's 0.32 UI, so no model row fails with it
-(`signoff/pending`).
+The logic fault (`tests/faults/logic_wake_reseed.patch`) and the driver
+fault (`tests/faults/circuit_deemph_arm.patch`, which takes `margin_ui` at
+tt from 0.449 to 0.276 UI under the timing budget's 0.32 UI) were both
+caught.
 
 `make plots` redraws every committed plot from its run:
 
 | Plot | Drawn by | From |
 |---|---|---|
 | `doc/img/eye_ss.png` | `benches/plot_eye.py` | the ss lane run on 0737462 (`signoff sim signoff/ulldq.toml lane --corner ss_110C_1v71 --samples 0`, 256 bits, sampling instants at the clock edges plus its 35.8 ps aperture); `make plots EYE_RUN=FOLDER` takes the folder of such a run, holding `lane.dat` and `model/figures.json`, and fails without one |
-| `doc/img/training_trace.png` | `make training-trace` (`benches/plot_training.py`) | one bring-up on `model/figures_tt.json` as committed at fca70c0 |
+| `doc/img/training_trace.png` | `make training-trace` (`benches/plot_training.py`) | one bring-up on `model/figures_tt.json` as committed at 76b5bdb |
 | `doc/img/channel_loss.png` | `channel/plot_loss.py` | the route generator, checked first against the committed route netlists (`make route-check`); drawn at 2ff3556 |
 
 The lane compares 256 to 264 bits at each corner. A short transistor run
@@ -108,7 +112,8 @@ Rates at 1e-12 are the model's estimates, with 4 ps rms of random jitter on
 data and clock and 2 mV rms of noise at the slicer. Only a `signoff run`
 whose last line is `SIGNOFF PASS` is signed off; this landing ends in
 `SIGNOFF OPEN`, with every unmet row and every part not built yet listed in
-`signoff/pending`.
+`signoff/pending`. The datasheet (`doc/datasheet.rst`) collects the
+figures by parameter.
 
 ## Set-up
 
@@ -128,20 +133,14 @@ make lane     # figures, training on the model and the whole transistor lane at 
 `.ci/run` installs what it needs, runs `make all` and `make test`, runs
 `signoff run` on each configuration in `signoff/`, and prints
 `signoff/pending` and its own CPU time. Each command bench prints its own
-CPU as `cpu_s`. In a fresh clone of 2f63c06 with an empty HOME and only
-the system's directories on PATH it took 41.1 minutes on 8 cores and 200.6
-CPU minutes (198.6 user and 2.0 system, children included), over the plan's
-180, and ended in `SIGNOFF FAIL` on the logic bench. Every bench took about
-twice its CPU of CI of aa041af (18.7 minutes, 88.7 CPU minutes), the
-unchanged channel bench too (67 to 80 s against 30 to 33 s): the lane bench
-1794 to 1964 CPU s a corner (5.21 to 5.49 CPU s a compared bit after its
-block figures and training), the model bench 706 to 785 s and the logic
-bench 419 s. CI of fca70c0, on the same circuits with the logic bench back
-on the earlier figures, ended in `SIGNOFF OPEN` with exit 0, 41 of 48
-specification items and 1 of 2 faults (the driver fault a listed miss), in
-39.8 minutes and 182.0 CPU minutes (180.4 user and 1.6 system): lane 1729
-to 1876 CPU s a corner (5.11 to 5.42 s a bit), model bench 557 to 655 s,
-logic bench 238 s, channel bench 58 to 76 s. `signoff/pending` lists the budget under `ci_cpu`.
+CPU as `cpu_s`. In a fresh clone of 0f40a0c with an empty HOME and only
+the system's directories on PATH it took 24.4 minutes on 8 cores and 116.2
+CPU minutes (114.3 user and 1.9 system, children included), under the
+plan's 180: the lane bench 1112 to 1247 CPU s a corner, the model bench 364
+to 397 s, the logic bench 197 s and the channel bench 41 to 43 s. CI of
+2f63c06 and of fca70c0 had taken 200.6 and 182.0 CPU minutes on nearly the same
+decks, with every bench, the unchanged channel bench too, at about twice
+its CPU, so the machine's pace moved that much between those runs.
 
 Other targets: `make figures` (the tt block figures that the logic bench
 reads, `model/figures_tt.json`), `make logic-tests` (the logic's own slice
@@ -165,6 +164,6 @@ three hours was not recorded with a run).
 | `benches/` | ngspice decks and the command benches (lane, model, logic, reset, channel, block figures, clock path) |
 | `lanemeas/` | eye, bit comparison and energy measurement of the lane bench |
 | `signoff/` | the sign-off configuration, the locked limits and the open items |
-| `doc/` | design notes, design review, blocks, logic, model, route, crossed corners and plots |
+| `doc/` | datasheet, design notes, design review, blocks, logic, model, route, crossed corners and plots |
 | `mk/` | make fragments of the logic, model, route, clock, crossed-corner and plot targets |
 | `tests/` | unit tests, the faults, and the stand-ins and model test figures in `tests/cases/` |
