@@ -47,7 +47,10 @@ places its slicer clocks on the phase that a deck of the whole forwarded
 pair gives. That CI ended in `SIGNOFF FAIL` only because two rows of
 `signoff/pending` had nothing left failing under them (the driver fault was
 caught again, and `margin_13db` is a stretch row that signoff prints as a
-note); 76b5bdb removes them.
+note); 76b5bdb removes them. CI of 76b5bdb, under the same conditions,
+ended in `SIGNOFF OPEN` with exit 0, 42 of 48 specification items and both
+faults caught, in 25.8 minutes and 124.4 CPU minutes (122.5 user and 1.9
+system), and wrote the same values file.
 
 | Row | Figure | Limit | Value | Source | Run | Status |
 |---|---|---|---|---|---|---|
