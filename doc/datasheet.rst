@@ -208,8 +208,10 @@ Limitations
   transistors.
 - The logic has not been through the OpenROAD flow, so no slack is given.
 - The driver's fall is not break-before-make, and is 27 to 37 ps slower
-  than its legs with ideal drive.
+  than its legs with ideal drive (schematic, legs bench at each corner on
+  61a4e27).
 - Fine centring can time out when the eye pair sits high on the delay line
-  at the fast corner (design review, fault TR1).
+  at the fast corner (design review, fault TR1, from an Icarus run of the
+  logic on dbdf2ea).
 
 Every open item is listed in ``signoff/pending``.

@@ -678,8 +678,10 @@ review, on dbdf2ea).
      - high
      - Not made. The window must follow the trial's expected move, or the
        trial must go the way that keeps the eye on the line.
-     - Open under ``train_trial_line_end``. The logic bench's cases sit near
-       the middle of the line and pass.
+     - The review's Icarus run of the shipped training bench with its stimulus
+       replaced by the 15 gain and spacing cases (dbdf2ea, and the RTL of
+       97d4f8f for the 8-code trial). Open under ``train_trial_line_end``.
+       The logic bench's cases sit near the middle of the line and pass.
    * - TR2
      - ``lossy_route`` now trains every slicer at the nominal offset. With
        the real offset draws (9 draws, 27 slices) every slice still times

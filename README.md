@@ -89,12 +89,13 @@ pair (clock gate, both clock drivers, both routes, the ODTs, clk_rx,
 duty_adjust and the rate mux), so the slicers that the model trains sit
 within 0.021 UI of the lane's eye centres at every corner. Before, the model
 put its slicer clocks 42 to 50 ps early at ss, mostly from clk_rx behind the
-received pair (25 ps) and the clock drivers behind the route (11 ps).
+received pair (25 ps) and the clock drivers behind the route (11 ps) (lane
+at ss on 97d4f8f, compared with the model's instants for the same codes).
 Fine centring keeps its run centres in half codes and rounds their mean,
 which took the worst centring error of the logic bench from 0.051 to 0.033
-UI. The stretch row `margin_13db` misses at ff, where one slicer's
+UI (model, logic bench on f971508 and on 9afa6ac). The stretch row `margin_13db` misses at ff, where one slicer's
 error-free run on the 13 dB route lies about 0.07 UI from its 1e-12 eye
-centre.
+centre (model bench at ff on 9afa6ac).
 
 The logic fault (`tests/faults/logic_wake_reseed.patch`) and the driver
 fault (`tests/faults/circuit_deemph_arm.patch`, which takes `margin_ui` at
